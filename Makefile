@@ -1,0 +1,51 @@
+# -----------------------------------------------------------------------------
+# Makefile   Tests, benches and sign-off of the PLL
+# -----------------------------------------------------------------------------
+CONFIG   := signoff/pll.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_window \
+            div23_chain counter_ratio counter_fast pfd_reset cp_current pfd_cp_gain \
+            bias_currents qdac_gain lpf_ac mash_cosim
+
+.PHONY: test rtl-test py-test lock loop-full behav benches signoff clean
+
+# own tests
+test: py-test rtl-test
+
+py-test:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	$(MAKE) -C tests/rtl
+
+# whole transistor loop at typical, with its lock-transient plot
+lock:
+	PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_tt.png signoff sim $(CONFIG) loop --corner tt
+
+# the whole transistor deck settled in one run (over an hour)
+loop-full:
+	PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_full_tt.png signoff sim $(CONFIG) loop_full --corner tt
+
+# loop on behavioural stand-ins, for debugging
+behav:
+	signoff sim $(CONFIG) loop_behav --corner tt
+
+# every block bench at typical
+benches:
+	@for bench in $(BENCHES); do \
+	    echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# sign-off of each configuration, timed, then the open list
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    began=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    $(PYTHON) -m pllsim.walltime build/signoff/$$(basename $$config .toml)/report.json || status=1; \
+	    echo "signoff run $$config: $$(( $$(date +%s) - began )) s wall"; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

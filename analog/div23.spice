@@ -1,0 +1,130 @@
+*------------------------------------------------------------------------------
+* div23.spice   CML divide-by-2/3 prescaler
+*------------------------------------------------------------------------------
+
+.subckt div23 vdd vss inp inn mc outp outn ib en
+
+*------------------------------------------------------------------------------
+* Bias and enable
+*------------------------------------------------------------------------------
+xdiode  ib    ib    vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xpass   ib    en    bias  vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xoff    bias  enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xenn    enb   en    vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xenp    enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+*------------------------------------------------------------------------------
+* Input coupling
+*------------------------------------------------------------------------------
+* clock common mode near vdd - 0.6 V, so the tails keep 0.3 V
+xsink   vbc   bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrbc    vdd   vbc   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
+xcbc    vbc   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+
+* 50 fF in series with about 45 fF of clock gates, near 22 fF on the primary
+xccp    inp   clkp             sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+xccn    inn   clkn             sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+* 20 kohm puts the coupling corner near 100 MHz
+xrcp    vbc   clkp  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
+xrcn    vbc   clkn  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
+
+*------------------------------------------------------------------------------
+* Modulus control
+*------------------------------------------------------------------------------
+* Rising mc is passed fast and falling mc slowly. mc rises only after a /2
+* period and falls only after a /3 period, so the skew adds hold margin after
+* the clk edge without taking setup time from the short period.
+xmcn    mcb   mc    vss   vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmcp    mcb   mc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmdn    mcd   mcb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmdp    mcd   mcb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+*------------------------------------------------------------------------------
+* Latch 1, master of the first flip-flop, D = NOR(q1, q2)
+*------------------------------------------------------------------------------
+* 1 kohm and 500 uA give 0.5 V swing
+xr1p    vdd   m1p   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xr1n    vdd   m1n   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xa1     m1p   outn  s1t   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xb1     m1p   q2p   s1t   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* series branch wider to balance the parallel one
+xc1     m1n   outp  x1    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xd1     x1    q2n   s1t   vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xh1p    m1p   m1n   s1h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xh1n    m1n   m1p   s1h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk1t    s1t   clkn  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk1h    s1h   clkp  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* half length, so the bias line charges within 50 ns of en
+xt1     t1    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+
+*------------------------------------------------------------------------------
+* Latch 2, slave of the first flip-flop, q1 on outn
+*------------------------------------------------------------------------------
+xr2p    vdd   outn  vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xr2n    vdd   outp  vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xa2     outp  m1p   s2t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xb2     outn  m1n   s2t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xh2p    outn  outp  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xh2n    outp  outn  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk2t    s2t   clkp  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk2h    s2h   clkn  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+
+*------------------------------------------------------------------------------
+* Latch 3, master of the second flip-flop, D = q1
+*------------------------------------------------------------------------------
+xr3p    vdd   m2p   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xr3n    vdd   m2n   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xa3     m2n   outn  s3t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xb3     m2p   outp  s3t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xh3p    m2p   m2n   s3h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xh3n    m2n   m2p   s3h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk3t    s3t   clkn  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk3h    s3h   clkp  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xt3     t3    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+
+*------------------------------------------------------------------------------
+* Latch 4, slave of the second flip-flop, D = m2 AND mc
+*------------------------------------------------------------------------------
+* This latch takes mc as it closes, half an input period after outp rises.
+xr4p    vdd   q2p   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xr4n    vdd   q2n   vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
+xa4     q2n   m2p   x4    vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* switches sized to drop under 0.1 V at full tail current
+xm4     x4    mcd   s4t   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xb4     q2p   m2n   s4t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xn4     q2p   mcb   s4t   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xh4p    q2p   q2n   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xh4n    q2n   q2p   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk4t    s4t   clkp  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk4h    s4h   clkn  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xt4     t4    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+* clock spine to four latches
+cw_clkp   clkp  vss  6f
+cw_clkn   clkn  vss  6f
+* output run to the buffer
+cw_outp   outp  vss  5f
+cw_outn   outn  vss  5f
+cw_m1p    m1p   vss  2f
+cw_m1n    m1n   vss  2f
+cw_m2p    m2p   vss  2f
+cw_m2n    m2n   vss  2f
+cw_q2p    q2p   vss  3f
+cw_q2n    q2n   vss  3f
+cw_x1     x1    vss  1f
+cw_x4     x4    vss  1f
+cw_s1t    s1t   vss  1f
+cw_s2t    s2t   vss  1f
+cw_s3t    s3t   vss  1f
+cw_s4t    s4t   vss  1f
+cw_mc     mc    vss  2f
+cw_mcb    mcb   vss  2f
+cw_mcd    mcd   vss  2f
+cw_bias   bias  vss  5f
+cw_vbc    vbc   vss  2f
+
+.ends div23

@@ -1,0 +1,128 @@
+# -----------------------------------------------------------------------------
+# test_measure.py   Known answers for the loop bench's measurements
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pllsim import measure
+
+
+def sine(freq, stop, step=4e-12, phase=0.3):
+    t = np.arange(0.0, stop + step / 2, step)
+    return t, np.sin(2 * np.pi * freq * t + phase)
+
+
+# frequency
+def test_frequency_known_answer():
+    t, v = sine(2.44e9, 200e-9)
+    freq = measure.mean_frequency(t, v, 50e-9, 200e-9)
+    assert abs(freq - 2.44e9) / 2.44e9 < 2e-6
+
+
+def test_frequency_tells_half_from_whole():
+    t, v = sine(1.22e9, 200e-9)
+    freq = measure.mean_frequency(t, v, 50e-9, 200e-9)
+    assert abs(freq - 1.22e9) / 1.22e9 < 2e-6
+
+
+def test_frequency_counts_rising_edges_only():
+    t, v = sine(2.44e9, 100e-9)
+    rising = measure.rising_crossings(t, v)
+    falling = measure.rising_crossings(t, -v)
+    assert rising.size == pytest.approx(2.44e9 * 100e-9, abs=1)
+    # a rising edge of v is a falling edge of -v, half a period away
+    assert abs((falling[0] - rising[0]) % (1 / 2.44e9) - 0.5 / 2.44e9) < 2e-12
+
+
+def test_frequency_window_outside_data_fails():
+    t, v = sine(2.44e9, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(t, v, 40e-9, 60e-9)
+
+
+def test_frequency_flat_signal_fails():
+    t = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(t, np.zeros_like(t), 0, 1e-6)
+
+
+def test_frequency_garbled_input_fails():
+    t, v = sine(2.44e9, 50e-9)
+    v[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(t, v, 10e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(t[:-1], v, 10e-9, 40e-9)
+
+
+# error in ppm
+def test_ppm_sign_and_size():
+    assert measure.ppm_error(2.44e9 * (1 + 5e-6), 2.44e9) == pytest.approx(5.0, rel=1e-6)
+    assert measure.ppm_error(2.44e9 * (1 - 5e-6), 2.44e9) == pytest.approx(-5.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ppm_error(1.0, 0.0)
+
+
+# power
+def test_power_known_answer_and_sign():
+    t = np.linspace(0, 2e-6, 2001)
+    current = -np.where(t < 1e-6, 5e-3, 10e-3)
+    assert measure.mean_power(t, current, 1.8, 1e-6, 2e-6) == pytest.approx(18e-3, rel=1e-3)
+    assert measure.mean_power(t, current, 1.8, 0, 0.9e-6) == pytest.approx(9e-3, rel=1e-3)
+
+
+def test_power_missing_window_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(t, -np.ones_like(t), 1.8, 0.5e-6, 2e-6)
+
+
+def test_window_mean():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.where(t < 0.5e-6, 1.0, 3.0)
+    assert measure.window_mean(t, v, 0.5e-6, 1e-6) == pytest.approx(3.0, rel=1e-2)
+    assert measure.window_mean(t, v, 0.0, 0.49e-6) == pytest.approx(1.0, rel=1e-9)
+
+
+# open loop
+def type_two_loop(ugf, margin, icp=400e-6, kvco=36e6, ratio=24.4):
+    """A second-order charge-pump loop with a known crossing and margin.
+
+    Z(s) = (1 + s/wz) / (s C (1 + s/wp)) with wz and wp placed symmetrically
+    around the crossing, so that the margin is atan(b) - atan(1/b).
+    """
+    b = np.tan(np.radians((margin + 90) / 2))
+    wc = 2 * np.pi * ugf
+    wz, wp = wc / b, wc * b
+    freq = np.logspace(3, 9, 2000)
+    s = 2j * np.pi * freq
+    shape = (1 + s / wz) / (1 + s / wp)
+    gain_at = abs((1 + 1j * wc / wz) / (1 + 1j * wc / wp))
+    capacitance = icp * kvco * gain_at / (ratio * wc * wc / (2 * np.pi)) / (2 * np.pi)
+    z = shape / (s * capacitance)
+    return freq, z, icp, kvco, ratio
+
+
+@pytest.mark.parametrize("ugf, margin", [(1e6, 55.0), (0.7e6, 40.0), (1.3e6, 62.0)])
+def test_open_loop_known_answer(ugf, margin):
+    freq, z, icp, kvco, ratio = type_two_loop(ugf, margin)
+    got_ugf, got_margin = measure.open_loop(freq, z, icp, kvco, ratio)
+    assert got_ugf == pytest.approx(ugf, rel=0.01)
+    assert got_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_open_loop_scales_with_pump_current():
+    freq, z, icp, kvco, ratio = type_two_loop(1e6, 55.0)
+    base, _ = measure.open_loop(freq, z, icp, kvco, ratio)
+    more, _ = measure.open_loop(freq, z, 2 * icp, kvco, ratio)
+    assert more > 1.3 * base
+
+
+def test_open_loop_without_crossing_fails():
+    freq, z, icp, kvco, ratio = type_two_loop(1e6, 55.0)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(freq[:200], z[:200] * 1e-9, icp, kvco, ratio)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(freq[::-1], z[::-1], icp, kvco, ratio)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(freq, z, -icp, kvco, ratio)
