@@ -105,14 +105,20 @@ while band < 32
   let fmd = freq[3*band+1]/1e9
   let fhi = freq[3*band+2]/1e9
   if flo > 0 and fmd > 0 and fhi > 0
+    let klo = (fmd - flo)*1000/0.5
+    let khi = (fhi - fmd)*1000/(vsup - 1.3)
     if band < 10
       echo "f_lo_b0$&band = $&flo"
       echo "f_mid_b0$&band = $&fmd"
       echo "f_hi_b0$&band = $&fhi"
+      echo "kvco_lo_b0$&band = $&klo"
+      echo "kvco_hi_b0$&band = $&khi"
     else
       echo "f_lo_b$&band = $&flo"
       echo "f_mid_b$&band = $&fmd"
       echo "f_hi_b$&band = $&fhi"
+      echo "kvco_lo_b$&band = $&klo"
+      echo "kvco_hi_b$&band = $&khi"
     end
   else
     echo "vco_bank error: band $&band did not oscillate at every point"

@@ -47,21 +47,28 @@ The findings, their fixes and their cover are listed in the following table.
      - The varactor is part of C3 and the filter is designed around it.
      - vco_cvar prints the capacitance on vctrl at 0.4, 0.9 and 1.4 V for bands 0, 15 and
        31. The loop bench's open loop includes the same load through an AC run of the
-       filter with the tuning network.
+       filter with the tuning network. Listed miss: vco_cvar gives 4.2 to 11.0 pF at tt
+       (schematic), beyond the planned 1.5 to 4 pF, because vctrl sees both halves'
+       slices in parallel while the tank sees them in series. The filter has not yet
+       been redesigned around this load (see the loop bench's pm_deg).
    * - R3
      - A single-bias cap_var_lvt on the secondary gives Kvco from 68 MHz/V at band centre
        to 1.3 MHz/V at the window ends.
      - Blocker
      - Distributed-bias varactor, slices biased about 0.2 V apart.
-     - vco_bank prints kvco_min_mhz_v and kvco_max_mhz_v over every band and the window.
+     - vco_bank prints kvco_lo and kvco_hi (the slopes of the window's two halves) for
+       every band, and kvco_min_mhz_v and kvco_max_mhz_v over all of them: 29.9 to
+       44.6 MHz/V at tt (schematic). Listed miss: one run at ss_hot outside CI gave 19.7
+       to 38.7 MHz/V, wider than 1.7:1.
    * - R4
      - With the real MASH sequence through any loop that meets R1, the ten-cycle mean
        frequency has 9 to 22 ppm rms, so the 10 ppm relock criterion is never held.
      - Blocker for relock
      - Quantization-noise cancellation DAC (qdac) into the pump output, unit current from
        the pump's V/R bias, window of a fixed number of prescaler periods.
-     - qdac_gain prints the DAC's charge per LSB against Icp times T_vco / 64. The DAC acts
-       in the transistor loop bench. The model's locked floor waits for the model.
+     - qdac_gain prints the DAC's charge per LSB against Icp times T_vco / 64 (ratio 1.001
+       at tt, schematic). The DAC acts in both runs of the loop bench. The model's locked
+       floor waits for the model.
    * - R5
      - With 0.2 to 0.35 pF on the primary, Z11 at the leakage mode (9 to 14 GHz) is 1.5 to
        3.3 times Z11 at 2.44 GHz, and the simulated pair can start there.
@@ -69,8 +76,11 @@ The findings, their fixes and their cover are listed in the following table.
      - At least 1 pF differential of fixed MIM across the primary, and a pi model whose
        loss grows with frequency.
      - vco_z11 sweeps Z11 from 1 to 20 GHz on bands 0 and 31 and prints the ratio of the
-       upper peak to the wanted one. vco_start runs a start-up transient on both bands
-       with the lowest tail current and prints the frequency at 200 ns.
+       upper peak to the wanted one (0.106 and 0.216 at tt, schematic). vco_start runs a
+       start-up transient on both bands with the lowest tail current and prints the
+       frequency at 200 ns (2.610 and 2.247 GHz at tt). Listed miss: one run at ss_hot
+       outside CI started band 31 at 2.138 GHz on the wanted mode, below the 2.2 GHz
+       floor, because the MIM spread moves the bank by about 5 %.
    * - R6
      - Counting clk_div over 400 reference cycles resolves 6.1 MHz against 12 MHz steps,
        so the search can keep a band that never reaches the channel.

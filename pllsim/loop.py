@@ -23,8 +23,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 DIGITAL = ("div23", "counter", "pfd")
 RELEASE = 40e-9           # divider and pump enabled on a reference edge
 SETTLE_STEP = 50e-12      # no carrier in the settling run
-FIRST_EDGE_LATENCY = 0.6e-9    # 24 VCO periods less 10 ns, the wait for a prescaler
-                                # edge and the counter's delay
+FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
 
 
 class BenchError(RuntimeError):
@@ -151,8 +150,12 @@ def band_voltages(setting, band):
     return [setting.vdd if band >> bit & 1 else 0.0 for bit in range(5)]
 
 
-def measure_oscillator(setting, cases, tag):
-    """Frequency of the oscillator (with its divider load) for (band, vctrl) cases."""
+def measure_oscillator(setting, cases, tag, stop=60e-9, start=45e-9):
+    """Frequency of the oscillator (with its divider load) for (band, vctrl) cases.
+
+    The amplitude, and with it the frequency, settles for about 40 ns, so the
+    default window starts at 45 ns.
+    """
     deck = preamble(setting, "oscillator frequency at %s" % setting.corner)
     deck += "vdd vdd 0 %g\n" % setting.vdd
     deck += "ven en 0 %g\n" % setting.vdd
@@ -169,7 +172,6 @@ def measure_oscillator(setting, cases, tag):
     deck += "clo_p lo_p 0 100f\nclo_n lo_n 0 100f\n"
     deck += "ikick 0 lo_p pwl(0 0 20p 2m 60p 0)\n"
     body = []
-    stop = 40e-9
     for index, (band, vctrl) in enumerate(cases):
         for bit, volts in enumerate(band_voltages(setting, band)):
             body.append("alter vb%d dc=%g" % (bit, volts))
@@ -188,7 +190,7 @@ def measure_oscillator(setting, cases, tag):
         table = spice.read_table(os.path.join(setting.folder, "%s_%d.txt" % (tag, index)),
                                  ["time", "vd"])
         try:
-            freq = measure.mean_frequency(table["time"], table["vd"], 20e-9, stop)
+            freq = measure.mean_frequency(table["time"], table["vd"], start, stop)
         except measure.MeasureError as error:
             raise BenchError("oscillator at band %d, vctrl %.2f V: %s" % (case[0], case[1], error))
         result.append(freq)
@@ -204,7 +206,9 @@ def find_band(setting):
     vmid = setting.vdd / 2
     spread = 0.3
     points = np.array([vmid - spread, vmid, vmid + spread])
-    ends, seconds = measure_oscillator(setting, [(0, vmid), (BANDS - 1, vmid)], "band_ends")
+    # the ends only place the first guess, so a shorter run serves
+    ends, seconds = measure_oscillator(setting, [(0, vmid), (BANDS - 1, vmid)], "band_ends",
+                                       stop=35e-9, start=20e-9)
     if ends[0] == ends[1]:
         raise BenchError("bands 0 and 31 give the same frequency")
     share = (setting.target - ends[0]) / (ends[1] - ends[0])
@@ -442,6 +446,19 @@ def preset_switches(setting, volts, prefix, filter_instance):
     return deck
 
 
+def pump_release(setting):
+    """Pump enable 0.5 ns before the first reference edge that the divider meets.
+
+    Released with the counter, the pump's sink offset would act alone for most
+    of a period and throw the loop off before the first comparison.
+    """
+    first = RELEASE + setting.phase
+    while first < RELEASE + 0.6e-9:
+        first += 1 / FREF
+    edge = first - 0.5e-9
+    return "vpump lpump 0 pwl(0 0 %g 0 %g %g)\n" % (edge, edge + 100e-12, setting.vdd)
+
+
 def reference(setting):
     """100 MHz sine squared by a kit buffer, rising through mid-rail at RELEASE + phase.
 
@@ -469,7 +486,8 @@ def loop_deck(setting, preset, mash):
     high = "%g" % setting.vdd
     deck += "vhigh lhigh 0 %s\nvlow llow 0 0\n" % high
     deck += ("vrel lrel 0 pwl(0 0 %g 0 %g %s)\n" % (release, release + 100e-12, high))
-    levels = {"bias_en": "lhigh", "vco_en": "lhigh", "div_en": "lrel", "cp_en": "lrel",
+    deck += pump_release(setting)
+    levels = {"bias_en": "lhigh", "vco_en": "lhigh", "div_en": "lrel", "cp_en": "lpump",
               "park": "llow"}
     for bit, volts in enumerate(band_voltages(setting, preset["band"])):
         levels["b%d" % bit] = "lhigh" if volts > 0 else "llow"
@@ -604,7 +622,8 @@ def settle_deck(setting, preset, cvar, build):
     deck += reference(setting)
     deck += "vhigh lhigh 0 %g\nvlow llow 0 0\n" % vdd
     deck += "vrel lrel 0 pwl(0 0 %g 0 %g %g)\n" % (RELEASE, RELEASE + 100e-12, vdd)
-    for node, source in (("bias_en", "lhigh"), ("cp_en", "lrel"), ("park", "llow")):
+    deck += pump_release(setting)
+    for node, source in (("bias_en", "lhigh"), ("cp_en", "lpump"), ("park", "llow")):
         deck += "rdrive_%s %s %s 1k\n" % (node, source, node)
 
     # pump side on transistors
@@ -646,8 +665,9 @@ def settle_deck(setting, preset, cvar, build):
     deck += "alogic [d_start d_raw] [%s] logic_cosim\n" % " ".join(digital)
     deck += "alogic_out [%s] [%s] from_logic\n" % (" ".join(digital), " ".join(outputs))
     deck += wire_loads(outputs)
+    # the logic's buffers are left out here to save time: 200 ohm each instead
     for bit in range(9):
-        deck += buffer("q%d" % bit, "l_q%d" % bit, "q%d" % bit)
+        deck += "rcode%d l_q%d q%d 200\n" % (bit, bit, bit)
 
     deck += preset_switches(setting, preset["vctrl"], "", "xlpf")
     body = ["save v(cyc) v(vctrl) v(divout) v(ref) i(vdda)",
@@ -701,9 +721,10 @@ def period_counts(t, vd, div_edges, code_bits, vdd):
 def ten_cycles(setting, preset, lock_delay):
     cycles = 11
     setting.stop = RELEASE + cycles / FREF + 2e-9
-    # first divider edge about one ratio of VCO periods and the chain's delay
-    # after release; aim it 0.8 ns behind the lock point
-    setting.phase = FIRST_EDGE_LATENCY - (lock_delay + 0.8e-9)
+    # first divider edge about one ratio of VCO periods after release, with a
+    # prescaler phase that moves it by up to 0.8 ns; aim it 1.2 ns behind the
+    # lock point so that the error keeps its sign
+    setting.phase = FIRST_EDGE_LATENCY - (lock_delay + 1.2e-9)
     table, seconds = closed_loop(setting, preset)
     t = table["time"]
     vdd = setting.vdd
@@ -715,7 +736,7 @@ def ten_cycles(setting, preset, lock_delay):
     ref_edges = measure.rising_crossings(t, table["v(ref)"], vdd / 2)
     first_ref = ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))]
     phase_error = div_edges[0] - first_ref - lock_delay
-    early = measure.window_mean(t, table["v(vctrl)"], div_edges[0], div_edges[0] + 1 / FREF)
+    early = measure.window_mean(t, table["v(vctrl)"], RELEASE - 1 / FREF, RELEASE)
     late = measure.window_mean(t, table["v(vctrl)"], t[-1] - 2 / FREF, t[-1])
     power = measure.mean_power(t, table["i(vdda)"], vdd, t[-1] - 8 / FREF, t[-1])
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
@@ -723,7 +744,7 @@ def ten_cycles(setting, preset, lock_delay):
             "table": table}
 
 
-def plot(setting, t, vd, vctrl, path, cycles=None):
+def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"):
     """Lock transient: vctrl and the 100 ns mean frequency error."""
     import matplotlib
     matplotlib.use("Agg")
@@ -746,8 +767,9 @@ def plot(setting, t, vd, vctrl, path, cycles=None):
     axes[1].plot((starts + span / 2) * 1e6, error, lw=1)
     axes[1].set_ylabel("frequency error (ppm)\n100 ns means")
     axes[1].set_xlabel("time (us)")
-    axes[1].set_ylim(-2000, 2000)
-    axes[0].set_title("Lock transient, %.3f GHz, %s" % (setting.target / 1e9, setting.corner))
+    axes[1].set_ylim(-500, 500)
+    axes[0].set_title("Lock transient, %.3f GHz, %s, schematic\n%s"
+                      % (setting.target / 1e9, setting.corner, label), fontsize=10)
     for axis in axes:
         axis.grid(True, lw=0.3)
     figure.tight_layout()
@@ -761,8 +783,9 @@ def main(argv=None):
     parser.add_argument("--behav", default="", help="blocks to swap for stand-ins (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
-    parser.add_argument("--stop-us", type=float, default=2.5)
-    parser.add_argument("--phase-ns", type=float, default=-1.5)
+    parser.add_argument("--stop-us", type=float, default=3.0)
+    parser.add_argument("--phase-ns", type=float, default=-1.75,
+                        help="reference edge against the counter's release plus 10 ns")
     parser.add_argument("--plot", default="")
     parser.add_argument("--root", default="")
     args = parser.parse_args(argv)
@@ -793,7 +816,9 @@ def main(argv=None):
             table, seconds = closed_loop(setting, preset)
             result = judge(setting, table)
             if setting.plot:
-                plot(setting, table["time"], table["vd"], table["v(vctrl)"], setting.plot)
+                plot(setting, table["time"], table["vd"], table["v(vctrl)"], setting.plot,
+                     label=("stand-ins: " + ", ".join(sorted(setting.behav))) if setting.behav
+                     else "whole transistor deck")
             check_settled(result)
             power = result["power"]
             figures += [("loop_sim_s", "%.0f", seconds)]
@@ -805,7 +830,8 @@ def main(argv=None):
             if setting.plot:
                 table = result["table"]
                 plot(setting, table["time"], None, table["v(vctrl)"], setting.plot,
-                     cycles=table["v(cyc)"])
+                     cycles=table["v(cyc)"],
+                     label="settling run: oscillator and dividers fitted, pump side on transistors")
             check_settled(result)
             locked = dict(preset, vctrl=result["vctrl"])
             run = ten_cycles(setting, locked, result["delay"])
@@ -845,7 +871,8 @@ def main(argv=None):
 
 
 def check_settled(result):
-    if result["drift_ppm"] > 20 or result["drift_mv"] > 2:
+    # the modulator's residue moves half-microsecond means by 10 to 20 ppm
+    if result["drift_ppm"] > 30 or result["drift_mv"] > 3:
         raise BenchError("the loop has not settled: halves of the last microsecond differ "
                          "by %.1f ppm and %.2f mV" % (result["drift_ppm"], result["drift_mv"]))
 

@@ -74,8 +74,8 @@ def test_edge_delay_without_divider_fails():
 class Args:
     channel = 19
     behav = ""
-    stop_us = 2.5
-    phase_ns = -1.5
+    stop_us = 3.0
+    phase_ns = -1.75
     plot = ""
     root = ROOT
 
