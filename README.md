@@ -59,11 +59,11 @@ the table.
 | Bias outputs, pump reference, power | 20.1 uA, 39.9 uA, 0.31 mW | tt | bias_currents |
 | Modulator mean ratio over 980 steps, channel 2.440 GHz | 24.4000000 | tt | mash_cosim |
 
-The loop bench prints the wall time of each of its runs. At tt on the machine that
-made the table, with four other simulations running beside it, the whole transistor
-run took 567 s, the settling run 544 s and the bench 1349 s in all (loop bench,
-transistor_sim_s, settle_sim_s and wall_s). CI prints every bench's wall time after
-each sign-off.
+The loop bench prints the wall time of each of its runs. In the CI run of this
+tree on an 8-core machine, with the three corners of the loop and of vco_bank run
+side by side, the whole transistor run at tt took 366 s, the settling run 352 s and
+the bench 895 s in all (loop bench: transistor_sim_s, settle_sim_s, wall_s). CI
+prints every bench's wall time after each sign-off.
 
 ### 2.1 Loop bench
 
