@@ -24,7 +24,7 @@ secondary, which swings at 2/9 of the primary, so tail and supply changes barely
 move the varactor's mean capacitance (transformer-VCO reference, section 2; the
 distributed bias follows the linear-tuning reference, section II).
 
-This issue of the datasheet covers the first transistor loop at the typical
+This edition of the datasheet covers the first transistor loop at the typical
 corner. Every figure names the run that made it, and every figure comes from
 schematic netlists (no block is drawn yet).
 
@@ -190,8 +190,8 @@ by -18 and +25 %. The phase margin at tt and ff_cold is below the 50° of the
 specification's row, which the model will judge, because the varactor loads vctrl
 with more than the planned 1.5 to 4 pF (design review, finding R2).
 
-5. Limits of this issue
-=======================
+5. Limits of this edition
+=========================
 
 The model, the control logic, the noise budget, the plain-tank reference and the
 drawn prescaler are not built yet. Every row, cell and fault of the specification
