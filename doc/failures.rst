@@ -128,4 +128,15 @@ aubade-tank design failure notes
    settling and a microsecond of measurement (2.5 us) would take about 68 minutes a corner.
    The loop bench therefore uses the two runs that the specification allows past 30
    minutes: a settling run with the oscillator and dividers fitted at the corner, and ten
-   reference cycles of the whole transistor deck started near lock.
+   reference cycles of the whole transistor deck started near lock. The single run of the
+   whole deck (make loop-full) was made once at tt and took 6494 s of simulation.
+
+5.7 Short oscillator runs read low
+   After the start-up kick the oscillator's amplitude, and with it its frequency, settles
+   for about 40 ns, so frequencies read between 20 and 40 ns were about 1700 ppm low and
+   the preset missed lock by that much. The band search now reads 45 to 60 ns.
+
+5.8 Timestep too small at a reference edge
+   A pulse source's breakpoint meeting the modulator's bridge events stopped the transient
+   in a cap_var_lvt charge node. The reference is now a 100 MHz sine squared by a kit
+   buffer, which has no breakpoints.

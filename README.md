@@ -41,6 +41,7 @@ the table.
 | Same, at the other corners (lock) | 0.56 ppm, 0.57 ppm | ss_hot, ff_cold | loop bench, settling run |
 | Power of the analog blocks (power, limit 32 mW) | 11.69 mW | tt | loop bench, transistor run |
 | Divider periods counting the ratio loaded, over ten reference cycles | 10 of 10 | tt, ss_hot, ff_cold | loop bench, transistor run |
+| Whole transistor deck settled in one 2.5 us run: frequency error, power | 0.85 ppm, 12.46 mW | tt | `make loop-full`, once outside CI |
 | Correction for a 1.07 ns phase error | vctrl +23 mV, right sign | tt | loop bench, transistor run |
 | Open loop: unity-gain frequency, phase margin | 0.835 MHz, 46.7° | tt | loop bench, AC run of the netlist's filter and varactor |
 | Pump current up, down; sink offset | 400.8, 399.4, 48.7 uA | tt | loop bench, operating points |
@@ -88,7 +89,11 @@ and each figure names its run.
   that corrects the phase error. power_mw is the mean supply power of the analog
   blocks over its last eight reference cycles.
 
-`make loop-full` runs the whole transistor deck for 2.5 us in one run instead.
+`make loop-full` runs the whole transistor deck for 2.5 us in one run instead. It
+was run once on this tree, outside CI, at tt: the loop settled from the same preset
+and phase error to 0.85 ppm over the last microsecond, at 12.46 mW, after 6494 s of
+simulation (loop_full bench, schematic). Its lock transient is
+doc/plots/lock_full_tt.png.
 
 ## 3. Commands
 
@@ -116,10 +121,12 @@ yet is listed with its reason in `signoff/pending`.
 ## 5. Plots
 
 The plots below are committed with the runs that made them: the lock transient of
-the settling run at tt (`make lock`) and the tuning of every band at tt
-(`python3 -m pllsim.plots tuning` on the vco_bank run log).
+the settling run at tt (`make lock`), that of the whole transistor deck at tt
+(`make loop-full`), and the tuning of every band at tt (`python3 -m pllsim.plots
+tuning` on the vco_bank run log).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+![Lock transient of the whole transistor deck at tt](doc/plots/lock_full_tt.png)
 ![Band tuning at tt](doc/plots/tuning_tt.png)
 
 ## 6. Documents
