@@ -138,6 +138,27 @@ def preamble(setting, title, top=False):
     return "\n".join(lines) + "\n"
 
 
+def simulate(setting, name, deck):
+    """Write deck as NAME.sp in the run folder and run it; returns wall seconds."""
+    path = os.path.join(setting.folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return spice.run(path, setting.folder)
+
+
+def icarus(setting, top, sources):
+    """Icarus build of top from sources, for d_cosim; returns the .vvp path."""
+    for path in sources:
+        if not os.path.isfile(path):
+            raise BenchError("missing " + path)
+    build = os.path.join(setting.folder, top + ".vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", build] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr.strip())
+    return build
+
+
 def control(body):
     return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + body + "\nquit\n.endc\n.end\n")
@@ -181,10 +202,7 @@ def measure_oscillator(setting, cases, tag, stop=60e-9, start=45e-9):
         body.append("wrdata %s_%d.txt vd" % (tag, index))
         body.append("destroy all")
     deck += control("\n".join(body))
-    path = os.path.join(setting.folder, tag + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    seconds = spice.run(path, setting.folder)
+    seconds = simulate(setting, tag, deck)
     result = []
     for index, case in enumerate(cases):
         table = spice.read_table(os.path.join(setting.folder, "%s_%d.txt" % (tag, index)),
@@ -276,10 +294,7 @@ def pump_current(setting, vctrl):
             "alter vdn dc=%g" % setting.vdd, "alter vdnb dc=0",
             "op", "let dnon = i(vout)", "echo pump dnon = $&dnon"]
     deck += control("\n".join(body))
-    path = os.path.join(setting.folder, "pump.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    spice.run(path, setting.folder)
+    simulate(setting, "pump", deck)
     values = {}
     with open(os.path.join(setting.folder, "pump.log")) as handle:
         for line in handle:
@@ -309,10 +324,7 @@ def varactor_load(setting, band, vctrl):
     body = ["ac lin 1 1meg 1meg", "let cvar = -imag(i(vctl))/(2*pi*1e6)",
             "echo varactor load = $&cvar"]
     deck += control("\n".join(body))
-    path = os.path.join(setting.folder, "varactor.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    spice.run(path, setting.folder)
+    simulate(setting, "varactor", deck)
     with open(os.path.join(setting.folder, "varactor.log")) as handle:
         found = re.findall(r"varactor load = (\S+)", handle.read())
     if len(found) != 1:
@@ -323,12 +335,13 @@ def varactor_load(setting, band, vctrl):
     return value
 
 
-def filter_transimpedance(setting, vctrl):
+def filter_transimpedance(setting, band, vctrl):
     deck = preamble(setting, "loop filter with varactor load at %s" % setting.corner)
     deck += "vdd vdd 0 %g\nven en 0 %g\nvpark park 0 0\n" % (setting.vdd, setting.vdd)
     deck += "xbias vdd 0 en ib_vco ib_div ib_buf ib_cp vmid %s\n" % cell_name(setting, "bias")
     deck += "rdiv ib_div 0 25k\nrbuf ib_buf 0 25k\nrcp ib_cp 0 12k\n"
-    deck += "vb0 bb0 0 0\nvb1 bb1 0 0\nvb2 bb2 0 0\nvb3 bb3 0 0\nvb4 bb4 0 0\n"
+    for bit, volts in enumerate(band_voltages(setting, band)):
+        deck += "vb%d bb%d 0 %g\n" % (bit, bit, volts)
     deck += oscillator(setting, "vctrl", ["bb%d" % bit for bit in range(5)], "0")
     deck += "xlpf vdd 0 in vctrl park vmid %s\n" % cell_name(setting, "lpf")
     deck += "iac 0 in dc 0 ac 1\n"
@@ -336,10 +349,7 @@ def filter_transimpedance(setting, vctrl):
     body = ["ac dec 40 10k 200meg", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
             "wrdata transimpedance.txt zr zi"]
     deck += control("\n".join(body))
-    path = os.path.join(setting.folder, "transimpedance.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    spice.run(path, setting.folder)
+    simulate(setting, "transimpedance", deck)
     table = spice.read_table(os.path.join(setting.folder, "transimpedance.txt"),
                              ["frequency", "zr", "zi"])
     return table["frequency"], table["zr"] + 1j * table["zi"]
@@ -361,15 +371,7 @@ def cosim_model(setting):
     else:
         top = "mash111_cosim"
         sources = [setting.path("rtl", "mash111.sv"), setting.path("rtl", "mash111_cosim.sv")]
-    for path in sources:
-        if not os.path.isfile(path):
-            raise BenchError("missing " + path)
-    build = os.path.join(setting.folder, top + ".vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", build] + sources,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed: " + result.stderr.strip())
-    return top, build
+    return top, icarus(setting, top, sources)
 
 
 def buffer(name, source, node):
@@ -475,7 +477,6 @@ def reference(setting):
 
 def loop_deck(setting, preset, mash):
     release = RELEASE
-    period = 1 / FREF
     deck = preamble(setting, "closed loop at %s" % setting.corner, top=True)
     deck += "vdda vdda 0 %g\nvddd vddd 0 %g\n" % (setting.vdd, setting.vdd)
 
@@ -557,10 +558,7 @@ def closed_loop(setting, preset):
     mash = cosim_model(setting)
     with open(os.path.join(setting.folder, "pll_top.spice"), "w") as handle:
         handle.write(top_netlist(setting))
-    path = os.path.join(setting.folder, "loop.sp")
-    with open(path, "w") as handle:
-        handle.write(loop_deck(setting, preset, mash))
-    seconds = spice.run(path, setting.folder)
+    seconds = simulate(setting, "loop", loop_deck(setting, preset, mash))
     table = spice.read_table(os.path.join(setting.folder, "loop.txt"),
                              ["time", "vd", "v(vctrl)", "v(divout)", "v(ref)", "i(vdda)"]
                              + ["v(n%d)" % bit for bit in range(5)])
@@ -599,21 +597,12 @@ def settling_figures(setting, t, table, freq, first, second):
 # settling run: oscillator and dividers fitted, pump side on transistors
 # -----------------------------------------------------------------------------
 def settle_model(setting):
-    sources = [setting.path("rtl", "mash111.sv"), setting.path("behav", "settle_b.sv")]
-    for path in sources:
-        if not os.path.isfile(path):
-            raise BenchError("missing " + path)
-    build = os.path.join(setting.folder, "settle_b.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-s", "settle_b", "-o", build] + sources,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed: " + result.stderr.strip())
-    return build
+    return icarus(setting, "settle_b",
+                  [setting.path("rtl", "mash111.sv"), setting.path("behav", "settle_b.sv")])
 
 
 def settle_deck(setting, preset, cvar, build):
     vdd = setting.vdd
-    period = 1 / FREF
     fc = setting.target
     fit = preset["fit"]
     window_ps = int(round(8 / fc * 1e12))
@@ -679,10 +668,7 @@ def settle_deck(setting, preset, cvar, build):
 
 def settle_run(setting, preset, cvar):
     build = settle_model(setting)
-    path = os.path.join(setting.folder, "settle.sp")
-    with open(path, "w") as handle:
-        handle.write(settle_deck(setting, preset, cvar, build))
-    seconds = spice.run(path, setting.folder)
+    seconds = simulate(setting, "settle", settle_deck(setting, preset, cvar, build))
     table = spice.read_table(os.path.join(setting.folder, "settle.txt"),
                              ["time", "v(cyc)", "v(vctrl)", "v(divout)", "v(ref)", "i(vdda)"])
     t = table["time"]
@@ -803,7 +789,7 @@ def main(argv=None):
         log("band %d, vctrl preset %.3f V, Kvco %.1f MHz/V (%.0f s)"
             % (preset["band"], preset["vctrl"], preset["kvco"] / 1e6, preset["seconds"]))
         up, down, offset = pump_current(setting, preset["vctrl"])
-        freq, impedance = filter_transimpedance(setting, preset["vctrl"])
+        freq, impedance = filter_transimpedance(setting, preset["band"], preset["vctrl"])
         ugf, margin = measure.open_loop(freq, impedance, 0.5 * (up + down), preset["kvco"],
                                         setting.ratio)
         figures += [("band", "%d", preset["band"]),
