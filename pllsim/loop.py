@@ -147,7 +147,7 @@ def simulate(setting, name, deck):
 
 
 def icarus(setting, top, sources):
-    """Icarus build of top from sources, for d_cosim; returns the .vvp path."""
+    """Icarus build of top from sources in the run folder, for d_cosim; returns its name."""
     for path in sources:
         if not os.path.isfile(path):
             raise BenchError("missing " + path)
@@ -156,7 +156,9 @@ def icarus(setting, top, sources):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed: " + result.stderr.strip())
-    return build
+    # ngspice lower-cases the netlist, sim_args too, so the deck names the build
+    # relative to the run folder, where ngspice runs
+    return os.path.basename(build)
 
 
 def control(body):

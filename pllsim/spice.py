@@ -15,7 +15,8 @@ class SimulationError(RuntimeError):
 
 # lines of an ngspice log that void a run
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix"
-                   r"|no such vector|could not find)", re.IGNORECASE)
+                   r"|no such vector|could not find|unable to open"
+                   r"|mismatched xspice/co-simulator)", re.IGNORECASE)
 # cap_var_lvt's charge expression overflows cosh at trial points far from the
 # solution while the initial operating point is sought; ngspice rejects the
 # point and converges, so that one message does not void a run.
