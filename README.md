@@ -62,8 +62,8 @@ the table.
 
 The loop bench prints the wall time of each of its runs. In the CI run of this
 tree on an 8-core machine, with the three corners of the loop and of vco_bank run
-side by side, the whole transistor run at tt took 366 s, the settling run 352 s and
-the bench 895 s in all (loop bench: transistor_sim_s, settle_sim_s, wall_s). CI
+side by side, the whole transistor run at tt took 264 s, the settling run 332 s and
+the bench 746 s in all (loop bench: transistor_sim_s, settle_sim_s, wall_s). CI
 prints every bench's wall time after each sign-off.
 
 ### 2.1 Loop bench
