@@ -5,10 +5,11 @@ cp_current: pump currents, mismatch, offset and leakage over the output range
 * Currents are read at out, held by vout through 10 ohm. Each is taken
 * against the idle state (up and dn inactive), so the constant offset sink
 * drops out of iup and idn and is printed on its own as ioffset. mismatch_pct
-* is the worst |iup - idn| as a share of Icp = 400 uA over the compliance
+* is the worst |iup - idn| as a share of Icp = 1.0 mA over the compliance
 * range 0.4 V to vdd - 0.4 V, mismatch_to_1v4_pct the same up to 1.4 V at
 * any supply. mismatch_reset_pct is taken with both switches on, as in the
-* reset pulse.
+* reset pulse. leak_na is the largest output current in standby over the
+* same range.
 
 
 *------------------------------------------------------------------------------
@@ -46,7 +47,7 @@ rout    outs  out   10
 set num_threads=1
 
 * idle, up, down, both, then standby
-dc vout 0.4 1.4 0.05
+dc vout 0.4 1.5 0.05
 let iidle = vout#branch
 let idd   = -vdd#branch
 let vsup  = v(vdd)[0]
@@ -55,31 +56,31 @@ set vhigh = "$&vsup"
 let pidle = idd[10] * vsup * 1e3
 alter vup  dc = $vhigh
 alter vupb dc = 0
-dc vout 0.4 1.4 0.05
+dc vout 0.4 1.5 0.05
 let iupon = vout#branch
 alter vup  dc = 0
 alter vupb dc = $vhigh
 alter vdn  dc = $vhigh
 alter vdnb dc = 0
-dc vout 0.4 1.4 0.05
+dc vout 0.4 1.5 0.05
 let idnon = vout#branch
 alter vup  dc = $vhigh
 alter vupb dc = 0
-dc vout 0.4 1.4 0.05
+dc vout 0.4 1.5 0.05
 let iboth = vout#branch
 alter vup  dc = 0
 alter vupb dc = $vhigh
 alter vdn  dc = 0
 alter vdnb dc = $vhigh
 alter ven  dc = 0
-dc vout 0.4 1.4 0.05
+dc vout 0.4 1.5 0.05
 let ileak = vout#branch
 let istby = -vdd#branch
 
 * figures
 setplot dc5
 let points = length(dc1.iidle) + length(dc2.iupon) + length(dc3.idnon) + length(dc4.iboth) + length(ileak)
-if points ne 105
+if points ne 115
   echo "error: a sweep did not complete"
   quit 1
 end
@@ -90,10 +91,11 @@ let ioff = -dc1.iidle * 1e6
 * mismatch over the compliance range, then up to 1.4 V
 let sweep = dc1.outv
 let inrange = sweep le (dc1.vsup - 0.4 + 1e-6)
-let mis  = vecmax(abs(iup - idn) * inrange) / 4
-let misr = vecmax(abs(ireset) * inrange) / 4
-let misall = vecmax(abs(iup - idn)) / 4
-let leak = vecmax(abs(ileak)) * 1e9
+let mis  = vecmax(abs(iup - idn) * inrange) / 10
+let misr = vecmax(abs(ireset) * inrange) / 10
+let below = sweep le 1.4 + 1e-6
+let misall = vecmax(abs(iup - idn) * below) / 10
+let leak = vecmax(abs(ileak) * inrange) * 1e9
 let iupa = iup[0]
 let iupb = iup[10]
 let iupc = iup[20]

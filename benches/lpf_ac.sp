@@ -22,13 +22,18 @@ rdc     in    vmid  1e12
 xlpf    vdd 0 in vctrl park vmid  lpf
 
 * varactor load on vctrl
-cvar    vctrl 0     1.5p
+cvar    vctrl 0     4p
 .csparam vsupply = {vdd}
 
 .control
 set num_threads=1
 
-foreach cv 1.5p 4p
+* open loop at Icp 1.0 mA and N 24.41 for every Kvco
+let icp = 1e-3
+let ratio = 24.41
+set sep = "_at_"
+
+foreach cv 4p 11p
   alter cvar = $cv
   ac dec 200 1k 1g
 
@@ -70,6 +75,29 @@ foreach cv 1.5p 4p
   echo "pole2_mhz_at_$cv = $&fp"
   echo "pole3_mhz_at_$cv = $&f3m"
   echo "peak_lead_deg_at_$cv = $&lead"
+
+  * unity gain and margin from vctrl over the pump current
+  let zmag = mag(v(vctrl))
+  let zph = cph(v(vctrl)) * 180 / pi
+  foreach kv 28 36 45
+    let gmag = icp * zmag * $kv * 1e6 / (ratio * 2 * pi * frequency)
+    let ugf = -1
+    let zphu = -1e3
+    meas ac ugf when gmag=1 fall=1
+    if ugf < 0
+      echo "ERROR: no unity-gain crossing for Kvco $kv MHz/V and $cv"
+      quit 1
+    end
+    meas ac zphu find zph at=$&ugf
+    if zphu < -360
+      echo "ERROR: no phase at the crossing for Kvco $kv MHz/V and $cv"
+      quit 1
+    end
+    let ugfm = ugf / 1e6
+    let pm = 90 + zphu
+    echo "ugf_mhz_k$kv$sep$cv = $&ugfm"
+    echo "pm_deg_k$kv$sep$cv = $&pm"
+  end
   destroy all
 end
 

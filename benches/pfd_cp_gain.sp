@@ -109,16 +109,15 @@ xcp     vddc vss up upb dn dnb out ib en          cp
 vam     out   fin   0
 
 *------------------------------------------------------------------------------
-* Loop filter, varactor stood in by 2.5 pF of MIM
+* Loop filter, parked off, varactor stood in by 7 pF of MIM
 *------------------------------------------------------------------------------
-* R1 11 kohm, C1 60 pF, C2 2.2 pF, R3 1 kohm, C3 0.2 pF
-xr1     fin   c1top vss   sky130_fd_pr__res_high_po w=1 l=32.7
-xc1     c1top vss   sky130_fd_pr__cap_mim_m3_1 w=173.2 l=173.2
-xc2     fin   vss   sky130_fd_pr__cap_mim_m3_1 w=33.17 l=33.17
-xr3     fin   vctrl vss   sky130_fd_pr__res_high_po w=1 l=1.91
-xc3     vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvar   vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
-.ic v(fin)=0.9 v(c1top)=0.9 v(vctrl)=0.9
+vpark   parks 0     0
+rpark   parks park  1k
+vmids   mids  0     {vdd/2}
+rmid    mids  vmid  1k
+xlpf    vddc vss fin vctrl park vmid              lpf
+xcvar   vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16
+.ic v(fin)=0.9 v(xlpf.c1)=0.9 v(vctrl)=0.9
 
 .control
 set num_threads=1
