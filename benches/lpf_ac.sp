@@ -12,8 +12,9 @@ xbias   vdd 0 vdd ib_vco ib_div ib_buf ib_cp vmid  bias
 xdvco   ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xddiv   ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbuf   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcp1   ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcp2   ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vacp    ib_cp  dcp    0
+xdcp1   dcp    dcp    0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp2   dcp    dcp    0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump output as a current into in, held at vdd/2 for the bias point
 iin     vmid  in    dc 0 ac 1
@@ -28,9 +29,21 @@ cvar    vctrl 0     4p
 .control
 set num_threads=1
 
-* open loop at Icp 1.0 mA and N 24.41 for every Kvco
-let icp = 1e-3
-let ratio = 24.41
+* Pump current from this corner's ib_cp at the pump's 24.9:1 (cp_current at
+* tt, schematic), so the margin and unity gain see Icp*R1 as the loop does
+op
+let icp = 24.9 * i(vacp)
+if icp < 0.5e-3 or icp > 1.5e-3
+  echo "ERROR: ib_cp gives an Icp outside 0.5 to 1.5 mA"
+  quit 1
+end
+let icpma = icp * 1e3
+echo "icp_ma = $&icpma"
+set icpset = "$&icp"
+destroy all
+
+* open loop at N 24.41 for every Kvco
+set ratioset = 24.41
 set sep = "_at_"
 
 foreach cv 4p 11p
@@ -77,6 +90,8 @@ foreach cv 4p 11p
   echo "peak_lead_deg_at_$cv = $&lead"
 
   * unity gain and margin from vctrl over the pump current
+  let icp = $icpset
+  let ratio = $ratioset
   let zmag = mag(v(vctrl))
   let zph = cph(v(vctrl)) * 180 / pi
   foreach kv 28 36 45
