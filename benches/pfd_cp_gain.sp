@@ -10,7 +10,9 @@ pfd_cp_gain: charge per cycle against phase offset, detector and pump
 * line is fitted over -0.8 to 3.2 ns. linearity is the largest departure
 * from it, as a share of the charge over 4 ns and in ps. gain_at_zero is the
 * slope through zero offset against the fitted one, so a dead zone reads
-* below 100 %. The charges are left in q_table.txt in the run folder.
+* below 100 %. pump_node_rise is the pump node's rise during the third
+* cycle at the lock point, with 7 pF on vctrl. The charges are left in
+* q_table.txt in the run folder.
 
 
 *------------------------------------------------------------------------------
@@ -134,6 +136,13 @@ let vsup = v(vddp)[0]
 let ppfd = ipfd * vsup * 1e3
 let pcp = icp * vsup * 1e3
 
+* pump node rise in the third cycle at the lock point
+let vtop = -1
+let vbase = -1
+meas tran vtop max v(fin) from=32n to=42n > /dev/null
+meas tran vbase find v(fin) at=32n > /dev/null
+let bumpmv = (vtop - vbase) * 1e3
+
 * charge per cycle
 * offsets written plus 2 ns, because compose reads a leading minus as a subtraction
 compose offs values 3.2 3.4 3 3.6 2.8 4 2.4 4.4 2 4.8 1.6 5.2 1.2 2.1 4.3 1.9 4.5 2.05 4.35 1.95 4.45
@@ -196,8 +205,9 @@ let qm2 = q[12]
 let qzero = q[8]
 let qlock = q[0]
 let qp32 = q[11]
-if ok eq 0 or ipfd lt 0 or icp lt 0
+if ok eq 0 or ipfd lt 0 or icp lt 0 or vtop lt 0 or vbase lt 0
   echo "error: a measure failed"
+  quit 1
 else
   echo "slope_pc_per_ns = $&slope"
   echo "lock_point_ns = $&lockns"
@@ -211,6 +221,7 @@ else
   echo "q_pc_lead3n2 = $&qp32"
   echo "power_pfd_mw = $&ppfd"
   echo "power_cp_mw = $&pcp"
+  echo "pump_node_rise_mv = $&bumpmv"
 end
 print offs q > q_table.txt
 .endc
