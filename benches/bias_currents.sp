@@ -28,6 +28,11 @@ xdcp2   dcp   dcp   0 0  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * filter park switches and DAC wiring on vmid
 cvmid   vmid  0     0.2p
 
+* replica of the filter's R1, read at 1 V
+vr1     r1t   0     1
+xr1a    r1t   r1m   0    sky130_fd_pr__res_high_po w=1.41 l=7.47
+xr1b    r1m   0     0    sky130_fd_pr__res_high_po w=1.41 l=7.47
+
 .control
 set num_threads=1
 
@@ -52,6 +57,11 @@ let ib_cp_ua  = i(vacp) * 1e6
 let vmid_v    = v(vmid)
 let power_mw  = -i(vsup) * v(vdd) * 1e3
 print ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua vmid_v power_mw
+
+* Icp*R1 from the pump's 24.9:1 on ib_cp (cp_current at tt, schematic)
+let r1_kohm = -1e-3 / i(vr1)
+let icp_r1_v = 24.9 * i(vacp) * r1_kohm * 1e3
+print r1_kohm icp_r1_v
 
 * supply ends
 foreach vs 1.71 1.89
