@@ -9,7 +9,7 @@
 * secondary dc level, wide against the 2f common-mode current
 xrct   sct   vss   vss   sky130_fd_pr__res_high_po w=2.85 l=1
 
-* Bias ladder, 10 uA, taps 0.18 V apart from 0.72 V up to vdd. The slices
+* Bias ladder, 10 uA, taps 0.18 V apart from 0.54 V up to vdd. The slices
 * track vdd, as the lock window does.
 xrl6   vdd   vb6   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
 xrl5   vb6   vb5   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
@@ -17,9 +17,11 @@ xrl4   vb5   vb4   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
 xrl3   vb4   vb3   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
 xrl2   vb3   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
 xrl1   vb2   vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
-xrl0   vb1   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=61.2
+xrl1b  vb1   vb0   vss   sky130_fd_pr__res_high_po w=0.35 l=15.3
+xrl0   vb0   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=45.9
 
 * tap decoupling against ladder noise on the varactors
+xcd0   vb0   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcd1   vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcd2   vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcd3   vb3   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -32,6 +34,16 @@ xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * lie 0.18 V apart on vctrl. At 2.4 GHz a slice turns about 0.4 V below its
 * tap, 0.1 V lower than at low frequency, because of the well resistance.
 * Coupling caps are 3.8 pF, 3 to 4x a slice at its largest.
+* The staircase moves about 0.15 V down at ss_hot and 0.2 V up at ff_cold
+* against tt, so it runs from a tap at 0.3 vdd to vdd to keep the lock
+* window inside it, and the top slice is doubled because no tap can sit
+* above vdd.
+xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
+xvb0   gb0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
+xra0   ga0   vb0   vss   sky130_fd_pr__res_high_po w=0.35 l=9
+xrb0   gb0   vb0   vss   sky130_fd_pr__res_high_po w=0.35 l=9
 xca1   s1    ga1   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb1   s2    gb1   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva1   ga1   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
@@ -71,13 +83,13 @@ xra6   ga6   vb6   vss   sky130_fd_pr__res_high_po w=0.35 l=9
 xrb6   gb6   vb6   vss   sky130_fd_pr__res_high_po w=0.35 l=9
 xca7   s1    ga7   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb7   s2    gb7   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-xva7   ga7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=18
-xvb7   gb7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=18
+xva7   ga7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=34
+xvb7   gb7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=34
 xra7   ga7   vdd   vss   sky130_fd_pr__res_high_po w=0.35 l=9
 xrb7   gb7   vdd   vss   sky130_fd_pr__res_high_po w=0.35 l=9
 
-* fixed secondary capacitance, sets band 0
-xcfix  s1    s2    sky130_fd_pr__cap_mim_m3_1 w=84.6 l=84.6
+* fixed secondary capacitance, sets band 0, trimmed 0.2 pF for slice 0
+xcfix  s1    s2    sky130_fd_pr__cap_mim_m3_1 w=84.0 l=84.0
 
 * Binary bank, one switch a bit between the two cap halves. The switches
 * give the bank a Q near 80 at 2.44 GHz, margin over 30 for ss_hot. The
@@ -112,6 +124,8 @@ xrbb4  nb4   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=17
 cw_s1    s1    vss   20f
 cw_s2    s2    vss   20f
 cw_vctrl vctrl vss   10f
+cw_ga0   ga0   vss   2f
+cw_gb0   gb0   vss   2f
 cw_ga1   ga1   vss   2f
 cw_gb1   gb1   vss   2f
 cw_ga2   ga2   vss   2f
