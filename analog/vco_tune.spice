@@ -33,11 +33,11 @@ xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * secondary, each gate biased from its own tap, so the slices' transitions
 * lie 0.18 V apart on vctrl. At 2.4 GHz a slice turns about 0.4 V below its
 * tap, 0.1 V lower than at low frequency, because of the well resistance.
-* Coupling caps are 3.8 pF, 3 to 4x a slice at its largest.
-* The staircase moves about 0.15 V down at ss_hot and 0.2 V up at ff_cold
-* against tt, so it runs from a tap at 0.3 vdd to vdd to keep the lock
-* window inside it, and the top slice is doubled because no tap can sit
-* above vdd.
+* Coupling caps are 3.8 pF, 3 to 4x an 11-unit slice at its largest.
+* The staircase sits about 0.15 V lower at ss_hot and 0.2 V higher at
+* ff_cold than at tt (AC sweep of the secondary at 2.4 GHz, schematic), so
+* it starts from a tap at 0.3 vdd, and the top slice is three times the
+* others because no tap can sit above vdd.
 xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
