@@ -46,7 +46,7 @@ destroy all
 set ratioset = 24.41
 set sep = "_at_"
 
-foreach cv 4p 11p
+foreach cv 4p 11p 16p
   alter cvar = $cv
   ac dec 200 1k 1g
 
