@@ -13,19 +13,20 @@
 * Icp*R1 follows neither the sheet nor the head resistance
 xr1a    in    r1m   vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
 xr1b    r1m   c1    vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
-* 300 pF, fifteen times the varactor's 11 pF at most and sixty times C2,
-* for at least 57 deg with C1 10 % low
+* 300 pF, twenty times the varactor's largest load on vctrl, for at least
+* 54 deg by hand over every spread at once with C1 10 % low
 xc1     c1    vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=167
 
 *------------------------------------------------------------------------------
 * C2, R3 and C3
 *------------------------------------------------------------------------------
-* 5 pF holds the pump node near 0.17 V above lock during the offset pulse
+* 5 pF keeps the pump node's rise in the offset pulse near 0.12 V
+* (pfd_cp_gain at tt, schematic)
 xc2     in    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 200 ohm, the widest head of the kit's res_high_po, because a 1.41 um head
+* 200 ohm on the widest res_high_po, because the head of a 1.41 um segment
 * alone is 220 ohm
 xr3     in    vctrl vss  sky130_fd_pr__res_high_po w=5.73 l=2.23
-* the varactor's 4 to 11 pF completes C3
+* the varactor's 4.5 to 15.4 pF completes C3
 xc3     vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 *------------------------------------------------------------------------------
