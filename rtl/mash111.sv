@@ -110,8 +110,11 @@ module mash111 (
     end
 
     // Step on the falling edge of clk_div
-    // qerr is taken from the error before this step's y is added, so it
-    // describes the divider edge at which this step's ratio is loaded.
+    // The step after divider edge k sends the ratio that the counter loads at
+    // edge k+1, and a qerr equal to round(64 * e(k+1)), the time error of edge
+    // k+1 in VCO periods, so qerr is the error before this step's y is added.
+    // It changes as window k closes, and the DAC latches it while win is low,
+    // so the window that edge k+1 opens carries the error of edge k+1.
     always_ff @(negedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             acc1      <= 24'd1;     // odd start dithers the LSB

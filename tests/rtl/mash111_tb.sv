@@ -237,56 +237,72 @@ module mash111_tb;
     endtask
 
     // =========================================================================
-    // Alignment against a counter model
+    // Alignment against a model of the counter and the DAC latch
     // =========================================================================
-    // The counter loads ndiv at terminal count and holds divout high for
-    // 8 VCO periods. The time error of divider edge n against the ideal ratio,
-    // in 1/64 VCO period, must differ from the qerr seen during the window
-    // after edge n by a constant (within rounding). Edge 0 comes before the
-    // first step and carries the reset qerr, so it is left out.
+    // The counter loads ndiv at terminal count, which is the divider edge, and
+    // holds divout and win high for 8 VCO periods. The DAC latch follows qerr
+    // while win is low. The code latched for the window of edge n must equal
+    // round(64 * e(n)), with e(n) the time error of edge n in VCO periods
+    // counted from edge 1, the first edge that a step's ratio can move.
+    // +misalign expects the error of edge n + 1 and must fail.
     task automatic test_alignment(input int k, input int edges);
         localparam int WINDOW = 8;
-        int         remaining, high_left, edge_index, unstable;
-        longint     period_count, first_edge;
-        real        fraction, offset, offset_low, offset_high;
-        logic [8:0] qerr_open;
-        fraction     = real'(channel_frac(k)) / 16777216.0;
-        offset_low   = 1.0e9;
-        offset_high  = -1.0e9;
-        unstable     = 0;
-        remaining    = 5;
-        high_left    = 0;
-        period_count = 0;
-        first_edge   = 0;
-        edge_index   = 0;
-        qerr_open    = '0;
+        int         remaining, high_left, edge_index, moved, wrong, shift, expected;
+        longint     tick;
+        longint     edge_tick [];
+        int         code [];
+        real        fraction, error;
+        logic [8:0] latched, qerr_open;
+        string      first;
+        fraction   = real'(channel_frac(k)) / 16777216.0;
+        shift      = $test$plusargs("misalign") ? 1 : 0;
+        edge_tick  = new[edges + 2];
+        code       = new[edges + 2];
+        moved      = 0;
+        wrong      = 0;
+        remaining  = 5;
+        high_left  = 0;
+        tick       = 0;
+        edge_index = 0;
+        first      = "";
         restart(channel_frac(k));
-        while (edge_index < edges) begin
-            #1 period_count++;
+        latched    = qerr;
+        qerr_open  = qerr;
+        while (edge_index < edges + 2) begin
+            #1 tick++;
 
             if (high_left > 0) begin
-                if (qerr !== qerr_open) unstable++;
+                if (qerr !== qerr_open) moved++;
                 high_left--;
                 if (high_left == 0) clk_div = 1'b0;
             end
 
+            if (!clk_div) latched = qerr;
+
             remaining--;
             if (remaining == 0) begin
-                remaining = int'(ndiv);
-                clk_div   = 1'b1;
-                high_left = WINDOW;
-                qerr_open = qerr;
-                if (edge_index == 0) first_edge = period_count;
-                offset = 64.0 * (real'(period_count - first_edge) - edge_index * (24.0 + fraction))
-                       - real'(int'($signed(qerr_open)));
-                if (edge_index > 0 && offset < offset_low)  offset_low  = offset;
-                if (edge_index > 0 && offset > offset_high) offset_high = offset;
+                remaining             = int'(ndiv);
+                clk_div               = 1'b1;
+                high_left             = WINDOW;
+                qerr_open             = qerr;
+                edge_tick[edge_index] = tick;
+                code[edge_index]      = int'($signed(latched));
                 edge_index++;
             end
         end
         #1 clk_div = 1'b0;
-        report($sformatf("alignment_k%0d", k), offset_high - offset_low < 1.0 && unstable == 0,
-               $sformatf("offset spread %g, %0d unstable windows", offset_high - offset_low, unstable));
+
+        for (int n = 1; n <= edges; n++) begin
+            error    = real'(edge_tick[n + shift] - edge_tick[1]) - (n + shift - 1) * (24.0 + fraction);
+            expected = round_64(error);
+            if (code[n] != expected) begin
+                if (wrong == 0)
+                    first = $sformatf("edge %0d: code %0d, expected %0d", n, code[n], expected);
+                wrong++;
+            end
+        end
+        report($sformatf("alignment_k%0d", k), wrong == 0 && moved == 0,
+               $sformatf("%0d windows wrong, %0d with qerr moving. %s", wrong, moved, first));
     endtask
 
     // =========================================================================
