@@ -42,16 +42,16 @@ cout    out   0     0.2p
 * code and window through kit drivers
 *------------------------------------------------------------------------------
 * codes +100, -100, +1, -1, 0, +255 and -256 hold for three windows each and
-* change 0.3 ns after a window
-vq0   sq0   0     pwl(0.000n 0 73.580n 0 73.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq1   sq1   0     pwl(0.000n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq2   sq2   0     pwl(0.000n {vdd} 73.580n {vdd} 73.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq3   sq3   0     pwl(0.000n 0 43.580n 0 43.620n {vdd} 73.580n {vdd} 73.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq4   sq4   0     pwl(0.000n 0 43.580n 0 43.620n {vdd} 73.580n {vdd} 73.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq5   sq5   0     pwl(0.000n {vdd} 43.580n {vdd} 43.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq6   sq6   0     pwl(0.000n {vdd} 43.580n {vdd} 43.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq7   sq7   0     pwl(0.000n 0 43.580n 0 43.620n {vdd} 73.580n {vdd} 73.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 163.580n 0 163.620n {vdd} 193.580n {vdd} 193.620n 0)
-vq8   sq8   0     pwl(0.000n 0 43.580n 0 43.620n {vdd} 73.580n {vdd} 73.620n 0 103.580n 0 103.620n {vdd} 133.580n {vdd} 133.620n 0 193.580n 0 193.620n {vdd})
+* change in the middle of the third, which must keep the code it opened with
+vq0   sq0   0     pwl(0.000n 0 71.580n 0 71.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq1   sq1   0     pwl(0.000n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq2   sq2   0     pwl(0.000n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq3   sq3   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq4   sq4   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq5   sq5   0     pwl(0.000n {vdd} 41.580n {vdd} 41.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq6   sq6   0     pwl(0.000n {vdd} 41.580n {vdd} 41.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq7   sq7   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
+vq8   sq8   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 191.580n 0 191.620n {vdd})
 vwin    swin  0     pwl(0 0 19.98n 0 20.02n {vdd} 23.26n {vdd} 23.30n 0 29.98n 0 30.02n {vdd} 33.26n {vdd} 33.30n 0 39.98n 0 40.02n {vdd} 43.26n {vdd} 43.30n 0 49.98n 0 50.02n {vdd} 53.26n {vdd} 53.30n 0 59.98n 0 60.02n {vdd} 63.26n {vdd} 63.30n 0 69.98n 0 70.02n {vdd} 73.26n {vdd} 73.30n 0 79.98n 0 80.02n {vdd} 83.26n {vdd} 83.30n 0 89.98n 0 90.02n {vdd} 93.26n {vdd} 93.30n 0 99.98n 0 100.02n {vdd} 103.26n {vdd} 103.30n 0 109.98n 0 110.02n {vdd} 113.26n {vdd} 113.30n 0 119.98n 0 120.02n {vdd} 123.26n {vdd} 123.30n 0 129.98n 0 130.02n {vdd} 133.26n {vdd} 133.30n 0 139.98n 0 140.02n {vdd} 143.26n {vdd} 143.30n 0 149.98n 0 150.02n {vdd} 153.26n {vdd} 153.30n 0 159.98n 0 160.02n {vdd} 163.26n {vdd} 163.30n 0 169.98n 0 170.02n {vdd} 173.26n {vdd} 173.30n 0 179.98n 0 180.02n {vdd} 183.26n {vdd} 183.30n 0 189.98n 0 190.02n {vdd} 193.26n {vdd} 193.30n 0 199.98n 0 200.02n {vdd} 203.26n {vdd} 203.30n 0 209.98n 0 210.02n {vdd} 213.26n {vdd} 213.30n 0 219.98n 0 220.02n {vdd} 223.26n {vdd} 223.30n 0)
 xdq0    sq0   q0    vdd 0  drive
 xdq1    sq1   q1    vdd 0  drive
@@ -72,6 +72,7 @@ set num_threads=1
 tran 5p 230n 0 10p
 
 * charge of one settled window for each code
+meas tran q_p100_held integ i(vhold) from=28n to=36n
 meas tran q_p100 integ i(vhold) from=38n  to=46n
 meas tran q_m100 integ i(vhold) from=68n  to=76n
 meas tran q_p1   integ i(vhold) from=98n  to=106n
@@ -84,9 +85,10 @@ meas tran i_dac  avg i(vdac)    from=20n  to=230n
 meas tran t_win  trig v(win) val=0.9 rise=3 targ v(win) val=0.9 fall=3
 
 let q_lsb = (q_m100 - q_p100) / 200
-let icp = 20 * i_ib
+let icp = 50 * i_ib
 let q_ideal = icp * tvco / 64
 let dac_gain_ratio = q_lsb / q_ideal
+let code_hold_lsb = abs(q_p100 - q_p100_held) / abs(q_lsb)
 let q_lsb_fc = q_lsb * 1e15
 let q_ideal_fc = q_ideal * 1e15
 let q_code_p100_fc = q_p100 * 1e15
@@ -101,7 +103,7 @@ let win_ns = t_win * 1e9
 let dac_power_mw = -i_dac * vsupply * 1e3
 print dac_gain_ratio q_lsb_fc q_ideal_fc icp_ua win_ns
 print q_code_p100_fc q_code_m100_fc q_code_p1_fc q_code_m1_fc q_offset_fc
-print q_code_p255_fc q_code_m256_fc dac_power_mw
+print q_code_p255_fc q_code_m256_fc code_hold_lsb dac_power_mw
 if (q_p100 < 0)
   echo "sink_code_sign = 1"
 else
