@@ -175,6 +175,9 @@ xm127 swallow     tc          sw_d1       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 xm128 sw_d1       n0_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * modulus control
+* mc is high in the second-to-last period, and the prescaler stretches the
+* last one, so the swallowed cycle ends at the divider edge and the DAC window
+* after it holds exactly 8 VCO periods.
 xm129 mc_b        pre_tc      mc_d1       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm130 mc_d1       swallow     vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm131 mc_b        pre_tc      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,7 +242,7 @@ xm176 window_b    window      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.3 l=0
 *------------------------------
 xm177 divout      window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PFD input and modulator clock
 xm178 divout      window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm179 win         window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 fF of DAC switches
+xm179 win         window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ DAC window switches and latches
 xm180 win         window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------
