@@ -84,6 +84,8 @@ let window_fast   = vector(8)
 let swallow_first = 99
 let swallow_last  = -99
 let mc_delay_max  = 0
+let win_vco_min   = 99
+let win_vco_max   = 0
 let tv   = 0
 let vh   = 0
 let tmax = 0
@@ -193,7 +195,14 @@ foreach fghz 2.44 3.0
   let k = 1
   while k < nedge
     let measured[k] = floor((dr[k] - dr[k-1])/tv + 0.5)
-    let window[k]   = floor((wf[k-1] - wr[k-1])/tv + 0.5)
+    let width       = (wf[k-1] - wr[k-1])/tv
+    let window[k]   = floor(width + 0.5)
+    if width < win_vco_min
+      let win_vco_min = width
+    end
+    if width > win_vco_max
+      let win_vco_max = width
+    end
     if measured[k] <> ratio[k]
       let bad = ratio[k]
       let got = measured[k]
@@ -311,6 +320,8 @@ let mc_delay_max_ns = 1e9*mc_delay_max
 let mc_margin_ns = 0.6 - mc_delay_max_ns
 echo "mc_delay_max_ns = $&mc_delay_max_ns"
 echo "mc_margin_ns = $&mc_margin_ns"
+echo "win_vco_min = $&win_vco_min"
+echo "win_vco_max = $&win_vco_max"
 echo "swallow_slot_first = $&swallow_first"
 echo "swallow_slot_last = $&swallow_last"
 .endc
