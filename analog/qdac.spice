@@ -192,8 +192,7 @@ cw_nb    nb     vss    20f
 cw_nr    nr     vss    5f
 cw_pb    pb     vss    5f
 cw_ps    ps     vss    5f
-cw_win   win    vss    3f
-cw_wind  win    vss    10f
+cw_win   win    vss    10f
 cw_winb  winb   vss    10f
 cw_u8    u8     vss    2f
 cw_enb   enb    vss    2f
