@@ -85,6 +85,7 @@ meas tran i_dac  avg i(vdac)    from=20n  to=230n
 meas tran t_win  trig v(win) val=0.9 rise=3 targ v(win) val=0.9 fall=3
 
 let q_lsb = (q_m100 - q_p100) / 200
+* the pump takes the twin share of ib_cp and mirrors it 50 times
 let icp = 50 * i_ib
 let q_ideal = icp * tvco / 64
 let dac_gain_ratio = q_lsb / q_ideal
