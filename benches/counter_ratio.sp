@@ -72,24 +72,24 @@ set num_threads=1
 *------------------------------------------------------------------------------
 * Ratios and kept results
 *------------------------------------------------------------------------------
-* ratio[0] is the wake period, ratio[k] the period after divider edge k-1
+* ratio[0] is the wake period, ratio[k] the period after divider edge k-1.
+* Vectors that outlive a run are made before the first tran, because each
+* run's own plot hides what the previous one made.
 let ratio = vector(19)
 compose ratio values 21 21 21 22 22 23 23 24 24 25 25 26 26 27 27 28 28 26 21
-let nedge   = 19
-let fails   = 0
-let errors  = 0
-let errors_fast   = 0
+let nedge          = 19
+let errors         = 0
+let errors_fast    = 0
 let errors_nominal = 0
-let window_fast   = vector(8)
-let swallow_first = 99
-let swallow_last  = -99
-let mc_delay_max  = 0
-let win_vco_min   = 99
-let win_vco_max   = 0
-let tv   = 0
-let vh   = 0
-let tmax = 0
-let tstop = 0
+let swallow_first  = 99
+let swallow_last   = -99
+let mc_delay_max   = 0
+let win_vco_min    = 99
+let win_vco_max    = 0
+let tv             = 0
+let vh             = 0
+let tmax           = 0
+let tstop          = 0
 
 foreach fghz 2.44 3.0
   let tv    = 1/($fghz*1e9)
