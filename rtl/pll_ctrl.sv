@@ -1,0 +1,214 @@
+// -----------------------------------------------------------------------------
+// pll_ctrl.sv   Control logic of the PLL
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// Clock crossings
+//   commit, clk_ref to clk_div       four-phase request and acknowledge (regs)
+//   divider count, clk_div to clk_ref  Gray code, read while stopped (div_count)
+//   lock gate, clk_ref to clk_div    two flops, launched on the falling edge (lock_detect)
+//   lock count, clk_div to clk_ref   held while the gate is low, two flops (lock_detect)
+//   rst_n                            asserted at once, released per domain (reset_sync)
+module pll_ctrl (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       clk_div,
+
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+
+    output logic [4:0] band,
+    output logic [4:0] ndiv,
+    output logic [8:0] qerr,
+    output logic       vco_en,
+    output logic       div_en,
+    output logic       cp_en,
+    output logic       park,
+    output logic       lock
+);
+
+    logic        rst_ref_n, rst_div_n;
+
+    logic        run, standby_request, override_enable, commit_pulse, applied;
+    logic        search_needed, search_complete;
+    logic [4:0]  band_override;
+    logic [7:0]  search_tuning;
+    logic [4:0]  nint_div;
+    logic [23:0] frac_div;
+
+    logic        search_enable, search_div_en, search_done, search_fail, searching;
+    logic [4:0]  search_band;
+    logic [11:0] div_count;
+
+    logic        standby_enable, standby_vco_en, standby_div_en, standby_cp_en;
+    logic        asleep, awake;
+
+    logic        lock_enable, lock_detected, loss, failed;
+    logic        seq_vco_en, seq_div_en, seq_cp_en, seq_park;
+    logic [4:0]  band_next;
+
+    // =========================================================================
+    // Resets
+    // =========================================================================
+    reset_sync u_reset_ref (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+    reset_sync u_reset_div (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
+
+    // =========================================================================
+    // Registers
+    // =========================================================================
+    regs u_regs (
+        .clk_ref         (clk_ref),
+        .rst_ref_n       (rst_ref_n),
+        .clk_div         (clk_div),
+        .rst_div_n       (rst_div_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_we          (reg_we),
+        .reg_rdata       (reg_rdata),
+        .run             (run),
+        .standby_request (standby_request),
+        .override_enable (override_enable),
+        .band_override   (band_override),
+        .search_tuning   (search_tuning),
+        .commit_pulse    (commit_pulse),
+        .applied         (applied),
+        .search_needed   (search_needed),
+        .search_complete (search_complete),
+        .lock            (lock),
+        .loss            (loss),
+        .search_fail     (failed),
+        .searching       (searching),
+        .asleep          (asleep),
+        .band            (band),
+        .nint_div        (nint_div),
+        .frac_div        (frac_div)
+    );
+
+    // =========================================================================
+    // Sequencer
+    // =========================================================================
+    seq u_seq (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_ref_n),
+        .run             (run),
+        .standby_request (standby_request),
+        .override_enable (override_enable),
+        .commit_pulse    (commit_pulse),
+        .search_needed   (search_needed),
+        .search_enable   (search_enable),
+        .search_div_en   (search_div_en),
+        .search_done     (search_done),
+        .search_fail     (search_fail),
+        .search_complete (search_complete),
+        .standby_enable  (standby_enable),
+        .standby_vco_en  (standby_vco_en),
+        .standby_div_en  (standby_div_en),
+        .standby_cp_en   (standby_cp_en),
+        .awake           (awake),
+        .lock_enable     (lock_enable),
+        .failed          (failed),
+        .vco_en          (seq_vco_en),
+        .div_en          (seq_div_en),
+        .cp_en           (seq_cp_en),
+        .park            (seq_park)
+    );
+
+    // =========================================================================
+    // Band search
+    // =========================================================================
+    div_count u_div_count (
+        .clk_div   (clk_div),
+        .rst_div_n (rst_div_n),
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .count     (div_count)
+    );
+
+    band_search u_band_search (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_ref_n),
+        .enable    (search_enable),
+        .tuning    (search_tuning),
+        .applied   (applied),
+        .div_count (div_count),
+        .band      (search_band),
+        .div_en    (search_div_en),
+        .searching (searching),
+        .done      (search_done),
+        .fail      (search_fail)
+    );
+
+    // =========================================================================
+    // Standby
+    // =========================================================================
+    standby u_standby (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_ref_n),
+        .enable  (standby_enable),
+        .request (standby_request),
+        .asleep  (asleep),
+        .vco_en  (standby_vco_en),
+        .div_en  (standby_div_en),
+        .cp_en   (standby_cp_en),
+        .awake   (awake)
+    );
+
+    // =========================================================================
+    // Lock detector
+    // =========================================================================
+    lock_detect u_lock_detect (
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .clk_div   (clk_div),
+        .rst_div_n (rst_div_n),
+        .enable    (lock_enable),
+        .lock      (lock_detected),
+        .loss      (loss)
+    );
+
+    // =========================================================================
+    // Modulator
+    // =========================================================================
+    // clamp and qerr_sat are not used by the control logic.
+    /* verilator lint_off PINCONNECTEMPTY */
+    mash111 u_mash111 (
+        .clk_div  (clk_div),
+        .rst_n    (rst_div_n),
+        .en       (1'b1),
+        .nint     (nint_div),
+        .frac     (frac_div),
+        .ndiv     (ndiv),
+        .qerr     (qerr),
+        .clamp    (),
+        .qerr_sat ()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    // =========================================================================
+    // Outputs to the analog blocks
+    // =========================================================================
+    // Every enable leaves a flop on the rising clk_ref edge, so div_en is
+    // released on a reference edge and nothing glitches into the analog.
+    assign band_next = override_enable ? band_override : search_band;
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            band   <= 5'd16;
+            vco_en <= 1'b0;
+            div_en <= 1'b0;
+            cp_en  <= 1'b0;
+            park   <= 1'b1;
+            lock   <= 1'b0;
+        end else begin
+            band   <= band_next;
+            vco_en <= seq_vco_en;
+            div_en <= seq_div_en;
+            cp_en  <= seq_cp_en;
+            park   <= seq_park;
+            lock   <= lock_detected;
+        end
+    end
+
+endmodule

@@ -1,0 +1,196 @@
+// -----------------------------------------------------------------------------
+// regs.sv   Register file, channel commit and status
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module regs (
+    input  logic        clk_ref,
+    input  logic        rst_ref_n,
+    input  logic        clk_div,
+    input  logic        rst_div_n,
+
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_we,
+    output logic [7:0]  reg_rdata,
+
+    output logic        run,
+    output logic        standby_request,
+    output logic        override_enable,
+    output logic [4:0]  band_override,
+    output logic [7:0]  search_tuning,
+    output logic        commit_pulse,
+    output logic        applied,
+    output logic        search_needed,
+    input  logic        search_complete,
+
+    input  logic        lock,
+    input  logic        loss,
+    input  logic        search_fail,
+    input  logic        searching,
+    input  logic        asleep,
+    input  logic [4:0]  band,
+
+    output logic [4:0]  nint_div,
+    output logic [23:0] frac_div
+);
+
+    // =========================================================================
+    // Map
+    // =========================================================================
+    localparam logic [3:0] ADDR_CTRL     = 4'd0;
+    localparam logic [3:0] ADDR_NINT     = 4'd1;
+    localparam logic [3:0] ADDR_FRAC0    = 4'd2;
+    localparam logic [3:0] ADDR_FRAC1    = 4'd3;
+    localparam logic [3:0] ADDR_FRAC2    = 4'd4;
+    localparam logic [3:0] ADDR_COMMIT   = 4'd5;
+    localparam logic [3:0] ADDR_BAND_OVR = 4'd6;
+    localparam logic [3:0] ADDR_SEARCH   = 4'd7;
+    localparam logic [3:0] ADDR_STATUS   = 4'd8;
+    localparam logic [3:0] ADDR_BAND     = 4'd9;
+
+    localparam logic [4:0] NINT_RESET    = 5'd24;
+    localparam logic [7:0] SEARCH_RESET  = 8'h64;
+
+    logic [4:0]  nint_shadow, nint_commit, nint_hold;
+    logic [23:0] frac_shadow, frac_commit, frac_hold;
+    logic        lost;
+    logic        pending, request, acknowledge, acknowledge_ref, request_div;
+    logic        busy;
+
+    // =========================================================================
+    // Bus writes
+    // =========================================================================
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            run             <= 1'b0;
+            standby_request <= 1'b0;
+            override_enable <= 1'b0;
+            nint_shadow     <= NINT_RESET;
+            frac_shadow     <= '0;
+            band_override   <= '0;
+            search_tuning   <= SEARCH_RESET;
+            commit_pulse    <= 1'b0;
+        end else begin
+            commit_pulse <= 1'b0;
+            if (reg_we) begin
+                case (reg_addr)
+                    ADDR_CTRL:     {override_enable, standby_request, run} <= reg_wdata[2:0];
+                    ADDR_NINT:     nint_shadow         <= reg_wdata[4:0];
+                    ADDR_FRAC0:    frac_shadow[7:0]    <= reg_wdata;
+                    ADDR_FRAC1:    frac_shadow[15:8]   <= reg_wdata;
+                    ADDR_FRAC2:    frac_shadow[23:16]  <= reg_wdata;
+                    ADDR_COMMIT:   commit_pulse        <= 1'b1;
+                    ADDR_BAND_OVR: band_override       <= reg_wdata[4:0];
+                    ADDR_SEARCH:   search_tuning       <= reg_wdata;
+                    default:       ;
+                endcase
+            end
+        end
+    end
+
+    // =========================================================================
+    // Commit and handshake into clk_div
+    // =========================================================================
+    // A commit is copied at once, then sent with a four-phase request and
+    // acknowledge. clk_div stops in standby and before the first start, so a
+    // commit can wait here for any time; a second one overwrites the copy and
+    // is sent after the transfer in progress.
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            nint_commit <= NINT_RESET;
+            frac_commit <= '0;
+            nint_hold   <= NINT_RESET;
+            frac_hold   <= '0;
+            pending     <= 1'b0;
+            request     <= 1'b0;
+        end else begin
+            if (commit_pulse) begin
+                nint_commit <= nint_shadow;
+                frac_commit <= frac_shadow;
+                pending     <= 1'b1;
+            end else if (pending && !request && !acknowledge_ref) begin
+                nint_hold <= nint_commit;
+                frac_hold <= frac_commit;
+                pending   <= 1'b0;
+                request   <= 1'b1;
+            end
+
+            if (request && acknowledge_ref)
+                request <= 1'b0;
+        end
+    end
+
+    sync2 u_sync_request (
+        .clk   (clk_div),
+        .rst_n (rst_div_n),
+        .d     (request),
+        .q     (request_div)
+    );
+
+    // hold is stable for as long as request is high
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) begin
+            acknowledge <= 1'b0;
+            nint_div    <= NINT_RESET;
+            frac_div    <= '0;
+        end else begin
+            acknowledge <= request_div;
+            if (request_div && !acknowledge) begin
+                nint_div <= nint_hold;
+                frac_div <= frac_hold;
+            end
+        end
+    end
+
+    sync2 u_sync_acknowledge (
+        .clk   (clk_ref),
+        .rst_n (rst_ref_n),
+        .d     (acknowledge),
+        .q     (acknowledge_ref)
+    );
+
+    assign busy    = pending | request | acknowledge_ref;
+    assign applied = !busy;
+
+    // =========================================================================
+    // Status flags
+    // =========================================================================
+    // The search-needed flag starts set, so the first start always searches.
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            search_needed <= 1'b1;
+            lost          <= 1'b0;
+        end else begin
+            if (commit_pulse)
+                search_needed <= 1'b1;
+            else if (search_complete)
+                search_needed <= 1'b0;
+
+            if (commit_pulse || !run)
+                lost <= 1'b0;
+            else if (loss)
+                lost <= 1'b1;
+        end
+    end
+
+    // =========================================================================
+    // Bus reads
+    // =========================================================================
+    always_comb begin
+        case (reg_addr)
+            ADDR_CTRL:     reg_rdata = {5'd0, override_enable, standby_request, run};
+            ADDR_NINT:     reg_rdata = {3'd0, nint_shadow};
+            ADDR_FRAC0:    reg_rdata = frac_shadow[7:0];
+            ADDR_FRAC1:    reg_rdata = frac_shadow[15:8];
+            ADDR_FRAC2:    reg_rdata = frac_shadow[23:16];
+            ADDR_BAND_OVR: reg_rdata = {3'd0, band_override};
+            ADDR_SEARCH:   reg_rdata = search_tuning;
+            ADDR_STATUS:   reg_rdata = {1'b0, search_needed, asleep, searching, busy,
+                                        search_fail, lost, lock};
+            ADDR_BAND:     reg_rdata = {3'd0, band};
+            default:       reg_rdata = 8'd0;
+        endcase
+    end
+
+endmodule

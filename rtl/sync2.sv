@@ -1,0 +1,28 @@
+// -----------------------------------------------------------------------------
+// sync2.sv   Two-flop synchroniser
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sync2 #(
+    parameter int          WIDTH = 1,
+    parameter logic [WIDTH-1:0] RESET = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= RESET;
+            q    <= RESET;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
+
+endmodule
