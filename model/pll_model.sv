@@ -1,0 +1,66 @@
+// -----------------------------------------------------------------------------
+// pll_model.sv   pll_ctrl closed around the analog models
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module pll_model (
+    input  logic       rst_n,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic       lock,
+    output logic       clk_ref
+);
+
+    logic [4:0] band, ndiv;
+    logic [8:0] qerr;
+    logic       vco_en, div_en, cp_en, park;
+    logic       clk_div;
+
+    // Analog values for benches
+    real vctrl;           // V
+    real fvco;            // Hz
+    real time_error;      // s, divout edge less the nearest rising clk_ref edge
+
+    pll_ctrl u_ctrl (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .clk_div   (clk_div),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .ndiv      (ndiv),
+        .qerr      (qerr),
+        .vco_en    (vco_en),
+        .div_en    (div_en),
+        .cp_en     (cp_en),
+        .park      (park),
+        .lock      (lock)
+    );
+
+    pll_analog u_analog (
+        .band       (band),
+        .ndiv       (ndiv),
+        .qerr       (qerr),
+        .vco_en     (vco_en),
+        .div_en     (div_en),
+        .cp_en      (cp_en),
+        .park       (park),
+        .clk_ref    (clk_ref),
+        .divout     (clk_div),
+        .vctrl      (vctrl),
+        .fvco       (fvco),
+        .time_error (time_error)
+    );
+
+    // =========================================================================
+    // Checks
+    // =========================================================================
+    always @(posedge clk_ref)
+        if (lock && u_ctrl.failed)
+            $error("pll_model: lock asserted while the band search has failed");
+
+endmodule
