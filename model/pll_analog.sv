@@ -278,6 +278,7 @@ module pll_analog (
     int     dac_code;
     bit     dac_on;
     int     ratio;
+    int     cycle_ratio;         // ratio of the cycle that ends at the last divout edge
     real    ref_phase;           // VCO cycles at the last rising clk_ref edge
     longint ref_rise_time;
 
@@ -344,8 +345,7 @@ module pll_analog (
     // C1 dVc1/dt = (Vp - Vc1)/R1 - park (Vc1 - vmid)/Rpark
     // Cv dVctrl/dt = (Vp - Vctrl)/R3 - park (Vctrl - vmid)/Rpark, Cv = C3 + cvar(vctrl)
     // One theta-method step of h seconds: 0.5 is the trapezoidal rule, 1.0
-    // backward Euler. Cv and the pump's compliance are taken at the start of
-    // the step.
+    // backward Euler. The pump's compliance is taken at the start of the step.
     function automatic void filter_step(real h, real theta, real cv);
         real g1, g3, gp;
         real ra, rb, rc;
@@ -377,12 +377,20 @@ module pll_analog (
         return vco_running ? band_frequency(int'(band_now), v_ctrl) : 0.0;
     endfunction
 
-    // Advance the loop by h fs; the phase follows the trapezoidal rule
+    // Advance the loop by h fs; the phase follows the trapezoidal rule.
+    // Cv is taken at the step's midpoint, extrapolated from the last step's
+    // slope: with Cv linear in vctrl that conserves the varactor's charge,
+    // where Cv at the start of the step gave a first-order error in phase.
+    real ctrl_slope;
+
     function automatic void advance_step(longint h_fs, real theta);
-        real h, f_start;
-        h = real'(h_fs) * FS;
-        f_start = frequency_now();
-        filter_step(h, theta, c3 + varactor_load(int'(band_now), v_ctrl));
+        real h, f_start, v_start, v_middle;
+        h        = real'(h_fs) * FS;
+        f_start  = frequency_now();
+        v_start  = v_ctrl;
+        v_middle = v_ctrl + 0.5 * ctrl_slope * h;
+        filter_step(h, theta, c3 + varactor_load(int'(band_now), v_middle));
+        ctrl_slope = (v_ctrl - v_start) / h;
         vco_cycles += 0.5 * h * (f_start + frequency_now());
     endfunction
 
@@ -508,12 +516,14 @@ module pll_analog (
     endfunction
 
     function automatic void terminal_count();
+        int previous = ratio;
         ratio = int'(ndiv);
         if (ratio < 21 || ratio > 28)
             $error("pll_analog: ratio %0d loaded, outside 21 to 28", ratio);
         if (first_load) begin
             first_load = 1'b0;
         end else begin
+            cycle_ratio       = previous;
             window_open       = 1'b1;
             close_phase       = tc_phase + dac_window;
             divout_rise_exact = crossing_time + div_delay / FS;
@@ -642,6 +652,7 @@ module pll_analog (
         v_pump         = vmid;
         v_c1           = vmid;
         v_ctrl         = vmid;
+        ctrl_slope     = 0.0;
         vco_en_now     = 1'b0;
         div_en_now     = 1'b0;
         cp_en_now      = 1'b0;

@@ -98,8 +98,8 @@ module pll_bench;
 
     always @(posedge dut.clk_div)
         if (logging)
-            $fdisplay(log_file, "D %.15e %.15e %.9f", $realtime * 1.0e-9,
-                      dut.time_error, dut.vctrl);
+            $fdisplay(log_file, "D %.15e %.15e %.9f %0d %0d", $realtime * 1.0e-9,
+                      dut.time_error, dut.vctrl, dut.u_analog.dac_code, dut.u_analog.cycle_ratio);
 
     // Control outputs, with +verbose
     bit verbose;
@@ -143,7 +143,6 @@ module pll_bench;
         if (log_file == 0) $fatal(1, "pll_bench: cannot write %s", log_path);
         $fdisplay(log_file, "S scenario %s", scenario);
         $fdisplay(log_file, "S channel %0d", channel);
-        $fdisplay(log_file, "S fref %.9e", dut.u_analog.fref);
 
         // rst_n starts high so that its fall is an edge for every flop
         logging   = 1'b0;
@@ -153,6 +152,7 @@ module pll_bench;
         reg_we    = 1'b0;
         #1;
         rst_n = 1'b0;
+        $fdisplay(log_file, "S fref %.9e", dut.u_analog.fref);
         wait_cycles(4);
         rst_n = 1'b1;
         wait_cycles(4);
@@ -207,6 +207,8 @@ module pll_bench;
             default: $fatal(1, "pll_bench: unknown scenario %s", scenario);
         endcase
 
+        // one more cycle, so the last edges are logged before the file closes
+        wait_cycles(1);
         mark_event("end", 0.0);
         $fclose(log_file);
         $finish;

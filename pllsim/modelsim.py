@@ -1,0 +1,306 @@
+# -----------------------------------------------------------------------------
+# modelsim.py   Build and run the loop model under Verilator
+# -----------------------------------------------------------------------------
+import os
+import resource
+import shutil
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "model")
+RTL = os.path.join(ROOT, "rtl")
+BINARY = "pll_bench"
+
+SCENARIOS = ("relock", "floor", "phase_step")
+
+# ten-cycle windows and the relock criterion
+WINDOW_CYCLES = 10
+SETTLED_PPM = 10.0
+TAIL_S = 10e-6
+FLOOR_WINDOWS = 200
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# Build
+# =============================================================================
+def build(folder):
+    """Verilator build of the model and rtl/ into folder; returns the binary's path."""
+    os.makedirs(folder, exist_ok=True)
+    objects = os.path.join(folder, "model_obj")
+    if os.path.exists(objects):
+        shutil.rmtree(objects)
+    command = ["verilator", "--binary", "--timing", "-O3", "-j", "1", "-Wno-fatal",
+               "-y", RTL, "-y", MODEL, os.path.join(MODEL, "pll_bench.sv"),
+               "--top-module", "pll_bench", "--Mdir", objects, "-o", BINARY]
+    log_path = os.path.join(folder, "model_build.log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
+                                    cwd=folder, timeout=1800)
+        except FileNotFoundError:
+            raise ModelError("verilator is not installed")
+        except subprocess.TimeoutExpired:
+            raise ModelError("Verilator build timed out (see %s)" % log_path)
+    binary = os.path.join(objects, BINARY)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise ModelError("Verilator build failed with exit code %d: %s (see %s)"
+                         % (result.returncode, _first_error(log_path), log_path))
+    return binary
+
+
+def _first_error(path):
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if line.startswith("%Error") or "error:" in line:
+                return line.strip()
+    return "no error line"
+
+
+# =============================================================================
+# Run
+# =============================================================================
+def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vctrl0=0.9,
+        step_s=0.0, cycles=200, windows=300, standby_us=1000.0, wake_us=20.0,
+        settle_us=20.0, lock_limit_us=300.0, timeout_s=3600):
+    """Run one scenario of the model and measure it.
+
+    relock: cold lock with band search on channel, standby_us of standby, wake.
+    floor: locked ten-cycle frequency error over windows windows, DAC on or off.
+    phase_step: band override on band, filter preset at vctrl0 and the divider
+    realigned step_s after the next reference edge when the pump comes on,
+    then cycles divider edges.
+    """
+    if scenario not in SCENARIOS:
+        raise ModelError("unknown scenario %r (one of %s)" % (scenario, ", ".join(SCENARIOS)))
+    if not os.path.isfile(binary):
+        raise ModelError("no model binary %s" % binary)
+    if not os.path.isfile(params_path):
+        raise ModelError("no parameter file %s" % params_path)
+    if not 0 <= channel <= 39:
+        raise ModelError("channel %d outside 0 to 39" % channel)
+    if windows < FLOOR_WINDOWS:
+        raise ModelError("the floor needs at least %d windows" % FLOOR_WINDOWS)
+    if not 0 <= band <= 31:
+        raise ModelError("band %d outside 0 to 31" % band)
+    os.makedirs(folder, exist_ok=True)
+
+    period_us = 0.01
+    log_path = os.path.join(folder, "model_%s.log" % scenario)
+    out_path = os.path.join(folder, "model_%s.out" % scenario)
+    # Verilator starts every flop at zero, so a reset synchroniser's output
+    # never falls and the flops behind it miss the reset; starting at ones
+    # gives every asynchronous reset its falling edge.
+    args = [os.path.abspath(binary), "+verilator+rand+reset+1",
+            "+params=%s" % os.path.abspath(params_path), "+scenario=%s" % scenario,
+            "+log=%s" % os.path.abspath(log_path), "+channel=%d" % channel,
+            "+band=%d" % band, "+vctrl0=%.9g" % vctrl0, "+step=%.9g" % step_s,
+            "+cycles=%d" % cycles, "+windows=%d" % windows,
+            "+standby_cycles=%d" % round(standby_us / period_us),
+            "+wake_cycles=%d" % round(wake_us / period_us),
+            "+settle_cycles=%d" % round(settle_us / period_us),
+            "+lock_limit=%d" % round(lock_limit_us / period_us)]
+    if not dac:
+        args.append("+nodac")
+    if os.path.exists(log_path):
+        os.remove(log_path)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(out_path, "w") as out:
+        try:
+            result = subprocess.run(args, stdout=out, stderr=subprocess.STDOUT, cwd=folder,
+                                    timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise ModelError("model run %s timed out after %d s" % (scenario, timeout_s))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise ModelError("model run %s failed with exit code %d: %s (see %s)"
+                         % (scenario, result.returncode, _first_error(out_path), out_path))
+
+    trace = parse_log(log_path)
+    if trace["settings"].get("scenario") != scenario:
+        raise ModelError("log %s is of scenario %s" % (log_path, trace["settings"].get("scenario")))
+    if scenario == "relock":
+        figures = measure_relock(trace)
+    elif scenario == "floor":
+        figures = measure_floor(trace, windows)
+    else:
+        figures = measure_phase_step(trace, cycles)
+    figures["cpu_s"] = cpu_s
+    figures["log"] = log_path
+    return figures
+
+
+# =============================================================================
+# Log
+# =============================================================================
+def parse_log(path):
+    """Read the testbench's log: settings, events, reference and divider edges."""
+    if not os.path.isfile(path):
+        raise ModelError("no model log %s" % path)
+    settings, events, reference, divider = {}, [], [], []
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            if words[0] == "S" and len(words) == 3:
+                settings[words[1]] = words[2]
+            elif words[0] == "E" and len(words) == 4:
+                events.append((words[1], float(words[2]), float(words[3])))
+            elif words[0] == "R" and len(words) == 5:
+                reference.append([float(w) for w in words[1:]])
+            elif words[0] == "D" and len(words) == 6:
+                divider.append([float(w) for w in words[1:]])
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ModelError("garbled line %d of %s: %r" % (number, path, line))
+    if not events or events[-1][0] != "end":
+        raise ModelError("model log %s has no end mark (run cut short)" % path)
+    for key in ("scenario", "channel", "fref", "frac"):
+        if key not in settings:
+            raise ModelError("model log %s lacks the setting %s" % (path, key))
+    reference = np.array(reference, dtype=float).reshape(-1, 4)
+    divider = np.array(divider, dtype=float).reshape(-1, 5)
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(divider))):
+        raise ModelError("model log %s holds a non-finite value" % path)
+    return {"settings": settings, "events": events,
+            "ref_time": reference[:, 0], "ref_phase": reference[:, 1],
+            "ref_vctrl": reference[:, 2], "ref_lock": reference[:, 3],
+            "div_time": divider[:, 0], "div_error": divider[:, 1],
+            "div_vctrl": divider[:, 2]}
+
+
+def event_time(trace, name):
+    times = [time for event, time, _ in trace["events"] if event == name]
+    if len(times) != 1:
+        raise ModelError("the log holds %d '%s' marks, not one" % (len(times), name))
+    return times[0]
+
+
+def event_value(trace, name):
+    event_time(trace, name)
+    return [value for event, _, value in trace["events"] if event == name][0]
+
+
+def ratio(trace):
+    frac = int(trace["settings"]["frac"])
+    return 24 + frac / 2.0 ** 24
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+def ten_cycle_errors(times, phases, fref, target_ratio):
+    """Start times and frequency errors (ppm) of every ten-cycle window.
+
+    times are rising reference edges (s), phases the VCO cycles counted at
+    each. A window starts at every edge that has ten consecutive edges after
+    it; a gap in the edges (logging paused) ends the windows before it.
+    """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if times.ndim != 1 or times.shape != phases.shape:
+        raise ModelError("reference times and phases differ in shape")
+    if not (fref > 0 and target_ratio > 0):
+        raise ModelError("fref and the ratio must be positive")
+    if times.size <= WINDOW_CYCLES:
+        return np.zeros(0), np.zeros(0)
+    span = times[WINDOW_CYCLES:] - times[:-WINDOW_CYCLES]
+    whole = np.abs(span * fref - WINDOW_CYCLES) < 1e-6
+    step = np.diff(times) * fref
+    if np.any(step <= 0):
+        raise ModelError("reference edges are not in time order")
+    errors = ((phases[WINDOW_CYCLES:] - phases[:-WINDOW_CYCLES])
+              / (WINDOW_CYCLES * target_ratio) - 1.0) * 1e6
+    return times[:-WINDOW_CYCLES][whole], errors[whole]
+
+
+def settle_time(starts, errors, origin, stop, limit=SETTLED_PPM, tail=TAIL_S):
+    """Time from origin to the start of the first window after which every
+    window stays within limit ppm, up to stop; stop must lie tail after origin.
+    """
+    starts = np.asarray(starts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if starts.shape != errors.shape:
+        raise ModelError("window starts and errors differ in shape")
+    if stop - origin < tail:
+        raise ModelError("the run ends %.3g us after its origin, under %.3g us"
+                         % ((stop - origin) * 1e6, tail * 1e6))
+    inside = (starts >= origin) & (starts <= stop)
+    starts, errors = starts[inside], errors[inside]
+    if starts.size == 0:
+        raise ModelError("no ten-cycle window after the origin")
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= starts.size:
+        raise ModelError("the loop never stays within %g ppm (last window %.3g ppm)"
+                         % (limit, errors[-1]))
+    return starts[first] - origin
+
+
+def floor_ppm(errors):
+    """rms of the ten-cycle errors (ppm), non-overlapping windows."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < FLOOR_WINDOWS:
+        raise ModelError("%d windows for the floor, fewer than %d" % (errors.size, FLOOR_WINDOWS))
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("non-finite window error")
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+# =============================================================================
+# Scenarios
+# =============================================================================
+def _windows(trace, start, stop):
+    fref = float(trace["settings"]["fref"])
+    inside = (trace["ref_time"] >= start) & (trace["ref_time"] <= stop)
+    return ten_cycle_errors(trace["ref_time"][inside], trace["ref_phase"][inside], fref,
+                            ratio(trace))
+
+
+def measure_relock(trace):
+    run_at = event_time(trace, "run")
+    if event_value(trace, "cold_end") != 1.0:
+        raise ModelError("the loop did not lock after the cold start")
+    standby_at = event_time(trace, "standby")
+    wake_at = event_time(trace, "wake")
+    end_at = event_time(trace, "end")
+
+    cold_starts, cold_errors = _windows(trace, run_at, standby_at)
+    wake_starts, wake_errors = _windows(trace, wake_at, end_at)
+    coldlock = settle_time(cold_starts, cold_errors, run_at, standby_at)
+    relock = settle_time(wake_starts, wake_errors, wake_at, end_at)
+    return {"coldlock_us": coldlock * 1e6, "relock_us": relock * 1e6,
+            "cold_starts_s": cold_starts, "cold_errors_ppm": cold_errors,
+            "wake_starts_s": wake_starts, "wake_errors_ppm": wake_errors}
+
+
+def measure_floor(trace, windows):
+    if event_value(trace, "cold_end") != 1.0:
+        raise ModelError("the loop did not lock before the floor windows")
+    start = event_time(trace, "floor")
+    starts, errors = _windows(trace, start, event_time(trace, "end"))
+    starts, errors = starts[::WINDOW_CYCLES], errors[::WINDOW_CYCLES]
+    if errors.size < windows:
+        raise ModelError("%d floor windows logged for %d asked" % (errors.size, windows))
+    return {"floor_ppm": floor_ppm(errors[:windows]), "starts_s": starts[:windows],
+            "errors_ppm": errors[:windows]}
+
+
+def measure_phase_step(trace, cycles):
+    start = event_time(trace, "step")
+    after = trace["div_time"] > start
+    if np.count_nonzero(after) < cycles:
+        raise ModelError("%d divider edges after the step for %d asked"
+                         % (np.count_nonzero(after), cycles))
+    return {"time_s": trace["div_time"][after][:cycles],
+            "time_error_s": trace["div_error"][after][:cycles],
+            "vctrl_v": trace["div_vctrl"][after][:cycles]}
