@@ -1,0 +1,94 @@
+// -----------------------------------------------------------------------------
+// plant.sv   Behavioural oscillator, divider and loop for Icarus tests
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// A phase-domain stand-in for the analog blocks, light enough for Icarus. The
+// divider counts the modulator's ratios in oscillator periods, and the pump
+// and filter are a proportional and integral update at each divider edge.
+module plant #(
+    parameter real BAND_LOW  = 2.25e9,
+    parameter real BAND_STEP = 13.2e6,
+    parameter real KVCO      = 36.0e6
+) (
+    input  logic       clk_ref,
+    input  logic [4:0] band,
+    input  logic [4:0] ndiv,
+    input  logic       vco_en,
+    input  logic       div_en,
+    input  logic       cp_en,
+    input  logic       park,
+    output logic       clk_div
+);
+
+    // =========================================================================
+    // Values
+    // =========================================================================
+    localparam real T_REF     = 10.0;     // ns
+    localparam real VMID      = 0.9;
+    localparam real V_LOW     = 0.4;
+    localparam real V_HIGH    = 1.4;
+    localparam real DELAY     = 1.0;      // ns, last oscillator edge to divout
+    localparam real OFFSET    = 1.2;      // ns, divider edge after reference in lock
+    localparam real GAIN_PROP = 0.34;     // V per ns of phase error
+    localparam real GAIN_INT  = 0.0034;   // V per ns and divider edge
+    localparam real PARK_RATE = 10.0 / 1500.0;
+
+    real vctrl = VMID;
+    real vprop = 0.0;
+    real edge_time, start_time, period, error;
+
+    function automatic real frequency();
+        return BAND_LOW + BAND_STEP * band + KVCO * (vctrl + vprop - VMID);
+    endfunction
+
+    initial clk_div = 1'b0;
+
+    // =========================================================================
+    // Filter park
+    // =========================================================================
+    always @(posedge clk_ref)
+        if (park && !cp_en) begin
+            vctrl = vctrl + (VMID - vctrl) * PARK_RATE;
+            vprop = 0.0;
+        end
+
+    // =========================================================================
+    // Divider
+    // =========================================================================
+    always @(posedge div_en) begin : divider
+        start_time = $realtime;
+        edge_time  = $floor(start_time / T_REF + 0.5) * T_REF;
+        forever begin
+            if (!vco_en)
+                @(posedge vco_en);
+            if ($isunknown(ndiv))
+                $fatal(1, "plant: ndiv unknown at %0t", $realtime);
+            period    = ndiv * 1.0e9 / frequency();
+            edge_time = edge_time + period;
+            #(edge_time + DELAY - $realtime);
+            clk_div = 1'b1;
+
+            // pump and filter
+            if (cp_en && !park) begin
+                error = edge_time + DELAY
+                      - $floor((edge_time + DELAY) / T_REF + 0.5) * T_REF - OFFSET;
+                vctrl = vctrl + GAIN_INT * error;
+                vprop = GAIN_PROP * error;
+                if (vctrl < V_LOW)  vctrl = V_LOW;
+                if (vctrl > V_HIGH) vctrl = V_HIGH;
+            end else begin
+                vprop = 0.0;
+            end
+
+            #(period / 2.0);
+            clk_div = 1'b0;
+        end
+    end
+
+    always @(negedge div_en) begin
+        disable divider;
+        clk_div = 1'b0;
+    end
+
+endmodule
