@@ -25,7 +25,7 @@ module band_search (
     localparam logic [11:0] SETTLE_CYCLES = 12'd8;
     localparam logic [11:0] DRAIN_CYCLES  = 12'd6;
     localparam logic [11:0] APPLY_LIMIT   = 12'd1023;
-    localparam logic [4:0]  BAND_START    = 5'd16;
+    localparam logic [4:0]  INDEX_START   = 5'd16;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -48,7 +48,7 @@ module band_search (
     phase_t      phase;
     logic [11:0] timer, window, coarse_window, fine_window;
     logic [11:0] count_start, measured, count_low, count_high;
-    logic [4:0]  result, low, kept, first_low;
+    logic [4:0]  index, result, low, kept, first_low;
     logic [2:0]  bit_index;
     logic        high_known;
 
@@ -60,7 +60,7 @@ module band_search (
     end
 
     assign window    = (phase == COARSE) ? coarse_window : fine_window;
-    assign kept      = (measured < coarse_window) ? band : result;
+    assign kept      = (measured < coarse_window) ? index : result;
     assign first_low = (kept == 5'd31) ? 5'd30 : kept;
     assign measured  = div_count - count_start;
 
@@ -98,7 +98,7 @@ module band_search (
             low         <= '0;
             bit_index   <= 3'd4;
             high_known  <= 1'b0;
-            band        <= BAND_START;
+            index       <= INDEX_START;
             div_en      <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
@@ -117,7 +117,7 @@ module band_search (
                     timer     <= '0;
                     result    <= '0;
                     bit_index <= 3'd4;
-                    band      <= BAND_START;
+                    index     <= INDEX_START;
                     div_en    <= 1'b1;
                 end
 
@@ -175,12 +175,12 @@ module band_search (
                             result <= kept;
                             if (bit_index == 3'd0) begin
                                 low        <= first_low;
-                                band       <= first_low;
+                                index      <= first_low;
                                 high_known <= 1'b0;
                                 phase      <= FINE_LOW;
                             end else begin
                                 bit_index <= bit_index - 3'd1;
-                                band      <= kept | (5'd1 << (bit_index - 3'd1));
+                                index     <= kept | (5'd1 << (bit_index - 3'd1));
                             end
                         end
 
@@ -188,7 +188,7 @@ module band_search (
                             if (high_known) begin
                                 state <= DECIDE;
                             end else begin
-                                band <= low + 5'd1;
+                                index <= low + 5'd1;
                             end
                             phase <= FINE_HIGH;
                         end
@@ -202,7 +202,7 @@ module band_search (
                                     fail  <= 1'b1;
                                 end else begin
                                     low        <= low + 5'd1;
-                                    band       <= low + 5'd2;
+                                    index      <= low + 5'd2;
                                     count_low  <= count_high;
                                     high_known <= 1'b0;
                                 end
@@ -212,14 +212,14 @@ module band_search (
                                     fail  <= 1'b1;
                                 end else begin
                                     low        <= low - 5'd1;
-                                    band       <= low - 5'd1;
+                                    index      <= low - 5'd1;
                                     count_high <= count_low;
                                     phase      <= FINE_LOW;
                                 end
                             end else begin
                                 state <= FINISHED;
                                 done  <= 1'b1;
-                                band  <= (distance_high < distance_low) ? low + 5'd1 : low;
+                                index <= (distance_high < distance_low) ? low + 5'd1 : low;
                             end
                         end
 
@@ -233,6 +233,9 @@ module band_search (
             endcase
         end
     end
+
+    // Band 0 is the highest frequency, so the search runs on the inverted code.
+    assign band = ~index;
 
     assign searching = enable && (state != IDLE) && (state != FINISHED) && (state != FAILED);
 

@@ -6,9 +6,10 @@
 // A phase-domain stand-in for the analog blocks, light enough for Icarus. The
 // divider counts the modulator's ratios in oscillator periods, and the pump
 // and filter are a proportional and integral update at each divider edge.
+// Band 0 is the highest frequency, as in the oscillator's bank.
 module plant #(
-    parameter real BAND_LOW  = 2.25e9,
-    parameter real BAND_STEP = 13.2e6,
+    parameter real BAND_HIGH = 2.6345e9,
+    parameter real BAND_STEP = 12.0e6,
     parameter real KVCO      = 36.0e6
 ) (
     input  logic       clk_ref,
@@ -39,7 +40,7 @@ module plant #(
     real edge_time, start_time, period, error;
 
     function automatic real frequency();
-        return BAND_LOW + BAND_STEP * band + KVCO * (vctrl + vprop - VMID);
+        return BAND_HIGH - BAND_STEP * band + KVCO * (vctrl + vprop - VMID);
     endfunction
 
     initial clk_div = 1'b0;
