@@ -4,8 +4,10 @@
 `timescale 1ns / 1ps
 
 // A phase-domain stand-in for the analog blocks, light enough for Icarus. The
-// divider counts the modulator's ratios in oscillator periods, and the pump
-// and filter are a proportional and integral update at each divider edge.
+// divider counts the modulator's ratios in oscillator periods. The pump and
+// filter act at each divider edge, the integral path on vctrl and the
+// proportional path as a phase step, so the oscillator's frequency is its
+// mean over every divider period.
 // Band 0 is the highest frequency, as in the oscillator's bank.
 module plant #(
     parameter real BAND_HIGH = 2.6345e9,
@@ -25,22 +27,22 @@ module plant #(
     // =========================================================================
     // Values
     // =========================================================================
-    localparam real T_REF     = 10.0;     // ns
-    localparam real VMID      = 0.9;
-    localparam real V_LOW     = 0.4;
-    localparam real V_HIGH    = 1.4;
-    localparam real DELAY     = 1.0;      // ns, last oscillator edge to divout
-    localparam real OFFSET    = 1.2;      // ns, divider edge after reference in lock
-    localparam real GAIN_PROP = 0.34;     // V per ns of phase error
-    localparam real GAIN_INT  = 0.0034;   // V per ns and divider edge
-    localparam real PARK_RATE = 10.0 / 1500.0;
+    localparam real T_REF      = 10.0;     // ns
+    localparam real VMID       = 0.9;
+    localparam real V_LOW      = 0.4;
+    localparam real V_HIGH     = 1.4;
+    localparam real DELAY      = 1.0;      // ns, last oscillator edge to divout
+    localparam real OFFSET     = 1.2;      // ns, divider edge after reference in lock
+    localparam real GAIN_PHASE = 0.05;     // share of the phase error removed at an edge
+    localparam real GAIN_INT   = 0.0034;   // V per ns and divider edge
+    localparam real PARK_RATE  = 10.0 / 1500.0;
 
     real vctrl = VMID;
-    real vprop = 0.0;
+    real step  = 0.0;
     real edge_time, start_time, period, error;
 
     function automatic real frequency();
-        return BAND_HIGH - BAND_STEP * band + KVCO * (vctrl + vprop - VMID);
+        return BAND_HIGH - BAND_STEP * band + KVCO * (vctrl - VMID);
     endfunction
 
     initial clk_div = 1'b0;
@@ -49,10 +51,8 @@ module plant #(
     // Filter park
     // =========================================================================
     always @(posedge clk_ref)
-        if (park && !cp_en) begin
+        if (park && !cp_en)
             vctrl = vctrl + (VMID - vctrl) * PARK_RATE;
-            vprop = 0.0;
-        end
 
     // =========================================================================
     // Divider
@@ -66,7 +66,7 @@ module plant #(
             if ($isunknown(ndiv))
                 $fatal(1, "plant: ndiv unknown at %0t", $realtime);
             period    = ndiv * 1.0e9 / frequency();
-            edge_time = edge_time + period;
+            edge_time = edge_time + period - step;
             #(edge_time + DELAY - $realtime);
             clk_div = 1'b1;
 
@@ -75,11 +75,11 @@ module plant #(
                 error = edge_time + DELAY
                       - $floor((edge_time + DELAY) / T_REF + 0.5) * T_REF - OFFSET;
                 vctrl = vctrl + GAIN_INT * error;
-                vprop = GAIN_PROP * error;
+                step  = GAIN_PHASE * error;
                 if (vctrl < V_LOW)  vctrl = V_LOW;
                 if (vctrl > V_HIGH) vctrl = V_HIGH;
             end else begin
-                vprop = 0.0;
+                step = 0.0;
             end
 
             #(period / 2.0);
