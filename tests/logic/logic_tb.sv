@@ -137,14 +137,15 @@ module logic_tb;
     endtask
 
     // Mean oscillator frequency against ratio * fref, and vctrl inside its window
+    // The model's oscillator phase at the reference edges gives the mean
+    // frequency. A sample of fvco would not, because the pump's offset pulse
+    // moves vctrl at every reference edge.
     task automatic check_frequency(input string label, input real ratio);
-        real sum, mean, error_ppm;
-        sum = 0.0;
-        for (int i = 0; i < MEAN_CYCLES; i++) begin
-            @(posedge clk_ref);
-            sum += dut.fvco;
-        end
-        mean      = sum / MEAN_CYCLES;
+        real start_phase, mean, error_ppm;
+        @(negedge clk_ref);
+        start_phase = dut.u_analog.ref_phase;
+        repeat (MEAN_CYCLES) @(negedge clk_ref);
+        mean      = (dut.u_analog.ref_phase - start_phase) * FREF / MEAN_CYCLES;
         error_ppm = (mean / (ratio * FREF) - 1.0) * 1.0e6;
         if (error_ppm > FREQ_PPM || error_ppm < -FREQ_PPM)
             fail($sformatf("%s: frequency %.1f ppm off", label, error_ppm));
