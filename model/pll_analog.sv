@@ -210,17 +210,21 @@ module pll_analog (
             file_error("pump and DAC currents must not be negative");
         if (!(pfd_reset > 0 && div_delay >= 0 && vco_start >= 0))
             file_error("pfd_reset must be positive, div_delay and vco_start not negative");
-        if (dac_window != $floor(dac_window) || dac_window < 1)
-            file_error("dac_window must be a whole number of VCO periods");
+        if (dac_window != 2.0 * $floor(dac_window / 2.0) || dac_window < 2)
+            file_error("dac_window must be an even number of VCO periods (divide-by-2 periods)");
     endtask
 
     // =========================================================================
     // Oscillator and varactor
     // =========================================================================
     // Piecewise linear in vctrl, extrapolated from the end segments
+    int last_segment = 0;
+
     function automatic int segment(real volts);
-        int j = 0;
+        int j = last_segment;
+        if (j > 0 && volts < vgrid[j]) j = 0;
         while (j < points - 2 && volts > vgrid[j + 1]) j++;
+        last_segment = j;
         return j;
     endfunction
 
@@ -280,7 +284,6 @@ module pll_analog (
     int     ratio;
     int     cycle_ratio;         // ratio of the cycle that ends at the last divout edge
     real    ref_phase;           // VCO cycles at the last rising clk_ref edge
-    longint ref_rise_time;
 
     // PFD
     bit     up, dn;
@@ -404,7 +407,7 @@ module pll_analog (
     // Integrate up to stop, or to the first phase crossing before it
     function automatic longint integrate_to(longint stop);
         longint t, h_fs, s_fs;
-        real    target, f0, f1, phase0, a, c, s;
+        real    target, f0, f1, phase0, a, c, s, root;
         real    save_pump, save_c1, save_ctrl, save_cycles;
 
         t = now;
@@ -438,7 +441,8 @@ module pll_analog (
                 phase0 = save_cycles;
                 a = (f1 - f0) / (2.0 * real'(h_fs) * FS);
                 c = phase0 - target;
-                s = -2.0 * c / (f0 + $sqrt(f0 * f0 - 4.0 * a * c));
+                root = f0 * f0 - 4.0 * a * c;
+                s = -2.0 * c / (f0 + $sqrt((root > 0.0) ? root : 0.0));
                 crossing_time = real'(t) + s / FS;
                 s_fs = longint'(s / FS);
                 if (s_fs < 1) s_fs = 1;
@@ -509,6 +513,20 @@ module pll_analog (
     endfunction
 
     // =========================================================================
+    // Counter
+    // =========================================================================
+    // N = 2P + S with P = N >> 1 and S = N & 1. The prescaler divides by 3 in
+    // the last S of the P periods, after the DAC window of dac_window / 2
+    // divide-by-2 periods has closed.
+    function automatic real window_length(int n);
+        int p      = n >> 1;
+        int s      = n & 1;
+        int length = 0;
+        for (int i = 0; i < int'(dac_window) / 2; i++) length += (i < p - s) ? 2 : 3;
+        return real'(length);
+    endfunction
+
+    // =========================================================================
     // Events
     // =========================================================================
     function automatic void pfd_edge();
@@ -525,7 +543,7 @@ module pll_analog (
         end else begin
             cycle_ratio       = previous;
             window_open       = 1'b1;
-            close_phase       = tc_phase + dac_window;
+            close_phase       = tc_phase + window_length(ratio);
             divout_rise_exact = crossing_time + div_delay / FS;
             divout_rise_at    = longint'(divout_rise_exact);
         end
@@ -568,8 +586,7 @@ module pll_analog (
         settle_at = now + 1;
         next_ref  = reference_edge(ref_index + 1);
         if (clk_ref) begin
-            ref_phase     = vco_cycles;
-            ref_rise_time = now;
+            ref_phase = vco_cycles;
             if (cp_en_now) begin
                 up = 1'b1;
                 pfd_edge();

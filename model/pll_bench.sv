@@ -111,14 +111,6 @@ module pll_bench;
                      $realtime * 1.0e-3, dut.band, dut.vco_en, dut.div_en, dut.cp_en, dut.park,
                      lock, dut.vctrl);
 
-    always @(dut.u_analog.now)
-        if ($test$plusargs("events") && dut.cp_en)
-            $display("%0d fs up %b dn %b win %b code %0d i %g vp %.5f vc1 %.5f vctrl %.5f cycles %.4f tc %.4f close %.4f",
-                     dut.u_analog.now, dut.u_analog.up, dut.u_analog.dn, dut.u_analog.win,
-                     dut.u_analog.dac_code, dut.u_analog.current, dut.u_analog.v_pump,
-                     dut.u_analog.v_c1, dut.u_analog.v_ctrl, dut.u_analog.vco_cycles,
-                     dut.u_analog.tc_phase, dut.u_analog.close_phase);
-
     // =========================================================================
     // Scenarios
     // =========================================================================
@@ -152,6 +144,7 @@ module pll_bench;
         reg_we    = 1'b0;
         #1;
         rst_n = 1'b0;
+        $fdisplay(log_file, "S corner %s", dut.u_analog.corner);
         $fdisplay(log_file, "S fref %.9e", dut.u_analog.fref);
         wait_cycles(4);
         rst_n = 1'b1;
