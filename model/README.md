@@ -1,0 +1,154 @@
+<!-- ---------------------------------------------------------------------------
+model/README.md   Real-number loop model around pll_ctrl
+---------------------------------------------------------------------------- -->
+
+# Loop model
+
+## 1. Design
+
+The model closes the real control logic `rtl/pll_ctrl.sv` around real-number
+SystemVerilog models of the analog blocks, under Verilator with `--timing`. Its top is
+`pll_model` (model/pll_model.sv). The analog blocks sit in `pll_analog`
+(model/pll_analog.sv), which reads the corner's parameter file at time zero.
+
+The oscillator, the counter, the PFD, the pump, the DAC and the filter share one event loop,
+because every divider edge is a phase crossing of the oscillator, whose frequency follows the
+filter. Between two events every input of the analog blocks is constant. The loop therefore
+integrates ahead to the next known event (a reference edge, the end of the PFD's reset, a
+delayed divout edge, the oscillator's start) or to the first phase crossing before it, waits
+until then, and handles the event. Event times are kept in femtoseconds.
+
+The blocks follow these equations:
+
+- Oscillator: f = f_band(vctrl), piecewise linear between the vgrid points and extrapolated
+  from the end segments. The phase is the integral of f, taken by the trapezoidal rule on the
+  filter's own steps. vco_en starts the oscillator after vco_start and stops it at once.
+- Counter: the ratio ndiv is loaded at each terminal count, and the next terminal count comes
+  N VCO cycles later. The window and divout rise div_delay after the terminal count and fall
+  div_delay after the window closes. The window is the first dac_window / 2 prescaler periods
+  of the cycle (N = 2P + S, P = N >> 1, the S divide-by-3 periods last), which is 8 VCO periods
+  for every ratio from 21 to 28. When div_en rises, the first load comes two VCO cycles later
+  and raises no divout.
+- PFD: up is set by the rising clk_ref edge, dn by the rising divout edge, and both clear
+  pfd_reset after the second of them. cp_en low holds both low.
+- Pump and DAC: the current into the pump node is icp_up·up − icp_dn·dn − ioffset, less
+  dac_lsb·code while the window is high. The code is qerr as it stands when the window opens.
+  Outside the pump's compliance (0.4 V from either rail) the currents fall linearly to zero at
+  the rail. With cp_en low only ileak flows.
+- Filter: C2·dVp/dt = I − (Vp − Vc1)/R1 − (Vp − Vctrl)/R3, C1·dVc1/dt = (Vp − Vc1)/R1 and
+  (C3 + cvar(vctrl))·dVctrl/dt = (Vp − Vctrl)/R3, with each node tied to vmid through rpark
+  while park is high.
+
+The filter is stepped by the trapezoidal rule while the oscillator runs. A step starts at
+1/25 of the fastest time constant (R3 against C2 in series with C3 + cvar) after every change
+of the pump current, grows by a quarter each step and stops at twice that time constant or
+1 ns. The varactor's load is taken at each step's midpoint, which conserves its charge. While
+the oscillator is off, as in standby, one backward Euler step spans the whole interval
+between events.
+
+## 2. Ports
+
+The ports of `pll_model` are listed in the following table. The register bus is synchronous
+to clk_ref, as for pll_ctrl.
+
+| Port           | Direction | Function |
+|----------------|-----------|----------|
+| rst_n          | in        | Reset of pll_ctrl, active low |
+| reg_addr[3:0]  | in        | Register address |
+| reg_wdata[7:0] | in        | Write data |
+| reg_we         | in        | Write enable, taken on the rising clk_ref edge |
+| reg_rdata[7:0] | out       | Read data, combinational from reg_addr |
+| lock           | out       | Lock from pll_ctrl |
+| clk_ref        | out       | Reference clock at fref, first rising edge at half a period |
+
+Testbenches read the values in the following table by hierarchy.
+
+| Name                          | Unit   | Value |
+|-------------------------------|--------|-------|
+| pll_model.vctrl               | V      | Control voltage at the last event |
+| pll_model.fvco                | Hz     | Oscillator frequency at the last event |
+| pll_model.time_error          | s      | Last divout rising edge less the nearest rising clk_ref edge |
+| pll_model.u_analog.ref_phase  | cycles | Oscillator phase at the last rising clk_ref edge |
+| pll_model.u_analog.vco_cycles | cycles | Oscillator phase at the last event |
+
+The plusargs of the model are listed in the following table.
+
+| Plusarg      | Function |
+|--------------|----------|
+| +params=PATH | Parameter file of the corner (required) |
+| +nodac       | DAC current off, for the floor without cancellation |
+
+Verilator starts every variable at zero, so the output of a reset synchroniser never falls and
+the flops behind it miss the reset. A run must therefore start with `+verilator+rand+reset+1`,
+and its testbench must hold rst_n high at time zero before it asserts it.
+
+## 3. Parameter file
+
+The file holds one `key value [value ...]` per line in SI units, and `#` starts a comment.
+Every key of the interface is required, in any order, and the reader stops the run with the
+file name and line on a missing, repeated or unknown key, on a word that is not a number and
+on a band or cvar line whose length differs from the vgrid count. The model adds two rules:
+dac_window must be an even number of VCO periods, and the grid must rise. Band 0 (all bank bits
+low) is the highest frequency, as in analog/vco_tune.spice.
+
+tests/cases/model_tt_provisional.params and tests/cases/model_tt_interface.params are
+provisional files written by model/provisional_params.py from the first transistor loop at tt
+(schematic). The first keeps that loop's pump and filter, the second takes the reworked loop
+values (Icp 1.0 mA, R1 4 kΩ, C1 300 pF, C2 5 pF, R3 200 Ω, C3 0.2 pF). Both assume div_delay,
+rpark, ileak and vco_start.
+
+## 4. Checks
+
+The model stops the run with an error in the cases listed in the following table.
+
+| Check | Where |
+|-------|-------|
+| Ratio loaded outside 21 to 28 | Every terminal count |
+| qerr changed while the window is open | Every event inside a window |
+| vctrl outside 0 to vdd | Every event |
+| lock asserted while the band search has failed | Every rising clk_ref edge |
+
+## 5. Testbench and runner
+
+model/pll_bench.sv drives `pll_model` through three scenarios, selected by `+scenario`, and
+writes a log. pllsim/modelsim.py builds it (`build(folder)`), runs it and measures the log
+(`run(binary, params_path, scenario, folder, ...)`). The scenarios are listed in the following
+table.
+
+| Scenario   | Sequence | Figures |
+|------------|----------|---------|
+| relock     | Channel written, run set, lock awaited, 20 µs more, standby for 1 ms, wake, 20 µs | coldlock_us, relock_us, ten-cycle errors |
+| floor      | Channel written, run set, lock awaited, 20 µs more, then the windows | floor_ppm (rms of non-overlapping ten-cycle errors), DAC on or off |
+| phase_step | Band override, run set. When the pump comes on, the filter is preset at vctrl0 and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
+
+A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
+N·fref, from the phases at rising clk_ref edges. relock_us runs from the wake request to the
+start of the first window after which every window stays within 10 ppm, to the end of the run,
+and coldlock_us the same from the run bit. The log has one record a line, as listed in the
+following table.
+
+| Record | Fields |
+|--------|--------|
+| S      | Setting name and value (scenario, channel, corner, fref, frac) |
+| E      | Event name, time (s), value (run, cold_end with the lock bit, standby, wake, floor, step, write, end) |
+| R      | Rising clk_ref edge: time (s), oscillator phase (cycles), vctrl (V), lock |
+| D      | Rising divout edge: time (s), time error (s), vctrl (V), DAC code, ratio of the cycle that ended |
+
+## 6. Accuracy and speed
+
+A divider edge is placed at the phase crossing found by interpolating the phase within the
+step, and the step is then redone to the crossing's femtosecond. Against the same run with
+steps 100 times shorter, the floor run at tt with the interface values (channel 19) placed the
+locked divider edges 0.15 ps later on average, with 3 fs rms of scatter (model runs with the
+step sizes scaled, not part of the runner).
+
+The CPU time of one core for each run is listed in the following table (model runs of
+pllsim.modelsim.run at tt with the interface values, channel 19).
+
+| Run | CPU time |
+|-----|----------|
+| Relock: cold lock, 1 ms of standby, 20 µs after wake | 0.7 s |
+| Floor: 300 windows after lock | 0.3 s |
+| Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 6.7 s |
+
+The locked loop therefore costs about 2.6 s of CPU a millisecond.
