@@ -31,12 +31,14 @@ module pll_analog (
     string corner;
     real   vdd, vmid, fref;
     int    points;
-    real   vgrid     [MAX_POINTS];
-    real   band_freq [BANDS][MAX_POINTS];
-    real   band_cvar [BANDS][MAX_POINTS];
+    real   vgrid           [MAX_POINTS];
+    real   inverse_spacing [MAX_POINTS];
+    real   band_freq       [BANDS][MAX_POINTS];
+    real   band_cvar       [BANDS][MAX_POINTS];
     real   icp_up, icp_dn, ioffset, ileak;
     real   pfd_reset, div_delay, dac_lsb, dac_window;
     real   r1, c1, c2, r3, c3, rpark, vco_start;
+    real   g1, g3, gpark;
 
     // Parameter file
     int    freq_length [BANDS];
@@ -212,6 +214,11 @@ module pll_analog (
             file_error("pfd_reset must be positive, div_delay and vco_start not negative");
         if (dac_window != 2.0 * $floor(dac_window / 2.0) || dac_window < 2)
             file_error("dac_window must be an even number of VCO periods (divide-by-2 periods)");
+
+        g1    = 1.0 / r1;
+        g3    = 1.0 / r3;
+        gpark = 1.0 / rpark;
+        for (int i = 0; i + 1 < points; i++) inverse_spacing[i] = 1.0 / (vgrid[i + 1] - vgrid[i]);
     endtask
 
     // =========================================================================
@@ -228,17 +235,17 @@ module pll_analog (
         return j;
     endfunction
 
-    function automatic real band_frequency(int b, real volts);
+    function automatic real band_frequency(logic [4:0] b, real volts);
         int j = segment(volts);
         return band_freq[b][j] + (band_freq[b][j + 1] - band_freq[b][j])
-             * (volts - vgrid[j]) / (vgrid[j + 1] - vgrid[j]);
+             * (volts - vgrid[j]) * inverse_spacing[j];
     endfunction
 
-    function automatic real varactor_load(int b, real volts);
+    function automatic real varactor_load(logic [4:0] b, real volts);
         int  j = segment(volts);
         real load;
         load = band_cvar[b][j] + (band_cvar[b][j + 1] - band_cvar[b][j])
-             * (volts - vgrid[j]) / (vgrid[j + 1] - vgrid[j]);
+             * (volts - vgrid[j]) * inverse_spacing[j];
         return (load > 0.0) ? load : 0.0;
     endfunction
 
@@ -350,13 +357,11 @@ module pll_analog (
     // One theta-method step of h seconds: 0.5 is the trapezoidal rule, 1.0
     // backward Euler. The pump's compliance is taken at the start of the step.
     function automatic void filter_step(real h, real theta, real cv);
-        real g1, g3, gp;
+        real gp;
         real ra, rb, rc;
         real kaa, kbb, kcc;
         real da, db, dc;
-        g1 = 1.0 / r1;
-        g3 = 1.0 / r3;
-        gp = park_now ? 1.0 / rpark : 0.0;
+        gp = park_now ? gpark : 0.0;
 
         ra = pump_current(v_pump) - g1 * (v_pump - v_c1) - g3 * (v_pump - v_ctrl) - gp * (v_pump - vmid);
         rb = g1 * (v_pump - v_c1) - gp * (v_c1 - vmid);
@@ -377,7 +382,7 @@ module pll_analog (
     endfunction
 
     function automatic real frequency_now();
-        return vco_running ? band_frequency(int'(band_now), v_ctrl) : 0.0;
+        return vco_running ? band_frequency(band_now, v_ctrl) : 0.0;
     endfunction
 
     // Advance the loop by h fs; the phase follows the trapezoidal rule.
@@ -392,7 +397,7 @@ module pll_analog (
         f_start  = frequency_now();
         v_start  = v_ctrl;
         v_middle = v_ctrl + 0.5 * ctrl_slope * h;
-        filter_step(h, theta, c3 + varactor_load(int'(band_now), v_middle));
+        filter_step(h, theta, c3 + varactor_load(band_now, v_middle));
         ctrl_slope = (v_ctrl - v_start) / h;
         vco_cycles += 0.5 * h * (f_start + frequency_now());
     endfunction
