@@ -31,6 +31,7 @@ class ModelError(RuntimeError):
 # =============================================================================
 def build(folder):
     """Verilator build of the model and rtl/ into folder; returns the binary's path."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     objects = os.path.join(folder, "model_obj")
     if os.path.exists(objects):
@@ -278,7 +279,7 @@ def measure_relock(trace):
     wake_starts, wake_errors = _windows(trace, wake_at, end_at)
     coldlock = settle_time(cold_starts, cold_errors, run_at, standby_at)
     relock = settle_time(wake_starts, wake_errors, wake_at, end_at)
-    return {"coldlock_us": coldlock * 1e6, "relock_us": relock * 1e6,
+    return {"coldlock_us": float(coldlock * 1e6), "relock_us": float(relock * 1e6),
             "cold_starts_s": cold_starts, "cold_errors_ppm": cold_errors,
             "wake_starts_s": wake_starts, "wake_errors_ppm": wake_errors}
 
