@@ -385,10 +385,10 @@ module pll_analog (
         return vco_running ? band_frequency(band_now, v_ctrl) : 0.0;
     endfunction
 
-    // Advance the loop by h fs; the phase follows the trapezoidal rule.
-    // Cv is taken at the step's midpoint, extrapolated from the last step's
-    // slope: with Cv linear in vctrl that conserves the varactor's charge,
-    // where Cv at the start of the step gave a first-order error in phase.
+    // Advance the loop by h fs, the phase by the trapezoidal rule. Cv is taken
+    // at the step's midpoint, extrapolated from the last step's slope. With Cv
+    // linear in vctrl this conserves the varactor's charge, which Cv at the
+    // start of the step did not, and that error reached the divider's edges.
     real ctrl_slope;
 
     function automatic void advance_step(longint h_fs, real theta);
@@ -413,7 +413,7 @@ module pll_analog (
     function automatic longint integrate_to(longint stop);
         longint t, h_fs, s_fs;
         real    target, f0, f1, phase0, a, c, s, root;
-        real    save_pump, save_c1, save_ctrl, save_cycles;
+        real    save_pump, save_c1, save_ctrl, save_cycles, save_slope;
 
         t = now;
         target = next_target();
@@ -437,6 +437,7 @@ module pll_analog (
             save_c1     = v_c1;
             save_ctrl   = v_ctrl;
             save_cycles = vco_cycles;
+            save_slope  = ctrl_slope;
             f0 = frequency_now();
             advance_step(h_fs, 0.5);
 
@@ -456,6 +457,7 @@ module pll_analog (
                 v_c1       = save_c1;
                 v_ctrl     = save_ctrl;
                 vco_cycles = save_cycles;
+                ctrl_slope = save_slope;
                 advance_step(s_fs, 0.5);
                 crossing_due = 1'b1;
                 return t + s_fs;

@@ -143,12 +143,13 @@ locked divider edges 0.15 ps later on average, with 3 fs rms of scatter (model r
 step sizes scaled, not part of the runner).
 
 The CPU time of one core for each run is listed in the following table (model runs of
-pllsim.modelsim.run at tt with the interface values, channel 19).
+pllsim.modelsim.run at tt with the interface values, channel 19, repeated on a shared machine,
+which gives the spread).
 
 | Run | CPU time |
 |-----|----------|
-| Relock: cold lock, 1 ms of standby, 20 µs after wake | 0.7 s |
-| Floor: 300 windows after lock | 0.3 s |
-| Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 6.7 s |
+| Relock: cold lock, 1 ms of standby, 20 µs after wake | 0.4 to 0.7 s |
+| Floor: 300 windows after lock | 0.2 to 0.3 s |
+| Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 3.2 to 6.7 s |
 
-The locked loop therefore costs about 2.6 s of CPU a millisecond.
+The locked loop therefore costs about 1.2 to 2.6 s of CPU a millisecond.
