@@ -619,6 +619,12 @@ module pll_analog (
             while (edge_time <= real'(now) * FS) edge_time += period;
             first_load  = 1'b0;
             tc_phase    = vco_cycles + f * (edge_time - real'(now) * FS);
+
+            // a window opened but not yet at divout is dropped with its edge
+            if (!divout) begin
+                window_open    = 1'b0;
+                divout_rise_at = NEVER;
+            end
         end
     endfunction
 
