@@ -33,6 +33,7 @@ module pll_bench;
     int     log_file;
     bit     logging;
     longint frac;
+    real    written_at;          // s, rising edge that took the last write
 
     function automatic int option_int(string name, int fallback);
         int value;
@@ -56,7 +57,8 @@ module pll_bench;
         reg_wdata = data;
         reg_we    = 1'b1;
         @(posedge clk_ref);
-        mark_event("write", real'(address));
+        written_at = $realtime * 1.0e-9;
+        mark_at("write", written_at, real'(address));
         @(negedge clk_ref);
         reg_we    = 1'b0;
         reg_addr  = 4'd8;
@@ -87,8 +89,12 @@ module pll_bench;
     // =========================================================================
     // Log
     // =========================================================================
+    function automatic void mark_at(string name, real seconds, real value);
+        $fdisplay(log_file, "E %s %.15e %.9e", name, seconds, value);
+    endfunction
+
     function automatic void mark_event(string name, real value);
-        $fdisplay(log_file, "E %s %.15e %.9e", name, $realtime * 1.0e-9, value);
+        mark_at(name, $realtime * 1.0e-9, value);
     endfunction
 
     always @(posedge clk_ref)
@@ -156,23 +162,23 @@ module pll_bench;
             "relock": begin
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 wait_lock(lock_limit, waited);
                 mark_event("cold_end", real'(lock));
                 wait_cycles(settle_cycles);
                 write(4'd0, 8'h03);
-                mark_event("standby", 0.0);
+                mark_at("standby", written_at, 0.0);
                 logging = 1'b0;
                 wait_cycles(standby_cycles);
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("wake", 0.0);
+                mark_at("wake", written_at, 0.0);
                 wait_cycles(wake_cycles);
             end
             "floor": begin
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 wait_lock(lock_limit, waited);
                 mark_event("cold_end", real'(lock));
                 wait_cycles(settle_cycles);
@@ -182,7 +188,7 @@ module pll_bench;
             "phase_step": begin
                 write(4'd6, 8'(band));
                 write(4'd0, 8'h05);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 waited = 0;
                 while (!dut.cp_en && waited < lock_limit) begin
                     @(posedge clk_ref);
