@@ -14,6 +14,7 @@ RTL = os.path.join(ROOT, "rtl")
 BINARY = "pll_bench"
 
 SCENARIOS = ("relock", "floor", "phase_step")
+REFERENCE_PERIOD_US = 0.01
 
 # ten-cycle windows and the relock criterion
 WINDOW_CYCLES = 10
@@ -58,7 +59,7 @@ def build(folder):
 def _first_error(path):
     with open(path, errors="replace") as handle:
         for line in handle:
-            if line.startswith("%Error") or "error:" in line:
+            if "%Error" in line or "%Fatal" in line or "error:" in line:
                 return line.strip()
     return "no error line"
 
@@ -91,7 +92,6 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
         raise ModelError("band %d outside 0 to 31" % band)
     os.makedirs(folder, exist_ok=True)
 
-    period_us = 0.01
     log_path = os.path.join(folder, "model_%s.log" % scenario)
     out_path = os.path.join(folder, "model_%s.out" % scenario)
     # Verilator starts every flop at zero, so a reset synchroniser's output
@@ -102,10 +102,10 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
             "+log=%s" % os.path.abspath(log_path), "+channel=%d" % channel,
             "+band=%d" % band, "+vctrl0=%.9g" % vctrl0, "+step=%.9g" % step_s,
             "+cycles=%d" % cycles, "+windows=%d" % windows,
-            "+standby_cycles=%d" % round(standby_us / period_us),
-            "+wake_cycles=%d" % round(wake_us / period_us),
-            "+settle_cycles=%d" % round(settle_us / period_us),
-            "+lock_limit=%d" % round(lock_limit_us / period_us)]
+            "+standby_cycles=%d" % round(standby_us / REFERENCE_PERIOD_US),
+            "+wake_cycles=%d" % round(wake_us / REFERENCE_PERIOD_US),
+            "+settle_cycles=%d" % round(settle_us / REFERENCE_PERIOD_US),
+            "+lock_limit=%d" % round(lock_limit_us / REFERENCE_PERIOD_US)]
     if not dac:
         args.append("+nodac")
     if os.path.exists(log_path):

@@ -186,6 +186,12 @@ def test_phase_step_known_answer_and_sign(binary, tmp_path):
     assert np.mean(late["time_error_s"][20:30]) < 2.5e-9
 
 
+def test_model_check_stops_the_run(binary, tmp_path):
+    # a filter preset above the supply trips the rail check
+    with pytest.raises(modelsim.ModelError, match="rails"):
+        modelsim.run(binary, PROVISIONAL, "phase_step", str(tmp_path), vctrl0=2.5, cycles=5)
+
+
 def broken(tmp_path, old, new):
     text = open(PROVISIONAL).read()
     assert old in text
