@@ -48,7 +48,9 @@ module pll_analog (
     int    file_line;
 
     function automatic void file_error(string message);
-        $fatal(1, "pll_analog: %s line %0d: %s", file_name, file_line, message);
+        if (file_line > 0)
+            $fatal(1, "pll_analog: %s line %0d: %s", file_name, file_line, message);
+        $fatal(1, "pll_analog: %s: %s", file_name, message);
     endfunction
 
     function automatic real to_number(string word);
