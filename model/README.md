@@ -137,10 +137,10 @@ following table.
 ## 6. Accuracy and speed
 
 A divider edge is placed at the phase crossing found by interpolating the phase within the
-step, and the step is then redone to the crossing's femtosecond. Against the same run with
-steps 100 times shorter, the floor run at tt with the interface values (channel 19) placed the
-locked divider edges 0.15 ps later on average, with 3 fs rms of scatter (model runs with the
-step sizes scaled, not part of the runner).
+step, and the step is then redone to the crossing's femtosecond. Against the same floor run
+with steps 100 times shorter (model runs at tt, channel 19, the step sizes scaled for the
+comparison only), the 3,000 locked divider edges came 0.16 ps late on average with 5 fs rms
+of scatter for the interface values, and 0.06 ps late with 4 fs rms for the first-loop values.
 
 The CPU time of one core for each run is listed in the following table (model runs of
 pllsim.modelsim.run at tt with the interface values, channel 19, repeated on a shared machine,
