@@ -16,7 +16,10 @@ because every divider edge is a phase crossing of the oscillator, whose frequenc
 filter. Between two events every input of the analog blocks is constant. The loop therefore
 integrates ahead to the next known event (a reference edge, the end of the PFD's reset, a
 delayed divout edge, the oscillator's start) or to the first phase crossing before it, waits
-until then, and handles the event. Event times are kept in femtoseconds.
+until then, and handles the event. Event times are kept in femtoseconds. The outputs of
+pll_ctrl are read at every event and 1 fs after every clock edge that the model gives it, so
+they reach the analog blocks 1 fs after their clock edge. A change at any other time, such as
+an asynchronous reset, arrives at the next event, at most half a reference period later.
 
 The blocks follow these equations:
 
@@ -40,8 +43,8 @@ The blocks follow these equations:
   while park is high.
 
 The filter is stepped by the trapezoidal rule while the oscillator runs. A step starts at
-1/25 of the fastest time constant (R3 against C2 in series with C3 + cvar) after every change
-of the pump current, grows by a quarter each step and stops at twice that time constant or
+1/25 of the fastest time constant (R3 against C2 in series with C3 + cvar) or 20 ps, whichever
+is shorter, after every change of the pump current, grows by a quarter each step and stops at twice that time constant or
 1 ns. The varactor's load is taken at each step's midpoint, which conserves its charge. While
 the oscillator is off, as in standby, one backward Euler step spans the whole interval
 between events.
