@@ -286,6 +286,7 @@ module logic_tb;
                 set_ratio(nint_a, frac_a);
             wait_status(S_SEARCHING, 1'b1, 200, seen);
             wait_status(S_SEARCHING, 1'b0, LOCK_LIMIT, seen);
+            cycles(4);
             if (!seen || status(S_FAIL) || 8'(dut.band) != 8'(expect_band)) begin
                 missed++;
                 misses = {misses, $sformatf(" %0d:%0d", phase, 8'(dut.band))};
