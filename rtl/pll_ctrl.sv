@@ -3,12 +3,6 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Clock crossings
-//   commit, clk_ref to clk_div       four-phase request and acknowledge (regs)
-//   divider count, clk_div to clk_ref  Gray code, read while stopped (div_count)
-//   lock gate, clk_ref to clk_div    two flops, launched on the falling edge (lock_detect)
-//   lock count, clk_div to clk_ref   held while the gate is low, two flops (lock_detect)
-//   rst_n                            asserted at once, released per domain (reset_sync)
 module pll_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -48,6 +42,15 @@ module pll_ctrl (
     logic        lock_enable, lock_detected, loss, failed;
     logic        seq_vco_en, seq_div_en, seq_cp_en, seq_park;
     logic [4:0]  band_next;
+
+    // =========================================================================
+    // Clock crossings
+    // =========================================================================
+    // commit, clk_ref to clk_div         four-phase request and acknowledge (regs)
+    // divider count, clk_div to clk_ref  Gray code, read while stopped (div_count)
+    // lock gate, clk_ref to clk_div      two flops, launched on the falling edge (lock_detect)
+    // lock count, clk_div to clk_ref     held while the gate is low, two flops (lock_detect)
+    // rst_n                              asserted at once, released per domain (reset_sync)
 
     // =========================================================================
     // Resets
@@ -97,6 +100,7 @@ module pll_ctrl (
         .override_enable (override_enable),
         .commit_pulse    (commit_pulse),
         .search_needed   (search_needed),
+        .applied         (applied),
         .search_enable   (search_enable),
         .search_div_en   (search_div_en),
         .search_done     (search_done),

@@ -49,6 +49,8 @@ module regs (
     localparam logic [3:0] ADDR_STATUS   = 4'd8;
     localparam logic [3:0] ADDR_BAND     = 4'd9;
 
+    // search holds the coarse window in 50-cycle units in [3:0] and the final
+    // window in 200-cycle units in [7:4], so 0x64 gives 200 and 1200 cycles.
     localparam logic [4:0] NINT_RESET    = 5'd24;
     localparam logic [7:0] SEARCH_RESET  = 8'h64;
 

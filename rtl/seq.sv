@@ -12,6 +12,7 @@ module seq (
     input  logic override_enable,
     input  logic commit_pulse,
     input  logic search_needed,
+    input  logic applied,
 
     output logic search_enable,
     input  logic search_div_en,
@@ -55,6 +56,11 @@ module seq (
 
     state_t     state;
     logic [9:0] timer;
+    logic       search_finished;
+
+    // With the band override the search only waits for the modulator to
+    // take a pending commit, while the divider runs.
+    assign search_finished = override_enable ? applied : search_done;
 
     // =========================================================================
     // States
@@ -101,7 +107,7 @@ module seq (
                     end else if (commit_pulse) begin
                         state <= VCO;
                         timer <= '0;
-                    end else if (override_enable || search_done) begin
+                    end else if (search_finished) begin
                         state <= RELEASE;
                         timer <= '0;
                     end else if (search_fail) begin
@@ -151,7 +157,7 @@ module seq (
     // Outputs
     // =========================================================================
     assign search_enable   = (state == SEARCH);
-    assign search_complete = (state == SEARCH) && (override_enable || search_done)
+    assign search_complete = (state == SEARCH) && search_finished
                           && !commit_pulse && !standby_request;
     assign standby_enable  = (state == SLEEP);
     assign lock_enable     = (state == LOCK);
@@ -172,9 +178,12 @@ module seq (
             end
             RELEASE: begin
                 vco_en = 1'b1;
-                div_en = 1'b1;
                 park   = 1'b0;
             end
+            // The divider and the pump start on one reference edge, so the
+            // detector sees the next reference edge ahead of the first divider
+            // edge. A pump started a cycle later would meet that divider edge
+            // alone and pump down for most of a cycle.
             LOCK: begin
                 vco_en = 1'b1;
                 div_en = 1'b1;

@@ -17,12 +17,11 @@ module standby (
 
     localparam logic [5:0] START_CYCLES = 6'd32;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         IDLE,
         SLEEP,
         START,
-        RELEASE,
-        PUMP
+        RUN
     } state_t;
 
     state_t     state;
@@ -52,24 +51,19 @@ module standby (
                     if (request)
                         state <= SLEEP;
                     else if (timer == START_CYCLES - 6'd1)
-                        state <= RELEASE;
+                        state <= RUN;
                 end
 
-                RELEASE:
-                    state <= PUMP;
-
-                PUMP: ;
-
-                default:
-                    state <= IDLE;
+                RUN: ;
             endcase
         end
     end
 
+    // divider and pump released on one edge, as at a cold start
     assign asleep = (state == SLEEP);
-    assign vco_en = (state == START) || (state == RELEASE) || (state == PUMP);
-    assign div_en = (state == RELEASE) || (state == PUMP);
-    assign cp_en  = (state == PUMP);
-    assign awake  = (state == PUMP);
+    assign vco_en = (state == START) || (state == RUN);
+    assign div_en = (state == RUN);
+    assign cp_en  = (state == RUN);
+    assign awake  = (state == RUN);
 
 endmodule

@@ -230,7 +230,7 @@ module logic_tb;
         end
         if (vco_time < 0 || div_time < 0 || cp_time < 0)
             fail("wake sequence incomplete after 200 cycles");
-        else if (div_time - vco_time < WAKE_DELAY || cp_time <= div_time)
+        else if (div_time - vco_time < WAKE_DELAY || cp_time < div_time)
             fail($sformatf("wake order vco %0d, divider %0d, pump %0d", vco_time, div_time, cp_time));
         if (searched)
             fail("band searched at a wake without a new channel");
