@@ -31,12 +31,14 @@ module pll_analog (
     string corner;
     real   vdd, vmid, fref;
     int    points;
-    real   vgrid     [MAX_POINTS];
-    real   band_freq [BANDS][MAX_POINTS];
-    real   band_cvar [BANDS][MAX_POINTS];
+    real   vgrid           [MAX_POINTS];
+    real   inverse_spacing [MAX_POINTS];
+    real   band_freq       [BANDS][MAX_POINTS];
+    real   band_cvar       [BANDS][MAX_POINTS];
     real   icp_up, icp_dn, ioffset, ileak;
     real   pfd_reset, div_delay, dac_lsb, dac_window;
     real   r1, c1, c2, r3, c3, rpark, vco_start;
+    real   g1, g3, gpark;
 
     // Parameter file
     int    freq_length [BANDS];
@@ -46,7 +48,9 @@ module pll_analog (
     int    file_line;
 
     function automatic void file_error(string message);
-        $fatal(1, "pll_analog: %s line %0d: %s", file_name, file_line, message);
+        if (file_line > 0)
+            $fatal(1, "pll_analog: %s line %0d: %s", file_name, file_line, message);
+        $fatal(1, "pll_analog: %s: %s", file_name, message);
     endfunction
 
     function automatic real to_number(string word);
@@ -210,31 +214,40 @@ module pll_analog (
             file_error("pump and DAC currents must not be negative");
         if (!(pfd_reset > 0 && div_delay >= 0 && vco_start >= 0))
             file_error("pfd_reset must be positive, div_delay and vco_start not negative");
-        if (dac_window != $floor(dac_window) || dac_window < 1)
-            file_error("dac_window must be a whole number of VCO periods");
+        if (dac_window != 2.0 * $floor(dac_window / 2.0) || dac_window < 2)
+            file_error("dac_window must be an even number of VCO periods (divide-by-2 periods)");
+
+        g1    = 1.0 / r1;
+        g3    = 1.0 / r3;
+        gpark = 1.0 / rpark;
+        for (int i = 0; i + 1 < points; i++) inverse_spacing[i] = 1.0 / (vgrid[i + 1] - vgrid[i]);
     endtask
 
     // =========================================================================
     // Oscillator and varactor
     // =========================================================================
     // Piecewise linear in vctrl, extrapolated from the end segments
+    int last_segment = 0;
+
     function automatic int segment(real volts);
-        int j = 0;
+        int j = last_segment;
+        if (j > 0 && volts < vgrid[j]) j = 0;
         while (j < points - 2 && volts > vgrid[j + 1]) j++;
+        last_segment = j;
         return j;
     endfunction
 
-    function automatic real band_frequency(int b, real volts);
+    function automatic real band_frequency(logic [4:0] b, real volts);
         int j = segment(volts);
         return band_freq[b][j] + (band_freq[b][j + 1] - band_freq[b][j])
-             * (volts - vgrid[j]) / (vgrid[j + 1] - vgrid[j]);
+             * (volts - vgrid[j]) * inverse_spacing[j];
     endfunction
 
-    function automatic real varactor_load(int b, real volts);
+    function automatic real varactor_load(logic [4:0] b, real volts);
         int  j = segment(volts);
         real load;
         load = band_cvar[b][j] + (band_cvar[b][j + 1] - band_cvar[b][j])
-             * (volts - vgrid[j]) / (vgrid[j + 1] - vgrid[j]);
+             * (volts - vgrid[j]) * inverse_spacing[j];
         return (load > 0.0) ? load : 0.0;
     endfunction
 
@@ -280,7 +293,6 @@ module pll_analog (
     int     ratio;
     int     cycle_ratio;         // ratio of the cycle that ends at the last divout edge
     real    ref_phase;           // VCO cycles at the last rising clk_ref edge
-    longint ref_rise_time;
 
     // PFD
     bit     up, dn;
@@ -347,13 +359,11 @@ module pll_analog (
     // One theta-method step of h seconds: 0.5 is the trapezoidal rule, 1.0
     // backward Euler. The pump's compliance is taken at the start of the step.
     function automatic void filter_step(real h, real theta, real cv);
-        real g1, g3, gp;
+        real gp;
         real ra, rb, rc;
         real kaa, kbb, kcc;
         real da, db, dc;
-        g1 = 1.0 / r1;
-        g3 = 1.0 / r3;
-        gp = park_now ? 1.0 / rpark : 0.0;
+        gp = park_now ? gpark : 0.0;
 
         ra = pump_current(v_pump) - g1 * (v_pump - v_c1) - g3 * (v_pump - v_ctrl) - gp * (v_pump - vmid);
         rb = g1 * (v_pump - v_c1) - gp * (v_c1 - vmid);
@@ -374,13 +384,13 @@ module pll_analog (
     endfunction
 
     function automatic real frequency_now();
-        return vco_running ? band_frequency(int'(band_now), v_ctrl) : 0.0;
+        return vco_running ? band_frequency(band_now, v_ctrl) : 0.0;
     endfunction
 
-    // Advance the loop by h fs; the phase follows the trapezoidal rule.
-    // Cv is taken at the step's midpoint, extrapolated from the last step's
-    // slope: with Cv linear in vctrl that conserves the varactor's charge,
-    // where Cv at the start of the step gave a first-order error in phase.
+    // Advance the loop by h fs, the phase by the trapezoidal rule. Cv is taken
+    // at the step's midpoint, extrapolated from the last step's slope. With Cv
+    // linear in vctrl this conserves the varactor's charge, which Cv at the
+    // start of the step did not, and that error reached the divider's edges.
     real ctrl_slope;
 
     function automatic void advance_step(longint h_fs, real theta);
@@ -389,7 +399,7 @@ module pll_analog (
         f_start  = frequency_now();
         v_start  = v_ctrl;
         v_middle = v_ctrl + 0.5 * ctrl_slope * h;
-        filter_step(h, theta, c3 + varactor_load(int'(band_now), v_middle));
+        filter_step(h, theta, c3 + varactor_load(band_now, v_middle));
         ctrl_slope = (v_ctrl - v_start) / h;
         vco_cycles += 0.5 * h * (f_start + frequency_now());
     endfunction
@@ -404,8 +414,8 @@ module pll_analog (
     // Integrate up to stop, or to the first phase crossing before it
     function automatic longint integrate_to(longint stop);
         longint t, h_fs, s_fs;
-        real    target, f0, f1, phase0, a, c, s;
-        real    save_pump, save_c1, save_ctrl, save_cycles;
+        real    target, f0, f1, phase0, a, c, s, root;
+        real    save_pump, save_c1, save_ctrl, save_cycles, save_slope;
 
         t = now;
         target = next_target();
@@ -429,6 +439,7 @@ module pll_analog (
             save_c1     = v_c1;
             save_ctrl   = v_ctrl;
             save_cycles = vco_cycles;
+            save_slope  = ctrl_slope;
             f0 = frequency_now();
             advance_step(h_fs, 0.5);
 
@@ -438,7 +449,8 @@ module pll_analog (
                 phase0 = save_cycles;
                 a = (f1 - f0) / (2.0 * real'(h_fs) * FS);
                 c = phase0 - target;
-                s = -2.0 * c / (f0 + $sqrt(f0 * f0 - 4.0 * a * c));
+                root = f0 * f0 - 4.0 * a * c;
+                s = -2.0 * c / (f0 + $sqrt((root > 0.0) ? root : 0.0));
                 crossing_time = real'(t) + s / FS;
                 s_fs = longint'(s / FS);
                 if (s_fs < 1) s_fs = 1;
@@ -447,6 +459,7 @@ module pll_analog (
                 v_c1       = save_c1;
                 v_ctrl     = save_ctrl;
                 vco_cycles = save_cycles;
+                ctrl_slope = save_slope;
                 advance_step(s_fs, 0.5);
                 crossing_due = 1'b1;
                 return t + s_fs;
@@ -509,6 +522,20 @@ module pll_analog (
     endfunction
 
     // =========================================================================
+    // Counter
+    // =========================================================================
+    // N = 2P + S with P = N >> 1 and S = N & 1. The prescaler divides by 3 in
+    // the last S of the P periods, after the DAC window of dac_window / 2
+    // divide-by-2 periods has closed.
+    function automatic real window_length(int n);
+        int p      = n >> 1;
+        int s      = n & 1;
+        int length = 0;
+        for (int i = 0; i < int'(dac_window) / 2; i++) length += (i < p - s) ? 2 : 3;
+        return real'(length);
+    endfunction
+
+    // =========================================================================
     // Events
     // =========================================================================
     function automatic void pfd_edge();
@@ -525,7 +552,7 @@ module pll_analog (
         end else begin
             cycle_ratio       = previous;
             window_open       = 1'b1;
-            close_phase       = tc_phase + dac_window;
+            close_phase       = tc_phase + window_length(ratio);
             divout_rise_exact = crossing_time + div_delay / FS;
             divout_rise_at    = longint'(divout_rise_exact);
         end
@@ -568,8 +595,7 @@ module pll_analog (
         settle_at = now + 1;
         next_ref  = reference_edge(ref_index + 1);
         if (clk_ref) begin
-            ref_phase     = vco_cycles;
-            ref_rise_time = now;
+            ref_phase = vco_cycles;
             if (cp_en_now) begin
                 up = 1'b1;
                 pfd_edge();
@@ -595,6 +621,12 @@ module pll_analog (
             while (edge_time <= real'(now) * FS) edge_time += period;
             first_load  = 1'b0;
             tc_phase    = vco_cycles + f * (edge_time - real'(now) * FS);
+
+            // a window opened but not yet at divout is dropped with its edge
+            if (!divout) begin
+                window_open    = 1'b0;
+                divout_rise_at = NEVER;
+            end
         end
     endfunction
 

@@ -33,6 +33,7 @@ module pll_bench;
     int     log_file;
     bit     logging;
     longint frac;
+    real    written_at;          // s, rising edge that took the last write
 
     function automatic int option_int(string name, int fallback);
         int value;
@@ -56,7 +57,8 @@ module pll_bench;
         reg_wdata = data;
         reg_we    = 1'b1;
         @(posedge clk_ref);
-        mark_event("write", real'(address));
+        written_at = $realtime * 1.0e-9;
+        mark_at("write", written_at, real'(address));
         @(negedge clk_ref);
         reg_we    = 1'b0;
         reg_addr  = 4'd8;
@@ -87,8 +89,12 @@ module pll_bench;
     // =========================================================================
     // Log
     // =========================================================================
+    function automatic void mark_at(string name, real seconds, real value);
+        $fdisplay(log_file, "E %s %.15e %.9e", name, seconds, value);
+    endfunction
+
     function automatic void mark_event(string name, real value);
-        $fdisplay(log_file, "E %s %.15e %.9e", name, $realtime * 1.0e-9, value);
+        mark_at(name, $realtime * 1.0e-9, value);
     endfunction
 
     always @(posedge clk_ref)
@@ -110,14 +116,6 @@ module pll_bench;
             $display("%12.4f us  band %2d  vco_en %b  div_en %b  cp_en %b  park %b  lock %b  vctrl %.4f",
                      $realtime * 1.0e-3, dut.band, dut.vco_en, dut.div_en, dut.cp_en, dut.park,
                      lock, dut.vctrl);
-
-    always @(dut.u_analog.now)
-        if ($test$plusargs("events") && dut.cp_en)
-            $display("%0d fs up %b dn %b win %b code %0d i %g vp %.5f vc1 %.5f vctrl %.5f cycles %.4f tc %.4f close %.4f",
-                     dut.u_analog.now, dut.u_analog.up, dut.u_analog.dn, dut.u_analog.win,
-                     dut.u_analog.dac_code, dut.u_analog.current, dut.u_analog.v_pump,
-                     dut.u_analog.v_c1, dut.u_analog.v_ctrl, dut.u_analog.vco_cycles,
-                     dut.u_analog.tc_phase, dut.u_analog.close_phase);
 
     // =========================================================================
     // Scenarios
@@ -152,6 +150,7 @@ module pll_bench;
         reg_we    = 1'b0;
         #1;
         rst_n = 1'b0;
+        $fdisplay(log_file, "S corner %s", dut.u_analog.corner);
         $fdisplay(log_file, "S fref %.9e", dut.u_analog.fref);
         wait_cycles(4);
         rst_n = 1'b1;
@@ -163,23 +162,23 @@ module pll_bench;
             "relock": begin
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 wait_lock(lock_limit, waited);
                 mark_event("cold_end", real'(lock));
                 wait_cycles(settle_cycles);
                 write(4'd0, 8'h03);
-                mark_event("standby", 0.0);
+                mark_at("standby", written_at, 0.0);
                 logging = 1'b0;
                 wait_cycles(standby_cycles);
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("wake", 0.0);
+                mark_at("wake", written_at, 0.0);
                 wait_cycles(wake_cycles);
             end
             "floor": begin
                 logging = 1'b1;
                 write(4'd0, 8'h01);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 wait_lock(lock_limit, waited);
                 mark_event("cold_end", real'(lock));
                 wait_cycles(settle_cycles);
@@ -189,7 +188,7 @@ module pll_bench;
             "phase_step": begin
                 write(4'd6, 8'(band));
                 write(4'd0, 8'h05);
-                mark_event("run", 0.0);
+                mark_at("run", written_at, 0.0);
                 waited = 0;
                 while (!dut.cp_en && waited < lock_limit) begin
                     @(posedge clk_ref);
