@@ -1,0 +1,441 @@
+# -----------------------------------------------------------------------------
+# model.py   Model bench: block measurements, fit and loop figures
+# -----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import fit
+from . import measure
+from . import spice
+
+FREF = 100e6
+NINT = 24
+CHANNELS = 40
+BANDS = 32
+GRID_STEP = 0.15
+WINDOW = 0.3              # lock window either side of vmid
+CVAR_BANDS = (0, 15, 31)
+START_BANDS = (0, 15, 31)
+START_STOP = 50e-9
+DAC_WINDOW = 8            # VCO periods, from the counter bench
+DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
+PRESCALER_PERIOD = 819.672e-12
+RELOCK_CHANNELS = (0, 19, 39)
+FLOOR_CHANNEL = 19
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print("model: " + message, file=sys.stderr, flush=True)
+
+
+# -----------------------------------------------------------------------------
+# run folder and decks
+# -----------------------------------------------------------------------------
+class Setting:
+    def __init__(self, args):
+        self.root = os.path.abspath(args.root or os.getcwd())
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("environment lacks " + ", ".join(missing))
+        self.header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+        self.netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        self.folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise BenchError("missing file " + path)
+        if not os.path.isdir(self.folder):
+            raise BenchError("missing run folder " + self.folder)
+        try:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise BenchError("SIGNOFF_VDD is not a number")
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not self.corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.measure_only = args.measure_only
+        self.seconds = {}
+
+    def data(self, name):
+        return os.path.join(self.folder, name)
+
+
+def write_setup(setting, grid=None):
+    """The file every measurement deck includes: kit, netlist, cells and grid."""
+    lines = ["* model_setup.spice   written by pllsim.model for corner %s" % setting.corner,
+             ".include %s" % setting.header,
+             ".include %s" % setting.netlist,
+             ".include %s" % setting.data("kit_cells.spice"),
+             ".options klu"]
+    points = grid if grid is not None else [setting.vdd / 2] * fit.GRID
+    for index, volts in enumerate(points):
+        lines.append(".param vg%d = %.6f" % (index, volts))
+    with open(setting.data("model_setup.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(setting, name, outputs=()):
+    """Run benches/model_NAME.sp in the run folder, with its data files removed first."""
+    deck = os.path.join(setting.root, "benches", "model_%s.sp" % name)
+    if not os.path.isfile(deck):
+        raise BenchError("missing deck " + deck)
+    for output in outputs:
+        if os.path.exists(setting.data(output)):
+            os.remove(setting.data(output))
+    seconds = spice.run(deck, setting.folder)
+    setting.seconds[name] = seconds
+    log("%s deck %.0f s" % (name, seconds))
+    return setting.data("model_%s.log" % name)
+
+
+# -----------------------------------------------------------------------------
+# measurements
+# -----------------------------------------------------------------------------
+def bias_point(setting):
+    path = simulate(setting, "bias")
+    vmid = fit.read_echo(path, "vmid")
+    first = fit.read_echo(path, "park_a", 2)
+    second = fit.read_echo(path, "park_b", 2)
+    current = first[1] - second[1]
+    if not current > 0:
+        raise BenchError("park switch carries no current towards vmid")
+    rpark = (second[0] - first[0]) / current
+    if not 0.3 * setting.vdd < vmid < 0.7 * setting.vdd:
+        raise BenchError("vmid of %.3f V is far from mid-rail" % vmid)
+    if not 10 < rpark < 1e6:
+        raise BenchError("park resistance of %.3g ohm is not credible" % rpark)
+    return vmid, rpark
+
+
+def pump(setting, grid):
+    simulate(setting, "pump", ["pump.txt"])
+    blocks = fit.read_blocks(setting.data("pump.txt"), ["v-sweep", "ipump"], 4)
+    for block in blocks:
+        if block["v-sweep"].size != grid.size or not np.allclose(block["v-sweep"], grid,
+                                                                   atol=1e-6):
+            raise BenchError("pump sweep does not match the grid")
+    idle, upon, dnon, off = (block["ipump"] for block in blocks)
+    # current into the pump node: up adds, down removes, idle is the offset sink
+    up = upon - idle
+    down = idle - dnon
+    offset = -idle
+    if not (np.all(up > 0) and np.all(down > 0) and np.all(offset > 0)):
+        raise BenchError("pump currents of the wrong sign: up %s, down %s, offset %s"
+                         % (up, down, offset))
+    inside = np.abs(grid - grid[3]) <= WINDOW + 1e-6
+    mismatch = float(np.max(np.abs(up - down)[inside] / (0.5 * (up + down)[inside])))
+    return {"up": up, "down": down, "offset": offset, "leak": off, "mismatch": mismatch,
+            "leak_window": fit.worst_signed(off[inside])}
+
+
+def loop_filter(setting):
+    simulate(setting, "filter", ["filter.txt"])
+    into, out = fit.read_blocks(setting.data("filter.txt"),
+                                ["frequency", "yr", "yi", "tr", "ti"], 2)
+    values, residual = fit.filter_values(into["frequency"], into["yr"] + 1j * into["yi"],
+                                         into["tr"] + 1j * into["ti"],
+                                         out["yr"] + 1j * out["yi"])
+    return values, residual
+
+
+def dac(setting, icp):
+    simulate(setting, "dac", ["dac.txt"])
+    table = fit.read_blocks(setting.data("dac.txt"), ["time", "iout", "v(win)"], 1)[0]
+    t = table["time"]
+    rises = measure.rising_crossings(t, table["v(win)"], setting.vdd / 2)
+    if rises.size != 2:
+        raise BenchError("DAC deck shows %d windows, 2 expected" % rises.size)
+    plus = fit.window_charge(t, table["iout"], 3e-9, 10e-9)
+    minus = fit.window_charge(t, table["iout"], 13e-9, 20e-9)
+    lsb = (minus - plus) / 200 / (DAC_WINDOW * DAC_PERIOD)
+    ratio = lsb * 512 / icp
+    if not 0.5 < abs(ratio) < 2:
+        raise BenchError("DAC gives %.3g A per LSB, %.2f of Icp/512" % (lsb, ratio))
+    return lsb, ratio
+
+
+def detector(setting):
+    simulate(setting, "pfd", ["pfd.txt"])
+    table = fit.read_blocks(setting.data("pfd.txt"), ["time", "v(up)", "v(dn)"], 1)[0]
+    pulse = fit.overlap(table["time"], table["v(up)"], table["v(dn)"], setting.vdd / 2)
+    if not 20e-12 < pulse < 2e-9:
+        raise BenchError("PFD reset pulse of %.3g s is not credible" % pulse)
+    return pulse
+
+
+def counter_delay(setting):
+    simulate(setting, "divider", ["divider.txt"])
+    table = fit.read_blocks(setting.data("divider.txt"), ["time", "v(clk)", "v(divout)"], 1)[0]
+    t = table["time"]
+    edges = measure.rising_crossings(t, table["v(divout)"], setting.vdd / 2)
+    if edges.size < 2:
+        raise BenchError("counter gave %d divout edges, at least 2 expected" % edges.size)
+    periods = np.diff(edges) / PRESCALER_PERIOD
+    if np.any(np.abs(periods - 12) > 0.05):
+        raise BenchError("counter at ratio 24 divides the prescaler clock by %s, not 12"
+                         % np.round(periods, 3).tolist())
+    return fit.edge_delay(t, table["v(clk)"], table["v(divout)"], setting.vdd / 2,
+                          setting.vdd / 2, 5e-9, t[-1])
+
+
+def startup(setting):
+    simulate(setting, "startup", ["startup.txt"])
+    runs = fit.read_blocks(setting.data("startup.txt"), ["time", "vd", "v(pre_clk)"],
+                           len(START_BANDS))
+    result = []
+    for band, table in zip(START_BANDS, runs):
+        t, vd = table["time"], table["vd"]
+        try:
+            freq = fit.settled_frequency(t, vd, START_STOP)
+            settle = fit.start_time(t, vd, 0.0, START_STOP)
+            delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
+                                   START_STOP - 10e-9, START_STOP)
+        except (fit.FitError, measure.MeasureError) as error:
+            raise BenchError("start-up of band %d: %s" % (band, error))
+        result.append({"band": band, "freq": freq, "settle": settle, "delay": delay})
+    return result
+
+
+def tuning(setting, grid):
+    simulate(setting, "tuning", ["tuning.txt", "cvar.txt"])
+    sweeps = fit.read_blocks(setting.data("tuning.txt"), ["frequency", "yi"], BANDS * fit.GRID)
+    small = np.zeros((BANDS, fit.GRID))
+    for index, sweep in enumerate(sweeps):
+        band, point = divmod(index, fit.GRID)
+        try:
+            small[band, point] = fit.resonance(sweep["frequency"], sweep["yi"])
+        except fit.FitError as error:
+            raise BenchError("band %d at %.3f V: %s" % (band, grid[point], error))
+    loads = fit.read_blocks(setting.data("cvar.txt"), ["frequency", "cv"],
+                            len(CVAR_BANDS) * fit.GRID)
+    measured = np.array([block["cv"][0] for block in loads]).reshape(len(CVAR_BANDS), fit.GRID)
+    if np.any(measured <= 0) or np.any(measured > 100e-12):
+        raise BenchError("varactor load outside 0..100 pF: %s" % measured)
+    cvar = np.array([[np.interp(band, CVAR_BANDS, measured[:, point])
+                      for point in range(fit.GRID)] for band in range(BANDS)])
+    return small, cvar
+
+
+def channel_bands(table, grid, vmid):
+    """Band and vctrl for each channel: the band whose lock point lies nearest vmid."""
+    result = []
+    for channel in range(CHANNELS):
+        target = (NINT + (channel + 1) / 50) * FREF
+        best = None
+        for band in range(BANDS):
+            freqs = table[band]
+            if np.any(np.diff(freqs) <= 0) or not freqs[0] <= target <= freqs[-1]:
+                continue
+            vctrl = float(np.interp(target, freqs, grid))
+            if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
+                best = (band, vctrl)
+        if best is None:
+            raise BenchError("no band reaches channel %d (%.3f GHz) on the grid"
+                             % (channel, target / 1e9))
+        result.append(best)
+    return result
+
+
+# -----------------------------------------------------------------------------
+# model runner
+# -----------------------------------------------------------------------------
+def model_figures(setting, params_path):
+    try:
+        from . import modelsim
+    except ImportError as error:
+        raise BenchError("the model runner pllsim.modelsim is not available: %s" % error)
+    build = setting.data("model_build")
+    os.makedirs(build, exist_ok=True)
+    figures = []
+    try:
+        binary = modelsim.build(build)
+        relock, cold = [], []
+        for channel in RELOCK_CHANNELS:
+            result = modelsim.run(binary, params_path, "relock", setting.folder,
+                                  channel=channel)
+            relock.append(float(result["relock_us"]))
+            cold.append(float(result["coldlock_us"]))
+        floors = {}
+        for name, dac_on in (("floor_dac_ppm", True), ("floor_nodac_ppm", False)):
+            result = modelsim.run(binary, params_path, "floor", setting.folder,
+                                  channel=FLOOR_CHANNEL, dac=dac_on)
+            floors[name] = float(result["floor_ppm"])
+    except BenchError:
+        raise
+    except Exception as error:
+        raise BenchError("model run failed: %s: %s" % (type(error).__name__, error))
+    for values, name in ((relock, "relock_us"), (cold, "coldlock_us")):
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise BenchError("model gave %s %s" % (name, values))
+        figures += [(name, "%.3f", value) for value in values]
+    figures += [(name, "%.3f", value) for name, value in floors.items()]
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# bench
+# -----------------------------------------------------------------------------
+def measure_blocks(setting):
+    """Every block measurement of a full run; returns the parameter set and extras."""
+    vmid, rpark = bias_point(setting)
+    grid = vmid + GRID_STEP * (np.arange(fit.GRID) - 3)
+    write_setup(setting, grid)
+
+    pumped = pump(setting, grid)
+    icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
+    lsb, dac_ratio = dac(setting, icp)
+    counter = counter_delay(setting)
+    starts = startup(setting)
+    small, cvar = tuning(setting, grid)
+
+    # large-signal scaling of the small-signal tuning
+    ratios = [run["freq"] / small[run["band"], 3] for run in starts]
+    table = small * fit.band_ratio(START_BANDS, ratios)[:, None]
+    prescaler = float(np.mean([run["delay"] for run in starts]))
+
+    values = {"corner": setting.corner, "vdd": setting.vdd, "vmid": vmid, "fref": FREF,
+              "vgrid": grid, "band": table, "cvar": cvar,
+              "icp_up": pumped["up"][3], "icp_dn": pumped["down"][3],
+              "ioffset": pumped["offset"][3], "ileak": pumped["leak_window"],
+              "div_delay": prescaler + counter, "dac_lsb": lsb, "dac_window": DAC_WINDOW,
+              "rpark": rpark, "vco_start": max(run["settle"] for run in starts)}
+    extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios,
+              "prescaler_delay": prescaler, "counter_delay": counter}
+    return values, extras
+
+
+def loop_table(values, pumped):
+    """bw and pm at the ends and centre of every band's lock window."""
+    grid = values["vgrid"]
+    table = values["band"]
+    slopes = fit.local_slopes(grid, table)
+    filter_set = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    rows = []
+    for band in range(BANDS):
+        for point in (1, 3, 5):
+            icp = 0.5 * (pumped["up"][point] + pumped["down"][point])
+            ratio = table[band, point] / FREF
+            ugf, margin = fit.loop_figures(filter_set, values["cvar"][band, point], icp,
+                                           slopes[band, point], ratio)
+            rows.append((band, grid[point], ugf, margin, slopes[band, point]))
+    return rows
+
+
+def full_run(setting, figures):
+    values, extras = measure_blocks(setting)
+    filter_set, residual = loop_filter(setting)
+    values.update(filter_set)
+    values["pfd_reset"] = detector(setting)
+
+    params = setting.data("model.params")
+    header = ["model parameters, generated by pllsim.model (bench model)",
+              "corner %s, schematic netlists" % setting.corner]
+    fit.write_params(params, values, header)
+    fit.read_params(params)
+
+    pumped = extras["pump"]
+    rows = loop_table(values, pumped)
+    slopes = fit.local_slopes(values["vgrid"], values["band"])[:, 1:6]
+    figures += [("vmid_v", "%.4f", values["vmid"]),
+                ("icp_up_ua", "%.2f", values["icp_up"] * 1e6),
+                ("icp_dn_ua", "%.2f", values["icp_dn"] * 1e6),
+                ("icp_mismatch_pct", "%.3f", pumped["mismatch"] * 100),
+                ("ioffset_ua", "%.2f", values["ioffset"] * 1e6),
+                ("ileak_na", "%.4f", values["ileak"] * 1e9),
+                ("dac_lsb_ua", "%.4f", values["dac_lsb"] * 1e6),
+                ("dac_gain_ratio", "%.4f", extras["dac_ratio"]),
+                ("pfd_reset_ps", "%.1f", values["pfd_reset"] * 1e12),
+                ("div_delay_ns", "%.4f", values["div_delay"] * 1e9),
+                ("vco_start_ns", "%.2f", values["vco_start"] * 1e9),
+                ("rpark_kohm", "%.3f", values["rpark"] / 1e3),
+                ("r1_kohm", "%.3f", values["r1"] / 1e3),
+                ("c1_pf", "%.2f", values["c1"] * 1e12),
+                ("c2_pf", "%.3f", values["c2"] * 1e12),
+                ("r3_kohm", "%.4f", values["r3"] / 1e3),
+                ("c3_pf", "%.4f", values["c3"] * 1e12),
+                ("filter_fit_residual_pct", "%.3f", residual * 100),
+                ("f_band0_vmid_ghz", "%.5f", values["band"][0, 3] / 1e9),
+                ("f_band31_vmid_ghz", "%.5f", values["band"][31, 3] / 1e9),
+                ("kvco_min_mhz_v", "%.2f", slopes.min() / 1e6),
+                ("kvco_max_mhz_v", "%.2f", slopes.max() / 1e6),
+                ("cvar_min_pf", "%.3f", values["cvar"].min() * 1e12),
+                ("cvar_max_pf", "%.3f", values["cvar"].max() * 1e12),
+                ("large_signal_offset_ppm", "%.0f",
+                 (max(extras["ratios"], key=lambda r: abs(r - 1)) - 1) * 1e6)]
+    figures += [("bw_mhz", "%.4f", row[2] / 1e6) for row in rows]
+    figures += [("pm_deg", "%.2f", row[3]) for row in rows]
+    for band, vctrl, ugf, margin, kvco in rows:
+        log("band %2d vctrl %.3f V: Kvco %.1f MHz/V, bw %.3f MHz, pm %.1f deg"
+            % (band, vctrl, kvco / 1e6, ugf / 1e6, margin))
+    if not setting.measure_only:
+        figures += model_figures(setting, params)
+
+
+def mismatch_run(setting, figures):
+    vmid, _ = bias_point(setting)
+    grid = vmid + GRID_STEP * (np.arange(fit.GRID) - 3)
+    write_setup(setting, grid)
+    pumped = pump(setting, grid)
+    icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
+    lsb, dac_ratio = dac(setting, icp)
+    counter = counter_delay(setting)
+    starts = startup(setting)
+    small, _ = tuning(setting, grid)
+    ratios = [run["freq"] / small[run["band"], 3] for run in starts]
+    table = small * fit.band_ratio(START_BANDS, ratios)[:, None]
+    channels = channel_bands(table, grid, vmid)
+    figures += [("icp_up_ua", "%.3f", pumped["up"][3] * 1e6),
+                ("icp_dn_ua", "%.3f", pumped["down"][3] * 1e6),
+                ("icp_mismatch_pct", "%.3f", pumped["mismatch"] * 100),
+                ("ioffset_ua", "%.3f", pumped["offset"][3] * 1e6),
+                ("dac_lsb_ua", "%.4f", lsb * 1e6),
+                ("dac_gain_ratio", "%.4f", dac_ratio),
+                ("div_delay_ns", "%.4f",
+                 (np.mean([run["delay"] for run in starts]) + counter) * 1e9)]
+    for channel, (band, vctrl) in enumerate(channels):
+        figures += [("band_ch%02d" % channel, "%d", band),
+                    ("vctrl_ch%02d_v" % channel, "%.4f", vctrl)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench of the PLL.")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="stop after the block measurements and loop figures")
+    parser.add_argument("--root", default="")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    figures = []
+    try:
+        setting = Setting(args)
+        with open(setting.data(".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                         "set ngbehavior=hsa\n")
+        with open(setting.data("kit_cells.spice"), "w") as handle:
+            handle.write(spice.kit_cells(KIT_CELLS))
+        write_setup(setting)
+        if setting.seed:
+            mismatch_run(setting, figures)
+        else:
+            full_run(setting, figures)
+    except (BenchError, fit.FitError, spice.SimulationError, measure.MeasureError,
+            OSError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        return 1
+    figures.append(("wall_s", "%.0f", time.monotonic() - began))
+    for name, form, value in figures:
+        print(("%s = " + form) % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

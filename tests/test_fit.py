@@ -1,0 +1,265 @@
+# -----------------------------------------------------------------------------
+# test_fit.py   Known answers for the model bench's fits
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pllsim import fit
+from pllsim import model
+
+L_TANK = 2e-9
+C_TANK = 2e-12
+F_TANK = 1 / (2 * np.pi * np.sqrt(L_TANK * C_TANK))
+FILTER = {"r1": 4e3, "c1": 300e-12, "c2": 5e-12, "r3": 200.0, "c3": 0.2e-12}
+
+
+def tank_admittance(freq, capacitance=C_TANK):
+    w = 2 * np.pi * freq
+    return w * capacitance - 1 / (w * L_TANK)
+
+
+def two_port(values, freq):
+    s = 2j * np.pi * freq
+    branch = s * values["c2"] + s * values["c1"] / (1 + s * values["r1"] * values["c1"])
+    y_in = branch + 1 / values["r3"]
+    y_transfer = np.full(freq.shape, 1 / values["r3"], dtype=complex)
+    y_out = 1 / values["r3"] + s * values["c3"]
+    return y_in, y_transfer, y_out
+
+
+def square(t, period, delay, duty=0.5, vdd=1.8):
+    phase = ((t - delay) / period) % 1.0
+    return np.where(phase < duty, vdd, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# oscillator
+# -----------------------------------------------------------------------------
+def test_resonance_known_tank():
+    freq = np.linspace(2.0e9, 3.0e9, 41)
+    found = fit.resonance(freq, tank_admittance(freq))
+    assert abs(found / F_TANK - 1) < 1e-6
+
+
+def test_resonance_tracks_capacitance():
+    freq = np.linspace(1.0e9, 4.0e9, 121)
+    low = fit.resonance(freq, tank_admittance(freq, 4 * C_TANK))
+    assert abs(low / (F_TANK / 2) - 1) < 1e-5
+
+
+def test_resonance_needs_one_rising_crossing():
+    freq = np.linspace(2.0e9, 3.0e9, 41)
+    with pytest.raises(fit.FitError):
+        fit.resonance(freq, -tank_admittance(freq))
+    with pytest.raises(fit.FitError):
+        fit.resonance(freq, np.sin(freq / 2e7))
+    with pytest.raises(fit.FitError):
+        fit.resonance(freq[:2], tank_admittance(freq[:2]))
+
+
+def test_local_slopes_exact_on_a_line_and_centred():
+    grid = np.array([0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35])
+    line = 2.4e9 + 35e6 * grid
+    assert np.allclose(fit.local_slopes(grid, line), 35e6)
+    curve = 2.4e9 + 10e6 * grid ** 2
+    slopes = fit.local_slopes(grid, curve)
+    assert abs(slopes[3] - 20e6 * 0.9) < 1.0
+    with pytest.raises(fit.FitError):
+        fit.local_slopes(grid[::-1], line)
+
+
+def test_band_ratio_interpolates_and_rejects_large_offsets():
+    ratios = fit.band_ratio([0, 15, 31], [1.002, 1.004, 1.006])
+    assert ratios.size == 32
+    assert abs(ratios[0] - 1.002) < 1e-12 and abs(ratios[31] - 1.006) < 1e-12
+    assert 1.004 < ratios[20] < 1.006
+    with pytest.raises(fit.FitError):
+        fit.band_ratio([0, 15, 31], [1.0, 1.03, 1.0])
+
+
+def test_start_time_of_a_settling_sine():
+    step = 8e-12
+    t = np.arange(0, 50e-9, step)
+    freq = 2.4e9 * (1 - 0.01 * np.exp(-t / 2e-9))
+    phase = 2 * np.pi * np.cumsum(freq) * step
+    settle = fit.start_time(t, np.sin(phase), 0.0, t[-1])
+    # 1 % decays to 100 ppm after 2 ns * ln(100), about 9.2 ns, plus a window
+    assert 8e-9 < settle < 13e-9
+    slow = 2.4e9 * (1 - 0.01 * np.exp(-t / 20e-9))
+    with pytest.raises(fit.FitError):
+        fit.start_time(t, np.sin(2 * np.pi * np.cumsum(slow) * step), 0.0, t[-1])
+
+
+# -----------------------------------------------------------------------------
+# edges
+# -----------------------------------------------------------------------------
+def test_edge_delay_known_and_swapped():
+    t = np.arange(0, 40e-9, 2e-12)
+    clock = square(t, 0.8e-9, 0.1e-9)
+    output = square(t, 9.6e-9, 0.1e-9 + 0.33e-9, duty=0.3)
+    delay = fit.edge_delay(t, clock, output, 0.9, 0.9, 5e-9, 40e-9)
+    assert abs(delay - 0.33e-9) < 5e-12
+    swapped = fit.edge_delay(t, output, clock, 0.9, 0.9, 5e-9, 40e-9)
+    assert abs(swapped - 0.33e-9) > 0.1e-9
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(t, clock, np.zeros_like(t), 0.9, 0.9, 5e-9, 40e-9)
+
+
+def test_overlap_in_both_orders():
+    t = np.arange(0, 45e-9, 2e-12)
+    up = square(t, 10e-9, 5.0e-9, duty=0.055)
+    down = square(t, 10e-9, 5.3e-9, duty=0.025)
+    assert abs(fit.overlap(t, up, down, 0.9) - 0.25e-9) < 5e-12
+    assert abs(fit.overlap(t, down, up, 0.9) - 0.25e-9) < 5e-12
+    with pytest.raises(fit.FitError):
+        fit.overlap(t, up, np.zeros_like(t), 0.9)
+
+
+def test_window_charge_and_worst():
+    t = np.linspace(0, 20e-9, 2001)
+    current = np.where((t > 5e-9) & (t < 8e-9), -1e-6, 0.0)
+    assert abs(fit.window_charge(t, current, 3e-9, 10e-9) + 3e-15) < 2e-17
+    with pytest.raises(fit.FitError):
+        fit.window_charge(t, current, 15e-9, 25e-9)
+    assert fit.worst_signed([1e-10, -3e-10, 2e-10]) == -3e-10
+    assert fit.worst_signed([-1e-10, 3e-10, -2e-10]) == 3e-10
+    with pytest.raises(fit.FitError):
+        fit.worst_signed([])
+
+
+# -----------------------------------------------------------------------------
+# filter and loop
+# -----------------------------------------------------------------------------
+def test_filter_values_recovered():
+    freq = np.logspace(4, 8, 81)
+    values, residual = fit.filter_values(freq, *two_port(FILTER, freq))
+    for key, expected in FILTER.items():
+        assert abs(values[key] / expected - 1) < 1e-3, key
+    assert residual < 1e-3
+
+
+def test_filter_values_catch_a_doubled_capacitor():
+    freq = np.logspace(4, 8, 81)
+    doubled = dict(FILTER, c1=2 * FILTER["c1"])
+    values, _ = fit.filter_values(freq, *two_port(doubled, freq))
+    assert abs(values["c1"] / FILTER["c1"] - 2) < 1e-3
+
+
+def test_filter_values_reject_bad_input():
+    freq = np.logspace(4, 8, 81)
+    y_in, y_transfer, y_out = two_port(FILTER, freq)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(freq[:3], y_in[:3], y_transfer[:3], y_out[:3])
+    with pytest.raises(fit.FitError):
+        fit.filter_values(freq, y_in, y_transfer * 1e4, y_out)
+
+
+def test_transimpedance_limits():
+    low = fit.transimpedance(np.array([100.0]), cvar=8e-12, **FILTER)[0]
+    total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"] + 8e-12
+    assert abs(abs(low) * 2 * np.pi * 100.0 * total - 1) < 1e-3
+    mid = fit.transimpedance(np.array([1e6]), cvar=8e-12, **FILTER)[0]
+    assert 0.5 * FILTER["r1"] < abs(mid) < 1.5 * FILTER["r1"]
+
+
+def test_loop_figures_follow_gain():
+    base = fit.loop_figures(FILTER, 8e-12, 1.0e-3, 35e6, 24.4)
+    double = fit.loop_figures(FILTER, 8e-12, 2.0e-3, 35e6, 24.4)
+    assert 0.6e6 < base[0] < 1.4e6
+    assert 50 < base[1] < 75
+    # above the zero the open loop falls about 20 dB a decade, so twice the
+    # gain nearly doubles the crossing
+    assert 1.6 < double[0] / base[0] < 2.2
+    with pytest.raises(fit.FitError):
+        fit.loop_figures(FILTER, 8e-12, -1.0e-3, 35e6, 24.4)
+
+
+# -----------------------------------------------------------------------------
+# files
+# -----------------------------------------------------------------------------
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_blocks(tmp_path):
+    good = write(tmp_path / "good.txt", " frequency cv\n 1e6 4e-12\n frequency cv\n 1e6 5e-12\n")
+    blocks = fit.read_blocks(good, ["frequency", "cv"], 2)
+    assert blocks[1]["cv"][0] == 5e-12
+    with pytest.raises(fit.FitError):
+        fit.read_blocks(good, ["frequency", "cv"], 3)
+    with pytest.raises(fit.FitError):
+        fit.read_blocks(good, ["frequency", "yi"], 2)
+    garbled = write(tmp_path / "bad.txt", " frequency cv\n 1e6\n")
+    with pytest.raises(fit.FitError):
+        fit.read_blocks(garbled, ["frequency", "cv"], 1)
+    with pytest.raises(fit.FitError):
+        fit.read_blocks(str(tmp_path / "none.txt"), ["frequency"], 1)
+
+
+def test_read_echo(tmp_path):
+    log = write(tmp_path / "a.log", "vmid = 0.897975\npark_a = 1e-9 -2e-12\n")
+    assert fit.read_echo(log, "vmid") == 0.897975
+    assert fit.read_echo(log, "park_a", 2) == [1e-9, -2e-12]
+    with pytest.raises(fit.FitError):
+        fit.read_echo(log, "rpark")
+    twice = write(tmp_path / "b.log", "vmid = 0.9\nvmid = 0.9\n")
+    with pytest.raises(fit.FitError):
+        fit.read_echo(twice, "vmid")
+    garbled = write(tmp_path / "c.log", "vmid = 0.9V\n")
+    with pytest.raises(fit.FitError):
+        fit.read_echo(garbled, "vmid")
+
+
+def parameter_set():
+    grid = 0.9 + 0.15 * (np.arange(7) - 3)
+    values = {key: 1.0 for key in fit.SCALARS}
+    values.update(corner="tt", vgrid=grid,
+                  band=np.array([2.65e9 - 12e6 * b + 35e6 * grid for b in range(32)]),
+                  cvar=np.tile(np.linspace(11e-12, 4e-12, 7), (32, 1)))
+    return values
+
+
+def test_params_round_trip(tmp_path):
+    path = str(tmp_path / "model.params")
+    values = parameter_set()
+    fit.write_params(path, values, ["test"])
+    back = fit.read_params(path)
+    assert back["corner"] == "tt"
+    assert np.allclose(back["band"], values["band"], rtol=1e-7)
+    assert np.allclose(back["vgrid"], values["vgrid"])
+
+
+def test_params_reject_missing_unknown_and_short(tmp_path):
+    values = parameter_set()
+    del values["ileak"]
+    with pytest.raises(fit.FitError):
+        fit.write_params(str(tmp_path / "a.params"), values)
+    path = str(tmp_path / "b.params")
+    fit.write_params(path, parameter_set())
+    text = open(path).read()
+    for broken in (text + "extra 1\n", text.replace("ileak", "# ileak"),
+                   text.replace("band          5 ", "band          5 1e9 "),
+                   text.replace("rpark        1", "rpark        one")):
+        open(path, "w").write(broken)
+        with pytest.raises(fit.FitError):
+            fit.read_params(path)
+
+
+# -----------------------------------------------------------------------------
+# channel bands
+# -----------------------------------------------------------------------------
+def test_channel_bands_pick_the_lock_point_nearest_vmid():
+    grid = 0.9 + 0.15 * (np.arange(7) - 3)
+    # 1 MHz off the channel raster, so no channel sits halfway between bands
+    table = np.array([2.651e9 - 12e6 * b + 35e6 * (grid - 0.9) for b in range(32)])
+    chosen = model.channel_bands(table, grid, 0.9)
+    for channel, (band, vctrl) in enumerate(chosen):
+        target = 2.4e9 + (channel + 1) * 2e6
+        assert abs(2.651e9 - 12e6 * band + 35e6 * (vctrl - 0.9) - target) < 1e3
+        assert abs(vctrl - 0.9) <= 6e6 / 35e6 + 1e-9
+    # reversed band order must give the same lock points
+    flipped = model.channel_bands(table[::-1], grid, 0.9)
+    assert [31 - band for band, _ in flipped] == [band for band, _ in chosen]
+    with pytest.raises(model.BenchError):
+        model.channel_bands(table + 1e9, grid, 0.9)
