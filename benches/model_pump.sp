@@ -3,6 +3,8 @@ model_pump: pump currents, sink offset and held-filter leakage over the tuning g
 * model_pump.sp   Pump currents and leakage over the grid
 *------------------------------------------------------------------------------
 * Every state is swept over the grid with the pump node held through 10 ohm.
+* The sweep stops a quarter step past the last point, so rounding never
+* drops that point.
 * The filter and the DAC hang on the node as in the loop, so the off state
 * gives the whole leakage into the held filter.
 
@@ -45,7 +47,7 @@ rout    outs  out   10
 
 .csparam vsup = {vdd}
 .csparam vlo = {vg0}
-.csparam vhi = {vg6}
+.csparam vhi = {vg6 + 0.25*(vg1 - vg0)}
 .csparam vstep = {vg1 - vg0}
 
 .control

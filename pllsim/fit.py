@@ -322,7 +322,10 @@ def write_params(path, values, header=()):
         raise FitError("tuning tables must be %d bands by %d grid points" % (BANDS, GRID))
     if np.any(np.diff(grid) <= 0):
         raise FitError("vgrid is not rising")
-    lines = ["# " + line for line in header]
+    rule = "# " + "-" * 77
+    lines = [rule, "# %s   Loop model parameters at %s" % (os.path.basename(path), values["corner"]),
+             rule]
+    lines += ["# " + line for line in header]
     lines.append("%-12s %s" % ("corner", values["corner"]))
     for key in SCALARS:
         value = float(values[key])

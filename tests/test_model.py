@@ -1,0 +1,123 @@
+# -----------------------------------------------------------------------------
+# test_model.py   Model bench readings from known data files
+# -----------------------------------------------------------------------------
+import argparse
+
+import numpy as np
+import pytest
+
+from pllsim import fit
+from pllsim import model
+
+GRID = 0.9 + 0.15 * (np.arange(7) - 3)
+
+
+class Folder:
+    """A stand-in run folder whose decks write the given files instead of simulating."""
+
+    def __init__(self, path, files):
+        self.folder = str(path)
+        self.vdd = 1.8
+        self.files = files
+        self.seconds = {}
+
+    def data(self, name):
+        return "%s/%s" % (self.folder, name)
+
+
+@pytest.fixture
+def fake_decks(monkeypatch):
+    def simulate(setting, name, outputs=()):
+        for file_name, text in setting.files.items():
+            with open(setting.data(file_name), "w") as handle:
+                handle.write(text)
+        return setting.data("model_%s.log" % name)
+    monkeypatch.setattr(model, "simulate", simulate)
+
+
+def sweep_block(values):
+    rows = "".join(" %.6f %.9e\n" % (v, i) for v, i in zip(GRID, values))
+    return " v-sweep ipump\n" + rows
+
+
+def pump_file(up, down, offset=48e-6, leak=None):
+    leak = np.zeros(7) if leak is None else leak
+    idle = -offset * np.ones(7)
+    return (sweep_block(idle) + sweep_block(idle + up) + sweep_block(idle - down)
+            + sweep_block(leak))
+
+
+def test_pump_signs_and_mismatch(tmp_path, fake_decks):
+    up = np.full(7, 1.00e-3)
+    down = np.full(7, 0.98e-3)
+    leak = np.array([3, 2, 1, 0, -1, -2, -4]) * 1e-12
+    setting = Folder(tmp_path, {"pump.txt": pump_file(up, down, leak=leak)})
+    result = model.pump(setting, GRID)
+    assert np.allclose(result["up"], 1.00e-3) and np.allclose(result["down"], 0.98e-3)
+    assert np.allclose(result["offset"], 48e-6)
+    assert abs(result["mismatch"] - 0.02 / 0.99) < 1e-6
+    # worst leakage inside the window (vmid +-0.3 V) keeps its sign
+    assert result["leak_window"] == pytest.approx(2e-12)
+
+
+def test_pump_mismatch_in_both_orders(tmp_path, fake_decks):
+    up = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.03, 1.0]) * 1e-3
+    down = np.full(7, 1.0e-3)
+    first = model.pump(Folder(tmp_path, {"pump.txt": pump_file(up, down)}), GRID)
+    second = model.pump(Folder(tmp_path, {"pump.txt": pump_file(down, up)}), GRID)
+    assert first["mismatch"] == pytest.approx(second["mismatch"])
+    assert first["mismatch"] == pytest.approx(0.03 / 1.015)
+
+
+def test_pump_rejects_swapped_states_and_short_sweeps(tmp_path, fake_decks):
+    up = np.full(7, 1.0e-3)
+    with pytest.raises(model.BenchError):
+        model.pump(Folder(tmp_path, {"pump.txt": pump_file(-up, up)}), GRID)
+    text = pump_file(up, up)
+    short = "".join(line + "\n" for line in text.splitlines() if not line.startswith(" 1.2000"))
+    with pytest.raises(model.BenchError):
+        model.pump(Folder(tmp_path, {"pump.txt": short}), GRID)
+
+
+def dac_file(charge_plus, charge_minus):
+    t = np.arange(0, 20e-9, 5e-12)
+    window = 8 / 2.44e9
+    win = np.where(((t > 5e-9) & (t < 5e-9 + window)) | ((t > 15e-9) & (t < 15e-9 + window)),
+                   1.8, 0.0)
+    current = np.where((t > 5e-9) & (t < 5e-9 + window), charge_plus / window, 0.0)
+    current += np.where((t > 15e-9) & (t < 15e-9 + window), charge_minus / window, 0.0)
+    rows = "".join(" %.6e %.9e %.4f\n" % row for row in zip(t, current, win))
+    return " time iout v(win)\n" + rows
+
+
+def test_dac_lsb_sign_and_size(tmp_path, fake_decks):
+    icp = 1.0e-3
+    lsb = icp / 512
+    charge = 100 * lsb * 8 / 2.44e9
+    # code +100 sinks, so its charge into the pump node is negative
+    setting = Folder(tmp_path, {"dac.txt": dac_file(-charge, charge)})
+    value, ratio = model.dac(setting, icp)
+    assert value == pytest.approx(lsb, rel=0.01)
+    assert ratio == pytest.approx(1.0, rel=0.01)
+    flipped, _ = model.dac(Folder(tmp_path, {"dac.txt": dac_file(charge, -charge)}), icp)
+    assert flipped == pytest.approx(-lsb, rel=0.01)
+    with pytest.raises(model.BenchError):
+        model.dac(Folder(tmp_path, {"dac.txt": dac_file(-2.5 * charge, 2.5 * charge)}), icp)
+
+
+def test_bias_point_reads_park_resistance(tmp_path, fake_decks):
+    log = "vmid = 0.9\npark_a = 1e-8 -1e-11\npark_b = 0.0005 -4.0e-7\n"
+    setting = Folder(tmp_path, {"model_bias.log": log})
+    vmid, rpark = model.bias_point(setting)
+    assert vmid == 0.9
+    assert rpark == pytest.approx((0.0005 - 1e-8) / (4.0e-7 - 1e-11))
+    with pytest.raises((model.BenchError, fit.FitError)):
+        model.bias_point(Folder(tmp_path, {"model_bias.log": "vmid = 0.9\n"}))
+
+
+def test_setting_needs_the_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    args = argparse.Namespace(root="", measure_only=False, record="", label="")
+    with pytest.raises(model.BenchError):
+        model.Setting(args)
