@@ -258,31 +258,33 @@ def model_figures(setting, params_path):
         from . import modelsim
     except ImportError as error:
         raise BenchError("the model runner pllsim.modelsim is not available: %s" % error)
-    build = setting.data("model_build")
-    os.makedirs(build, exist_ok=True)
-    figures = []
+    relock, cold, floors = [], [], []
+    began = time.monotonic()
     try:
-        binary = modelsim.build(build)
-        relock, cold = [], []
+        binary = modelsim.build(setting.data("model_build"))
+        log("model build %.0f s" % (time.monotonic() - began))
         for channel in RELOCK_CHANNELS:
-            result = modelsim.run(binary, params_path, "relock", setting.folder,
+            result = modelsim.run(binary, params_path, "relock",
+                                  setting.data("model_relock_ch%02d" % channel),
                                   channel=channel)
             relock.append(float(result["relock_us"]))
             cold.append(float(result["coldlock_us"]))
-        floors = {}
         for name, dac_on in (("floor_dac_ppm", True), ("floor_nodac_ppm", False)):
-            result = modelsim.run(binary, params_path, "floor", setting.folder,
+            result = modelsim.run(binary, params_path, "floor", setting.data("model_" + name),
                                   channel=FLOOR_CHANNEL, dac=dac_on)
-            floors[name] = float(result["floor_ppm"])
-    except BenchError:
-        raise
-    except Exception as error:
-        raise BenchError("model run failed: %s: %s" % (type(error).__name__, error))
+            floors.append((name, float(result["floor_ppm"])))
+    except modelsim.ModelError as error:
+        raise BenchError("model run failed: %s" % error)
+    log("model runs %.0f s" % (time.monotonic() - began))
+    figures = []
     for values, name in ((relock, "relock_us"), (cold, "coldlock_us")):
-        if not all(np.isfinite(values)) or min(values) <= 0:
+        if not all(np.isfinite(values)) or min(values) < 0:
             raise BenchError("model gave %s %s" % (name, values))
         figures += [(name, "%.3f", value) for value in values]
-    figures += [(name, "%.3f", value) for name, value in floors.items()]
+    for name, value in floors:
+        if not (np.isfinite(value) and value >= 0):
+            raise BenchError("model gave %s %s" % (name, value))
+        figures.append((name, "%.3f", value))
     return figures
 
 
