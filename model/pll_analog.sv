@@ -622,11 +622,15 @@ module pll_analog (
             first_load  = 1'b0;
             tc_phase    = vco_cycles + f * (edge_time - real'(now) * FS);
 
-            // a window opened but not yet at divout is dropped with its edge
+            // a window opened but not yet at divout is dropped with its edge,
+            // and the PFD starts afresh
             if (!divout) begin
                 window_open    = 1'b0;
                 divout_rise_at = NEVER;
             end
+            up           = 1'b0;
+            dn           = 1'b0;
+            pfd_clear_at = NEVER;
         end
     endfunction
 

@@ -195,6 +195,7 @@ module pll_bench;
                     waited++;
                 end
                 if (!dut.cp_en) $fatal(1, "pll_bench: the pump never came on");
+                @(negedge clk_ref);
                 dut.u_analog.preset_volts   = vctrl0;
                 dut.u_analog.preset_request = 1'b1;
                 dut.u_analog.align_seconds  = step_seconds;

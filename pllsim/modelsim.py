@@ -74,8 +74,9 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
 
     relock: cold lock with band search on channel, standby_us of standby, wake.
     floor: locked ten-cycle frequency error over windows windows, DAC on or off.
-    phase_step: band override on band, filter preset at vctrl0 and the divider
-    realigned step_s after the next reference edge when the pump comes on,
+    phase_step: band override on band; at the first falling reference edge
+    after the pump comes on, the filter is preset at vctrl0, the PFD cleared
+    and the divider realigned to step_s after the next rising reference edge;
     then cycles divider edges.
     """
     if scenario not in SCENARIOS:

@@ -122,7 +122,7 @@ table.
 |------------|----------|---------|
 | relock     | Channel written, run set, lock awaited, 20 µs more, standby for 1 ms, wake, 20 µs | coldlock_us, relock_us, ten-cycle errors |
 | floor      | Channel written, run set, lock awaited, 20 µs more, then the windows | floor_ppm (rms of non-overlapping ten-cycle errors), DAC on or off |
-| phase_step | Band override, run set. When the pump comes on, the filter is preset at vctrl0 and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
+| phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
 
 A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
 N·fref, from the phases at rising clk_ref edges. relock_us runs from the wake request to the
