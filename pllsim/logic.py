@@ -17,7 +17,7 @@ MODEL = os.path.join(ROOT, "model")
 TESTS = os.path.join(ROOT, "tests", "logic")
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 
-PARAMS = os.path.join(CASES_DIR, "model_tt_interface.params")
+PARAMS = os.path.join(CASES_DIR, "model_tt.params")
 FLOOR_PARAMS = os.path.join(CASES_DIR, "logic_overlap_floor.params")
 
 RTL_MODULES = ("sync2", "reset_sync", "div_count", "regs", "band_search", "lock_detect",
@@ -151,7 +151,14 @@ def write_floor_params(source, target, overlap=FLOOR_OVERLAP):
         "# the grid. All other lines are copied.",
     ]
     with open(source) as handle:
-        body = [line.rstrip("\n") for line in handle if not line.startswith("#")]
+        text = [line.rstrip("\n") for line in handle]
+    # the source's own header, banner aside, names the run that made it
+    header = [line for line in text if line.startswith("#")]
+    if len(header) >= 3 and header[0].startswith("# ---") and header[2].startswith("# ---"):
+        header = header[3:]
+    lines.append("# Source file's header:")
+    lines += header
+    body = [line for line in text if not line.startswith("#")]
     for line in body:
         words = line.split("#", 1)[0].split()
         if words and words[0] == "band":
@@ -285,6 +292,7 @@ def case_list(params, floor_params):
         "+edge_nint_a=%d" % below[0], "+edge_frac_a=%d" % below[1],
         "+edge_nint_b=%d" % above[0], "+edge_frac_b=%d" % above[1],
         "+edge_band=%d" % band, "+phases=%d" % EDGE_PHASES]))
+    cases.append(("band_override", common + ["+edge_band=%d" % band]))
     cases += [(name, common) for name in (
         "bytes_apart", "standby_in_search", "writes_in_standby", "writes_before_start")]
     cases.append(("dither_windows", common + ["+windows=%d" % DITHER_WINDOWS]))

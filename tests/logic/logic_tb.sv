@@ -32,10 +32,12 @@ module logic_tb;
     localparam logic [3:0] FRAC1    = 4'd3;
     localparam logic [3:0] FRAC2    = 4'd4;
     localparam logic [3:0] COMMIT   = 4'd5;
+    localparam logic [3:0] BAND_OVR = 4'd6;
     localparam logic [3:0] STATUS   = 4'd8;
 
     localparam logic [7:0] RUN      = 8'h01;
     localparam logic [7:0] STANDBY  = 8'h03;
+    localparam logic [7:0] OVERRIDE = 8'h05;
 
     localparam int S_LOCK           = 0;
     localparam int S_LOST           = 1;
@@ -299,6 +301,32 @@ module logic_tb;
                                                          : ratio_of(nint_a, frac_a));
     endtask
 
+    // A fixed band skips the search but must still wait for the commit
+    task automatic band_override();
+        int band, waited;
+        bit moved;
+        if (!$value$plusargs("edge_band=%d", band))
+            $fatal(1, "logic_tb: band_override needs +edge_band");
+        set_channel(19);
+        write(BAND_OVR, 8'(band));
+        write(CTRL, OVERRIDE);
+        waited = 0;
+        moved  = 1'b0;
+        while (!dut.cp_en && waited < LOCK_LIMIT) begin
+            @(posedge clk_ref);
+            waited++;
+            if (dut.vco_en && 8'(dut.band) != 8'(band))
+                moved = 1'b1;
+        end
+        if (!dut.cp_en)
+            fail("pump never enabled");
+        if (moved)
+            fail("band left the override");
+        if (status(S_BUSY))
+            fail("pump on before the commit reached the modulator");
+        check_lock("channel 19 on the fixed band", ratio_of(24, channel_frac(19)));
+    endtask
+
     // Bytes of a new channel 30 us apart, applied only by the commit
     task automatic bytes_apart();
         logic [7:0] band_before;
@@ -462,6 +490,7 @@ module logic_tb;
         else if (case_name == "no_band_high")        no_band(27);
         else if (case_name == "no_band_low")         no_band(22);
         else if (case_name == "band_edge")           band_edge();
+        else if (case_name == "band_override")       band_override();
         else if (case_name == "bytes_apart")         bytes_apart();
         else if (case_name == "standby_in_search")   standby_in_search();
         else if (case_name == "writes_in_standby")   writes_in_standby();
