@@ -185,13 +185,21 @@ RESET_LINE = re.compile(r"^RESET (\S+) unknowns = (\d+)$")
 
 
 def parse_case(text, name, returncode):
-    """(passed, reason) from one case run; a model assertion is a failure."""
+    """(passed, reason) from one case run.
+
+    A model check ($error) fails the case. A $fatal (a missing setting, a run
+    past its cycle limit) means the case could not run.
+    """
     results = []
     for line in text.splitlines():
         match = CASE_LINE.match(line.strip())
         if match:
             results.append(match)
-    assertions = [line.strip() for line in text.splitlines() if "Assertion failed" in line]
+    fatal = [line.strip() for line in text.splitlines() if "%Fatal" in line]
+    if fatal:
+        raise BenchError("case %s stopped: %s" % (name, fatal[0]))
+    assertions = [line.strip() for line in text.splitlines()
+                  if "%Error" in line and "Assertion failed" in line]
     if assertions:
         return False, "model assertion: " + assertions[0].split(": ", 2)[-1]
     if returncode != 0:

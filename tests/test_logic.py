@@ -104,6 +104,13 @@ def test_case_model_assertion_is_a_failure():
     assert not passed and "ratio 0 loaded" in reason
 
 
+def test_case_fatal_is_an_error():
+    text = ("[75000000] %Fatal: logic_tb.sv:500: Assertion failed in logic_tb: "
+            "logic_tb: cold_ch0 ran past 2000000 reference cycles\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(text, "cold_ch0", 1)
+
+
 @pytest.mark.parametrize("text, code", [
     ("", 0),
     ("CASE cold_ch0 PAS\n", 0),

@@ -50,15 +50,16 @@ module logic_tb;
     // =========================================================================
     // Limits
     // =========================================================================
-    localparam int    LOCK_LIMIT    = 15000;    // reference cycles from a start or commit
-    localparam int    SETTLE        = 2000;
-    localparam int    MEAN_CYCLES   = 2000;
-    localparam int    STANDBY_CYCLES = 100000;  // 1 ms
-    localparam int    WAKE_DELAY    = 32;
-    localparam int    WINDOW_CYCLES = 272;
-    localparam real   FREQ_PPM      = 20.0;
-    localparam real   VCTRL_REACH   = 0.45;
-    localparam real   FREF          = 100.0e6;
+    localparam int  LOCK_LIMIT     = 15000;             // reference cycles from a start or commit
+    localparam int  SETTLE         = 2000;
+    localparam int  MEAN_CYCLES    = 2000;
+    localparam int  STANDBY_CYCLES = 100000;            // 1 ms
+    localparam int  WAKE_DELAY     = 32;
+    localparam int  WINDOW_CYCLES  = 272;
+    localparam real FREQ_PPM       = 20.0;
+    localparam real VCTRL_REACH    = 0.45;
+    localparam real FREF           = 100.0e6;
+    localparam int  CASE_LIMIT     = 2000000;           // reference cycles of any one case
 
     string case_name;
     string reason;
@@ -463,6 +464,12 @@ module logic_tb;
     // =========================================================================
     // Run one case
     // =========================================================================
+    initial begin
+        @(posedge rst_n);
+        repeat (CASE_LIMIT) @(posedge clk_ref);
+        $fatal(1, "logic_tb: %s ran past %0d reference cycles", case_name, CASE_LIMIT);
+    end
+
     initial begin
         if (!$value$plusargs("case=%s", case_name))
             $fatal(1, "logic_tb: no +case");
