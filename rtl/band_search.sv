@@ -184,13 +184,24 @@ module band_search (
                             end
                         end
 
+                        // A band above the channel leaves the next one above it too,
+                        // so the search steps down without measuring that one.
                         FINE_LOW: begin
                             if (high_known) begin
                                 state <= DECIDE;
-                            end else begin
+                                phase <= FINE_HIGH;
+                            end else if (low_below) begin
                                 index <= low + 5'd1;
+                                phase <= FINE_HIGH;
+                            end else if (low == 5'd0) begin
+                                state <= FAILED;
+                                fail  <= 1'b1;
+                            end else begin
+                                low        <= low - 5'd1;
+                                index      <= low - 5'd1;
+                                count_high <= count_low;
+                                high_known <= 1'b1;
                             end
-                            phase <= FINE_HIGH;
                         end
 
                         // both measured: choose, or step on towards the channel
