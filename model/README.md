@@ -16,7 +16,10 @@ because every divider edge is a phase crossing of the oscillator, whose frequenc
 filter. Between two events every input of the analog blocks is constant. The loop therefore
 integrates ahead to the next known event (a reference edge, the end of the PFD's reset, a
 delayed divout edge, the oscillator's start) or to the first phase crossing before it, waits
-until then, and handles the event. Event times are kept in femtoseconds.
+until then, and handles the event. Event times are kept in femtoseconds. The outputs of
+pll_ctrl are read at every event and 1 fs after every clock edge that the model gives it, so
+they reach the analog blocks 1 fs after their clock edge. A change at any other time, such as
+an asynchronous reset, arrives at the next event, at most half a reference period later.
 
 The blocks follow these equations:
 
@@ -40,8 +43,8 @@ The blocks follow these equations:
   while park is high.
 
 The filter is stepped by the trapezoidal rule while the oscillator runs. A step starts at
-1/25 of the fastest time constant (R3 against C2 in series with C3 + cvar) after every change
-of the pump current, grows by a quarter each step and stops at twice that time constant or
+1/25 of the fastest time constant (R3 against C2 in series with C3 + cvar) or 20 ps, whichever
+is shorter, after every change of the pump current, grows by a quarter each step and stops at twice that time constant or
 1 ns. The varactor's load is taken at each step's midpoint, which conserves its charge. While
 the oscillator is off, as in standby, one backward Euler step spans the whole interval
 between events.
@@ -119,7 +122,7 @@ table.
 |------------|----------|---------|
 | relock     | Channel written, run set, lock awaited, 20 µs more, standby for 1 ms, wake, 20 µs | coldlock_us, relock_us, ten-cycle errors |
 | floor      | Channel written, run set, lock awaited, 20 µs more, then the windows | floor_ppm (rms of non-overlapping ten-cycle errors), DAC on or off |
-| phase_step | Band override, run set. When the pump comes on, the filter is preset at vctrl0 and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
+| phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
 
 A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
 N·fref, from the phases at rising clk_ref edges. relock_us runs from the wake request to the
@@ -137,10 +140,10 @@ following table.
 ## 6. Accuracy and speed
 
 A divider edge is placed at the phase crossing found by interpolating the phase within the
-step, and the step is then redone to the crossing's femtosecond. Against the same run with
-steps 100 times shorter, the floor run at tt with the interface values (channel 19) placed the
-locked divider edges 0.15 ps later on average, with 3 fs rms of scatter (model runs with the
-step sizes scaled, not part of the runner).
+step, and the step is then redone to the crossing's femtosecond. Against the same floor run
+with steps 100 times shorter (model runs at tt, channel 19, the step sizes scaled for the
+comparison only), the 3,000 locked divider edges came 0.16 ps late on average with 5 fs rms
+of scatter for the interface values, and 0.06 ps late with 4 fs rms for the first-loop values.
 
 The CPU time of one core for each run is listed in the following table (model runs of
 pllsim.modelsim.run at tt with the interface values, channel 19, repeated on a shared machine,
