@@ -39,7 +39,7 @@ cmc     mc    0     15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 28n 0 5p
+tran 5p 26n 0 5p
 wrdata divider.txt v(clk) v(divout)
 .endc
 .end

@@ -6,7 +6,8 @@ model_startup: large-signal frequency at vmid on bands 0, 15 and 31
 * spread over 200 ps, which favours the wanted mode over the transformer's
 * upper one. The kick comes at 0 ns, because the differential mode stays at
 * rest after an enable edge. Each run also gives the delay from the
-* oscillator edge to the prescaler buffer's output.
+* oscillator edge to the prescaler buffer's output. A mismatch sample runs
+* shorter (start_stop), since it needs the frequency alone.
 
 .include model_setup.spice
 
@@ -40,6 +41,7 @@ rb3     nb3   b3    1k
 rb4     nb4   b4    1k
 
 .csparam vsup = {vdd}
+.csparam tstop = {start_stop}
 
 .control
 set num_threads=1
@@ -49,7 +51,7 @@ set appendwrite
 option method=trap
 
 * band 0
-tran 8p 50n 0 8p
+tran 8p $&tstop 0 8p
 let vd = v(lo_p) - v(lo_n)
 wrdata startup.txt vd v(pre_clk)
 destroy all
@@ -59,14 +61,14 @@ alter vb0 dc = vsup
 alter vb1 dc = vsup
 alter vb2 dc = vsup
 alter vb3 dc = vsup
-tran 8p 50n 0 8p
+tran 8p $&tstop 0 8p
 let vd = v(lo_p) - v(lo_n)
 wrdata startup.txt vd v(pre_clk)
 destroy all
 
 * band 31
 alter vb4 dc = vsup
-tran 8p 50n 0 8p
+tran 8p $&tstop 0 8p
 let vd = v(lo_p) - v(lo_n)
 wrdata startup.txt vd v(pre_clk)
 destroy all

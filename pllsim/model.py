@@ -21,6 +21,7 @@ WINDOW = 0.3              # lock window either side of vmid
 CVAR_BANDS = (0, 15, 31)
 START_BANDS = (0, 15, 31)
 START_STOP = 50e-9
+START_STOP_SAMPLE = 36e-9
 DAC_WINDOW = 8            # VCO periods, from the counter bench
 DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
 PRESCALER_PERIOD = 819.672e-12
@@ -63,6 +64,7 @@ class Setting:
         if not self.corner:
             raise BenchError("SIGNOFF_CORNER is not set")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.start_stop = START_STOP_SAMPLE if self.seed else START_STOP
         self.measure_only = args.measure_only
         self.record = os.path.abspath(args.record) if args.record else ""
         self.label = args.label
@@ -80,7 +82,8 @@ def write_setup(setting, grid=None):
              ".include %s" % setting.header,
              ".include %s" % setting.netlist,
              ".include %s" % setting.data("kit_cells.spice"),
-             ".options klu"]
+             ".options klu",
+             ".param start_stop = %g" % setting.start_stop]
     points = grid if grid is not None else [setting.vdd / 2] * fit.GRID
     for index, volts in enumerate(points):
         lines.append(".param vg%d = %.6f" % (index, volts))
@@ -200,10 +203,10 @@ def startup(setting):
     for band, table in zip(START_BANDS, runs):
         t, vd = table["time"], table["vd"]
         try:
-            freq = fit.settled_frequency(t, vd, START_STOP)
-            settle = fit.start_time(t, vd, 0.0, START_STOP)
+            freq = fit.settled_frequency(t, vd, setting.start_stop)
+            settle = fit.start_time(t, vd, 0.0, setting.start_stop)
             delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
-                                   START_STOP - 10e-9, START_STOP)
+                                   setting.start_stop - 10e-9, setting.start_stop)
         except (fit.FitError, measure.MeasureError) as error:
             raise BenchError("start-up of band %d: %s" % (band, error))
         result.append({"band": band, "freq": freq, "settle": settle, "delay": delay})
