@@ -6,8 +6,9 @@ model_startup: large-signal frequency at vmid on bands 0, 15 and 31
 * spread over 200 ps, which favours the wanted mode over the transformer's
 * upper one. The kick comes at 0 ns, because the differential mode stays at
 * rest after an enable edge. Each run also gives the delay from the
-* oscillator edge to the prescaler buffer's output. A mismatch sample runs
-* shorter (start_stop), since it needs the frequency alone.
+* oscillator edge to the prescaler buffer's output. A full run adds band 15
+* at vmid -+0.3 V (start_slope). A mismatch sample runs shorter
+* (start_stop), since it needs the frequency alone.
 
 .include model_setup.spice
 
@@ -42,6 +43,9 @@ rb4     nb4   b4    1k
 
 .csparam vsup = {vdd}
 .csparam tstop = {start_stop}
+.csparam slope = {start_slope}
+.csparam vlow = {vg1}
+.csparam vhigh = {vg5}
 
 .control
 set num_threads=1
@@ -72,5 +76,20 @@ tran 8p $&tstop 0 8p
 let vd = v(lo_p) - v(lo_n)
 wrdata startup.txt vd v(pre_clk)
 destroy all
+
+* band 15 again at vmid -+0.3 V, for the slope of the large-signal offset
+if slope > 0
+  alter vb4 dc = 0
+  alter vctl dc = vlow
+  tran 8p $&tstop 0 8p
+  let vd = v(lo_p) - v(lo_n)
+  wrdata startup.txt vd v(pre_clk)
+  destroy all
+  alter vctl dc = vhigh
+  tran 8p $&tstop 0 8p
+  let vd = v(lo_p) - v(lo_n)
+  wrdata startup.txt vd v(pre_clk)
+  destroy all
+end
 .endc
 .end

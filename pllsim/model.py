@@ -20,6 +20,7 @@ GRID_STEP = 0.15
 WINDOW = 0.3              # lock window either side of vmid
 CVAR_BANDS = (0, 15, 31)
 START_BANDS = (0, 15, 31)
+SLOPE_BAND = 15
 START_STOP = 50e-9
 START_STOP_SAMPLE = 36e-9
 DAC_WINDOW = 8            # VCO periods, from the counter bench
@@ -83,7 +84,8 @@ def write_setup(setting, grid=None):
              ".include %s" % setting.netlist,
              ".include %s" % setting.data("kit_cells.spice"),
              ".options klu",
-             ".param start_stop = %g" % setting.start_stop]
+             ".param start_stop = %g" % setting.start_stop,
+             ".param start_slope = %d" % (0 if setting.seed else 1)]
     points = grid if grid is not None else [setting.vdd / 2] * fit.GRID
     for index, volts in enumerate(points):
         lines.append(".param vg%d = %.6f" % (index, volts))
@@ -196,11 +198,15 @@ def counter_delay(setting):
 
 
 def startup(setting):
+    """Large-signal frequency at vmid on the anchor bands, then band 15 at vmid -+0.3 V."""
     simulate(setting, "startup", ["startup.txt"])
+    cases = [(band, 3) for band in START_BANDS]
+    if not setting.seed:
+        cases += [(SLOPE_BAND, 1), (SLOPE_BAND, 5)]
     runs = fit.read_blocks(setting.data("startup.txt"), ["time", "vd", "v(pre_clk)"],
-                           len(START_BANDS))
+                           len(cases))
     result = []
-    for band, table in zip(START_BANDS, runs):
+    for (band, point), table in zip(cases, runs):
         t, vd = table["time"], table["vd"]
         try:
             freq = fit.settled_frequency(t, vd, setting.start_stop)
@@ -208,9 +214,32 @@ def startup(setting):
             delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
                                    setting.start_stop - 10e-9, setting.start_stop)
         except (fit.FitError, measure.MeasureError) as error:
-            raise BenchError("start-up of band %d: %s" % (band, error))
-        result.append({"band": band, "freq": freq, "settle": settle, "delay": delay})
+            raise BenchError("start-up of band %d at grid point %d: %s" % (band, point, error))
+        result.append({"band": band, "point": point, "freq": freq, "settle": settle,
+                       "delay": delay})
     return result
+
+
+def large_signal(small, starts, grid):
+    """Small-signal tuning scaled to the start-up runs' frequencies.
+
+    The ratio at vmid is interpolated over the bands, and its slope over vctrl,
+    where measured, is taken from band 15 for every band.
+    """
+    anchors = [run for run in starts if run["point"] == 3]
+    ratios = [run["freq"] / small[run["band"], 3] for run in anchors]
+    table = small * fit.band_ratio(START_BANDS, ratios)[:, None]
+    by_point = {run["point"]: run["freq"] / small[SLOPE_BAND, run["point"]]
+                for run in starts if run["band"] == SLOPE_BAND}
+    slope = 0.0
+    if sorted(by_point) == [1, 3, 5]:
+        offsets = np.array([grid[point] - grid[3] for point in (1, 3, 5)])
+        ratio = np.array([by_point[point] / by_point[3] for point in (1, 3, 5)])
+        slope = float(np.polyfit(offsets, ratio, 1)[0])
+        if abs(slope) > 0.01:
+            raise BenchError("large-signal offset moves by %.0f ppm/V over vctrl" % (slope * 1e6))
+        table = table * (1 + slope * (grid - grid[3]))[None, :]
+    return table, ratios, slope
 
 
 def tuning(setting, grid):
@@ -307,9 +336,7 @@ def measure_blocks(setting):
     starts = startup(setting)
     small, cvar = tuning(setting, grid)
 
-    # large-signal scaling of the small-signal tuning
-    ratios = [run["freq"] / small[run["band"], 3] for run in starts]
-    table = small * fit.band_ratio(START_BANDS, ratios)[:, None]
+    table, ratios, slope = large_signal(small, starts, grid)
     prescaler = float(np.mean([run["delay"] for run in starts]))
 
     values = {"corner": setting.corner, "vdd": setting.vdd, "vmid": vmid, "fref": FREF,
@@ -318,7 +345,7 @@ def measure_blocks(setting):
               "ioffset": pumped["offset"][3], "ileak": pumped["leak_window"],
               "div_delay": prescaler + counter, "dac_lsb": lsb, "dac_window": DAC_WINDOW,
               "rpark": rpark, "vco_start": max(run["settle"] for run in starts)}
-    extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios,
+    extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios, "slope": slope,
               "prescaler_delay": prescaler, "counter_delay": counter}
     return values, extras
 
@@ -386,7 +413,8 @@ def full_run(setting, figures):
                 ("cvar_min_pf", "%.3f", values["cvar"].min() * 1e12),
                 ("cvar_max_pf", "%.3f", values["cvar"].max() * 1e12),
                 ("large_signal_offset_ppm", "%.0f",
-                 (max(extras["ratios"], key=lambda r: abs(r - 1)) - 1) * 1e6)]
+                 (max(extras["ratios"], key=lambda r: abs(r - 1)) - 1) * 1e6),
+                ("large_signal_slope_ppm_v", "%.0f", extras["slope"] * 1e6)]
     figures += [("bw_mhz", "%.4f", row[2] / 1e6) for row in rows]
     figures += [("pm_deg", "%.2f", row[3]) for row in rows]
     for band, vctrl, ugf, margin, kvco in rows:
@@ -406,8 +434,7 @@ def mismatch_run(setting, figures):
     counter = counter_delay(setting)
     starts = startup(setting)
     small, _ = tuning(setting, grid)
-    ratios = [run["freq"] / small[run["band"], 3] for run in starts]
-    table = small * fit.band_ratio(START_BANDS, ratios)[:, None]
+    table, _, _ = large_signal(small, starts, grid)
     channels = channel_bands(table, grid, vmid)
     figures += [("icp_up_ua", "%.3f", pumped["up"][3] * 1e6),
                 ("icp_dn_ua", "%.3f", pumped["down"][3] * 1e6),

@@ -121,3 +121,20 @@ def test_setting_needs_the_environment(monkeypatch):
     args = argparse.Namespace(root="", measure_only=False, record="", label="")
     with pytest.raises(model.BenchError):
         model.Setting(args)
+
+
+def test_large_signal_scaling_recovers_offset_and_slope():
+    small = np.array([2.65e9 - 12e6 * b + 35e6 * (GRID - 0.9) for b in range(32)])
+    truth = small * (1.004 + 0.0001 * np.arange(32) / 31)[:, None] \
+        * (1 + 0.002 * (GRID - 0.9))[None, :]
+    starts = [{"band": band, "point": 3, "freq": truth[band, 3]} for band in (0, 15, 31)]
+    starts += [{"band": 15, "point": point, "freq": truth[15, point]} for point in (5, 1)]
+    table, ratios, slope = model.large_signal(small, starts, GRID)
+    assert slope == pytest.approx(0.002, rel=1e-3)
+    assert np.allclose(table, truth, rtol=2e-6)
+    flat, _, none = model.large_signal(small, starts[:3], GRID)
+    assert none == 0.0 and np.allclose(flat[:, 3], truth[:, 3], rtol=2e-6)
+    steep = [dict(run, freq=run["freq"] * (1.03 if run["point"] == 5 else 1.0))
+             for run in starts]
+    with pytest.raises(model.BenchError):
+        model.large_signal(small, steep, GRID)
