@@ -2,13 +2,14 @@ model_startup: large-signal frequency at vmid on bands 0, 15 and 31
 *------------------------------------------------------------------------------
 * model_startup.sp   Oscillator start-up at vmid
 *------------------------------------------------------------------------------
-* The oscillator is enabled from the operating point and kicked with 50 fC
-* spread over 200 ps, which favours the wanted mode over the transformer's
-* upper one. The kick comes at 0 ns, because the differential mode stays at
-* rest after an enable edge. Each run also gives the delay from the
-* oscillator edge to the prescaler buffer's output. A full run adds band 15
-* at vmid -+0.3 V (start_slope). A mismatch sample runs shorter
-* (start_stop), since it needs the frequency alone.
+* The oscillator is enabled from the operating point and kicked with 53 fC
+* in a Gaussian of 0.1 ns, which favours the wanted mode over the
+* transformer's upper one and puts no breakpoint in the run. The enable is
+* on from the start, because the differential mode stays at rest after an
+* enable edge. Each run also gives the delay from the oscillator edge to the
+* prescaler buffer's output. A full run adds band 15 at vmid -+0.3 V
+* (start_slope), and a mismatch sample runs shorter (start_stop), since it
+* needs the frequency alone.
 
 .include model_setup.spice
 
@@ -27,7 +28,7 @@ xbuf    vdd   0     pre_p pre_n pre_clk ib_buf en  cml2cmos
 cclk    pre_clk 0   20f
 clo_p   lo_p  0     100f
 clo_n   lo_n  0     100f
-ikick   0     lo_p  pwl(0 0 100p 0.5m 200p 0)
+bkick   0     lo_p  i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
 
 vctl    vctrl 0     {vg3}
 vb0     nb0   0     0
@@ -44,6 +45,7 @@ rb4     nb4   b4    1k
 .csparam vsup = {vdd}
 .csparam tstop = {start_stop}
 .csparam slope = {start_slope}
+.csparam vmid = {vg3}
 .csparam vlow = {vg1}
 .csparam vhigh = {vg5}
 
@@ -54,42 +56,58 @@ set wr_vecnames
 set appendwrite
 option method=trap
 
-* band 0
-tran 8p $&tstop 0 8p
-let vd = v(lo_p) - v(lo_n)
-wrdata startup.txt vd v(pre_clk)
-destroy all
-
-* band 15
-alter vb0 dc = vsup
-alter vb1 dc = vsup
-alter vb2 dc = vsup
-alter vb3 dc = vsup
-tran 8p $&tstop 0 8p
-let vd = v(lo_p) - v(lo_n)
-wrdata startup.txt vd v(pre_clk)
-destroy all
-
-* band 31
-alter vb4 dc = vsup
-tran 8p $&tstop 0 8p
-let vd = v(lo_p) - v(lo_n)
-wrdata startup.txt vd v(pre_clk)
-destroy all
-
-* band 15 again at vmid -+0.3 V, for the slope of the large-signal offset
+* Every run starts from a reset circuit, since an operating point sought from
+* the end of an oscillating run failed at ss_hot (timestep too small at the
+* first step). A reset drops the alters, so each run sets every bit again.
+let bands = vector(5)
+let bands[0] = 0
+let bands[1] = 15
+let bands[2] = 31
+let bands[3] = 15
+let bands[4] = 15
+let level = vector(5)
+let level[0] = vmid
+let level[1] = vmid
+let level[2] = vmid
+let level[3] = vlow
+let level[4] = vhigh
+let runs = 3
 if slope > 0
-  alter vb4 dc = 0
-  alter vctl dc = vlow
+  let runs = 5
+end
+
+let index = 0
+while index < runs
+  reset
+  let bits = bands[index]
+  let k = 0
+  while k < 5
+    let bit = (bits - 2*floor(bits/2))*vsup
+    let bits = floor(bits/2)
+    if k = 0
+      alter vb0 dc = bit
+    end
+    if k = 1
+      alter vb1 dc = bit
+    end
+    if k = 2
+      alter vb2 dc = bit
+    end
+    if k = 3
+      alter vb3 dc = bit
+    end
+    if k = 4
+      alter vb4 dc = bit
+    end
+    let k = k + 1
+  end
+  let vc = level[index]
+  alter vctl dc = vc
   tran 8p $&tstop 0 8p
   let vd = v(lo_p) - v(lo_n)
   wrdata startup.txt vd v(pre_clk)
   destroy all
-  alter vctl dc = vhigh
-  tran 8p $&tstop 0 8p
-  let vd = v(lo_p) - v(lo_n)
-  wrdata startup.txt vd v(pre_clk)
-  destroy all
+  let index = index + 1
 end
 .endc
 .end
