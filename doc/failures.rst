@@ -33,6 +33,14 @@ aubade-tank design failure notes
    The MIM corner shift had not been allowed for. The bank unit was raised by 6 % and the
    fixed secondary capacitance retrimmed, so tt runs 2.25 to 2.66 GHz.
 
+1.6 Kvco down to 19.7 MHz/V at ss_hot
+   The varactor slices turn about 0.15 V lower at ss_hot and 0.2 V higher at ff_cold than at
+   tt, so the lock window ran off the top or the bottom of the bias staircase, and Kvco also
+   scales with f cubed across the bank. A slice on a tap at 0.3 vdd was added, the top slice
+   was enlarged from 18 to 34 units and the fixed capacitor trimmed. vco_bank then gives 24.7
+   to 40.1 MHz/V at ss_hot and 31.6 to 48.4 MHz/V at tt over every band (schematic); the f
+   cubed spread across the bank remains.
+
 2. Divider chain
 ================
 
@@ -89,6 +97,25 @@ aubade-tank design failure notes
    Narrow- and short-channel effects. Each bit was trimmed against an operating-point
    check to within 1 %.
 
+3.7 Pump-and-filter margin of 46.7 degrees
+   With C1 60 pF, R1 11 kohm, C2 2.2 pF and a 0.4 mA pump, the varactor's 4 to 11 pF on vctrl
+   acted as C2 and gave 46.7 degrees at tt and 45.6 at ff_cold. The pump was raised to 1.0 mA
+   and the filter rebuilt around the varactor (R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm),
+   which lpf_ac puts at 54 degrees or more with 16 pF and Kvco 45 MHz/V.
+
+3.8 DAC gain 0.849 after scaling
+   Repeating each sink five times over a four-unit diode at the old width halved the current
+   density, so the narrow-width threshold shift of the 0.5 um sinks weighed more. The diode
+   and source were retrimmed (gain 0.995 at tt).
+
+3.9 DAC gain 1.067 with its own window inverters
+   Rebuilding the window polarity inside the DAC let the inverter skew under about 40 um of
+   switch gates hold the sinks on longer than the source. The switches hang on win directly
+   again.
+
+3.10 pfd_cp_gain passed on a failed measure
+   The bench printed "error" and exited 0. It now exits 1.
+
 4. Bias and filter
 ==================
 
@@ -98,6 +125,11 @@ aubade-tank design failure notes
 
 4.2 Park switch of 14 kohm
    Regular devices barely turn on at vdd/2. Low-Vt transmission gates give 1.2 kohm.
+
+4.3 Parking took 30 us
+   C1 of 300 pF charged from the bias block's 22 kohm vmid divider. A divider of the filter's
+   own resistor segments, switched on by park, now holds vmid through 2.8 kohm and draws
+   160 uA only while parked; the filter settles in 2.8 to 5.0 us.
 
 5. Loop and tools
 =================
@@ -140,3 +172,33 @@ aubade-tank design failure notes
    A pulse source's breakpoint meeting the modulator's bridge events stopped the transient
    in a cap_var_lvt charge node. The reference is now a 100 MHz sine squared by a kit
    buffer, which has no breakpoints.
+
+6. Logic and model
+==================
+
+6.1 Pump enabled a cycle after the divider
+   The detector met the first divider edge alone and pumped down for about 8 ns, so vctrl fell
+   from 0.96 to 0.13 V at wake and relock took 19.6 us in the model. The divider and the pump
+   are now released on one reference edge.
+
+6.2 Band search measured a band it did not need
+   After finding the low candidate above the channel, the search still measured the band
+   above it, which cost 12 us of cold lock. It now steps down directly.
+
+6.3 Band override started the pump too early
+   With the override set, the pump came on before a pending commit reached the modulator.
+   The override path now waits until the commit is applied.
+
+6.4 Verilator starts every flop at zero
+   The reset synchronisers then never fall and the flops behind them miss their reset, so
+   the modulator loaded ratio 0. Every Verilator run of the model starts with
+   +verilator+rand+reset+1. Silicon and Icarus are not affected.
+
+6.5 Model edges offset by 2.7 ps
+   Taking the varactor's capacitance at the start of each filter step left a 2.7 ps offset
+   on divider edges. It is taken at the step midpoint, which conserves its charge
+   (0.16 ps against steps 100 times shorter).
+
+6.6 Model vctrl below 0 V at pump start
+   The pump's current now rolls off linearly within 0.4 V of either rail, as the transistor
+   pump's does beyond its compliance.
