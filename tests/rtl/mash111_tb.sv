@@ -240,13 +240,13 @@ module mash111_tb;
     // Alignment against a model of the counter and the DAC latch
     // =========================================================================
     // The counter loads ndiv at terminal count, which is the divider edge, and
-    // holds divout and win high for 8 VCO periods. The DAC latch follows qerr
+    // holds divout and win high for one prescaler period (2 VCO periods). The DAC latch follows qerr
     // while win is low. The code latched for the window of edge n must equal
     // round(64 * e(n)), with e(n) the time error of edge n in VCO periods
     // counted from edge 1, the first edge that a step's ratio can move.
     // +misalign expects the error of edge n + 1 and must fail.
     task automatic test_alignment(input int k, input int edges);
-        localparam int WINDOW = 8;
+        localparam int WINDOW = 2;
         int         remaining, high_left, edge_index, moved, wrong, shift, expected;
         longint     tick;
         longint     edge_tick [];
