@@ -177,7 +177,7 @@ xm128 sw_d1       n0_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=
 * modulus control
 * mc is high in the second-to-last period, and the prescaler stretches the
 * last one, so the swallowed cycle ends at the divider edge and the DAC window
-* after it holds exactly 8 VCO periods.
+* after it holds exactly 2 VCO periods.
 xm129 mc_b        pre_tc      mc_d1       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm130 mc_d1       swallow     vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm131 mc_b        pre_tc      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -189,10 +189,12 @@ xm134 mc          mc_b        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.1
 * output window
 *------------------------------
 
-* a = b
-xm135 wa_x        wb_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* a = window, one period late
+* a is held high in standby, so it masks the first edge after release, when
+* tc is still high.
+xm135 wa_x        window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm136 wa_u1       gclk        wa_x        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm137 vdd         wb_b        wa_u1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm137 vdd         window_b    wa_u1       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm138 wa_y        gclk        vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm139 wa_y        wa_x        wa_z        vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm140 wa_z        gclk        vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -200,50 +202,33 @@ xm141 wa          wa_y        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.1
 xm142 wa          gclk        wa_w        vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xm143 wa_w        wa_y        vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xm144 wa          en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm145 wa_b        wa          vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm146 wa_b        wa          vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* b_b = ~(window & ~a)
-xm147 wb_x        window      wb_a1       vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm148 wb_a1       wa_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm149 wb_x        gclk        wb_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm150 vdd         window      wb_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm151 vdd         wa_b        wb_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm152 wb_y        gclk        vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm153 wb_y        wb_x        wb_z        vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm154 wb_z        gclk        vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm155 wb_b        wb_y        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm156 wb_b        gclk        wb_w        vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm157 wb_w        wb_y        vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm158 wb_b        en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* window = ~a & (tc | window) | b
-xm159 wd_x        wb_b        wd_a1       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm160 wd_a1       wa          vss         vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm161 wd_a1       tc_b        wd_a2       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm162 wd_a2       window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm163 wd_x        gclk        wd_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm164 vdd         wb_b        wd_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm165 wd_u2       wa          wd_u1       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm166 vdd         tc_b        wd_u2       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm167 vdd         window_b    wd_u2       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm168 wd_y        gclk        vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm169 wd_y        wd_x        wd_z        vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm170 wd_z        gclk        vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm171 window      wd_y        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm172 window      gclk        wd_w        vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm173 wd_w        wd_y        vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm174 window      en_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm175 window_b    window      vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xm176 window_b    window      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* window = tc & ~a
+* The window follows tc by one clock, so it covers exactly the prescaler
+* period after the divider edge. The swallowed cycle lies in the period
+* before it.
+xm145 wd_x        tc_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm146 wd_x        wa          vss         vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm147 wd_x        gclk        wd_u1       vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm148 wd_u1       tc_b        wd_u2       vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm149 wd_u2       wa          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm150 wd_y        gclk        vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm151 wd_y        wd_x        wd_z        vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm152 wd_z        gclk        vss         vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm153 window      wd_y        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm154 window      gclk        wd_w        vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xm155 wd_w        wd_y        vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xm156 window      en_b        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm157 window_b    window      vss         vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xm158 window_b    window      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 *------------------------------
 * output drivers
 *------------------------------
-xm177 divout      window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PFD input and modulator clock
-xm178 divout      window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm179 win         window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ DAC window switches and latches
-xm180 win         window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm159 divout      window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PFD input and modulator clock
+xm160 divout      window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm161 win         window_b    vss         vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ DAC window switches and latches
+xm162 win         window_b    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------
 * wire loads
@@ -282,10 +267,6 @@ cw_mc      mc          vss 3f  $ wire load
 cw_wa_x    wa_x        vss 1f  $ wire load
 cw_wa_y    wa_y        vss 1f  $ wire load
 cw_wa      wa          vss 2f  $ wire load
-cw_wa_b    wa_b        vss 1f  $ wire load
-cw_wb_x    wb_x        vss 1f  $ wire load
-cw_wb_y    wb_y        vss 1f  $ wire load
-cw_wb_b    wb_b        vss 2f  $ wire load
 cw_wd_x    wd_x        vss 1f  $ wire load
 cw_wd_y    wd_y        vss 1f  $ wire load
 cw_window  window      vss 2f  $ wire load

@@ -58,11 +58,13 @@ xdiv     vdd_div  vss  lo_p  lo_n  mc  pre_p  pre_n  ib_div  en  div23
 xbuf     vdd_buf  vss  pre_p pre_n clk ib_buf en  cml2cmos
 xcount   vdd_cnt  vss  clk  n0 n1 n2 n3 n4  mc  divout  win  en_cnt  counter
 
-* PFD input, the modulator's clock buffer, and the DAC's window switches
-* and code latches (about 120 fF)
+* PFD input, the modulator's clock buffer, and the DAC's window buffer
 cpfd     divout  0  10f
 xbmod    divout  vss  vss  vdd_log  vdd_log  modclk  sky130_fd_sc_hd__buf_2
-cwin     win     0  120f
+xwinp    wi      win  vdd_cnt  vdd_cnt  sky130_fd_pr__pfet_01v8  w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
+xwinn    wi      win  vss      vss      sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+cwin     win     0  10f
+cwi      wi      0  3f
 
 .options method=trap
 
@@ -86,6 +88,7 @@ let swallow_last   = -99
 let mc_delay_max   = 0
 let win_vco_min    = 99
 let win_vco_max    = 0
+let divout_high_min = 1
 let tv             = 0
 let vh             = 0
 let tmax           = 0
@@ -106,20 +109,24 @@ foreach fghz 2.44 3.0
   let dr = vector(nedge)
   let wr = vector(nedge)
   let wf = vector(nedge)
+  let df = vector(nedge)
   let k = 0
   while k < nedge
     let kk = k + 1
     let tr = -1
     let ta = -1
     let tb = -1
+    let td = -1
     meas tran tr when v(divout)=$&vh rise=$&kk
+    meas tran td when v(divout)=$&vh fall=$&kk
     meas tran ta when v(win)=$&vh rise=$&kk
     meas tran tb when v(win)=$&vh fall=$&kk
-    if tr < 0 or ta < 0 or tb < 0
+    if tr < 0 or td < 0 or ta < 0 or tb < 0
       echo "error: divout or win edge $&kk missing at $fghz GHz"
       quit 1
     end
     let dr[k] = tr
+    let df[k] = td
     let wr[k] = ta
     let wf[k] = tb
     let k = k + 1
@@ -203,13 +210,16 @@ foreach fghz 2.44 3.0
     if width > win_vco_max
       let win_vco_max = width
     end
+    if df[k-1] - dr[k-1] < divout_high_min
+      let divout_high_min = df[k-1] - dr[k-1]
+    end
     if measured[k] <> ratio[k]
       let bad = ratio[k]
       let got = measured[k]
       echo "period $&k at $fghz GHz: ratio $&bad counted as $&got"
       let errors = errors + 1
     end
-    if window[k] <> 8
+    if window[k] <> 2
       let errors = errors + 1
     end
     let k = k + 1
@@ -229,7 +239,7 @@ foreach fghz 2.44 3.0
         if ratio[k] = n and (shown < 0 or measured[k] <> n)
           let shown = measured[k]
         end
-        if ratio[k] = n and (wshown < 0 or window[k] <> 8)
+        if ratio[k] = n and (wshown < 0 or window[k] <> 2)
           let wshown = window[k]
         end
         let k = k + 1
@@ -322,6 +332,8 @@ echo "mc_delay_max_ns = $&mc_delay_max_ns"
 echo "mc_margin_ns = $&mc_margin_ns"
 echo "win_vco_min = $&win_vco_min"
 echo "win_vco_max = $&win_vco_max"
+let divout_high_min_ns = 1e9*divout_high_min
+echo "divout_high_min_ns = $&divout_high_min_ns"
 echo "swallow_slot_first = $&swallow_first"
 echo "swallow_slot_last = $&swallow_last"
 .endc
