@@ -43,16 +43,18 @@ cout    out   0     0.2p
 *------------------------------------------------------------------------------
 * codes +100, -100, +1, -1, 0, +255 and -256 hold for three windows each and
 * change in the middle of the third, which must keep the code it opened with
-vq0   sq0   0     pwl(0.000n 0 71.580n 0 71.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq1   sq1   0     pwl(0.000n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq2   sq2   0     pwl(0.000n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq3   sq3   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq4   sq4   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq5   sq5   0     pwl(0.000n {vdd} 41.580n {vdd} 41.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq6   sq6   0     pwl(0.000n {vdd} 41.580n {vdd} 41.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq7   sq7   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 161.580n 0 161.620n {vdd} 191.580n {vdd} 191.620n 0)
-vq8   sq8   0     pwl(0.000n 0 41.580n 0 41.620n {vdd} 71.580n {vdd} 71.620n 0 101.580n 0 101.620n {vdd} 131.580n {vdd} 131.620n 0 191.580n 0 191.620n {vdd})
-vwin    swin  0     pwl(0 0 19.98n 0 20.02n {vdd} 23.26n {vdd} 23.30n 0 29.98n 0 30.02n {vdd} 33.26n {vdd} 33.30n 0 39.98n 0 40.02n {vdd} 43.26n {vdd} 43.30n 0 49.98n 0 50.02n {vdd} 53.26n {vdd} 53.30n 0 59.98n 0 60.02n {vdd} 63.26n {vdd} 63.30n 0 69.98n 0 70.02n {vdd} 73.26n {vdd} 73.30n 0 79.98n 0 80.02n {vdd} 83.26n {vdd} 83.30n 0 89.98n 0 90.02n {vdd} 93.26n {vdd} 93.30n 0 99.98n 0 100.02n {vdd} 103.26n {vdd} 103.30n 0 109.98n 0 110.02n {vdd} 113.26n {vdd} 113.30n 0 119.98n 0 120.02n {vdd} 123.26n {vdd} 123.30n 0 129.98n 0 130.02n {vdd} 133.26n {vdd} 133.30n 0 139.98n 0 140.02n {vdd} 143.26n {vdd} 143.30n 0 149.98n 0 150.02n {vdd} 153.26n {vdd} 153.30n 0 159.98n 0 160.02n {vdd} 163.26n {vdd} 163.30n 0 169.98n 0 170.02n {vdd} 173.26n {vdd} 173.30n 0 179.98n 0 180.02n {vdd} 183.26n {vdd} 183.30n 0 189.98n 0 190.02n {vdd} 193.26n {vdd} 193.30n 0 199.98n 0 200.02n {vdd} 203.26n {vdd} 203.30n 0 209.98n 0 210.02n {vdd} 213.26n {vdd} 213.30n 0 219.98n 0 220.02n {vdd} 223.26n {vdd} 223.30n 0)
+* The window passes through a copy of the counter's output stage (window_b
+* and the divout and win inverters), so win has the counter's own edges.
+vq0   sq0   0     pwl(0.000n 0 70.390n 0 70.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq1   sq1   0     pwl(0.000n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq2   sq2   0     pwl(0.000n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq3   sq3   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq4   sq4   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq5   sq5   0     pwl(0.000n {vdd} 40.390n {vdd} 40.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq6   sq6   0     pwl(0.000n {vdd} 40.390n {vdd} 40.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq7   sq7   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
+vq8   sq8   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 190.390n 0 190.430n {vdd})
+vwin    swin  0     pwl(0 0 19.98n 0 20.02n {vdd} 20.80n {vdd} 20.84n 0 29.98n 0 30.02n {vdd} 30.80n {vdd} 30.84n 0 39.98n 0 40.02n {vdd} 40.80n {vdd} 40.84n 0 49.98n 0 50.02n {vdd} 50.80n {vdd} 50.84n 0 59.98n 0 60.02n {vdd} 60.80n {vdd} 60.84n 0 69.98n 0 70.02n {vdd} 70.80n {vdd} 70.84n 0 79.98n 0 80.02n {vdd} 80.80n {vdd} 80.84n 0 89.98n 0 90.02n {vdd} 90.80n {vdd} 90.84n 0 99.98n 0 100.02n {vdd} 100.80n {vdd} 100.84n 0 109.98n 0 110.02n {vdd} 110.80n {vdd} 110.84n 0 119.98n 0 120.02n {vdd} 120.80n {vdd} 120.84n 0 129.98n 0 130.02n {vdd} 130.80n {vdd} 130.84n 0 139.98n 0 140.02n {vdd} 140.80n {vdd} 140.84n 0 149.98n 0 150.02n {vdd} 150.80n {vdd} 150.84n 0 159.98n 0 160.02n {vdd} 160.80n {vdd} 160.84n 0 169.98n 0 170.02n {vdd} 170.80n {vdd} 170.84n 0 179.98n 0 180.02n {vdd} 180.80n {vdd} 180.84n 0 189.98n 0 190.02n {vdd} 190.80n {vdd} 190.84n 0 199.98n 0 200.02n {vdd} 200.80n {vdd} 200.84n 0 209.98n 0 210.02n {vdd} 210.80n {vdd} 210.84n 0 219.98n 0 220.02n {vdd} 220.80n {vdd} 220.84n 0)
 xdq0    sq0   q0    vdd 0  drive
 xdq1    sq1   q1    vdd 0  drive
 xdq2    sq2   q2    vdd 0  drive
@@ -62,7 +64,15 @@ xdq5    sq5   q5    vdd 0  drive
 xdq6    sq6   q6    vdd 0  drive
 xdq7    sq7   q7    vdd 0  drive
 xdq8    sq8   q8    vdd 0  drive
-xdwin   swin  win   vdd 0  drive
+xdwin   swin  wq    vdd 0  drive
+xwb_p   wb    wq    vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xwb_n   wb    wq    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xwd_p   dout  wb    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd_n   dout  wb    0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xww_p   win   wb    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xww_n   win   wb    0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwb     wb    0     3f
+cdout   dout  0     20f
 
 venq    enq   0     {vdd}
 xdac    vdda 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 win out ibq enq  qdac
@@ -82,13 +92,16 @@ meas tran q_p255 integ i(vhold) from=188n to=196n
 meas tran q_m256 integ i(vhold) from=218n to=226n
 meas tran i_ib   avg i(vaib)    from=20n  to=230n
 meas tran i_dac  avg i(vdac)    from=20n  to=230n
-meas tran t_win  trig v(win) val=0.9 rise=3 targ v(win) val=0.9 fall=3
+let vh = vsupply / 2
+meas tran t_win  trig v(win) val=$&vh rise=3 targ v(win) val=$&vh fall=3
 
 let q_lsb = (q_m100 - q_p100) / 200
 * the pump takes the twin share of ib_cp and mirrors it 50 times
 let icp = 50 * i_ib
 let q_ideal = icp * tvco / 64
 let dac_gain_ratio = q_lsb / q_ideal
+* effective window over the width of win at vdd/2
+let dac_window_ratio = q_lsb * 128 / (icp * t_win)
 let code_hold_lsb = abs(q_p100 - q_p100_held) / abs(q_lsb)
 let q_lsb_fc = q_lsb * 1e15
 let q_ideal_fc = q_ideal * 1e15
@@ -102,7 +115,7 @@ let q_code_m256_fc = q_m256 * 1e15
 let icp_ua = icp * 1e6
 let win_ns = t_win * 1e9
 let dac_power_mw = -i_dac * vsupply * 1e3
-print dac_gain_ratio q_lsb_fc q_ideal_fc icp_ua win_ns
+print dac_gain_ratio dac_window_ratio q_lsb_fc q_ideal_fc icp_ua win_ns
 print q_code_p100_fc q_code_m100_fc q_code_p1_fc q_code_m1_fc q_offset_fc
 print q_code_p255_fc q_code_m256_fc code_hold_lsb dac_power_mw
 if (q_p100 < 0)
