@@ -142,7 +142,7 @@ xpoff    pb     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0
 * diode of sixteen, whose width sets the charge per LSB including the charge
 * lost at the window edges.
 xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5   ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
-xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=3.35  l=1     ad=0.972  as=0.972  pd=7.28   ps=7.28   m=16
+xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=3.01  l=1     ad=0.873  as=0.873  pd=6.6    ps=6.6    m=16
 xnoff    nb     enb    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------------------
@@ -154,7 +154,7 @@ xsref    ps     nr     vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=1     ad=1
 xsdio    ps     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5   ad=1.74   as=1.74   pd=12.58  ps=12.58   m=4
 xsoff    ps     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * 22 % over 25x, for its lower Vds than the diode's and for the bleed
-xsrc     sp     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=7.32  l=0.5   ad=2.123  as=2.123  pd=15.22  ps=15.22  m=100
+xsrc     sp     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=7.9   l=0.5   ad=2.291  as=2.291  pd=16.38  ps=16.38  m=100
 * wide against the 2 mA drop
 xpsw     out    winb   sp     vdd  sky130_fd_pr__pfet_01v8  w=30    l=0.15  ad=8.7    as=8.7    pd=60.58  ps=60.58   m=4
 * low-Vt dump keeps the source saturated with sp near 0.95 V between windows
@@ -182,7 +182,7 @@ xs6      sn     sw6    dn6    vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  ad=0
 xn7      dn7    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=3.204 l=0.5   ad=0.929  as=0.929  pd=6.99   ps=6.99   m=100
 xs7      sn     sw7    dn7    vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58   m=4
 * 1 % under its static weight, which centres the sign-change step
-xn8      dn8    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=5.717 l=0.5   ad=1.658  as=1.658  pd=12.01  ps=12.01  m=100
+xn8      dn8    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=5.686 l=0.5   ad=1.649  as=1.649  pd=11.95  ps=11.95  m=100
 xs8      sn     sw8    dn8    vss  sky130_fd_pr__nfet_01v8  w=10    l=0.15  ad=2.9    as=2.9    pd=20.58  ps=20.58   m=4
 * 8 units always on, so sn has a defined level even at u = 0
 xbleed   sn     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5   l=2.156 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=100

@@ -54,7 +54,7 @@ vq5   sq5   0     pwl(0.000n {vdd} 40.390n {vdd} 40.430n 0 100.390n 0 100.430n {
 vq6   sq6   0     pwl(0.000n {vdd} 40.390n {vdd} 40.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
 vq7   sq7   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
 vq8   sq8   0     pwl(0.000n 0 40.390n 0 40.430n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 190.390n 0 190.430n {vdd})
-vwin    swin  0     pwl(0 0 19.98n 0 20.02n {vdd} 20.80n {vdd} 20.84n 0 29.98n 0 30.02n {vdd} 30.80n {vdd} 30.84n 0 39.98n 0 40.02n {vdd} 40.80n {vdd} 40.84n 0 49.98n 0 50.02n {vdd} 50.80n {vdd} 50.84n 0 59.98n 0 60.02n {vdd} 60.80n {vdd} 60.84n 0 69.98n 0 70.02n {vdd} 70.80n {vdd} 70.84n 0 79.98n 0 80.02n {vdd} 80.80n {vdd} 80.84n 0 89.98n 0 90.02n {vdd} 90.80n {vdd} 90.84n 0 99.98n 0 100.02n {vdd} 100.80n {vdd} 100.84n 0 109.98n 0 110.02n {vdd} 110.80n {vdd} 110.84n 0 119.98n 0 120.02n {vdd} 120.80n {vdd} 120.84n 0 129.98n 0 130.02n {vdd} 130.80n {vdd} 130.84n 0 139.98n 0 140.02n {vdd} 140.80n {vdd} 140.84n 0 149.98n 0 150.02n {vdd} 150.80n {vdd} 150.84n 0 159.98n 0 160.02n {vdd} 160.80n {vdd} 160.84n 0 169.98n 0 170.02n {vdd} 170.80n {vdd} 170.84n 0 179.98n 0 180.02n {vdd} 180.80n {vdd} 180.84n 0 189.98n 0 190.02n {vdd} 190.80n {vdd} 190.84n 0 199.98n 0 200.02n {vdd} 200.80n {vdd} 200.84n 0 209.98n 0 210.02n {vdd} 210.80n {vdd} 210.84n 0 219.98n 0 220.02n {vdd} 220.80n {vdd} 220.84n 0)
+vwin    swin  0     pwl(0 0 19.98n 0 20.02n {vdd} 20.78n {vdd} 20.82n 0 29.98n 0 30.02n {vdd} 30.78n {vdd} 30.82n 0 39.98n 0 40.02n {vdd} 40.78n {vdd} 40.82n 0 49.98n 0 50.02n {vdd} 50.78n {vdd} 50.82n 0 59.98n 0 60.02n {vdd} 60.78n {vdd} 60.82n 0 69.98n 0 70.02n {vdd} 70.78n {vdd} 70.82n 0 79.98n 0 80.02n {vdd} 80.78n {vdd} 80.82n 0 89.98n 0 90.02n {vdd} 90.78n {vdd} 90.82n 0 99.98n 0 100.02n {vdd} 100.78n {vdd} 100.82n 0 109.98n 0 110.02n {vdd} 110.78n {vdd} 110.82n 0 119.98n 0 120.02n {vdd} 120.78n {vdd} 120.82n 0 129.98n 0 130.02n {vdd} 130.78n {vdd} 130.82n 0 139.98n 0 140.02n {vdd} 140.78n {vdd} 140.82n 0 149.98n 0 150.02n {vdd} 150.78n {vdd} 150.82n 0 159.98n 0 160.02n {vdd} 160.78n {vdd} 160.82n 0 169.98n 0 170.02n {vdd} 170.78n {vdd} 170.82n 0 179.98n 0 180.02n {vdd} 180.78n {vdd} 180.82n 0 189.98n 0 190.02n {vdd} 190.78n {vdd} 190.82n 0 199.98n 0 200.02n {vdd} 200.78n {vdd} 200.82n 0 209.98n 0 210.02n {vdd} 210.78n {vdd} 210.82n 0 219.98n 0 220.02n {vdd} 220.78n {vdd} 220.82n 0)
 xdq0    sq0   q0    vdd 0  drive
 xdq1    sq1   q1    vdd 0  drive
 xdq2    sq2   q2    vdd 0  drive
