@@ -142,7 +142,7 @@ xpoff    pb     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0
 * diode of sixteen, whose width sets the charge per LSB including the charge
 * lost at the window edges.
 xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.5   ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
-xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=3.01  l=1     ad=0.873  as=0.873  pd=6.6    ps=6.6    m=16
+xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=2.97  l=1     ad=0.861  as=0.861  pd=6.52   ps=6.52   m=16
 xnoff    nb     enb    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------------------
