@@ -44,7 +44,9 @@ cout    out   0     0.2p
 * codes +100, -100, +1, -1, 0, +255 and -256 hold for three windows each and
 * change in the middle of the third, which must keep the code it opened with
 * The window passes through a copy of the counter's output stage (window_b
-* and the divout and win inverters), so win has the counter's own edges.
+* and the divout and win inverters), so win has the counter's own edges. The
+* source pulse is 20 ps short of 2 VCO periods, so win is 2 VCO periods wide
+* at vdd/2 at tt.
 vq0   sq0   0     pwl(0.000n 0 70.390n 0 70.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
 vq1   sq1   0     pwl(0.000n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
 vq2   sq2   0     pwl(0.000n {vdd} 70.390n {vdd} 70.430n 0 100.390n 0 100.430n {vdd} 130.390n {vdd} 130.430n 0 160.390n 0 160.430n {vdd} 190.390n {vdd} 190.430n 0)
