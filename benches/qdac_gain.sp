@@ -84,6 +84,10 @@ set num_threads=1
 tran 5p 230n 0 10p
 
 * charge of one settled window for each code
+* A failed meas keeps the value set here, which no window can reach.
+foreach name q_p100_held q_p100 q_m100 q_p1 q_m1 q_0 q_p255 q_m256 i_ib i_dac t_win
+  let $name = 1
+end
 meas tran q_p100_held integ i(vhold) from=28n to=36n
 meas tran q_p100 integ i(vhold) from=38n  to=46n
 meas tran q_m100 integ i(vhold) from=68n  to=76n
@@ -96,6 +100,12 @@ meas tran i_ib   avg i(vaib)    from=20n  to=230n
 meas tran i_dac  avg i(vdac)    from=20n  to=230n
 let vh = vsupply / 2
 meas tran t_win  trig v(win) val=$&vh rise=3 targ v(win) val=$&vh fall=3
+foreach name q_p100_held q_p100 q_m100 q_p1 q_m1 q_0 q_p255 q_m256 i_ib i_dac t_win
+  if $name = 1
+    echo "error: measure $name found nothing"
+    quit 1
+  end
+end
 
 let q_lsb = (q_m100 - q_p100) / 200
 * the pump takes the twin share of ib_cp and mirrors it 50 times
