@@ -89,6 +89,7 @@ let mc_delay_max   = 0
 let win_vco_min    = 99
 let win_vco_max    = 0
 let divout_high_min = 1
+let modclk_high_min = 1
 let tv             = 0
 let vh             = 0
 let tmax           = 0
@@ -110,6 +111,8 @@ foreach fghz 2.44 3.0
   let wr = vector(nedge)
   let wf = vector(nedge)
   let df = vector(nedge)
+  let mdr = vector(nedge)
+  let mdf = vector(nedge)
   let k = 0
   while k < nedge
     let kk = k + 1
@@ -117,16 +120,22 @@ foreach fghz 2.44 3.0
     let ta = -1
     let tb = -1
     let td = -1
+    let tmr = -1
+    let tmf = -1
     meas tran tr when v(divout)=$&vh rise=$&kk
     meas tran td when v(divout)=$&vh fall=$&kk
+    meas tran tmr when v(modclk)=$&vh rise=$&kk
+    meas tran tmf when v(modclk)=$&vh fall=$&kk
     meas tran ta when v(win)=$&vh rise=$&kk
     meas tran tb when v(win)=$&vh fall=$&kk
-    if tr < 0 or td < 0 or ta < 0 or tb < 0
-      echo "error: divout or win edge $&kk missing at $fghz GHz"
+    if tr < 0 or td < 0 or tmr < 0 or tmf < 0 or ta < 0 or tb < 0
+      echo "error: divout, modclk or win edge $&kk missing at $fghz GHz"
       quit 1
     end
     let dr[k] = tr
     let df[k] = td
+    let mdr[k] = tmr
+    let mdf[k] = tmf
     let wr[k] = ta
     let wf[k] = tb
     let k = k + 1
@@ -212,6 +221,9 @@ foreach fghz 2.44 3.0
     end
     if df[k-1] - dr[k-1] < divout_high_min
       let divout_high_min = df[k-1] - dr[k-1]
+    end
+    if mdf[k-1] - mdr[k-1] < modclk_high_min
+      let modclk_high_min = mdf[k-1] - mdr[k-1]
     end
     if measured[k] <> ratio[k]
       let bad = ratio[k]
@@ -334,6 +346,8 @@ echo "win_vco_min = $&win_vco_min"
 echo "win_vco_max = $&win_vco_max"
 let divout_high_min_ns = 1e9*divout_high_min
 echo "divout_high_min_ns = $&divout_high_min_ns"
+let modclk_high_min_ns = 1e9*modclk_high_min
+echo "modclk_high_min_ns = $&modclk_high_min_ns"
 echo "swallow_slot_first = $&swallow_first"
 echo "swallow_slot_last = $&swallow_last"
 .endc
