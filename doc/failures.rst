@@ -116,6 +116,31 @@ aubade-tank design failure notes
 3.10 pfd_cp_gain passed on a failed measure
    The bench printed "error" and exited 0. It now exits 1.
 
+3.11 Cancellation held to 10 dB by the DAC window's lag
+   The model of the reworked loop at tt (channel 19) gave a locked ten-cycle floor of
+   4.77 ppm rms with the DAC against 15.4 ppm without, and peaks of 10.7 ppm, so relock to
+   10 ppm never held. The detector's error charge ends at the divider edge, while the DAC's
+   was spread over the 8 VCO periods after it, so its centroid lagged by 1.6 ns. With R3 now
+   200 ohm the pump node reaches vctrl within about 1 ns, and the lag acts as a dipole on
+   the high-frequency quantization noise. The window was cut to one prescaler period
+   (2 VCO periods) and the DAC's LSB current raised to Icp/128, which keeps its charge per
+   LSB. The same model gave 2.65 ppm with 4 periods and 1.77 ppm with 2. The DAC's always-on
+   current now costs 9.3 mW at tt.
+
+3.12 Short window 0.08 VCO periods narrow
+   The TSPC window flop's output rose through two stages and fell through one (92 against
+   59 ps at tt). Its pull-up devices were widened to 1.5 um (72 and 62 ps).
+
+3.13 Window collapsed at 3 GHz
+   The bench's 120 fF load, left from the old DAC, slowed win's rising edge until the
+   counter missed 18 counts at 3 GHz. The DAC now takes win into one small inverter, and the
+   counter bench loads win with that inverter.
+
+3.14 DAC gain 0.911 and offsets of 100 fC with the short window
+   The charge lost at the window edges is about 11 % of a 0.82 ns window, and the source and
+   sinks lose different amounts. The sink diode, the source and the sign bit were trimmed by
+   design (gain 0.978 to 1.010 over the corners).
+
 4. Bias and filter
 ==================
 
