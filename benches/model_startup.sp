@@ -103,7 +103,10 @@ while index < runs
   end
   let vc = level[index]
   alter vctl dc = vc
-  tran 8p $&tstop 0 8p
+  * A print step of 2 ps makes the first time step 20 fs. From the 80 fs of
+  * an 8 ps print step, a varactor's charge overflowed cosh and the run
+  * stopped (band 31 at ss_hot, reworked varactor).
+  tran 2p $&tstop 0 8p
   let vd = v(lo_p) - v(lo_n)
   wrdata startup.txt vd v(pre_clk)
   destroy all
