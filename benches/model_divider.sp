@@ -40,6 +40,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 26n 0 5p
-wrdata divider.txt v(clk) v(divout)
+wrdata divider.txt v(clk) v(divout) v(win)
 .endc
 .end

@@ -192,6 +192,20 @@ def edge_delay(t, cause, effect, level_cause, level_effect, start, stop):
     return float(np.mean(delays))
 
 
+def pulse_width(t, signal, level, start, stop):
+    """Mean high time of the complete pulses of signal inside [start, stop]."""
+    rises = measure.rising_crossings(t, signal, level)
+    falls = measure.rising_crossings(t, -np.asarray(signal), -level)
+    widths = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        after = falls[(falls > rise) & (falls <= stop)]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise FitError("no complete pulse in %.3g..%.3g s" % (start, stop))
+    return float(np.mean(widths))
+
+
 def overlap(t, first, second, level):
     """Mean time both signals are above level, over each pulse of first."""
     t = np.asarray(t, dtype=float)

@@ -23,7 +23,7 @@ START_BANDS = (0, 15, 31)
 SLOPE_BAND = 15
 START_STOP = 50e-9
 START_STOP_SAMPLE = 36e-9
-DAC_WINDOW = 8            # VCO periods, from the counter bench
+DAC_WINDOW = 8            # VCO periods, checked on the counter
 DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
 PRESCALER_PERIOD = 819.672e-12
 RELOCK_CHANNELS = (0, 19, 39)
@@ -183,18 +183,25 @@ def detector(setting):
 
 
 def counter_delay(setting):
+    """Counter delay from its clock to divout, and the DAC window in VCO periods."""
     simulate(setting, "divider", ["divider.txt"])
-    table = fit.read_blocks(setting.data("divider.txt"), ["time", "v(clk)", "v(divout)"], 1)[0]
+    table = fit.read_blocks(setting.data("divider.txt"),
+                            ["time", "v(clk)", "v(divout)", "v(win)"], 1)[0]
     t = table["time"]
-    edges = measure.rising_crossings(t, table["v(divout)"], setting.vdd / 2)
+    half = setting.vdd / 2
+    edges = measure.rising_crossings(t, table["v(divout)"], half)
     if edges.size < 2:
         raise BenchError("counter gave %d divout edges, at least 2 expected" % edges.size)
     periods = np.diff(edges) / PRESCALER_PERIOD
     if np.any(np.abs(periods - 12) > 0.05):
         raise BenchError("counter at ratio 24 divides the prescaler clock by %s, not 12"
                          % np.round(periods, 3).tolist())
-    return fit.edge_delay(t, table["v(clk)"], table["v(divout)"], setting.vdd / 2,
-                          setting.vdd / 2, 5e-9, t[-1])
+    delay = fit.edge_delay(t, table["v(clk)"], table["v(divout)"], half, half, 5e-9, t[-1])
+    width = fit.pulse_width(t, table["v(win)"], half, 5e-9, t[-1])
+    window = 2 * width / PRESCALER_PERIOD
+    if abs(window - DAC_WINDOW) > 0.3:
+        raise BenchError("DAC window lasts %.2f VCO periods, not %d" % (window, DAC_WINDOW))
+    return delay, window
 
 
 def startup(setting):
@@ -332,7 +339,7 @@ def measure_blocks(setting):
     pumped = pump(setting, grid)
     icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
     lsb, dac_ratio = dac(setting, icp)
-    counter = counter_delay(setting)
+    counter, window = counter_delay(setting)
     starts = startup(setting)
     small, cvar = tuning(setting, grid)
 
@@ -346,6 +353,7 @@ def measure_blocks(setting):
               "div_delay": prescaler + counter, "dac_lsb": lsb, "dac_window": DAC_WINDOW,
               "rpark": rpark, "vco_start": max(run["settle"] for run in starts)}
     extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios, "slope": slope,
+              "window": window,
               "prescaler_delay": prescaler, "counter_delay": counter}
     return values, extras
 
@@ -396,6 +404,7 @@ def full_run(setting, figures):
                 ("ileak_na", "%.4f", values["ileak"] * 1e9),
                 ("dac_lsb_ua", "%.4f", values["dac_lsb"] * 1e6),
                 ("dac_gain_ratio", "%.4f", extras["dac_ratio"]),
+                ("dac_window_periods", "%.3f", extras["window"]),
                 ("pfd_reset_ps", "%.1f", values["pfd_reset"] * 1e12),
                 ("div_delay_ns", "%.4f", values["div_delay"] * 1e9),
                 ("vco_start_ns", "%.2f", values["vco_start"] * 1e9),
@@ -431,7 +440,7 @@ def mismatch_run(setting, figures):
     pumped = pump(setting, grid)
     icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
     lsb, dac_ratio = dac(setting, icp)
-    counter = counter_delay(setting)
+    counter, window = counter_delay(setting)
     starts = startup(setting)
     small, _ = tuning(setting, grid)
     table, _, _ = large_signal(small, starts, grid)
@@ -442,6 +451,7 @@ def mismatch_run(setting, figures):
                 ("ioffset_ua", "%.3f", pumped["offset"][3] * 1e6),
                 ("dac_lsb_ua", "%.4f", lsb * 1e6),
                 ("dac_gain_ratio", "%.4f", dac_ratio),
+                ("dac_window_periods", "%.3f", window),
                 ("div_delay_ns", "%.4f",
                  (np.mean([run["delay"] for run in starts]) + counter) * 1e9)]
     for channel, (band, vctrl) in enumerate(channels):

@@ -105,6 +105,14 @@ def test_edge_delay_known_and_swapped():
         fit.edge_delay(t, clock, np.zeros_like(t), 0.9, 0.9, 5e-9, 40e-9)
 
 
+def test_pulse_width_of_complete_pulses():
+    t = np.arange(0, 40e-9, 2e-12)
+    window = square(t, 9.6e-9, 1.0e-9, duty=3.28e-9 / 9.6e-9)
+    assert abs(fit.pulse_width(t, window, 0.9, 0.5e-9, 40e-9) - 3.28e-9) < 5e-12
+    with pytest.raises(fit.FitError):
+        fit.pulse_width(t, np.zeros_like(t), 0.9, 0.0, 40e-9)
+
+
 def test_overlap_in_both_orders():
     t = np.arange(0, 45e-9, 2e-12)
     up = square(t, 10e-9, 5.0e-9, duty=0.055)
