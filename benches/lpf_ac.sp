@@ -12,8 +12,9 @@ xbias   vdd 0 vdd ib_vco ib_div ib_buf ib_cp vmid  bias
 xdvco   ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xddiv   ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbuf   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcp1   ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcp2   ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vacp    ib_cp  dcp    0
+xdcp1   dcp    dcp    0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp2   dcp    dcp    0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump output as a current into in, held at vdd/2 for the bias point
 iin     vmid  in    dc 0 ac 1
@@ -22,13 +23,30 @@ rdc     in    vmid  1e12
 xlpf    vdd 0 in vctrl park vmid  lpf
 
 * varactor load on vctrl
-cvar    vctrl 0     1.5p
+cvar    vctrl 0     4p
 .csparam vsupply = {vdd}
 
 .control
 set num_threads=1
 
-foreach cv 1.5p 4p
+* Pump current from this corner's ib_cp at the pump's 24.9:1 (cp_current at
+* tt, schematic), so the margin and unity gain see Icp*R1 as the loop does
+op
+let icp = 24.9 * i(vacp)
+if icp < 0.5e-3 or icp > 1.5e-3
+  echo "ERROR: ib_cp gives an Icp outside 0.5 to 1.5 mA"
+  quit 1
+end
+let icpma = icp * 1e3
+echo "icp_ma = $&icpma"
+set icpset = "$&icp"
+destroy all
+
+* open loop at N 24.41 for every Kvco
+set ratioset = 24.41
+set sep = "_at_"
+
+foreach cv 4p 11p 16p
   alter cvar = $cv
   ac dec 200 1k 1g
 
@@ -70,6 +88,31 @@ foreach cv 1.5p 4p
   echo "pole2_mhz_at_$cv = $&fp"
   echo "pole3_mhz_at_$cv = $&f3m"
   echo "peak_lead_deg_at_$cv = $&lead"
+
+  * unity gain and margin from vctrl over the pump current
+  let icp = $icpset
+  let ratio = $ratioset
+  let zmag = mag(v(vctrl))
+  let zph = cph(v(vctrl)) * 180 / pi
+  foreach kv 28 36 45
+    let gmag = icp * zmag * $kv * 1e6 / (ratio * 2 * pi * frequency)
+    let ugf = -1
+    let zphu = -1e3
+    meas ac ugf when gmag=1 fall=1
+    if ugf < 0
+      echo "ERROR: no unity-gain crossing for Kvco $kv MHz/V and $cv"
+      quit 1
+    end
+    meas ac zphu find zph at=$&ugf
+    if zphu < -360
+      echo "ERROR: no phase at the crossing for Kvco $kv MHz/V and $cv"
+      quit 1
+    end
+    let ugfm = ugf / 1e6
+    let pm = 90 + zphu
+    echo "ugf_mhz_k$kv$sep$cv = $&ugfm"
+    echo "pm_deg_k$kv$sep$cv = $&pm"
+  end
   destroy all
 end
 
