@@ -3,7 +3,7 @@ model_dac: DAC charge per LSB over its window
 * model_dac.sp   DAC current per LSB during the window
 *------------------------------------------------------------------------------
 * Code +100 is latched for the window at 5 ns and -100 for the one at 15 ns.
-* The window lasts 8 periods at 2.44 GHz. Each code's charge is taken over
+* The window lasts 2 periods at 2.44 GHz. Each code's charge is taken over
 * 7 ns around its window, so the charge moved at the window edges counts.
 
 .include model_setup.spice
@@ -40,7 +40,7 @@ xbq5    sq5   0 0 vdd vdd q5  sky130_fd_sc_hd__buf_2
 xbq6    sq6   0 0 vdd vdd q6  sky130_fd_sc_hd__buf_2
 xbq7    sq7   0 0 vdd vdd q7  sky130_fd_sc_hd__buf_2
 xbq8    sq8   0 0 vdd vdd q8  sky130_fd_sc_hd__buf_2
-vwin    swin  0     pulse(0 {vdd} 5n 40p 40p {8/2.44e9 - 40p} 10n)
+vwin    swin  0     pulse(0 {vdd} 5n 40p 40p {2/2.44e9 - 40p} 10n)
 xbwin   swin  0 0 vdd vdd win sky130_fd_sc_hd__buf_2
 
 *------------------------------------------------------------------------------

@@ -23,7 +23,7 @@ START_BANDS = (0, 15, 31)
 SLOPE_BAND = 15
 START_STOP = 50e-9
 START_STOP_SAMPLE = 36e-9
-DAC_WINDOW = 8            # VCO periods, checked on the counter
+DAC_WINDOW = 2            # VCO periods, checked on the counter
 DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
 PRESCALER_PERIOD = 819.672e-12
 RELOCK_CHANNELS = (0, 19, 39)
@@ -167,9 +167,9 @@ def dac(setting, icp):
     plus = fit.window_charge(t, table["iout"], 3e-9, 10e-9)
     minus = fit.window_charge(t, table["iout"], 13e-9, 20e-9)
     lsb = (minus - plus) / 200 / (DAC_WINDOW * DAC_PERIOD)
-    ratio = lsb * 512 / icp
+    ratio = lsb * 128 / icp
     if not 0.5 < abs(ratio) < 2:
-        raise BenchError("DAC gives %.3g A per LSB, %.2f of Icp/512" % (lsb, ratio))
+        raise BenchError("DAC gives %.3g A per LSB, %.2f of Icp/128" % (lsb, ratio))
     return lsb, ratio
 
 

@@ -81,7 +81,7 @@ def test_pump_rejects_swapped_states_and_short_sweeps(tmp_path, fake_decks):
 
 def dac_file(charge_plus, charge_minus):
     t = np.arange(0, 20e-9, 5e-12)
-    window = 8 / 2.44e9
+    window = 2 / 2.44e9
     win = np.where(((t > 5e-9) & (t < 5e-9 + window)) | ((t > 15e-9) & (t < 15e-9 + window)),
                    1.8, 0.0)
     current = np.where((t > 5e-9) & (t < 5e-9 + window), charge_plus / window, 0.0)
@@ -92,8 +92,8 @@ def dac_file(charge_plus, charge_minus):
 
 def test_dac_lsb_sign_and_size(tmp_path, fake_decks):
     icp = 1.0e-3
-    lsb = icp / 512
-    charge = 100 * lsb * 8 / 2.44e9
+    lsb = icp / 128
+    charge = 100 * lsb * 2 / 2.44e9
     # code +100 sinks, so its charge into the pump node is negative
     setting = Folder(tmp_path, {"dac.txt": dac_file(-charge, charge)})
     value, ratio = model.dac(setting, icp)
