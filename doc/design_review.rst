@@ -10,16 +10,21 @@ aubade-tank design review
 =========
 
 The plan was reviewed before any design work by reviewers who had no part in
-it. Each finding below was shown with a concrete failing case, and the plan was
-fixed for every one. No requirement was eased. The table gives each finding with
-its severity, the fix, and the test or run that covers it in this tree.
-Findings R6 to R8 concern the control logic, which is not built yet, so nothing
-covers them yet.
+it, and again after the first transistor loop and after the plan was amended.
+Each finding below was shown with a concrete failing case, and the plan was
+fixed for every one. No requirement was eased. Two more findings came from the
+loop model while the control logic and the model were built. They changed the
+DAC and the varactor's bias, and are listed in section 6.
 
-2. Findings
-===========
+Every figure below names the bench and run that made it. All come from
+schematic netlists (no block is drawn yet) or from the loop model fitted to
+them, and are at tt unless a corner is named.
 
-The findings, their fixes and their cover are listed in the following table.
+2. First review of the plan
+===========================
+
+The findings of the first review, their fixes and their cover are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -34,77 +39,235 @@ The findings, their fixes and their cover are listed in the following table.
      - Icp 200 uA, C1 25 pF, R1 20 kohm, C2 2.5 pF, R3 20 kohm, C3 1.5 pF: the open loop
        crosses at 0.51 to 1.03 MHz with 39 to 42 degrees of margin for Kvco 20 to 50 MHz/V.
      - Blocker
-     - Icp 400 uA, R1 11 kohm, C1 60 pF, C2 2.2 pF, R3 1 kohm, C3 0.2 pF plus the
-       varactor's load on vctrl.
-     - The loop bench prints the open loop's unity-gain frequency (ugf_mhz) and phase
-       margin (pm_deg) from the netlist's filter, the measured varactor load and the
-       measured pump current at its corner. The model's bandwidth and phase_margin rows
-       over every band wait for the model (signoff/pending).
+     - First Icp 400 uA, R1 11 kohm, C1 60 pF, which fell short once the varactor's load
+       was known (L1). Now Icp 1.0 mA, R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm.
+     - The model bench prints bw_mhz and pm_deg at both ends and the centre of every
+       band's lock window from the measured filter, varactor load, pump current and
+       Kvco: 0.805 to 1.043 MHz and 59.2 to 65.2 degrees at tt (model). lpf_ac prints
+       the filter's own unity gain and margin over Kvco 28 to 45 MHz/V.
    * - R2
      - The secondary varactor puts 1.5 to 9 pF on vctrl. With 5 pF the planned loop falls
        to 18 to 27 degrees of margin.
      - Blocker
-     - The varactor is part of C3 and the filter is designed around it.
-     - vco_cvar prints the capacitance on vctrl at 0.4, 0.9 and 1.4 V for bands 0, 15 and
-       31. The loop bench's open loop includes the same load through an AC run of the
-       filter with the tuning network. Listed miss: vco_cvar gives 4.2 to 11.0 pF at tt
-       (schematic), beyond the planned 1.5 to 4 pF, because vctrl sees both halves'
-       slices in parallel while the tank sees them in series. The filter has not yet
-       been redesigned around this load (see the loop bench's pm_deg).
+     - The filter is designed around the varactor's load, which acts as C2 (L1, A1).
+     - vco_cvar prints the capacitance on vctrl for bands 0, 15 and 31. The model bench
+       measures it on the vctrl grid (6.9 to 13.4 pF at tt) and its filter includes it.
    * - R3
      - A single-bias cap_var_lvt on the secondary gives Kvco from 68 MHz/V at band centre
        to 1.3 MHz/V at the window ends.
      - Blocker
-     - Distributed-bias varactor, slices biased about 0.2 V apart.
-     - vco_bank prints kvco_lo and kvco_hi (the slopes of the window's two halves) for
-       every band, and kvco_min_mhz_v and kvco_max_mhz_v over all of them: 29.9 to
-       44.6 MHz/V at tt (schematic). Listed miss: one run at ss_hot outside CI gave 19.7
-       to 38.7 MHz/V, wider than 1.7:1.
+     - Distributed-bias varactor, slices biased about 0.18 V apart, with a slice on a tap
+       at 0.3 vdd and a larger top slice for the corners.
+     - vco_bank prints kvco_min and kvco_max over every band: 31.6 to 48.4 MHz/V at tt and
+       24.7 to 40.1 MHz/V at ss_hot. The spread across the bank (Kvco grows with f cubed)
+       remains, and the model's bandwidth rows judge its effect.
    * - R4
      - With the real MASH sequence through any loop that meets R1, the ten-cycle mean
        frequency has 9 to 22 ppm rms, so the 10 ppm relock criterion is never held.
      - Blocker for relock
-     - Quantization-noise cancellation DAC (qdac) into the pump output, unit current from
-       the pump's V/R bias, window of a fixed number of prescaler periods.
-     - qdac_gain prints the DAC's charge per LSB against Icp times T_vco / 64 (ratio 1.001
-       at tt, schematic). The DAC acts in both runs of the loop bench. The model's locked
-       floor waits for the model.
+     - Quantization-noise cancellation DAC into the pump node, unit current from the
+       pump's V/R bias, window counted in prescaler periods (now one period, M1).
+     - qdac_gain prints the charge per LSB over Icp T_vco/64 (1.010, 0.990 and 0.978 at
+       tt, ss_hot and ff_cold). The model bench prints the locked ten-cycle floor with and
+       without the DAC (1.41 and 14.2 ppm rms at tt) and relock_us.
    * - R5
      - With 0.2 to 0.35 pF on the primary, Z11 at the leakage mode (9 to 14 GHz) is 1.5 to
        3.3 times Z11 at 2.44 GHz, and the simulated pair can start there.
      - Major
      - At least 1 pF differential of fixed MIM across the primary, and a pi model whose
        loss grows with frequency.
-     - vco_z11 sweeps Z11 from 1 to 20 GHz on bands 0 and 31 and prints the ratio of the
-       upper peak to the wanted one (0.106 and 0.216 at tt, schematic). vco_start runs a
-       start-up transient on both bands with the lowest tail current and prints the
-       frequency at 200 ns (2.610 and 2.247 GHz at tt). Listed miss: one run at ss_hot
-       outside CI started band 31 at 2.138 GHz on the wanted mode, below the 2.2 GHz
-       floor, because the MIM spread moves the bank by about 5 %.
+     - vco_z11 prints the upper over wanted Z11 peak on bands 0 and 31 (0.106 and 0.217).
+       vco_start runs a start-up at the lowest tail current on both bands (2.605 and
+       2.244 GHz at 200 ns).
    * - R6
      - Counting clk_div over 400 reference cycles resolves 6.1 MHz against 12 MHz steps,
        so the search can keep a band that never reaches the channel.
      - Major
-     - Final comparison resolves 0.3 of a step, and every band reaches half a step plus
-       the resolution and the standby drift.
-     - None yet: the band search logic and its bench are not built (signoff/pending).
+     - The final comparison resolves 0.3 of a step (1200 cycles), and every band reaches
+       half a step plus the resolution and the standby drift.
+     - Logic bench case overlap_floor: a bank at the 30 % overlap floor, 49 channels in
+       0.5 MHz steps, every one locked.
    * - R7
      - Two channel writes in standby, or nint and frac written apart, are seen as no
        change, and a 78 MHz change while locked never reruns the band search.
      - Major
-     - Request and acknowledge handshake with a busy bit, and a band search at the next
-       start after any change of nint or frac.
-     - None yet: the register block and its bench are not built (signoff/pending).
+     - Shadow registers applied by one commit write, a request and acknowledge handshake
+       with a busy bit, and a search-needed flag.
+     - Logic bench cases writes_in_standby, writes_before_start and channel_change.
    * - R8
      - The exact-256 lock detector sees 255 or 257 in 2.5 to 16 % of windows in lock and
        raises a false, sticky loss of lock.
      - Major
      - Lock on a count within 1 of 256, loss on 2 or more or on repeated one-sided
        differences, gate launched on the falling reference edge.
-     - None yet: the lock detector and its gate-level run are not built (signoff/pending).
+     - Logic bench case dither_windows: 1,000 lock windows with the modulator's dither and
+       no false loss (zero-delay model). The gate-level run with SDF waits for the
+       logic's routed netlist (signoff/pending).
    * - R9
      - The sampled spur row and the transistor loop together threaten the CI time.
      - Minor
-     - The loop bench is timed at every landing.
-     - The CI log prints the wall time of every bench run after each sign-off
-       (pllsim.walltime), and the README gives the loop bench's time.
+     - Every bench run is timed, and the model bench measures each band by AC at the
+       grid points instead of stepped transients.
+     - The CI log prints the wall time of every bench run after each sign-off, and the
+       README gives them.
+
+3. Second review of the plan
+============================
+
+Four cases were found by reading the plan a second time. They are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With the divide-by-3 cycles first after loading, a window of four prescaler
+       periods lasts 8 VCO periods for even ratios and 9 for odd ones.
+     - Major
+     - Already handled: the counter swallows in the last prescaler period before its
+       terminal count, after the window has closed. The window is now one prescaler
+       period (M1).
+     - counter_ratio prints window_vco_21 to window_vco_28 with the real prescaler in the
+       bench: 2 for every ratio at tt, ss_hot and ff_cold, swallowed cycle in slot 0.
+       The model derives the window from the counter's prescaler periods.
+   * - S2
+     - One count in 200 is 12 MHz, so for a channel 2 MHz below a band boundary the search
+       can end 10 MHz away on a band that never reaches it.
+     - Major
+     - The divider is released on a reference edge before every decision, and when both
+       final candidates lie on one side of the channel the search steps on.
+     - Logic bench case band_edge: channels 2 MHz either side of a band boundary over 20
+       starting phases, every one locked on the right band.
+   * - S3
+     - frac written byte by byte starts a search on a half-written channel, and a standby
+       during a search keeps a trial band.
+     - Major
+     - Shadow registers applied by one commit write, and a search-needed flag that only a
+       completed search clears, acted on in every active state and at wake.
+     - Logic bench cases bytes_apart (bytes 30 us apart) and standby_in_search. The fault
+       search_needed_early is caught by this bench.
+   * - S4
+     - The DAC's code belongs to a later divider edge and changes inside its window.
+     - Major
+     - The modulator already steps on divout's falling edge, so the code present when a
+       window opens is the error of that window's edge. A latch in the DAC now holds the
+       code while win is high, which removes the remaining race at the window's end.
+     - tests/rtl checks that the code latched for every window equals round(64 e) of its
+       edge, and fails with the expectation moved by one edge (+misalign). The loop
+       bench's transistor run prints each window's latched code against its edge's
+       error. The model's floor with and without the DAC is printed by the model bench.
+
+4. Review of the first transistor loop
+======================================
+
+The findings read from the first loop's runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The AC run of the filter and varactor gave 46.7 degrees at tt and 45.6 at ff_cold.
+     - Blocker
+     - Filter and pump redesigned around the varactor (R1 and A1).
+     - The model's pm_deg at the ends and centre of every band's lock window, at every
+       corner (59.2 to 65.2 degrees at tt).
+   * - L2
+     - The loop bench accepted the first band within 0.3 V of vmid, so ss_hot and ff_cold
+       locked near the top of the window.
+     - Minor
+     - The loop bench places the band as the band search does, nearest vmid.
+     - The loop bench prints vctrl at lock and its distance from vmid.
+   * - L3
+     - vctrl moved +75 mV at ff_cold in the ten-cycle transistor run, so the fitted
+       oscillator differed from the whole deck's.
+     - Minor
+     - The oscillator is fitted with the whole deck's loads.
+     - The loop bench prints the gap between the fitted and the whole deck's frequency at
+       the preset (fit_gap_ppm).
+   * - L4
+     - The transformer tank alone moves -2.30 MHz at tt for a -25 % tail step.
+     - Major risk for the AM-FM row
+     - Belongs to the plain-tank reference and the AM-FM bench, which are not built yet.
+     - None yet (signoff/pending).
+
+5. Review of the amended plan
+=============================
+
+The findings on the amended plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - A C1 of ten times C2 gives 49.6 degrees in the worst combination of spreads with
+       C1 10 % low.
+     - Blocker
+     - C1 300 pF, about twenty times the largest varactor load, R1 4 kohm, Icp 1.0 mA,
+       pump node 5 pF, so the offset pulse stays inside the pump's compliance.
+     - Model rows bandwidth and phase_margin at every corner. pfd_cp_gain prints the pump
+       node's rise in the offset pulse (116 mV at tt), and the loop bench prints its
+       highest and lowest voltage in lock.
+   * - A2
+     - Re-measuring every band by transient in every model run costs about 10 core-hours.
+     - Major
+     - Each band's tuning comes from operating points and an AC resonance on the vctrl
+       grid, scaled to the large-signal frequency by start-ups on bands 0, 15 and 31.
+       Mismatch samples measure only the pump, DAC, divider and the channels' bands.
+     - The model bench prints its wall time (270 s at tt), and the CI log the time of
+       every run.
+   * - A3
+     - Band ends matched within 2 % let the plain tank tune 24 % wider than the
+       transformer tank.
+     - Minor
+     - Belongs to the plain-tank reference and the AM-FM bench, which are not built yet.
+     - None yet (signoff/pending).
+
+6. Found by the loop model
+==========================
+
+The loop model found the two faults in the following table while the logic and
+the model were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With the DAC's charge spread over the 8 VCO periods after the divider edge, its
+       centroid lags the detector's error charge by 1.6 ns. The model at tt gave a locked
+       floor of 4.77 ppm rms with peaks of 10.7 ppm, so relock to 10 ppm never held.
+     - Blocker for relock
+     - The window is one prescaler period (2 VCO periods) and the DAC's LSB current is
+       Icp/128, which keeps its charge per LSB.
+     - counter_ratio (window_vco_*), qdac_gain, and the model bench's floor (1.41 ppm
+       with the DAC) and relock_us (1.38 to 3.31 us at tt).
+   * - M2
+     - The varactor's gates were biased through 51 kohm behind 3.8 pF coupling
+       capacitors, so only 75 to 80 % of a vctrl step reached the tuning at once and the
+       rest followed with a 250 ns time constant, inside the loop bandwidth.
+     - Major
+     - The gate bias was made stiff against the loop's frequencies.
+     - vco_step prints the share of a vctrl step reached at 30 ns.
