@@ -8,7 +8,7 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
             bias_currents qdac_gain lpf_ac mash_cosim
 
-.PHONY: test rtl-test py-test lock loop-full behav benches signoff clean
+.PHONY: test rtl-test py-test lock loop-full model logic behav benches signoff clean
 
 # own tests
 test: py-test rtl-test
@@ -31,6 +31,14 @@ lock:
 # the whole transistor deck settled in one run (over an hour)
 loop-full:
 	PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_full_tt.png signoff sim $(CONFIG) loop_full --corner tt
+
+# block measurements, fit and loop model at typical
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 0
+
+# control logic's self-checking bench around the model, and its reset test
+logic:
+	signoff sim $(CONFIG) logic
 
 # loop on behavioural stand-ins, for debugging
 behav:
