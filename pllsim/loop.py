@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,13 +18,21 @@ FREF = 100e6
 NINT = 24
 FRAC_BITS = 24
 BANDS = 32
-STEP_MAX = 8e-12          # 50 steps of a 2.44 GHz period
-BLOCKS = ("bias", "osc", "div23", "cml2cmos", "counter", "pfd", "cp", "qdac", "lpf")
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
-DIGITAL = ("div23", "counter", "pfd")
-RELEASE = 40e-9           # divider and pump enabled on a reference edge
-SETTLE_STEP = 50e-12      # no carrier in the settling run
+STEP_MAX = 8e-12               # 50 steps of a 2.44 GHz period
+SETTLE_STEP = 50e-12           # no carrier in the settling run
+RELEASE = 40e-9                # divider and pump enabled on a reference edge
 FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
+LOCK_GUESS = 1.2e-9            # divider edge after reference edge in lock
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
+CELLS = ("bias", "vco_core", "xfmr", "vco_tune", "div23", "cml2cmos", "counter", "pfd",
+         "cp", "qdac", "lpf")
+COMPLIANCE = 0.4               # pump output headroom to either rail (V)
+OSC_START = 45e-9              # amplitude and frequency settle for about 40 ns
+OSC_STOP = 60e-9
+# vctrl staircase of the band fit: 5 ns after each step, then 12 ns read
+FIT_WINDOWS = ((45e-9, 57e-9), (62e-9, 74e-9), (79e-9, 91e-9))
+FIT_STOP = 91e-9
+AVERAGE_CYCLES = 8
 
 
 class BenchError(RuntimeError):
@@ -57,206 +66,193 @@ class Setting:
         except ValueError:
             raise BenchError("SIGNOFF_VDD is not a number")
         self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.channel = args.channel
         if not 0 <= self.channel <= 39:
             raise BenchError("channel must lie in 0..39")
         self.frac = round((self.channel + 1) / 50 * 2 ** FRAC_BITS)
         self.ratio = NINT + self.frac / 2 ** FRAC_BITS
         self.target = self.ratio * FREF
-        self.behav = set()
-        for name in (args.behav or "").split(","):
-            name = name.strip()
-            if name == "all":
-                self.behav.update(BLOCKS)
-            elif name:
-                if name not in BLOCKS:
-                    raise BenchError("unknown block %s (blocks: %s)" % (name, ", ".join(BLOCKS)))
-                self.behav.add(name)
+        self.behav = bool(args.behav)
         self.stop = args.stop_us * 1e-6
-        self.phase = args.phase_ns * 1e-9
+        self.step = args.step_ns * 1e-9
+        self.phase = -(LOCK_GUESS + self.step)
         self.plot = args.plot or os.environ.get("PLL_LOOP_PLOT", "")
+        self.blocks = self.netlist
 
     def path(self, *parts):
         return os.path.join(self.root, *parts)
 
+    def run_path(self, name):
+        return os.path.join(self.folder, name)
+
 
 # -----------------------------------------------------------------------------
-# netlists
+# decks and their parameter files
 # -----------------------------------------------------------------------------
-def top_netlist(setting):
-    """pll_top with the chosen blocks swapped for their behavioural stand-ins."""
-    with open(setting.path("analog", "pll_top.spice")) as handle:
-        lines = handle.read().splitlines()
-    result = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower().startswith("x") and not line.startswith("+"):
-            cell = words[-1]
-            if cell in ("vco_core", "xfmr", "vco_tune") and "osc" in setting.behav:
-                if cell == "vco_core":
-                    result.append("xosc vdd vss lo_p lo_n vctrl b0 b1 b2 b3 b4 vco_en osc_b")
-                continue
-            if cell in DIGITAL and cell in setting.behav:
-                continue
-            if cell in setting.behav:
-                line = re.sub(r"\b%s\s*$" % cell, cell + "_b", line)
-        result.append(line)
-    return "\n".join(result) + "\n"
-
-
-def oscillator(setting, vctrl_node, band_nodes, enable):
-    """Oscillator group for the measurement decks, with its loads."""
-    bands = " ".join(band_nodes)
-    if "osc" in setting.behav:
-        text = "xosc vdd 0 lo_p lo_n %s %s %s osc_b\n" % (vctrl_node, bands, enable)
-    else:
-        text = ("xcore vdd 0 lo_p lo_n ib_vco %s vco_core\n" % enable
-                + "xxfmr lo_p lo_n vdd s1 s2 sct xfmr\n"
-                + "xtune s1 s2 sct %s %s vdd 0 vco_tune\n" % (vctrl_node, bands))
-    return text
-
-
-def cell_name(setting, block):
-    return block + "_b" if block in setting.behav else block
-
-
-def preamble(setting, title, top=False):
-    lines = [title,
-             ".include %s" % setting.header,
-             ".include %s" % setting.netlist,
-             ".include %s" % os.path.join(setting.folder, "kit_cells.spice")]
+def prepare(setting):
+    """Files every deck of the run folder shares."""
+    # parse as signoff's own decks do
+    with open(setting.run_path(".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                     "set ngbehavior=hsa\n")
+    with open(setting.run_path("kit_cells.spice"), "w") as handle:
+        handle.write(spice.kit_cells(KIT_CELLS))
     if setting.behav:
-        lines.append(".include %s" % setting.path("behav", "blocks_b.spice"))
-    if top:
-        lines.append(".include %s" % os.path.join(setting.folder, "pll_top.spice"))
-    # Trap integration keeps an LC oscillator's frequency. The digital stand-ins'
-    # bridges stop trap with a timestep too small, so their runs take gear.
-    if setting.behav & set(DIGITAL):
-        lines.append(".option method=gear")
-    else:
-        lines.append(".option method=trap")
-    return "\n".join(lines) + "\n"
+        setting.blocks = setting.run_path("blocks.spice")
+        with open(setting.blocks, "w") as handle:
+            handle.write(behavioural_blocks(setting))
 
 
-def simulate(setting, name, deck):
-    """Write deck as NAME.sp in the run folder and run it; returns wall seconds."""
-    path = os.path.join(setting.folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return spice.run(path, setting.folder)
+def behavioural_blocks(setting):
+    """The netlist with every cell renamed BLOCK_transistor, then the stand-ins."""
+    with open(setting.netlist) as handle:
+        text = handle.read()
+    for cell in CELLS:
+        text = re.sub(r"^(\.subckt|\.ends)\s+%s\b" % cell, r"\1 %s_transistor" % cell, text,
+                      flags=re.MULTILINE | re.IGNORECASE)
+    stand_ins = setting.path("behav", "blocks_b.spice")
+    if not os.path.isfile(stand_ins):
+        raise BenchError("missing " + stand_ins)
+    return text + "\n.include %s\n" % stand_ins
+
+
+def params_text(setting, deck, values, controls=None, lines=()):
+    rows = ["* %s_params.spice   Settings of %s at %s, written by pllsim/loop.py"
+            % (deck, "loop_" + deck + ".sp", setting.corner),
+            ".include %s" % setting.header,
+            ".include %s" % setting.blocks,
+            ".include kit_cells.spice"]
+    rows += list(lines)
+    width = max([len(name) for name in list(values) + list(controls or {})] + [1])
+    for name, value in values.items():
+        rows.append(".param   %-*s = %.12g" % (width, name, value))
+    for name, value in (controls or {}).items():
+        rows.append(".csparam %-*s = %.12g" % (width, name, value))
+    return "\n".join(rows) + "\n"
+
+
+def run_deck(setting, deck, values, controls=None, lines=(), tag=None):
+    """Copy benches/loop_DECK.sp into the run folder, write its parameters, run it.
+
+    Returns the wall seconds of the simulation.
+    """
+    source = setting.path("benches", "loop_%s.sp" % deck)
+    if not os.path.isfile(source):
+        raise BenchError("missing deck " + source)
+    controls = dict(controls or {})
+    controls.setdefault("vsupply", setting.vdd)
+    with open(setting.run_path("%s_params.spice" % deck), "w") as handle:
+        handle.write(params_text(setting, deck, values, controls, lines))
+    path = setting.run_path("loop_%s.sp" % deck)
+    shutil.copyfile(source, path)
+    return spice.run(path, setting.folder, log_name="%s.log" % (tag or "loop_" + deck))
 
 
 def icarus(setting, top, sources):
-    """Icarus build of top from sources in the run folder, for d_cosim; returns its name."""
+    """Icarus build of top for d_cosim; returns its name in the run folder."""
     for path in sources:
         if not os.path.isfile(path):
             raise BenchError("missing " + path)
-    build = os.path.join(setting.folder, top + ".vvp")
+    build = setting.run_path(top + ".vvp")
     result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", build] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed: " + result.stderr.strip())
-    # ngspice lower-cases the netlist, sim_args too, so the deck names the build
-    # relative to the run folder, where ngspice runs
+    # ngspice lower-cases sim_args, so the build is named relative to the run
+    # folder, where ngspice runs
     return os.path.basename(build)
 
 
-def control(body):
-    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            + body + "\nquit\n.endc\n.end\n")
+def cosim_model(build, **plusargs):
+    args = " ".join('"+%s=%d"' % (name, value) for name, value in plusargs.items())
+    return ('.model logic_cosim d_cosim simulation="ivlng" delay=100p '
+            'sim_args=["%s" %s]' % (build, args))
+
+
+def log_values(setting, tag, pattern):
+    with open(setting.run_path(tag + ".log"), errors="replace") as handle:
+        return re.findall(pattern, handle.read())
 
 
 # -----------------------------------------------------------------------------
-# oscillator measurement: band and preset
+# oscillator: band, preset and fit
 # -----------------------------------------------------------------------------
-def band_voltages(setting, band):
-    return [setting.vdd if band >> bit & 1 else 0.0 for bit in range(5)]
+def measure_oscillator(setting, bands, levels, windows, stop, tag):
+    """Frequency of up to three bands at each level of a vctrl staircase, and vmid.
 
-
-def measure_oscillator(setting, cases, tag, stop=60e-9, start=45e-9):
-    """Frequency of the oscillator (with its divider load) for (band, vctrl) cases.
-
-    The amplitude, and with it the frequency, settles for about 40 ns, so the
-    default window starts at 45 ns.
+    The oscillator carries the whole deck's loads. windows holds the reading
+    window of each level, the steps coming between them.
     """
-    deck = preamble(setting, "oscillator frequency at %s" % setting.corner)
-    deck += "vdd vdd 0 %g\n" % setting.vdd
-    deck += "ven en 0 %g\n" % setting.vdd
-    deck += "vctl vctl 0 0.9\n"
-    for bit in range(5):
-        deck += "vb%d bb%d 0 0\n" % (bit, bit)
-    deck += "xbias vdd 0 en ib_vco ib_div ib_buf ib_cp vmid %s\n" % cell_name(setting, "bias")
-    deck += oscillator(setting, "vctl", ["bb%d" % bit for bit in range(5)], "en")
-    if "div23" not in setting.behav:
-        deck += "xdiv vdd 0 lo_p lo_n 0 pre_p pre_n ib_div en div23\n"
-        deck += "xbuf vdd 0 pre_p pre_n pre_clk ib_buf en %s\n" % cell_name(setting, "cml2cmos")
-        deck += "cclk pre_clk 0 20f\n"
-    deck += "rcp ib_cp 0 25k\n"
-    deck += "clo_p lo_p 0 100f\nclo_n lo_n 0 100f\n"
-    deck += "ikick 0 lo_p pwl(0 0 20p 2m 60p 0)\n"
-    body = []
-    for index, (band, vctrl) in enumerate(cases):
-        for bit, volts in enumerate(band_voltages(setting, band)):
-            body.append("alter vb%d dc=%g" % (bit, volts))
-        body.append("alter vctl dc=%g" % vctrl)
-        body.append("tran %g %g 0 %g" % (STEP_MAX, stop, STEP_MAX))
-        body.append("let vd = v(lo_p) - v(lo_n)")
-        body.append("wrdata %s_%d.txt vd" % (tag, index))
-        body.append("destroy all")
-    deck += control("\n".join(body))
-    seconds = simulate(setting, tag, deck)
-    result = []
-    for index, case in enumerate(cases):
-        table = spice.read_table(os.path.join(setting.folder, "%s_%d.txt" % (tag, index)),
-                                 ["time", "vd"])
-        try:
-            freq = measure.mean_frequency(table["time"], table["vd"], start, stop)
-        except measure.MeasureError as error:
-            raise BenchError("oscillator at band %d, vctrl %.2f V: %s" % (case[0], case[1], error))
-        result.append(freq)
-    return result, seconds
+    if not 1 <= len(bands) <= 3 or len(levels) != 3 or not 1 <= len(windows) <= 3:
+        raise BenchError("the oscillator deck takes one to three bands and three levels")
+    steps = [windows[index][1] for index in range(len(windows) - 1)]
+    steps += [stop + 1e-9 * (index + 1) for index in range(2 - len(steps))]
+    values = {"vlevel%d" % index: level for index, level in enumerate(levels)}
+    values.update({"tstep1": steps[0], "tstep2": steps[1]})
+    controls = {"cases": len(bands), "step_max": STEP_MAX, "osc_stop": stop}
+    for index, band in enumerate(bands):
+        controls["band_%d" % index] = band
+    for index in range(3):
+        if os.path.exists(setting.run_path("osc_%d" % index)):
+            os.remove(setting.run_path("osc_%d" % index))
+    seconds = run_deck(setting, "osc", values, controls, tag=tag)
+    freqs, vmids = [], []
+    for index, band in enumerate(bands):
+        table = spice.read_table(setting.run_path("osc_%d" % index),
+                                 ["time", "vd", "v(vctl)", "v(vmid)"])
+        row = []
+        for level, (start, end) in zip(levels, windows):
+            try:
+                row.append(measure.mean_frequency(table["time"], table["vd"], start, end))
+                vmids.append(measure.window_mean(table["time"], table["v(vmid)"], start, end))
+            except measure.MeasureError as error:
+                raise BenchError("oscillator at band %d, vctrl %.2f V: %s" % (band, level, error))
+        freqs.append(row)
+    return freqs, float(np.mean(vmids)), seconds
 
 
 def find_band(setting):
-    """Band and vctrl that put the oscillator on the channel nearest mid-window.
+    """Band whose lock vctrl lies nearest vmid, and its quadratic f(vctrl).
 
-    Each band tried is measured at three vctrl points, and the chosen band's
-    f(vctrl) is kept as a quadratic fit for the settling run.
+    Bands are stepped towards vmid until the lock voltage crosses it, so both
+    neighbours of vmid are measured before the nearer is chosen.
     """
-    vmid = setting.vdd / 2
     spread = 0.3
-    points = np.array([vmid - spread, vmid, vmid + spread])
     # the ends only place the first guess, so a shorter run serves
-    ends, seconds = measure_oscillator(setting, [(0, vmid), (BANDS - 1, vmid)], "band_ends",
-                                       stop=35e-9, start=20e-9)
+    middle = setting.vdd / 2
+    ends, vmid, seconds = measure_oscillator(setting, [0, BANDS - 1], [middle] * 3,
+                                             [(20e-9, 35e-9)], 35e-9, "osc_ends")
+    ends = [row[0] for row in ends]
     if ends[0] == ends[1]:
         raise BenchError("bands 0 and 31 give the same frequency")
+    points = np.array([vmid - spread, vmid, vmid + spread])
     share = (setting.target - ends[0]) / (ends[1] - ends[0])
     band = min(max(int(round(share * (BANDS - 1))), 0), BANDS - 1)
+    rising = ends[1] > ends[0]
     tried = {}
-    for attempt in range(4):
-        freqs, more = measure_oscillator(setting, [(band, volts) for volts in points],
-                                         "band_%02d" % band)
+    for attempt in range(6):
+        freqs, _, more = measure_oscillator(setting, [band], points, FIT_WINDOWS, FIT_STOP,
+                                            "osc_band_%02d" % band)
         seconds += more
-        fit = np.polyfit(points, freqs, 2)
+        fit = np.polyfit(points, freqs[0], 2)
         vctrl = solve_fit(fit, setting.target, points)
         if vctrl is None:
             raise BenchError("band %d does not tune upward through the window" % band)
         tried[band] = (vctrl, fit)
-        if abs(vctrl - vmid) <= spread:
-            break
-        # bands step the other way to the ends' order
-        step = 1 if (vctrl > vmid) == (ends[1] > ends[0]) else -1
+        # a lock voltage above vmid asks for a faster band
+        step = 1 if (vctrl > vmid) == rising else -1
         if band + step in tried or not 0 <= band + step < BANDS:
             break
         band += step
     band = min(tried, key=lambda key: abs(tried[key][0] - vmid))
     vctrl, fit = tried[band]
-    if not 0.4 <= vctrl <= setting.vdd - 0.4:
+    if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
         raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
     kvco = np.polyval(np.polyder(fit), vctrl)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "fit": fit, "f_band0": ends[0],
-            "f_band31": ends[1], "seconds": seconds}
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
+            "f_band0": ends[0], "f_band31": ends[1], "tried": sorted(tried),
+            "seconds": seconds}
 
 
 def solve_fit(fit, target, points):
@@ -267,7 +263,7 @@ def solve_fit(fit, target, points):
     slope = np.polyval(np.polyder(fit), grid)
     index = np.nonzero((freq[:-1] < target) & (freq[1:] >= target) & (slope[:-1] > 0))[0]
     if index.size == 0:
-        # outside the fitted span: extend the end slope
+        # outside the fitted span: extend the middle slope
         slope_mid = np.polyval(np.polyder(fit), points[1])
         if slope_mid <= 0:
             return None
@@ -277,34 +273,15 @@ def solve_fit(fit, target, points):
 
 
 # -----------------------------------------------------------------------------
-# open loop from the netlist's filter, varactor load and pump current
+# pump, varactor load and open loop
 # -----------------------------------------------------------------------------
 def pump_current(setting, vctrl):
-    deck = preamble(setting, "pump current at %s" % setting.corner)
-    deck += "vdd vdd 0 %g\nven en 0 %g\n" % (setting.vdd, setting.vdd)
-    deck += "xbias vdd 0 en ib_vco ib_div ib_buf ib_cp vmid %s\n" % cell_name(setting, "bias")
-    deck += "rvco ib_vco 0 25k\nrdiv ib_div 0 25k\nrbuf ib_buf 0 25k\n"
-    deck += "vup up 0 0\nvupb upb 0 %g\nvdn dn 0 0\nvdnb dnb 0 %g\n" % (setting.vdd, setting.vdd)
-    deck += "vwin win 0 0\n"
-    deck += "xcp vdd 0 up upb dn dnb out ib_cp en %s\n" % cell_name(setting, "cp")
-    deck += ("xqdac vdd 0 0 0 0 0 0 0 0 0 0 win out ib_cp en %s\n" % cell_name(setting, "qdac"))
-    deck += "vout out 0 %g\n" % vctrl
-    body = ["op", "let idle = i(vout)", "echo pump idle = $&idle",
-            "alter vup dc=%g" % setting.vdd, "alter vupb dc=0",
-            "op", "let upon = i(vout)", "echo pump upon = $&upon",
-            "alter vup dc=0", "alter vupb dc=%g" % setting.vdd,
-            "alter vdn dc=%g" % setting.vdd, "alter vdnb dc=0",
-            "op", "let dnon = i(vout)", "echo pump dnon = $&dnon"]
-    deck += control("\n".join(body))
-    simulate(setting, "pump", deck)
-    values = {}
-    with open(os.path.join(setting.folder, "pump.log")) as handle:
-        for line in handle:
-            match = re.match(r"\s*pump (idle|upon|dnon) = (\S+)", line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+    tag = "loop_pump"
+    run_deck(setting, "pump", {"vout": vctrl})
+    values = {name: float(value) for name, value in
+              log_values(setting, tag, r"pump (idle|upon|dnon) = (\S+)")}
     if set(values) != {"idle", "upon", "dnon"}:
-        raise BenchError("pump currents missing from pump.txt")
+        raise BenchError("pump currents missing from %s.log" % tag)
     # current into out: up adds Icp, down removes it, idle is the sink offset
     up = values["upon"] - values["idle"]
     down = values["idle"] - values["dnon"]
@@ -315,22 +292,10 @@ def pump_current(setting, vctrl):
 
 def varactor_load(setting, band, vctrl):
     """Capacitance the tuning network puts on vctrl, at 1 MHz."""
-    deck = preamble(setting, "varactor load on vctrl at %s" % setting.corner)
-    deck += "vdd vdd 0 %g\nven en 0 %g\n" % (setting.vdd, setting.vdd)
-    for bit, volts in enumerate(band_voltages(setting, band)):
-        deck += "vb%d bb%d 0 %g\n" % (bit, bit, volts)
-    deck += "xbias vdd 0 en ib_vco ib_div ib_buf ib_cp vmid %s\n" % cell_name(setting, "bias")
-    deck += "rdiv ib_div 0 25k\nrbuf ib_buf 0 25k\nrcp ib_cp 0 12k\n"
-    deck += oscillator(setting, "vctrl", ["bb%d" % bit for bit in range(5)], "0")
-    deck += "vctl vctrl 0 dc %g ac 1\n" % vctrl
-    body = ["ac lin 1 1meg 1meg", "let cvar = -imag(i(vctl))/(2*pi*1e6)",
-            "echo varactor load = $&cvar"]
-    deck += control("\n".join(body))
-    simulate(setting, "varactor", deck)
-    with open(os.path.join(setting.folder, "varactor.log")) as handle:
-        found = re.findall(r"varactor load = (\S+)", handle.read())
+    run_deck(setting, "cvar", {"band": band, "vtune": vctrl})
+    found = log_values(setting, "loop_cvar", r"varactor load = (\S+)")
     if len(found) != 1:
-        raise BenchError("varactor load missing from varactor.log")
+        raise BenchError("varactor load missing from loop_cvar.log")
     value = float(found[0])
     if not 0 < value < 100e-12:
         raise BenchError("varactor load of %.3g F is not credible" % value)
@@ -338,206 +303,40 @@ def varactor_load(setting, band, vctrl):
 
 
 def filter_transimpedance(setting, band, vctrl):
-    deck = preamble(setting, "loop filter with varactor load at %s" % setting.corner)
-    deck += "vdd vdd 0 %g\nven en 0 %g\nvpark park 0 0\n" % (setting.vdd, setting.vdd)
-    deck += "xbias vdd 0 en ib_vco ib_div ib_buf ib_cp vmid %s\n" % cell_name(setting, "bias")
-    deck += "rdiv ib_div 0 25k\nrbuf ib_buf 0 25k\nrcp ib_cp 0 12k\n"
-    for bit, volts in enumerate(band_voltages(setting, band)):
-        deck += "vb%d bb%d 0 %g\n" % (bit, bit, volts)
-    deck += oscillator(setting, "vctrl", ["bb%d" % bit for bit in range(5)], "0")
-    deck += "xlpf vdd 0 in vctrl park vmid %s\n" % cell_name(setting, "lpf")
-    deck += "iac 0 in dc 0 ac 1\n"
-    deck += "rhold in hold 1e9\nvhold hold 0 %g\n" % vctrl
-    body = ["ac dec 40 10k 200meg", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
-            "wrdata transimpedance.txt zr zi"]
-    deck += control("\n".join(body))
-    simulate(setting, "transimpedance", deck)
-    table = spice.read_table(os.path.join(setting.folder, "transimpedance.txt"),
-                             ["frequency", "zr", "zi"])
+    path = setting.run_path("transimpedance.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run_deck(setting, "filter", {"band": band, "vtune": vctrl})
+    table = spice.read_table(path, ["frequency", "zr", "zi"])
     return table["frequency"], table["zr"] + 1j * table["zi"]
 
 
 # -----------------------------------------------------------------------------
-# closed loop
+# sequence shared by the closed-loop decks
 # -----------------------------------------------------------------------------
-def cosim_model(setting):
-    """Icarus build of the modulator, with the digital stand-ins where chosen.
-
-    ngspice runs one Icarus simulation a process, so all of them share one module.
-    """
-    if setting.behav & set(DIGITAL):
-        top = "digital_b"
-        sources = [setting.path("rtl", "mash111.sv")]
-        sources += [setting.path("behav", name) for name in
-                    ("div23_b.v", "counter_b.v", "pfd_b.v", "digital_b.sv")]
-    else:
-        top = "mash111_cosim"
-        sources = [setting.path("rtl", "mash111.sv"), setting.path("rtl", "mash111_cosim.sv")]
-    return top, icarus(setting, top, sources)
-
-
-def buffer(name, source, node):
-    """A logic output: one kit buffer on the logic supply."""
-    return "xbuf_%s %s 0 0 vddd vddd %s sky130_fd_sc_hd__buf_2\n" % (name, source, node)
-
-
-def lpf_nodes(setting):
-    """Internal nodes of the filter that hold charge: those on its MIM and resistor ends."""
-    if "lpf" in setting.behav:
-        return ["n1"]
-    with open(setting.path("analog", "lpf.spice")) as handle:
-        text = handle.read()
-    nodes = set()
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if any("cap_mim" in word or "res_high_po" in word for word in words):
-            nodes.update(word.lower() for word in words[1:3])
-    nodes -= {"vdd", "vss", "0", "in", "vctrl", "park", "vmid"}
-    return sorted(nodes)
-
-
-def wire_loads(nodes):
-    """2 fF on each bridge output: an unloaded bridge node stops the solver."""
-    return "".join("cw_%s %s 0 2f\n" % (node.replace(".", "_"), node) for node in nodes)
-
-
-def digital_stand_ins(setting, codes):
-    """Bridges of digital_b: the modulator's codes and the chosen stand-ins' nets."""
-    vdd = setting.vdd
-    deck = "bvco vco_diff 0 v = %g + 5*(v(lo_p)-v(lo_n))\n" % (vdd / 2)
-    inputs = ["divout", "lrel", "lrel", "vco_diff", "xpll.mc", "vco_en", "xpll.pre_clk",
-              "n0", "n1", "n2", "n3", "n4", "div_en", "ref", "divout", "cp_en"]
-    used = {"div23": (3, 4, 5), "counter": (6, 7, 8, 9, 10, 11, 12), "pfd": (13, 14, 15)}
-    for block, indices in used.items():
-        if block not in setting.behav:
-            for index in indices:
-                inputs[index] = "llow"
-    digital_in = ["d_in%d" % index for index in range(len(inputs))]
-    deck += "alogic_in [%s] [%s] to_logic\n" % (" ".join(inputs), " ".join(digital_in))
-    # d_cosim takes the first node of a list as the vector's top bit
-    digital_in.reverse()
-    outputs = codes + ["xpll.pre_p", "xpll.mc", "divout", "xpll.win",
-                       "xpll.up", "xpll.upb", "xpll.dn", "xpll.dnb"]
-    owner = {14: "div23", 15: "counter", 16: "counter", 17: "counter",
-             18: "pfd", 19: "pfd", 20: "pfd", 21: "pfd"}
-    for index, block in owner.items():
-        if block not in setting.behav:
-            outputs[index] = "unused_%d" % index
-    digital_out = ["d_out%d" % index for index in range(len(outputs))]
-    deck += "alogic_out [%s] [%s] from_logic\n" % (" ".join(digital_out), " ".join(outputs))
-    deck += wire_loads(outputs)
-    digital_out.reverse()
-    deck += "alogic [%s] [%s] logic_cosim\n" % (" ".join(digital_in), " ".join(digital_out))
-    if "div23" in setting.behav:
-        deck += "bpre_n xpll.pre_n 0 v = %g - v(xpll.pre_p)\n" % vdd
-    return deck
-
-
-def preset_switches(setting, volts, prefix, filter_instance):
-    """Bench switches that hold the filter at volts through the operating point.
-
-    They open at 1 ns (.ic on these nodes crashed ngspice 45 in the loop deck).
-    """
-    nodes = ["vctrl", prefix + "cpout"]
-    nodes += ["%s.%s" % (filter_instance, node) for node in lpf_nodes(setting)]
-    deck = "vpreset preset 0 %g\n" % volts
-    deck += "vhold hold 0 pwl(0 1 1n 1 1.01n 0)\n"
-    deck += ".model hold_switch sw (vt=0.5 vh=0.1 ron=10 roff=1e13)\n"
-    for index, node in enumerate(nodes):
-        deck += "shold%d %s preset hold 0 hold_switch\n" % (index, node)
-    return deck
-
-
-def pump_release(setting):
-    """Pump enable 0.5 ns before the first reference edge that the divider meets.
-
-    Released with the counter, the pump's sink offset would act alone for most
-    of a period and throw the loop off before the first comparison.
-    """
-    first = RELEASE + setting.phase
-    while first < RELEASE + 0.6e-9:
-        first += 1 / FREF
-    edge = first - 0.5e-9
-    return "vpump lpump 0 pwl(0 0 %g 0 %g %g)\n" % (edge, edge + 100e-12, setting.vdd)
-
-
-def reference(setting):
-    """100 MHz sine squared by a kit buffer, rising through mid-rail at RELEASE + phase.
-
-    A pulse source's breakpoints stopped the transient (timestep too small in a
-    varactor's charge node) when they met the modulator's bridge events.
-    """
+def reference_degrees(setting):
+    """Phase of the reference sine that rises through mid-rail at RELEASE + phase."""
     rise = (RELEASE + setting.phase) * FREF
-    degrees = -360.0 * (rise - np.floor(rise))
-    vdd = setting.vdd
-    return ("vref refsine 0 sin(%g %g %g 0 0 %.6f)\n" % (vdd / 2, vdd / 2, FREF, degrees)
-            + "xref_buf refsine 0 0 vddd vddd refsrc sky130_fd_sc_hd__buf_2\n"
-            + "rref refsrc ref 100\n")
+    return -360.0 * (rise - np.floor(rise))
 
 
-def loop_deck(setting, preset, mash):
-    release = RELEASE
-    deck = preamble(setting, "closed loop at %s" % setting.corner, top=True)
-    deck += "vdda vdda 0 %g\nvddd vddd 0 %g\n" % (setting.vdd, setting.vdd)
+def pump_edge(setting):
+    """Pump enable 0.5 ns before the first pair of edges that the detector compares.
 
-    # reference with real edges and source impedance
-    deck += reference(setting)
+    The first divider edge comes one reference period after release, and the
+    reference edge paired with it is the one nearest it. Released with the
+    counter, the pump's sink offset would act alone for most of a period and
+    throw the loop off before the first comparison.
+    """
+    divider = RELEASE + 1 / FREF
+    reference = RELEASE + setting.phase
+    reference += round((divider - reference) * FREF) / FREF
+    return min(reference, divider) - 0.5e-9
 
-    # sequence lines: static or released once, so a source through 1 kohm serves
-    high = "%g" % setting.vdd
-    deck += "vhigh lhigh 0 %s\nvlow llow 0 0\n" % high
-    deck += ("vrel lrel 0 pwl(0 0 %g 0 %g %s)\n" % (release, release + 100e-12, high))
-    deck += pump_release(setting)
-    levels = {"bias_en": "lhigh", "vco_en": "lhigh", "div_en": "lrel", "cp_en": "lpump",
-              "park": "llow"}
-    for bit, volts in enumerate(band_voltages(setting, preset["band"])):
-        levels["b%d" % bit] = "lhigh" if volts > 0 else "llow"
-    for node, source in levels.items():
-        deck += "rdrive_%s %s %s 1k\n" % (node, source, node)
 
-    # modulator (and digital stand-ins) under co-simulation
-    top, build = mash
-    deck += (".model logic_cosim d_cosim delay=100p simulation=\"ivlng\" "
-             "sim_args=[\"%s\" \"+frac=%d\" \"+nint=%d\"]\n" % (build, setting.frac, NINT))
-    deck += (".model to_logic adc_bridge (in_low=%g in_high=%g rise_delay=1p fall_delay=1p)\n"
-             % (setting.vdd / 2, setting.vdd / 2))
-    deck += (".model from_logic dac_bridge (out_low=0 out_high=%g out_undef=%g "
-             "t_rise=80p t_fall=80p)\n" % (setting.vdd, setting.vdd / 2))
-    codes = ["l_n%d" % bit for bit in range(5)] + ["l_q%d" % bit for bit in range(9)]
-    if top == "digital_b":
-        deck += digital_stand_ins(setting, codes)
-    else:
-        # mash111_cosim: controls {clk_div, rst_n, en}, outputs {ndiv, qerr}, top bit first
-        deck += "alogic_in [divout lrel lrel] [d_clk d_rst d_en] to_logic\n"
-        outs = ["d_n%d" % bit for bit in range(4, -1, -1)] + ["d_q%d" % bit for bit in range(8, -1, -1)]
-        levels = ["l_n%d" % bit for bit in range(4, -1, -1)] + ["l_q%d" % bit for bit in range(8, -1, -1)]
-        deck += "alogic [d_clk d_rst d_en] [%s] logic_cosim\n" % " ".join(outs)
-        deck += "alogic_out [%s] [%s] from_logic\n" % (" ".join(outs), " ".join(levels))
-        deck += wire_loads(levels)
-    for bit in range(5):
-        deck += buffer("n%d" % bit, "l_n%d" % bit, "n%d" % bit)
-    for bit in range(9):
-        deck += buffer("q%d" % bit, "l_q%d" % bit, "q%d" % bit)
-
-    # the PLL and its LO load
-    ports = ["vdda", "0", "ref", "bias_en", "vco_en", "div_en", "cp_en", "park"]
-    ports += ["b%d" % bit for bit in range(5)] + ["n%d" % bit for bit in range(5)]
-    ports += ["q%d" % bit for bit in range(9)] + ["divout", "lo_p", "lo_n", "vctrl"]
-    deck += "xpll %s pll_top\n" % " ".join(ports)
-    deck += "clo_p lo_p 0 100f\nclo_n lo_n 0 100f\n"
-    deck += "ikick 0 lo_p pwl(0 0 20p 2m 60p 0)\n"
-
-    deck += preset_switches(setting, preset["vctrl"], "xpll.", "xpll.xlpf")
-
-    codes = " ".join("v(n%d)" % bit for bit in range(5))
-    body = ["save v(lo_p) v(lo_n) v(vctrl) v(divout) v(ref) i(vdda) " + codes,
-            "tran %g %g 0 %g" % (STEP_MAX, setting.stop, STEP_MAX),
-            "let vd = v(lo_p) - v(lo_n)",
-            "wrdata loop.txt vd v(vctrl) v(divout) v(ref) i(vdda) " + codes]
-    deck += control("\n".join(body))
-    return deck
+def sequence(setting, vpreset):
+    return {"fref": FREF, "release": RELEASE, "pump_edge": pump_edge(setting),
+            "ref_degrees": reference_degrees(setting), "vpreset": vpreset}
 
 
 def edges_delay(t, ref, div, vdd, start, stop):
@@ -555,31 +354,48 @@ def edges_delay(t, ref, div, vdd, start, stop):
     return float(np.mean(delays))
 
 
-def closed_loop(setting, preset):
-    """The whole deck of pll_top (with any stand-ins chosen) from the preset."""
-    mash = cosim_model(setting)
-    with open(os.path.join(setting.folder, "pll_top.spice"), "w") as handle:
-        handle.write(top_netlist(setting))
-    seconds = simulate(setting, "loop", loop_deck(setting, preset, mash))
-    table = spice.read_table(os.path.join(setting.folder, "loop.txt"),
-                             ["time", "vd", "v(vctrl)", "v(divout)", "v(ref)", "i(vdda)"]
-                             + ["v(n%d)" % bit for bit in range(5)])
-    return table, seconds
+def pump_node_span(t, node, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("no pump node samples in %.3g..%.3g s" % (start, stop))
+    return float(np.max(node[inside])), float(np.min(node[inside]))
 
 
-def judge(setting, table):
-    """Frequency error, settling and power over the last microsecond of a whole run."""
+# -----------------------------------------------------------------------------
+# settling run: oscillator and dividers fitted, pump side on transistors
+# -----------------------------------------------------------------------------
+def settle_run(setting, preset, cvar):
+    build = icarus(setting, "settle_b",
+                   [setting.path("rtl", "mash111.sv"), setting.path("behav", "settle_b.sv")])
+    fit = preset["fit"]
+    values = sequence(setting, preset["vctrl"])
+    values.update({"cvar": cvar, "fit_a": fit[0], "fit_b": fit[1], "fit_c": fit[2],
+                   "fc": setting.target, "ratio": setting.ratio})
+    window_ps = int(round(8 / setting.target * 1e12))
+    model = cosim_model(build, frac=setting.frac, nint=NINT, window_ps=window_ps)
+    path = setting.run_path("settle.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    seconds = run_deck(setting, "settle", values,
+                       {"settle_step": SETTLE_STEP, "settle_stop": setting.stop}, [model])
+    table = spice.read_table(path, ["time", "v(cyc)", "v(vctrl)", "v(cpout)", "v(divout)",
+                                    "v(ref)", "i(vdda)"])
     t = table["time"]
     stop = t[-1]
     if stop < setting.stop * 0.999:
-        raise BenchError("the run ended at %.3g s before %.3g s" % (stop, setting.stop))
+        raise BenchError("the settling run ended at %.3g s before %.3g s" % (stop, setting.stop))
     window = 1e-6
-    freq = measure.mean_frequency(t, table["vd"], stop - window, stop)
-    first = measure.mean_frequency(t, table["vd"], stop - window, stop - window / 2)
-    second = measure.mean_frequency(t, table["vd"], stop - window / 2, stop)
-    result = settling_figures(setting, t, table, freq, first, second)
-    result["power"] = measure.mean_power(t, table["i(vdda)"], setting.vdd, stop - window, stop)
-    return result
+
+    def mean_freq(start, end):
+        cycles = np.interp(end, t, table["v(cyc)"]) - np.interp(start, t, table["v(cyc)"])
+        return setting.target + cycles / (end - start)
+
+    result = settling_figures(setting, t, table, mean_freq(stop - window, stop),
+                              mean_freq(stop - window, stop - window / 2),
+                              mean_freq(stop - window / 2, stop))
+    result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
+    result["table"] = table
+    return result, seconds
 
 
 def settling_figures(setting, t, table, freq, first, second):
@@ -595,115 +411,117 @@ def settling_figures(setting, t, table, freq, first, second):
             "vctrl": v_second}
 
 
+def check_settled(result):
+    # the modulator's residue moves half-microsecond means by 10 to 20 ppm
+    if result["drift_ppm"] > 30 or result["drift_mv"] > 3:
+        raise BenchError("the loop has not settled: halves of the last microsecond differ "
+                         "by %.1f ppm and %.2f mV" % (result["drift_ppm"], result["drift_mv"]))
+
+
 # -----------------------------------------------------------------------------
-# settling run: oscillator and dividers fitted, pump side on transistors
+# whole deck: ten reference cycles from lock, or a whole settling run
 # -----------------------------------------------------------------------------
-def settle_model(setting):
-    return icarus(setting, "settle_b",
-                  [setting.path("rtl", "mash111.sv"), setting.path("behav", "settle_b.sv")])
+WHOLE_COLUMNS = (["time", "vd", "v(vctrl)", "v(xpll.cpout)", "v(divout)", "v(ref)",
+                  "v(xpll.win)", "i(vdda)"] + ["v(n%d)" % bit for bit in range(5)]
+                 + ["v(q%d)" % bit for bit in range(9)])
+BEHAV_COLUMNS = (["time", "vd", "v(vctrl)", "v(cpout)", "v(divout)", "v(ref)", "i(vdda)"]
+                 + ["v(n%d)" % bit for bit in range(5)])
 
 
-def settle_deck(setting, preset, cvar, build):
-    vdd = setting.vdd
-    fc = setting.target
-    fit = preset["fit"]
-    window_ps = int(round(8 / fc * 1e12))
-    deck = preamble(setting, "settling run at %s" % setting.corner)
-    deck += "vdda vdda 0 %g\nvddd vddd 0 %g\n" % (vdd, vdd)
-    deck += reference(setting)
-    deck += "vhigh lhigh 0 %g\nvlow llow 0 0\n" % vdd
-    deck += "vrel lrel 0 pwl(0 0 %g 0 %g %g)\n" % (RELEASE, RELEASE + 100e-12, vdd)
-    deck += pump_release(setting)
-    for node, source in (("bias_en", "lhigh"), ("cp_en", "lpump"), ("park", "llow")):
-        deck += "rdrive_%s %s %s 1k\n" % (node, source, node)
-
-    # pump side on transistors
-    deck += "xbias vdda 0 bias_en ib_vco ib_div ib_buf ib_cp vmid bias\n"
-    for node in ("ib_vco", "ib_div", "ib_buf"):
-        deck += ("xload_%s %s %s 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-                 "ad=1.16 as=1.16 pd=8.58 ps=8.58\n" % (node, node, node))
-    deck += "xpfd vdda 0 ref divout up upb dn dnb cp_en pfd\n"
-    deck += "xcp vdda 0 up upb dn dnb cpout ib_cp cp_en cp\n"
-    deck += ("xqdac vdda 0 %s win cpout ib_cp cp_en qdac\n"
-             % " ".join("q%d" % bit for bit in range(9)))
-    deck += "xlpf vdda 0 cpout vctrl park vmid lpf\n"
-
-    # oscillator fitted at this corner: f(vctrl) and its load on vctrl
-    deck += "cvar vctrl 0 %g\n" % cvar
-    deck += (".func gate(x) {0.5*(1+tanh((x-%g)/0.02))}\n" % (vdd / 2))
-    deck += ("bdev fdev 0 v = gate(v(lrel))*(%.10g*v(vctrl)*v(vctrl) + %.10g*v(vctrl) + %.10g)\n"
-             % (fit[0], fit[1], fit[2] - fc))
-    deck += ".model integrate int (gain=1 out_ic=0 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1)\n"
-    deck += "aphase fdev cyc integrate\n"
-
-    # phase-domain divider: edge when N0*saw + phase - error rises through zero
-    errors = ["e%d" % bit for bit in range(14)]
-    weights = " + ".join("%g*gate(v(%s))" % (2 ** bit / 1024, node)
-                         for bit, node in enumerate(errors[:13]))
-    deck += "berr err 0 v = %s - 8*gate(v(e13))\n" % weights
-    deck += ("bsaw raw_a 0 v = %g + 0.1*(%.12g*(%g*(time-%g) - floor(%g*(time-%g)+0.5))"
-             " + v(cyc) - v(err))\n" % (vdd / 2, setting.ratio, FREF, RELEASE, FREF, RELEASE))
-    deck += (".model logic_cosim d_cosim delay=100p simulation=\"ivlng\" "
-             "sim_args=[\"%s\" \"+frac=%d\" \"+nint=%d\" \"+window_ps=%d\"]\n"
-             % (build, setting.frac, NINT, window_ps))
-    deck += (".model to_logic adc_bridge (in_low=%g in_high=%g rise_delay=1p fall_delay=1p)\n"
-             % (vdd / 2, vdd / 2))
-    deck += (".model from_logic dac_bridge (out_low=0 out_high=%g out_undef=%g "
-             "t_rise=80p t_fall=80p)\n" % (vdd, vdd / 2))
-    deck += "alogic_in [lrel raw_a] [d_start d_raw] to_logic\n"
-    outputs = (errors[::-1] + ["l_q%d" % bit for bit in range(8, -1, -1)] + ["win", "divout"])
-    digital = ["d_%s" % node for node in outputs]
-    deck += "alogic [d_start d_raw] [%s] logic_cosim\n" % " ".join(digital)
-    deck += "alogic_out [%s] [%s] from_logic\n" % (" ".join(digital), " ".join(outputs))
-    deck += wire_loads(outputs)
-    # the logic's buffers are left out here to save time: 200 ohm each instead
-    for bit in range(9):
-        deck += "rcode%d l_q%d q%d 200\n" % (bit, bit, bit)
-
-    deck += preset_switches(setting, preset["vctrl"], "", "xlpf")
-    body = ["save v(cyc) v(vctrl) v(divout) v(ref) i(vdda)",
-            "tran %g %g 0 %g" % (SETTLE_STEP, setting.stop, SETTLE_STEP),
-            "wrdata settle.txt v(cyc) v(vctrl) v(divout) v(ref) i(vdda)"]
-    deck += control("\n".join(body))
-    return deck
+def closed_loop(setting, preset):
+    """The whole deck from the preset (on stand-ins with --behav)."""
+    values = sequence(setting, preset["vctrl"])
+    values["band"] = preset["band"]
+    controls = {"step_max": STEP_MAX, "whole_stop": setting.stop}
+    path = setting.run_path("whole.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    if setting.behav:
+        sources = [setting.path("rtl", "mash111.sv")]
+        sources += [setting.path("behav", name) for name in
+                    ("div23_b.v", "counter_b.v", "pfd_b.v", "digital_b.sv")]
+        build = icarus(setting, "digital_b", sources)
+        model = cosim_model(build, frac=setting.frac, nint=NINT)
+        seconds = run_deck(setting, "behav", values, controls, [model])
+        table = spice.read_table(path, BEHAV_COLUMNS)
+        table["v(xpll.cpout)"] = table["v(cpout)"]
+        return table, seconds
+    build = icarus(setting, "mash111_cosim", [setting.path("rtl", "mash111.sv"),
+                                              setting.path("rtl", "mash111_cosim.sv")])
+    model = cosim_model(build, frac=setting.frac, nint=NINT)
+    lines = [model, ".include %s" % setting.path("analog", "pll_top.spice")]
+    seconds = run_deck(setting, "whole", values, controls, lines)
+    return spice.read_table(path, WHOLE_COLUMNS), seconds
 
 
-def settle_run(setting, preset, cvar):
-    build = settle_model(setting)
-    seconds = simulate(setting, "settle", settle_deck(setting, preset, cvar, build))
-    table = spice.read_table(os.path.join(setting.folder, "settle.txt"),
-                             ["time", "v(cyc)", "v(vctrl)", "v(divout)", "v(ref)", "i(vdda)"])
+def judge(setting, table):
+    """Frequency error, settling and power over the last microsecond of a whole run."""
     t = table["time"]
     stop = t[-1]
     if stop < setting.stop * 0.999:
-        raise BenchError("the settling run ended at %.3g s before %.3g s" % (stop, setting.stop))
+        raise BenchError("the run ended at %.3g s before %.3g s" % (stop, setting.stop))
     window = 1e-6
-
-    def mean_freq(start, end):
-        cycles = np.interp(end, t, table["v(cyc)"]) - np.interp(start, t, table["v(cyc)"])
-        return setting.target + cycles / (end - start)
-
-    freq = mean_freq(stop - window, stop)
-    result = settling_figures(setting, t, table, freq, mean_freq(stop - window, stop - window / 2),
-                              mean_freq(stop - window / 2, stop))
-    result["table"] = table
-    return result, seconds
+    freq = measure.mean_frequency(t, table["vd"], stop - window, stop)
+    first = measure.mean_frequency(t, table["vd"], stop - window, stop - window / 2)
+    second = measure.mean_frequency(t, table["vd"], stop - window / 2, stop)
+    result = settling_figures(setting, t, table, freq, first, second)
+    result["power"] = measure.mean_power(t, table["i(vdda)"], setting.vdd, stop - window, stop)
+    result["pump_node"] = pump_node_span(t, table["v(xpll.cpout)"], stop - window, stop)
+    return result
 
 
-# -----------------------------------------------------------------------------
-# ten reference cycles on transistors, started near lock
-# -----------------------------------------------------------------------------
 def period_counts(t, vd, div_edges, code_bits, vdd):
     """VCO cycles in each divider period, and the ratio loaded at its first edge."""
     vco_edges = measure.rising_crossings(t, vd)
     counts, expected = [], []
     for start, end in zip(div_edges[:-1], div_edges[1:]):
         counts.append(int(np.count_nonzero((vco_edges > start) & (vco_edges <= end))))
-        code = 0
-        for bit, level in enumerate(code_bits):
-            code |= int(np.interp(start - 50e-12, t, level) > vdd / 2) << bit
-        expected.append(code)
+        expected.append(code_at(t, code_bits, start - 50e-12, vdd))
     return np.array(counts), np.array(expected)
+
+
+def code_at(t, bits, when, vdd, signed=False):
+    """Binary code of logic waveforms (lowest bit first) at one time."""
+    code = 0
+    for bit, level in enumerate(bits):
+        code |= int(np.interp(when, t, level) > vdd / 2) << bit
+    if signed and code >= 1 << (len(bits) - 1):
+        code -= 1 << len(bits)
+    return code
+
+
+def dac_windows(t, win, code_bits, div_edges, counts, ratio, vdd):
+    """Code held in each DAC window and the error of that window's divider edge.
+
+    The error of edge k is the VCO periods counted since the first divider edge
+    less k times the mean ratio, so it is known up to one constant.
+    """
+    rises = measure.rising_crossings(t, win, vdd / 2)
+    falls = measure.rising_crossings(t, -np.asarray(win), -vdd / 2)
+    errors = np.concatenate([[0.0], np.cumsum(counts) - ratio * np.arange(1, counts.size + 1)])
+    rows = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if not after.size:
+            break
+        edge = np.nonzero(np.abs(div_edges - rise) < 1e-9)[0]
+        if not edge.size or edge[0] >= errors.size:
+            continue
+        middle = 0.5 * (rise + after[0])
+        rows.append((int(edge[0]), code_at(t, code_bits, middle, vdd, signed=True),
+                     float(errors[edge[0]])))
+    return rows
+
+
+def dac_match(rows, lag=0):
+    """RMS of code/64 less the error of the edge lag windows later, offset removed."""
+    codes = {edge: code for edge, code, _ in rows}
+    errors = {edge: error for edge, _, error in rows}
+    pairs = [(codes[edge] / 64.0, errors[edge + lag]) for edge in codes if edge + lag in errors]
+    if len(pairs) < 4:
+        raise BenchError("fewer than four DAC windows to compare")
+    residual = np.array([code - error for code, error in pairs])
+    return float(np.sqrt(np.mean((residual - residual.mean()) ** 2)))
 
 
 def ten_cycles(setting, preset, lock_delay):
@@ -716,6 +534,8 @@ def ten_cycles(setting, preset, lock_delay):
     table, seconds = closed_loop(setting, preset)
     t = table["time"]
     vdd = setting.vdd
+    if t[-1] < setting.stop * 0.999:
+        raise BenchError("the transistor run ended at %.3g s before %.3g s" % (t[-1], setting.stop))
     div_edges = measure.rising_crossings(t, table["v(divout)"], vdd / 2)
     if div_edges.size < 8:
         raise BenchError("the transistor run gave only %d divider edges" % div_edges.size)
@@ -727,11 +547,24 @@ def ten_cycles(setting, preset, lock_delay):
     early = measure.window_mean(t, table["v(vctrl)"], RELEASE - 1 / FREF, RELEASE)
     late = measure.window_mean(t, table["v(vctrl)"], t[-1] - 2 / FREF, t[-1])
     power = measure.mean_power(t, table["i(vdda)"], vdd, t[-1] - 8 / FREF, t[-1])
+
+    # oscillator against its fit over the fit's own window
+    freq = measure.mean_frequency(t, table["vd"], OSC_START, OSC_STOP)
+    vctrl = measure.window_mean(t, table["v(vctrl)"], OSC_START, OSC_STOP)
+    fit_gap = measure.ppm_error(np.polyval(preset["fit"], vctrl), freq)
+
+    # pump node after the first comparison
+    pump_node = pump_node_span(t, table["v(xpll.cpout)"], pump_edge(setting) + 1 / FREF, t[-1])
+    windows = dac_windows(t, table["v(xpll.win)"], [table["v(q%d)" % bit] for bit in range(9)],
+                          div_edges, counts, setting.ratio, vdd)
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
             "correction": late - early, "power": power, "seconds": seconds,
-            "table": table}
+            "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table}
 
 
+# -----------------------------------------------------------------------------
+# plot
+# -----------------------------------------------------------------------------
 def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"):
     """Lock transient: vctrl and the 100 ns mean frequency error."""
     import matplotlib
@@ -765,15 +598,31 @@ def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"
     plt.close(figure)
 
 
+# -----------------------------------------------------------------------------
+# main
+# -----------------------------------------------------------------------------
+def pump_node_figures(name, span, vdd):
+    high, low = span
+    return [("pump_node_max_%s_v" % name, "%.4f", high),
+            ("pump_node_min_%s_v" % name, "%.4f", low)]
+
+
+def compliance_margin(spans, vdd):
+    high = max(span[0] for span in spans)
+    low = min(span[1] for span in spans)
+    return high, low, min(vdd - COMPLIANCE - high, low - COMPLIANCE)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench of the PLL.")
     parser.add_argument("--channel", type=int, default=19)
-    parser.add_argument("--behav", default="", help="blocks to swap for stand-ins (debugging)")
+    parser.add_argument("--behav", action="store_true",
+                        help="run every block as its behavioural stand-in (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
     parser.add_argument("--stop-us", type=float, default=3.0)
-    parser.add_argument("--phase-ns", type=float, default=-1.75,
-                        help="reference edge against the counter's release plus 10 ns")
+    parser.add_argument("--step-ns", type=float, default=-3.0,
+                        help="divider phase against lock at the start of the settling run")
     parser.add_argument("--plot", default="")
     parser.add_argument("--root", default="")
     args = parser.parse_args(argv)
@@ -781,36 +630,40 @@ def main(argv=None):
     figures = []
     try:
         setting = Setting(args)
-        # parse as signoff's own decks do
-        with open(os.path.join(setting.folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                         "set ngbehavior=hsa\n")
-        with open(os.path.join(setting.folder, "kit_cells.spice"), "w") as handle:
-            handle.write(spice.kit_cells(KIT_CELLS))
+        prepare(setting)
+
+        # band, preset and open loop
         preset = find_band(setting)
-        log("band %d, vctrl preset %.3f V, Kvco %.1f MHz/V (%.0f s)"
-            % (preset["band"], preset["vctrl"], preset["kvco"] / 1e6, preset["seconds"]))
+        log("band %d of %s, vctrl preset %.3f V against vmid %.3f V, Kvco %.1f MHz/V (%.0f s)"
+            % (preset["band"], preset["tried"], preset["vctrl"], preset["vmid"],
+               preset["kvco"] / 1e6, preset["seconds"]))
         up, down, offset = pump_current(setting, preset["vctrl"])
         freq, impedance = filter_transimpedance(setting, preset["band"], preset["vctrl"])
         ugf, margin = measure.open_loop(freq, impedance, 0.5 * (up + down), preset["kvco"],
                                         setting.ratio)
         figures += [("band", "%d", preset["band"]),
+                    ("vmid_v", "%.4f", preset["vmid"]),
                     ("vctrl_preset_v", "%.4f", preset["vctrl"]),
                     ("kvco_mhz_v", "%.2f", preset["kvco"] / 1e6),
+                    ("band_search_s", "%.0f", preset["seconds"]),
                     ("icp_up_ua", "%.2f", up * 1e6), ("icp_down_ua", "%.2f", down * 1e6),
                     ("offset_ua", "%.2f", offset * 1e6),
                     ("ugf_mhz", "%.4f", ugf / 1e6), ("pm_deg", "%.2f", margin)]
+        spans = []
+
         if args.full or setting.behav:
             table, seconds = closed_loop(setting, preset)
             result = judge(setting, table)
             if setting.plot:
                 plot(setting, table["time"], table["vd"], table["v(vctrl)"], setting.plot,
-                     label=("stand-ins: " + ", ".join(sorted(setting.behav))) if setting.behav
-                     else "whole transistor deck")
+                     label="behavioural stand-ins" if setting.behav else "whole transistor deck")
             check_settled(result)
             power = result["power"]
+            spans.append(result["pump_node"])
             figures += [("loop_sim_s", "%.0f", seconds)]
+            figures += pump_node_figures("loop", result["pump_node"], setting.vdd)
         else:
+            # settling run
             cvar = varactor_load(setting, preset["band"], preset["vctrl"])
             result, settle_seconds = settle_run(setting, preset, cvar)
             log("settling run: %.2f ppm, vctrl %.4f V, lock delay %.3f ns (%.0f s)"
@@ -821,18 +674,31 @@ def main(argv=None):
                      cycles=table["v(cyc)"],
                      label="settling run: oscillator and dividers fitted, pump side on transistors")
             check_settled(result)
+            spans.append(result["pump_node"])
+            figures += [("cvar_pf", "%.3f", cvar * 1e12),
+                        ("settle_sim_s", "%.0f", settle_seconds)]
+            figures += pump_node_figures("settle", result["pump_node"], setting.vdd)
+
+            # whole transistor run from lock
             locked = dict(preset, vctrl=result["vctrl"])
             run = ten_cycles(setting, locked, result["delay"])
+            spans.append(run["pump_node"])
             errors = int(np.count_nonzero(run["counts"] != run["expected"]))
             right_sign = bool(np.sign(run["correction"]) == np.sign(run["phase_error"]))
-            figures += [("cvar_pf", "%.3f", cvar * 1e12),
-                        ("settle_sim_s", "%.0f", settle_seconds),
-                        ("count_mean", "%.4f", float(np.mean(run["counts"]))),
+            figures += [("count_mean", "%.4f", float(np.mean(run["counts"]))),
                         ("count_errors", "%d", errors),
                         ("phase_error_ns", "%.4f", run["phase_error"] * 1e9),
                         ("correction_mv", "%.3f", run["correction"] * 1e3),
                         ("correction_ok", "%d", int(right_sign)),
+                        ("fit_gap_ppm", "%.1f", run["fit_gap"]),
                         ("transistor_sim_s", "%.0f", run["seconds"])]
+            figures += pump_node_figures("transistor", run["pump_node"], setting.vdd)
+            for edge, code, error in run["windows"]:
+                figures += [("dac_w%d_code" % edge, "%d", code),
+                            ("dac_w%d_error_periods" % edge, "%.4f", error)]
+            for lag in (-1, 0, 1):
+                name = "dac_match_lag%s_periods" % ("m1" if lag < 0 else str(lag))
+                figures.append((name, "%.4f", dac_match(run["windows"], lag)))
             if errors:
                 raise BenchError("transistor run: %d divider periods of %d counted other than "
                                  "the ratio loaded (counts %s, ratios %s)"
@@ -843,11 +709,20 @@ def main(argv=None):
                                  "%.2f mV, not a clear correction of the right sign"
                                  % (run["phase_error"] * 1e9, run["correction"] * 1e3))
             power = run["power"]
+
+        high, low, headroom = compliance_margin(spans, setting.vdd)
+        if headroom < 0:
+            log("pump node leaves its compliance (%.2f to %.2f V): %.3f to %.3f V"
+                % (COMPLIANCE, setting.vdd - COMPLIANCE, low, high))
     except (BenchError, spice.SimulationError, measure.MeasureError, OSError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         return 1
-    figures += [("vctrl_locked_v", "%.4f", result["vctrl"]),
+    figures += [("vctrl_lock_v", "%.4f", result["vctrl"]),
+                ("vctrl_lock_from_vmid_v", "%.4f", result["vctrl"] - preset["vmid"]),
                 ("lock_delay_ns", "%.4f", result["delay"] * 1e9),
+                ("pump_node_max_v", "%.4f", high),
+                ("pump_node_min_v", "%.4f", low),
+                ("pump_node_headroom_v", "%.4f", headroom),
                 ("freq_ghz", "%.7f", result["freq"] / 1e9),
                 ("freq_error_ppm", "%.3f", abs(result["error_ppm"])),
                 ("freq_error_signed_ppm", "%.3f", result["error_ppm"]),
@@ -856,13 +731,6 @@ def main(argv=None):
     for name, form, value in figures:
         print(("%s = " + form) % (name, value))
     return 0
-
-
-def check_settled(result):
-    # the modulator's residue moves half-microsecond means by 10 to 20 ppm
-    if result["drift_ppm"] > 30 or result["drift_mv"] > 3:
-        raise BenchError("the loop has not settled: halves of the last microsecond differ "
-                         "by %.1f ppm and %.2f mV" % (result["drift_ppm"], result["drift_mv"]))
 
 
 if __name__ == "__main__":

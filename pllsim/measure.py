@@ -117,3 +117,62 @@ def open_loop(freq, transimpedance, icp, kvco, ratio):
     margin = 180.0 + np.degrees(phase_at)
     margin = (margin + 180.0) % 360.0 - 180.0
     return ugf, float(margin)
+
+
+def time_errors(t, ref, div, level, start=None):
+    """Divider edge minus reference edge for each reference cycle (s).
+
+    Each reference edge is paired with the divider edge nearest it within half
+    a reference period. A cycle without one ends the trace, because the two
+    edge trains then no longer pair up.
+    """
+    ref_edges = rising_crossings(t, ref, level)
+    div_edges = rising_crossings(t, div, level)
+    if start is not None:
+        ref_edges = ref_edges[ref_edges >= start]
+    if ref_edges.size < 2 or div_edges.size < 1:
+        raise MeasureError("too few reference or divider edges")
+    half = 0.5 * np.median(np.diff(ref_edges))
+    errors = []
+    for edge in ref_edges:
+        offset = div_edges - edge
+        nearest = offset[np.argmin(np.abs(offset))]
+        if abs(nearest) >= half:
+            break
+        errors.append(nearest)
+    if not errors:
+        raise MeasureError("no divider edge within half a period of a reference edge")
+    return np.array(errors)
+
+
+def moving_average(values, count):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < count or count < 1:
+        raise MeasureError("moving average of %d needs at least that many values" % count)
+    return np.convolve(values, np.ones(count) / count, mode="valid")
+
+
+def step_agreement(reference, model, step, cycles=8):
+    """Largest gap between two phase-step responses, as a percentage of the step.
+
+    reference and model are time errors per reference cycle (s) from the same
+    first comparison. Each is averaged over cycles to remove the modulator's
+    dither and taken from its own settled value (the mean of its last cycles),
+    and the largest gap between the two over their common length is returned.
+    """
+    traces = []
+    for name, trace in (("reference", reference), ("model", model)):
+        trace = np.asarray(trace, dtype=float)
+        if trace.ndim != 1 or trace.size < 3 * cycles:
+            raise MeasureError("the %s trace needs at least %d cycles" % (name, 3 * cycles))
+        if not np.all(np.isfinite(trace)):
+            raise MeasureError("the %s trace holds a non-finite value" % name)
+        traces.append(trace)
+    if not (np.isfinite(step) and abs(step) > 0):
+        raise MeasureError("the step must be a non-zero number")
+    length = min(trace.size for trace in traces)
+    responses = []
+    for trace in traces:
+        averaged = moving_average(trace[:length], cycles)
+        responses.append(averaged - np.mean(trace[length - cycles:length]))
+    return float(np.max(np.abs(responses[0] - responses[1])) / abs(step) * 100.0)

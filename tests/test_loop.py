@@ -73,14 +73,14 @@ def test_edge_delay_without_divider_fails():
 # netlists
 class Args:
     channel = 19
-    behav = ""
+    behav = False
     stop_us = 3.0
-    phase_ns = -1.75
+    step_ns = -3.0
     plot = ""
     root = ROOT
 
 
-def setting_for(monkeypatch, tmp_path, behav=""):
+def setting_for(monkeypatch, tmp_path, behav=False):
     for name in ("header", "netlist"):
         (tmp_path / (name + ".spice")).write_text("*\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -92,23 +92,59 @@ def setting_for(monkeypatch, tmp_path, behav=""):
     return loop.Setting(args)
 
 
+@pytest.mark.parametrize("phase, edge", [(-1.75e-9, 47.75e-9), (1.8e-9, 49.5e-9),
+                                         (-2.45e-9, 47.05e-9), (-6.5e-9, 49.5e-9)])
+def test_pump_enabled_before_the_first_compared_pair(monkeypatch, tmp_path, phase, edge):
+    setting = setting_for(monkeypatch, tmp_path)
+    setting.phase = phase
+    assert loop.pump_edge(setting) == pytest.approx(edge, abs=1e-13)
+
+
+def test_step_sets_the_reference_phase(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    assert setting.phase == pytest.approx(1.8e-9)
+    assert loop.pump_edge(setting) == pytest.approx(49.5e-9)
+
+
 def test_channel_ratio(monkeypatch, tmp_path):
     setting = setting_for(monkeypatch, tmp_path)
     assert setting.frac == 6710886
     assert setting.target == pytest.approx(2.44e9, abs=3.0)
 
 
-def test_behavioural_swap(monkeypatch, tmp_path):
-    setting = setting_for(monkeypatch, tmp_path, "osc,cp")
-    text = loop.top_netlist(setting)
-    assert "osc_b" in text and "cp_b" in text
-    assert " vco_tune" not in text and " xfmr\n" not in text
-    assert "qdac_b" not in text and text.count(" qdac") == 1
+def test_behavioural_blocks_take_the_cell_names(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path, True)
+    (tmp_path / "netlist.spice").write_text(".subckt bias vdd vss\n.ends bias\n"
+                                            ".subckt lpf in out\n.ends lpf\n")
+    text = loop.behavioural_blocks(setting)
+    assert ".subckt bias_transistor vdd vss" in text and ".ends lpf_transistor" in text
+    assert text.count(".subckt bias") == 1
+    assert "blocks_b.spice" in text
+    with open(os.path.join(ROOT, "behav", "blocks_b.spice")) as handle:
+        stand_ins = handle.read()
+    for cell in loop.CELLS:
+        assert ".subckt %s " % cell in stand_ins
 
 
-def test_unknown_block_fails(monkeypatch, tmp_path):
-    with pytest.raises(loop.BenchError):
-        setting_for(monkeypatch, tmp_path, "pll")
+def test_parameter_file(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    text = loop.params_text(setting, "settle", {"band": 16, "fit_a": -1.5e8},
+                            {"settle_stop": 3e-6}, ['.model logic_cosim d_cosim'])
+    lines = text.splitlines()
+    assert lines[1] == ".include %s" % (tmp_path / "header.spice")
+    assert lines[2] == ".include %s" % (tmp_path / "netlist.spice")
+    assert ".param   band        = 16" in lines
+    assert ".param   fit_a       = -150000000" in lines
+    assert ".csparam settle_stop = 3e-06" in lines
+    assert ".model logic_cosim d_cosim" in lines
+
+
+def test_every_deck_reads_its_parameter_file():
+    for deck in ("osc", "pump", "cvar", "filter", "settle", "whole", "behav"):
+        with open(os.path.join(ROOT, "benches", "loop_%s.sp" % deck)) as handle:
+            text = handle.read()
+        assert ".include %s_params.spice" % deck in text
+        assert "set num_threads=1" in text
 
 
 def test_kit_cell_extraction():
@@ -163,3 +199,39 @@ def test_period_counts_see_a_wrong_ratio():
     edges = measure.rising_crossings(t, divout, 0.9)
     counts, expected = loop.period_counts(t, vd, edges, bits, 1.8)
     assert counts.tolist() != expected.tolist()
+
+
+# DAC windows against the divider edges' errors
+def window_case(codes, counts, ratio=24.4, step=10e-12, freq=2.44e9):
+    edges_at = np.cumsum([0] + list(counts)) / freq + 2e-9
+    t = np.arange(0, edges_at[-1] + 5e-9, step)
+    win = np.zeros_like(t)
+    bits = [np.zeros_like(t) for _ in range(9)]
+    for index, edge in enumerate(edges_at):
+        span = (t >= edge) & (t < edge + 8 / freq)
+        win[span] = 1.8
+        if index < len(codes):
+            code = codes[index] % 512
+            for bit in range(9):
+                bits[bit][span] = 1.8 * (code >> bit & 1)
+    return t, win, bits, edges_at
+
+
+def test_dac_windows_read_signed_codes_and_errors():
+    counts = [24, 25, 24, 24, 25, 24]
+    codes = [0, -26, 13, -13, 26, 0, 0]
+    t, win, bits, edges = window_case(codes, counts)
+    rows = loop.dac_windows(t, win, bits, edges, np.array(counts), 24.4, 1.8)
+    assert [row[0] for row in rows] == list(range(7))
+    assert [row[1] for row in rows] == codes
+    assert [round(row[2], 3) for row in rows] == [0.0, -0.4, 0.2, -0.2, -0.6, 0.0, -0.4]
+
+
+def test_dac_match_finds_the_right_lag():
+    errors = [0.0, -0.4, 0.2, -0.2, 0.4, 0.0, -0.4, 0.2]
+    rows = [(edge, int(round(64 * errors[edge + 1])) if edge + 1 < len(errors) else 0,
+             errors[edge]) for edge in range(len(errors))]
+    assert loop.dac_match(rows, 1) < 0.01
+    assert loop.dac_match(rows, 0) > 0.2
+    with pytest.raises(loop.BenchError):
+        loop.dac_match(rows[:3], 0)

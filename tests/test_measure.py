@@ -126,3 +126,79 @@ def test_open_loop_without_crossing_fails():
         measure.open_loop(freq[::-1], z[::-1], icp, kvco, ratio)
     with pytest.raises(measure.MeasureError):
         measure.open_loop(freq, z, -icp, kvco, ratio)
+
+
+# time error per reference cycle
+def square(t, period, delay, vdd=1.8):
+    phase = ((t - delay) % period) / period
+    return np.where(phase < 0.5, vdd, 0.0)
+
+
+@pytest.mark.parametrize("lag", [1.2e-9, -0.4e-9, 4.5e-9])
+def test_time_errors_known_answer(lag):
+    t = np.arange(0, 400e-9, 5e-12)
+    ref = square(t, 10e-9, 3e-9)
+    div = square(t, 10e-9, 3e-9 + lag)
+    errors = measure.time_errors(t, ref, div, 0.9, start=10e-9)
+    assert errors.size >= 35
+    assert np.allclose(errors, lag, atol=10e-12)
+
+
+def test_time_errors_stop_where_edges_part():
+    t = np.arange(0, 200e-9, 5e-12)
+    ref = square(t, 10e-9, 3e-9)
+    div = np.where(t < 100e-9, square(t, 10e-9, 4e-9), 0.0)
+    errors = measure.time_errors(t, ref, div, 0.9, start=10e-9)
+    assert errors.size == 9
+
+
+def test_time_errors_without_divider_fail():
+    t = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.time_errors(t, square(t, 10e-9, 0), np.zeros_like(t), 0.9)
+
+
+# agreement of two phase-step responses
+def step_trace(height, length=120, settle=40, step=4e-9, pattern=(1, -1, 2, -2, 0, 3, -3, 0)):
+    """height * step before settle cycles, zero after, plus a dither of period 8."""
+    trace = np.where(np.arange(length) < settle, height * step, 0.0)
+    dither = np.resize(np.array(pattern, dtype=float) * 0.3e-9, length)
+    return trace + dither
+
+
+def test_agreement_known_answer():
+    reference = step_trace(1.0)
+    model = step_trace(0.8, pattern=(2, 0, -1, 1, -2, 0, 1, -1))
+    assert measure.step_agreement(reference, model, 4e-9) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_agreement_sees_a_swapped_sign():
+    reference = step_trace(1.0)
+    assert measure.step_agreement(reference, -reference, 4e-9) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_agreement_is_symmetric_for_unequal_traces():
+    short = step_trace(0.7, length=100)
+    long = step_trace(1.0, length=160)
+    first = measure.step_agreement(short, long, 4e-9)
+    second = measure.step_agreement(long, short, 4e-9)
+    assert first == pytest.approx(30.0, abs=1e-6)
+    assert second == pytest.approx(first)
+
+
+def test_agreement_ignores_settled_offsets():
+    reference = step_trace(1.0)
+    assert measure.step_agreement(reference, reference + 0.5e-9, 4e-9) == pytest.approx(0.0,
+                                                                                       abs=1e-9)
+
+
+@pytest.mark.parametrize("model, step", [
+    (np.full(120, np.nan), 4e-9),
+    (np.zeros(10), 4e-9),
+    (np.zeros((2, 60)), 4e-9),
+    (np.zeros(120), 0.0),
+    (np.zeros(120), float("nan")),
+])
+def test_agreement_garbled_input_fails(model, step):
+    with pytest.raises(measure.MeasureError):
+        measure.step_agreement(step_trace(1.0), model, step)
