@@ -10,7 +10,9 @@ pfd_cp_gain: charge per cycle against phase offset, detector and pump
 * line is fitted over -0.8 to 3.2 ns. linearity is the largest departure
 * from it, as a share of the charge over 4 ns and in ps. gain_at_zero is the
 * slope through zero offset against the fitted one, so a dead zone reads
-* below 100 %. The charges are left in q_table.txt in the run folder.
+* below 100 %. pump_node_rise is the pump node's rise during the third
+* cycle at the lock point, with 7 pF on vctrl. The charges are left in
+* q_table.txt in the run folder.
 
 
 *------------------------------------------------------------------------------
@@ -109,16 +111,15 @@ xcp     vddc vss up upb dn dnb out ib en          cp
 vam     out   fin   0
 
 *------------------------------------------------------------------------------
-* Loop filter, varactor stood in by 2.5 pF of MIM
+* Loop filter, parked off, varactor stood in by 7 pF of MIM
 *------------------------------------------------------------------------------
-* R1 11 kohm, C1 60 pF, C2 2.2 pF, R3 1 kohm, C3 0.2 pF
-xr1     fin   c1top vss   sky130_fd_pr__res_high_po w=1 l=32.7
-xc1     c1top vss   sky130_fd_pr__cap_mim_m3_1 w=173.2 l=173.2
-xc2     fin   vss   sky130_fd_pr__cap_mim_m3_1 w=33.17 l=33.17
-xr3     fin   vctrl vss   sky130_fd_pr__res_high_po w=1 l=1.91
-xc3     vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvar   vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
-.ic v(fin)=0.9 v(c1top)=0.9 v(vctrl)=0.9
+vpark   parks 0     0
+rpark   parks park  1k
+vmids   mids  0     {vdd/2}
+rmid    mids  vmid  1k
+xlpf    vddc vss fin vctrl park vmid              lpf
+xcvar   vctrl vss   sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16
+.ic v(fin)=0.9 v(xlpf.c1)=0.9 v(vctrl)=0.9
 
 .control
 set num_threads=1
@@ -134,6 +135,13 @@ meas tran icp avg icpv from=12n to=42n > /dev/null
 let vsup = v(vddp)[0]
 let ppfd = ipfd * vsup * 1e3
 let pcp = icp * vsup * 1e3
+
+* pump node rise in the third cycle at the lock point
+let vtop = -1
+let vbase = -1
+meas tran vtop max v(fin) from=32n to=42n > /dev/null
+meas tran vbase find v(fin) at=32n > /dev/null
+let bumpmv = (vtop - vbase) * 1e3
 
 * charge per cycle
 * offsets written plus 2 ns, because compose reads a leading minus as a subtraction
@@ -197,8 +205,9 @@ let qm2 = q[12]
 let qzero = q[8]
 let qlock = q[0]
 let qp32 = q[11]
-if ok eq 0 or ipfd lt 0 or icp lt 0
+if ok eq 0 or ipfd lt 0 or icp lt 0 or vtop lt 0 or vbase lt 0
   echo "error: a measure failed"
+  quit 1
 else
   echo "slope_pc_per_ns = $&slope"
   echo "lock_point_ns = $&lockns"
@@ -212,6 +221,7 @@ else
   echo "q_pc_lead3n2 = $&qp32"
   echo "power_pfd_mw = $&ppfd"
   echo "power_cp_mw = $&pcp"
+  echo "pump_node_rise_mv = $&bumpmv"
 end
 print offs q > q_table.txt
 .endc
