@@ -16,18 +16,17 @@ loop_behav: closed loop on behavioural stand-ins, for debugging
 vdda    vdda    0       {vdd}
 vddd    vddd    0       {vdd}
 
-vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} 0 0 {ref_degrees})
+vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} {ref_start} 0 -90)
 xrefbuf refsine 0 0 vddd vddd refsrc                         sky130_fd_sc_hd__buf_2
 rref    refsrc  ref     100
 
 vhigh   lhigh   0       {vdd}
 vlow    llow    0       0
 vrel    lrel    0       pwl(0 0 {release} 0 {release + 100e-12} {vdd})
-vpump   lpump   0       pwl(0 0 {pump_edge} 0 {pump_edge + 100e-12} {vdd})
 rbiasen lhigh   bias_en 1k
 rvcoen  lhigh   vco_en  1k
 rdiven  lrel    div_en  1k
-rcpen   lpump   cp_en   1k
+rcpen   lhigh   cp_en   1k
 rpark   llow    park    1k
 
 vb0     bs0     0       {vdd * (band - 2 * floor(band / 2))}
@@ -105,7 +104,7 @@ cwn4    n4      0       2f
 * Preset
 *------------------------------------------------------------------------------
 vpreset preset  0       {vpreset}
-vhold   hold    0       pwl(0 1 1n 1 1.01n 0)
+vhold   hold    0       pwl(0 1 {loop_close} 1 {loop_close + 10e-12} 0)
 shold0  vctrl   preset  hold 0 hold_switch
 shold1  cpout   preset  hold 0 hold_switch
 .model hold_switch sw (vt=0.5 vh=0.1 ron=10 roff=1e13)

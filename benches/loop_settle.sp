@@ -15,18 +15,19 @@ loop_settle: settling run, oscillator and dividers fitted, pump side on transist
 vdda    vdda    0       {vdd}
 vddd    vddd    0       {vdd}
 
-* 100 MHz sine squared by a kit buffer: a pulse source's breakpoints met the
-* bridge events and stopped the transient in a varactor charge node
-vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} 0 0 {ref_degrees})
+* 100 MHz sine squared by a kit buffer, since a pulse source's breakpoints met
+* the bridge events and stopped the transient in a varactor charge node. It
+* rests at its minimum until ref_start, so the detector's first pair is the
+* one the script aims at.
+vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} {ref_start} 0 -90)
 xrefbuf refsine 0 0 vddd vddd refsrc                         sky130_fd_sc_hd__buf_2
 rref    refsrc  ref     100
 
 vhigh   lhigh   0       {vdd}
 vlow    llow    0       0
 vrel    lrel    0       pwl(0 0 {release} 0 {release + 100e-12} {vdd})
-vpump   lpump   0       pwl(0 0 {pump_edge} 0 {pump_edge + 100e-12} {vdd})
 rbiasen lhigh   bias_en 1k
-rcpen   lpump   cp_en   1k
+rcpen   lhigh   cp_en   1k
 rpark   llow    park    1k
 
 *------------------------------------------------------------------------------
@@ -116,9 +117,11 @@ rcode8  lq8     q8      200
 * Preset
 *------------------------------------------------------------------------------
 * .ic on the filter crashed ngspice 45 in this deck, so bench switches hold
-* vctrl and the pump node through the operating point and open at 1 ns.
+* vctrl and the pump node from the operating point until the loop closes.
+* The pump is enabled from the start because it takes about 200 ns to reach
+* its current, and the held nodes take its sink offset meanwhile.
 vpreset preset  0       {vpreset}
-vhold   hold    0       pwl(0 1 1n 1 1.01n 0)
+vhold   hold    0       pwl(0 1 {loop_close} 1 {loop_close + 10e-12} 0)
 shold0  vctrl   preset  hold 0 hold_switch
 shold1  cpout   preset  hold 0 hold_switch
 .model hold_switch sw (vt=0.5 vh=0.1 ron=10 roff=1e13)

@@ -14,9 +14,11 @@ loop_whole: whole transistor deck of the PLL from a preset
 vdda    vdda    0       {vdd}
 vddd    vddd    0       {vdd}
 
-* 100 MHz sine squared by a kit buffer: a pulse source's breakpoints met the
-* bridge events and stopped the transient in a varactor charge node
-vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} 0 0 {ref_degrees})
+* 100 MHz sine squared by a kit buffer, since a pulse source's breakpoints met
+* the bridge events and stopped the transient in a varactor charge node. It
+* rests at its minimum until ref_start, so the detector's first pair is the
+* one the script aims at.
+vref    refsine 0       sin({vdd / 2} {vdd / 2} {fref} {ref_start} 0 -90)
 xrefbuf refsine 0 0 vddd vddd refsrc                         sky130_fd_sc_hd__buf_2
 rref    refsrc  ref     100
 
@@ -24,11 +26,10 @@ rref    refsrc  ref     100
 vhigh   lhigh   0       {vdd}
 vlow    llow    0       0
 vrel    lrel    0       pwl(0 0 {release} 0 {release + 100e-12} {vdd})
-vpump   lpump   0       pwl(0 0 {pump_edge} 0 {pump_edge + 100e-12} {vdd})
 rbiasen lhigh   bias_en 1k
 rvcoen  lhigh   vco_en  1k
 rdiven  lrel    div_en  1k
-rcpen   lpump   cp_en   1k
+rcpen   lhigh   cp_en   1k
 rpark   llow    park    1k
 
 * band code, lowest bit first
@@ -99,9 +100,11 @@ ikick   0       lo_p    pwl(0 0 20p 2m 60p 0)
 * Preset
 *------------------------------------------------------------------------------
 * .ic on the filter crashed ngspice 45 in this deck, so bench switches hold
-* vctrl and the pump node through the operating point and open at 1 ns.
+* vctrl and the pump node from the operating point until the loop closes.
+* The pump is enabled from the start because it takes about 200 ns to reach
+* its current, and the held nodes take its sink offset meanwhile.
 vpreset preset  0       {vpreset}
-vhold   hold    0       pwl(0 1 1n 1 1.01n 0)
+vhold   hold    0       pwl(0 1 {loop_close} 1 {loop_close + 10e-12} 0)
 shold0  vctrl   preset  hold 0 hold_switch
 shold1  xpll.cpout preset hold 0 hold_switch
 .model hold_switch sw (vt=0.5 vh=0.1 ron=10 roff=1e13)
@@ -110,10 +113,11 @@ shold1  xpll.cpout preset hold 0 hold_switch
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lo_p) v(lo_n) v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+* codes as latched in the DAC, sw8 being the offset-binary top bit
+save v(lo_p) v(lo_n) v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8)
 tran $&step_max $&whole_stop 0 $&step_max
 let vd = v(lo_p) - v(lo_n)
-wrdata whole.txt vd v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+wrdata whole.txt vd v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8)
 quit
 .endc
 

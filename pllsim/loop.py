@@ -19,7 +19,7 @@ NINT = 24
 FRAC_BITS = 24
 BANDS = 32
 STEP_MAX = 8e-12               # 50 steps of a 2.44 GHz period
-SETTLE_STEP = 50e-12           # no carrier in the settling run
+SETTLE_STEP = 100e-12          # no carrier in the settling run
 RELEASE = 40e-9                # divider and pump enabled on a reference edge
 FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
 LOCK_GUESS = 1.2e-9            # divider edge after reference edge in lock
@@ -250,9 +250,10 @@ def find_band(setting):
     if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
         raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
     kvco = np.polyval(np.polyder(fit), vctrl)
+    neighbours = [abs(tried[key][0] - vctrl) for key in (band - 1, band + 1) if key in tried]
     return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
             "f_band0": ends[0], "f_band31": ends[1], "tried": sorted(tried),
-            "seconds": seconds}
+            "band_step": min(neighbours) if neighbours else None, "seconds": seconds}
 
 
 def solve_fit(fit, target, points):
@@ -314,29 +315,27 @@ def filter_transimpedance(setting, band, vctrl):
 # -----------------------------------------------------------------------------
 # sequence shared by the closed-loop decks
 # -----------------------------------------------------------------------------
-def reference_degrees(setting):
-    """Phase of the reference sine that rises through mid-rail at RELEASE + phase."""
-    rise = (RELEASE + setting.phase) * FREF
-    return -360.0 * (rise - np.floor(rise))
-
-
-def pump_edge(setting):
-    """Pump enable 0.5 ns before the first pair of edges that the detector compares.
+def first_pair(setting):
+    """Reference and divider edges of the detector's first comparison.
 
     The first divider edge comes one reference period after release, and the
-    reference edge paired with it is the one nearest it. Released with the
-    counter, the pump's sink offset would act alone for most of a period and
-    throw the loop off before the first comparison.
+    reference edge paired with it is the one nearest it.
     """
     divider = RELEASE + 1 / FREF
     reference = RELEASE + setting.phase
     reference += round((divider - reference) * FREF) / FREF
-    return min(reference, divider) - 0.5e-9
+    return reference, divider
+
+
+def loop_close(setting):
+    """The preset switches open 0.5 ns before the first comparison."""
+    return min(first_pair(setting)) - 0.5e-9
 
 
 def sequence(setting, vpreset):
-    return {"fref": FREF, "release": RELEASE, "pump_edge": pump_edge(setting),
-            "ref_degrees": reference_degrees(setting), "vpreset": vpreset}
+    # the reference sine starts from its minimum a quarter period before its edge
+    return {"fref": FREF, "release": RELEASE, "ref_start": first_pair(setting)[0] - 0.25 / FREF,
+            "loop_close": loop_close(setting), "vpreset": vpreset}
 
 
 def edges_delay(t, ref, div, vdd, start, stop):
@@ -394,6 +393,8 @@ def settle_run(setting, preset, cvar):
                               mean_freq(stop - window, stop - window / 2),
                               mean_freq(stop - window / 2, stop))
     result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
+    result["time_errors"] = measure.time_errors(t, table["v(ref)"], table["v(divout)"],
+                                                setting.vdd / 2, start=loop_close(setting))
     result["table"] = table
     return result, seconds
 
@@ -423,7 +424,7 @@ def check_settled(result):
 # -----------------------------------------------------------------------------
 WHOLE_COLUMNS = (["time", "vd", "v(vctrl)", "v(xpll.cpout)", "v(divout)", "v(ref)",
                   "v(xpll.win)", "i(vdda)"] + ["v(n%d)" % bit for bit in range(5)]
-                 + ["v(q%d)" % bit for bit in range(9)])
+                 + ["v(xpll.xqdac.sw%d)" % bit for bit in range(9)])
 BEHAV_COLUMNS = (["time", "vd", "v(vctrl)", "v(cpout)", "v(divout)", "v(ref)", "i(vdda)"]
                  + ["v(n%d)" % bit for bit in range(5)])
 
@@ -480,21 +481,21 @@ def period_counts(t, vd, div_edges, code_bits, vdd):
     return np.array(counts), np.array(expected)
 
 
-def code_at(t, bits, when, vdd, signed=False):
+def code_at(t, bits, when, vdd):
     """Binary code of logic waveforms (lowest bit first) at one time."""
     code = 0
     for bit, level in enumerate(bits):
         code |= int(np.interp(when, t, level) > vdd / 2) << bit
-    if signed and code >= 1 << (len(bits) - 1):
-        code -= 1 << len(bits)
     return code
 
 
 def dac_windows(t, win, code_bits, div_edges, counts, ratio, vdd):
-    """Code held in each DAC window and the error of that window's divider edge.
+    """Code latched in each DAC window and the error of the divider edge opening it.
 
-    The error of edge k is the VCO periods counted since the first divider edge
-    less k times the mean ratio, so it is known up to one constant.
+    code_bits are the DAC's latched bits, lowest first, in offset binary
+    (code + 256). The error of edge k is the VCO periods counted since the
+    first divider edge less k times the mean ratio, so it is known up to one
+    constant.
     """
     rises = measure.rising_crossings(t, win, vdd / 2)
     falls = measure.rising_crossings(t, -np.asarray(win), -vdd / 2)
@@ -508,20 +509,21 @@ def dac_windows(t, win, code_bits, div_edges, counts, ratio, vdd):
         if not edge.size or edge[0] >= errors.size:
             continue
         middle = 0.5 * (rise + after[0])
-        rows.append((int(edge[0]), code_at(t, code_bits, middle, vdd, signed=True),
+        rows.append((int(edge[0]), code_at(t, code_bits, middle, vdd) - 256,
                      float(errors[edge[0]])))
     return rows
 
 
 def dac_match(rows, lag=0):
-    """RMS of code/64 less the error of the edge lag windows later, offset removed."""
+    """Code/64 against the error of the edge lag windows later: RMS residual and offset."""
     codes = {edge: code for edge, code, _ in rows}
     errors = {edge: error for edge, _, error in rows}
     pairs = [(codes[edge] / 64.0, errors[edge + lag]) for edge in codes if edge + lag in errors]
     if len(pairs) < 4:
         raise BenchError("fewer than four DAC windows to compare")
     residual = np.array([code - error for code, error in pairs])
-    return float(np.sqrt(np.mean((residual - residual.mean()) ** 2)))
+    offset = float(residual.mean())
+    return float(np.sqrt(np.mean((residual - offset) ** 2))), offset
 
 
 def ten_cycles(setting, preset, lock_delay):
@@ -554,9 +556,10 @@ def ten_cycles(setting, preset, lock_delay):
     fit_gap = measure.ppm_error(np.polyval(preset["fit"], vctrl), freq)
 
     # pump node after the first comparison
-    pump_node = pump_node_span(t, table["v(xpll.cpout)"], pump_edge(setting) + 1 / FREF, t[-1])
-    windows = dac_windows(t, table["v(xpll.win)"], [table["v(q%d)" % bit] for bit in range(9)],
-                          div_edges, counts, setting.ratio, vdd)
+    pump_node = pump_node_span(t, table["v(xpll.cpout)"], loop_close(setting) + 1 / FREF, t[-1])
+    latched = [table["v(xpll.xqdac.sw%d)" % bit] for bit in range(9)]
+    windows = dac_windows(t, table["v(xpll.win)"], latched, div_edges, counts, setting.ratio,
+                          vdd)
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
             "correction": late - early, "power": power, "seconds": seconds,
             "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table}
@@ -620,8 +623,8 @@ def main(argv=None):
                         help="run every block as its behavioural stand-in (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
-    parser.add_argument("--stop-us", type=float, default=3.0)
-    parser.add_argument("--step-ns", type=float, default=-3.0,
+    parser.add_argument("--stop-us", type=float, default=4.5)
+    parser.add_argument("--step-ns", type=float, default=-1.0,
                         help="divider phase against lock at the start of the settling run")
     parser.add_argument("--plot", default="")
     parser.add_argument("--root", default="")
@@ -649,6 +652,8 @@ def main(argv=None):
                     ("icp_up_ua", "%.2f", up * 1e6), ("icp_down_ua", "%.2f", down * 1e6),
                     ("offset_ua", "%.2f", offset * 1e6),
                     ("ugf_mhz", "%.4f", ugf / 1e6), ("pm_deg", "%.2f", margin)]
+        if preset["band_step"] is not None:
+            figures.append(("band_step_v", "%.4f", preset["band_step"]))
         spans = []
 
         if args.full or setting.behav:
@@ -696,9 +701,12 @@ def main(argv=None):
             for edge, code, error in run["windows"]:
                 figures += [("dac_w%d_code" % edge, "%d", code),
                             ("dac_w%d_error_periods" % edge, "%.4f", error)]
-            for lag in (-1, 0, 1):
-                name = "dac_match_lag%s_periods" % ("m1" if lag < 0 else str(lag))
-                figures.append((name, "%.4f", dac_match(run["windows"], lag)))
+            # each window must carry the error of the edge that opens it (lag 0)
+            for lag, name in ((-1, "early"), (0, "own"), (1, "late")):
+                spread, offset = dac_match(run["windows"], lag)
+                figures.append(("dac_match_%s_periods" % name, "%.4f", spread))
+                if lag == 0:
+                    figures.append(("dac_offset_periods", "%.4f", offset))
             if errors:
                 raise BenchError("transistor run: %d divider periods of %d counted other than "
                                  "the ratio loaded (counts %s, ratios %s)"

@@ -75,7 +75,7 @@ class Args:
     channel = 19
     behav = False
     stop_us = 3.0
-    step_ns = -3.0
+    step_ns = -1.0
     plot = ""
     root = ROOT
 
@@ -94,16 +94,18 @@ def setting_for(monkeypatch, tmp_path, behav=False):
 
 @pytest.mark.parametrize("phase, edge", [(-1.75e-9, 47.75e-9), (1.8e-9, 49.5e-9),
                                          (-2.45e-9, 47.05e-9), (-6.5e-9, 49.5e-9)])
-def test_pump_enabled_before_the_first_compared_pair(monkeypatch, tmp_path, phase, edge):
+def test_loop_closes_before_the_first_compared_pair(monkeypatch, tmp_path, phase, edge):
     setting = setting_for(monkeypatch, tmp_path)
     setting.phase = phase
-    assert loop.pump_edge(setting) == pytest.approx(edge, abs=1e-13)
+    assert loop.loop_close(setting) == pytest.approx(edge, abs=1e-13)
 
 
 def test_step_sets_the_reference_phase(monkeypatch, tmp_path):
     setting = setting_for(monkeypatch, tmp_path)
-    assert setting.phase == pytest.approx(1.8e-9)
-    assert loop.pump_edge(setting) == pytest.approx(49.5e-9)
+    assert setting.phase == pytest.approx(-0.2e-9)
+    assert loop.first_pair(setting) == pytest.approx((49.8e-9, 50e-9))
+    assert loop.loop_close(setting) == pytest.approx(49.3e-9)
+    assert loop.sequence(setting, 0.9)["ref_start"] == pytest.approx(47.3e-9)
 
 
 def test_channel_ratio(monkeypatch, tmp_path):
@@ -211,13 +213,13 @@ def window_case(codes, counts, ratio=24.4, step=10e-12, freq=2.44e9):
         span = (t >= edge) & (t < edge + 8 / freq)
         win[span] = 1.8
         if index < len(codes):
-            code = codes[index] % 512
+            code = codes[index] + 256
             for bit in range(9):
                 bits[bit][span] = 1.8 * (code >> bit & 1)
     return t, win, bits, edges_at
 
 
-def test_dac_windows_read_signed_codes_and_errors():
+def test_dac_windows_read_offset_binary_codes_and_errors():
     counts = [24, 25, 24, 24, 25, 24]
     codes = [0, -26, 13, -13, 26, 0, 0]
     t, win, bits, edges = window_case(codes, counts)
@@ -229,9 +231,11 @@ def test_dac_windows_read_signed_codes_and_errors():
 
 def test_dac_match_finds_the_right_lag():
     errors = [0.0, -0.4, 0.2, -0.2, 0.4, 0.0, -0.4, 0.2]
-    rows = [(edge, int(round(64 * errors[edge + 1])) if edge + 1 < len(errors) else 0,
+    rows = [(edge, int(round(64 * (errors[edge + 1] + 0.3))) if edge + 1 < len(errors) else 0,
              errors[edge]) for edge in range(len(errors))]
-    assert loop.dac_match(rows, 1) < 0.01
-    assert loop.dac_match(rows, 0) > 0.2
+    spread, offset = loop.dac_match(rows, 1)
+    assert spread < 0.01 and offset == pytest.approx(0.3, abs=0.01)
+    assert loop.dac_match(rows, 0)[0] > 0.2
+    assert loop.dac_match(rows, -1)[0] > 0.2
     with pytest.raises(loop.BenchError):
         loop.dac_match(rows[:3], 0)
