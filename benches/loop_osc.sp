@@ -2,9 +2,9 @@ loop_osc: oscillator frequency with the loads of the whole deck
 *------------------------------------------------------------------------------
 * loop_osc.sp   Oscillator frequency over band and vctrl cases
 *------------------------------------------------------------------------------
-* Run by pllsim/loop.py. osc_params.spice gives up to three bands, run one
-* after the other, and the vctrl staircase (levels vlevel0..2, steps at
-* tstep1 and tstep2) that each of them runs through.
+* Run by pllsim/loop.py. osc_params.spice gives up to three cases of band and
+* vctrl, each run from its own start. vctrl must not step within a run,
+* because the varactor gates' bias network takes about 250 ns to follow it.
 
 .include osc_params.spice
 .option method=trap
@@ -16,8 +16,7 @@ vdd     vdd     0       {vdd}
 vhigh   lhigh   0       {vdd}
 vlow    llow    0       0
 ren     lhigh   en      1k
-vctl    vctl    0       pwl(0 {vlevel0} {tstep1} {vlevel0} {tstep1 + 0.5e-9} {vlevel1}
-+ {tstep2} {vlevel1} {tstep2 + 0.5e-9} {vlevel2})
+vctl    vctl    0       0.9
 vb0     bs0     0       0
 vb1     bs1     0       0
 vb2     bs2     0       0
@@ -62,7 +61,7 @@ set wr_vecnames
 
 save lo_p lo_n vctl vmid
 
-* up to three bands
+* up to three cases
 foreach k 0 1 2
   if $k < cases
     let code = band_$k
@@ -85,6 +84,8 @@ foreach k 0 1 2
     let bit = code - 2 * floor(code / 2)
     let volts = bit * vsupply
     alter vb4 dc = $&volts
+    let volts = vctrl_$k
+    alter vctl dc = $&volts
 
     tran $&step_max $&osc_stop 0 $&step_max
     let vd = v(lo_p) - v(lo_n)

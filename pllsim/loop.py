@@ -29,9 +29,7 @@ CELLS = ("bias", "vco_core", "xfmr", "vco_tune", "div23", "cml2cmos", "counter",
 COMPLIANCE = 0.4               # pump output headroom to either rail (V)
 OSC_START = 45e-9              # amplitude and frequency settle for about 40 ns
 OSC_STOP = 60e-9
-# vctrl staircase of the band fit: 5 ns after each step, then 12 ns read
-FIT_WINDOWS = ((45e-9, 57e-9), (62e-9, 74e-9), (79e-9, 91e-9))
-FIT_STOP = 91e-9
+GAP_START = 35e-9              # whole deck's oscillator settled, vctrl still held
 AVERAGE_CYCLES = 8
 
 
@@ -178,68 +176,56 @@ def log_values(setting, tag, pattern):
 # -----------------------------------------------------------------------------
 # oscillator: band, preset and fit
 # -----------------------------------------------------------------------------
-def measure_oscillator(setting, bands, levels, windows, stop, tag):
-    """Frequency of up to three bands at each level of a vctrl staircase, and vmid.
-
-    The oscillator carries the whole deck's loads. windows holds the reading
-    window of each level, the steps coming between them.
-    """
-    if not 1 <= len(bands) <= 3 or len(levels) != 3 or not 1 <= len(windows) <= 3:
-        raise BenchError("the oscillator deck takes one to three bands and three levels")
-    steps = [windows[index][1] for index in range(len(windows) - 1)]
-    steps += [stop + 1e-9 * (index + 1) for index in range(2 - len(steps))]
-    values = {"vlevel%d" % index: level for index, level in enumerate(levels)}
-    values.update({"tstep1": steps[0], "tstep2": steps[1]})
-    controls = {"cases": len(bands), "step_max": STEP_MAX, "osc_stop": stop}
-    for index, band in enumerate(bands):
+def measure_oscillator(setting, cases, tag, stop=OSC_STOP, start=OSC_START):
+    """Frequency and vmid for up to three (band, vctrl) cases, with the whole deck's loads."""
+    if not 1 <= len(cases) <= 3:
+        raise BenchError("the oscillator deck takes one to three cases")
+    controls = {"cases": len(cases), "step_max": STEP_MAX, "osc_stop": stop}
+    for index, (band, vctrl) in enumerate(cases):
         controls["band_%d" % index] = band
+        controls["vctrl_%d" % index] = vctrl
     for index in range(3):
         if os.path.exists(setting.run_path("osc_%d" % index)):
             os.remove(setting.run_path("osc_%d" % index))
-    seconds = run_deck(setting, "osc", values, controls, tag=tag)
+    seconds = run_deck(setting, "osc", {}, controls, tag=tag)
     freqs, vmids = [], []
-    for index, band in enumerate(bands):
+    for index, (band, vctrl) in enumerate(cases):
         table = spice.read_table(setting.run_path("osc_%d" % index),
                                  ["time", "vd", "v(vctl)", "v(vmid)"])
-        row = []
-        for level, (start, end) in zip(levels, windows):
-            try:
-                row.append(measure.mean_frequency(table["time"], table["vd"], start, end))
-                vmids.append(measure.window_mean(table["time"], table["v(vmid)"], start, end))
-            except measure.MeasureError as error:
-                raise BenchError("oscillator at band %d, vctrl %.2f V: %s" % (band, level, error))
-        freqs.append(row)
+        try:
+            freqs.append(measure.mean_frequency(table["time"], table["vd"], start, stop))
+            vmids.append(measure.window_mean(table["time"], table["v(vmid)"], start, stop))
+        except measure.MeasureError as error:
+            raise BenchError("oscillator at band %d, vctrl %.2f V: %s" % (band, vctrl, error))
     return freqs, float(np.mean(vmids)), seconds
 
 
-def find_band(setting):
+def find_band(setting, start, vmid, spacing, rising):
     """Band whose lock vctrl lies nearest vmid, and its quadratic f(vctrl).
 
-    Bands are stepped towards vmid until the lock voltage crosses it, so both
-    neighbours of vmid are measured before the nearer is chosen.
+    The search starts on the model table's choice. Bands are stepped towards
+    vmid until the lock voltage lies within half a band step of it or crosses
+    it, so the nearer neighbour of vmid is measured before one is chosen.
+    spacing is the relative frequency step between adjacent bands, and rising
+    says whether frequency rises with the band number.
     """
     spread = 0.3
-    # the ends only place the first guess, so a shorter run serves
-    middle = setting.vdd / 2
-    ends, vmid, seconds = measure_oscillator(setting, [0, BANDS - 1], [middle] * 3,
-                                             [(20e-9, 35e-9)], 35e-9, "osc_ends")
-    ends = [row[0] for row in ends]
-    if ends[0] == ends[1]:
-        raise BenchError("bands 0 and 31 give the same frequency")
     points = np.array([vmid - spread, vmid, vmid + spread])
-    share = (setting.target - ends[0]) / (ends[1] - ends[0])
-    band = min(max(int(round(share * (BANDS - 1))), 0), BANDS - 1)
-    rising = ends[1] > ends[0]
+    band = start
     tried = {}
+    seconds = 0.0
     for attempt in range(6):
-        freqs, _, more = measure_oscillator(setting, [band], points, FIT_WINDOWS, FIT_STOP,
+        freqs, _, more = measure_oscillator(setting, [(band, volts) for volts in points],
                                             "osc_band_%02d" % band)
         seconds += more
-        fit = np.polyfit(points, freqs[0], 2)
+        fit = np.polyfit(points, freqs, 2)
         vctrl = solve_fit(fit, setting.target, points)
         if vctrl is None:
             raise BenchError("band %d does not tune upward through the window" % band)
         tried[band] = (vctrl, fit)
+        kvco = np.polyval(np.polyder(fit), vctrl)
+        if abs(vctrl - vmid) <= 0.5 * spacing * setting.target / kvco:
+            break
         # a lock voltage above vmid asks for a faster band
         step = 1 if (vctrl > vmid) == rising else -1
         if band + step in tried or not 0 <= band + step < BANDS:
@@ -250,10 +236,9 @@ def find_band(setting):
     if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
         raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
     kvco = np.polyval(np.polyder(fit), vctrl)
-    neighbours = [abs(tried[key][0] - vctrl) for key in (band - 1, band + 1) if key in tried]
     return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
-            "f_band0": ends[0], "f_band31": ends[1], "tried": sorted(tried),
-            "band_step": min(neighbours) if neighbours else None, "seconds": seconds}
+            "tried": sorted(tried), "half_step": 0.5 * spacing * setting.target / kvco,
+            "seconds": seconds}
 
 
 def solve_fit(fit, target, points):
@@ -550,9 +535,10 @@ def ten_cycles(setting, preset, lock_delay):
     late = measure.window_mean(t, table["v(vctrl)"], t[-1] - 2 / FREF, t[-1])
     power = measure.mean_power(t, table["i(vdda)"], vdd, t[-1] - 8 / FREF, t[-1])
 
-    # oscillator against its fit over the fit's own window
-    freq = measure.mean_frequency(t, table["vd"], OSC_START, OSC_STOP)
-    vctrl = measure.window_mean(t, table["v(vctrl)"], OSC_START, OSC_STOP)
+    # oscillator against its fit while the preset still holds vctrl, because
+    # the varactor gates follow a moving vctrl only after about 250 ns
+    freq = measure.mean_frequency(t, table["vd"], GAP_START, loop_close(setting))
+    vctrl = measure.window_mean(t, table["v(vctrl)"], GAP_START, loop_close(setting))
     fit_gap = measure.ppm_error(np.polyval(preset["fit"], vctrl), freq)
 
     # pump node after the first comparison
@@ -563,6 +549,63 @@ def ten_cycles(setting, preset, lock_delay):
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
             "correction": late - early, "power": power, "seconds": seconds,
             "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table}
+
+
+# -----------------------------------------------------------------------------
+# model on the settling run's phase step
+# -----------------------------------------------------------------------------
+def model_parameters(setting):
+    """Block measurements of bench model at this corner, written as its parameter file.
+
+    Returns the file's path, its values and the wall seconds.
+    """
+    from . import fit
+    from . import model as model_bench
+    began = time.monotonic()
+    options = argparse.Namespace(measure_only=True, record="", label="", root=setting.root)
+    try:
+        bench = model_bench.Setting(options)
+        model_bench.write_setup(bench)
+        values, _ = model_bench.measure_blocks(bench)
+        filter_set, _ = model_bench.loop_filter(bench)
+        values.update(filter_set)
+        values["pfd_reset"] = model_bench.detector(bench)
+        path = setting.run_path("model.params")
+        fit.write_params(path, values, ["Generated by the loop bench (python3 -m pllsim.loop)",
+                                        "from schematic netlists at corner %s." % setting.corner])
+        fit.read_params(path)
+    except (model_bench.BenchError, fit.FitError) as error:
+        raise BenchError("model measurement: %s" % error)
+    return path, values, time.monotonic() - began
+
+
+def model_band(setting, values):
+    """Band whose lock point on the model's tuning table lies nearest vmid."""
+    grid = np.asarray(values["vgrid"], dtype=float)
+    best = None
+    for band, freqs in enumerate(np.asarray(values["band"], dtype=float)):
+        if np.any(np.diff(freqs) <= 0) or not freqs[0] <= setting.target <= freqs[-1]:
+            continue
+        vctrl = float(np.interp(setting.target, freqs, grid))
+        if best is None or abs(vctrl - values["vmid"]) < abs(best[1] - values["vmid"]):
+            best = (band, vctrl)
+    if best is None:
+        raise BenchError("no band of the model's table reaches %.4f GHz" % (setting.target / 1e9))
+    return best
+
+
+def model_phase_step(setting, params, band, vctrl0, step, cycles):
+    """Time errors of the model after the same phase step, and the wall seconds."""
+    from . import modelsim
+    began = time.monotonic()
+    try:
+        binary = modelsim.build(setting.run_path("model_build"))
+        result = modelsim.run(binary, params, "phase_step", setting.run_path("model_phase_step"),
+                              channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
+                              cycles=cycles)
+    except modelsim.ModelError as error:
+        raise BenchError("model: %s" % error)
+    return np.asarray(result["time_error_s"], dtype=float), time.monotonic() - began
 
 
 # -----------------------------------------------------------------------------
@@ -635,8 +678,14 @@ def main(argv=None):
         setting = Setting(args)
         prepare(setting)
 
-        # band, preset and open loop
-        preset = find_band(setting)
+        # model's block measurements, whose tuning table places the band search
+        params, values, measure_seconds = model_parameters(setting)
+        start, _ = model_band(setting, values)
+        centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
+        neighbours = centre[[max(start - 1, 0), min(start + 1, BANDS - 1)]]
+        spacing = abs(neighbours[1] - neighbours[0]) / (min(start + 1, BANDS - 1)
+                                                        - max(start - 1, 0)) / centre[start]
+        preset = find_band(setting, start, values["vmid"], spacing, centre[-1] > centre[0])
         log("band %d of %s, vctrl preset %.3f V against vmid %.3f V, Kvco %.1f MHz/V (%.0f s)"
             % (preset["band"], preset["tried"], preset["vctrl"], preset["vmid"],
                preset["kvco"] / 1e6, preset["seconds"]))
@@ -644,16 +693,17 @@ def main(argv=None):
         freq, impedance = filter_transimpedance(setting, preset["band"], preset["vctrl"])
         ugf, margin = measure.open_loop(freq, impedance, 0.5 * (up + down), preset["kvco"],
                                         setting.ratio)
-        figures += [("band", "%d", preset["band"]),
+        figures += [("model_measure_s", "%.0f", measure_seconds),
+                    ("band_model", "%d", start),
+                    ("band", "%d", preset["band"]),
                     ("vmid_v", "%.4f", preset["vmid"]),
                     ("vctrl_preset_v", "%.4f", preset["vctrl"]),
+                    ("band_half_step_v", "%.4f", preset["half_step"]),
                     ("kvco_mhz_v", "%.2f", preset["kvco"] / 1e6),
                     ("band_search_s", "%.0f", preset["seconds"]),
                     ("icp_up_ua", "%.2f", up * 1e6), ("icp_down_ua", "%.2f", down * 1e6),
                     ("offset_ua", "%.2f", offset * 1e6),
                     ("ugf_mhz", "%.4f", ugf / 1e6), ("pm_deg", "%.2f", margin)]
-        if preset["band_step"] is not None:
-            figures.append(("band_step_v", "%.4f", preset["band_step"]))
         spans = []
 
         if args.full or setting.behav:
@@ -683,6 +733,20 @@ def main(argv=None):
             figures += [("cvar_pf", "%.3f", cvar * 1e12),
                         ("settle_sim_s", "%.0f", settle_seconds)]
             figures += pump_node_figures("settle", result["pump_node"], setting.vdd)
+
+            # model against the settling run on the same phase step
+            errors = result["time_errors"]
+            step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
+            model_errors, model_seconds = model_phase_step(setting, params, preset["band"],
+                                                           preset["vctrl"], errors[0],
+                                                           errors.size)
+            agreement = measure.step_agreement(errors, model_errors, step, AVERAGE_CYCLES)
+            log("agreement of the model with the settling run: %.1f %% of a %.3f ns step"
+                % (agreement, step * 1e9))
+            figures += [("agreement_step_ns", "%.4f", step * 1e9),
+                        ("agreement_cycles", "%d", min(errors.size, model_errors.size)),
+                        ("agreement_pct", "%.2f", agreement),
+                        ("model_s", "%.0f", measure_seconds + model_seconds)]
 
             # whole transistor run from lock
             locked = dict(preset, vctrl=result["vctrl"])

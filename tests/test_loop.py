@@ -239,3 +239,30 @@ def test_dac_match_finds_the_right_lag():
     assert loop.dac_match(rows, -1)[0] > 0.2
     with pytest.raises(loop.BenchError):
         loop.dac_match(rows[:3], 0)
+
+
+# band choice on the model's table
+def model_table(vmid=0.9):
+    grid = vmid + 0.15 * (np.arange(7) - 3)
+    centres = 2.63e9 * (1 - 0.005) ** np.arange(32)
+    table = centres[:, None] + 36e6 * (grid[None, :] - vmid)
+    return {"vgrid": grid, "band": table, "vmid": vmid}
+
+
+def test_model_band_nearest_vmid(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    band, vctrl = loop.model_band(setting, values)
+    centres = values["band"][:, 3]
+    expected = int(np.argmin(np.abs(centres - setting.target)))
+    assert band == expected
+    assert vctrl == pytest.approx(0.9 + (setting.target - centres[band]) / 36e6, abs=1e-6)
+    assert abs(vctrl - 0.9) <= 0.5 * 0.005 * 2.44e9 / 36e6 + 1e-3
+
+
+def test_model_band_out_of_reach_fails(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    values["band"] = values["band"] + 1e9
+    with pytest.raises(loop.BenchError):
+        loop.model_band(setting, values)
