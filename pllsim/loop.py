@@ -500,8 +500,12 @@ def dac_windows(t, win, code_bits, div_edges, counts, ratio, vdd):
 
 
 def dac_match(rows, lag=0):
-    """Code/64 against the error of the edge lag windows later: RMS residual and offset."""
-    codes = {edge: code for edge, code, _ in rows}
+    """Code/64 against the error of the edge lag windows later: RMS residual and offset.
+
+    The first window holds the code from reset, before the modulator's first
+    step, so it is left out.
+    """
+    codes = {edge: code for edge, code, _ in rows if edge > 0}
     errors = {edge: error for edge, _, error in rows}
     pairs = [(codes[edge] / 64.0, errors[edge + lag]) for edge in codes if edge + lag in errors]
     if len(pairs) < 4:

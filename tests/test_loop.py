@@ -233,12 +233,14 @@ def test_dac_match_finds_the_right_lag():
     errors = [0.0, -0.4, 0.2, -0.2, 0.4, 0.0, -0.4, 0.2]
     rows = [(edge, int(round(64 * (errors[edge + 1] + 0.3))) if edge + 1 < len(errors) else 0,
              errors[edge]) for edge in range(len(errors))]
+    # the reset code in the first window is not compared
+    rows[0] = (0, 200, 0.0)
     spread, offset = loop.dac_match(rows, 1)
     assert spread < 0.01 and offset == pytest.approx(0.3, abs=0.01)
     assert loop.dac_match(rows, 0)[0] > 0.2
     assert loop.dac_match(rows, -1)[0] > 0.2
     with pytest.raises(loop.BenchError):
-        loop.dac_match(rows[:3], 0)
+        loop.dac_match(rows[:4], 0)
 
 
 # band choice on the model's table
