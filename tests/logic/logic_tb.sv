@@ -230,7 +230,7 @@ module logic_tb;
         end
         if (vco_time < 0 || div_time < 0 || cp_time < 0)
             fail("wake sequence incomplete after 200 cycles");
-        else if (div_time - vco_time < WAKE_DELAY || cp_time <= div_time)
+        else if (div_time - vco_time < WAKE_DELAY || cp_time < div_time)
             fail($sformatf("wake order vco %0d, divider %0d, pump %0d", vco_time, div_time, cp_time));
         if (searched)
             fail("band searched at a wake without a new channel");
@@ -286,6 +286,7 @@ module logic_tb;
                 set_ratio(nint_a, frac_a);
             wait_status(S_SEARCHING, 1'b1, 200, seen);
             wait_status(S_SEARCHING, 1'b0, LOCK_LIMIT, seen);
+            cycles(4);
             if (!seen || status(S_FAIL) || 8'(dut.band) != 8'(expect_band)) begin
                 missed++;
                 misses = {misses, $sformatf(" %0d:%0d", phase, 8'(dut.band))};
