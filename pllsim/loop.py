@@ -241,6 +241,18 @@ def find_band(setting, start, vmid, spacing, rising):
             "seconds": seconds}
 
 
+def band_guess(setting):
+    """First band, vmid, band spacing and direction from bands 0 and 31 (stand-ins)."""
+    middle = setting.vdd / 2
+    ends, vmid, _ = measure_oscillator(setting, [(0, middle), (BANDS - 1, middle)], "osc_ends")
+    if ends[0] == ends[1]:
+        raise BenchError("bands 0 and 31 give the same frequency")
+    share = (setting.target - ends[0]) / (ends[1] - ends[0])
+    start = min(max(int(round(share * (BANDS - 1))), 0), BANDS - 1)
+    spacing = abs(ends[1] - ends[0]) / (BANDS - 1) / setting.target
+    return start, vmid, spacing, ends[1] > ends[0]
+
+
 def solve_fit(fit, target, points):
     """vctrl at which the fitted f(vctrl) rises through target, near the points."""
     low, high = points[0] - 0.3, points[-1] + 0.3
@@ -683,13 +695,17 @@ def main(argv=None):
         prepare(setting)
 
         # model's block measurements, whose tuning table places the band search
-        params, values, measure_seconds = model_parameters(setting)
-        start, _ = model_band(setting, values)
-        centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
-        neighbours = centre[[max(start - 1, 0), min(start + 1, BANDS - 1)]]
-        spacing = abs(neighbours[1] - neighbours[0]) / (min(start + 1, BANDS - 1)
-                                                        - max(start - 1, 0)) / centre[start]
-        preset = find_band(setting, start, values["vmid"], spacing, centre[-1] > centre[0])
+        if setting.behav:
+            measure_seconds = 0.0
+            start, vmid, spacing, rising = band_guess(setting)
+        else:
+            params, values, measure_seconds = model_parameters(setting)
+            start, _ = model_band(setting, values)
+            centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
+            low, high = max(start - 1, 0), min(start + 1, BANDS - 1)
+            spacing = abs(centre[high] - centre[low]) / (high - low) / centre[start]
+            vmid, rising = values["vmid"], centre[-1] > centre[0]
+        preset = find_band(setting, start, vmid, spacing, rising)
         log("band %d of %s, vctrl preset %.3f V against vmid %.3f V, Kvco %.1f MHz/V (%.0f s)"
             % (preset["band"], preset["tried"], preset["vctrl"], preset["vmid"],
                preset["kvco"] / 1e6, preset["seconds"]))
