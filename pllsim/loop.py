@@ -233,8 +233,18 @@ def find_band(setting, start, vmid, spacing, rising):
         band += step
     band = min(tried, key=lambda key: abs(tried[key][0] - vmid))
     vctrl, fit = tried[band]
-    if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
-        raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
+
+    # The tuning curve is not quadratic between points 0.3 V apart (the
+    # slices turn on 0.18 V apart), so the fit is moved onto one more run
+    # at its lock voltage and solved again.
+    freqs, _, more = measure_oscillator(setting, [(band, vctrl)], "osc_lock_%02d" % band)
+    seconds += more
+    fit = fit.copy()
+    fit[2] += freqs[0] - np.polyval(fit, vctrl)
+    vctrl = solve_fit(fit, setting.target, points)
+    if vctrl is None or not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
+        raise BenchError("band %d needs vctrl %s, outside the window"
+                         % (band, "beyond the fit" if vctrl is None else "%.3f V" % vctrl))
     kvco = np.polyval(np.polyder(fit), vctrl)
     return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
             "tried": sorted(tried), "half_step": 0.5 * spacing * setting.target / kvco,
