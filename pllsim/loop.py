@@ -20,7 +20,7 @@ FRAC_BITS = 24
 BANDS = 32
 STEP_MAX = 8e-12               # 50 steps of a 2.44 GHz period
 SETTLE_STEP = 100e-12          # no carrier in the settling run
-RELEASE = 40e-9                # divider and pump enabled on a reference edge
+RELEASE = 40e-9                # divider released on a reference edge
 FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
 LOCK_GUESS = 1.2e-9            # divider edge after reference edge in lock
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -673,7 +673,7 @@ def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"
 # -----------------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------------
-def pump_node_figures(name, span, vdd):
+def pump_node_figures(name, span):
     high, low = span
     return [("pump_node_max_%s_v" % name, "%.4f", high),
             ("pump_node_min_%s_v" % name, "%.4f", low)]
@@ -746,7 +746,7 @@ def main(argv=None):
             power = result["power"]
             spans.append(result["pump_node"])
             figures += [("loop_sim_s", "%.0f", seconds)]
-            figures += pump_node_figures("loop", result["pump_node"], setting.vdd)
+            figures += pump_node_figures("loop", result["pump_node"])
         else:
             # settling run
             cvar = varactor_load(setting, preset["band"], preset["vctrl"])
@@ -762,7 +762,7 @@ def main(argv=None):
             spans.append(result["pump_node"])
             figures += [("cvar_pf", "%.3f", cvar * 1e12),
                         ("settle_sim_s", "%.0f", settle_seconds)]
-            figures += pump_node_figures("settle", result["pump_node"], setting.vdd)
+            figures += pump_node_figures("settle", result["pump_node"])
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
@@ -791,7 +791,7 @@ def main(argv=None):
                         ("correction_ok", "%d", int(right_sign)),
                         ("fit_gap_ppm", "%.1f", run["fit_gap"]),
                         ("transistor_sim_s", "%.0f", run["seconds"])]
-            figures += pump_node_figures("transistor", run["pump_node"], setting.vdd)
+            figures += pump_node_figures("transistor", run["pump_node"])
             for edge, code, error in run["windows"]:
                 figures += [("dac_w%d_code" % edge, "%d", code),
                             ("dac_w%d_error_periods" % edge, "%.4f", error)]

@@ -268,3 +268,24 @@ def test_model_band_out_of_reach_fails(monkeypatch, tmp_path):
     values["band"] = values["band"] + 1e9
     with pytest.raises(loop.BenchError):
         loop.model_band(setting, values)
+
+
+# pump node against its compliance
+@pytest.mark.parametrize("spans", [[(1.35, 0.9), (1.1, 0.6)], [(1.1, 0.6), (1.35, 0.9)]])
+def test_compliance_takes_the_worst_of_both_runs(spans):
+    high, low, headroom = loop.compliance_margin(spans, 1.8)
+    assert (high, low) == (1.35, 0.6)
+    assert headroom == pytest.approx(0.05)
+
+
+def test_compliance_reports_a_low_excursion():
+    assert loop.compliance_margin([(1.0, 0.3)], 1.8)[2] == pytest.approx(-0.1)
+
+
+def test_pump_node_span_needs_samples():
+    t = np.linspace(0, 1e-6, 101)
+    node = 0.9 + 0.1 * np.sin(2 * np.pi * 5e6 * t)
+    high, low = loop.pump_node_span(t, node, 0.0, 1e-6)
+    assert high == pytest.approx(1.0, abs=2e-3) and low == pytest.approx(0.8, abs=2e-3)
+    with pytest.raises(loop.BenchError):
+        loop.pump_node_span(t, node, 2e-6, 3e-6)
