@@ -73,14 +73,14 @@ def test_edge_delay_without_divider_fails():
 # netlists
 class Args:
     channel = 19
-    behav = ""
+    behav = False
     stop_us = 3.0
-    phase_ns = -1.75
+    step_ns = -1.0
     plot = ""
     root = ROOT
 
 
-def setting_for(monkeypatch, tmp_path, behav=""):
+def setting_for(monkeypatch, tmp_path, behav=False):
     for name in ("header", "netlist"):
         (tmp_path / (name + ".spice")).write_text("*\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -92,23 +92,61 @@ def setting_for(monkeypatch, tmp_path, behav=""):
     return loop.Setting(args)
 
 
+@pytest.mark.parametrize("phase, edge", [(-1.75e-9, 47.75e-9), (1.8e-9, 49.5e-9),
+                                         (-2.45e-9, 47.05e-9), (-6.5e-9, 49.5e-9)])
+def test_loop_closes_before_the_first_compared_pair(monkeypatch, tmp_path, phase, edge):
+    setting = setting_for(monkeypatch, tmp_path)
+    setting.phase = phase
+    assert loop.loop_close(setting) == pytest.approx(edge, abs=1e-13)
+
+
+def test_step_sets_the_reference_phase(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    assert setting.phase == pytest.approx(-0.2e-9)
+    assert loop.first_pair(setting) == pytest.approx((49.8e-9, 50e-9))
+    assert loop.loop_close(setting) == pytest.approx(49.3e-9)
+    assert loop.sequence(setting, 0.9)["ref_start"] == pytest.approx(47.3e-9)
+
+
 def test_channel_ratio(monkeypatch, tmp_path):
     setting = setting_for(monkeypatch, tmp_path)
     assert setting.frac == 6710886
     assert setting.target == pytest.approx(2.44e9, abs=3.0)
 
 
-def test_behavioural_swap(monkeypatch, tmp_path):
-    setting = setting_for(monkeypatch, tmp_path, "osc,cp")
-    text = loop.top_netlist(setting)
-    assert "osc_b" in text and "cp_b" in text
-    assert " vco_tune" not in text and " xfmr\n" not in text
-    assert "qdac_b" not in text and text.count(" qdac") == 1
+def test_behavioural_blocks_take_the_cell_names(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path, True)
+    (tmp_path / "netlist.spice").write_text(".subckt bias vdd vss\n.ends bias\n"
+                                            ".subckt lpf in out\n.ends lpf\n")
+    text = loop.behavioural_blocks(setting)
+    assert ".subckt bias_transistor vdd vss" in text and ".ends lpf_transistor" in text
+    assert text.count(".subckt bias") == 1
+    assert "blocks_b.spice" in text
+    with open(os.path.join(ROOT, "behav", "blocks_b.spice")) as handle:
+        stand_ins = handle.read()
+    for cell in loop.CELLS:
+        assert ".subckt %s " % cell in stand_ins
 
 
-def test_unknown_block_fails(monkeypatch, tmp_path):
-    with pytest.raises(loop.BenchError):
-        setting_for(monkeypatch, tmp_path, "pll")
+def test_parameter_file(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    text = loop.params_text(setting, "settle", {"band": 16, "fit_a": -1.5e8},
+                            {"settle_stop": 3e-6}, ['.model logic_cosim d_cosim'])
+    lines = text.splitlines()
+    assert lines[1] == ".include %s" % (tmp_path / "header.spice")
+    assert lines[2] == ".include %s" % (tmp_path / "netlist.spice")
+    assert ".param   band        = 16" in lines
+    assert ".param   fit_a       = -150000000" in lines
+    assert ".csparam settle_stop = 3e-06" in lines
+    assert ".model logic_cosim d_cosim" in lines
+
+
+def test_every_deck_reads_its_parameter_file():
+    for deck in ("osc", "pump", "cvar", "filter", "settle", "whole", "behav"):
+        with open(os.path.join(ROOT, "benches", "loop_%s.sp" % deck)) as handle:
+            text = handle.read()
+        assert ".include %s_params.spice" % deck in text
+        assert "set num_threads=1" in text
 
 
 def test_kit_cell_extraction():
@@ -163,3 +201,91 @@ def test_period_counts_see_a_wrong_ratio():
     edges = measure.rising_crossings(t, divout, 0.9)
     counts, expected = loop.period_counts(t, vd, edges, bits, 1.8)
     assert counts.tolist() != expected.tolist()
+
+
+# DAC windows against the divider edges' errors
+def window_case(codes, counts, ratio=24.4, step=10e-12, freq=2.44e9):
+    edges_at = np.cumsum([0] + list(counts)) / freq + 2e-9
+    t = np.arange(0, edges_at[-1] + 5e-9, step)
+    win = np.zeros_like(t)
+    bits = [np.zeros_like(t) for _ in range(9)]
+    for index, edge in enumerate(edges_at):
+        span = (t >= edge) & (t < edge + 8 / freq)
+        win[span] = 1.8
+        if index < len(codes):
+            code = codes[index] + 256
+            for bit in range(9):
+                bits[bit][span] = 1.8 * (code >> bit & 1)
+    return t, win, bits, edges_at
+
+
+def test_dac_windows_read_offset_binary_codes_and_errors():
+    counts = [24, 25, 24, 24, 25, 24]
+    codes = [0, -26, 13, -13, 26, 0, 0]
+    t, win, bits, edges = window_case(codes, counts)
+    rows = loop.dac_windows(t, win, bits, edges, np.array(counts), 24.4, 1.8)
+    assert [row[0] for row in rows] == list(range(7))
+    assert [row[1] for row in rows] == codes
+    assert [round(row[2], 3) for row in rows] == [0.0, -0.4, 0.2, -0.2, -0.6, 0.0, -0.4]
+
+
+def test_dac_match_finds_the_right_lag():
+    errors = [0.0, -0.4, 0.2, -0.2, 0.4, 0.0, -0.4, 0.2]
+    rows = [(edge, int(round(64 * (errors[edge + 1] + 0.3))) if edge + 1 < len(errors) else 0,
+             errors[edge]) for edge in range(len(errors))]
+    # the reset code in the first window is not compared
+    rows[0] = (0, 200, 0.0)
+    spread, offset = loop.dac_match(rows, 1)
+    assert spread < 0.01 and offset == pytest.approx(0.3, abs=0.01)
+    assert loop.dac_match(rows, 0)[0] > 0.2
+    assert loop.dac_match(rows, -1)[0] > 0.2
+    with pytest.raises(loop.BenchError):
+        loop.dac_match(rows[:4], 0)
+
+
+# band choice on the model's table
+def model_table(vmid=0.9):
+    grid = vmid + 0.15 * (np.arange(7) - 3)
+    centres = 2.63e9 * (1 - 0.005) ** np.arange(32)
+    table = centres[:, None] + 36e6 * (grid[None, :] - vmid)
+    return {"vgrid": grid, "band": table, "vmid": vmid}
+
+
+def test_model_band_nearest_vmid(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    band, vctrl = loop.model_band(setting, values)
+    centres = values["band"][:, 3]
+    expected = int(np.argmin(np.abs(centres - setting.target)))
+    assert band == expected
+    assert vctrl == pytest.approx(0.9 + (setting.target - centres[band]) / 36e6, abs=1e-6)
+    assert abs(vctrl - 0.9) <= 0.5 * 0.005 * 2.44e9 / 36e6 + 1e-3
+
+
+def test_model_band_out_of_reach_fails(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    values["band"] = values["band"] + 1e9
+    with pytest.raises(loop.BenchError):
+        loop.model_band(setting, values)
+
+
+# pump node against its compliance
+@pytest.mark.parametrize("spans", [[(1.35, 0.9), (1.1, 0.6)], [(1.1, 0.6), (1.35, 0.9)]])
+def test_compliance_takes_the_worst_of_both_runs(spans):
+    high, low, headroom = loop.compliance_margin(spans, 1.8)
+    assert (high, low) == (1.35, 0.6)
+    assert headroom == pytest.approx(0.05)
+
+
+def test_compliance_reports_a_low_excursion():
+    assert loop.compliance_margin([(1.0, 0.3)], 1.8)[2] == pytest.approx(-0.1)
+
+
+def test_pump_node_span_needs_samples():
+    t = np.linspace(0, 1e-6, 101)
+    node = 0.9 + 0.1 * np.sin(2 * np.pi * 5e6 * t)
+    high, low = loop.pump_node_span(t, node, 0.0, 1e-6)
+    assert high == pytest.approx(1.0, abs=2e-3) and low == pytest.approx(0.8, abs=2e-3)
+    with pytest.raises(loop.BenchError):
+        loop.pump_node_span(t, node, 2e-6, 3e-6)
