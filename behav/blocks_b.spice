@@ -100,7 +100,7 @@ bcp     vss     out     i = lvl(v(en)) * (icp * (lvl(v(up)) - lvl(v(dn))) - offs
 rib     ib      vss     10k
 bcode   code    0       v = lvl(v(q0)) + 2 * lvl(v(q1)) + 4 * lvl(v(q2)) + 8 * lvl(v(q3))
 + + 16 * lvl(v(q4)) + 32 * lvl(v(q5)) + 64 * lvl(v(q6)) + 128 * lvl(v(q7)) - 256 * lvl(v(q8))
-bdac    vss     out     i = -lvl(v(en)) * lvl(v(win)) * v(code) * icp / 512
+bdac    vss     out     i = -lvl(v(en)) * lvl(v(win)) * v(code) * icp / 128
 .ends qdac
 
 .subckt lpf vdd vss in vctrl park vmid

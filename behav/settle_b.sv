@@ -27,7 +27,7 @@ module settle_b (input [1:0] din, output [24:0] dout);
   initial begin
     if (!$value$plusargs("frac=%d", frac)) frac = 24'd0;
     if (!$value$plusargs("nint=%d", nint)) nint = 5'd24;
-    if (!$value$plusargs("window_ps=%d", window_ps)) window_ps = 3279;
+    if (!$value$plusargs("window_ps=%d", window_ps)) window_ps = 820;
     if (!$value$plusargs("blank_ps=%d", blank_ps)) blank_ps = 5000;
     divout = 0;
     error = 0;

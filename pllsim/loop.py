@@ -377,7 +377,7 @@ def settle_run(setting, preset, cvar):
     values = sequence(setting, preset["vctrl"])
     values.update({"cvar": cvar, "fit_a": fit[0], "fit_b": fit[1], "fit_c": fit[2],
                    "fc": setting.target, "ratio": setting.ratio})
-    window_ps = int(round(8 / setting.target * 1e12))
+    window_ps = int(round(2 / setting.target * 1e12))
     model = cosim_model(build, frac=setting.frac, nint=NINT, window_ps=window_ps)
     path = setting.run_path("settle.txt")
     if os.path.exists(path):
