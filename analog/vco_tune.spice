@@ -9,22 +9,22 @@
 * secondary dc level, wide against the 2f common-mode current
 xrct   sct   vss   vss   sky130_fd_pr__res_high_po w=2.85 l=1
 
-* Bias ladder, 0.74 mA at tt (1.3 mW), taps 0.18 V apart from 0.54 V up to
-* vdd. Every segment is the same 243 ohm unit so the taps hold their ratio
-* over process and track vdd, as the lock window does. The current is set by
-* settling rather than noise. A vctrl step pulls both gates of a slice, and
-* the tap must return their charge within a few ns, so the worst tap is held
-* near 0.6 kohm.
-xrl6   vdd   vb6   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl5   vb6   vb5   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl4   vb5   vb4   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl3   vb4   vb3   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl2   vb3   vb2   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl1   vb2   vb1   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl1b  vb1   vb0   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl0a  vb0   vl1   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl0b  vl1   vl2   vss   sky130_fd_pr__res_high_po w=5.73 l=3
-xrl0c  vl2   vss   vss   sky130_fd_pr__res_high_po w=5.73 l=3
+* Bias ladder, 1.1 mA at tt (2.0 mW), taps 0.18 V apart from 0.54 V up to
+* vdd. Every segment is the same 163 ohm unit, so the taps hold their ratio
+* over process and track vdd, as the lock window does. A vctrl step moves
+* the gates of every slice, and the ladder must take their charge back
+* within a few ns. That sets the current, and the worst tap (vb2) sees
+* 0.41 kohm.
+xrl6   vdd   vb6   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl5   vb6   vb5   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl4   vb5   vb4   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl3   vb4   vb3   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl2   vb3   vb2   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl1   vb2   vb1   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl1b  vb1   vb0   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl0a  vb0   vl1   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl0b  vl1   vl2   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrl0c  vl2   vss   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
 
 * tap decoupling against ladder noise on the varactors, kept small because
 * a larger cap would hold part of the step and release it slowly
@@ -45,58 +45,59 @@ xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ff_cold than at tt (AC sweep of the secondary at 2.4 GHz, schematic), so
 * it starts from a tap at 0.3 vdd, and the top slice is three times the
 * others because no tap can sit above vdd.
-* Gate resistors are 0.5 kohm (w=2.85 l=3.1), so a gate returns to its tap
-* in a few ns after a vctrl step. Through the coupling caps they load the
-* secondary like about 0.2 kohm differential, small beside the tank's loss.
+* Gate resistors are 1.5 kohm (w=2.85 l=12), so a gate is back on its tap
+* about 10 ns after a vctrl step. They load the secondary through the
+* coupling caps, and 0.5 kohm slowed the start-up on band 31 at ss_hot
+* until it failed.
 xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb0   gb0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra0   ga0   vb0   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb0   gb0   vb0   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra0   ga0   vb0   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb0   gb0   vb0   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca1   s1    ga1   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb1   s2    gb1   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva1   ga1   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb1   gb1   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra1   ga1   vb1   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb1   gb1   vb1   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra1   ga1   vb1   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb1   gb1   vb1   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca2   s1    ga2   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb2   s2    gb2   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva2   ga2   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb2   gb2   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra2   ga2   vb2   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb2   gb2   vb2   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra2   ga2   vb2   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb2   gb2   vb2   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca3   s1    ga3   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb3   s2    gb3   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva3   ga3   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb3   gb3   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra3   ga3   vb3   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb3   gb3   vb3   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra3   ga3   vb3   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb3   gb3   vb3   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca4   s1    ga4   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb4   s2    gb4   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva4   ga4   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb4   gb4   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra4   ga4   vb4   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb4   gb4   vb4   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra4   ga4   vb4   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb4   gb4   vb4   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca5   s1    ga5   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb5   s2    gb5   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva5   ga5   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
 xvb5   gb5   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
-xra5   ga5   vb5   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb5   gb5   vb5   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra5   ga5   vb5   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb5   gb5   vb5   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 * upper slices larger to hold the slope at the top of the window
 xca6   s1    ga6   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb6   s2    gb6   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva6   ga6   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=13
 xvb6   gb6   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=13
-xra6   ga6   vb6   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb6   gb6   vb6   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra6   ga6   vb6   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb6   gb6   vb6   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 xca7   s1    ga7   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb7   s2    gb7   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva7   ga7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=34
 xvb7   gb7   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=34
-xra7   ga7   vdd   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
-xrb7   gb7   vdd   vss   sky130_fd_pr__res_high_po w=2.85 l=3.1
+xra7   ga7   vdd   vss   sky130_fd_pr__res_high_po w=2.85 l=12
+xrb7   gb7   vdd   vss   sky130_fd_pr__res_high_po w=2.85 l=12
 
 * fixed secondary capacitance, sets band 0, trimmed 0.2 pF for slice 0
 xcfix  s1    s2    sky130_fd_pr__cap_mim_m3_1 w=84.0 l=84.0

@@ -69,9 +69,12 @@ let bad = 0
 * The step is held at 4 ps because trapezoidal integration reads the
 * frequency low by about (w*h)^2/12, and a step that varied between the two
 * runs would differ by tens of ppm, near the change being measured.
+* Each run starts from a reset, because a second operating point begins
+* from the first run's solution and lands a few ps of phase away.
 let r = 0
 while r < 2
   let vhi = vmid + dvset[r]
+  reset
   alter @vctl[pulse] = [ $&vmid $&vhi 60n 1n 1n 1 2 ]
   tran 4p 300n 0 4p
   let vd = v(p1) - v(p2)
