@@ -13,8 +13,8 @@ xrct   sct   vss   vss   sky130_fd_pr__res_high_po w=2.85 l=1
 * vdd. Every segment is the same 163 ohm unit, so the taps hold their ratio
 * over process and track vdd, as the lock window does. A vctrl step moves
 * the gates of every slice, and the ladder must take their charge back
-* within a few ns. That sets the current, and the worst tap (vb2) sees
-* 0.41 kohm.
+* well inside the loop's time scale. That sets the current, and the worst
+* tap (vb2) sees 0.41 kohm.
 xrl6   vdd   vb6   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
 xrl5   vb6   vb5   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
 xrl4   vb5   vb4   vss   sky130_fd_pr__res_high_po w=5.73 l=1.6
@@ -45,10 +45,11 @@ xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ff_cold than at tt (AC sweep of the secondary at 2.4 GHz, schematic), so
 * it starts from a tap at 0.3 vdd, and the top slice is three times the
 * others because no tap can sit above vdd.
-* Gate resistors are 1.5 kohm (w=2.85 l=12), so a gate is back on its tap
-* about 10 ns after a vctrl step. They load the secondary through the
-* coupling caps, and 0.5 kohm slowed the start-up on band 31 at ss_hot
-* until it failed.
+* Gate resistors are 1.5 kohm (w=2.85 l=12). After a vctrl step the
+* frequency settles with a time constant near 10 ns, where 10 kohm on a
+* 11 uA ladder left a tail near 250 ns (vco_step, schematic). They load the
+* secondary through the coupling caps, and 0.5 kohm stopped the start-up on
+* band 31 at ss_hot (vco_start, schematic).
 xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
