@@ -46,10 +46,11 @@ xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * it starts from a tap at 0.3 vdd, and the top slice is three times the
 * others because no tap can sit above vdd.
 * Gate resistors are 1.5 kohm (w=2.85 l=12). After a vctrl step the
-* frequency settles with a time constant near 10 ns, where 10 kohm on a
-* 11 uA ladder left a tail near 250 ns (vco_step, schematic). They load the
-* secondary through the coupling caps, and 0.5 kohm stopped the start-up on
-* band 31 at ss_hot (vco_start, schematic).
+* frequency settles with a time constant near 10 ns, and 98.2 % of the
+* change is reached at 30 ns, where 10 kohm on an 11 uA ladder reached
+* 94.8 % and was still moving at 200 ns (vco_step at tt, schematic). They
+* load the secondary through the coupling caps, and 0.5 kohm stopped the
+* start-up on band 31 at ss_hot (vco_start, schematic).
 xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=9.3 l=1 vm=11
