@@ -265,9 +265,15 @@ the model were built.
      - counter_ratio (window_vco_*), qdac_gain, and the model bench's floor (1.41 ppm
        with the DAC) and relock_us (1.38 to 3.31 us at tt).
    * - M2
-     - The varactor's gates were biased through 51 kohm behind 3.8 pF coupling
-       capacitors, so only 75 to 80 % of a vctrl step reached the tuning at once and the
-       rest followed with a 250 ns time constant, inside the loop bandwidth.
+     - The varactor's gates were biased through about 10 kohm from a ladder of 16 kohm
+       segments at 11 uA, so about 5 % of a vctrl step still arrived after 30 ns and part
+       of it only after 200 ns. The model bench's stepped reads of the tuning came out
+       about 8 % low, and the loop's gain inside its bandwidth fell short of the static
+       Kvco.
      - Major
-     - The gate bias was made stiff against the loop's frequencies.
-     - vco_step prints the share of a vctrl step reached at 30 ns.
+     - Gate resistors of 1.5 kohm on a ladder of 163 ohm units at 1.1 mA (2.0 mW). The
+       model bench reads each tuning point from its own operating point.
+     - vco_step prints the share of a 50 mV vctrl step reached at 30 ns: 98.2 % at tt,
+       97.8 % at ss_hot and 97.7 % at ff_cold, the rest with a time constant of 10 to
+       30 ns, far above the loop bandwidth (before: 94.8 % at tt and still moving at
+       200 ns).

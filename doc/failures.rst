@@ -41,6 +41,13 @@ aubade-tank design failure notes
    to 40.1 MHz/V at ss_hot and 31.6 to 48.4 MHz/V at tt over every band (schematic); the f
    cubed spread across the bank remains.
 
+1.7 Slow varactor gate bias
+   The slices' gates sat on about 10 kohm from a ladder of 16 kohm segments at 11 uA, so
+   part of a vctrl step reached the varactors only after 200 ns, inside the loop bandwidth.
+   The gate resistors are now 1.5 kohm on a ladder of 163 ohm units at 1.1 mA (2.0 mW).
+   At 0.5 kohm the gate resistors had cut the tank's peak impedance by 9 % and band 31 no
+   longer started at ss_hot; 1.5 kohm costs 3 %.
+
 2. Divider chain
 ================
 
@@ -197,6 +204,29 @@ aubade-tank design failure notes
    A pulse source's breakpoint meeting the modulator's bridge events stopped the transient
    in a cap_var_lvt charge node. The reference is now a 100 MHz sine squared by a kit
    buffer, which has no breakpoints.
+
+5.9 The reworked pump starts slowly
+   The 1.0 mA pump reaches half its current about 170 ns after en, so the settling run's
+   loop stayed open for 250 ns and vctrl fell from 0.96 to 0.24 V. The settling run enables
+   the pump from the start and holds the filter until the first comparison.
+
+5.10 A phase step of several ns rails the pump node
+   Icp R1 fref is 0.4 V a nanosecond, and a 3 ns step took the pump node to 0.15 V. The
+   loop bench's step is about 1 ns.
+
+5.11 The reworked filter settles slowly
+   Its zero near 130 kHz leaves a tail with a time constant near 1.2 us, so a 3 us
+   settling run read 34 to 45 ppm. The settling run is now 4.5 us.
+
+5.12 A quadratic fit of the band misses the lock point
+   The slices turn on 0.18 V apart, so a quadratic over 0.3 V was 570 ppm off at the lock
+   voltage. The loop bench adds an oscillator run at the fitted lock voltage.
+
+5.13 Stepped tuning reads settle slowly
+   Reads taken 10 to 15 ns after a vctrl step in one oscillator run gave Kvco about 8 %
+   low, because of the varactor's gate bias (1.7). The model bench reads each grid point
+   from its own operating point and an AC resonance, scaled to the large-signal frequency
+   by start-ups on bands 0, 15 and 31.
 
 6. Logic and model
 ==================
