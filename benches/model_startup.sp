@@ -103,10 +103,10 @@ while index < runs
   end
   let vc = level[index]
   alter vctl dc = vc
-  * A print step of 2 ps makes the first time step 20 fs. From the 80 fs of
-  * an 8 ps print step, a varactor's charge overflowed cosh and the run
-  * stopped (band 31 at ss_hot, reworked varactor).
-  tran 2p $&tstop 0 8p
+  * A print step of 0.5 ps makes the first time step 5 fs. From the 20 fs of
+  * a 2 ps print step a varactor's charge overflowed cosh on the first step
+  * and the run stopped (band 0 at tt and ff_cold, stiff gate bias).
+  tran 0.5p $&tstop 0 8p
   let vd = v(lo_p) - v(lo_n)
   wrdata startup.txt vd v(pre_clk)
   destroy all
