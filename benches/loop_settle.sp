@@ -130,9 +130,9 @@ shold1  cpout   preset  hold 0 hold_switch
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda)
+save v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda) v(err)
 tran $&settle_step $&settle_stop 0 $&settle_step
-wrdata settle.txt v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda)
+wrdata settle.txt v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda) v(err)
 quit
 .endc
 

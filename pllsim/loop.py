@@ -385,7 +385,7 @@ def settle_run(setting, preset, cvar):
     seconds = run_deck(setting, "settle", values,
                        {"settle_step": SETTLE_STEP, "settle_stop": setting.stop}, [model])
     table = spice.read_table(path, ["time", "v(cyc)", "v(vctrl)", "v(cpout)", "v(divout)",
-                                    "v(ref)", "i(vdda)"])
+                                    "v(ref)", "i(vdda)", "v(err)"])
     t = table["time"]
     stop = t[-1]
     if stop < setting.stop * 0.999:
@@ -400,10 +400,33 @@ def settle_run(setting, preset, cvar):
                               mean_freq(stop - window, stop - window / 2),
                               mean_freq(stop - window / 2, stop))
     result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
-    result["time_errors"] = measure.time_errors(t, table["v(ref)"], table["v(divout)"],
-                                                setting.vdd / 2, start=loop_close(setting))
+    errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], setting.vdd / 2,
+                                 start=loop_close(setting))
+    result["time_errors"] = errors
+    result["modulator"], result["modulator_gap"] = modulator_errors(setting, t, table, errors)
     result["table"] = table
     return result, seconds
+
+
+def modulator_errors(setting, t, table, errors):
+    """Modulator error (cycles) that set each divider edge paired in errors.
+
+    The logic updates err together with divout, so it is read 0.2 ns ahead of
+    the edge. The same error follows from the edge time and the oscillator
+    phase, and the largest gap between the two (less its mean) is returned as
+    a check of the pairing.
+    """
+    ref_edges = measure.rising_crossings(t, table["v(ref)"], setting.vdd / 2)
+    ref_edges = ref_edges[ref_edges >= loop_close(setting)][:errors.size]
+    if ref_edges.size != errors.size:
+        raise BenchError("the settling run's reference edges do not pair with its time errors")
+    div_edges = ref_edges + errors
+    coded = np.interp(div_edges - 0.2e-9, t, table["v(err)"])
+    since = div_edges - RELEASE
+    phased = (setting.target * (since - np.round(since * FREF) / FREF)
+              + np.interp(div_edges, t, table["v(cyc)"]))
+    gap = (coded - phased) - np.mean(coded - phased)
+    return coded, float(np.max(np.abs(gap)))
 
 
 def settling_figures(setting, t, table, freq, first, second):
@@ -538,7 +561,7 @@ def dac_match(rows, lag=0):
 
 
 def ten_cycles(setting, preset, lock_delay):
-    cycles = 11
+    cycles = 8
     setting.stop = RELEASE + cycles / FREF + 2e-9
     # first divider edge about one ratio of VCO periods after release, with a
     # prescaler phase that moves it by up to 0.8 ns; aim it 1.2 ns behind the
@@ -631,7 +654,12 @@ def model_phase_step(setting, params, band, vctrl0, step, cycles):
                               cycles=cycles)
     except modelsim.ModelError as error:
         raise BenchError("model: %s" % error)
-    return np.asarray(result["time_error_s"], dtype=float), time.monotonic() - began
+    errors = np.asarray(result["time_error_s"], dtype=float)
+    try:
+        accumulated = measure.accumulated_error(result["ratio"], result["nominal_ratio"])
+    except measure.MeasureError as error:
+        raise BenchError("model: %s" % error)
+    return errors, accumulated, time.monotonic() - began
 
 
 # -----------------------------------------------------------------------------
@@ -692,7 +720,7 @@ def main(argv=None):
                         help="run every block as its behavioural stand-in (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
-    parser.add_argument("--stop-us", type=float, default=4.5)
+    parser.add_argument("--stop-us", type=float, default=5.0)
     parser.add_argument("--step-ns", type=float, default=-1.0,
                         help="divider phase against lock at the start of the settling run")
     parser.add_argument("--plot", default="")
@@ -766,16 +794,28 @@ def main(argv=None):
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
-            step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
-            model_errors, model_seconds = model_phase_step(setting, params, preset["band"],
-                                                           preset["vctrl"], errors[0],
-                                                           errors.size)
-            agreement = measure.step_agreement(errors, model_errors, step, AVERAGE_CYCLES)
-            log("agreement of the model with the settling run: %.1f %% of a %.3f ns step"
-                % (agreement, step * 1e9))
+            model_errors, accumulated, model_seconds = model_phase_step(
+                setting, params, preset["band"], preset["vctrl"], errors[0], errors.size)
+            raw_step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
+            raw_agreement = measure.step_agreement(errors, model_errors, raw_step,
+                                                   AVERAGE_CYCLES)
+
+            # both traces less their own modulator error, because the two
+            # modulators start in different states
+            period = 1 / setting.target
+            settle_free = measure.without_modulator(errors, result["modulator"], period)
+            length = min(model_errors.size, accumulated.size)
+            model_free = measure.without_modulator(model_errors[:length], accumulated[:length],
+                                                   period)
+            step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
+            agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)
+            log("agreement of the model with the settling run: %.1f %% of a %.3f ns step "
+                "(%.1f %% with the dither left in)" % (agreement, step * 1e9, raw_agreement))
             figures += [("agreement_step_ns", "%.4f", step * 1e9),
-                        ("agreement_cycles", "%d", min(errors.size, model_errors.size)),
+                        ("agreement_cycles", "%d", min(errors.size, length)),
                         ("agreement_pct", "%.2f", agreement),
+                        ("agreement_dither_pct", "%.2f", raw_agreement),
+                        ("modulator_gap_cycles", "%.4f", result["modulator_gap"]),
                         ("model_s", "%.0f", measure_seconds + model_seconds)]
 
             # whole transistor run from lock

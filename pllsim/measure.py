@@ -176,3 +176,38 @@ def step_agreement(reference, model, step, cycles=8):
         averaged = moving_average(trace[:length], cycles)
         responses.append(averaged - np.mean(trace[length - cycles:length]))
     return float(np.max(np.abs(responses[0] - responses[1])) / abs(step) * 100.0)
+
+
+def accumulated_error(ratios, nominal):
+    """Modulator error at each divider edge (VCO cycles): ratios loaded so far less nominal.
+
+    ratios holds the ratio of each divider period, the one ending at the edge
+    included. The result is known up to one constant.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size < 1 or not np.all(np.isfinite(ratios)):
+        raise MeasureError("ratios must be a non-empty vector of numbers")
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise MeasureError("the nominal ratio must be positive")
+    if np.any(np.abs(ratios - nominal) > 8):
+        raise MeasureError("a ratio lies more than 8 from the nominal %.6f" % nominal)
+    return np.cumsum(ratios - nominal)
+
+
+def without_modulator(errors, accumulated, period):
+    """Time errors less the modulator's own error (accumulated cycles times period).
+
+    What is left is the loop's response alone, free of the divider's dither.
+    """
+    errors = np.asarray(errors, dtype=float)
+    accumulated = np.asarray(accumulated, dtype=float)
+    if errors.ndim != 1 or errors.shape != accumulated.shape or errors.size < 1:
+        raise MeasureError("time errors and modulator errors differ in length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(accumulated))):
+        raise MeasureError("a time error or modulator error is not a number")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("the VCO period must be positive")
+    # MASH 1-1-1 keeps its error within a few cycles
+    if np.ptp(accumulated) > 16:
+        raise MeasureError("the modulator error spans %.1f cycles" % np.ptp(accumulated))
+    return errors - accumulated * period

@@ -177,7 +177,8 @@ def parse_log(path):
             "ref_time": reference[:, 0], "ref_phase": reference[:, 1],
             "ref_vctrl": reference[:, 2], "ref_lock": reference[:, 3],
             "div_time": divider[:, 0], "div_error": divider[:, 1],
-            "div_vctrl": divider[:, 2]}
+            "div_vctrl": divider[:, 2], "div_code": divider[:, 3],
+            "div_ratio": divider[:, 4]}
 
 
 def event_time(trace, name):
@@ -305,4 +306,6 @@ def measure_phase_step(trace, cycles):
                          % (np.count_nonzero(after), cycles))
     return {"time_s": trace["div_time"][after][:cycles],
             "time_error_s": trace["div_error"][after][:cycles],
-            "vctrl_v": trace["div_vctrl"][after][:cycles]}
+            "vctrl_v": trace["div_vctrl"][after][:cycles],
+            "ratio": trace["div_ratio"][after][:cycles],
+            "nominal_ratio": ratio(trace)}
