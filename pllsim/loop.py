@@ -31,6 +31,7 @@ OSC_START = 45e-9              # amplitude and frequency settle for about 40 ns
 OSC_STOP = 60e-9
 GAP_START = 35e-9              # whole deck's oscillator settled, vctrl still held
 AVERAGE_CYCLES = 8
+CHECK_SPAN = 0.015             # lock voltage within this of the checked point
 
 
 class BenchError(RuntimeError):
@@ -249,6 +250,63 @@ def find_band(setting, start, vmid, spacing, rising):
     return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
             "tried": sorted(tried), "half_step": 0.5 * spacing * setting.target / kvco,
             "seconds": seconds}
+
+
+def table_fit(grid, row, vctrl):
+    """Quadratic through the three table points nearest vctrl."""
+    nearest = np.sort(np.argsort(np.abs(grid - vctrl))[:3])
+    return np.polyfit(grid[nearest], row[nearest], 2)
+
+
+def place_band(setting, values, spacing, rising):
+    """Band and f(vctrl) from the model's tuning table, checked on the whole deck.
+
+    The table's curve is moved onto one oscillator run at its lock voltage.
+    A lock voltage further than half a band step from vmid moves the band
+    once towards vmid, and one that lies more than CHECK_SPAN from the
+    checked point is checked again, three runs at most.
+    """
+    grid = np.asarray(values["vgrid"], dtype=float)
+    table = np.asarray(values["band"], dtype=float)
+    vmid = values["vmid"]
+    band, vctrl = model_band(setting, values)
+    start = band
+    seconds = 0.0
+    tried = []
+    moved = False
+    for attempt in range(3):
+        fit = table_fit(grid, table[band], vctrl)
+        freqs, _, more = measure_oscillator(setting, [(band, vctrl)],
+                                            "osc_check_%d_%02d" % (attempt, band))
+        seconds += more
+        tried.append(band)
+        fit[2] += freqs[0] - np.polyval(fit, vctrl)
+        points = np.array([vctrl - 0.15, vctrl, vctrl + 0.15])
+        solved = solve_fit(fit, setting.target, points)
+        if solved is None:
+            raise BenchError("band %d does not tune upward through the window" % band)
+        kvco = np.polyval(np.polyder(fit), solved)
+        half_step = 0.5 * spacing * setting.target / kvco
+        if abs(solved - vmid) > half_step and not moved:
+            # a lock voltage above vmid asks for a faster band
+            step = 1 if (solved > vmid) == rising else -1
+            if 0 <= band + step < BANDS:
+                moved = True
+                shift = freqs[0] - np.interp(vctrl, grid, table[band])
+                band += step
+                vctrl = float(np.interp(setting.target - shift, table[band], grid))
+                continue
+        if abs(solved - vctrl) <= CHECK_SPAN:
+            break
+        vctrl = solved
+    else:
+        raise BenchError("the oscillator on band %d does not follow the model's table: its "
+                         "lock voltage still moved at the third check" % band)
+    vctrl = solved
+    if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
+        raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
+            "tried": tried, "half_step": half_step, "start": start, "seconds": seconds}
 
 
 def band_guess(setting):
@@ -643,23 +701,47 @@ def model_band(setting, values):
     return best
 
 
-def model_phase_step(setting, params, band, vctrl0, step, cycles):
-    """Time errors of the model after the same phase step, and the wall seconds."""
+def model_build(setting):
     from . import modelsim
-    began = time.monotonic()
     try:
-        binary = modelsim.build(setting.run_path("model_build"))
-        result = modelsim.run(binary, params, "phase_step", setting.run_path("model_phase_step"),
-                              channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
-                              cycles=cycles)
+        return modelsim.build(setting.run_path("model_build"))
     except modelsim.ModelError as error:
         raise BenchError("model: %s" % error)
-    errors = np.asarray(result["time_error_s"], dtype=float)
+
+
+def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
+    """Time errors of the model after a phase step, and its modulator error (cycles)."""
+    from . import modelsim
     try:
+        result = modelsim.run(binary, params, "phase_step", setting.run_path(tag),
+                              channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
+                              cycles=cycles)
+        errors = np.asarray(result["time_error_s"], dtype=float)
         accumulated = measure.accumulated_error(result["ratio"], result["nominal_ratio"])
-    except measure.MeasureError as error:
+    except (modelsim.ModelError, measure.MeasureError) as error:
         raise BenchError("model: %s" % error)
-    return errors, accumulated, time.monotonic() - began
+    return errors, accumulated
+
+
+def model_response(setting, binary, params, preset, target, first_error, cycles):
+    """The model's phase-step run, aimed so that its loop sees the step target.
+
+    The model places its first divider edge at the time error asked, dither
+    included, and settles to its own lock delay. A first run measures both,
+    and a second is aimed so that the step of the loop's response (less the
+    modulator's error, from its settled value) equals target.
+    """
+    period = 1 / setting.target
+    step = first_error
+    for attempt in range(2):
+        errors, accumulated = model_phase_step(setting, binary, params, preset["band"],
+                                               preset["vctrl"], step, cycles,
+                                               "model_phase_step_%d" % attempt)
+        length = min(errors.size, accumulated.size)
+        free = measure.without_modulator(errors[:length], accumulated[:length], period)
+        seen = free[0] - np.mean(free[-AVERAGE_CYCLES:])
+        step += target - seen
+    return errors, free, seen
 
 
 # -----------------------------------------------------------------------------
@@ -736,14 +818,14 @@ def main(argv=None):
         if setting.behav:
             measure_seconds = 0.0
             start, vmid, spacing, rising = band_guess(setting)
+            preset = find_band(setting, start, vmid, spacing, rising)
         else:
             params, values, measure_seconds = model_parameters(setting)
             start, _ = model_band(setting, values)
             centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
             low, high = max(start - 1, 0), min(start + 1, BANDS - 1)
             spacing = abs(centre[high] - centre[low]) / (high - low) / centre[start]
-            vmid, rising = values["vmid"], centre[-1] > centre[0]
-        preset = find_band(setting, start, vmid, spacing, rising)
+            preset = place_band(setting, values, spacing, centre[-1] > centre[0])
         log("band %d of %s, vctrl preset %.3f V against vmid %.3f V, Kvco %.1f MHz/V (%.0f s)"
             % (preset["band"], preset["tried"], preset["vctrl"], preset["vmid"],
                preset["kvco"] / 1e6, preset["seconds"]))
@@ -794,25 +876,27 @@ def main(argv=None):
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
-            model_errors, accumulated, model_seconds = model_phase_step(
-                setting, params, preset["band"], preset["vctrl"], errors[0], errors.size)
+            # Both traces are taken less their own modulator error, because
+            # the two modulators start in different states.
+            began_model = time.monotonic()
+            period = 1 / setting.target
+            settle_free = measure.without_modulator(errors, result["modulator"], period)
+            step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
+            binary = model_build(setting)
+            model_errors, model_free, model_step = model_response(
+                setting, binary, params, preset, step, errors[0], errors.size)
+            model_seconds = time.monotonic() - began_model
+            agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)
+
+            # with the dither left in, for comparison
             raw_step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
             raw_agreement = measure.step_agreement(errors, model_errors, raw_step,
                                                    AVERAGE_CYCLES)
-
-            # both traces less their own modulator error, because the two
-            # modulators start in different states
-            period = 1 / setting.target
-            settle_free = measure.without_modulator(errors, result["modulator"], period)
-            length = min(model_errors.size, accumulated.size)
-            model_free = measure.without_modulator(model_errors[:length], accumulated[:length],
-                                                   period)
-            step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
-            agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)
             log("agreement of the model with the settling run: %.1f %% of a %.3f ns step "
                 "(%.1f %% with the dither left in)" % (agreement, step * 1e9, raw_agreement))
             figures += [("agreement_step_ns", "%.4f", step * 1e9),
-                        ("agreement_cycles", "%d", min(errors.size, length)),
+                        ("agreement_model_step_ns", "%.4f", model_step * 1e9),
+                        ("agreement_cycles", "%d", min(errors.size, model_free.size)),
                         ("agreement_pct", "%.2f", agreement),
                         ("agreement_dither_pct", "%.2f", raw_agreement),
                         ("modulator_gap_cycles", "%.4f", result["modulator_gap"]),

@@ -270,6 +270,102 @@ def test_model_band_out_of_reach_fails(monkeypatch, tmp_path):
         loop.model_band(setting, values)
 
 
+# band placed from the model's table and checked on the deck
+def fake_oscillator(monkeypatch, values, offset, slope=1.0):
+    runs = []
+
+    def oscillator(setting, cases, tag, stop=None, start=None):
+        runs.append(list(cases))
+        grid = np.asarray(values["vgrid"])
+        freqs = []
+        for band, vctrl in cases:
+            row = np.asarray(values["band"][band])
+            middle = np.interp(0.9, grid, row)
+            freqs.append(middle + slope * (np.interp(vctrl, grid, row) - middle) + offset)
+        return freqs, 0.9, 10.0
+
+    monkeypatch.setattr(loop, "measure_oscillator", oscillator)
+    return runs
+
+
+def test_place_band_moves_the_table_onto_one_run(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    band, model_vctrl = loop.model_band(setting, values)
+    runs = fake_oscillator(monkeypatch, values, -0.25e6)
+    preset = loop.place_band(setting, values, 0.005, False)
+    assert preset["band"] == band
+    assert len(runs) == 1 and runs[0] == [(band, model_vctrl)]
+    assert preset["vctrl"] == pytest.approx(model_vctrl + 0.25e6 / 36e6, abs=1e-4)
+    assert preset["kvco"] == pytest.approx(36e6, rel=1e-3)
+
+
+def test_place_band_checks_a_distant_lock_voltage_again(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    band, model_vctrl = loop.model_band(setting, values)
+    # the deck's curve is steeper than the table's, so one shift misses
+    runs = fake_oscillator(monkeypatch, values, -1.5e6, slope=1.2)
+    preset = loop.place_band(setting, values, 0.005, False)
+    assert preset["band"] == band and len(runs) == 2
+    freq = fake_frequency(values, band, preset["vctrl"], -1.5e6, 1.2)
+    assert freq == pytest.approx(setting.target, abs=0.2e6)
+
+
+def fake_frequency(values, band, vctrl, offset, slope):
+    grid = np.asarray(values["vgrid"])
+    row = np.asarray(values["band"][band])
+    middle = np.interp(0.9, grid, row)
+    return middle + slope * (np.interp(vctrl, grid, row) - middle) + offset
+
+
+def test_place_band_steps_towards_vmid(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    band, _ = loop.model_band(setting, values)
+    # 6 MHz slow puts the lock voltage 0.17 V above vmid, beyond half a step
+    runs = fake_oscillator(monkeypatch, values, -6e6)
+    preset = loop.place_band(setting, values, 0.005, False)
+    assert preset["band"] == band - 1
+    assert [case[0][0] for case in runs][:2] == [band, band - 1]
+    assert abs(preset["vctrl"] - 0.9) < preset["half_step"]
+
+
+def test_place_band_refuses_a_falling_curve(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    values = model_table()
+    fake_oscillator(monkeypatch, values, 0.0, slope=-1.0)
+    with pytest.raises(loop.BenchError):
+        loop.place_band(setting, values, 0.005, False)
+
+
+# model aimed at the settling run's step
+def test_model_response_is_aimed_at_the_step(monkeypatch, tmp_path):
+    from pllsim import modelsim
+    setting = setting_for(monkeypatch, tmp_path)
+    period = 1 / setting.target
+    ratios = np.array([25, 23, 25, 24, 25] * 40, dtype=float)
+    accumulated = np.cumsum(ratios - setting.ratio)
+    lock = 0.3e-9
+    calls = []
+
+    def run(binary, params, scenario, folder, step_s=0.0, cycles=200, **options):
+        calls.append(step_s)
+        # the first edge lands at the time error asked, dither included
+        free = lock + (step_s - accumulated[0] * period - lock) * np.exp(-np.arange(200) / 25)
+        return {"time_error_s": (free + accumulated * period)[:cycles],
+                "ratio": ratios[:cycles], "nominal_ratio": setting.ratio}
+
+    monkeypatch.setattr(modelsim, "run", run)
+    preset = {"band": 15, "vctrl": 0.9}
+    errors, free, seen = loop.model_response(setting, "binary", "params", preset, -1.1e-9,
+                                             0.2e-9, 200)
+    assert len(calls) == 2
+    assert seen == pytest.approx(-1.1e-9, abs=1e-12)
+    assert free[0] - np.mean(free[-8:]) == pytest.approx(-1.1e-9, abs=1e-12)
+    assert errors[0] == pytest.approx(calls[-1])
+
+
 # pump node against its compliance
 @pytest.mark.parametrize("spans", [[(1.35, 0.9), (1.1, 0.6)], [(1.1, 0.6), (1.35, 0.9)]])
 def test_compliance_takes_the_worst_of_both_runs(spans):

@@ -202,3 +202,67 @@ def test_agreement_ignores_settled_offsets():
 def test_agreement_garbled_input_fails(model, step):
     with pytest.raises(measure.MeasureError):
         measure.step_agreement(step_trace(1.0), model, step)
+
+
+# modulator error taken out of the time errors
+def dithered(ratios, nominal=24.4, period=0.41e-9, response=None):
+    accumulated = np.cumsum(np.asarray(ratios, dtype=float) - nominal)
+    loop = np.zeros(len(ratios)) if response is None else np.asarray(response)
+    return loop + accumulated * period, accumulated
+
+
+def test_accumulated_error_known_answer():
+    accumulated = measure.accumulated_error([25, 24, 24, 25, 24], 24.4)
+    assert accumulated == pytest.approx([0.6, 0.2, -0.2, 0.4, 0.0])
+
+
+def test_accumulated_error_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.accumulated_error([], 24.4)
+    with pytest.raises(measure.MeasureError):
+        measure.accumulated_error([25, np.nan], 24.4)
+    with pytest.raises(measure.MeasureError):
+        measure.accumulated_error([25, 24], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.accumulated_error([25, 240], 24.4)
+
+
+def test_without_modulator_leaves_the_loop_response():
+    ratios = [25, 23, 25, 24, 25] * 24
+    response = 1e-9 * np.exp(-np.arange(120) / 20.0)
+    errors, accumulated = dithered(ratios, response=response)
+    assert np.ptp(errors - response) > 0.5e-9
+    left = measure.without_modulator(errors, accumulated, 0.41e-9)
+    assert left == pytest.approx(response, abs=1e-15)
+
+
+def test_without_modulator_sign_and_period():
+    errors, accumulated = dithered([25, 24, 24, 25, 24])
+    # adding the error back, or with twice the period, leaves the dither in
+    assert np.ptp(measure.without_modulator(errors, -accumulated, 0.41e-9)) > 0.3e-9
+    assert np.ptp(measure.without_modulator(errors, accumulated, 0.82e-9)) > 0.15e-9
+
+
+def test_without_modulator_agreement_of_unequal_dither_both_orders():
+    response = -1e-9 * np.exp(-np.arange(120) / 20.0)
+    first, first_acc = dithered([25, 23, 25, 24, 25] * 24, response=response)
+    second, second_acc = dithered([24, 25, 25, 23, 25] * 24, response=0.8 * response)
+    step = response[0] - np.mean(response[-8:])
+    clean = [measure.without_modulator(first, first_acc, 0.41e-9),
+             measure.without_modulator(second, second_acc, 0.41e-9)]
+    forward = measure.step_agreement(clean[0], clean[1], step)
+    backward = measure.step_agreement(clean[1], clean[0], step)
+    assert forward == pytest.approx(backward)
+    # a fifth of the step apart at the start, less the 8-cycle mean's smoothing
+    assert 15 < forward < 20
+
+
+@pytest.mark.parametrize("accumulated", [[0.1, 0.2], [0.1, np.nan, 0.3], [0.0, 40.0, 0.0]])
+def test_without_modulator_garbled_input_fails(accumulated):
+    with pytest.raises(measure.MeasureError):
+        measure.without_modulator([1e-9, 2e-9, 3e-9], accumulated, 0.41e-9)
+
+
+def test_without_modulator_needs_a_period():
+    with pytest.raises(measure.MeasureError):
+        measure.without_modulator([1e-9], [0.2], 0.0)
