@@ -339,6 +339,45 @@ def test_place_band_refuses_a_falling_curve(monkeypatch, tmp_path):
         loop.place_band(setting, values, 0.005, False)
 
 
+# modulator error of the settling run
+def settle_case(setting, sign=1.0, step=5e-12):
+    errors = np.cumsum(np.array([25, 23, 25, 24, 25] * 6) - setting.ratio)
+    errors -= errors.mean()
+    div_edges = 50e-9 + np.arange(errors.size) / loop.FREF + errors / setting.target
+    t = np.arange(0, div_edges[-1] + 5e-9, step)
+    ref = square(t, 10e-9, 49.8e-9)
+    div = np.zeros_like(t)
+    err = np.zeros_like(t)
+    for edge in div_edges:
+        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    # err carries the error of the next edge from each edge on
+    for k in reversed(range(errors.size)):
+        err[t < div_edges[k]] = sign * errors[k]
+    table = {"v(ref)": ref, "v(divout)": div, "v(err)": err, "v(cyc)": np.zeros_like(t)}
+    return t, table, errors
+
+
+def test_modulator_errors_read_the_code_of_each_edge(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    t, table, expected = settle_case(setting)
+    errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], 0.9,
+                                 start=loop.loop_close(setting))
+    coded, gap = loop.modulator_errors(setting, t, table, errors)
+    assert coded == pytest.approx(expected)
+    assert gap < 0.02
+    free = measure.without_modulator(errors, coded, 1 / setting.target)
+    assert np.ptp(free) < 10e-12
+
+
+def test_modulator_errors_see_a_swapped_code(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    t, table, expected = settle_case(setting, sign=-1.0)
+    errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], 0.9,
+                                 start=loop.loop_close(setting))
+    _, gap = loop.modulator_errors(setting, t, table, errors)
+    assert gap > 1.0
+
+
 # model aimed at the settling run's step
 def test_model_response_is_aimed_at_the_step(monkeypatch, tmp_path):
     from pllsim import modelsim
