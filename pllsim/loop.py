@@ -471,8 +471,9 @@ def modulator_errors(setting, t, table, errors):
 
     The logic updates err together with divout, so it is read 0.2 ns ahead of
     the edge. The same error follows from the edge time and the oscillator
-    phase, and the largest gap between the two (less its mean) is returned as
-    a check of the pairing.
+    phase, and the largest gap between the two (less its mean) is returned.
+    The edges land on the run's time steps, which leaves about 0.15 cycles,
+    and half a cycle means that the code and the edges have parted.
     """
     ref_edges = measure.rising_crossings(t, table["v(ref)"], setting.vdd / 2)
     ref_edges = ref_edges[ref_edges >= loop_close(setting)][:errors.size]
@@ -483,8 +484,11 @@ def modulator_errors(setting, t, table, errors):
     since = div_edges - RELEASE
     phased = (setting.target * (since - np.round(since * FREF) / FREF)
               + np.interp(div_edges, t, table["v(cyc)"]))
-    gap = (coded - phased) - np.mean(coded - phased)
-    return coded, float(np.max(np.abs(gap)))
+    gap = float(np.max(np.abs((coded - phased) - np.mean(coded - phased))))
+    if gap > 0.5:
+        raise BenchError("the settling run's modulator code and divider edges differ by "
+                         "%.2f cycles" % gap)
+    return coded, gap
 
 
 def settling_figures(setting, t, table, freq, first, second):

@@ -374,8 +374,8 @@ def test_modulator_errors_see_a_swapped_code(monkeypatch, tmp_path):
     t, table, expected = settle_case(setting, sign=-1.0)
     errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], 0.9,
                                  start=loop.loop_close(setting))
-    _, gap = loop.modulator_errors(setting, t, table, errors)
-    assert gap > 1.0
+    with pytest.raises(loop.BenchError):
+        loop.modulator_errors(setting, t, table, errors)
 
 
 # model aimed at the settling run's step
