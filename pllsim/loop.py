@@ -31,6 +31,7 @@ OSC_START = 45e-9              # amplitude and frequency settle for about 40 ns
 OSC_STOP = 60e-9
 GAP_START = 35e-9              # whole deck's oscillator settled, vctrl still held
 AVERAGE_CYCLES = 8
+CHECK_SPAN = 0.015             # lock voltage within this of the checked point
 
 
 class BenchError(RuntimeError):
@@ -251,6 +252,63 @@ def find_band(setting, start, vmid, spacing, rising):
             "seconds": seconds}
 
 
+def table_fit(grid, row, vctrl):
+    """Quadratic through the three table points nearest vctrl."""
+    nearest = np.sort(np.argsort(np.abs(grid - vctrl))[:3])
+    return np.polyfit(grid[nearest], row[nearest], 2)
+
+
+def place_band(setting, values, spacing, rising):
+    """Band and f(vctrl) from the model's tuning table, checked on the whole deck.
+
+    The table's curve is moved onto one oscillator run at its lock voltage.
+    A lock voltage further than half a band step from vmid moves the band
+    once towards vmid, and one that lies more than CHECK_SPAN from the
+    checked point is checked again, three runs at most.
+    """
+    grid = np.asarray(values["vgrid"], dtype=float)
+    table = np.asarray(values["band"], dtype=float)
+    vmid = values["vmid"]
+    band, vctrl = model_band(setting, values)
+    start = band
+    seconds = 0.0
+    tried = []
+    moved = False
+    for attempt in range(3):
+        fit = table_fit(grid, table[band], vctrl)
+        freqs, _, more = measure_oscillator(setting, [(band, vctrl)],
+                                            "osc_check_%d_%02d" % (attempt, band))
+        seconds += more
+        tried.append(band)
+        fit[2] += freqs[0] - np.polyval(fit, vctrl)
+        points = np.array([vctrl - 0.15, vctrl, vctrl + 0.15])
+        solved = solve_fit(fit, setting.target, points)
+        if solved is None:
+            raise BenchError("band %d does not tune upward through the window" % band)
+        kvco = np.polyval(np.polyder(fit), solved)
+        half_step = 0.5 * spacing * setting.target / kvco
+        if abs(solved - vmid) > half_step and not moved:
+            # a lock voltage above vmid asks for a faster band
+            step = 1 if (solved > vmid) == rising else -1
+            if 0 <= band + step < BANDS:
+                moved = True
+                shift = freqs[0] - np.interp(vctrl, grid, table[band])
+                band += step
+                vctrl = float(np.interp(setting.target - shift, table[band], grid))
+                continue
+        if abs(solved - vctrl) <= CHECK_SPAN:
+            break
+        vctrl = solved
+    else:
+        raise BenchError("the oscillator on band %d does not follow the model's table: its "
+                         "lock voltage still moved at the third check" % band)
+    vctrl = solved
+    if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
+        raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
+            "tried": tried, "half_step": half_step, "start": start, "seconds": seconds}
+
+
 def band_guess(setting):
     """First band, vmid, band spacing and direction from bands 0 and 31 (stand-ins)."""
     middle = setting.vdd / 2
@@ -385,7 +443,7 @@ def settle_run(setting, preset, cvar):
     seconds = run_deck(setting, "settle", values,
                        {"settle_step": SETTLE_STEP, "settle_stop": setting.stop}, [model])
     table = spice.read_table(path, ["time", "v(cyc)", "v(vctrl)", "v(cpout)", "v(divout)",
-                                    "v(ref)", "i(vdda)"])
+                                    "v(ref)", "i(vdda)", "v(err)"])
     t = table["time"]
     stop = t[-1]
     if stop < setting.stop * 0.999:
@@ -400,10 +458,37 @@ def settle_run(setting, preset, cvar):
                               mean_freq(stop - window, stop - window / 2),
                               mean_freq(stop - window / 2, stop))
     result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
-    result["time_errors"] = measure.time_errors(t, table["v(ref)"], table["v(divout)"],
-                                                setting.vdd / 2, start=loop_close(setting))
+    errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], setting.vdd / 2,
+                                 start=loop_close(setting))
+    result["time_errors"] = errors
+    result["modulator"], result["modulator_gap"] = modulator_errors(setting, t, table, errors)
     result["table"] = table
     return result, seconds
+
+
+def modulator_errors(setting, t, table, errors):
+    """Modulator error (cycles) that set each divider edge paired in errors.
+
+    The logic updates err together with divout, so it is read 0.2 ns ahead of
+    the edge. The same error follows from the edge time and the oscillator
+    phase, and the largest gap between the two (less its mean) is returned.
+    The edges land on the run's time steps, which leaves about 0.15 cycles,
+    and half a cycle means that the code and the edges have parted.
+    """
+    ref_edges = measure.rising_crossings(t, table["v(ref)"], setting.vdd / 2)
+    ref_edges = ref_edges[ref_edges >= loop_close(setting)][:errors.size]
+    if ref_edges.size != errors.size:
+        raise BenchError("the settling run's reference edges do not pair with its time errors")
+    div_edges = ref_edges + errors
+    coded = np.interp(div_edges - 0.2e-9, t, table["v(err)"])
+    since = div_edges - RELEASE
+    phased = (setting.target * (since - np.round(since * FREF) / FREF)
+              + np.interp(div_edges, t, table["v(cyc)"]))
+    gap = float(np.max(np.abs((coded - phased) - np.mean(coded - phased))))
+    if gap > 0.5:
+        raise BenchError("the settling run's modulator code and divider edges differ by "
+                         "%.2f cycles" % gap)
+    return coded, gap
 
 
 def settling_figures(setting, t, table, freq, first, second):
@@ -538,7 +623,7 @@ def dac_match(rows, lag=0):
 
 
 def ten_cycles(setting, preset, lock_delay):
-    cycles = 11
+    cycles = 8
     setting.stop = RELEASE + cycles / FREF + 2e-9
     # first divider edge about one ratio of VCO periods after release, with a
     # prescaler phase that moves it by up to 0.8 ns; aim it 1.2 ns behind the
@@ -620,18 +705,47 @@ def model_band(setting, values):
     return best
 
 
-def model_phase_step(setting, params, band, vctrl0, step, cycles):
-    """Time errors of the model after the same phase step, and the wall seconds."""
+def model_build(setting):
     from . import modelsim
-    began = time.monotonic()
     try:
-        binary = modelsim.build(setting.run_path("model_build"))
-        result = modelsim.run(binary, params, "phase_step", setting.run_path("model_phase_step"),
-                              channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
-                              cycles=cycles)
+        return modelsim.build(setting.run_path("model_build"))
     except modelsim.ModelError as error:
         raise BenchError("model: %s" % error)
-    return np.asarray(result["time_error_s"], dtype=float), time.monotonic() - began
+
+
+def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
+    """Time errors of the model after a phase step, and its modulator error (cycles)."""
+    from . import modelsim
+    try:
+        result = modelsim.run(binary, params, "phase_step", setting.run_path(tag),
+                              channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
+                              cycles=cycles)
+        errors = np.asarray(result["time_error_s"], dtype=float)
+        accumulated = measure.accumulated_error(result["ratio"], result["nominal_ratio"])
+    except (modelsim.ModelError, measure.MeasureError) as error:
+        raise BenchError("model: %s" % error)
+    return errors, accumulated
+
+
+def model_response(setting, binary, params, preset, target, first_error, cycles):
+    """The model's phase-step run, aimed so that its loop sees the step target.
+
+    The model places its first divider edge at the time error asked, dither
+    included, and settles to its own lock delay. A first run measures both,
+    and a second is aimed so that the step of the loop's response (less the
+    modulator's error, from its settled value) equals target.
+    """
+    period = 1 / setting.target
+    step = first_error
+    for attempt in range(2):
+        errors, accumulated = model_phase_step(setting, binary, params, preset["band"],
+                                               preset["vctrl"], step, cycles,
+                                               "model_phase_step_%d" % attempt)
+        length = min(errors.size, accumulated.size)
+        free = measure.without_modulator(errors[:length], accumulated[:length], period)
+        seen = free[0] - np.mean(free[-AVERAGE_CYCLES:])
+        step += target - seen
+    return errors, free, seen
 
 
 # -----------------------------------------------------------------------------
@@ -692,7 +806,7 @@ def main(argv=None):
                         help="run every block as its behavioural stand-in (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
-    parser.add_argument("--stop-us", type=float, default=4.5)
+    parser.add_argument("--stop-us", type=float, default=5.0)
     parser.add_argument("--step-ns", type=float, default=-1.0,
                         help="divider phase against lock at the start of the settling run")
     parser.add_argument("--plot", default="")
@@ -708,14 +822,14 @@ def main(argv=None):
         if setting.behav:
             measure_seconds = 0.0
             start, vmid, spacing, rising = band_guess(setting)
+            preset = find_band(setting, start, vmid, spacing, rising)
         else:
             params, values, measure_seconds = model_parameters(setting)
             start, _ = model_band(setting, values)
             centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
             low, high = max(start - 1, 0), min(start + 1, BANDS - 1)
             spacing = abs(centre[high] - centre[low]) / (high - low) / centre[start]
-            vmid, rising = values["vmid"], centre[-1] > centre[0]
-        preset = find_band(setting, start, vmid, spacing, rising)
+            preset = place_band(setting, values, spacing, centre[-1] > centre[0])
         log("band %d of %s, vctrl preset %.3f V against vmid %.3f V, Kvco %.1f MHz/V (%.0f s)"
             % (preset["band"], preset["tried"], preset["vctrl"], preset["vmid"],
                preset["kvco"] / 1e6, preset["seconds"]))
@@ -766,16 +880,30 @@ def main(argv=None):
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
-            step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
-            model_errors, model_seconds = model_phase_step(setting, params, preset["band"],
-                                                           preset["vctrl"], errors[0],
-                                                           errors.size)
-            agreement = measure.step_agreement(errors, model_errors, step, AVERAGE_CYCLES)
-            log("agreement of the model with the settling run: %.1f %% of a %.3f ns step"
-                % (agreement, step * 1e9))
+            # Both traces are taken less their own modulator error, because
+            # the two modulators start in different states.
+            began_model = time.monotonic()
+            period = 1 / setting.target
+            settle_free = measure.without_modulator(errors, result["modulator"], period)
+            step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
+            binary = model_build(setting)
+            model_errors, model_free, model_step = model_response(
+                setting, binary, params, preset, step, errors[0], errors.size)
+            model_seconds = time.monotonic() - began_model
+            agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)
+
+            # with the dither left in, for comparison
+            raw_step = errors[0] - np.mean(errors[-AVERAGE_CYCLES:])
+            raw_agreement = measure.step_agreement(errors, model_errors, raw_step,
+                                                   AVERAGE_CYCLES)
+            log("agreement of the model with the settling run: %.1f %% of a %.3f ns step "
+                "(%.1f %% with the dither left in)" % (agreement, step * 1e9, raw_agreement))
             figures += [("agreement_step_ns", "%.4f", step * 1e9),
-                        ("agreement_cycles", "%d", min(errors.size, model_errors.size)),
+                        ("agreement_model_step_ns", "%.4f", model_step * 1e9),
+                        ("agreement_cycles", "%d", min(errors.size, model_free.size)),
                         ("agreement_pct", "%.2f", agreement),
+                        ("agreement_dither_pct", "%.2f", raw_agreement),
+                        ("modulator_gap_cycles", "%.4f", result["modulator_gap"]),
                         ("model_s", "%.0f", measure_seconds + model_seconds)]
 
             # whole transistor run from lock
