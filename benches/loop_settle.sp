@@ -67,7 +67,13 @@ bsaw    raw_a   0       v = vdd / 2 + 0.1 * (ratio * (fref * (time - release)
 
 .model to_logic adc_bridge (in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model from_logic dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=80p t_fall=80p)
-alogic_in  [lrel raw_a] [d_start d_raw]                      to_logic
+* The bridge reads a sharpened copy of the saw through 5 ps of RC. Its fast edge
+* makes the time step close in on every crossing, where the bare saw left each
+* divider edge on the 100 ps step (about 26 ps rms of edge jitter).
+bsharp  sharp   0       v = vdd / 2 * (1 + tanh((v(raw_a) - vdd / 2) / 0.002))
+rsharp  sharp   edge    1k
+csharp  edge    0       5f
+alogic_in  [lrel edge] [d_start d_raw]                       to_logic
 alogic     [d_start d_raw] [d_e13 d_e12 d_e11 d_e10 d_e9 d_e8 d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0
 + d_lq8 d_lq7 d_lq6 d_lq5 d_lq4 d_lq3 d_lq2 d_lq1 d_lq0 d_win d_divout]  logic_cosim
 alogic_out [d_e13 d_e12 d_e11 d_e10 d_e9 d_e8 d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0
