@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst   aubade-tank PLL datasheet, first transistor loop
+.. datasheet.rst   aubade-tank PLL datasheet
 .. ----------------------------------------------------------------------------
 
 ==========================================================
@@ -12,11 +12,11 @@ aubade-tank: 2.4 GHz ISM fractional-N PLL on SKY130
 aubade-tank is the local oscillator of a duty-cycled 2.45 GHz transceiver. It
 synthesises 2.402 to 2.480 GHz in 2 MHz channels from a 100 MHz reference with a
 ratio of 24.02 to 24.80, at 1.8 V ±5 % from -40 to 85 °C. A tri-state PFD with a
-reset delay drives a current-steering charge pump of 400 uA into a passive
+reset delay drives a current-steering charge pump of 1.0 mA into a passive
 third-order filter. The divider is a CML divide-by-2/3 prescaler followed by a
 TSPC pulse-swallow counter, and a third-order MASH 1-1-1 modulator moves the
 ratio by -3 to +4. A DAC injects the negative of the modulator's accumulated
-error into the pump output for a window of four prescaler periods.
+error into the pump node for one prescaler period after each divider edge.
 
 The oscillator is a capacitively coupled NMOS cross-coupled pair on a 9:2
 transformer. Its distributed-bias varactor and 5-bit MIM bank sit on the
@@ -24,9 +24,13 @@ secondary, which swings at 2/9 of the primary, so tail and supply changes barely
 move the varactor's mean capacitance (transformer-VCO reference, section 2; the
 distributed bias follows the linear-tuning reference, section II).
 
-This edition of the datasheet covers the first transistor loop at the typical
-corner. Every figure names the run that made it, and every figure comes from
-schematic netlists (no block is drawn yet).
+The control logic pll_ctrl holds the registers, the start-up sequencer, the band
+search, the modulator, the lock detector and the standby controller. A
+real-number model of the analog blocks, fitted at each corner from transistor
+benches, closes the loop around the real logic under Verilator.
+
+Every figure in this edition names the run that made it. All come from
+schematic netlists (no block is drawn yet) or from the model fitted to them.
 
 2. Blocks
 =========
@@ -57,7 +61,8 @@ and their device counts are listed in the following table.
      - 0
    * - vco_tune
      - s1 s2 sct vctrl b0 b1 b2 b3 b4 vdd vss
-     - Seven-slice distributed-bias cap_var_lvt and 5-bit MIM bank on the secondary
+     - Eight-slice distributed-bias cap_var_lvt, gates on 1.5 kohm from a 1.1 mA
+       ladder, and a 5-bit MIM bank on the secondary
      - 5
    * - div23
      - vdd vss inp inn mc outp outn ib en
@@ -69,32 +74,137 @@ and their device counts are listed in the following table.
      - 12
    * - counter
      - vdd vss clk n0 n1 n2 n3 n4 mc divout win en
-     - TSPC pulse-swallow counter, ratio loaded at terminal count, 4-period window
-     - 180
+     - TSPC pulse-swallow counter, ratio loaded at terminal count, window of one
+       prescaler period, swallowed cycle in the last prescaler period
+     - 162
    * - pfd
      - vdd vss ref div up upb dn dnb en
      - Tri-state PFD with dynamic flip-flops and a sized reset delay
      - 42
    * - cp
      - vdd vss up upb dn dnb out ib en
-     - Current-steering pump of 400 uA with a held dump node and a 12 % sink offset
+     - Current-steering pump of 1.0 mA with a held dump node and a 12 % sink offset
      - 27
    * - qdac
      - vdd vss q0 ... q8 win out ib en
-     - Offset-binary cancellation DAC, LSB Icp/512, unit current from the pump's bias
-     - 42
+     - Offset-binary cancellation DAC, LSB Icp/128 for 2 VCO periods, unit current
+       from the pump's bias, code latched while win is high
+     - 136
    * - lpf
      - vdd vss in vctrl park vmid
-     - Passive third order: R1 11 kohm, C1 60 pF, C2 2.2 pF, R3 1 kohm, C3 0.2 pF
-     - 8
+     - Passive third order: R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm,
+       C3 0.2 pF, park switches and a park divider
+     - 10
 
-The modulator ``rtl/mash111.sv`` holds three 24-bit accumulators clocked on the
-falling edge of divout. Each step presents the next ratio ndiv (loaded by the
-counter at the following terminal count) and qerr, which is round(64 E) for the
-error E accumulated before that step, in VCO periods. The DAC uses qerr during the
-window after the next terminal count, which is exactly the error of that edge.
+The modulator steps on the falling edge of divout. The ratio it presents is
+loaded at the next terminal count, and the code qerr it presents is round(64 e)
+for the error e of that next divider edge, in VCO periods. The DAC latches the
+code as the window opens at that edge, so each window sinks e·Icp·T_vco.
 
-3. Operating corners
+3. Control logic
+================
+
+pll_ctrl (``rtl/``) runs on the 100 MHz reference and on divout. Its ports are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - Reference clock, 100 MHz
+   * - rst_n
+     - in
+     - Reset, active low, released in each clock domain by its own synchroniser
+   * - clk_div
+     - in
+     - Divider output; the modulator steps on its falling edge
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - Register bus, written on the rising clk_ref edge
+   * - reg_rdata[7:0]
+     - out
+     - Read data, combinational from reg_addr
+   * - band[4:0]
+     - out
+     - Bank code; band 0 is the highest frequency
+   * - ndiv[4:0], qerr[8:0]
+     - out
+     - Ratio for the counter and accumulated error for the DAC
+   * - vco_en, div_en, cp_en, park
+     - out
+     - Oscillator, divider and pump enables, filter parked at vmid
+   * - lock
+     - out
+     - Lock detected
+
+The registers are listed in the following table. nint and frac are written into
+shadow registers and applied together by a write to commit, which enters the
+divider's clock domain through a request and acknowledge handshake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 70
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - ctrl
+     - rw
+     - [0] run, [1] standby request, [2] band override enable
+   * - 1
+     - nint
+     - rw
+     - [4:0] integer ratio, reset value 24
+   * - 2 to 4
+     - frac0 to frac2
+     - rw
+     - frac[23:0], low byte first
+   * - 5
+     - commit
+     - w
+     - Any write applies nint and frac and sets the search-needed flag
+   * - 6
+     - band_ovr
+     - rw
+     - [4:0] band used while the override is enabled
+   * - 7
+     - search
+     - rw
+     - [3:0] decision window in units of 50 cycles, [7:4] final window in units of
+       200 cycles; reset value 0x64 (200 and 1200 cycles)
+   * - 8
+     - status
+     - r
+     - [0] lock, [1] lost, [2] search_fail, [3] busy, [4] searching, [5] standby,
+       [6] search needed
+   * - 9
+     - band
+     - r
+     - [4:0] band in use
+
+Channel k is nint 24 and frac = round((k+1)/50 · 2^24). Setting run starts the
+sequence: bias wait, park, oscillator and divider on, band search, park
+released, divider and pump released on one reference edge, and lock awaited.
+The band search is a successive approximation against the reference with the
+filter parked and the modulator running. The divider is released on a reference
+edge before every decision, and a final comparison over 1200 cycles chooses
+between the two bands around the channel, stepping on when both lie on one
+side. A channel that no band reaches ends with search_fail set, the pump off and
+the filter parked. Lock is declared after four 256-cycle windows within one
+count of 256, and lost (sticky) on a difference of two or on repeated ones of
+one sign. Standby turns the pump, divider and oscillator off with the filter
+held and the band and modulator kept. Wake starts the oscillator and releases the
+divider and pump 32 cycles later. A commit made during a search or in standby
+leaves the search-needed flag set, so the next start searches again.
+
+4. Operating corners
 ====================
 
 The corners of the specification are listed in the following table.
@@ -123,14 +233,153 @@ The corners of the specification are listed in the following table.
      - -40 °C
      - low
 
-4. Loop at the three corners
-============================
+5. Block figures
+================
 
-The loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) measured the
-figures in the following table on schematic netlists. Its settling run uses the
-oscillator and dividers fitted at the corner, and its transistor run is the whole
-transistor deck over eleven reference cycles. The README (section 2.1) describes
-both runs.
+The block benches (``signoff sim signoff/pll.toml BENCH --corner CORNER``) gave
+the figures in the following table on schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (bench)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Bank lowest and highest frequency (vco_bank)
+     - 2.244, 2.654 GHz
+     - 2.137, 2.524 GHz
+     - 2.364, 2.794 GHz
+   * - Adjacent band overlap (vco_bank)
+     - 205 %
+     - 122 %
+     - 289 %
+   * - Kvco over every band and the window (vco_bank)
+     - 31.9 to 49.0 MHz/V
+     - 24.9 to 40.5 MHz/V
+     - 36.0 to 55.6 MHz/V
+   * - Share of a vctrl step reached at 30 ns (vco_step)
+     - 98.2 %
+     - 97.8 %
+     - 97.7 %
+   * - Varactor load on vctrl (vco_cvar)
+     - 6.6 to 15.6 pF
+     -
+     -
+   * - Upper over wanted Z11 peak, bands 0 and 31 (vco_z11)
+     - 0.109, 0.223
+     -
+     -
+   * - Start-up at the lowest tail, bands 0 and 31, at 200 ns (vco_start)
+     -
+     - 2.486, 2.136 GHz
+     -
+   * - Window at the DAC for ratios 21 to 28 (counter_ratio)
+     - 2 VCO periods
+     - 2 VCO periods
+     - 2 VCO periods
+   * - Latest mc against 0.6 ns (counter_ratio)
+     - 0.289 ns
+     - 0.377 ns
+     - 0.229 ns
+   * - DAC charge per LSB over Icp·T_vco/64 (qdac_gain)
+     - 1.010
+     - 0.990
+     - 0.978
+   * - DAC power (qdac_gain)
+     - 9.33 mW
+     - 7.26 mW
+     - 12.05 mW
+   * - Pump up and down at 0.9 V (cp_current, ideal 40 uA reference)
+     - 995, 991 uA
+     - 994, 998 uA
+     - 991, 985 uA
+   * - Pump mismatch over 0.4 V to vdd - 0.4 V (cp_current)
+     - 1.98 %
+     - 2.90 %
+     - 2.62 %
+   * - Pump off-state leakage (cp_current)
+     - 0.011 nA
+     - 0.084 nA
+     - 0.009 nA
+   * - Pump node rise in the offset pulse (pfd_cp_gain)
+     - 116 mV
+     - 112 mV
+     - 118 mV
+   * - Icp·R1 from the real reference (bias_currents)
+     - 3.97 V
+     - 3.76 V
+     - 4.19 V
+
+Band 31 at ss_hot starts at 2.136 GHz, below the 2.2 GHz floor of the start-up
+check, because the bank's bottom sits there at that corner; the channels use
+bands 5 to 26.
+
+6. Loop figures
+===============
+
+6.1 Model
+---------
+
+The model bench (``signoff sim signoff/pll.toml model --corner CORNER --samples 0``)
+measures the blocks at the corner, fits the model and runs it. It gave the
+figures in the following table (model, fitted to schematic netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Bandwidth over the ends and centre of every band's window
+     - 0.804 to 1.043 MHz
+     - 0.634 to 0.877 MHz
+     - 0.918 to 1.201 MHz
+   * - Phase margin over the same points
+     - 57.5 to 64.6°
+     - 59.5 to 68.0°
+     - 55.8 to 62.2°
+   * - Relock after 1 ms of standby, channels 0, 19, 39
+     - 1.38, 3.30, 1.29 us
+     - 4.14, 2.69, 1.92 us
+     - 2.07, 2.54, 1.97 us
+   * - Cold lock with band search, channels 0, 19, 39
+     - 45.9, 46.9, 45.4 us
+     - 44.9, 43.0, 45.3 us
+     - 45.3, 44.8, 43.5 us
+   * - Locked ten-cycle floor with and without the DAC, channel 19
+     - 1.17, 13.9 ppm
+     - 1.49, 11.1 ppm
+     - 1.65, 15.6 ppm
+   * - Pump up and down (measured for the model)
+     - 993, 989 uA
+     - 811, 804 uA
+     - 1238, 1244 uA
+   * - Wall time of the run
+     - 260 s
+     - 246 s
+     - 259 s
+
+6.2 Control logic
+-----------------
+
+The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
+around the model with the tt parameters of tests/cases/model_tt.params. Its 15
+cases passed (failures 0), and the Icarus reset test found no unknown output
+(reset_unknowns 0) in 93 s.
+
+6.3 Transistor loop
+-------------------
+
+The loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) gave the
+figures in the following table on schematic netlists, in a clean-clone run of
+``.ci/run`` on this tree. Its settling run uses the oscillator and dividers
+fitted at the corner, and its transistor run is the whole transistor deck over
+eight reference cycles. The README (section 2.1) describes both runs and the
+agreement.
 
 .. list-table::
    :header-rows: 1
@@ -140,59 +389,69 @@ both runs.
      - tt
      - ss_hot
      - ff_cold
-   * - Band found for 2.440 GHz (oscillator runs)
+   * - Band placed nearest vmid (model table, oscillator runs)
      - 15
-     - 6
-     - 27
-   * - vctrl at lock (settling run)
-     - 0.962 V
-     - 1.146 V
-     - 1.171 V
+     - 5
+     - 26
+   * - vctrl at lock and its distance from vmid (settling run)
+     - 1.028 V, +0.130 V
+     - 0.843 V, -0.011 V
+     - 1.014 V, +0.071 V
    * - Kvco at lock (oscillator runs)
-     - 37.4 MHz/V
-     - 35.9 MHz/V
-     - 38.9 MHz/V
-   * - Varactor load on vctrl (AC run)
-     - 7.52 pF
-     - 4.38 pF
-     - 7.82 pF
-   * - Pump current up and down (operating points)
-     - 400.8, 399.4 uA
-     - 326.6, 324.7 uA
-     - 499.4, 502.9 uA
-   * - Unity-gain frequency and phase margin (AC run)
-     - 0.835 MHz, 46.7°
-     - 0.819 MHz, 53.2°
-     - 0.923 MHz, 45.6°
-   * - Divider lag at lock (settling run)
-     - 1.20 ns
-     - 1.33 ns
-     - 1.28 ns
+     - 40.1 MHz/V
+     - 38.5 MHz/V
+     - 40.7 MHz/V
+   * - Fitted against whole-deck frequency at the preset (transistor run)
+     - -5.1 ppm
+     - -9.9 ppm
+     - -17.9 ppm
+   * - Unity gain and margin of the open loop (AC run)
+     - 0.934 MHz, 62.1°
+     - 0.845 MHz, 62.4°
+     - 0.990 MHz, 60.3°
    * - Mean frequency error, last microsecond (settling run)
-     - 2.10 ppm
-     - 0.56 ppm
-     - 0.57 ppm
-   * - Divider periods matching the loaded ratio (transistor run)
-     - 10 of 10
-     - 10 of 10
-     - 10 of 10
+     - 9.25 ppm
+     - 7.82 ppm
+     - 4.84 ppm
+   * - Agreement with the model on the phase step (settling run, model)
+     - 11.9 % of 1.33 ns
+     - 9.9 % of 1.32 ns
+     - 11.7 % of 1.19 ns
+   * - Divider periods off the loaded ratio (transistor run)
+     - 0
+     - 0
+     - 0
    * - Phase error and vctrl correction (transistor run)
-     - 1.07 ns, +23.0 mV
-     - 1.06 ns, +7.7 mV
-     - 1.54 ns, +75.2 mV
+     - 1.45 ns, +239 mV
+     - 1.40 ns, +234 mV
+     - 1.49 ns, +276 mV
+   * - DAC code against its edge's error (transistor run)
+     - 0.004 period
+     - 0.004 period
+     - 0.004 period
+   * - Pump node, lowest and highest (both runs)
+     - 0.981, 1.399 V
+     - 0.803, 1.174 V
+     - 0.962, 1.463 V
    * - Power of the analog blocks (transistor run)
-     - 11.69 mW
-     - 10.52 mW
-     - 14.12 mW
+     - 24.7 mW
+     - 20.6 mW
+     - 30.8 mW
+   * - Wall time of the bench
+     - 1504 s
+     - 1521 s
+     - 1657 s
 
-The pump current follows the V/R reference, so Icp·R1 holds where Icp alone moves
-by -18 and +25 %. The phase margin at tt and ff_cold is below the 50° of the
-specification's row, which the model will judge, because the varactor loads vctrl
-with more than the planned 1.5 to 4 pF (design review, finding R2).
+The frequency error over the last microsecond moves by several ppm with the
+point at which the run ends, because the fitted divider's edges still fall on
+the run's time steps, so the 9.25 ppm at tt has little margin. The power rose
+from 11.7 mW at the first loop, mostly through the DAC's always-on current
+(9.3 mW at tt) and the varactor's bias ladder (2.0 mW).
 
-5. Limits of this edition
+7. Limits of this edition
 =========================
 
-The model, the control logic, the noise budget, the plain-tank reference and the
-drawn prescaler are not built yet. Every row, cell and fault of the specification
-that they serve is listed with its reason in ``signoff/pending``, which CI prints.
+The noise budget, the fractional spur analysis, the plain-tank reference and its
+AM-FM row, the drawn prescaler and the logic's OpenROAD flow are not built yet.
+Every row, cell and fault of the specification that they serve is listed with
+its reason in ``signoff/pending``, which CI prints.

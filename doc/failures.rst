@@ -228,6 +228,18 @@ aubade-tank design failure notes
    from its own operating point and an AC resonance, scaled to the large-signal frequency
    by start-ups on bands 0, 15 and 31.
 
+5.14 Agreement of 21 % with the model
+   The two modulators started in different states, their dither survives an 8-cycle
+   average, and the model was given a step that included the settling run's dither. Each
+   run's own modulator error is now taken out of its time-error trace, and the model's step
+   is aimed on a second run to the settling run's (9.9 to 11.9 % over the corners).
+
+5.15 Lock figure wandered by 10 to 20 ppm
+   The settling run placed each divider edge on its 100 ps time step, about 26 ps rms of
+   edge jitter, so one-microsecond means moved by 10 to 20 ppm from one end point to the
+   next (13.8 ppm at tt). The divider's bridge now reads a sharpened copy of the saw through
+   5 ps of RC, so the time step closes in on every crossing (9.25 ppm at tt in the CI run).
+
 6. Logic and model
 ==================
 

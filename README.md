@@ -19,120 +19,156 @@ the supply barely move the varactor's mean capacitance.
           | divout             | qdac (cancelling charge)          |                  v
           +---- counter (TSPC P/S) <-- cml2cmos <-- div23 (CML /2/3) <---------------+
                   ^ ndiv[4:0]    mc ------------------------------>+
-          mash111 (MASH 1-1-1, SystemVerilog) --ndiv, qerr--> counter, qdac
+          pll_ctrl (SystemVerilog): registers, sequencer, band search, MASH 1-1-1,
+                    lock detector, standby --band, ndiv, qerr, enables, park--> blocks
           bias: beta multiplier, V/R pump reference and vmid for every block
 ```
 
 Every analog block is one hand-written SPICE subcircuit in `analog/`, joined by
-`analog/pll_top.spice`. The modulator is `rtl/mash111.sv`. In the transistor loop it runs
-under ngspice's d_cosim (Icarus Verilog) and drives the counter and the DAC through
-sky130_fd_sc_hd__buf_2 cells.
+`analog/pll_top.spice`. The control logic is `rtl/pll_ctrl.sv` and the modules beside it.
+In the transistor loop the modulator `rtl/mash111.sv` runs under ngspice's d_cosim (Icarus
+Verilog) and drives the counter and the DAC through sky130_fd_sc_hd__buf_2 cells. The
+real-number model of the analog blocks (`model/`) wraps the real pll_ctrl under Verilator.
+doc/datasheet.rst gives the ports, the registers and the figures of every block.
 
 ## 2. Results
 
-All figures below come from schematic netlists (no block is drawn yet) and were
-made with `signoff sim signoff/pll.toml BENCH --corner CORNER`. The loop figures
-come from the loop bench (`make lock` at tt), whose two runs are described below
-the table.
+Every figure below comes from schematic netlists (no block is drawn yet) or from the model
+fitted to them, and names its run. Runs are `signoff sim signoff/pll.toml BENCH --corner
+CORNER` unless the table says otherwise. The loop bench's figures come from a clean-clone run
+of `.ci/run` on this tree before its last change, which removed a pending row.
 
-| Figure | Value | Corner | Run |
-|--------|-------|--------|-----|
-| Mean frequency error over the last microsecond (lock_tt, limit 10 ppm) | 2.10 ppm | tt | loop bench, settling run |
-| Same, at the other corners (lock) | 0.56 ppm, 0.57 ppm | ss_hot, ff_cold | loop bench, settling run |
-| Power of the analog blocks (power, limit 32 mW) | 11.69 mW | tt | loop bench, transistor run |
-| Divider periods counting the ratio loaded, over ten reference cycles | 10 of 10 | tt, ss_hot, ff_cold | loop bench, transistor run |
-| Whole transistor deck settled in one 2.5 us run: frequency error, power | 0.85 ppm, 12.46 mW | tt | `make loop-full`, once outside CI |
-| Correction for a 1.07 ns phase error | vctrl +23 mV, right sign | tt | loop bench, transistor run |
-| Open loop: unity-gain frequency, phase margin | 0.835 MHz, 46.7° | tt | loop bench, AC run of the netlist's filter and varactor |
-| Pump current up, down; sink offset | 400.8, 399.4, 48.7 uA | tt | loop bench, operating points |
-| Bank: lowest, highest frequency (bank_low, bank_high) | 2.248 GHz, 2.657 GHz | tt | vco_bank |
-| Adjacent band overlap (bank_overlap, limit 30 %) | 182 % of a step | tt | vco_bank |
-| Kvco over every band and the window | 29.9 to 44.6 MHz/V | tt | vco_bank |
-| Varactor load on vctrl, vctrl 1.4 to 0.4 V | 4.2 to 11.0 pF | tt | vco_cvar |
-| Upper-mode over wanted Z11 peak, bands 0 and 31 | 0.106, 0.216 | tt | vco_z11 |
-| Start-up at the lowest tail current, bands 0 and 31, at 200 ns | 2.610, 2.247 GHz | tt | vco_start |
-| Prescaler: ratios, highest input frequency swept | 2 and 3, above 4.0 GHz | tt | div23_ratio, div23_speed |
-| Counter: ratios 21 to 28, errors | 21 ... 28, 0 | tt | counter_ratio |
-| PFD reset pulse | 258 ps | tt | pfd_reset |
-| Pump mismatch over 0.4 to 1.4 V | 1.97 % | tt | cp_current |
-| PFD and pump gain, lock point | 0.374 pC/ns, 1.23 ns | tt | pfd_cp_gain |
-| DAC charge per LSB over Icp·T_vco/64 | 1.001 | tt | qdac_gain |
-| Bias outputs, pump reference, power | 20.1 uA, 39.9 uA, 0.31 mW | tt | bias_currents |
-| Modulator mean ratio over 980 steps, channel 2.440 GHz | 24.4000000 | tt | mash_cosim |
+| Row (limit) | tt | ss_hot | ff_cold | Run |
+|-------------|----|--------|---------|-----|
+| bank_low (at most 2.38 GHz) | 2.244 GHz | 2.137 GHz | 2.364 GHz | vco_bank, schematic |
+| bank_high (at least 2.50 GHz) | 2.654 GHz | 2.524 GHz | 2.794 GHz | vco_bank, schematic |
+| bank_overlap (at least 30 %) | 205 % | 122 % | 289 % | vco_bank, schematic |
+| bandwidth (0.6 to 1.4 MHz, 96 points) | 0.804 to 1.043 MHz | 0.634 to 0.877 MHz | 0.918 to 1.201 MHz | model bench, model |
+| phase_margin (at least 50°, 96 points) | 57.5 to 64.6° | 59.5 to 68.0° | 55.8 to 62.2° | model bench, model |
+| relock (at most 5 us; channels 0, 19, 39) | 1.38, 3.30, 1.29 us | 4.14, 2.69, 1.92 us | 2.07, 2.54, 1.97 us | model bench, model |
+| cold_lock (stretch, at most 50 us) | 45.4 to 46.9 us | 43.0 to 45.3 us | 43.5 to 45.3 us | model bench, model |
+| logic_bench (0 failures) | 0 of 15 cases | | | logic bench (model at tt) |
+| logic_reset (0 unknowns) | 0 | | | logic bench (Icarus) |
+| lock_tt, lock (at most 10 ppm, last microsecond) | 9.25 ppm | 7.82 ppm | 4.84 ppm | loop bench, settling run |
+| agreement (at most 20 %, model against the settling run) | 11.9 % of a 1.33 ns step | 9.9 % of 1.32 ns | 11.7 % of 1.19 ns | loop bench, settling run and model |
+| power (at most 32 mW, tt only) | 24.7 mW | 20.6 mW | 30.8 mW | loop bench, transistor run |
 
-The loop bench prints the wall time of each of its runs. In the CI run of this
-tree on an 8-core machine, with the three corners of the loop and of vco_bank run
-side by side, the whole transistor run at tt took 264 s, the settling run 332 s and
-the bench 746 s in all (loop bench: transistor_sim_s, settle_sim_s, wall_s). CI
-prints every bench's wall time after each sign-off.
+The locked ten-cycle frequency floor on channel 19 is 1.17 ppm rms with the DAC and 13.9 ppm
+without it at tt (model bench, model), so the DAC cancels the modulator's noise by about 21 dB.
+
+In the loop bench's transistor run every divider period counted the loaded ratio at every
+corner, vctrl corrected a phase error of about 1.45 ns by +239, +234 and +276 mV, and the
+code that the DAC latched in each window matched its divider edge's error to 0.004 VCO
+period. The pump node stayed between 0.98 and 1.399 V at tt, 1.2 mV inside the pump's
+compliance (vdd - 0.4 V), in the run's phase correction.
 
 ### 2.1 Loop bench
 
-Settling the whole transistor deck of the PLL takes far longer than 30 minutes a
-corner in ngspice: 60 ns of it took 98 s at tt, so 2.5 us would take about 68
-minutes. As the specification allows in that case, two runs serve in its place,
-and each figure names its run.
+Settling the whole transistor deck of the PLL takes far longer than 30 minutes a corner in
+ngspice (2.5 us of it took 6494 s at tt on the first loop's circuits, and the reworked
+filter needs about 4.5 us), so, as the specification allows, two runs serve in its place and
+each figure names its run.
 
-- **Settling run.** The oscillator and the dividers are replaced by a model fitted
-  at the corner: the chosen band's f(vctrl) from three transistor runs of the
-  oscillator, the varactor's load on vctrl from an AC run, and a divider in the
-  phase domain that counts the ratios the modulator sends. The bias, PFD, pump,
-  DAC and filter stay on transistors, and the modulator's RTL runs under d_cosim.
-  The loop starts on the calibrated band with the filter preset near lock and a
-  phase error, runs 3 us, and must have settled (the halves of the last
-  microsecond within 30 ppm and 3 mV). freq_error_ppm is the mean frequency of the
-  last microsecond against N·fref.
-- **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`,
-  the modulator under d_cosim and its kit buffers) starts from the settled vctrl with
-  a phase error of about 1 ns and runs eleven reference cycles. Every divider period
-  must count exactly the ratio that the counter loaded, and vctrl must move the way
-  that corrects the phase error. power_mw is the mean supply power of the analog
-  blocks over its last eight reference cycles.
+- **Settling run.** The oscillator and the dividers are replaced by a model fitted at the
+  corner: the chosen band's f(vctrl) from runs of the oscillator with the loads the whole deck
+  gives it (prescaler, counter behind cml2cmos, 100 fF LO load), refined by a run at the lock
+  voltage, and a divider in the phase domain that counts the ratios the modulator sends. The
+  bias, PFD, pump, DAC and filter stay on transistors, and the modulator's RTL runs under
+  d_cosim. The band is placed from the model bench's tuning table nearest vmid and checked by
+  oscillator runs. The loop starts with the filter preset near lock and a divider phase error
+  of about 1 ns, runs 5 us, and must have settled (the halves of the last microsecond within
+  30 ppm and 3 mV). freq_error_ppm is the mean frequency of the last microsecond against
+  N·fref.
+- **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`, the
+  modulator under d_cosim and its kit buffers) starts from the settled vctrl with a phase error
+  of about 1 ns and runs eight reference cycles. Every divider period must count exactly the
+  ratio that the counter loaded, vctrl must move the way that corrects the phase error, and the
+  code latched by the DAC in each window must match its divider edge's error. power_mw is the
+  mean supply power of the analog blocks.
+- **Agreement.** The bench runs the model bench's measurements and the model on the same band,
+  preset and phase step as the settling run. Each run's reference-to-divider time error, less
+  its own modulator error, is averaged over 8 cycles, and agreement_pct is the largest
+  difference between the two as a share of the step.
 
-`make loop-full` runs the whole transistor deck for 2.5 us in one run instead. It
-was run once on this tree, outside CI, at tt: the loop settled from the same preset
-and phase error to 0.85 ppm over the last microsecond, at 12.46 mW, after 6494 s of
-simulation (loop_full bench, schematic). Its lock transient is
-doc/plots/lock_full_tt.png.
+### 2.2 Model bench
+
+The model bench (`python3 -m pllsim.model`) measures the blocks at its corner through the
+netlist that signoff gives it: each band's tuning on a vctrl grid of seven points (operating
+points and an AC resonance, scaled to the large-signal frequency by start-ups on bands 0, 15
+and 31), the varactor's load, the pump's currents, offset and leakage, the DAC's charge per
+LSB, the PFD's reset pulse, the divider's delay and the filter's values. It writes the model's
+parameter file, gives the bandwidth and phase margin of the open loop at the ends and centre
+of every band's lock window (vmid ± 0.3 V), and runs the model for relock, cold lock and the
+locked floor. A run takes about 4.5 minutes on one core. A mismatch sample (the spur row draws
+three at every corner) measures only the pump, DAC, divider and the bands of the 40 channels.
+model/README.md describes the model.
+
+### 2.3 Logic bench
+
+The logic bench (`python3 -m pllsim.logic`) closes pll_ctrl's loops around the model with the
+tt parameters in tests/cases/model_tt.params (from a model bench run at tt) and runs 15
+self-checking cases: cold start on channels 0, 19 and 39, a 78 MHz channel change in lock,
+1 ms of standby and wake, channels above and below every band, channels 2 MHz from a band
+boundary over 20 starting phases, the band override, channel bytes written 30 us apart, a
+standby during a search, writes in standby and before the first start, 1,000 lock windows with
+the modulator's dither, and a bank at the 30 % overlap floor. The same bench runs the Icarus
+reset test, which asserts reset at power-up, during a band search and in lock and counts the
+outputs left unknown.
 
 ## 3. Commands
 
 On a fresh machine with the tools of this workplace (ngspice 45, Icarus Verilog, Verilator,
-the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
+yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 
 | Command     | Action |
 |-------------|--------|
-| `make lock` | The loop bench at the typical corner: the settling run and the whole transistor run. Prints its figures and writes the lock-transient plot doc/plots/lock_tt.png |
-| `make test` | The project's own tests: measurement code (pytest) and the modulator's self-checking bench. `.ci/run` calls it |
+| `make test` | The project's own tests: measurement code, model runner and logic bench parsing (pytest), the logic's lint and synthesis checks, and the modulator's self-checking bench. `.ci/run` calls it |
+| `make lock` | The loop bench at tt, with the lock-transient plot doc/plots/lock_tt.png |
+| `make model` | The model bench at tt |
+| `make logic` | The logic bench and reset test |
+| `make benches` | Every block bench at tt |
+| `make loop-full` | The whole transistor deck settled in one run at tt (several hours) |
 
 `.ci/run` installs what the project imports (pytest, scipy and matplotlib by pip), runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints the wall time of
-every bench run, and prints `signoff/pending`. Other targets: `make benches` runs every block
-bench at the typical corner, and `make behav` runs the loop on behavioural stand-ins for
-debugging.
+every bench run, and prints `signoff/pending`. 
+
+In the clean-clone run the sign-off of signoff/pll.toml took 2096 s on 8 cores (the whole of .ci/run about 37 minutes),
+with every bench run side by side: the loop bench 1504, 1521 and 1657 s at tt, ss_hot and
+ff_cold (model measurement about 170 s, band placement 45 s, settling run 940 to 1040 s,
+model 210 s, transistor run 310 to 350 s), the model bench 185 to 214 s a corner and 94 to
+125 s a mismatch sample, and the logic bench 61 s. The loop bench is over the 15 minutes a
+corner that the plan gives it, so the whole CI is over its 30-minute aim.
 
 ## 4. Sign-off
 
 The project needs the `signoff` command, which judges what the project builds against the
 locked limits in `signoff/*.limits.toml`. Only its last line `SIGNOFF PASS` is signed off.
 Every row, cell, configuration and fault of the specification that is not met or not built
-yet is listed with its reason in `signoff/pending`.
+yet is listed with its reason in `signoff/pending`. Two faults are planted by sign-off: the
+pump's V/R reference resistor drawn at the wrong width (tests/faults/vr_resistor_width.patch,
+caught by the bandwidth row) and the search-needed flag cleared when a search starts
+(tests/faults/search_needed_early.patch, caught by the logic bench).
 
 ## 5. Plots
 
-The plots below are committed with the runs that made them: the lock transient of
-the settling run at tt (`make lock`), that of the whole transistor deck at tt
-(`make loop-full`), and the tuning of every band at tt (`python3 -m pllsim.plots
-tuning` on the vco_bank run log).
+The plots below are committed with the runs that made them: the lock transients of the
+settling run at tt, ss_hot and ff_cold (loop bench runs made before the varactor's gate bias
+was stiffened and the fitted divider's edges sharpened; `make lock` redraws the tt one), that of the whole transistor deck of the first loop at tt
+(`make loop-full` on the first loop's circuits, 0.4 mA pump and 60 pF filter), and the tuning
+of every band at tt (`python3 -m pllsim.plots tuning` on the log of a vco_bank run at tt).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
-![Lock transient of the whole transistor deck at tt](doc/plots/lock_full_tt.png)
+![Lock transient at ss_hot](doc/plots/lock_ss_hot.png)
+![Lock transient at ff_cold](doc/plots/lock_ff_cold.png)
+![Lock transient of the whole transistor deck at tt, first loop](doc/plots/lock_full_tt.png)
 ![Band tuning at tt](doc/plots/tuning_tt.png)
 
 ## 6. Documents
 
 | Document | Content |
 |----------|---------|
-| doc/datasheet.rst | Blocks, ports, corners and results |
-| doc/design_review.rst | Findings of the design review and the test or run covering each |
+| doc/datasheet.rst | Blocks, ports, registers, corners and results |
+| doc/design_review.rst | Findings of the design reviews and the test or run covering each |
 | doc/failures.rst | Design failures met while building, with cause and fix |
+| model/README.md | The real-number loop model, its parameter file and scenarios |
