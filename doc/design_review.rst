@@ -43,7 +43,7 @@ following table.
        was known (L1). Now Icp 1.0 mA, R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm.
      - The model bench prints bw_mhz and pm_deg at both ends and the centre of every
        band's lock window from the measured filter, varactor load, pump current and
-       Kvco: 0.805 to 1.043 MHz and 59.2 to 65.2 degrees at tt (model). lpf_ac prints
+       Kvco: 0.804 to 1.043 MHz and 57.5 to 64.6 degrees at tt (model bench at tt, model). lpf_ac prints
        the filter's own unity gain and margin over Kvco 28 to 45 MHz/V.
    * - R2
      - The secondary varactor puts 1.5 to 9 pF on vctrl. With 5 pF the planned loop falls
@@ -51,15 +51,15 @@ following table.
      - Blocker
      - The filter is designed around the varactor's load, which acts as C2 (L1, A1).
      - vco_cvar prints the capacitance on vctrl for bands 0, 15 and 31. The model bench
-       measures it on the vctrl grid (6.9 to 13.4 pF at tt) and its filter includes it.
+       measures it on the vctrl grid (7.3 to 15.2 pF at tt, model bench) and its filter includes it.
    * - R3
      - A single-bias cap_var_lvt on the secondary gives Kvco from 68 MHz/V at band centre
        to 1.3 MHz/V at the window ends.
      - Blocker
      - Distributed-bias varactor, slices biased about 0.18 V apart, with a slice on a tap
        at 0.3 vdd and a larger top slice for the corners.
-     - vco_bank prints kvco_min and kvco_max over every band: 31.6 to 48.4 MHz/V at tt and
-       24.7 to 40.1 MHz/V at ss_hot. The spread across the bank (Kvco grows with f cubed)
+     - vco_bank prints kvco_min and kvco_max over every band: 31.9 to 49.0 MHz/V at tt and
+       24.9 to 40.5 MHz/V at ss_hot (schematic). The spread across the bank (Kvco grows with f cubed)
        remains, and the model's bandwidth rows judge its effect.
    * - R4
      - With the real MASH sequence through any loop that meets R1, the ten-cycle mean
@@ -69,7 +69,7 @@ following table.
        pump's V/R bias, window counted in prescaler periods (now one period, M1).
      - qdac_gain prints the charge per LSB over Icp T_vco/64 (1.010, 0.990 and 0.978 at
        tt, ss_hot and ff_cold). The model bench prints the locked ten-cycle floor with and
-       without the DAC (1.41 and 14.2 ppm rms at tt) and relock_us.
+       without the DAC (1.17 and 13.9 ppm rms at tt, model) and relock_us.
    * - R5
      - With 0.2 to 0.35 pF on the primary, Z11 at the leakage mode (9 to 14 GHz) is 1.5 to
        3.3 times Z11 at 2.44 GHz, and the simulated pair can start there.
@@ -182,7 +182,7 @@ The findings read from the first loop's runs are listed in the following table.
      - Blocker
      - Filter and pump redesigned around the varactor (R1 and A1).
      - The model's pm_deg at the ends and centre of every band's lock window, at every
-       corner (59.2 to 65.2 degrees at tt).
+       corner (57.5 to 64.6 degrees at tt, model).
    * - L2
      - The loop bench accepted the first band within 0.3 V of vmid, so ss_hot and ff_cold
        locked near the top of the window.
@@ -231,7 +231,7 @@ The findings on the amended plan are listed in the following table.
      - Each band's tuning comes from operating points and an AC resonance on the vctrl
        grid, scaled to the large-signal frequency by start-ups on bands 0, 15 and 31.
        Mismatch samples measure only the pump, DAC, divider and the channels' bands.
-     - The model bench prints its wall time (270 s at tt), and the CI log the time of
+     - The model bench prints its wall time (185 s at tt in the CI run), and the CI log the time of
        every run.
    * - A3
      - Band ends matched within 2 % let the plain tank tune 24 % wider than the
@@ -262,8 +262,8 @@ the model were built.
      - Blocker for relock
      - The window is one prescaler period (2 VCO periods) and the DAC's LSB current is
        Icp/128, which keeps its charge per LSB.
-     - counter_ratio (window_vco_*), qdac_gain, and the model bench's floor (1.41 ppm
-       with the DAC) and relock_us (1.38 to 3.31 us at tt).
+     - counter_ratio (window_vco_*), qdac_gain, and the model bench's floor (1.17 ppm
+       with the DAC) and relock_us (1.29 to 3.30 us at tt), model.
    * - M2
      - The varactor's gates were biased through about 10 kohm from a ladder of 16 kohm
        segments at 11 uA, so about 5 % of a vctrl step still arrived after 30 ns and part
