@@ -1,0 +1,221 @@
+# -----------------------------------------------------------------------------
+# amfm.py   AM-FM bench: transformer tank against the plain tank
+# -----------------------------------------------------------------------------
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import measure
+from . import spice
+
+DECK = os.path.join("benches", "amfm_tank.sp")
+
+# tank lines of each oscillator; the plain tank's idle secondary takes its dc
+# level from the plain cell's centre-tap resistor
+TANKS = {
+    "xfmr":  ("xxfmr  p1 p2 vdd s1 s2 sct xfmr\n"
+              "xtune  s1 s2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune\n"),
+    "plain": ("xxfmr  p1 p2 vdd s1 s2 sct xfmr\n"
+              "xtune  p1 p2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune_plain\n"),
+}
+CHANNEL_BAND = {"xfmr": 15, "plain": 15}
+
+# step times and reading windows (s); each window closes a step's segment
+# and opens at least 45 ns after the step
+V_CTRL = 0.9
+DV_CTRL = 0.1
+DV_SUPPLY = 0.05
+TAIL_STEP = 0.25
+STEPS = {
+    "t_up":   80e-9,
+    "t_down": 140e-9,
+    "t_back": 200e-9,
+    "t_sup":  260e-9,
+    "t_ctl":  320e-9,
+    "t_stop": 380e-9,
+    "t_end":  60e-9,
+}
+WINDOWS = {
+    "nominal": (60e-9, 80e-9),
+    "up":      (125e-9, 140e-9),
+    "down":    (185e-9, 200e-9),
+    "back":    (245e-9, 260e-9),
+    "supply":  (305e-9, 320e-9),
+    "control": (365e-9, 380e-9),
+}
+END_WINDOW = (45e-9, 60e-9)
+FREQ_RANGE = (1.5e9, 4.0e9)
+KVCO_RANGE = (5e6, 200e6)
+SHIFT_FLOOR = 1e3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# measurements
+# -----------------------------------------------------------------------------
+def window_frequency(t, v, window):
+    """Mean frequency over a window, which must lie in the oscillator's range."""
+    freq = measure.mean_frequency(t, v, window[0], window[1])
+    if not FREQ_RANGE[0] <= freq <= FREQ_RANGE[1]:
+        raise measure.MeasureError("%.4g Hz in %.4g..%.4g s is outside %.3g..%.3g Hz"
+                                   % (freq, window[0], window[1], FREQ_RANGE[0],
+                                      FREQ_RANGE[1]))
+    return freq
+
+
+def window_swing(t, v, window):
+    """Largest magnitude of v over a window."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("fewer than two samples in %.4g..%.4g s" % window)
+    return float(np.max(np.abs(v[inside])))
+
+
+def larger_shift(first, second):
+    """The shift of larger magnitude, with its sign."""
+    for value in (first, second):
+        if not np.isfinite(value):
+            raise measure.MeasureError("shift is not a number")
+    return first if abs(first) >= abs(second) else second
+
+
+def shift_ratio(reference, rival):
+    """Larger shift of the reference tank over the rival's, both as magnitudes."""
+    if abs(rival) < SHIFT_FLOOR:
+        raise measure.MeasureError("the plain tank moves by %.3g Hz, too little to compare"
+                                   % rival)
+    return abs(reference) / abs(rival)
+
+
+def tank_figures(steps, band00, band31):
+    """Figures of one tank from its step run and its two end-band runs.
+
+    Each argument is a (time, differential voltage) pair.
+    """
+    freq = {name: window_frequency(steps[0], steps[1], window)
+            for name, window in WINDOWS.items()}
+    swing = {name: window_swing(steps[0], steps[1], WINDOWS[name])
+             for name in ("nominal", "up", "down")}
+    up = freq["up"] - freq["nominal"]
+    down = freq["down"] - freq["nominal"]
+    kvco = (freq["control"] - freq["back"]) / DV_CTRL
+    if not KVCO_RANGE[0] <= kvco <= KVCO_RANGE[1]:
+        raise measure.MeasureError("Kvco of %.4g Hz/V is out of range" % kvco)
+    return {
+        "f_chan": freq["nominal"],
+        "f_b00": window_frequency(band00[0], band00[1], END_WINDOW),
+        "f_b31": window_frequency(band31[0], band31[1], END_WINDOW),
+        "kvco": kvco,
+        "shift_up": up,
+        "shift_down": down,
+        "shift": larger_shift(up, down),
+        "return": freq["back"] - freq["nominal"],
+        "push": (freq["supply"] - freq["back"]) / DV_SUPPLY,
+        "swing_nominal": swing["nominal"],
+        "swing_up": swing["up"],
+        "swing_down": swing["down"],
+    }
+
+
+def figure_lines(tanks, seconds):
+    """Printed figures of both tanks and the ratio, in the bench's units."""
+    lines = [("ratio", "%.4f", shift_ratio(tanks["xfmr"]["shift"], tanks["plain"]["shift"]))]
+    for name in ("xfmr", "plain"):
+        values = tanks[name]
+        lines += [
+            ("f_chan_%s_ghz" % name,      "%.6f", values["f_chan"] / 1e9),
+            ("f_b00_%s_ghz" % name,       "%.6f", values["f_b00"] / 1e9),
+            ("f_b31_%s_ghz" % name,       "%.6f", values["f_b31"] / 1e9),
+            ("kvco_%s_mhz_v" % name,      "%.3f", values["kvco"] / 1e6),
+            ("shift_up_%s_mhz" % name,    "%.4f", values["shift_up"] / 1e6),
+            ("shift_down_%s_mhz" % name,  "%.4f", values["shift_down"] / 1e6),
+            ("return_%s_mhz" % name,      "%.4f", values["return"] / 1e6),
+            ("push_%s_mhz_v" % name,      "%.3f", values["push"] / 1e6),
+            ("swing_%s_v" % name,         "%.4f", values["swing_nominal"]),
+            ("swing_up_%s_v" % name,      "%.4f", values["swing_up"]),
+            ("swing_down_%s_v" % name,    "%.4f", values["swing_down"]),
+        ]
+    lines.append(("wall_s", "%.0f", seconds))
+    return [("%s = " + form) % (name, value) for name, form, value in lines]
+
+
+# -----------------------------------------------------------------------------
+# runs
+# -----------------------------------------------------------------------------
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("environment lacks " + ", ".join(missing))
+    paths = [os.path.abspath(os.environ[name]) for name in names]
+    for path in paths[:2]:
+        if not os.path.isfile(path):
+            raise BenchError("missing file " + path)
+    if not os.path.isdir(paths[2]):
+        raise BenchError("missing run folder " + paths[2])
+    return paths
+
+
+def write_setup(path, header, netlist, tank):
+    bits = CHANNEL_BAND[tank]
+    lines = ["* amfm_setup.spice   written by pllsim.amfm for the %s tank" % tank,
+             ".include %s" % header,
+             ".include %s" % netlist,
+             ".param v_ctl = %g dv_ctl = %g dv_sup = %g" % (V_CTRL, DV_CTRL, DV_SUPPLY)]
+    lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
+    lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
+    lines.append(TANKS[tank])
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_trace(path):
+    table = spice.read_table(path, ["time", "vd"])
+    return table["time"], table["vd"]
+
+
+def run_tank(root, header, netlist, folder, tank):
+    work = os.path.join(folder, tank)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                     "set ngbehavior=hsa\n")
+    write_setup(os.path.join(work, "amfm_setup.spice"), header, netlist, tank)
+    outputs = ("amfm_steps.txt", "amfm_band00.txt", "amfm_band31.txt")
+    for output in outputs:
+        if os.path.exists(os.path.join(work, output)):
+            os.remove(os.path.join(work, output))
+    seconds = spice.run(os.path.join(root, DECK), work, "amfm_tank.log")
+    print("amfm: %s tank %.0f s" % (tank, seconds), file=sys.stderr, flush=True)
+    traces = [read_trace(os.path.join(work, output)) for output in outputs]
+    try:
+        return tank_figures(*traces)
+    except measure.MeasureError as error:
+        raise BenchError("%s tank: %s" % (tank, error))
+
+
+def main(argv=None):
+    began = time.monotonic()
+    try:
+        header, netlist, folder = environment()
+        root = os.getcwd()
+        if not os.path.isfile(os.path.join(root, DECK)):
+            raise BenchError("missing deck " + os.path.join(root, DECK))
+        tanks = {tank: run_tank(root, header, netlist, folder, tank) for tank in TANKS}
+        lines = figure_lines(tanks, time.monotonic() - began)
+    except (BenchError, measure.MeasureError, spice.SimulationError, OSError) as error:
+        print("amfm bench failed: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
