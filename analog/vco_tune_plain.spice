@@ -3,9 +3,11 @@
 *------------------------------------------------------------------------------
 * Reference tank for the AM-FM comparison only. s1 and s2 are wired to the
 * primary, and sct to the idle secondary's centre tap. Every element of
-* vco_tune is kept and scaled by (2/9)^2 in capacitance and (9/2)^2 in
-* impedance, so the bank's Q, the slices' settling and the ladder's taps
-* stay those of the transformer tank.
+* vco_tune is kept, scaled near (2/9)^2 in capacitance and (9/2)^2 in
+* impedance, then trimmed for the same band ends and Kvco. The bank's Q,
+* the slices' settling and the ladder's taps stay those of vco_tune. At tt
+* the band ends lie within 1.7 MHz and Kvco within 1 % of the transformer
+* tank's (amfm bench, schematic).
 
 .subckt vco_tune_plain s1 s2 sct vctrl b0 b1 b2 b3 b4 vdd vss
 
@@ -33,9 +35,9 @@ xcd4   vb4   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcd5   vb5   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcd6   vb6   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Varactor slices. Each is one finger of the secondary slice's total width,
-* coupled through 0.18 pF and biased through 30 kohm, so the gate time
-* constant is the secondary's 5.6 ns.
+* Varactor slices, one finger each at 0.87 of the secondary slice's scaled
+* width, which sets Kvco. Coupling caps are 0.16 pF and gate resistors
+* 34 kohm, so the gate time constant stays the secondary's 5.6 ns.
 xca0   s1    ga0   sky130_fd_pr__cap_mim_m3_1 w=8.82 l=8.82
 xcb0   s2    gb0   sky130_fd_pr__cap_mim_m3_1 w=8.82 l=8.82
 xva0   ga0   vctrl vss   sky130_fd_pr__cap_var_lvt w=4.41 l=1 vm=1
@@ -88,9 +90,9 @@ xrb7   gb7   vdd   vss   sky130_fd_pr__res_high_po w=0.35 l=31
 * fixed capacitance, sets band 0
 xcfix  s1    s2    sky130_fd_pr__cap_mim_m3_1 w=15.47 l=15.47
 
-* Binary bank, unit 51 fF a side. Switch widths keep the secondary bank's
-* Q, and the node bias resistors are ten times the secondary's, because
-* the smaller switches' junctions put less capacitance on those nodes.
+* Binary bank, unit 46 fF a side. Switch widths keep the secondary bank's
+* Q. The node bias resistors are ten times the secondary's rather than
+* twenty, so their own poly capacitance stays small next to the junctions.
 xcba0  s1    na0   sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64 m=1
 xcbb0  s2    nb0   sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64 m=1
 xmsw0  na0   b0    nb0   vss   sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.91 as=1.91 pd=13.78 ps=13.78
