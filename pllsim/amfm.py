@@ -49,6 +49,7 @@ END_WINDOW = (45e-9, 60e-9)
 FREQ_RANGE = (1.5e9, 4.0e9)
 KVCO_RANGE = (5e6, 200e6)
 SHIFT_FLOOR = 1e3
+SETTLE_SHARE = 0.25
 
 
 class BenchError(RuntimeError):
@@ -105,6 +106,12 @@ def tank_figures(steps, band00, band31):
              for name in ("nominal", "up", "down")}
     up = freq["up"] - freq["nominal"]
     down = freq["down"] - freq["nominal"]
+    back = freq["back"] - freq["nominal"]
+    shift = larger_shift(up, down)
+    if abs(back) > SETTLE_SHARE * abs(shift):
+        raise measure.MeasureError("back at nominal tail the frequency is %.4g Hz off, against "
+                                   "a shift of %.4g Hz, so the steps have not settled"
+                                   % (back, shift))
     kvco = (freq["control"] - freq["back"]) / DV_CTRL
     if not KVCO_RANGE[0] <= kvco <= KVCO_RANGE[1]:
         raise measure.MeasureError("Kvco of %.4g Hz/V is out of range" % kvco)
@@ -115,8 +122,8 @@ def tank_figures(steps, band00, band31):
         "kvco": kvco,
         "shift_up": up,
         "shift_down": down,
-        "shift": larger_shift(up, down),
-        "return": freq["back"] - freq["nominal"],
+        "shift": shift,
+        "return": back,
         "push": (freq["supply"] - freq["back"]) / DV_SUPPLY,
         "swing_nominal": swing["nominal"],
         "swing_up": swing["up"],

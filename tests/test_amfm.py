@@ -114,6 +114,12 @@ def test_dead_window_fails():
         amfm.tank_figures((t, v), end_trace(2.53e9), end_trace(2.37e9))
 
 
+def test_unsettled_return_fails():
+    steps = step_trace(2.44e9, 2.441e9, 2.4377e9, 2.4412e9, 2.44e9, 2.444e9)
+    with pytest.raises(measure.MeasureError):
+        amfm.tank_figures(steps, end_trace(2.53e9), end_trace(2.37e9))
+
+
 def test_short_trace_fails():
     steps = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
     t, v = steps[0][:1000], steps[1][:1000]
