@@ -50,6 +50,9 @@ FREQ_RANGE = (1.5e9, 4.0e9)
 KVCO_RANGE = (5e6, 200e6)
 SHIFT_FLOOR = 1e3
 SETTLE_SHARE = 0.25
+SETTLE_FLOOR = 50e3
+MIN_SWING = 0.05
+SWING_DRIFT = 0.05
 
 
 class BenchError(RuntimeError):
@@ -79,6 +82,27 @@ def window_swing(t, v, window):
     return float(np.max(np.abs(v[inside])))
 
 
+def steady_swing(t, v, window):
+    """Swing over a window, which must be large and hold from its first third to its last.
+
+    A tank below its sustaining current still rings at its own frequency while
+    the swing decays, and one still starting has a growing swing. Neither
+    gives a frequency of the oscillator.
+    """
+    third = (window[1] - window[0]) / 3
+    first = window_swing(t, v, (window[0], window[0] + third))
+    last = window_swing(t, v, (window[1] - third, window[1]))
+    swing = window_swing(t, v, window)
+    if swing < MIN_SWING:
+        raise measure.MeasureError("swing of %.3g V in %.4g..%.4g s: the oscillator is not running"
+                                   % (swing, window[0], window[1]))
+    if abs(last / first - 1) > SWING_DRIFT:
+        raise measure.MeasureError("swing moves from %.3g to %.3g V in %.4g..%.4g s: the "
+                                   "oscillator has not settled or does not sustain"
+                                   % (first, last, window[0], window[1]))
+    return swing
+
+
 def larger_shift(first, second):
     """The shift of larger magnitude, with its sign."""
     for value in (first, second):
@@ -100,21 +124,23 @@ def tank_figures(steps, band00, band31):
 
     Each argument is a (time, differential voltage) pair.
     """
+    swing = {name: steady_swing(steps[0], steps[1], window)
+             for name, window in WINDOWS.items()}
     freq = {name: window_frequency(steps[0], steps[1], window)
             for name, window in WINDOWS.items()}
-    swing = {name: window_swing(steps[0], steps[1], WINDOWS[name])
-             for name in ("nominal", "up", "down")}
     up = freq["up"] - freq["nominal"]
     down = freq["down"] - freq["nominal"]
     back = freq["back"] - freq["nominal"]
     shift = larger_shift(up, down)
-    if abs(back) > SETTLE_SHARE * abs(shift):
+    if abs(back) > SETTLE_SHARE * abs(shift) + SETTLE_FLOOR:
         raise measure.MeasureError("back at nominal tail the frequency is %.4g Hz off, against "
                                    "a shift of %.4g Hz, so the steps have not settled"
                                    % (back, shift))
     kvco = (freq["control"] - freq["back"]) / DV_CTRL
     if not KVCO_RANGE[0] <= kvco <= KVCO_RANGE[1]:
         raise measure.MeasureError("Kvco of %.4g Hz/V is out of range" % kvco)
+    for trace in (band00, band31):
+        steady_swing(trace[0], trace[1], END_WINDOW)
     return {
         "f_chan": freq["nominal"],
         "f_b00": window_frequency(band00[0], band00[1], END_WINDOW),

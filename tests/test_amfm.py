@@ -24,7 +24,7 @@ def chirp(segments, stop, amplitude=0.5, swings=None):
     for index, (start, value) in enumerate(segments):
         freq[t >= start] = value
         if swings is not None:
-            peak[t >= start] = swings[index]
+            peak[t > start] = swings[index]
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[:-1]) * STEP))
     return t, peak * np.sin(phase)
 
@@ -115,9 +115,23 @@ def test_dead_window_fails():
 
 
 def test_unsettled_return_fails():
-    steps = step_trace(2.44e9, 2.441e9, 2.4377e9, 2.4412e9, 2.44e9, 2.444e9)
+    steps = step_trace(2.44e9, 2.441e9, 2.4377e9, 2.4408e9, 2.44e9, 2.444e9)
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures(steps, end_trace(2.53e9), end_trace(2.37e9))
+
+
+def test_decaying_or_growing_swing_fails():
+    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    for rate in (-2e7, 2e7):
+        scaled = v * np.exp(rate * np.clip(t - 140e-9, 0.0, None))
+        with pytest.raises(measure.MeasureError, match="swing moves"):
+            amfm.tank_figures((t, scaled), end_trace(2.53e9), end_trace(2.37e9))
+
+
+def test_ringing_below_the_swing_floor_fails():
+    with pytest.raises(measure.MeasureError, match="not running"):
+        amfm.tank_figures(step_trace(2.44e9, 2.441e9, 2.438e9, 2.44e9, 2.44e9, 2.444e9),
+                          end_trace(2.53e9), chirp([(0.0, 2.37e9)], 60e-9, amplitude=1e-3))
 
 
 def test_short_trace_fails():
