@@ -14,8 +14,9 @@ vdd    vdd   0     pwl(0 {vdd} {t_sup} {vdd} {t_sup+1n} {vdd+dv_sup}
 +                      {t_ctl} {vdd+dv_sup} {t_ctl+1n} {vdd})
 
 * tail input, +25 % then -25 % then nominal
-iib    vdd   ib    pwl(0 20u {t_up} 20u {t_up+1n} 25u {t_down} 25u {t_down+1n} 15u
-+                      {t_back} 15u {t_back+1n} 20u)
+iib    vdd   ib    pwl(0 20u {t_up} 20u {t_up+1n} {20u*(1+tail_step)}
++                      {t_down} {20u*(1+tail_step)} {t_down+1n} {20u*(1-tail_step)}
++                      {t_back} {20u*(1-tail_step)} {t_back+1n} 20u)
 
 * control through 100 ohm, stepped at the end
 vctl   vctl0 0     pwl(0 {v_ctl} {t_ctl} {v_ctl} {t_ctl+1n} {v_ctl+dv_ctl})

@@ -201,7 +201,8 @@ def write_setup(path, header, netlist, tank):
     lines = ["* amfm_setup.spice   written by pllsim.amfm for the %s tank" % tank,
              ".include %s" % header,
              ".include %s" % netlist,
-             ".param v_ctl = %g dv_ctl = %g dv_sup = %g" % (V_CTRL, DV_CTRL, DV_SUPPLY)]
+             ".param v_ctl = %g dv_ctl = %g dv_sup = %g tail_step = %g"
+             % (V_CTRL, DV_CTRL, DV_SUPPLY, TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
     lines.append(TANKS[tank])
