@@ -199,8 +199,15 @@ The findings read from the first loop's runs are listed in the following table.
    * - L4
      - The transformer tank alone moves -2.30 MHz at tt for a -25 % tail step.
      - Major risk for the AM-FM row
-     - Belongs to the plain-tank reference and the AM-FM bench, which are not built yet.
-     - None yet (signoff/pending).
+     - Each suspect was replaced by a linear capacitor of its operating-point value. With
+       the varactor slices, the junctions and the bank switches linear and the tail
+       replaced by a copy of its current, the transformer tank still moves -2.3 to
+       -2.9 MHz, so the pair's gate capacitance sets the shift, in both tanks alike. The
+       pair at half and double width and the gate bias at 1.5 and 1.6 V left the ratio at
+       0.68 to 0.80 (failure note 7.2). The row is unmet and stays in signoff/pending.
+     - The amfm bench at every corner: the transformer tank moves -2.29 MHz and the plain
+       tank -3.35 MHz at tt, a ratio of 0.682 (0.677 at ff_cold; at ss_hot the plain tank
+       stops after the -25 % step), schematic.
 
 5. Review of the amended plan
 =============================
@@ -237,8 +244,11 @@ The findings on the amended plan are listed in the following table.
      - Band ends matched within 2 % let the plain tank tune 24 % wider than the
        transformer tank.
      - Minor
-     - Belongs to the plain-tank reference and the AM-FM bench, which are not built yet.
-     - None yet (signoff/pending).
+     - vco_tune_plain keeps the varactor's ladder and taps and scales every slice, the
+       bank and the fixed capacitor by about (2/9) squared, trimmed by measurement.
+     - The amfm bench prints both tanks' band ends and Kvco: at tt band 0 within 0.3 MHz,
+       band 31 within 1.7 MHz and Kvco within 1 % (schematic). The match is made at tt,
+       so the plain tank lies 12 to 26 MHz high at ff_cold and 11 to 21 MHz low at ss_hot.
 
 6. Found by the loop model
 ==========================

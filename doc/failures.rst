@@ -269,3 +269,44 @@ aubade-tank design failure notes
 6.6 Model vctrl below 0 V at pump start
    The pump's current now rolls off linearly within 0.4 V of either rail, as the transistor
    pump's does beyond its compliance.
+
+7. Plain tank and AM-FM
+=======================
+
+7.1 Plain tank 157 MHz low in the first cut
+   Band 0 came out at 2.475 GHz against 2.632 GHz, because with k = 0.8 the secondary's
+   capacitance does not reflect onto the primary at exactly (2/9) squared. The slices and
+   their coupling capacitors were set to 0.873 of the straight scaling, the bank unit to
+   0.895 and the fixed capacitor trimmed, which matches band 0 within 0.3 MHz at tt.
+
+7.2 AM-FM ratio of 0.68 against 0.25
+   For a -25 % tail step the transformer tank moves -2.29 MHz and the plain tank
+   -3.35 MHz at tt (amfm bench, schematic). Replacing each suspect by a linear capacitor
+   of its operating-point value (varactor slices, pair and tail junctions, bank switches,
+   all together, and the tail by a copy of its current) left the transformer tank at -2.0
+   to -2.9 MHz. The shift comes from the pair's gate capacitance, whose mean falls as the
+   swing grows, and both tanks share it. The plain tank's distributed-bias varactor adds
+   only about -0.15 MHz. Three changes to the shared core were run at tt on copies:
+
+   ======================================  ==================  ==============  =======
+   Change                                  Transformer (MHz)   Plain (MHz)     Ratio
+   ======================================  ==================  ==============  =======
+   As built                                -2.290              -3.358          0.682
+   Pair at half width                      -1.139              -1.427          0.799
+   Pair at double width                    -3.586              -5.182          0.692
+   Gate bias 1.5 V, short run              -2.12               -3.11           0.68
+   Gate bias 1.6 V, short run              -2.01               -2.96           0.68
+   ======================================  ==================  ==============  =======
+
+   The pair's share scales with its width in both tanks, so a ratio of 0.25 would need
+   the pair's shift below about 40 kHz. The row is left unmet with its best figure, 0.677
+   at ff_cold, and the plain tank is not made worse to pass it.
+
+7.3 AM-FM bench read a dying tank
+   A tank that stops still rings at its own frequency, so the first bench printed a
+   frequency for the plain tank after the -25 % step at ss_hot. Every read window now
+   needs a steady swing above 50 mV, and the bench fails otherwise.
+
+7.4 First oscillator fault stopped the tank
+   Bank switches at a tenth of their width stopped band 31 at tt, which is a crash and not
+   a catch. The fault draws the switches at 0.5 um length instead.
