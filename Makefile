@@ -8,7 +8,7 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
             bias_currents qdac_gain lpf_ac mash_cosim
 
-.PHONY: test rtl-test py-test lock loop-full model logic behav benches signoff clean
+.PHONY: test rtl-test py-test lock loop-full model logic behav benches layout layout-plot signoff clean
 
 # own tests
 test: py-test rtl-test
@@ -50,8 +50,18 @@ benches:
 	    echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# drawn prescaler, from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@rm -f build/gds/div23.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div23.tcl </dev/null >build/layout.log 2>&1 \
+	    || { tail -20 build/layout.log; exit 1; }
+	@test -s build/gds/div23.gds || { tail -20 build/layout.log; echo "error: no build/gds/div23.gds"; exit 1; }
+	@grep "DRC errors" build/layout.log
+
 # sign-off of each configuration, timed, then the open list
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    began=$$(date +%s); \
 	    signoff run $$config || status=1; \

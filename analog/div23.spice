@@ -100,31 +100,4 @@ xk4t    s4t   clkp  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74
 xk4h    s4h   clkn  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xt4     t4    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-* clock spine to four latches
-cw_clkp   clkp  vss  6f
-cw_clkn   clkn  vss  6f
-* output run to the buffer
-cw_outp   outp  vss  5f
-cw_outn   outn  vss  5f
-cw_m1p    m1p   vss  2f
-cw_m1n    m1n   vss  2f
-cw_m2p    m2p   vss  2f
-cw_m2n    m2n   vss  2f
-cw_q2p    q2p   vss  3f
-cw_q2n    q2n   vss  3f
-cw_x1     x1    vss  1f
-cw_x4     x4    vss  1f
-cw_s1t    s1t   vss  1f
-cw_s2t    s2t   vss  1f
-cw_s3t    s3t   vss  1f
-cw_s4t    s4t   vss  1f
-cw_mc     mc    vss  2f
-cw_mcb    mcb   vss  2f
-cw_mcd    mcd   vss  2f
-cw_bias   bias  vss  5f
-cw_vbc    vbc   vss  2f
-
 .ends div23

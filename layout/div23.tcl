@@ -1,0 +1,653 @@
+# -----------------------------------------------------------------------------
+# div23.tcl   Layout of the CML divide-by-2/3 prescaler
+# -----------------------------------------------------------------------------
+# Coordinates are Magic internal units of 5 nm. Devices come from the kit's
+# generators, one cell per size; the script wires them with met2 risers and
+# met3 tracks in the channels between device rows.
+
+set root [pwd]
+file delete -force build/mag
+file mkdir build/mag build/gds
+file delete -force build/gds/div23.gds
+cd build/mag
+snap internal
+
+# -----------------------------------------------------------------------------
+# Drawing primitives
+# -----------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+               [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# metal grows along y only, so two vias 88 apart keep met1 spacing
+proc via1 {x y} {
+    rect m1 [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}]
+    rect m2 [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}]
+    rect via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x-28}] [expr {$y-38}] [expr {$x+28}] [expr {$y+38}]
+    rect m3 [expr {$x-38}] [expr {$y-33}] [expr {$x+38}] [expr {$y+33}]
+    rect via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x-44}] [expr {$y-44}] [expr {$x+44}] [expr {$y+44}]
+    rect m4 [expr {$x-45}] [expr {$y-45}] [expr {$x+45}] [expr {$y+45}]
+    rect via3 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+}
+
+proc riser {x y1 y2} {
+    rect m2 [expr {$x-28}] $y1 [expr {$x+28}] $y2
+}
+
+proc ptap {x1 x2 yc} {
+    box values $x1 [expr {$yc-17}] $x2 [expr {$yc+17}]
+    sky130::subconn_draw
+    rect li [expr {$x1-16}] [expr {$yc-33}] [expr {$x2+16}] [expr {$yc+33}]
+    rect mcon $x1 [expr {$yc-17}] $x2 [expr {$yc+17}]
+}
+
+proc ntap {x y1 y2} {
+    rect nsd [expr {$x-41}] [expr {$y1-24}] [expr {$x+41}] [expr {$y2+24}]
+    rect nsc [expr {$x-17}] $y1 [expr {$x+17}] $y2
+    rect li [expr {$x-17}] [expr {$y1-16}] [expr {$x+17}] [expr {$y2+16}]
+    rect mcon [expr {$x-17}] $y1 [expr {$x+17}] $y2
+    rect m1 [expr {$x-23}] [expr {$y1-30}] [expr {$x+23}] [expr {$y2+30}]
+}
+
+# -----------------------------------------------------------------------------
+# Device cells
+# -----------------------------------------------------------------------------
+# Each size is drawn once by the kit's generator and saved, and its contact
+# rectangles are read back from the saved file to find the terminals.
+proc magrects {cell layer} {
+    set rects {}
+    set current ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set current $name
+        } elseif {$current eq $layer && [lindex $line 0] eq "rect"} {
+            lappend rects [lrange $line 1 4]
+        }
+    }
+    close $file
+    return $rects
+}
+
+proc devcell {cell gen params} {
+    global stripes pads
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+    save $cell
+    set stripes($cell) {}
+    set pads($cell) {}
+    foreach r [magrects $cell viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 60 && $y2 - $y1 > $x2 - $x1} {
+            lappend stripes($cell) $r
+        } else {
+            lappend pads($cell) $r
+        }
+    }
+    set stripes($cell) [lsort -integer -index 0 [lsort -integer -index 1 $stripes($cell)]]
+    set pads($cell) [lsort -integer -index 0 $pads($cell)]
+}
+
+proc nmos {cell w l nf contact {lvt 0}} {
+    set gen [expr {$lvt ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__nfet_01v8"}]
+    set top [expr {$contact eq "top"}]
+    devcell $cell $gen [list w $w l $l nf $nf guard 0 topc $top botc [expr {1-$top}] min_allc 0]
+}
+
+proc pmos {cell w l contact} {
+    set top [expr {$contact eq "top"}]
+    devcell $cell sky130_fd_pr__pfet_01v8 [list w $w l $l nf 1 guard 0 topc $top botc [expr {1-$top}] min_allc 0]
+}
+
+# signal pairs, one finger per half device
+nmos nl3t   3    0.15 1 top 1
+nmos nl4t   4    0.15 1 top 1
+nmos nl45t  4.5  0.15 1 top 1
+nmos nl2t   2    0.15 1 top 1
+nmos nl3b   3    0.15 1 bot 1
+
+# tails, 19 fingers in two rows
+nmos ntail10 4   0.5  10 top
+nmos ntail9  4   0.5  9  bot
+
+# bias, enable and modulus control
+nmos nb4l1  4    1    1 top
+nmos nb1    1    0.15 1 top
+nmos nb2    2    0.15 1 top
+nmos nb05   0.5  0.15 1 top
+pmos pb2    2    0.15 top
+pmos pb05   0.5  0.15 top
+pmos pb4    4    0.15 top
+
+# passives
+devcell rload sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
+devcell rbc   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 30 guard 0}
+devcell rcpl  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 guard 0}
+devcell cbc   sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+devcell ccpl  sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
+
+load div23 -silent
+box values 0 0 0 0
+
+# -----------------------------------------------------------------------------
+# Placement and terminals
+# -----------------------------------------------------------------------------
+# place CELL with its origin at (x, y)
+proc place {name cell x y} {
+    global inst
+    box values $x $y $x $y
+    getcell $cell child 0 0
+    set inst($name) [list $cell $x $y]
+}
+
+# place with the contact stripes' top (top) or bottom (bot) at y
+proc place_row {name cell xc y edge} {
+    global stripes
+    set s [lindex $stripes($cell) 0]
+    if {$edge eq "top"} {
+        place $name $cell $xc [expr {$y - [lindex $s 3]}]
+    } else {
+        place $name $cell $xc [expr {$y - [lindex $s 1]}]
+    }
+}
+
+proc stripe {name i} {
+    global inst stripes
+    lassign $inst($name) cell ox oy
+    lassign [lindex $stripes($cell) $i] x1 y1 x2 y2
+    return [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
+}
+
+proc pad {name i} {
+    global inst pads
+    lassign $inst($name) cell ox oy
+    lassign [lindex $pads($cell) $i] x1 y1 x2 y2
+    return [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
+}
+
+proc stripe_x {name i} {
+    lassign [stripe $name $i] x1 y1 x2 y2
+    return [expr {($x1+$x2)/2}]
+}
+
+# -----------------------------------------------------------------------------
+# Channels
+# -----------------------------------------------------------------------------
+proc track_y {chan net} {
+    global tracks
+    if {![dict exists $tracks($chan) $net]} {
+        error "no track for $net in channel $chan"
+    }
+    return [dict get $tracks($chan) $net]
+}
+
+proc hook {chan net x} {
+    global hooks
+    lappend hooks($chan,$net) $x
+}
+
+proc to_track {chan net x y} {
+    set yt [track_y $chan $net]
+    if {$yt > $y} {
+        riser $x $y [expr {$yt+38}]
+    } else {
+        riser $x [expr {$yt-38}] $y
+    }
+    via2 $x $yt
+    hook $chan $net $x
+}
+
+# source or drain stripe to a track, leaving from the stripe's end
+proc sd {name i dir chan net} {
+    lassign [stripe $name $i] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    set y [expr {$dir eq "up" ? $y2-24 : $y1+24}]
+    via1 $x $y
+    to_track $chan $net $x $y
+}
+
+# stripe to a met1 rail at y
+proc sd_rail {name i dir y} {
+    lassign [stripe $name $i] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    set ys [expr {$dir eq "up" ? $y2-24 : $y1+24}]
+    via1 $x $ys
+    riser $x $ys $y
+    via1 $x $y
+}
+
+# gate pad to a via at x, then to a track
+proc gate {name x chan net} {
+    lassign [pad $name 0] x1 y1 x2 y2
+    set px [expr {($x1+$x2)/2}]
+    set py [expr {($y1+$y2)/2}]
+    rect m1 [expr {min($x,$px)-26}] [expr {$y1-6}] [expr {max($x,$px)+26}] [expr {$y2+6}]
+    lassign [stripe $name 0] sx1 sy1 sx2 sy2
+    set y [expr {$py > $sy2 ? $py+10 : $py-10}]
+    via1 $x $y
+    to_track $chan $net $x $y
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# rails
+set y_rail0   50
+set y_rail1   2370
+set y_rail2   8450
+# tail rows: contact stripes of the lower row end at y_tail_a (top),
+# those of the upper row start at y_tail_b (bottom)
+set y_tail_a  1076
+set y_tail_b  1332
+set y_bias1   1120
+set y_bias2   1288
+set y_bias    1204
+# clock row (stripe bottoms) and data row (stripe tops)
+set y_clock   3092
+set y_data    5076
+set y_load    6920
+
+set tracks(tk) [dict create t1 2530 t2 2530 t3 2530 t4 2530 clkp 2660 clkn 2790 vbc 2950]
+set tracks(kd) [dict create s1t 3810 s2t 3810 s3t 3810 s4t 3810 ib 3810 \
+    s1h 3940 s2h 3940 s3h 3940 s4h 3940 en 3940 x1 4070 x4 4070 enb 4070]
+set tracks(dr) [dict create \
+    mcb 5300 outp 5430 m1p 5560 m2p 5690 q2p 5820 mc 5950 \
+    q2n 6080 m2n 6210 m1n 6340 outn 6470 mcd 6600]
+
+# column origins
+set x_caps    100
+set x_res     2700
+set x_left    4500
+set x_latch   6300
+set widths    {2700 2100 2100 2700}
+
+# -----------------------------------------------------------------------------
+# Latches
+# -----------------------------------------------------------------------------
+# Data row of each latch, left half: device, width cell, drain, gate, source,
+# source direction. The right half mirrors it, so each pair is common-centroid.
+set data(1) {
+    h1p nl3t  m1p m1n s1h
+    a1  nl3t  m1p outn s1t
+    c1  nl45t m1n outp x1
+    d1  nl45t x1  q2n s1t
+    b1  nl3t  m1p q2p s1t
+    h1n nl3t  m1n m1p s1h
+}
+set data(2) {
+    h2p nl3t  outn outp s2h
+    a2  nl4t  outp m1p  s2t
+    b2  nl4t  outn m1n  s2t
+    h2n nl3t  outp outn s2h
+}
+set data(3) {
+    h3p nl3t  m2p m2n  s3h
+    a3  nl4t  m2n outn s3t
+    b3  nl4t  m2p outp s3t
+    h3n nl3t  m2n m2p  s3h
+}
+set data(4) {
+    h4p nl3t  q2p q2n s4h
+    a4  nl4t  q2n m2p x4
+    m4  nl3t  x4  mcd s4t
+    b4  nl4t  q2p m2n s4t
+    n4  nl2t  q2p mcb s4t
+    h4n nl3t  q2n q2p s4h
+}
+# clock pair: data-row slot it sits under, tail-side device, clock
+set clock(1) {1 t clkn  5 h clkp}
+set clock(2) {1 t clkp  3 h clkn}
+set clock(3) {1 t clkn  3 h clkp}
+set clock(4) {3 t clkp  5 h clkn}
+# load resistors: data-row slot whose drain they sit over, net
+set loads(1) {1 m1p  9 m1n}
+set loads(2) {2 outn 6 outp}
+set loads(3) {1 m2n  5 m2p}
+set loads(4) {0 q2p  10 q2n}
+
+# the drain that x1 and x4 leave through goes down, with its source
+set down_drain {d1 m4}
+
+set xcol $x_latch
+for {set k 1} {$k <= 4} {incr k} {
+    set width [lindex $widths [expr {$k-1}]]
+    set xmid [expr {$xcol + $width/2}]
+    set n [expr {[llength $data($k)] / 5}]
+    set x0 [expr {$xmid - $n*200 + 100}]
+
+    # data row, slot s from the left
+    set slots {}
+    for {set i 0} {$i < $n} {incr i} { lappend slots $i }
+    for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend slots $i }
+    set s 0
+    foreach i $slots {
+        lassign [lrange $data($k) [expr {$i*5}] [expr {$i*5+4}]] dev cell drain gnet source
+        set right [expr {$s >= $n}]
+        set name ${dev}_[expr {$right ? "r" : "l"}]
+        set xc [expr {$x0 + 200*$s}]
+        place_row $name $cell $xc $y_data top
+        # left half: source on stripe 0; right half: source on stripe 1
+        set is [expr {$right ? 1 : 0}]
+        set id [expr {1 - $is}]
+        set slot_source($k,$s) [list $name $is $source]
+        set slot_drain($k,$s) [list $name $id $drain]
+        sd $name $is down kd $source
+        if {[lsearch $down_drain $dev] >= 0} {
+            sd $name $id down kd $drain
+        } else {
+            sd $name $id up dr $drain
+        }
+        gate $name [stripe_x $name $is] dr $gnet
+        incr s
+    }
+
+    # clock pair under its slots, mirrored for common centroid
+    set pairs {}
+    foreach {slot side clk} $clock($k) {
+        lappend pairs $slot $side $clk
+        lappend pairs [expr {2*$n - 1 - $slot}] $side $clk
+    }
+    foreach {slot side clk} $pairs {
+        lassign $slot_source($k,$slot) dname is snet
+        set xs [stripe_x $dname $is]
+        set name k${k}${side}_$slot
+        # clock half's drain stripe sits under the data source stripe
+        if {$is == 0} {
+            place_row $name nl3b [expr {$xs + 44}] $y_clock bot
+            set kd 0
+        } else {
+            place_row $name nl3b [expr {$xs - 44}] $y_clock bot
+            set kd 1
+        }
+        set ks [expr {1 - $kd}]
+        sd $name $kd up kd s${k}${side}
+        sd $name $ks down tk t$k
+        gate $name [stripe_x $name $kd] tk $clk
+    }
+
+    # tail: ten fingers below, nine above, gate pads joined by the bias bar
+    place_row tail${k}a ntail10 [expr {$xmid}] $y_tail_a top
+    place_row tail${k}b ntail9 [expr {$xmid - 79}] $y_tail_b bot
+    set shift [expr {[stripe_x tail${k}a 0] - [stripe_x tail${k}b 0]}]
+    if {$shift != 0} { error "tail rows of latch $k do not line up" }
+    for {set i 0} {$i <= 10} {incr i} {
+        lassign [stripe tail${k}a $i] x1 y1 x2 y2
+        set x [expr {($x1+$x2)/2}]
+        if {$i % 2 == 0} {
+            rect m1 [expr {$x-23}] $y_rail0 [expr {$x+23}] $y2
+        } else {
+            via1 $x [expr {$y2-24}]
+            lassign [stripe tail${k}b $i] bx1 by1 bx2 by2
+            via1 $x [expr {($by1+$by2)/2}]
+            to_track tk t$k $x [expr {$y2-24}]
+        }
+    }
+    for {set i 0} {$i <= 8} {incr i 2} {
+        lassign [stripe tail${k}b $i] x1 y1 x2 y2
+        set x [expr {($x1+$x2)/2}]
+        rect m1 [expr {$x-23}] $y1 [expr {$x+23}] $y_rail1
+    }
+    set tail_x($k) [list [lindex [stripe tail${k}a 0] 0] [lindex [stripe tail${k}a 10] 2]]
+
+    # load resistors over a drain of their net
+    foreach {slot net} $loads($k) {
+        lassign $slot_drain($k,$slot) dname id dnet
+        if {$dnet ne $net} { error "load $net of latch $k over a $dnet drain" }
+        set x [stripe_x $dname $id]
+        set name r${k}_$net
+        place_row $name rload $x $y_load bot
+        lassign [stripe $name 0] x1 y1 x2 y2
+        via1 $x [expr {($y1+$y2)/2}]
+        to_track dr $net $x [expr {($y1+$y2)/2}]
+        lassign [stripe $name 1] x1 y1 x2 y2
+        rect m1 [expr {$x1-6}] $y2 [expr {$x2+6}] $y_rail2
+    }
+
+    set xcol [expr {$xcol + $width}]
+}
+set x_right $xcol
+
+# -----------------------------------------------------------------------------
+# Bias and enable, left of the latches
+# -----------------------------------------------------------------------------
+# xsink in the lower tail row, its gate on the bias bar
+place_row xsink nb4l1 [expr {$x_left + 300}] $y_tail_a top
+set x [stripe_x xsink 0]
+lassign [stripe xsink 0] x1 y1 x2 y2
+rect m1 [expr {$x-23}] $y_rail0 [expr {$x+23}] $y2
+sd xsink 1 up tk vbc
+
+# clock-row devices: diode, pass switch, bias clamp, enable inverter
+place_row xdiode nb4l1 [expr {$x_left + 300}] $y_clock bot
+sd_rail xdiode 0 down $y_rail1
+sd xdiode 1 up kd ib
+gate xdiode [stripe_x xdiode 0] kd ib
+
+place_row xpass nb1 [expr {$x_left + 760}] $y_clock bot
+sd_rail xpass 0 down $y_bias
+sd xpass 1 up kd ib
+gate xpass [stripe_x xpass 0] kd en
+
+place_row xoff nb1 [expr {$x_left + 1060}] $y_clock bot
+sd_rail xoff 0 down $y_bias
+sd_rail xoff 1 down $y_rail1
+gate xoff [expr {[stripe_x xoff 1] + 106}] kd enb
+
+place_row xenn nb1 [expr {$x_left + 1460}] $y_clock bot
+sd_rail xenn 0 down $y_rail1
+sd xenn 1 up kd enb
+gate xenn [stripe_x xenn 0] kd en
+
+# enable inverter's pmos in its own well, source to the vdd rail
+set x [expr {$x_left - 300}]
+place_row xenp pb2 $x $y_data top
+sd_rail xenp 0 up $y_rail2
+sd xenp 1 down kd enb
+gate xenp [expr {[stripe_x xenp 1] + 106}] kd en
+lassign [stripe xenp 0] x1 y1 x2 y2
+rect nwell [expr {$x - 560}] [expr {$y1 - 250}] [expr {$x + 400}] [expr {$y2 + 300}]
+ntap [expr {$x - 300}] $y1 $y2
+via1 [expr {$x - 300}] [expr {$y2 - 30}]
+riser [expr {$x - 300}] [expr {$y2 - 30}] $y_rail2
+via1 [expr {$x - 300}] $y_rail2
+
+# -----------------------------------------------------------------------------
+# Modulus control, right of the latches
+# -----------------------------------------------------------------------------
+# mcb = not mc (wide pull-down), mcd = not mcb (wide pull-up)
+set x [expr {$x_right + 200}]
+place_row xmcn nb2 $x $y_data top
+sd_rail xmcn 0 down $y_rail1
+sd xmcn 1 up dr mcb
+gate xmcn [stripe_x xmcn 0] dr mc
+
+place_row xmdn nb05 [expr {$x + 200}] $y_data top
+sd_rail xmdn 0 down $y_rail1
+sd xmdn 1 up dr mcd
+gate xmdn [stripe_x xmdn 0] dr mcb
+
+set xw [expr {$x + 760}]
+place_row xmcp pb05 $xw $y_data top
+sd_rail xmcp 0 up $y_rail2
+sd xmcp 1 up dr mcb
+gate xmcp [expr {[stripe_x xmcp 1] + 106}] dr mc
+
+place_row xmdp pb4 [expr {$xw + 400}] $y_data top
+sd_rail xmdp 0 up $y_rail2
+sd xmdp 1 up dr mcd
+gate xmdp [expr {[stripe_x xmdp 1] + 106}] dr mcb
+
+lassign [stripe xmdp 0] x1 y1 x2 y2
+rect nwell [expr {$xw - 300}] [expr {$y1 - 250}] [expr {$xw + 1100}] [expr {$y_data + 300}]
+ntap [expr {$xw + 800}] $y1 $y2
+via1 [expr {$xw + 800}] [expr {$y2 - 30}]
+riser [expr {$xw + 800}] [expr {$y2 - 30}] $y_rail2
+via1 [expr {$xw + 800}] $y_rail2
+set x_end [expr {$xw + 1300}]
+
+# -----------------------------------------------------------------------------
+# Clock coupling and bias of the clock common mode
+# -----------------------------------------------------------------------------
+# resistors stand upright, bottom contacts just above the bias bar or the
+# clock tracks
+set x [expr {$x_res}]
+place_row xrbc rbc $x 400 bot
+lassign [stripe xrbc 0] x1 y1 x2 y2
+via1 $x [expr {$y2 - 40}]
+to_track tk vbc $x [expr {$y2 - 40}]
+lassign [stripe xrbc 1] x1 y1 x2 y2
+rect m1 [expr {$x1-6}] $y2 [expr {$x2+6}] $y_rail2
+
+foreach {name net dx} {xrcp clkp 400 xrcn clkn 800} {
+    set x [expr {$x_res + $dx}]
+    place_row $name rcpl $x 3100 bot
+    lassign [stripe $name 0] x1 y1 x2 y2
+    via1 $x [expr {$y1 + 40}]
+    to_track tk $net $x [expr {$y1 + 40}]
+    lassign [stripe $name 1] x1 y1 x2 y2
+    via1 $x [expr {$y2 - 40}]
+    set xj [expr {$x + 120}]
+    rect m2 [expr {$x-28}] [expr {$y2-76}] $xj [expr {$y2-4}]
+    to_track tk vbc $xj [expr {$y2 - 40}]
+}
+
+# MIMs: bias filter at the bottom, coupling pair above the clock tracks
+proc mim_box {cell layer} {
+    set xs {}; set ys {}
+    foreach r [magrects $cell $layer] {
+        lassign $r x1 y1 x2 y2
+        lappend xs $x1 $x2; lappend ys $y1 $y2
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+lassign [mim_box cbc metal3] bx1 by1 bx2 by2
+set cx [expr {$x_caps - $bx1}]
+set cy [expr {300 - $by1}]
+place xcbc cbc $cx $cy
+lassign [mim_box cbc mimcapcontact] tx1 ty1 tx2 ty2
+# bottom plates reach out below the cap, clear of the top plate
+set x [expr {$cx + $bx1 + 100}]
+set y [expr {$cy + $by1 - 100}]
+rect m3 [expr {$x-100}] [expr {$y-40}] [expr {$x+100}] [expr {$cy + $by1 + 10}]
+via2 $x $y
+riser $x $y_rail0 $y
+via1 $x $y_rail0
+# top plate up to the vbc track
+set xv [expr {$cx + ($tx1 + $tx2)/2}]
+rect m4 [expr {$xv-150}] [expr {$cy + $ty2 - 100}] [expr {$xv+150}] [track_y tk vbc]
+via3 $xv [track_y tk vbc]
+hook tk vbc $xv
+
+lassign [mim_box ccpl metal3] bx1 by1 bx2 by2
+lassign [mim_box ccpl mimcapcontact] tx1 ty1 tx2 ty2
+foreach {name net port y} {xccp clkp inp 3400 xccn clkn inn 4900} {
+    set cx [expr {$x_caps - $bx1 + 400}]
+    set cy [expr {$y - $by1}]
+    place $name ccpl $cx $cy
+    set x [expr {$cx + $bx1 + 100 + ($net eq "clkn" ? 300 : 0)}]
+    set y [expr {$cy + $by1 - 100}]
+    rect m3 [expr {$x-100}] [expr {$y-40}] [expr {$x+100}] [expr {$cy + $by1 + 10}]
+    via2 $x $y
+    to_track tk $net $x $y
+    set port_box($port) [list [expr {$cx+$tx1+100}] [expr {$cy+$ty1+100}] \
+                              [expr {$cx+$tx2-100}] [expr {$cy+$ty2-100}]]
+}
+
+# -----------------------------------------------------------------------------
+# Tracks, rails and taps
+# -----------------------------------------------------------------------------
+# differential tracks are drawn to the same span
+set pairs {outp outn m1p m1n m2p m2n q2p q2n mcb mcd}
+foreach {p n} $pairs {
+    set xs [concat $hooks(dr,$p) $hooks(dr,$n)]
+    set hooks(dr,$p) $xs
+    set hooks(dr,$n) $xs
+}
+set xs [concat $hooks(tk,clkp) $hooks(tk,clkn)]
+set hooks(tk,clkp) $xs
+set hooks(tk,clkn) $xs
+
+foreach key [array names hooks] {
+    lassign [split $key ,] chan net
+    set y [track_y $chan $net]
+    set xs $hooks($key)
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$y-33}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$y+33}]
+}
+
+# bias bar over every tail gate and xsink's gate
+lassign [pad xsink 0] x1 y1 x2 y2
+rect m1 [expr {$x1 - 6}] $y_bias1 [lindex $tail_x(4) 1] $y_bias2
+rect m1 [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] $y_bias1
+
+# vss rails with substrate taps, vdd rail
+rect m1 $x_caps [expr {$y_rail0-50}] $x_end [expr {$y_rail0+50}]
+ptap [expr {$x_caps + 100}] [expr {$x_end - 100}] $y_rail0
+rect m1 [expr {$x_left - 100}] [expr {$y_rail1-50}] [expr {$x_right + 600}] [expr {$y_rail1+50}]
+ptap $x_left [expr {$x_right + 500}] $y_rail1
+rect m1 $x_res [expr {$y_rail2-50}] $x_end [expr {$y_rail2+50}]
+
+# the two vss rails meet in metal at every column edge
+set x $x_latch
+foreach width [concat 0 $widths] {
+    set x [expr {$x + $width}]
+    via1 $x $y_rail0
+    riser $x $y_rail0 $y_rail1
+    via1 $x $y_rail1
+}
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+proc port_label {name index layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc track_label {name index chan} {
+    global hooks
+    set y [track_y $chan $name]
+    set x [tcl::mathfunc::min {*}$hooks($chan,$name)]
+    port_label $name $index m3 [expr {$x-30}] [expr {$y-25}] [expr {$x+30}] [expr {$y+25}]
+}
+
+port_label vdd 1 m1 [expr {$x_end-300}] [expr {$y_rail2-40}] [expr {$x_end-100}] [expr {$y_rail2+40}]
+port_label vss 2 m1 [expr {$x_end-300}] [expr {$y_rail0-40}] [expr {$x_end-100}] [expr {$y_rail0+40}]
+port_label inp 3 m4 {*}$port_box(inp)
+port_label inn 4 m4 {*}$port_box(inn)
+track_label mc   5 dr
+track_label outp 6 dr
+track_label outn 7 dr
+track_label ib   8 kd
+track_label en   9 kd
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+select top cell
+drc check
+drc catchup
+set errors [drc list count total]
+puts "div23: [box width] x [box height] internal units, DRC errors $errors"
+set file [open $root/build/gds/div23.drc w]
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes { puts $file "$why | $b" }
+}
+close $file
+save div23
+gds write $root/build/gds/div23.gds
+cd $root
+quit -noprompt
