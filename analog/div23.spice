@@ -34,10 +34,12 @@ xrcn    vbc   clkn  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 * Rising mc is passed fast and falling mc slowly. mc rises only after a /2
 * period and falls only after a /3 period, so the skew adds hold margin after
 * the clk edge without taking setup time from the short period.
-xmcn    mcb   mc    vss   vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmcp    mcb   mc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmdn    mcd   mcb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xmdp    mcd   mcb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Sized for the drawn wiring on mcb and mcd; the first stage is lvt, so
+* rising mc passes one threshold earlier.
+xmcn    mcb   mc    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmcp    mcb   mc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmdn    mcd   mcb   vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmdp    mcd   mcb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3
 
 *------------------------------------------------------------------------------
 * Latch 1, master of the first flip-flop, D = NOR(q1, q2)

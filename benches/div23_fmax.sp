@@ -1,9 +1,9 @@
-div23_speed: highest input frequency of the prescaler
+div23_fmax: highest input frequency of the drawn prescaler, 3.0 to 4.5 GHz
 *------------------------------------------------------------------------------
-* div23_speed.sp   Prescaler frequency sweep, both moduli
+* div23_fmax.sp   Extracted prescaler frequency sweep, both moduli
 *------------------------------------------------------------------------------
 
-.param fin   = 2.0e9
+.param fin   = 3.0e9
 .param swing = 0.5
 .param rsrc  = 200
 
@@ -52,10 +52,12 @@ set num_threads=1
 let fmax   = 0
 let broken = 0
 let fstep  = 0.1e9
-let f      = 2.0e9
+let f      = 3.0e9
+let k      = 0
 
-* one transient per frequency, mc low then high
-while f < 4.0e9 + fstep/2
+* one transient per frequency, mc low then high; the sweep runs past the
+* first failure, so the log shows the whole margin
+while k < 16
   alterparam fin = $&f
   reset
   let tin   = 1/f
@@ -100,14 +102,18 @@ while f < 4.0e9 + fstep/2
     echo "fail at $&fghz GHz"
     let broken = 1
   end
-  let f = f + fstep
+  let k = k + 1
+  let f = 3.0e9 + k*fstep
 end
 
 if fmax > 0
   let fmax_ghz = fmax/1e9
+  if fmax > 4.45e9
+    echo "note: no failure up to 4.5 GHz, the sweep's end"
+  end
   print fmax_ghz
 else
-  echo "error: the prescaler fails at 2.0 GHz, no figure printed"
+  echo "error: the prescaler fails at 3.0 GHz, no figure printed"
 end
 .endc
 

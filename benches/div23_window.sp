@@ -82,7 +82,8 @@ let mc_late_ps_2g75  = 0
 * Each run moves mc once, a time d after the reference rising edge of clk,
 * and classes the next output periods: early (the step sets the period
 * already running), right (it sets the next one) or late. The two edges of
-* the window are found by bisection, for mc rising and for mc falling.
+* the window are found by bisection to about 1 ps, for mc rising and for mc
+* falling.
 foreach fghz 2.44 2.75
   let fin = $fghz*1e9
   let tin = 1/fin
@@ -127,11 +128,11 @@ foreach fghz 2.44 2.75
     let ehi  = 0.3n
     let llo  = 0.3n
     let lhi  = 1.3n
-    while it < 15
+    while it < 20
       if it = 0
         let d = 0.3n
       else
-        if it < 8
+        if it < 10
           let d = (elo + ehi)/2
         else
           let d = (llo + lhi)/2
@@ -175,7 +176,7 @@ foreach fghz 2.44 2.75
         echo "error: an mc step 0.3 ns after clk misses its period at $fghz GHz"
         let fails = fails + 1
       end
-      if it gt 0 and it lt 8
+      if it gt 0 and it lt 10
         if right = 1
           let ehi = d
           let early = arrival
@@ -183,7 +184,7 @@ foreach fghz 2.44 2.75
           let elo = d
         end
       end
-      if it ge 8
+      if it ge 10
         if right = 1
           let llo = d
           let late = arrival
@@ -222,6 +223,9 @@ end
 if fails = 0
   print mc_early_ps_2g44 mc_late_ps_2g44
   print mc_early_ps_2g75 mc_late_ps_2g75
+  * latest accepted mc at 2.75 GHz against the counter's 0.6 ns budget
+  let mc_margin_ps = mc_late_ps_2g75 - 600
+  print mc_margin_ps
 else
   echo "error: $&fails window searches failed, no figures printed"
 end

@@ -124,10 +124,9 @@ nmos ntail9  4   0.5  9  bot
 # bias, enable and modulus control
 nmos nb4l1  4    1    1 top
 nmos nb1    1    0.15 1 top
-nmos nb2    2    0.15 1 top
-nmos nb05   0.5  0.15 1 top
+nmos nb4    4    0.15 1 top
 pmos pb2    2    0.15 top
-pmos pb05   0.5  0.15 top
+pmos pb1    1    0.15 top
 pmos pb4    4    0.15 top
 
 # passives
@@ -245,7 +244,7 @@ proc gate {name x chan net} {
 # rails
 set y_rail0   50
 set y_rail1   2370
-set y_rail2   8450
+set y_rail2   8550
 # tail rows: contact stripes of the lower row end at y_tail_a (top),
 # those of the upper row start at y_tail_b (bottom)
 set y_tail_a  1076
@@ -254,23 +253,29 @@ set y_bias1   1120
 set y_bias2   1288
 set y_bias    1204
 # clock row (stripe bottoms) and data row (stripe tops)
-set y_clock   3092
-set y_data    5076
-set y_load    6920
+set y_clock   3192
+set y_data    5280
+set y_load    6980
 
-set tracks(tk) [dict create t1 2530 t2 2530 t3 2530 t4 2530 clkp 2660 clkn 2790 vbc 2950]
-set tracks(kd) [dict create s1t 3810 s2t 3810 s3t 3810 s4t 3810 ib 3810 \
-    s1h 3940 s2h 3940 s3h 3940 s4h 3940 en 3940 x1 4070 x4 4070 enb 4070]
+# the quiet vbc track parts the clocks
+set tracks(tk) [dict create t1 2530 t2 2530 t3 2530 t4 2530 clkp 2660 vbc 2860 clkn 3030]
+set tracks(kd) [dict create s1t 3920 s2t 3920 s3t 3920 s4t 3920 ib 3920 \
+    s1h 4120 s2h 4120 s3h 4120 s4h 4120 en 4120 x1 4320 x4 4320 enb 4320]
+# Nets with spans that never overlap share a track (mcb, mcd and mc sit
+# right of the latches). The true nets take the lower three tracks and the
+# complements the upper three, so no pair runs side by side.
 set tracks(dr) [dict create \
-    mcb 5300 outp 5430 m1p 5560 m2p 5690 q2p 5820 mc 5950 \
-    q2n 6080 m2n 6210 m1n 6340 outn 6470 mcd 6600]
+    outp 5480 mcb 5480 q2p 5740 m1p 6000 m2p 6000 \
+    outn 6260 mcd 6260 q2n 6520 m1n 6780 m2n 6780 mc 6780]
 
 # column origins
-set x_caps    100
-set x_res     2700
-set x_left    4500
-set x_latch   6300
-set widths    {2700 2100 2100 2700}
+# bias devices, then the clock MIMs and resistors next to the first latch,
+# so the clock tracks carry no stub
+set x_left    1100
+set x_caps    3000
+set x_res     5700
+set x_latch   7000
+set widths    {2500 2000 2000 2500}
 
 # -----------------------------------------------------------------------------
 # Latches
@@ -300,21 +305,29 @@ set data(3) {
 set data(4) {
     h4p nl3t  q2p q2n s4h
     a4  nl4t  q2n m2p x4
-    m4  nl3t  x4  mcd s4t
     b4  nl4t  q2p m2n s4t
-    n4  nl2t  q2p mcb s4t
     h4n nl3t  q2n q2p s4h
 }
+# the modulus switches follow, unmirrored, next to the mc inverters
+set extra(4) {
+    m4  nl3t  x4  mcd s4t
+    m4  nl3t  x4  mcd s4t
+    n4  nl2t  q2p mcb s4t
+    n4  nl2t  q2p mcb s4t
+}
+set extra(1) {}
+set extra(2) {}
+set extra(3) {}
 # clock pair: data-row slot it sits under, tail-side device, clock
 set clock(1) {1 t clkn  5 h clkp}
 set clock(2) {1 t clkp  3 h clkn}
 set clock(3) {1 t clkn  3 h clkp}
-set clock(4) {3 t clkp  5 h clkn}
+set clock(4) {2 t clkp  3 h clkn}
 # load resistors: data-row slot whose drain they sit over, net
 set loads(1) {1 m1p  9 m1n}
 set loads(2) {2 outn 6 outp}
 set loads(3) {1 m2n  5 m2p}
-set loads(4) {0 q2p  10 q2n}
+set loads(4) {0 q2p  6 q2n}
 
 # the drain that x1 and x4 leave through goes down, with its source
 set down_drain {d1 m4}
@@ -324,17 +337,20 @@ for {set k 1} {$k <= 4} {incr k} {
     set width [lindex $widths [expr {$k-1}]]
     set xmid [expr {$xcol + $width/2}]
     set n [expr {[llength $data($k)] / 5}]
-    set x0 [expr {$xmid - $n*200 + 100}]
+    set rows [concat $data($k) $extra($k)]
+    set total [expr {[llength $rows] / 5 + $n}]
+    set x0 [expr {$xmid - $total*100 + 100}]
 
     # data row, slot s from the left
     set slots {}
-    for {set i 0} {$i < $n} {incr i} { lappend slots $i }
-    for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend slots $i }
+    for {set i 0} {$i < $n} {incr i} { lappend slots $i 0 }
+    for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { lappend slots $i 1 }
+    for {set i $n} {$i < $total - $n} {incr i} { lappend slots $i 0 }
     set s 0
-    foreach i $slots {
-        lassign [lrange $data($k) [expr {$i*5}] [expr {$i*5+4}]] dev cell drain gnet source
-        set right [expr {$s >= $n}]
+    foreach {i right} $slots {
+        lassign [lrange $rows [expr {$i*5}] [expr {$i*5+4}]] dev cell drain gnet source
         set name ${dev}_[expr {$right ? "r" : "l"}]
+        if {$i >= $n} { set name ${dev}_$s }
         set xc [expr {$x0 + 200*$s}]
         place_row $name $cell $xc $y_data top
         # left half: source on stripe 0; right half: source on stripe 1
@@ -465,36 +481,53 @@ via1 [expr {$x - 300}] $y_rail2
 # -----------------------------------------------------------------------------
 # Modulus control, right of the latches
 # -----------------------------------------------------------------------------
-# mcb = not mc (wide pull-down), mcd = not mcb (wide pull-up)
-set x [expr {$x_right + 200}]
-place_row xmcn nb2 $x $y_data top
-sd_rail xmcn 0 down $y_rail1
-sd xmcn 1 up dr mcb
-gate xmcn [stripe_x xmcn 0] dr mc
+# mcb = not mc (wide lvt pull-down, two halves), mcd = not mcb (wide
+# pull-up, three parts)
+set x [expr {$x_right + 150}]
+foreach name {xmcn_a xmcn_b} {
+    place_row $name nl3t $x $y_data top
+    sd_rail $name 0 down $y_rail1
+    sd $name 1 up dr mcb
+    gate $name [stripe_x $name 0] dr mc
+    incr x 200
+}
 
-place_row xmdn nb05 [expr {$x + 200}] $y_data top
+place_row xmdn nb1 $x $y_data top
 sd_rail xmdn 0 down $y_rail1
 sd xmdn 1 up dr mcd
 gate xmdn [stripe_x xmdn 0] dr mcb
 
-set xw [expr {$x + 760}]
-place_row xmcp pb05 $xw $y_data top
-sd_rail xmcp 0 up $y_rail2
+# pmos sources join a strap under the well's devices, so no vdd riser runs
+# beside the mcd risers
+set xw [expr {$x + 560}]
+lassign [stripe xmdn 0] x1 y1 x2 y2
+set y_strap [expr {$y_data - 776 - 200}]
+place_row xmcp pb1 $xw $y_data top
+lassign [stripe xmcp 0] x1 y1 x2 y2
+rect m1 [expr {$x1-6}] [expr {$y_strap-50}] [expr {$x2+6}] $y1
 sd xmcp 1 up dr mcb
 gate xmcp [expr {[stripe_x xmcp 1] + 106}] dr mc
 
-place_row xmdp pb4 [expr {$xw + 400}] $y_data top
-sd_rail xmdp 0 up $y_rail2
-sd xmdp 1 up dr mcd
-gate xmdp [expr {[stripe_x xmdp 1] + 106}] dr mcb
+set x $xw
+foreach name {xmdp_a xmdp_b xmdp_c} {
+    incr x 360
+    place_row $name pb4 $x $y_data top
+    lassign [stripe $name 0] x1 y1 x2 y2
+    rect m1 [expr {$x1-6}] [expr {$y_strap-50}] [expr {$x2+6}] $y1
+    sd $name 1 up dr mcd
+    gate $name [expr {[stripe_x $name 1] + 106}] dr mcb
+}
 
-lassign [stripe xmdp 0] x1 y1 x2 y2
-rect nwell [expr {$xw - 300}] [expr {$y1 - 250}] [expr {$xw + 1100}] [expr {$y_data + 300}]
-ntap [expr {$xw + 800}] $y1 $y2
-via1 [expr {$xw + 800}] [expr {$y2 - 30}]
-riser [expr {$xw + 800}] [expr {$y2 - 30}] $y_rail2
-via1 [expr {$xw + 800}] $y_rail2
-set x_end [expr {$xw + 1300}]
+lassign [stripe xmdp_a 0] x1 y1 x2 y2
+incr x 300
+rect nwell [expr {$xw - 300}] [expr {$y_strap - 250}] [expr {$x + 300}] [expr {$y_data + 300}]
+ntap $x $y1 $y2
+rect m1 [expr {$xw - 100}] [expr {$y_strap-50}] [expr {$x + 23}] [expr {$y_strap+50}]
+rect m1 [expr {$x - 23}] [expr {$y_strap-50}] [expr {$x + 23}] $y1
+via1 $x [expr {$y2 - 30}]
+riser $x [expr {$y2 - 30}] $y_rail2
+via1 $x $y_rail2
+set x_end [expr {$x + 400}]
 
 # -----------------------------------------------------------------------------
 # Clock coupling and bias of the clock common mode
@@ -569,7 +602,7 @@ foreach {name net port y} {xccp clkp inp 3400 xccn clkn inn 4900} {
 # Tracks, rails and taps
 # -----------------------------------------------------------------------------
 # differential tracks are drawn to the same span
-set pairs {outp outn m1p m1n m2p m2n q2p q2n mcb mcd}
+set pairs {outp outn m1p m1n m2p m2n q2p q2n}
 foreach {p n} $pairs {
     set xs [concat $hooks(dr,$p) $hooks(dr,$n)]
     set hooks(dr,$p) $xs
@@ -592,12 +625,14 @@ lassign [pad xsink 0] x1 y1 x2 y2
 rect m1 [expr {$x1 - 6}] $y_bias1 [lindex $tail_x(4) 1] $y_bias2
 rect m1 [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] $y_bias1
 
-# vss rails with substrate taps, vdd rail
-rect m1 $x_caps [expr {$y_rail0-50}] $x_end [expr {$y_rail0+50}]
-ptap [expr {$x_caps + 100}] [expr {$x_end - 100}] $y_rail0
+# vss rails with substrate taps, vdd rail; the upper tap stops short of the
+# poly resistors, which cross the rail
+rect m1 100 [expr {$y_rail0-50}] $x_end [expr {$y_rail0+50}]
+ptap 200 [expr {$x_end - 100}] $y_rail0
 rect m1 [expr {$x_left - 100}] [expr {$y_rail1-50}] [expr {$x_right + 600}] [expr {$y_rail1+50}]
-ptap $x_left [expr {$x_right + 500}] $y_rail1
-rect m1 $x_res [expr {$y_rail2-50}] $x_end [expr {$y_rail2+50}]
+ptap $x_left [expr {$x_res - 400}] $y_rail1
+ptap [expr {$x_latch + 100}] [expr {$x_right + 500}] $y_rail1
+rect m1 100 [expr {$y_rail2-50}] $x_end [expr {$y_rail2+50}]
 
 # the two vss rails meet in metal at every column edge
 set x $x_latch
