@@ -60,6 +60,10 @@ layout:
 	@test -s build/gds/div23.gds || { tail -20 build/layout.log; echo "error: no build/gds/div23.gds"; exit 1; }
 	@grep "DRC errors" build/layout.log
 
+# picture of the drawn prescaler for the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/div23.gds doc/plots/div23_layout.png
+
 # sign-off of each configuration, timed, then the open list
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
