@@ -51,9 +51,11 @@ benches:
 	done
 
 # drawn prescaler, from its Magic script
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout:
+	@mkdir -p build/gds
 	@rm -f build/gds/div23.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div23.tcl </dev/null >build/layout.log 2>&1 \
 	    || { tail -20 build/layout.log; exit 1; }
