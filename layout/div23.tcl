@@ -268,9 +268,8 @@ set tracks(dr) [dict create \
     outp 5480 mcb 5480 q2p 5740 m1p 6000 m2p 6000 \
     outn 6260 mcd 6260 q2n 6520 m1n 6780 m2n 6780 mc 6780]
 
-# column origins
-# bias devices, then the clock MIMs and resistors next to the first latch,
-# so the clock tracks carry no stub
+# column origins: bias devices, then the clock MIMs and resistors next to the
+# first latch, so the clock tracks carry no stub
 set x_left    1100
 set x_caps    3000
 set x_res     5700
@@ -280,8 +279,8 @@ set widths    {2500 2000 2000 2500}
 # -----------------------------------------------------------------------------
 # Latches
 # -----------------------------------------------------------------------------
-# Data row of each latch, left half: device, width cell, drain, gate, source,
-# source direction. The right half mirrors it, so each pair is common-centroid.
+# Data row of each latch, left half: device, cell, drain, gate, source. The
+# right half mirrors it, so each pair is common-centroid.
 set data(1) {
     h1p nl3t  m1p m1n s1h
     a1  nl3t  m1p outn s1t
