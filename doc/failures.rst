@@ -76,6 +76,30 @@ aubade-tank design failure notes
    The load path left an input stage at 0.46 V at the edge. Select transistors were placed
    next to the node and the PMOS widened.
 
+2.7 Prescaler's ground reached only through the substrate
+   The upper tail row's ground rail met the lower rail only through the taps, and LVS
+   found vss joined through the substrate alone. Metal-2 straps now join the rails at
+   every column edge.
+
+2.8 Enable device over the resistor column
+   The enable PMOS was placed over the clock-coupling resistors, which broke resistor to
+   poly and poly spacing rules. The bias column was moved.
+
+2.9 Coupling MIMs too near a metal-3 track
+   The clock-coupling MIMs sat 1.0 um from the vbc track (capm.11). They were raised.
+
+2.10 Extraction cut the rising-mc window
+   The mc buffers had been sized for about 2 fF of wiring but see 6 to 9 fF, with about
+   7 to 9 fF of coupling between neighbouring true and complement tracks. The latest mc
+   that the extracted prescaler accepted at 2.75 GHz and ss_hot fell from 594 to 509 ps.
+   An lvt first stage, a pull-up three times as wide, the modulus switches placed beside
+   the buffers, true and complement tracks grouped apart and the vbc track between the
+   clock tracks brought it to 570 ps.
+
+2.11 Gate contacts alternating in the kit's generator
+   With several fingers and l below 0.26 um, the nfet generator alternates the gate
+   contacts between top and bottom. Every half device is drawn as one finger.
+
 3. Detector, pump and DAC
 =========================
 
