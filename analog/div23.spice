@@ -34,12 +34,12 @@ xrcn    vbc   clkn  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 * Rising mc is passed fast and falling mc slowly. mc rises only after a /2
 * period and falls only after a /3 period, so the skew adds hold margin after
 * the clk edge without taking setup time from the short period.
-* Sized for the drawn wiring on mcb and mcd; the first stage is lvt, so
-* rising mc passes one threshold earlier.
-xmcn    mcb   mc    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xmcp    mcb   mc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Sized for the drawn wiring on mcb and mcd and for the latest mc at
+* ss_hot; the first stage is lvt, so rising mc passes one threshold earlier.
+xmcn    mcb   mc    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xmcp    mcb   mc    vdd   vdd  sky130_fd_pr__pfet_01v8      w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xmdn    mcd   mcb   vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmdp    mcd   mcb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3
+xmdp    mcd   mcb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 m=3
 
 *------------------------------------------------------------------------------
 * Latch 1, master of the first flip-flop, D = NOR(q1, q2)
@@ -66,11 +66,14 @@ xr2p    vdd   outn  vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
 xr2n    vdd   outp  vss        sky130_fd_pr__res_high_po    w=1.41 l=3.13
 xa2     outp  m1p   s2t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xb2     outn  m1n   s2t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xh2p    outn  outp  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xh2n    outp  outn  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* The hold pair is the smallest and the tail the strongest of the four
+* latches: this latch's output edge starts the counter's clock, and an
+* earlier edge leaves mc a later deadline.
+xh2p    outn  outp  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xh2n    outp  outn  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xk2t    s2t   clkp  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xk2h    s2h   clkn  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4.4 l=0.35 ad=1.28  as=1.28  pd=9.38  ps=9.38  m=19
 
 *------------------------------------------------------------------------------
 * Latch 3, master of the second flip-flop, D = q1

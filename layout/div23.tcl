@@ -116,18 +116,21 @@ nmos nl4t   4    0.15 1 top 1
 nmos nl45t  4.5  0.15 1 top 1
 nmos nl2t   2    0.15 1 top 1
 nmos nl3b   3    0.15 1 bot 1
+nmos nl6t   6    0.15 1 top 1
 
 # tails, 19 fingers in two rows
-nmos ntail10 4   0.5  10 top
-nmos ntail9  4   0.5  9  bot
+foreach {cell w l} {tail 4 0.5 tail_short 4.4 0.35} {
+    nmos n${cell}10 $w $l 10 top
+    nmos n${cell}9  $w $l 9  bot
+}
 
 # bias, enable and modulus control
 nmos nb4l1  4    1    1 top
 nmos nb1    1    0.15 1 top
 nmos nb4    4    0.15 1 top
 pmos pb2    2    0.15 top
-pmos pb1    1    0.15 top
-pmos pb4    4    0.15 top
+pmos pb8    8    0.15 top
+pmos pb3    3    0.15 top
 
 # passives
 devcell rload sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
@@ -275,6 +278,8 @@ set x_caps    3000
 set x_res     5700
 set x_latch   7000
 set widths    {2500 2000 2000 2500}
+# tail cell of each latch
+set tail_cells {ntail ntail_short ntail ntail}
 
 # -----------------------------------------------------------------------------
 # Latches
@@ -290,10 +295,10 @@ set data(1) {
     h1n nl3t  m1n m1p s1h
 }
 set data(2) {
-    h2p nl3t  outn outp s2h
+    h2p nl2t  outn outp s2h
     a2  nl4t  outp m1p  s2t
     b2  nl4t  outn m1n  s2t
-    h2n nl3t  outp outn s2h
+    h2n nl2t  outp outn s2h
 }
 set data(3) {
     h3p nl3t  m2p m2n  s3h
@@ -391,9 +396,13 @@ for {set k 1} {$k <= 4} {incr k} {
         gate $name [stripe_x $name $kd] tk $clk
     }
 
-    # tail: ten fingers below, nine above, gate pads joined by the bias bar
-    place_row tail${k}a ntail10 [expr {$xmid}] $y_tail_a top
-    place_row tail${k}b ntail9 [expr {$xmid - 79}] $y_tail_b bot
+    # tail: ten fingers below, nine above half a pitch left, gate pads joined
+    # by the bias bar
+    set cell [lindex $tail_cells [expr {$k-1}]]
+    lassign $stripes(${cell}10) s0 s1
+    set pitch [expr {[lindex $s1 0] - [lindex $s0 0]}]
+    place_row tail${k}a ${cell}10 [expr {$xmid}] $y_tail_a top
+    place_row tail${k}b ${cell}9 [expr {$xmid - $pitch/2}] $y_tail_b bot
     set shift [expr {[stripe_x tail${k}a 0] - [stripe_x tail${k}b 0]}]
     if {$shift != 0} { error "tail rows of latch $k do not line up" }
     for {set i 0} {$i <= 10} {incr i} {
@@ -484,7 +493,7 @@ via1 [expr {$x - 300}] $y_rail2
 # pull-up, three parts)
 set x [expr {$x_right + 150}]
 foreach name {xmcn_a xmcn_b} {
-    place_row $name nl3t $x $y_data top
+    place_row $name nl6t $x $y_data top
     sd_rail $name 0 down $y_rail1
     sd $name 1 up dr mcb
     gate $name [stripe_x $name 0] dr mc
@@ -495,13 +504,14 @@ place_row xmdn nb1 $x $y_data top
 sd_rail xmdn 0 down $y_rail1
 sd xmdn 1 up dr mcd
 gate xmdn [stripe_x xmdn 0] dr mcb
+set x_rail1 [expr {$x + 100}]
 
 # pmos sources join a strap under the well's devices, so no vdd riser runs
 # beside the mcd risers
 set xw [expr {$x + 560}]
-lassign [stripe xmdn 0] x1 y1 x2 y2
-set y_strap [expr {$y_data - 776 - 200}]
-place_row xmcp pb1 $xw $y_data top
+lassign [lindex $stripes(pb8) 0] x1 y1 x2 y2
+set y_strap [expr {$y_data - ($y2 - $y1) - 200}]
+place_row xmcp pb3 $xw $y_data top
 lassign [stripe xmcp 0] x1 y1 x2 y2
 rect m1 [expr {$x1-6}] [expr {$y_strap-50}] [expr {$x2+6}] $y1
 sd xmcp 1 up dr mcb
@@ -510,7 +520,7 @@ gate xmcp [expr {[stripe_x xmcp 1] + 106}] dr mc
 set x $xw
 foreach name {xmdp_a xmdp_b xmdp_c} {
     incr x 360
-    place_row $name pb4 $x $y_data top
+    place_row $name pb8 $x $y_data top
     lassign [stripe $name 0] x1 y1 x2 y2
     rect m1 [expr {$x1-6}] [expr {$y_strap-50}] [expr {$x2+6}] $y1
     sd $name 1 up dr mcd
@@ -628,7 +638,7 @@ rect m1 [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] $y_bias1
 # poly resistors, which cross the rail
 rect m1 100 [expr {$y_rail0-50}] $x_end [expr {$y_rail0+50}]
 ptap 200 [expr {$x_end - 100}] $y_rail0
-rect m1 [expr {$x_left - 100}] [expr {$y_rail1-50}] [expr {$x_right + 600}] [expr {$y_rail1+50}]
+rect m1 [expr {$x_left - 100}] [expr {$y_rail1-50}] $x_rail1 [expr {$y_rail1+50}]
 ptap $x_left [expr {$x_res - 400}] $y_rail1
 ptap [expr {$x_latch + 100}] [expr {$x_right + 500}] $y_rail1
 rect m1 100 [expr {$y_rail2-50}] $x_end [expr {$y_rail2+50}]
