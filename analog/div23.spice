@@ -73,7 +73,7 @@ xh2p    outn  outp  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16
 xh2n    outp  outn  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xk2t    s2t   clkp  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xk2h    s2h   clkn  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4.4 l=0.35 ad=1.28  as=1.28  pd=9.38  ps=9.38  m=19
+xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
 
 *------------------------------------------------------------------------------
 * Latch 3, master of the second flip-flop, D = q1
@@ -103,6 +103,8 @@ xh4p    q2p   q2n   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74
 xh4n    q2n   q2p   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xk4t    s4t   clkp  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xk4h    s4h   clkn  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xt4     t4    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+* narrower, which gives back most of latch 2's extra current under the 4 mW
+* budget; the mc deadline hardly depends on this latch's speed
+xt4     t4    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=3.4 l=0.5  ad=0.99  as=0.99  pd=7.38  ps=7.38  m=19
 
 .ends div23

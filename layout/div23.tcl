@@ -119,7 +119,7 @@ nmos nl3b   3    0.15 1 bot 1
 nmos nl6t   6    0.15 1 top 1
 
 # tails, 19 fingers in two rows
-foreach {cell w l} {tail 4 0.5 tail_short 4.4 0.35} {
+foreach {cell w l} {tail 4 0.5 tail_short 4 0.35 tail_narrow 3.4 0.5} {
     nmos n${cell}10 $w $l 10 top
     nmos n${cell}9  $w $l 9  bot
 }
@@ -279,7 +279,7 @@ set x_res     5700
 set x_latch   7000
 set widths    {2500 2000 2000 2500}
 # tail cell of each latch
-set tail_cells {ntail ntail_short ntail ntail}
+set tail_cells {ntail ntail_short ntail ntail_narrow}
 
 # -----------------------------------------------------------------------------
 # Latches
