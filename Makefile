@@ -8,7 +8,7 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
             bias_currents qdac_gain lpf_ac mash_cosim
 
-.PHONY: test rtl-test py-test lock loop-full model logic behav benches signoff clean
+.PHONY: test rtl-test py-test lock loop-full model logic behav benches crossings signoff clean
 
 # own tests
 test: py-test rtl-test
@@ -49,6 +49,18 @@ benches:
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# Block benches once at the corner crossings, outside CI. The prescaler's
+# benches read its layout once it has one: CROSS_FLAGS=--schematic keeps them
+# on the schematic.
+CROSSINGS     ?= ss_cold ff_hot ss_rclow ff_rchigh
+CROSS_BENCHES ?= bias_currents vco_start vco_bank div23_ratio div23_window \
+                 counter_ratio pfd_reset cp_current qdac_gain lpf_ac
+CROSS_FLAGS   ?=
+
+crossings:
+	CROSSINGS="$(CROSSINGS)" CROSS_BENCHES="$(CROSS_BENCHES)" CROSS_FLAGS="$(CROSS_FLAGS)" \
+	    crossings/run.sh
 
 # sign-off of each configuration, timed, then the open list
 signoff:
