@@ -115,6 +115,8 @@ let dac_gain_ratio = q_lsb / q_ideal
 * effective window over the width of win at vdd/2
 let dac_window_ratio = q_lsb * 128 / (icp * t_win)
 let code_hold_lsb = abs(q_p100 - q_p100_held) / abs(q_lsb)
+* charge between codes -1 and +1 beyond its two LSB, where the sign bit turns
+let sign_step_lsb = (q_m1 - q_p1) / q_lsb - 2
 let q_lsb_fc = q_lsb * 1e15
 let q_ideal_fc = q_ideal * 1e15
 let q_code_p100_fc = q_p100 * 1e15
@@ -129,7 +131,7 @@ let win_ns = t_win * 1e9
 let dac_power_mw = -i_dac * vsupply * 1e3
 print dac_gain_ratio dac_window_ratio q_lsb_fc q_ideal_fc icp_ua win_ns
 print q_code_p100_fc q_code_m100_fc q_code_p1_fc q_code_m1_fc q_offset_fc
-print q_code_p255_fc q_code_m256_fc code_hold_lsb dac_power_mw
+print q_code_p255_fc q_code_m256_fc code_hold_lsb sign_step_lsb dac_power_mw
 if (q_p100 < 0)
   echo "sink_code_sign = 1"
 else

@@ -38,8 +38,12 @@ for crossing in $crossings; do
         seconds=$(( $(date +%s) - began ))
 
         # A bench that prints an error line without stopping still fails here.
-        errors=$(grep -ih "error" "$log" $(find "$out" -name run.log 2>/dev/null) \
-                 | grep -v "^ *Note\|out of range for cosh" | wc -l)
+        # ngspice's own failed measures are left to signoff, which voids the
+        # run unless the bench lists them in may_fail, and figures named
+        # *_errors are judged by the reader.
+        errors=$(find "$out" -name run.log -exec cat {} + 2>/dev/null \
+                 | grep -i "error" | grep -v "^Error: measure" \
+                 | grep -Evc "^[a-z0-9_]+ = [-+0-9.e]+$")
         verdict=pass
         if [ "$code" -ne 0 ] || [ "$errors" -ne 0 ]; then
             verdict=FAIL
