@@ -37,13 +37,14 @@ for crossing in $crossings; do
         code=$?
         seconds=$(( $(date +%s) - began ))
 
-        # A bench that prints an error line without stopping still fails here.
+        # A bench's error line or a non-zero *errors figure fails the run.
         # ngspice's own failed measures are left to signoff, which voids the
-        # run unless the bench lists them in may_fail, and figures named
-        # *_errors are judged by the reader.
-        errors=$(find "$out" -name run.log -exec cat {} + 2>/dev/null \
-                 | grep -i "error" | grep -v "^Error: measure" \
-                 | grep -Evc "^[a-z0-9_]+ = [-+0-9.e]+$")
+        # run unless the bench lists them in may_fail.
+        errors=$(find "$out" -name run.log -exec cat {} + 2>/dev/null | awk '
+            /^Error: measure/                   { next }
+            /^[a-z0-9_]+ = [-+0-9.e]+$/         { if ($1 ~ /errors/ && $3 + 0 != 0) n++; next }
+            tolower($0) ~ /error/               { n++ }
+            END                                 { print n + 0 }')
         verdict=pass
         if [ "$code" -ne 0 ] || [ "$errors" -ne 0 ]; then
             verdict=FAIL
