@@ -139,10 +139,11 @@ xpoff    pb     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad
 * The sinks hang on their own diode, away from ib, because a sign change
 * throws tens of mV onto their gates and the line must settle within one
 * reference period. The diode is made of the sinks' finger, so the charge
-* per LSB tracks Icp over process and temperature, and its finger count
-* centres that charge between ss_hot and ff_cold.
-xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
-xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=47
+* per LSB tracks Icp over process and temperature. It carries 16 reference
+* units because the short sinks throw about 25 mV onto the line at a sign
+* change, and the line must be back within 2 mV at the next window, 5 ns on.
+xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad=1.74   as=1.74   pd=12.58  ps=12.58  m=16
+xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=98
 xnoff    nb     enb    vss    vss  sky130_fd_pr__nfet_01v8  w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------------------
@@ -153,9 +154,9 @@ xsref    ps     nr     vss    vss  sky130_fd_pr__nfet_01v8  w=4      l=1      ad
 * L = 0.5 keeps the 264-unit source compact
 xsdio    ps     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad=1.74   as=1.74   pd=12.58  ps=12.58  m=4
 xsoff    ps     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58
-* 37 % over 25 times the diode, for its lower Vds than the diode's, the bleed
+* 32 % over 25 times the diode, for its lower Vds than the diode's, the bleed
 * and the charge lost at the window edges
-xsrc     sp     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=7.9    l=0.5    ad=2.291  as=2.291  pd=16.38  ps=16.38  m=104
+xsrc     sp     ps     vdd    vdd  sky130_fd_pr__pfet_01v8  w=7.9    l=0.5    ad=2.291  as=2.291  pd=16.38  ps=16.38  m=100
 * wide against the 2 mA drop
 xpsw     out    winb   sp     vdd  sky130_fd_pr__pfet_01v8  w=30     l=0.15   ad=8.7    as=8.7    pd=60.58  ps=60.58  m=4
 * low-Vt dump keeps the source saturated with sp near 0.95 V between windows
