@@ -141,9 +141,9 @@ Its variables are listed in the following table.
    * - CROSS_FLAGS
      - Further options of ``signoff sim``, such as ``--schematic``
 
-A run fails when ``signoff sim`` exits non-zero or when its run log holds an
-error line of the bench. Failed measures that a bench lists in may_fail are
-left to signoff. Each run appends its verdict, wall time and command to
+A run fails when ``signoff sim`` exits non-zero, when its run log holds an
+error line of the bench, or when a figure named for errors (count_errors) is
+not zero. Failed measures that a bench lists in may_fail are left to signoff. Each run appends its verdict, wall time and command to
 ``build/crossings.txt`` and keeps its deck and log in
 ``build/cross-BENCH-CROSSING/``. Once the prescaler has a layout,
 ``make crossings CROSS_BENCHES="div23_ratio div23_window counter_ratio"`` reruns
@@ -694,7 +694,8 @@ measured Kvco stays at 54.8° or more (section 4).
 The rows that the crossings' runs measure are listed in the following table
 (vco_bank on the schematic, and the model bench fitted at the crossing to
 schematic benches, with the DAC before its mend). Every row holds except the
-stretch row cold_lock at ss_rclow. The jitter, spur and AM-FM rows are not
+stretch row cold_lock at ss_rclow. Section 5.9 repeats the model's rows after
+the mend. The jitter, spur and AM-FM rows are not
 measured yet (``signoff/pending``).
 
 .. list-table::
@@ -771,10 +772,20 @@ bit 7, both 0.5 um long, went from 1.997 to 2.108 and 1.911. The sinks' diode
 +4.5 % at ff_hot.
 
 Every sink, the bleed and the diode are now made of one finger (0.905/0.5 um,
-bit 5's device), with finger counts that keep the static weights of tt. Bit 8
-and the diode were then set to centre the sign step and the charge per LSB. The
-DAC gave the figures in the following table after the mend (qdac_gain,
-``signoff sim ... qdac_gain ... -j 1 --out build/mend-qdac_gain-C``).
+bit 5's device), with finger counts that keep the static weights of tt (4, 7,
+15, 30, 58, 100, 203, 413 and 832 for bits 0 to 8, and 30 for the bleed). Bit
+8's count centres the sign step at tt. The short fingers threw about 25 mV onto
+the sinks' gate line at a sign change, three times the old kick, and the line
+was still 7 mV low at the next window 5 ns later. The diode was therefore
+doubled to 98 fingers on twice the current (xpnb m=16), which brings the line
+back within 1.5 mV. With the code changing in every window, as in the model's
+DAC deck, the first window after a swing from +100 to -100 then differs from a
+held window by 2 LSB (4 LSB before the mend, 12 LSB with the single diode).
+
+The DAC gave the figures in the following table after the mend (qdac_gain,
+``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
+build/mend-qdac_gain-C`` and the crossings' own configurations, 50 to 60 s a
+point).
 
 .. list-table::
    :header-rows: 1
@@ -789,45 +800,45 @@ DAC gave the figures in the following table after the mend (qdac_gain,
      - ss_rclow
      - ff_rchigh
    * - Charge per LSB over Icp·T_vco/64
-     - 1.021
+     - 0.989
+     - 0.972
+     - 0.976
      - 1.007
-     - 0.999
-     - 1.041
-     - 0.978
-     - 0.982
-     - 1.005
+     - 0.949
+     - 0.950
+     - 0.980
    * - Sign step (LSB)
-     - -0.17
-     - -0.78
-     - -0.38
+     - -0.16
+     - -0.84
+     - -0.28
      - -0.57
      - +0.09
-     - -0.31
-     - -0.89
+     - -0.37
+     - -0.78
    * - Charge at code 0 (fC)
-     - +1.0
-     - +89.9
-     - -129.3
-     - +9.6
-     - +39.5
-     - +158.6
-     - -156.4
+     - -2.4
+     - +85.5
+     - -134.4
+     - +7.4
+     - +33.4
+     - +152.6
+     - -157.7
    * - Held code against its settled charge (LSB)
+     - 0.04
+     - 0.13
      - 0.03
+     - 0.19
      - 0.10
-     - 0.03
-     - 0.18
-     - 0.10
-     - 0.09
+     - 0.11
      - 0.04
    * - Power (mW)
-     - 9.67
-     - 7.50
-     - 12.73
-     - 7.52
-     - 9.87
-     - 9.75
-     - 9.73
+     - 9.58
+     - 7.44
+     - 12.61
+     - 7.45
+     - 9.79
+     - 9.68
+     - 9.63
    * - Current when disabled (nA)
      - 11
      - 29
@@ -837,17 +848,17 @@ DAC gave the figures in the following table after the mend (qdac_gain,
      - 29
      - 4
 
-The step stays within 0.9 LSB and the charge per LSB within 4.1 % of Icp at
-every corner and crossing. The source was raised from 100 to 104 fingers to
-bring the charge at code 0 back to zero at tt. That charge now spans -156 to
-+159 fC (-62 to +164 fC before), a shift of the static phase offset by at most
-0.17 ns against its 1.2 ns. The power at tt rose by 0.34 mW. Three rows of the
-project's own in ``signoff/pll.toml`` hold the step within ±2 LSB, one at every
-corner (dac_sign_step) and one at each of the crossings ss_cold
-(dac_sign_step_ss_cold) and ff_hot (dac_sign_step_ff_hot). A run of those rows
-(``signoff sim signoff/pll.toml qdac_gain -j 2 --out build/rows-qdac_gain``,
-153 s) met all three. The mend changes the DAC that the model and the loop
-benches measure, so both must be rerun (section 6).
+The step stays within 0.9 LSB and the charge per LSB within 5.1 % of Icp at
+every corner and crossing, against 20.5 LSB and 7.3 % before. The charge at
+code 0 spans -158 to +153 fC (-62 to +164 fC before), which moves the static
+phase offset by at most 0.17 ns against its 1.2 ns. The DAC's power at tt rose
+by 0.25 mW. Three rows of the project's own in ``signoff/pll.toml`` hold the
+step within ±2 LSB, one at every corner (dac_sign_step) and one at each of the
+crossings ss_cold (dac_sign_step_ss_cold) and ff_hot (dac_sign_step_ff_hot).
+Their reason is given with each row. Because of their ``at`` tables,
+``signoff sim`` of qdac_gain at one corner now also runs that corner at
+-40 °C and at 85 °C and 1.71 V. The mend changes the DAC that the model and the
+loop benches measure, and section 5.9 gives their reruns.
 
 5.2 Bias start-up leg on below 0 °C (open)
 ------------------------------------------
@@ -872,14 +883,15 @@ start at 14 uA and -40 °C must be shown first.
 At ss_rclow band 31 reaches 2.3774 GHz at vctrl 0.4 V, 2.6 MHz under the row's
 2.38 GHz. vco_bank reads the frequency 7 to 17 ns after its kick. A 75 ns run of
 that point read 2.3779 GHz from 50 ns on (105 ppm higher), so the row holds by
-2.1 MHz. The row belongs to the oscillator's bench and holds. The MIM bank
-and the fixed capacitance set it.
+2.1 MHz. The bank's bottom is set in vco_tune by the MIM bank and the fixed
+capacitance. No change is proposed while the row holds.
 
 5.4 Cold lock at ss_rclow (stretch row)
 ---------------------------------------
 
-The model's cold lock with band search took 60.9 us on channel 0 and 51.7 us on
-channel 19 at ss_rclow, against the stretch goal of 50 us. ss_rclow puts the
+The model's cold lock with band search took 60.9 us on channel 0 at ss_rclow,
+against the stretch goal of 50 us, before and after the DAC mend (channel 19
+took 51.7 us before it and 45.3 us after). ss_rclow puts the
 bank highest (band 31 at vmid is 2.398 GHz), so channel 0 sits near the end of
 the bank. The cause was not traced further here. The row gates nothing.
 
@@ -915,6 +927,94 @@ repeated with those currents in a copy of the deck (band 0, vctrl at vdd -
 0.4 V). The swing rose to 1.20 and 1.32 V, the power to 10.5 and 10.7 mW, and
 the pair's largest Vds and Vgd to 1.643 and 1.532 V (ff_hot) and 1.752 and
 1.641 V (ss_rclow), against 1.470 and 1.571 V of Vds at 20 uA.
+
+5.9 Model and loop after the DAC mend
+-------------------------------------
+
+The model bench was rerun with the mended DAC at the three corners and the four
+crossings (``signoff sim CONFIG model --corner C --samples 0 -j 1 --out
+build/cross-model-mend-C``, fitted to schematic benches). It gave the figures in
+the following table. Every row of the model holds, except the stretch row
+cold_lock at ss_rclow on channel 0, which is unchanged by the mend (section
+5.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+     - ss_rclow
+     - ff_rchigh
+   * - DAC charge per LSB, code changing every window, over Icp/128
+     - 0.998
+     - 0.994
+     - 0.963
+     - 1.031
+     - 0.937
+     - 0.955
+     - 0.977
+   * - Bandwidth (MHz)
+     - 0.804 to 1.043
+     - 0.634 to 0.877
+     - 0.918 to 1.201
+     - 0.714 to 0.905
+     - 0.875 to 1.139
+     - 0.871 to 1.087
+     - 0.749 to 0.992
+   * - Least phase margin (deg)
+     - 57.5
+     - 59.5
+     - 55.8
+     - 60.0
+     - 55.7
+     - 60.1
+     - 54.8
+   * - Relock, channels 0, 19, 39 (us)
+     - 1.39, 3.30, 1.29
+     - 4.14, 2.69, 2.11
+     - 2.08, 2.54, 1.97
+     - 4.88, 0.89, 2.81
+     - 1.65, 2.93, 1.15
+     - 3.73, 3.92, 3.23
+     - 4.88, 4.54, 3.47
+   * - Cold lock, channels 0, 19, 39 (us)
+     - 45.9, 46.9, 45.6
+     - 44.9, 43.1, 45.3
+     - 45.3, 45.0, 43.5
+     - 46.3, 47.3, 47.1
+     - 45.5, 45.3, 44.9
+     - 60.9, 45.3, 44.4
+     - 47.2, 46.3, 46.4
+   * - Locked ten-cycle floor with and without the DAC (ppm)
+     - 1.25, 13.9
+     - 1.52, 11.1
+     - 1.78, 15.6
+     - 1.52, 11.5
+     - 2.43, 15.2
+     - 2.17, 16.5
+     - 1.17, 10.6
+   * - Wall time
+     - 193 s
+     - 171 s
+     - 193 s
+     - 225 s
+     - 170 s
+     - 169 s
+     - 197 s
+
+Before the mend the model's DAC deck read 1.031 at tt (the model parameters of
+``tests/cases/model_tt.params``), and 0.962, 0.998, 1.010 and 0.961 at the four
+crossings. The least charge per LSB is now 0.937 at ff_hot, within the 10 % the
+plan allows, and the ten-cycle floor there rose from 2.06 to 2.43 ppm. A first
+diode of 47 fingers on the old current read 1.082 at tt and lengthened the cold
+lock at tt to 54.3 us (section 5.1), which led to the doubled diode.
+
+LOOP_TEXT
 
 6. Runs
 =======
@@ -996,8 +1096,8 @@ build/cross-BENCH-CROSSING BENCH``.
 
 The model bench exits 1 at every corner because the jitter row has no figure
 yet. counter_ratio ran twice. The first pass was marked failed because the
-error filter of ``crossings/run.sh`` then read the figure count_errors as an
-error line, and the rerun with the corrected filter passed with the same
+error filter of ``crossings/run.sh`` then read the figure count_errors = 0 as
+an error line, and the rerun with the corrected filter passed with the same
 figures. The wall times of that rerun are given.
 
 The reference runs at tt, ss_hot and ff_cold (``--out build/base-BENCH-C``) took
