@@ -138,12 +138,12 @@ xpdio    pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad
 xpoff    pb     en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58
 * The sinks hang on their own diode, away from ib, because a sign change
 * throws tens of mV onto their gates and the line must settle within one
-* reference period. The diode is made of the sinks' finger, so the charge
-* per LSB tracks Icp over process and temperature. It carries 16 reference
-* units because the short sinks throw about 25 mV onto the line at a sign
-* change, and the line must be back within 2 mV at the next window, 5 ns on.
-xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad=1.74   as=1.74   pd=12.58  ps=12.58  m=16
-xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=98
+* reference period. Each sink repeats its trimmed device twenty times over a
+* diode of sixteen, whose width sets the charge per LSB including the charge
+* lost at the window edges. The width centres that charge between ss_hot and
+* ff_cold.
+xpnb     nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=6      l=0.5    ad=1.74   as=1.74   pd=12.58  ps=12.58  m=8
+xnbd     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=2.97   l=1      ad=0.861  as=0.861  pd=6.52   ps=6.52   m=16
 xnoff    nb     enb    vss    vss  sky130_fd_pr__nfet_01v8  w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------------------
@@ -165,31 +165,29 @@ xpdump   vss    wt     sp     vdd  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35   a
 *------------------------------------------------------------------------------
 * binary sinks on u, steered to out in the window and to vdd outside it
 *------------------------------------------------------------------------------
-* Every sink and the diode repeat one finger, because devices of different
-* sizes fall in different model bins and drift apart over process and
-* temperature (the step between codes -1 and 0 moved by 20 LSB at ss -40 C
-* and ff 85 C). The finger counts keep the trimmed static weights of tt.
-xn0      dn0    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=4
+* lengths and widths trimmed per bit against the static weights
+xn0      dn0    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=3.527  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=20
 xs0      sn     sw0    dn0    vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.122  as=0.122  pd=1.42   ps=1.42   m=4
-xn1      dn1    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=7
+xn1      dn1    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=1.683  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=20
 xs1      sn     sw1    dn1    vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.122  as=0.122  pd=1.42   ps=1.42   m=4
-xn2      dn2    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=15
+xn2      dn2    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=1.673  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=40
 xs2      sn     sw2    dn2    vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.122  as=0.122  pd=1.42   ps=1.42   m=4
-xn3      dn3    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=30
+xn3      dn3    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=2.156  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=100
 xs3      sn     sw3    dn3    vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15   ad=0.122  as=0.122  pd=1.42   ps=1.42   m=4
-xn4      dn4    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=58
+xn4      dn4    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.614  l=1      ad=0.178  as=0.178  pd=1.81   ps=1.81   m=100
 xs4      sn     sw4    dn4    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=0.15   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=4
+* short upper bits keep the gate line fast
 xn5      dn5    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=100
 xs5      sn     sw5    dn5    vss  sky130_fd_pr__nfet_01v8  w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
-xn6      dn6    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=203
+xn6      dn6    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=1.701  l=0.5    ad=0.493  as=0.493  pd=3.98   ps=3.98   m=100
 xs6      sn     sw6    dn6    vss  sky130_fd_pr__nfet_01v8  w=2.5    l=0.15   ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4
-xn7      dn7    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=413
+xn7      dn7    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=3.204  l=0.5    ad=0.929  as=0.929  pd=6.99   ps=6.99   m=100
 xs7      sn     sw7    dn7    vss  sky130_fd_pr__nfet_01v8  w=5      l=0.15   ad=1.45   as=1.45   pd=10.58  ps=10.58  m=4
-* finger count centres the sign-change step at tt
-xn8      dn8    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=832
+* 1.5 % under its static weight, which centres the sign-change step at tt
+xn8      dn8    nb     vss    vss  sky130_fd_pr__nfet_01v8  w=5.686  l=0.5    ad=1.649  as=1.649  pd=11.95  ps=11.95  m=100
 xs8      sn     sw8    dn8    vss  sky130_fd_pr__nfet_01v8  w=10     l=0.15   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=4
 * 8 units always on, so sn has a defined level even at u = 0
-xbleed   sn     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.905  l=0.5    ad=0.262  as=0.262  pd=2.39   ps=2.39   m=30
+xbleed   sn     nb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.5    l=2.156  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=100
 * window pair, both driven hard so the sinks never starve
 xnout    out    wt     sn     vss  sky130_fd_pr__nfet_01v8  w=10     l=0.15   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=4
 xndump   vdd    winb   sn     vss  sky130_fd_pr__nfet_01v8  w=10     l=0.15   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=4

@@ -562,8 +562,8 @@ passive crossings repeat ss_hot and ff_cold exactly.
 3.7 DAC
 -------
 
-The DAC gave the figures in the following table (qdac_gain, before the mend of
-section 5.1). The sign step is the charge between codes -1 and +1 beyond its
+The DAC gave the figures in the following table (qdac_gain, the DAC as
+designed). The sign step is the charge between codes -1 and +1 beyond its
 two LSB.
 
 .. list-table::
@@ -620,7 +620,7 @@ two LSB.
      - 3
 
 The step between codes -1 and 0 moved by about 20 LSB at ss_cold and ff_hot.
-Section 5.1 gives the cause, the mend and the figures after it.
+Section 5.1 gives the cause and the mend that was tried.
 
 3.8 Filter
 ----------
@@ -693,9 +693,9 @@ measured Kvco stays at 54.8° or more (section 4).
 
 The rows that the crossings' runs measure are listed in the following table
 (vco_bank on the schematic, and the model bench fitted at the crossing to
-schematic benches, with the DAC before its mend). Every row holds except the
-stretch row cold_lock at ss_rclow. Section 5.9 repeats the model's rows after
-the mend. The jitter, spur and AM-FM rows are not
+schematic benches, with the DAC as designed). Every row holds except the
+stretch row cold_lock at ss_rclow. Section 5.9 repeats the model's rows with
+the DAC mend that was tried. The jitter, spur and AM-FM rows are not
 measured yet (``signoff/pending``).
 
 .. list-table::
@@ -758,8 +758,8 @@ Kvco from 28.0 MHz/V (ff_rchigh) to 58.7 MHz/V (ff_hot).
 5. Findings
 ===========
 
-5.1 DAC step at the sign change (mended)
-----------------------------------------
+5.1 DAC step at the sign change (open, mend withdrawn)
+------------------------------------------------------
 
 At ss_cold the charge between codes -1 and +1 was 20.5 LSB above its two LSB,
 and at ff_hot 18.7 LSB below. The DAC's sinks were each of their own width and
@@ -771,7 +771,7 @@ bit 7, both 0.5 um long, went from 1.997 to 2.108 and 1.911. The sinks' diode
 (2.97/1 um) drifted against the sinks in the same way, by -7.8 % at ss_cold and
 +4.5 % at ff_hot.
 
-Every sink, the bleed and the diode are now made of one finger (0.905/0.5 um,
+The mend made every sink, the bleed and the diode of one finger (0.905/0.5 um,
 bit 5's device), with finger counts that keep the static weights of tt (4, 7,
 15, 30, 58, 100, 203, 413 and 832 for bits 0 to 8, and 30 for the bleed). Bit
 8's count centres the sign step at tt. The short fingers threw about 25 mV onto
@@ -782,7 +782,8 @@ back within 1.5 mV. With the code changing in every window, as in the model's
 DAC deck, the first window after a swing from +100 to -100 then differs from a
 held window by 2 LSB (4 LSB before the mend, 12 LSB with the single diode).
 
-The DAC gave the figures in the following table after the mend (qdac_gain,
+The DAC gave the figures in the following table with the mend (commit bcd9a29,
+qdac_gain,
 ``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
 build/mend-qdac_gain-C`` and the crossings' own configurations, 50 to 60 s a
 point).
@@ -848,17 +849,17 @@ point).
      - 29
      - 4
 
-The step stays within 0.9 LSB and the charge per LSB within 5.1 % of Icp at
-every corner and crossing, against 20.5 LSB and 7.3 % before. The charge at
-code 0 spans -158 to +153 fC (-62 to +164 fC before), which moves the static
-phase offset by at most 0.17 ns against its 1.2 ns. The DAC's power at tt rose
-by 0.25 mW. Three rows of the project's own in ``signoff/pll.toml`` hold the
-step within ±2 LSB, one at every corner (dac_sign_step) and one at each of the
-crossings ss_cold (dac_sign_step_ss_cold) and ff_hot (dac_sign_step_ff_hot).
-Their reason is given with each row. Because of their ``at`` tables,
-``signoff sim`` of qdac_gain at one corner now also runs that corner at
--40 °C and at 85 °C and 1.71 V. The mend changes the DAC that the model and the
-loop benches measure, and section 5.9 gives their reruns.
+With the mend the step stays within 0.9 LSB and the charge per LSB within
+5.1 % of Icp at every corner and crossing, against 20.5 LSB and 7.3 % as
+designed. The charge at code 0 spans -158 to +153 fC (-62 to +164 fC as
+designed), which moves the static phase offset by at most 0.17 ns against its
+1.2 ns, and the DAC's power at tt rose by 0.25 mW. Every row of the model held
+with the mend (section 5.9), but the transistor loop at tt then gave 10.29 ppm
+against the 10 ppm of the rows lock_tt and lock. The mend and its three rows
+on the step (±2 LSB at every corner, at ss_cold and at ff_hot) were therefore
+withdrawn, and the DAC stays as designed. qdac_gain keeps printing the step
+(sign_step_lsb), which no row reads. The mend can return once the loop's lock
+figure has margin at tt.
 
 5.2 Bias start-up leg on below 0 °C (open)
 ------------------------------------------
@@ -928,10 +929,10 @@ repeated with those currents in a copy of the deck (band 0, vctrl at vdd -
 the pair's largest Vds and Vgd to 1.643 and 1.532 V (ff_hot) and 1.752 and
 1.641 V (ss_rclow), against 1.470 and 1.571 V of Vds at 20 uA.
 
-5.9 Model and loop after the DAC mend
--------------------------------------
+5.9 Model and loop with the DAC mend
+------------------------------------
 
-The model bench was rerun with the mended DAC at the three corners and the four
+The model bench was rerun with the DAC mend at the three corners and the four
 crossings (``signoff sim CONFIG model --corner C --samples 0 -j 1 --out
 build/cross-model-mend-C``, fitted to schematic benches). It gave the figures in
 the following table. Every row of the model holds, except the stretch row
@@ -1014,7 +1015,14 @@ plan allows, and the ten-cycle floor there rose from 2.06 to 2.43 ppm. A first
 diode of 47 fingers on the old current read 1.082 at tt and lengthened the cold
 lock at tt to 54.3 us (section 5.1), which led to the doubled diode.
 
-LOOP_TEXT
+The transistor loop at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1
+--out build/mend-loop-tt``, 1208 s) gave a mean frequency error of 10.285 ppm
+over the last microsecond with the mend, against 9.25 ppm for the DAC as
+designed (datasheet, section 6.3), and so missed the rows lock_tt and lock. It
+met agreement (12.5 %) and power (24.98 mW), counted no divider period wrong,
+and gave a phase error of 1.45 ns with a correction of 238 mV. That figure
+moves by a few ppm with small changes to the run (datasheet, section 6.3), and
+the mend moved it over the limit.
 
 6. Runs
 =======
@@ -1102,7 +1110,7 @@ figures. The wall times of that rerun are given.
 
 The reference runs at tt, ss_hot and ff_cold (``--out build/base-BENCH-C``) took
 from 1 s (bias_currents, cp_current) to 167 s (counter_ratio) by their folders'
-file times. The DAC runs after the mend (``--out build/mend-qdac_gain-C``) took
+file times. The DAC runs with the mend (``--out build/mend-qdac_gain-C``) took
 47 to 56 s each. The cause of each finding was traced in copies of the
 benches' decks, run with ngspice alone under ``build/`` in under 15 s each (bias
 operating points over the supply, sink ratios at a fixed gate voltage, the
