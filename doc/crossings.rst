@@ -1018,7 +1018,9 @@ lock at tt to 54.3 us (section 5.1), which led to the doubled diode.
 The transistor loop at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1
 --out build/mend-loop-tt``, 1208 s) gave a mean frequency error of 10.285 ppm
 over the last microsecond with the mend, against 9.25 ppm for the DAC as
-designed (datasheet, section 6.3), and so missed the rows lock_tt and lock. It
+designed (datasheet, section 6.3, and again in a copy of this tree with the
+old DAC, ``--out build/old-loop-tt``, whose settling run took 1088 s), and so
+missed the rows lock_tt and lock. It
 met agreement (12.5 %) and power (24.98 mW), counted no divider period wrong,
 and gave a phase error of 1.45 ns with a correction of 238 mV. That figure
 moves by a few ppm with small changes to the run (datasheet, section 6.3), and
