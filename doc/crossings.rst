@@ -780,13 +780,12 @@ was still 7 mV low at the next window 5 ns later. The diode was therefore
 doubled to 98 fingers on twice the current (xpnb m=16), which brings the line
 back within 1.5 mV. With the code changing in every window, as in the model's
 DAC deck, the first window after a swing from +100 to -100 then differs from a
-held window by 2 LSB (4 LSB before the mend, 12 LSB with the single diode).
+held window by 2 LSB (4 LSB as designed, 12 LSB with the single diode).
 
 The DAC gave the figures in the following table with the mend (commit bcd9a29,
-qdac_gain,
-``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
-build/mend-qdac_gain-C`` and the crossings' own configurations, 50 to 60 s a
-point).
+qdac_gain run as ``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
+build/mend-qdac_gain-C`` and with the crossings' own configurations, 50 to 60 s
+a point).
 
 .. list-table::
    :header-rows: 1
