@@ -780,13 +780,12 @@ was still 7 mV low at the next window 5 ns later. The diode was therefore
 doubled to 98 fingers on twice the current (xpnb m=16), which brings the line
 back within 1.5 mV. With the code changing in every window, as in the model's
 DAC deck, the first window after a swing from +100 to -100 then differs from a
-held window by 2 LSB (4 LSB before the mend, 12 LSB with the single diode).
+held window by 2 LSB (4 LSB as designed, 12 LSB with the single diode).
 
 The DAC gave the figures in the following table with the mend (commit bcd9a29,
-qdac_gain,
-``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
-build/mend-qdac_gain-C`` and the crossings' own configurations, 50 to 60 s a
-point).
+qdac_gain run as ``signoff sim signoff/pll.toml qdac_gain --corner C -j 1 --out
+build/mend-qdac_gain-C`` and with the crossings' own configurations, 50 to 60 s
+a point).
 
 .. list-table::
    :header-rows: 1
@@ -1018,7 +1017,9 @@ lock at tt to 54.3 us (section 5.1), which led to the doubled diode.
 The transistor loop at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1
 --out build/mend-loop-tt``, 1208 s) gave a mean frequency error of 10.285 ppm
 over the last microsecond with the mend, against 9.25 ppm for the DAC as
-designed (datasheet, section 6.3), and so missed the rows lock_tt and lock. It
+designed (datasheet, section 6.3, and again in a copy of this tree with the
+old DAC, ``--out build/old-loop-tt``, whose settling run took 1088 s), and so
+missed the rows lock_tt and lock. It
 met agreement (12.5 %) and power (24.98 mW), counted no divider period wrong,
 and gave a phase error of 1.45 ns with a correction of 238 mV. That figure
 moves by a few ppm with small changes to the run (datasheet, section 6.3), and
