@@ -29,8 +29,9 @@ search, the modulator, the lock detector and the standby controller. A
 real-number model of the analog blocks, fitted at each corner from transistor
 benches, closes the loop around the real logic under Verilator.
 
-Every figure in this edition names the run that made it. All come from
-schematic netlists (no block is drawn yet) or from the model fitted to them.
+Every figure in this edition names the run that made it. The prescaler is
+drawn, and every bench simulates its extraction; the other blocks are schematic
+netlists, and the model is fitted to both.
 
 2. Blocks
 =========
@@ -236,8 +237,12 @@ The corners of the specification are listed in the following table.
 5. Block figures
 ================
 
+5.1 Block benches
+-----------------
+
 The block benches (``signoff sim signoff/pll.toml BENCH --corner CORNER``) gave
-the figures in the following table on schematic netlists.
+the figures in the following table on schematic netlists, before the prescaler
+was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +320,115 @@ the figures in the following table on schematic netlists.
 Band 31 at ss_hot starts at 2.136 GHz, below the 2.2 GHz floor of the start-up
 check, because the bank's bottom sits there at that corner; the channels use
 bands 5 to 26.
+
+5.2 Drawn prescaler
+-------------------
+
+The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
+generators (``make layout``). Each latch is a column with its tail in two rows,
+every data pair is split into mirrored halves about a common centroid, and the
+clock pairs are placed ABBA with clock tracks of equal length. Its figures on the
+extracted layout are given in the following table, from the clean-clone run of
+``.ci/run`` (``signoff run signoff/div23.toml``) and from ``div23_window`` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Size and area (signoff lvs)
+     - 93.95 x 43.00 um, 4040 um²
+     -
+     -
+   * - Wiring capacitance (signoff pex)
+     - 345 fF
+     -
+     -
+   * - Highest input frequency, both ratios (div23_speed, sweep to 4.5 GHz)
+     - at least 4.5 GHz
+     - at least 4.5 GHz
+     - at least 4.5 GHz
+   * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
+     - +69.1 ps
+     - +4.4 ps
+     - +115.6 ps
+   * - Counter's mc after the clock edge (counter_ratio)
+     -
+     - 0.431 ns
+     -
+   * - Power (div23_ratio)
+     -
+     -
+     - 3.75 mW
+
+DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS
+matches 56 devices and 9 ports. Extraction put 15 to 22 fF on each signal net
+against the 2 to 6 fF first estimated, which cut the latest mc from 594 to
+509 ps at ss_hot. Stronger mc inverters and a faster second latch restored it
+to 604 ps (failure notes 2.10 and 2.12). The layout is shown in
+``doc/plots/div23_layout.png`` (``make layout-plot``).
+
+5.3 Oscillator against the plain tank
+-------------------------------------
+
+vco_tune_plain places the varactor and the bank on the primary of the same
+transformer, scaled by about (2/9)² in capacitance and trimmed by measurement,
+with the same distributed-bias ladder. The amfm bench (``signoff sim
+signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
+vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
+45 ns after the step. It gave the figures in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (amfm)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ratio of the larger shifts (limit 0.25)
+     - 0.682
+     - none
+     - 0.677
+   * - Transformer tank, +25 % and -25 %
+     - +1.15, -2.29 MHz
+     - +1.26, -2.57 MHz
+     - -0.04, -1.21 MHz
+   * - Plain tank, +25 % and -25 %
+     - +1.62, -3.35 MHz
+     - +1.85 MHz, stops
+     - +0.06, -1.79 MHz
+   * - Band 0 and band 31, transformer tank
+     - 2.632, 2.262 GHz
+     - 2.511, 2.153 GHz
+     - 2.764, 2.384 GHz
+   * - Band 0 and band 31, plain tank
+     - 2.632, 2.264 GHz
+     - 2.500 GHz, no start
+     - 2.776, 2.410 GHz
+   * - Kvco, transformer and plain tank
+     - 39.2, 38.8 MHz/V
+     - 33.3, 34.3 MHz/V
+     - 45.0, 44.7 MHz/V
+   * - Supply pushing, transformer and plain tank
+     - -22.6, -18.1 MHz/V
+     - -21.7, -16.5 MHz/V
+     - -22.8, -18.3 MHz/V
+
+The AM-FM row is not met. Most of both shifts comes from the pair's gate
+capacitance, whose mean falls as the swing grows, and both tanks share it
+(failure note 7.2). At ss_hot the plain tank does not sustain after the -25 %
+step, so the bench gives no ratio there.
+
+5.4 Corner crossings
+--------------------
+
+Each block's shortest bench was run once at the four crossings that the
+specification's ranges allow (``make crossings``). doc/crossings.rst gives
+every result and the run that made it.
 
 6. Loop figures
 ===============

@@ -100,6 +100,20 @@ aubade-tank design failure notes
    With several fingers and l below 0.26 um, the nfet generator alternates the gate
    contacts between top and bottom. Every half device is drawn as one finger.
 
+2.12 Rising-mc window 30 ps short of its budget
+   After 2.10 the extracted prescaler accepted mc until 570 ps after the clock edge at
+   2.75 GHz and ss_hot, against the counter's 0.6 ns. The window's end is set by when the
+   second latch and the buffer make the clock edge, not by the mc path (about 75 ps). The
+   mc inverters were widened (12 um lvt first stage, 3 x 8 um pull-up), the second latch's
+   tail shortened to 0.35 um and its hold pair narrowed, and the fourth latch's tail
+   narrowed to keep the 4 mW budget. The window now ends at 604 ps (div23_window,
+   extracted).
+
+2.13 Modulus switch driven from mc itself
+   Driving the switch straight from the mc pin, to save a gate, moved the window's end to
+   510 ps. The switch's source sits near 0.75 V, so its gate needs about 1.2 V, which the
+   slow pin edge reaches later than the strong inverter does. The inverter was kept.
+
 3. Detector, pump and DAC
 =========================
 

@@ -128,6 +128,9 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 | `make logic` | The logic bench and reset test |
 | `make benches` | Every block bench at tt |
 | `make loop-full` | The whole transistor deck settled in one run at tt (several hours) |
+| `make layout` | The drawn prescaler from layout/div23.tcl (Magic and the kit's device generators) into build/gds/div23.gds; `make signoff` calls it first |
+| `make layout-plot` | doc/plots/div23_layout.png from the built GDS (KLayout) |
+| `make crossings` | Each block's shortest bench once at the four corner crossings, outside CI (doc/crossings.rst) |
 
 `.ci/run` installs what the project imports (pytest, scipy and matplotlib by pip), runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints the wall time of
