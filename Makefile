@@ -27,7 +27,8 @@ lock:
 	@mkdir -p build
 	-PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_tt.png signoff sim $(CONFIG) loop --corner tt \
 	    | tee build/lock_tt.log
-	@grep -q "freq_error_ppm=" build/lock_tt.log && grep -q "power_mw=" build/lock_tt.log
+	@log=build/signoff/pll.sim.loop/spec/loop/tt/command.log; \
+	    grep -q "^freq_error_ppm = " $$log && grep -q "^power_mw = " $$log
 
 # the whole transistor deck settled in one run (over an hour)
 loop-full:

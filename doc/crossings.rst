@@ -695,8 +695,8 @@ The rows that the crossings' runs measure are listed in the following table
 (vco_bank on the schematic, and the model bench fitted at the crossing to
 schematic benches, with the DAC as designed). Every row holds except the
 stretch row cold_lock at ss_rclow. Section 5.9 repeats the model's rows with
-the DAC mend that was tried. The jitter, spur and AM-FM rows are not
-measured yet (``signoff/pending``).
+the DAC mend that was tried. The jitter and spur rows are not measured yet
+(``signoff/pending``), and the AM-FM bench was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -1024,6 +1024,65 @@ met agreement (12.5 %) and power (24.98 mW), counted no divider period wrong,
 and gave a phase error of 1.45 ns with a correction of 238 mV. That figure
 moves by a few ppm with small changes to the run (datasheet, section 6.3), and
 the mend moved it over the limit.
+
+5.10 Drawn prescaler at the crossings
+-------------------------------------
+
+Once the prescaler was drawn (``layout/div23.tcl``), div23_ratio, div23_window
+and counter_ratio were run again at the four crossings on its extracted netlist
+(``make crossings`` with ``CROSS_BENCHES="div23_ratio div23_window
+counter_ratio"``; ``signoff`` extracts the layout for every run). They gave the
+figures in the following table (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_rclow
+     - ff_rchigh
+   * - Ratios with mc low and high (div23_ratio)
+     - 2, 3
+     - 2, 3
+     - 2, 3
+     - 2, 3
+   * - Power of the prescaler (div23_ratio, mW)
+     - 3.163
+     - 3.753
+     - 3.548
+     - 3.677
+   * - mc window at 2.75 GHz, earliest to latest (div23_window, ps)
+     - -75 to 582
+     - -40 to 686
+     - -97 to 586
+     - +0.1 to 725
+   * - Latest mc less the counter's 0.6 ns budget (row mc_margin, ps)
+     - -18.1
+     - +85.9
+     - -14.2
+     - +125.3
+   * - Counter's latest mc after its clock edge (counter_ratio, ns)
+     - 0.434
+     - 0.330
+     - 0.433
+     - 0.280
+   * - Counter's miscounts (counter_ratio)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The prescaler divides by 2 and by 3 at every crossing. The project's row
+mc_margin (signoff/pll.toml) is missed at ss_cold and ss_rclow, by 18.1 and
+14.2 ps, so div23_window reads FAIL there for that row alone. Its 0.6 ns is a
+budget for the counter. The counter's own mc arrives by 0.434 ns at those
+crossings, about 150 ps before the latest mc the prescaler accepts, and
+counter_ratio counts every ratio from 21 to 28 without error. The window is
+not mended in this edition; ``signoff/pending`` lists it
+(crossings-mc-margin). The ff_rchigh counter run took 140 s and the others 28
+to 376 s each.
 
 6. Runs
 =======

@@ -436,9 +436,11 @@ every result and the run that made it.
 6.1 Model
 ---------
 
-The model bench (``signoff sim signoff/pll.toml model --corner CORNER --samples 0``)
+The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
 measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table (model, fitted to schematic netlists).
+figures in the following table in the clean-clone run of ``.ci/run`` on this
+edition (model, fitted to benches of the schematic blocks and the extracted
+prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -449,33 +451,44 @@ figures in the following table (model, fitted to schematic netlists).
      - ss_hot
      - ff_cold
    * - Bandwidth over the ends and centre of every band's window
-     - 0.804 to 1.043 MHz
-     - 0.634 to 0.877 MHz
-     - 0.918 to 1.201 MHz
+     - 0.803 to 1.042 MHz
+     - 0.634 to 0.876 MHz
+     - 0.917 to 1.199 MHz
    * - Phase margin over the same points
      - 57.5 to 64.6°
      - 59.5 to 68.0°
-     - 55.8 to 62.2°
+     - 55.9 to 62.2°
    * - Relock after 1 ms of standby, channels 0, 19, 39
-     - 1.38, 3.30, 1.29 us
-     - 4.14, 2.69, 1.92 us
-     - 2.07, 2.54, 1.97 us
+     - 4.76, 3.69, 2.82 us
+     - 4.85, 4.03, 3.02 us
+     - 2.07, 3.21, 2.10 us
    * - Cold lock with band search, channels 0, 19, 39
-     - 45.9, 46.9, 45.4 us
-     - 44.9, 43.0, 45.3 us
-     - 45.3, 44.8, 43.5 us
+     - 46.1, 44.9, 43.7 us
+     - 45.9, 45.6, 44.8 us
+     - 44.8, 46.1, 44.4 us
    * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.17, 13.9 ppm
-     - 1.49, 11.1 ppm
-     - 1.65, 15.6 ppm
+     - 1.10, 12.2 ppm
+     - 1.18, 10.9 ppm
+     - 1.46, 16.1 ppm
    * - Pump up and down (measured for the model)
      - 993, 989 uA
      - 811, 804 uA
      - 1238, 1244 uA
+   * - Divider delay and PFD reset pulse (measured for the model)
+     - 0.455 ns, 181 ps
+     - 0.595 ns, 274 ps
+     - 0.362 ns, 108 ps
    * - Wall time of the run
-     - 260 s
-     - 246 s
-     - 259 s
+     - 151 s
+     - 146 s
+     - 164 s
+
+On channel 0, relock at tt rose from 1.38 to 4.76 us and at ss_hot from 4.14
+to 4.85 us against the previous edition's run, which simulated the prescaler's
+schematic with estimated wire loads. This edition simulates its extraction with
+the mended mc timing (section 5.2), and the model's divider delay and tuning
+come from those benches. The row's limit is 5 us, so little margin is left; the
+cause of the rise is not traced.
 
 6.2 Control logic
 -----------------
@@ -489,10 +502,11 @@ cases passed (failures 0), and the Icarus reset test found no unknown output
 -------------------
 
 The loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) gave the
-figures in the following table on schematic netlists, in a clean-clone run of
-``.ci/run`` on this tree. Its settling run uses the oscillator and dividers
-fitted at the corner, and its transistor run is the whole transistor deck over
-eight reference cycles. The README (section 2.1) describes both runs and the
+figures in the following table in the clean-clone run of ``.ci/run`` on this
+edition. Its blocks are schematic netlists except the prescaler, which is
+extracted. Its settling run uses the oscillator and dividers fitted at the
+corner, and its transistor run is the whole transistor deck over eight
+reference cycles. The README (section 2.1) describes both runs and the
 agreement.
 
 .. list-table::
@@ -504,68 +518,90 @@ agreement.
      - ss_hot
      - ff_cold
    * - Band placed nearest vmid (model table, oscillator runs)
-     - 15
+     - 14
      - 5
      - 26
    * - vctrl at lock and its distance from vmid (settling run)
-     - 1.028 V, +0.130 V
-     - 0.843 V, -0.011 V
-     - 1.014 V, +0.071 V
+     - 0.767 V, -0.131 V
+     - 0.883 V, +0.030 V
+     - 1.045 V, +0.103 V
    * - Kvco at lock (oscillator runs)
-     - 40.1 MHz/V
-     - 38.5 MHz/V
+     - 40.2 MHz/V
+     - 38.4 MHz/V
      - 40.7 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -5.1 ppm
-     - -9.9 ppm
-     - -17.9 ppm
+     - -7.4 ppm
+     - -7.0 ppm
+     - -23.8 ppm
    * - Unity gain and margin of the open loop (AC run)
-     - 0.934 MHz, 62.1°
-     - 0.845 MHz, 62.4°
-     - 0.990 MHz, 60.3°
+     - 0.915 MHz, 60.0°
+     - 0.847 MHz, 62.8°
+     - 0.991 MHz, 60.6°
    * - Mean frequency error, last microsecond (settling run)
-     - 9.25 ppm
-     - 7.82 ppm
-     - 4.84 ppm
+     - 7.93 ppm
+     - 6.77 ppm
+     - 4.18 ppm
    * - Agreement with the model on the phase step (settling run, model)
-     - 11.9 % of 1.33 ns
-     - 9.9 % of 1.32 ns
-     - 11.7 % of 1.19 ns
+     - 15.6 % of 1.19 ns
+     - 9.7 % of 1.34 ns
+     - 11.4 % of 1.21 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0
      - 0
      - 0
    * - Phase error and vctrl correction (transistor run)
-     - 1.45 ns, +239 mV
-     - 1.40 ns, +234 mV
-     - 1.49 ns, +276 mV
+     - 1.04 ns, +186 mV
+     - 0.99 ns, +160 mV
+     - 1.49 ns, +271 mV
    * - DAC code against its edge's error (transistor run)
      - 0.004 period
      - 0.004 period
      - 0.004 period
    * - Pump node, lowest and highest (both runs)
-     - 0.981, 1.399 V
-     - 0.803, 1.174 V
-     - 0.962, 1.463 V
+     - 0.724, 1.075 V
+     - 0.843, 1.132 V
+     - 0.993, 1.491 V
    * - Power of the analog blocks (transistor run)
      - 24.7 mW
      - 20.6 mW
      - 30.8 mW
    * - Wall time of the bench
-     - 1504 s
-     - 1521 s
-     - 1657 s
+     - 664 s
+     - 637 s
+     - 740 s
 
-The frequency error over the last microsecond moves by several ppm with the
-point at which the run ends, because the fitted divider's edges still fall on
-the run's time steps, so the 9.25 ppm at tt has little margin. The power rose
-from 11.7 mW at the first loop, mostly through the DAC's always-on current
-(9.3 mW at tt) and the varactor's bias ladder (2.0 mW).
+The frequency error over the last microsecond moves by a few ppm with the point
+at which the run ends, because the fitted divider's edges still fall on the
+run's time steps (failure note 5.15). At ff_cold the pump node reached 1.491 V
+in the transistor run's phase correction, 0.7 mV above the pump's compliance
+(vdd - 0.4 V at that corner's 1.89 V), and the bench printed so; no row
+bounds it, and it is not mended in this edition. The power rose from 11.7 mW
+at the first loop, mostly through the DAC's always-on current (9.3 mW at tt)
+and the varactor's bias ladder (2.0 mW).
 
 7. Limits of this edition
 =========================
 
-The noise budget, the fractional spur analysis, the plain-tank reference and its
-AM-FM row, the drawn prescaler and the logic's OpenROAD flow are not built yet.
-Every row, cell and fault of the specification that they serve is listed with
-its reason in ``signoff/pending``, which CI prints.
+``signoff/pending``, which CI prints, lists every row, cell and fault of the
+specification that this edition does not meet or build, with its reason. In
+short:
+
+- Not built: the noise budget (jitter row), the fractional spur analysis over
+  the 40 channels (spur row), the logic's OpenROAD flow (logic_setup,
+  logic_hold, logic_route and logic_power, hence total_power_mw), the
+  gate-level run of the routed logic (design review R8), and the comparison of
+  the model with the whole transistor deck settled in one run.
+- Unmet: the AM-FM row (ratio 0.682 at tt and 0.677 at ff_cold against 0.25,
+  none at ss_hot; section 5.3 and failure note 7.2, after three recorded
+  attempts). The oscillator fault that should fail it (the bank switches'
+  length) cannot be shown caught while the row already fails.
+- Open at the corner crossings, outside the sign-off corners
+  (doc/crossings.rst): the DAC's step between codes -1 and +1 (+20.5 LSB at
+  ss_cold, -18.7 LSB at ff_hot), the bias block's start-up leg still on below
+  0 °C, the stretch row cold_lock at 60.9 us at ss_rclow, and the drawn
+  prescaler's latest mc at 2.75 GHz 18.1 and 14.2 ps short of the counter's
+  0.6 ns budget at ss_cold and ss_rclow, where the counter's own mc still
+  arrives about 150 ps before it.
+
+Only the prescaler is drawn. Every other block is a schematic netlist, and the
+figures of this datasheet say which they come from.

@@ -278,6 +278,13 @@ aubade-tank design failure notes
    next (13.8 ppm at tt). The divider's bridge now reads a sharpened copy of the saw through
    5 ps of RC, so the time step closes in on every crossing (9.25 ppm at tt in the CI run).
 
+5.16 Pump node past compliance at ff_cold
+   In the clean-clone CI run of this edition the transistor run at ff_cold lifted the pump
+   node to 1.491 V, 0.7 mV above vdd - 0.4 V, while vctrl corrected a 1.49 ns phase error by
+   +271 mV from a lock point 0.10 V above vmid (band 26), against 1.04 ns at tt. Why the
+   phase error is larger there is not traced. Not mended in this edition; the bench prints
+   it, and no row bounds it.
+
 6. Logic and model
 ==================
 

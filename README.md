@@ -33,34 +33,47 @@ doc/datasheet.rst gives the ports, the registers and the figures of every block.
 
 ## 2. Results
 
-Every figure below comes from schematic netlists (no block is drawn yet) or from the model
-fitted to them, and names its run. Runs are `signoff sim signoff/pll.toml BENCH --corner
-CORNER` unless the table says otherwise. The loop bench's figures come from a clean-clone run
-of `.ci/run` on this tree before its last change, which removed a pending row.
+The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it simulates its
+extraction; every other block is a schematic netlist. Every figure below comes from those
+netlists or from the model fitted to them, and names its run. Runs are `signoff sim
+signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
+otherwise, and all of them are from a clean-clone run of `.ci/run` on this edition before its
+last change, which raised the loop bench's time-out and completed the docs.
 
 | Row (limit) | tt | ss_hot | ff_cold | Run |
 |-------------|----|--------|---------|-----|
-| bank_low (at most 2.38 GHz) | 2.244 GHz | 2.137 GHz | 2.364 GHz | vco_bank, schematic |
+| bank_low (at most 2.38 GHz) | 2.244 GHz | 2.136 GHz | 2.364 GHz | vco_bank, schematic |
 | bank_high (at least 2.50 GHz) | 2.654 GHz | 2.524 GHz | 2.794 GHz | vco_bank, schematic |
 | bank_overlap (at least 30 %) | 205 % | 122 % | 289 % | vco_bank, schematic |
-| bandwidth (0.6 to 1.4 MHz, 96 points) | 0.804 to 1.043 MHz | 0.634 to 0.877 MHz | 0.918 to 1.201 MHz | model bench, model |
-| phase_margin (at least 50°, 96 points) | 57.5 to 64.6° | 59.5 to 68.0° | 55.8 to 62.2° | model bench, model |
-| relock (at most 5 us; channels 0, 19, 39) | 1.38, 3.30, 1.29 us | 4.14, 2.69, 1.92 us | 2.07, 2.54, 1.97 us | model bench, model |
-| cold_lock (stretch, at most 50 us) | 45.4 to 46.9 us | 43.0 to 45.3 us | 43.5 to 45.3 us | model bench, model |
+| am_fm (at most 0.25) **unmet** | 0.682 | no ratio: the plain tank stops after the -25 % step | 0.677 | amfm, schematic |
+| bandwidth (0.6 to 1.4 MHz, 96 points) | 0.803 to 1.042 MHz | 0.634 to 0.876 MHz | 0.917 to 1.199 MHz | model bench, model |
+| phase_margin (at least 50°, 96 points) | 57.5 to 64.6° | 59.5 to 68.0° | 55.9 to 62.2° | model bench, model |
+| relock (at most 5 us; channels 0, 19, 39) | 4.76, 3.69, 2.82 us | 4.85, 4.03, 3.02 us | 2.07, 3.21, 2.10 us | model bench, model |
+| cold_lock (stretch, at most 50 us) | 43.7 to 46.1 us | 44.8 to 45.9 us | 44.4 to 46.1 us | model bench, model |
 | logic_bench (0 failures) | 0 of 15 cases | | | logic bench (model at tt) |
 | logic_reset (0 unknowns) | 0 | | | logic bench (Icarus) |
-| lock_tt, lock (at most 10 ppm, last microsecond) | 9.25 ppm | 7.82 ppm | 4.84 ppm | loop bench, settling run |
-| agreement (at most 20 %, model against the settling run) | 11.9 % of a 1.33 ns step | 9.9 % of 1.32 ns | 11.7 % of 1.19 ns | loop bench, settling run and model |
+| lock_tt, lock (at most 10 ppm, last microsecond) | 7.93 ppm | 6.77 ppm | 4.18 ppm | loop bench, settling run |
+| agreement (at most 20 %, model against the settling run) | 15.6 % of a 1.19 ns step | 9.7 % of 1.34 ns | 11.4 % of 1.21 ns | loop bench, settling run and model |
 | power (at most 32 mW, tt only) | 24.7 mW | 20.6 mW | 30.8 mW | loop bench, transistor run |
+| div23_fmax (at least 3.0 GHz, both ratios) | at least 4.5 GHz (the sweep's top) | at least 4.5 GHz | at least 4.5 GHz | div23_speed (signoff/div23.toml), extracted |
+| mc_margin (project row, at least 0 ps) | +69.1 ps | +4.4 ps | +115.6 ps | div23_window, extracted |
 
-The locked ten-cycle frequency floor on channel 19 is 1.17 ppm rms with the DAC and 13.9 ppm
-without it at tt (model bench, model), so the DAC cancels the modulator's noise by about 21 dB.
+The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 345 fF of extracted wiring, is
+DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
+AM-FM is not met: most of both tanks' shift comes from the pair's gate capacitance, which they
+share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 5.3). The locked ten-cycle
+frequency floor on channel 19 is 1.10 ppm rms with the DAC and 12.2 ppm without it at tt
+(model bench, model), so the DAC cancels the modulator's noise by about 21 dB.
 
 In the loop bench's transistor run every divider period counted the loaded ratio at every
-corner, vctrl corrected a phase error of about 1.45 ns by +239, +234 and +276 mV, and the
-code that the DAC latched in each window matched its divider edge's error to 0.004 VCO
-period. The pump node stayed between 0.98 and 1.399 V at tt, 1.2 mV inside the pump's
-compliance (vdd - 0.4 V), in the run's phase correction.
+corner, vctrl corrected a phase error of 1.04, 0.99 and 1.49 ns by +186, +160 and +271 mV,
+and the code that the DAC latched in each window matched its divider edge's error to 0.004 VCO
+period. The pump node reached 1.491 V at ff_cold in that correction, 0.7 mV past the pump's
+compliance (vdd - 0.4 V; doc/failures.rst 5.16).
+
+The crossings (`make crossings`, outside CI) are recorded in doc/crossings.rst: the DAC's
+sign step, the bias start-up leg below 0 °C, cold lock at ss_rclow and the prescaler's mc
+margin at ss_cold and ss_rclow stay open there, each listed in signoff/pending.
 
 ### 2.1 Loop bench
 
@@ -136,36 +149,47 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 `make test`, then `signoff run` on each configuration in `signoff/`, prints the wall time of
 every bench run, and prints `signoff/pending`. 
 
-In the clean-clone run the sign-off of signoff/pll.toml took 2096 s on 8 cores (the whole of .ci/run about 37 minutes),
-with every bench run side by side: the loop bench 1504, 1521 and 1657 s at tt, ss_hot and
-ff_cold (model measurement about 170 s, band placement 45 s, settling run 940 to 1040 s,
-model 210 s, transistor run 310 to 350 s), the model bench 185 to 214 s a corner and 94 to
-125 s a mismatch sample, and the logic bench 61 s. The loop bench is over the 15 minutes a
-corner that the plan gives it, so the whole CI is over its 30-minute aim.
+In the clean-clone run on this edition the whole of `.ci/run` took about 25 minutes on
+8 cores: `make test` under a minute, the sign-off of signoff/div23.toml 110 s (div23_speed
+103 to 105 s a corner) and that of signoff/pll.toml 1357 s, with every bench run side by
+side: the loop bench 664, 637 and 740 s at tt, ss_hot and ff_cold (model measurement 114 to
+136 s, band placement 31 s, settling run 361 to 408 s, model 136 to 161 s, transistor run
+108 to 137 s), the model bench 146 to 164 s a corner and 40 to 100 s a mismatch sample, the
+amfm bench 200 to 203 s, div23_window 142 to 151 s, vco_bank 166 to 172 s and the logic
+bench 38 s; the faults took 364 s after them. Earlier runs of the loop bench took up to
+1657 s a corner with other runs beside it, so its time-out is 60 minutes.
 
 ## 4. Sign-off
 
 The project needs the `signoff` command, which judges what the project builds against the
 locked limits in `signoff/*.limits.toml`. Only its last line `SIGNOFF PASS` is signed off.
 Every row, cell, configuration and fault of the specification that is not met or not built
-yet is listed with its reason in `signoff/pending`. Two faults are planted by sign-off: the
+yet is listed with its reason in `signoff/pending`. Three faults are planted by sign-off: the
 pump's V/R reference resistor drawn at the wrong width (tests/faults/vr_resistor_width.patch,
-caught by the bandwidth row) and the search-needed flag cleared when a search starts
-(tests/faults/search_needed_early.patch, caught by the logic bench).
+caught by the bandwidth row), the search-needed flag cleared when a search starts
+(tests/faults/search_needed_early.patch, caught by the logic bench), both in
+signoff/pll.toml, and the last source stripe of each latch tail's upper row left unwired in
+the drawn prescaler, so two of its nine fingers float (tests/faults/div23_tail_open.patch,
+caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a longer length
+(tests/faults/bank_switch_length.patch, meant for the AM-FM row), is listed in
+signoff/pending, since that row already fails without it.
 
 ## 5. Plots
 
 The plots below are committed with the runs that made them: the lock transients of the
-settling run at tt, ss_hot and ff_cold (loop bench runs made before the varactor's gate bias
-was stiffened and the fitted divider's edges sharpened; `make lock` redraws the tt one), that of the whole transistor deck of the first loop at tt
-(`make loop-full` on the first loop's circuits, 0.4 mA pump and 60 pF filter), and the tuning
-of every band at tt (`python3 -m pllsim.plots tuning` on the log of a vco_bank run at tt).
+settling run at tt (`make lock` on this edition, 7.93 ppm), at ss_hot and ff_cold (loop
+bench runs made before the varactor's gate bias was stiffened and the fitted divider's edges
+sharpened), that of the whole transistor deck of the first loop at tt
+(`make loop-full` on the first loop's circuits, 0.4 mA pump and 60 pF filter), the tuning
+of every band at tt (`python3 -m pllsim.plots tuning` on the log of a vco_bank run at tt), and
+the drawn prescaler (`make layout-plot`, KLayout on the GDS that `make layout` builds).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Lock transient at ss_hot](doc/plots/lock_ss_hot.png)
 ![Lock transient at ff_cold](doc/plots/lock_ff_cold.png)
 ![Lock transient of the whole transistor deck at tt, first loop](doc/plots/lock_full_tt.png)
 ![Band tuning at tt](doc/plots/tuning_tt.png)
+![Drawn prescaler](doc/plots/div23_layout.png)
 
 ## 6. Documents
 
@@ -174,4 +198,5 @@ of every band at tt (`python3 -m pllsim.plots tuning` on the log of a vco_bank r
 | doc/datasheet.rst | Blocks, ports, registers, corners and results |
 | doc/design_review.rst | Findings of the design reviews and the test or run covering each |
 | doc/failures.rst | Design failures met while building, with cause and fix |
+| doc/crossings.rst | Block benches at the four corner crossings, outside CI |
 | model/README.md | The real-number loop model, its parameter file and scenarios |
