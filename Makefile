@@ -26,9 +26,9 @@ rtl-test:
 lock:
 	@mkdir -p build
 	-PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_tt.png signoff sim $(CONFIG) loop --corner tt \
-	    | tee build/lock_tt.log
-	@log=build/signoff/pll.sim.loop/spec/loop/tt/command.log; \
-	    grep -q "^freq_error_ppm = " $$log && grep -q "^power_mw = " $$log
+	    --out build/lock | tee build/lock_tt.log
+	@grep -q "^freq_error_ppm = " build/lock/spec/loop/tt/command.log \
+	    && grep -q "^power_mw = " build/lock/spec/loop/tt/command.log
 
 # the whole transistor deck settled in one run (over an hour)
 loop-full:

@@ -380,6 +380,10 @@ with the same distributed-bias ladder. The amfm bench (``signoff sim
 signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
 vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
 45 ns after the step. It gave the figures in the following table (schematic).
+The tt and ff_cold columns come from the clean-clone run of ``.ci/run`` on this
+edition. At ss_hot that run's bench stops with an error once the plain tank dies,
+and prints no figure, so that column comes from the bench's development runs at
+ss_hot on the same netlists, not from the CI run.
 
 .. list-table::
    :header-rows: 1

@@ -37,8 +37,9 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise, and all of them are from a clean-clone run of `.ci/run` on this edition before its
-last change, which raised the loop bench's time-out and completed the docs.
+otherwise. All of them are from a clean-clone run of `.ci/run` on this edition before its last
+changes (the loop bench's time-out, `make lock`'s check and these docs); the rerun on the final
+tree printed the same figures.
 
 | Row (limit) | tt | ss_hot | ff_cold | Run |
 |-------------|----|--------|---------|-----|
