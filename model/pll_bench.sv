@@ -204,6 +204,28 @@ module pll_bench;
                 mark_event("step", step_seconds);
                 repeat (cycles) @(posedge dut.clk_div);
             end
+            "spur": begin
+                write(4'd6, 8'(band));
+                write(4'd0, 8'h05);
+                mark_at("run", written_at, 0.0);
+                waited = 0;
+                while (!dut.cp_en && waited < lock_limit) begin
+                    @(posedge clk_ref);
+                    waited++;
+                end
+                if (!dut.cp_en) $fatal(1, "pll_bench: the pump never came on");
+                @(negedge clk_ref);
+                dut.u_analog.preset_volts   = vctrl0;
+                dut.u_analog.preset_request = 1'b1;
+                dut.u_analog.align_seconds  = step_seconds;
+                dut.u_analog.align_request  = 1'b1;
+                mark_event("preset", step_seconds);
+                wait_cycles(settle_cycles);
+                @(negedge clk_ref);
+                logging = 1'b1;
+                mark_event("record", 0.0);
+                wait_cycles(cycles);
+            end
             default: $fatal(1, "pll_bench: unknown scenario %s", scenario);
         endcase
 

@@ -13,7 +13,7 @@ MODEL = os.path.join(ROOT, "model")
 RTL = os.path.join(ROOT, "rtl")
 BINARY = "pll_bench"
 
-SCENARIOS = ("relock", "floor", "phase_step")
+SCENARIOS = ("relock", "floor", "phase_step", "spur")
 REFERENCE_PERIOD_US = 0.01
 
 # ten-cycle windows and the relock criterion
@@ -78,6 +78,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
     after the pump comes on, the filter is preset at vctrl0, the PFD cleared
     and the divider realigned to step_s after the next rising reference edge;
     then cycles divider edges.
+    spur: band override and preset as for phase_step, settle_us of settling,
+    then the oscillator's phase at cycles rising reference edges.
     """
     if scenario not in SCENARIOS:
         raise ModelError("unknown scenario %r (one of %s)" % (scenario, ", ".join(SCENARIOS)))
@@ -132,6 +134,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
         figures = measure_relock(trace)
     elif scenario == "floor":
         figures = measure_floor(trace, windows)
+    elif scenario == "spur":
+        figures = measure_spur(trace, cycles)
     else:
         figures = measure_phase_step(trace, cycles)
     figures["cpu_s"] = cpu_s
@@ -308,4 +312,17 @@ def measure_phase_step(trace, cycles):
             "time_error_s": trace["div_error"][after][:cycles],
             "vctrl_v": trace["div_vctrl"][after][:cycles],
             "ratio": trace["div_ratio"][after][:cycles],
+            "nominal_ratio": ratio(trace)}
+
+
+def measure_spur(trace, cycles):
+    start = event_time(trace, "record")
+    after = trace["ref_time"] > start
+    if np.count_nonzero(after) < cycles:
+        raise ModelError("%d reference edges recorded for %d asked"
+                         % (np.count_nonzero(after), cycles))
+    times = trace["ref_time"][after][:cycles]
+    if np.any(np.abs(np.diff(times) * float(trace["settings"]["fref"]) - 1.0) > 1e-6):
+        raise ModelError("the recorded reference edges are not consecutive")
+    return {"time_s": times, "phase_cycles": trace["ref_phase"][after][:cycles],
             "nominal_ratio": ratio(trace)}

@@ -113,7 +113,7 @@ The model stops the run with an error in the cases listed in the following table
 
 ## 5. Testbench and runner
 
-model/pll_bench.sv drives `pll_model` through three scenarios, selected by `+scenario`, and
+model/pll_bench.sv drives `pll_model` through four scenarios, selected by `+scenario`, and
 writes a log. pllsim/modelsim.py builds it (`build(folder)`), runs it and measures the log
 (`run(binary, params_path, scenario, folder, ...)`). The scenarios are listed in the following
 table.
@@ -123,6 +123,7 @@ table.
 | relock     | Channel written, run set, lock awaited, 20 µs more, standby for 1 ms, wake, 20 µs | coldlock_us, relock_us, ten-cycle errors |
 | floor      | Channel written, run set, lock awaited, 20 µs more, then the windows | floor_ppm (rms of non-overlapping ten-cycle errors), DAC on or off |
 | phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
+| spur       | Band override, preset and realignment as for phase_step, settle_us of settling, then cycles rising clk_ref edges recorded | Oscillator phase at every recorded reference edge |
 
 A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
 N·fref, from the phases at rising clk_ref edges. relock_us runs from the wake request to the
@@ -133,9 +134,26 @@ following table.
 | Record | Fields |
 |--------|--------|
 | S      | Setting name and value (scenario, channel, corner, fref, frac) |
-| E      | Event name, time (s), value (run, cold_end with the lock bit, standby, wake, floor, step, write, end) |
+| E      | Event name, time (s), value (run, cold_end with the lock bit, standby, wake, floor, step, preset, record, write, end) |
 | R      | Rising clk_ref edge: time (s), oscillator phase (cycles), vctrl (V), lock |
 | D      | Rising divout edge: time (s), time error (s), vctrl (V), DAC code, ratio of the cycle that ended |
+
+The fractional spurs are measured by pllsim/spur.py on the spur scenario, one run for each
+channel. The channel's band and lock vctrl are taken from the parameter file's tuning table, as
+the band search would choose them, and the divider is realigned to the lock delay that the pump's
+currents give (ioffset·Tref plus the up and down mismatch over the PFD reset, over icp_up). After
+20 µs of settling, 16,384 reference edges are recorded. The excess phase is the oscillator's
+phase less N·fref times the time, with its mean and linear trend removed.
+
+The phase record is windowed by the 4-term Blackman-Harris window (sidelobes at -92 dB, main lobe
+four bins either side). Each bin from bin 12 (73 kHz) to fref/2 is taken as the centre of a tone,
+and the tone's power is the sum of the one-sided power over five bins either side, which does not
+depend on where the tone falls between bins. The largest such sum is reported, whether it holds a
+discrete tone or only the shaped floor, so a channel without a tone reads the floor as an upper
+bound. A tone of peak β rad gives each sideband 20·log10(β/2) dBc. The margin of that sum over the
+local median (64 bins either side, scaled to the same eleven bins) is logged for each channel, and
+a margin below 10 dB marks the floor rather than a tone. The phase is seen only at reference edges,
+so a tone at exactly fref/2 (channel 24) is read from its part in phase with them.
 
 ## 6. Accuracy and speed
 
@@ -153,6 +171,7 @@ which gives the spread).
 |-----|----------|
 | Relock: cold lock, 1 ms of standby, 20 µs after wake | 0.4 to 0.7 s |
 | Floor: 300 windows after lock | 0.2 to 0.3 s |
+| Spur: 20 µs settling, 16,384 recorded edges, one channel | 0.36 to 0.40 s (wall) |
 | Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 3.2 to 6.7 s |
 
 The locked loop therefore costs about 1.2 to 2.6 s of CPU a millisecond.
