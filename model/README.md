@@ -29,8 +29,8 @@ The blocks follow these equations:
 - Counter: the ratio ndiv is loaded at each terminal count, and the next terminal count comes
   N VCO cycles later. The window and divout rise div_delay after the terminal count and fall
   div_delay after the window closes. The window is the first dac_window / 2 prescaler periods
-  of the cycle (N = 2P + S, P = N >> 1, the S divide-by-3 periods last), which is 8 VCO periods
-  for every ratio from 21 to 28. When div_en rises, the first load comes two VCO cycles later
+  of the cycle (N = 2P + S, P = N >> 1, the S divide-by-3 periods last), which is dac_window VCO
+  periods for every ratio from 21 to 28. When div_en rises, the first load comes two VCO cycles later
   and raises no divout.
 - PFD: up is set by the rising clk_ref edge, dn by the rising divout edge, and both clear
   pfd_reset after the second of them. cp_en low holds both low.
@@ -171,7 +171,9 @@ which gives the spread).
 |-----|----------|
 | Relock: cold lock, 1 ms of standby, 20 µs after wake | 0.4 to 0.7 s |
 | Floor: 300 windows after lock | 0.2 to 0.3 s |
-| Spur: 20 µs settling, 16,384 recorded edges, one channel | 0.36 to 0.40 s (wall) |
 | Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 3.2 to 6.7 s |
 
-The locked loop therefore costs about 1.2 to 2.6 s of CPU a millisecond.
+The locked loop therefore costs about 1.2 to 2.6 s of CPU a millisecond. The spur runs of the
+40 channels took 12 to 21 s of wall time in each run of the model bench at tt (`signoff sim
+signoff/pll.toml model --corner tt --samples 3`, the full run and three mismatch samples on
+schematic netlists), or 0.3 to 0.5 s a channel.
