@@ -8,8 +8,7 @@ model_startup: large-signal frequency at vmid on bands 0, 15 and 31
 * on from the start, because the differential mode stays at rest after an
 * enable edge. Each run also gives the delay from the oscillator edge to the
 * prescaler buffer's output. A full run adds band 15 at vmid -+0.3 V
-* (start_slope), and a mismatch sample runs shorter (start_stop), since it
-* needs the frequency alone.
+* (start_slope).
 
 .include model_setup.spice
 

@@ -23,7 +23,6 @@ CVAR_BANDS = (0, 15, 31)
 START_BANDS = (0, 15, 31)
 SLOPE_BAND = 15
 START_STOP = 50e-9
-START_STOP_SAMPLE = 36e-9
 DAC_WINDOW = 2            # VCO periods, checked on the counter
 DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
 PRESCALER_PERIOD = 819.672e-12
@@ -66,7 +65,6 @@ class Setting:
         if not self.corner:
             raise BenchError("SIGNOFF_CORNER is not set")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
-        self.start_stop = START_STOP_SAMPLE if self.seed else START_STOP
         self.measure_only = args.measure_only
         self.record = os.path.abspath(args.record) if args.record else ""
         self.label = args.label
@@ -85,7 +83,7 @@ def write_setup(setting, grid=None):
              ".include %s" % setting.netlist,
              ".include %s" % setting.data("kit_cells.spice"),
              ".options klu",
-             ".param start_stop = %g" % setting.start_stop,
+             ".param start_stop = %g" % START_STOP,
              ".param start_slope = %d" % (0 if setting.seed else 1)]
     points = grid if grid is not None else [setting.vdd / 2] * fit.GRID
     for index, volts in enumerate(points):
@@ -217,10 +215,10 @@ def startup(setting):
     for (band, point), table in zip(cases, runs):
         t, vd = table["time"], table["vd"]
         try:
-            freq = fit.settled_frequency(t, vd, setting.start_stop)
-            settle = fit.start_time(t, vd, 0.0, setting.start_stop)
+            freq = fit.settled_frequency(t, vd, START_STOP)
+            settle = fit.start_time(t, vd, 0.0, START_STOP)
             delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
-                                   setting.start_stop - 10e-9, setting.start_stop)
+                                   START_STOP - 10e-9, START_STOP)
         except (fit.FitError, measure.MeasureError) as error:
             raise BenchError("start-up of band %d at grid point %d: %s" % (band, point, error))
         result.append({"band": band, "point": point, "freq": freq, "settle": settle,
