@@ -174,6 +174,6 @@ which gives the spread).
 | Floor of 25,600 windows (1,000 lock windows, 2.56 ms locked), log records left out | 3.2 to 6.7 s |
 
 The locked loop therefore costs about 1.2 to 2.6 s of CPU a millisecond. The spur runs of the
-40 channels took 12 to 21 s of wall time in each run of the model bench at tt (`signoff sim
-signoff/pll.toml model --corner tt --samples 3`, the full run and three mismatch samples on
-schematic netlists), or 0.3 to 0.5 s a channel.
+40 channels took 11 to 21 s of wall time in each run of the model bench (`signoff sim
+signoff/pll.toml model --corner C --samples 3` at tt, ss_hot and ff_cold, full runs and mismatch
+samples on schematic netlists), or 0.3 to 0.5 s a channel.
