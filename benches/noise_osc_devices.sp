@@ -1,14 +1,10 @@
-noise_osc_devices: device noise at the cycle's bias points, tail and tank
+noise_osc_devices: tail current noise and tank loss noise
 *------------------------------------------------------------------------------
-* noise_osc_devices.sp   Noise sources of the oscillator
+* noise_osc_devices.sp   Tail and tank noise sources of the oscillator
 *------------------------------------------------------------------------------
 * noise.oscillator writes noise_osc_setup.spice with the kit, the cells, the
-* band, vctrl, f0, and one copy of the pair transistor (cell osc_pair, taken
-* from the netlist's vco_core) for every bias point that the transient gives.
-* Copy k has its drain on source vdp<k>, read by hp<k> into node pout<k>, so
-* the noise at pout<k> is the drain current's noise in A/rtHz. The input of
-* its .noise is the source's bias vsp<k>, so the gain is the conductance
-* seen from the tail node. .noise runs without KLU, because KLU breaks it.
+* band, vctrl and f0. The pair's own noise is found by noise_osc_pair.sp.
+* .noise runs without KLU, because KLU breaks it.
 
 .include noise_osc_setup.spice
 
@@ -52,7 +48,6 @@ itank  tn    tp    dc 0 ac 1
 
 .csparam f0 = {f0}
 .csparam f3 = {3*f0}
-.csparam npoints = {npoints}
 .csparam tail_step = {tail_step}
 .csparam dv_sup = {dv_sup}
 .csparam vsup = {vdd}
@@ -98,15 +93,5 @@ setplot noise1
 wrdata noise_osc_tank.txt onoise_spectrum inoise_spectrum
 destroy all
 
-* pair copies, one .noise each
-let index = 0
-while index < npoints
-  let k = index
-  noise v(pout$&k) vsp$&k dec 4 1k 10g
-  setplot noise1
-  wrdata noise_osc_pair.txt onoise_spectrum inoise_spectrum
-  destroy all
-  let index = index + 1
-end
 .endc
 .end

@@ -16,6 +16,7 @@ from pllsim import spice
 KICK_DECK = os.path.join("benches", "noise_osc_kick.sp")
 PUSH_DECK = os.path.join("benches", "noise_osc_push.sp")
 DEVICE_DECK = os.path.join("benches", "noise_osc_devices.sp")
+PAIR_DECK = os.path.join("benches", "noise_osc_pair.sp")
 PLAIN_CELL = os.path.join("analog", "vco_tune_plain.spice")
 
 # kick schedule
@@ -521,10 +522,20 @@ def sensitivities(setting, band, vctrl):
 
 def device_noise(setting, band, vctrl, f0, bias):
     work = prepare(setting.folder, "devices")
+    write_setup(work, setting, band, vctrl,
+                {"f0": f0, "tail_step": TAIL_STEP, "dv_sup": DV_SUPPLY})
+    outputs = ["noise_osc_tail.txt", "noise_osc_tank.txt"]
+    log_path = run(setting, DEVICE_DECK, work, outputs)
+    tail = read_noise(os.path.join(work, outputs[0]), 1)[0]
+    tank = read_noise(os.path.join(work, outputs[1]), 1)[0]
+    values = {name: read_value(log_path, name)
+              for name in ("tail_current", "ideal_tail", "ideal_tail_up", "ideal_tail_down",
+                           "supply_tail_up", "supply_tail_down")}
+
+    work = prepare(setting.folder, "pair")
     extra = device_cell(setting.netlist, "xm1", "osc_pair")
     points = []
-    for device, (drain, gate) in enumerate((("v(b_p)", "v(xb.xcore.g1)"),
-                                            ("v(b_n)", "v(xb.xcore.g2)"))):
+    for drain, gate in (("v(b_p)", "v(xb.xcore.g1)"), ("v(b_n)", "v(xb.xcore.g2)")):
         for index in range(BIAS_POINTS):
             points.append((bias[drain][index], bias[gate][index],
                            bias["v(xb.xcore.tail)"][index]))
@@ -534,18 +545,9 @@ def device_noise(setting, band, vctrl, f0, bias):
                   "vgp%d  gp%d  0  %.6f" % (k, k, vg),
                   "vsp%d  sp%d  0  dc %.6f ac 0" % (k, k, vs),
                   "xp%d   dp%d  gp%d  sp%d  0  osc_pair" % (k, k, k, k)]
-    write_setup(work, setting, band, vctrl,
-                {"f0": f0, "npoints": len(points), "tail_step": TAIL_STEP,
-                 "dv_sup": DV_SUPPLY}, extra)
-    outputs = ["noise_osc_tail.txt", "noise_osc_tank.txt", "noise_osc_pair.txt"]
-    log_path = run(setting, DEVICE_DECK, work, outputs)
-
-    tail = read_noise(os.path.join(work, outputs[0]), 1)[0]
-    tank = read_noise(os.path.join(work, outputs[1]), 1)[0]
-    pair = read_noise(os.path.join(work, outputs[2]), len(points))
-    values = {name: read_value(log_path, name)
-              for name in ("tail_current", "ideal_tail", "ideal_tail_up", "ideal_tail_down",
-                           "supply_tail_up", "supply_tail_down")}
+    write_setup(work, setting, band, vctrl, {"npoints": len(points)}, extra)
+    run(setting, PAIR_DECK, work, ["noise_osc_pair.txt"])
+    pair = read_noise(os.path.join(work, "noise_osc_pair.txt"), len(points))
 
     white, flicker, conductance = [], [], []
     for freq, out, into in pair:
