@@ -28,6 +28,7 @@ KICK_PHASES = 20
 KICK_ADVANCE = 7          # twentieths of a cycle from one kick to the next
 KICK_CYCLES = 4           # whole cycles between kicks
 KICK_TAIL = 6e-9
+F0_START = 45e-9
 # extra kicks for the linearity check: (phase offset in cycles, charge factor)
 CHECK_KICKS = ((0.0, 2.0), (1 / 3, 2.0), (2 / 3, 2.0),
                (1 / 6, -1.0), (1 / 2, -1.0), (5 / 6, -1.0))
@@ -441,8 +442,9 @@ def impulse_sensitivity(setting, band, vctrl):
     table = read_kick(os.path.join(work, "noise_osc_kick.txt"))
     t = table["time"]
 
+    # the reference is never kicked, so its frequency is read late in the run
     try:
-        f0 = waveform.mean_frequency(t, table["vb"], KICK_START - 10e-9, KICK_START)
+        f0 = waveform.mean_frequency(t, table["vb"], F0_START, t[-1])
     except waveform.MeasureError as error:
         raise OscillatorError("reference oscillator: %s" % error)
     if not FREQ_RANGE[0] <= f0 <= FREQ_RANGE[1]:
