@@ -17,7 +17,6 @@ KICK_DECK = os.path.join("benches", "noise_osc_kick.sp")
 PUSH_DECK = os.path.join("benches", "noise_osc_push.sp")
 DEVICE_DECK = os.path.join("benches", "noise_osc_devices.sp")
 PAIR_DECK = os.path.join("benches", "noise_osc_pair.sp")
-PLAIN_CELL = os.path.join("analog", "vco_tune_plain.spice")
 
 # kick schedule
 F_NOMINAL = 2.44e9
@@ -504,8 +503,8 @@ def sensitivities(setting, band, vctrl):
     work = prepare(setting.folder, "push")
     extra = []
     if not has_subckt(setting.netlist, "vco_tune_plain"):
-        # the plain tank is a reference design, absent from the model bench's cells
-        extra.append(".include %s" % os.path.join(setting.root, PLAIN_CELL))
+        raise OscillatorError("the netlist %s lacks vco_tune_plain; list it among the bench's cells"
+                              % setting.netlist)
     write_setup(work, setting, band, vctrl,
                 {"t_stop": PUSH_STOP, "t_read": PUSH_WRITE, "tail_step": TAIL_STEP,
                  "dv_sup": DV_SUPPLY}, extra)
