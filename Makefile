@@ -9,7 +9,7 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             bias_currents qdac_gain lpf_ac mash_cosim
 
 .PHONY: test rtl-test py-test lock loop-full model logic behav benches layout layout-plot crossings \
-        signoff clean
+        signoff clean noise-plot
 
 # own tests
 test: py-test rtl-test
@@ -37,6 +37,16 @@ loop-full:
 # block measurements, fit and loop model at typical
 model:
 	signoff sim $(CONFIG) model --corner tt --samples 0
+
+# phase noise by source at typical, from the budget of a full model run
+# (made here when NOISE_RUN holds none yet; signoff sim exits 1 while a row
+# fails, so the plot step checks that the budget file exists)
+NOISE_RUN ?= build/noise
+
+noise-plot:
+	@test -f $(NOISE_RUN)/spec/model/tt/noise_budget.json \
+	    || signoff sim $(CONFIG) model --corner tt --samples 0 --out $(NOISE_RUN) || true
+	$(PYTHON) -m noise.plot $(NOISE_RUN)/spec/model/tt/noise_budget.json doc/plots/phase_noise_tt.png
 
 # control logic's self-checking bench around the model, and its reset test
 logic:

@@ -328,6 +328,34 @@ def model_figures(setting, params_path):
 
 
 # -----------------------------------------------------------------------------
+# noise budget
+# -----------------------------------------------------------------------------
+def phase_records(setting, params_path):
+    """Locked phase records of every channel, from the spur scenario."""
+    try:
+        from . import modelsim
+        from . import spur
+    except ImportError as error:
+        raise BenchError("phase records need pllsim.spur: %s" % error)
+    binary = modelsim.build(setting.data("model_build"))
+    return spur.channel_records(setting, binary, params_path)
+
+
+def noise_budget(setting, values, pumped, records):
+    """Phase-noise budget of the full run at the fitted channel bands."""
+    try:
+        from noise import budget
+        from noise import oscillator
+    except ImportError as error:
+        raise BenchError("the noise budget cannot load: %s" % error)
+    channels = channel_bands(values["band"], values["vgrid"], values["vmid"])
+    try:
+        return budget.run(setting, values, channels, pumped, oscillator, records)
+    except (budget.BudgetError, RuntimeError) as error:
+        raise BenchError("noise budget: %s" % error)
+
+
+# -----------------------------------------------------------------------------
 # bench
 # -----------------------------------------------------------------------------
 def measure_blocks(setting):
@@ -431,6 +459,7 @@ def full_run(setting, figures):
             % (band, vctrl, kvco / 1e6, ugf / 1e6, margin))
     if not setting.measure_only:
         figures += model_figures(setting, params)
+        figures += noise_budget(setting, values, pumped, phase_records(setting, params))
 
 
 def mismatch_run(setting, figures):

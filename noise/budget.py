@@ -1,0 +1,440 @@
+# -----------------------------------------------------------------------------
+# budget.py   Phase-noise budget and integrated jitter per channel
+# -----------------------------------------------------------------------------
+import json
+import math
+import os
+import time
+
+import numpy as np
+from scipy import integrate
+from scipy import signal
+
+from pllsim import fit
+from pllsim import spice
+
+FREF = 100e6
+NINT = 24
+CHANNELS = 40
+CENTRE = 19
+BAND = (10e3, 40e6)
+GRID_POINTS = 400
+BOLTZMANN = 1.380649e-23
+
+# stated crystal: -140 dBc/Hz at 10 kHz falling 10 dB a decade to a -155 dBc/Hz floor
+REFERENCE_FLOOR_DBC = -155.0
+REFERENCE_10K_DBC = -140.0
+
+# white phase-noise floor of the spectrum analyser range, for the plot only
+PLOT_FLOOR = 1e-20
+
+STATES = ("idle", "up", "down", "window")
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def frequency_grid(points=GRID_POINTS):
+    return np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), points)
+
+
+def channel_ratio(channel):
+    return NINT + (channel + 1) / 50
+
+
+# -----------------------------------------------------------------------------
+# integration
+# -----------------------------------------------------------------------------
+def integrated_phase(freq, s_phi):
+    """Phase variance (rad^2) of a single-sided S_phi over the jitter band."""
+    freq = np.asarray(freq, dtype=float)
+    s_phi = np.asarray(s_phi, dtype=float)
+    if freq.ndim != 1 or freq.shape != s_phi.shape or freq.size < 10:
+        raise BudgetError("spectrum needs matching vectors of at least ten points")
+    if np.any(np.diff(freq) <= 0):
+        raise BudgetError("spectrum frequencies do not rise")
+    if freq[0] > BAND[0] * (1 + 1e-9) or freq[-1] < BAND[1] * (1 - 1e-9):
+        raise BudgetError("spectrum covers %.3g..%.3g Hz, not the jitter band"
+                          % (freq[0], freq[-1]))
+    if not np.all(np.isfinite(s_phi)) or np.any(s_phi < 0):
+        raise BudgetError("spectrum holds a negative or non-finite value")
+    inside = (freq >= BAND[0] * (1 - 1e-9)) & (freq <= BAND[1] * (1 + 1e-9))
+    # trapezoids in log frequency hold power laws far better on a log grid
+    return float(integrate.trapezoid(s_phi[inside] * freq[inside], np.log(freq[inside])))
+
+
+def jitter_seconds(freq, s_phi, carrier):
+    if not carrier > 0:
+        raise BudgetError("carrier frequency must be positive")
+    return math.sqrt(integrated_phase(freq, s_phi)) / (2 * math.pi * carrier)
+
+
+def ssb_dbc(s_phi):
+    """Single-sideband L(f) in dBc/Hz of a single-sided S_phi."""
+    return 10 * np.log10(np.maximum(np.asarray(s_phi, dtype=float) / 2, PLOT_FLOOR))
+
+
+def level_at(freq, s_phi, offset):
+    return float(10 * math.log10(
+        np.exp(np.interp(math.log(offset), np.log(freq), np.log(s_phi))) / 2))
+
+
+# -----------------------------------------------------------------------------
+# loop transfers
+# -----------------------------------------------------------------------------
+def loop_gain(freq, filter_set, cvar, icp, kvco, ratio):
+    """Open loop L(s) = Icp Z(s) Kvco / (N s) and the filter's transimpedance."""
+    if not (icp > 0 and kvco > 0 and ratio > 0 and cvar > 0):
+        raise BudgetError("loop needs positive icp, kvco, ratio and cvar")
+    z = fit.transimpedance(freq, cvar=cvar, **filter_set)
+    gain = icp * z * kvco / (ratio * 2j * np.pi * np.asarray(freq, dtype=float))
+    return gain, z
+
+
+def transfers(freq, filter_set, cvar, icp, kvco, ratio):
+    """Squared magnitudes from each kind of source to the VCO's output phase.
+
+    reference: reference phase (rad) in; current: pump-node current (A) in;
+    vco: free-running VCO phase in; vctrl: noise voltage at vctrl in.
+    """
+    gain, _ = loop_gain(freq, filter_set, cvar, icp, kvco, ratio)
+    closed = gain / (1 + gain)
+    error = 1 / (1 + gain)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return {"reference": np.abs(ratio * closed) ** 2,
+            "current": np.abs(2 * np.pi * ratio / icp * closed) ** 2,
+            "vco": np.abs(error) ** 2,
+            "vctrl": np.abs(2 * np.pi * kvco / s * error) ** 2}
+
+
+# -----------------------------------------------------------------------------
+# sources
+# -----------------------------------------------------------------------------
+def reference_phase(freq):
+    """Single-sided S_phi of the stated 100 MHz crystal."""
+    floor = 10 ** (REFERENCE_FLOOR_DBC / 10)
+    corner = (10 ** (REFERENCE_10K_DBC / 10) - floor) * 10e3
+    return 2 * (floor + corner / np.asarray(freq, dtype=float))
+
+
+def vco_phase(freq, term, scale=1.0):
+    """Free-running S_phi of one oscillator term a2/f^2 + a3/f^3."""
+    try:
+        a2, a3 = float(term["a2"]), float(term["a3"])
+    except (KeyError, TypeError, ValueError):
+        raise BudgetError("oscillator term lacks numeric a2 and a3: %r" % (term,))
+    if not (math.isfinite(a2) and math.isfinite(a3)) or a2 < 0 or a3 < 0:
+        raise BudgetError("oscillator term has a2 %g and a3 %g" % (a2, a3))
+    freq = np.asarray(freq, dtype=float)
+    return scale * (a2 / freq ** 2 + a3 / freq ** 3)
+
+
+def edge_phase(freq, sigma, fref=FREF):
+    """Single-sided S_phi at the PFD of white timing noise sigma (s) on every edge."""
+    if not (sigma >= 0 and math.isfinite(sigma)):
+        raise BudgetError("edge jitter must be finite and not negative")
+    return np.full(np.shape(freq), 2 * (2 * math.pi * fref * sigma) ** 2 / fref)
+
+
+def state_shares(values, fvco):
+    """Time shares of a reference cycle in lock: up, down and the DAC's window.
+
+    The up pulse carries the offset sink's charge plus the reset pulse, the
+    down pulse only the reset pulse.
+    """
+    period = 1 / values["fref"]
+    reset = values["pfd_reset"]
+    up = values["ioffset"] / values["icp_up"] + reset / period
+    down = reset / period
+    window = values["dac_window"] / fvco / period
+    shares = {"up": up, "down": down, "window": window}
+    if not all(0 < share < 0.5 for share in shares.values()):
+        raise BudgetError("state shares out of range: %s" % shares)
+    return shares
+
+
+def gated(freq, sweep, share, fref=FREF, harmonics=200):
+    """Current noise (A^2/Hz) of a source switched on for share of every cycle.
+
+    A rectangular gate of duty d has Fourier coefficients W0 = d and
+    |Wk| = |sin(pi k d) / (pi k)|, so the output holds d^2 of the slow noise
+    and the fast noise folded from around every harmonic. The sweep's last
+    value stands for the density above it.
+    """
+    points, density = sweep
+    power = density ** 2
+    k = np.arange(-harmonics, harmonics + 1)
+    weights = np.where(k == 0, share ** 2,
+                       (np.sin(np.pi * k * share) / (np.pi * np.where(k == 0, 1, k))) ** 2)
+    offsets = np.abs(np.asarray(freq, dtype=float)[:, None] - k[None, :] * fref)
+    offsets = np.clip(offsets, points[0], points[-1])
+    folded = np.exp(np.interp(np.log(offsets), np.log(points), np.log(power)))
+    return folded @ weights
+
+
+def pump_currents(freq, sweeps, shares, fref=FREF):
+    """Current noise (A^2/Hz) of the pump over the cycle and of the DAC's window.
+
+    The idle state's noise flows all the time. What the up, down and window
+    states add flows only while each is on.
+    """
+    for state in STATES:
+        if state not in sweeps:
+            raise BudgetError("pump noise lacks the %s state" % state)
+    idle = sweeps["idle"]
+    added = {}
+    for state in ("up", "down", "window"):
+        points, density = sweeps[state]
+        if points.shape != idle[0].shape or np.any(points != idle[0]):
+            raise BudgetError("pump states were swept on different frequencies")
+        extra = density ** 2 - idle[1] ** 2
+        if np.any(extra <= 0):
+            raise BudgetError("the %s state is quieter than idle" % state)
+        added[state] = gated(freq, (points, np.sqrt(extra)), shares[state], fref)
+    pump = on_grid(freq, idle) + added["up"] + added["down"]
+    return pump, added["window"]
+
+
+def quantization_phase(record, freq):
+    """Single-sided S_phi of one channel's locked phase record (Welch, Hann).
+
+    Below the lowest bin the level of that bin is held, which overstates a
+    shaped residue there.
+    """
+    for key in ("channel", "fref", "fvco", "time_s", "phase_rad"):
+        if key not in record:
+            raise BudgetError("phase record lacks %s" % key)
+    phase = np.asarray(record["phase_rad"], dtype=float)
+    times = np.asarray(record["time_s"], dtype=float)
+    fref = float(record["fref"])
+    if phase.ndim != 1 or phase.size < 256 or times.shape != phase.shape:
+        raise BudgetError("phase record of channel %s is too short or ragged"
+                          % record["channel"])
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(times))):
+        raise BudgetError("phase record of channel %s holds a non-finite value"
+                          % record["channel"])
+    steps = np.diff(times)
+    if not fref > 0 or np.any(np.abs(steps * fref - 1) > 0.01):
+        raise BudgetError("phase record of channel %s is not one sample a reference cycle"
+                          % record["channel"])
+    if fref / 2 < BAND[1]:
+        raise BudgetError("a reference of %.3g Hz cannot show 40 MHz" % fref)
+    segment = 1 << int(math.log2(phase.size // 2))
+    bins, density = signal.welch(phase, fs=fref, window="hann", nperseg=segment,
+                                 noverlap=segment // 2, detrend="linear",
+                                 scaling="density", return_onesided=True)
+    bins, density = bins[1:], density[1:]
+    density = np.maximum(density, 1e-30)
+    return np.exp(np.interp(np.log(freq), np.log(bins), np.log(density)))
+
+
+# -----------------------------------------------------------------------------
+# deck outputs
+# -----------------------------------------------------------------------------
+def read_noise(path, count):
+    """Noise spectra (frequency, density) written by wrdata from a .noise run."""
+    try:
+        blocks = fit.read_blocks(path, ["frequency", "onoise_spectrum"], count)
+    except fit.FitError as error:
+        raise BudgetError(str(error))
+    result = []
+    for block in blocks:
+        freq, density = block["frequency"], block["onoise_spectrum"]
+        if freq.size < 10 or np.any(np.diff(freq) <= 0):
+            raise BudgetError("%s: a noise sweep of %d points does not rise" % (path, freq.size))
+        if freq[0] > BAND[0] * 1.001 or freq[-1] < BAND[1]:
+            raise BudgetError("%s: noise sweep %.3g..%.3g Hz misses the band"
+                              % (path, freq[0], freq[-1]))
+        if np.any(density <= 0):
+            raise BudgetError("%s: noise density not positive" % path)
+        result.append((freq, density))
+    return result
+
+
+def on_grid(freq, sweep):
+    """A sweep's density squared (per Hz), interpolated in log-log onto freq."""
+    points, density = sweep
+    return np.exp(np.interp(np.log(freq), np.log(points), np.log(density ** 2)))
+
+
+# -----------------------------------------------------------------------------
+# device noise decks
+# -----------------------------------------------------------------------------
+def write_setup(setting, values, lock, extra=()):
+    lines = ["* noise_setup.spice   written by noise.budget for corner %s" % setting.corner,
+             ".include %s" % setting.header,
+             ".include %s" % setting.netlist,
+             ".include %s" % setting.data("kit_cells.spice"),
+             ".param vmid = %.6f" % values["vmid"],
+             ".param vlock = %.6f" % lock["vctrl"],
+             ".param cvar = %.6e" % lock["cvar"]]
+    lines += [".param %s = %.6e" % pair for pair in extra]
+    with open(setting.data("noise_setup.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(setting, name, output):
+    deck = os.path.join(setting.root, "benches", "noise_%s.sp" % name)
+    if not os.path.isfile(deck):
+        raise BudgetError("missing deck " + deck)
+    if os.path.exists(setting.data(output)):
+        os.remove(setting.data(output))
+    try:
+        seconds = spice.run(deck, setting.folder)
+    except spice.SimulationError as error:
+        raise BudgetError(str(error))
+    setting.seconds["noise_" + name] = seconds
+    return setting.data("noise_%s.log" % name)
+
+
+def device_noise(setting, values, lock):
+    """Every device-noise deck at the centre channel's lock point."""
+    write_setup(setting, values, lock)
+    log = simulate(setting, "bias", "noise_bias.txt")
+    try:
+        current = fit.read_echo(log, "ib_cp_dc")
+        volts = fit.read_echo(log, "ib_cp_v")
+    except fit.FitError as error:
+        raise BudgetError(str(error))
+    if not (1e-6 < current < 1e-3 and 0 < volts < values["vdd"]):
+        raise BudgetError("pump reference of %.3g A at %.3f V" % (current, volts))
+    bias = read_noise(setting.data("noise_bias.txt"), 1)[0]
+
+    feed = (values["vdd"] - volts) / current
+    write_setup(setting, values, lock, [("rfeed", feed)])
+    simulate(setting, "pump", "noise_pump.txt")
+    pump = dict(zip(STATES, read_noise(setting.data("noise_pump.txt"), len(STATES))))
+    simulate(setting, "filter", "noise_filter.txt")
+    filtered = read_noise(setting.data("noise_filter.txt"), 1)[0]
+    log = simulate(setting, "edges", "noise_edges.txt")
+    try:
+        edges = fit.read_echo(log, "edge_jitter_s")
+    except fit.FitError as error:
+        raise BudgetError(str(error))
+    return {"bias": bias, "bias_dc": current, "pump": pump, "filter": filtered,
+            "edge_jitter": edges}
+
+
+# -----------------------------------------------------------------------------
+# budget
+# -----------------------------------------------------------------------------
+def channel_points(values, channels, pumped):
+    """Loop quantities of each channel from its band and lock vctrl."""
+    grid = values["vgrid"]
+    slopes = fit.local_slopes(grid, values["band"])
+    icp = 0.5 * (np.asarray(pumped["up"]) + np.asarray(pumped["down"]))
+    points = []
+    for channel, (band, vctrl) in enumerate(channels):
+        points.append({"channel": channel, "band": band, "vctrl": vctrl,
+                       "ratio": channel_ratio(channel),
+                       "fvco": channel_ratio(channel) * values["fref"],
+                       "kvco": float(np.interp(vctrl, grid, slopes[band])),
+                       "cvar": float(np.interp(vctrl, grid, values["cvar"][band])),
+                       "icp": float(np.interp(vctrl, grid, icp))})
+    return points
+
+
+def source_spectra(freq, point, centre, values, devices, oscillator, record):
+    """Output S_phi of every source at one channel."""
+    filter_set = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    paths = transfers(freq, filter_set, point["cvar"], point["icp"], point["kvco"],
+                      point["ratio"])
+    spectra = {}
+
+    # oscillator terms measured at the centre channel's band
+    scale_f = (point["fvco"] / oscillator["f0_hz"]) ** 2
+    scale_k = (point["kvco"] / centre["kvco"]) ** 2
+    for name, term in oscillator["terms"].items():
+        scale = scale_f * (scale_k if "amfm" in name else 1.0)
+        spectra["vco_" + name] = vco_phase(freq, term, scale) * paths["vco"]
+
+    # pump, DAC and the pump reference
+    shares = state_shares(values, point["fvco"])
+    pump, dac = pump_currents(freq, devices["pump"], shares, values["fref"])
+    spectra["pump"] = pump * paths["current"]
+    spectra["dac"] = dac * paths["current"]
+    relative = on_grid(freq, devices["bias"]) / devices["bias_dc"] ** 2
+    spectra["bias"] = relative * values["ileak"] ** 2 * paths["current"]
+
+    spectra["filter"] = on_grid(freq, devices["filter"]) * paths["vctrl"]
+    spectra["edges"] = edge_phase(freq, devices["edge_jitter"], values["fref"]) \
+        * paths["reference"]
+    spectra["reference"] = reference_phase(freq) * paths["reference"]
+    spectra["quantization"] = quantization_phase(record, freq)
+    return spectra
+
+
+def budget(values, channels, pumped, devices, oscillator, records):
+    """Spectra at the centre channel and the jitter of every channel."""
+    for key in ("f0_hz", "terms"):
+        if key not in oscillator:
+            raise BudgetError("oscillator result lacks %s" % key)
+    if not oscillator["terms"]:
+        raise BudgetError("oscillator result has no noise terms")
+    if len(channels) != CHANNELS:
+        raise BudgetError("%d channels given, %d expected" % (len(channels), CHANNELS))
+    by_channel = {}
+    for record in records:
+        by_channel[record.get("channel")] = record
+    missing = [channel for channel in range(CHANNELS) if channel not in by_channel]
+    if missing:
+        raise BudgetError("no phase record for channels %s" % missing)
+
+    freq = frequency_grid()
+    points = channel_points(values, channels, pumped)
+    centre = points[CENTRE]
+    totals, centre_spectra = [], None
+    for point in points:
+        spectra = source_spectra(freq, point, centre, values, devices, oscillator,
+                                 by_channel[point["channel"]])
+        total = sum(spectra.values())
+        totals.append(jitter_seconds(freq, total, point["fvco"]))
+        if point["channel"] == CENTRE:
+            centre_spectra = spectra
+    return freq, points, centre_spectra, totals
+
+
+def figures_of(freq, points, spectra, totals):
+    figures = [("jitter_ps", "%.4f", value * 1e12) for value in totals]
+    carrier = points[CENTRE]["fvco"]
+    total = sum(spectra.values())
+    for name, s_phi in list(spectra.items()) + [("total", total)]:
+        figures += [("jitter_%s_ps" % name, "%.4f", jitter_seconds(freq, s_phi, carrier) * 1e12),
+                    ("l100k_%s_dbc" % name, "%.1f", level_at(freq, s_phi, 100e3)),
+                    ("l1m_%s_dbc" % name, "%.1f", level_at(freq, s_phi, 1e6))]
+    return figures
+
+
+def write_json(path, corner, freq, points, spectra, totals):
+    data = {"corner": corner, "run": os.path.dirname(os.path.abspath(path)),
+            "channel": CENTRE, "carrier_hz": points[CENTRE]["fvco"],
+            "frequency_hz": freq.tolist(),
+            "s_phi": {name: values.tolist() for name, values in spectra.items()},
+            "jitter_ps": [value * 1e12 for value in totals],
+            "channels": [{key: point[key] for key in ("channel", "band", "vctrl", "kvco",
+                                                        "cvar", "icp")} for point in points]}
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+
+
+def run(setting, values, channels, pumped, oscillator_module, records):
+    """The whole budget of a full model run; returns the bench's figures."""
+    began = time.monotonic()
+    if records is None:
+        raise BudgetError("no phase records of the locked model")
+    band, vctrl = channels[CENTRE]
+    lock = {"vctrl": vctrl,
+            "cvar": float(np.interp(vctrl, values["vgrid"], values["cvar"][band]))}
+    devices = device_noise(setting, values, lock)
+    device_seconds = time.monotonic() - began
+    oscillator = oscillator_module.measure(setting, band, vctrl)
+    freq, points, spectra, totals = budget(values, channels, pumped, devices, oscillator,
+                                           records)
+    write_json(setting.data("noise_budget.json"), setting.corner, freq, points, spectra,
+               totals)
+    figures = list(oscillator.get("figures", []))
+    figures += figures_of(freq, points, spectra, totals)
+    figures += [("noise_decks_wall_s", "%.1f", device_seconds),
+                ("noise_budget_wall_s", "%.1f", time.monotonic() - began)]
+    return figures

@@ -1,0 +1,98 @@
+# -----------------------------------------------------------------------------
+# plot.py   Phase noise by source from a budget file
+# -----------------------------------------------------------------------------
+import json
+import sys
+
+import numpy as np
+
+from . import budget
+
+# legend label and the spectra summed under it
+GROUPS = (("VCO thermal", ("vco_thermal",)),
+          ("VCO flicker, direct", ("vco_flicker_isf",)),
+          ("VCO flicker, AM-FM", ("vco_flicker_amfm",)),
+          ("Pump, DAC and bias", ("pump", "dac", "bias")),
+          ("Loop filter", ("filter",)),
+          ("Dividers, PFD, buffers", ("edges",)),
+          ("Reference", ("reference",)),
+          ("Quantization", ("quantization",)))
+
+
+def read_budget(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise budget.BudgetError("cannot read %s: %s" % (path, error))
+    for key in ("corner", "run", "channel", "carrier_hz", "frequency_hz", "s_phi", "jitter_ps"):
+        if key not in data:
+            raise budget.BudgetError("%s lacks %s" % (path, key))
+    freq = np.asarray(data["frequency_hz"], dtype=float)
+    spectra = {name: np.asarray(values, dtype=float) for name, values in data["s_phi"].items()}
+    if any(values.shape != freq.shape for values in spectra.values()):
+        raise budget.BudgetError("%s: a spectrum does not match the frequency grid" % path)
+    return data, freq, spectra
+
+
+def curves(spectra):
+    """Summed spectra by legend group, other VCO terms in a group of their own."""
+    named = {name for _, names in GROUPS for name in names}
+    groups = list(GROUPS)
+    others = tuple(sorted(name for name in spectra if name.startswith("vco_")
+                          and name not in named))
+    if others:
+        groups.append(("VCO, other terms", others))
+    missing = sorted(set(spectra) - named - set(others))
+    if missing:
+        raise budget.BudgetError("no legend group for %s" % ", ".join(missing))
+    result = []
+    for label, names in groups:
+        present = [spectra[name] for name in names if name in spectra]
+        if not present:
+            raise budget.BudgetError("budget lacks %s" % ", ".join(names))
+        result.append((label, sum(present)))
+    result.append(("Total", sum(spectra.values())))
+    return result
+
+
+def draw(path, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    data, freq, spectra = read_budget(path)
+    carrier = data["carrier_hz"]
+    total_ps = budget.jitter_seconds(freq, sum(spectra.values()), carrier) * 1e12
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
+    for label, s_phi in curves(spectra):
+        style = {"color": "black", "linewidth": 2.0} if label == "Total" else {"linewidth": 1.2}
+        axes.semilogx(freq, budget.ssb_dbc(s_phi), label=label, **style)
+    axes.set_xlim(budget.BAND)
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("Offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Model estimate at %s, channel %d (%.3f GHz), %.2f ps rms"
+                   % (data["corner"], data["channel"], carrier / 1e9, total_ps), fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right", ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m noise.plot RUN/noise_budget.json OUTPUT.png", file=sys.stderr)
+        return 2
+    try:
+        draw(argv[0], argv[1])
+    except budget.BudgetError as error:
+        print("noise plot failed: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,263 @@
+# -----------------------------------------------------------------------------
+# test_noise_budget.py   Known answers for the phase-noise budget
+# -----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from noise import budget
+
+CARRIER = 2.44e9
+# R1 alone: C1 a short, every other capacitance negligible
+RESISTIVE = {"r1": 5e3, "c1": 1.0, "c2": 1e-20, "r3": 1e-3, "c3": 1e-20}
+
+
+def white_record(channel, sigma, count=8192, seed=1):
+    rng = np.random.default_rng(seed)
+    return {"channel": channel, "fref": 100e6, "fvco": 2.44e9,
+            "time_s": np.arange(count) / 100e6,
+            "phase_rad": rng.normal(0.0, sigma, count)}
+
+
+def write_sweeps(path, sweeps):
+    lines = []
+    for freq, density in sweeps:
+        lines.append(" frequency       onoise_spectrum")
+        lines += [" %.8e  %.8e" % pair for pair in zip(freq, density)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# integration and units
+# -----------------------------------------------------------------------------
+def test_white_floor_integrates_over_the_band():
+    freq = budget.frequency_grid()
+    s_phi = np.full(freq.shape, 1e-12)
+    variance = budget.integrated_phase(freq, s_phi)
+    assert variance == pytest.approx(1e-12 * (40e6 - 10e3), rel=1e-4)
+
+
+def test_jitter_of_a_known_variance():
+    freq = budget.frequency_grid()
+    s_phi = np.full(freq.shape, 1e-6 / (40e6 - 10e3))
+    jitter = budget.jitter_seconds(freq, s_phi, 1e9)
+    assert jitter == pytest.approx(1e-3 / (2 * math.pi * 1e9), rel=1e-4)
+    assert jitter * 1e12 == pytest.approx(0.159155, rel=1e-4)
+
+
+def test_power_law_integrates_exactly():
+    freq = budget.frequency_grid()
+    s_phi = 1e-4 / freq ** 2
+    expected = 1e-4 * (1 / 10e3 - 1 / 40e6)
+    assert budget.integrated_phase(freq, s_phi) == pytest.approx(expected, rel=1e-4)
+
+
+def test_single_sideband_is_half_the_phase_density():
+    assert budget.ssb_dbc(2e-10) == pytest.approx(-100.0, abs=1e-9)
+    freq = budget.frequency_grid()
+    assert budget.level_at(freq, np.full(freq.shape, 2e-12), 1e6) == pytest.approx(-120.0)
+
+
+def test_spectrum_short_of_the_band_fails():
+    freq = np.logspace(4, 7, 100)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_phase(freq, np.ones(freq.shape))
+    full = budget.frequency_grid()
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_phase(full, -np.ones(full.shape))
+
+
+# -----------------------------------------------------------------------------
+# loop transfers
+# -----------------------------------------------------------------------------
+def test_single_pole_loop_matches_the_closed_form():
+    freq = budget.frequency_grid()
+    icp, kvco, ratio = 1e-3, 40e6, 24.4
+    corner = icp * RESISTIVE["r1"] * kvco / (2 * math.pi * ratio)
+    paths = budget.transfers(freq, RESISTIVE, 1e-20, icp, kvco, ratio)
+    low_pass = corner ** 2 / (freq ** 2 + corner ** 2)
+    high_pass = freq ** 2 / (freq ** 2 + corner ** 2)
+    np.testing.assert_allclose(paths["reference"], ratio ** 2 * low_pass, rtol=1e-6)
+    np.testing.assert_allclose(paths["vco"], high_pass, rtol=1e-6)
+    np.testing.assert_allclose(paths["current"],
+                               (2 * math.pi * ratio / icp) ** 2 * low_pass, rtol=1e-6)
+    np.testing.assert_allclose(paths["vctrl"], (kvco / freq) ** 2 * high_pass, rtol=1e-6)
+
+
+def test_high_pass_rejects_the_vco_at_low_offsets():
+    freq = budget.frequency_grid()
+    paths = budget.transfers(freq, RESISTIVE, 1e-20, 1e-3, 40e6, 24.4)
+    assert paths["vco"][0] < 1e-3
+    assert paths["vco"][-1] == pytest.approx(1.0, rel=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# sources
+# -----------------------------------------------------------------------------
+def test_reference_meets_its_stated_points():
+    assert budget.ssb_dbc(budget.reference_phase(np.array([10e3])))[0] == \
+        pytest.approx(-140.0, abs=1e-6)
+    assert budget.ssb_dbc(budget.reference_phase(np.array([1e9])))[0] == \
+        pytest.approx(-155.0, abs=0.01)
+
+
+def test_edge_noise_spreads_its_variance_to_half_the_reference():
+    sigma = 1e-12
+    density = budget.edge_phase(np.array([1e6]), sigma)[0]
+    assert density * 50e6 == pytest.approx((2 * math.pi * 100e6 * sigma) ** 2, rel=1e-9)
+
+
+def test_vco_term_shape_and_scale():
+    freq = np.array([1e5, 1e6])
+    value = budget.vco_phase(freq, {"a2": 1e2, "a3": 1e7}, scale=2.0)
+    np.testing.assert_allclose(value, 2 * (1e2 / freq ** 2 + 1e7 / freq ** 3))
+    with pytest.raises(budget.BudgetError):
+        budget.vco_phase(freq, {"a2": 1.0})
+    with pytest.raises(budget.BudgetError):
+        budget.vco_phase(freq, {"a2": -1.0, "a3": 0.0})
+
+
+def sweep(level, slope=0.0):
+    points = np.logspace(4, 10, 61)
+    return points, np.sqrt(level * (1e4 / points) ** slope)
+
+
+def test_gate_passes_its_share_of_white_noise():
+    freq = np.array([1e5, 1e6, 10e6])
+    np.testing.assert_allclose(budget.gated(freq, sweep(1e-22), 0.1), 0.1 * 1e-22, rtol=0.01)
+    np.testing.assert_allclose(budget.gated(freq, sweep(1e-22), 0.3), 0.3 * 1e-22, rtol=0.01)
+
+
+def test_gate_passes_the_square_of_its_share_of_slow_noise():
+    freq = np.array([2e4, 1e5])
+    slow = sweep(1e-16, slope=4)
+    expected = 0.1 ** 2 * 1e-16 * (1e4 / freq) ** 4
+    np.testing.assert_allclose(budget.gated(freq, slow, 0.1), expected, rtol=1e-3)
+
+
+def test_pump_states_weighted_by_their_shares():
+    freq = np.array([1e5, 1e6])
+    sweeps = {"idle": sweep(1e-22), "up": sweep(5e-22), "down": sweep(3e-22),
+              "window": sweep(11e-22)}
+    shares = {"up": 0.2, "down": 0.1, "window": 0.05}
+    pump, dac = budget.pump_currents(freq, sweeps, shares)
+    np.testing.assert_allclose(pump, (1 + 0.2 * 4 + 0.1 * 2) * 1e-22, rtol=0.01)
+    np.testing.assert_allclose(dac, 0.05 * 10e-22, rtol=0.02)
+    swapped = dict(sweeps, up=sweep(3e-22), down=sweep(5e-22))
+    pump, _ = budget.pump_currents(freq, swapped, shares)
+    np.testing.assert_allclose(pump, (1 + 0.2 * 2 + 0.1 * 4) * 1e-22, rtol=0.01)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_currents(freq, dict(sweeps, window=sweep(0.5e-22)), shares)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_currents(freq, {"idle": sweep(1e-22), "up": sweep(2e-22)}, shares)
+
+
+def test_state_shares_from_the_pulse_widths():
+    values = {"fref": 100e6, "pfd_reset": 200e-12, "ioffset": 120e-6, "icp_up": 1e-3,
+              "dac_window": 2}
+    shares = budget.state_shares(values, 2.5e9)
+    assert shares["up"] == pytest.approx(0.12 + 0.02)
+    assert shares["down"] == pytest.approx(0.02)
+    assert shares["window"] == pytest.approx(0.08)
+
+
+def test_white_record_gives_its_density():
+    sigma = 1e-3
+    freq = budget.frequency_grid()
+    density = budget.quantization_phase(white_record(0, sigma), freq)
+    expected = 2 * sigma ** 2 / 100e6
+    assert np.median(density) == pytest.approx(expected, rel=0.15)
+    variance = budget.integrated_phase(freq, density)
+    assert variance == pytest.approx(sigma ** 2 * 0.8, rel=0.15)
+
+
+def test_bad_records_fail():
+    freq = budget.frequency_grid()
+    record = white_record(3, 1e-3)
+    for key in ("phase_rad", "time_s", "fref"):
+        broken = dict(record)
+        del broken[key]
+        with pytest.raises(budget.BudgetError):
+            budget.quantization_phase(broken, freq)
+    garbled = dict(record, phase_rad=np.where(np.arange(8192) == 5, np.nan, 0.0))
+    with pytest.raises(budget.BudgetError):
+        budget.quantization_phase(garbled, freq)
+    slow = dict(record, time_s=np.arange(8192) / 50e6)
+    with pytest.raises(budget.BudgetError):
+        budget.quantization_phase(slow, freq)
+
+
+# -----------------------------------------------------------------------------
+# deck outputs
+# -----------------------------------------------------------------------------
+def test_noise_sweeps_read_back(tmp_path):
+    freq = np.logspace(4, math.log10(50e6), 38)
+    path = tmp_path / "noise.txt"
+    write_sweeps(path, [(freq, 1e-11 * np.ones(38)), (freq, 2e-11 * np.ones(38))])
+    sweeps = budget.read_noise(str(path), 2)
+    assert len(sweeps) == 2
+    grid = budget.frequency_grid()
+    np.testing.assert_allclose(budget.on_grid(grid, sweeps[1]), 4e-22, rtol=1e-9)
+
+
+def test_missing_or_garbled_noise_output_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(tmp_path / "absent.txt"), 1)
+    freq = np.logspace(4, math.log10(50e6), 38)
+    path = tmp_path / "noise.txt"
+    write_sweeps(path, [(freq, 1e-11 * np.ones(38))])
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 2)
+    text = path.read_text().splitlines()
+    text[7] = " 1.2e+05  1.0e-11  7"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 1)
+    write_sweeps(path, [(freq[:20], 1e-11 * np.ones(20))])
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 1)
+    write_sweeps(path, [(freq, np.zeros(38))])
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 1)
+
+
+def test_missing_record_or_oscillator_term_fails():
+    records = [white_record(channel, 1e-4) for channel in range(40) if channel != 7]
+    oscillator = {"f0_hz": 2.44e9, "terms": {"thermal": {"a2": 1.0, "a3": 0.0}}}
+    channels = [(15, 0.9)] * 40
+    with pytest.raises(budget.BudgetError, match="channels \\[7\\]"):
+        budget.budget({}, channels, {}, {}, oscillator, records)
+    with pytest.raises(budget.BudgetError):
+        budget.budget({}, channels, {}, {}, {"f0_hz": 2.44e9, "terms": {}}, records)
+    with pytest.raises(budget.BudgetError):
+        budget.budget({}, channels, {}, {}, {"terms": oscillator["terms"]}, records)
+
+
+# -----------------------------------------------------------------------------
+# plot groups
+# -----------------------------------------------------------------------------
+def test_plot_groups_sum_their_sources():
+    from noise import plot
+    names = ("vco_thermal", "vco_flicker_isf", "vco_flicker_amfm", "vco_supply", "pump", "dac",
+             "bias", "filter", "edges", "reference", "quantization")
+    spectra = {name: np.full(3, float(index + 1)) for index, name in enumerate(names)}
+    result = dict(plot.curves(spectra))
+    np.testing.assert_allclose(result["Pump, DAC and bias"], 5 + 6 + 7)
+    np.testing.assert_allclose(result["VCO, other terms"], 4)
+    np.testing.assert_allclose(result["Total"], sum(range(1, 12)))
+    with pytest.raises(budget.BudgetError):
+        plot.curves(dict(spectra, stray=np.ones(3)))
+    del spectra["filter"]
+    with pytest.raises(budget.BudgetError):
+        plot.curves(spectra)
+
+
+def test_plot_of_a_missing_budget_fails(tmp_path):
+    from noise import plot
+    with pytest.raises(budget.BudgetError):
+        plot.read_budget(str(tmp_path / "absent.json"))
+    path = tmp_path / "noise_budget.json"
+    path.write_text('{"corner": "tt"}')
+    with pytest.raises(budget.BudgetError):
+        plot.read_budget(str(path))
