@@ -76,8 +76,10 @@ def ssb_dbc(s_phi):
 
 
 def level_at(freq, s_phi, offset):
+    """L(f) in dBc/Hz at one offset, interpolated in log-log; a silent term reads -300."""
+    floored = np.maximum(np.asarray(s_phi, dtype=float), 2e-30)
     return float(10 * math.log10(
-        np.exp(np.interp(math.log(offset), np.log(freq), np.log(s_phi))) / 2))
+        np.exp(np.interp(math.log(offset), np.log(freq), np.log(floored))) / 2))
 
 
 # -----------------------------------------------------------------------------

@@ -261,3 +261,8 @@ def test_plot_of_a_missing_budget_fails(tmp_path):
     path.write_text('{"corner": "tt"}')
     with pytest.raises(budget.BudgetError):
         plot.read_budget(str(path))
+
+
+def test_silent_term_reads_a_floor_level():
+    freq = budget.frequency_grid()
+    assert budget.level_at(freq, np.zeros(freq.shape), 1e6) == pytest.approx(-300.0)
