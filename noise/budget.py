@@ -19,13 +19,12 @@ CHANNELS = 40
 CENTRE = 19
 BAND = (10e3, 40e6)
 GRID_POINTS = 400
-BOLTZMANN = 1.380649e-23
 
 # stated crystal: -140 dBc/Hz at 10 kHz falling 10 dB a decade to a -155 dBc/Hz floor
 REFERENCE_FLOOR_DBC = -155.0
 REFERENCE_10K_DBC = -140.0
 
-# white phase-noise floor of the spectrum analyser range, for the plot only
+# lowest density drawn
 PLOT_FLOOR = 1e-20
 
 STATES = ("idle", "up", "down", "window")
@@ -344,7 +343,9 @@ def source_spectra(freq, point, centre, values, devices, oscillator, record):
                       point["ratio"])
     spectra = {}
 
-    # oscillator terms measured at the centre channel's band
+    # Oscillator terms are measured at the centre channel's band. Each scales
+    # with the carrier squared, the AM-FM ones also with Kvco squared, because
+    # they act through the varactor's slope.
     scale_f = (point["fvco"] / oscillator["f0_hz"]) ** 2
     scale_k = (point["kvco"] / centre["kvco"]) ** 2
     for name, term in oscillator["terms"].items():
@@ -356,6 +357,9 @@ def source_spectra(freq, point, centre, values, devices, oscillator, record):
     pump, dac = pump_currents(freq, devices["pump"], shares, values["fref"])
     spectra["pump"] = pump * paths["current"]
     spectra["dac"] = dac * paths["current"]
+    # The bias block scales every pump and DAC current alike and the loop holds
+    # their net charge at zero, so only the leakage, which it does not scale,
+    # carries its noise.
     relative = on_grid(freq, devices["bias"]) / devices["bias_dc"] ** 2
     spectra["bias"] = relative * values["ileak"] ** 2 * paths["current"]
 
