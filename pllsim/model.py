@@ -353,6 +353,23 @@ def model_figures(setting, binary, params_path):
 
 
 # -----------------------------------------------------------------------------
+# noise budget
+# -----------------------------------------------------------------------------
+def noise_budget(setting, values, pumped, records):
+    """Phase-noise budget of the full run at the fitted channel bands."""
+    try:
+        from noise import budget
+        from noise import oscillator
+    except ImportError as error:
+        raise BenchError("the noise budget cannot load: %s" % error)
+    channels = channel_bands(values["band"], values["vgrid"], values["vmid"])
+    try:
+        return budget.run(setting, values, channels, pumped, oscillator, records)
+    except (budget.BudgetError, RuntimeError) as error:
+        raise BenchError("noise budget: %s" % error)
+
+
+# -----------------------------------------------------------------------------
 # bench
 # -----------------------------------------------------------------------------
 def measure_blocks(setting):
@@ -459,6 +476,7 @@ def full_run(setting, figures):
         records = spur_records(setting, binary, params)
         figures += model_figures(setting, binary, params)
         figures += spur_figures(records)
+        figures += noise_budget(setting, values, pumped, records)
 
 
 def mismatch_run(setting, figures):
