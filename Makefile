@@ -9,7 +9,7 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             bias_currents qdac_gain lpf_ac mash_cosim
 
 .PHONY: test rtl-test py-test lock loop-full model logic behav benches layout layout-plot crossings \
-        signoff clean
+        tuning-plot coldlock-plot signoff clean
 
 # own tests
 test: py-test rtl-test
@@ -41,6 +41,25 @@ model:
 # control logic's self-checking bench around the model, and its reset test
 logic:
 	signoff sim $(CONFIG) logic
+
+# tuning of every band at the three corners, one panel each
+TUNING_CORNERS := tt ss_hot ff_cold
+
+tuning-plot:
+	@for corner in $(TUNING_CORNERS); do \
+	    signoff sim $(CONFIG) vco_bank --corner $$corner --out build/tuning/$$corner || exit 1; \
+	done
+	$(PYTHON) -m pllsim.plots tuning doc/plots/tuning.png \
+	    $(foreach corner,$(TUNING_CORNERS),$(corner)=build/tuning/$(corner)/spec/vco_bank/$(corner)/run.log)
+
+# cold start with band search, from the model bench's relock run on channel 19
+# (signoff sim exits 1 while the jitter row has no figure, so the plot's own
+# read of the relock log is the check)
+coldlock-plot:
+	@rm -rf build/coldlock
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/coldlock
+	$(PYTHON) -m pllsim.plots coldlock \
+	    build/coldlock/spec/model/tt/model_relock_ch19/model_relock.log doc/plots/cold_lock_tt.png
 
 # loop on behavioural stand-ins, for debugging
 behav:

@@ -90,8 +90,10 @@ xbufq8  lq8 0 0 vddd vddd q8                                 sky130_fd_sc_hd__bu
 *------------------------------------------------------------------------------
 * The PLL and its LO load
 *------------------------------------------------------------------------------
-xpll    vdda 0 ref bias_en vco_en div_en cp_en park b0 b1 b2 b3 b4 n0 n1 n2 n3 n4
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 divout lo_p lo_n vctrl          pll_top
+* whole_params.spice places pll_top's blocks here as xpll.xbias and so on, on
+* the nets vdda 0 ref bias_en vco_en div_en cp_en park b0..b4 n0..n4 q0..q8
+* divout lo_p lo_n vctrl, with a probe on each block's supply pin, because
+* ngspice probes only top-level instances.
 clo_p   lo_p    0       100f
 clo_n   lo_n    0       100f
 ikick   0       lo_p    pwl(0 0 20p 2m 60p 0)
@@ -114,10 +116,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * codes as latched in the DAC, sw8 being the offset-binary top bit
-save v(lo_p) v(lo_n) v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8)
+save v(lo_p) v(lo_n) v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8) i(xpll.xbias:vdd) i(xpll.xcore:vdd) i(xpll.xxfmr:pct) i(xpll.xtune:vdd) i(xpll.xdiv23:vdd) i(xpll.xbuf:vdd) i(xpll.xcount:vdd) i(xpll.xpfd:vdd) i(xpll.xcp:vdd) i(xpll.xqdac:vdd) i(xpll.xlpf:vdd)
 tran $&step_max $&whole_stop 0 $&step_max
 let vd = v(lo_p) - v(lo_n)
-wrdata whole.txt vd v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8)
+wrdata whole.txt vd v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8) i(xpll.xbias:vdd) i(xpll.xcore:vdd) i(xpll.xxfmr:pct) i(xpll.xtune:vdd) i(xpll.xdiv23:vdd) i(xpll.xbuf:vdd) i(xpll.xcount:vdd) i(xpll.xpfd:vdd) i(xpll.xcp:vdd) i(xpll.xqdac:vdd) i(xpll.xlpf:vdd)
 quit
 .endc
 

@@ -32,6 +32,13 @@ OSC_STOP = 60e-9
 GAP_START = 35e-9              # whole deck's oscillator settled, vctrl still held
 AVERAGE_CYCLES = 8
 CHECK_SPAN = 0.015             # lock voltage within this of the checked point
+RIPPLE_WINDOW = 1e-6           # settled span of the reference spur
+RIPPLE_POINTS = 200            # resampled points a reference period
+POWER_SHARE = 0.01             # blocks' sum against the supply's power
+# supply pin of every instance of pll_top, and the block it is reported under
+SUPPLY_PINS = (("xbias", "bias"), ("xcore", "vco"), ("xxfmr", "vco"), ("xtune", "vco_tune"),
+               ("xdiv23", "div23"), ("xbuf", "cml2cmos"), ("xcount", "counter"),
+               ("xpfd", "pfd"), ("xcp", "cp"), ("xqdac", "qdac"), ("xlpf", "lpf"))
 
 
 class BenchError(RuntimeError):
@@ -458,6 +465,9 @@ def settle_run(setting, preset, cvar):
                               mean_freq(stop - window, stop - window / 2),
                               mean_freq(stop - window / 2, stop))
     result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
+    amplitude, ripple = reference_ripple(t, table["v(vctrl)"], stop - RIPPLE_WINDOW, stop)
+    kvco = np.polyval(np.polyder(fit), result["vctrl"])
+    result["ripple"] = (amplitude, ripple, kvco, spur_dbc(kvco, amplitude))
     errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], setting.vdd / 2,
                                  start=loop_close(setting))
     result["time_errors"] = errors
@@ -516,7 +526,11 @@ def check_settled(result):
 # -----------------------------------------------------------------------------
 WHOLE_COLUMNS = (["time", "vd", "v(vctrl)", "v(xpll.cpout)", "v(divout)", "v(ref)",
                   "v(xpll.win)", "i(vdda)"] + ["v(n%d)" % bit for bit in range(5)]
-                 + ["v(xpll.xqdac.sw%d)" % bit for bit in range(9)])
+                 + ["v(xpll.xqdac.sw%d)" % bit for bit in range(9)]
+                 + ["i(xpll.%s:%s)" % (name, "pct" if name == "xxfmr" else "vdd")
+                    for name, _ in SUPPLY_PINS])
+WHOLE_PORTS = ("vdda 0 ref bias_en vco_en div_en cp_en park b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 "
+               "q0 q1 q2 q3 q4 q5 q6 q7 q8 divout lo_p lo_n vctrl").split()
 BEHAV_COLUMNS = (["time", "vd", "v(vctrl)", "v(cpout)", "v(divout)", "v(ref)", "i(vdda)"]
                  + ["v(n%d)" % bit for bit in range(5)])
 
@@ -542,7 +556,14 @@ def closed_loop(setting, preset):
     build = icarus(setting, "mash111_cosim", [setting.path("rtl", "mash111.sv"),
                                               setting.path("rtl", "mash111_cosim.sv")])
     model = cosim_model(build, frac=setting.frac, nint=NINT)
-    lines = [model, ".include %s" % setting.path("analog", "pll_top.spice")]
+    top = setting.path("analog", "pll_top.spice")
+    if not os.path.isfile(top):
+        raise BenchError("missing " + top)
+    with open(top) as handle:
+        flat = flat_top(handle.read(), WHOLE_PORTS)
+    with open(setting.run_path("pll_flat.spice"), "w") as handle:
+        handle.write(flat)
+    lines = [model, ".include pll_flat.spice"]
     seconds = run_deck(setting, "whole", values, controls, lines)
     return spice.read_table(path, WHOLE_COLUMNS), seconds
 
@@ -559,8 +580,16 @@ def judge(setting, table):
     second = measure.mean_frequency(t, table["vd"], stop - window / 2, stop)
     result = settling_figures(setting, t, table, freq, first, second)
     result["power"] = measure.mean_power(t, table["i(vdda)"], setting.vdd, stop - window, stop)
+    if not setting.behav:
+        result["blocks"] = block_power(t, supply_currents(table), setting.vdd, stop - window,
+                                       stop, result["power"])
     result["pump_node"] = pump_node_span(t, table["v(xpll.cpout)"], stop - window, stop)
     return result
+
+
+def supply_currents(table):
+    return {name: table["i(xpll.%s:%s)" % (name, "pct" if name == "xxfmr" else "vdd")]
+            for name, _ in SUPPLY_PINS}
 
 
 def period_counts(t, vd, div_edges, code_bits, vdd):
@@ -645,6 +674,7 @@ def ten_cycles(setting, preset, lock_delay):
     early = measure.window_mean(t, table["v(vctrl)"], RELEASE - 1 / FREF, RELEASE)
     late = measure.window_mean(t, table["v(vctrl)"], t[-1] - 2 / FREF, t[-1])
     power = measure.mean_power(t, table["i(vdda)"], vdd, t[-1] - 8 / FREF, t[-1])
+    blocks = block_power(t, supply_currents(table), vdd, t[-1] - 8 / FREF, t[-1], power)
 
     # oscillator against its fit while the preset still holds vctrl, because
     # the varactor gates follow a moving vctrl only after about 250 ns
@@ -658,7 +688,7 @@ def ten_cycles(setting, preset, lock_delay):
     windows = dac_windows(t, table["v(xpll.win)"], latched, div_edges, counts, setting.ratio,
                           vdd)
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
-            "correction": late - early, "power": power, "seconds": seconds,
+            "correction": late - early, "power": power, "blocks": blocks, "seconds": seconds,
             "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table}
 
 
@@ -749,6 +779,113 @@ def model_response(setting, binary, params, preset, target, first_error, cycles)
 
 
 # -----------------------------------------------------------------------------
+# reference spur
+# -----------------------------------------------------------------------------
+def reference_ripple(t, v, start, stop, fref=FREF):
+    """Peak amplitude at fref and peak-to-peak of the mean period of v in a window.
+
+    The window is trimmed to whole reference periods, resampled evenly,
+    less its straight-line drift, and folded onto one period.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise BenchError("ripple: time and vctrl vectors differ in shape or are empty")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("ripple: non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("ripple: time does not rise")
+    if t[0] > start or t[-1] < stop * (1 - 1e-9):
+        raise BenchError("ripple: window %.4g..%.4g s lies outside the data %.4g..%.4g s"
+                         % (start, stop, t[0], t[-1]))
+    periods = int(np.floor((stop - start) * fref + 1e-6))
+    if periods < 20:
+        raise BenchError("ripple: %d reference periods, fewer than 20" % periods)
+    inside = (t >= start) & (t <= stop)
+    if np.max(np.diff(t[inside])) > 0.05 / fref:
+        raise BenchError("ripple: samples more than a twentieth of a period apart")
+    begin = stop - periods / fref
+    grid = begin + np.arange(periods * RIPPLE_POINTS) / (RIPPLE_POINTS * fref)
+    samples = np.interp(grid, t, v)
+    samples = samples - np.polyval(np.polyfit(grid - begin, samples, 1), grid - begin)
+    period = samples.reshape(periods, RIPPLE_POINTS).mean(axis=0)
+    amplitude = 2 * abs(np.fft.rfft(period)[1]) / RIPPLE_POINTS
+    return float(amplitude), float(np.max(period) - np.min(period))
+
+
+def spur_dbc(kvco, amplitude, fref=FREF):
+    """First reference spur (dBc) of a sine ripple of peak amplitude on vctrl."""
+    # a ripple below 0.1 uV is a flat or broken trace, not a quiet loop
+    if not (amplitude > 1e-7 and abs(kvco) > 0):
+        raise BenchError("reference spur: no ripple at fref or no Kvco")
+    beta = abs(kvco) * amplitude / fref
+    return 20 * np.log10(beta / 2)
+
+
+# -----------------------------------------------------------------------------
+# power by block
+# -----------------------------------------------------------------------------
+def flat_top(text, connections):
+    """pll_top's instances at the deck's top level, with a probe on each supply pin.
+
+    ngspice probes only top-level instances, so the body of pll_top is placed
+    there under the names xpll.INSTANCE and its inner nets as xpll.NET, which
+    keeps the hierarchical names of the saved nodes.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] == [".subckt", "pll_top"]]
+    if len(heads) != 1:
+        raise BenchError("pll_top is not defined exactly once")
+    ports = lines[heads[0]].split()[2:]
+    if len(ports) != len(connections):
+        raise BenchError("pll_top has %d ports, the deck gives %d" % (len(ports), len(connections)))
+    nets = dict(zip(ports, connections))
+    rows = []
+    instances = {}
+    for line in lines[heads[0] + 1:]:
+        words = line.split()
+        if words[0].lower().startswith(".ends"):
+            break
+        if not words[0].lower().startswith("x"):
+            raise BenchError("pll_top holds an element other than an instance: " + words[0])
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        instances[name] = nodes
+        mapped = [nets.get(node, "xpll." + node) for node in nodes]
+        rows.append(" ".join(["xpll." + name] + mapped + [cell]))
+    else:
+        raise BenchError("pll_top has no .ends")
+    for name, _ in SUPPLY_PINS:
+        if name not in instances or "vdd" not in instances[name]:
+            raise BenchError("pll_top lacks %s on vdd" % name)
+        rows.append(".probe i(xpll.%s,%d)" % (name, instances[name].index("vdd") + 1))
+    return "\n".join(rows) + "\n"
+
+
+def block_power(t, currents, volts, start, stop, total):
+    """Mean power of each block from its supply pins' currents, checked against total.
+
+    currents maps each instance to the current into its supply pin.
+    """
+    power = {}
+    for name, block in SUPPLY_PINS:
+        if name not in currents:
+            raise BenchError("no supply current of " + name)
+        watts = measure.mean_power(t, -np.asarray(currents[name]), volts, start, stop)
+        power[block] = power.get(block, 0.0) + watts
+    gap = sum(power.values()) - total
+    if not total > 0 or abs(gap) > POWER_SHARE * total:
+        raise BenchError("blocks' power sums to %.3f mW against the supply's %.3f mW"
+                         % (sum(power.values()) * 1e3, total * 1e3))
+    return power
+
+
+# -----------------------------------------------------------------------------
 # plot
 # -----------------------------------------------------------------------------
 def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"):
@@ -775,8 +912,8 @@ def plot(setting, t, vd, vctrl, path, cycles=None, label="whole transistor deck"
     axes[1].set_ylabel("frequency error (ppm)\n100 ns means")
     axes[1].set_xlabel("time (us)")
     axes[1].set_ylim(-500, 500)
-    axes[0].set_title("Lock transient, %.3f GHz, %s, schematic\n%s"
-                      % (setting.target / 1e9, setting.corner, label), fontsize=10)
+    axes[0].set_title("Lock transient, %.3f GHz, %s, %s"
+                      % (setting.target / 1e9, setting.corner, label), fontsize=9)
     for axis in axes:
         axis.grid(True, lw=0.3)
     figure.tight_layout()
@@ -855,9 +992,11 @@ def main(argv=None):
             result = judge(setting, table)
             if setting.plot:
                 plot(setting, table["time"], table["vd"], table["v(vctrl)"], setting.plot,
-                     label="behavioural stand-ins" if setting.behav else "whole transistor deck")
+                     label="behavioural stand-ins" if setting.behav
+                else "whole transistor deck, prescaler extracted")
             check_settled(result)
             power = result["power"]
+            blocks = result.get("blocks", {})
             spans.append(result["pump_node"])
             figures += [("loop_sim_s", "%.0f", seconds)]
             figures += pump_node_figures("loop", result["pump_node"])
@@ -871,11 +1010,17 @@ def main(argv=None):
                 table = result["table"]
                 plot(setting, table["time"], None, table["v(vctrl)"], setting.plot,
                      cycles=table["v(cyc)"],
-                     label="settling run: oscillator and dividers fitted, pump side on transistors")
+                     label="settling run: fitted oscillator and dividers,\n"
+                           "bias, PFD, pump, DAC and filter on transistors")
             check_settled(result)
             spans.append(result["pump_node"])
+            amplitude, ripple, kvco, spur = result["ripple"]
             figures += [("cvar_pf", "%.3f", cvar * 1e12),
-                        ("settle_sim_s", "%.0f", settle_seconds)]
+                        ("settle_sim_s", "%.0f", settle_seconds),
+                        ("ripple_mv_pp", "%.3f", ripple * 1e3),
+                        ("ripple_fref_mv", "%.3f", amplitude * 1e3),
+                        ("kvco_lock_mhz_v", "%.2f", kvco / 1e6),
+                        ("ref_spur_dbc", "%.2f", spur)]
             figures += pump_node_figures("settle", result["pump_node"])
 
             # model against the settling run on the same phase step
@@ -939,6 +1084,7 @@ def main(argv=None):
                                  "%.2f mV, not a clear correction of the right sign"
                                  % (run["phase_error"] * 1e9, run["correction"] * 1e3))
             power = run["power"]
+            blocks = run["blocks"]
 
         high, low, headroom = compliance_margin(spans, setting.vdd)
         if headroom < 0:
@@ -956,8 +1102,11 @@ def main(argv=None):
                 ("freq_ghz", "%.7f", result["freq"] / 1e9),
                 ("freq_error_ppm", "%.3f", abs(result["error_ppm"])),
                 ("freq_error_signed_ppm", "%.3f", result["error_ppm"]),
-                ("power_mw", "%.3f", power * 1e3),
-                ("wall_s", "%.0f", time.monotonic() - began)]
+                ("power_mw", "%.3f", power * 1e3)]
+    figures += [("power_%s_mw" % block, "%.3f", watts * 1e3) for block, watts in blocks.items()]
+    if blocks:
+        figures.append(("power_blocks_sum_mw", "%.3f", sum(blocks.values()) * 1e3))
+    figures.append(("wall_s", "%.0f", time.monotonic() - began))
     for name, form, value in figures:
         print(("%s = " + form) % (name, value))
     return 0

@@ -424,3 +424,148 @@ def test_pump_node_span_needs_samples():
     assert high == pytest.approx(1.0, abs=2e-3) and low == pytest.approx(0.8, abs=2e-3)
     with pytest.raises(loop.BenchError):
         loop.pump_node_span(t, node, 2e-6, 3e-6)
+
+
+# reference spur
+def ripple_trace(amplitude, stop=5e-6, step=50e-12, drift=2e-3):
+    t = np.arange(0, stop + step / 2, step)
+    v = (0.9 + drift * t / stop + amplitude * np.sin(2 * np.pi * loop.FREF * t + 0.7)
+         + 0.4 * amplitude * np.sin(4 * np.pi * loop.FREF * t))
+    return t, v
+
+
+def test_ripple_amplitude_and_spur():
+    t, v = ripple_trace(15e-3)
+    amplitude, ripple = loop.reference_ripple(t, v, 4e-6, 5e-6)
+    assert amplitude == pytest.approx(15e-3, rel=1e-3)
+    phase = np.linspace(0, 2 * np.pi, 10001)
+    wave = np.sin(phase + 0.7) + 0.4 * np.sin(2 * phase)
+    assert ripple == pytest.approx(15e-3 * (wave.max() - wave.min()), rel=2e-3)
+    # beta = 100 MHz/V * 15 mV / 100 MHz = 0.015 rad, spur 20 log10(0.0075)
+    assert loop.spur_dbc(100e6, amplitude) == pytest.approx(-42.50, abs=0.02)
+    assert loop.spur_dbc(100e6, amplitude / 2) == pytest.approx(-48.52, abs=0.02)
+    assert loop.spur_dbc(-100e6, amplitude) == pytest.approx(-42.50, abs=0.02)
+
+
+def test_ripple_from_uneven_steps():
+    t, v = ripple_trace(5e-3, step=20e-12)
+    keep = np.ones(t.size, dtype=bool)
+    keep[::3] = False
+    amplitude, _ = loop.reference_ripple(t[keep], v[keep], 4e-6, 5e-6)
+    assert amplitude == pytest.approx(5e-3, rel=2e-3)
+
+
+def test_ripple_of_a_flat_trace_gives_no_spur():
+    t, v = ripple_trace(0.0, drift=0.0)
+    amplitude, ripple = loop.reference_ripple(t, v, 4e-6, 5e-6)
+    assert amplitude < 1e-9 and ripple < 1e-9
+    with pytest.raises(loop.BenchError):
+        loop.spur_dbc(100e6, amplitude)
+
+
+def test_bad_ripple_trace_fails():
+    t, v = ripple_trace(15e-3)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t, v, 4.9e-6, 5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t, v, 4e-6, 6e-6)
+    bad = v.copy()
+    bad[t.size - 100] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t, bad, 4e-6, 5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t[::-1], v, 4e-6, 5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t[:-1], v, 4e-6, 5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(t[::20], v[::20], 4e-6, 5e-6)
+
+
+# power by block
+TOP = """* top
+.subckt pll_top vdd vss ref
++ out
+xbias    vdd vss nb              bias
+* oscillator
+xcore    vdd vss out nb          vco_core
+xxfmr    out vdd s1              xfmr
+xtune    s1 vdd
++ vss                            vco_tune
+xdiv23   vdd vss out             div23
+xbuf     vdd vss out             cml2cmos
+xcount   vdd vss out             counter
+xpfd     vdd vss ref             pfd
+xcp      vdd vss nb              cp
+xqdac    vdd vss nb              qdac
+xlpf     vdd vss nb              lpf
+.ends pll_top
+"""
+
+
+def test_flat_top_places_the_blocks_with_probes():
+    text = loop.flat_top(TOP, ["vdda", "0", "ref", "lo"])
+    lines = text.splitlines()
+    assert "xpll.xbias vdda 0 xpll.nb bias" in lines
+    assert "xpll.xxfmr lo vdda xpll.s1 xfmr" in lines
+    assert "xpll.xtune xpll.s1 vdda 0 vco_tune" in lines
+    assert ".probe i(xpll.xxfmr,2)" in lines
+    assert ".probe i(xpll.xtune,2)" in lines
+    assert ".probe i(xpll.xbias,1)" in lines
+    assert sum(line.startswith(".probe") for line in lines) == len(loop.SUPPLY_PINS)
+
+
+def test_bad_top_fails():
+    with pytest.raises(loop.BenchError):
+        loop.flat_top(TOP, ["vdda", "0", "ref"])
+    with pytest.raises(loop.BenchError):
+        loop.flat_top(TOP.replace("xlpf ", "rlpf "), ["vdda", "0", "ref", "lo"])
+    with pytest.raises(loop.BenchError):
+        loop.flat_top(TOP.replace("xqdac    vdd", "xqdac    vss"), ["vdda", "0", "ref", "lo"])
+    with pytest.raises(loop.BenchError):
+        loop.flat_top(TOP.replace(".ends pll_top", ""), ["vdda", "0", "ref", "lo"])
+    with pytest.raises(loop.BenchError):
+        loop.flat_top(TOP.replace("pll_top", "pll_other"), ["vdda", "0", "ref", "lo"])
+
+
+def test_real_top_and_whole_deck_agree():
+    with open(os.path.join(ROOT, "analog", "pll_top.spice")) as handle:
+        text = loop.flat_top(handle.read(), loop.WHOLE_PORTS)
+    assert ".probe i(xpll.xxfmr,3)" in text and ".probe i(xpll.xtune,10)" in text
+    with open(os.path.join(ROOT, "benches", "loop_whole.sp")) as handle:
+        deck = handle.read().splitlines()
+    saved = [line for line in deck if line.startswith(("save ", "wrdata whole.txt"))]
+    assert len(saved) == 2
+    for name in loop.WHOLE_COLUMNS[1:]:
+        if name != "vd":
+            assert all((" %s " % name) in line + " " for line in saved), name
+
+
+def supply_table(milliamps):
+    t = np.linspace(0, 80e-9, 81)
+    return t, {name: np.full(t.size, milliamps[index] * 1e-3)
+               for index, (name, _) in enumerate(loop.SUPPLY_PINS)}
+
+
+def test_block_power_sums_the_pins():
+    milliamps = [0.5, 1.0, 6.0, 0.1, 3.0, 1.5, 0.8, 0.2, 0.3, 0.4, 0.05]
+    t, currents = supply_table(milliamps)
+    total = 1.8 * sum(milliamps) * 1e-3
+    power = loop.block_power(t, currents, 1.8, 0, 80e-9, total)
+    assert power["vco"] == pytest.approx(1.8 * 7.0e-3)
+    assert power["bias"] == pytest.approx(0.9e-3)
+    assert power["div23"] == pytest.approx(5.4e-3)
+    assert set(power) == {"bias", "vco", "vco_tune", "div23", "cml2cmos", "counter", "pfd",
+                          "cp", "qdac", "lpf"}
+
+
+def test_block_power_off_the_supply_fails():
+    milliamps = [0.5, 1.0, 6.0, 0.1, 3.0, 1.5, 0.8, 0.2, 0.3, 0.4, 0.05]
+    t, currents = supply_table(milliamps)
+    total = 1.8 * sum(milliamps) * 1e-3
+    with pytest.raises(loop.BenchError):
+        loop.block_power(t, currents, 1.8, 0, 80e-9, total * 1.02)
+    with pytest.raises(loop.BenchError):
+        loop.block_power(t, currents, 1.8, 0, 80e-9, total * 0.98)
+    del currents["xcp"]
+    with pytest.raises(loop.BenchError):
+        loop.block_power(t, currents, 1.8, 0, 80e-9, total)
