@@ -793,8 +793,9 @@ def reference_ripple(t, v, start, stop, fref=FREF):
         raise BenchError("ripple: time and vctrl vectors differ in shape or are empty")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise BenchError("ripple: non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise BenchError("ripple: time does not rise")
+    # ngspice repeats a time point at some breakpoints
+    if np.any(np.diff(t) < 0):
+        raise BenchError("ripple: time runs backwards")
     if t[0] > start or t[-1] < stop * (1 - 1e-9):
         raise BenchError("ripple: window %.4g..%.4g s lies outside the data %.4g..%.4g s"
                          % (start, stop, t[0], t[-1]))

@@ -455,6 +455,15 @@ def test_ripple_from_uneven_steps():
     assert amplitude == pytest.approx(5e-3, rel=2e-3)
 
 
+def test_ripple_takes_a_repeated_time_point():
+    t, v = ripple_trace(15e-3)
+    index = t.size - 5000
+    t = np.insert(t, index, t[index])
+    v = np.insert(v, index, v[index])
+    amplitude, _ = loop.reference_ripple(t, v, 4e-6, 5e-6)
+    assert amplitude == pytest.approx(15e-3, rel=1e-3)
+
+
 def test_ripple_of_a_flat_trace_gives_no_spur():
     t, v = ripple_trace(0.0, drift=0.0)
     amplitude, ripple = loop.reference_ripple(t, v, 4e-6, 5e-6)
