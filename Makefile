@@ -21,8 +21,8 @@ rtl-test:
 	$(MAKE) -C tests/rtl
 
 # whole transistor loop at typical, with its lock-transient plot
-# (signoff sim exits 1 while the agreement row has no model to read, so the
-# figures themselves are checked)
+# (the figures themselves are checked, so a row that fails still leaves the
+# plot for inspection)
 lock:
 	@mkdir -p build
 	-PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_tt.png signoff sim $(CONFIG) loop --corner tt \

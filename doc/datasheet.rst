@@ -16,7 +16,7 @@ reset delay drives a current-steering charge pump of 1.0 mA into a passive
 third-order filter. The divider is a CML divide-by-2/3 prescaler followed by a
 TSPC pulse-swallow counter, and a third-order MASH 1-1-1 modulator moves the
 ratio by -3 to +4. A DAC injects the negative of the modulator's accumulated
-error into the pump node for one prescaler period after each divider edge.
+error into the pump node for two VCO periods after each divider edge.
 
 The oscillator is a capacitively coupled NMOS cross-coupled pair on a 9:2
 transformer. Its distributed-bias varactor and 5-bit MIM bank sit on the
@@ -29,16 +29,35 @@ search, the modulator, the lock detector and the standby controller. A
 real-number model of the analog blocks, fitted at each corner from transistor
 benches, closes the loop around the real logic under Verilator.
 
-Every figure in this edition names the run that made it. The prescaler is
-drawn, and every bench simulates its extraction; the other blocks are schematic
-netlists, and the model is fitted to both.
+Every figure in this edition names the run that made it and says whether it
+comes from the model, the schematic or an extracted layout. The prescaler is
+drawn and every bench that holds it simulates its extraction. The other blocks
+are schematic netlists, and the model is fitted to both. Unless a table says
+otherwise, the figures come from the clean-clone run of ``.ci/run`` on this
+edition, in which every bench is ``signoff sim signoff/pll.toml BENCH --corner
+CORNER`` or the same on signoff/div23.toml.
 
-2. Blocks
-=========
+2. Block diagram
+================
 
-Each analog block is one SPICE subcircuit in ``analog/``, built only of SKY130
-devices (the transformer alone is a coupled pi model). The blocks, their ports
-and their device counts are listed in the following table.
+The blocks and their signals are shown below. Every analog block is one SPICE
+subcircuit in ``analog/``, joined by ``analog/pll_top.spice``, and the logic is
+``rtl/pll_ctrl.sv``.
+
+.. code-block:: text
+
+    ref --> pfd --up/dn--> cp --> lpf --vctrl--> vco_core + xfmr 9:2 + vco_tune --> lo_p, lo_n
+             ^                    ^                                  ^ band[4:0]        |
+             | divout             | qdac (cancelling charge)          |                  v
+             +---- counter (TSPC P/S) <-- cml2cmos <-- div23 (CML /2/3) <---------------+
+                     ^ ndiv[4:0]    mc ------------------------------>+
+             pll_ctrl (SystemVerilog): registers, sequencer, band search, MASH 1-1-1,
+                       lock detector, standby --band, ndiv, qerr, enables, park--> blocks
+             bias: beta multiplier, V/R pump reference and vmid for every block
+
+The analog blocks, their ports and their device counts are listed in the
+following table. Each is built only of SKY130 devices, except the transformer,
+which is a coupled pi model.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +86,7 @@ and their device counts are listed in the following table.
      - 5
    * - div23
      - vdd vss inp inn mc outp outn ib en
-     - CML divide-by-2/3, AC-coupled from the primary, mc latched inside
+     - CML divide-by-2/3, AC-coupled from the primary, mc latched inside (drawn)
      - 42
    * - cml2cmos
      - vdd vss inp inn out ib en
@@ -102,15 +121,61 @@ loaded at the next terminal count, and the code qerr it presents is round(64 e)
 for the error e of that next divider edge, in VCO periods. The DAC latches the
 code as the window opens at that edge, so each window sinks e·Icp·T_vco.
 
-3. Control logic
-================
+3. Ports and register map
+=========================
+
+3.1 Analog ports
+----------------
+
+The ports of pll_top are listed in the following table. The logic's outputs
+reach them through its own output buffers, which the transistor loop places as
+sky130_fd_sc_hd__buf_2 cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Analog supply, 1.8 V ±5 %, and ground
+   * - ref
+     - in
+     - 100 MHz reference, CMOS levels
+   * - bias_en, vco_en, div_en, cp_en, park
+     - in
+     - Bias, oscillator and prescaler, counter, pump and DAC enables, and the
+       filter parked at vmid
+   * - b0 to b4
+     - in
+     - Bank code, lowest bit first; band 0 is the highest frequency
+   * - n0 to n4
+     - in
+     - Ratio loaded at the counter's terminal count
+   * - q0 to q8
+     - in
+     - DAC code in offset binary (code + 256)
+   * - divout
+     - out
+     - Divider output to the PFD and to the logic as clk_div
+   * - lo_p, lo_n
+     - out
+     - LO output, the primary of the tank
+   * - vctrl
+     - out
+     - Control voltage, for observation only
+
+3.2 Control logic ports
+-----------------------
 
 pll_ctrl (``rtl/``) runs on the 100 MHz reference and on divout. Its ports are
 listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 68
+   :widths: 22 12 66
 
    * - Port
      - Direction
@@ -132,7 +197,7 @@ listed in the following table.
      - Read data, combinational from reg_addr
    * - band[4:0]
      - out
-     - Bank code; band 0 is the highest frequency
+     - Bank code
    * - ndiv[4:0], qerr[8:0]
      - out
      - Ratio for the counter and accumulated error for the DAC
@@ -142,6 +207,9 @@ listed in the following table.
    * - lock
      - out
      - Lock detected
+
+3.3 Registers
+-------------
 
 The registers are listed in the following table. nint and frac are written into
 shadow registers and applied together by a write to commit, which enters the
@@ -190,25 +258,15 @@ divider's clock domain through a request and acknowledge handshake.
      - r
      - [4:0] band in use
 
-Channel k is nint 24 and frac = round((k+1)/50 · 2^24). Setting run starts the
-sequence: bias wait, park, oscillator and divider on, band search, park
-released, divider and pump released on one reference edge, and lock awaited.
-The band search is a successive approximation against the reference with the
-filter parked and the modulator running. The divider is released on a reference
-edge before every decision, and a final comparison over 1200 cycles chooses
-between the two bands around the channel, stepping on when both lie on one
-side. A channel that no band reaches ends with search_fail set, the pump off and
-the filter parked. Lock is declared after four 256-cycle windows within one
-count of 256, and lost (sticky) on a difference of two or on repeated ones of
-one sign. Standby turns the pump, divider and oscillator off with the filter
-held and the band and modulator kept. Wake starts the oscillator and releases the
-divider and pump 32 cycles later. A commit made during a search or in standby
-leaves the search-needed flag set, so the next start searches again.
+Channel k is nint 24 and frac = round((k+1)/50 · 2^24). A write of a channel
+takes the five bytes nint, frac0, frac1, frac2 and commit. The status bit busy
+is high until the divider's clock domain has taken the values.
 
-4. Operating corners
-====================
+4. Operating conditions
+=======================
 
-The corners of the specification are listed in the following table.
+The corners of the specification are listed in the following table. Every row
+holds at the three corners unless its table names one.
 
 .. list-table::
    :header-rows: 1
@@ -234,15 +292,630 @@ The corners of the specification are listed in the following table.
      - -40 °C
      - low
 
-5. Block figures
+The crossings that the ranges allow (ss at -40 °C, ff at 85 °C and 1.71 V, and
+the passives against the devices) were run once outside CI with each block's
+shortest bench (``make crossings``). doc/crossings.rst gives their results.
+
+5. Results
+==========
+
+The rows of the specification and the project's own rows are listed in the
+following table with the figure at each corner and the run that gave it. A
+cell marked "(figure of the final run)" belongs to a part that is being built
+for this edition and is filled from its final run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 14 26
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - bank_low
+     - ≤ 2.38 GHz
+     - 2.244 GHz
+     - 2.136 GHz
+     - 2.364 GHz
+     - vco_bank, schematic
+   * - bank_high
+     - ≥ 2.50 GHz
+     - 2.654 GHz
+     - 2.524 GHz
+     - 2.794 GHz
+     - vco_bank, schematic
+   * - bank_overlap
+     - ≥ 30 %
+     - 205 %
+     - 122 %
+     - 289 %
+     - vco_bank, schematic
+   * - am_fm (**unmet**)
+     - ≤ 0.25
+     - 0.682
+     - no ratio (plain tank stops)
+     - 0.677
+     - amfm, schematic
+   * - jitter
+     - ≤ 2.5 ps
+     - (figure of the final run)
+     - (figure of the final run)
+     - (figure of the final run)
+     - noise budget, estimate from device noise (section 6)
+   * - jitter_stretch
+     - ≤ 2.0 ps (stretch)
+     - (figure of the final run)
+     - (figure of the final run)
+     - (figure of the final run)
+     - as jitter
+   * - spur
+     - ≤ -40 dBc
+     - (figure of the final run)
+     - (figure of the final run)
+     - (figure of the final run)
+     - model bench, three mismatch samples (section 7)
+   * - bandwidth
+     - 0.6 to 1.4 MHz
+     - 0.803 to 1.042 MHz
+     - 0.634 to 0.876 MHz
+     - 0.917 to 1.199 MHz
+     - model bench, model
+   * - phase_margin
+     - ≥ 50°
+     - 57.5 to 64.6°
+     - 59.5 to 68.0°
+     - 55.9 to 62.2°
+     - model bench, model
+   * - relock
+     - ≤ 5 us
+     - 4.76 us
+     - 4.85 us
+     - 3.21 us
+     - model bench, model
+   * - cold_lock
+     - ≤ 50 us (stretch)
+     - 46.1 us
+     - 45.9 us
+     - 46.1 us
+     - model bench, model
+   * - lock_tt
+     - ≤ 10 ppm, tt
+     - 7.93 ppm
+     -
+     -
+     - loop bench, settling run
+   * - lock
+     - ≤ 10 ppm
+     - 7.93 ppm
+     - 6.77 ppm
+     - 4.18 ppm
+     - loop bench, settling run
+   * - agreement
+     - ≤ 20 %
+     - 15.6 %
+     - 9.7 %
+     - 11.4 %
+     - loop bench, settling run and model
+   * - power
+     - ≤ 32 mW, tt
+     - 24.7 mW
+     - (20.6 mW)
+     - (30.8 mW)
+     - loop bench, transistor run
+   * - logic_bench
+     - 0 failures
+     - 0 of 15 cases
+     -
+     -
+     - logic bench, model at tt
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     -
+     -
+     - logic bench, Icarus
+   * - logic_setup
+     - ≥ 0 ns
+     - (figure of the final run)
+     -
+     -
+     - logic flow, slow and fast cell corners (section 10)
+   * - logic_hold
+     - ≥ 0 ns
+     - (figure of the final run)
+     -
+     -
+     - logic flow, slow and fast cell corners
+   * - logic_route
+     - 0 violations
+     - (figure of the final run)
+     -
+     -
+     - logic flow
+   * - logic_power
+     - ≤ 4 mW
+     - (figure of the final run)
+     -
+     -
+     - logic flow, typical cell corner
+   * - total_power_mw (goal)
+     - ≤ 32 mW
+     - (figure of the final run)
+     -
+     -
+     - power plus logic_power
+   * - div23_fmax
+     - ≥ 3.0 GHz
+     - ≥ 4.5 GHz
+     - ≥ 4.5 GHz
+     - ≥ 4.5 GHz
+     - div23_speed (signoff/div23.toml), extracted
+   * - mc_margin (project row)
+     - ≥ 0 ps
+     - +69.1 ps
+     - +4.4 ps
+     - +115.6 ps
+     - div23_window, extracted
+
+Each model figure is the worst of its points: the ends and centre of every
+band's lock window for the bandwidth and phase margin, and channels 0, 19 and 39
+for relock and cold lock (section 12.1 gives every channel). The power row
+holds at tt only, and the other corners are printed in parentheses. div23_fmax
+reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
+prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
+
+6. Jitter and phase noise
+=========================
+
+The noise budget is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. It combines the .noise spectra of the
+blocks at the bias points of the cycle with the oscillator's impulse
+sensitivity function (charge kicks in one transient on the band of the channel
+range's centre), the stated 100 MHz crystal reference (-140 dBc/Hz at 10 kHz,
+-155 dBc/Hz floor) and the modulator's quantization after cancellation, shapes
+each source by the loop's transfer, and integrates 10 kHz to 40 MHz for every
+channel. Tail and supply flicker also reach the phase through the varactor as
+AM-to-FM, which is taken from the amfm bench's sensitivities. The phase noise is
+plotted by source. The estimate at each corner is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (noise budget, estimate)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Integrated jitter, worst channel
+     - (figure of the final run)
+     - (figure of the final run)
+     - (figure of the final run)
+
+7. Spurs
+========
+
+7.1 Reference spur
+------------------
+
+The loop bench measures the reference spur in its settling run. Over the settled
+last microsecond the vctrl trace is resampled, less its drift, folded onto one
+reference period and averaged, and its 100 MHz component A (peak) gives
+β = Kvco·A/fref and a spur of 20·log10(β/2), with the Kvco of the chosen band
+at the lock voltage. The figures of the loop bench runs made for this edition
+are given in the following table (settling run, with the oscillator and
+dividers fitted at the corner and the pump side on schematic transistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (loop bench, settling run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vctrl ripple, one mean period, peak to peak
+     - 43.1 mV
+     - 40.3 mV
+     - 59.0 mV
+   * - Its 100 MHz component, peak
+     - 18.1 mV
+     - 17.1 mV
+     - 24.2 mV
+   * - Kvco at the lock voltage
+     - 40.2 MHz/V
+     - 38.4 MHz/V
+     - 40.7 MHz/V
+   * - Reference spur
+     - -48.8 dBc
+     - -49.7 dBc
+     - -46.2 dBc
+
+The pump node is moved once a reference period by the up pulse that balances
+the pump's 12 % sink offset and by the DAC's window. The fitted oscillator is
+driven by vctrl itself, so the filtering of the varactor's own gate network is
+not in this figure. No row of the specification bounds the reference spur.
+
+7.2 Fractional spurs
+--------------------
+
+The spur row bounds the worst fractional spur over the 40 channels at -40 dBc.
+The model bench computes the spurs of every channel with the pump currents, DAC
+gain, divider delays and bands that each mismatch sample measures (three samples
+at every corner), and the row takes the worst. Its figures are given in the
+following table (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench, model)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Worst fractional spur over the channels and samples
+     - (figure of the final run)
+     - (figure of the final run)
+     - (figure of the final run)
+
+8. Power
+========
+
+The loop bench's transistor run measures the current at the supply pin of every
+block of pll_top through ngspice probes (``.probe``), which the simulator adds as
+zero-volt sources at those pins. Because ngspice probes only top-level instances,
+the bench places pll_top's blocks at the top of its deck under their
+hierarchical names. Each figure is the mean over the eight reference cycles of
+the run, which starts near lock. A current that passes from one block to
+another through a signal pin, such as a bias reference, is counted in the block
+whose supply pin it enters by. The oscillator's figure holds the core's pin and
+the primary's centre tap, through which the pair's current flows. The
+figures are given in the following table (transistor run of loop bench runs
+made for this edition, schematic blocks and the extracted prescaler; ``make
+lock`` at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias
+     - 0.31 mW
+     - 0.26 mW
+     - 0.39 mW
+   * - vco_core and the centre tap
+     - 5.47 mW
+     - 5.22 mW
+     - 6.31 mW
+   * - vco_tune (varactor bias ladder)
+     - 1.94 mW
+     - 1.52 mW
+     - 2.52 mW
+   * - div23
+     - 3.68 mW
+     - 3.14 mW
+     - 4.48 mW
+   * - cml2cmos
+     - 0.67 mW
+     - 0.60 mW
+     - 0.81 mW
+   * - counter
+     - 0.41 mW
+     - 0.37 mW
+     - 0.44 mW
+   * - pfd
+     - 0.08 mW
+     - 0.07 mW
+     - 0.09 mW
+   * - cp
+     - 2.55 mW
+     - 1.98 mW
+     - 3.44 mW
+   * - qdac
+     - 9.55 mW
+     - 7.41 mW
+     - 12.28 mW
+   * - lpf
+     - 0.00 mW
+     - 0.00 mW
+     - 0.00 mW
+   * - Sum, against the supply's power_mw
+     - 24.65 mW, 24.65 mW
+     - 20.58 mW, 20.58 mW
+     - 30.77 mW, 30.77 mW
+   * - Logic (logic flow, typical)
+     - (figure of the final run)
+     -
+     -
+   * - Total (goal total_power_mw)
+     - (figure of the final run)
+     -
+     -
+
+The bench fails when the blocks' sum differs from the supply's power by more
+than 1 %. The DAC's always-on current is the largest share. In standby the bias
+block stays on and the oscillator, prescaler, counter, pump and DAC are off.
+Standby power was not simulated in this edition.
+
+9. Area
+=======
+
+Only the prescaler is drawn. Its figures are given in the following table
+(``signoff run signoff/div23.toml``, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Size
+     - 93.95 x 43.00 um
+   * - Area
+     - 4040 um²
+   * - Extracted wiring capacitance
+     - 345 fF
+   * - Devices and ports matched in LVS
+     - 56 and 9
+
+The other blocks are schematic netlists in this edition, so no area is given for
+them or for the whole IP. The transformer is a model and is never drawn.
+
+10. Logic's physical design
+===========================
+
+pll_ctrl goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one
+short script, with clk_ref at 10 ns and clk_div at 7.0 ns (the divider reaches
+2.75 GHz / 21 during band search). One flow run times the slow and fast cell
+corners with a 5 % derate. Its figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (logic flow)
+     - Value
+   * - Worst setup slack, slow and fast corners (logic_setup)
+     - (figure of the final run)
+   * - Worst hold slack, slow and fast corners (logic_hold)
+     - (figure of the final run)
+   * - Routing violations (logic_route)
+     - (figure of the final run)
+   * - Power at the typical cell corner (logic_power)
+     - (figure of the final run)
+
+11. Timing
+==========
+
+11.1 Start-up and band search
+-----------------------------
+
+Setting run starts the sequence: bias wait, park, oscillator and divider on,
+band search, park released, divider and pump released on one reference edge,
+and lock awaited. The band search is a successive approximation against the
+reference with the filter parked and the modulator running. The divider is
+released on a reference edge before every decision. A final comparison over
+1200 cycles chooses between the two bands around the channel, stepping on when
+both lie on one side. A channel that no band reaches ends with search_fail set,
+the pump off and the filter parked. Lock is declared after four 256-cycle
+windows within one count of 256, and lost (sticky) on a difference of two or on
+repeated ones of one sign.
+
+The times of a cold start on channel 19 at tt are given in the following table,
+from the relock run of a model bench run at tt (``make coldlock-plot``, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Time after the run bit
+   * - Bias wait (500 cycles), park (100 cycles)
+     - 0 to 6.0 us
+   * - Oscillator running
+     - 6.0 us
+   * - Five band decisions
+     - 9.0, 11.2, 13.3, 15.5, 17.7 us
+   * - Final comparison, first window ends and the band changes
+     - 29.8 us
+   * - Final comparison ends, park released and loop closed
+     - 42.0 us
+   * - Frequency within 10 ppm over ten-cycle windows (coldlock_us)
+     - 44.9 us
+   * - Lock bit set
+     - 52.9 us
+
+The cold start is shown in ``doc/plots/cold_lock_tt.png``, with the VCO's
+frequency over each reference cycle, vctrl, the band changes, the loop's closing
+and lock marked.
+
+11.2 Standby and wake
+---------------------
+
+Standby turns the pump, divider and oscillator off with the filter held, and
+keeps the band and the modulator's state. Wake starts the oscillator and
+releases the divider and pump 32 reference cycles later. A commit made during a
+search or in standby leaves the search-needed flag set, so the next start
+searches again. The relock times after 1 ms of standby are given in the
+following table (model bench, model, timed from the wake request to the first
+ten-cycle window after which every window stays within 10 ppm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Channel
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 4.76 us
+     - 4.85 us
+     - 2.07 us
+   * - 19
+     - 3.69 us
+     - 4.03 us
+     - 3.21 us
+   * - 39
+     - 2.82 us
+     - 3.02 us
+     - 2.10 us
+
+12. Loop figures
 ================
 
-5.1 Block benches
------------------
+12.1 Model
+----------
+
+The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
+measures the blocks at the corner, fits the model and runs it. It gave the
+figures in the following table (model, fitted to benches of the schematic
+blocks and the extracted prescaler).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Cold lock with band search, channels 0, 19, 39
+     - 46.1, 44.9, 43.7 us
+     - 45.9, 45.6, 44.8 us
+     - 44.8, 46.1, 44.4 us
+   * - Locked ten-cycle floor with and without the DAC, channel 19
+     - 1.10, 12.2 ppm
+     - 1.18, 10.9 ppm
+     - 1.46, 16.1 ppm
+   * - Pump up and down (measured for the model)
+     - 993, 989 uA
+     - 811, 804 uA
+     - 1238, 1244 uA
+   * - Divider delay and PFD reset pulse (measured for the model)
+     - 0.455 ns, 181 ps
+     - 0.595 ns, 274 ps
+     - 0.362 ns, 108 ps
+   * - Wall time of the run
+     - 151 s
+     - 146 s
+     - 164 s
+
+A rerun at tt for this edition's plot gave the same relock and cold-lock
+figures. On channel 0 relock at tt reads 4.76 us against the 5 us limit, so
+little margin is left. It rose from 1.38 us when the prescaler's extraction and
+its mended mc timing entered the model's divider delay and tuning, and the cause
+of the rise is not traced.
+
+12.2 Control logic
+------------------
+
+The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
+around the model with the tt parameters of tests/cases/model_tt.params. Its 15
+cases passed (failures 0), and the Icarus reset test found no unknown output
+(reset_unknowns 0).
+
+12.3 Transistor loop
+--------------------
+
+Settling the whole transistor deck takes far longer than 30 minutes a corner,
+so the loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) uses
+the two runs that the specification allows. The settling run replaces the
+oscillator and the dividers by a model fitted at the corner, keeps the bias,
+PFD, pump, DAC and filter on transistors, starts with a phase error of about
+1 ns and runs 5 us. The transistor run is the whole deck of pll_top, with the
+modulator under d_cosim, started from the settled vctrl over eight reference
+cycles. README.md (section 2.1) describes both runs and the agreement. The
+figures are given in the following table (schematic blocks and the extracted
+prescaler). The reference spur comes from loop bench runs made for this
+edition at the three corners, which repeated every figure that they share with
+the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band placed nearest vmid (model table, oscillator runs)
+     - 14
+     - 5
+     - 26
+   * - vctrl at lock and its distance from vmid (settling run)
+     - 0.767 V, -0.131 V
+     - 0.883 V, +0.030 V
+     - 1.045 V, +0.103 V
+   * - Kvco at lock (oscillator runs)
+     - 40.2 MHz/V
+     - 38.4 MHz/V
+     - 40.7 MHz/V
+   * - Fitted against whole-deck frequency at the preset (transistor run)
+     - -7.4 ppm
+     - -7.0 ppm
+     - -23.8 ppm
+   * - Unity gain and margin of the open loop (AC run)
+     - 0.915 MHz, 60.0°
+     - 0.847 MHz, 62.8°
+     - 0.991 MHz, 60.6°
+   * - Mean frequency error, last microsecond (settling run)
+     - 7.93 ppm
+     - 6.77 ppm
+     - 4.18 ppm
+   * - Agreement with the model on the phase step (settling run, model)
+     - 15.6 % of 1.19 ns
+     - 9.7 % of 1.34 ns
+     - 11.4 % of 1.21 ns
+   * - Divider periods off the loaded ratio (transistor run)
+     - 0
+     - 0
+     - 0
+   * - Phase error and vctrl correction (transistor run)
+     - 1.04 ns, +186 mV
+     - 0.99 ns, +160 mV
+     - 1.49 ns, +271 mV
+   * - DAC code against its edge's error (transistor run)
+     - 0.004 period
+     - 0.004 period
+     - 0.004 period
+   * - Pump node, lowest and highest (both runs)
+     - 0.724, 1.075 V
+     - 0.843, 1.132 V
+     - 0.993, 1.491 V
+   * - Reference spur (settling run, section 7.1)
+     - -48.8 dBc
+     - -49.7 dBc
+     - -46.2 dBc
+   * - Power of the analog blocks (transistor run)
+     - 24.7 mW
+     - 20.6 mW
+     - 30.8 mW
+   * - Wall time of the bench
+     - 664 s
+     - 637 s
+     - 740 s
+
+The frequency error over the last microsecond moves by a few ppm with the point
+at which the run ends, because the fitted divider's edges still fall on the
+run's time steps (failure note 5.15). At ff_cold the pump node reached 1.491 V
+in the transistor run's phase correction, 0.7 mV above the pump's compliance
+(vdd - 0.4 V at that corner's 1.89 V), and the bench printed so. No row bounds
+it, and it is not mended in this edition.
+
+13. Block figures
+=================
+
+13.1 Block benches
+------------------
 
 The block benches (``signoff sim signoff/pll.toml BENCH --corner CORNER``) gave
 the figures in the following table on schematic netlists, before the prescaler
-was drawn.
+was drawn. The bank's figures were rerun for this edition with the same result.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +927,7 @@ was drawn.
      - ff_cold
    * - Bank lowest and highest frequency (vco_bank)
      - 2.244, 2.654 GHz
-     - 2.137, 2.524 GHz
+     - 2.136, 2.524 GHz
      - 2.364, 2.794 GHz
    * - Adjacent band overlap (vco_bank)
      - 205 %
@@ -318,18 +991,18 @@ was drawn.
      - 4.19 V
 
 Band 31 at ss_hot starts at 2.136 GHz, below the 2.2 GHz floor of the start-up
-check, because the bank's bottom sits there at that corner; the channels use
-bands 5 to 26.
+check, because the bank's bottom sits there at that corner. The channels use
+bands 5 to 26. The tuning of every band at the three corners is shown in
+``doc/plots/tuning.png``.
 
-5.2 Drawn prescaler
--------------------
+13.2 Drawn prescaler
+--------------------
 
 The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
 generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
 clock pairs are placed ABBA with clock tracks of equal length. Its figures on the
-extracted layout are given in the following table, from the clean-clone run of
-``.ci/run`` (``signoff run signoff/div23.toml``) and from ``div23_window`` runs.
+extracted layout are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -339,14 +1012,6 @@ extracted layout are given in the following table, from the clean-clone run of
      - tt
      - ss_hot
      - ff_cold
-   * - Size and area (signoff lvs)
-     - 93.95 x 43.00 um, 4040 um²
-     -
-     -
-   * - Wiring capacitance (signoff pex)
-     - 345 fF
-     -
-     -
    * - Highest input frequency, both ratios (div23_speed, sweep to 4.5 GHz)
      - at least 4.5 GHz
      - at least 4.5 GHz
@@ -364,15 +1029,14 @@ extracted layout are given in the following table, from the clean-clone run of
      -
      - 3.75 mW
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS
-matches 56 devices and 9 ports. Extraction put 15 to 22 fF on each signal net
-against the 2 to 6 fF first estimated, which cut the latest mc from 594 to
-509 ps at ss_hot. Stronger mc inverters and a faster second latch restored it
-to 604 ps (failure notes 2.10 and 2.12). The layout is shown in
-``doc/plots/div23_layout.png`` (``make layout-plot``).
+DRC is clean in the kit's KLayout deck and in Magic's full rules. Extraction put
+15 to 22 fF on each signal net against the 2 to 6 fF first estimated, which cut
+the latest mc from 594 to 509 ps at ss_hot. Stronger mc inverters and a faster
+second latch restored it to 604 ps (failure notes 2.10 and 2.12). The layout is
+shown in ``doc/plots/div23_layout.png`` (``make layout-plot``).
 
-5.3 Oscillator against the plain tank
--------------------------------------
+13.3 Oscillator against the plain tank
+--------------------------------------
 
 vco_tune_plain places the varactor and the bank on the primary of the same
 transformer, scaled by about (2/9)² in capacitance and trimmed by measurement,
@@ -380,10 +1044,9 @@ with the same distributed-bias ladder. The amfm bench (``signoff sim
 signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
 vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
 45 ns after the step. It gave the figures in the following table (schematic).
-The tt and ff_cold columns come from the clean-clone run of ``.ci/run`` on this
-edition. At ss_hot that run's bench stops with an error once the plain tank dies,
-and prints no figure, so that column comes from the bench's development runs at
-ss_hot on the same netlists, not from the CI run.
+At ss_hot the CI run's bench stops with an error once the plain tank dies and
+prints no figure, so that column comes from the bench's development runs at
+ss_hot on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -422,183 +1085,61 @@ ss_hot on the same netlists, not from the CI run.
      - -21.7, -16.5 MHz/V
      - -22.8, -18.3 MHz/V
 
-The AM-FM row is not met. Most of both shifts comes from the pair's gate
-capacitance, whose mean falls as the swing grows, and both tanks share it
-(failure note 7.2). At ss_hot the plain tank does not sustain after the -25 %
-step, so the bench gives no ratio there.
+The AM-FM row is not met after three recorded attempts (failure note 7.2). Most
+of both shifts comes from the pair's gate capacitance, whose mean falls as the
+swing grows, and both tanks share it. Halving or doubling the pair's width moved
+both tanks' shifts together (ratios 0.799 and 0.692), and raising the gate bias
+to 1.5 and 1.6 V left the ratio at 0.68. The best figure is 0.677 at ff_cold. The
+plain tank is not made worse to pass the row.
 
-5.4 Corner crossings
+14. Integration notes
+=====================
+
+14.1 LO load
+------------
+
+lo_p and lo_n are the primary of the tank, centred on vdd, and their swing
+reaches above the supply. Every bench loads each side with 100 fF for the
+transceiver's LO input, beside the prescaler, which is AC-coupled from the
+primary. The load should therefore be capacitive and AC-coupled. A larger load
+lowers every band, and only the 100 fF load was simulated.
+
+14.2 Reference input
 --------------------
 
-Each block's shortest bench was run once at the four crossings that the
-specification's ranges allow (``make crossings``). doc/crossings.rst gives
-every result and the run that made it.
+ref is a CMOS input of the PFD at 100 MHz. The benches drive it with a sine
+squared by a sky130_fd_sc_hd__buf_2 cell through 100 ohm. The noise budget
+assumes a crystal reference of -140 dBc/Hz at 10 kHz and a floor of
+-155 dBc/Hz. The logic's clk_ref must be the same clock as ref, because the
+divider and the pump are released on its edges.
 
-6. Loop figures
-===============
+14.3 Supplies
+-------------
 
-6.1 Model
----------
+The analog blocks share one supply, vdd, at 1.8 V ±5 %, and the logic and its
+output buffers run on the digital supply of the same level. The oscillator pushes
+by about -22 MHz/V of supply (amfm bench, schematic), which the loop corrects
+inside its 1 MHz bandwidth. bias_en is not an output of pll_ctrl. It must be
+high when run is set, because the sequencer's bias wait of 500 reference cycles
+is the time the bias is given to start, and every block takes its reference
+from it. The bias stays on in standby.
 
-The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
-measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table in the clean-clone run of ``.ci/run`` on this
-edition (model, fitted to benches of the schematic blocks and the extracted
-prescaler).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Bandwidth over the ends and centre of every band's window
-     - 0.803 to 1.042 MHz
-     - 0.634 to 0.876 MHz
-     - 0.917 to 1.199 MHz
-   * - Phase margin over the same points
-     - 57.5 to 64.6°
-     - 59.5 to 68.0°
-     - 55.9 to 62.2°
-   * - Relock after 1 ms of standby, channels 0, 19, 39
-     - 4.76, 3.69, 2.82 us
-     - 4.85, 4.03, 3.02 us
-     - 2.07, 3.21, 2.10 us
-   * - Cold lock with band search, channels 0, 19, 39
-     - 46.1, 44.9, 43.7 us
-     - 45.9, 45.6, 44.8 us
-     - 44.8, 46.1, 44.4 us
-   * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.10, 12.2 ppm
-     - 1.18, 10.9 ppm
-     - 1.46, 16.1 ppm
-   * - Pump up and down (measured for the model)
-     - 993, 989 uA
-     - 811, 804 uA
-     - 1238, 1244 uA
-   * - Divider delay and PFD reset pulse (measured for the model)
-     - 0.455 ns, 181 ps
-     - 0.595 ns, 274 ps
-     - 0.362 ns, 108 ps
-   * - Wall time of the run
-     - 151 s
-     - 146 s
-     - 164 s
-
-On channel 0, relock at tt rose from 1.38 to 4.76 us and at ss_hot from 4.14
-to 4.85 us against the previous edition's run, which simulated the prescaler's
-schematic with estimated wire loads. This edition simulates its extraction with
-the mended mc timing (section 5.2), and the model's divider delay and tuning
-come from those benches. The row's limit is 5 us, so little margin is left; the
-cause of the rise is not traced.
-
-6.2 Control logic
------------------
-
-The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
-around the model with the tt parameters of tests/cases/model_tt.params. Its 15
-cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0) in 93 s.
-
-6.3 Transistor loop
--------------------
-
-The loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) gave the
-figures in the following table in the clean-clone run of ``.ci/run`` on this
-edition. Its blocks are schematic netlists except the prescaler, which is
-extracted. Its settling run uses the oscillator and dividers fitted at the
-corner, and its transistor run is the whole transistor deck over eight
-reference cycles. The README (section 2.1) describes both runs and the
-agreement.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (run)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Band placed nearest vmid (model table, oscillator runs)
-     - 14
-     - 5
-     - 26
-   * - vctrl at lock and its distance from vmid (settling run)
-     - 0.767 V, -0.131 V
-     - 0.883 V, +0.030 V
-     - 1.045 V, +0.103 V
-   * - Kvco at lock (oscillator runs)
-     - 40.2 MHz/V
-     - 38.4 MHz/V
-     - 40.7 MHz/V
-   * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -7.4 ppm
-     - -7.0 ppm
-     - -23.8 ppm
-   * - Unity gain and margin of the open loop (AC run)
-     - 0.915 MHz, 60.0°
-     - 0.847 MHz, 62.8°
-     - 0.991 MHz, 60.6°
-   * - Mean frequency error, last microsecond (settling run)
-     - 7.93 ppm
-     - 6.77 ppm
-     - 4.18 ppm
-   * - Agreement with the model on the phase step (settling run, model)
-     - 15.6 % of 1.19 ns
-     - 9.7 % of 1.34 ns
-     - 11.4 % of 1.21 ns
-   * - Divider periods off the loaded ratio (transistor run)
-     - 0
-     - 0
-     - 0
-   * - Phase error and vctrl correction (transistor run)
-     - 1.04 ns, +186 mV
-     - 0.99 ns, +160 mV
-     - 1.49 ns, +271 mV
-   * - DAC code against its edge's error (transistor run)
-     - 0.004 period
-     - 0.004 period
-     - 0.004 period
-   * - Pump node, lowest and highest (both runs)
-     - 0.724, 1.075 V
-     - 0.843, 1.132 V
-     - 0.993, 1.491 V
-   * - Power of the analog blocks (transistor run)
-     - 24.7 mW
-     - 20.6 mW
-     - 30.8 mW
-   * - Wall time of the bench
-     - 664 s
-     - 637 s
-     - 740 s
-
-The frequency error over the last microsecond moves by a few ppm with the point
-at which the run ends, because the fitted divider's edges still fall on the
-run's time steps (failure note 5.15). At ff_cold the pump node reached 1.491 V
-in the transistor run's phase correction, 0.7 mV above the pump's compliance
-(vdd - 0.4 V at that corner's 1.89 V), and the bench printed so; no row
-bounds it, and it is not mended in this edition. The power rose from 11.7 mW
-at the first loop, mostly through the DAC's always-on current (9.3 mW at tt)
-and the varactor's bias ladder (2.0 mW).
-
-7. Limits of this edition
-=========================
+15. Limits of this edition
+==========================
 
 ``signoff/pending``, which CI prints, lists every row, cell and fault of the
-specification that this edition does not meet or build, with its reason. In
-short:
+specification that this edition does not meet or build, with its reason.
 
-- Not built: the noise budget (jitter row), the fractional spur analysis over
-  the 40 channels (spur row), the logic's OpenROAD flow (logic_setup,
-  logic_hold, logic_route and logic_power, hence total_power_mw), the
-  gate-level run of the routed logic (design review R8), and the comparison of
-  the model with the whole transistor deck settled in one run.
-- Unmet: the AM-FM row (ratio 0.682 at tt and 0.677 at ff_cold against 0.25,
-  none at ss_hot; section 5.3 and failure note 7.2, after three recorded
-  attempts). The oscillator fault that should fail it (the bank switches'
-  length) cannot be shown caught while the row already fails.
+- The AM-FM row is unmet, with the best figure 0.677 at ff_cold (0.682 at tt,
+  none at ss_hot) against 0.25, after three recorded attempts (section 13.3,
+  failure note 7.2). The oscillator fault that should fail it (the bank
+  switches' length) cannot be shown caught while the row already fails.
+- ``signoff run --release`` will not pass while am_fm is open. A row shown out
+  of reach may stand at a release only through its out_of_reach record in the
+  limits file, and that file is locked, so the project cannot add the record.
+- The rows jitter, jitter_stretch, spur, logic_setup, logic_hold, logic_route
+  and logic_power, and the goal total_power_mw, take their figures from parts
+  being built for this edition (sections 6, 7.2 and 10).
 - Open at the corner crossings, outside the sign-off corners
   (doc/crossings.rst): the DAC's step between codes -1 and +1 (+20.5 LSB at
   ss_cold, -18.7 LSB at ff_hot), the bias block's start-up leg still on below
@@ -606,6 +1147,11 @@ short:
   prescaler's latest mc at 2.75 GHz 18.1 and 14.2 ps short of the counter's
   0.6 ns budget at ss_cold and ss_rclow, where the counter's own mc still
   arrives about 150 ps before it.
+- The model has not been compared with the whole transistor deck settled in one
+  run (``make loop-full``), and the gate-level run of the routed logic is not
+  made.
+- The reference spur is taken on vctrl with a fitted oscillator, and the
+  standby power is not simulated.
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.

@@ -37,32 +37,51 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. All of them are from a clean-clone run of `.ci/run` on this edition before its last
-changes (the loop bench's time-out, `make lock`'s check and these docs); the rerun on the final
-tree printed the same figures.
+otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
+changes. The loop bench's reference spur and power by block, the bank's tuning and the model's
+cold start come from runs of the same benches made for this edition, which repeated every
+figure that they share with that run.
 
-| Row (limit) | tt | ss_hot | ff_cold | Run |
-|-------------|----|--------|---------|-----|
-| bank_low (at most 2.38 GHz) | 2.244 GHz | 2.136 GHz | 2.364 GHz | vco_bank, schematic |
-| bank_high (at least 2.50 GHz) | 2.654 GHz | 2.524 GHz | 2.794 GHz | vco_bank, schematic |
-| bank_overlap (at least 30 %) | 205 % | 122 % | 289 % | vco_bank, schematic |
-| am_fm (at most 0.25) **unmet** | 0.682 | no ratio: the plain tank stops after the -25 % step | 0.677 | amfm, schematic |
-| bandwidth (0.6 to 1.4 MHz, 96 points) | 0.803 to 1.042 MHz | 0.634 to 0.876 MHz | 0.917 to 1.199 MHz | model bench, model |
-| phase_margin (at least 50°, 96 points) | 57.5 to 64.6° | 59.5 to 68.0° | 55.9 to 62.2° | model bench, model |
-| relock (at most 5 us; channels 0, 19, 39) | 4.76, 3.69, 2.82 us | 4.85, 4.03, 3.02 us | 2.07, 3.21, 2.10 us | model bench, model |
-| cold_lock (stretch, at most 50 us) | 43.7 to 46.1 us | 44.8 to 45.9 us | 44.4 to 46.1 us | model bench, model |
-| logic_bench (0 failures) | 0 of 15 cases | | | logic bench (model at tt) |
-| logic_reset (0 unknowns) | 0 | | | logic bench (Icarus) |
-| lock_tt, lock (at most 10 ppm, last microsecond) | 7.93 ppm | 6.77 ppm | 4.18 ppm | loop bench, settling run |
-| agreement (at most 20 %, model against the settling run) | 15.6 % of a 1.19 ns step | 9.7 % of 1.34 ns | 11.4 % of 1.21 ns | loop bench, settling run and model |
-| power (at most 32 mW, tt only) | 24.7 mW | 20.6 mW | 30.8 mW | loop bench, transistor run |
-| div23_fmax (at least 3.0 GHz, both ratios) | at least 4.5 GHz (the sweep's top) | at least 4.5 GHz | at least 4.5 GHz | div23_speed (signoff/div23.toml), extracted |
-| mc_margin (project row, at least 0 ps) | +69.1 ps | +4.4 ps | +115.6 ps | div23_window, extracted |
+The rows of the specification and the project's own rows are listed below with the figure at
+the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
+A cell marked "(figure of the final run)" belongs to a part being built for this edition.
+
+| Row | Limit | Worst figure (corner) | Run |
+|-----|-------|-----------------------|-----|
+| bank_low | at most 2.38 GHz | 2.364 GHz (ff_cold) | vco_bank, schematic |
+| bank_high | at least 2.50 GHz | 2.524 GHz (ss_hot) | vco_bank, schematic |
+| bank_overlap | at least 30 % | 122 % (ss_hot) | vco_bank, schematic |
+| am_fm **unmet** | at most 0.25 | 0.682 (tt), best 0.677 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
+| jitter | at most 2.5 ps | (figure of the final run) | noise budget, estimate from device noise |
+| jitter_stretch | at most 2.0 ps (stretch) | (figure of the final run) | noise budget, estimate from device noise |
+| spur | at most -40 dBc | (figure of the final run) | model bench, three mismatch samples, model |
+| bandwidth | 0.6 to 1.4 MHz | 0.634 MHz (ss_hot); 1.199 MHz (ff_cold) | model bench, model |
+| phase_margin | at least 50° | 55.9° (ff_cold) | model bench, model |
+| relock | at most 5 us | 4.85 us (ss_hot, channel 0) | model bench, model |
+| cold_lock | at most 50 us (stretch) | 46.1 us (tt and ff_cold) | model bench, model |
+| lock_tt | at most 10 ppm, tt | 7.93 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 7.93 ppm (tt) | loop bench, settling run |
+| agreement | at most 20 % | 15.6 % of a 1.19 ns step (tt) | loop bench, settling run and model |
+| power | at most 32 mW, tt | 24.7 mW (tt) | loop bench, transistor run |
+| logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
+| logic_reset | 0 unknowns | 0 | logic bench, Icarus |
+| logic_setup | at least 0 ns | (figure of the final run) | logic flow, slow and fast cell corners |
+| logic_hold | at least 0 ns | (figure of the final run) | logic flow, slow and fast cell corners |
+| logic_route | 0 violations | (figure of the final run) | logic flow |
+| logic_power | at most 4 mW | (figure of the final run) | logic flow, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | (figure of the final run) | power plus logic_power |
+| div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
+| mc_margin (project row) | at least 0 ps | +4.4 ps (ss_hot) | div23_window, extracted |
+
+The loop bench also measures the reference spur in its settling run (-48.8, -49.7 and
+-46.2 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
+(the DAC 9.55 mW, the oscillator 5.47 mW, the prescaler 3.68 mW and the pump 2.55 mW of
+24.65 mW at tt). doc/datasheet.rst (sections 7.1 and 8) gives both.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 345 fF of extracted wiring, is
 DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
 AM-FM is not met: most of both tanks' shift comes from the pair's gate capacitance, which they
-share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 5.3). The locked ten-cycle
+share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 13.3). The locked ten-cycle
 frequency floor on channel 19 is 1.10 ppm rms with the DAC and 12.2 ppm without it at tt
 (model bench, model), so the DAC cancels the modulator's noise by about 21 dB.
 
@@ -98,7 +117,14 @@ each figure names its run.
   of about 1 ns and runs eight reference cycles. Every divider period must count exactly the
   ratio that the counter loaded, vctrl must move the way that corrects the phase error, and the
   code latched by the DAC in each window must match its divider edge's error. power_mw is the
-  mean supply power of the analog blocks.
+  mean supply power of the analog blocks. An ngspice probe on each block's supply pin gives
+  power_BLOCK_mw, and the bench fails if their sum differs from power_mw by more than 1 %.
+  ngspice probes only top-level instances, so the deck places pll_top's blocks at its top
+  under their hierarchical names.
+- **Reference spur.** Over the settling run's last microsecond, vctrl is folded onto one
+  reference period, and its 100 MHz component A with the band's Kvco at the lock voltage gives
+  ref_spur_dbc = 20·log10(Kvco·A / fref / 2). ripple_mv_pp is the peak-to-peak of that mean
+  period.
 - **Agreement.** The bench runs the model bench's measurements and the model on the same band,
   preset and phase step as the settling run. Each run's reference-to-divider time error, less
   its own modulator error, is averaged over 8 cycles, and agreement_pct is the largest
@@ -138,6 +164,8 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 |-------------|--------|
 | `make test` | The project's own tests: measurement code, model runner and logic bench parsing (pytest), the logic's lint and synthesis checks, and the modulator's self-checking bench. `.ci/run` calls it |
 | `make lock` | The loop bench at tt, with the lock-transient plot doc/plots/lock_tt.png |
+| `make tuning-plot` | vco_bank at tt, ss_hot and ff_cold, and doc/plots/tuning.png |
+| `make coldlock-plot` | The model bench at tt, and doc/plots/cold_lock_tt.png from its relock run on channel 19 |
 | `make model` | The model bench at tt |
 | `make logic` | The logic bench and reset test |
 | `make benches` | Every block bench at tt |
@@ -175,21 +203,29 @@ caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a lon
 (tests/faults/bank_switch_length.patch, meant for the AM-FM row), is listed in
 signoff/pending, since that row already fails without it.
 
+A release (`signoff run --release`) cannot pass while am_fm is open. A row shown out of reach
+may stand at a release only through its out_of_reach record in the limits file, and that file
+is locked, so the project cannot add the record.
+
 ## 5. Plots
 
-The plots below are committed with the runs that made them: the lock transients of the
-settling run at tt (`make lock` on this edition, 7.93 ppm), at ss_hot and ff_cold (loop
-bench runs made before the varactor's gate bias was stiffened and the fitted divider's edges
-sharpened), that of the whole transistor deck of the first loop at tt
-(`make loop-full` on the first loop's circuits, 0.4 mA pump and 60 pF filter), the tuning
-of every band at tt (`python3 -m pllsim.plots tuning` on the log of a vco_bank run at tt), and
-the drawn prescaler (`make layout-plot`, KLayout on the GDS that `make layout` builds).
+The plots below are committed with the commands that drew them.
+
+| Plot | Content | Command |
+|------|---------|---------|
+| doc/plots/lock_tt.png | Lock transient of the settling run at tt (fitted oscillator and dividers, pump side on transistors), 7.93 ppm | `make lock` |
+| doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot and ff_cold, from loop bench runs made before the varactor's gate bias was stiffened and the fitted divider's edges sharpened | loop bench with PLL_LOOP_PLOT set |
+| doc/plots/lock_full_tt.png | The whole transistor deck of the first loop at tt (0.4 mA pump, 60 pF filter) | `make loop-full` on the first loop's circuits |
+| doc/plots/tuning.png | Tuning of the 32 bands at tt, ss_hot and ff_cold (schematic) | `make tuning-plot` |
+| doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model) | `make coldlock-plot` |
+| doc/plots/div23_layout.png | The drawn prescaler | `make layout-plot` |
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Lock transient at ss_hot](doc/plots/lock_ss_hot.png)
 ![Lock transient at ff_cold](doc/plots/lock_ff_cold.png)
 ![Lock transient of the whole transistor deck at tt, first loop](doc/plots/lock_full_tt.png)
-![Band tuning at tt](doc/plots/tuning_tt.png)
+![Band tuning at three corners](doc/plots/tuning.png)
+![Cold start with band search at tt, model](doc/plots/cold_lock_tt.png)
 ![Drawn prescaler](doc/plots/div23_layout.png)
 
 ## 6. Documents
