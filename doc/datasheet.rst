@@ -707,6 +707,8 @@ repeated ones of one sign.
 
 The times of a cold start on channel 19 at tt are given in the following table,
 from the relock run of a model bench run at tt (``make coldlock-plot``, model).
+The band changes are read from the steps of the VCO's frequency while the filter
+is parked.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +720,7 @@ from the relock run of a model bench run at tt (``make coldlock-plot``, model).
      - 0 to 6.0 us
    * - Oscillator running
      - 6.0 us
-   * - Five band decisions
+   * - Band changes after the five decisions
      - 9.0, 11.2, 13.3, 15.5, 17.7 us
    * - Final comparison, first window ends and the band changes
      - 29.8 us
