@@ -803,7 +803,7 @@ def reference_ripple(t, v, start, stop, fref=FREF):
     if periods < 20:
         raise BenchError("ripple: %d reference periods, fewer than 20" % periods)
     inside = (t >= start) & (t <= stop)
-    if np.max(np.diff(t[inside])) > 0.05 / fref:
+    if np.count_nonzero(inside) < 2 or np.max(np.diff(t[inside])) > 0.05 / fref:
         raise BenchError("ripple: samples more than a twentieth of a period apart")
     begin = stop - periods / fref
     grid = begin + np.arange(periods * RIPPLE_POINTS) / (RIPPLE_POINTS * fref)

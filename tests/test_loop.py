@@ -488,6 +488,8 @@ def test_bad_ripple_trace_fails():
         loop.reference_ripple(t[:-1], v, 4e-6, 5e-6)
     with pytest.raises(loop.BenchError):
         loop.reference_ripple(t[::20], v[::20], 4e-6, 5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.reference_ripple(np.array([0, 5e-6]), np.array([0.9, 0.9]), 4e-6, 5e-6)
 
 
 # power by block
