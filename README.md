@@ -214,7 +214,7 @@ The plots below are committed with the commands that drew them.
 | Plot | Content | Command |
 |------|---------|---------|
 | doc/plots/lock_tt.png | Lock transient of the settling run at tt (fitted oscillator and dividers, pump side on transistors), 7.93 ppm | `make lock` |
-| doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot and ff_cold, from loop bench runs made before the varactor's gate bias was stiffened and the fitted divider's edges sharpened | loop bench with PLL_LOOP_PLOT set |
+| doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot (6.77 ppm) and ff_cold (4.18 ppm) | `PLL_LOOP_PLOT=$PWD/doc/plots/lock_CORNER.png signoff sim signoff/pll.toml loop --corner CORNER` |
 | doc/plots/lock_full_tt.png | The whole transistor deck of the first loop at tt (0.4 mA pump, 60 pF filter) | `make loop-full` on the first loop's circuits |
 | doc/plots/tuning.png | Tuning of the 32 bands at tt, ss_hot and ff_cold (schematic) | `make tuning-plot` |
 | doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model) | `make coldlock-plot` |
