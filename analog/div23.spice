@@ -21,10 +21,12 @@ xsink   vbc   bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=1    ad=1.16
 xrbc    vdd   vbc   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
 xcbc    vbc   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
 
-* 50 fF in series with about 45 fF of clock gates, near 22 fF on the primary
-xccp    inp   clkp             sky130_fd_pr__cap_mim_m3_1   w=5   l=5
-xccn    inn   clkn             sky130_fd_pr__cap_mim_m3_1   w=5   l=5
-* 20 kohm puts the coupling corner near 100 MHz
+* 200 fF against about 58 fF of clock gates passes 78 % of the primary's
+* swing, which is only 0.35 V peak on band 31 at ss_hot. Each side loads the
+* primary with about 45 fF.
+xccp    inp   clkp             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+xccn    inn   clkn             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+* 20 kohm puts the coupling corner near 30 MHz
 xrcp    vbc   clkp  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 xrcn    vbc   clkn  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 
@@ -54,8 +56,11 @@ xc1     m1n   outp  x1    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61
 xd1     x1    q2n   s1t   vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 xh1p    m1p   m1n   s1h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xh1n    m1n   m1p   s1h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk1t    s1t   clkn  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk1h    s1h   clkp  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* Clock pairs 9 um wide, for a lower overdrive. At 6 um a clock of 0.25 V
+* peak left the tails half steered at ss_hot, and the latches ran as a ring
+* locked to the input instead of dividing it.
+xk1t    s1t   clkn  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xk1h    s1h   clkp  t1    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 * half length, so the bias line charges within 50 ns of en
 xt1     t1    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
 
@@ -71,8 +76,8 @@ xb2     outn  m1n   s2t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32
 * earlier edge leaves mc a later deadline.
 xh2p    outn  outp  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xh2n    outp  outn  s2h   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xk2t    s2t   clkp  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk2h    s2h   clkn  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk2t    s2t   clkp  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xk2h    s2h   clkn  t2    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 xt2     t2    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
 
 *------------------------------------------------------------------------------
@@ -84,8 +89,8 @@ xa3     m2n   outn  s3t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32
 xb3     m2p   outp  s3t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xh3p    m2p   m2n   s3h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xh3n    m2n   m2p   s3h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk3t    s3t   clkn  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk3h    s3h   clkp  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk3t    s3t   clkn  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xk3h    s3h   clkp  t3    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 xt3     t3    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
 
 *------------------------------------------------------------------------------
@@ -101,8 +106,8 @@ xb4     q2p   m2n   s4t   vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15 ad=2.32
 xn4     q2p   mcb   s4t   vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xh4p    q2p   q2n   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 xh4n    q2n   q2p   s4h   vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk4t    s4t   clkp  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xk4h    s4h   clkn  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xk4t    s4t   clkp  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
+xk4h    s4h   clkn  t4    vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58
 * narrower, which gives back most of latch 2's extra current under the 4 mW
 * budget; the mc deadline hardly depends on this latch's speed
 xt4     t4    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=3.4 l=0.5  ad=0.99  as=0.99  pd=7.38  ps=7.38  m=19

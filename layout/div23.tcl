@@ -115,7 +115,7 @@ nmos nl3t   3    0.15 1 top 1
 nmos nl4t   4    0.15 1 top 1
 nmos nl45t  4.5  0.15 1 top 1
 nmos nl2t   2    0.15 1 top 1
-nmos nl3b   3    0.15 1 bot 1
+nmos nl45b  4.5  0.15 1 bot 1
 nmos nl6t   6    0.15 1 top 1
 
 # tails, 19 fingers in two rows
@@ -137,7 +137,7 @@ devcell rload sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
 devcell rbc   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 30 guard 0}
 devcell rcpl  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 guard 0}
 devcell cbc   sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
-devcell ccpl  sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
+devcell ccpl  sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
 
 load div23 -silent
 box values 0 0 0 0
@@ -384,10 +384,10 @@ for {set k 1} {$k <= 4} {incr k} {
         set name k${k}${side}_$slot
         # clock half's drain stripe sits under the data source stripe
         if {$is == 0} {
-            place_row $name nl3b [expr {$xs + 44}] $y_clock bot
+            place_row $name nl45b [expr {$xs + 44}] $y_clock bot
             set kd 0
         } else {
-            place_row $name nl3b [expr {$xs - 44}] $y_clock bot
+            place_row $name nl45b [expr {$xs - 44}] $y_clock bot
             set kd 1
         }
         set ks [expr {1 - $kd}]
@@ -594,7 +594,9 @@ hook tk vbc $xv
 
 lassign [mim_box ccpl metal3] bx1 by1 bx2 by2
 lassign [mim_box ccpl mimcapcontact] tx1 ty1 tx2 ty2
-foreach {name net port y} {xccp clkp inp 3400 xccn clkn inn 4900} {
+# clkn MIM above the clkp one, its plate stub clear of capm.11
+set y_ccn [expr {3400 + $by2 - $by1 + 700}]
+foreach {name net port y} [list xccp clkp inp 3400 xccn clkn inn $y_ccn] {
     set cx [expr {$x_caps - $bx1 + 400}]
     set cy [expr {$y - $by1}]
     place $name ccpl $cx $cy
