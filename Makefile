@@ -8,8 +8,8 @@ BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_wi
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
             bias_currents qdac_gain lpf_ac mash_cosim
 
-.PHONY: test rtl-test py-test lock loop-full model logic behav benches layout layout-plot crossings \
-        signoff clean
+.PHONY: test rtl-test py-test lock loop-full model logic flow gate-level behav benches layout \
+        layout-plot crossings signoff clean
 
 # own tests
 test: py-test rtl-test
@@ -41,6 +41,24 @@ model:
 # control logic's self-checking bench around the model, and its reset test
 logic:
 	signoff sim $(CONFIG) logic
+
+# stock flow of the control logic through routing, with its slack and power
+flow:
+	signoff sim $(CONFIG) flow
+
+# Routed logic's lock windows under SDF at the slow and fast corners, outside
+# CI (about 15 minutes a corner). It reads the flow's results in FLOW_WORK and
+# runs the flow there first when they are missing.
+FLOW_WORK ?= build/flow
+WINDOWS   ?= 10000
+
+gate-level:
+	@if [ -f $(FLOW_WORK)/results/sky130hd/pll_ctrl/base/6_final.v ]; then \
+	    $(PYTHON) -m pllsim.flow --reuse $(FLOW_WORK); \
+	else \
+	    SIGNOFF_DIR=$(FLOW_WORK) $(PYTHON) -m pllsim.flow; \
+	fi
+	tests/gate/run.sh $(FLOW_WORK) build/gate-level $(WINDOWS)
 
 # loop on behavioural stand-ins, for debugging
 behav:

@@ -1,0 +1,23 @@
+#!/bin/sh
+# -----------------------------------------------------------------------------
+# run.sh   Stock flow of pll_ctrl into a work folder
+# -----------------------------------------------------------------------------
+set -e
+if [ $# -lt 1 ]; then
+    echo "usage: flow/run.sh WORK_FOLDER [make targets]" >&2
+    exit 2
+fi
+work=$(mkdir -p "$1" && cd "$1" && pwd)
+shift
+here=$(cd "$(dirname "$0")" && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+# the flow writes caches under HOME, which may be empty
+export HOME="$work/home"
+mkdir -p "$HOME"
+
+exec make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
+    NUM_CORES="${FLOW_CORES:-1}" OPENROAD_THREADS="${FLOW_CORES:-1}" \
+    "${@:-finish}"

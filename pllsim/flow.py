@@ -1,0 +1,290 @@
+# -----------------------------------------------------------------------------
+# flow.py   Flow bench: routed logic's slack, routing and power
+# -----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLOW_DIR = os.path.join(ROOT, "flow")
+RUN_SCRIPT = os.path.join(FLOW_DIR, "run.sh")
+STA_SCRIPT = os.path.join(FLOW_DIR, "sta.tcl")
+SDC_FILE = os.path.join(FLOW_DIR, "constraint.sdc")
+
+DESIGN_PATH = os.path.join("sky130hd", "pll_ctrl", "base")
+LIB_NAMES = {
+    "slow":    "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast":    "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+}
+TIMING_CORNERS = ("slow", "fast")
+
+FLOW_TIMEOUT_S = 1500
+STA_TIMEOUT_S = 300
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print("flow: " + message, file=sys.stderr, flush=True)
+
+
+# =============================================================================
+# Report parsing
+# =============================================================================
+CORNER_LINE = re.compile(r"^corner (\S+)$")
+SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$")
+CELLS_LINE = re.compile(r"^cells (\d+)$")
+VIOLATION_LINE = re.compile(r"^\s*violation type:", re.IGNORECASE)
+ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
+
+
+def parse_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError("%s: not a number: %r" % (what, text))
+    if value != value or value in (float("inf"), float("-inf")):
+        raise BenchError("%s: no finite value (%s)" % (what, text))
+    return value
+
+
+def parse_slack(text):
+    """{corner: {"max": ns, "min": ns}} from the STA log of one or more corners."""
+    slacks = {}
+    corner = None
+    for line in text.splitlines():
+        line = line.strip()
+        match = CORNER_LINE.match(line)
+        if match:
+            corner = match.group(1)
+            if corner in slacks:
+                raise BenchError("corner %s reported twice" % corner)
+            slacks[corner] = {}
+            continue
+        if line.startswith("worst slack"):
+            match = SLACK_LINE.match(line)
+            if not match:
+                raise BenchError("unparsed slack line: %r" % line)
+            if corner is None:
+                raise BenchError("slack before any corner: %r" % line)
+            side = match.group(1)
+            if side in slacks[corner]:
+                raise BenchError("%s slack of corner %s reported twice" % (side, corner))
+            slacks[corner][side] = parse_number(match.group(2), "%s %s slack" % (corner, side))
+    return slacks
+
+
+def worst_slack(slacks, side, corners=TIMING_CORNERS):
+    """Least slack of one side (max: setup, min: hold) over the corners, each required."""
+    values = []
+    for corner in corners:
+        if corner not in slacks or side not in slacks[corner]:
+            raise BenchError("no %s slack at corner %s" % (side, corner))
+        values.append(slacks[corner][side])
+    return min(values)
+
+
+def parse_power(text):
+    """Total power in W from report_power, which must hold exactly one total."""
+    totals = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("Total"):
+            match = POWER_TOTAL.match(line)
+            if not match:
+                raise BenchError("unparsed power line: %r" % line)
+            internal, switching, leakage, total = [
+                parse_number(word, "power") for word in match.groups()]
+            if abs(internal + switching + leakage - total) > 1e-3 * max(abs(total), 1e-12):
+                raise BenchError("power parts do not add up: %r" % line)
+            totals.append(total)
+    if len(totals) != 1:
+        raise BenchError("power report holds %d totals" % len(totals))
+    if totals[0] <= 0.0:
+        raise BenchError("power total is not positive: %g" % totals[0])
+    return totals[0]
+
+
+def parse_cells(text):
+    counts = [int(match.group(1)) for match in
+              (CELLS_LINE.match(line.strip()) for line in text.splitlines()) if match]
+    if not counts:
+        raise BenchError("no cell count")
+    return counts[-1]
+
+
+def parse_drc(report_text, route_log):
+    """Violations after detailed routing: the DRC report's entries, which must
+    agree with the router's own last count."""
+    entries = sum(1 for line in report_text.splitlines() if VIOLATION_LINE.match(line))
+    if entries == 0 and report_text.strip():
+        raise BenchError("DRC report holds text but no violation entries")
+    counts = [int(match.group(1)) for match in
+              (ROUTE_COUNT.search(line) for line in route_log.splitlines()) if match]
+    if "Complete detail routing" not in route_log:
+        raise BenchError("route log does not show a completed detailed routing")
+    if not counts:
+        raise BenchError("route log gives no violation count")
+    if counts[-1] != entries:
+        raise BenchError("DRC report lists %d violations, the router counted %d"
+                         % (entries, counts[-1]))
+    return entries
+
+
+def parse_metrics(text):
+    """Core area (um2) and standard-cell count from the flow's final metrics."""
+    try:
+        metrics = json.loads(text)
+    except ValueError as error:
+        raise BenchError("final metrics are not JSON: %s" % error)
+    found = {}
+    for key, name in (("finish__design__core__area", "core_area_um2"),
+                      ("finish__design__instance__count__stdcell", "stdcells")):
+        if key not in metrics:
+            raise BenchError("final metrics have no %s" % key)
+        found[name] = parse_number(str(metrics[key]), key)
+    return found
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+def read_text(path):
+    if not os.path.isfile(path):
+        raise BenchError("missing file " + path)
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def run_command(command, folder, timeout, what, logname, env=None):
+    logpath = os.path.join(folder, logname)
+    try:
+        with open(logpath, "w") as handle:
+            result = subprocess.run(command, cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout, env=env)
+    except FileNotFoundError:
+        raise BenchError("%s: %s is not installed" % (what, command[0]))
+    except subprocess.TimeoutExpired:
+        raise BenchError("%s timed out after %d s" % (what, timeout))
+    text = read_text(logpath)
+    if result.returncode != 0:
+        lines = [line for line in text.strip().splitlines() if line.strip()]
+        raise BenchError("%s exited with code %d: %s"
+                         % (what, result.returncode, " | ".join(lines[-3:])))
+    return text
+
+
+def library(corner):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    path = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", LIB_NAMES[corner])
+    if not os.path.isfile(path):
+        raise BenchError("missing Liberty " + path)
+    return path
+
+
+def run_sta(work, corner):
+    results = os.path.join(work, "results", DESIGN_PATH)
+    env = dict(os.environ)
+    env.update({
+        "STA_CORNER":  corner,
+        "STA_LIB":     library(corner),
+        "STA_NETLIST": os.path.join(results, "6_final.v"),
+        "STA_SPEF":    os.path.join(results, "6_final.spef"),
+        "STA_SDC":     SDC_FILE,
+        "STA_SDF":     os.path.join(results, "6_final_%s.sdf" % corner),
+    })
+    for key in ("STA_NETLIST", "STA_SPEF"):
+        if not os.path.isfile(env[key]):
+            raise BenchError("missing flow result " + env[key])
+    text = run_command(["sta", "-no_init", "-exit", STA_SCRIPT], work, STA_TIMEOUT_S,
+                       "sta at " + corner, "sta_%s.log" % corner, env)
+    if "Error" in text:
+        line = next(line for line in text.splitlines() if "Error" in line)
+        raise BenchError("sta at %s: %s" % (corner, line.strip()))
+    return text
+
+
+def run_flow(work, timeout):
+    return run_command([RUN_SCRIPT, work, "finish"], work, timeout, "flow", "flow.log")
+
+
+def figures(work):
+    """Every figure of the bench from a finished flow in work."""
+    reports = os.path.join(work, "reports", DESIGN_PATH)
+    logs = os.path.join(work, "logs", DESIGN_PATH)
+
+    slacks = {}
+    for corner in TIMING_CORNERS:
+        found = parse_slack(run_sta(work, corner))
+        if list(found) != [corner]:
+            raise BenchError("sta at %s reported corners %s" % (corner, list(found)))
+        slacks.update(found)
+    typical = run_sta(work, "typical")
+    metrics = parse_metrics(read_text(os.path.join(logs, "6_report.json")))
+
+    values = {}
+    for corner in TIMING_CORNERS:
+        values["setup_slack_%s_ns" % corner] = worst_slack(slacks, "max", [corner])
+        values["hold_slack_%s_ns" % corner] = worst_slack(slacks, "min", [corner])
+    values["setup_slack_ns"] = worst_slack(slacks, "max")
+    values["hold_slack_ns"] = worst_slack(slacks, "min")
+    values["drc_violations"] = parse_drc(read_text(os.path.join(reports, "5_route_drc.rpt")),
+                                         read_text(os.path.join(logs, "5_2_route.log")))
+    values["power_mw"] = parse_power(typical) * 1e3
+    values["cells"] = parse_cells(typical)
+    values["core_area_um2"] = metrics["core_area_um2"]
+    return values
+
+
+FORMATS = (
+    ("setup_slack_ns", "%.3f"), ("hold_slack_ns", "%.3f"), ("drc_violations", "%d"),
+    ("power_mw", "%.3f"), ("setup_slack_slow_ns", "%.3f"), ("setup_slack_fast_ns", "%.3f"),
+    ("hold_slack_slow_ns", "%.3f"), ("hold_slack_fast_ns", "%.3f"), ("cells", "%d"),
+    ("core_area_um2", "%.0f"),
+)
+
+
+# =============================================================================
+# Main
+# =============================================================================
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stock flow bench of pll_ctrl")
+    parser.add_argument("--reuse", metavar="WORK",
+                        help="read the figures of a finished flow in WORK without running it")
+    parser.add_argument("--timeout", type=int, default=FLOW_TIMEOUT_S,
+                        help="flow time-out in seconds")
+    args = parser.parse_args(argv)
+
+    began = time.time()
+    try:
+        if args.reuse:
+            work = os.path.abspath(args.reuse)
+        else:
+            work = os.path.abspath(os.environ.get("SIGNOFF_DIR")
+                                   or os.path.join(ROOT, "build", "flow"))
+            os.makedirs(work, exist_ok=True)
+            run_flow(work, args.timeout)
+            log("flow done at %.0f s" % (time.time() - began))
+        values = figures(work)
+    except BenchError as error:
+        log("error: %s" % error)
+        return 1
+
+    for name, form in FORMATS:
+        print(("%s = " + form) % (name, values[name]))
+    print("wall_s = %.0f" % (time.time() - began))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
