@@ -26,7 +26,7 @@ export SLOW_LIB_FILES = $(PLL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PLL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export CORE_UTILIZATION ?= 45
+export CORE_UTILIZATION ?= 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY    ?= 0.65
@@ -35,7 +35,6 @@ export PLACE_DENSITY    ?= 0.65
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.05
 export SKIP_LAST_GASP         = 1
-export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
 
