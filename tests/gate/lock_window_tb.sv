@@ -70,7 +70,8 @@ module lock_window_tb;
     real    delay, base;
     integer position;
 
-    realtime last_edge = 0.0;
+    realtime last_edge  = 0.0;
+    realtime lock_delay = 0.0;
 
     always #(HALF_PERIOD) clk_ref = !clk_ref;
     always @(posedge clk_ref) last_edge = $realtime;
@@ -112,6 +113,10 @@ module lock_window_tb;
     integer waited, windows, losses, unknowns, step;
     reg     counting = 1'b0;
 
+    always @(posedge lock)
+        if (!counting)
+            lock_delay = $realtime - last_edge;
+
     always @(negedge lock)
         if (counting) begin
             losses = losses + 1;
@@ -137,7 +142,7 @@ module lock_window_tb;
         end
         // the output's delay after its clock edge shows that the SDF is in
         $display("GATE lock after %0d reference cycles, %.3f ns after the edge",
-                 waited, $realtime - last_edge);
+                 waited, lock_delay);
         counting = 1'b1;
 
         while (windows < windows_wanted) begin
