@@ -47,8 +47,8 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # Routed logic's lock windows under SDF at the slow and fast corners, outside
-# CI (about 25 minutes a corner on a loaded machine). It reads the flow's results in FLOW_WORK and
-# runs the flow there first when they are missing.
+# CI (about 25 minutes a corner on a loaded machine). It reads the flow's
+# results in FLOW_WORK and runs the flow there first when they are missing.
 FLOW_WORK ?= build/flow
 WINDOWS   ?= 10000
 
