@@ -29,6 +29,9 @@ PLOT_FLOOR = 1e-20
 
 STATES = ("idle", "up", "down", "window")
 
+# stages that time divout's rising edge, in the order the deck sweeps them
+DIVIDER_STAGES = ("prescaler", "buffer", "counter")
+
 
 class BudgetError(RuntimeError):
     pass
@@ -136,6 +139,36 @@ def edge_phase(freq, sigma, fref=FREF):
     if not (sigma >= 0 and math.isfinite(sigma)):
         raise BudgetError("edge jitter must be finite and not negative")
     return np.full(np.shape(freq), 2 * (2 * math.pi * fref * sigma) ** 2 / fref)
+
+
+def edge_density(sweep, slew):
+    """Timing noise density (s^2/Hz) of an edge from its noise voltage and slew."""
+    if not (slew > 0 and math.isfinite(slew)):
+        raise BudgetError("edge slew must be finite and positive, not %r" % (slew,))
+    points, density = sweep
+    return points, (np.asarray(density, dtype=float) / slew) ** 2
+
+
+def sampled_edge_phase(freq, sweep, slew, fref=FREF):
+    """Single-sided S_phi at the PFD of one edge a reference cycle.
+
+    Below half the reference the timing noise passes as it is, flicker
+    included. What lies above is sampled once a cycle and folds down as a
+    white floor.
+    """
+    points, timing = edge_density(sweep, slew)
+    if points[-1] < fref:
+        raise BudgetError("edge noise sweep ends at %.3g Hz, below the reference" % points[-1])
+    direct = np.exp(np.interp(np.log(freq), np.log(points), np.log(timing)))
+    above = points >= fref / 2
+    folded = integrate.trapezoid(timing[above], points[above]) * 2 / fref
+    return (2 * math.pi * fref) ** 2 * (direct + folded)
+
+
+def edge_sigma(sweep, slew):
+    """rms timing noise (s) of one edge over the whole sweep."""
+    points, timing = edge_density(sweep, slew)
+    return math.sqrt(integrate.trapezoid(timing, points))
 
 
 def state_shares(values, fvco):
@@ -313,8 +346,31 @@ def device_noise(setting, values, lock):
         edges = fit.read_echo(log, "edge_jitter_s")
     except fit.FitError as error:
         raise BudgetError(str(error))
+    simulate(setting, "divider", "noise_divider.txt")
+    simulate(setting, "counter", "noise_counter.txt")
+    sweeps = read_noise(setting.data("noise_divider.txt"), 1) \
+        + read_noise(setting.data("noise_counter.txt"), 2)
+    dividers = divider_stages(sweeps, setting.data("noise_divider.log"))
     return {"bias": bias, "bias_dc": current, "pump": pump, "filter": filtered,
-            "edge_jitter": edges}
+            "edge_jitter": edges, "dividers": dividers}
+
+
+def divider_stages(sweeps, log_path):
+    """Noise sweep and slew of every divider stage, the slews from the divider deck."""
+    if len(sweeps) != len(DIVIDER_STAGES):
+        raise BudgetError("%d divider sweeps, %d expected" % (len(sweeps), len(DIVIDER_STAGES)))
+    stages = {}
+    for stage, sweep in zip(DIVIDER_STAGES, sweeps):
+        try:
+            slew = fit.read_echo(log_path, "%s_slew_v_s" % stage)
+        except fit.FitError as error:
+            raise BudgetError(str(error))
+        if not (1e8 < slew < 1e13):
+            raise BudgetError("%s edge slew of %.3g V/s" % (stage, slew))
+        if sweep[0][-1] < FREF:
+            raise BudgetError("%s noise sweep ends below the reference" % stage)
+        stages[stage] = (sweep, slew)
+    return stages
 
 
 # -----------------------------------------------------------------------------
@@ -366,6 +422,11 @@ def source_spectra(freq, point, centre, values, devices, oscillator, record):
     spectra["filter"] = on_grid(freq, devices["filter"]) * paths["vctrl"]
     spectra["edges"] = edge_phase(freq, devices["edge_jitter"], values["fref"]) \
         * paths["reference"]
+    # Only the prescaler edge that clocks the counter's output matters, so each
+    # stage adds its jitter once a reference cycle, not once a VCO cycle.
+    dividers = sum(sampled_edge_phase(freq, sweep, slew, values["fref"])
+                   for sweep, slew in devices["dividers"].values())
+    spectra["dividers"] = dividers * paths["reference"]
     spectra["reference"] = reference_phase(freq) * paths["reference"]
     spectra["quantization"] = quantization_phase(record, freq)
     return spectra
@@ -424,6 +485,14 @@ def write_json(path, corner, freq, points, spectra, totals):
         json.dump(data, handle, indent=1)
 
 
+def stage_figures(stages):
+    figures = []
+    for stage in DIVIDER_STAGES:
+        sweep, slew = stages[stage]
+        figures.append(("edge_%s_fs" % stage, "%.1f", edge_sigma(sweep, slew) * 1e15))
+    return figures
+
+
 def run(setting, values, channels, pumped, oscillator_module, records):
     """The whole budget of a full model run; returns the bench's figures."""
     began = time.monotonic()
@@ -441,6 +510,7 @@ def run(setting, values, channels, pumped, oscillator_module, records):
                totals)
     figures = list(oscillator.get("figures", []))
     figures += figures_of(freq, points, spectra, totals)
+    figures += stage_figures(devices["dividers"])
     figures += [("noise_decks_wall_s", "%.1f", device_seconds),
                 ("noise_budget_wall_s", "%.1f", time.monotonic() - began)]
     return figures

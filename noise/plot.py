@@ -14,7 +14,7 @@ GROUPS = (("VCO thermal", ("vco_thermal",)),
           ("VCO flicker, AM-FM", ("vco_flicker_amfm",)),
           ("Pump, DAC and bias", ("pump", "dac", "bias")),
           ("Loop filter", ("filter",)),
-          ("Dividers, PFD, buffers", ("edges",)),
+          ("Dividers, PFD, buffers", ("edges", "dividers")),
           ("Reference", ("reference",)),
           ("Quantization", ("quantization",)))
 

@@ -108,6 +108,64 @@ def test_edge_noise_spreads_its_variance_to_half_the_reference():
     assert density * 50e6 == pytest.approx((2 * math.pi * 100e6 * sigma) ** 2, rel=1e-9)
 
 
+def test_edge_noise_over_slew_gives_its_jitter():
+    # 1 nV/rtHz white to 100 GHz on a 1 V/ns edge: 1e-36 s^2/Hz, 0.316 ps rms
+    points = np.logspace(4, 11, 141)
+    sweep = (points, np.full(points.shape, 1e-9))
+    sigma = budget.edge_sigma(sweep, 1e9)
+    assert sigma == pytest.approx(math.sqrt(1e-36 * (1e11 - 1e4)), rel=1e-6)
+    freq = np.array([1e5, 1e6, 10e6])
+    s_phi = budget.sampled_edge_phase(freq, sweep, 1e9)
+    folded = 2 * 1e-36 * (1e11 - 50e6) / 100e6
+    np.testing.assert_allclose(s_phi, (2 * math.pi * 100e6) ** 2 * (1e-36 + folded), rtol=1e-4)
+    np.testing.assert_allclose(s_phi, budget.edge_phase(freq, sigma), rtol=2e-3)
+    assert budget.level_at(freq, s_phi, 1e6) == pytest.approx(-154.04, abs=0.01)
+    slower = budget.sampled_edge_phase(freq, sweep, 0.5e9)
+    np.testing.assert_allclose(slower, 4 * s_phi, rtol=1e-9)
+
+
+def test_edge_flicker_passes_below_half_the_reference():
+    points = np.logspace(4, 11, 141)
+    flicker = (points, 1e-9 * np.sqrt(1 + 1e8 / points))
+    white = (points, np.full(points.shape, 1e-9))
+    freq = np.array([1e4, 1e5])
+    extra = budget.sampled_edge_phase(freq, flicker, 1e9) - \
+        budget.sampled_edge_phase(freq, white, 1e9)
+    expected = (2 * math.pi * 100e6) ** 2 * 1e-36 * 1e8 / freq
+    np.testing.assert_allclose(extra, expected, rtol=0.02)
+
+
+def test_divider_stages_read_back_and_fail_when_missing(tmp_path):
+    points = np.logspace(4, 11, 141)
+    sweeps = [(points, np.full(points.shape, level)) for level in (1e-9, 2e-9, 3e-9)]
+    noise = tmp_path / "noise_divider.txt"
+    write_sweeps(noise, sweeps)
+    log = tmp_path / "noise_divider.log"
+    log.write_text("prescaler_slew_v_s = 2e10\nbuffer_slew_v_s = 6e10\n"
+                   "counter_slew_v_s = 4e10\n")
+    stages = budget.divider_stages(budget.read_noise(str(noise), 3), str(log))
+    assert list(stages) == ["prescaler", "buffer", "counter"]
+    assert stages["buffer"][1] == pytest.approx(6e10)
+    np.testing.assert_allclose(stages["counter"][0][1], 3e-9)
+    figures = dict((name, value) for name, _, value in budget.stage_figures(stages))
+    assert figures["edge_prescaler_fs"] == pytest.approx(1e-9 / 2e10 * math.sqrt(1e11) * 1e15,
+                                                         rel=1e-4)
+
+    log.write_text("prescaler_slew_v_s = 2e10\nbuffer_slew_v_s = 6e10\n")
+    with pytest.raises(budget.BudgetError):
+        budget.divider_stages(sweeps, str(log))
+    log.write_text("prescaler_slew_v_s = 2e10\nbuffer_slew_v_s = 6e10\n"
+                   "counter_slew_v_s = -4e10\n")
+    with pytest.raises(budget.BudgetError):
+        budget.divider_stages(sweeps, str(log))
+    with pytest.raises(budget.BudgetError):
+        budget.divider_stages(sweeps[:2], str(tmp_path / "absent.log"))
+    with pytest.raises(budget.BudgetError):
+        budget.divider_stages(sweeps, str(tmp_path / "absent.log"))
+    with pytest.raises(budget.BudgetError):
+        budget.edge_sigma(sweeps[0], 0.0)
+
+
 def test_vco_term_shape_and_scale():
     freq = np.array([1e5, 1e6])
     value = budget.vco_phase(freq, {"a2": 1e2, "a3": 1e7}, scale=2.0)
@@ -240,12 +298,13 @@ def test_missing_record_or_oscillator_term_fails():
 def test_plot_groups_sum_their_sources():
     from noise import plot
     names = ("vco_thermal", "vco_flicker_isf", "vco_flicker_amfm", "vco_supply", "pump", "dac",
-             "bias", "filter", "edges", "reference", "quantization")
+             "bias", "filter", "edges", "reference", "quantization", "dividers")
     spectra = {name: np.full(3, float(index + 1)) for index, name in enumerate(names)}
     result = dict(plot.curves(spectra))
     np.testing.assert_allclose(result["Pump, DAC and bias"], 5 + 6 + 7)
     np.testing.assert_allclose(result["VCO, other terms"], 4)
-    np.testing.assert_allclose(result["Total"], sum(range(1, 12)))
+    np.testing.assert_allclose(result["Dividers, PFD, buffers"], 9 + 12)
+    np.testing.assert_allclose(result["Total"], sum(range(1, 13)))
     with pytest.raises(budget.BudgetError):
         plot.curves(dict(spectra, stray=np.ones(3)))
     del spectra["filter"]
