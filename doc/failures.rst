@@ -114,6 +114,23 @@ aubade-tank design failure notes
    510 ps. The switch's source sits near 0.75 V, so its gate needs about 1.2 V, which the
    slow pin edge reaches later than the strong inverter does. The inverter was kept.
 
+2.14 Prescaler locked to its input at ss_hot
+   At ss_hot the oscillator swings only 0.35 V peak on band 31 and 0.47 V on band 15, and
+   the 50 fF coupling capacitors passed 54 % of that to clock pairs with about 0.27 V of
+   overdrive. The tails were never fully steered, so the latches ran as a ring (about
+   3.6 GHz free-running) that locked one to one to the input instead of dividing it. In
+   one mismatch sample of the model bench's start-up deck the prescaler stopped after
+   17 ns on band 15, and band 31 of the nominal ss_hot run never divided cleanly. The
+   prescaler benches drive 1.2 V peak and did not show it. The coupling capacitors were
+   raised to 200 fF (78 % of the swing) and the clock pairs widened from 6 to 9 um, in the
+   schematic and the drawn layout. Band 31 at ss_hot now divides by 2 from 16 to 29 ns in
+   every sample run (extracted), and the latest mc at 2.75 GHz moved from 604 to 629 ps.
+
+2.15 Mismatch samples read the prescaler before it ran
+   The model bench's mismatch samples stopped the start-up deck at 36 ns, and at ss_hot a
+   band-31 oscillator of 0.37 V had not yet toggled the prescaler's buffer by then. The
+   samples now run the deck to 50 ns, as the full run does.
+
 3. Detector, pump and DAC
 =========================
 
@@ -284,6 +301,34 @@ aubade-tank design failure notes
    +271 mV from a lock point 0.10 V above vmid (band 26), against 1.04 ns at tt. Why the
    phase error is larger there is not traced. Not mended in this edition; the bench prints
    it, and no row bounds it.
+
+5.17 Supply probes reach only top-level instances
+   ngspice ignored .probe on xpll.xbias and the other blocks inside pll_top, with "Could
+   not find the instance line". The loop bench's transistor deck now places pll_top's
+   blocks at its top level under their hierarchical names, so every saved node keeps its
+   name, and each block's supply pin is probed.
+
+5.18 Reference-spur read refused repeated time points
+   At ff_cold ngspice repeats time points at breakpoints, three in the settling run, and
+   the ripple read refused them as out of order. Only time that runs backwards is refused
+   now, with a test for the repeated case.
+
+5.19 DAC latches settled at all ones in the noise run
+   With the window open the DAC's latches have no DC state of their own, and the
+   operating point of the pump's noise deck latched all ones, so the DAC sank 2.9 mA at
+   code 0. The deck sets .nodeset on the latch nodes (bit 8 held inverted), which gives
+   0.27 mA at code 0.
+
+5.20 ISF fit at ss_hot followed the transformer's upper mode
+   Ringing of the upper mode after each kick set the fit's residual, so the fit chose an
+   8 ns settling time and gave a rough ISF, and no linearity kick fell where the ISF is
+   large. The settling time is now the one that gives the smoothest ISF over the 20 sweep
+   kicks.
+
+5.21 Pair noise copies slowed the operating point at ff_cold
+   The 48 copies of the pair transistor, one for each bias point of the cycle, needed
+   source stepping at every operating point beside the tail and tank circuits (47 s). They
+   now have their own deck (0.4 s).
 
 6. Logic and model
 ==================
