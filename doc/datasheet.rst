@@ -469,16 +469,55 @@ prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
 6. Jitter and phase noise
 =========================
 
-The noise budget is an estimate, because ngspice has no periodic noise analysis
-and its devices are silent in a transient. It combines the .noise spectra of the
-blocks at the bias points of the cycle with the oscillator's impulse
-sensitivity function (charge kicks in one transient on the band of the channel
-range's centre), the stated 100 MHz crystal reference (-140 dBc/Hz at 10 kHz,
--155 dBc/Hz floor) and the modulator's quantization after cancellation, shapes
-each source by the loop's transfer, and integrates 10 kHz to 40 MHz for every
-channel. Tail and supply flicker also reach the phase through the varactor as
-AM-to-FM, which is taken from the amfm bench's sensitivities. The phase noise is
-plotted by source. The estimate at each corner is given in the following table.
+The random jitter is an estimate from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The model bench builds it at the end of its full run at each corner
+(noise/budget.py). Every source is turned into output phase noise through the
+loop transfers of its channel, from the fitted filter, the varactor's load, Icp
+and Kvco at the channel's band and lock voltage, and N = 24 + (k+1)/50. The sum
+is integrated from 10 kHz to 40 MHz on each of the 40 channels, and every
+channel's figure is judged.
+
+The sources are taken as follows.
+
+- Oscillator. One transient on the band and control voltage of channel 19
+  applies 26 charge kicks of 3 fC across the tank (20 over the cycle, and three
+  of twice and three of minus the charge as a linearity check), and each phase
+  shift is read from the zero crossings against an unkicked twin in the same
+  deck, which gives the impulse sensitivity function. .noise gives each pair
+  transistor's drain noise at 24 bias points of the cycle, the tank's loss noise
+  and the tail current's noise from the real bias block. Thermal noise is
+  weighted by the ISF at each harmonic and flicker by the DC part of the pair's
+  effective ISF. The oscillator terms pass through 1/(1+G) and scale with the
+  carrier squared.
+- AM-to-FM. The same bench measures the frequency's sensitivity to the tail
+  current (±5 %) and to the supply (±20 mV) on the transformer tank and on the
+  plain tank. Times the tail current's .noise and a stated supply noise of
+  20 nV/√Hz with a 10 kHz 1/f corner, it gives the tail and supply flicker that
+  reaches the phase through the varactor. The tail's low-frequency noise is
+  counted only through this path.
+- Pump and DAC. .noise at four bias points with the pump node at the lock
+  voltage (idle, up, down, and the DAC's window at code 0), each weighted by the
+  share of the reference cycle that the state lasts in lock, with the noise
+  folded from the reference's harmonics, referred to phase by 2πN/Icp.
+- Bias. The pump reference's noise scales the pump and DAC currents alike, so
+  it reaches the phase only through the leakage, and is negligible.
+- Loop filter. The resistors' noise voltage at vctrl with the varactor load,
+  through 2πKvco/s/(1+G).
+- Dividers, PFD and buffers. Each stage that times the divider's or the
+  reference's edge at the PFD (the PFD's input buffers, the prescaler, cml2cmos
+  and the counter) is held at its switching point for .noise, and its output
+  noise over the slew there gives its timing noise, added once per reference
+  cycle.
+- Reference. A stated 100 MHz crystal of -140 dBc/Hz at 10 kHz falling to a
+  -155 dBc/Hz floor, multiplied by N² in band.
+- Quantization. The Welch spectrum of the model's locked oscillator phase at
+  every reference edge on the channel, which carries the modulator's residue
+  after the DAC's cancellation with its timing and the spurs. Below the
+  record's lowest bin that bin's level is held.
+
+The estimate at each corner is given in the following table (model bench,
+model fitted to the schematic netlists with the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -488,10 +527,25 @@ plotted by source. The estimate at each corner is given in the following table.
      - tt
      - ss_hot
      - ff_cold
-   * - Integrated jitter, worst channel
+   * - Integrated jitter, 40 channels
      - (figure of the final run)
      - (figure of the final run)
      - (figure of the final run)
+
+The shares of the sources on channel 19 at tt are given in the following table
+(same run).
+
+(figure of the final run)
+
+The phase noise by source at tt on channel 19 is plotted in
+doc/plots/phase_noise_tt.png (``make noise-plot``, from the noise_budget.json of
+a model bench run at tt). The DAC's and the pump's device noise set the total.
+The architecture's budget line gave the DAC only its quantization, and its
+flicker-like output noise during the window, about 1 nA/√Hz at 1 MHz at tt, is
+the largest single source. The transformer tank lowers the oscillator's
+sensitivity to the tail current to 0.69 of the plain tank's at tt (0.75 at
+ss_hot, 0.51 at ff_cold), which takes 3.1, 2.4 and 5.8 dB off the AM-to-FM
+term. Supply pushing is not reduced, because the core's own pushing sets it.
 
 7. Spurs
 ========
@@ -541,10 +595,18 @@ not in this figure. No row of the specification bounds the reference spur.
 --------------------
 
 The spur row bounds the worst fractional spur over the 40 channels at -40 dBc.
-The model bench computes the spurs of every channel with the pump currents, DAC
-gain, divider delays and bands that each mismatch sample measures (three samples
-at every corner), and the row takes the worst. Its figures are given in the
-following table (model).
+The model bench computes it in its full run and in each mismatch sample (three
+samples at every corner, which the row reads), with the pump currents and
+offset, DAC gain, divider delays, filter, PFD reset and tuning that the sample
+itself measures. Each channel is locked on its own band with the filter preset
+at its lock voltage and the divider aligned to the lock delay. After 20 us the
+oscillator's phase is recorded at 16,384 reference edges (164 us, 6.1 kHz
+bins). The phase, less its mean and trend, is windowed by a four-term
+Blackman-Harris window, and the largest tone from 73 kHz to 50 MHz is read from
+the power in its main lobe. A phase tone of peak β gives 20·log10(β/2) dBc in
+each sideband. A channel without a tone reports its floor, which bounds it from
+above. The figures are given in the following table (model bench, model fitted
+to the schematic netlists with the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -558,6 +620,13 @@ following table (model).
      - (figure of the final run)
      - (figure of the final run)
      - (figure of the final run)
+
+The worst spur lies at 4.000 MHz on channel 6, 17 or 31 in every run. It comes
+from the DAC's code, qerr = round(64·e), whose rounding error is not shaped and
+holds a tone at 4 MHz on those channels. With the DAC off the same channel shows
+only the shaped floor, and the pump's mismatch (0.8 to 11.5 % over the samples)
+moves the tone by less than 1 dB. These checks were made with the model on the
+parameter file of a tt run, outside the bench.
 
 8. Power
 ========
@@ -668,25 +737,76 @@ them or for the whole IP. The transformer is a model and is never drawn.
 10. Logic's physical design
 ===========================
 
-pll_ctrl goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one
-short script, with clk_ref at 10 ns and clk_div at 7.0 ns (the divider reaches
-2.75 GHz / 21 during band search). One flow run times the slow and fast cell
-corners with a 5 % derate. Its figures are given in the following table.
+pll_ctrl is built by the kit's stock OpenROAD flow scripts on sky130_fd_sc_hd
+(``make flow``, or ``flow/run.sh WORK``), from RTL through routing and fill. The
+slang front end reads the RTL, and ABC maps the adders. The flow repairs timing
+at the slow (ss_100C_1v60) and the fast (ff_n40C_1v95) corner with a 0.1 ns hold
+margin and a 0.05 ns setup margin, and repairs again after the clock tree
+(flow/post_cts.tcl). Core utilization is 55 %. After routing, OpenSTA reads the
+routed netlist with its extracted parasitics for the slack at both corners and
+the power at tt_025C_1v80. The constraints are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 60
 
-   * - Figure (logic flow)
-     - Value
-   * - Worst setup slack, slow and fast corners (logic_setup)
-     - (figure of the final run)
-   * - Worst hold slack, slow and fast corners (logic_hold)
-     - (figure of the final run)
-   * - Routing violations (logic_route)
-     - (figure of the final run)
-   * - Power at the typical cell corner (logic_power)
-     - (figure of the final run)
+   * - Item
+     - Constraint
+   * - clk_ref, clk_div
+     - 10.0 and 7.0 ns (the divider reaches 2.75 GHz / 21 in band search),
+       uncertainty 0.20 ns for setup and 0.05 ns for hold
+   * - Derate
+     - 0.95 early, 1.05 late
+   * - Register bus inputs
+     - 0.5 to 4.0 ns after clk_ref, reg_rdata 4.0 ns output delay
+   * - band, vco_en, div_en, cp_en, park, lock
+     - 3.0 ns output delay to clk_ref
+   * - ndiv, qerr
+     - launched on the falling clk_div edge, 1.0 ns before the rising edge
+   * - Drive and load
+     - buf_4 on the inputs, 10 fF on the outputs
+
+The exceptions are given in the following table, each with its reason, as the
+SDC states them. rst_n is a false path, because it is asserted asynchronously
+and released through each domain's two-flop synchronizer. Every crossing has a
+set_max_delay with -ignore_clock_latency and no hold check, because the clocks
+are asynchronous during the band search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Crossing
+     - Bound
+     - Reason
+   * - Request and acknowledge into their synchronizers
+     - 3.0 ns
+     - two-flop synchronizers
+   * - nint and frac hold registers into the clk_div copies
+     - 7.0 ns
+     - settled two clk_div cycles before use
+   * - Gray divider count
+     - 5.0 ns
+     - under one clk_div period, so a sample is within one count
+   * - Lock gate (falling clk_ref) into its synchronizer
+     - 2.0 ns
+     - keeps it clear of divider edges 0 to 3 ns after the rising edge
+   * - Lock window count
+     - 7.0 ns
+     - holds still while the gate is low and is read 12 cycles later
+
+The results are given in the following table.
+
+(figure of the final run)
+
+R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
+the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
+divider's edges are swept from 0 to 3 ns after the reference edge in 0.05 ns
+steps, one step a window, with ±0.1 ns of jitter. The logic locks with the band
+override, and then counts 10,000 lock windows at each corner. Icarus does not
+check setup and hold, so the run shows the delays only.
+
+(figure of the final run)
 
 11. Timing
 ==========
