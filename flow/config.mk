@@ -15,7 +15,7 @@ export SYNTH_HDL_FRONTEND = slang
 # accumulators. Left to ABC, its adders come out about twice as fast.
 export ADDER_MAP_FILE :=
 export ABC_CLOCK_PERIOD_IN_PS = 7000
-export VERILOG_FILES = $(addprefix $(PLL_RTL_DIR)/,sync2.sv reset_sync.sv div_count.sv regs.sv \
+export VERILOG_FILES = $(addprefix $(PLL_RTL_DIR)/,clock_gate.sv sync2.sv reset_sync.sv div_count.sv regs.sv \
                          band_search.sv lock_detect.sv standby.sv seq.sv mash111.sv pll_ctrl.sv)
 export SDC_FILE      = $(PLL_FLOW_DIR)/constraint.sdc
 export PLL_SDC_FILE  = $(SDC_FILE)

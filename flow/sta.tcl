@@ -2,7 +2,8 @@
 # sta.tcl   Slack, SDF and power of the routed logic
 # -----------------------------------------------------------------------------
 # Environment: STA_CORNER (slow, fast or typical), STA_LIB, STA_NETLIST,
-# STA_SPEF, STA_SDC and, at slow and fast, STA_SDF.
+# STA_SPEF, STA_SDC, at slow and fast STA_SDF, and at typical STA_VCD and
+# STA_VCD_SCOPE.
 set corner $::env(STA_CORNER)
 
 read_liberty $::env(STA_LIB)
@@ -21,7 +22,10 @@ read_spef $::env(STA_SPEF)
 
 puts "corner $corner"
 if {$corner eq "typical"} {
-    set_power_activity -global -activity 0.1 -duty 0.5
+    read_vcd -scope $::env(STA_VCD_SCOPE) $::env(STA_VCD)
+    puts "annotation begin"
+    report_activity_annotation
+    puts "annotation end"
     report_power -digits 6
 } else {
     report_worst_slack -max -digits 4

@@ -2,6 +2,7 @@
 # flow.py   Flow bench: routed logic's slack, routing and power
 # -----------------------------------------------------------------------------
 import argparse
+import importlib.util
 import json
 import os
 import re
@@ -14,6 +15,8 @@ FLOW_DIR = os.path.join(ROOT, "flow")
 RUN_SCRIPT = os.path.join(FLOW_DIR, "run.sh")
 STA_SCRIPT = os.path.join(FLOW_DIR, "sta.tcl")
 SDC_FILE = os.path.join(FLOW_DIR, "constraint.sdc")
+ACTIVITY_TB = os.path.join(FLOW_DIR, "lock_activity_tb.sv")
+PLAIN_NAMES = os.path.join(ROOT, "tests", "gate", "plain_names.py")
 
 DESIGN_PATH = os.path.join("sky130hd", "pll_ctrl", "base")
 LIB_NAMES = {
@@ -25,6 +28,17 @@ TIMING_CORNERS = ("slow", "fast")
 
 FLOW_TIMEOUT_S = 1500
 STA_TIMEOUT_S = 300
+SIM_TIMEOUT_S = 900
+
+# Workload of the power figure
+ACTIVITY_CYCLES = 2000
+ACTIVITY_CORNER = "fast"
+ACTIVITY_SCOPE = "lock_activity_tb/dut"
+ANNOTATED_MIN_PCT = 99.0
+WORKLOAD = ("pll_ctrl in lock on channel 19 (nint 24, frac 0x666666), clk_ref and clk_div at "
+            "100 MHz, modulator running, band held by the override, lock detector counting; "
+            "%d reference cycles of a gate-level Icarus run of the routed netlist with the "
+            "%s SDF" % (ACTIVITY_CYCLES, ACTIVITY_CORNER))
 
 
 class BenchError(RuntimeError):
@@ -113,6 +127,79 @@ def parse_power(text):
     return totals[0]
 
 
+POWER_GROUPS = {"Sequential": "sequential", "Combinational": "combinational", "Clock": "clock"}
+POWER_GROUP = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$")
+ANNOTATION_LINE = re.compile(r"^(\w[\w ]*?)\s+(\d+)$")
+ACTIVITY_LINE = re.compile(r"^ACTIVITY (\w+) = (\d+)$")
+
+
+def parse_power_groups(text):
+    """Total power in W of the sequential, combinational and clock groups."""
+    groups = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in POWER_GROUPS:
+            continue
+        match = POWER_GROUP.match(line.strip())
+        if not match:
+            raise BenchError("unparsed power line: %r" % line.strip())
+        name = POWER_GROUPS[match.group(1)]
+        if name in groups:
+            raise BenchError("power group %s reported twice" % name)
+        groups[name] = parse_number(match.group(5), "%s power" % name)
+    for name in POWER_GROUPS.values():
+        if name not in groups:
+            raise BenchError("power report has no %s group" % name)
+    return groups
+
+
+def parse_annotation(text):
+    """Share in percent of the pins whose activity the VCD gave."""
+    lines = text.splitlines()
+    try:
+        begin = [line.strip() for line in lines].index("annotation begin")
+        end = [line.strip() for line in lines].index("annotation end")
+    except ValueError:
+        raise BenchError("no activity annotation report")
+    counts = {}
+    for line in lines[begin + 1:end]:
+        line = line.strip()
+        if not line:
+            continue
+        match = ANNOTATION_LINE.match(line)
+        if not match:
+            raise BenchError("unparsed annotation line: %r" % line)
+        if match.group(1) in counts:
+            raise BenchError("annotation source %s reported twice" % match.group(1))
+        counts[match.group(1)] = int(match.group(2))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise BenchError("annotation report lacks the vcd or unannotated count")
+    total = sum(counts.values())
+    if total == 0:
+        raise BenchError("annotation report counts no pins")
+    return 100.0 * counts["vcd"] / total
+
+
+def parse_activity(text, cycles):
+    """Checks the activity run's summary: every recorded cycle locked and known."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("ACTIVITY") and "=" in line:
+            match = ACTIVITY_LINE.match(line.strip())
+            if not match:
+                raise BenchError("unparsed activity line: %r" % line.strip())
+            found[match.group(1)] = int(match.group(2))
+    for name in ("cycles", "unlocked_cycles", "unknown_cycles"):
+        if name not in found:
+            raise BenchError("activity run gives no %s" % name)
+    if found["cycles"] != cycles:
+        raise BenchError("activity run recorded %d cycles, not %d" % (found["cycles"], cycles))
+    if found["unlocked_cycles"] or found["unknown_cycles"]:
+        raise BenchError("activity run left lock in %d cycles and has %d unknown"
+                         % (found["unlocked_cycles"], found["unknown_cycles"]))
+    return found["cycles"]
+
+
 def parse_cells(text):
     counts = [int(match.group(1)) for match in
               (CELLS_LINE.match(line.strip()) for line in text.splitlines()) if match]
@@ -192,7 +279,79 @@ def library(corner):
     return path
 
 
-def run_sta(work, corner):
+def plain_names():
+    if not os.path.isfile(PLAIN_NAMES):
+        raise BenchError("missing file " + PLAIN_NAMES)
+    spec = importlib.util.spec_from_file_location("plain_names", PLAIN_NAMES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def rename_vcd(source, target, names):
+    """VCD copy whose scope and signal names are the netlist's own again."""
+    with open(source, errors="replace") as reader, open(target, "w") as writer:
+        header = True
+        for line in reader:
+            if header:
+                if line.startswith("$scope") or line.startswith("$var"):
+                    words = line.split()
+                    index = 2 if words[0] == "$scope" else 4
+                    if len(words) <= index:
+                        raise BenchError("unparsed VCD line: %r" % line.strip())
+                    words[index] = names.get(words[index], words[index])
+                    line = " ".join(words) + "\n"
+                elif line.startswith("$enddefinitions"):
+                    header = False
+            writer.write(line)
+    if header:
+        raise BenchError("VCD %s has no end of definitions" % source)
+
+
+def run_activity(work):
+    """Lock run of the routed netlist; returns the VCD path in netlist names."""
+    results = os.path.join(work, "results", DESIGN_PATH)
+    folder = os.path.join(work, "activity")
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.path.join(results, "6_final.v")
+    sdf = os.path.join(results, "6_final_%s.sdf" % ACTIVITY_CORNER)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    models = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    for path in (netlist, sdf, ACTIVITY_TB, os.path.join(models, "primitives.v"),
+                 os.path.join(models, "sky130_fd_sc_hd.v")):
+        if not os.path.isfile(path):
+            raise BenchError("missing file " + path)
+
+    # Icarus loses interconnect delays on escaped names, so it runs on
+    # plain-named copies and the VCD is given the netlist's names back.
+    renamer = plain_names()
+    netlist_text = read_text(netlist)
+    with open(os.path.join(folder, "netlist.v"), "w") as handle:
+        handle.write(renamer.netlist_copy(netlist_text))
+    with open(os.path.join(folder, "delays.sdf"), "w") as handle:
+        handle.write(renamer.sdf_copy(read_text(sdf)))
+    names = {renamer.plain(name): name for name in re.findall(r"\\(\S+)", netlist_text)}
+
+    run_command(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax",
+                 "-s", "lock_activity_tb", "-o", "tb.vvp",
+                 os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v"),
+                 "netlist.v", ACTIVITY_TB], folder, SIM_TIMEOUT_S, "iverilog", "build.log")
+    text = run_command(["vvp", "-n", "tb.vvp", "+sdf=delays.sdf", "+vcd=lock_plain.vcd",
+                        "+cycles=%d" % ACTIVITY_CYCLES], folder, SIM_TIMEOUT_S,
+                       "activity run", "run.log")
+    if "SDF ERROR" in text:
+        raise BenchError("activity run: SDF errors, see %s" % os.path.join(folder, "run.log"))
+    parse_activity(text, ACTIVITY_CYCLES)
+
+    vcd = os.path.join(folder, "lock.vcd")
+    rename_vcd(os.path.join(folder, "lock_plain.vcd"), vcd, names)
+    os.remove(os.path.join(folder, "lock_plain.vcd"))
+    return vcd
+
+
+def run_sta(work, corner, vcd=None):
     results = os.path.join(work, "results", DESIGN_PATH)
     env = dict(os.environ)
     env.update({
@@ -203,6 +362,10 @@ def run_sta(work, corner):
         "STA_SDC":     SDC_FILE,
         "STA_SDF":     os.path.join(results, "6_final_%s.sdf" % corner),
     })
+    if corner == "typical":
+        if vcd is None:
+            raise BenchError("power at typical needs the lock activity")
+        env.update({"STA_VCD": vcd, "STA_VCD_SCOPE": ACTIVITY_SCOPE})
     for key in ("STA_NETLIST", "STA_SPEF"):
         if not os.path.isfile(env[key]):
             raise BenchError("missing flow result " + env[key])
@@ -229,7 +392,8 @@ def figures(work):
         if list(found) != [corner]:
             raise BenchError("sta at %s reported corners %s" % (corner, list(found)))
         slacks.update(found)
-    typical = run_sta(work, "typical")
+    log("power workload: " + WORKLOAD)
+    typical = run_sta(work, "typical", run_activity(work))
     metrics = parse_metrics(read_text(os.path.join(logs, "6_report.json")))
 
     values = {}
@@ -241,6 +405,13 @@ def figures(work):
     values["drc_violations"] = parse_drc(read_text(os.path.join(reports, "5_route_drc.rpt")),
                                          read_text(os.path.join(logs, "5_2_route.log")))
     values["power_mw"] = parse_power(typical) * 1e3
+    for name, watts in parse_power_groups(typical).items():
+        values["power_%s_mw" % name] = watts * 1e3
+    values["power_annotated_pct"] = parse_annotation(typical)
+    if values["power_annotated_pct"] < ANNOTATED_MIN_PCT:
+        raise BenchError("the lock run annotates only %.1f %% of the pins"
+                         % values["power_annotated_pct"])
+    values["activity_cycles"] = ACTIVITY_CYCLES
     values["cells"] = parse_cells(typical)
     values["core_area_um2"] = metrics["core_area_um2"]
     return values
@@ -248,7 +419,9 @@ def figures(work):
 
 FORMATS = (
     ("setup_slack_ns", "%.3f"), ("hold_slack_ns", "%.3f"), ("drc_violations", "%d"),
-    ("power_mw", "%.3f"), ("setup_slack_slow_ns", "%.3f"), ("setup_slack_fast_ns", "%.3f"),
+    ("power_mw", "%.3f"), ("power_sequential_mw", "%.3f"), ("power_combinational_mw", "%.3f"),
+    ("power_clock_mw", "%.3f"), ("power_annotated_pct", "%.1f"), ("activity_cycles", "%d"),
+    ("setup_slack_slow_ns", "%.3f"), ("setup_slack_fast_ns", "%.3f"),
     ("hold_slack_slow_ns", "%.3f"), ("hold_slack_fast_ns", "%.3f"), ("cells", "%d"),
     ("core_area_um2", "%.0f"),
 )

@@ -20,8 +20,8 @@ CASES_DIR = os.path.join(ROOT, "tests", "cases")
 PARAMS = os.path.join(CASES_DIR, "model_tt.params")
 FLOOR_PARAMS = os.path.join(CASES_DIR, "logic_overlap_floor.params")
 
-RTL_MODULES = ("sync2", "reset_sync", "div_count", "regs", "band_search", "lock_detect",
-               "standby", "seq", "mash111", "pll_ctrl")
+RTL_MODULES = ("clock_gate", "sync2", "reset_sync", "div_count", "regs", "band_search",
+               "lock_detect", "standby", "seq", "mash111", "pll_ctrl")
 
 FRAC_ONE = 1 << 24
 EDGE_OFFSET = 2.0e6        # channel either side of a band's centre (Hz)

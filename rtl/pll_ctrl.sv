@@ -33,6 +33,7 @@ module pll_ctrl (
     logic [23:0] frac_div;
 
     logic        search_enable, search_div_en, search_done, search_fail, searching;
+    logic        search_enable_last, search_clock_enable, clk_search;
     logic [4:0]  search_band;
     logic [11:0] div_count;
 
@@ -130,8 +131,27 @@ module pll_ctrl (
         .count     (div_count)
     );
 
+    // The search is clocked only while it runs, while an output is still
+    // high, and on the edge after its enable changes, on which it starts or
+    // returns to idle. It holds its state between those edges, band included.
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            search_enable_last <= 1'b0;
+        else
+            search_enable_last <= search_enable;
+    end
+
+    assign search_clock_enable = searching || search_div_en || search_done || search_fail
+                                 || (search_enable != search_enable_last);
+
+    clock_gate u_gate_search (
+        .clk       (clk_ref),
+        .enable    (search_clock_enable),
+        .gated_clk (clk_search)
+    );
+
     band_search u_band_search (
-        .clk_ref   (clk_ref),
+        .clk_ref   (clk_search),
         .rst_n     (rst_ref_n),
         .enable    (search_enable),
         .tuning    (search_tuning),

@@ -63,7 +63,16 @@ module regs (
     // =========================================================================
     // Bus writes
     // =========================================================================
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    // The register groups below change only on a bus write or a commit, so
+    // their clocks are gated and they draw no clock power in lock.
+    logic clk_write, clk_commit, clk_hold, clk_apply;
+
+    clock_gate u_gate_write  (.clk(clk_ref), .enable(reg_we),       .gated_clk(clk_write));
+    clock_gate u_gate_commit (.clk(clk_ref), .enable(commit_pulse), .gated_clk(clk_commit));
+    clock_gate u_gate_hold   (.clk(clk_ref), .enable(pending),      .gated_clk(clk_hold));
+    clock_gate u_gate_apply  (.clk(clk_div), .enable(request_div),  .gated_clk(clk_apply));
+
+    always_ff @(posedge clk_write or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             run             <= 1'b0;
             standby_request <= 1'b0;
@@ -72,9 +81,7 @@ module regs (
             frac_shadow     <= '0;
             band_override   <= '0;
             search_tuning   <= SEARCH_RESET;
-            commit_pulse    <= 1'b0;
         end else begin
-            commit_pulse <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
                     ADDR_CTRL:     {override_enable, standby_request, run} <= reg_wdata[2:0];
@@ -82,13 +89,19 @@ module regs (
                     ADDR_FRAC0:    frac_shadow[7:0]    <= reg_wdata;
                     ADDR_FRAC1:    frac_shadow[15:8]   <= reg_wdata;
                     ADDR_FRAC2:    frac_shadow[23:16]  <= reg_wdata;
-                    ADDR_COMMIT:   commit_pulse        <= 1'b1;
                     ADDR_BAND_OVR: band_override       <= reg_wdata[4:0];
                     ADDR_SEARCH:   search_tuning       <= reg_wdata;
                     default:       ;
                 endcase
             end
         end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            commit_pulse <= 1'b0;
+        else
+            commit_pulse <= reg_we && (reg_addr == ADDR_COMMIT);
     end
 
     // =========================================================================
@@ -98,24 +111,36 @@ module regs (
     // acknowledge. clk_div stops in standby and before the first start, so a
     // commit can wait here for any time; a second one overwrites the copy and
     // is sent after the transfer in progress.
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    always_ff @(posedge clk_commit or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             nint_commit <= NINT_RESET;
             frac_commit <= '0;
-            nint_hold   <= NINT_RESET;
-            frac_hold   <= '0;
-            pending     <= 1'b0;
-            request     <= 1'b0;
+        end else if (commit_pulse) begin
+            nint_commit <= nint_shadow;
+            frac_commit <= frac_shadow;
+        end
+    end
+
+    always_ff @(posedge clk_hold or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            nint_hold <= NINT_RESET;
+            frac_hold <= '0;
+        end else if (pending && !commit_pulse && !request && !acknowledge_ref) begin
+            nint_hold <= nint_commit;
+            frac_hold <= frac_commit;
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            pending <= 1'b0;
+            request <= 1'b0;
         end else begin
             if (commit_pulse) begin
-                nint_commit <= nint_shadow;
-                frac_commit <= frac_shadow;
-                pending     <= 1'b1;
+                pending <= 1'b1;
             end else if (pending && !request && !acknowledge_ref) begin
-                nint_hold <= nint_commit;
-                frac_hold <= frac_commit;
-                pending   <= 1'b0;
-                request   <= 1'b1;
+                pending <= 1'b0;
+                request <= 1'b1;
             end
 
             if (request && acknowledge_ref)
@@ -132,16 +157,19 @@ module regs (
 
     // hold is stable for as long as request is high
     always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) begin
+        if (!rst_div_n)
             acknowledge <= 1'b0;
-            nint_div    <= NINT_RESET;
-            frac_div    <= '0;
-        end else begin
+        else
             acknowledge <= request_div;
-            if (request_div && !acknowledge) begin
-                nint_div <= nint_hold;
-                frac_div <= frac_hold;
-            end
+    end
+
+    always_ff @(posedge clk_apply or negedge rst_div_n) begin
+        if (!rst_div_n) begin
+            nint_div <= NINT_RESET;
+            frac_div <= '0;
+        end else if (request_div && !acknowledge) begin
+            nint_div <= nint_hold;
+            frac_div <= frac_hold;
         end
     end
 
