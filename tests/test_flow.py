@@ -146,3 +146,81 @@ def test_cells():
 def test_missing_flow_results_fail(tmp_path, capsys):
     assert flow.main(["--reuse", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+# power in lock
+def test_power_lock_known_answer():
+    text = case("flow_power_lock.log")
+    assert flow.parse_power(text) == pytest.approx(8.861427e-3)
+    groups = flow.parse_power_groups(text)
+    assert groups["sequential"] == pytest.approx(2.301787e-3)
+    assert groups["combinational"] == pytest.approx(4.796014e-3)
+    assert groups["clock"] == pytest.approx(1.763618e-3)
+
+
+def test_power_group_missing_fails():
+    text = "\n".join(line for line in case("flow_power_lock.log").splitlines()
+                     if not line.startswith("Clock"))
+    with pytest.raises(flow.BenchError):
+        flow.parse_power_groups(text)
+
+
+def test_power_group_garbled_fails():
+    text = case("flow_power_lock.log").replace("1.763618e-03  19.9%", "1.763618e-03")
+    with pytest.raises(flow.BenchError):
+        flow.parse_power_groups(text)
+    text = case("flow_power_lock.log").replace("1.763618e-03  19.9%", "-nan  19.9%")
+    with pytest.raises(flow.BenchError):
+        flow.parse_power_groups(text)
+
+
+def test_annotation_known_answer():
+    text = case("flow_power_lock.log")
+    assert flow.parse_annotation(text) == pytest.approx(100.0)
+    half = text.replace("unannotated     0", "unannotated 12868")
+    assert flow.parse_annotation(half) == pytest.approx(50.0)
+    quarter = text.replace("unannotated     0", "unannotated 38604")
+    assert flow.parse_annotation(quarter) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("annotation begin\n", ""), ("annotation end\n", ""), ("vcd         12868\n", ""),
+    ("unannotated     0", "unannotated    none"), ("vcd         12868", "vcd 0")])
+def test_annotation_garbled_fails(old, new):
+    text = case("flow_power_lock.log").replace(old, new)
+    with pytest.raises(flow.BenchError):
+        flow.parse_annotation(text)
+
+
+def test_activity_known_answer():
+    assert flow.parse_activity(case("flow_activity_run.log"), 2000) == 2000
+
+
+@pytest.mark.parametrize("old, new", [
+    ("unlocked_cycles = 0", "unlocked_cycles = 3"), ("unknown_cycles = 0", "unknown_cycles = 1"),
+    ("ACTIVITY cycles = 2000\n", ""), ("cycles = 2000", "cycles = 1999"),
+    ("unknown_cycles = 0", "unknown_cycles = x")])
+def test_activity_failures(old, new):
+    text = case("flow_activity_run.log").replace(old, new)
+    with pytest.raises(flow.BenchError):
+        flow.parse_activity(text, 2000)
+
+
+def test_vcd_names_restored(tmp_path):
+    target = tmp_path / "named.vcd"
+    names = {"esc_band_next_0_": "band_next[0]",
+             "esc_u_regs_request__DFF_PN0_": "u_regs.request$_DFF_PN0_"}
+    flow.rename_vcd(os.path.join(CASES, "flow_activity.vcd"), str(target), names)
+    lines = target.read_text().splitlines()
+    assert "$var wire 1 \" band_next[0] $end" in lines
+    assert "$scope module u_regs.request$_DFF_PN0_ $end" in lines
+    assert "$var wire 1 ! clk_ref $end" in lines
+    # only the header is renamed
+    assert lines[-1] == "$var wire 1 # esc_band_next_0_ $end"
+
+
+def test_vcd_without_header_end_fails(tmp_path):
+    source = tmp_path / "cut.vcd"
+    source.write_text(case("flow_activity.vcd").split("$enddefinitions")[0])
+    with pytest.raises(flow.BenchError):
+        flow.rename_vcd(str(source), str(tmp_path / "named.vcd"), {})

@@ -2,6 +2,7 @@
 # test_logic.py   Parsing and setting checks of the logic bench
 # -----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -157,9 +158,20 @@ def test_rtl_lint_clean():
     assert result.returncode == 0, result.stdout
 
 
-def test_rtl_synthesizes_without_latches(tmp_path):
-    script = "read_slang %s; synth -top pll_ctrl; select -assert-none t:$dlatch t:$_DLATCH_*" \
-        % " ".join(rtl_paths())
+def clock_gates():
+    count = 0
+    for path in rtl_paths():
+        with open(path) as handle:
+            count += len(re.findall(r"^\s*clock_gate\s+u_\w+", handle.read(), re.M))
+    return count
+
+
+def test_rtl_latches_are_clock_gates(tmp_path):
+    # one latch in each clock gate and none elsewhere
+    gates = clock_gates()
+    assert gates > 0
+    script = "read_slang %s; synth -top pll_ctrl; select -assert-count %d t:$dlatch t:$_DLATCH_*" \
+        % (" ".join(rtl_paths()), gates)
     result = subprocess.run(["yosys", "-q", "-p", script], cwd=str(tmp_path),
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             universal_newlines=True)
