@@ -20,12 +20,13 @@ module band_search (
     // =========================================================================
     // Timing
     // =========================================================================
-    localparam logic [11:0] COARSE_UNIT   = 12'd50;
-    localparam logic [11:0] FINE_UNIT     = 12'd200;
-    localparam logic [11:0] SETTLE_CYCLES = 12'd8;
-    localparam logic [11:0] DRAIN_CYCLES  = 12'd6;
-    localparam logic [11:0] APPLY_LIMIT   = 12'd1023;
-    localparam logic [4:0]  INDEX_START   = 5'd16;
+    localparam logic [11:0] COARSE_UNIT    = 12'd50;
+    localparam logic [11:0] FINE_UNIT      = 12'd200;
+    localparam logic [11:0] SETTLE_CYCLES  = 12'd8;
+    localparam logic [11:0] DRAIN_CYCLES   = 12'd6;
+    localparam logic [11:0] COMPARE_CYCLES = 12'd2;
+    localparam logic [11:0] APPLY_LIMIT    = 12'd1023;
+    localparam logic [4:0]  INDEX_START    = 5'd16;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -51,16 +52,24 @@ module band_search (
     logic [4:0]  index, result, low, kept, first_low;
     logic [2:0]  bit_index;
     logic        high_known;
+    logic        measured_low, closer_high;
 
     // Windows from the search register
-    // A zero field would give an empty window, so it counts as one unit.
-    always_comb begin
-        coarse_window = COARSE_UNIT * 12'((tuning[3:0] == 4'd0) ? 4'd1 : tuning[3:0]);
-        fine_window   = FINE_UNIT   * 12'((tuning[7:4] == 4'd0) ? 4'd1 : tuning[7:4]);
+    // A zero field would give an empty window, so it counts as one unit. The
+    // windows are registered, and the register field holds still during a
+    // search.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse_window <= COARSE_UNIT;
+            fine_window   <= FINE_UNIT;
+        end else begin
+            coarse_window <= COARSE_UNIT * 12'((tuning[3:0] == 4'd0) ? 4'd1 : tuning[3:0]);
+            fine_window   <= FINE_UNIT   * 12'((tuning[7:4] == 4'd0) ? 4'd1 : tuning[7:4]);
+        end
     end
 
     assign window    = (phase == COARSE) ? coarse_window : fine_window;
-    assign kept      = (measured < coarse_window) ? index : result;
+    assign kept      = measured_low ? index : result;
     assign first_low = (kept == 5'd31) ? 5'd30 : kept;
     assign measured  = div_count - count_start;
 
@@ -70,6 +79,8 @@ module band_search (
     // e = 2 (count - W) + 1 is twice the band's offset from the channel in
     // counts, since a count of W - 1 is read for a band on the channel (the
     // first edge comes one divider delay after the release).
+    // The comparisons are registered in two steps while the sequence drains,
+    // so the decision reads only flops.
     logic signed [13:0] error_low, error_high;
     logic        [13:0] distance_low, distance_high;
     logic               low_below, high_below;
@@ -78,10 +89,24 @@ module band_search (
                          - 14'(signed'({2'b00, fine_window})) * 14'sd2 + 14'sd1;
     assign error_high    = 14'(signed'({2'b00, count_high})) * 14'sd2
                          - 14'(signed'({2'b00, fine_window})) * 14'sd2 + 14'sd1;
-    assign distance_low  = error_low[13]  ? 14'(-error_low)  : 14'(error_low);
-    assign distance_high = error_high[13] ? 14'(-error_high) : 14'(error_high);
-    assign low_below     = error_low[13];
-    assign high_below    = error_high[13];
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            measured_low  <= 1'b0;
+            distance_low  <= '0;
+            distance_high <= '0;
+            low_below     <= 1'b0;
+            high_below    <= 1'b0;
+            closer_high   <= 1'b0;
+        end else begin
+            measured_low  <= measured < coarse_window;
+            distance_low  <= error_low[13]  ? 14'(-error_low)  : 14'(error_low);
+            distance_high <= error_high[13] ? 14'(-error_high) : 14'(error_high);
+            low_below     <= error_low[13];
+            high_below    <= error_high[13];
+            closer_high   <= distance_high < distance_low;
+        end
+    end
 
     // =========================================================================
     // Sequence
@@ -154,16 +179,18 @@ module band_search (
                     end
                 end
 
+                // counts taken, then the comparisons settle in their flops
                 DRAIN: begin
                     timer <= timer + 12'd1;
                     if (timer == DRAIN_CYCLES) begin
-                        state <= DECIDE;
                         case (phase)
                             FINE_LOW:  count_low  <= measured;
                             FINE_HIGH: count_high <= measured;
                             default:   ;
                         endcase
                     end
+                    if (timer == DRAIN_CYCLES + COMPARE_CYCLES)
+                        state <= DECIDE;
                 end
 
                 DECIDE: begin
@@ -230,7 +257,7 @@ module band_search (
                             end else begin
                                 state <= FINISHED;
                                 done  <= 1'b1;
-                                index <= (distance_high < distance_low) ? low + 5'd1 : low;
+                                index <= closer_high ? low + 5'd1 : low;
                             end
                         end
 

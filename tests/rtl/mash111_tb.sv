@@ -23,20 +23,26 @@ module mash111_tb;
     // =========================================================================
     // Expected start-up sequences
     // =========================================================================
-    // First 20 steps after reset, from an independent Python model with exact
-    // rational arithmetic (qerr = floor(64 * E + 1/2)).
-    localparam int SEQ_LENGTH = 20;
+    // First 20 modulator steps after reset, from an independent Python model
+    // with exact rational arithmetic (qerr = floor(64 * E + 1/2)), behind the
+    // six steps that fill the pipeline with the reset outputs.
+    localparam int LATENCY    = 6;
+    localparam int SEQ_LENGTH = LATENCY + 20;
 
     localparam logic [23:0] FRAC_K0  = 24'd335544;
     localparam logic [23:0] FRAC_K19 = 24'd6710886;
 
-    int ndiv_k0 [SEQ_LENGTH] = '{24, 24, 24, 24, 24, 25, 22, 26, 23, 24,
+    int ndiv_k0 [SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24,
+                                 24, 24, 24, 24, 24, 25, 22, 26, 23, 24,
                                  24, 25, 23, 24, 24, 25, 23, 24, 25, 23};
-    int qerr_k0 [SEQ_LENGTH] = '{  0,  -1,  -3,  -4,  -5,  -6,  56, -73,  54, -12,
+    int qerr_k0 [SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,
+                                   0,  -1,  -3,  -4,  -5,  -6,  56, -73,  54, -12,
                                  -13, -14,  49, -17, -18, -19,  44, -22, -23,  40};
-    int ndiv_k19[SEQ_LENGTH] = '{24, 25, 25, 23, 25, 24, 25, 24, 25, 24,
+    int ndiv_k19[SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24,
+                                 24, 25, 25, 23, 25, 24, 25, 24, 25, 24,
                                  25, 23, 25, 25, 24, 25, 23, 25, 25, 24};
-    int qerr_k19[SEQ_LENGTH] = '{  0, -26,  13,  51, -38,   0, -26,  13, -13,  26,
+    int qerr_k19[SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,
+                                   0, -26,  13,  51, -38,   0, -26,  13, -13,  26,
                                    0,  38, -51, -13,  26,   0,  38, -51, -13,  26};
 
     // =========================================================================
@@ -131,14 +137,15 @@ module mash111_tb;
         int mismatches;
         mismatches = 0;
         restart(FRAC_K19);
-        for (int i = 0; i < 10; i++) step();
+        for (int i = 0; i < LATENCY + 10; i++) step();
         en = 1'b0;
         repeat (5) begin
             step();
-            if (int'(ndiv) != ndiv_k19[9] || signed_qerr() != qerr_k19[9]) mismatches++;
+            if (int'(ndiv) != ndiv_k19[LATENCY + 9] || signed_qerr() != qerr_k19[LATENCY + 9])
+                mismatches++;
         end
         en = 1'b1;
-        for (int i = 10; i < SEQ_LENGTH; i++) begin
+        for (int i = LATENCY + 10; i < SEQ_LENGTH; i++) begin
             step();
             if (int'(ndiv) != ndiv_k19[i] || signed_qerr() != qerr_k19[i]) mismatches++;
         end
@@ -164,6 +171,7 @@ module mash111_tb;
             step();
             if (ndiv < 21 || ndiv > 28) out_of_range++;
             if (clamp || qerr_sat) flags++;
+            if (i < LATENCY && ndiv != 5'd24) out_of_range++;
             if (signed_qerr() != round_64(error)) begin
                 if (qerr_wrong == 0)
                     first = $sformatf("step %0d: qerr %0d, expected %0d", i, signed_qerr(), round_64(error));
@@ -171,26 +179,31 @@ module mash111_tb;
             end
             if (signed_qerr() > qerr_peak) qerr_peak = signed_qerr();
             if (-signed_qerr() > qerr_peak) qerr_peak = -signed_qerr();
-            error     += real'(int'(ndiv) - int'(nint)) - fraction;
-            ratio_sum += longint'(ndiv);
+            if (i >= LATENCY) begin
+                error     += real'(int'(ndiv) - int'(nint)) - fraction;
+                ratio_sum += longint'(ndiv);
+            end
         end
-        mean_error = real'(ratio_sum) / steps - (24.0 + fraction);
+        mean_error = real'(ratio_sum) / (steps - LATENCY) - (24.0 + fraction);
         report($sformatf("range_k%0d", k), out_of_range == 0 && flags == 0,
                $sformatf("%0d ratios outside 21 to 28, %0d flags", out_of_range, flags));
         report($sformatf("qerr_k%0d", k), qerr_wrong == 0 && qerr_peak <= 160,
                $sformatf("%0d wrong, peak %0d. %s", qerr_wrong, qerr_peak, first));
         // The running error stays below 2 VCO periods, so the mean is within 2/steps
-        report($sformatf("mean_k%0d", k), mean_error * steps <= 2.0 && mean_error * steps >= -2.0,
+        report($sformatf("mean_k%0d", k),
+               mean_error * (steps - LATENCY) <= 2.0 && mean_error * (steps - LATENCY) >= -2.0,
                $sformatf("mean error %g", mean_error));
         if (k % 10 == 0 || k == 39)
             $display("channel %2d  frac %8d  mean - N = %9.2e  peak |qerr| = %0d",
                      k, channel_frac(k), mean_error, qerr_peak);
     endtask
 
-    // A channel change while running keeps qerr exact and bounded
+    // A channel change while running keeps qerr exact and bounded. Each ratio
+    // is counted against the frac that the modulator took LATENCY steps before.
     task automatic test_retune();
-        real error;
-        int  wrong, peak;
+        real         error;
+        int          wrong, peak;
+        logic [23:0] taken [6000];
         error = 0.0;
         wrong = 0;
         peak  = 0;
@@ -198,11 +211,13 @@ module mash111_tb;
         for (int i = 0; i < 6000; i++) begin
             if (i == 2000) frac = channel_frac(39);
             if (i == 4000) frac = channel_frac(17);
+            taken[i] = frac;
             step();
             if (signed_qerr() != round_64(error)) wrong++;
             if (signed_qerr() > peak) peak = signed_qerr();
             if (-signed_qerr() > peak) peak = -signed_qerr();
-            error += real'(int'(ndiv) - int'(nint)) - real'(frac) / 16777216.0;
+            if (i >= LATENCY)
+                error += real'(int'(ndiv) - int'(nint)) - real'(taken[i - LATENCY]) / 16777216.0;
         end
         report("retune_qerr", wrong == 0 && peak <= 160,
                $sformatf("%0d wrong, peak %0d", wrong, peak));
@@ -228,7 +243,9 @@ module mash111_tb;
             end else if (signed_qerr() != round_64(error) || qerr_sat) begin
                 wrong++;
             end
-            error += real'(int'(ndiv) - int'(nint)) - real'(frac) / 16777216.0;
+            if (i < LATENCY && (ndiv != 5'd24 || clamp)) wrong++;
+            if (i >= LATENCY)
+                error += real'(int'(ndiv) - int'(nint)) - real'(frac) / 16777216.0;
         end
         report("clamp_ratio", outside == 0 && clamps > 0,
                $sformatf("%0d outside, %0d clamps", outside, clamps));
@@ -243,7 +260,8 @@ module mash111_tb;
     // holds divout and win high for one prescaler period (2 VCO periods). The DAC latch follows qerr
     // while win is low. The code latched for the window of edge n must equal
     // round(64 * e(n)), with e(n) the time error of edge n in VCO periods
-    // counted from edge 1, the first edge that a step's ratio can move.
+    // counted from edge LATENCY + 1, the first edge that a modulator ratio can
+    // move. The windows before it must carry 0.
     // +misalign expects the error of edge n + 1 and must fail.
     task automatic test_alignment(input int k, input int edges);
         localparam int WINDOW = 2;
@@ -293,8 +311,9 @@ module mash111_tb;
         #1 clk_div = 1'b0;
 
         for (int n = 1; n <= edges; n++) begin
-            error    = real'(edge_tick[n + shift] - edge_tick[1]) - (n + shift - 1) * (24.0 + fraction);
-            expected = round_64(error);
+            error    = real'(edge_tick[n + shift] - edge_tick[LATENCY + 1])
+                     - (n + shift - LATENCY - 1) * (24.0 + fraction);
+            expected = (n <= LATENCY) ? 0 : round_64(error);
             if (code[n] != expected) begin
                 if (wrong == 0)
                     first = $sformatf("edge %0d: code %0d, expected %0d", n, code[n], expected);
@@ -310,7 +329,7 @@ module mash111_tb;
     // =========================================================================
     initial begin
         // A garbled expectation proves that a mismatch fails the run
-        if ($test$plusargs("garble")) ndiv_k0[12] = ndiv_k0[12] + 1;
+        if ($test$plusargs("garble")) ndiv_k0[LATENCY + 12] = ndiv_k0[LATENCY + 12] + 1;
 
         test_reset();
         test_sequence("sequence_k0", 1'b0);
