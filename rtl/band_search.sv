@@ -24,7 +24,7 @@ module band_search (
     localparam logic [11:0] FINE_UNIT      = 12'd200;
     localparam logic [11:0] SETTLE_CYCLES  = 12'd8;
     localparam logic [11:0] DRAIN_CYCLES   = 12'd6;
-    localparam logic [11:0] COMPARE_CYCLES = 12'd2;
+    localparam logic [11:0] COMPARE_CYCLES = 12'd3;
     localparam logic [11:0] APPLY_LIMIT    = 12'd1023;
     localparam logic [4:0]  INDEX_START    = 5'd16;
 
@@ -48,11 +48,23 @@ module band_search (
     state_t      state;
     phase_t      phase;
     logic [11:0] timer, window, coarse_window, fine_window;
-    logic [11:0] count_start, measured, count_low, count_high;
+    logic [11:0] count, count_start, measured, count_low, count_high;
     logic [4:0]  index, result, low, kept, first_low;
     logic [2:0]  bit_index;
     logic        high_known;
     logic        measured_low, closer_high;
+
+    // The count and the measured difference are registered, so a count is
+    // read two cycles late.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            count    <= '0;
+            measured <= '0;
+        end else begin
+            count    <= div_count;
+            measured <= count - count_start;
+        end
+    end
 
     // Windows from the search register
     // A zero field would give an empty window, so it counts as one unit. The
@@ -71,7 +83,6 @@ module band_search (
     assign window    = (phase == COARSE) ? coarse_window : fine_window;
     assign kept      = measured_low ? index : result;
     assign first_low = (kept == 5'd31) ? 5'd30 : kept;
-    assign measured  = div_count - count_start;
 
     // =========================================================================
     // Final choice between two neighbouring bands
@@ -79,20 +90,18 @@ module band_search (
     // e = 2 (count - W) + 1 is twice the band's offset from the channel in
     // counts, since a count of W - 1 is read for a band on the channel (the
     // first edge comes one divider delay after the release).
-    // The comparisons are registered in two steps while the sequence drains,
-    // so the decision reads only flops.
-    logic signed [13:0] error_low, error_high;
+    // The errors, distances and comparisons are registered in turn while the
+    // sequence drains, so the decision reads only flops.
+    logic signed [13:0] error_low, error_high, window_offset;
     logic        [13:0] distance_low, distance_high;
     logic               low_below, high_below;
-
-    assign error_low     = 14'(signed'({2'b00, count_low}))  * 14'sd2
-                         - 14'(signed'({2'b00, fine_window})) * 14'sd2 + 14'sd1;
-    assign error_high    = 14'(signed'({2'b00, count_high})) * 14'sd2
-                         - 14'(signed'({2'b00, fine_window})) * 14'sd2 + 14'sd1;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             measured_low  <= 1'b0;
+            window_offset <= '0;
+            error_low     <= '0;
+            error_high    <= '0;
             distance_low  <= '0;
             distance_high <= '0;
             low_below     <= 1'b0;
@@ -100,6 +109,9 @@ module band_search (
             closer_high   <= 1'b0;
         end else begin
             measured_low  <= measured < coarse_window;
+            window_offset <= 14'(signed'({2'b00, fine_window})) * 14'sd2 - 14'sd1;
+            error_low     <= 14'(signed'({2'b00, count_low}))  * 14'sd2 - window_offset;
+            error_high    <= 14'(signed'({2'b00, count_high})) * 14'sd2 - window_offset;
             distance_low  <= error_low[13]  ? 14'(-error_low)  : 14'(error_low);
             distance_high <= error_high[13] ? 14'(-error_high) : 14'(error_high);
             low_below     <= error_low[13];
@@ -165,7 +177,7 @@ module band_search (
                     if (timer == SETTLE_CYCLES) begin
                         state       <= COUNT;
                         timer       <= 12'd1;
-                        count_start <= div_count;
+                        count_start <= count;
                         div_en      <= 1'b1;
                     end
                 end
@@ -182,14 +194,14 @@ module band_search (
                 // counts taken, then the comparisons settle in their flops
                 DRAIN: begin
                     timer <= timer + 12'd1;
-                    if (timer == DRAIN_CYCLES) begin
+                    if (timer == DRAIN_CYCLES + 12'd2) begin
                         case (phase)
                             FINE_LOW:  count_low  <= measured;
                             FINE_HIGH: count_high <= measured;
                             default:   ;
                         endcase
                     end
-                    if (timer == DRAIN_CYCLES + COMPARE_CYCLES)
+                    if (timer == DRAIN_CYCLES + 12'd2 + COMPARE_CYCLES)
                         state <= DECIDE;
                 end
 

@@ -15,17 +15,22 @@ module div_count (
 );
 
     logic [11:0] binary, binary_next, gray, gray_ref;
+    logic [10:0] binary_low;
 
     // Count in the clk_div domain
+    // The Gray code's MSB is the binary MSB, so only gray holds that bit.
+    // A separate binary flop would be merged with it under the binary name,
+    // and the crossing's bound in the SDC would then miss that bit.
+    assign binary      = {gray[11], binary_low};
     assign binary_next = binary + 12'd1;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            binary <= '0;
-            gray   <= '0;
+            binary_low <= '0;
+            gray       <= '0;
         end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
+            binary_low <= binary_next[10:0];
+            gray       <= binary_next ^ (binary_next >> 1);
         end
     end
 

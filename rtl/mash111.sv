@@ -15,15 +15,22 @@ module mash111 (
     output logic        qerr_sat
 );
 
-    localparam logic [4:0] NDIV_MIN = 5'd21;
-    localparam logic [4:0] NDIV_MAX = 5'd28;
-    localparam int         LATENCY  = 6;
+    localparam logic [4:0] NDIV_MIN   = 5'd21;
+    localparam logic [4:0] NDIV_MAX   = 5'd28;
+    localparam logic [4:0] NDIV_RESET = 5'd24;
+    localparam int         LATENCY  = 8;
 
-    // Every stage below runs one step behind the one before it, so the ratio
-    // and the error of modulator step j leave at step j + 6. Stages start one
-    // by one after reset and hold until then, which makes the sequence the
-    // unpipelined one delayed by six steps with the reset outputs in front.
+    // The ratio and the error of modulator step j leave at step j + 8. Every
+    // stage holds until its first real input arrives, so the sequence is the
+    // unpipelined one delayed by eight steps, with the reset outputs in front.
     logic [LATENCY-1:0] filled;
+
+    // ndiv is held as its difference from the reset value, so that no output
+    // flop needs an asynchronous set, which is too slow for the half period
+    // the output is given.
+    logic [4:0] ndiv_code;
+
+    assign ndiv = ndiv_code ^ NDIV_RESET;
 
     // =========================================================================
     // Inputs
@@ -32,22 +39,43 @@ module mash111 (
     // to keep the half period out of the adders.
     logic [4:0]  nint_q;
     logic [23:0] frac_q;
-    logic [3:0][23:0] frac_delay;
+    logic [7:0]  frac_middle;
+    logic [1:0][7:0] frac_top;
 
     // =========================================================================
     // Accumulators
     // =========================================================================
-    // Each stage adds the registered accumulator of the stage before it.
-    logic [23:0] acc1, acc2, acc3;
-    logic [24:0] sum1, sum2, sum3;
-    logic        carry1, carry2, carry3;
-    logic [1:0]  carry1_d;
-    logic [1:0]  carry2_d;
-    logic [1:0]  carry3_d;
+    // Every 24-bit accumulator is split into three bytes with registered
+    // carries, byte i running i steps behind byte 0, because a 24-bit carry
+    // does not fit one clk_div period at the slow corner. Each MASH stage
+    // adds the registered accumulator of the stage before it.
+    logic [2:0][7:0] acc1, acc2, acc3;
+    logic [2:0][7:0] in1;
+    logic [2:0][8:0] sum1, sum2, sum3;
+    logic [2:0]      part1, part2, part3;
+    logic            carry1, carry2, carry3;
 
-    assign sum1 = {1'b0, acc1} + {1'b0, frac_q};
-    assign sum2 = {1'b0, acc2} + {1'b0, acc1};
-    assign sum3 = {1'b0, acc3} + {1'b0, acc2};
+    assign carry1 = part1[2];
+    assign carry2 = part2[2];
+    assign carry3 = part3[2];
+    logic [1:0]      carry1_d, carry2_d, carry3_d;
+
+    assign in1 = {frac_top[1], frac_middle, frac_q[7:0]};
+
+    // bytes start one by one, once their input holds a real step
+    logic [2:0][7:0] acc1_next, acc2_next, acc3_next;
+    logic [2:0]      part1_next, part2_next, part3_next;
+
+    always_comb begin
+        for (int i = 0; i < 3; i++) begin
+            sum1[i] = {1'b0, acc1[i]} + {1'b0, in1[i]}  + ((i == 0) ? 9'd0 : 9'(part1[i-1]));
+            sum2[i] = {1'b0, acc2[i]} + {1'b0, acc1[i]} + ((i == 0) ? 9'd0 : 9'(part2[i-1]));
+            sum3[i] = {1'b0, acc3[i]} + {1'b0, acc2[i]} + ((i == 0) ? 9'd0 : 9'(part3[i-1]));
+            {part1_next[i], acc1_next[i]} = filled[i]     ? sum1[i] : {part1[i], acc1[i]};
+            {part2_next[i], acc2_next[i]} = filled[i + 1] ? sum2[i] : {part2[i], acc2[i]};
+            {part3_next[i], acc3_next[i]} = filled[i + 2] ? sum3[i] : {part3[i], acc3[i]};
+        end
+    end
 
     // =========================================================================
     // Cancellation network, -3 to +4
@@ -74,67 +102,92 @@ module mash111 (
     end
 
     // =========================================================================
-    // Ratio and error step
+    // Ratio sent to the counter
     // =========================================================================
     // The ratio is also clamped because 21 to 28 holds for y alone only with
-    // nint = 24. The error step takes the ratio actually sent and the frac of
-    // the modulator step that made it.
-    logic signed [6:0]  ratio_raw;
-    logic        [4:0]  ratio_wrap, ratio_next, ratio;
-    logic               ratio_clamp, clamp_sent;
-    logic signed [31:0] error_step_next, error_step;
+    // nint = 24. Each choice of the sent step (ratio - nint) is ready before
+    // the clamp decides.
+    logic signed [6:0] ratio_raw;
+    logic        [4:0] ratio_wrap, ratio_next, ratio;
+    logic              ratio_clamp, clamp_sent;
+    logic signed [6:0] step_high, step_low, step_next, step;
 
     assign ratio_raw  = $signed({2'b00, nint_q}) + 7'(y);
     assign ratio_wrap = ratio_raw[4:0];
+    assign step_high  = 7'(NDIV_MAX) - $signed({2'b00, nint_q});
+    assign step_low   = 7'(NDIV_MIN) - $signed({2'b00, nint_q});
 
     always_comb begin
         ratio_clamp = 1'b0;
         ratio_next  = ratio_wrap;
+        step_next   = 7'(y);
         if (ratio_raw < $signed({2'b00, NDIV_MIN})) begin
             ratio_next  = NDIV_MIN;
             ratio_clamp = 1'b1;
+            step_next   = step_low;
         end else if (ratio_raw > $signed({2'b00, NDIV_MAX})) begin
             ratio_next  = NDIV_MAX;
             ratio_clamp = 1'b1;
+            step_next   = step_high;
         end
     end
 
-    assign error_step_next = (($signed({27'd0, ratio_next}) - $signed({27'd0, nint_q})) <<< 24)
-                           - $signed({8'd0, frac_delay[3]});
-
     // =========================================================================
-    // Accumulated error, 24 fractional bits
+    // Accumulated error
     // =========================================================================
-    // The error saturates instead of wrapping when a clamp persists.
-    localparam logic signed [31:0] ERR_LIMIT = (32'sd1 <<< 27) - 32'sd1;
+    // The error is kept as a whole part and a 24-bit fraction, offset by
+    // 1/128 period so that qerr, round(64 e), is read off its bits without an
+    // adder. The fraction adds ~frac + 1 in bytes beside the first MASH stage,
+    // and the whole part adds the sent step minus one and the fraction's
+    // carry once that step is ready.
+    // The whole part saturates at -8 and +7 instead of wrapping when a clamp
+    // persists. Its register holds the value before that limit and the next
+    // step starts from the limited one, so the limit is chosen from the
+    // register alone. qerr saturates at 4 periods and is read from it as is.
+    logic [2:0][7:0] error_fraction, fraction_next;
+    logic [2:0][8:0] error_sum;
+    logic [2:0]      error_part, error_part_next;
+    logic            error_carry;
+    logic [3:0]      error_carry_d;
+    logic [4:0][5:0] error_top_d;
 
-    logic signed [27:0] err, err_next;
-    logic signed [31:0] err_sum, err_round;
+    logic signed [6:0]  error_whole, whole_limited;
+    logic        [5:0]  error_top;
+    logic signed [8:0]  error_code;
 
-    assign err_sum = 32'(err) + error_step;
+    assign error_carry = error_part[2];
 
     always_comb begin
-        if (err_sum > ERR_LIMIT)
-            err_next = 28'(ERR_LIMIT);
-        else if (err_sum < -ERR_LIMIT)
-            err_next = 28'(-ERR_LIMIT);
-        else
-            err_next = 28'(err_sum);
+        for (int i = 0; i < 3; i++) begin
+            error_sum[i] = {1'b0, error_fraction[i]} + {1'b0, ~in1[i]}
+                         + ((i == 0) ? 9'd1 : 9'(error_part[i-1]));
+            {error_part_next[i], fraction_next[i]} = filled[i] ? error_sum[i]
+                                                                : {error_part[i], error_fraction[i]};
+        end
+    end
+
+    always_comb begin
+        whole_limited = error_whole;
+        if (error_whole > 7'sd7)
+            whole_limited = 7'sd7;
+        else if (error_whole < -7'sd8)
+            whole_limited = -7'sd8;
     end
 
     // Error rounded to 1/64 VCO period
     logic signed [8:0] qerr_next;
     logic              qerr_over;
 
-    assign err_round = (32'(err) + 32'sd131072) >>> 18;
+    assign error_top  = error_top_d[4];
+    assign error_code = {error_whole[2:0], error_top};
 
     always_comb begin
         qerr_over = 1'b0;
-        qerr_next = 9'(err_round);
-        if (err_round > 32'sd255) begin
+        qerr_next = error_code;
+        if (error_whole >= 7'sd4) begin
             qerr_next = 9'sd255;
             qerr_over = 1'b1;
-        end else if (err_round < -32'sd255) begin
+        end else if (error_whole < -7'sd4 || (error_whole == -7'sd4 && error_top == 6'd0)) begin
             qerr_next = -9'sd255;
             qerr_over = 1'b1;
         end
@@ -150,70 +203,76 @@ module mash111 (
     // is low, so the window that edge k+1 opens carries the error of edge k+1.
     always_ff @(negedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            filled     <= '0;
-            nint_q     <= 5'd24;
-            frac_q     <= '0;
-            frac_delay <= '0;
-            acc1       <= 24'd1;    // odd start dithers the LSB
-            acc2       <= 24'd0;
-            acc3       <= 24'd0;
-            carry1     <= 1'b0;
-            carry2     <= 1'b0;
-            carry3     <= 1'b0;
-            carry1_d   <= '0;
-            carry2_d   <= '0;
-            carry3_d   <= '0;
-            y          <= '0;
-            y_clamp    <= 1'b0;
-            ratio      <= 5'd24;
-            clamp_sent <= 1'b0;
-            error_step <= '0;
-            err        <= '0;
-            ndiv       <= 5'd24;
-            qerr       <= 9'd0;
-            clamp      <= 1'b0;
-            qerr_sat   <= 1'b0;
+            filled         <= '0;
+            nint_q         <= 5'd24;
+            frac_q         <= '0;
+            frac_middle    <= '0;
+            frac_top       <= '0;
+            acc1           <= 24'd1;    // odd start dithers the LSB
+            acc2           <= '0;
+            acc3           <= '0;
+            part1          <= '0;
+            part2          <= '0;
+            part3          <= '0;
+            carry1_d       <= '0;
+            carry2_d       <= '0;
+            carry3_d       <= '0;
+            y              <= '0;
+            y_clamp        <= 1'b0;
+            ratio          <= NDIV_RESET;
+            step           <= '0;
+            clamp_sent     <= 1'b0;
+            error_fraction <= 24'h020000;
+            error_part     <= '0;
+            error_carry_d  <= '0;
+            error_top_d    <= '0;
+            error_whole    <= '0;
+            ndiv_code      <= '0;
+            qerr           <= 9'd0;
+            clamp          <= 1'b0;
+            qerr_sat       <= 1'b0;
         end else if (en) begin
             filled <= {filled[LATENCY-2:0], 1'b1};
 
-            // inputs
-            nint_q     <= nint;
-            frac_q     <= frac;
-            frac_delay <= {frac_delay[2:0], frac_q};
+            // inputs, bytes skewed
+            nint_q      <= nint;
+            frac_q      <= frac;
+            frac_middle <= frac_q[15:8];
+            frac_top    <= {frac_top[0], frac_q[23:16]};
 
-            // accumulators, each started once its input holds a real step
-            if (filled[0]) begin
-                acc1   <= sum1[23:0];
-                carry1 <= sum1[24];
-            end
-            if (filled[1]) begin
-                acc2   <= sum2[23:0];
-                carry2 <= sum2[24];
-            end
-            if (filled[2]) begin
-                acc3   <= sum3[23:0];
-                carry3 <= sum3[24];
-            end
+            // accumulator bytes
+            acc1           <= acc1_next;
+            acc2           <= acc2_next;
+            acc3           <= acc3_next;
+            part1          <= part1_next;
+            part2          <= part2_next;
+            part3          <= part3_next;
+            error_fraction <= fraction_next;
+            error_part     <= error_part_next;
             carry1_d <= {carry1_d[0], carry1};
             carry2_d <= {carry2_d[0], carry2};
             carry3_d <= {carry3_d[0], carry3};
+
+            // error fraction, delayed to its step
+            error_carry_d <= {error_carry_d[2:0], error_carry};
+            error_top_d   <= {error_top_d[3:0], error_fraction[2][7:2]};
 
             // noise-shaped output
             y       <= y_next;
             y_clamp <= y_clamp_next;
 
-            // ratio and error step
+            // ratio and its step
             ratio      <= ratio_next;
+            step       <= step_next;
             clamp_sent <= y_clamp | ratio_clamp;
-            error_step <= error_step_next;
 
             // outputs
             if (filled[LATENCY-1]) begin
-                err      <= err_next;
-                ndiv     <= ratio;
-                qerr     <= qerr_next;
-                clamp    <= clamp_sent;
-                qerr_sat <= qerr_over;
+                error_whole <= whole_limited + step - 7'sd1 + 7'(error_carry_d[3]);
+                ndiv_code   <= ratio ^ NDIV_RESET;
+                qerr        <= qerr_next;
+                clamp       <= clamp_sent;
+                qerr_sat    <= qerr_over;
             end
         end
     end

@@ -25,23 +25,23 @@ module mash111_tb;
     // =========================================================================
     // First 20 modulator steps after reset, from an independent Python model
     // with exact rational arithmetic (qerr = floor(64 * E + 1/2)), behind the
-    // six steps that fill the pipeline with the reset outputs.
-    localparam int LATENCY    = 6;
+    // eight steps that fill the pipeline with the reset outputs.
+    localparam int LATENCY    = 8;
     localparam int SEQ_LENGTH = LATENCY + 20;
 
     localparam logic [23:0] FRAC_K0  = 24'd335544;
     localparam logic [23:0] FRAC_K19 = 24'd6710886;
 
-    int ndiv_k0 [SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24,
+    int ndiv_k0 [SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24, 24, 24,
                                  24, 24, 24, 24, 24, 25, 22, 26, 23, 24,
                                  24, 25, 23, 24, 24, 25, 23, 24, 25, 23};
-    int qerr_k0 [SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,
+    int qerr_k0 [SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,   0,   0,
                                    0,  -1,  -3,  -4,  -5,  -6,  56, -73,  54, -12,
                                  -13, -14,  49, -17, -18, -19,  44, -22, -23,  40};
-    int ndiv_k19[SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24,
+    int ndiv_k19[SEQ_LENGTH] = '{24, 24, 24, 24, 24, 24, 24, 24,
                                  24, 25, 25, 23, 25, 24, 25, 24, 25, 24,
                                  25, 23, 25, 25, 24, 25, 23, 25, 25, 24};
-    int qerr_k19[SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,
+    int qerr_k19[SEQ_LENGTH] = '{  0,   0,   0,   0,   0,   0,   0,   0,
                                    0, -26,  13,  51, -38,   0, -26,  13, -13,  26,
                                    0,  38, -51, -13,  26,   0,  38, -51, -13,  26};
 
