@@ -50,7 +50,12 @@ set appendwrite
 * buffer threshold
 let lower = vcm - 0.1
 let upper = vcm + 0.1
-dc vbp $&lower $&upper 0.001
+dc vbp $&lower $&upper 0.005
+meas dc vbcoarse when v(bout)=$&vhalf rise=1
+let lower = vbcoarse - 0.005
+let upper = vbcoarse + 0.005
+destroy all
+dc vbp $&lower $&upper 0.0005
 meas dc vbuf when v(bout)=$&vhalf rise=1
 set vbuf = "$&vbuf"
 destroy all

@@ -53,7 +53,11 @@ set slew = "$&slew"
 destroy all
 
 * switching point, then the noise there
-dc vref $&vscan0 $&vscan1 0.001
+dc vref $&vscan0 $&vscan1 0.01
+meas dc vcoarse when v(xpfd.cref)=$&vhalf rise=1
+let lower = vcoarse - 0.01
+let upper = vcoarse + 0.01
+dc vref $&lower $&upper 0.0005
 meas dc vth when v(xpfd.cref)=$&vhalf rise=1
 set threshold = "$&vth"
 destroy all

@@ -949,7 +949,7 @@ so the loop bench (``signoff sim signoff/pll.toml loop --corner CORNER``) uses
 the two runs that the specification allows. The settling run replaces the
 oscillator and the dividers by a model fitted at the corner, keeps the bias,
 PFD, pump, DAC and filter on transistors, starts with a phase error of about
-1 ns and runs 5 us. The transistor run is the whole deck of pll_top, with the
+1 ns and runs 7 us. The transistor run is the whole deck of pll_top, with the
 modulator under d_cosim, started from the settled vctrl over eight reference
 cycles. README.md (section 2.1) describes both runs and the agreement. The
 figures are given in the following table (schematic blocks and the extracted

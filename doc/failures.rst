@@ -330,6 +330,14 @@ aubade-tank design failure notes
    source stepping at every operating point beside the tail and tank circuits (47 s). They
    now have their own deck (0.4 s).
 
+5.22 Settling run 11 ppm from lock at ss_hot
+   With the prescaler's wider clock pairs the loop bench placed ss_hot on band 4 at
+   0.742 V, and the settling run's last microsecond read 11.03 ppm against 10 ppm. vctrl
+   was still drifting by about 1 mV a microsecond: the phase step decays with the
+   filter's zero (R1·C1 near 1.2 us), and at the slowest corner's bandwidth 5 us leave
+   about 20 ppm of that tail in the worst case. The settling run now lasts 7 us, which
+   read 1.65 ppm at ss_hot.
+
 6. Logic and model
 ==================
 
@@ -359,6 +367,38 @@ aubade-tank design failure notes
 6.6 Model vctrl below 0 V at pump start
    The pump's current now rolls off linearly within 0.4 V of either rail, as the transistor
    pump's does beyond its compliance.
+
+6.7 Logic missed setup by 12.5 ns at the slow corner
+   The stock flow maps adders as ripple chains, about 0.8 ns a bit at ss_100C_1v60.
+   The modulator's three chained 24-bit accumulators and its error update took about
+   16 ns against the 7.0 ns clk_div, and the band search chained 12 to 14-bit
+   operations within 10 ns. The accumulators and the error's fraction now run in bytes
+   with registered carries, delayed to keep the noise shaping, so the modulator's output
+   is the former sequence 8 steps later, and the band search registers each arithmetic
+   step and drains 5 cycles longer. Mapping the adders to the kit's full-adder cells had
+   given -26 ns, and leaving them to ABC halved that. The last misses are port paths
+   (reg_addr to reg_rdata, -0.49 ns, and ndiv[3], -0.06 ns), whose budgets the SDC
+   sets.
+
+6.8 Gray count's top bit merged into the binary counter
+   Synthesis merged the top bit of the divider's Gray count with the binary count's
+   flop, which took it out of the SDC's crossing bound (-0.47 ns). The bit is now held
+   only in the Gray flop, and the crossing meets with +3.80 ns.
+
+6.9 Logic power of 8.9 mW in lock
+   A flat 0.1 transitions a cycle gave 4.86 mW. A gate-level run of the routed netlist
+   in lock on channel 19 gives 8.86 mW, because the modulator's accumulators toggle
+   about half their bits every cycle with carry glitches on top. Clock gates on the
+   register file and the band search brought it to 6.88 mW. The modulator alone is
+   about 4.6 mW.
+
+6.10 Routing stuck at 60 % utilization
+   At 60 % core utilization seven routing violations remained, and at 65 % global
+   routing stopped with GRT-0229. The flow places at 55 %.
+
+6.11 Icarus dropped interconnect delays on escaped names
+   Icarus ignores SDF interconnect delays on instance names that hold dots, so the
+   gate-level runs write run-time copies of the netlist and the SDF with plain names.
 
 7. Plain tank and AM-FM
 =======================

@@ -944,7 +944,7 @@ def main(argv=None):
                         help="run every block as its behavioural stand-in (debugging)")
     parser.add_argument("--full", action="store_true",
                         help="settle the whole transistor deck in one run (over an hour)")
-    parser.add_argument("--stop-us", type=float, default=5.0)
+    parser.add_argument("--stop-us", type=float, default=7.0)
     parser.add_argument("--step-ns", type=float, default=-1.0,
                         help="divider phase against lock at the start of the settling run")
     parser.add_argument("--plot", default="")

@@ -109,7 +109,7 @@ each figure names its run.
   bias, PFD, pump, DAC and filter stay on transistors, and the modulator's RTL runs under
   d_cosim. The band is placed from the model bench's tuning table nearest vmid and checked by
   oscillator runs. The loop starts with the filter preset near lock and a divider phase error
-  of about 1 ns, runs 5 us, and must have settled (the halves of the last microsecond within
+  of about 1 ns, runs 7 us, and must have settled (the halves of the last microsecond within
   30 ppm and 3 mV). freq_error_ppm is the mean frequency of the last microsecond against
   N·fref.
 - **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`, the
