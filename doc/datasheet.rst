@@ -120,6 +120,10 @@ The modulator steps on the falling edge of divout. The ratio it presents is
 loaded at the next terminal count, and the code qerr it presents is round(64 e)
 for the error e of that next divider edge, in VCO periods. The DAC latches the
 code as the window opens at that edge, so each window sinks e·Icp·T_vco.
+The accumulators and the error run in bytes with registered carries, so the
+modulator's sequence starts 8 steps after its enable, behind 8 steps of ratio 24
+and code 0. The internal error saturates at about ±8 VCO periods, and qerr at
+±255.
 
 3. Ports and register map
 =========================
@@ -206,10 +210,10 @@ listed in the following table.
      - Oscillator, divider and pump enables, filter parked at vmid
    * - lock
      - out
-     - Lock detected
-
-3.3 Registers
--------------
+     - 1.70 ppm
+     - 1.23 ppm
+     - 0.47 ppm
+     - loop bench, settling run
 
 The registers are listed in the following table. nint and frac are written into
 shadow registers and applied together by a write to commit, which enters the
@@ -301,8 +305,8 @@ shortest bench (``make crossings``). doc/crossings.rst gives their results.
 
 The rows of the specification and the project's own rows are listed in the
 following table with the figure at each corner and the run that gave it. A
-cell marked "(figure of the final run)" belongs to a part that is being built
-for this edition and is filled from its final run.
+figure comes from the clean-clone run of ``.ci/run`` named in the README, on the
+schematic netlists with the extracted prescaler, or on the model fitted to them.
 
 .. list-table::
    :header-rows: 1
@@ -338,70 +342,70 @@ for this edition and is filled from its final run.
      - no ratio (plain tank stops)
      - 0.677
      - amfm, schematic
-   * - jitter
+   * - jitter (**unmet at ss_hot**)
      - ≤ 2.5 ps
-     - (figure of the final run)
-     - (figure of the final run)
-     - (figure of the final run)
-     - noise budget, estimate from device noise (section 6)
-   * - jitter_stretch
+     - 2.005 to 2.035 ps
+     - 2.517 to 2.555 ps
+     - 1.380 to 1.394 ps
+     - model bench noise budget, estimate (section 6)
+   * - jitter_stretch (missed)
      - ≤ 2.0 ps (stretch)
-     - (figure of the final run)
-     - (figure of the final run)
-     - (figure of the final run)
+     - 2.035 ps
+     - 2.555 ps
+     - 1.394 ps
      - as jitter
    * - spur
      - ≤ -40 dBc
-     - (figure of the final run)
-     - (figure of the final run)
-     - (figure of the final run)
-     - model bench, three mismatch samples (section 7)
+     - -51.8 dBc
+     - -53.4 dBc
+     - -50.9 dBc
+     - model bench, three mismatch samples (section 7.2)
    * - bandwidth
      - 0.6 to 1.4 MHz
-     - 0.803 to 1.042 MHz
-     - 0.634 to 0.876 MHz
-     - 0.917 to 1.199 MHz
+     - 0.802 to 1.038 MHz
+     - 0.634 to 0.872 MHz
+     - 0.916 to 1.193 MHz
      - model bench, model
    * - phase_margin
      - ≥ 50°
-     - 57.5 to 64.6°
-     - 59.5 to 68.0°
+     - 57.6 to 64.6°
+     - 59.6 to 68.0°
      - 55.9 to 62.2°
      - model bench, model
    * - relock
      - ≤ 5 us
-     - 4.76 us
-     - 4.85 us
-     - 3.21 us
+     - 4.80 us
+     - 3.74 us
+     - 3.66 us
      - model bench, model
-   * - cold_lock
+   * - cold_lock (stretch, missed at ff_cold)
      - ≤ 50 us (stretch)
-     - 46.1 us
-     - 45.9 us
-     - 46.1 us
+     - 47.1 us
+     - 47.8 us
+     - 61.4 us
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 7.93 ppm
-     -
-     -
+     - 1.70 ppm
+     - 
+     - 
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 7.93 ppm
-     - 6.77 ppm
-     - 4.18 ppm
+     - 1.70 ppm
+     - 1.23 ppm
+     - 0.47 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
-     - 15.6 %
+     - 15.9 %
      - 9.7 %
-     - 11.4 %
+     - 17.9 %
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
-     - 24.7 mW
-     - (20.6 mW)
+     - 24.6 mW
+     - (20.7 mW)
      - (30.8 mW)
      - loop bench, transistor run
    * - logic_bench
@@ -416,35 +420,35 @@ for this edition and is filled from its final run.
      -
      -
      - logic bench, Icarus
-   * - logic_setup
+   * - logic_setup (**unmet**)
      - ≥ 0 ns
-     - (figure of the final run)
-     -
-     -
-     - logic flow, slow and fast cell corners (section 10)
+     - -0.612 ns
+     - 
+     - 
+     - logic flow, routed, slow and fast corners (section 10)
    * - logic_hold
      - ≥ 0 ns
-     - (figure of the final run)
-     -
-     -
-     - logic flow, slow and fast cell corners
+     - +0.085 ns
+     - 
+     - 
+     - logic flow, routed, slow and fast corners
    * - logic_route
      - 0 violations
-     - (figure of the final run)
-     -
-     -
-     - logic flow
-   * - logic_power
+     - 0
+     - 
+     - 
+     - logic flow, routed
+   * - logic_power (**unmet**)
      - ≤ 4 mW
-     - (figure of the final run)
-     -
-     -
-     - logic flow, typical cell corner
+     - 5.28 mW
+     - 
+     - 
+     - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - (figure of the final run)
-     -
-     -
+     - 29.9 mW
+     - 
+     - 
      - power plus logic_power
    * - div23_fmax
      - ≥ 3.0 GHz
@@ -454,9 +458,9 @@ for this edition and is filled from its final run.
      - div23_speed (signoff/div23.toml), extracted
    * - mc_margin (project row)
      - ≥ 0 ps
-     - +69.1 ps
-     - +4.4 ps
-     - +115.6 ps
+     - +85.6 ps
+     - +29.2 ps
+     - +130.3 ps
      - div23_window, extracted
 
 Each model figure is the worst of its points: the ends and centre of every
@@ -528,18 +532,91 @@ model fitted to the schematic netlists with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Integrated jitter, 40 channels
-     - (figure of the final run)
-     - (figure of the final run)
-     - (figure of the final run)
+     - 2.005 to 2.035 ps
+     - 2.517 to 2.555 ps
+     - 1.380 to 1.394 ps
+   * - Free-running oscillator at 1 MHz
+     - -115.2 dBc/Hz
+     - -113.8 dBc/Hz
+     - -115.7 dBc/Hz
+   * - Closed loop at 100 kHz and 1 MHz, channel 19
+     - -91.2, -98.8 dBc/Hz
+     - -89.1, -96.7 dBc/Hz
+     - -94.6, -102.1 dBc/Hz
 
 The shares of the sources on channel 19 at tt are given in the following table
 (same run).
 
-(figure of the final run)
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source, channel 19 (jitter, ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Oscillator thermal
+     - 0.114
+     - 0.147
+     - 0.088
+   * - Oscillator flicker, through the ISF
+     - 0.007
+     - 0.006
+     - 0.003
+   * - Tail flicker through AM-to-FM
+     - 0.243
+     - 0.320
+     - 0.221
+   * - Supply through AM-to-FM
+     - 0.056
+     - 0.053
+     - 0.038
+   * - Pump
+     - 1.015
+     - 1.084
+     - 0.981
+   * - DAC device noise
+     - 1.599
+     - 1.568
+     - 0.887
+   * - Bias
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Loop filter
+     - 0.027
+     - 0.032
+     - 0.021
+   * - PFD input buffers
+     - 0.342
+     - 0.556
+     - 0.231
+   * - Prescaler, cml2cmos and counter
+     - 0.527
+     - 1.558
+     - 0.189
+   * - Reference
+     - 0.075
+     - 0.073
+     - 0.078
+   * - Quantization
+     - 0.126
+     - 0.102
+     - 0.133
+   * - Total
+     - 2.019
+     - 2.552
+     - 1.386
+
+The divider chain's term at ss_hot is 4.7 ps of edge noise in cml2cmos, which is
+held at its DC threshold, where its three gain stages multiply the first stage's
+low-frequency noise. A 30 ps edge never builds that gain, so the method
+overstates this term, and it takes the row over its limit at ss_hot only.
 
 The phase noise by source at tt on channel 19 is plotted in
-doc/plots/phase_noise_tt.png (``make noise-plot``, from the noise_budget.json of
-a model bench run at tt). The DAC's and the pump's device noise set the total.
+doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
+of the model bench's tt run in the clean-clone CI run; ``make noise-plot`` does the
+same for a run of its own). The DAC's and the pump's device noise set the total.
 The architecture's budget line gave the DAC only its quantization, and its
 flicker-like output noise during the window, about 1 nA/√Hz at 1 MHz at tt, is
 the largest single source. The transformer tank lowers the oscillator's
@@ -557,9 +634,10 @@ The loop bench measures the reference spur in its settling run. Over the settled
 last microsecond the vctrl trace is resampled, less its drift, folded onto one
 reference period and averaged, and its 100 MHz component A (peak) gives
 β = Kvco·A/fref and a spur of 20·log10(β/2), with the Kvco of the chosen band
-at the lock voltage. The figures of the loop bench runs made for this edition
-are given in the following table (settling run, with the oscillator and
-dividers fitted at the corner and the pump side on schematic transistors).
+at the lock voltage. Its figures are given in the following table (settling
+run of the clean-clone CI run, with
+the oscillator and dividers fitted at the corner and the pump side on schematic
+transistors).
 
 .. list-table::
    :header-rows: 1
@@ -570,21 +648,21 @@ dividers fitted at the corner and the pump side on schematic transistors).
      - ss_hot
      - ff_cold
    * - vctrl ripple, one mean period, peak to peak
-     - 43.1 mV
-     - 40.3 mV
-     - 59.0 mV
+     - 47.1 mV
+     - 36.8 mV
+     - 55.4 mV
    * - Its 100 MHz component, peak
-     - 18.1 mV
-     - 17.1 mV
-     - 24.2 mV
+     - 19.8 mV
+     - 15.6 mV
+     - 22.9 mV
    * - Kvco at the lock voltage
      - 40.2 MHz/V
-     - 38.4 MHz/V
-     - 40.7 MHz/V
+     - 38.5 MHz/V
+     - 40.8 MHz/V
    * - Reference spur
-     - -48.8 dBc
-     - -49.7 dBc
-     - -46.2 dBc
+     - -48.0 dBc
+     - -50.4 dBc
+     - -46.6 dBc
 
 The pump node is moved once a reference period by the up pulse that balances
 the pump's 12 % sink offset and by the DAC's window. The fitted oscillator is
@@ -617,9 +695,13 @@ to the schematic netlists with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Worst fractional spur over the channels and samples
-     - (figure of the final run)
-     - (figure of the final run)
-     - (figure of the final run)
+     - -51.8 dBc
+     - -53.4 dBc
+     - -50.9 dBc
+   * - Channel and offset of the worst spur
+     - 31, 4.000 MHz
+     - 31, 4.000 MHz
+     - 31, 4.000 MHz
 
 The worst spur lies at 4.000 MHz on channel 6, 17 or 31 in every run. It comes
 from the DAC's code, qerr = round(64·e), whose rounding error is not shaped and
@@ -640,9 +722,8 @@ the run, which starts near lock. A current that passes from one block to
 another through a signal pin, such as a bias reference, is counted in the block
 whose supply pin it enters by. The oscillator's figure holds the core's pin and
 the primary's centre tap, through which the pair's current flows. The
-figures are given in the following table (transistor run of loop bench runs
-made for this edition, schematic blocks and the extracted prescaler; ``make
-lock`` at tt).
+figures are given in the following table (transistor run of the clean-clone CI run,
+schematic blocks and the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -661,13 +742,13 @@ lock`` at tt).
      - 5.22 mW
      - 6.31 mW
    * - vco_tune (varactor bias ladder)
-     - 1.94 mW
+     - 1.97 mW
      - 1.52 mW
-     - 2.52 mW
+     - 2.53 mW
    * - div23
-     - 3.68 mW
-     - 3.14 mW
-     - 4.48 mW
+     - 3.74 mW
+     - 3.32 mW
+     - 4.55 mW
    * - cml2cmos
      - 0.67 mW
      - 0.60 mW
@@ -681,27 +762,27 @@ lock`` at tt).
      - 0.07 mW
      - 0.09 mW
    * - cp
-     - 2.55 mW
-     - 1.98 mW
-     - 3.44 mW
+     - 2.53 mW
+     - 1.97 mW
+     - 3.42 mW
    * - qdac
-     - 9.55 mW
-     - 7.41 mW
-     - 12.28 mW
+     - 9.47 mW
+     - 7.40 mW
+     - 12.22 mW
    * - lpf
      - 0.00 mW
      - 0.00 mW
      - 0.00 mW
    * - Sum, against the supply's power_mw
-     - 24.65 mW, 24.65 mW
-     - 20.58 mW, 20.58 mW
-     - 30.77 mW, 30.77 mW
-   * - Logic (logic flow, typical)
-     - (figure of the final run)
+     - 24.64 mW, 24.64 mW
+     - 20.73 mW, 20.73 mW
+     - 30.78 mW, 30.78 mW
+   * - Logic (logic flow, typical, in lock)
+     - 5.28 mW
      -
      -
    * - Total (goal total_power_mw)
-     - (figure of the final run)
+     - 29.9 mW
      -
      -
 
@@ -727,7 +808,7 @@ Only the prescaler is drawn. Its figures are given in the following table
    * - Area
      - 4040 um²
    * - Extracted wiring capacitance
-     - 345 fF
+     - 371 fF
    * - Devices and ports matched in LVS
      - 56 and 9
 
@@ -795,18 +876,60 @@ are asynchronous during the band search.
      - 7.0 ns
      - holds still while the gate is low and is read 12 cycles later
 
-The results are given in the following table.
+The results are given in the following table (flow bench of the clean-clone CI
+run, routed layout with extracted parasitics).
 
-(figure of the final run)
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (logic flow)
+     - Slow
+     - Fast
+   * - Worst setup slack (logic_setup, **unmet**)
+     - -0.612 ns
+     - +0.861 ns
+   * - Worst hold slack (logic_hold)
+     - +0.171 ns
+     - +0.085 ns
+   * - Routing violations (logic_route)
+     - 0
+     -
+   * - Power at tt_025C_1v80 in lock (logic_power, **unmet**)
+     - 5.28 mW
+     -
+   * - Sequential, combinational and clock power
+     - 2.20, 1.08 and 2.00 mW
+     -
+   * - Cells and core area
+     - 3,183 and 58,685 um²
+     -
+   * - Flow wall time on one core
+     - 926 s
+     -
+
+Every internal path meets setup at both corners. The two paths that miss at the
+slow corner are ports: the register read from reg_addr to reg_rdata under the
+4 ns input and 4 ns output budgets (about -0.5 ns) and ndiv[3] under its 1.0 ns
+output budget (-0.06 ns). The power is read with the switching of 2000 reference
+cycles of a gate-level Icarus run of the routed netlist in lock on channel 19
+(both clocks at 100 MHz, the modulator running, the band held by the override,
+the lock detector counting), with the fast corner's SDF, and every pin is
+annotated. Five latch-based clock gates hold the register file's groups and the
+band search still in lock. The modulator's accumulators and the clock tree set
+most of the rest.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
 divider's edges are swept from 0 to 3 ns after the reference edge in 0.05 ns
 steps, one step a window, with ±0.1 ns of jitter. The logic locks with the band
 override, and then counts 10,000 lock windows at each corner. Icarus does not
-check setup and hold, so the run shows the delays only.
-
-(figure of the final run)
+check setup and hold, so the run shows the delays only. The run was made on the
+routed logic before the modulator's retiming and the clock gates: 10,000 windows
+at each corner with no loss of lock and no unknown lock cycle, the lock output
+2.506 ns (slow) and 0.927 ns (fast) after its clock edge. On a gated netlist 300
+windows a corner were run, with no loss. It was not repeated on this edition's
+final netlist.
 
 11. Timing
 ==========
@@ -875,17 +998,17 @@ ten-cycle window after which every window stays within 10 ppm).
      - ss_hot
      - ff_cold
    * - 0
-     - 4.76 us
-     - 4.85 us
-     - 2.07 us
+     - 4.80 us
+     - 0.96 us
+     - 0.94 us
    * - 19
-     - 3.69 us
-     - 4.03 us
-     - 3.21 us
+     - 1.07 us
+     - 2.32 us
+     - 3.66 us
    * - 39
-     - 2.82 us
-     - 3.02 us
-     - 2.10 us
+     - 1.28 us
+     - 3.74 us
+     - 0.97 us
 
 12. Loop figures
 ================
@@ -907,31 +1030,33 @@ blocks and the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Cold lock with band search, channels 0, 19, 39
-     - 46.1, 44.9, 43.7 us
-     - 45.9, 45.6, 44.8 us
-     - 44.8, 46.1, 44.4 us
+     - 43.3, 46.5, 47.1 us
+     - 47.0, 47.8, 46.7 us
+     - 61.4, 58.0, 44.7 us
    * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.10, 12.2 ppm
-     - 1.18, 10.9 ppm
-     - 1.46, 16.1 ppm
+     - 1.78, 13.6 ppm
+     - 1.12, 10.3 ppm
+     - 2.00, 16.1 ppm
    * - Pump up and down (measured for the model)
      - 993, 989 uA
      - 811, 804 uA
      - 1238, 1244 uA
    * - Divider delay and PFD reset pulse (measured for the model)
-     - 0.455 ns, 181 ps
-     - 0.595 ns, 274 ps
-     - 0.362 ns, 108 ps
+     - 0.452 ns, 181 ps
+     - 0.567 ns, 274 ps
+     - 0.356 ns, 108 ps
    * - Wall time of the run
-     - 151 s
-     - 146 s
-     - 164 s
+     - 356 s
+     - 482 s
+     - 453 s
 
-A rerun at tt for this edition's plot gave the same relock and cold-lock
-figures. On channel 0 relock at tt reads 4.76 us against the 5 us limit, so
-little margin is left. It rose from 1.38 us when the prescaler's extraction and
-its mended mc timing entered the model's divider delay and tuning, and the cause
-of the rise is not traced.
+The full run now also holds the noise budget and the 40 channels' spur records,
+so it takes 356 to 482 s. On channel 0 relock at tt reads 4.80 us against the
+5 us limit, so little margin is left, and its cause is not traced. The ten-cycle
+floor depends on where the windows start: over the ten start offsets it spans
+1.15 to 2.09 ppm at tt. Cold lock at ff_cold reads 61.4 and 58.0 us on channels
+0 and 19 against the stretch row's 50 us, since the band search was retimed to
+drain 5 cycles longer, and is not traced.
 
 12.2 Control logic
 ------------------
@@ -953,9 +1078,7 @@ PFD, pump, DAC and filter on transistors, starts with a phase error of about
 modulator under d_cosim, started from the settled vctrl over eight reference
 cycles. README.md (section 2.1) describes both runs and the agreement. The
 figures are given in the following table (schematic blocks and the extracted
-prescaler). The reference spur comes from loop bench runs made for this
-edition at the three corners, which repeated every figure that they share with
-the CI run.
+prescaler, clean-clone CI run).
 
 .. list-table::
    :header-rows: 1
@@ -967,67 +1090,64 @@ the CI run.
      - ff_cold
    * - Band placed nearest vmid (model table, oscillator runs)
      - 14
-     - 5
-     - 26
+     - 4
+     - 25
    * - vctrl at lock and its distance from vmid (settling run)
-     - 0.767 V, -0.131 V
-     - 0.883 V, +0.030 V
-     - 1.045 V, +0.103 V
+     - 0.946 V, +0.048 V
+     - 0.742 V, -0.111 V
+     - 0.941 V, -0.001 V
    * - Kvco at lock (oscillator runs)
      - 40.2 MHz/V
-     - 38.4 MHz/V
-     - 40.7 MHz/V
+     - 38.5 MHz/V
+     - 40.8 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -7.4 ppm
-     - -7.0 ppm
-     - -23.8 ppm
+     - -11.2 ppm
+     - -4.4 ppm
+     - -25.6 ppm
    * - Unity gain and margin of the open loop (AC run)
-     - 0.915 MHz, 60.0°
-     - 0.847 MHz, 62.8°
-     - 0.991 MHz, 60.6°
+     - 0.929 MHz, 61.4°
+     - 0.839 MHz, 61.5°
+     - 0.987 MHz, 59.8°
    * - Mean frequency error, last microsecond (settling run)
-     - 7.93 ppm
-     - 6.77 ppm
-     - 4.18 ppm
+     - 1.70 ppm
+     - 1.23 ppm
+     - 0.47 ppm
    * - Agreement with the model on the phase step (settling run, model)
-     - 15.6 % of 1.19 ns
-     - 9.7 % of 1.34 ns
-     - 11.4 % of 1.21 ns
+     - 15.9 % of 2.59 ns
+     - 9.6 % of 2.58 ns
+     - 17.9 % of 2.48 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0
      - 0
      - 0
    * - Phase error and vctrl correction (transistor run)
-     - 1.04 ns, +186 mV
-     - 0.99 ns, +160 mV
-     - 1.49 ns, +271 mV
-   * - DAC code against its edge's error (transistor run)
-     - 0.004 period
-     - 0.004 period
-     - 0.004 period
+     - 1.04 ns, +88 mV
+     - 1.40 ns, +153 mV
+     - 1.49 ns, +189 mV
    * - Pump node, lowest and highest (both runs)
-     - 0.724, 1.075 V
-     - 0.843, 1.132 V
-     - 0.993, 1.491 V
+     - 0.901, 1.188 V
+     - 0.705, 0.996 V
+     - 0.890, 1.321 V
    * - Reference spur (settling run, section 7.1)
-     - -48.8 dBc
-     - -49.7 dBc
-     - -46.2 dBc
+     - -48.0 dBc
+     - -50.4 dBc
+     - -46.6 dBc
    * - Power of the analog blocks (transistor run)
-     - 24.7 mW
-     - 20.6 mW
+     - 24.6 mW
+     - 20.7 mW
      - 30.8 mW
    * - Wall time of the bench
-     - 664 s
-     - 637 s
-     - 740 s
+     - 1027 s
+     - 963 s
+     - 1060 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
-run's time steps (failure note 5.15). At ff_cold the pump node reached 1.491 V
-in the transistor run's phase correction, 0.7 mV above the pump's compliance
-(vdd - 0.4 V at that corner's 1.89 V), and the bench printed so. No row bounds
-it, and it is not mended in this edition.
+run's time steps (failure note 5.15). The retimed modulator sends ratio 24 and
+code 0 for its first 8 steps after reset, and the transistor run starts it from
+reset, so in this edition its eight cycles check the loaded ratio and the DAC's
+latched code at ratio 24 and code 0 only (listed in signoff/pending). The pump
+node stayed within its compliance at every corner.
 
 13. Block figures
 =================
@@ -1139,9 +1259,9 @@ extracted layout are given in the following table.
      - at least 4.5 GHz
      - at least 4.5 GHz
    * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
-     - +69.1 ps
-     - +4.4 ps
-     - +115.6 ps
+     - +85.6 ps
+     - +29.2 ps
+     - +130.3 ps
    * - Counter's mc after the clock edge (counter_ratio)
      -
      - 0.431 ns
@@ -1151,11 +1271,18 @@ extracted layout are given in the following table.
      -
      - 3.75 mW
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules. Extraction put
-15 to 22 fF on each signal net against the 2 to 6 fF first estimated, which cut
-the latest mc from 594 to 509 ps at ss_hot. Stronger mc inverters and a faster
-second latch restored it to 604 ps (failure notes 2.10 and 2.12). The layout is
-shown in ``doc/plots/div23_layout.png`` (``make layout-plot``).
+DRC is clean in Magic's full rules and in the checks of signoff/div23.toml. The
+kit's KLayout deck was run on the layout before the clock pairs were widened, and
+not after. Extraction put 15 to 22 fF on each signal net against the 2 to 6 fF
+first estimated, which cut the latest mc from 594 to 509 ps at ss_hot. Stronger
+mc inverters and a faster second latch restored it to 604 ps (failure notes 2.10
+and 2.12). The oscillator gives the prescaler only 0.35 to 0.75 V of swing, and
+at ss_hot 50 fF coupling capacitors left the clock pairs half steered, so the
+latches locked one to one to their input (failure note 2.14). The coupling
+capacitors are now 200 fF and the clock pairs 9 um wide, which moved the latest
+mc at ss_hot to 629 ps. The prescaler benches drive 1.2 V differential peak,
+more than the oscillator gives, and are listed in signoff/pending for it. The
+layout is shown in ``doc/plots/div23_layout.png`` (``make layout-plot``).
 
 13.3 Oscillator against the plain tank
 --------------------------------------
@@ -1259,21 +1386,46 @@ specification that this edition does not meet or build, with its reason.
 - ``signoff run --release`` will not pass while am_fm is open. A row shown out
   of reach may stand at a release only through its out_of_reach record in the
   limits file, and that file is locked, so the project cannot add the record.
-- The rows jitter, jitter_stretch, spur, logic_setup, logic_hold, logic_route
-  and logic_power, and the goal total_power_mw, take their figures from parts
-  being built for this edition (sections 6, 7.2 and 10).
+- The jitter row is unmet at ss_hot (section 6), where the dividers' term is
+  taken by a static method that holds cml2cmos at its DC threshold and so
+  multiplies its first stage's low-frequency noise by two more gain stages. The
+  method overstates it, and a better one (transient noise, or each stage's own
+  noise over its own slew) is not built. The stretch row jitter_stretch is
+  missed at tt and ss_hot.
+- logic_setup is unmet by 0.61 ns on two port paths, the register read from
+  reg_addr to reg_rdata under the SDC's bus budgets and ndiv[3] under its 1.0 ns
+  output budget (section 10). Every internal path meets. A registered read port
+  would close the first.
+- logic_power is unmet at 5.28 mW against 4 mW in lock, with the activity of a
+  gate-level run (section 10). The goal total_power_mw, the analog power plus
+  the logic's, is met at 30.0 mW.
+- The oscillator's ISF check reads 0.74 of the expected response for the
+  sign-reversed kicks at ff_cold, because the swing there recovers over about
+  3 ns against 1.8 ns between kicks. The bench accepts a departure of up to
+  35 %. The doubled kicks read within 1 %.
+- The prescaler benches drive 1.2 V differential peak, where the oscillator
+  gives 0.35 to 0.75 V, and the model bench's start-up read does not check that
+  the prescaler divides by exactly two.
 - Open at the corner crossings, outside the sign-off corners
   (doc/crossings.rst): the DAC's step between codes -1 and +1 (+20.5 LSB at
   ss_cold, -18.7 LSB at ff_hot), the bias block's start-up leg still on below
   0 °C, the stretch row cold_lock at 60.9 us at ss_rclow, and the drawn
   prescaler's latest mc at 2.75 GHz 18.1 and 14.2 ps short of the counter's
   0.6 ns budget at ss_cold and ss_rclow, where the counter's own mc still
-  arrives about 150 ps before it.
+  arrives about 150 ps before it. These were run before the prescaler's clock
+  pairs were widened.
 - The model has not been compared with the whole transistor deck settled in one
-  run (``make loop-full``), and the gate-level run of the routed logic is not
-  made.
+  run (``make loop-full``). The 10,000-window gate-level run passed on the
+  routed logic before the modulator's retiming and the clock gates, and was not
+  repeated on this edition's netlist.
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
+- The whole of CI took 2560 s on 8 cores in the clean-clone run, over the 30
+  minutes aimed at. The fault on the pump's reference resistor reruns the model
+  bench, now with its noise budget, at the three corners after the other
+  benches (842 s).
+- The loop bench's eight-cycle transistor run starts the retimed modulator
+  from reset, so it sees only its first 8 steps of ratio 24 and code 0.
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.

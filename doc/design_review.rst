@@ -101,8 +101,11 @@ following table.
      - Lock on a count within 1 of 256, loss on 2 or more or on repeated one-sided
        differences, gate launched on the falling reference edge.
      - Logic bench case dither_windows: 1,000 lock windows with the modulator's dither and
-       no false loss (zero-delay model). The gate-level run with SDF waits for the
-       logic's routed netlist (signoff/pending).
+       no false loss (zero-delay model). ``make gate-level``: the routed netlist in Icarus
+       with SDF at the slow and fast corners, divider edges swept over 0 to 3 ns, 10,000
+       windows a corner with no false loss, run once on the netlist before the
+       modulator's retiming and the clock gates (300 windows a corner on a gated
+       netlist; the final netlist not run, signoff/pending).
    * - R9
      - The sampled spur row and the transistor loop together threaten the CI time.
      - Minor

@@ -38,13 +38,10 @@ extraction; every other block is a schematic netlist. Every figure below comes f
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
 otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
-changes. The loop bench's reference spur and power by block, the bank's tuning and the model's
-cold start come from runs of the same benches made for this edition, which repeated every
-figure that they share with that run.
+change, which touched only the documents and the plots drawn from that run's outputs.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
-A cell marked "(figure of the final run)" belongs to a part being built for this edition.
 
 | Row | Limit | Worst figure (corner) | Run |
 |-----|-------|-----------------------|-----|
@@ -52,44 +49,52 @@ A cell marked "(figure of the final run)" belongs to a part being built for this
 | bank_high | at least 2.50 GHz | 2.524 GHz (ss_hot) | vco_bank, schematic |
 | bank_overlap | at least 30 % | 122 % (ss_hot) | vco_bank, schematic |
 | am_fm **unmet** | at most 0.25 | 0.682 (tt), best 0.677 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
-| jitter | at most 2.5 ps | (figure of the final run) | noise budget, estimate from device noise |
-| jitter_stretch | at most 2.0 ps (stretch) | (figure of the final run) | noise budget, estimate from device noise |
-| spur | at most -40 dBc | (figure of the final run) | model bench, three mismatch samples, model |
-| bandwidth | 0.6 to 1.4 MHz | 0.634 MHz (ss_hot); 1.199 MHz (ff_cold) | model bench, model |
+| jitter **unmet at ss_hot** | at most 2.5 ps | 2.555 ps (ss_hot); 2.035 ps (tt), 1.394 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
+| jitter_stretch (missed) | at most 2.0 ps (stretch) | 2.555 ps (ss_hot), 2.035 ps (tt) | as jitter |
+| spur | at most -40 dBc | -50.89 dBc (ff_cold, sample 3) | model bench, three mismatch samples a corner, model |
+| bandwidth | 0.6 to 1.4 MHz | 0.634 MHz (ss_hot); 1.193 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 55.9° (ff_cold) | model bench, model |
-| relock | at most 5 us | 4.85 us (ss_hot, channel 0) | model bench, model |
-| cold_lock | at most 50 us (stretch) | 46.1 us (tt and ff_cold) | model bench, model |
-| lock_tt | at most 10 ppm, tt | 7.93 ppm (tt) | loop bench, settling run |
-| lock | at most 10 ppm | 7.93 ppm (tt) | loop bench, settling run |
-| agreement | at most 20 % | 15.6 % of a 1.19 ns step (tt) | loop bench, settling run and model |
-| power | at most 32 mW, tt | 24.7 mW (tt) | loop bench, transistor run |
+| relock | at most 5 us | 4.80 us (tt, channel 0) | model bench, model |
+| cold_lock (stretch, missed) | at most 50 us | 61.4 us (ff_cold, channel 0) | model bench, model |
+| lock_tt | at most 10 ppm, tt | 1.70 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 1.70 ppm (tt) | loop bench, settling run |
+| agreement | at most 20 % | 17.9 % (ff_cold) | loop bench, settling run and model |
+| power | at most 32 mW, tt | 24.6 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup | at least 0 ns | (figure of the final run) | logic flow, slow and fast cell corners |
-| logic_hold | at least 0 ns | (figure of the final run) | logic flow, slow and fast cell corners |
-| logic_route | 0 violations | (figure of the final run) | logic flow |
-| logic_power | at most 4 mW | (figure of the final run) | logic flow, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | (figure of the final run) | power plus logic_power |
+| logic_setup **unmet** | at least 0 ns | -0.612 ns (slow corner, port paths) | logic flow, routed, slow and fast cell corners |
+| logic_hold | at least 0 ns | +0.085 ns (fast corner) | logic flow, routed, slow and fast cell corners |
+| logic_route | 0 violations | 0 | logic flow, routed |
+| logic_power **unmet** | at most 4 mW | 5.28 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | 29.9 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
-| mc_margin (project row) | at least 0 ps | +4.4 ps (ss_hot) | div23_window, extracted |
+| mc_margin (project row) | at least 0 ps | +29.2 ps (ss_hot) | div23_window, extracted |
 
-The loop bench also measures the reference spur in its settling run (-48.8, -49.7 and
--46.2 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
-(the DAC 9.55 mW, the oscillator 5.47 mW, the prescaler 3.68 mW and the pump 2.55 mW of
-24.65 mW at tt). doc/datasheet.rst (sections 7.1 and 8) gives both.
+The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
+-46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
+(the DAC 9.47 mW, the oscillator 5.47 mW, the prescaler 3.74 mW and the pump 2.53 mW of
+24.64 mW at tt). The jitter is an estimate: at tt the DAC's device noise (1.60 ps) and the
+pump's (1.01 ps) set it, and at ss_hot the divider chain's term (1.56 ps, which the static
+method overstates; doc/datasheet.rst 6) takes it over the limit. The worst fractional spur
+lies at 4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets
+hold, but two port paths miss setup and its power in lock is over the row (doc/datasheet.rst
+10). doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
-The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 345 fF of extracted wiring, is
+The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
 DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
 AM-FM is not met: most of both tanks' shift comes from the pair's gate capacitance, which they
 share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 13.3). The locked ten-cycle
-frequency floor on channel 19 is 1.10 ppm rms with the DAC and 12.2 ppm without it at tt
-(model bench, model), so the DAC cancels the modulator's noise by about 21 dB.
+frequency floor on channel 19 is 1.78 ppm rms with the DAC and 13.6 ppm without it at tt
+(model bench, model), so the DAC cancels the modulator's noise by about 18 dB. The floor
+depends on where the ten-cycle windows start, and over the ten start offsets it spans 1.15 to
+2.09 ppm.
 
 In the loop bench's transistor run every divider period counted the loaded ratio at every
-corner, vctrl corrected a phase error of 1.04, 0.99 and 1.49 ns by +186, +160 and +271 mV,
-and the code that the DAC latched in each window matched its divider edge's error to 0.004 VCO
-period. The pump node reached 1.491 V at ff_cold in that correction, 0.7 mV past the pump's
-compliance (vdd - 0.4 V; doc/failures.rst 5.16).
+corner, and vctrl corrected a phase error of 1.04, 1.40 and 1.49 ns by +88, +153 and +189 mV
+at tt, ss_hot and ff_cold, with the pump node at most 1.321 V. The retimed modulator sends
+ratio 24 and code 0 for its first 8 steps after reset, so these eight cycles saw only those,
+and the DAC's latched code matched the divider edge's error only at code 0 (listed in
+signoff/pending).
 
 The crossings (`make crossings`, outside CI) are recorded in doc/crossings.rst: the DAC's
 sign step, the bias start-up leg below 0 °C, cold lock at ss_rclow and the prescaler's mc
@@ -173,20 +178,23 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 | `make layout` | The drawn prescaler from layout/div23.tcl (Magic and the kit's device generators) into build/gds/div23.gds; `make signoff` calls it first |
 | `make layout-plot` | doc/plots/div23_layout.png from the built GDS (KLayout) |
 | `make crossings` | Each block's shortest bench once at the four corner crossings, outside CI (doc/crossings.rst) |
+| `make flow` | The stock OpenROAD flow of pll_ctrl through routing, with its slack at the slow and fast corners, routing violations and power in lock at typical (about 14 minutes on one core) |
+| `make gate-level` | 10,000 lock windows of the routed logic in Icarus under SDF at the slow and fast corners, outside CI (about 25 minutes a corner) |
+| `make noise-plot` | doc/plots/phase_noise_tt.png from the noise budget of a model bench run at tt (NOISE_RUN names the run) |
 
 `.ci/run` installs what the project imports (pytest, scipy and matplotlib by pip), runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints the wall time of
 every bench run, and prints `signoff/pending`. 
 
-In the clean-clone run on this edition the whole of `.ci/run` took about 25 minutes on
-8 cores: `make test` under a minute, the sign-off of signoff/div23.toml 110 s (div23_speed
-103 to 105 s a corner) and that of signoff/pll.toml 1357 s, with every bench run side by
-side: the loop bench 664, 637 and 740 s at tt, ss_hot and ff_cold (model measurement 114 to
-136 s, band placement 31 s, settling run 361 to 408 s, model 136 to 161 s, transistor run
-108 to 137 s), the model bench 146 to 164 s a corner and 40 to 100 s a mismatch sample, the
-amfm bench 200 to 203 s, div23_window 142 to 151 s, vco_bank 166 to 172 s and the logic
-bench 38 s; the faults took 364 s after them. Earlier runs of the loop bench took up to
-1657 s a corner with other runs beside it, so its time-out is 60 minutes.
+In the clean-clone run on this edition (mktemp folder, ../shared beside it, empty HOME) the
+whole of `.ci/run` took 2560 s on 8 cores, over the 30 minutes aimed at: `make test` about a
+minute, the sign-off of signoff/div23.toml 129 s and that of signoff/pll.toml 2347 s, of which
+the benches took 1504 s side by side and the faults 842 s after them. The loop bench took 963
+to 1061 s a corner (settling run of 7 us, 617 to 662 s), the model bench 357 to 482 s a corner
+(the noise budget 173 to 304 s of it, the 40 channels' spur records 16 to 17 s) and 132 to 164 s
+a mismatch sample, the flow bench 926 s on one core, the amfm bench 192 to 208 s, div23_window
+179 to 190 s, vco_bank 154 to 170 s and the logic bench 44 s. The fault on the pump's
+reference resistor reruns the model bench at the three corners, which sets the faults' time.
 
 ## 4. Sign-off
 
@@ -203,9 +211,13 @@ caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a lon
 (tests/faults/bank_switch_length.patch, meant for the AM-FM row), is listed in
 signoff/pending, since that row already fails without it.
 
-A release (`signoff run --release`) cannot pass while am_fm is open. A row shown out of reach
-may stand at a release only through its out_of_reach record in the limits file, and that file
-is locked, so the project cannot add the record.
+The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
+for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot),
+jitter at ss_hot, logic_setup and logic_power, and the fault meant for am_fm. This edition is
+not ready for a release. A release (`signoff run --release`) cannot pass while those rows are
+open, and a row shown out of reach may stand at a release only through its out_of_reach record
+in the limits file, which is locked, so the project cannot add the record. jitter, logic_setup
+and logic_power are not out of reach: each has a repair named in signoff/pending.
 
 ## 5. Plots
 
@@ -213,11 +225,12 @@ The plots below are committed with the commands that drew them.
 
 | Plot | Content | Command |
 |------|---------|---------|
-| doc/plots/lock_tt.png | Lock transient of the settling run at tt (fitted oscillator and dividers, pump side on transistors), 7.93 ppm | `make lock` |
-| doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot (6.77 ppm) and ff_cold (4.18 ppm) | `PLL_LOOP_PLOT=$PWD/doc/plots/lock_CORNER.png signoff sim signoff/pll.toml loop --corner CORNER` |
+| doc/plots/lock_tt.png | Lock transient of the settling run at tt (fitted oscillator and dividers, pump side on transistors), 7.93 ppm, drawn from a 5 us run before the prescaler's clock pairs were widened and the run lengthened to 7 us | `make lock` |
+| doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot (6.77 ppm) and ff_cold (4.18 ppm), from 5 us runs of that time | `PLL_LOOP_PLOT=$PWD/doc/plots/lock_CORNER.png signoff sim signoff/pll.toml loop --corner CORNER` |
 | doc/plots/lock_full_tt.png | The whole transistor deck of the first loop at tt (0.4 mA pump, 60 pF filter) | `make loop-full` on the first loop's circuits |
 | doc/plots/tuning.png | Tuning of the 32 bands at tt, ss_hot and ff_cold (schematic) | `make tuning-plot` |
-| doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model) | `make coldlock-plot` |
+| doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model, the CI run's model bench at tt) | `python3 -m pllsim.plots coldlock RUN/spec/model/tt/model_relock_ch19/model_relock.log doc/plots/cold_lock_tt.png`, as `make coldlock-plot` does for a run of its own |
+| doc/plots/phase_noise_tt.png | Phase noise by source on channel 19 at tt (model bench's noise budget, estimate; the CI run's model bench at tt) | `python3 -m noise.plot RUN/spec/model/tt/noise_budget.json doc/plots/phase_noise_tt.png`, as `make noise-plot` does |
 | doc/plots/div23_layout.png | The drawn prescaler | `make layout-plot` |
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
@@ -226,6 +239,7 @@ The plots below are committed with the commands that drew them.
 ![Lock transient of the whole transistor deck at tt, first loop](doc/plots/lock_full_tt.png)
 ![Band tuning at three corners](doc/plots/tuning.png)
 ![Cold start with band search at tt, model](doc/plots/cold_lock_tt.png)
+![Phase noise by source at tt, channel 19, estimate](doc/plots/phase_noise_tt.png)
 ![Drawn prescaler](doc/plots/div23_layout.png)
 
 ## 6. Documents
