@@ -213,8 +213,10 @@ signoff/pending, since that row already fails without it.
 
 The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
 for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot),
-jitter at ss_hot, logic_setup and logic_power, and the fault meant for am_fm. This edition is
-not ready for a release. A release (`signoff run --release`) cannot pass while those rows are
+jitter at ss_hot, logic_setup and logic_power, and the fault meant for am_fm. `signoff run
+signoff/div23.toml --release` ended SIGNOFF PASS on this edition, and the release run of
+signoff/pll.toml was not made, as its open rows decide it. This edition is not ready for a
+release. A release (`signoff run --release`) cannot pass while those rows are
 open, and a row shown out of reach may stand at a release only through its out_of_reach record
 in the limits file, which is locked, so the project cannot add the record. jitter, logic_setup
 and logic_power are not out of reach: each has a repair named in signoff/pending.
