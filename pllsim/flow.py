@@ -2,7 +2,6 @@
 # flow.py   Flow bench: routed logic's slack, routing and power
 # -----------------------------------------------------------------------------
 import argparse
-import importlib.util
 import json
 import os
 import re
@@ -10,13 +9,14 @@ import subprocess
 import sys
 import time
 
+from . import plain_names
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW_DIR = os.path.join(ROOT, "flow")
 RUN_SCRIPT = os.path.join(FLOW_DIR, "run.sh")
 STA_SCRIPT = os.path.join(FLOW_DIR, "sta.tcl")
 SDC_FILE = os.path.join(FLOW_DIR, "constraint.sdc")
 ACTIVITY_TB = os.path.join(FLOW_DIR, "lock_activity_tb.sv")
-PLAIN_NAMES = os.path.join(ROOT, "tests", "gate", "plain_names.py")
 
 DESIGN_PATH = os.path.join("sky130hd", "pll_ctrl", "base")
 LIB_NAMES = {
@@ -279,15 +279,6 @@ def library(corner):
     return path
 
 
-def plain_names():
-    if not os.path.isfile(PLAIN_NAMES):
-        raise BenchError("missing file " + PLAIN_NAMES)
-    spec = importlib.util.spec_from_file_location("plain_names", PLAIN_NAMES)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def rename_vcd(source, target, names):
     """VCD copy whose scope and signal names are the netlist's own again."""
     with open(source, errors="replace") as reader, open(target, "w") as writer:
@@ -326,13 +317,12 @@ def run_activity(work):
 
     # Icarus loses interconnect delays on escaped names, so it runs on
     # plain-named copies and the VCD is given the netlist's names back.
-    renamer = plain_names()
     netlist_text = read_text(netlist)
     with open(os.path.join(folder, "netlist.v"), "w") as handle:
-        handle.write(renamer.netlist_copy(netlist_text))
+        handle.write(plain_names.netlist_copy(netlist_text))
     with open(os.path.join(folder, "delays.sdf"), "w") as handle:
-        handle.write(renamer.sdf_copy(read_text(sdf)))
-    names = {renamer.plain(name): name for name in re.findall(r"\\(\S+)", netlist_text)}
+        handle.write(plain_names.sdf_copy(read_text(sdf)))
+    names = {plain_names.plain(name): name for name in re.findall(r"\\(\S+)", netlist_text)}
 
     run_command(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax",
                  "-s", "lock_activity_tb", "-o", "tb.vvp",

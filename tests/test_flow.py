@@ -206,11 +206,34 @@ def test_activity_failures(old, new):
         flow.parse_activity(text, 2000)
 
 
+# a short VCD header of the activity run, with escaped names
+VCD = """$timescale
+\t1ps
+$end
+$scope module lock_activity_tb $end
+$scope module dut $end
+$var wire 1 ! clk_ref $end
+$var wire 1 " esc_band_next_0_ $end
+$scope module esc_u_regs_request__DFF_PN0_ $end
+$var wire 1 # Q $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+0!
+1"
+$var wire 1 # esc_band_next_0_ $end
+"""
+
+
 def test_vcd_names_restored(tmp_path):
+    source = tmp_path / "activity.vcd"
+    source.write_text(VCD)
     target = tmp_path / "named.vcd"
     names = {"esc_band_next_0_": "band_next[0]",
              "esc_u_regs_request__DFF_PN0_": "u_regs.request$_DFF_PN0_"}
-    flow.rename_vcd(os.path.join(CASES, "flow_activity.vcd"), str(target), names)
+    flow.rename_vcd(str(source), str(target), names)
     lines = target.read_text().splitlines()
     assert "$var wire 1 \" band_next[0] $end" in lines
     assert "$scope module u_regs.request$_DFF_PN0_ $end" in lines
@@ -221,6 +244,6 @@ def test_vcd_names_restored(tmp_path):
 
 def test_vcd_without_header_end_fails(tmp_path):
     source = tmp_path / "cut.vcd"
-    source.write_text(case("flow_activity.vcd").split("$enddefinitions")[0])
+    source.write_text(VCD.split("$enddefinitions")[0])
     with pytest.raises(flow.BenchError):
         flow.rename_vcd(str(source), str(tmp_path / "named.vcd"), {})

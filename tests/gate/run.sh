@@ -23,7 +23,7 @@ status=0
 for corner in slow fast; do
     folder="$out/$corner"
     mkdir -p "$folder"
-    python3 "$here/plain_names.py" "$results/6_final.v" "$results/6_final_$corner.sdf" \
+    python3 "$here/../../pllsim/plain_names.py" "$results/6_final.v" "$results/6_final_$corner.sdf" \
         "$folder/netlist.v" "$folder/delays.sdf"
 
     # max picks the SDF's one value; the models' own specify delays are
