@@ -13,7 +13,9 @@ The sign-off corners pair slow devices with heat and high passives (ss_hot) and
 fast devices with cold and low passives (ff_cold). The specification's ranges
 (1.8 V ±5 %, -40 to 85 °C, every device and passive corner) also allow the four
 crossings in the following table. Each block's shortest bench was run once at
-each of them, outside CI, on schematic netlists.
+each of them, outside CI, on schematic netlists. Every run here was made before
+the prescaler's coupling capacitors and clock pairs were widened (failure note
+2.14), and none was repeated after it.
 
 .. list-table::
    :header-rows: 1
@@ -1017,12 +1019,12 @@ lock at tt to 54.3 us (section 5.1), which led to the doubled diode.
 The transistor loop at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1
 --out build/mend-loop-tt``, 1208 s) gave a mean frequency error of 10.285 ppm
 over the last microsecond with the mend, against 9.25 ppm for the DAC as
-designed (datasheet, section 6.3, and again in a copy of this tree with the
+designed (the loop bench of that edition, and again in a copy of this tree with the
 old DAC, ``--out build/old-loop-tt``, whose settling run took 1088 s), and so
 missed the rows lock_tt and lock. It
 met agreement (12.5 %) and power (24.98 mW), counted no divider period wrong,
 and gave a phase error of 1.45 ns with a correction of 238 mV. That figure
-moves by a few ppm with small changes to the run (datasheet, section 6.3), and
+moves by a few ppm with small changes to the run (datasheet, section 12.3), and
 the mend moved it over the limit.
 
 5.10 Drawn prescaler at the crossings
