@@ -11,6 +11,8 @@ import time
 
 import numpy as np
 
+from . import cputime
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 MODEL = os.path.join(ROOT, "model")
@@ -388,6 +390,7 @@ def main(argv=None):
     print("failures = %d" % failures)
     print("reset_unknowns = %d" % unknowns)
     print("wall_s = %.0f" % (time.time() - began))
+    print("cpu_s = %.0f" % cputime.seconds())
     return 0
 
 
