@@ -23,27 +23,27 @@ TANKS = {
 CHANNEL_BAND = {"xfmr": 15, "plain": 15}
 
 # step times and reading windows (s); each window closes a step's segment
-# and opens at least 45 ns after the step
+# and opens 45 ns after the step or the start-up kick
 V_CTRL = 0.9
 DV_CTRL = 0.1
 DV_SUPPLY = 0.05
 TAIL_STEP = 0.25
 STEPS = {
-    "t_up":   80e-9,
-    "t_down": 140e-9,
-    "t_back": 200e-9,
-    "t_sup":  260e-9,
-    "t_ctl":  320e-9,
-    "t_stop": 380e-9,
+    "t_up":   65e-9,
+    "t_down": 125e-9,
+    "t_back": 185e-9,
+    "t_sup":  245e-9,
+    "t_ctl":  305e-9,
+    "t_stop": 365e-9,
     "t_end":  60e-9,
 }
 WINDOWS = {
-    "nominal": (60e-9, 80e-9),
-    "up":      (125e-9, 140e-9),
-    "down":    (185e-9, 200e-9),
-    "back":    (245e-9, 260e-9),
-    "supply":  (305e-9, 320e-9),
-    "control": (365e-9, 380e-9),
+    "nominal": (45e-9, 65e-9),
+    "up":      (110e-9, 125e-9),
+    "down":    (170e-9, 185e-9),
+    "back":    (230e-9, 245e-9),
+    "supply":  (290e-9, 305e-9),
+    "control": (350e-9, 365e-9),
 }
 END_WINDOW = (45e-9, 60e-9)
 FREQ_RANGE = (1.5e9, 4.0e9)
@@ -53,6 +53,15 @@ SETTLE_SHARE = 0.25
 SETTLE_FLOOR = 50e3
 MIN_SWING = 0.05
 SWING_DRIFT = 0.05
+
+# largest time step of each run (s), about 50 steps a cycle at the run's
+# frequency (channel band near 2.44 GHz, band 0 near 2.63 GHz, band 31 near
+# 2.26 GHz)
+STEP_MAX = {
+    "h_steps":  8e-12,
+    "h_band00": 7.5e-12,
+    "h_band31": 8e-12,
+}
 
 
 class BenchError(RuntimeError):
@@ -205,6 +214,7 @@ def write_setup(path, header, netlist, tank):
              % (V_CTRL, DV_CTRL, DV_SUPPLY, TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
+    lines += [".param %s = %g" % (name, value) for name, value in STEP_MAX.items()]
     lines.append(TANKS[tank])
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -178,3 +178,32 @@ def test_failed_simulation_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spice, "run", broken)
     assert amfm.main([]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# schedule and time steps
+# -----------------------------------------------------------------------------
+def test_every_window_follows_its_step_by_the_settling():
+    starts = [0.0, amfm.STEPS["t_up"], amfm.STEPS["t_down"], amfm.STEPS["t_back"],
+              amfm.STEPS["t_sup"], amfm.STEPS["t_ctl"]]
+    ends = starts[1:] + [amfm.STEPS["t_stop"]]
+    for name, start, end in zip(amfm.WINDOWS, starts, ends):
+        window = amfm.WINDOWS[name]
+        assert window[0] - start >= 45e-9 - 1e-15, name
+        assert window[1] == pytest.approx(end), name
+    assert amfm.END_WINDOW[0] >= 45e-9 - 1e-15
+    assert amfm.END_WINDOW[1] == pytest.approx(amfm.STEPS["t_end"])
+
+
+def test_setup_holds_fifty_steps_a_cycle(tmp_path):
+    path = tmp_path / "amfm_setup.spice"
+    amfm.write_setup(str(path), "header.spice", "cells.spice", "xfmr")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == ".param" and words[2] == "=":
+            values[words[1]] = float(words[3])
+    # highest frequency each run reads at tt, band 15, 0 and 31
+    for name, freq in (("h_steps", 2.44e9), ("h_band00", 2.64e9), ("h_band31", 2.27e9)):
+        assert name in values
+        assert 48 <= 1 / (freq * values[name]) <= 60, name
