@@ -6,9 +6,9 @@ div23_window: sampling window of the modulus control
 .param fin   = 2.44e9
 .param swing = 0.6
 .param rsrc  = 150
-.param tmc   = 1
-.param mc0   = 0
-.param mc1   = 1
+
+.csparam vsup  = {vdd}
+.csparam vswing = {swing}
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -30,7 +30,7 @@ rlon    src_n  lo_n  {rsrc}
 *------------------------------------------------------------------------------
 * One modulus control step through kit-sized inverters, enable held high
 *------------------------------------------------------------------------------
-vmcsrc  mc_src  0  pwl(0 {mc0*vdd} {tmc} {mc0*vdd} {tmc+50p} {mc1*vdd})
+vmcsrc  mc_src  0  pwl(0 0 1 0 1.00005 {vdd})
 xmc1n   mc_b    mc_src  0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmc1p   mc_b    mc_src  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2n   mc      mc_b    0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -51,16 +51,19 @@ xldp    clk_b  clk  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=
 .control
 set num_threads=1
 
-* vectors kept across runs must exist before the first one
+* Vectors kept across runs must exist before the first one. The sources are
+* set by alter, which needs no reset, so the deck is parsed once.
 let fails = 0
 let fin   = 0
 let tin   = 0
 let tstep = 0
 let tstop = 0
-let vsup  = 0
 let vmid  = 0
 let tref  = 0
 let tmc   = 0
+let tmc_end = 0
+let mc_from = 0
+let mc_to   = 0
 let it    = 0
 let d     = 0
 let elo   = 0
@@ -78,18 +81,24 @@ let mc_early_ps_2g44 = 0
 let mc_late_ps_2g44  = 0
 let mc_early_ps_2g75 = 0
 let mc_late_ps_2g75  = 0
+let tsettle = 2.5n
 
 * Each run moves mc once, a time d after the reference rising edge of clk,
 * and classes the next output periods: early (the step sets the period
 * already running), right (it sets the next one) or late. The two edges of
 * the window are found by bisection to about 1 ps, for mc rising and for mc
 * falling.
+* The reference edge is the first after tsettle. The prescaler's edges are
+* steady from 2 ns on, while the buffer's edge still drifts by about 0.1 ps
+* a ns. The third output edge that a run reads comes less than 6 input
+* periods after the reference edge, so every run stops 7 periods after it,
+* and an edge that a run misses voids the search.
 foreach fghz 2.44 2.75
   let fin = $fghz*1e9
   let tin = 1/fin
   let tstep = tin/50
-  let tstop = 12n
-  alterparam fin = $&fin
+  alter @vlop[sin] = [ $&vsup $&vswing $&fin 0 0 0 ]
+  alter @vlon[sin] = [ $&vsup $&vswing $&fin 0 0 180 ]
   let early_all = -1
   let late_all  = 1
 
@@ -97,20 +106,19 @@ foreach fghz 2.44 2.75
     if $dir = 1
       let p_before = 2
       let p_after  = 3
-      alterparam mc0 = 0
-      alterparam mc1 = 1
+      let mc_from  = 0
+      let mc_to    = vsup
     else
       let p_before = 3
       let p_after  = 2
-      alterparam mc0 = 1
-      alterparam mc1 = 0
+      let mc_from  = vsup
+      let mc_to    = 0
     end
 
     * reference edge of clk, with mc held
-    alterparam tmc = 1
-    reset
+    let tstop = tsettle + 4*tin
+    alter @vmcsrc[pwl] = [ 0 $&mc_from 1 $&mc_from 1.00005 $&mc_to ]
     tran $&tstep $&tstop 0 $&tstep
-    let vsup = v(vdd_div)[0]
     let vmid = 0.5*vsup
     let nt   = length(time)
     let ta   = time[0,nt-2]
@@ -120,8 +128,13 @@ foreach fghz 2.44 2.75
     let up   = (ca lt 0) * (cb ge 0)
     let den  = up*(cb - ca) + (1 - up)
     let tc   = ta - ca*(tb - ta)/den
-    let sel  = up * (ta ge 6n)
+    let sel  = up * (ta ge tsettle)
     let tref = vecmin(tc*sel + (1 - sel))
+    if tref ge tstop
+      echo "error: no clk edge after $&tsettle s at $fghz GHz"
+      let fails = fails + 1
+    end
+    let tstop = tref + 7*tin
 
     let it   = 0
     let elo  = -0.3n
@@ -139,8 +152,8 @@ foreach fghz 2.44 2.75
         end
       end
       let tmc = tref + d - 25p
-      alterparam tmc = $&tmc
-      reset
+      let tmc_end = tmc + 50p
+      alter @vmcsrc[pwl] = [ 0 $&mc_from $&tmc $&mc_from $&tmc_end $&mc_to ]
       tran $&tstep $&tstop 0 $&tstep
 
       * output rising edges around the step, and the step at the pin
@@ -166,6 +179,10 @@ foreach fghz 2.44 2.75
       let den  = mx*(mb - ma) + (1 - mx)
       let tm   = ta - ma*(tb - ta)/den
       let arrival = vecmin(tm*mx + (1 - mx)) - tref
+      if r2 ge tstop or arrival + tref ge tstop
+        echo "error: a run at $fghz GHz ends before its edges"
+        let fails = fails + 1
+      end
 
       if abs(p0 - p_before) lt 0.25 and abs(p1 - p_after) lt 0.25
         let right = 1
