@@ -7,7 +7,7 @@ div23_window: sampling window of the modulus control
 .param swing = 0.6
 .param rsrc  = 150
 
-.csparam vsup  = {vdd}
+.csparam vsup   = {vdd}
 .csparam vswing = {swing}
 
 *------------------------------------------------------------------------------
@@ -61,9 +61,9 @@ let tstop = 0
 let vmid  = 0
 let tref  = 0
 let tmc   = 0
-let tmc_end = 0
-let mc_from = 0
-let mc_to   = 0
+let tmc_end   = 0
+let mc_from   = 0
+let mc_to     = 0
 let it    = 0
 let d     = 0
 let elo   = 0
@@ -81,7 +81,7 @@ let mc_early_ps_2g44 = 0
 let mc_late_ps_2g44  = 0
 let mc_early_ps_2g75 = 0
 let mc_late_ps_2g75  = 0
-let tsettle = 2.5n
+let tsettle   = 2.5n
 
 * Each run moves mc once, a time d after the reference rising edge of clk,
 * and classes the next output periods: early (the step sets the period
@@ -133,6 +133,7 @@ foreach fghz 2.44 2.75
     if tref ge tstop
       echo "error: no clk edge after $&tsettle s at $fghz GHz"
       let fails = fails + 1
+      let tref = tsettle
     end
     let tstop = tref + 7*tin
 
