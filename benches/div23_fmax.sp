@@ -7,9 +7,6 @@ div23_fmax: highest input frequency of the drawn prescaler, 3.0 to 4.5 GHz
 .param swing = 0.5
 .param rsrc  = 200
 
-.csparam vsup   = {vdd}
-.csparam vswing = {swing}
-
 *------------------------------------------------------------------------------
 * Supplies and bias
 *------------------------------------------------------------------------------
@@ -30,7 +27,7 @@ rlon    src_n  lo_n  {rsrc}
 *------------------------------------------------------------------------------
 * Modulus control through kit-sized inverters, enable held high
 *------------------------------------------------------------------------------
-* mc rises after 64 input periods, whatever the frequency (set by alter)
+* mc rises after 64 input periods, whatever the frequency
 vmcsrc  mc_src  0  pwl(0 0 {64/fin} 0 {64/fin+50p} {vdd})
 xmc1n   mc_b    mc_src  0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmc1p   mc_b    mc_src  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,25 +52,17 @@ set num_threads=1
 let fmax   = 0
 let broken = 0
 let fstep  = 0.1e9
-let tin    = 0
-let tstep  = 0
-let tstop  = 0
-let tmc    = 0
-let tmc_end = 0
 let f      = 3.0e9
 let k      = 0
 
 * one transient per frequency, mc low then high; the sweep runs past the
 * first failure, so the log shows the whole margin
 while k < 16
+  alterparam fin = $&f
+  reset
   let tin   = 1/f
   let tstep = tin/50
   let tstop = 121*tin
-  let tmc   = 64*tin
-  let tmc_end = tmc + 50p
-  alter @vlop[sin] = [ $&vsup $&vswing $&f 0 0 0 ]
-  alter @vlon[sin] = [ $&vsup $&vswing $&f 0 0 180 ]
-  alter @vmcsrc[pwl] = [ 0 0 $&tmc 0 $&tmc_end $&vsup ]
   tran $&tstep $&tstop 0 $&tstep
 
   * rising crossings of the differential output, at zero and at +-0.1 V

@@ -6,9 +6,9 @@ div23_window: sampling window of the modulus control
 .param fin   = 2.44e9
 .param swing = 0.6
 .param rsrc  = 150
-
-.csparam vsup   = {vdd}
-.csparam vswing = {swing}
+.param tmc   = 1
+.param mc0   = 0
+.param mc1   = 1
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -30,7 +30,7 @@ rlon    src_n  lo_n  {rsrc}
 *------------------------------------------------------------------------------
 * One modulus control step through kit-sized inverters, enable held high
 *------------------------------------------------------------------------------
-vmcsrc  mc_src  0  pwl(0 0 1 0 1.00005 {vdd})
+vmcsrc  mc_src  0  pwl(0 {mc0*vdd} {tmc} {mc0*vdd} {tmc+50p} {mc1*vdd})
 xmc1n   mc_b    mc_src  0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmc1p   mc_b    mc_src  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2n   mc      mc_b    0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -51,19 +51,16 @@ xldp    clk_b  clk  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=
 .control
 set num_threads=1
 
-* Vectors kept across runs must exist before the first one. The sources are
-* set by alter, which needs no reset, so the deck is parsed once.
+* vectors kept across runs must exist before the first one
 let fails = 0
 let fin   = 0
 let tin   = 0
 let tstep = 0
 let tstop = 0
+let vsup  = 0
 let vmid  = 0
 let tref  = 0
 let tmc   = 0
-let tmc_end   = 0
-let mc_from   = 0
-let mc_to     = 0
 let it    = 0
 let d     = 0
 let elo   = 0
@@ -81,7 +78,7 @@ let mc_early_ps_2g44 = 0
 let mc_late_ps_2g44  = 0
 let mc_early_ps_2g75 = 0
 let mc_late_ps_2g75  = 0
-let tsettle   = 2.5n
+let tsettle = 2.5n
 
 * Each run moves mc once, a time d after the reference rising edge of clk,
 * and classes the next output periods: early (the step sets the period
@@ -97,8 +94,7 @@ foreach fghz 2.44 2.75
   let fin = $fghz*1e9
   let tin = 1/fin
   let tstep = tin/50
-  alter @vlop[sin] = [ $&vsup $&vswing $&fin 0 0 0 ]
-  alter @vlon[sin] = [ $&vsup $&vswing $&fin 0 0 180 ]
+  alterparam fin = $&fin
   let early_all = -1
   let late_all  = 1
 
@@ -106,19 +102,21 @@ foreach fghz 2.44 2.75
     if $dir = 1
       let p_before = 2
       let p_after  = 3
-      let mc_from  = 0
-      let mc_to    = vsup
+      alterparam mc0 = 0
+      alterparam mc1 = 1
     else
       let p_before = 3
       let p_after  = 2
-      let mc_from  = vsup
-      let mc_to    = 0
+      alterparam mc0 = 1
+      alterparam mc1 = 0
     end
 
     * reference edge of clk, with mc held
     let tstop = tsettle + 4*tin
-    alter @vmcsrc[pwl] = [ 0 $&mc_from 1 $&mc_from 1.00005 $&mc_to ]
+    alterparam tmc = 1
+    reset
     tran $&tstep $&tstop 0 $&tstep
+    let vsup = v(vdd_div)[0]
     let vmid = 0.5*vsup
     let nt   = length(time)
     let ta   = time[0,nt-2]
@@ -153,8 +151,8 @@ foreach fghz 2.44 2.75
         end
       end
       let tmc = tref + d - 25p
-      let tmc_end = tmc + 50p
-      alter @vmcsrc[pwl] = [ 0 $&mc_from $&tmc $&mc_from $&tmc_end $&mc_to ]
+      alterparam tmc = $&tmc
+      reset
       tran $&tstep $&tstop 0 $&tstep
 
       * output rising edges around the step, and the step at the pin

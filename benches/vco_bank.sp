@@ -47,10 +47,6 @@ let vset[1] = 0.9
 let vset[2] = vsup - 0.4
 let freq = 0*vector(96)
 let bad = 0
-let fest = 2.2e9
-let tstop = 0
-let rises = 0
-let tries = 0
 
 * band loop, bits set from the band number
 let band = 0
@@ -79,44 +75,21 @@ while band < 32
     let k = k + 1
   end
 
-  * Three points on vctrl, frequency from 20 periods after start-up. The
-  * points go up and down vctrl in turn, so that each run can stop 21.5
-  * periods of the last point's frequency, less 2 %, after 7 ns. A run that
-  * holds fewer than 21 rising crossings after 7 ns is repeated to 17 ns.
+  * three points on vctrl, frequency from 20 periods after start-up
   let j = 0
   while j < 3
-    let point = j
-    if band - 2*floor(band/2) = 1
-      let point = 2 - j
-    end
-    let vc = vset[point]
+    let vc = vset[j]
     alter vctl dc = vc
-    let tstop = 7n + 21.5/(0.98*fest)
-    let tries = 0
-    let rises = 0
-    while rises < 21 and tries < 2
-      if tries = 1
-        destroy all
-        let tstop = 17n
-      end
-      tran 8p $&tstop
-      let vd = v(p1) - v(p2)
-      let nt = length(time)
-      let up = (vd[0,nt-2] lt 0)*(vd[1,nt-1] ge 0)*(time[0,nt-2] ge 7n)
-      let rises = mean(up)*length(up)
-      let tries = tries + 1
-    end
+    tran 8p 17n
+    let vd = v(p1) - v(p2)
     let t1 = 0
     let t2 = 0
-    if rises ge 21
-      meas tran t1 when vd=0 rise=1 td=7n
-      meas tran t2 when vd=0 rise=21 td=7n
-    end
+    meas tran t1 when vd=0 rise=1 td=7n
+    meas tran t2 when vd=0 rise=21 td=7n
     if t2 > t1 and t1 > 0
-      let freq[3*band+point] = 20/(t2 - t1)
-      let fest = freq[3*band+point]
+      let freq[3*band+j] = 20/(t2 - t1)
     else
-      let freq[3*band+point] = 0
+      let freq[3*band+j] = 0
       let bad = bad + 1
     end
     destroy all
