@@ -83,11 +83,13 @@ while f < 4.0e9 + fstep/2
     else
       let win = (ta ge 72*tin) * (ta lt 120*tin)
     end
+    * the counts come as a mean times a length, so they are compared to half
+    * an edge rather than exactly
     let expect = 48/$mode
     let n0  = mean(up0*win)*length(win)
     let nhi = mean(uphi*win)*length(win)
     let nlo = mean(uplo*win)*length(win)
-    if n0 ne expect or nhi ne expect or nlo ne expect
+    if abs(n0 - expect) gt 0.5 or abs(nhi - expect) gt 0.5 or abs(nlo - expect) gt 0.5
       let good = 0
     end
   end
