@@ -49,9 +49,7 @@ bkick  0     p1    i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
 
 .csparam tstop = {t_stop}
 .csparam tend = {t_end}
-.csparam hsteps = {h_steps}
-.csparam hband00 = {h_band00}
-.csparam hband31 = {h_band31}
+.csparam hmax = {h_max}
 .csparam vsup = {vdd}
 
 .control
@@ -63,12 +61,12 @@ option method=trap
 *------------------------------------------------------------------------------
 * Step run on the channel's band
 *------------------------------------------------------------------------------
-* The step is held to about 50 a cycle. Trapezoidal integration reads the
-* frequency low by about (w*h)^2/12, some 1200 ppm, but nearly alike in
-* every window, so the shifts move by a few tenths of a percent. A print
-* step of 0.5 ps makes the first time step small enough that no varactor's
-* charge overflows cosh.
-tran 0.5p $&tstop 0 $&hsteps
+* The step is held to hmax. Trapezoidal integration reads the frequency low
+* by about (w*h)^2/12, some 700 ppm at 6 ps, but nearly alike in every
+* window, so the shifts move by a few tenths of a percent. A print step of
+* 0.5 ps makes the first time step small enough that no varactor's charge
+* overflows cosh.
+tran 0.5p $&tstop 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_steps.txt vd
 destroy all
@@ -82,7 +80,7 @@ alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = 0
 alter vb4 dc = 0
-tran 0.5p $&tend 0 $&hband00
+tran 0.5p $&tend 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_band00.txt vd
 destroy all
@@ -93,7 +91,7 @@ alter vb1 dc = vsup
 alter vb2 dc = vsup
 alter vb3 dc = vsup
 alter vb4 dc = vsup
-tran 0.5p $&tend 0 $&hband31
+tran 0.5p $&tend 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_band31.txt vd
 destroy all

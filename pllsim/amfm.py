@@ -54,14 +54,10 @@ SETTLE_FLOOR = 50e3
 MIN_SWING = 0.05
 SWING_DRIFT = 0.05
 
-# largest time step of each run (s), about 50 steps a cycle at the run's
-# frequency (channel band near 2.44 GHz, band 0 near 2.63 GHz, band 31 near
-# 2.26 GHz)
-STEP_MAX = {
-    "h_steps":  8e-12,
-    "h_band00": 7.5e-12,
-    "h_band31": 8e-12,
-}
+# Largest time step (s), near 65 steps a cycle. At 8 ps (50 a cycle) a Newton
+# step of the plain tank at ff_cold overflowed cap_var_lvt's cosh and the run
+# stopped on "timestep too small"; 7 ps ran.
+STEP_MAX = 6e-12
 
 
 class BenchError(RuntimeError):
@@ -214,7 +210,7 @@ def write_setup(path, header, netlist, tank):
              % (V_CTRL, DV_CTRL, DV_SUPPLY, TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
-    lines += [".param %s = %g" % (name, value) for name, value in STEP_MAX.items()]
+    lines.append(".param h_max = %g" % STEP_MAX)
     lines.append(TANKS[tank])
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -203,7 +203,7 @@ def test_setup_holds_fifty_steps_a_cycle(tmp_path):
         words = line.split()
         if len(words) == 4 and words[0] == ".param" and words[2] == "=":
             values[words[1]] = float(words[3])
-    # highest frequency each run reads at tt, band 15, 0 and 31
-    for name, freq in (("h_steps", 2.44e9), ("h_band00", 2.64e9), ("h_band31", 2.27e9)):
-        assert name in values
-        assert 48 <= 1 / (freq * values[name]) <= 60, name
+    assert "h_max" in values
+    # highest frequency a run reads, band 0 at ff_cold, and the lowest, band 31 at ss_hot
+    assert 1 / (2.78e9 * values["h_max"]) >= 50
+    assert 1 / (2.15e9 * values["h_max"]) <= 90
