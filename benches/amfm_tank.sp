@@ -63,9 +63,9 @@ option method=trap
 *------------------------------------------------------------------------------
 * The step is held to hmax. Trapezoidal integration reads the frequency low
 * by about (w*h)^2/12, some 700 ppm at 6 ps, but nearly alike in every
-* window, so the shifts move by a few tenths of a percent. A print step of
-* 0.5 ps makes the first time step small enough that no varactor's charge
-* overflows cosh.
+* window, so the shifts move by 2 % at most against 4 ps (tt, ff_cold). A
+* print step of 0.5 ps makes the first time step small enough that no
+* varactor's charge overflows cosh.
 tran 0.5p $&tstop 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_steps.txt vd

@@ -56,7 +56,7 @@ SWING_DRIFT = 0.05
 
 # Largest time step (s), near 65 steps a cycle. At 8 ps (50 a cycle) a Newton
 # step of the plain tank at ff_cold overflowed cap_var_lvt's cosh and the run
-# stopped on "timestep too small"; 7 ps ran.
+# stopped on "timestep too small"; 7 ps ran there.
 STEP_MAX = 6e-12
 
 
