@@ -49,6 +49,7 @@ bkick  0     p1    i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
 
 .csparam tstop = {t_stop}
 .csparam tend = {t_end}
+.csparam hmax = {h_max}
 .csparam vsup = {vdd}
 
 .control
@@ -60,11 +61,12 @@ option method=trap
 *------------------------------------------------------------------------------
 * Step run on the channel's band
 *------------------------------------------------------------------------------
-* The step is held at 4 ps, because trapezoidal integration reads the
-* frequency low by about (w*h)^2/12 and the figures are differences of a
-* few hundred ppm. A print step of 0.5 ps makes the first time step small
-* enough that no varactor's charge overflows cosh.
-tran 0.5p $&tstop 0 4p
+* The step is held to hmax. Trapezoidal integration reads the frequency low
+* by about (w*h)^2/12, some 700 ppm at 6 ps, but nearly alike in every
+* window, so the shifts move by 2 % at most against 4 ps (tt, ff_cold). A
+* print step of 0.5 ps makes the first time step small enough that no
+* varactor's charge overflows cosh.
+tran 0.5p $&tstop 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_steps.txt vd
 destroy all
@@ -78,7 +80,7 @@ alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = 0
 alter vb4 dc = 0
-tran 0.5p $&tend 0 4p
+tran 0.5p $&tend 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_band00.txt vd
 destroy all
@@ -89,7 +91,7 @@ alter vb1 dc = vsup
 alter vb2 dc = vsup
 alter vb3 dc = vsup
 alter vb4 dc = vsup
-tran 0.5p $&tend 0 4p
+tran 0.5p $&tend 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_band31.txt vd
 destroy all

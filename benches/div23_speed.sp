@@ -27,8 +27,8 @@ rlon    src_n  lo_n  {rsrc}
 *------------------------------------------------------------------------------
 * Modulus control through kit-sized inverters, enable held high
 *------------------------------------------------------------------------------
-* mc rises after 76 input periods, whatever the frequency
-vmcsrc  mc_src  0  pwl(0 0 {76/fin} 0 {76/fin+50p} {vdd})
+* mc rises after 64 input periods, whatever the frequency
+vmcsrc  mc_src  0  pwl(0 0 {64/fin} 0 {64/fin+50p} {vdd})
 xmc1n   mc_b    mc_src  0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmc1p   mc_b    mc_src  vdd_log  vdd_log  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2n   mc      mc_b    0        0        sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -60,7 +60,7 @@ while f < 4.0e9 + fstep/2
   reset
   let tin   = 1/f
   let tstep = tin/50
-  let tstop = 136*tin
+  let tstop = 121*tin
   tran $&tstep $&tstop 0 $&tstep
 
   * rising crossings of the differential output, at zero and at +-0.1 V
@@ -73,19 +73,23 @@ while f < 4.0e9 + fstep/2
   let uphi = (xa lt 0.1) * (xb ge 0.1)
   let uplo = (xa lt -0.1) * (xb ge -0.1)
 
-  * 48 input periods hold exactly 24 output periods of 2 or 16 of 3
+  * 48 input periods hold exactly 24 output periods of 2 or 16 of 3. The
+  * prescaler divides steadily within 3 periods of the start, so the first
+  * window opens after 12.
   let good = 1
   foreach mode 2 3
     if $mode = 2
-      let win = (ta ge 24*tin) * (ta lt 72*tin)
+      let win = (ta ge 12*tin) * (ta lt 60*tin)
     else
-      let win = (ta ge 84*tin) * (ta lt 132*tin)
+      let win = (ta ge 72*tin) * (ta lt 120*tin)
     end
+    * the counts come as a mean times a length, so they are compared to half
+    * an edge rather than exactly
     let expect = 48/$mode
     let n0  = mean(up0*win)*length(win)
     let nhi = mean(uphi*win)*length(win)
     let nlo = mean(uplo*win)*length(win)
-    if n0 ne expect or nhi ne expect or nlo ne expect
+    if abs(n0 - expect) gt 0.5 or abs(nhi - expect) gt 0.5 or abs(nlo - expect) gt 0.5
       let good = 0
     end
   end

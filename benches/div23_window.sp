@@ -78,17 +78,22 @@ let mc_early_ps_2g44 = 0
 let mc_late_ps_2g44  = 0
 let mc_early_ps_2g75 = 0
 let mc_late_ps_2g75  = 0
+let tsettle = 2.5n
 
 * Each run moves mc once, a time d after the reference rising edge of clk,
 * and classes the next output periods: early (the step sets the period
 * already running), right (it sets the next one) or late. The two edges of
 * the window are found by bisection to about 1 ps, for mc rising and for mc
 * falling.
+* The reference edge is the first after tsettle. The prescaler's edges are
+* steady from 2 ns on, while the buffer's edge still drifts by about 0.1 ps
+* a ns. The third output edge that a run reads comes less than 6 input
+* periods after the reference edge, so every run stops 7 periods after it,
+* and an edge that a run misses voids the search.
 foreach fghz 2.44 2.75
   let fin = $fghz*1e9
   let tin = 1/fin
   let tstep = tin/50
-  let tstop = 12n
   alterparam fin = $&fin
   let early_all = -1
   let late_all  = 1
@@ -107,6 +112,7 @@ foreach fghz 2.44 2.75
     end
 
     * reference edge of clk, with mc held
+    let tstop = tsettle + 4*tin
     alterparam tmc = 1
     reset
     tran $&tstep $&tstop 0 $&tstep
@@ -120,8 +126,14 @@ foreach fghz 2.44 2.75
     let up   = (ca lt 0) * (cb ge 0)
     let den  = up*(cb - ca) + (1 - up)
     let tc   = ta - ca*(tb - ta)/den
-    let sel  = up * (ta ge 6n)
+    let sel  = up * (ta ge tsettle)
     let tref = vecmin(tc*sel + (1 - sel))
+    if tref ge tstop
+      echo "error: no clk edge after $&tsettle s at $fghz GHz"
+      let fails = fails + 1
+      let tref = tsettle
+    end
+    let tstop = tref + 7*tin
 
     let it   = 0
     let elo  = -0.3n
@@ -166,6 +178,10 @@ foreach fghz 2.44 2.75
       let den  = mx*(mb - ma) + (1 - mx)
       let tm   = ta - ma*(tb - ta)/den
       let arrival = vecmin(tm*mx + (1 - mx)) - tref
+      if r2 ge tstop or arrival + tref ge tstop
+        echo "error: a run at $fghz GHz ends before its edges"
+        let fails = fails + 1
+      end
 
       if abs(p0 - p_before) lt 0.25 and abs(p1 - p_after) lt 0.25
         let right = 1
