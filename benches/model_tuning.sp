@@ -66,6 +66,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+* Newton from the initial guess never converges on this circuit, so every
+* operating point ends in gmin stepping. Going there at once saves the 100
+* failed iterations of each point and gives the same operating points.
+option noopiter
 let grid = vector(7)
 let grid[0] = vg0
 let grid[1] = vg1

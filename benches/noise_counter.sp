@@ -46,6 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+* A sweep point that the previous one cannot start ends in gmin stepping,
+* because Newton from the initial guess fails on the held counter. Going
+* there at once saves those failed iterations.
+option noopiter
 
 * buffer threshold
 let lower = vcm - 0.1

@@ -11,6 +11,7 @@ from scipy import integrate
 from scipy import signal
 
 from pllsim import fit
+from pllsim import model
 from pllsim import spice
 
 FREF = 100e6
@@ -314,11 +315,12 @@ def simulate(setting, name, output):
         raise BudgetError("missing deck " + deck)
     if os.path.exists(setting.data(output)):
         os.remove(setting.data(output))
+    cpu = model.child_cpu()
     try:
         seconds = spice.run(deck, setting.folder)
     except spice.SimulationError as error:
         raise BudgetError(str(error))
-    setting.seconds["noise_" + name] = seconds
+    model.record_step(setting, "noise_" + name, seconds, model.child_cpu() - cpu)
     return setting.data("noise_%s.log" % name)
 
 
@@ -347,16 +349,17 @@ def device_noise(setting, values, lock):
     except fit.FitError as error:
         raise BudgetError(str(error))
     simulate(setting, "divider", "noise_divider.txt")
+    slews = simulate(setting, "slews", "noise_slews.txt")
     simulate(setting, "counter", "noise_counter.txt")
     sweeps = read_noise(setting.data("noise_divider.txt"), 1) \
         + read_noise(setting.data("noise_counter.txt"), 2)
-    dividers = divider_stages(sweeps, setting.data("noise_divider.log"))
+    dividers = divider_stages(sweeps, slews)
     return {"bias": bias, "bias_dc": current, "pump": pump, "filter": filtered,
             "edge_jitter": edges, "dividers": dividers}
 
 
 def divider_stages(sweeps, log_path):
-    """Noise sweep and slew of every divider stage, the slews from the divider deck."""
+    """Noise sweep and slew of every divider stage, the slews from the slew deck's log."""
     if len(sweeps) != len(DIVIDER_STAGES):
         raise BudgetError("%d divider sweeps, %d expected" % (len(sweeps), len(DIVIDER_STAGES)))
     stages = {}

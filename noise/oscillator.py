@@ -423,8 +423,11 @@ def run(setting, deck, work, outputs):
     for output in outputs:
         if os.path.exists(os.path.join(work, output)):
             os.remove(os.path.join(work, output))
+    from pllsim import model
+    cpu = model.child_cpu()
     seconds = spice.run(path, work)
-    log("%s %.0f s" % (os.path.basename(deck), seconds))
+    name = os.path.splitext(os.path.basename(deck))[0]
+    model.record_step(setting, name, seconds, model.child_cpu() - cpu)
     return os.path.join(work, os.path.splitext(os.path.basename(deck))[0] + ".log")
 
 

@@ -16,6 +16,11 @@ BINARY = "pll_bench"
 SCENARIOS = ("relock", "floor", "phase_step", "spur")
 REFERENCE_PERIOD_US = 0.01
 
+# The generated C++ is compiled as one file, without the two precompiled
+# headers of a split build, and at -O1. The build took 31 s at Verilator's
+# defaults and 23 s so, and the runs are as fast, with the same logs.
+MAKE_FLAGS = ("VM_PARALLEL_BUILDS=0", "OPT_FAST=-O1", "OPT_SLOW=-O0", "OPT_GLOBAL=-O1")
+
 # ten-cycle windows and the relock criterion
 WINDOW_CYCLES = 10
 SETTLED_PPM = 10.0
@@ -38,6 +43,7 @@ def build(folder):
     if os.path.exists(objects):
         shutil.rmtree(objects)
     command = ["verilator", "--binary", "--timing", "-O3", "-j", "1", "-Wno-fatal",
+               "-MAKEFLAGS", " ".join(MAKE_FLAGS),
                "-y", RTL, "-y", MODEL, os.path.join(MODEL, "pll_bench.sv"),
                "--top-module", "pll_bench", "--Mdir", objects, "-o", BINARY]
     log_path = os.path.join(folder, "model_build.log")
