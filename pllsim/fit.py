@@ -94,13 +94,14 @@ def read_echo(path, name, count=1):
 def resonance(freq, admittance_imag):
     """Frequency where the imaginary part of the tank admittance rises through zero.
 
-    A quadratic through the three points around the crossing keeps the error
-    far below 1 ppm on a 25 MHz step.
+    A cubic through the two points on either side of the crossing keeps the
+    error within 1 ppm on a 100 MHz step, where a quadratic through three
+    needs a 25 MHz step.
     """
     f = np.asarray(freq, dtype=float)
     y = np.asarray(admittance_imag, dtype=float)
-    if f.ndim != 1 or f.shape != y.shape or f.size < 3:
-        raise FitError("resonance needs matching vectors of at least three points")
+    if f.ndim != 1 or f.shape != y.shape or f.size < 4:
+        raise FitError("resonance needs matching vectors of at least four points")
     if np.any(np.diff(f) <= 0):
         raise FitError("resonance sweep is not rising")
     index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
@@ -108,13 +109,13 @@ def resonance(freq, admittance_imag):
         raise FitError("admittance crosses zero upward %d times in %.3g..%.3g Hz"
                        % (index.size, f[0], f[-1]))
     k = int(index[0])
-    lo = max(0, min(k - 1, f.size - 3))
-    fs, ys = f[lo:lo + 3], y[lo:lo + 3]
-    center = fs[1]
-    scale = fs[2] - fs[0]
-    poly = np.polyfit((fs - center) / scale, ys, 2)
+    lo = max(0, min(k - 1, f.size - 4))
+    fs, ys = f[lo:lo + 4], y[lo:lo + 4]
+    center = 0.5 * (fs[1] + fs[2])
+    scale = fs[3] - fs[0]
+    poly = np.polyfit((fs - center) / scale, ys, 3)
     roots = np.roots(poly)
-    roots = roots[np.isreal(roots)].real * scale + center
+    roots = roots[np.abs(roots.imag) < 1e-9].real * scale + center
     roots = roots[(roots >= f[k]) & (roots <= f[k + 1])]
     if roots.size != 1:
         return float(f[k] - y[k] * (f[k + 1] - f[k]) / (y[k + 1] - y[k]))

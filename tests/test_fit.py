@@ -41,6 +41,19 @@ def test_resonance_known_tank():
     assert abs(found / F_TANK - 1) < 1e-6
 
 
+def test_resonance_on_the_tuning_deck_step():
+    freq = np.linspace(2.0e9, 3.0e9, 11)
+    found = fit.resonance(freq, tank_admittance(freq))
+    assert abs(found / F_TANK - 1) < 1e-6
+    # a crossing in the first or last step still has four points to fit
+    for capacitance in (C_TANK * (F_TANK / 2.05e9) ** 2, C_TANK * (F_TANK / 2.95e9) ** 2):
+        expected = 1 / (2 * np.pi * np.sqrt(L_TANK * capacitance))
+        found = fit.resonance(freq, tank_admittance(freq, capacitance))
+        assert abs(found / expected - 1) < 1e-5
+    with pytest.raises(fit.FitError):
+        fit.resonance(freq[:3], tank_admittance(freq[:3]))
+
+
 def test_resonance_tracks_capacitance():
     freq = np.linspace(1.0e9, 4.0e9, 121)
     low = fit.resonance(freq, tank_admittance(freq, 4 * C_TANK))

@@ -138,3 +138,24 @@ def test_large_signal_scaling_recovers_offset_and_slope():
              for run in starts]
     with pytest.raises(model.BenchError):
         model.large_signal(small, steep, GRID)
+
+
+def test_step_times_print_in_order_as_figures(tmp_path):
+    setting = Folder(tmp_path, {})
+    model.record_step(setting, "model_startup", 61.25, 60.5)
+    model.record_step(setting, "model_build", 22.5, 21.0)
+    figures = model.step_figures(setting)
+    assert [name for name, _, _ in figures] == ["model_startup_s", "model_build_s"]
+    assert [value for _, _, value in figures] == [61.25, 22.5]
+    assert ("%s = " + figures[0][1]) % (figures[0][0], figures[0][2]) == "model_startup_s = 61.2"
+    # a second time for the same step replaces the first
+    model.record_step(setting, "model_build", 30.0, 29.0)
+    assert model.step_figures(setting)[1][2] == 30.0
+
+
+def test_child_cpu_grows_with_a_child(tmp_path):
+    import subprocess
+    import sys
+    before = model.child_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert model.child_cpu() > before
