@@ -115,8 +115,9 @@ The model stops the run with an error in the cases listed in the following table
 
 model/pll_bench.sv drives `pll_model` through four scenarios, selected by `+scenario`, and
 writes a log. pllsim/modelsim.py builds it (`build(folder)`), runs it and measures the log
-(`run(binary, params_path, scenario, folder, ...)`). The scenarios are listed in the following
-table.
+(`run(binary, params_path, scenario, folder, ...)`). The build compiles the generated C++ as
+one file at -O1, which takes about 22 s of one core, and every scenario of a bench run uses
+that one binary. The scenarios are listed in the following table.
 
 | Scenario   | Sequence | Figures |
 |------------|----------|---------|
