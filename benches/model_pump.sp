@@ -55,6 +55,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+* Nearly every sweep point ends in gmin stepping, since Newton fails from
+* the previous point and from the initial guess alike. Going there at once
+* skips the failed iterations and gives the same currents.
+option noopiter
 
 * idle, up, down, then everything off
 dc vout $&vlo $&vhi $&vstep

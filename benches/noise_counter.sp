@@ -46,9 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-* A sweep point that the previous one cannot start ends in gmin stepping,
-* because Newton from the initial guess fails on the held counter. Going
-* there at once saves those failed iterations.
+* Most sweep points end in gmin stepping, since Newton fails from the
+* previous point and from the initial guess alike. Going there at once skips
+* the failed iterations. The counter's crossing depends on that path (0.7935
+* against 0.7965 V at ss_hot), while its noise there agrees within 1e-4.
 option noopiter
 
 * buffer threshold
