@@ -138,6 +138,7 @@ set wr_singlescale
 set wr_vecnames
 save v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda) v(err)
 tran $&settle_step $&settle_stop 0 $&settle_step
+rusage traniter accept rejected
 wrdata settle.txt v(cyc) v(vctrl) v(cpout) v(divout) v(ref) i(vdda) v(err)
 quit
 .endc

@@ -118,6 +118,7 @@ set wr_vecnames
 * codes as latched in the DAC, sw8 being the offset-binary top bit
 save v(lo_p) v(lo_n) v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8) i(xpll.xbias:vdd) i(xpll.xcore:vdd) i(xpll.xxfmr:pct) i(xpll.xtune:vdd) i(xpll.xdiv23:vdd) i(xpll.xbuf:vdd) i(xpll.xcount:vdd) i(xpll.xpfd:vdd) i(xpll.xcp:vdd) i(xpll.xqdac:vdd) i(xpll.xlpf:vdd)
 tran $&step_max $&whole_stop 0 $&step_max
+rusage traniter accept rejected
 let vd = v(lo_p) - v(lo_n)
 wrdata whole.txt vd v(vctrl) v(xpll.cpout) v(divout) v(ref) v(xpll.win) i(vdda) v(n0) v(n1) v(n2) v(n3) v(n4) v(xpll.xqdac.sw0) v(xpll.xqdac.sw1) v(xpll.xqdac.sw2) v(xpll.xqdac.sw3) v(xpll.xqdac.sw4) v(xpll.xqdac.sw5) v(xpll.xqdac.sw6) v(xpll.xqdac.sw7) v(xpll.xqdac.sw8) i(xpll.xbias:vdd) i(xpll.xcore:vdd) i(xpll.xxfmr:pct) i(xpll.xtune:vdd) i(xpll.xdiv23:vdd) i(xpll.xbuf:vdd) i(xpll.xcount:vdd) i(xpll.xpfd:vdd) i(xpll.xcp:vdd) i(xpll.xqdac:vdd) i(xpll.xlpf:vdd)
 quit

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -35,6 +36,9 @@ CHECK_SPAN = 0.015             # lock voltage within this of the checked point
 RIPPLE_WINDOW = 1e-6           # settled span of the reference spur
 RIPPLE_POINTS = 200            # resampled points a reference period
 POWER_SHARE = 0.01             # blocks' sum against the supply's power
+# transient counts that a deck prints with rusage, and the figure each is given as
+RUN_COUNTS = (("points", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+              ("iterations", "Transient iterations"))
 # supply pin of every instance of pll_top, and the block it is reported under
 SUPPLY_PINS = (("xbias", "bias"), ("xcore", "vco"), ("xxfmr", "vco"), ("xtune", "vco_tune"),
                ("xdiv23", "div23"), ("xbuf", "cml2cmos"), ("xcount", "counter"),
@@ -47,6 +51,12 @@ class BenchError(RuntimeError):
 
 def log(message):
     print("loop: " + message, file=sys.stderr, flush=True)
+
+
+def child_cpu():
+    """CPU seconds of the finished child processes (ngspice, Verilator, the model)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # -----------------------------------------------------------------------------
@@ -85,6 +95,7 @@ class Setting:
         self.phase = -(LOCK_GUESS + self.step)
         self.plot = args.plot or os.environ.get("PLL_LOOP_PLOT", "")
         self.blocks = self.netlist
+        self.seconds = {}
 
     def path(self, *parts):
         return os.path.join(self.root, *parts)
@@ -152,7 +163,12 @@ def run_deck(setting, deck, values, controls=None, lines=(), tag=None):
         handle.write(params_text(setting, deck, values, controls, lines))
     path = setting.run_path("loop_%s.sp" % deck)
     shutil.copyfile(source, path)
-    return spice.run(path, setting.folder, log_name="%s.log" % (tag or "loop_" + deck))
+    cpu = child_cpu()
+    seconds = spice.run(path, setting.folder, log_name="%s.log" % (tag or "loop_" + deck))
+    cpu = child_cpu() - cpu
+    setting.seconds[deck] = setting.seconds.get(deck, 0.0) + seconds
+    log("%s deck %.1f s wall, %.1f s CPU" % (tag or "loop_" + deck, seconds, cpu))
+    return seconds
 
 
 def icarus(setting, top, sources):
@@ -179,6 +195,31 @@ def cosim_model(build, **plusargs):
 def log_values(setting, tag, pattern):
     with open(setting.run_path(tag + ".log"), errors="replace") as handle:
         return re.findall(pattern, handle.read())
+
+
+def run_counts(path):
+    """Accepted and rejected time points and Newton iterations of a deck's one transient."""
+    if not os.path.isfile(path):
+        raise BenchError("missing log " + path)
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    counts = {}
+    for key, label in RUN_COUNTS:
+        found = re.findall(r"^%s\s*=\s*(\S+)\s*$" % label, text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError("%s gives %s %d times, once expected"
+                             % (os.path.basename(path), label, len(found)))
+        if not found[0].isdigit():
+            raise BenchError("%s gives %s as %s" % (os.path.basename(path), label, found[0]))
+        counts[key] = int(found[0])
+    if counts["points"] < 2:
+        raise BenchError("%s gives %d accepted time points"
+                         % (os.path.basename(path), counts["points"]))
+    return counts
+
+
+def count_figures(name, counts):
+    return [("%s_%s" % (name, key), "%d", counts[key]) for key, _ in RUN_COUNTS]
 
 
 # -----------------------------------------------------------------------------
@@ -473,6 +514,7 @@ def settle_run(setting, preset, cvar):
     result["time_errors"] = errors
     result["modulator"], result["modulator_gap"] = modulator_errors(setting, t, table, errors)
     result["table"] = table
+    result["solver"] = run_counts(setting.run_path("loop_settle.log"))
     return result, seconds
 
 
@@ -689,7 +731,8 @@ def ten_cycles(setting, preset, lock_delay):
                           vdd)
     return {"counts": counts, "expected": expected, "phase_error": phase_error,
             "correction": late - early, "power": power, "blocks": blocks, "seconds": seconds,
-            "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table}
+            "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table,
+            "solver": run_counts(setting.run_path("loop_whole.log"))}
 
 
 # -----------------------------------------------------------------------------
@@ -698,11 +741,12 @@ def ten_cycles(setting, preset, lock_delay):
 def model_parameters(setting):
     """Block measurements of bench model at this corner, written as its parameter file.
 
-    Returns the file's path, its values and the wall seconds.
+    Returns the file's path, its values, the wall seconds and those of each deck.
     """
     from . import fit
     from . import model as model_bench
     began = time.monotonic()
+    cpu = child_cpu()
     options = argparse.Namespace(measure_only=True, record="", label="", root=setting.root)
     try:
         bench = model_bench.Setting(options)
@@ -717,7 +761,13 @@ def model_parameters(setting):
         fit.read_params(path)
     except (model_bench.BenchError, fit.FitError) as error:
         raise BenchError("model measurement: %s" % error)
-    return path, values, time.monotonic() - began
+    seconds = time.monotonic() - began
+    log("model measurements %.0f s wall, %.0f s CPU" % (seconds, child_cpu() - cpu))
+    decks = {}
+    for name, wall in getattr(bench, "seconds", {}).items():
+        name = name[len("model_"):] if name.startswith("model_") else name
+        decks["model_%s_s" % name] = wall
+    return path, values, seconds, decks
 
 
 def model_band(setting, values):
@@ -959,10 +1009,11 @@ def main(argv=None):
         # model's block measurements, whose tuning table places the band search
         if setting.behav:
             measure_seconds = 0.0
+            decks = {}
             start, vmid, spacing, rising = band_guess(setting)
             preset = find_band(setting, start, vmid, spacing, rising)
         else:
-            params, values, measure_seconds = model_parameters(setting)
+            params, values, measure_seconds, decks = model_parameters(setting)
             start, _ = model_band(setting, values)
             centre = np.asarray(values["band"], dtype=float)[:, len(values["vgrid"]) // 2]
             low, high = max(start - 1, 0), min(start + 1, BANDS - 1)
@@ -975,6 +1026,7 @@ def main(argv=None):
         freq, impedance = filter_transimpedance(setting, preset["band"], preset["vctrl"])
         ugf, margin = measure.open_loop(freq, impedance, 0.5 * (up + down), preset["kvco"],
                                         setting.ratio)
+        figures += [(name, "%.1f", wall) for name, wall in decks.items()]
         figures += [("model_measure_s", "%.0f", measure_seconds),
                     ("band_model", "%d", start),
                     ("band", "%d", preset["band"]),
@@ -985,7 +1037,9 @@ def main(argv=None):
                     ("band_search_s", "%.0f", preset["seconds"]),
                     ("icp_up_ua", "%.2f", up * 1e6), ("icp_down_ua", "%.2f", down * 1e6),
                     ("offset_ua", "%.2f", offset * 1e6),
-                    ("ugf_mhz", "%.4f", ugf / 1e6), ("pm_deg", "%.2f", margin)]
+                    ("ugf_mhz", "%.4f", ugf / 1e6), ("pm_deg", "%.2f", margin),
+                    ("pump_sim_s", "%.1f", setting.seconds["pump"]),
+                    ("filter_sim_s", "%.1f", setting.seconds["filter"])]
         spans = []
 
         if args.full or setting.behav:
@@ -1017,25 +1071,33 @@ def main(argv=None):
             spans.append(result["pump_node"])
             amplitude, ripple, kvco, spur = result["ripple"]
             figures += [("cvar_pf", "%.3f", cvar * 1e12),
+                        ("cvar_sim_s", "%.1f", setting.seconds["cvar"]),
                         ("settle_sim_s", "%.0f", settle_seconds),
                         ("ripple_mv_pp", "%.3f", ripple * 1e3),
                         ("ripple_fref_mv", "%.3f", amplitude * 1e3),
                         ("kvco_lock_mhz_v", "%.2f", kvco / 1e6),
                         ("ref_spur_dbc", "%.2f", spur)]
             figures += pump_node_figures("settle", result["pump_node"])
+            figures += count_figures("settle", result["solver"])
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
             # Both traces are taken less their own modulator error, because
             # the two modulators start in different states.
             began_model = time.monotonic()
+            cpu = child_cpu()
             period = 1 / setting.target
             settle_free = measure.without_modulator(errors, result["modulator"], period)
             step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
             binary = model_build(setting)
+            build_seconds = time.monotonic() - began_model
+            build_cpu = child_cpu() - cpu
             model_errors, model_free, model_step = model_response(
                 setting, binary, params, preset, step, errors[0], errors.size)
             model_seconds = time.monotonic() - began_model
+            log("model build %.0f s wall, %.0f s CPU; model runs %.0f s wall, %.0f s CPU"
+                % (build_seconds, build_cpu, model_seconds - build_seconds,
+                   child_cpu() - cpu - build_cpu))
             agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)
 
             # with the dither left in, for comparison
@@ -1050,6 +1112,8 @@ def main(argv=None):
                         ("agreement_pct", "%.2f", agreement),
                         ("agreement_dither_pct", "%.2f", raw_agreement),
                         ("modulator_gap_cycles", "%.4f", result["modulator_gap"]),
+                        ("model_build_s", "%.0f", build_seconds),
+                        ("model_runs_s", "%.0f", model_seconds - build_seconds),
                         ("model_s", "%.0f", measure_seconds + model_seconds)]
 
             # whole transistor run from lock
@@ -1065,6 +1129,7 @@ def main(argv=None):
                         ("correction_ok", "%d", int(right_sign)),
                         ("fit_gap_ppm", "%.1f", run["fit_gap"]),
                         ("transistor_sim_s", "%.0f", run["seconds"])]
+            figures += count_figures("transistor", run["solver"])
             figures += pump_node_figures("transistor", run["pump_node"])
             for edge, code, error in run["windows"]:
                 figures += [("dac_w%d_code" % edge, "%d", code),
@@ -1108,6 +1173,9 @@ def main(argv=None):
     if blocks:
         figures.append(("power_blocks_sum_mw", "%.3f", sum(blocks.values()) * 1e3))
     figures.append(("wall_s", "%.0f", time.monotonic() - began))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    log("bench %.0f s wall, %.0f s CPU of which %.0f s in child processes"
+        % (time.monotonic() - began, own.ru_utime + own.ru_stime + child_cpu(), child_cpu()))
     for name, form, value in figures:
         print(("%s = " + form) % (name, value))
     return 0

@@ -580,3 +580,49 @@ def test_block_power_off_the_supply_fails():
     del currents["xcp"]
     with pytest.raises(loop.BenchError):
         loop.block_power(t, currents, 1.8, 0, 80e-9, total)
+
+
+# solver counts from a run's log
+RUSAGE = """No. of Data Rows : 6431
+Transient iterations = 28537
+
+Accepted timepoints = 6431
+
+Rejected timepoints = 866
+Transient iterations for the last time point = 0
+ngspice-45 done
+"""
+
+
+def test_run_counts_read_the_log(tmp_path):
+    path = tmp_path / "loop_settle.log"
+    path.write_text(RUSAGE)
+    counts = loop.run_counts(str(path))
+    assert counts == {"points": 6431, "rejected": 866, "iterations": 28537}
+    figures = dict((name, value) for name, _, value in loop.count_figures("settle", counts))
+    assert figures == {"settle_points": 6431, "settle_rejected": 866,
+                       "settle_iterations": 28537}
+
+
+@pytest.mark.parametrize("text", [
+    RUSAGE.replace("Rejected timepoints = 866\n", ""),
+    RUSAGE.replace("= 866", "= lots"),
+    RUSAGE + "Accepted timepoints = 12\n",
+    RUSAGE.replace("= 6431\n\n", "= 1\n\n"),
+])
+def test_run_counts_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "loop_settle.log"
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.run_counts(str(path))
+    with pytest.raises(loop.BenchError):
+        loop.run_counts(str(tmp_path / "absent.log"))
+
+
+def test_decks_print_their_counts():
+    for deck in ("loop_settle.sp", "loop_whole.sp"):
+        with open(os.path.join(ROOT, "benches", deck)) as handle:
+            lines = handle.read().splitlines()
+        tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+        assert len(tran) == 1
+        assert lines[tran[0] + 1] == "rusage traniter accept rejected"
