@@ -8,10 +8,6 @@ loop_settle: settling run, oscillator and dividers fitted, pump side on transist
 
 .include settle_params.spice
 .option method=trap
-* The truncation test ignores charges below chgtol. At 1e-13 C the small
-* transistors' nodes no longer hold the step at a few ps between edges, for
-* about a fifth fewer Newton iterations.
-.option chgtol=1e-13
 
 *------------------------------------------------------------------------------
 * Supplies, reference and sequence
@@ -73,12 +69,10 @@ bsaw    raw_a   0       v = vdd / 2 + 0.1 * (ratio * (fref * (time - release)
 .model from_logic dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=80p t_fall=80p)
 * The bridge reads a sharpened copy of the saw through 5 ps of RC. Its fast edge
 * makes the time step close in on every crossing, where the bare saw left each
-* divider edge on the 100 ps step (about 26 ps rms of edge jitter). The RC is
-* 10 ohm and 500 fF because the truncation test ignores a charge below chgtol
-* (10 fC by default, 100 fC here), and 5 fF let the step pass over the crossing.
+* divider edge on the 100 ps step (about 26 ps rms of edge jitter).
 bsharp  sharp   0       v = vdd / 2 * (1 + tanh((v(raw_a) - vdd / 2) / 0.002))
-rsharp  sharp   edge    10
-csharp  edge    0       500f
+rsharp  sharp   edge    1k
+csharp  edge    0       5f
 alogic_in  [lrel edge] [d_start d_raw]                       to_logic
 alogic     [d_start d_raw] [d_e13 d_e12 d_e11 d_e10 d_e9 d_e8 d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0
 + d_lq8 d_lq7 d_lq6 d_lq5 d_lq4 d_lq3 d_lq2 d_lq1 d_lq0 d_win d_divout]  logic_cosim
