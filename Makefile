@@ -127,13 +127,22 @@ crossings:
 	CROSSINGS="$(CROSSINGS)" CROSS_BENCHES="$(CROSS_BENCHES)" CROSS_FLAGS="$(CROSS_FLAGS)" \
 	    crossings/run.sh
 
-# sign-off of each configuration, timed, then the open list
+# Sign-off of every configuration side by side, each timed into its own log,
+# then the logs, each run's wall and CPU time, and the open list. The loop
+# benches of signoff/pll.toml set the wall time, so the short configurations
+# run beside it.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	    began=$$(date +%s); \
-	    signoff run $$config || status=1; \
-	    $(PYTHON) -m pllsim.walltime build/signoff/$$(basename $$config .toml)/report.json || status=1; \
-	    echo "signoff run $$config: $$(( $$(date +%s) - began )) s wall"; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( began=$$(date +%s); code=0; signoff run $$config >build/signoff-$$name.log 2>&1 || code=$$?; \
+	      echo "signoff run $$config: $$(( $$(date +%s) - began )) s wall" >>build/signoff-$$name.log; \
+	      exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	    $(PYTHON) -m pllsim.walltime build/signoff/$$name/report.json || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

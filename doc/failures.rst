@@ -440,3 +440,39 @@ aubade-tank design failure notes
 7.4 First oscillator fault stopped the tank
    Bank switches at a tenth of their width stopped band 31 at tt, which is a crash and not
    a catch. The fault draws the switches at 0.5 um length instead.
+
+8. Bench run time
+=================
+
+8.1 Model bench at ss_hot past its time-out
+   On a clean clone of a slower machine the model bench at ss_hot ran past its 15-minute
+   time-out, and every bench ran about 1.7 times slower than in the landing's own CI. The
+   oscillator transients set most of the time: about 87 % of every Newton iteration of the
+   start-up, ISF and pushing decks goes to the 16 cap_var_lvt slices of vco_tune, whose
+   charge and resistance are behavioural expressions (a 10 ns piece of the kick deck took
+   7.7 s as built and 1.0 s with the bank replaced by a fixed capacitor, at the same step
+   count). The Verilator build now compiles one file at -O1 (23 s against 37 s), the tuning
+   deck reads 11 AC points with a cubic through the four around the resonance (0.9 ppm rms
+   of the 41-point table at worst), and the decks whose operating points always ended in
+   gmin stepping go there at once. The time-out was raised to twice the longest run seen.
+
+8.2 Counter noise deck of 165 s at ss_hot
+   The counter's DC sweeps end in gmin stepping at 22 of 36 coarse points at ss_hot,
+   because its TSPC nodes float at DC, so the deck took 165 s there against 24 s at tt.
+
+8.3 Bank deck runs depended on the run before
+   Each vco_bank run seeks its operating point from the end state of the run before it.
+   With the runs cut from 17 to 15.4 ns, band 0 at 0.9 V read 2.6017 against 2.6295 GHz at
+   tt, from another operating point. The runs were left at 17 ns with no reset. A full tt
+   run with a reset before every point matches the recorded figures within 22 ppm, so the
+   recorded figures stand, and any later change to the run length needs a reset per run.
+
+8.4 Prescaler sweeps compared fractional edge counts exactly
+   The prescaler sweeps compared edge counts, each a mean period times a window length, for
+   equality. With the windows moved, 23.999... against 24 failed most frequencies (fmax
+   3.0 GHz at tt). The counts are now compared to within half an edge.
+
+8.5 AM-FM run at 8 ps stopped at ff_cold
+   At a largest step of 8 ps (50 steps a cycle) a cap_var_lvt charge overflowed cosh in a
+   Newton step of the plain tank at ff_cold, and the run ended with timestep too small.
+   The bench steps at 6 ps, about 65 steps a cycle, where 7 and 6 ps both ran.

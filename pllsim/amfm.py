@@ -7,6 +7,7 @@ import time
 
 import numpy as np
 
+from . import cputime
 from . import measure
 from . import spice
 
@@ -254,6 +255,7 @@ def main(argv=None):
         print("amfm bench failed: %s" % error, file=sys.stderr)
         return 1
     print("\n".join(lines))
+    print("cpu_s = %.0f" % cputime.seconds())
     return 0
 
 

@@ -12,6 +12,7 @@ import time
 
 import numpy as np
 
+from . import cputime
 from . import measure
 from . import spice
 
@@ -1173,6 +1174,7 @@ def main(argv=None):
     if blocks:
         figures.append(("power_blocks_sum_mw", "%.3f", sum(blocks.values()) * 1e3))
     figures.append(("wall_s", "%.0f", time.monotonic() - began))
+    figures.append(cputime.figure())
     own = resource.getrusage(resource.RUSAGE_SELF)
     log("bench %.0f s wall, %.0f s CPU of which %.0f s in child processes"
         % (time.monotonic() - began, own.ru_utime + own.ru_stime + child_cpu(), child_cpu()))
