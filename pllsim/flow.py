@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -241,6 +242,54 @@ def parse_metrics(text):
     return found
 
 
+# Stages of the stock flow, by the prefix of their log names
+STAGES = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"),
+          ("grt", "5_1_"), ("route", "5_2_"), ("finish", ("5_3_", "6_")))
+ELAPSED_LINE = re.compile(r"Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ")
+
+
+def parse_clock(text):
+    """Seconds of an [h:]min:sec reading."""
+    words = text.split(":")
+    if not 2 <= len(words) <= 3:
+        raise BenchError("unparsed elapsed time: %r" % text)
+    seconds = 0.0
+    for word in words:
+        seconds = 60.0 * seconds + parse_number(word, "elapsed time")
+    return seconds
+
+
+def parse_step_time(text, what):
+    """(wall, cpu) seconds of one flow step from its log's closing line."""
+    found = [match for match in
+             (ELAPSED_LINE.search(line) for line in text.splitlines()) if match]
+    if len(found) != 1:
+        raise BenchError("%s: %d elapsed-time lines, not 1" % (what, len(found)))
+    wall = parse_clock(found[0].group(1))
+    cpu = (parse_number(found[0].group(2), what + " user time")
+           + parse_number(found[0].group(3), what + " system time"))
+    return wall, cpu
+
+
+def stage_times(logs):
+    """{stage: (wall, cpu)} seconds, summed over the logs of each stage."""
+    if not os.path.isdir(logs):
+        raise BenchError("missing log folder " + logs)
+    names = sorted(name for name in os.listdir(logs) if name.endswith(".log"))
+    times = {}
+    for stage, prefixes in STAGES:
+        own = [name for name in names if name.startswith(prefixes)]
+        if not own:
+            raise BenchError("no log of the %s stage in %s" % (stage, logs))
+        wall = cpu = 0.0
+        for name in own:
+            step_wall, step_cpu = parse_step_time(read_text(os.path.join(logs, name)), name)
+            wall += step_wall
+            cpu += step_cpu
+        times[stage] = (wall, cpu)
+    return times
+
+
 # =============================================================================
 # Runs
 # =============================================================================
@@ -249,6 +298,26 @@ def read_text(path):
         raise BenchError("missing file " + path)
     with open(path, errors="replace") as handle:
         return handle.read()
+
+
+class StepClock:
+    """Wall and child CPU seconds of the bench's own steps."""
+
+    def __init__(self):
+        self.times = {}
+
+    def start(self):
+        return time.time(), child_cpu()
+
+    def add(self, name, started):
+        wall, cpu = self.times.get(name, (0.0, 0.0))
+        now, used = self.start()
+        self.times[name] = (wall + now - started[0], cpu + used - started[1])
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_command(command, folder, timeout, what, logname, env=None):
@@ -299,7 +368,7 @@ def rename_vcd(source, target, names):
         raise BenchError("VCD %s has no end of definitions" % source)
 
 
-def run_activity(work):
+def run_activity(work, clock):
     """Lock run of the routed netlist; returns the VCD path in netlist names."""
     results = os.path.join(work, "results", DESIGN_PATH)
     folder = os.path.join(work, "activity")
@@ -317,6 +386,7 @@ def run_activity(work):
 
     # Icarus loses interconnect delays on escaped names, so it runs on
     # plain-named copies and the VCD is given the netlist's names back.
+    started = clock.start()
     netlist_text = read_text(netlist)
     with open(os.path.join(folder, "netlist.v"), "w") as handle:
         handle.write(plain_names.netlist_copy(netlist_text))
@@ -338,10 +408,11 @@ def run_activity(work):
     vcd = os.path.join(folder, "lock.vcd")
     rename_vcd(os.path.join(folder, "lock_plain.vcd"), vcd, names)
     os.remove(os.path.join(folder, "lock_plain.vcd"))
+    clock.add("activity", started)
     return vcd
 
 
-def run_sta(work, corner, vcd=None):
+def run_sta(work, corner, clock, vcd=None):
     results = os.path.join(work, "results", DESIGN_PATH)
     env = dict(os.environ)
     env.update({
@@ -359,8 +430,10 @@ def run_sta(work, corner, vcd=None):
     for key in ("STA_NETLIST", "STA_SPEF"):
         if not os.path.isfile(env[key]):
             raise BenchError("missing flow result " + env[key])
+    started = clock.start()
     text = run_command(["sta", "-no_init", "-exit", STA_SCRIPT], work, STA_TIMEOUT_S,
                        "sta at " + corner, "sta_%s.log" % corner, env)
+    clock.add("sta", started)
     if "Error" in text:
         line = next(line for line in text.splitlines() if "Error" in line)
         raise BenchError("sta at %s: %s" % (corner, line.strip()))
@@ -371,19 +444,19 @@ def run_flow(work, timeout):
     return run_command([RUN_SCRIPT, work, "finish"], work, timeout, "flow", "flow.log")
 
 
-def figures(work):
+def figures(work, clock):
     """Every figure of the bench from a finished flow in work."""
     reports = os.path.join(work, "reports", DESIGN_PATH)
     logs = os.path.join(work, "logs", DESIGN_PATH)
 
     slacks = {}
     for corner in TIMING_CORNERS:
-        found = parse_slack(run_sta(work, corner))
+        found = parse_slack(run_sta(work, corner, clock))
         if list(found) != [corner]:
             raise BenchError("sta at %s reported corners %s" % (corner, list(found)))
         slacks.update(found)
     log("power workload: " + WORKLOAD)
-    typical = run_sta(work, "typical", run_activity(work))
+    typical = run_sta(work, "typical", clock, run_activity(work, clock))
     metrics = parse_metrics(read_text(os.path.join(logs, "6_report.json")))
 
     values = {}
@@ -404,6 +477,11 @@ def figures(work):
     values["activity_cycles"] = ACTIVITY_CYCLES
     values["cells"] = parse_cells(typical)
     values["core_area_um2"] = metrics["core_area_um2"]
+    for stage, (wall, cpu) in stage_times(logs).items():
+        values["%s_s" % stage] = wall
+        values["%s_cpu_s" % stage] = cpu
+    for step in ("activity", "sta"):
+        values["%s_s" % step], values["%s_cpu_s" % step] = clock.times[step]
     return values
 
 
@@ -414,7 +492,9 @@ FORMATS = (
     ("setup_slack_slow_ns", "%.3f"), ("setup_slack_fast_ns", "%.3f"),
     ("hold_slack_slow_ns", "%.3f"), ("hold_slack_fast_ns", "%.3f"), ("cells", "%d"),
     ("core_area_um2", "%.0f"),
-)
+) + tuple(("%s%s" % (step, unit), "%.1f")
+          for step in [stage for stage, _ in STAGES] + ["activity", "sta"]
+          for unit in ("_s", "_cpu_s"))
 
 
 # =============================================================================
@@ -429,6 +509,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     began = time.time()
+    clock = StepClock()
     try:
         if args.reuse:
             work = os.path.abspath(args.reuse)
@@ -436,16 +517,22 @@ def main(argv=None):
             work = os.path.abspath(os.environ.get("SIGNOFF_DIR")
                                    or os.path.join(ROOT, "build", "flow"))
             os.makedirs(work, exist_ok=True)
+            started = clock.start()
             run_flow(work, args.timeout)
+            clock.add("flow", started)
             log("flow done at %.0f s" % (time.time() - began))
-        values = figures(work)
+        values = figures(work, clock)
     except BenchError as error:
         log("error: %s" % error)
         return 1
 
     for name, form in FORMATS:
         print(("%s = " + form) % (name, values[name]))
+    if "flow" in clock.times:
+        print("flow_s = %.0f" % clock.times["flow"][0])
+        print("flow_cpu_s = %.0f" % clock.times["flow"][1])
     print("wall_s = %.0f" % (time.time() - began))
+    print("cpu_s = %.0f" % child_cpu())
     return 0
 
 

@@ -247,3 +247,76 @@ def test_vcd_without_header_end_fails(tmp_path):
     source.write_text(VCD.split("$enddefinitions")[0])
     with pytest.raises(flow.BenchError):
         flow.rename_vcd(str(source), str(tmp_path / "named.vcd"), {})
+
+
+# step times
+ELAPSED = ("Elapsed time: %s[h:]min:sec. CPU time: user %s sys %s (93%%). "
+           "Peak memory: 304196KB.\n")
+
+
+def step_log(wall, user, system):
+    return "[INFO GRT-0018] Total wirelength: 112228 um\n" + ELAPSED % (wall, user, system)
+
+
+def test_step_time_known_answer():
+    wall, cpu = flow.parse_step_time(step_log("2:52.35", "160.92", "0.63"), "5_1_grt.log")
+    assert wall == pytest.approx(172.35)
+    assert cpu == pytest.approx(161.55)
+
+
+def test_step_time_with_hours():
+    wall, _ = flow.parse_step_time(step_log("1:02:03.50", "1.0", "0.0"), "5_2_route.log")
+    assert wall == pytest.approx(3723.5)
+
+
+@pytest.mark.parametrize("text", ["", step_log("2:52.35", "1.0", "0.1") * 2,
+                                  step_log("2:x2.35", "1.0", "0.1"),
+                                  step_log("2:52.35", "nan", "0.1"),
+                                  step_log("52.35", "1.0", "0.1")])
+def test_garbled_step_time_fails(text):
+    with pytest.raises(flow.BenchError):
+        flow.parse_step_time(text, "step.log")
+
+
+def write_logs(folder, logs):
+    for name, text in logs.items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+
+
+STAGE_LOGS = {
+    "1_1_yosys_canonicalize.log": step_log("0:01.00", "0.5", "0.1"),
+    "1_2_yosys.log":              step_log("0:08.00", "6.0", "1.0"),
+    "2_1_floorplan.log":          step_log("0:04.00", "3.0", "0.5"),
+    "3_3_place_gp.log":           step_log("0:14.00", "11.0", "1.0"),
+    "4_1_cts.log":                step_log("0:11.00", "9.0", "0.5"),
+    "5_1_grt.log":                step_log("2:52.00", "160.0", "1.0"),
+    "5_2_route.log":              step_log("11:00.00", "659.0", "1.0"),
+    "5_3_fillcell.log":           step_log("0:01.00", "1.0", "0.0"),
+    "6_report.log":               step_log("0:10.00", "10.0", "0.5"),
+}
+
+
+def test_stage_times_sum_each_stage(tmp_path):
+    write_logs(str(tmp_path), STAGE_LOGS)
+    times = flow.stage_times(str(tmp_path))
+    assert times["synth"] == (pytest.approx(9.0), pytest.approx(7.6))
+    assert times["grt"] == (pytest.approx(172.0), pytest.approx(161.0))
+    assert times["route"] == (pytest.approx(660.0), pytest.approx(660.0))
+    assert times["finish"] == (pytest.approx(11.0), pytest.approx(11.5))
+
+
+def test_stage_without_log_fails(tmp_path):
+    logs = dict(STAGE_LOGS)
+    del logs["4_1_cts.log"]
+    write_logs(str(tmp_path), logs)
+    with pytest.raises(flow.BenchError):
+        flow.stage_times(str(tmp_path))
+
+
+def test_unfinished_step_fails(tmp_path):
+    logs = dict(STAGE_LOGS)
+    logs["5_2_route.log"] = "[INFO DRT-0194] Start detail routing.\n"
+    write_logs(str(tmp_path), logs)
+    with pytest.raises(flow.BenchError):
+        flow.stage_times(str(tmp_path))
