@@ -17,6 +17,16 @@ here=$(cd "$(dirname "$0")" && pwd)
 export HOME="$work/home"
 mkdir -p "$HOME"
 
+# Detailed routing and pin access spend about a third of their time in
+# malloc. jemalloc, where installed, takes that down by about 30 %.
+for allocator in /usr/lib/x86_64-linux-gnu/libjemalloc.so.2 /usr/lib64/libjemalloc.so.2; do
+    if [ -z "${FLOW_NO_JEMALLOC:-}" ] && [ -f "$allocator" ]; then
+        export LD_PRELOAD="$allocator${LD_PRELOAD:+:$LD_PRELOAD}"
+        echo "run.sh: preloading $allocator" >&2
+        break
+    fi
+done
+
 exec make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
     NUM_CORES="${FLOW_CORES:-1}" OPENROAD_THREADS="${FLOW_CORES:-1}" \
