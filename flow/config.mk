@@ -38,5 +38,17 @@ export SKIP_LAST_GASP         = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PLL_FLOW_DIR)/post_cts.tcl
 
+# Clock tree
+# Left to itself, CTS builds the tree of clkbuf_16 alone, which drew 2.0 mW
+# in lock. Built of clkbuf_8 and clkbuf_4, it draws about half of that.
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_4
+export CTS_CLUSTER_SIZE     = 30
+export CTS_CLUSTER_DIAMETER = 80
+
+# Routing
+# Antennas within a margin of the ratio get jumpers after global routing, so
+# that detailed routing finds none and is not run a second time.
+export POST_GLOBAL_ROUTE_TCL = $(PLL_FLOW_DIR)/post_grt.tcl
+
 # the flat netlist keeps the SDC's leaf pin names
 export SYNTH_HIERARCHICAL = 0
