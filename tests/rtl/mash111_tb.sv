@@ -223,6 +223,30 @@ module mash111_tb;
                $sformatf("%0d wrong, peak %0d", wrong, peak));
     endtask
 
+    // One byte of frac changed every few steps keeps qerr exact, so each
+    // byte of a new frac reaches its accumulator on its own step.
+    task automatic test_retune_bytes();
+        real         error;
+        int          wrong, seed, index;
+        logic [23:0] taken [6000];
+        error = 0.0;
+        wrong = 0;
+        seed  = 11;
+        restart(channel_frac(19));
+        for (int i = 0; i < 6000; i++) begin
+            if (i >= 100 && i % (1 + (i / 100) % 4) == 0) begin
+                index = (i / 7) % 3;
+                frac[8 * index +: 8] = 8'($random(seed));
+            end
+            taken[i] = frac;
+            step();
+            if (signed_qerr() != round_64(error)) wrong++;
+            if (i >= LATENCY)
+                error += real'(int'(ndiv) - int'(nint)) - real'(taken[i - LATENCY]) / 16777216.0;
+        end
+        report("retune_bytes_qerr", wrong == 0, $sformatf("%0d wrong", wrong));
+    endtask
+
     // nint = 26 forces ratio clamps, and the error then runs into saturation
     task automatic test_clamp();
         real error;
@@ -338,6 +362,7 @@ module mash111_tb;
         for (int k = 0; k < 40; k++)
             test_channel(k, (k == 0 || k == 19 || k == 39) ? 65536 : 4096);
         test_retune();
+        test_retune_bytes();
         test_clamp();
         test_alignment(0, 4000);
         test_alignment(19, 4000);
