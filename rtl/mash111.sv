@@ -42,40 +42,6 @@ module mash111 (
     logic [7:0]  frac_middle;
     logic [1:0][7:0] frac_top;
 
-    // The skew registers of the upper bytes and the fill count are clocked
-    // only on steps in which one of them changes, so in lock they draw no
-    // clock power. skew_idle says, one step ahead, that each would load its
-    // own value again. It comes from a flop, because the gate's enable has
-    // only the low half period to settle.
-    logic skew_idle, skew_enable, clk_skew;
-
-    always_ff @(negedge clk_div or negedge rst_n) begin
-        if (!rst_n)
-            skew_idle <= 1'b0;
-        else if (en)
-            skew_idle <= filled[LATENCY-2] && (frac[15:8] == frac_q[15:8])
-                         && (frac[23:16] == frac_q[23:16]) && (frac_q[23:16] == frac_top[0]);
-    end
-
-    always_latch begin
-        if (!clk_div)
-            skew_enable = en && !skew_idle;
-    end
-
-    assign clk_skew = clk_div && skew_enable;
-
-    always_ff @(negedge clk_skew or negedge rst_n) begin
-        if (!rst_n) begin
-            filled      <= '0;
-            frac_middle <= '0;
-            frac_top    <= '0;
-        end else if (en) begin
-            filled      <= {filled[LATENCY-2:0], 1'b1};
-            frac_middle <= frac_q[15:8];
-            frac_top    <= {frac_top[0], frac_q[23:16]};
-        end
-    end
-
     // =========================================================================
     // Accumulators
     // =========================================================================
@@ -237,8 +203,11 @@ module mash111 (
     // is low, so the window that edge k+1 opens carries the error of edge k+1.
     always_ff @(negedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
+            filled         <= '0;
             nint_q         <= 5'd24;
             frac_q         <= '0;
+            frac_middle    <= '0;
+            frac_top       <= '0;
             acc1           <= 24'd1;    // odd start dithers the LSB
             acc2           <= '0;
             acc3           <= '0;
@@ -263,9 +232,13 @@ module mash111 (
             clamp          <= 1'b0;
             qerr_sat       <= 1'b0;
         end else if (en) begin
-            // inputs, upper bytes skewed above
-            nint_q <= nint;
-            frac_q <= frac;
+            filled <= {filled[LATENCY-2:0], 1'b1};
+
+            // inputs, bytes skewed
+            nint_q      <= nint;
+            frac_q      <= frac;
+            frac_middle <= frac_q[15:8];
+            frac_top    <= {frac_top[0], frac_q[23:16]};
 
             // accumulator bytes
             acc1           <= acc1_next;
