@@ -49,7 +49,6 @@ export CTS_CLUSTER_DIAMETER = 80
 # Antennas within a margin of the ratio get jumpers after global routing, so
 # that detailed routing finds none and is not run a second time.
 export POST_GLOBAL_ROUTE_TCL = $(PLL_FLOW_DIR)/post_grt.tcl
-export PRE_DETAIL_ROUTE_TCL  = $(PLL_FLOW_DIR)/pre_drt.tcl
 
 # the flat netlist keeps the SDC's leaf pin names
 export SYNTH_HIERARCHICAL = 0
