@@ -10,6 +10,8 @@ fi
 work=$(cd "$1" && pwd)
 out=$(mkdir -p "$2" && cd "$2" && pwd)
 windows=${3:-10000}
+# GATE_CORNERS runs one corner alone, so that two runs can share the work
+corners=${GATE_CORNERS:-slow fast}
 here=$(cd "$(dirname "$0")" && pwd)
 results="$work/results/sky130hd/pll_ctrl/base"
 models="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -20,7 +22,7 @@ for file in "$results/6_final.v" "$results/6_final_slow.sdf" "$results/6_final_f
 done
 
 status=0
-for corner in slow fast; do
+for corner in $corners; do
     folder="$out/$corner"
     mkdir -p "$folder"
     python3 "$here/../../pllsim/plain_names.py" "$results/6_final.v" "$results/6_final_$corner.sdf" \
