@@ -400,6 +400,25 @@ aubade-tank design failure notes
    Icarus ignores SDF interconnect delays on instance names that hold dots, so the
    gate-level runs write run-time copies of the netlist and the SDF with plain names.
 
+6.12 Port paths still short of setup
+   A registered read port gives reg_rdata about 3 ns to spare, but the logic bench
+   reads the status byte on the reference edge right after it puts the address back,
+   so a registered read returned the previous address's byte and the case bytes_apart
+   failed. A one-hot read decode met in synthesis (-0.31 ns) and lost it again to
+   fanout buffers after placement (-0.60 ns). ndiv and qerr miss by 0.32 ns because the
+   clk_div tree reaches its registers 1.46 ns after the port clock at the slow corner,
+   in four levels that seven CTS settings left in place. Both stay open, at -0.573 ns.
+
+6.13 Clock tree of 2.0 mW
+   The tree was built of clkbuf_16 and drew 2.0 mW of the 5.28 mW in lock. Built of
+   clkbuf_8 and clkbuf_4 it draws 1.18 mW, and the logic 4.45 mW, with hold still met
+   (+0.098 ns). clkbuf_4 and clkbuf_2 gave 4.22 mW but left 0.025 ns of hold. Clock
+   gates on the modulator's 32 skew registers, enabled one step ahead, gave 4.25 mW
+   with timing met and the sequence unchanged, and an enable compared against nint and
+   frac gave 4.13 mW but missed the gating check by 1.15 ns. The skew gates were not
+   kept, because mash111 is also built alone (its own bench, the transistor loop),
+   without the clock gate cell.
+
 7. Plain tank and AM-FM
 =======================
 
@@ -476,3 +495,21 @@ aubade-tank design failure notes
    At a largest step of 8 ps (50 steps a cycle) a cap_var_lvt charge overflowed cosh in a
    Newton step of the plain tank at ff_cold, and the run ended with timestep too small.
    The bench steps at 6 ps, about 65 steps a cycle, where 7 and 6 ps both ran.
+
+8.6 Flow bench of 16 minutes
+   The flow bench took 967 s on one core. Pin access ran three times, about 150 s each,
+   spending about a third of it in malloc, and a diode inserted after routing started it
+   again. jemalloc preloaded for the flow and a jumper pass after global routing brought
+   it to 696 s. Reusing global routing's pin access in detailed routing saved about 95 s
+   when it worked, but left two to four shorts that no pass cleared, so it is not used.
+
+8.7 Settling run's time set by the pump's edges
+   The settling run makes about 240 time steps a reference period, 150 of them in the
+   3 ns around the reference edge, the pump pulses and the DAC window, with about four
+   Newton iterations a step, so the 100 ps largest step does not set its time. A looser
+   step control (XSPICE trtol 3, or chgtol 1e-13) saved 14 to 22 % of the iterations
+   and moved the lock figure by up to 5.5 ppm, and was withdrawn. Over its last 2 us the
+   run's 1 us means of frequency scatter by about 6 ppm, so the lock figure can take no
+   looser numerics. The run needs its 7 us, since the phase step's tail (about 1 us time
+   constant) leaves 9.7, 17.1 and 7.8 ppm at 5 us (tt, ss_hot, ff_cold).
+
