@@ -1,92 +1,139 @@
-noise_counter: buffer and counter noise at their switching points
+noise_counter: counter stages held at their crossing bias points
 *------------------------------------------------------------------------------
-* noise_counter.sp   Buffer and counter held at threshold
+* noise_counter.sp   Counter stages held at their crossings
 *------------------------------------------------------------------------------
-* The buffer's inputs sit at the prescaler's common mode behind its 1 kohm
-* loads, and 10 fF stands for the counter's clock input. The counter's clock is held where divout crosses vdd/2, with the
-* flip-flops in the state the DC sweep leaves them.
+* Every counter stage that times divout's rising edge is a copy of its own
+* transistors (noise_stages.spice, cut from the netlist by noise.budget). Its
+* inputs are held at the voltages noise_slews.sp reads when its output crosses
+* vdd/2, and the output is held at vdd/2 through a sense source. .noise then
+* gives the stage's own output noise current, with the stages before it
+* silent behind ideal sources, and the operating point its drive current at
+* the crossing. No dynamic node floats, so no operating point steps gmin.
 
 .include noise_setup.spice
-
-.param rib   = 57.5k
+.include noise_stages.spice
 
 vdd     vdd   0     {vdd}
 
 *------------------------------------------------------------------------------
-* buffer held where its output crosses vdd/2
+* clock gate, gclk_b falling
 *------------------------------------------------------------------------------
-vbp     bps   0     {vdd-0.25} ac 1
-vbn     bns   0     {vdd-0.25}
-rbp     bps   bin_p 1k noisy=0
-rbn     bns   bin_n 1k noisy=0
-rbib    vdd   bib   {rib} noisy=0
-xbh     vdd   0     bin_p bin_n bout  bib  vdd  cml2cmos
-cbl     bout  0     10f
+vh_gclk_b_clk gclk_b_clk     0              {hold_gclk_b_clk}
+xgclk_b    vdd 0 gclk_b_out gclk_b_clk 0 vdd  stage_gclk_b
+vo_gclk_b  gclk_b_hold    0              {vdd/2} ac 1
+vs_gclk_b  gclk_b_out     gclk_b_hold    0
+hs_gclk_b  gclk_b_sense   0              vs_gclk_b 1
 
 *------------------------------------------------------------------------------
-* counter held where divout crosses vdd/2, ratio 24
+* clock driver, gclk rising
 *------------------------------------------------------------------------------
-vck     cks   0     0 ac 1
-rck     cks   cclk  200 noisy=0
-xch     vdd   0     cclk 0 0 0 vdd vdd cmc cdivout cwin vdd  counter
-xpfdh   vdd   0     0     cdivout cup cupb cdn cdnb vdd  pfd
-ccwin   cwin  0     20f
-ccmc    cmc   0     15f
+vh_gclk_gclk_b gclk_gclk_b    0              {hold_gclk_gclk_b}
+xgclk      vdd 0 gclk_out gclk_gclk_b 0 vdd  stage_gclk
+vo_gclk    gclk_hold      0              {vdd/2} ac 1
+vs_gclk    gclk_out       gclk_hold      0
+hs_gclk    gclk_sense     0              vs_gclk 1
 
-.csparam vsup = {vdd}
-.csparam vhalf = {vdd/2}
-.csparam vcm = {vdd-0.25}
+*------------------------------------------------------------------------------
+* window flip-flop input stage, wd_y falling
+*------------------------------------------------------------------------------
+vh_wd_y_gclk wd_y_gclk      0              {hold_wd_y_gclk}
+vh_wd_y_wd_x wd_y_wd_x      0              {hold_wd_y_wd_x}
+xwd_y      vdd 0 wd_y_out wd_y_gclk wd_y_wd_x 0 vdd  stage_wd_y
+vo_wd_y    wd_y_hold      0              {vdd/2} ac 1
+vs_wd_y    wd_y_out       wd_y_hold      0
+hs_wd_y    wd_y_sense     0              vs_wd_y 1
 
-* The counter's dynamic nodes float at DC, and the shunts let its sweep
-* converge.
-.options method=trap rshunt=1e9
+*------------------------------------------------------------------------------
+* window flip-flop output stage, window rising
+*------------------------------------------------------------------------------
+vh_window_wd_y window_wd_y    0              {hold_window_wd_y}
+vh_window_gclk window_gclk    0              {hold_window_gclk}
+xwindow    vdd 0 window_out window_wd_y window_gclk 0 vdd  stage_window
+vo_window  window_hold    0              {vdd/2} ac 1
+vs_window  window_out     window_hold    0
+hs_window  window_sense   0              vs_window 1
+
+*------------------------------------------------------------------------------
+* window inverter, window_b falling
+*------------------------------------------------------------------------------
+vh_window_b_window window_b_window 0              {hold_window_b_window}
+xwindow_b  vdd 0 window_b_out window_b_window 0 vdd  stage_window_b
+vo_window_b window_b_hold  0              {vdd/2} ac 1
+vs_window_b window_b_out   window_b_hold  0
+hs_window_b window_b_sense 0              vs_window_b 1
+
+*------------------------------------------------------------------------------
+* output driver, divout rising
+*------------------------------------------------------------------------------
+vh_divout_window_b divout_window_b 0              {hold_divout_window_b}
+xdivout    vdd 0 divout_out divout_window_b 0 vdd  stage_divout
+vo_divout  divout_hold    0              {vdd/2} ac 1
+vs_divout  divout_out     divout_hold    0
+hs_divout  divout_sense   0              vs_divout 1
+.options method=trap
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-* Most sweep points end in gmin stepping, since Newton fails from the
-* previous point and from the initial guess alike. Going there at once skips
-* the failed iterations. The counter's crossing depends on that path (0.7935
-* against 0.7965 V at ss_hot), while its noise there agrees within 1e-4.
-option noopiter
 
-* buffer threshold
-let lower = vcm - 0.1
-let upper = vcm + 0.1
-dc vbp $&lower $&upper 0.005
-meas dc vbcoarse when v(bout)=$&vhalf rise=1
-let lower = vbcoarse - 0.005
-let upper = vbcoarse + 0.005
+* drive currents at the crossings
+op
+let gclk_b_i = i(vs_gclk_b)
+let gclk_i = i(vs_gclk)
+let wd_y_i = i(vs_wd_y)
+let window_i = i(vs_window)
+let window_b_i = i(vs_window_b)
+let divout_i = i(vs_divout)
+echo "gclk_b_i_a = $&gclk_b_i"
+echo "gclk_i_a = $&gclk_i"
+echo "wd_y_i_a = $&wd_y_i"
+echo "window_i_a = $&window_i"
+echo "window_b_i_a = $&window_b_i"
+echo "divout_i_a = $&divout_i"
 destroy all
-dc vbp $&lower $&upper 0.0005
-meas dc vbuf when v(bout)=$&vhalf rise=1
-set vbuf = "$&vbuf"
+
+* output conductances, the sense current's sign reversed
+ac lin 1 100meg 100meg
+let gclk_b_g = -real(i(vs_gclk_b))
+let gclk_g = -real(i(vs_gclk))
+let wd_y_g = -real(i(vs_wd_y))
+let window_g = -real(i(vs_window))
+let window_b_g = -real(i(vs_window_b))
+let divout_g = -real(i(vs_divout))
+echo "gclk_b_g_s = $&gclk_b_g"
+echo "gclk_g_s = $&gclk_g"
+echo "wd_y_g_s = $&wd_y_g"
+echo "window_g_s = $&window_g"
+echo "window_b_g_s = $&window_b_g"
+echo "divout_g_s = $&divout_g"
 destroy all
-alter vbp dc = $vbuf
-noise v(bout) vbp dec 20 10k 200g
+
+* own output noise current of every stage
+noise v(gclk_b_sense) vo_gclk_b dec 20 10k 2t
 setplot noise1
 wrdata noise_counter.txt onoise_spectrum
 destroy all
-
-* counter threshold
-dc vck 0.5 1.2 0.02
-meas dc vcoarse when v(cdivout)=$&vhalf rise=1
-let lower = vcoarse - 0.02
-let upper = vcoarse + 0.02
-destroy all
-dc vck $&lower $&upper 0.001
-meas dc vcnt when v(cdivout)=$&vhalf rise=1
-set vcnt = "$&vcnt"
-destroy all
-alter vck dc = $vcnt
-noise v(cdivout) vck dec 20 10k 200g
+noise v(gclk_sense) vo_gclk dec 20 10k 2t
 setplot noise1
 wrdata noise_counter.txt onoise_spectrum
 destroy all
-
-echo "buffer_threshold_v = $vbuf"
-echo "counter_threshold_v = $vcnt"
+noise v(wd_y_sense) vo_wd_y dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
+noise v(window_sense) vo_window dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
+noise v(window_b_sense) vo_window_b dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
+noise v(divout_sense) vo_divout dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
 .endc
 .end
