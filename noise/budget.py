@@ -30,8 +30,30 @@ PLOT_FLOOR = 1e-20
 
 STATES = ("idle", "up", "down", "window")
 
-# stages that time divout's rising edge, in the order the deck sweeps them
+# blocks that time divout's rising edge
 DIVIDER_STAGES = ("prescaler", "buffer", "counter")
+
+# Stages of the buffer and counter on divout's rising edge: name, block, cell,
+# output node, its edge, and the cell nodes held at their driven values
+EDGE_STAGES = (
+    ("amp",      "buffer",  "cml2cmos", "amp",      "rise", ("inp", "inn")),
+    ("mid",      "buffer",  "cml2cmos", "mid",      "fall", ("amp",)),
+    ("clk",      "buffer",  "cml2cmos", "out",      "rise", ("mid",)),
+    ("gclk_b",   "counter", "counter",  "gclk_b",   "fall", ("clk",)),
+    ("gclk",     "counter", "counter",  "gclk",     "rise", ("gclk_b",)),
+    ("wd_y",     "counter", "counter",  "wd_y",     "fall", ("gclk", "wd_x")),
+    ("window",   "counter", "counter",  "window",   "rise", ("wd_y", "gclk")),
+    ("window_b", "counter", "counter",  "window_b", "fall", ("window",)),
+    ("divout",   "counter", "counter",  "divout",   "rise", ("window_b",)),
+)
+# cell ports a stage copy may reach besides its own nodes
+STAGE_PORTS = ("ib", "en")
+SUPPLIES = ("vdd", "vss")
+
+# stage noise is integrated on a fine grid that holds the sweep's last
+# density up to STAGE_TOP, so the edge window's ripple is resolved
+STAGE_POINTS = 20000
+STAGE_TOP = 20e12
 
 
 class BudgetError(RuntimeError):
@@ -309,12 +331,13 @@ def write_setup(setting, values, lock, extra=()):
         handle.write("\n".join(lines) + "\n")
 
 
-def simulate(setting, name, output):
+def simulate(setting, name, output, others=()):
     deck = os.path.join(setting.root, "benches", "noise_%s.sp" % name)
     if not os.path.isfile(deck):
         raise BudgetError("missing deck " + deck)
-    if os.path.exists(setting.data(output)):
-        os.remove(setting.data(output))
+    for path in (output,) + tuple(others):
+        if os.path.exists(setting.data(path)):
+            os.remove(setting.data(path))
     cpu = model.child_cpu()
     try:
         seconds = spice.run(deck, setting.folder)
@@ -348,22 +371,31 @@ def device_noise(setting, values, lock):
         edges = fit.read_echo(log, "edge_jitter_s")
     except fit.FitError as error:
         raise BudgetError(str(error))
-    simulate(setting, "divider", "noise_divider.txt")
     slews = simulate(setting, "slews", "noise_slews.txt")
-    simulate(setting, "counter", "noise_counter.txt")
-    sweeps = read_noise(setting.data("noise_divider.txt"), 1) \
-        + read_noise(setting.data("noise_counter.txt"), 2)
-    dividers = divider_stages(sweeps, slews)
+    write_setup(setting, values, lock, [("rfeed", feed)] + held_inputs(slews, values["vdd"]))
+    write_stages(setting)
+    divider_log = simulate(setting, "divider", "noise_divider.txt", ["noise_divider_stages.txt"])
+    counter_log = simulate(setting, "counter", "noise_counter.txt")
+    held = divider_stages(read_noise(setting.data("noise_divider.txt"), 2), slews,
+                          ("prescaler", "buffer"))
+    sweeps = read_noise(setting.data("noise_divider_stages.txt"), 3) \
+        + read_noise(setting.data("noise_counter.txt"), 6)
+    stages = edge_stages(sweeps, slews, [divider_log, counter_log], values["vdd"])
+    dividers = {"prescaler": held["prescaler"]}
+    dividers.update((name, (sweep, slew)) for name, (sweep, slew, _) in stages.items())
+    blocks = {"prescaler": "prescaler"}
+    blocks.update((name, block) for name, (_, _, block) in stages.items())
     return {"bias": bias, "bias_dc": current, "pump": pump, "filter": filtered,
-            "edge_jitter": edges, "dividers": dividers}
+            "edge_jitter": edges, "dividers": dividers, "blocks": blocks,
+            "dividers_held": held}
 
 
-def divider_stages(sweeps, log_path):
-    """Noise sweep and slew of every divider stage, the slews from the slew deck's log."""
-    if len(sweeps) != len(DIVIDER_STAGES):
-        raise BudgetError("%d divider sweeps, %d expected" % (len(sweeps), len(DIVIDER_STAGES)))
+def divider_stages(sweeps, log_path, names=DIVIDER_STAGES):
+    """Noise sweep and slew of every held block, the slews from the slew deck's log."""
+    if len(sweeps) != len(names):
+        raise BudgetError("%d divider sweeps, %d expected" % (len(sweeps), len(names)))
     stages = {}
-    for stage, sweep in zip(DIVIDER_STAGES, sweeps):
+    for stage, sweep in zip(names, sweeps):
         try:
             slew = fit.read_echo(log_path, "%s_slew_v_s" % stage)
         except fit.FitError as error:
@@ -373,6 +405,185 @@ def divider_stages(sweeps, log_path):
         if sweep[0][-1] < FREF:
             raise BudgetError("%s noise sweep ends below the reference" % stage)
         stages[stage] = (sweep, slew)
+    return stages
+
+
+# -----------------------------------------------------------------------------
+# stages held at their crossings
+# -----------------------------------------------------------------------------
+def cell_body(text, cell):
+    """Port list and element lines of one subcircuit in a flat netlist."""
+    ports, body, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            if words[0].startswith("+"):
+                raise BudgetError("continued line in %s, which the stage copies cannot split"
+                                  % cell)
+            body.append(words)
+    raise BudgetError("no subcircuit %s in the netlist" % cell)
+
+
+def stage_subcircuit(text, name, cell, output, held):
+    """A copy of one stage: every transistor on its output's channel path.
+
+    Transistors whose drain or source reaches the output, without crossing a
+    supply or a held node, are the stage. Their gates are followed as well,
+    so a bias the stage makes for itself (a mirror, the tail's diode) comes
+    along. Wire loads are left out, because the edge's current and slew set
+    the load.
+    """
+    ports, body = cell_body(text, cell)
+    for node in (output,) + tuple(held):
+        if node not in ports and not any(node in words[1:5] for words in body):
+            raise BudgetError("%s has no node %s" % (cell, node))
+    fixed = set(SUPPLIES) | set(held)
+    devices = [words for words in body
+               if words[0][0].lower() == "x" and len(words) > 5 and "fet" in words[5]]
+    reached, taken = {output}, []
+    grown = True
+    while grown:
+        grown = False
+        for words in devices:
+            if words in taken:
+                continue
+            drain, gate, source = words[1], words[2], words[3]
+            if drain in reached or source in reached:
+                taken.append(words)
+                for node in (drain, gate, source):
+                    if node not in fixed and node not in reached:
+                        reached.add(node)
+                grown = True
+    if not taken:
+        raise BudgetError("stage %s drives no transistor at %s" % (name, output))
+    outside = sorted(node for node in reached
+                     if node in ports and node != output and node not in STAGE_PORTS)
+    if outside:
+        raise BudgetError("stage %s reaches the ports %s of %s" % (name, outside, cell))
+    for node in reached - set(ports) - {output}:
+        if not any(node in (words[1], words[3]) for words in taken):
+            raise BudgetError("stage %s leaves node %s undriven" % (name, node))
+    for words in body:
+        if words not in taken and set(words[1:-1]) & (reached - fixed - set(STAGE_PORTS)) \
+                and words[0][0].lower() == "x" and words not in devices:
+            raise BudgetError("stage %s touches %s, which is not a transistor"
+                              % (name, words[0]))
+    header = ["vdd", "vss", output] + list(held) + list(STAGE_PORTS)
+    lines = [".subckt stage_%s %s" % (name, " ".join(header))]
+    lines += [" ".join(words) for words in taken]
+    lines.append(".ends stage_%s" % name)
+    return "\n".join(lines)
+
+
+def write_stages(setting):
+    """Stage copies for the held decks, cut from the corner's netlist."""
+    with open(setting.netlist) as handle:
+        text = handle.read()
+    parts = ["* noise_stages.spice   written by noise.budget for corner %s" % setting.corner]
+    for name, _, cell, output, _, held in EDGE_STAGES:
+        parts.append(stage_subcircuit(text, name, cell, output, held))
+    with open(setting.data("noise_stages.spice"), "w") as handle:
+        handle.write("\n\n".join(parts) + "\n")
+
+
+def held_inputs(log_path, vdd):
+    """Input voltages of every stage at its crossing, as deck parameters."""
+    pairs = []
+    for name, _, _, _, _, held in EDGE_STAGES:
+        for node in held:
+            key = "hold_%s_%s" % (name, node)
+            try:
+                value = fit.read_echo(log_path, key)
+            except fit.FitError as error:
+                raise BudgetError(str(error))
+            if not -0.1 < value < vdd + 0.1:
+                raise BudgetError("%s of %.4f V lies outside the supply" % (key, value))
+            pairs.append((key, value))
+    return pairs
+
+
+def window_gain(freq, conductance, capacitance, window):
+    """Squared transfer (ohm^2) from a stage's noise current to its output at the crossing.
+
+    The output integrates the noise current on its load for the edge's window
+    before the crossing and leaks it through the stage's output conductance.
+    The gain is |1 - exp(-(a + jw) T)| / (C |a + jw|) with a = g/C, so a slow
+    current passes with T/C, flicker included, and white noise gives
+    S (1 - exp(-2aT)) / (4 a C^2) in all.
+    """
+    if not (capacitance > 0 and window > 0 and conductance >= 0):
+        raise BudgetError("stage window needs positive C and T and a conductance not negative")
+    rate = conductance / capacitance
+    pole = rate + 2j * math.pi * np.asarray(freq, dtype=float)
+    return np.abs((1 - np.exp(-pole * window)) / (capacitance * pole)) ** 2
+
+
+def stage_sweep(sweep, current, conductance, slew, swing):
+    """Output noise sweep of a stage at its crossing, from its own noise current.
+
+    The assumption is a quasi-static edge: the stage at the crossing is the
+    held copy (inputs at their driven values, output at the crossing), its
+    drive current charges an effective load C = I / slew, and before the
+    window T = swing / slew its output sits on a rail through an on device,
+    which shunts earlier noise away.
+    """
+    points, density = sweep
+    points = np.asarray(points, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not (slew > 0 and math.isfinite(slew)):
+        raise BudgetError("stage slew must be finite and positive, not %r" % (slew,))
+    if not (abs(current) > 0 and math.isfinite(current)):
+        raise BudgetError("stage drive current must be finite and not zero, not %r"
+                          % (current,))
+    if not (swing > 0):
+        raise BudgetError("stage swing must be positive")
+    capacitance = abs(current) / slew
+    window = swing / slew
+    fine = np.logspace(math.log10(points[0]), math.log10(max(STAGE_TOP, points[-1])),
+                       STAGE_POINTS)
+    power = np.exp(np.interp(np.log(fine), np.log(points), np.log(density ** 2)))
+    gain = window_gain(fine, conductance, capacitance, window)
+    gain = np.maximum(gain, gain.max() * 1e-30)
+    return fine, np.sqrt(power * gain)
+
+
+def edge_stages(sweeps, slew_log, stage_logs, vdd):
+    """Output noise sweep and slew of every buffer and counter stage at its crossing.
+
+    stage_logs holds the held decks' logs, the buffer's and then the counter's.
+    """
+    block_names = ("buffer", "counter")
+    if len(stage_logs) != len(block_names):
+        raise BudgetError("%d stage logs, one a block expected" % len(stage_logs))
+    if len(sweeps) != len(EDGE_STAGES):
+        raise BudgetError("%d stage sweeps, %d expected" % (len(sweeps), len(EDGE_STAGES)))
+    stages = {}
+    for (name, block, _, _, edge, _), sweep in zip(EDGE_STAGES, sweeps):
+        try:
+            slew = fit.read_echo(slew_log, "%s_slew_v_s" % name)
+            log = stage_logs[block_names.index(block)]
+            current = fit.read_echo(log, "%s_i_a" % name)
+            conductance = fit.read_echo(log, "%s_g_s" % name)
+        except fit.FitError as error:
+            raise BudgetError(str(error))
+        if not (1e8 < slew < 1e13):
+            raise BudgetError("%s edge slew of %.3g V/s" % (name, slew))
+        # a rising output is sourced by the stage, so its sense current is positive
+        if (current > 0) != (edge == "rise"):
+            raise BudgetError("stage %s drives %.3g A on a %sing edge" % (name, current, edge))
+        if not (1e-15 < abs(current) / slew < 1e-12):
+            raise BudgetError("stage %s load of %.3g F" % (name, abs(current) / slew))
+        if conductance < 0:
+            raise BudgetError("stage %s output conductance of %.3g S" % (name, conductance))
+        if sweep[0][-1] < FREF:
+            raise BudgetError("%s noise sweep ends below the reference" % name)
+        stages[name] = (stage_sweep(sweep, current, conductance, slew, vdd / 2), slew, block)
     return stages
 
 
@@ -488,12 +699,38 @@ def write_json(path, corner, freq, points, spectra, totals):
         json.dump(data, handle, indent=1)
 
 
-def stage_figures(stages):
-    figures = []
-    for stage in DIVIDER_STAGES:
-        sweep, slew = stages[stage]
-        figures.append(("edge_%s_fs" % stage, "%.1f", edge_sigma(sweep, slew) * 1e15))
+def stage_figures(devices):
+    """Edge jitter of every stage, each block and the chain, beside the held reads."""
+    dividers, blocks = devices["dividers"], devices["blocks"]
+    sigmas = {name: edge_sigma(sweep, slew) for name, (sweep, slew) in dividers.items()}
+    figures = [("edge_%s_fs" % name, "%.1f", sigma * 1e15) for name, sigma in sigmas.items()]
+    for block in DIVIDER_STAGES:
+        members = [sigmas[name] for name in sigmas if blocks[name] == block]
+        if not members:
+            raise BudgetError("no divider stage of the %s" % block)
+        if block != "prescaler":
+            figures.append(("edge_%s_fs" % block, "%.1f",
+                            math.sqrt(sum(sigma ** 2 for sigma in members)) * 1e15))
+    figures.append(("divider_jitter_fs", "%.1f",
+                    math.sqrt(sum(sigma ** 2 for sigma in sigmas.values())) * 1e15))
+    # The held read has no counter part any more: the counter held at its DC
+    # threshold cost 77 DC points, and it gave 21 fs at tt.
+    held = {name: edge_sigma(sweep, slew) for name, (sweep, slew) in
+            devices["dividers_held"].items()}
+    figures.append(("edge_buffer_held_fs", "%.1f", held["buffer"] * 1e15))
+    figures.append(("divider_held_jitter_fs", "%.1f",
+                    math.sqrt(sum(sigma ** 2 for sigma in held.values())) * 1e15))
     return figures
+
+
+def held_divider_jitter(freq, point, values, devices):
+    """Jitter (s) at one channel of the prescaler and buffer held at their DC points."""
+    filter_set = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    paths = transfers(freq, filter_set, point["cvar"], point["icp"], point["kvco"],
+                      point["ratio"])
+    held = sum(sampled_edge_phase(freq, sweep, slew, values["fref"])
+               for sweep, slew in devices["dividers_held"].values())
+    return jitter_seconds(freq, held * paths["reference"], point["fvco"])
 
 
 def run(setting, values, channels, pumped, oscillator_module, records):
@@ -513,7 +750,9 @@ def run(setting, values, channels, pumped, oscillator_module, records):
                totals)
     figures = list(oscillator.get("figures", []))
     figures += figures_of(freq, points, spectra, totals)
-    figures += stage_figures(devices["dividers"])
+    figures += stage_figures(devices)
+    figures.append(("jitter_dividers_held_ps", "%.4f",
+                    held_divider_jitter(freq, points[CENTRE], values, devices) * 1e12))
     figures += [("noise_decks_wall_s", "%.1f", device_seconds),
                 ("noise_budget_wall_s", "%.1f", time.monotonic() - began)]
     return figures

@@ -147,9 +147,8 @@ def test_divider_stages_read_back_and_fail_when_missing(tmp_path):
     assert list(stages) == ["prescaler", "buffer", "counter"]
     assert stages["buffer"][1] == pytest.approx(6e10)
     np.testing.assert_allclose(stages["counter"][0][1], 3e-9)
-    figures = dict((name, value) for name, _, value in budget.stage_figures(stages))
-    assert figures["edge_prescaler_fs"] == pytest.approx(1e-9 / 2e10 * math.sqrt(1e11) * 1e15,
-                                                         rel=1e-4)
+    assert budget.edge_sigma(*stages["prescaler"]) == \
+        pytest.approx(1e-9 / 2e10 * math.sqrt(1e11), rel=1e-4)
 
     log.write_text("prescaler_slew_v_s = 2e10\nbuffer_slew_v_s = 6e10\n")
     with pytest.raises(budget.BudgetError):
@@ -164,6 +163,201 @@ def test_divider_stages_read_back_and_fail_when_missing(tmp_path):
         budget.divider_stages(sweeps, str(tmp_path / "absent.log"))
     with pytest.raises(budget.BudgetError):
         budget.edge_sigma(sweeps[0], 0.0)
+
+
+# -----------------------------------------------------------------------------
+# stages held at their crossings
+# -----------------------------------------------------------------------------
+BOLTZMANN = 1.380649e-23
+
+
+def rc_stage(resistance=10e3, capacitance=20e-15, window=1e-9, slew=2e10, kelvin=300.0):
+    """White current noise 4kT/R of a resistor on its own RC, as a stage read."""
+    points = np.logspace(4, 12.3, 167)
+    current = capacitance * slew
+    sweep = (points, np.full(points.shape, math.sqrt(4 * BOLTZMANN * kelvin / resistance)))
+    return budget.stage_sweep(sweep, current, 1 / resistance, slew, window * slew), slew
+
+
+def test_rc_stage_gives_kt_over_c_on_its_slew():
+    # a window of 50 RC: the stationary kT/C, 0.455 mV rms, 22.8 fs on 20 V/ns
+    sweep, slew = rc_stage()
+    expected = math.sqrt(BOLTZMANN * 300 / 20e-15) / 2e10
+    assert budget.edge_sigma(sweep, slew) == pytest.approx(expected, rel=0.01)
+    assert budget.edge_sigma(sweep, slew) * 1e15 == pytest.approx(22.75, rel=0.01)
+
+
+def test_short_window_passes_part_of_kt_over_c():
+    # T = RC / 2: kT/C (1 - exp(-1))
+    sweep, slew = rc_stage(window=100e-12)
+    expected = math.sqrt(BOLTZMANN * 300 / 20e-15 * (1 - math.exp(-1))) / 2e10
+    assert budget.edge_sigma(sweep, slew) == pytest.approx(expected, rel=0.01)
+
+
+def test_integrating_stage_passes_its_window():
+    # no output conductance: S T / (2 C^2), and T / C for a slow current
+    points = np.logspace(4, 12.3, 167)
+    level, capacitance, slew, window = 1e-11, 40e-15, 2e10, 45e-12
+    sweep = (points, np.full(points.shape, level))
+    fine, density = budget.stage_sweep(sweep, capacitance * slew, 0.0, slew, window * slew)
+    sigma = budget.edge_sigma((fine, density), slew)
+    assert sigma == pytest.approx(math.sqrt(level ** 2 * window / 2) / capacitance / slew,
+                                  rel=0.01)
+    assert density[0] == pytest.approx(level * window / capacitance, rel=1e-4)
+
+
+def test_stage_flicker_passes_with_its_window():
+    points = np.logspace(4, 12.3, 167)
+    capacitance, slew, window = 40e-15, 2e10, 45e-12
+    white = (points, np.full(points.shape, 1e-11))
+    flicker = (points, 1e-11 * np.sqrt(1 + 1e8 / points))
+    quiet = budget.stage_sweep(white, capacitance * slew, 0.0, slew, window * slew)
+    loud = budget.stage_sweep(flicker, capacitance * slew, 0.0, slew, window * slew)
+    freq = np.array([1e4, 1e5])
+    extra = budget.sampled_edge_phase(freq, loud, slew) - budget.sampled_edge_phase(freq, quiet, slew)
+    expected = (2 * math.pi * 100e6) ** 2 * 1e-22 * 1e8 / freq * (window / capacitance / slew) ** 2
+    np.testing.assert_allclose(extra, expected, rtol=0.02)
+
+
+def test_stage_read_refuses_bad_values():
+    points = np.logspace(4, 12.3, 167)
+    sweep = (points, np.full(points.shape, 1e-11))
+    with pytest.raises(budget.BudgetError):
+        budget.stage_sweep(sweep, 1e-4, 1e-4, 0.0, 0.9)
+    with pytest.raises(budget.BudgetError):
+        budget.stage_sweep(sweep, 0.0, 1e-4, 2e10, 0.9)
+    with pytest.raises(budget.BudgetError):
+        budget.stage_sweep(sweep, 1e-4, -1e-4, 2e10, 0.9)
+
+
+CELLS = """* two cells
+.subckt chain vdd vss in out en
+xa1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xa2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xb1 out mid low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xb2 low en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xb3 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xc1 tap out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cw_out out vss 2f
+.ends chain
+"""
+
+
+def test_stage_copy_takes_its_own_transistors():
+    text = budget.stage_subcircuit(CELLS, "outer", "chain", "out", ("mid",))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt stage_outer vdd vss out mid ib en"
+    assert sorted(line.split()[0] for line in lines[1:-1]) == ["xb1", "xb2", "xb3"]
+    assert lines[-1] == ".ends stage_outer"
+    inner = budget.stage_subcircuit(CELLS, "inner", "chain", "mid", ("in",))
+    assert sorted(line.split()[0] for line in inner.splitlines()[1:-1]) == ["xa1", "xa2"]
+
+
+def test_stage_copy_fails_on_a_wrong_node_or_cell():
+    with pytest.raises(budget.BudgetError):
+        budget.stage_subcircuit(CELLS, "outer", "chain", "nowhere", ("mid",))
+    with pytest.raises(budget.BudgetError):
+        budget.stage_subcircuit(CELLS, "outer", "other", "out", ("mid",))
+    # without mid held, the copy runs on into the first stage and its input port
+    with pytest.raises(budget.BudgetError):
+        budget.stage_subcircuit(CELLS, "outer", "chain", "out", ())
+
+
+def stage_logs(tmp_path, currents=None):
+    slews, buffer_log, counter_log = (tmp_path / name for name in
+                                      ("slews.log", "buffer.log", "counter.log"))
+    lines, buffer, counter = [], [], []
+    for index, (name, block, _, _, edge, _) in enumerate(budget.EDGE_STAGES):
+        lines.append("%s_slew_v_s = 2e10" % name)
+        current = 1e-3 * (index + 1) / 10 * (1 if edge == "rise" else -1)
+        if currents and name in currents:
+            current = currents[name]
+        target = buffer if block == "buffer" else counter
+        target += ["%s_i_a = %g" % (name, current), "%s_g_s = 1e-5" % name]
+    slews.write_text("\n".join(lines) + "\n")
+    buffer_log.write_text("\n".join(buffer) + "\n")
+    counter_log.write_text("\n".join(counter) + "\n")
+    return str(slews), [str(buffer_log), str(counter_log)]
+
+
+def test_edge_stages_read_back_and_fail_on_a_swapped_edge(tmp_path):
+    points = np.logspace(4, 12.3, 167)
+    sweeps = [(points, np.full(points.shape, 1e-11))] * len(budget.EDGE_STAGES)
+    slews, logs = stage_logs(tmp_path)
+    stages = budget.edge_stages(sweeps, slews, logs, 1.8)
+    assert [name for name in stages] == [stage[0] for stage in budget.EDGE_STAGES]
+    assert stages["gclk"][2] == "counter" and stages["amp"][2] == "buffer"
+    # the load is I / slew, so a stage with twice the current is quieter
+    assert budget.edge_sigma(*stages["gclk"][:2]) < budget.edge_sigma(*stages["amp"][:2])
+
+    slews, logs = stage_logs(tmp_path, {"window": -2e-4})
+    with pytest.raises(budget.BudgetError, match="window"):
+        budget.edge_stages(sweeps, slews, logs, 1.8)
+    slews, logs = stage_logs(tmp_path, {"mid": 2e-4})
+    with pytest.raises(budget.BudgetError, match="mid"):
+        budget.edge_stages(sweeps, slews, logs, 1.8)
+    slews, logs = stage_logs(tmp_path)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_stages(sweeps[:-1], slews, logs, 1.8)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_stages(sweeps, slews, logs[:1], 1.8)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_stages(sweeps, slews, logs[::-1], 1.8)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_stages(sweeps, slews, [logs[0], str(tmp_path / "absent.log")], 1.8)
+
+
+def test_stage_noise_file_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "noise_counter.txt"
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 6)
+    points = np.logspace(4, 12.3, 167)
+    write_sweeps(path, [(points, np.full(points.shape, 1e-11))] * 5)
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 6)
+    text = path.read_text().splitlines()
+    text[7] = " 1.0e+05  nan-ish"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(str(path), 5)
+
+
+def test_held_inputs_are_read_and_checked(tmp_path):
+    log = tmp_path / "noise_slews.log"
+    names = ["hold_%s_%s" % (stage[0], node) for stage in budget.EDGE_STAGES
+             for node in stage[5]]
+    log.write_text("\n".join("%s = 0.5" % name for name in names) + "\n")
+    pairs = budget.held_inputs(str(log), 1.8)
+    assert [name for name, _ in pairs] == names
+    log.write_text("\n".join("%s = %s" % (name, "2.5" if name == names[3] else "0.5")
+                             for name in names) + "\n")
+    with pytest.raises(budget.BudgetError, match=names[3]):
+        budget.held_inputs(str(log), 1.8)
+    log.write_text("\n".join("%s = 0.5" % name for name in names[1:]) + "\n")
+    with pytest.raises(budget.BudgetError):
+        budget.held_inputs(str(log), 1.8)
+
+
+def test_stage_figures_add_blocks_in_quadrature():
+    points = np.logspace(4, 11, 141)
+    def sweep(level):
+        return (points, np.full(points.shape, level))
+    devices = {"dividers": {"prescaler": (sweep(1e-9), 1e10), "amp": (sweep(3e-9), 1e10),
+                            "mid": (sweep(4e-9), 1e10), "gclk": (sweep(12e-9), 1e10)},
+               "blocks": {"prescaler": "prescaler", "amp": "buffer", "mid": "buffer",
+                          "gclk": "counter"},
+               "dividers_held": {"prescaler": (sweep(1e-9), 1e10), "buffer": (sweep(2e-8), 1e10)}}
+    figures = dict((name, value) for name, _, value in budget.stage_figures(devices))
+    unit = 1e-9 / 1e10 * math.sqrt(1e11 - 1e4) * 1e15
+    assert figures["edge_prescaler_fs"] == pytest.approx(unit, rel=1e-6)
+    assert figures["edge_buffer_fs"] == pytest.approx(5 * unit, rel=1e-6)
+    assert figures["edge_counter_fs"] == pytest.approx(12 * unit, rel=1e-6)
+    assert figures["divider_jitter_fs"] == pytest.approx(math.sqrt(170) * unit, rel=1e-6)
+    assert figures["edge_buffer_held_fs"] == pytest.approx(20 * unit, rel=1e-6)
+    assert figures["divider_held_jitter_fs"] == pytest.approx(math.sqrt(401) * unit, rel=1e-6)
+    del devices["blocks"]["gclk"]
+    with pytest.raises(KeyError):
+        budget.stage_figures(devices)
 
 
 def test_vco_term_shape_and_scale():
