@@ -1,8 +1,8 @@
-noise_counter: counter stages held at their crossing bias points
+noise_counter: buffer and counter stages held at their crossing bias points
 *------------------------------------------------------------------------------
-* noise_counter.sp   Counter stages held at their crossings
+* noise_counter.sp   Buffer and counter stages held at their crossings
 *------------------------------------------------------------------------------
-* Every counter stage that times divout's rising edge is a copy of its own
+* Every buffer and counter stage that times divout's rising edge is a copy of its own
 * transistors (noise_stages.spice, cut from the netlist by noise.budget). Its
 * inputs are held at the voltages noise_slews.sp reads when its output crosses
 * vdd/2, and the output is held at vdd/2 through a sense source. .noise then
@@ -15,6 +15,36 @@ noise_counter: counter stages held at their crossing bias points
 
 vdd     vdd   0     {vdd}
 
+.param rib   = 57.5k
+
+*------------------------------------------------------------------------------
+* input pair and mirror, amp rising
+*------------------------------------------------------------------------------
+vh_amp_inp amp_inp        0              {hold_amp_inp}
+vh_amp_inn amp_inn        0              {hold_amp_inn}
+xamp       vdd 0 amp_out amp_inp amp_inn amp_ib vdd  stage_amp
+ramp_ib    vdd            amp_ib         {rib} noisy=0
+vo_amp     amp_hold       0              {vdd/2} ac 1
+vs_amp     amp_out        amp_hold       0
+hs_amp     amp_sense      0              vs_amp 1
+
+*------------------------------------------------------------------------------
+* first inverter, mid falling
+*------------------------------------------------------------------------------
+vh_mid_amp mid_amp        0              {hold_mid_amp}
+xmid       vdd 0 mid_out mid_amp 0 vdd  stage_mid
+vo_mid     mid_hold       0              {vdd/2} ac 1
+vs_mid     mid_out        mid_hold       0
+hs_mid     mid_sense      0              vs_mid 1
+
+*------------------------------------------------------------------------------
+* second inverter, the counter's clock rising
+*------------------------------------------------------------------------------
+vh_clk_mid clk_mid        0              {hold_clk_mid}
+xclk       vdd 0 clk_out clk_mid 0 vdd  stage_clk
+vo_clk     clk_hold       0              {vdd/2} ac 1
+vs_clk     clk_out        clk_hold       0
+hs_clk     clk_sense      0              vs_clk 1
 *------------------------------------------------------------------------------
 * clock gate, gclk_b falling
 *------------------------------------------------------------------------------
@@ -80,12 +110,18 @@ set appendwrite
 
 * drive currents at the crossings
 op
+let amp_i = i(vs_amp)
+let mid_i = i(vs_mid)
+let clk_i = i(vs_clk)
 let gclk_b_i = i(vs_gclk_b)
 let gclk_i = i(vs_gclk)
 let wd_y_i = i(vs_wd_y)
 let window_i = i(vs_window)
 let window_b_i = i(vs_window_b)
 let divout_i = i(vs_divout)
+echo "amp_i_a = $&amp_i"
+echo "mid_i_a = $&mid_i"
+echo "clk_i_a = $&clk_i"
 echo "gclk_b_i_a = $&gclk_b_i"
 echo "gclk_i_a = $&gclk_i"
 echo "wd_y_i_a = $&wd_y_i"
@@ -96,12 +132,18 @@ destroy all
 
 * output conductances, the sense current's sign reversed
 ac lin 1 100meg 100meg
+let amp_g = -real(i(vs_amp))
+let mid_g = -real(i(vs_mid))
+let clk_g = -real(i(vs_clk))
 let gclk_b_g = -real(i(vs_gclk_b))
 let gclk_g = -real(i(vs_gclk))
 let wd_y_g = -real(i(vs_wd_y))
 let window_g = -real(i(vs_window))
 let window_b_g = -real(i(vs_window_b))
 let divout_g = -real(i(vs_divout))
+echo "amp_g_s = $&amp_g"
+echo "mid_g_s = $&mid_g"
+echo "clk_g_s = $&clk_g"
 echo "gclk_b_g_s = $&gclk_b_g"
 echo "gclk_g_s = $&gclk_g"
 echo "wd_y_g_s = $&wd_y_g"
@@ -111,6 +153,18 @@ echo "divout_g_s = $&divout_g"
 destroy all
 
 * own output noise current of every stage
+noise v(amp_sense) vo_amp dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
+noise v(mid_sense) vo_mid dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
+noise v(clk_sense) vo_clk dec 20 10k 2t
+setplot noise1
+wrdata noise_counter.txt onoise_spectrum
+destroy all
 noise v(gclk_b_sense) vo_gclk_b dec 20 10k 2t
 setplot noise1
 wrdata noise_counter.txt onoise_spectrum
@@ -135,5 +189,6 @@ noise v(divout_sense) vo_divout dec 20 10k 2t
 setplot noise1
 wrdata noise_counter.txt onoise_spectrum
 destroy all
+
 .endc
 .end

@@ -331,13 +331,12 @@ def write_setup(setting, values, lock, extra=()):
         handle.write("\n".join(lines) + "\n")
 
 
-def simulate(setting, name, output, others=()):
+def simulate(setting, name, output):
     deck = os.path.join(setting.root, "benches", "noise_%s.sp" % name)
     if not os.path.isfile(deck):
         raise BudgetError("missing deck " + deck)
-    for path in (output,) + tuple(others):
-        if os.path.exists(setting.data(path)):
-            os.remove(setting.data(path))
+    if os.path.exists(setting.data(output)):
+        os.remove(setting.data(output))
     cpu = model.child_cpu()
     try:
         seconds = spice.run(deck, setting.folder)
@@ -374,13 +373,14 @@ def device_noise(setting, values, lock):
     slews = simulate(setting, "slews", "noise_slews.txt")
     write_setup(setting, values, lock, [("rfeed", feed)] + held_inputs(slews, values["vdd"]))
     write_stages(setting)
-    divider_log = simulate(setting, "divider", "noise_divider.txt", ["noise_divider_stages.txt"])
-    counter_log = simulate(setting, "counter", "noise_counter.txt")
-    held = divider_stages(read_noise(setting.data("noise_divider.txt"), 2), slews,
+    simulate(setting, "divider", "noise_divider.txt")
+    stage_log = simulate(setting, "counter", "noise_counter.txt")
+    simulate(setting, "held", "noise_held.txt")
+    held = divider_stages(read_noise(setting.data("noise_divider.txt"), 1)
+                          + read_noise(setting.data("noise_held.txt"), 1), slews,
                           ("prescaler", "buffer"))
-    sweeps = read_noise(setting.data("noise_divider_stages.txt"), 3) \
-        + read_noise(setting.data("noise_counter.txt"), 6)
-    stages = edge_stages(sweeps, slews, [divider_log, counter_log], values["vdd"])
+    sweeps = read_noise(setting.data("noise_counter.txt"), len(EDGE_STAGES))
+    stages = edge_stages(sweeps, slews, stage_log, values["vdd"])
     dividers = {"prescaler": held["prescaler"]}
     dividers.update((name, (sweep, slew)) for name, (sweep, slew, _) in stages.items())
     blocks = {"prescaler": "prescaler"}
@@ -553,23 +553,16 @@ def stage_sweep(sweep, current, conductance, slew, swing):
     return fine, np.sqrt(power * gain)
 
 
-def edge_stages(sweeps, slew_log, stage_logs, vdd):
-    """Output noise sweep and slew of every buffer and counter stage at its crossing.
-
-    stage_logs holds the held decks' logs, the buffer's and then the counter's.
-    """
-    block_names = ("buffer", "counter")
-    if len(stage_logs) != len(block_names):
-        raise BudgetError("%d stage logs, one a block expected" % len(stage_logs))
+def edge_stages(sweeps, slew_log, stage_log, vdd):
+    """Output noise sweep and slew of every buffer and counter stage at its crossing."""
     if len(sweeps) != len(EDGE_STAGES):
         raise BudgetError("%d stage sweeps, %d expected" % (len(sweeps), len(EDGE_STAGES)))
     stages = {}
     for (name, block, _, _, edge, _), sweep in zip(EDGE_STAGES, sweeps):
         try:
             slew = fit.read_echo(slew_log, "%s_slew_v_s" % name)
-            log = stage_logs[block_names.index(block)]
-            current = fit.read_echo(log, "%s_i_a" % name)
-            conductance = fit.read_echo(log, "%s_g_s" % name)
+            current = fit.read_echo(stage_log, "%s_i_a" % name)
+            conductance = fit.read_echo(stage_log, "%s_g_s" % name)
         except fit.FitError as error:
             raise BudgetError(str(error))
         if not (1e8 < slew < 1e13):

@@ -264,57 +264,57 @@ def test_stage_copy_fails_on_a_wrong_node_or_cell():
 
 
 def stage_logs(tmp_path, currents=None):
-    slews, buffer_log, counter_log = (tmp_path / name for name in
-                                      ("slews.log", "buffer.log", "counter.log"))
-    lines, buffer, counter = [], [], []
-    for index, (name, block, _, _, edge, _) in enumerate(budget.EDGE_STAGES):
+    slews, stages = tmp_path / "noise_slews.log", tmp_path / "noise_counter.log"
+    lines, held = [], []
+    for index, (name, _, _, _, edge, _) in enumerate(budget.EDGE_STAGES):
         lines.append("%s_slew_v_s = 2e10" % name)
         current = 1e-3 * (index + 1) / 10 * (1 if edge == "rise" else -1)
         if currents and name in currents:
             current = currents[name]
-        target = buffer if block == "buffer" else counter
-        target += ["%s_i_a = %g" % (name, current), "%s_g_s = 1e-5" % name]
+        held += ["%s_i_a = %g" % (name, current), "%s_g_s = 1e-5" % name]
     slews.write_text("\n".join(lines) + "\n")
-    buffer_log.write_text("\n".join(buffer) + "\n")
-    counter_log.write_text("\n".join(counter) + "\n")
-    return str(slews), [str(buffer_log), str(counter_log)]
+    stages.write_text("\n".join(held) + "\n")
+    return str(slews), str(stages)
 
 
 def test_edge_stages_read_back_and_fail_on_a_swapped_edge(tmp_path):
     points = np.logspace(4, 12.3, 167)
     sweeps = [(points, np.full(points.shape, 1e-11))] * len(budget.EDGE_STAGES)
-    slews, logs = stage_logs(tmp_path)
-    stages = budget.edge_stages(sweeps, slews, logs, 1.8)
+    slews, log = stage_logs(tmp_path)
+    stages = budget.edge_stages(sweeps, slews, log, 1.8)
     assert [name for name in stages] == [stage[0] for stage in budget.EDGE_STAGES]
     assert stages["gclk"][2] == "counter" and stages["amp"][2] == "buffer"
     # the load is I / slew, so a stage with twice the current is quieter
     assert budget.edge_sigma(*stages["gclk"][:2]) < budget.edge_sigma(*stages["amp"][:2])
 
-    slews, logs = stage_logs(tmp_path, {"window": -2e-4})
+    slews, log = stage_logs(tmp_path, {"window": -2e-4})
     with pytest.raises(budget.BudgetError, match="window"):
-        budget.edge_stages(sweeps, slews, logs, 1.8)
-    slews, logs = stage_logs(tmp_path, {"mid": 2e-4})
+        budget.edge_stages(sweeps, slews, log, 1.8)
+    slews, log = stage_logs(tmp_path, {"mid": 2e-4})
     with pytest.raises(budget.BudgetError, match="mid"):
-        budget.edge_stages(sweeps, slews, logs, 1.8)
-    slews, logs = stage_logs(tmp_path)
+        budget.edge_stages(sweeps, slews, log, 1.8)
+    slews, log = stage_logs(tmp_path)
     with pytest.raises(budget.BudgetError):
-        budget.edge_stages(sweeps[:-1], slews, logs, 1.8)
+        budget.edge_stages(sweeps[:-1], slews, log, 1.8)
     with pytest.raises(budget.BudgetError):
-        budget.edge_stages(sweeps, slews, logs[:1], 1.8)
+        budget.edge_stages(sweeps, log, slews, 1.8)
     with pytest.raises(budget.BudgetError):
-        budget.edge_stages(sweeps, slews, logs[::-1], 1.8)
+        budget.edge_stages(sweeps, slews, str(tmp_path / "absent.log"), 1.8)
+    text = (tmp_path / "noise_counter.log").read_text().replace("divout_g_s = 1e-5",
+                                                                 "divout_g_s = 1e-5 x")
+    (tmp_path / "noise_counter.log").write_text(text)
     with pytest.raises(budget.BudgetError):
-        budget.edge_stages(sweeps, slews, [logs[0], str(tmp_path / "absent.log")], 1.8)
+        budget.edge_stages(sweeps, slews, log, 1.8)
 
 
 def test_stage_noise_file_missing_or_garbled_fails(tmp_path):
     path = tmp_path / "noise_counter.txt"
     with pytest.raises(budget.BudgetError):
-        budget.read_noise(str(path), 6)
+        budget.read_noise(str(path), 9)
     points = np.logspace(4, 12.3, 167)
     write_sweeps(path, [(points, np.full(points.shape, 1e-11))] * 5)
     with pytest.raises(budget.BudgetError):
-        budget.read_noise(str(path), 6)
+        budget.read_noise(str(path), 9)
     text = path.read_text().splitlines()
     text[7] = " 1.0e+05  nan-ish"
     path.write_text("\n".join(text) + "\n")
