@@ -2,20 +2,21 @@ noise_counter: buffer and counter stages held at their crossing bias points
 *------------------------------------------------------------------------------
 * noise_counter.sp   Buffer and counter stages held at their crossings
 *------------------------------------------------------------------------------
-* Every buffer and counter stage that times divout's rising edge is a copy of its own
-* transistors (noise_stages.spice, cut from the netlist by noise.budget). Its
-* inputs are held at the voltages noise_slews.sp reads when its output crosses
-* vdd/2, and the output is held at vdd/2 through a sense source. .noise then
-* gives the stage's own output noise current, with the stages before it
-* silent behind ideal sources, and the operating point its drive current at
-* the crossing. No dynamic node floats, so no operating point steps gmin.
+* Every buffer and counter stage that times divout's rising edge is a copy of
+* its own transistors (noise_stages.spice, cut from the netlist by
+* noise.budget). Its inputs are held at the voltages noise_slews.sp reads when
+* its output crosses vdd/2, and the output is held at vdd/2 through a sense
+* source. .noise then gives the stage's own output noise current, with the
+* stages before it silent behind ideal sources, the operating point its drive
+* current at the crossing, and the AC run its output conductance. No dynamic
+* node floats, so no operating point steps gmin.
 
 .include noise_setup.spice
 .include noise_stages.spice
 
-vdd     vdd   0     {vdd}
-
 .param rib   = 57.5k
+
+vdd     vdd   0     {vdd}
 
 *------------------------------------------------------------------------------
 * input pair and mirror, amp rising
@@ -100,6 +101,7 @@ xdivout    vdd 0 divout_out divout_window_b 0 vdd  stage_divout
 vo_divout  divout_hold    0              {vdd/2} ac 1
 vs_divout  divout_out     divout_hold    0
 hs_divout  divout_sense   0              vs_divout 1
+
 .options method=trap
 
 .control

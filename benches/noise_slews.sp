@@ -3,7 +3,7 @@ noise_slews: edge slews and crossing bias points of the driven divider chain
 * noise_slews.sp   Edge slews and crossings of the divider chain
 *------------------------------------------------------------------------------
 * The chain is driven by the oscillator's swing. Every stage that times
-* divout's rising edge is read at the edge before divout's first rise: its
+* divout's rising edge is read on the edge that makes divout's first rise: its
 * slew between 40 and 60 % of vdd and the voltages on its inputs when its
 * output crosses vdd/2. noise_divider.sp and noise_counter.sp hold a copy of
 * each stage at those voltages for .noise. The prescaler's slew is taken
