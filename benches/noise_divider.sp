@@ -2,11 +2,10 @@ noise_divider: prescaler edge noise at the clock crossing
 *------------------------------------------------------------------------------
 * noise_divider.sp   Prescaler edge noise at the clock crossing
 *------------------------------------------------------------------------------
-* Each stage that times divout's rising edge is held at its switching point
-* for .noise (the buffer and counter in noise_counter.sp), and a driven copy
-* of the chain in noise_slews.sp gives the slew there. The bias feeds and the
-* drive resistors are noiseless, because the bias block's noise is a term of
-* its own.
+* The prescaler is held at its clock crossing for .noise, and noise_slews.sp
+* gives its slew there. The buffer and counter stages after it are read in
+* noise_counter.sp. The bias feeds and the drive resistors are noiseless,
+* because the bias block's noise is a term of its own.
 
 .include noise_setup.spice
 
