@@ -290,3 +290,34 @@ the model were built.
        97.8 % at ss_hot and 97.7 % at ff_cold, the rest with a time constant of 10 to
        30 ns, far above the loop bandwidth (before: 94.8 % at tt and still moving at
        200 ns).
+
+7. Second review of the built design
+====================================
+
+The second review of the built design found the faults in the following table.
+The rest of its findings are open and are listed in ``signoff/pending`` until they are
+mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V5
+     - cml2cmos's three stages held at their DC threshold multiply the first stage's
+       low-frequency noise, which a 30 ps edge never builds. The divider term was
+       1.558 ps at ss_hot and put the jitter row at 2.555 ps there.
+     - Minor
+     - Each buffer and counter stage is a copy of its own transistors held at its
+       crossing's bias point, and its noise current is integrated on C = I/slew over
+       (vdd/2)/slew, with the leak of its own output conductance. The prescaler is
+       still read held at its clock crossing.
+     - tests/test_noise_budget.py checks one RC stage against kT/C and its window's
+       closed form. The model bench prints the new term beside the held one:
+       0.057, 0.067 and 0.058 ps against 0.527, 1.558 and 0.189 ps at tt, ss_hot and
+       ff_cold, and jitter_ps of 1.967, 2.032 and 1.382 ps (model bench, estimate,
+       runs of the branch before its merge).

@@ -338,6 +338,17 @@ aubade-tank design failure notes
    about 20 ppm of that tail in the worst case. The settling run now lasts 7 us, which
    read 1.65 ppm at ss_hot.
 
+5.23 Divider chain's edge noise read at DC thresholds
+   The budget held the prescaler, cml2cmos and the counter at their DC thresholds and
+   divided the output noise by the slew. There all three cml2cmos stages sit at full
+   gain, so the input pair's noise reached the output through both inverters and over a
+   bandwidth that a 30 ps edge never sees: 1558 fs at tt and 4707 fs at ss_hot, which
+   put the jitter at 2.555 ps at ss_hot. At the real crossings the inverters' inputs
+   already sit near their far rail (gclk_b at 0.035 V when gclk crosses, at tt). Each
+   buffer and counter stage is now a copy of its own transistors held at its crossing,
+   its noise current integrated on C = I/slew over (vdd/2)/slew: 173, 189 and 179 fs
+   for the buffer and 112, 150 and 121 fs for the counter at tt, ss_hot and ff_cold.
+
 6. Logic and model
 ==================
 
@@ -476,8 +487,10 @@ aubade-tank design failure notes
    gmin stepping go there at once. The time-out was raised to twice the longest run seen.
 
 8.2 Counter noise deck of 165 s at ss_hot
-   The counter's DC sweeps end in gmin stepping at 22 of 36 coarse points at ss_hot,
+   The counter's DC sweeps ended in gmin stepping at 22 of 36 coarse points at ss_hot,
    because its TSPC nodes float at DC, so the deck took 165 s there against 24 s at tt.
+   Each counter stage is now held at its own crossing (5.23), with no sweep, and the
+   deck takes 0.5 s at every corner.
 
 8.3 Bank deck runs depended on the run before
    Each vco_bank run seeks its operating point from the end state of the run before it.
