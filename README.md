@@ -139,14 +139,16 @@ each figure names its run.
 
 The model bench (`python3 -m pllsim.model`) measures the blocks at its corner through the
 netlist that signoff gives it: each band's tuning on a vctrl grid of seven points (operating
-points and an AC resonance, scaled to the large-signal frequency by start-ups on bands 0, 15
-and 31), the varactor's load, the pump's currents, offset and leakage, the DAC's charge per
-LSB, the PFD's reset pulse, the divider's delay and the filter's values. It writes the model's
-parameter file, gives the bandwidth and phase margin of the open loop at the ends and centre
-of every band's lock window (vmid ± 0.3 V), and runs the model for relock, cold lock and the
-locked floor. A run takes about 4.5 minutes on one core. A mismatch sample (the spur row draws
-three at every corner) measures only the pump, DAC, divider and the bands of the 40 channels.
-model/README.md describes the model.
+points and an AC resonance read from 11 points 100 MHz apart by a cubic through the four around
+it, scaled to the large-signal frequency by start-ups on bands 0, 15 and 31), the varactor's
+load, the pump's currents, offset and leakage, the DAC's charge per LSB, the PFD's reset pulse,
+the divider's delay and the filter's values. It writes the model's parameter file, gives the
+bandwidth and phase margin of the open loop at the ends and centre of every band's lock window
+(vmid ± 0.3 V), runs the model for relock, cold lock and the locked floor, and ends with the
+noise budget (doc/datasheet.rst 6). A mismatch sample (the spur row draws three at every
+corner) measures the bias, pump, DAC, divider, three start-ups, the 32 bands and the filter,
+then builds the model and runs the 40 channels' spur records. Every step prints its wall time
+as a figure NAME_s, and the bench its CPU time as cpu_s. model/README.md describes the model.
 
 ### 2.3 Logic bench
 
