@@ -26,13 +26,15 @@ def run_times(folder):
     """(stage, bench, corner, wall seconds, cpu seconds or None) for each run.
 
     A run's wall time lies between its command file and its final log. The
-    spec stage holds the benches, and each fault's folder its reruns.
+    spec stage holds the benches, and each fault's run folder its reruns of
+    benches; a fault's own run and patch logs hold those reruns and are not
+    counted again.
     """
     rows = []
     patterns = [("spec", os.path.join(folder, "spec", "*", "*", "*.log.cmd")),
-                ("fault", os.path.join(folder, "faults", "*", "**", "*.log.cmd"))]
+                ("fault", os.path.join(folder, "faults", "*", "run", "spec", "*", "*", "*.log.cmd"))]
     for stage, pattern in patterns:
-        for cmd in sorted(glob.glob(pattern, recursive=True)):
+        for cmd in sorted(glob.glob(pattern)):
             logfile = cmd[:-len(".cmd")]
             if not os.path.isfile(logfile):
                 continue

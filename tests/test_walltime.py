@@ -29,8 +29,10 @@ def test_spec_and_fault_runs(tmp_path):
     folder = str(tmp_path)
     make_run(folder, ["spec", "model", "tt"], 240.0, "bw_mhz = 1.0\ncpu_s = 230\n")
     make_run(folder, ["spec", "vco_bank", "ss_hot"], 90.0, "fmin_ghz = 2.37\n")
-    make_run(folder, ["faults", "vr_resistor_width", "spec", "model", "ff_cold"], 120.0,
+    make_run(folder, ["faults", "vr_resistor_width", "run", "spec", "model", "ff_cold"], 120.0,
              "cpu_s = 118\n")
+    # the fault's own run log spans its reruns and is not counted again
+    make_run(folder, ["faults", "vr_resistor_width"], 500.0, "")
     rows = walltime.run_times(folder)
     assert ("spec", "model", "tt", 240.0, 230.0) in rows
     assert ("spec", "vco_bank", "ss_hot", 90.0, None) in rows
