@@ -210,10 +210,10 @@ listed in the following table.
      - Oscillator, divider and pump enables, filter parked at vmid
    * - lock
      - out
-     - 1.70 ppm
-     - 1.23 ppm
-     - 0.47 ppm
-     - loop bench, settling run
+     - Lock detected
+
+3.3 Registers
+-------------
 
 The registers are listed in the following table. nint and frac are written into
 shadow registers and applied together by a write to commit, which enters the
@@ -338,21 +338,21 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - vco_bank, schematic
    * - am_fm (**unmet**)
      - ≤ 0.25
-     - 0.682
-     - no ratio (plain tank stops)
      - 0.677
+     - no ratio (plain tank stops)
+     - 0.668
      - amfm, schematic
-   * - jitter (**unmet at ss_hot**)
+   * - jitter
      - ≤ 2.5 ps
-     - 2.005 to 2.035 ps
-     - 2.517 to 2.555 ps
-     - 1.380 to 1.394 ps
+     - 1.935 to 1.967 ps
+     - 1.992 to 2.032 ps
+     - 1.368 to 1.382 ps
      - model bench noise budget, estimate (section 6)
-   * - jitter_stretch (missed)
+   * - jitter_stretch (missed at ss_hot)
      - ≤ 2.0 ps (stretch)
-     - 2.035 ps
-     - 2.555 ps
-     - 1.394 ps
+     - 1.967 ps
+     - 2.032 ps
+     - 1.382 ps
      - as jitter
    * - spur
      - ≤ -40 dBc
@@ -386,21 +386,21 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 1.70 ppm
+     - 1.85 ppm
      - 
      - 
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 1.70 ppm
-     - 1.23 ppm
-     - 0.47 ppm
+     - 1.85 ppm
+     - 2.66 ppm
+     - 2.58 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
      - 15.9 %
-     - 9.7 %
-     - 17.9 %
+     - 9.8 %
+     - 17.8 %
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
@@ -422,13 +422,13 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - logic bench, Icarus
    * - logic_setup (**unmet**)
      - ≥ 0 ns
-     - -0.612 ns
+     - -0.573 ns
      - 
      - 
      - logic flow, routed, slow and fast corners (section 10)
    * - logic_hold
      - ≥ 0 ns
-     - +0.085 ns
+     - +0.098 ns
      - 
      - 
      - logic flow, routed, slow and fast corners
@@ -440,13 +440,13 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - logic flow, routed
    * - logic_power (**unmet**)
      - ≤ 4 mW
-     - 5.28 mW
+     - 4.45 mW
      - 
      - 
      - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 29.9 mW
+     - 29.1 mW
      - 
      - 
      - power plus logic_power
@@ -458,9 +458,9 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - div23_speed (signoff/div23.toml), extracted
    * - mc_margin (project row)
      - ≥ 0 ps
-     - +85.6 ps
-     - +29.2 ps
-     - +130.3 ps
+     - +87.5 ps
+     - +30.2 ps
+     - +133.2 ps
      - div23_window, extracted
 
 Each model figure is the worst of its points: the ends and centre of every
@@ -508,11 +508,15 @@ The sources are taken as follows.
   it reaches the phase only through the leakage, and is negligible.
 - Loop filter. The resistors' noise voltage at vctrl with the varactor load,
   through 2πKvco/s/(1+G).
-- Dividers, PFD and buffers. Each stage that times the divider's or the
-  reference's edge at the PFD (the PFD's input buffers, the prescaler, cml2cmos
-  and the counter) is held at its switching point for .noise, and its output
-  noise over the slew there gives its timing noise, added once per reference
-  cycle.
+- Dividers, PFD and buffers. The PFD's input buffers and the prescaler are held
+  at their switching points for .noise, and the output noise over the slew there
+  gives their timing noise. Each stage of cml2cmos and the counter is a copy of
+  its own transistors held at the bias point of its crossing on a real edge
+  (noise_slews.sp gives the slews and the input voltages there), and its noise
+  current is integrated on its load C = I/slew over the time the edge takes to
+  reach vdd/2, with the leak of its own output conductance, so a stage passes
+  only the noise that its edge builds. The stages add in quadrature, and the
+  timing noise is added once per reference cycle.
 - Reference. A stated 100 MHz crystal of -140 dBc/Hz at 10 kHz falling to a
   -155 dBc/Hz floor, multiplied by N² in band.
 - Quantization. The Welch spectrum of the model's locked oscillator phase at
@@ -532,17 +536,17 @@ model fitted to the schematic netlists with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Integrated jitter, 40 channels
-     - 2.005 to 2.035 ps
-     - 2.517 to 2.555 ps
-     - 1.380 to 1.394 ps
+     - 1.935 to 1.967 ps
+     - 1.992 to 2.032 ps
+     - 1.368 to 1.382 ps
    * - Free-running oscillator at 1 MHz
      - -115.2 dBc/Hz
      - -113.8 dBc/Hz
      - -115.7 dBc/Hz
    * - Closed loop at 100 kHz and 1 MHz, channel 19
-     - -91.2, -98.8 dBc/Hz
-     - -89.1, -96.7 dBc/Hz
-     - -94.6, -102.1 dBc/Hz
+     - -91.5, -99.2 dBc/Hz
+     - -91.2, -98.6 dBc/Hz
+     - -94.7, -102.2 dBc/Hz
 
 The shares of the sources on channel 19 at tt are given in the following table
 (same run).
@@ -592,9 +596,9 @@ The shares of the sources on channel 19 at tt are given in the following table
      - 0.556
      - 0.231
    * - Prescaler, cml2cmos and counter
-     - 0.527
-     - 1.558
-     - 0.189
+     - 0.057
+     - 0.067
+     - 0.058
    * - Reference
      - 0.075
      - 0.073
@@ -604,14 +608,17 @@ The shares of the sources on channel 19 at tt are given in the following table
      - 0.102
      - 0.133
    * - Total
-     - 2.019
-     - 2.552
-     - 1.386
+     - 1.950
+     - 2.023
+     - 1.374
 
-The divider chain's term at ss_hot is 4.7 ps of edge noise in cml2cmos, which is
-held at its DC threshold, where its three gain stages multiply the first stage's
-low-frequency noise. A 30 ps edge never builds that gain, so the method
-overstates this term, and it takes the row over its limit at ss_hot only.
+The divider chain's edge noise is 284, 349 and 277 fs rms at tt, ss_hot and
+ff_cold: the prescaler 196, 253 and 174 fs, cml2cmos 173, 189 and 179 fs and the
+counter 112, 150 and 121 fs. Held at its DC threshold, cml2cmos read 1558, 4708
+and 520 fs, because its three stages there sit at full gain and multiply the
+first stage's low-frequency noise, which a 30 ps edge never builds. The bench
+prints that former read beside the new one (jitter_dividers_held_ps: 0.527, 1.558
+and 0.189 ps). The prescaler is still read held at its clock crossing.
 
 The phase noise by source at tt on channel 19 is plotted in
 doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
@@ -778,11 +785,11 @@ schematic blocks and the extracted prescaler).
      - 20.73 mW, 20.73 mW
      - 30.78 mW, 30.78 mW
    * - Logic (logic flow, typical, in lock)
-     - 5.28 mW
+     - 4.45 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 29.9 mW
+     - 29.1 mW
      -
      -
 
@@ -823,7 +830,9 @@ pll_ctrl is built by the kit's stock OpenROAD flow scripts on sky130_fd_sc_hd
 slang front end reads the RTL, and ABC maps the adders. The flow repairs timing
 at the slow (ss_100C_1v60) and the fast (ff_n40C_1v95) corner with a 0.1 ns hold
 margin and a 0.05 ns setup margin, and repairs again after the clock tree
-(flow/post_cts.tcl). Core utilization is 55 %. After routing, OpenSTA reads the
+(flow/post_cts.tcl). The clock trees are built of clkbuf_8 and clkbuf_4, and a jumper
+pass after global routing clears antenna faults with a 30 % margin
+(flow/post_grt.tcl). Core utilization is 55 %. After routing, OpenSTA reads the
 routed netlist with its extracted parasitics for the slack at both corners and
 the power at tt_025C_1v80. The constraints are given in the following table.
 
@@ -887,49 +896,51 @@ run, routed layout with extracted parasitics).
      - Slow
      - Fast
    * - Worst setup slack (logic_setup, **unmet**)
-     - -0.612 ns
-     - +0.861 ns
+     - -0.573 ns
+     - +0.831 ns
    * - Worst hold slack (logic_hold)
-     - +0.171 ns
-     - +0.085 ns
+     - +0.131 ns
+     - +0.098 ns
    * - Routing violations (logic_route)
      - 0
      -
    * - Power at tt_025C_1v80 in lock (logic_power, **unmet**)
-     - 5.28 mW
+     - 4.45 mW
      -
    * - Sequential, combinational and clock power
-     - 2.20, 1.08 and 2.00 mW
+     - 2.19, 1.08 and 1.18 mW
      -
    * - Cells and core area
-     - 3,183 and 58,685 um²
+     - 3,150 and 58,685 um²
      -
-   * - Flow wall time on one core
-     - 926 s
+   * - Flow bench wall time on one core
+     - 535 s (global route 103 s, detailed route 328 s)
      -
 
 Every internal path meets setup at both corners. The two paths that miss at the
 slow corner are ports: the register read from reg_addr to reg_rdata under the
-4 ns input and 4 ns output budgets (about -0.5 ns) and ndiv[3] under its 1.0 ns
-output budget (-0.06 ns). The power is read with the switching of 2000 reference
+4 ns input and 4 ns output budgets (-0.57 ns), and ndiv and qerr under their 1.0 ns
+output budget (-0.32 ns), whose clk_div tree reaches the registers 1.46 ns after
+the port clock at the slow corner. A registered read port would meet with about
+3 ns to spare, but it adds a reference cycle of read latency that the logic
+bench's bus reads do not allow for, so it is not built in this edition. The power is read with the switching of 2000 reference
 cycles of a gate-level Icarus run of the routed netlist in lock on channel 19
 (both clocks at 100 MHz, the modulator running, the band held by the override,
 the lock detector counting), with the fast corner's SDF, and every pin is
 annotated. Five latch-based clock gates hold the register file's groups and the
-band search still in lock. The modulator's accumulators and the clock tree set
-most of the rest.
+band search still in lock. The modulator's accumulators set most of the rest,
+and the clock tree draws 1.18 mW.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
 divider's edges are swept from 0 to 3 ns after the reference edge in 0.05 ns
 steps, one step a window, with ±0.1 ns of jitter. The logic locks with the band
 override, and then counts 10,000 lock windows at each corner. Icarus does not
-check setup and hold, so the run shows the delays only. The run was made on the
-routed logic before the modulator's retiming and the clock gates: 10,000 windows
-at each corner with no loss of lock and no unknown lock cycle, the lock output
-2.506 ns (slow) and 0.927 ns (fast) after its clock edge. On a gated netlist 300
-windows a corner were run, with no loss. It was not repeated on this edition's
-final netlist.
+check setup and hold, so the run shows the delays only. It was run on the routed
+netlist of a flow bench run with this edition's RTL and flow settings, whose
+figures equal the CI run's flow bench: 10,000 windows at each corner with no loss
+of lock and no unknown lock cycle, the lock output 2.948 ns (slow) and 1.072 ns
+(fast) after its clock edge.
 
 11. Timing
 ==========
@@ -949,9 +960,9 @@ windows within one count of 256, and lost (sticky) on a difference of two or on
 repeated ones of one sign.
 
 The times of a cold start on channel 19 at tt are given in the following table,
-from the relock run of a model bench run at tt (``make coldlock-plot``, model).
-The band changes are read from the steps of the VCO's frequency while the filter
-is parked.
+from the relock run of the model bench at tt in the clean-clone CI run (model,
+read as ``make coldlock-plot`` reads them). The band changes are read from the
+steps of the VCO's frequency while the filter is parked.
 
 .. list-table::
    :header-rows: 1
@@ -963,16 +974,16 @@ is parked.
      - 0 to 6.0 us
    * - Oscillator running
      - 6.0 us
-   * - Band changes after the five decisions
-     - 9.0, 11.2, 13.3, 15.5, 17.7 us
+   * - Band changes during the five decisions
+     - 9.0, 11.3, 13.5, 15.7 us
    * - Final comparison, first window ends and the band changes
-     - 29.8 us
-   * - Final comparison ends, park released and loop closed
-     - 42.0 us
+     - 30.1 us
+   * - Final comparison ends, the band changes, park released and loop closed
+     - 42.4 us
    * - Frequency within 10 ppm over ten-cycle windows (coldlock_us)
-     - 44.9 us
+     - 46.5 us
    * - Lock bit set
-     - 52.9 us
+     - 53.3 us
 
 The cold start is shown in ``doc/plots/cold_lock_tt.png``, with the VCO's
 frequency over each reference cycle, vctrl, the band changes, the loop's closing
@@ -1101,21 +1112,21 @@ prescaler, clean-clone CI run).
      - 38.5 MHz/V
      - 40.8 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -11.2 ppm
-     - -4.4 ppm
-     - -25.6 ppm
+     - -11.6 ppm
+     - -4.2 ppm
+     - -27.0 ppm
    * - Unity gain and margin of the open loop (AC run)
      - 0.929 MHz, 61.4°
      - 0.839 MHz, 61.5°
      - 0.987 MHz, 59.8°
    * - Mean frequency error, last microsecond (settling run)
-     - 1.70 ppm
-     - 1.23 ppm
-     - 0.47 ppm
+     - 1.85 ppm
+     - 2.66 ppm
+     - 2.58 ppm
    * - Agreement with the model on the phase step (settling run, model)
      - 15.9 % of 2.59 ns
-     - 9.6 % of 2.58 ns
-     - 17.9 % of 2.48 ns
+     - 9.8 % of 2.58 ns
+     - 17.8 % of 2.48 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0
      - 0
@@ -1137,9 +1148,9 @@ prescaler, clean-clone CI run).
      - 20.7 mW
      - 30.8 mW
    * - Wall time of the bench
-     - 1027 s
-     - 963 s
-     - 1060 s
+     - 825 s
+     - 800 s
+     - 874 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
@@ -1259,9 +1270,9 @@ extracted layout are given in the following table.
      - at least 4.5 GHz
      - at least 4.5 GHz
    * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
-     - +85.6 ps
-     - +29.2 ps
-     - +130.3 ps
+     - +87.5 ps
+     - +30.2 ps
+     - +133.2 ps
    * - Counter's mc after the clock edge (counter_ratio)
      -
      - 0.431 ns
@@ -1292,10 +1303,12 @@ transformer, scaled by about (2/9)² in capacitance and trimmed by measurement,
 with the same distributed-bias ladder. The amfm bench (``signoff sim
 signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
 vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
-45 ns after the step. It gave the figures in the following table (schematic).
-At ss_hot the CI run's bench stops with an error once the plain tank dies and
-prints no figure, so that column comes from the bench's development runs at
-ss_hot on the same netlists.
+45 ns after the step, at a largest time step of 6 ps (about 65 steps a cycle).
+It gave the figures in the following table (schematic). At ss_hot the CI run's
+bench stops with an error once the plain tank dies and prints no figure, so that
+column comes from the bench's development runs at ss_hot on the same netlists
+at a 4 ps step, where the 6 ps step moved the shifts of the other corners by 2 %
+at most.
 
 .. list-table::
    :header-rows: 1
@@ -1306,39 +1319,39 @@ ss_hot on the same netlists.
      - ss_hot
      - ff_cold
    * - Ratio of the larger shifts (limit 0.25)
-     - 0.682
-     - none
      - 0.677
+     - none
+     - 0.668
    * - Transformer tank, +25 % and -25 %
-     - +1.15, -2.29 MHz
+     - +1.14, -2.27 MHz
      - +1.26, -2.57 MHz
-     - -0.04, -1.21 MHz
+     - -0.05, -1.19 MHz
    * - Plain tank, +25 % and -25 %
      - +1.62, -3.35 MHz
      - +1.85 MHz, stops
      - +0.06, -1.79 MHz
    * - Band 0 and band 31, transformer tank
-     - 2.632, 2.262 GHz
+     - 2.631, 2.262 GHz
      - 2.511, 2.153 GHz
-     - 2.764, 2.384 GHz
+     - 2.762, 2.383 GHz
    * - Band 0 and band 31, plain tank
-     - 2.632, 2.264 GHz
+     - 2.631, 2.263 GHz
      - 2.500 GHz, no start
-     - 2.776, 2.410 GHz
+     - 2.774, 2.409 GHz
    * - Kvco, transformer and plain tank
-     - 39.2, 38.8 MHz/V
+     - 39.1, 38.7 MHz/V
      - 33.3, 34.3 MHz/V
-     - 45.0, 44.7 MHz/V
+     - 45.0, 44.6 MHz/V
    * - Supply pushing, transformer and plain tank
-     - -22.6, -18.1 MHz/V
+     - -22.6, -18.0 MHz/V
      - -21.7, -16.5 MHz/V
-     - -22.8, -18.3 MHz/V
+     - -22.9, -18.2 MHz/V
 
 The AM-FM row is not met after three recorded attempts (failure note 7.2). Most
 of both shifts comes from the pair's gate capacitance, whose mean falls as the
 swing grows, and both tanks share it. Halving or doubling the pair's width moved
 both tanks' shifts together (ratios 0.799 and 0.692), and raising the gate bias
-to 1.5 and 1.6 V left the ratio at 0.68. The best figure is 0.677 at ff_cold. The
+to 1.5 and 1.6 V left the ratio at 0.68. The best figure is 0.668 at ff_cold. The
 plain tank is not made worse to pass the row.
 
 14. Integration notes
@@ -1379,26 +1392,22 @@ from it. The bias stays on in standby.
 ``signoff/pending``, which CI prints, lists every row, cell and fault of the
 specification that this edition does not meet or build, with its reason.
 
-- The AM-FM row is unmet, with the best figure 0.677 at ff_cold (0.682 at tt,
+- The AM-FM row is unmet, with the best figure 0.668 at ff_cold (0.677 at tt,
   none at ss_hot) against 0.25, after three recorded attempts (section 13.3,
   failure note 7.2). The oscillator fault that should fail it (the bank
   switches' length) cannot be shown caught while the row already fails.
 - ``signoff run --release`` will not pass while am_fm is open. A row shown out
   of reach may stand at a release only through its out_of_reach record in the
   limits file, and that file is locked, so the project cannot add the record.
-- The jitter row is unmet at ss_hot (section 6), where the dividers' term is
-  taken by a static method that holds cml2cmos at its DC threshold and so
-  multiplies its first stage's low-frequency noise by two more gain stages. The
-  method overstates it, and a better one (transient noise, or each stage's own
-  noise over its own slew) is not built. The stretch row jitter_stretch is
-  missed at tt and ss_hot.
-- logic_setup is unmet by 0.61 ns on two port paths, the register read from
-  reg_addr to reg_rdata under the SDC's bus budgets and ndiv[3] under its 1.0 ns
-  output budget (section 10). Every internal path meets. A registered read port
-  would close the first.
-- logic_power is unmet at 5.28 mW against 4 mW in lock, with the activity of a
+- The stretch row jitter_stretch is missed at ss_hot, 2.032 ps against 2.0 ps
+  (section 6). The prescaler is still read held at its clock crossing.
+- logic_setup is unmet by 0.57 ns on port paths, the register read from
+  reg_addr to reg_rdata under the SDC's bus budgets and ndiv and qerr under
+  their 1.0 ns output budget (section 10). Every internal path meets. A
+  registered read port would close the first.
+- logic_power is unmet at 4.45 mW against 4 mW in lock, with the activity of a
   gate-level run (section 10). The goal total_power_mw, the analog power plus
-  the logic's, is met at 30.0 mW.
+  the logic's, is met at 29.1 mW.
 - The oscillator's ISF check reads 0.74 of the expected response for the
   sign-reversed kicks at ff_cold, because the swing there recovers over about
   3 ns against 1.8 ns between kicks. The bench accepts a departure of up to
@@ -1415,15 +1424,13 @@ specification that this edition does not meet or build, with its reason.
   arrives about 150 ps before it. These were run before the prescaler's clock
   pairs were widened.
 - The model has not been compared with the whole transistor deck settled in one
-  run (``make loop-full``). The 10,000-window gate-level run passed on the
-  routed logic before the modulator's retiming and the clock gates, and was not
-  repeated on this edition's netlist.
+  run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 2560 s on 8 cores in the clean-clone run, over the 30
-  minutes aimed at. The fault on the pump's reference resistor reruns the model
-  bench, now with its noise budget, at the three corners after the other
-  benches (842 s).
+- The whole of CI took 1799 s on 8 cores in the clean-clone run (README
+  section 3), at the 30 minutes aimed at with no margin. The loop bench takes
+  800 to 874 s a corner against the 10 minutes aimed at, and the model bench
+  276 to 298 s of CPU (301 to 344 s wall) against 5 minutes.
 - The loop bench's eight-cycle transistor run starts the retimed modulator
   from reset, so it sees only its first 8 steps of ratio 24 and code 0.
 

@@ -240,9 +240,11 @@ The findings on the amended plan are listed in the following table.
      - Major
      - Each band's tuning comes from operating points and an AC resonance on the vctrl
        grid, scaled to the large-signal frequency by start-ups on bands 0, 15 and 31.
-       Mismatch samples measure only the pump, DAC, divider and the channels' bands.
-     - The model bench prints its wall time (185 s at tt in the CI run), and the CI log the time of
-       every run.
+       Mismatch samples measure the blocks that the spur row reads and the channels'
+       bands, with no noise budget.
+     - The model bench prints the wall time of every step and its CPU time (276 s of CPU
+       at tt in the clean-clone CI run, and 99 to 125 s a mismatch sample), and the CI
+       log the wall and CPU time of every run (README section 3.1).
    * - A3
      - Band ends matched within 2 % let the plain tank tune 24 % wider than the
        transformer tank.

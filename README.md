@@ -38,7 +38,8 @@ extraction; every other block is a schematic netlist. Every figure below comes f
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
 otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
-change, which touched only the documents and the plots drawn from that run's outputs.
+changes, which touched only the documents, the plots drawn from that run's outputs, and the
+count of a fault's runs in the bench time table.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -48,37 +49,38 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | bank_low | at most 2.38 GHz | 2.364 GHz (ff_cold) | vco_bank, schematic |
 | bank_high | at least 2.50 GHz | 2.524 GHz (ss_hot) | vco_bank, schematic |
 | bank_overlap | at least 30 % | 122 % (ss_hot) | vco_bank, schematic |
-| am_fm **unmet** | at most 0.25 | 0.682 (tt), best 0.677 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
-| jitter **unmet at ss_hot** | at most 2.5 ps | 2.555 ps (ss_hot); 2.035 ps (tt), 1.394 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
-| jitter_stretch (missed) | at most 2.0 ps (stretch) | 2.555 ps (ss_hot), 2.035 ps (tt) | as jitter |
+| am_fm **unmet** | at most 0.25 | 0.677 (tt), best 0.668 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
+| jitter | at most 2.5 ps | 2.032 ps (ss_hot); 1.967 ps (tt), 1.382 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
+| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.032 ps (ss_hot) | as jitter |
 | spur | at most -40 dBc | -50.89 dBc (ff_cold, sample 3) | model bench, three mismatch samples a corner, model |
 | bandwidth | 0.6 to 1.4 MHz | 0.634 MHz (ss_hot); 1.193 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 55.9° (ff_cold) | model bench, model |
 | relock | at most 5 us | 4.80 us (tt, channel 0) | model bench, model |
 | cold_lock (stretch, missed) | at most 50 us | 61.4 us (ff_cold, channel 0) | model bench, model |
-| lock_tt | at most 10 ppm, tt | 1.70 ppm (tt) | loop bench, settling run |
-| lock | at most 10 ppm | 1.70 ppm (tt) | loop bench, settling run |
-| agreement | at most 20 % | 17.9 % (ff_cold) | loop bench, settling run and model |
+| lock_tt | at most 10 ppm, tt | 1.85 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 2.66 ppm (ss_hot) | loop bench, settling run |
+| agreement | at most 20 % | 17.8 % (ff_cold) | loop bench, settling run and model |
 | power | at most 32 mW, tt | 24.6 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup **unmet** | at least 0 ns | -0.612 ns (slow corner, port paths) | logic flow, routed, slow and fast cell corners |
-| logic_hold | at least 0 ns | +0.085 ns (fast corner) | logic flow, routed, slow and fast cell corners |
+| logic_setup **unmet** | at least 0 ns | -0.573 ns (slow corner, port paths) | logic flow, routed, slow and fast cell corners |
+| logic_hold | at least 0 ns | +0.098 ns (fast corner) | logic flow, routed, slow and fast cell corners |
 | logic_route | 0 violations | 0 | logic flow, routed |
-| logic_power **unmet** | at most 4 mW | 5.28 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 29.9 mW | power plus logic_power |
+| logic_power **unmet** | at most 4 mW | 4.45 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | 29.1 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
-| mc_margin (project row) | at least 0 ps | +29.2 ps (ss_hot) | div23_window, extracted |
+| mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
 
 The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
 -46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
 (the DAC 9.47 mW, the oscillator 5.47 mW, the prescaler 3.74 mW and the pump 2.53 mW of
-24.64 mW at tt). The jitter is an estimate: at tt the DAC's device noise (1.60 ps) and the
-pump's (1.01 ps) set it, and at ss_hot the divider chain's term (1.56 ps, which the static
-method overstates; doc/datasheet.rst 6) takes it over the limit. The worst fractional spur
-lies at 4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets
-hold, but two port paths miss setup and its power in lock is over the row (doc/datasheet.rst
-10). doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
+24.64 mW at tt). The jitter is an estimate: the DAC's device noise (1.60 ps at tt) and the
+pump's (1.01 ps) set it. The divider chain's term is 0.057 to 0.067 ps now that cml2cmos and
+the counter are read stage by stage at their crossings, against 0.19 to 1.56 ps when they
+were held at their DC thresholds (doc/datasheet.rst 6). The worst fractional spur lies at
+4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets hold, but
+port paths miss setup and its power in lock is over the row (doc/datasheet.rst 10).
+doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
 DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
@@ -180,23 +182,67 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 | `make layout` | The drawn prescaler from layout/div23.tcl (Magic and the kit's device generators) into build/gds/div23.gds; `make signoff` calls it first |
 | `make layout-plot` | doc/plots/div23_layout.png from the built GDS (KLayout) |
 | `make crossings` | Each block's shortest bench once at the four corner crossings, outside CI (doc/crossings.rst) |
-| `make flow` | The stock OpenROAD flow of pll_ctrl through routing, with its slack at the slow and fast corners, routing violations and power in lock at typical (about 14 minutes on one core) |
+| `make flow` | The stock OpenROAD flow of pll_ctrl through routing, with its slack at the slow and fast corners, routing violations and power in lock at typical (about 9 minutes on one core) |
 | `make gate-level` | 10,000 lock windows of the routed logic in Icarus under SDF at the slow and fast corners, outside CI (about 25 minutes a corner) |
 | `make noise-plot` | doc/plots/phase_noise_tt.png from the noise budget of a model bench run at tt (NOISE_RUN names the run) |
 
-`.ci/run` installs what the project imports (pytest, scipy and matplotlib by pip), runs
-`make test`, then `signoff run` on each configuration in `signoff/`, prints the wall time of
-every bench run, and prints `signoff/pending`. 
+`.ci/run` installs numpy, scipy, matplotlib and pytest by pip into a virtual environment in
+build/venv (the system's Python refuses pip outside one) and puts it first on PATH, so that the
+tests and every bench run on it, and installs jemalloc from Debian where it is missing (the
+flow preloads it for its router). It then runs `make test` beside `make signoff`, which runs
+`signoff run` on each configuration in `signoff/` side by side, prints each one's log, the
+wall and CPU time of every bench run (`python3 -m pllsim.walltime`), and `signoff/pending`,
+and last the whole run's wall time and CPU time.
 
-In the clean-clone run on this edition (mktemp folder, ../shared beside it, empty HOME) the
-whole of `.ci/run` took 2560 s on 8 cores, over the 30 minutes aimed at: `make test` about a
-minute, the sign-off of signoff/div23.toml 129 s and that of signoff/pll.toml 2347 s, of which
-the benches took 1504 s side by side and the faults 842 s after them. The loop bench took 963
-to 1061 s a corner (settling run of 7 us, 617 to 662 s), the model bench 357 to 482 s a corner
-(the noise budget 173 to 304 s of it, the 40 channels' spur records 16 to 17 s) and 132 to 164 s
-a mismatch sample, the flow bench 926 s on one core, the amfm bench 192 to 208 s, div23_window
-179 to 190 s, vco_bank 154 to 170 s and the logic bench 44 s. The fault on the pump's
-reference resistor reruns the model bench at the three corners, which sets the faults' time.
+### 3.1 Run time
+
+The clean-clone run on this edition (mktemp folder, ../shared beside it, empty HOME, the
+system's python3 first on PATH, 8 cores) took 1799 s of wall time and 128.5 minutes of CPU
+(user 7567 s, system 143 s) for the whole of `.ci/run`. The sign-off of signoff/pll.toml took
+1778 s, of which the benches took 1220 s side by side and the faults 557 s after them, and
+that of signoff/div23.toml 177 s beside it. The wall and CPU time of every bench run are given
+in the following table, in seconds. A deck bench (vco_bank, div23_window, div23_speed) is one
+ngspice process, so its CPU time is not printed and is close to its wall time. A run whose
+wall time lies well over its CPU time waited for a core, since `make test` and
+signoff/div23.toml share the first minutes with the first eight benches.
+
+| Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
+|-----|----------------|--------------------|---------------------|
+| loop | 825 / 820 | 800 / 796 | 874 / 870 |
+| model | 338 / 276 | 344 / 277 | 301 / 298 |
+| model, three mismatch samples | 100 / 99, 121 / 119, 108 / 107 | 105 / 104, 96 / 95, 109 / 107 | 115 / 114, 122 / 121, 127 / 125 |
+| vco_bank | 221 | 214 | 216 |
+| amfm | 179 / 131 | 177 (stops, no figure) | 196 / 134 |
+| div23_window | 79 | 77 | 84 |
+| flow (no corners) | 535 / 534 | | |
+| logic (no corners) | 37 / 37 | | |
+| div23_speed (signoff/div23.toml) | 160 | 164 | 170 |
+| fault vr_resistor_width, model | 260 / 259 | 256 / 255 | 298 / 296 |
+| fault bank_switch_length, amfm | 117 / 117 | 112 (stops) | 125 / 125 |
+| fault search_needed_early, logic | 37 / 37 | | |
+
+The budgets that this edition aims at are met by the mismatch samples (at most 127 s against
+3 minutes) and the flow (535 s against 15 minutes), and missed by these two benches:
+
+- The loop bench took 800 to 874 s a corner against 10 minutes. At tt its split was the model
+  bench's block measurements 107 s, the oscillator runs that check the band 30 s, the 7 us
+  settling run 555 s, the model's build and agreement runs 16 s, and the eight-cycle transistor
+  run 115 s. The settling run makes about 240 time steps a reference period, 150 of them around
+  the pump's and the DAC's edges, and its lock figure moves by several ppm under any looser step
+  control, and it needs all of its 7 us (doc/failures.rst 8.7).
+- The model bench took 276 to 298 s of CPU, within 5 minutes, but 301 to 344 s of wall time
+  in CI, where it starts beside the tests and the prescaler's sign-off. At tt its split was the
+  start-up deck 112 s (5 transients of 50 ns on the oscillator and prescaler), tuning 33 s,
+  the other block decks 34 s, the model's build 18 s, the 40 spur runs 14 s and the noise
+  budget 125 s (ISF kicks 55 s, AM-FM pushing on both tanks 49 s, device-noise decks 20 s). The
+  varactor slices' behavioural model costs about 87 % of every oscillator iteration (doc/failures.rst
+  8.1).
+
+Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
+clean clone, so on a machine two times slower every run ends under its time-out. The planted
+fault on the pump's reference resistor reruns the model bench at the three corners, and each
+fault's reruns run two at a time, so the faults take two model runs of wall time after the
+other benches.
 
 ## 4. Sign-off
 
@@ -215,13 +261,11 @@ signoff/pending, since that row already fails without it.
 
 The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
 for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot),
-jitter at ss_hot, logic_setup and logic_power, and the fault meant for am_fm. `signoff run
-signoff/div23.toml --release` ended SIGNOFF PASS on this edition, and the release run of
-signoff/pll.toml was not made, as its open rows decide it. This edition is not ready for a
-release. A release (`signoff run --release`) cannot pass while those rows are
-open, and a row shown out of reach may stand at a release only through its out_of_reach record
-in the limits file, which is locked, so the project cannot add the record. jitter, logic_setup
-and logic_power are not out of reach: each has a repair named in signoff/pending.
+logic_setup and logic_power, and the fault meant for am_fm. The release runs were not made on
+this edition. It is not ready for a release: `signoff run --release` cannot pass while those
+rows are open, and a row shown out of reach may stand at a release only through its
+out_of_reach record in the limits file, which is locked, so the project cannot add the record.
+logic_setup and logic_power are not out of reach: each has a repair named in signoff/pending.
 
 ## 5. Plots
 
