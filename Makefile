@@ -130,12 +130,11 @@ crossings:
 # Sign-off of every configuration side by side, each timed into its own log,
 # then the logs, each run's wall and CPU time, and the open list. The loop
 # benches of signoff/pll.toml set the wall time, so the short configurations
-# run beside it at a lower priority, mostly on the cores that it leaves idle.
+# run beside it.
 signoff: layout
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    nice=5; [ $$config = $(CONFIG) ] && nice=0; \
-	    ( began=$$(date +%s); code=0; nice -n $$nice signoff run $$config >build/signoff-$$name.log 2>&1 || code=$$?; \
+	    ( began=$$(date +%s); code=0; signoff run $$config >build/signoff-$$name.log 2>&1 || code=$$?; \
 	      echo "signoff run $$config: $$(( $$(date +%s) - began )) s wall" >>build/signoff-$$name.log; \
 	      exit $$code ) & pids="$$pids $$!"; \
 	done; \

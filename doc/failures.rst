@@ -524,9 +524,9 @@ aubade-tank design failure notes
    and moved the lock figure by up to 5.5 ppm, and was withdrawn. Over its last 2 us the
    run's 1 us means of frequency scatter by about 6 ppm, so the lock figure can take no
    looser numerics. The run needs its 7 us, since the phase step's tail (about 1 us time
-   constant) leaves 9.7, 17.1 and 7.8 ppm at 5 us (tt, ss_hot, ff_cold). Two runs of the
-   same code and inputs at tt, one beside three other runs and one in CI, gave 1.55 and
-   1.85 ppm, with the same band, preset and fit, so the figure also moves between runs
-   of one commit by a few tenths of a ppm to about 1.6 ppm (ss_hot 1.04 and 2.66 ppm). The
-   cause was not traced.
+   constant) leaves 9.7, 17.1 and 7.8 ppm at 5 us (tt, ss_hot, ff_cold). The same code
+   gave 1.55 ppm at tt and 1.04 ppm at ss_hot on Python 3.11 with numpy 2.4, and 1.85 and
+   2.66 ppm in CI's environment on Python 3.13 with numpy 2.5, with the same band and
+   preset as printed, while two CI runs agreed to the last digit. The last digits of the
+   fitted oscillator that the bench passes to the deck are enough to move the figure.
 
