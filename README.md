@@ -204,7 +204,10 @@ that of signoff/div23.toml 177 s beside it. The wall and CPU time of every bench
 in the following table, in seconds. A deck bench (vco_bank, div23_window, div23_speed) is one
 ngspice process, so its CPU time is not printed and is close to its wall time. A run whose
 wall time lies well over its CPU time waited for a core, since `make test` and
-signoff/div23.toml share the first minutes with the first eight benches.
+signoff/div23.toml share the first minutes with the first eight benches. A second clean-clone
+run, with the tests and signoff/div23.toml at a lower priority (nice 5), took 1837 s and 129.9
+minutes of CPU, its loop bench 839 to 935 s a corner, with every row's figure the same to the
+last digit, so that change was withdrawn.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
