@@ -4,13 +4,24 @@
 import resource
 
 
+def _used(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+def children():
+    """User and system time of the child processes waited for so far."""
+    return _used(resource.RUSAGE_CHILDREN)
+
+
+def own():
+    """User and system time of this process."""
+    return _used(resource.RUSAGE_SELF)
+
+
 def seconds():
     """User and system time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
+    return own() + children()
 
 
 def figure():

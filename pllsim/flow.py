@@ -5,11 +5,11 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 
+from . import cputime
 from . import plain_names
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -315,10 +315,7 @@ class StepClock:
         self.times[name] = (wall + now - started[0], cpu + used - started[1])
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
+child_cpu = cputime.children
 
 def run_command(command, folder, timeout, what, logname, env=None):
     logpath = os.path.join(folder, logname)

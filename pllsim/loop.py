@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -54,11 +53,7 @@ def log(message):
     print("loop: " + message, file=sys.stderr, flush=True)
 
 
-def child_cpu():
-    """CPU seconds of the finished child processes (ngspice, Verilator, the model)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
+child_cpu = cputime.children
 
 # -----------------------------------------------------------------------------
 # setting
@@ -1175,9 +1170,8 @@ def main(argv=None):
         figures.append(("power_blocks_sum_mw", "%.3f", sum(blocks.values()) * 1e3))
     figures.append(("wall_s", "%.0f", time.monotonic() - began))
     figures.append(cputime.figure())
-    own = resource.getrusage(resource.RUSAGE_SELF)
     log("bench %.0f s wall, %.0f s CPU of which %.0f s in child processes"
-        % (time.monotonic() - began, own.ru_utime + own.ru_stime + child_cpu(), child_cpu()))
+        % (time.monotonic() - began, cputime.seconds(), child_cpu()))
     for name, form, value in figures:
         print(("%s = " + form) % (name, value))
     return 0

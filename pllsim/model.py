@@ -3,12 +3,12 @@
 # -----------------------------------------------------------------------------
 import argparse
 import os
-import resource
 import sys
 import time
 
 import numpy as np
 
+from . import cputime
 from . import fit
 from . import measure
 from . import spice
@@ -78,14 +78,8 @@ class Setting:
         return os.path.join(self.folder, name)
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def own_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
+child_cpu = cputime.children
+own_cpu = cputime.own
 
 
 def record_step(setting, name, wall, cpu):
