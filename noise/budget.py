@@ -337,12 +337,11 @@ def simulate(setting, name, output):
         raise BudgetError("missing deck " + deck)
     if os.path.exists(setting.data(output)):
         os.remove(setting.data(output))
-    cpu = model.child_cpu()
     try:
-        seconds = spice.run(deck, setting.folder)
+        seconds, cpu = spice.run_timed(deck, setting.folder)
     except spice.SimulationError as error:
         raise BudgetError(str(error))
-    model.record_step(setting, "noise_" + name, seconds, model.child_cpu() - cpu)
+    model.record_step(setting, "noise_" + name, seconds, cpu)
     return setting.data("noise_%s.log" % name)
 
 
@@ -727,16 +726,27 @@ def held_divider_jitter(freq, point, values, devices):
 
 
 def run(setting, values, channels, pumped, oscillator_module, records):
-    """The whole budget of a full model run; returns the bench's figures."""
+    """The whole budget of a full model run; returns the bench's figures.
+
+    records is a callable that returns the locked model's phase records. It
+    runs beside the device-noise decks and the oscillator's runs.
+    """
     began = time.monotonic()
-    if records is None:
-        raise BudgetError("no phase records of the locked model")
+    if not callable(records):
+        raise BudgetError("no runs of the locked model for the phase records")
     band, vctrl = channels[CENTRE]
     lock = {"vctrl": vctrl,
             "cvar": float(np.interp(vctrl, values["vgrid"], values["cvar"][band]))}
-    devices = device_noise(setting, values, lock)
-    device_seconds = time.monotonic() - began
-    oscillator = oscillator_module.measure(setting, band, vctrl)
+    timed = {}
+
+    def decks():
+        result = device_noise(setting, values, lock)
+        timed["decks"] = time.monotonic() - began
+        return result
+
+    oscillator = oscillator_module.measure(setting, band, vctrl, beside=[decks, records])
+    devices, records = oscillator["beside"]
+    device_seconds = timed["decks"]
     freq, points, spectra, totals = budget(values, channels, pumped, devices, oscillator,
                                            records)
     write_json(setting.data("noise_budget.json"), setting.corner, freq, points, spectra,

@@ -11,6 +11,7 @@ import numpy as np
 
 from pllsim import fit
 from pllsim import measure as waveform
+from pllsim import parallel
 from pllsim import spice
 
 KICK_DECK = os.path.join("benches", "noise_osc_kick.sp")
@@ -424,10 +425,9 @@ def run(setting, deck, work, outputs):
         if os.path.exists(os.path.join(work, output)):
             os.remove(os.path.join(work, output))
     from pllsim import model
-    cpu = model.child_cpu()
-    seconds = spice.run(path, work)
+    seconds, cpu = spice.run_timed(path, work)
     name = os.path.splitext(os.path.basename(deck))[0]
-    model.record_step(setting, name, seconds, model.child_cpu() - cpu)
+    model.record_step(setting, name, seconds, cpu)
     return os.path.join(work, os.path.splitext(os.path.basename(deck))[0] + ".log")
 
 
@@ -692,19 +692,28 @@ def figures_of(terms, result, isf, sources, seconds):
     ]
 
 
-def measure(setting, band, vctrl):
-    """Phase noise terms of the free-running oscillator at one band and vctrl."""
+def measure(setting, band, vctrl, beside=()):
+    """Phase noise terms of the free-running oscillator at one band and vctrl.
+
+    The kicked run (with the device noise at its bias) and the sensitivity run
+    go side by side, and with them the callables in beside, whose results are
+    returned under "beside".
+    """
     began = time.monotonic()
-    try:
+
+    def kicked():
         isf = impulse_sensitivity(setting, band, vctrl)
-        freq = sensitivities(setting, band, vctrl)
-        sources = device_noise(setting, band, vctrl, isf["f0"], isf["bias"])
+        return isf, device_noise(setting, band, vctrl, isf["f0"], isf["bias"])
+
+    jobs = [kicked, lambda: sensitivities(setting, band, vctrl)] + list(beside)
+    try:
+        results = parallel.run(jobs, workers=len(jobs))
+        (isf, sources), freq = results[:2]
         terms, result, isf = combine(isf, freq, sources)
     except (spice.SimulationError, waveform.MeasureError, fit.FitError, OSError) as error:
         raise OscillatorError(str(error))
     figures = figures_of(terms, result, isf, sources, time.monotonic() - began)
-    return {"f0_hz": isf["f0"], "terms": terms, "figures": figures}
-
+    return {"f0_hz": isf["f0"], "terms": terms, "figures": figures, "beside": results[2:]}
 
 
 # -----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import cputime
 from . import measure
+from . import parallel
 from . import spice
 
 DECK = os.path.join("benches", "amfm_tank.sp")
@@ -233,8 +234,9 @@ def run_tank(root, header, netlist, folder, tank):
     for output in outputs:
         if os.path.exists(os.path.join(work, output)):
             os.remove(os.path.join(work, output))
-    seconds = spice.run(os.path.join(root, DECK), work, "amfm_tank.log")
-    print("amfm: %s tank %.0f s" % (tank, seconds), file=sys.stderr, flush=True)
+    seconds, cpu = spice.run_timed(os.path.join(root, DECK), work, "amfm_tank.log")
+    print("amfm: %s tank %.0f s wall, %.0f s CPU" % (tank, seconds, cpu), file=sys.stderr,
+          flush=True)
     traces = [read_trace(os.path.join(work, output)) for output in outputs]
     try:
         return tank_figures(*traces)
@@ -249,7 +251,11 @@ def main(argv=None):
         root = os.getcwd()
         if not os.path.isfile(os.path.join(root, DECK)):
             raise BenchError("missing deck " + os.path.join(root, DECK))
-        tanks = {tank: run_tank(root, header, netlist, folder, tank) for tank in TANKS}
+        # both tanks side by side, each in its own folder
+        names = list(TANKS)
+        results = parallel.run([lambda tank=tank: run_tank(root, header, netlist, folder, tank)
+                                for tank in names], workers=len(names))
+        tanks = dict(zip(names, results))
         lines = figure_lines(tanks, time.monotonic() - began)
     except (BenchError, measure.MeasureError, spice.SimulationError, OSError) as error:
         print("amfm bench failed: %s" % error, file=sys.stderr)

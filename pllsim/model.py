@@ -11,6 +11,7 @@ import numpy as np
 from . import cputime
 from . import fit
 from . import measure
+from . import parallel
 from . import spice
 from . import spur
 
@@ -118,9 +119,8 @@ def simulate(setting, name, outputs=()):
     for output in outputs:
         if os.path.exists(setting.data(output)):
             os.remove(setting.data(output))
-    cpu = child_cpu()
-    seconds = spice.run(deck, setting.folder)
-    record_step(setting, "model_" + name, seconds, child_cpu() - cpu)
+    seconds, cpu = spice.run_timed(deck, setting.folder)
+    record_step(setting, "model_" + name, seconds, cpu)
     return setting.data("model_%s.log" % name)
 
 
@@ -311,17 +311,17 @@ def channel_bands(table, grid, vmid):
 # -----------------------------------------------------------------------------
 def model_build(setting):
     from . import modelsim
-    began, cpu = time.monotonic(), child_cpu()
+    began = time.monotonic()
     try:
-        binary = modelsim.build(setting.data("model_build"))
+        binary, cpu = modelsim.build_timed(setting.data("model_build"))
     except modelsim.ModelError as error:
         raise BenchError("model build failed: %s" % error)
-    record_step(setting, "model_build", time.monotonic() - began, child_cpu() - cpu)
+    record_step(setting, "model_build", time.monotonic() - began, cpu)
     return binary
 
 
 def spur_records(setting, binary, params_path):
-    began, cpu = time.monotonic(), child_cpu() + own_cpu()
+    began = time.monotonic()
     try:
         records = spur.channel_records(setting, binary, params_path)
     except spur.SpurError as error:
@@ -329,7 +329,7 @@ def spur_records(setting, binary, params_path):
     for record in records:
         setting.seconds["model_spur_ch%02d" % record["channel"]] = record["wall_s"]
     record_step(setting, "model_spur_runs", time.monotonic() - began,
-                child_cpu() + own_cpu() - cpu)
+                sum(record["cpu_s"] for record in records))
     return records
 
 
@@ -381,7 +381,11 @@ def model_figures(setting, binary, params_path):
 # noise budget
 # -----------------------------------------------------------------------------
 def noise_budget(setting, values, pumped, records):
-    """Phase-noise budget of the full run at the fitted channel bands."""
+    """Phase-noise budget of the full run at the fitted channel bands.
+
+    records is a callable that returns the locked phase records, run beside
+    the noise decks.
+    """
     try:
         from noise import budget
         from noise import oscillator
@@ -397,18 +401,27 @@ def noise_budget(setting, values, pumped, records):
 # -----------------------------------------------------------------------------
 # bench
 # -----------------------------------------------------------------------------
-def measure_blocks(setting):
-    """Every block measurement of a full run; returns the parameter set and extras."""
+def measure_blocks(setting, build=False):
+    """Every block measurement of a run; returns the parameter set and extras.
+
+    The decks after the bias point run side by side, longest first, with the
+    model's build beside them when build is set (extras["binary"]).
+    """
     vmid, rpark = bias_point(setting)
     grid = vmid + GRID_STEP * (np.arange(fit.GRID) - 3)
     write_setup(setting, grid)
 
-    pumped = pump(setting, grid)
-    icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
-    lsb, dac_ratio = dac(setting, icp)
-    counter, window = counter_delay(setting)
-    starts = startup(setting)
-    small, cvar = tuning(setting, grid)
+    def pump_and_dac():
+        pumped = pump(setting, grid)
+        icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
+        return pumped, dac(setting, icp)
+
+    jobs = [lambda: startup(setting), lambda: tuning(setting, grid)]
+    jobs += [lambda: model_build(setting)] if build else [lambda: None]
+    jobs += [lambda: counter_delay(setting), pump_and_dac, lambda: detector(setting),
+             lambda: loop_filter(setting)]
+    (starts, (small, cvar), binary, (counter, window), (pumped, (lsb, dac_ratio)), reset,
+     (filter_set, residual)) = parallel.run(jobs)
 
     table, ratios, slope = large_signal(small, starts, grid)
     prescaler = float(np.mean([run["delay"] for run in starts]))
@@ -418,9 +431,11 @@ def measure_blocks(setting):
               "icp_up": pumped["up"][3], "icp_dn": pumped["down"][3],
               "ioffset": pumped["offset"][3], "ileak": pumped["leak_window"],
               "div_delay": prescaler + counter, "dac_lsb": lsb, "dac_window": DAC_WINDOW,
-              "rpark": rpark, "vco_start": max(run["settle"] for run in starts)}
+              "rpark": rpark, "vco_start": max(run["settle"] for run in starts),
+              "pfd_reset": reset}
+    values.update(filter_set)
     extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios, "slope": slope,
-              "window": window,
+              "window": window, "filter_residual": residual, "binary": binary,
               "prescaler_delay": prescaler, "counter_delay": counter}
     return values, extras
 
@@ -443,10 +458,8 @@ def loop_table(values, pumped):
 
 
 def full_run(setting, figures):
-    values, extras = measure_blocks(setting)
-    filter_set, residual = loop_filter(setting)
-    values.update(filter_set)
-    values["pfd_reset"] = detector(setting)
+    values, extras = measure_blocks(setting, build=not setting.measure_only)
+    residual = extras["filter_residual"]
 
     began, cpu = time.monotonic(), own_cpu()
     params = setting.data("model.params")
@@ -499,18 +512,23 @@ def full_run(setting, figures):
             % (band, vctrl, kvco / 1e6, ugf / 1e6, margin))
     record_step(setting, "fit", time.monotonic() - began, own_cpu() - cpu)
     if not setting.measure_only:
-        binary = model_build(setting)
-        records = spur_records(setting, binary, params)
-        figures += model_figures(setting, binary, params)
-        figures += spur_figures(records)
-        figures += noise_budget(setting, values, pumped, records)
+        binary = extras["binary"]
+        locked = {}
+
+        # the locked model runs go beside the noise decks
+        def locked_runs():
+            locked["records"] = spur_records(setting, binary, params)
+            locked["figures"] = model_figures(setting, binary, params)
+            return locked["records"]
+
+        noise = noise_budget(setting, values, pumped, locked_runs)
+        figures += locked["figures"]
+        figures += spur_figures(locked["records"])
+        figures += noise
 
 
 def mismatch_run(setting, figures):
-    values, extras = measure_blocks(setting)
-    filter_set, _ = loop_filter(setting)
-    values.update(filter_set)
-    values["pfd_reset"] = detector(setting)
+    values, extras = measure_blocks(setting, build=True)
     began, cpu = time.monotonic(), own_cpu()
     params = setting.data("model.params")
     fit.write_params(params, values, ["Generated by the model bench (python3 -m pllsim.model)",
@@ -533,8 +551,7 @@ def mismatch_run(setting, figures):
         figures += [("band_ch%02d" % channel, "%d", band),
                     ("vctrl_ch%02d_v" % channel, "%.4f", vctrl)]
     record_step(setting, "fit", time.monotonic() - began, own_cpu() - cpu)
-    binary = model_build(setting)
-    figures += spur_figures(spur_records(setting, binary, params))
+    figures += spur_figures(spur_records(setting, extras["binary"], params))
 
 
 def main(argv=None):

@@ -2,11 +2,12 @@
 # modelsim.py   Build and run the loop model under Verilator
 # -----------------------------------------------------------------------------
 import os
-import resource
 import shutil
 import subprocess
 
 import numpy as np
+
+from . import cputime
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
@@ -37,6 +38,11 @@ class ModelError(RuntimeError):
 # =============================================================================
 def build(folder):
     """Verilator build of the model and rtl/ into folder; returns the binary's path."""
+    return build_timed(folder)[0]
+
+
+def build_timed(folder):
+    """As build, and returns the binary's path and the build's CPU seconds."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     objects = os.path.join(folder, "model_obj")
@@ -49,17 +55,17 @@ def build(folder):
     log_path = os.path.join(folder, "model_build.log")
     with open(log_path, "w") as log:
         try:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
+            code, cpu = cputime.run(command, stdout=log, stderr=subprocess.STDOUT,
                                     cwd=folder, timeout=1800)
         except FileNotFoundError:
             raise ModelError("verilator is not installed")
         except subprocess.TimeoutExpired:
             raise ModelError("Verilator build timed out (see %s)" % log_path)
     binary = os.path.join(objects, BINARY)
-    if result.returncode != 0 or not os.path.isfile(binary):
+    if code != 0 or not os.path.isfile(binary):
         raise ModelError("Verilator build failed with exit code %d: %s (see %s)"
-                         % (result.returncode, _first_error(log_path), log_path))
-    return binary
+                         % (code, _first_error(log_path), log_path))
+    return binary, cpu
 
 
 def _first_error(path):
@@ -120,18 +126,15 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
     if os.path.exists(log_path):
         os.remove(log_path)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(out_path, "w") as out:
         try:
-            result = subprocess.run(args, stdout=out, stderr=subprocess.STDOUT, cwd=folder,
-                                    timeout=timeout_s)
+            code, cpu_s = cputime.run(args, stdout=out, stderr=subprocess.STDOUT, cwd=folder,
+                                      timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise ModelError("model run %s timed out after %d s" % (scenario, timeout_s))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
+    if code != 0:
         raise ModelError("model run %s failed with exit code %d: %s (see %s)"
-                         % (scenario, result.returncode, _first_error(out_path), out_path))
+                         % (scenario, code, _first_error(out_path), out_path))
 
     trace = parse_log(log_path)
     if trace["settings"].get("scenario") != scenario:

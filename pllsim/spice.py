@@ -8,6 +8,8 @@ import time
 
 import numpy as np
 
+from . import cputime
+
 
 class SimulationError(RuntimeError):
     pass
@@ -23,23 +25,28 @@ FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matr
 BENIGN = re.compile(r"(Warning|warning:|Note:|no error|out of range for cosh)", re.IGNORECASE)
 
 
-def run(deck, folder, log_name=None, limit_steps=None):
+def run(deck, folder, log_name=None):
     """Run ngspice in batch mode on deck (a path) inside folder; returns wall seconds."""
+    return run_timed(deck, folder, log_name)[0]
+
+
+def run_timed(deck, folder, log_name=None):
+    """As run, and returns the wall seconds and the ngspice process's own CPU seconds."""
     log_name = log_name or os.path.splitext(os.path.basename(deck))[0] + ".log"
     log_path = os.path.join(folder, log_name)
     began = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+        code, cpu = cputime.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     seconds = time.monotonic() - began
     with open(log_path, errors="replace") as log:
         text = log.read()
     bad = [line for line in text.splitlines()
            if FATAL.search(line) and not BENIGN.search(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else "exit code %d" % result.returncode
+    if code != 0 or bad:
+        detail = bad[0] if bad else "exit code %d" % code
         raise SimulationError("ngspice failed on %s: %s (see %s)" % (deck, detail, log_path))
-    return seconds
+    return seconds, cpu
 
 
 def read_table(path, names):

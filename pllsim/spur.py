@@ -82,7 +82,7 @@ def channel_records(setting, binary, params_path, channels=range(CHANNELS)):
                         "time_s": np.asarray(result["time_s"], dtype=float),
                         "phase_rad": excess_phase(result["phase_cycles"],
                                                   result["nominal_ratio"]),
-                        "wall_s": time.monotonic() - began})
+                        "wall_s": time.monotonic() - began, "cpu_s": result["cpu_s"]})
     return records
 
 
