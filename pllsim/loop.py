@@ -2,6 +2,7 @@
 # loop.py   Closed-loop bench of the whole PLL on transistors
 # -----------------------------------------------------------------------------
 import argparse
+import copy
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ import numpy as np
 
 from . import cputime
 from . import measure
+from . import parallel
 from . import spice
 
 FREF = 100e6
@@ -32,6 +34,8 @@ OSC_START = 45e-9              # amplitude and frequency settle for about 40 ns
 OSC_STOP = 60e-9
 GAP_START = 35e-9              # whole deck's oscillator settled, vctrl still held
 AVERAGE_CYCLES = 8
+LOCK_CYCLES = 500              # model lock run, and its cycles read
+LOCK_READ = 100
 CHECK_SPAN = 0.015             # lock voltage within this of the checked point
 RIPPLE_WINDOW = 1e-6           # settled span of the reference spur
 RIPPLE_POINTS = 200            # resampled points a reference period
@@ -689,6 +693,11 @@ def dac_match(rows, lag=0):
 
 
 def ten_cycles(setting, preset, lock_delay):
+    """Eight reference cycles of the whole transistor deck, from vctrl at preset.
+
+    The first divider edge is aimed 1.2 ns behind lock_delay. Returns its
+    offset from the reference edge (first_offset) among the run's figures.
+    """
     cycles = 8
     setting.stop = RELEASE + cycles / FREF + 2e-9
     # first divider edge about one ratio of VCO periods after release, with a
@@ -707,7 +716,7 @@ def ten_cycles(setting, preset, lock_delay):
                                      [table["v(n%d)" % bit] for bit in range(5)], vdd)
     ref_edges = measure.rising_crossings(t, table["v(ref)"], vdd / 2)
     first_ref = ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))]
-    phase_error = div_edges[0] - first_ref - lock_delay
+    first_offset = div_edges[0] - first_ref
     early = measure.window_mean(t, table["v(vctrl)"], RELEASE - 1 / FREF, RELEASE)
     late = measure.window_mean(t, table["v(vctrl)"], t[-1] - 2 / FREF, t[-1])
     power = measure.mean_power(t, table["i(vdda)"], vdd, t[-1] - 8 / FREF, t[-1])
@@ -724,7 +733,7 @@ def ten_cycles(setting, preset, lock_delay):
     latched = [table["v(xpll.xqdac.sw%d)" % bit] for bit in range(9)]
     windows = dac_windows(t, table["v(xpll.win)"], latched, div_edges, counts, setting.ratio,
                           vdd)
-    return {"counts": counts, "expected": expected, "phase_error": phase_error,
+    return {"counts": counts, "expected": expected, "first_offset": first_offset,
             "correction": late - early, "power": power, "blocks": blocks, "seconds": seconds,
             "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table,
             "solver": run_counts(setting.run_path("loop_whole.log"))}
@@ -789,6 +798,19 @@ def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
     except (modelsim.ModelError, measure.MeasureError) as error:
         raise BenchError("model: %s" % error)
     return errors, accumulated
+
+
+def model_lock_delay(setting, binary, params, preset):
+    """The model's divider edge after the reference edge in lock, on the preset band.
+
+    Read as the mean time error of the last LOCK_READ cycles of a run started
+    at LOCK_GUESS.
+    """
+    errors, _ = model_phase_step(setting, binary, params, preset["band"], preset["vctrl"],
+                                 LOCK_GUESS, LOCK_CYCLES, "model_lock")
+    if errors.size < LOCK_CYCLES // 2:
+        raise BenchError("the model's lock run gave %d divider edges" % errors.size)
+    return float(np.mean(errors[-LOCK_READ:]))
 
 
 def model_response(setting, binary, params, preset, target, first_error, cycles):
@@ -1040,9 +1062,14 @@ def main(argv=None):
             figures += [("loop_sim_s", "%.0f", seconds)]
             figures += pump_node_figures("loop", result["pump_node"])
         else:
-            # settling run
+            # settling run, and beside it the whole transistor run aimed from
+            # the model's lock delay
             cvar = varactor_load(setting, preset["band"], preset["vctrl"])
-            result, settle_seconds = settle_run(setting, preset, cvar)
+            aim = model_lock_delay(setting, binary, params, preset)
+            whole = copy.copy(setting)
+            (result, settle_seconds), run = parallel.run(
+                [lambda: settle_run(setting, preset, cvar),
+                 lambda: ten_cycles(whole, preset, aim)], workers=2)
             log("settling run: %.2f ppm, vctrl %.4f V, lock delay %.3f ns (%.0f s)"
                 % (result["error_ppm"], result["vctrl"], result["delay"] * 1e9, settle_seconds))
             if setting.plot:
@@ -1094,9 +1121,8 @@ def main(argv=None):
                         ("model_runs_s", "%.0f", model_seconds),
                         ("model_s", "%.0f", measure_seconds + model_seconds)]
 
-            # whole transistor run from lock
-            locked = dict(preset, vctrl=result["vctrl"])
-            run = ten_cycles(setting, locked, result["delay"])
+            # whole transistor run, its phase error against the settled lock
+            run["phase_error"] = run["first_offset"] - result["delay"]
             spans.append(run["pump_node"])
             errors = int(np.count_nonzero(run["counts"] != run["expected"]))
             right_sign = bool(np.sign(run["correction"]) == np.sign(run["phase_error"]))
@@ -1106,6 +1132,7 @@ def main(argv=None):
                         ("correction_mv", "%.3f", run["correction"] * 1e3),
                         ("correction_ok", "%d", int(right_sign)),
                         ("fit_gap_ppm", "%.1f", run["fit_gap"]),
+                        ("lock_delay_model_ns", "%.4f", aim * 1e9),
                         ("transistor_sim_s", "%.0f", run["seconds"])]
             figures += count_figures("transistor", run["solver"])
             figures += pump_node_figures("transistor", run["pump_node"])

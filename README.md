@@ -120,8 +120,10 @@ each figure names its run.
   30 ppm and 3 mV). freq_error_ppm is the mean frequency of the last microsecond against
   N·fref.
 - **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`, the
-  modulator under d_cosim and its kit buffers) starts from the settled vctrl with a phase error
-  of about 1 ns and runs eight reference cycles. Every divider period must count exactly the
+  modulator under d_cosim and its kit buffers) runs eight reference cycles beside the settling
+  run. It starts from the band search's vctrl (within 0.5 mV of the settled one at every
+  corner), with its first divider edge aimed 1.2 ns behind the lock delay of a model run on the
+  same band, and its phase error is read against the settling run's lock delay. Every divider period must count exactly the
   ratio that the counter loaded, vctrl must move the way that corrects the phase error, and the
   code latched by the DAC in each window must match its divider edge's error. power_mw is the
   mean supply power of the analog blocks. An ngspice probe on each block's supply pin gives
@@ -149,8 +151,11 @@ bandwidth and phase margin of the open loop at the ends and centre of every band
 (vmid ± 0.3 V), runs the model for relock, cold lock and the locked floor, and ends with the
 noise budget (doc/datasheet.rst 6). A mismatch sample (the spur row draws three at every
 corner) measures the bias, pump, DAC, divider, three start-ups, the 32 bands and the filter,
-then builds the model and runs the 40 channels' spur records. Every step prints its wall time
-as a figure NAME_s, and the bench its CPU time as cpu_s. model/README.md describes the model.
+then builds the model and runs the 40 channels' spur records. Steps that need nothing from each
+other run side by side, at most three simulations at a time (four in the noise budget): the
+block decks with the model's build, then the noise budget's decks and oscillator runs with the
+locked model runs. Every step prints its wall time as a figure NAME_s, and the bench its CPU
+time as cpu_s, each simulation's CPU time read from its own process. model/README.md describes the model.
 
 ### 2.3 Logic bench
 
