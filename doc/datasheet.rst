@@ -1413,8 +1413,9 @@ specification that this edition does not meet or build, with its reason.
   3 ns against 1.8 ns between kicks. The bench accepts a departure of up to
   35 %. The doubled kicks read within 1 %.
 - The prescaler benches drive 1.2 V differential peak, where the oscillator
-  gives 0.35 to 0.75 V, and the model bench's start-up read does not check that
-  the prescaler divides by exactly two.
+  gives 0.35 to 0.75 V. The model bench's start-up decks drive the prescaler
+  from the oscillator itself, and each of its periods in the last 10 ns of
+  every start-up must last 2 oscillator periods within 0.05.
 - Open at the corner crossings, outside the sign-off corners
   (doc/crossings.rst): the DAC's step between codes -1 and +1 (+20.5 LSB at
   ss_cold, -18.7 LSB at ff_hot), the bias block's start-up leg still on below

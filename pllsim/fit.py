@@ -193,6 +193,17 @@ def edge_delay(t, cause, effect, level_cause, level_effect, start, stop):
     return float(np.mean(delays))
 
 
+def division_ratios(t, vd, clock, level, start, stop):
+    """Each clock period within [start, stop] in mean oscillator periods there."""
+    period = 1 / measure.mean_frequency(t, vd, start, stop)
+    edges = measure.rising_crossings(t, clock, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise FitError("%d clock edges in %.3g..%.3g s, at least 3 needed"
+                       % (edges.size, start, stop))
+    return np.diff(edges) / period
+
+
 def pulse_width(t, signal, level, start, stop):
     """Mean high time of the complete pulses of signal inside [start, stop]."""
     rises = measure.rising_crossings(t, signal, level)

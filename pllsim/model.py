@@ -28,6 +28,7 @@ START_STOP = 50e-9
 DAC_WINDOW = 2            # VCO periods, checked on the counter
 DAC_PERIOD = 1 / 2.44e9   # VCO period of the DAC deck's window
 PRESCALER_PERIOD = 819.672e-12
+PRESCALER_TOLERANCE = 0.05  # oscillator periods in a prescaler period, off 2
 RELOCK_CHANNELS = (0, 19, 39)
 FLOOR_CHANNEL = 19
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
@@ -237,10 +238,15 @@ def startup(setting):
             settle = fit.start_time(t, vd, 0.0, START_STOP)
             delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
                                    START_STOP - 10e-9, START_STOP)
+            ratios = fit.division_ratios(t, vd, table["v(pre_clk)"], setting.vdd / 2,
+                                         START_STOP - 10e-9, START_STOP)
         except (fit.FitError, measure.MeasureError) as error:
             raise BenchError("start-up of band %d at grid point %d: %s" % (band, point, error))
+        if np.any(np.abs(ratios - 2) > PRESCALER_TOLERANCE):
+            raise BenchError("start-up of band %d at grid point %d: the prescaler's periods are "
+                             "%s oscillator periods, not 2" % (band, point, np.round(ratios, 3)))
         result.append({"band": band, "point": point, "freq": freq, "settle": settle,
-                       "delay": delay})
+                       "delay": delay, "ratios": ratios})
     return result
 
 
@@ -436,6 +442,8 @@ def measure_blocks(setting, build=False):
     values.update(filter_set)
     extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios, "slope": slope,
               "window": window, "filter_residual": residual, "binary": binary,
+              "prescaler_ratios": (min(run["ratios"].min() for run in starts),
+                                   max(run["ratios"].max() for run in starts)),
               "prescaler_delay": prescaler, "counter_delay": counter}
     return values, extras
 
@@ -489,6 +497,8 @@ def full_run(setting, figures):
                 ("pfd_reset_ps", "%.1f", values["pfd_reset"] * 1e12),
                 ("div_delay_ns", "%.4f", values["div_delay"] * 1e9),
                 ("vco_start_ns", "%.2f", values["vco_start"] * 1e9),
+                ("startup_prescaler_ratio_min", "%.4f", extras["prescaler_ratios"][0]),
+                ("startup_prescaler_ratio_max", "%.4f", extras["prescaler_ratios"][1]),
                 ("rpark_kohm", "%.3f", values["rpark"] / 1e3),
                 ("r1_kohm", "%.3f", values["r1"] / 1e3),
                 ("c1_pf", "%.2f", values["c1"] * 1e12),

@@ -118,6 +118,34 @@ def test_edge_delay_known_and_swapped():
         fit.edge_delay(t, clock, np.zeros_like(t), 0.9, 0.9, 5e-9, 40e-9)
 
 
+def test_division_ratios_of_a_divider():
+    t = np.linspace(0, 20e-9, 200001)
+    vd = np.sin(2 * np.pi * 2.4e9 * t)
+    halves = np.sign(np.sin(2 * np.pi * 1.2e9 * t + 0.3))
+    thirds = np.sign(np.sin(2 * np.pi * 0.8e9 * t + 0.3))
+    assert np.allclose(fit.division_ratios(t, vd, halves, 0.0, 10e-9, 20e-9), 2, atol=1e-3)
+    assert np.allclose(fit.division_ratios(t, vd, thirds, 0.0, 10e-9, 20e-9), 3, atol=1e-3)
+
+
+def test_division_ratios_show_a_swallowed_edge():
+    t = np.linspace(0, 20e-9, 200001)
+    vd = np.sin(2 * np.pi * 2.4e9 * t)
+    clock = np.sign(np.sin(2 * np.pi * 1.2e9 * t + 0.3))
+    # one high pulse removed
+    rise = np.flatnonzero((clock[:-1] < 0) & (clock[1:] > 0))
+    first = rise[np.searchsorted(t[rise], 14e-9)]
+    clock[first:first + np.argmax(clock[first + 1:] < 0) + 1] = -1
+    ratios = fit.division_ratios(t, vd, clock, 0.0, 10e-9, 20e-9)
+    assert ratios.max() == pytest.approx(4, abs=1e-2) and ratios.min() == pytest.approx(2, abs=1e-2)
+
+
+def test_division_ratios_need_clock_edges():
+    t = np.linspace(0, 20e-9, 20001)
+    vd = np.sin(2 * np.pi * 2.4e9 * t)
+    with pytest.raises(fit.FitError):
+        fit.division_ratios(t, vd, np.zeros_like(t), 0.5, 10e-9, 20e-9)
+
+
 def test_pulse_width_of_complete_pulses():
     t = np.arange(0, 40e-9, 2e-12)
     window = square(t, 9.6e-9, 1.0e-9, duty=3.28e-9 / 9.6e-9)
