@@ -8,7 +8,8 @@ model_startup: large-signal frequency at vmid on bands 0, 15 and 31
 * on from the start, because the differential mode stays at rest after an
 * enable edge. Each run also gives the delay from the oscillator edge to the
 * prescaler buffer's output. A full run adds band 15 at vmid -+0.3 V
-* (start_slope).
+* (start_slope). With start_case at 0 or above, the deck runs that case
+* alone, so the bench can run the cases side by side in folders of their own.
 
 .include model_setup.spice
 
@@ -47,6 +48,7 @@ rb4     nb4   b4    1k
 .csparam vmid = {vg3}
 .csparam vlow = {vg1}
 .csparam vhigh = {vg5}
+.csparam case = {start_case}
 
 .control
 set num_threads=1
@@ -76,6 +78,10 @@ if slope > 0
 end
 
 let index = 0
+if case >= 0
+  let index = case
+  let runs = case + 1
+end
 while index < runs
   reset
   let bits = bands[index]

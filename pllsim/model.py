@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import argparse
 import os
+import shutil
 import sys
 import time
 
@@ -96,7 +97,7 @@ def step_figures(setting):
     return [(name + "_s", "%.1f", wall) for name, wall in setting.seconds.items()]
 
 
-def write_setup(setting, grid=None):
+def write_setup(setting, grid=None, folder=None, start_case=-1):
     """The file every measurement deck includes: kit, netlist, cells and grid."""
     lines = ["* model_setup.spice   written by pllsim.model for corner %s" % setting.corner,
              ".include %s" % setting.header,
@@ -104,11 +105,12 @@ def write_setup(setting, grid=None):
              ".include %s" % setting.data("kit_cells.spice"),
              ".options klu",
              ".param start_stop = %g" % START_STOP,
-             ".param start_slope = %d" % (0 if setting.seed else 1)]
+             ".param start_slope = %d" % (0 if setting.seed else 1),
+             ".param start_case = %d" % start_case]
     points = grid if grid is not None else [setting.vdd / 2] * fit.GRID
     for index, volts in enumerate(points):
         lines.append(".param vg%d = %.6f" % (index, volts))
-    with open(setting.data("model_setup.spice"), "w") as handle:
+    with open(os.path.join(folder or setting.folder, "model_setup.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
@@ -222,32 +224,48 @@ def counter_delay(setting):
     return delay, window
 
 
-def startup(setting):
-    """Large-signal frequency at vmid on the anchor bands, then band 15 at vmid -+0.3 V."""
-    simulate(setting, "startup", ["startup.txt"])
+def start_cases(setting):
+    """Band and grid point of each start-up run."""
     cases = [(band, 3) for band in START_BANDS]
     if not setting.seed:
         cases += [(SLOPE_BAND, 1), (SLOPE_BAND, 5)]
-    runs = fit.read_blocks(setting.data("startup.txt"), ["time", "vd", "v(pre_clk)"],
-                           len(cases))
-    result = []
-    for (band, point), table in zip(cases, runs):
-        t, vd = table["time"], table["vd"]
-        try:
-            freq = fit.settled_frequency(t, vd, START_STOP)
-            settle = fit.start_time(t, vd, 0.0, START_STOP)
-            delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
-                                   START_STOP - 10e-9, START_STOP)
-            ratios = fit.division_ratios(t, vd, table["v(pre_clk)"], setting.vdd / 2,
-                                         START_STOP - 10e-9, START_STOP)
-        except (fit.FitError, measure.MeasureError) as error:
-            raise BenchError("start-up of band %d at grid point %d: %s" % (band, point, error))
-        if np.any(np.abs(ratios - 2) > PRESCALER_TOLERANCE):
-            raise BenchError("start-up of band %d at grid point %d: the prescaler's periods are "
-                             "%s oscillator periods, not 2" % (band, point, np.round(ratios, 3)))
-        result.append({"band": band, "point": point, "freq": freq, "settle": settle,
-                       "delay": delay, "ratios": ratios})
-    return result
+    return cases
+
+
+def startup(setting, grid, index):
+    """Large-signal frequency of start-up case index, in a folder of its own.
+
+    The cases are the anchor bands at vmid, then band 15 at vmid -+0.3 V.
+    """
+    band, point = start_cases(setting)[index]
+    folder = setting.data("startup_%d" % index)
+    os.makedirs(folder, exist_ok=True)
+    shutil.copyfile(setting.data(".spiceinit"), os.path.join(folder, ".spiceinit"))
+    write_setup(setting, grid, folder, index)
+    output = os.path.join(folder, "startup.txt")
+    if os.path.exists(output):
+        os.remove(output)
+    deck = os.path.join(setting.root, "benches", "model_startup.sp")
+    if not os.path.isfile(deck):
+        raise BenchError("missing deck " + deck)
+    seconds, cpu = spice.run_timed(deck, folder)
+    record_step(setting, "model_startup_%d" % index, seconds, cpu)
+    table = fit.read_blocks(output, ["time", "vd", "v(pre_clk)"], 1)[0]
+    t, vd = table["time"], table["vd"]
+    try:
+        freq = fit.settled_frequency(t, vd, START_STOP)
+        settle = fit.start_time(t, vd, 0.0, START_STOP)
+        delay = fit.edge_delay(t, vd, table["v(pre_clk)"], 0.0, setting.vdd / 2,
+                               START_STOP - 10e-9, START_STOP)
+        ratios = fit.division_ratios(t, vd, table["v(pre_clk)"], setting.vdd / 2,
+                                     START_STOP - 10e-9, START_STOP)
+    except (fit.FitError, measure.MeasureError) as error:
+        raise BenchError("start-up of band %d at grid point %d: %s" % (band, point, error))
+    if np.any(np.abs(ratios - 2) > PRESCALER_TOLERANCE):
+        raise BenchError("start-up of band %d at grid point %d: the prescaler's periods are "
+                         "%s oscillator periods, not 2" % (band, point, np.round(ratios, 3)))
+    return {"band": band, "point": point, "freq": freq, "settle": settle, "delay": delay,
+            "ratios": ratios}
 
 
 def large_signal(small, starts, grid):
@@ -422,12 +440,17 @@ def measure_blocks(setting, build=False):
         icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
         return pumped, dac(setting, icp)
 
-    jobs = [lambda: startup(setting), lambda: tuning(setting, grid)]
+    cases = len(start_cases(setting))
+    jobs = [lambda: tuning(setting, grid)]
     jobs += [lambda: model_build(setting)] if build else [lambda: None]
+    jobs += [lambda index=index: startup(setting, grid, index) for index in range(cases)]
     jobs += [lambda: counter_delay(setting), pump_and_dac, lambda: detector(setting),
              lambda: loop_filter(setting)]
-    (starts, (small, cvar), binary, (counter, window), (pumped, (lsb, dac_ratio)), reset,
-     (filter_set, residual)) = parallel.run(jobs)
+    results = parallel.run(jobs)
+    (small, cvar), binary = results[:2]
+    starts = results[2:2 + cases]
+    ((counter, window), (pumped, (lsb, dac_ratio)), reset,
+     (filter_set, residual)) = results[2 + cases:]
 
     table, ratios, slope = large_signal(small, starts, grid)
     prescaler = float(np.mean([run["delay"] for run in starts]))
