@@ -529,4 +529,8 @@ aubade-tank design failure notes
    2.66 ppm in CI's environment on Python 3.13 with numpy 2.5, with the same band and
    preset as printed, while two CI runs agreed to the last digit. The last digits of the
    fitted oscillator that the bench passes to the deck are enough to move the figure.
+   The divider-edge RC of 1 kohm and 5 fF holds about 9 fC, under ngspice's chgtol, so
+   an edge can land a time step late (a modulator gap of 0.062 cycles at tt). Made 10 ohm
+   and 500 fF, the whole run at tt gave a gap of 0.046 cycles and 2.59 against 1.55 ppm,
+   for 7 % more iterations, so the gap has another cause as well and the RC was kept.
 
