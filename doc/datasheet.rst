@@ -1066,8 +1066,11 @@ so it takes 356 to 482 s. On channel 0 relock at tt reads 4.80 us against the
 5 us limit, so little margin is left, and its cause is not traced. The ten-cycle
 floor depends on where the windows start: over the ten start offsets it spans
 1.15 to 2.09 ppm at tt. Cold lock at ff_cold reads 61.4 and 58.0 us on channels
-0 and 19 against the stretch row's 50 us, since the band search was retimed to
-drain 5 cycles longer, and is not traced.
+0 and 19 against the stretch row's 50 us. On channel 0 the loop is within 10 ppm
+from 45.8 us, and one window of the locked floor reads 10.1 ppm at 61.6 us. On
+channel 19 both final candidates lay on one side of the channel, so the search
+stepped to the next band and compared again for 1200 cycles, and the pump
+started about 12 us later than at tt (model logs of a local run at ff_cold).
 
 12.2 Control logic
 ------------------
