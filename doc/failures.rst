@@ -534,3 +534,17 @@ aubade-tank design failure notes
    and 500 fF, the whole run at tt gave a gap of 0.046 cycles and 2.59 against 1.55 ppm,
    for 7 % more iterations, so the gap has another cause as well and the RC was kept.
 
+8.8 Bench steps run in series
+   The model bench ran its block decks, five start-ups, the Verilator build, the
+   noise decks, the oscillator's ISF and pushing runs and the locked model runs one
+   after another, although most need nothing from each other, and the loop bench
+   waited for its eight-cycle transistor run until the settling run had ended, only
+   to read the lock delay from it. A planted fault on a model row reruns the model
+   bench at three corners two at a time, so the faults took two model runs in
+   series. Independent steps now run side by side (pllsim/parallel.py, at most three
+   simulations at once, four in the noise budget), the start-up cases from folders
+   of their own, and the transistor run beside the settling run, aimed from the
+   model's lock delay and read against the settled one. Each simulation's CPU time
+   is read from its own process, so the step figures stay right. The model's
+   figures came out the same to the last digit at tt, ss_hot and ff_cold, and the
+   loop bench's settling figures too (local runs).
