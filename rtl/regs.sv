@@ -207,20 +207,31 @@ module regs (
     // =========================================================================
     // Bus reads
     // =========================================================================
+    // The read port is registered, so a read takes one clk_ref cycle. The
+    // port's budgets leave too little of the period for the decode alone.
+    logic [7:0] read_data;
+
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:     reg_rdata = {5'd0, override_enable, standby_request, run};
-            ADDR_NINT:     reg_rdata = {3'd0, nint_shadow};
-            ADDR_FRAC0:    reg_rdata = frac_shadow[7:0];
-            ADDR_FRAC1:    reg_rdata = frac_shadow[15:8];
-            ADDR_FRAC2:    reg_rdata = frac_shadow[23:16];
-            ADDR_BAND_OVR: reg_rdata = {3'd0, band_override};
-            ADDR_SEARCH:   reg_rdata = search_tuning;
-            ADDR_STATUS:   reg_rdata = {1'b0, search_needed, asleep, searching, busy,
+            ADDR_CTRL:     read_data = {5'd0, override_enable, standby_request, run};
+            ADDR_NINT:     read_data = {3'd0, nint_shadow};
+            ADDR_FRAC0:    read_data = frac_shadow[7:0];
+            ADDR_FRAC1:    read_data = frac_shadow[15:8];
+            ADDR_FRAC2:    read_data = frac_shadow[23:16];
+            ADDR_BAND_OVR: read_data = {3'd0, band_override};
+            ADDR_SEARCH:   read_data = search_tuning;
+            ADDR_STATUS:   read_data = {1'b0, search_needed, asleep, searching, busy,
                                         search_fail, lost, lock};
-            ADDR_BAND:     reg_rdata = {3'd0, band};
-            default:       reg_rdata = 8'd0;
+            ADDR_BAND:     read_data = {3'd0, band};
+            default:       read_data = 8'd0;
         endcase
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            reg_rdata <= 8'd0;
+        else
+            reg_rdata <= read_data;
     end
 
 endmodule

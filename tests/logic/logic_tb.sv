@@ -69,7 +69,9 @@ module logic_tb;
     // =========================================================================
     // Bus and status
     // =========================================================================
-    // Driven after the falling edge, so the write lands on the next rising edge
+    // Driven after the falling edge, so the write lands on the next rising
+    // edge. The task returns a cycle after it puts the status address back,
+    // because the registered read port needs one rising edge to show it.
     task automatic write(input logic [3:0] address, input logic [7:0] data);
         @(negedge clk_ref);
         reg_addr  = address;
@@ -78,6 +80,7 @@ module logic_tb;
         @(negedge clk_ref);
         reg_we    = 1'b0;
         reg_addr  = STATUS;
+        @(negedge clk_ref);
     endtask
 
     // reg_addr rests on the status register between writes

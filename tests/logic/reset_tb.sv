@@ -35,6 +35,7 @@ module reset_tb;
         @(negedge clk_ref);
         reg_we    = 1'b0;
         reg_addr  = 4'd8;
+        @(negedge clk_ref);
     endtask
 
     task automatic start_channel_19();
@@ -50,12 +51,15 @@ module reset_tb;
     // Unknown outputs
     // =========================================================================
     // Every register address is read, so reg_rdata counts once per address.
+    // The read port is registered, so each address is held over a rising edge.
     task automatic count_unknowns(input string point, output int unknowns);
         string names;
         unknowns = 0;
         names    = "";
         for (int address = 0; address < 16; address++) begin
+            @(negedge clk_ref);
             reg_addr = 4'(address);
+            @(posedge clk_ref);
             #1;
             if ($isunknown(reg_rdata)) begin
                 unknowns++;
