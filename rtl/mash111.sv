@@ -42,6 +42,26 @@ module mash111 (
     logic [7:0]  frac_middle;
     logic [1:0][7:0] frac_top;
 
+    // The input registers and the fill flags change only in the steps after
+    // a new ratio and after reset, so their clock is gated. They take the
+    // falling edge, so the gate holds its output high while disabled, and its
+    // enable is latched while clk_div is high. The enable is set exactly when
+    // one of them would change, so the gating cannot alter the sequence.
+    logic input_change, input_enable, clk_input;
+
+    assign input_change = en && (nint != nint_q || frac != frac_q
+                                 || frac_q[15:8] != frac_middle
+                                 || frac_q[23:16] != frac_top[0]
+                                 || frac_top[0] != frac_top[1]
+                                 || !filled[LATENCY-1]);
+
+    always_latch begin
+        if (clk_div)
+            input_enable = input_change;
+    end
+
+    assign clk_input = clk_div | !input_enable;
+
     // =========================================================================
     // Accumulators
     // =========================================================================
@@ -137,16 +157,21 @@ module mash111 (
     // =========================================================================
     // The error is kept as a whole part and a 24-bit fraction, offset by
     // 1/128 period so that qerr, round(64 e), is read off its bits without an
-    // adder. The fraction adds ~frac + 1 in bytes beside the first MASH stage,
-    // and the whole part adds the sent step minus one and the fraction's
-    // carry once that step is ready.
+    // adder. The fraction starts at 0x020000 and adds -frac where acc1, which
+    // starts at 1, adds frac, so it always equals 0x020001 - acc1 modulo 2^24
+    // and is not accumulated on its own. Its top byte comes from acc1's top
+    // byte less the borrow of the lower bytes, which is registered beside
+    // their skew. Its carry is one less the accumulator's carry and the
+    // change of wrapped, which is set while acc1 lies above 0x020001.
+    // The whole part adds the sent step minus one and the fraction's carry
+    // once that step is ready.
     // The whole part saturates at -8 and +7 instead of wrapping when a clamp
     // persists. Its register holds the value before that limit and the next
     // step starts from the limited one, so the limit is chosen from the
     // register alone. qerr saturates at 4 periods and is read from it as is.
-    logic [2:0][7:0] error_fraction, fraction_next;
-    logic [2:0][8:0] error_sum;
-    logic [2:0]      error_part, error_part_next;
+    logic            borrow_low, borrow_middle;
+    logic [5:0]      fraction_top;
+    logic            wrapped, wrapped_d;
     logic            error_carry;
     logic [3:0]      error_carry_d;
     logic [4:0][5:0] error_top_d;
@@ -155,16 +180,9 @@ module mash111 (
     logic        [5:0]  error_top;
     logic signed [8:0]  error_code;
 
-    assign error_carry = error_part[2];
-
-    always_comb begin
-        for (int i = 0; i < 3; i++) begin
-            error_sum[i] = {1'b0, error_fraction[i]} + {1'b0, ~in1[i]}
-                         + ((i == 0) ? 9'd1 : 9'(error_part[i-1]));
-            {error_part_next[i], fraction_next[i]} = filled[i] ? error_sum[i]
-                                                                : {error_part[i], error_fraction[i]};
-        end
-    end
+    assign fraction_top = 6'((8'h02 - acc1[2] - 8'(borrow_middle)) >> 2);
+    assign wrapped      = (acc1[2] > 8'h02) || (acc1[2] == 8'h02 && borrow_middle);
+    assign error_carry  = !(carry1 ^ wrapped ^ wrapped_d);
 
     always_comb begin
         whole_limited = error_whole;
@@ -201,13 +219,26 @@ module mash111 (
     // k+1 in VCO periods, so qerr is the error before this step's ratio is
     // added. It changes as window k closes, and the DAC latches it while win
     // is low, so the window that edge k+1 opens carries the error of edge k+1.
+    always_ff @(negedge clk_input or negedge rst_n) begin
+        if (!rst_n) begin
+            filled      <= '0;
+            nint_q      <= 5'd24;
+            frac_q      <= '0;
+            frac_middle <= '0;
+            frac_top    <= '0;
+        end else if (en) begin
+            filled <= {filled[LATENCY-2:0], 1'b1};
+
+            // inputs, bytes skewed
+            nint_q      <= nint;
+            frac_q      <= frac;
+            frac_middle <= frac_q[15:8];
+            frac_top    <= {frac_top[0], frac_q[23:16]};
+        end
+    end
+
     always_ff @(negedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            filled         <= '0;
-            nint_q         <= 5'd24;
-            frac_q         <= '0;
-            frac_middle    <= '0;
-            frac_top       <= '0;
             acc1           <= 24'd1;    // odd start dithers the LSB
             acc2           <= '0;
             acc3           <= '0;
@@ -222,8 +253,9 @@ module mash111 (
             ratio          <= NDIV_RESET;
             step           <= '0;
             clamp_sent     <= 1'b0;
-            error_fraction <= 24'h020000;
-            error_part     <= '0;
+            borrow_low     <= 1'b0;
+            borrow_middle  <= 1'b0;
+            wrapped_d      <= 1'b0;
             error_carry_d  <= '0;
             error_top_d    <= '0;
             error_whole    <= '0;
@@ -232,14 +264,6 @@ module mash111 (
             clamp          <= 1'b0;
             qerr_sat       <= 1'b0;
         end else if (en) begin
-            filled <= {filled[LATENCY-2:0], 1'b1};
-
-            // inputs, bytes skewed
-            nint_q      <= nint;
-            frac_q      <= frac;
-            frac_middle <= frac_q[15:8];
-            frac_top    <= {frac_top[0], frac_q[23:16]};
-
             // accumulator bytes
             acc1           <= acc1_next;
             acc2           <= acc2_next;
@@ -247,15 +271,16 @@ module mash111 (
             part1          <= part1_next;
             part2          <= part2_next;
             part3          <= part3_next;
-            error_fraction <= fraction_next;
-            error_part     <= error_part_next;
             carry1_d <= {carry1_d[0], carry1};
             carry2_d <= {carry2_d[0], carry2};
             carry3_d <= {carry3_d[0], carry3};
 
             // error fraction, delayed to its step
+            borrow_low    <= acc1[0] > 8'd1;
+            borrow_middle <= (acc1[1] != 8'd0) || borrow_low;
+            wrapped_d     <= wrapped;
             error_carry_d <= {error_carry_d[2:0], error_carry};
-            error_top_d   <= {error_top_d[3:0], error_fraction[2][7:2]};
+            error_top_d   <= {error_top_d[3:0], fraction_top};
 
             // noise-shaped output
             y       <= y_next;
