@@ -76,9 +76,21 @@ module lock_detect (
     end
 
     // The count holds still while the gate is low, and it is read twelve
-    // reference cycles after the gate fell.
+    // reference cycles after the gate fell. Its synchroniser is clocked only
+    // from the gate's fall to the read, whose last two edges are the ones
+    // that an ungated synchroniser would give the read.
+    logic sync_enable, clk_sync;
+
+    assign sync_enable = (timer >= WINDOW_CYCLES) && (timer < READ_CYCLE);
+
+    clock_gate u_gate_sync (
+        .clk       (clk_ref),
+        .enable    (sync_enable),
+        .gated_clk (clk_sync)
+    );
+
     sync2 #(.WIDTH(10)) u_sync_count (
-        .clk   (clk_ref),
+        .clk   (clk_sync),
         .rst_n (rst_ref_n),
         .d     (count_div),
         .q     (count_ref)

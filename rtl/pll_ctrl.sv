@@ -123,10 +123,13 @@ module pll_ctrl (
     // =========================================================================
     // Band search
     // =========================================================================
+    // The count's synchroniser runs on the search's own clock, because
+    // nothing else reads it. The search starts with at least eight cycles of
+    // settling, which refill it before the first count is taken.
     div_count u_div_count (
         .clk_div   (clk_div),
         .rst_div_n (rst_div_n),
-        .clk_ref   (clk_ref),
+        .clk_ref   (clk_search),
         .rst_ref_n (rst_ref_n),
         .count     (div_count)
     );

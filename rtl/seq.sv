@@ -73,7 +73,11 @@ module seq (
             state <= OFF;
             timer <= '0;
         end else begin
-            timer <= timer + 10'd1;
+            // Only the states below read the timer, and each is entered with
+            // it cleared, so it holds in the others.
+            if (state == BIAS || state == PARK || state == VCO || state == RELEASE)
+                timer <= timer + 10'd1;
+
             case (state)
                 OFF: begin
                     state <= BIAS;
