@@ -42,25 +42,23 @@ module mash111 (
     logic [7:0]  frac_middle;
     logic [1:0][7:0] frac_top;
 
-    // The input registers and the fill flags change only in the steps after
-    // a new ratio and after reset, so their clock is gated. They take the
-    // falling edge, so the gate holds its output high while disabled, and its
-    // enable is latched while clk_div is high. The enable is set exactly when
-    // one of them would change, so the gating cannot alter the sequence.
-    logic input_change, input_enable, clk_input;
+    // The skew registers and the fill flags change only in the steps after
+    // a new ratio and after reset, so their clock is gated. The enable is set
+    // exactly when one of them would change, so the gating cannot alter the
+    // sequence. nint_q and frac_q stay on clk_div, because a compare against
+    // the rising-edge inputs would not reach the gate within the half period.
+    logic skew_change, clk_skew;
 
-    assign input_change = en && (nint != nint_q || frac != frac_q
-                                 || frac_q[15:8] != frac_middle
-                                 || frac_q[23:16] != frac_top[0]
-                                 || frac_top[0] != frac_top[1]
-                                 || !filled[LATENCY-1]);
+    assign skew_change = en && (frac_q[15:8] != frac_middle
+                                || frac_q[23:16] != frac_top[0]
+                                || frac_top[0] != frac_top[1]
+                                || !filled[LATENCY-1]);
 
-    always_latch begin
-        if (clk_div)
-            input_enable = input_change;
-    end
-
-    assign clk_input = clk_div | !input_enable;
+    clock_gate_falling u_gate_skew (
+        .clk       (clk_div),
+        .enable    (skew_change),
+        .gated_clk (clk_skew)
+    );
 
     // =========================================================================
     // Accumulators
@@ -219,19 +217,13 @@ module mash111 (
     // k+1 in VCO periods, so qerr is the error before this step's ratio is
     // added. It changes as window k closes, and the DAC latches it while win
     // is low, so the window that edge k+1 opens carries the error of edge k+1.
-    always_ff @(negedge clk_input or negedge rst_n) begin
+    always_ff @(negedge clk_skew or negedge rst_n) begin
         if (!rst_n) begin
             filled      <= '0;
-            nint_q      <= 5'd24;
-            frac_q      <= '0;
             frac_middle <= '0;
             frac_top    <= '0;
         end else if (en) begin
-            filled <= {filled[LATENCY-2:0], 1'b1};
-
-            // inputs, bytes skewed
-            nint_q      <= nint;
-            frac_q      <= frac;
+            filled      <= {filled[LATENCY-2:0], 1'b1};
             frac_middle <= frac_q[15:8];
             frac_top    <= {frac_top[0], frac_q[23:16]};
         end
@@ -239,6 +231,8 @@ module mash111 (
 
     always_ff @(negedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
+            nint_q         <= 5'd24;
+            frac_q         <= '0;
             acc1           <= 24'd1;    // odd start dithers the LSB
             acc2           <= '0;
             acc3           <= '0;
@@ -264,6 +258,10 @@ module mash111 (
             clamp          <= 1'b0;
             qerr_sat       <= 1'b0;
         end else if (en) begin
+            // inputs, then the skew registers above
+            nint_q <= nint;
+            frac_q <= frac;
+
             // accumulator bytes
             acc1           <= acc1_next;
             acc2           <= acc2_next;
@@ -303,3 +301,32 @@ module mash111 (
     end
 
 endmodule
+
+
+// =============================================================================
+// Clock gate for falling-edge flops
+// =============================================================================
+// It sits in this file because mash111 is also built alone (its testbench and
+// the transistor loop's co-simulation). The enable is latched while clk is
+// high and the output is held high while disabled, so no falling edge is cut
+// or added. The latch holds the inverse of the enable, so that synthesis
+// makes the gate a plain OR of the clock and builds no inverter into the
+// clock path.
+/* verilator lint_off DECLFILENAME */
+module clock_gate_falling (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+    logic disable_latched;
+
+    always_latch begin
+        if (clk)
+            disable_latched = !enable;
+    end
+
+    assign gated_clk = clk | disable_latched;
+
+endmodule
+/* verilator lint_on DECLFILENAME */

@@ -162,7 +162,7 @@ def clock_gates():
     count = 0
     for path in rtl_paths():
         with open(path) as handle:
-            count += len(re.findall(r"^\s*clock_gate\s+u_\w+", handle.read(), re.M))
+            count += len(re.findall(r"^\s*clock_gate(?:_falling)?\s+u_\w+", handle.read(), re.M))
     return count
 
 
