@@ -198,7 +198,8 @@ listed in the following table.
      - Register bus, written on the rising clk_ref edge
    * - reg_rdata[7:0]
      - out
-     - Read data, combinational from reg_addr
+     - Read data, registered on clk_ref: the byte of the address held across a
+       rising clk_ref edge appears after that edge, so a read takes one cycle
    * - band[4:0]
      - out
      - Bank code
@@ -420,9 +421,9 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      -
      -
      - logic bench, Icarus
-   * - logic_setup (**unmet**)
+   * - logic_setup
      - ≥ 0 ns
-     - -0.573 ns
+     - 0.000 ns
      - 
      - 
      - logic flow, routed, slow and fast corners (section 10)
@@ -438,15 +439,15 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - 
      - 
      - logic flow, routed
-   * - logic_power (**unmet**)
+   * - logic_power
      - ≤ 4 mW
-     - 4.45 mW
+     - 3.56 mW
      - 
      - 
      - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 29.1 mW
+     - 28.2 mW
      - 
      - 
      - power plus logic_power
@@ -785,11 +786,11 @@ schematic blocks and the extracted prescaler).
      - 20.73 mW, 20.73 mW
      - 30.78 mW, 30.78 mW
    * - Logic (logic flow, typical, in lock)
-     - 4.45 mW
+     - 3.56 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 29.1 mW
+     - 28.2 mW
      -
      -
 
@@ -895,41 +896,45 @@ run, routed layout with extracted parasitics).
    * - Figure (logic flow)
      - Slow
      - Fast
-   * - Worst setup slack (logic_setup, **unmet**)
-     - -0.573 ns
-     - +0.831 ns
+   * - Worst setup slack (logic_setup)
+     - 0.000 ns
+     - +0.905 ns
    * - Worst hold slack (logic_hold)
-     - +0.131 ns
+     - +0.267 ns
      - +0.098 ns
    * - Routing violations (logic_route)
      - 0
      -
-   * - Power at tt_025C_1v80 in lock (logic_power, **unmet**)
-     - 4.45 mW
+   * - Power at tt_025C_1v80 in lock (logic_power)
+     - 3.56 mW
      -
    * - Sequential, combinational and clock power
-     - 2.19, 1.08 and 1.18 mW
+     - 1.72, 0.84 and 1.00 mW
      -
    * - Cells and core area
-     - 3,150 and 58,685 um²
+     - 3,037 and 56,604 um²
      -
    * - Flow bench wall time on one core
-     - 535 s (global route 103 s, detailed route 328 s)
+     - 656 s in the clean-clone run, beside the other benches
      -
 
-Every internal path meets setup at both corners. The two paths that miss at the
-slow corner are ports: the register read from reg_addr to reg_rdata under the
-4 ns input and 4 ns output budgets (-0.57 ns), and ndiv and qerr under their 1.0 ns
-output budget (-0.32 ns), whose clk_div tree reaches the registers 1.46 ns after
-the port clock at the slow corner. A registered read port would meet with about
-3 ns to spare, but it adds a reference cycle of read latency that the logic
-bench's bus reads do not allow for, so it is not built in this edition. The power is read with the switching of 2000 reference
+The worst setup figure at the slow corner is a time borrow. The modulator's
+skew and fill registers run on a falling-edge clock gate, and the compare that
+enables it reaches the gate's latch 0.55 ns after the latch opens, so OpenSTA
+reports 0.000 ns there, with +1.26 ns on the gating check after it. The worst
+path without borrowing is ndiv[3] at +0.30 ns, and the register read has
++2.36 ns. The read port is registered, so reg_rdata follows reg_addr one clk_ref
+cycle later. After CTS, the 13 ndiv and qerr flops are moved onto one clkbuf_4
+fed from the clk_div port, which reaches them 0.58 ns after the port clock at
+the slow corner, against 1.46 ns through the tree. They launch on the same
+falling edge as before. The power is read with the switching of 2000 reference
 cycles of a gate-level Icarus run of the routed netlist in lock on channel 19
 (both clocks at 100 MHz, the modulator running, the band held by the override,
 the lock detector counting), with the fast corner's SDF, and every pin is
-annotated. Five latch-based clock gates hold the register file's groups and the
-band search still in lock. The modulator's accumulators set most of the rest,
-and the clock tree draws 1.18 mW.
+annotated. Latch-based clock gates hold the register file's groups, the band
+search and the modulator's skew and fill registers still in lock, and flops whose
+data is constant in lock are clocked only when they are read. The modulator's
+accumulators set most of the rest, and the clock tree draws 1.00 mW.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
@@ -1062,7 +1067,7 @@ blocks and the extracted prescaler).
      - 453 s
 
 The full run now also holds the noise budget and the 40 channels' spur records,
-so it takes 356 to 482 s. On channel 0 relock at tt reads 4.80 us against the
+so it takes 345 to 395 s in the clean-clone run, with its independent steps side by side. On channel 0 relock at tt reads 4.80 us against the
 5 us limit, so little margin is left, and its cause is not traced. The ten-cycle
 floor depends on where the windows start: over the ten start offsets it spans
 1.15 to 2.09 ppm at tt. Cold lock at ff_cold reads 61.4 and 58.0 us on channels
@@ -1089,8 +1094,8 @@ the two runs that the specification allows. The settling run replaces the
 oscillator and the dividers by a model fitted at the corner, keeps the bias,
 PFD, pump, DAC and filter on transistors, starts with a phase error of about
 1 ns and runs 7 us. The transistor run is the whole deck of pll_top, with the
-modulator under d_cosim, started from the settled vctrl over eight reference
-cycles. README.md (section 2.1) describes both runs and the agreement. The
+modulator under d_cosim, run beside the settling run over eight reference
+cycles from the band search's vctrl. README.md (section 2.1) describes both runs and the agreement. The
 figures are given in the following table (schematic blocks and the extracted
 prescaler, clean-clone CI run).
 
@@ -1115,9 +1120,9 @@ prescaler, clean-clone CI run).
      - 38.5 MHz/V
      - 40.8 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -11.6 ppm
-     - -4.2 ppm
-     - -27.0 ppm
+     - -10.1 ppm
+     - -5.3 ppm
+     - -24.7 ppm
    * - Unity gain and margin of the open loop (AC run)
      - 0.929 MHz, 61.4°
      - 0.839 MHz, 61.5°
@@ -1135,25 +1140,25 @@ prescaler, clean-clone CI run).
      - 0
      - 0
    * - Phase error and vctrl correction (transistor run)
-     - 1.04 ns, +88 mV
-     - 1.40 ns, +153 mV
-     - 1.49 ns, +189 mV
+     - 1.13 ns, +104 mV
+     - 1.68 ns, +203 mV
+     - 1.54 ns, +199 mV
    * - Pump node, lowest and highest (both runs)
-     - 0.901, 1.188 V
-     - 0.705, 0.996 V
-     - 0.890, 1.321 V
+     - 0.902, 1.202 V
+     - 0.705, 1.046 V
+     - 0.890, 1.330 V
    * - Reference spur (settling run, section 7.1)
      - -48.0 dBc
      - -50.4 dBc
      - -46.6 dBc
    * - Power of the analog blocks (transistor run)
      - 24.6 mW
-     - 20.7 mW
+     - 20.8 mW
      - 30.8 mW
    * - Wall time of the bench
-     - 825 s
-     - 800 s
-     - 874 s
+     - 841 s
+     - 792 s
+     - 897 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
@@ -1404,13 +1409,6 @@ specification that this edition does not meet or build, with its reason.
   limits file, and that file is locked, so the project cannot add the record.
 - The stretch row jitter_stretch is missed at ss_hot, 2.032 ps against 2.0 ps
   (section 6). The prescaler is still read held at its clock crossing.
-- logic_setup is unmet by 0.57 ns on port paths, the register read from
-  reg_addr to reg_rdata under the SDC's bus budgets and ndiv and qerr under
-  their 1.0 ns output budget (section 10). Every internal path meets. A
-  registered read port would close the first.
-- logic_power is unmet at 4.45 mW against 4 mW in lock, with the activity of a
-  gate-level run (section 10). The goal total_power_mw, the analog power plus
-  the logic's, is met at 29.1 mW.
 - The oscillator's ISF check reads 0.74 of the expected response for the
   sign-reversed kicks at ff_cold, because the swing there recovers over about
   3 ns against 1.8 ns between kicks. The bench accepts a departure of up to

@@ -430,6 +430,22 @@ aubade-tank design failure notes
    kept, because mash111 is also built alone (its own bench, the transistor loop),
    without the clock gate cell.
 
+6.14 Clock gate built as an inverter and a nand2
+   A falling-edge gate written as the clock ORed with the inverse of its latched
+   enable came out of synthesis as an inverter and a nand2 on the clock path. CTS
+   built no tree under it, and its 32 sinks cost 0.5 ns of setup (-0.435 ns in all).
+   Latching the enable's inverse gives a plain or2, which CTS buffers.
+
+6.15 Port paths closed
+   The read port is registered, and the testbenches wait one clk_ref cycle for a
+   read, so bytes_apart passes and the read has +2.36 ns. After CTS the 13 ndiv and
+   qerr flops move onto one clkbuf_4 fed from the clk_div port, 0.58 ns from it at
+   the slow corner, which gives +0.30 ns on the same falling edge. Removing the
+   modulator's duplicate error accumulator (its fraction is a function of the first
+   accumulator) and gating or stopping flops whose data is constant in lock took
+   the logic from 4.45 to 3.56 mW. The skew gate's enable compare reaches its latch
+   0.55 ns after the latch opens, so the slow corner reports a 0.000 ns borrow.
+
 7. Plain tank and AM-FM
 =======================
 
@@ -547,4 +563,7 @@ aubade-tank design failure notes
    model's lock delay and read against the settled one. Each simulation's CPU time
    is read from its own process, so the step figures stay right. The model's
    figures came out the same to the last digit at tt, ss_hot and ff_cold, and the
-   loop bench's settling figures too (local runs).
+   loop bench's settling figures too (local runs). In the clean-clone run the faults
+   took 346 against 557 s and the whole run 1761 against 1860 s, but its CPU time
+   rose from 128.8 to 169 minutes, because a run's CPU time grows on this machine
+   when every core is busy (README section 3.1).

@@ -63,11 +63,11 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | power | at most 32 mW, tt | 24.6 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup **unmet** | at least 0 ns | -0.573 ns (slow corner, port paths) | logic flow, routed, slow and fast cell corners |
+| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.30 ns without it) | logic flow, routed, slow and fast cell corners |
 | logic_hold | at least 0 ns | +0.098 ns (fast corner) | logic flow, routed, slow and fast cell corners |
 | logic_route | 0 violations | 0 | logic flow, routed |
-| logic_power **unmet** | at most 4 mW | 4.45 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 29.1 mW | power plus logic_power |
+| logic_power | at most 4 mW | 3.56 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | 28.2 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
 
@@ -78,8 +78,9 @@ The loop bench also measures the reference spur in its settling run (-48.0, -50.
 pump's (1.01 ps) set it. The divider chain's term is 0.057 to 0.067 ps now that cml2cmos and
 the counter are read stage by stage at their crossings, against 0.19 to 1.56 ps when they
 were held at their DC thresholds (doc/datasheet.rst 6). The worst fractional spur lies at
-4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets hold, but
-port paths miss setup and its power in lock is over the row (doc/datasheet.rst 10).
+4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets setup,
+hold and its power row, with a registered read port (one clk_ref cycle of read latency) and
+the modulator's idle registers clock-gated in lock (doc/datasheet.rst 10).
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
@@ -92,7 +93,7 @@ depends on where the ten-cycle windows start, and over the ten start offsets it 
 2.09 ppm.
 
 In the loop bench's transistor run every divider period counted the loaded ratio at every
-corner, and vctrl corrected a phase error of 1.04, 1.40 and 1.49 ns by +88, +153 and +189 mV
+corner, and vctrl corrected a phase error of 1.13, 1.68 and 1.54 ns by +104, +203 and +199 mV
 at tt, ss_hot and ff_cold, with the pump node at most 1.321 V. The retimed modulator sends
 ratio 24 and code 0 for its first 8 steps after reset, so these eight cycles saw only those,
 and the DAC's latched code matched the divider edge's error only at code 0 (listed in
@@ -122,7 +123,7 @@ each figure names its run.
 - **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`, the
   modulator under d_cosim and its kit buffers) runs eight reference cycles beside the settling
   run. It starts from the band search's vctrl (within 0.5 mV of the settled one at every
-  corner), with its first divider edge aimed 1.2 ns behind the lock delay of a model run on the
+  corner in the clean-clone run of section 3.1), with its first divider edge aimed 1.2 ns behind the lock delay of a model run on the
   same band, and its phase error is read against the settling run's lock delay. Every divider period must count exactly the
   ratio that the counter loaded, vctrl must move the way that corrects the phase error, and the
   code latched by the DAC in each window must match its divider edge's error. power_mw is the
@@ -201,56 +202,45 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-The clean-clone run on this edition (mktemp folder, ../shared beside it, empty HOME, the
-system's python3 first on PATH, 8 cores) took 1799 s of wall time and 128.5 minutes of CPU
-(user 7567 s, system 143 s) for the whole of `.ci/run`. The sign-off of signoff/pll.toml took
-1778 s, of which the benches took 1220 s side by side and the faults 557 s after them, and
-that of signoff/div23.toml 177 s beside it. The wall and CPU time of every bench run are given
-in the following table, in seconds. A deck bench (vco_bank, div23_window, div23_speed) is one
-ngspice process, so its CPU time is not printed and is close to its wall time. A run whose
-wall time lies well over its CPU time waited for a core, since `make test` and
-signoff/div23.toml share the first minutes with the first eight benches. A second clean-clone
-run, with the tests and signoff/div23.toml at a lower priority (nice 5), took 1837 s and 129.9
-minutes of CPU, its loop bench 839 to 935 s a corner, with every row's figure the same to the
-last digit, so that change was withdrawn.
+The clean-clone run on commit 1b50b32 (mktemp folder, ../shared beside it, empty HOME, the
+system's python3 first on PATH, 8 cores) took 1761 s of wall time and 169 minutes of CPU
+(user 9955 s, system 186 s) for the whole of `.ci/run`. The sign-off of signoff/pll.toml took
+1738 s, of which the benches took 1391 s and the faults 346 s after them, and that of
+signoff/div23.toml 328 s beside it. The model and loop benches now run their independent steps
+side by side (doc/failures.rst 8.8), which cut the faults from 557 to 346 s, but on this machine
+a run's CPU time grows when every core is busy: the single-process vco_bank deck took 424 to
+444 s against 214 to 221 s in the run before, and the whole run 169 against 128.8 minutes of
+CPU. The wall and CPU time of every bench run are given in the following table, in seconds.
+A deck bench is one ngspice process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 825 / 820 | 800 / 796 | 874 / 870 |
-| model | 338 / 276 | 344 / 277 | 301 / 298 |
-| model, three mismatch samples | 100 / 99, 121 / 119, 108 / 107 | 105 / 104, 96 / 95, 109 / 107 | 115 / 114, 122 / 121, 127 / 125 |
-| vco_bank | 221 | 214 | 216 |
-| amfm | 179 / 131 | 177 (stops, no figure) | 196 / 134 |
-| div23_window | 79 | 77 | 84 |
-| flow (no corners) | 535 / 534 | | |
-| logic (no corners) | 37 / 37 | | |
-| div23_speed (signoff/div23.toml) | 160 | 164 | 170 |
-| fault vr_resistor_width, model | 260 / 259 | 256 / 255 | 298 / 296 |
-| fault bank_switch_length, amfm | 117 / 117 | 112 (stops) | 125 / 125 |
-| fault search_needed_early, logic | 37 / 37 | | |
+| loop | 841 / 1031 | 792 / 976 | 897 / 1135 |
+| model | 355 / 402 | 345 / 398 | 395 / 453 |
+| model, three mismatch samples | 145 / 144, 146 / 162, 137 / 158 | 143 / 155, 146 / 147, 155 / 162 | 151 / 165, 153 / 165, 149 / 169 |
+| vco_bank | 435 | 424 | 444 |
+| amfm | 189 / 157 | 189 (stops, no figure) | 194 / 160 |
+| div23_window | 101 | 92 | 104 |
+| flow (no corners) | 656 / 635 | | |
+| logic (no corners) | 87 / 44 | | |
+| div23_speed (signoff/div23.toml) | 310 | 315 | 319 |
+| fault vr_resistor_width, model | 198 / 426 | 206 / 432 | 143 / 400 |
+| fault bank_switch_length, amfm | 109 / 157 | 109 (stops) | 81 / 154 |
+| fault search_needed_early, logic | 82 / 62 | | |
 
-The budgets that this edition aims at are met by the mismatch samples (at most 127 s against
-3 minutes) and the flow (535 s against 15 minutes), and missed by these two benches:
-
-- The loop bench took 800 to 874 s a corner against 10 minutes. At tt its split was the model
-  bench's block measurements 107 s, the oscillator runs that check the band 30 s, the 7 us
-  settling run 555 s, the model's build and agreement runs 16 s, and the eight-cycle transistor
-  run 115 s. The settling run makes about 240 time steps a reference period, 150 of them around
-  the pump's and the DAC's edges, and its lock figure moves by several ppm under any looser step
-  control, and it needs all of its 7 us (doc/failures.rst 8.7).
-- The model bench took 276 to 298 s of CPU, within 5 minutes, but 301 to 344 s of wall time
-  in CI, where it starts beside the tests and the prescaler's sign-off. At tt its split was the
-  start-up deck 112 s (5 transients of 50 ns on the oscillator and prescaler), tuning 33 s,
-  the other block decks 34 s, the model's build 18 s, the 40 spur runs 14 s and the noise
-  budget 125 s (ISF kicks 55 s, AM-FM pushing on both tanks 49 s, device-noise decks 20 s). The
-  varactor slices' behavioural model costs about 87 % of every oscillator iteration (doc/failures.rst
-  8.1).
+The mismatch samples (at most 155 s against 3 minutes) and the flow (656 s against 15 minutes)
+meet their budgets. The model bench took 345 to 395 s of wall time against 5 minutes, and the
+loop bench 792 to 897 s a corner against 10 minutes. At tt the loop's split was the model
+bench's block measurements with the model's build 119 s, the oscillator runs that check the
+band 35 s, and the 7 us settling run 686 s, with the eight-cycle transistor run (180 s) beside
+it. The settling run makes about 240 time steps a reference period, 150 of them around the
+pump's and the DAC's edges, its lock figure moves by several ppm under any looser step
+control, and it needs all of its 7 us (doc/failures.rst 8.7). signoff queues the loop benches
+after the model's twelve runs, so they started 472 to 494 s into the run.
 
 Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
-clean clone, so on a machine two times slower every run ends under its time-out. The planted
-fault on the pump's reference resistor reruns the model bench at the three corners, and each
-fault's reruns run two at a time, so the faults take two model runs of wall time after the
-other benches.
+clean clone. The planted fault on the pump's reference resistor reruns the model bench at the
+three corners, two at a time.
 
 ## 4. Sign-off
 
@@ -268,12 +258,11 @@ caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a lon
 signoff/pending, since that row already fails without it.
 
 The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
-for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot),
-logic_setup and logic_power, and the fault meant for am_fm. The release runs were not made on
-this edition. It is not ready for a release: `signoff run --release` cannot pass while those
-rows are open, and a row shown out of reach may stand at a release only through its
-out_of_reach record in the limits file, which is locked, so the project cannot add the record.
-logic_setup and logic_power are not out of reach: each has a repair named in signoff/pending.
+for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot) and
+the fault meant for am_fm. The release runs were not made on this edition. It is not ready for
+a release: `signoff run --release` cannot pass while am_fm is open, and a row shown out of
+reach may stand at a release only through its out_of_reach record in the limits file, which
+is locked, so the project cannot add the record.
 
 ## 5. Plots
 

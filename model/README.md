@@ -60,7 +60,7 @@ to clk_ref, as for pll_ctrl.
 | reg_addr[3:0]  | in        | Register address |
 | reg_wdata[7:0] | in        | Write data |
 | reg_we         | in        | Write enable, taken on the rising clk_ref edge |
-| reg_rdata[7:0] | out       | Read data, combinational from reg_addr |
+| reg_rdata[7:0] | out       | Read data, registered: one clk_ref cycle after reg_addr |
 | lock           | out       | Lock from pll_ctrl |
 | clk_ref        | out       | Reference clock at fref, first rising edge at half a period |
 
