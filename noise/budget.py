@@ -11,8 +11,8 @@ from scipy import integrate
 from scipy import signal
 
 from pllsim import fit
-from pllsim import model
 from pllsim import spice
+from pllsim.setting import record_step
 
 FREF = 100e6
 NINT = 24
@@ -341,7 +341,7 @@ def simulate(setting, name, output):
         seconds, cpu = spice.run_timed(deck, setting.folder)
     except spice.SimulationError as error:
         raise BudgetError(str(error))
-    model.record_step(setting, "noise_" + name, seconds, cpu)
+    record_step(setting, "noise_" + name, seconds, cpu)
     return setting.data("noise_%s.log" % name)
 
 

@@ -13,6 +13,7 @@ from pllsim import fit
 from pllsim import measure as waveform
 from pllsim import parallel
 from pllsim import spice
+from pllsim.setting import Setting, record_step
 
 KICK_DECK = os.path.join("benches", "noise_osc_kick.sp")
 PUSH_DECK = os.path.join("benches", "noise_osc_push.sp")
@@ -424,10 +425,9 @@ def run(setting, deck, work, outputs):
     for output in outputs:
         if os.path.exists(os.path.join(work, output)):
             os.remove(os.path.join(work, output))
-    from pllsim import model
     seconds, cpu = spice.run_timed(path, work)
     name = os.path.splitext(os.path.basename(deck))[0]
-    model.record_step(setting, name, seconds, cpu)
+    record_step(setting, name, seconds, cpu)
     return os.path.join(work, os.path.splitext(os.path.basename(deck))[0] + ".log")
 
 
@@ -721,9 +721,8 @@ def measure(setting, band, vctrl, beside=()):
 # -----------------------------------------------------------------------------
 def channel_point(params_path, channel):
     """Band and vctrl of a channel from a model bench's parameter file."""
-    from pllsim import model
     values = fit.read_params(params_path)
-    return model.channel_bands(values["band"], values["vgrid"], values["vmid"])[channel]
+    return fit.channel_bands(values["band"], values["vgrid"], values["vmid"])[channel]
 
 
 def main(argv=None):
@@ -736,9 +735,7 @@ def main(argv=None):
     parser.add_argument("--root", default="")
     args = parser.parse_args(argv)
     try:
-        from pllsim import model
-        setting = model.Setting(argparse.Namespace(root=args.root, measure_only=True,
-                                                   record="", label=""))
+        setting = Setting(args.root)
         if args.params:
             band, vctrl = channel_point(args.params, args.channel)
         elif args.band is not None and args.vctrl is not None:

@@ -14,6 +14,8 @@ class FitError(RuntimeError):
 
 
 FREF = 100e6
+NINT = 24
+CHANNELS = 40
 BANDS = 32
 GRID = 7
 
@@ -411,3 +413,35 @@ def read_params(path):
     if missing:
         raise FitError("%s lacks %s" % (path, ", ".join(missing)))
     return values
+
+
+# -----------------------------------------------------------------------------
+# channel plan
+# -----------------------------------------------------------------------------
+def channel_target(channel):
+    return (NINT + (channel + 1) / 50) * FREF
+
+
+def channel_band(table, grid, vmid, target):
+    """Band and vctrl whose lock point for target lies nearest vmid."""
+    best = None
+    for band, freqs in enumerate(np.asarray(table, dtype=float)):
+        if np.any(np.diff(freqs) <= 0) or not freqs[0] <= target <= freqs[-1]:
+            continue
+        vctrl = float(np.interp(target, freqs, grid))
+        if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
+            best = (band, vctrl)
+    if best is None:
+        raise FitError("no band reaches %.4f GHz on the grid" % (target / 1e9))
+    return best
+
+
+def channel_bands(table, grid, vmid):
+    """Band and vctrl of every channel, as the band search would choose them."""
+    result = []
+    for channel in range(CHANNELS):
+        try:
+            result.append(channel_band(table, grid, vmid, channel_target(channel)))
+        except FitError as error:
+            raise FitError("channel %d: %s" % (channel, error))
+    return result

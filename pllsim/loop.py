@@ -13,9 +13,13 @@ import time
 import numpy as np
 
 from . import cputime
+from . import fit
 from . import measure
+from . import model as model_bench
+from . import modelsim
 from . import parallel
 from . import spice
+from .setting import BenchError, Setting
 
 FREF = 100e6
 NINT = 24
@@ -26,7 +30,6 @@ SETTLE_STEP = 100e-12          # no carrier in the settling run
 RELEASE = 40e-9                # divider released on a reference edge
 FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
 LOCK_GUESS = 1.2e-9            # divider edge after reference edge in lock
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 CELLS = ("bias", "vco_core", "xfmr", "vco_tune", "div23", "cml2cmos", "counter", "pfd",
          "cp", "qdac", "lpf")
 COMPLIANCE = 0.4               # pump output headroom to either rail (V)
@@ -49,10 +52,6 @@ SUPPLY_PINS = (("xbias", "bias"), ("xcore", "vco"), ("xxfmr", "vco"), ("xtune", 
                ("xpfd", "pfd"), ("xcp", "cp"), ("xqdac", "qdac"), ("xlpf", "lpf"))
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def log(message):
     print("loop: " + message, file=sys.stderr, flush=True)
 
@@ -62,27 +61,11 @@ child_cpu = cputime.children
 # -----------------------------------------------------------------------------
 # setting
 # -----------------------------------------------------------------------------
-class Setting:
+class ChannelRun(Setting):
+    """The corner's setting with the channel and the settling run's options."""
+
     def __init__(self, args):
-        self.root = os.path.abspath(args.root or os.getcwd())
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("environment lacks " + ", ".join(missing))
-        self.header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        self.netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        self.folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not os.path.isfile(path):
-                raise BenchError("missing file " + path)
-        if not os.path.isdir(self.folder):
-            raise BenchError("missing run folder " + self.folder)
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError("SIGNOFF_VDD is not a number")
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        super().__init__(args.root, bench="loop")
         self.channel = args.channel
         if not 0 <= self.channel <= 39:
             raise BenchError("channel must lie in 0..39")
@@ -95,13 +78,9 @@ class Setting:
         self.phase = -(LOCK_GUESS + self.step)
         self.plot = args.plot or os.environ.get("PLL_LOOP_PLOT", "")
         self.blocks = self.netlist
-        self.seconds = {}
-
-    def path(self, *parts):
-        return os.path.join(self.root, *parts)
 
     def run_path(self, name):
-        return os.path.join(self.folder, name)
+        return self.data(name)
 
 
 # -----------------------------------------------------------------------------
@@ -109,12 +88,7 @@ class Setting:
 # -----------------------------------------------------------------------------
 def prepare(setting):
     """Files every deck of the run folder shares."""
-    # parse as signoff's own decks do
-    with open(setting.run_path(".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                     "set ngbehavior=hsa\n")
-    with open(setting.run_path("kit_cells.spice"), "w") as handle:
-        handle.write(spice.kit_cells(KIT_CELLS))
+    setting.prepare()
     if setting.behav:
         setting.blocks = setting.run_path("blocks.spice")
         with open(setting.blocks, "w") as handle:
@@ -266,12 +240,12 @@ def find_band(setting, start, vmid, spacing, rising):
         freqs, _, more = measure_oscillator(setting, [(band, volts) for volts in points],
                                             "osc_band_%02d" % band)
         seconds += more
-        fit = np.polyfit(points, freqs, 2)
-        vctrl = solve_fit(fit, setting.target, points)
+        curve = np.polyfit(points, freqs, 2)
+        vctrl = solve_fit(curve, setting.target, points)
         if vctrl is None:
             raise BenchError("band %d does not tune upward through the window" % band)
-        tried[band] = (vctrl, fit)
-        kvco = np.polyval(np.polyder(fit), vctrl)
+        tried[band] = (vctrl, curve)
+        kvco = np.polyval(np.polyder(curve), vctrl)
         if abs(vctrl - vmid) <= 0.5 * spacing * setting.target / kvco:
             break
         # a lock voltage above vmid asks for a faster band
@@ -280,21 +254,21 @@ def find_band(setting, start, vmid, spacing, rising):
             break
         band += step
     band = min(tried, key=lambda key: abs(tried[key][0] - vmid))
-    vctrl, fit = tried[band]
+    vctrl, curve = tried[band]
 
     # The tuning curve is not quadratic between points 0.3 V apart (the
     # slices turn on 0.18 V apart), so the fit is moved onto one more run
     # at its lock voltage and solved again.
     freqs, _, more = measure_oscillator(setting, [(band, vctrl)], "osc_lock_%02d" % band)
     seconds += more
-    fit = fit.copy()
-    fit[2] += freqs[0] - np.polyval(fit, vctrl)
-    vctrl = solve_fit(fit, setting.target, points)
+    curve = curve.copy()
+    curve[2] += freqs[0] - np.polyval(curve, vctrl)
+    vctrl = solve_fit(curve, setting.target, points)
     if vctrl is None or not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
         raise BenchError("band %d needs vctrl %s, outside the window"
                          % (band, "beyond the fit" if vctrl is None else "%.3f V" % vctrl))
-    kvco = np.polyval(np.polyder(fit), vctrl)
-    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
+    kvco = np.polyval(np.polyder(curve), vctrl)
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": curve,
             "tried": sorted(tried), "half_step": 0.5 * spacing * setting.target / kvco,
             "seconds": seconds}
 
@@ -322,17 +296,17 @@ def place_band(setting, values, spacing, rising):
     tried = []
     moved = False
     for attempt in range(3):
-        fit = table_fit(grid, table[band], vctrl)
+        curve = table_fit(grid, table[band], vctrl)
         freqs, _, more = measure_oscillator(setting, [(band, vctrl)],
                                             "osc_check_%d_%02d" % (attempt, band))
         seconds += more
         tried.append(band)
-        fit[2] += freqs[0] - np.polyval(fit, vctrl)
+        curve[2] += freqs[0] - np.polyval(curve, vctrl)
         points = np.array([vctrl - 0.15, vctrl, vctrl + 0.15])
-        solved = solve_fit(fit, setting.target, points)
+        solved = solve_fit(curve, setting.target, points)
         if solved is None:
             raise BenchError("band %d does not tune upward through the window" % band)
-        kvco = np.polyval(np.polyder(fit), solved)
+        kvco = np.polyval(np.polyder(curve), solved)
         half_step = 0.5 * spacing * setting.target / kvco
         if abs(solved - vmid) > half_step and not moved:
             # a lock voltage above vmid asks for a faster band
@@ -352,7 +326,7 @@ def place_band(setting, values, spacing, rising):
     vctrl = solved
     if not COMPLIANCE <= vctrl <= setting.vdd - COMPLIANCE:
         raise BenchError("band %d needs vctrl %.3f V, outside the window" % (band, vctrl))
-    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": fit,
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "kvco": kvco, "fit": curve,
             "tried": tried, "half_step": half_step, "start": start, "seconds": seconds}
 
 
@@ -368,19 +342,19 @@ def band_guess(setting):
     return start, vmid, spacing, ends[1] > ends[0]
 
 
-def solve_fit(fit, target, points):
+def solve_fit(curve, target, points):
     """vctrl at which the fitted f(vctrl) rises through target, near the points."""
     low, high = points[0] - 0.3, points[-1] + 0.3
     grid = np.linspace(low, high, 2001)
-    freq = np.polyval(fit, grid)
-    slope = np.polyval(np.polyder(fit), grid)
+    freq = np.polyval(curve, grid)
+    slope = np.polyval(np.polyder(curve), grid)
     index = np.nonzero((freq[:-1] < target) & (freq[1:] >= target) & (slope[:-1] > 0))[0]
     if index.size == 0:
         # outside the fitted span: extend the middle slope
-        slope_mid = np.polyval(np.polyder(fit), points[1])
+        slope_mid = np.polyval(np.polyder(curve), points[1])
         if slope_mid <= 0:
             return None
-        return points[1] + (target - np.polyval(fit, points[1])) / slope_mid
+        return points[1] + (target - np.polyval(curve, points[1])) / slope_mid
     k = index[0]
     return grid[k] + (target - freq[k]) * (grid[k + 1] - grid[k]) / (freq[k + 1] - freq[k])
 
@@ -478,9 +452,9 @@ def pump_node_span(t, node, start, stop):
 def settle_run(setting, preset, cvar):
     build = icarus(setting, "settle_b",
                    [setting.path("rtl", "mash111.sv"), setting.path("behav", "settle_b.sv")])
-    fit = preset["fit"]
+    curve = preset["fit"]
     values = sequence(setting, preset["vctrl"])
-    values.update({"cvar": cvar, "fit_a": fit[0], "fit_b": fit[1], "fit_c": fit[2],
+    values.update({"cvar": cvar, "fit_a": curve[0], "fit_b": curve[1], "fit_c": curve[2],
                    "fc": setting.target, "ratio": setting.ratio})
     window_ps = int(round(2 / setting.target * 1e12))
     model = cosim_model(build, frac=setting.frac, nint=NINT, window_ps=window_ps)
@@ -506,7 +480,7 @@ def settle_run(setting, preset, cvar):
                               mean_freq(stop - window / 2, stop))
     result["pump_node"] = pump_node_span(t, table["v(cpout)"], stop - window, stop)
     amplitude, ripple = reference_ripple(t, table["v(vctrl)"], stop - RIPPLE_WINDOW, stop)
-    kvco = np.polyval(np.polyder(fit), result["vctrl"])
+    kvco = np.polyval(np.polyder(curve), result["vctrl"])
     result["ripple"] = (amplitude, ripple, kvco, spur_dbc(kvco, amplitude))
     errors = measure.time_errors(t, table["v(ref)"], table["v(divout)"], setting.vdd / 2,
                                  start=loop_close(setting))
@@ -748,19 +722,16 @@ def model_parameters(setting):
     The model's build runs beside them. Returns the file's path, its values,
     the wall seconds, those of each deck, and the model's binary.
     """
-    from . import fit
-    from . import model as model_bench
     began = time.monotonic()
-    options = argparse.Namespace(measure_only=True, record="", label="", root=setting.root)
     try:
-        bench = model_bench.Setting(options)
+        bench = Setting(setting.root)
         model_bench.write_setup(bench)
         values, extras = model_bench.measure_blocks(bench, build=True)
         path = setting.run_path("model.params")
         fit.write_params(path, values, ["Generated by the loop bench (python3 -m pllsim.loop)",
                                         "from schematic netlists at corner %s." % setting.corner])
         fit.read_params(path)
-    except (model_bench.BenchError, fit.FitError) as error:
+    except (BenchError, fit.FitError) as error:
         raise BenchError("model measurement: %s" % error)
     seconds = time.monotonic() - began
     log("model measurements %.0f s wall, %.0f s CPU" % (seconds, sum(bench.cpu.values())))
@@ -773,22 +744,14 @@ def model_parameters(setting):
 
 def model_band(setting, values):
     """Band whose lock point on the model's tuning table lies nearest vmid."""
-    grid = np.asarray(values["vgrid"], dtype=float)
-    best = None
-    for band, freqs in enumerate(np.asarray(values["band"], dtype=float)):
-        if np.any(np.diff(freqs) <= 0) or not freqs[0] <= setting.target <= freqs[-1]:
-            continue
-        vctrl = float(np.interp(setting.target, freqs, grid))
-        if best is None or abs(vctrl - values["vmid"]) < abs(best[1] - values["vmid"]):
-            best = (band, vctrl)
-    if best is None:
-        raise BenchError("no band of the model's table reaches %.4f GHz" % (setting.target / 1e9))
-    return best
+    try:
+        return fit.channel_band(values["band"], values["vgrid"], values["vmid"], setting.target)
+    except fit.FitError as error:
+        raise BenchError("model's table: %s" % error)
 
 
 def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
     """Time errors of the model after a phase step, and its modulator error (cycles)."""
-    from . import modelsim
     try:
         result = modelsim.run(binary, params, "phase_step", setting.run_path(tag),
                               channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
@@ -1009,7 +972,7 @@ def main(argv=None):
     began = time.monotonic()
     figures = []
     try:
-        setting = Setting(args)
+        setting = ChannelRun(args)
         prepare(setting)
 
         # model's block measurements, whose tuning table places the band search

@@ -12,9 +12,13 @@ import numpy as np
 from . import cputime
 from . import fit
 from . import measure
+from . import modelsim
 from . import parallel
 from . import spice
 from . import spur
+from .setting import BenchError, Setting, record_step, step_figures
+from noise import budget
+from noise import oscillator
 
 FREF = 100e6
 NINT = 24
@@ -32,69 +36,14 @@ PRESCALER_PERIOD = 819.672e-12
 PRESCALER_TOLERANCE = 0.05  # oscillator periods in a prescaler period, off 2
 RELOCK_CHANNELS = (0, 19, 39)
 FLOOR_CHANNEL = 19
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def log(message):
     print("model: " + message, file=sys.stderr, flush=True)
 
 
-# -----------------------------------------------------------------------------
-# run folder and decks
-# -----------------------------------------------------------------------------
-class Setting:
-    def __init__(self, args):
-        self.root = os.path.abspath(args.root or os.getcwd())
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("environment lacks " + ", ".join(missing))
-        self.header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        self.netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        self.folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not os.path.isfile(path):
-                raise BenchError("missing file " + path)
-        if not os.path.isdir(self.folder):
-            raise BenchError("missing run folder " + self.folder)
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError("SIGNOFF_VDD is not a number")
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
-        if not self.corner:
-            raise BenchError("SIGNOFF_CORNER is not set")
-        self.seed = os.environ.get("SIGNOFF_SEED", "")
-        self.measure_only = args.measure_only
-        self.record = os.path.abspath(args.record) if args.record else ""
-        self.label = args.label
-        if self.record and not self.label:
-            raise BenchError("--record needs --label naming the circuits measured")
-        self.seconds = {}
-        self.cpu = {}
-
-    def data(self, name):
-        return os.path.join(self.folder, name)
-
-
 child_cpu = cputime.children
 own_cpu = cputime.own
-
-
-def record_step(setting, name, wall, cpu):
-    """Wall and CPU seconds of one step, printed as the figure NAME_s."""
-    setting.seconds[name] = wall
-    if hasattr(setting, "cpu"):
-        setting.cpu[name] = cpu
-    log("%s %.1f s wall, %.1f s cpu" % (name, wall, cpu))
-
-
-def step_figures(setting):
-    return [(name + "_s", "%.1f", wall) for name, wall in setting.seconds.items()]
 
 
 def write_setup(setting, grid=None, folder=None, start_case=-1):
@@ -310,31 +259,10 @@ def tuning(setting, grid):
     return small, cvar
 
 
-def channel_bands(table, grid, vmid):
-    """Band and vctrl for each channel: the band whose lock point lies nearest vmid."""
-    result = []
-    for channel in range(CHANNELS):
-        target = (NINT + (channel + 1) / 50) * FREF
-        best = None
-        for band in range(BANDS):
-            freqs = table[band]
-            if np.any(np.diff(freqs) <= 0) or not freqs[0] <= target <= freqs[-1]:
-                continue
-            vctrl = float(np.interp(target, freqs, grid))
-            if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
-                best = (band, vctrl)
-        if best is None:
-            raise BenchError("no band reaches channel %d (%.3f GHz) on the grid"
-                             % (channel, target / 1e9))
-        result.append(best)
-    return result
-
-
 # -----------------------------------------------------------------------------
 # model runner
 # -----------------------------------------------------------------------------
 def model_build(setting):
-    from . import modelsim
     began = time.monotonic()
     try:
         binary, cpu = modelsim.build_timed(setting.data("model_build"))
@@ -368,7 +296,6 @@ def spur_figures(records):
 
 
 def model_figures(setting, binary, params_path):
-    from . import modelsim
     relock, cold, floors = [], [], []
     try:
         for channel in RELOCK_CHANNELS:
@@ -410,12 +337,7 @@ def noise_budget(setting, values, pumped, records):
     records is a callable that returns the locked phase records, run beside
     the noise decks.
     """
-    try:
-        from noise import budget
-        from noise import oscillator
-    except ImportError as error:
-        raise BenchError("the noise budget cannot load: %s" % error)
-    channels = channel_bands(values["band"], values["vgrid"], values["vmid"])
+    channels = fit.channel_bands(values["band"], values["vgrid"], values["vmid"])
     try:
         return budget.run(setting, values, channels, pumped, oscillator, records)
     except (budget.BudgetError, RuntimeError) as error:
@@ -488,8 +410,8 @@ def loop_table(values, pumped):
     return rows
 
 
-def full_run(setting, figures):
-    values, extras = measure_blocks(setting, build=not setting.measure_only)
+def full_run(setting, figures, options):
+    values, extras = measure_blocks(setting, build=not options.measure_only)
     residual = extras["filter_residual"]
 
     began, cpu = time.monotonic(), own_cpu()
@@ -498,12 +420,13 @@ def full_run(setting, figures):
               "netlists at corner %s." % setting.corner]
     fit.write_params(params, values, header)
     fit.read_params(params)
-    if setting.record:
+    if options.record:
         header = ["Generated by python3 -m pllsim.model --measure-only --record, from the",
                   "model bench's measurements of the schematic netlists at corner %s."
-                  % setting.corner] + ["Circuits: " + setting.label]
-        fit.write_params(setting.record, values, header)
-        fit.read_params(setting.record)
+                  % setting.corner] + ["Circuits: " + options.label]
+        record = os.path.abspath(options.record)
+        fit.write_params(record, values, header)
+        fit.read_params(record)
 
     pumped = extras["pump"]
     rows = loop_table(values, pumped)
@@ -544,7 +467,7 @@ def full_run(setting, figures):
         log("band %2d vctrl %.3f V: Kvco %.1f MHz/V, bw %.3f MHz, pm %.1f deg"
             % (band, vctrl, kvco / 1e6, ugf / 1e6, margin))
     record_step(setting, "fit", time.monotonic() - began, own_cpu() - cpu)
-    if not setting.measure_only:
+    if not options.measure_only:
         binary = extras["binary"]
         locked = {}
 
@@ -570,7 +493,7 @@ def mismatch_run(setting, figures):
     fit.read_params(params)
 
     pumped = extras["pump"]
-    channels = channel_bands(values["band"], values["vgrid"], values["vmid"])
+    channels = fit.channel_bands(values["band"], values["vgrid"], values["vmid"])
     figures += [("icp_up_ua", "%.3f", values["icp_up"] * 1e6),
                 ("icp_dn_ua", "%.3f", values["icp_dn"] * 1e6),
                 ("icp_mismatch_pct", "%.3f", pumped["mismatch"] * 100),
@@ -599,17 +522,15 @@ def main(argv=None):
     began = time.monotonic()
     figures = []
     try:
-        setting = Setting(args)
-        with open(setting.data(".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                         "set ngbehavior=hsa\n")
-        with open(setting.data("kit_cells.spice"), "w") as handle:
-            handle.write(spice.kit_cells(KIT_CELLS))
+        if args.record and not args.label:
+            raise BenchError("--record needs --label naming the circuits measured")
+        setting = Setting(args.root)
+        setting.prepare()
         write_setup(setting)
         if setting.seed:
             mismatch_run(setting, figures)
         else:
-            full_run(setting, figures)
+            full_run(setting, figures, args)
     except (BenchError, fit.FitError, spice.SimulationError, measure.MeasureError,
             OSError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)

@@ -54,11 +54,10 @@ def channel_records(setting, binary, params_path, channels=range(CHANNELS)):
     vctrl, taken from the parameter file's tuning table as the band search
     would choose it.
     """
-    from . import model as bench
     try:
         values = fit.read_params(params_path)
-        plan = bench.channel_bands(values["band"], values["vgrid"], values["vmid"])
-    except (fit.FitError, bench.BenchError) as error:
+        plan = fit.channel_bands(values["band"], values["vgrid"], values["vmid"])
+    except fit.FitError as error:
         raise SpurError("no channel plan from %s: %s" % (params_path, error))
     delay = lock_delay(values)
 

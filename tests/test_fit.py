@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from pllsim import fit
-from pllsim import model
 
 L_TANK = 2e-9
 C_TANK = 2e-12
@@ -302,13 +301,13 @@ def test_channel_bands_pick_the_lock_point_nearest_vmid():
     grid = 0.9 + 0.15 * (np.arange(7) - 3)
     # 1 MHz off the channel raster, so no channel sits halfway between bands
     table = np.array([2.651e9 - 12e6 * b + 35e6 * (grid - 0.9) for b in range(32)])
-    chosen = model.channel_bands(table, grid, 0.9)
+    chosen = fit.channel_bands(table, grid, 0.9)
     for channel, (band, vctrl) in enumerate(chosen):
         target = 2.4e9 + (channel + 1) * 2e6
         assert abs(2.651e9 - 12e6 * band + 35e6 * (vctrl - 0.9) - target) < 1e3
         assert abs(vctrl - 0.9) <= 6e6 / 35e6 + 1e-9
     # reversed band order must give the same lock points
-    flipped = model.channel_bands(table[::-1], grid, 0.9)
+    flipped = fit.channel_bands(table[::-1], grid, 0.9)
     assert [31 - band for band, _ in flipped] == [band for band, _ in chosen]
-    with pytest.raises(model.BenchError):
-        model.channel_bands(table + 1e9, grid, 0.9)
+    with pytest.raises(fit.FitError):
+        fit.channel_bands(table + 1e9, grid, 0.9)

@@ -31,6 +31,7 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert loop.main(["--root", ROOT]) == 1
     assert "absent.spice" in capsys.readouterr().err
 
@@ -87,9 +88,10 @@ def setting_for(monkeypatch, tmp_path, behav=False):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     args = Args()
     args.behav = behav
-    return loop.Setting(args)
+    return loop.ChannelRun(args)
 
 
 @pytest.mark.parametrize("phase, edge", [(-1.75e-9, 47.75e-9), (1.8e-9, 49.5e-9),

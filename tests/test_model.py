@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # test_model.py   Model bench readings from known data files
 # -----------------------------------------------------------------------------
-import argparse
 
 import numpy as np
 import pytest
@@ -116,11 +115,11 @@ def test_bias_point_reads_park_resistance(tmp_path, fake_decks):
 
 
 def test_setting_needs_the_environment(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    args = argparse.Namespace(root="", measure_only=False, record="", label="")
     with pytest.raises(model.BenchError):
-        model.Setting(args)
+        model.Setting("")
 
 
 def test_large_signal_scaling_recovers_offset_and_slope():
@@ -159,3 +158,17 @@ def test_child_cpu_grows_with_a_child(tmp_path):
     before = model.child_cpu()
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
     assert model.child_cpu() > before
+
+
+def test_data_flows_one_way():
+    import os
+    import subprocess
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    code = ("import sys\n"
+            "import pllsim.fit, pllsim.spur, pllsim.setting, noise.budget, noise.oscillator\n"
+            "later = [name for name in ('pllsim.model', 'pllsim.loop') if name in sys.modules]\n"
+            "sys.exit('imported ' + ', '.join(later) if later else 0)\n")
+    result = subprocess.run([sys.executable, "-c", code], cwd=root, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
