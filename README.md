@@ -158,6 +158,14 @@ block decks with the model's build, then the noise budget's decks and oscillator
 locked model runs. Every step prints its wall time as a figure NAME_s, and the bench its CPU
 time as cpu_s, each simulation's CPU time read from its own process. model/README.md describes the model.
 
+Both benches read their corner from one setting (pllsim/setting.py: kit header, netlist, run
+folder, supply, corner and seed). Their code depends one way, in the order of the data: the
+block measurements and fits with the channel plan (pllsim/measure.py, pllsim/fit.py), then the
+model runner and spur records (pllsim/modelsim.py, pllsim/spur.py) and the noise budget
+(noise/), then the model bench's figures (pllsim/model.py), on which the loop bench
+(pllsim/loop.py) builds. A test imports the lower modules and checks that neither bench is
+loaded with them.
+
 ### 2.3 Logic bench
 
 The logic bench (`python3 -m pllsim.logic`) closes pll_ctrl's loops around the model with the
