@@ -7,6 +7,7 @@ module mash111 (
     input  logic        clk_div,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        restart,
     input  logic [4:0]  nint,
     input  logic [23:0] frac,
     output logic [4:0]  ndiv,
@@ -48,8 +49,9 @@ module mash111 (
     // sequence. nint_q and frac_q stay on clk_div, because a compare against
     // the rising-edge inputs would not reach the gate within the half period.
     logic skew_change, clk_skew;
+    logic restart_q;
 
-    assign skew_change = en && (frac_q[15:8] != frac_middle
+    assign skew_change = restart_q || en && (frac_q[15:8] != frac_middle
                                 || frac_q[23:16] != frac_top[0]
                                 || frac_top[0] != frac_top[1]
                                 || !filled[LATENCY-1]);
@@ -210,6 +212,19 @@ module mash111 (
     end
 
     // =========================================================================
+    // Restart
+    // =========================================================================
+    // restart is sampled first, so that its fan-out into every register has a
+    // whole period. The step after it returns every register to its reset
+    // value, and the step after that takes the new nint and frac.
+    always_ff @(negedge clk_div or negedge rst_n) begin
+        if (!rst_n)
+            restart_q <= 1'b0;
+        else
+            restart_q <= restart;
+    end
+
+    // =========================================================================
     // Step on the falling edge of clk_div
     // =========================================================================
     // The step after divider edge k sends the ratio that the counter loads at
@@ -219,6 +234,10 @@ module mash111 (
     // is low, so the window that edge k+1 opens carries the error of edge k+1.
     always_ff @(negedge clk_skew or negedge rst_n) begin
         if (!rst_n) begin
+            filled      <= '0;
+            frac_middle <= '0;
+            frac_top    <= '0;
+        end else if (restart_q) begin
             filled      <= '0;
             frac_middle <= '0;
             frac_top    <= '0;
@@ -234,6 +253,33 @@ module mash111 (
             nint_q         <= 5'd24;
             frac_q         <= '0;
             acc1           <= 24'd1;    // odd start dithers the LSB
+            acc2           <= '0;
+            acc3           <= '0;
+            part1          <= '0;
+            part2          <= '0;
+            part3          <= '0;
+            carry1_d       <= '0;
+            carry2_d       <= '0;
+            carry3_d       <= '0;
+            y              <= '0;
+            y_clamp        <= 1'b0;
+            ratio          <= NDIV_RESET;
+            step           <= '0;
+            clamp_sent     <= 1'b0;
+            borrow_low     <= 1'b0;
+            borrow_middle  <= 1'b0;
+            wrapped_d      <= 1'b0;
+            error_carry_d  <= '0;
+            error_top_d    <= '0;
+            error_whole    <= '0;
+            ndiv_code      <= '0;
+            qerr           <= 9'd0;
+            clamp          <= 1'b0;
+            qerr_sat       <= 1'b0;
+        end else if (restart_q) begin
+            nint_q         <= 5'd24;
+            frac_q         <= '0;
+            acc1           <= 24'd1;
             acc2           <= '0;
             acc3           <= '0;
             part1          <= '0;

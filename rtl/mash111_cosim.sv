@@ -33,6 +33,7 @@ module mash111_cosim (
         .clk_div  (controls[2]),
         .rst_n    (controls[1]),
         .en       (controls[0]),
+        .restart  (1'b0),
         .nint     (nint),
         .frac     (frac),
         .ndiv     (outputs[13:9]),

@@ -26,6 +26,7 @@ module pll_ctrl (
     logic        rst_ref_n, rst_div_n;
 
     logic        run, standby_request, override_enable, commit_pulse, applied;
+    logic        mash_restart;
     logic        search_needed, search_complete;
     logic [4:0]  band_override;
     logic [7:0]  search_tuning;
@@ -78,6 +79,7 @@ module pll_ctrl (
         .search_tuning   (search_tuning),
         .commit_pulse    (commit_pulse),
         .applied         (applied),
+        .mash_restart    (mash_restart),
         .search_needed   (search_needed),
         .search_complete (search_complete),
         .lock            (lock),
@@ -204,6 +206,7 @@ module pll_ctrl (
         .clk_div  (clk_div),
         .rst_n    (rst_div_n),
         .en       (1'b1),
+        .restart  (mash_restart),
         .nint     (nint_div),
         .frac     (frac_div),
         .ndiv     (ndiv),

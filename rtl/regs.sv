@@ -21,6 +21,7 @@ module regs (
     output logic [7:0]  search_tuning,
     output logic        commit_pulse,
     output logic        applied,
+    output logic        mash_restart,
     output logic        search_needed,
     input  logic        search_complete,
 
@@ -54,9 +55,15 @@ module regs (
     localparam logic [4:0] NINT_RESET    = 5'd24;
     localparam logic [7:0] SEARCH_RESET  = 8'h64;
 
+    // mash111 sends nint - 3 to nint + 4 and clamps the ratio to 21 to 28, so
+    // only nint 24 is sent unclamped for every frac. Any other commit is
+    // refused, because the clamp's lost ratio would wind up the DAC's error.
+    localparam logic [4:0] NINT_SENT     = 5'd24;
+
     logic [4:0]  nint_shadow, nint_commit, nint_hold;
     logic [23:0] frac_shadow, frac_commit, frac_hold;
-    logic        lost;
+    logic        lost, refused;
+    logic        commit_write, sendable;
     logic        pending, request, acknowledge, acknowledge_ref, request_div;
     logic        busy;
 
@@ -72,6 +79,9 @@ module regs (
     clock_gate u_gate_hold   (.clk(clk_ref), .enable(pending),      .gated_clk(clk_hold));
     clock_gate u_gate_apply  (.clk(clk_div), .enable(request_div),  .gated_clk(clk_apply));
 
+    assign commit_write = reg_we && (reg_addr == ADDR_COMMIT);
+    assign sendable     = (nint_shadow == NINT_SENT);
+
     always_ff @(posedge clk_write or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             run             <= 1'b0;
@@ -81,7 +91,12 @@ module regs (
             frac_shadow     <= '0;
             band_override   <= '0;
             search_tuning   <= SEARCH_RESET;
+            refused         <= 1'b0;
         end else begin
+            // every commit write sets or clears it
+            if (commit_write)
+                refused <= !sendable;
+
             if (reg_we) begin
                 case (reg_addr)
                     ADDR_CTRL:     {override_enable, standby_request, run} <= reg_wdata[2:0];
@@ -101,7 +116,7 @@ module regs (
         if (!rst_ref_n)
             commit_pulse <= 1'b0;
         else
-            commit_pulse <= reg_we && (reg_addr == ADDR_COMMIT);
+            commit_pulse <= commit_write && sendable;
     end
 
     // =========================================================================
@@ -183,6 +198,11 @@ module regs (
     assign busy    = pending | request | acknowledge_ref;
     assign applied = !busy;
 
+    // High for the clk_div cycle whose last edge loads the new ratio. mash111
+    // clears itself on the falling edge after that load and takes the ratio
+    // on the next one.
+    assign mash_restart = request_div && !acknowledge;
+
     // =========================================================================
     // Status flags
     // =========================================================================
@@ -220,7 +240,7 @@ module regs (
             ADDR_FRAC2:    read_data = frac_shadow[23:16];
             ADDR_BAND_OVR: read_data = {3'd0, band_override};
             ADDR_SEARCH:   read_data = search_tuning;
-            ADDR_STATUS:   read_data = {1'b0, search_needed, asleep, searching, busy,
+            ADDR_STATUS:   read_data = {refused, search_needed, asleep, searching, busy,
                                         search_fail, lost, lock};
             ADDR_BAND:     read_data = {3'd0, band};
             default:       read_data = 8'd0;

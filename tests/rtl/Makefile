@@ -18,9 +18,9 @@ $(BUILD)/mash111_tb.vvp: $(RTL)/mash111.sv mash111_tb.sv
 mash111: $(BUILD)/mash111_tb.vvp
 	vvp -n $<
 	! vvp -n $< +garble > $(BUILD)/mash111_garble.log
-	grep -q '^132 passed, 1 failed$$' $(BUILD)/mash111_garble.log
+	grep -q '^134 passed, 1 failed$$' $(BUILD)/mash111_garble.log
 	! vvp -n $< +misalign > $(BUILD)/mash111_misalign.log
-	grep -q '^130 passed, 3 failed$$' $(BUILD)/mash111_misalign.log
+	grep -q '^132 passed, 3 failed$$' $(BUILD)/mash111_misalign.log
 
 lint:
 	verilator --lint-only -Wall $(RTL)/mash111.sv

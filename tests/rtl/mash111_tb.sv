@@ -8,6 +8,7 @@ module mash111_tb;
     logic        clk_div = 1'b0;
     logic        rst_n   = 1'b1;
     logic        en      = 1'b0;
+    logic        restart_pulse = 1'b0;
     logic [4:0]  nint    = 5'd24;
     logic [23:0] frac    = 24'd0;
     logic [4:0]  ndiv;
@@ -15,7 +16,7 @@ module mash111_tb;
     logic        clamp;
     logic        qerr_sat;
 
-    mash111 dut (.*);
+    mash111 dut (.restart(restart_pulse), .*);
 
     int passed = 0;
     int failed = 0;
@@ -277,6 +278,48 @@ module mash111_tb;
                $sformatf("%0d wrong, %0d saturated", wrong, saturated));
     endtask
 
+    // A restart pulse, sampled on one step, clears the modulator on the next,
+    // and the steps after it repeat the sequence from reset on the new frac.
+    // From a wound-up clamp (nint 26) no trace of the old error may remain.
+    task automatic test_restart(input string name, input logic [4:0] nint_before,
+                                input logic [23:0] frac_before, input int steps_before);
+        int    mismatches, saturated;
+        string first;
+        mismatches = 0;
+        saturated  = 0;
+        first      = "";
+        restart(frac_before, nint_before);
+        for (int i = 0; i < steps_before; i++) begin
+            step();
+            if (qerr_sat) saturated++;
+        end
+        nint    = 5'd24;
+        frac    = FRAC_K19;
+        restart_pulse = 1'b1;
+        step();
+        restart_pulse = 1'b0;
+        step();
+        if (ndiv != 5'd24 || qerr != 9'd0 || clamp || qerr_sat) begin
+            first = $sformatf("after the restart: ndiv %0d qerr %0d clamp %b qerr_sat %b",
+                              ndiv, signed_qerr(), clamp, qerr_sat);
+            mismatches++;
+        end
+        for (int i = 0; i < SEQ_LENGTH; i++) begin
+            step();
+            if (int'(ndiv) != ndiv_k19[i] || signed_qerr() != qerr_k19[i] || clamp || qerr_sat) begin
+                if (mismatches == 0)
+                    first = $sformatf("step %0d: ndiv %0d qerr %0d, expected %0d %0d",
+                                      i, ndiv, signed_qerr(), ndiv_k19[i], qerr_k19[i]);
+                mismatches++;
+            end
+        end
+        if (nint_before != 5'd24 && saturated == 0) begin
+            first = "the error never saturated before the restart";
+            mismatches++;
+        end
+        report(name, mismatches == 0, first);
+    endtask
+
     // =========================================================================
     // Alignment against a model of the counter and the DAC latch
     // =========================================================================
@@ -364,6 +407,8 @@ module mash111_tb;
         test_retune();
         test_retune_bytes();
         test_clamp();
+        test_restart("restart_k0", 5'd24, FRAC_K0, 3001);
+        test_restart("restart_clamp", 5'd26, channel_frac(39), 2000);
         test_alignment(0, 4000);
         test_alignment(19, 4000);
         test_alignment(39, 4000);
