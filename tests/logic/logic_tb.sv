@@ -46,6 +46,7 @@ module logic_tb;
     localparam int S_SEARCHING      = 4;
     localparam int S_ASLEEP         = 5;
     localparam int S_NEEDED         = 6;
+    localparam int S_REFUSED        = 7;
 
     // =========================================================================
     // Limits
@@ -60,6 +61,10 @@ module logic_tb;
     localparam real VCTRL_REACH    = 0.45;
     localparam real FREF           = 100.0e6;
     localparam int  CASE_LIMIT     = 2000000;           // reference cycles of any one case
+    localparam int  COLD_LOCK      = 5000;              // the specification's cold_lock, 50 us
+    localparam int  HOLD_CYCLES    = 2000;              // observed after COLD_LOCK
+    localparam real TEN_CYCLE_PPM  = 10.0;
+    localparam int  CODE_NORMAL    = 160;               // modulator bench's bound on |qerr|
 
     string case_name;
     string reason;
@@ -179,6 +184,122 @@ module logic_tb;
     endtask
 
     // =========================================================================
+    // Recorder of ten-cycle errors, lock and DAC codes
+    // =========================================================================
+    // One entry a reference cycle, taken on the falling edge: the oscillator's
+    // phase at the last rising edge, the lock bit, the largest |qerr| and any
+    // modulator clamp or saturation since the entry before, and the searching
+    // status.
+    bit  recording;
+    real phase_log  [$];
+    bit  lock_log   [$];
+    int  code_log   [$];
+    bit  flag_log   [$];
+    int  search_starts;
+    int  code_peak;
+    bit  flag_seen;
+    bit  searching_last;
+
+    always @(posedge dut.clk_div) begin
+        if (recording) begin
+            int code;
+            code = int'($signed(dut.qerr));
+            if (code < 0)
+                code = -code;
+            if (code > code_peak)
+                code_peak = code;
+            if (dut.u_ctrl.u_mash111.clamp || dut.u_ctrl.u_mash111.qerr_sat)
+                flag_seen = 1'b1;
+        end
+    end
+
+    always @(negedge clk_ref) begin
+        if (recording) begin
+            phase_log.push_back(dut.u_analog.ref_phase);
+            lock_log.push_back(lock);
+            code_log.push_back(code_peak);
+            flag_log.push_back(flag_seen);
+            if (dut.u_ctrl.searching && !searching_last)
+                search_starts++;
+            searching_last = dut.u_ctrl.searching;
+            code_peak = 0;
+            flag_seen = 1'b0;
+        end
+    end
+
+    task automatic record(input int count);
+        phase_log.delete();
+        lock_log.delete();
+        code_log.delete();
+        flag_log.delete();
+        search_starts  = 0;
+        code_peak      = 0;
+        flag_seen      = 1'b0;
+        searching_last = dut.u_ctrl.searching;
+        recording      = 1'b1;
+        repeat (count) @(negedge clk_ref);
+        @(negedge clk_ref);
+        recording = 1'b0;
+    endtask
+
+    // Ten-cycle windows from the start of the record. The loop is locked from
+    // the first window after which every window stays within TEN_CYCLE_PPM,
+    // and from there the DAC codes must stay in a normal lock's range. Every
+    // tenth window is printed with the lock bit at its end.
+    task automatic check_ten_cycle(input string label, input real ratio, input int limit);
+        int  windows, settled, peak, flags, locked_off;
+        real error_ppm [];
+
+        windows   = (phase_log.size() - 1) / 10;
+        error_ppm = new[windows];
+        for (int i = 0; i < windows; i++)
+            error_ppm[i] = ((phase_log[10 * i + 10] - phase_log[10 * i]) / (10.0 * ratio) - 1.0)
+                         * 1.0e6;
+
+        settled = windows;
+        for (int i = windows - 1; i >= 0; i--) begin
+            if (error_ppm[i] > TEN_CYCLE_PPM || error_ppm[i] < -TEN_CYCLE_PPM)
+                break;
+            settled = i;
+        end
+
+        locked_off = 0;
+        for (int i = 0; i < windows; i++) begin
+            if (lock_log[10 * i + 10]
+                && (error_ppm[i] > TEN_CYCLE_PPM || error_ppm[i] < -TEN_CYCLE_PPM))
+                locked_off++;
+            if (i % 10 == 0)
+                $display("%s  %7.2f us  lock %b  ten-cycle error %8.2f ppm",
+                         label, 0.1 * i, lock_log[10 * i + 10], error_ppm[i]);
+        end
+
+        peak  = 0;
+        flags = 0;
+        for (int cycle = 10 * settled; cycle < code_log.size(); cycle++) begin
+            if (code_log[cycle] > peak)
+                peak = code_log[cycle];
+            if (flag_log[cycle])
+                flags++;
+        end
+        for (int cycle = 0; cycle < lock_log.size(); cycle++)
+            if (lock_log[cycle] && flag_log[cycle])
+                fail($sformatf("%s: lock high with the modulator clamped or saturated", label));
+
+        $display("%s  within %.0f ppm from %.2f us, lock %b at the end, %0d windows off with lock high, peak |qerr| %0d after lock",
+                 label, TEN_CYCLE_PPM, 0.1 * settled, lock_log[lock_log.size() - 1], locked_off, peak);
+
+        if (settled >= windows || 10 * settled > limit)
+            fail($sformatf("%s: not within %.0f ppm by %.0f us (%s)", label, TEN_CYCLE_PPM,
+                           0.01 * limit,
+                           settled >= windows ? "never" : $sformatf("%.2f us", 0.1 * settled)));
+        else if (!lock_log[lock_log.size() - 1])
+            fail($sformatf("%s: lock bit low at the end", label));
+        else if (peak > CODE_NORMAL || flags > 0)
+            fail($sformatf("%s: DAC code peak %0d and %0d clamped cycles after lock",
+                           label, peak, flags));
+    endtask
+
+    // =========================================================================
     // Cases
     // =========================================================================
     task automatic cold_start(input int k);
@@ -245,14 +366,14 @@ module logic_tb;
         check_lock("after wake", ratio_of(24, channel_frac(19)));
     endtask
 
-    // The channel lies outside the bank, so the search must fail cleanly
-    task automatic no_band(input int nint);
+    // The bank is moved off the channel, so the search must fail cleanly
+    task automatic no_band(input int missed, input int valid);
         bit seen;
-        set_ratio(nint, 0);
+        set_channel(missed);
         write(CTRL, RUN);
         wait_status(S_FAIL, 1'b1, LOCK_LIMIT, seen);
         if (!seen) begin
-            fail($sformatf("no search_fail within %0d cycles for ratio %0d", LOCK_LIMIT, nint));
+            fail($sformatf("no search_fail within %0d cycles for channel %0d", LOCK_LIMIT, missed));
         end else begin
             for (int i = 0; i < SETTLE; i++) begin
                 @(posedge clk_ref);
@@ -261,8 +382,8 @@ module logic_tb;
                                    dut.cp_en, dut.park, lock));
             end
         end
-        set_channel(19);
-        check_lock("valid channel after the failure", ratio_of(24, channel_frac(19)));
+        set_channel(valid);
+        check_lock("valid channel after the failure", ratio_of(24, channel_frac(valid)));
     endtask
 
     // Two ratios 2 MHz either side of one band's centre, each searched from
@@ -464,6 +585,211 @@ module logic_tb;
             fail($sformatf("%0d of %0d channels not locked (MHz:%s)", missed, count, misses));
     endtask
 
+    // A ratio that the modulator cannot send unclamped is refused, before the
+    // start, in lock and during a search, and channel 19 then locks as from
+    // a cold start.
+    task automatic refused_commit(input int nint, input longint frac);
+        string  label;
+        longint frac_19;
+        label   = $sformatf("nint %0d frac %0d", nint, frac);
+        frac_19 = channel_frac(19);
+
+        set_ratio(nint, frac);
+        cycles(4);
+        if (!status(S_REFUSED) || status(S_BUSY))
+            fail($sformatf("%s before the start: status %08b", label, reg_rdata));
+        write(CTRL, RUN);
+        check_lock("reset channel kept", ratio_of(24, 0));
+
+        write(COMMIT, 8'd1);
+        for (int i = 0; i < SETTLE; i++) begin
+            @(posedge clk_ref);
+            if (!lock || status(S_SEARCHING) || status(S_NEEDED) || status(S_BUSY))
+                fail($sformatf("%s in lock: status %08b", label, reg_rdata));
+        end
+        if (!status(S_REFUSED))
+            fail($sformatf("%s in lock: refusal bit clear", label));
+        check_frequency("reset channel after a refused commit", ratio_of(24, 0));
+
+        write(NINT, 8'd24);
+        write(FRAC0, frac_19[7:0]);
+        write(FRAC1, frac_19[15:8]);
+        write(FRAC2, frac_19[23:16]);
+        fork
+            record(COLD_LOCK + HOLD_CYCLES);
+            begin
+                bit seen;
+                write(COMMIT, 8'd1);
+                cycles(4);
+                if (status(S_REFUSED))
+                    fail("refusal bit still set after channel 19's commit");
+                wait_status(S_SEARCHING, 1'b1, 200, seen);
+                if (!seen)
+                    fail("no search after channel 19's commit");
+                cycles(600);
+                write(NINT, 8'(nint));
+                write(COMMIT, 8'd1);
+                cycles(4);
+                if (!status(S_REFUSED))
+                    fail($sformatf("%s during the search: refusal bit clear", label));
+            end
+        join
+        if (search_starts != 1)
+            fail($sformatf("%0d search starts after channel 19's commit, expected 1", search_starts));
+        check_ten_cycle(label, ratio_of(24, channel_frac(19)), COLD_LOCK);
+        if (!status(S_REFUSED) || status(S_NEEDED) || status(S_FAIL) || status(S_LOST))
+            fail($sformatf("%s: status %08b at the end", label, reg_rdata));
+    endtask
+
+    // Channel 39 committed in the last cycles of channel 0's final comparison.
+    // Each offset is first timed by a search of channel 0 alone from lock,
+    // then repeated from the same state with channel 39 committed that many
+    // cycles before the search would end. The band search's state at the
+    // commit must be the timing run's state at that cycle, give or take one,
+    // because the commit's handshake into clk_div can move the search by a
+    // cycle between the two runs.
+    localparam int FINAL_OFFSETS = 13;
+    localparam int FINAL_OFFSET [FINAL_OFFSETS] = '{-2, -1, 0, 1, 2, 3, 5, 8, 11, 15, 60, 400, 1000};
+
+    int  cycle_count;
+    int  commit_cycle;
+    int  done_cycle;
+    int  count_cycle;
+    logic [2:0] state_log [$];
+    logic [1:0] phase_log_search [$];
+    logic [4:0] index_log [$];
+
+    always @(posedge clk_ref) begin
+        cycle_count++;
+        if (dut.u_ctrl.commit_pulse)
+            commit_cycle = cycle_count;
+        if (dut.u_ctrl.search_done && done_cycle < 0)
+            done_cycle = cycle_count;
+    end
+
+    // cycles from the last commit to the end of the search, with the band
+    // search's state in each and the start of its last count
+    task automatic time_search(output int done_after, output int count_after);
+        int waited;
+        state_log.delete();
+        phase_log_search.delete();
+        index_log.delete();
+        done_cycle  = -1;
+        count_after = -1;
+        waited      = 0;
+        while ((done_cycle < 0 || cycle_count < done_cycle + 4) && waited < LOCK_LIMIT) begin
+            @(posedge clk_ref);
+            #1;
+            state_log.push_back(dut.u_ctrl.u_band_search.state);
+            phase_log_search.push_back(dut.u_ctrl.u_band_search.phase);
+            index_log.push_back(dut.u_ctrl.u_band_search.index);
+            if (state_log.size() > 1 && state_log[state_log.size() - 1] == 3'd3
+                && state_log[state_log.size() - 2] != 3'd3)
+                count_after = cycle_count - commit_cycle;
+            waited++;
+        end
+        done_after = (done_cycle < 0) ? -1 : done_cycle - commit_cycle;
+    endtask
+
+    task automatic commit_in_final_compare();
+        int     band_39, done_after, count_after, target, misses;
+        string  misses_text;
+        bit     locked;
+        int     waited;
+        longint frac_39;
+        frac_39 = channel_frac(39);
+
+        set_channel(39);
+        write(CTRL, RUN);
+        check_lock("channel 39 alone", ratio_of(24, channel_frac(39)));
+        band_39 = int'(dut.band);
+        set_channel(0);
+        wait_status(S_SEARCHING, 1'b1, 200, locked);
+        check_lock("channel 0", ratio_of(24, channel_frac(0)));
+
+        misses      = 0;
+        misses_text = "";
+        foreach (FINAL_OFFSET[n]) begin
+            int         offset, at;
+            logic [2:0] state_seen;
+            logic [1:0] phase_seen;
+            logic [4:0] index_seen;
+            bit         ok_before, matched;
+            string      reason_before;
+            offset = FINAL_OFFSET[n];
+
+            // timing run
+            write(COMMIT, 8'd1);
+            time_search(done_after, count_after);
+            if (done_after < 0)
+                $fatal(1, "logic_tb: channel 0's timing search did not end");
+            wait_lock(LOCK_LIMIT, locked, waited);
+            cycles(SETTLE);
+
+            // the same search with channel 39 committed offset cycles before its end
+            write(COMMIT, 8'd1);
+            write(FRAC0, frac_39[7:0]);
+            write(FRAC1, frac_39[15:8]);
+            write(FRAC2, frac_39[23:16]);
+
+            // A bus write held from this falling edge shows commit_pulse to
+            // the counter two rising edges later.
+            target = commit_cycle + done_after - offset;
+            if (cycle_count > target - 2)
+                $fatal(1, "logic_tb: offset %0d lies before the frac writes end", offset);
+            while (cycle_count < target - 2)
+                @(negedge clk_ref);
+            reg_addr  = COMMIT;
+            reg_wdata = 8'd1;
+            reg_we    = 1'b1;
+            @(posedge clk_ref);
+            #1;
+            state_seen = dut.u_ctrl.u_band_search.state;
+            phase_seen = dut.u_ctrl.u_band_search.phase;
+            index_seen = dut.u_ctrl.u_band_search.index;
+            @(negedge clk_ref);
+            reg_we   = 1'b0;
+            reg_addr = STATUS;
+            @(negedge clk_ref);
+            at = done_after - offset - 1;
+
+            ok_before     = ok;
+            reason_before = reason;
+            ok            = 1'b1;
+            if (commit_cycle != target)
+                fail($sformatf("commit seen at cycle %0d, %0d after the target", commit_cycle,
+                               commit_cycle - target));
+            matched = 1'b0;
+            for (int k = at - 1; k <= at + 1; k++)
+                if (k >= 0 && k < state_log.size() && state_seen == state_log[k]
+                    && phase_seen == phase_log_search[k] && index_seen == index_log[k])
+                    matched = 1'b1;
+            if (!matched)
+                fail($sformatf("search state %0d phase %0d index %0d at the commit, not the timing run's within a cycle",
+                               state_seen, phase_seen, index_seen));
+            check_lock($sformatf("channel 39 committed %0d cycles before the end", offset),
+                       ratio_of(24, channel_frac(39)));
+            if (int'(dut.band) != band_39)
+                fail($sformatf("band %0d, channel 39's own search gave %0d", dut.band, band_39));
+            $display("offset %5d: last count from %0d, end at %0d cycles after channel 0's commit, search state %0d phase %0d index %0d at channel 39's commit, band %0d: %s",
+                     offset, count_after, done_after, state_seen, phase_seen, index_seen,
+                     dut.band, ok ? "locked on channel 39's band" : reason);
+            if (!ok) begin
+                misses++;
+                misses_text = {misses_text, $sformatf(" %0d", offset)};
+            end
+            ok     = ok_before;
+            reason = reason_before;
+
+            set_channel(0);
+            wait_status(S_SEARCHING, 1'b1, 200, locked);
+            check_lock("channel 0 again", ratio_of(24, channel_frac(0)));
+        end
+        if (misses > 0)
+            fail($sformatf("%0d of %0d offsets missed channel 39's band or lock (offsets:%s)",
+                           misses, FINAL_OFFSETS, misses_text));
+    endtask
+
     // =========================================================================
     // Run one case
     // =========================================================================
@@ -497,8 +823,8 @@ module logic_tb;
         else if (case_name == "cold_ch39")           cold_start(39);
         else if (case_name == "channel_change")      channel_change();
         else if (case_name == "standby_wake")        standby_wake();
-        else if (case_name == "no_band_high")        no_band(27);
-        else if (case_name == "no_band_low")         no_band(22);
+        else if (case_name == "no_band_high")        no_band(39, 0);
+        else if (case_name == "no_band_low")         no_band(0, 39);
         else if (case_name == "band_edge")           band_edge();
         else if (case_name == "band_override")       band_override();
         else if (case_name == "bytes_apart")         bytes_apart();
@@ -507,6 +833,11 @@ module logic_tb;
         else if (case_name == "writes_before_start") writes_before_start();
         else if (case_name == "dither_windows")      dither_windows();
         else if (case_name == "overlap_floor")       overlap_floor();
+        else if (case_name == "refused_nint25")      refused_commit(25, 0);
+        else if (case_name == "refused_nint23")      refused_commit(23, channel_frac(19));
+        else if (case_name == "refused_nint20")      refused_commit(20, channel_frac(19));
+        else if (case_name == "refused_nint31")      refused_commit(31, channel_frac(19));
+        else if (case_name == "commit_in_final_compare") commit_in_final_compare();
         else $fatal(1, "logic_tb: unknown case %s", case_name);
 
         if (ok)
