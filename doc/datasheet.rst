@@ -243,7 +243,8 @@ divider's clock domain through a request and acknowledge handshake.
    * - 5
      - commit
      - w
-     - Any write applies nint and frac and sets the search-needed flag
+     - Any write with nint 24 applies nint and frac, restarts the modulator and sets the
+       search-needed flag. A write with any other nint is refused and sets refused
    * - 6
      - band_ovr
      - rw
@@ -257,7 +258,7 @@ divider's clock domain through a request and acknowledge handshake.
      - status
      - r
      - [0] lock, [1] lost, [2] search_fail, [3] busy, [4] searching, [5] standby,
-       [6] search needed
+       [6] search needed, [7] refused
    * - 9
      - band
      - r
@@ -266,6 +267,18 @@ divider's clock domain through a request and acknowledge handshake.
 Channel k is nint 24 and frac = round((k+1)/50 · 2^24). A write of a channel
 takes the five bytes nint, frac0, frac1, frac2 and commit. The status bit busy
 is high until the divider's clock domain has taken the values.
+
+The modulator's output spans -3 to +4 and the counter takes ratios of 21 to 28,
+so only nint 24 can be sent unclamped for every frac. A commit with any other
+nint is refused: the last applied channel stays in force, no search starts, the
+search-needed flag is left as it was, and the status bit refused is set. refused
+is cleared by the next commit with nint 24, and by reset. The shadow register
+nint still reads back the refused value. A clamped ratio would leave its lost
+part in the DAC's accumulated error, which then saturates and is never cleared
+(finding V1). Every applied commit also restarts the modulator's accumulators,
+pipeline and error from their reset values on the first falling clk_div edge
+after the divider's domain takes the new channel, and the modulator takes the
+channel on the next one, so no earlier state can carry over.
 
 4. Operating conditions
 =======================
@@ -411,10 +424,10 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - loop bench, transistor run
    * - logic_bench
      - 0 failures
-     - 0 of 15 cases
+     - 0 of 20 cases
      -
      -
-     - logic bench, model at tt
+     - logic bench, model at tt (local run)
    * - logic_reset
      - 0 unknowns
      - 0
@@ -426,28 +439,28 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - 0.000 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners (section 10)
+     - logic flow, routed, slow and fast corners (section 10, local run)
    * - logic_hold
      - ≥ 0 ns
-     - +0.098 ns
+     - +0.057 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners
+     - logic flow, routed, slow and fast corners (local run)
    * - logic_route
      - 0 violations
      - 0
      - 
      - 
-     - logic flow, routed
+     - logic flow, routed (local run)
    * - logic_power
      - ≤ 4 mW
-     - 3.56 mW
+     - 3.90 mW
      - 
      - 
-     - logic flow, routed, typical corner, in lock
+     - logic flow, routed, typical corner, in lock (local run)
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 28.2 mW
+     - 28.5 mW
      - 
      - 
      - power plus logic_power
@@ -470,6 +483,10 @@ for relock and cold lock (section 12.1 gives every channel). The power row
 holds at tt only, and the other corners are printed in parentheses. div23_fmax
 reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
 prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
+The rows logic_bench, logic_reset, logic_setup, logic_hold, logic_route and
+logic_power, marked local run, come from one run each of the logic and flow
+benches on this edition's RTL, outside the clean-clone run. total_power_mw adds
+that logic_power to the clean-clone run's power.
 
 6. Jitter and phase noise
 =========================
@@ -886,8 +903,9 @@ are asynchronous during the band search.
      - 7.0 ns
      - holds still while the gate is low and is read 12 cycles later
 
-The results are given in the following table (flow bench of the clean-clone CI
-run, routed layout with extracted parasitics).
+The results are given in the following table (flow bench run locally on this
+edition's RTL, ``signoff sim signoff/pll.toml flow``, routed layout with
+extracted parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -898,32 +916,33 @@ run, routed layout with extracted parasitics).
      - Fast
    * - Worst setup slack (logic_setup)
      - 0.000 ns
-     - +0.905 ns
+     - +0.960 ns
    * - Worst hold slack (logic_hold)
-     - +0.267 ns
-     - +0.098 ns
+     - +0.057 ns
+     - +0.096 ns
    * - Routing violations (logic_route)
      - 0
      -
    * - Power at tt_025C_1v80 in lock (logic_power)
-     - 3.56 mW
+     - 3.90 mW
      -
    * - Sequential, combinational and clock power
-     - 1.72, 0.84 and 1.00 mW
+     - 1.76, 0.96 and 1.18 mW
      -
    * - Cells and core area
-     - 3,037 and 56,604 um²
+     - 3,367 and 60,245 um²
      -
    * - Flow bench wall time on one core
-     - 656 s in the clean-clone run, beside the other benches
+     - 656 s in the clean-clone run of the previous edition, beside the other benches
      -
 
 The worst setup figure at the slow corner is a time borrow. The modulator's
 skew and fill registers run on a falling-edge clock gate, and the compare that
 enables it reaches the gate's latch 0.55 ns after the latch opens, so OpenSTA
-reports 0.000 ns there, with +1.26 ns on the gating check after it. The worst
-path without borrowing is ndiv[3] at +0.30 ns, and the register read has
-+2.36 ns. The read port is registered, so reg_rdata follows reg_addr one clk_ref
+reports 0.000 ns there, with +1.02 ns on the gating check after it. The worst
+paths without borrowing are qerr[8] and ndiv[3] at +0.33 ns, and the register
+read has +1.95 ns. The worst hold slack at the slow corner is the enable of the
+register file's write gate, at +0.057 ns. The read port is registered, so reg_rdata follows reg_addr one clk_ref
 cycle later. After CTS, the 13 ndiv and qerr flops are moved onto one clkbuf_4
 fed from the clk_div port, which reaches them 0.58 ns after the port clock at
 the slow corner, against 1.46 ns through the tree. They launch on the same
@@ -934,7 +953,11 @@ the lock detector counting), with the fast corner's SDF, and every pin is
 annotated. Latch-based clock gates hold the register file's groups, the band
 search and the modulator's skew and fill registers still in lock, and flops whose
 data is constant in lock are clocked only when they are read. The modulator's
-accumulators set most of the rest, and the clock tree draws 1.00 mW.
+accumulators set most of the rest, and the clock tree draws 1.18 mW. The
+modulator's restart on every applied commit (section 3.3) clears about 200 of
+its registers synchronously, and the clear's gates raised the cell count from
+3,037 to 3,367 and the power in lock from 3.56 to 3.90 mW against the 4 mW of
+logic_power.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
@@ -963,6 +986,18 @@ both lie on one side. A channel that no band reaches ends with search_fail set,
 the pump off and the filter parked. Lock is declared after four 256-cycle
 windows within one count of 256, and lost (sticky) on a difference of two or on
 repeated ones of one sign.
+
+Each lock window counts divider edges over 256 reference cycles of a
+272-cycle frame (2.72 us). A window reads within one count at every phase while
+the divider's frequency lies within 1/256 (0.39 %) of the reference, and two or
+more counts off at every phase beyond 2/256 (0.78 %). The lock bit is therefore
+a frequency check of about 0.4 % a window. It cannot see a loop whose ten-cycle
+error wanders by tens of ppm without slipping a cycle, so the ten-cycle error,
+not the lock bit, shows a settled loop (finding V2). An error beyond 0.78 %
+clears lock at the end of the first whole window after it begins, within two
+frames (5.44 us). A smaller steady error ε clears it once the count has slipped
+by two edges of one sign, which takes about 2/(272 ε) frames (about 20 us at
+0.1 %).
 
 The times of a cold start on channel 19 at tt are given in the following table,
 from the relock run of the model bench at tt in the clean-clone CI run (model,
@@ -1001,7 +1036,10 @@ Standby turns the pump, divider and oscillator off with the filter held, and
 keeps the band and the modulator's state. Wake starts the oscillator and
 releases the divider and pump 32 reference cycles later. A commit made during a
 search or in standby leaves the search-needed flag set, so the next start
-searches again. The relock times after 1 ms of standby are given in the
+searches again. A commit during a search restarts it from its first decision,
+and a search clears the flag only when it ends in a cycle with no commit and no
+standby request, so a commit in the last cycles of a search is never lost
+(finding W3). A refused commit neither restarts a search nor sets the flag. The relock times after 1 ms of standby are given in the
 following table (model bench, model, timed from the wake request to the first
 ten-cycle window after which every window stays within 10 ppm).
 
@@ -1081,9 +1119,49 @@ started about 12 us later than at tt (model logs of a local run at ff_cold).
 ------------------
 
 The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
-around the model with the tt parameters of tests/cases/model_tt.params. Its 15
+around the model with the tt parameters of tests/cases/model_tt.params. Its 20
 cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0).
+(reset_unknowns 0), in a local run on this edition's RTL.
+
+The four cases of refused commits (nint 25 with frac 0, and nint 23, 20 and 31
+with channel 19's frac) commit the ratio before the start, in lock on the reset
+channel and during the search of channel 19 that follows. Each reads the status
+bit refused back, checks that the reset channel stays in force and that no
+search starts, and records the ten-cycle error, the lock bit and the DAC code
+from channel 19's commit for 70 us. The results are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - Within 10 ppm from the commit
+     - Lock bit at the end
+     - Largest \|qerr\| once within 10 ppm
+   * - refused_nint25, 23, 20 and 31
+     - 40.50 us each
+     - 1
+     - 115 each
+
+The limits are the specification's cold_lock (50 us) and the modulator bench's
+bound on a running channel (\|qerr\| ≤ 160), with no clamp or saturation of the
+modulator. Each case prints every tenth ten-cycle window with the lock bit at its
+end. The same cases against the logic before the refusal and the restart failed
+at their first check, and their records showed the fault of finding V1: for
+nint 25 and 23 the lock bit was high over 161 windows more than 10 ppm off with
+\|qerr\| at 255, and for nint 20 and 31 the loop had not locked by 70 us.
+
+commit_in_final_compare commits channel 39 at 13 offsets from 2 cycles after to
+1000 cycles before the end of channel 0's search. Each offset is timed by a
+search of channel 0 alone from lock, and the band search's state at the commit
+is checked against it. The final comparison counted from 2417 cycles after
+channel 0's commit and ended at 3631. Every offset ended locked on band 11,
+which channel 39's own search chooses. The failed searches (no_band_high and
+no_band_low) run on the tt bank moved 200 MHz down and up
+(tests/cases/logic_bank_low.params and logic_bank_high.params, written by
+``python3 -m pllsim.logic --shift``), because every ratio that can now be
+committed lies inside the tt bank.
 
 12.3 Transistor loop
 --------------------

@@ -309,6 +309,32 @@ mended.
      - Severity
      - Fix
      - Test or run
+   * - V1
+     - nint 25 with frac 0 (2.500 GHz, inside the bank), or nint 23, 20 or 31, then
+       channel 19 with run held. The clamp's lost ratio winds up the DAC's error, the code
+       stays at ±255, and lock stays high while the ten-cycle error wanders by ±30 ppm.
+     - Major
+     - A commit with any nint but 24 (the only one that -3 to +4 keeps inside 21 to 28) is
+       refused with the status bit refused, and the last applied channel stays in force.
+       Every applied commit restarts the modulator's accumulators, pipeline and error
+       from reset.
+     - Logic bench cases refused_nint25, 23, 20 and 31: within 10 ppm 40.50 us after
+       channel 19's commit, lock high at the end, largest \|qerr\| 115 once settled, refused
+       read back (logic bench, model at tt, local run). Against the logic before the fix,
+       nint 25 and 23 held lock high over 161 windows more than 10 ppm off with
+       \|qerr\| at 255. The modulator bench's restart_k0 and restart_clamp repeat the
+       sequence from reset after a restart, the second from a saturated error.
+   * - V2
+     - \|count − 256\| ≤ 1 over 256 reference cycles tolerates about 0.4 %, so V1's broken
+       cancellation read as lock.
+     - Minor
+     - The datasheet (section 11.1) states the tolerance (0.39 % passes at every phase,
+       0.78 % fails at every phase) and the time to flag a loss (two frames, 5.44 us,
+       beyond 0.78 %, and about 2/(272 ε) frames below it). With V1 mended no reachable
+       state holds lock high with the modulator clamped or saturated. No finer qualifier
+       was added.
+     - The V1 cases print the lock bit beside every tenth ten-cycle error and fail when
+       lock is high in a cycle with the modulator clamped or saturated. None was.
    * - V5
      - cml2cmos's three stages held at their DC threshold multiply the first stage's
        low-frequency noise, which a 30 ps edge never builds. The divider term was
@@ -323,3 +349,32 @@ mended.
        0.057, 0.067 and 0.058 ps against 0.527, 1.558 and 0.189 ps at tt, ss_hot and
        ff_cold, and jitter_ps of 1.967, 2.032 and 1.382 ps (model bench, estimate,
        runs of the branch before its merge).
+
+8. Review of the plan amended at the second review
+==================================================
+
+The finding of that review on the control logic is given in the following table.
+Its other findings (W1, W2, W4 and W5) concern the DAC, the pump node, the code's cut
+and the AM-FM budget, and are not part of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W3
+     - By the plan's text a commit in the last cycles of a search would leave nothing to
+       show that the band found belongs to the older channel.
+     - Major (plan only)
+     - The built rule is stated (datasheet section 11.2): a commit during a search
+       restarts it, and a search clears the search-needed flag only when it ends in a
+       cycle with no commit and no standby. A refused commit neither restarts a search
+       nor sets the flag.
+     - Logic bench case commit_in_final_compare: channel 39 committed at 13 offsets from
+       2 cycles after to 1000 cycles before the end of channel 0's final comparison, each
+       locked on band 11, the band of channel 39's own search (logic bench, model at tt,
+       local run). refused_nint25 to 31 check that a refused commit starts no search.

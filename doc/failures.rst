@@ -446,6 +446,17 @@ aubade-tank design failure notes
    the logic from 4.45 to 3.56 mW. The skew gate's enable compare reaches its latch
    0.55 ns after the latch opens, so the slow corner reports a 0.000 ns borrow.
 
+6.16 Modulator error wound up on a ratio it could not send
+   Any nint could be committed, but mash111's output spans -3 to +4 and its ratio is
+   clamped to 21 to 28, so only nint 24 is sent unclamped for every frac. After nint 25
+   with frac 0, or nint 23, 20 or 31, each clamp's lost ratio stayed in the accumulated
+   error, which saturated at 4 VCO periods and was never cleared. A later valid channel
+   (19) kept the DAC code at ±255, and the lock bit stayed high while the ten-cycle
+   error wandered by about 30 ppm (design review V1). A commit with any nint but 24 is
+   now refused with the status bit refused, the last applied channel stays in force,
+   and every applied commit restarts the modulator from its reset state. The
+   synchronous clear raised the logic's power in lock from 3.56 to 3.90 mW.
+
 7. Plain tank and AM-FM
 =======================
 

@@ -87,6 +87,47 @@ def test_floor_bands_span(tmp_path):
     assert np.allclose(logic.centres({**params, "bands": scaled}), logic.centres(params))
 
 
+# banks moved off the channels
+@pytest.mark.parametrize("shift", [-200.0e6, 200.0e6])
+def test_shifted_params_known_answer(tmp_path, shift):
+    source = write_params(tmp_path / "p.params")
+    target = str(tmp_path / "shifted.params")
+    logic.write_shifted_params(source, target, shift)
+    params = logic.read_params(source)
+    shifted = logic.read_params(target)
+    assert np.allclose(shifted["bands"], params["bands"] + shift, rtol=0, atol=1e3)
+    assert logic.centres(shifted)[0] == pytest.approx(2.6345e9 + shift, abs=1e3)
+    assert shifted["vmid"] == params["vmid"] and shifted["fref"] == params["fref"]
+    text = open(target).read()
+    assert "--shift" in text and "%+.0f MHz" % (shift * 1e-6) in text
+
+
+@pytest.mark.parametrize("shift", [-100.0e6, 100.0e6])
+def test_shift_that_still_reaches_the_channel_fails(tmp_path, shift):
+    params = logic.read_params(write_params(tmp_path / "p.params"))
+    with pytest.raises(logic.BenchError, match="still reaches"):
+        logic.check_out_of_reach(params, shift)
+
+
+@pytest.mark.parametrize("shift", [-400.0e6, 400.0e6])
+def test_shift_that_loses_the_valid_channel_fails(tmp_path, shift):
+    params = logic.read_params(write_params(tmp_path / "p.params"))
+    with pytest.raises(logic.BenchError, match="does not reach"):
+        logic.check_out_of_reach(params, shift)
+
+
+def test_case_list_puts_the_failed_searches_on_the_shifted_banks():
+    params = logic.read_params(logic.PARAMS)
+    cases = dict(logic.case_list(params, logic.read_params(logic.FLOOR_PARAMS),
+                                 logic.read_params(logic.BANK_LOW_PARAMS),
+                                 logic.read_params(logic.BANK_HIGH_PARAMS)))
+    assert "+params=%s" % logic.BANK_LOW_PARAMS in cases["no_band_high"]
+    assert "+params=%s" % logic.BANK_HIGH_PARAMS in cases["no_band_low"]
+    for name in ("refused_nint25", "refused_nint23", "refused_nint20", "refused_nint31",
+                 "commit_in_final_compare"):
+        assert "+params=%s" % logic.PARAMS in cases[name]
+
+
 # case output
 def test_case_pass():
     assert logic.parse_case("x\nCASE cold_ch0 PASS\n", "cold_ch0", 0) == (True, "")

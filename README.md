@@ -39,7 +39,9 @@ netlists or from the model fitted to them, and names its run. Runs are `signoff 
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
 otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
 changes, which touched only the documents, the plots drawn from that run's outputs, and the
-count of a fault's runs in the bench time table.
+count of a fault's runs in the bench time table. The logic's rows, marked local run, come
+instead from one run each of the logic and flow benches on the RTL with refused commits and
+the modulator's restart (doc/datasheet.rst 3.3), which came after that run.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -61,13 +63,13 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | lock | at most 10 ppm | 2.66 ppm (ss_hot) | loop bench, settling run |
 | agreement | at most 20 % | 17.8 % (ff_cold) | loop bench, settling run and model |
 | power | at most 32 mW, tt | 24.6 mW (tt) | loop bench, transistor run |
-| logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
-| logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.30 ns without it) | logic flow, routed, slow and fast cell corners |
-| logic_hold | at least 0 ns | +0.098 ns (fast corner) | logic flow, routed, slow and fast cell corners |
-| logic_route | 0 violations | 0 | logic flow, routed |
-| logic_power | at most 4 mW | 3.56 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 28.2 mW | power plus logic_power |
+| logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt (local run) |
+| logic_reset | 0 unknowns | 0 | logic bench, Icarus (local run) |
+| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it) | logic flow, routed, slow and fast cell corners (local run) |
+| logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners (local run) |
+| logic_route | 0 violations | 0 | logic flow, routed (local run) |
+| logic_power | at most 4 mW | 3.90 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner (local run) |
+| total_power_mw (goal) | at most 32 mW | 28.5 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
 
@@ -80,7 +82,9 @@ the counter are read stage by stage at their crossings, against 0.19 to 1.56 ps 
 were held at their DC thresholds (doc/datasheet.rst 6). The worst fractional spur lies at
 4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets setup,
 hold and its power row, with a registered read port (one clk_ref cycle of read latency) and
-the modulator's idle registers clock-gated in lock (doc/datasheet.rst 10).
+the modulator's idle registers clock-gated in lock (doc/datasheet.rst 10). The modulator's
+restart on every commit raised the logic's power from 3.56 to 3.90 mW, so 0.10 mW is left
+under its row.
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
@@ -161,12 +165,14 @@ time as cpu_s, each simulation's CPU time read from its own process. model/READM
 ### 2.3 Logic bench
 
 The logic bench (`python3 -m pllsim.logic`) closes pll_ctrl's loops around the model with the
-tt parameters in tests/cases/model_tt.params (from a model bench run at tt) and runs 15
+tt parameters in tests/cases/model_tt.params (from a model bench run at tt) and runs 20
 self-checking cases: cold start on channels 0, 19 and 39, a 78 MHz channel change in lock,
-1 ms of standby and wake, channels above and below every band, channels 2 MHz from a band
-boundary over 20 starting phases, the band override, channel bytes written 30 us apart, a
-standby during a search, writes in standby and before the first start, 1,000 lock windows with
-the modulator's dither, and a bank at the 30 % overlap floor. The same bench runs the Icarus
+1 ms of standby and wake, channels above and below every band of a bank moved 200 MHz down
+or up, channels 2 MHz from a band boundary over 20 starting phases, the band override,
+channel bytes written 30 us apart, a standby during a search, writes in standby and before the
+first start, 1,000 lock windows with the modulator's dither, a bank at the 30 % overlap floor,
+four refused commits (nint 25, 23, 20 and 31) each followed by channel 19, and channel 39
+committed at 13 offsets in the last cycles of channel 0's final band comparison. The same bench runs the Icarus
 reset test, which asserts reset at power-up, during a band search and in lock and counts the
 outputs left unknown.
 
