@@ -1115,6 +1115,18 @@ channel 19 both final candidates lay on one side of the channel, so the search
 stepped to the next band and compared again for 1200 cycles, and the pump
 started about 12 us later than at tt (model logs of a local run at ff_cold).
 
+The figures above come from the logic before refused commits and the
+modulator's restart (section 3.3). A local model bench run at tt on this
+edition's RTL, with its three mismatch samples, met every row. It gave relock
+in 4.17, 3.92 and 3.29 us on channels 0, 19 and 39, against 4.80, 1.07 and
+1.28 us from the logic before in a local run beside it, cold lock in 43.4, 45.8
+and 47.1 us, a locked floor of 1.35 ppm with the DAC and 13.3 ppm without it,
+the worst spur at -51.79 dBc (sample 3) and jitter of 1.967 ps (estimate). The
+restart changes the modulator's sequence at wake, and each relock figure is set
+by one late ten-cycle window of 10.0 to 11.5 ppm in both runs, so it moves by
+microseconds with that sequence. The rms of the windows from 5 us after wake
+stayed at 1.8 to 2.0 ppm in both.
+
 12.2 Control logic
 ------------------
 

@@ -41,7 +41,9 @@ otherwise. They are from a clean-clone run of `.ci/run` on this edition before i
 changes, which touched only the documents, the plots drawn from that run's outputs, and the
 count of a fault's runs in the bench time table. The logic's rows, marked local run, come
 instead from one run each of the logic and flow benches on the RTL with refused commits and
-the modulator's restart (doc/datasheet.rst 3.3), which came after that run.
+the modulator's restart (doc/datasheet.rst 3.3), which came after that run. A local model
+bench run at tt on that RTL met every model row, with relock in 4.17 us at worst
+(doc/datasheet.rst 12.1).
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
