@@ -651,13 +651,14 @@ module logic_tb;
     localparam int FINAL_OFFSETS = 13;
     localparam int FINAL_OFFSET [FINAL_OFFSETS] = '{-2, -1, 0, 1, 2, 3, 5, 8, 11, 15, 60, 400, 1000};
 
-    int  cycle_count;
-    int  commit_cycle;
-    int  done_cycle;
-    int  count_cycle;
-    logic [2:0] state_log [$];
+    localparam logic [2:0] SEARCH_COUNT = 3'd3;        // band_search's COUNT state
+
+    int         cycle_count;
+    int         commit_cycle;
+    int         done_cycle;
+    logic [2:0] state_log        [$];
     logic [1:0] phase_log_search [$];
-    logic [4:0] index_log [$];
+    logic [4:0] index_log        [$];
 
     always @(posedge clk_ref) begin
         cycle_count++;
@@ -683,8 +684,8 @@ module logic_tb;
             state_log.push_back(dut.u_ctrl.u_band_search.state);
             phase_log_search.push_back(dut.u_ctrl.u_band_search.phase);
             index_log.push_back(dut.u_ctrl.u_band_search.index);
-            if (state_log.size() > 1 && state_log[state_log.size() - 1] == 3'd3
-                && state_log[state_log.size() - 2] != 3'd3)
+            if (state_log.size() > 1 && state_log[state_log.size() - 1] == SEARCH_COUNT
+                && state_log[state_log.size() - 2] != SEARCH_COUNT)
                 count_after = cycle_count - commit_cycle;
             waited++;
         end
