@@ -954,10 +954,10 @@ annotated. Latch-based clock gates hold the register file's groups, the band
 search and the modulator's skew and fill registers still in lock, and flops whose
 data is constant in lock are clocked only when they are read. The modulator's
 accumulators set most of the rest, and the clock tree draws 1.18 mW. The
-modulator's restart on every applied commit (section 3.3) clears about 200 of
-its registers synchronously, and the clear's gates raised the cell count from
-3,037 to 3,367 and the power in lock from 3.56 to 3.90 mW against the 4 mW of
-logic_power.
+modulator's restart on every applied commit (section 3.3) clears about 230 of
+its registers synchronously. With the commit's refusal, the clear's gates raised
+the cell count from 3,037 to 3,367 and the power in lock from 3.56 to 3.90 mW
+against the 4 mW of logic_power.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The
