@@ -455,7 +455,8 @@ aubade-tank design failure notes
    error wandered by about 30 ppm (design review V1). A commit with any nint but 24 is
    now refused with the status bit refused, the last applied channel stays in force,
    and every applied commit restarts the modulator from its reset state. The
-   synchronous clear and the refusal raised the logic's power in lock from 3.56 to 3.90 mW.
+   synchronous clear and the refusal raised the logic's power in lock from 3.56 to
+   3.90 mW.
 
 7. Plain tank and AM-FM
 =======================
