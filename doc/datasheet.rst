@@ -965,10 +965,11 @@ divider's edges are swept from 0 to 3 ns after the reference edge in 0.05 ns
 steps, one step a window, with ±0.1 ns of jitter. The logic locks with the band
 override, and then counts 10,000 lock windows at each corner. Icarus does not
 check setup and hold, so the run shows the delays only. It was run on the routed
-netlist of a flow bench run with this edition's RTL and flow settings, whose
-figures equal the CI run's flow bench: 10,000 windows at each corner with no loss
-of lock and no unknown lock cycle, the lock output 2.948 ns (slow) and 1.072 ns
-(fast) after its clock edge.
+netlist of the RTL before refused commits and the modulator's restart, whose
+flow figures equalled that clean-clone run's flow bench: 10,000 windows at each
+corner with no loss of lock and no unknown lock cycle, the lock output 2.948 ns
+(slow) and 1.072 ns (fast) after its clock edge. It has not been run on the
+routed netlist of this edition's RTL.
 
 11. Timing
 ==========
