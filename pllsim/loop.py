@@ -30,6 +30,12 @@ SETTLE_STEP = 100e-12          # no carrier in the settling run
 RELEASE = 40e-9                # divider released on a reference edge
 FIRST_EDGE_LATENCY = -0.05e-9  # first divider edge after release, less 10 ns (tt)
 LOCK_GUESS = 1.2e-9            # divider edge after reference edge in lock
+FIRST_LEAD = 1.2e-9            # transistor run's first edge behind the lock point
+TRANSISTOR_CYCLES = 12         # reference cycles of the transistor run after release
+STEPS_SEARCHED = 2000          # modulator steps searched for the transistor run's start
+RATIOS_MIN = 4                 # distinct ratios the transistor run must load
+CODE_PERIODS = 1 / 64          # DAC code step in VCO periods
+WINDOW_TOLERANCE = 1 / 64      # two roundings of qerr, in VCO periods
 CELLS = ("bias", "vco_core", "xfmr", "vco_tune", "div23", "cml2cmos", "counter", "pfd",
          "cp", "qdac", "lpf")
 COMPLIANCE = 0.4               # pump output headroom to either rail (V)
@@ -76,6 +82,7 @@ class ChannelRun(Setting):
         self.stop = args.stop_us * 1e-6
         self.step = args.step_ns * 1e-9
         self.phase = -(LOCK_GUESS + self.step)
+        self.first_shift = 0.0
         self.plot = args.plot or os.environ.get("PLL_LOOP_PLOT", "")
         self.blocks = self.netlist
 
@@ -163,6 +170,72 @@ def cosim_model(build, **plusargs):
     args = " ".join('"+%s=%d"' % (name, value) for name, value in plusargs.items())
     return ('.model logic_cosim d_cosim simulation="ivlng" delay=100p '
             'sim_args=["%s" %s]' % (build, args))
+
+
+def modulator_sequence(setting, count, steps=0):
+    """Ratios and codes that mash111_cosim sends, from a run of its own.
+
+    Index 0 holds the outputs before the first clk_div edge after release,
+    index s + 1 those after step s.
+    """
+    build = icarus(setting, "mash111_sequence",
+                   [setting.path("rtl", "mash111.sv"), setting.path("rtl", "mash111_cosim.sv"),
+                    setting.path("behav", "mash111_sequence.sv")])
+    args = ["vvp", "-n", build, "+frac=%d" % setting.frac, "+nint=%d" % NINT,
+            "+steps=%d" % steps, "+count=%d" % count]
+    try:
+        result = subprocess.run(args, cwd=setting.folder, capture_output=True, text=True,
+                                timeout=300)
+    except subprocess.TimeoutExpired:
+        raise BenchError("the modulator's sequence run timed out")
+    if result.returncode != 0:
+        raise BenchError("the modulator's sequence run failed: " + result.stderr.strip())
+    return parse_sequence(result.stdout, count)
+
+
+def parse_sequence(text, count):
+    """Ratio and code arrays from mash111_sequence's lines, checked step by step."""
+    found = re.findall(r"^mash111_sequence: (start|step (\d+)) (\S+) (\S+)$", text,
+                       flags=re.MULTILINE)
+    if len(found) != count + 1:
+        raise BenchError("the modulator's sequence run gave %d lines for %d steps"
+                         % (len(found), count))
+    ratios, codes = [], []
+    for index, (label, step, ratio, code) in enumerate(found):
+        if (index == 0) != (label == "start") or (index > 0 and int(step) != index - 1):
+            raise BenchError("the modulator's sequence is out of order at line %d" % (index + 1))
+        if not re.fullmatch(r"\d+", ratio) or not re.fullmatch(r"-?\d+", code):
+            raise BenchError("the modulator's sequence gives ratio %s, code %s at line %d"
+                             % (ratio, code, index + 1))
+        ratios.append(int(ratio))
+        codes.append(int(code))
+    return np.array(ratios), np.array(codes)
+
+
+def choose_steps(ratios, codes, edges, search=STEPS_SEARCHED):
+    """Modulator steps before release that give the transistor run the most ratios.
+
+    After P steps, the period that starts at divider edge k counts ratios[P + k]
+    and the DAC window that edge k opens holds codes[P + k]. The first P whose
+    edges - 1 periods load the most distinct ratios, with codes of both signs
+    among the edges' windows, is taken.
+    """
+    ratios = np.asarray(ratios)
+    codes = np.asarray(codes)
+    if ratios.size != codes.size or ratios.size < search + edges:
+        raise BenchError("the modulator's sequence is shorter than %d steps" % (search + edges))
+    best, chosen = 0, None
+    for steps in range(1, search + 1):
+        window = codes[steps:steps + edges]
+        if not (window.min() < 0 < window.max()):
+            continue
+        distinct = np.unique(ratios[steps:steps + edges - 1]).size
+        if distinct > best:
+            best, chosen = distinct, steps
+    if chosen is None or best < RATIOS_MIN:
+        raise BenchError("no start within %d modulator steps gives %d ratios and codes of both "
+                         "signs in %d divider edges" % (search, RATIOS_MIN, edges))
+    return chosen
 
 
 def log_values(setting, tag, pattern):
@@ -404,10 +477,11 @@ def filter_transimpedance(setting, band, vctrl):
 def first_pair(setting):
     """Reference and divider edges of the detector's first comparison.
 
-    The first divider edge comes one reference period after release, and the
-    reference edge paired with it is the one nearest it.
+    The first divider edge comes one reference period after release, moved by
+    first_shift when the first ratio differs from NINT, and the reference
+    edge paired with it is the one nearest it.
     """
-    divider = RELEASE + 1 / FREF
+    divider = RELEASE + 1 / FREF + setting.first_shift
     reference = RELEASE + setting.phase
     reference += round((divider - reference) * FREF) / FREF
     return reference, divider
@@ -550,8 +624,11 @@ BEHAV_COLUMNS = (["time", "vd", "v(vctrl)", "v(cpout)", "v(divout)", "v(ref)", "
                  + ["v(n%d)" % bit for bit in range(5)])
 
 
-def closed_loop(setting, preset):
-    """The whole deck from the preset (on stand-ins with --behav)."""
+def closed_loop(setting, preset, steps=0):
+    """The whole deck from the preset (on stand-ins with --behav).
+
+    steps starts the modulator that many steps past reset.
+    """
     values = sequence(setting, preset["vctrl"])
     values["band"] = preset["band"]
     controls = {"step_max": STEP_MAX, "whole_stop": setting.stop}
@@ -570,7 +647,7 @@ def closed_loop(setting, preset):
         return table, seconds
     build = icarus(setting, "mash111_cosim", [setting.path("rtl", "mash111.sv"),
                                               setting.path("rtl", "mash111_cosim.sv")])
-    model = cosim_model(build, frac=setting.frac, nint=NINT)
+    model = cosim_model(build, frac=setting.frac, nint=NINT, steps=steps)
     top = setting.path("analog", "pll_top.spice")
     if not os.path.isfile(top):
         raise BenchError("missing " + top)
@@ -653,8 +730,8 @@ def dac_windows(t, win, code_bits, div_edges, counts, ratio, vdd):
 def dac_match(rows, lag=0):
     """Code/64 against the error of the edge lag windows later: RMS residual and offset.
 
-    The first window holds the code from reset, before the modulator's first
-    step, so it is left out.
+    The first window is left out, because a modulator started from reset
+    holds its reset code there.
     """
     codes = {edge: code for edge, code, _ in rows if edge > 0}
     errors = {edge: error for edge, _, error in rows}
@@ -666,25 +743,79 @@ def dac_match(rows, lag=0):
     return float(np.sqrt(np.mean((residual - offset) ** 2))), offset
 
 
-def ten_cycles(setting, preset, lock_delay):
-    """Eight reference cycles of the whole transistor deck, from vctrl at preset.
+def window_match(rows, tolerance=WINDOW_TOLERANCE):
+    """Each window's code/64 against the error of the edge that opens it.
 
-    The first divider edge is aimed 1.2 ns behind lock_delay. Returns its
-    offset from the reference edge (first_offset) among the run's figures.
+    The errors are known up to one constant, taken as the median of
+    code/64 less error. Returns rows of (edge, code, error with that
+    constant, residual) and the count of residuals beyond tolerance.
     """
-    cycles = 8
-    setting.stop = RELEASE + cycles / FREF + 2e-9
-    # first divider edge about one ratio of VCO periods after release, with a
-    # prescaler phase that moves it by up to 0.8 ns; aim it 1.2 ns behind the
-    # lock point so that the error keeps its sign
-    setting.phase = FIRST_EDGE_LATENCY - (lock_delay + 1.2e-9)
-    table, seconds = closed_loop(setting, preset)
+    if len(rows) < 4:
+        raise BenchError("fewer than four DAC windows to compare")
+    gaps = np.array([code * CODE_PERIODS - error for _, code, error in rows])
+    if not np.all(np.isfinite(gaps)):
+        raise BenchError("a DAC window's code or error is not a number")
+    offset = float(np.median(gaps))
+    matched = [(edge, code, error + offset, gap - offset)
+               for (edge, code, error), gap in zip(rows, gaps)]
+    misses = sum(1 for row in matched if abs(row[3]) > tolerance)
+    return matched, misses
+
+
+def coverage_figures(ratios, codes):
+    """Distinct ratios and codes a run saw, as figures."""
+    ratios = np.asarray(ratios, dtype=int)
+    codes = np.asarray(codes, dtype=int)
+    if not ratios.size or not codes.size:
+        raise BenchError("no ratio or no code to count")
+    figures = [("ratios_distinct", "%d", np.unique(ratios).size),
+               ("ratio_min", "%d", ratios.min()), ("ratio_max", "%d", ratios.max())]
+    figures += [("ratio_%d_periods" % value, "%d", np.count_nonzero(ratios == value))
+                for value in np.unique(ratios)]
+    figures += [("codes_distinct", "%d", np.unique(codes).size),
+                ("code_min", "%d", codes.min()), ("code_max", "%d", codes.max()),
+                ("codes_negative", "%d", np.count_nonzero(codes < 0)),
+                ("codes_positive", "%d", np.count_nonzero(codes > 0))]
+    return figures
+
+
+def ten_cycles(setting, preset, lock_delay, ratios, codes, steps):
+    """Twelve reference cycles of the whole transistor deck, from vctrl at preset.
+
+    The modulator starts steps past reset, where ratios and codes (its
+    sequence from reset) give the ratio of the first periods and the code of
+    the first window. lock_delay is the lock point less the DAC's code, and
+    the first divider edge is aimed FIRST_LEAD behind it once its own code
+    is taken off. Returns its offset from the reference edge (first_offset)
+    among the run's figures.
+    """
+    cycles = TRANSISTOR_CYCLES
+    setting.stop = RELEASE + cycles / FREF + 4e-9
+    period = 1 / setting.target
+    first_ratio, first_code = int(ratios[steps]), int(codes[steps])
+
+    # The first divider edge comes about one ratio of VCO periods after
+    # release, with a prescaler phase that moves it by up to 0.8 ns. Both the
+    # release period and the first loaded one count first_ratio, and the
+    # first window cancels first_code, so the edge is aimed that much later
+    # to keep the error that the loop sees at FIRST_LEAD and of one sign.
+    setting.first_shift = (first_ratio - NINT) * period
+    aim = lock_delay + FIRST_LEAD + first_code * CODE_PERIODS * period
+    setting.phase = FIRST_EDGE_LATENCY + setting.first_shift - aim
+    table, seconds = closed_loop(setting, preset, steps)
     t = table["time"]
     vdd = setting.vdd
     if t[-1] < setting.stop * 0.999:
         raise BenchError("the transistor run ended at %.3g s before %.3g s" % (t[-1], setting.stop))
+    started = log_values(setting, "loop_whole", r"mash111_cosim: (\d+) steps past reset at "
+                                                r"\S+ ns, ndiv = (\d+), qerr = (-?\d+)")
+    if [tuple(int(value) for value in row) for row in started] != [(steps, first_ratio,
+                                                                      first_code)]:
+        raise BenchError("the transistor run's modulator did not start %d steps past reset at "
+                         "ratio %d and code %d (log: %s)"
+                         % (steps, first_ratio, first_code, started))
     div_edges = measure.rising_crossings(t, table["v(divout)"], vdd / 2)
-    if div_edges.size < 8:
+    if div_edges.size < cycles:
         raise BenchError("the transistor run gave only %d divider edges" % div_edges.size)
     counts, expected = period_counts(t, table["vd"], div_edges,
                                      [table["v(n%d)" % bit] for bit in range(5)], vdd)
@@ -710,7 +841,10 @@ def ten_cycles(setting, preset, lock_delay):
     return {"counts": counts, "expected": expected, "first_offset": first_offset,
             "correction": late - early, "power": power, "blocks": blocks, "seconds": seconds,
             "fit_gap": fit_gap, "pump_node": pump_node, "windows": windows, "table": table,
-            "solver": run_counts(setting.run_path("loop_whole.log"))}
+            "solver": run_counts(setting.run_path("loop_whole.log")), "aim": aim,
+            "steps": steps, "first_ratio": first_ratio, "first_code": first_code,
+            "sent_ratios": np.asarray(ratios[steps:steps + counts.size]),
+            "sent_codes": np.asarray(codes[steps:steps + div_edges.size])}
 
 
 # -----------------------------------------------------------------------------
@@ -766,14 +900,53 @@ def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
 def model_lock_delay(setting, binary, params, preset):
     """The model's divider edge after the reference edge in lock, on the preset band.
 
-    Read as the mean time error of the last LOCK_READ cycles of a run started
-    at LOCK_GUESS.
+    Read over the last LOCK_READ cycles of a run started at LOCK_GUESS, each
+    time error less its window's DAC code. Returns that and the plain mean.
     """
-    errors, _ = model_phase_step(setting, binary, params, preset["band"], preset["vctrl"],
-                                 LOCK_GUESS, LOCK_CYCLES, "model_lock")
-    if errors.size < LOCK_CYCLES // 2:
-        raise BenchError("the model's lock run gave %d divider edges" % errors.size)
-    return float(np.mean(errors[-LOCK_READ:]))
+    try:
+        result = modelsim.run(binary, params, "phase_step", setting.run_path("model_lock"),
+                              channel=setting.channel, band=preset["band"],
+                              vctrl0=preset["vctrl"], step_s=LOCK_GUESS, cycles=LOCK_CYCLES)
+    except modelsim.ModelError as error:
+        raise BenchError("model: %s" % error)
+    errors = np.asarray(result["time_error_s"], dtype=float)
+    codes = np.asarray(result["dac_code"], dtype=float)
+    if errors.size < LOCK_CYCLES // 2 or codes.size != errors.size:
+        raise BenchError("the model's lock run gave %d divider edges and %d codes"
+                         % (errors.size, codes.size))
+    errors, codes = errors[-LOCK_READ:], codes[-LOCK_READ:]
+    free = errors - codes * CODE_PERIODS / setting.target
+    # the codes follow the edges' dither, so taking them off must calm the edges
+    if not np.std(free) < np.std(errors):
+        raise BenchError("the model's DAC codes do not follow its divider edges (%.1f ps rms "
+                         "less the codes, %.1f ps without)" % (np.std(free) * 1e12,
+                                                                np.std(errors) * 1e12))
+    return float(np.mean(free)), float(np.mean(errors))
+
+
+def settled_delay(errors, coded, codes, period, count=LOCK_READ):
+    """The settling run's lock delay less the DAC's code, over its last count edges.
+
+    errors are the run's time errors from its first divider edge, coded the
+    phase-domain divider's error (cycles) at each, and codes the modulator's
+    sequence from reset, whose code k the window of edge k holds. coded less
+    code/64 must stay constant over the run's second half, or the sequence
+    and the run have parted.
+    """
+    errors = np.asarray(errors, dtype=float)
+    coded = np.asarray(coded, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if coded.size != errors.size or codes.size < errors.size or errors.size < 2 * count:
+        raise BenchError("the settling run's %d edges, %d errors and %d codes do not pair"
+                         % (errors.size, coded.size, codes.size))
+    codes = codes[:errors.size]
+    half = errors.size // 2
+    gaps = coded[half:] - codes[half:] * CODE_PERIODS
+    spread = float(np.max(np.abs(gaps - np.median(gaps))))
+    if spread > WINDOW_TOLERANCE + 2 / 1024:
+        raise BenchError("the settling run's divider error and the modulator's codes part by "
+                         "%.4f cycles" % spread)
+    return float(np.mean(errors[-count:] - codes[-count:] * CODE_PERIODS * period)), spread
 
 
 def model_response(setting, binary, params, preset, target, first_error, cycles):
@@ -1028,11 +1201,21 @@ def main(argv=None):
             # settling run, and beside it the whole transistor run aimed from
             # the model's lock delay
             cvar = varactor_load(setting, preset["band"], preset["vctrl"])
-            aim = model_lock_delay(setting, binary, params, preset)
+            model_delay, model_delay_raw = model_lock_delay(setting, binary, params, preset)
+
+            # the modulator's sequence from reset, which both runs follow;
+            # the transistor run starts where its cycles load the most ratios
+            ratios, codes = modulator_sequence(
+                setting, max(STEPS_SEARCHED + TRANSISTOR_CYCLES, int(setting.stop * FREF) + 50))
+            steps = choose_steps(ratios, codes, TRANSISTOR_CYCLES)
+            log("transistor run from %d modulator steps past reset: ratios %s, codes %s"
+                % (steps, ratios[steps:steps + TRANSISTOR_CYCLES - 1].tolist(),
+                   codes[steps:steps + TRANSISTOR_CYCLES].tolist()))
             whole = copy.copy(setting)
             (result, settle_seconds), run = parallel.run(
                 [lambda: settle_run(setting, preset, cvar),
-                 lambda: ten_cycles(whole, preset, aim)], workers=2)
+                 lambda: ten_cycles(whole, preset, model_delay, ratios, codes, steps)],
+                workers=2)
             log("settling run: %.2f ppm, vctrl %.4f V, lock delay %.3f ns (%.0f s)"
                 % (result["error_ppm"], result["vctrl"], result["delay"] * 1e9, settle_seconds))
             if setting.plot:
@@ -1084,35 +1267,73 @@ def main(argv=None):
                         ("model_runs_s", "%.0f", model_seconds),
                         ("model_s", "%.0f", measure_seconds + model_seconds)]
 
-            # whole transistor run, its phase error against the settled lock
-            run["phase_error"] = run["first_offset"] - result["delay"]
+            # whole transistor run, its phase error against the settled lock,
+            # both less the code that the DAC cancels at their edges
+            settled, code_gap = settled_delay(errors, result["modulator"], codes, period)
+            run["phase_error"] = (run["first_offset"]
+                                  - run["first_code"] * CODE_PERIODS * period - settled)
             spans.append(run["pump_node"])
             errors = int(np.count_nonzero(run["counts"] != run["expected"]))
             right_sign = bool(np.sign(run["correction"]) == np.sign(run["phase_error"]))
-            figures += [("count_mean", "%.4f", float(np.mean(run["counts"]))),
-                        ("count_errors", "%d", errors),
+            latched = np.array([code for _, code, _ in run["windows"]])
+            figures += [("transistor_steps", "%d", run["steps"]),
+                        ("first_ratio", "%d", run["first_ratio"]),
+                        ("first_code", "%d", run["first_code"]),
+                        ("divider_periods", "%d", run["counts"].size),
+                        ("count_mean", "%.4f", float(np.mean(run["counts"]))),
+                        ("count_errors", "%d", errors)]
+            figures += coverage_figures(run["expected"], latched)
+            figures += [("first_aim_ns", "%.4f", run["aim"] * 1e9),
+                        ("first_offset_ns", "%.4f", run["first_offset"] * 1e9),
                         ("phase_error_ns", "%.4f", run["phase_error"] * 1e9),
                         ("correction_mv", "%.3f", run["correction"] * 1e3),
                         ("correction_ok", "%d", int(right_sign)),
                         ("fit_gap_ppm", "%.1f", run["fit_gap"]),
-                        ("lock_delay_model_ns", "%.4f", aim * 1e9),
+                        ("lock_delay_model_ns", "%.4f", model_delay * 1e9),
+                        ("lock_delay_model_raw_ns", "%.4f", model_delay_raw * 1e9),
+                        ("lock_delay_free_ns", "%.4f", settled * 1e9),
+                        ("settle_code_gap_cycles", "%.4f", code_gap),
                         ("transistor_sim_s", "%.0f", run["seconds"])]
             figures += count_figures("transistor", run["solver"])
             figures += pump_node_figures("transistor", run["pump_node"])
-            for edge, code, error in run["windows"]:
+
+            # each window must carry the error of the edge that opens it
+            matched, misses = window_match(run["windows"])
+            for edge, code, error, residual in matched:
                 figures += [("dac_w%d_code" % edge, "%d", code),
-                            ("dac_w%d_error_periods" % edge, "%.4f", error)]
-            # each window must carry the error of the edge that opens it (lag 0)
+                            ("dac_w%d_error_periods" % edge, "%.4f", error),
+                            ("dac_w%d_residual_periods" % edge, "%.4f", residual)]
+            figures += [("dac_windows", "%d", len(matched)),
+                        ("dac_mismatches", "%d", misses),
+                        ("dac_offset_periods", "%.4f", matched[0][2] - run["windows"][0][2])]
             for lag, name in ((-1, "early"), (0, "own"), (1, "late")):
-                spread, offset = dac_match(run["windows"], lag)
+                spread, _ = dac_match(run["windows"], lag)
                 figures.append(("dac_match_%s_periods" % name, "%.4f", spread))
-                if lag == 0:
-                    figures.append(("dac_offset_periods", "%.4f", offset))
+            residuals = [round(float(row[3]), 4) for row in matched]
+            log("transistor run: loaded %s, counted %s; window codes %s, residuals %s"
+                % (run["expected"].tolist(), run["counts"].tolist(), latched.tolist(), residuals))
+
+            sent_ratios = run["sent_ratios"].tolist()
+            sent_codes = run["sent_codes"][[edge for edge, _, _ in run["windows"]]].tolist()
             if errors:
                 raise BenchError("transistor run: %d divider periods of %d counted other than "
                                  "the ratio loaded (counts %s, ratios %s)"
                                  % (errors, run["counts"].size, run["counts"].tolist(),
                                     run["expected"].tolist()))
+            if run["expected"].tolist() != sent_ratios or latched.tolist() != sent_codes:
+                raise BenchError("transistor run: the counter loaded %s and the DAC latched %s "
+                                 "where the modulator sent %s and %s"
+                                 % (run["expected"].tolist(), latched.tolist(), sent_ratios,
+                                    sent_codes))
+            if len(matched) < TRANSISTOR_CYCLES or misses:
+                raise BenchError("transistor run: %d of %d DAC windows hold a code other than "
+                                 "their divider edge's error (residuals %s periods)"
+                                 % (misses, len(matched), residuals))
+            ratios_seen = np.unique(run["expected"])
+            if ratios_seen.size < RATIOS_MIN or not latched.min() < 0 < latched.max():
+                raise BenchError("transistor run: ratios %s and codes %s, fewer than %d ratios or "
+                                 "codes of one sign" % (ratios_seen.tolist(),
+                                                        np.unique(latched).tolist(), RATIOS_MIN))
             if abs(run["phase_error"]) < 0.1e-9 or not right_sign:
                 raise BenchError("transistor run: a phase error of %.3f ns moved vctrl by "
                                  "%.2f mV, not a clear correction of the right sign"

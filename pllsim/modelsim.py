@@ -320,6 +320,7 @@ def measure_phase_step(trace, cycles):
     return {"time_s": trace["div_time"][after][:cycles],
             "time_error_s": trace["div_error"][after][:cycles],
             "vctrl_v": trace["div_vctrl"][after][:cycles],
+            "dac_code": trace["div_code"][after][:cycles],
             "ratio": trace["div_ratio"][after][:cycles],
             "nominal_ratio": ratio(trace)}
 

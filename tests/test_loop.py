@@ -2,6 +2,7 @@
 # test_loop.py   Loop bench: inputs, netlists and edge timing
 # -----------------------------------------------------------------------------
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -628,3 +629,200 @@ def test_decks_print_their_counts():
         tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
         assert len(tran) == 1
         assert lines[tran[0] + 1] == "rusage traniter accept rejected"
+
+
+# modulator's sequence and the transistor run's start
+def sequence_text(ratios, codes):
+    lines = ["mash111_cosim: nint = 24, frac = 6710886, steps = 0",
+             "mash111_sequence: start %d %d" % (ratios[0], codes[0])]
+    lines += ["mash111_sequence: step %d %d %d" % (index, ratio, code)
+              for index, (ratio, code) in enumerate(zip(ratios[1:], codes[1:]))]
+    return "\n".join(lines) + "\n"
+
+
+def test_sequence_reads_start_and_steps():
+    text = sequence_text([24, 25, 23, 26], [0, -26, 51, -77])
+    ratios, codes = loop.parse_sequence(text, 3)
+    assert ratios.tolist() == [24, 25, 23, 26]
+    assert codes.tolist() == [0, -26, 51, -77]
+
+
+@pytest.mark.parametrize("text", [
+    sequence_text([24, 25, 23], [0, -26, 51]),
+    sequence_text([24, 25, 23, 26], [0, -26, 51, -77]).replace("step 1 ", "step 2 "),
+    sequence_text([24, 25, 23, 26], [0, -26, 51, -77]).replace("23 51", "x x"),
+    sequence_text([24, 25, 23, 26], [0, -26, 51, -77]).replace("start", "begin"),
+])
+def test_short_or_garbled_sequence_fails(text):
+    with pytest.raises(loop.BenchError):
+        loop.parse_sequence(text, 3)
+
+
+def test_sequence_run_starts_past_reset(monkeypatch, tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is needed for this test")
+    setting = setting_for(monkeypatch, tmp_path)
+    ratios, codes = loop.modulator_sequence(setting, 60)
+    assert ratios[:10].tolist() == [24] * 10 and codes[:10].tolist() == [0] * 10
+    assert ratios[10:14].tolist() == [25, 25, 23, 25]
+    assert codes[10:14].tolist() == [-26, 13, 51, -38]
+    later_ratios, later_codes = loop.modulator_sequence(setting, 20, steps=37)
+    assert later_ratios.tolist() == ratios[37:58].tolist()
+    assert later_codes.tolist() == codes[37:58].tolist()
+
+
+def start_case(first, second, order):
+    # one window of four ratios and one of five, the rest of one ratio
+    ratios = np.full(120, 24)
+    codes = np.tile([10, -10], 60)
+    spans = {first: [23, 24, 25, 26], second: [22, 23, 24, 25, 26]}
+    for start in (order if order else spans):
+        ratios[start:start + len(spans[start])] = spans[start]
+    return ratios, codes
+
+
+@pytest.mark.parametrize("order", [(20, 60), (60, 20)])
+def test_start_takes_the_most_ratios_in_either_order(order):
+    ratios, codes = start_case(order[0], order[1], None)
+    steps = loop.choose_steps(ratios, codes, 8, search=100)
+    assert np.unique(ratios[steps:steps + 7]).size == 5
+    assert steps == order[1] - 2
+
+
+def test_start_needs_codes_of_both_signs():
+    ratios, codes = start_case(20, 60, None)
+    codes[55:70] = np.abs(codes[55:70])
+    steps = loop.choose_steps(ratios, codes, 8, search=100)
+    assert np.unique(ratios[steps:steps + 7]).size == 4
+
+
+def test_start_without_enough_ratios_fails():
+    ratios = np.tile([24, 25, 23], 40)
+    codes = np.tile([10, -10, 5], 40)
+    with pytest.raises(loop.BenchError):
+        loop.choose_steps(ratios, codes, 8, search=100)
+    with pytest.raises(loop.BenchError):
+        loop.choose_steps(ratios[:50], codes[:50], 8, search=100)
+
+
+def test_an_early_first_edge_moves_the_loop_close(monkeypatch, tmp_path):
+    setting = setting_for(monkeypatch, tmp_path)
+    setting.phase = 1.2e-9
+    late = loop.loop_close(setting)
+    setting.first_shift = -3 / setting.target
+    setting.phase += setting.first_shift
+    assert loop.loop_close(setting) == pytest.approx(late - 3 / setting.target, abs=1e-13)
+
+
+# each window's code against its edge's error
+def matched_rows(errors, offset=0.37):
+    return [(edge, int(np.floor(64 * (error + offset) + 0.5)), error)
+            for edge, error in enumerate(errors)]
+
+
+ERRORS = [0.0, 0.6, 0.2, -0.2, 0.4, 1.0, -0.4, 0.2, -0.8, 0.0, 0.6]
+
+
+def test_window_match_known_answer():
+    rows = matched_rows(ERRORS)
+    matched, misses = loop.window_match(rows)
+    assert misses == 0
+    assert max(abs(row[3]) for row in matched) < 1 / 64
+    assert matched[0][2] == pytest.approx(0.37, abs=1 / 64)
+
+
+@pytest.mark.parametrize("change", ["lag", "sign", "double", "one"])
+def test_window_match_sees_a_wrong_code(change):
+    rows = matched_rows(ERRORS)
+    codes = [code for _, code, _ in rows]
+    if change == "lag":
+        codes = codes[1:] + codes[-1:]
+    elif change == "sign":
+        codes = [-code for code in codes]
+    elif change == "double":
+        codes = [2 * code for code in codes]
+    else:
+        codes[4] += 2
+    rows = [(edge, code, error) for (edge, _, error), code in zip(rows, codes)]
+    _, misses = loop.window_match(rows)
+    assert misses >= 1
+
+
+def test_window_match_garbled_fails():
+    rows = matched_rows(ERRORS)
+    with pytest.raises(loop.BenchError):
+        loop.window_match(rows[:3])
+    rows[2] = (2, rows[2][1], float("nan"))
+    with pytest.raises(loop.BenchError):
+        loop.window_match(rows)
+
+
+def test_coverage_counts_ratios_and_codes():
+    figures = {name: value for name, _, value in
+               loop.coverage_figures([25, 22, 26, 25, 24], [-51, 0, 77, -13])}
+    assert figures["ratios_distinct"] == 4
+    assert (figures["ratio_min"], figures["ratio_max"]) == (22, 26)
+    assert figures["ratio_25_periods"] == 2 and "ratio_23_periods" not in figures
+    assert (figures["code_min"], figures["code_max"]) == (-51, 77)
+    assert (figures["codes_negative"], figures["codes_positive"]) == (2, 1)
+    with pytest.raises(loop.BenchError):
+        loop.coverage_figures([], [1])
+
+
+# lock delays less the DAC's code
+def settle_codes(count=400):
+    return np.array([0] * 10 + [int(code) for code in
+                                np.tile([-26, 13, 51, -38, 0], count)[:count - 10]])
+
+
+def test_settled_delay_takes_the_codes_off():
+    period = 1 / 2.44e9
+    codes = settle_codes()
+    free = 0.25e-9
+    errors = free + codes / 64 * period
+    coded = codes / 64 - 3.6 + np.random.default_rng(1).uniform(-1, 1, codes.size) / 200
+    delay, spread = loop.settled_delay(errors, coded, codes, period)
+    assert delay == pytest.approx(free, abs=1e-15)
+    assert spread < 0.02
+
+
+@pytest.mark.parametrize("change", ["sign", "lag"])
+def test_settled_delay_sees_a_parted_sequence(change):
+    period = 1 / 2.44e9
+    codes = settle_codes()
+    errors = 0.25e-9 + codes / 64 * period
+    coded = codes / 64 - 3.6
+    wrong = -codes if change == "sign" else np.roll(codes, 1)
+    with pytest.raises(loop.BenchError):
+        loop.settled_delay(errors, coded, wrong, period)
+
+
+def test_settled_delay_short_input_fails():
+    period = 1 / 2.44e9
+    codes = settle_codes()
+    with pytest.raises(loop.BenchError):
+        loop.settled_delay(np.zeros(150), np.zeros(150), codes, period)
+    with pytest.raises(loop.BenchError):
+        loop.settled_delay(np.zeros(400), np.zeros(399), codes, period)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_lock_delay_takes_the_codes_off(monkeypatch, tmp_path, sign):
+    from pllsim import modelsim
+    setting = setting_for(monkeypatch, tmp_path)
+    period = 1 / setting.target
+    codes = np.tile([-26, 13, 51, -38, 0], 100).astype(float)
+    errors = 0.3e-9 + codes / 64 * period
+
+    def run(binary, params, scenario, folder, **options):
+        return {"time_error_s": errors, "dac_code": sign * codes}
+
+    monkeypatch.setattr(modelsim, "run", run)
+    preset = {"band": 15, "vctrl": 0.9}
+    if sign > 0:
+        free, raw = loop.model_lock_delay(setting, "binary", "params", preset)
+        assert free == pytest.approx(0.3e-9, abs=1e-15)
+        assert raw == pytest.approx(np.mean(errors[-loop.LOCK_READ:]), abs=1e-15)
+    else:
+        with pytest.raises(loop.BenchError):
+            loop.model_lock_delay(setting, "binary", "params", preset)
