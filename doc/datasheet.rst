@@ -405,10 +405,10 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
-     - 24.6 mW
-     - (20.7 mW)
-     - (30.8 mW)
-     - loop bench, transistor run
+     - 24.9 mW
+     - (20.9 mW)
+     - (31.0 mW)
+     - loop bench, transistor run on commit 9d4a287
    * - logic_bench
      - 0 failures
      - 0 of 15 cases
@@ -447,7 +447,7 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 28.2 mW
+     - 28.4 mW
      - 
      - 
      - power plus logic_power
@@ -725,13 +725,13 @@ The loop bench's transistor run measures the current at the supply pin of every
 block of pll_top through ngspice probes (``.probe``), which the simulator adds as
 zero-volt sources at those pins. Because ngspice probes only top-level instances,
 the bench places pll_top's blocks at the top of its deck under their
-hierarchical names. Each figure is the mean over the eight reference cycles of
-the run, which starts near lock. A current that passes from one block to
+hierarchical names. Each figure is the mean over the last eight of the run's
+twelve reference cycles, which start near lock. A current that passes from one block to
 another through a signal pin, such as a bias reference, is counted in the block
 whose supply pin it enters by. The oscillator's figure holds the core's pin and
 the primary's centre tap, through which the pair's current flows. The
-figures are given in the following table (transistor run of the clean-clone CI run,
-schematic blocks and the extracted prescaler).
+figures are given in the following table (transistor run of the loop bench on
+commit 9d4a287, schematic blocks and the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -752,11 +752,11 @@ schematic blocks and the extracted prescaler).
    * - vco_tune (varactor bias ladder)
      - 1.97 mW
      - 1.52 mW
-     - 2.53 mW
+     - 2.56 mW
    * - div23
-     - 3.74 mW
-     - 3.32 mW
-     - 4.55 mW
+     - 3.75 mW
+     - 3.34 mW
+     - 4.57 mW
    * - cml2cmos
      - 0.67 mW
      - 0.60 mW
@@ -770,27 +770,27 @@ schematic blocks and the extracted prescaler).
      - 0.07 mW
      - 0.09 mW
    * - cp
-     - 2.53 mW
-     - 1.97 mW
-     - 3.42 mW
+     - 2.64 mW
+     - 2.07 mW
+     - 3.50 mW
    * - qdac
-     - 9.47 mW
-     - 7.40 mW
-     - 12.22 mW
+     - 9.59 mW
+     - 7.47 mW
+     - 12.38 mW
    * - lpf
      - 0.00 mW
      - 0.00 mW
      - 0.00 mW
    * - Sum, against the supply's power_mw
-     - 24.64 mW, 24.64 mW
-     - 20.73 mW, 20.73 mW
-     - 30.78 mW, 30.78 mW
+     - 24.88 mW, 24.88 mW
+     - 20.92 mW, 20.92 mW
+     - 31.05 mW, 31.05 mW
    * - Logic (logic flow, typical, in lock)
      - 3.56 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 28.2 mW
+     - 28.4 mW
      -
      -
 
@@ -1094,10 +1094,13 @@ the two runs that the specification allows. The settling run replaces the
 oscillator and the dividers by a model fitted at the corner, keeps the bias,
 PFD, pump, DAC and filter on transistors, starts with a phase error of about
 1 ns and runs 7 us. The transistor run is the whole deck of pll_top, with the
-modulator under d_cosim, run beside the settling run over eight reference
-cycles from the band search's vctrl. README.md (section 2.1) describes both runs and the agreement. The
-figures are given in the following table (schematic blocks and the extracted
-prescaler, clean-clone CI run).
+modulator under d_cosim, run beside the settling run over twelve reference
+cycles from the band search's vctrl. Its modulator starts 471 steps past reset,
+beyond the eight steps that fill its pipeline. README.md (section 2.1) describes
+both runs and the agreement. The figures are given in the following table
+(schematic blocks and the extracted prescaler). The transistor run's rows come
+from the loop bench on commit 9d4a287, and the others from the clean-clone CI
+run, which the settling runs of that commit matched.
 
 .. list-table::
    :header-rows: 1
@@ -1120,9 +1123,9 @@ prescaler, clean-clone CI run).
      - 38.5 MHz/V
      - 40.8 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -10.1 ppm
-     - -5.3 ppm
-     - -24.7 ppm
+     - -9.5 ppm
+     - -4.7 ppm
+     - -28.0 ppm
    * - Unity gain and margin of the open loop (AC run)
      - 0.929 MHz, 61.4°
      - 0.839 MHz, 61.5°
@@ -1136,37 +1139,49 @@ prescaler, clean-clone CI run).
      - 9.8 % of 2.58 ns
      - 17.8 % of 2.48 ns
    * - Divider periods off the loaded ratio (transistor run)
-     - 0
-     - 0
-     - 0
+     - 0 of 11
+     - 0 of 11
+     - 0 of 11
+   * - Ratios loaded and codes latched (transistor run)
+     - 22 to 26, -77 to +77
+     - 22 to 26, -77 to +77
+     - 22 to 26, -77 to +77
+   * - DAC windows off their edge's error, largest residual (transistor run)
+     - 0 of 12, 0.0063 periods
+     - 0 of 12, 0.0063 periods
+     - 0 of 12, 0.0063 periods
    * - Phase error and vctrl correction (transistor run)
-     - 1.13 ns, +104 mV
-     - 1.68 ns, +203 mV
-     - 1.54 ns, +199 mV
+     - 1.13 ns, +234 mV
+     - 1.68 ns, +345 mV
+     - 1.55 ns, +332 mV
    * - Pump node, lowest and highest (both runs)
-     - 0.902, 1.202 V
-     - 0.705, 1.046 V
-     - 0.890, 1.330 V
+     - 0.902, 1.338 V
+     - 0.705, 1.216 V
+     - 0.890, 1.478 V
    * - Reference spur (settling run, section 7.1)
      - -48.0 dBc
      - -50.4 dBc
      - -46.6 dBc
    * - Power of the analog blocks (transistor run)
-     - 24.6 mW
-     - 20.8 mW
-     - 30.8 mW
-   * - Wall time of the bench
+     - 24.9 mW
+     - 20.9 mW
+     - 31.0 mW
+   * - Wall time of the bench (clean-clone CI run)
      - 841 s
      - 792 s
      - 897 s
+   * - Transistor run against the settling run beside it, wall time
+     - 210 s, 593 s
+     - 173 s, 569 s
+     - 244 s, 705 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
-run's time steps (failure note 5.15). The retimed modulator sends ratio 24 and
-code 0 for its first 8 steps after reset, and the transistor run starts it from
-reset, so in this edition its eight cycles check the loaded ratio and the DAC's
-latched code at ratio 24 and code 0 only (listed in signoff/pending). The pump
-node stayed within its compliance at every corner.
+run's time steps (failure note 5.15). The residual of a window is its code/64
+less its edge's error, and two roundings of the code bound it at 1/64 period.
+The phase error and the lock delays are read less the DAC's code at each edge,
+since a code of up to 1.2 periods (0.49 ns) would otherwise enter them. The pump
+node stayed within its compliance at every corner, by 12 mV at ff_cold.
 
 13. Block figures
 =================
@@ -1433,8 +1448,6 @@ specification that this edition does not meet or build, with its reason.
   section 3), at the 30 minutes aimed at with no margin. The loop bench takes
   800 to 874 s a corner against the 10 minutes aimed at, and the model bench
   276 to 298 s of CPU (301 to 344 s wall) against 5 minutes.
-- The loop bench's eight-cycle transistor run starts the retimed modulator
-  from reset, so it sees only its first 8 steps of ratio 24 and code 0.
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.

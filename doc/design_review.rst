@@ -309,6 +309,23 @@ mended.
      - Severity
      - Fix
      - Test or run
+   * - V3
+     - The retimed modulator sends ratio 24 and code 0 for its first 8 steps after reset,
+       and the eight-cycle transistor run started it from reset, so the check of each
+       window's latched code against its edge's error and the counter's loading of
+       changing ratios saw only ratio 24 and code 0 at every corner.
+     - Major
+     - mash111_cosim takes +steps=N and steps the modulator N times on its own clock
+       while the deck holds reset, so the run starts past the fill. The loop bench takes
+       the first start that loads the most ratios, with codes of both signs, in its
+       cycles. The transistor run lasts 12 reference cycles, and its first edge's aim
+       and its phase error are taken less the code that the DAC cancels at that edge.
+     - tests/test_loop.py checks the start's choice, the match of each window and the
+       lock delays less the code. The loop bench prints the ratios and codes seen and
+       each window's residual, and fails on any mismatch: at every corner 11 periods
+       loaded 5 ratios (22 to 26), and 12 windows held codes from -77 to +77, each within
+       0.0063 periods of its edge's error (loop bench at tt, ss_hot and ff_cold on
+       commit 9d4a287, schematic blocks and the extracted prescaler).
    * - V5
      - cml2cmos's three stages held at their DC threshold multiply the first stage's
        low-frequency noise, which a 30 ps edge never builds. The divider term was

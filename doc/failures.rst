@@ -349,6 +349,15 @@ aubade-tank design failure notes
    its noise current integrated on C = I/slew over (vdd/2)/slew: 173, 189 and 179 fs
    for the buffer and 112, 150 and 121 fs for the counter at tt, ss_hot and ff_cold.
 
+5.24 Transistor run saw only the modulator's fill
+   The retimed modulator sends ratio 24 and code 0 for its first 8 steps after reset,
+   and the eight-cycle transistor run started it from reset, so its window and counter
+   checks never met a changing ratio or a code other than 0. The co-simulated wrapper
+   now steps the modulator past its fill under reset (+steps=N), the bench picks N from
+   the modulator's own sequence, and the run lasts 12 reference cycles. The first edge
+   is aimed, and the phase error read, less the DAC's code at that edge, because a code
+   of up to 1.2 periods (0.49 ns) would otherwise move the error the loop sees.
+
 6. Logic and model
 ==================
 

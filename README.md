@@ -39,7 +39,10 @@ netlists or from the model fitted to them, and names its run. Runs are `signoff 
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
 otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
 changes, which touched only the documents, the plots drawn from that run's outputs, and the
-count of a fault's runs in the bench time table.
+count of a fault's runs in the bench time table. The loop bench's transistor run was changed
+after it to start the modulator past its fill, so that run's figures (power, pump node,
+phase error and the DAC's windows) come from the loop bench at the three corners on commit
+9d4a287.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -60,22 +63,22 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | lock_tt | at most 10 ppm, tt | 1.85 ppm (tt) | loop bench, settling run |
 | lock | at most 10 ppm | 2.66 ppm (ss_hot) | loop bench, settling run |
 | agreement | at most 20 % | 17.8 % (ff_cold) | loop bench, settling run and model |
-| power | at most 32 mW, tt | 24.6 mW (tt) | loop bench, transistor run |
+| power | at most 32 mW, tt | 24.9 mW (tt) | loop bench, transistor run on commit 9d4a287 |
 | logic_bench | 0 failures | 0 of 15 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
 | logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.30 ns without it) | logic flow, routed, slow and fast cell corners |
 | logic_hold | at least 0 ns | +0.098 ns (fast corner) | logic flow, routed, slow and fast cell corners |
 | logic_route | 0 violations | 0 | logic flow, routed |
 | logic_power | at most 4 mW | 3.56 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 28.2 mW | power plus logic_power |
+| total_power_mw (goal) | at most 32 mW | 28.4 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
 
 The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
 -46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
-(the DAC 9.47 mW, the oscillator 5.47 mW, the prescaler 3.74 mW and the pump 2.53 mW of
-24.64 mW at tt). The jitter is an estimate: the DAC's device noise (1.60 ps at tt) and the
-pump's (1.01 ps) set it. The divider chain's term is 0.057 to 0.067 ps now that cml2cmos and
+(the DAC 9.59 mW, the oscillator 5.47 mW, the prescaler 3.75 mW and the pump 2.64 mW of
+24.88 mW at tt, loop bench on commit 9d4a287). The jitter is an estimate: the DAC's device
+noise (1.60 ps at tt) and the pump's (1.01 ps) set it. The divider chain's term is 0.057 to 0.067 ps now that cml2cmos and
 the counter are read stage by stage at their crossings, against 0.19 to 1.56 ps when they
 were held at their DC thresholds (doc/datasheet.rst 6). The worst fractional spur lies at
 4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets setup,
@@ -92,12 +95,14 @@ frequency floor on channel 19 is 1.78 ppm rms with the DAC and 13.6 ppm without 
 depends on where the ten-cycle windows start, and over the ten start offsets it spans 1.15 to
 2.09 ppm.
 
-In the loop bench's transistor run every divider period counted the loaded ratio at every
-corner, and vctrl corrected a phase error of 1.13, 1.68 and 1.54 ns by +104, +203 and +199 mV
-at tt, ss_hot and ff_cold, with the pump node at most 1.321 V. The retimed modulator sends
-ratio 24 and code 0 for its first 8 steps after reset, so these eight cycles saw only those,
-and the DAC's latched code matched the divider edge's error only at code 0 (listed in
-signoff/pending).
+The loop bench's transistor run starts the modulator 471 steps past reset, so its 11
+counted periods load the ratios 22 to 26 and its 12 DAC windows latch codes from -77 to +77.
+At every corner each period counted the ratio loaded, and each window's code lay within
+0.0063 periods of its divider edge's error. vctrl corrected a phase error of 1.13, 1.68 and
+1.55 ns by +234, +345 and +332 mV at tt, ss_hot and ff_cold, with the pump node at most
+1.478 V (ff_cold, 12 mV inside its compliance). These figures come from the loop bench at the
+three corners on commit 9d4a287 (schematic blocks and the extracted prescaler), whose
+settling runs gave the same figures as the clean-clone run.
 
 The crossings (`make crossings`, outside CI) are recorded in doc/crossings.rst: the DAC's
 sign step, the bias start-up leg below 0 °C, cold lock at ss_rclow and the prescaler's mc
@@ -121,14 +126,23 @@ each figure names its run.
   30 ppm and 3 mV). freq_error_ppm is the mean frequency of the last microsecond against
   N·fref.
 - **Transistor run.** The whole transistor deck (every block of `analog/pll_top.spice`, the
-  modulator under d_cosim and its kit buffers) runs eight reference cycles beside the settling
-  run. It starts from the band search's vctrl (within 0.5 mV of the settled one at every
-  corner in the clean-clone run of section 3.1), with its first divider edge aimed 1.2 ns behind the lock delay of a model run on the
-  same band, and its phase error is read against the settling run's lock delay. Every divider period must count exactly the
-  ratio that the counter loaded, vctrl must move the way that corrects the phase error, and the
-  code latched by the DAC in each window must match its divider edge's error. power_mw is the
-  mean supply power of the analog blocks. An ngspice probe on each block's supply pin gives
-  power_BLOCK_mw, and the bench fails if their sum differs from power_mw by more than 1 %.
+  modulator under d_cosim and its kit buffers) runs twelve reference cycles beside the
+  settling run. The modulator must be past its eight-step fill, so `rtl/mash111_cosim.sv`
+  steps it on its own 2 ps clock while the deck holds reset (+steps=N). The bench reads the
+  modulator's sequence from reset (`behav/mash111_sequence.sv`) and takes the first N up to
+  2000 whose cycles load the most distinct ratios, with codes of both signs. The run starts
+  from the band search's vctrl (within 0.5 mV of the settled one at every corner in the
+  clean-clone run of section 3.1). Its first divider edge is aimed 1.2 ns behind the lock
+  delay of a model run on the same band, both taken less the DAC's code at their edges, and
+  its phase error is read in the same way against the settling run's lock delay. Every
+  divider period must count exactly the ratio that the counter loaded, and the ratios loaded
+  and codes latched must be those that the modulator sent, at least 4 ratios and codes of
+  both signs. The code latched by the DAC in each window must match its divider edge's error
+  (VCO periods counted since the first edge less the mean ratio, up to one constant taken as
+  the median) within 1/64 period, and vctrl must move the way that corrects the phase error.
+  The bench prints the ratios and codes seen and each window's residual. power_mw is the
+  mean supply power of the analog blocks over the last eight cycles. An ngspice probe on
+  each block's supply pin gives power_BLOCK_mw, and the bench fails if their sum differs from power_mw by more than 1 %.
   ngspice probes only top-level instances, so the deck places pll_top's blocks at its top
   under their hierarchical names.
 - **Reference spur.** Over the settling run's last microsecond, vctrl is folded onto one
@@ -233,7 +247,10 @@ meet their budgets. The model bench took 345 to 395 s of wall time against 5 min
 loop bench 792 to 897 s a corner against 10 minutes. At tt the loop's split was the model
 bench's block measurements with the model's build 119 s, the oscillator runs that check the
 band 35 s, and the 7 us settling run 686 s, with the eight-cycle transistor run (180 s) beside
-it. The settling run makes about 240 time steps a reference period, 150 of them around the
+it. On commit 9d4a287 the twelve-cycle transistor run took 210, 173 and 244 s beside
+settling runs of 593, 569 and 705 s, and the bench 668, 711 and 797 s of wall time and 956,
+935 and 1141 s of CPU at tt, ss_hot and ff_cold (one corner at a time, outside CI). The
+settling run makes about 240 time steps a reference period, 150 of them around the
 pump's and the DAC's edges, its lock figure moves by several ppm under any looser step
 control, and it needs all of its 7 us (doc/failures.rst 8.7). signoff queues the loop benches
 after the model's twelve runs, so they started 472 to 494 s into the run.
