@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_window \
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
-            bias_currents qdac_gain lpf_ac mash_cosim
+            cp_node bias_currents qdac_gain lpf_ac mash_cosim
 
 .PHONY: test rtl-test py-test lock loop-full model logic flow gate-level behav benches layout \
         layout-plot crossings tuning-plot coldlock-plot noise-plot signoff clean

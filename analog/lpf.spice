@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * lpf.spice   Passive third-order loop filter with park switches
 *------------------------------------------------------------------------------
-* MIM area is about 153,000 um2: C1 is 167 units of 30 x 30 um, C2 one of
+* MIM area is about 193,000 um2: C1 is 209 units of 30 x 30 um, C2 two of
 * 50 x 50 um and C3 one of 10 x 10 um (2.0 fF/um2 at typical).
 
 .subckt lpf vdd vss in vctrl park vmid
@@ -13,16 +13,17 @@
 * Icp*R1 follows neither the sheet nor the head resistance
 xr1a    in    r1m   vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
 xr1b    r1m   c1    vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
-* 300 pF, twenty times the varactor's largest load on vctrl, for at least
-* 54 deg by hand over every spread at once with C1 10 % low
-xc1     c1    vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=167
+* 375 pF, scaled with C2 so it stays near 15 times the largest shunt
+* capacitance (C2 and the varactor)
+xc1     c1    vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=209
 
 *------------------------------------------------------------------------------
 * C2, R3 and C3
 *------------------------------------------------------------------------------
-* 5 pF keeps the pump node's rise in the offset pulse near 0.12 V
-* (pfd_cp_gain at tt, schematic)
-xc2     in    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 10 pF holds the longest up pulse, 2.03 ns from the top of the ss_hot lock
+* window, 60 mV inside the pump's compliance, where 5 pF overran it (cp_node,
+* schematic)
+xc2     in    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 * 200 ohm on the widest res_high_po, because the head of a 1.41 um segment
 * alone is 220 ohm
 xr3     in    vctrl vss  sky130_fd_pr__res_high_po w=5.73 l=2.23
@@ -36,12 +37,11 @@ xpk_p   parkb park  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 xpk_n   parkb park  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Low-Vt transmission gates, since regular devices barely turn on at vdd/2.
 * The 0.5 um length keeps their leakage at 85 C in the pA range. The C1
-* gate is five times the first cut's for five times the capacitance, so
-* parking settles as fast as before.
+* gate grows with C1, so parking settles as fast as before.
 xsin_n  in    park  vmid  vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xsin_p  in    parkb vmid  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xsc1_n  c1    park  vmid  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xsc1_p  c1    parkb vmid  vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsc1_n  c1    park  vmid  vss  sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xsc1_p  c1    parkb vmid  vdd  sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsvc_n  vctrl park  vmid  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsvc_p  vctrl parkb vmid  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.6  ps=16.6
 
