@@ -4,14 +4,14 @@ cp_node: pump node on the shortest and longest up pulse in lock
 *------------------------------------------------------------------------------
 * The up pulse in lock lasts 0.37 to 2.03 ns, the 1.2 ns lock point less and
 * plus two VCO periods of modulator error. Each pulse starts with the pump
-* node, C1 and vctrl held at the top or the bottom of the corner's lock
-* window, vmid +-0.3 V with vmid from the bias block, and the hold opens just
-* before the up switch turns on. The pulse is the net up time at the pump's
+* node and vctrl held at the top or the bottom of the corner's lock window,
+* vmid +-0.3 V with vmid from the bias block, and the hold opens just before
+* the up switch turns on. The pulse is the net up time at the pump's
 * switches (up on less the reset's down pulse), set by a first run from vmid
 * that finds the detector's own offset against the input edges. The
 * compliance is the pump's stated range, 0.4 V to vdd - 0.4 V. margin_mv is
-* the distance of the node's highest and lowest point from the nearer end of
-* that range, and excursion_mv its rise from the start.
+* the distance of the node's highest and lowest point over the next 7 ns from
+* the nearer end of that range, and excursion_mv its rise from the start.
 
 
 *------------------------------------------------------------------------------

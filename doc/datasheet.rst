@@ -112,7 +112,7 @@ which is a coupled pi model.
      - 136
    * - lpf
      - vdd vss in vctrl park vmid
-     - Passive third order: R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm,
+     - Passive third order: R1 4 kohm, C1 375 pF, pump node 10 pF, R3 200 ohm,
        C3 0.2 pF, park switches and a park divider
      - 10
 
@@ -464,7 +464,10 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - +133.2 ps
      - div23_window, extracted
 
-Each model figure is the worst of its points: the ends and centre of every
+The model rows in this table come from the clean-clone run before the pump
+node was raised to 10 pF and C1 to 375 pF for the longest up pulse. Section
+13.4 gives the model bench's rows after that change, from runs outside CI, and
+every row still holds. Each model figure is the worst of its points: the ends and centre of every
 band's lock window for the bandwidth and phase margin, and channels 0, 19 and 39
 for relock and cold lock (section 12.1 gives every channel). The power row
 holds at tt only, and the other corners are printed in parentheses. div23_fmax
@@ -1076,6 +1079,8 @@ from 45.8 us, and one window of the locked floor reads 10.1 ppm at 61.6 us. On
 channel 19 both final candidates lay on one side of the channel, so the search
 stepped to the next band and compared again for 1200 cycles, and the pump
 started about 12 us later than at tt (model logs of a local run at ff_cold).
+These figures predate the resize of the pump node and C1, and section 13.4
+gives the model bench's rows after it.
 
 12.2 Control logic
 ------------------
@@ -1083,7 +1088,9 @@ started about 12 us later than at tt (model logs of a local run at ff_cold).
 The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
 around the model with the tt parameters of tests/cases/model_tt.params. Its 15
 cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0).
+(reset_unknowns 0). The parameter file was regenerated from a model bench run at
+tt after the pump node's resize (section 13.4), and a run of the logic bench
+outside CI with it also gave failures 0 and reset_unknowns 0.
 
 12.3 Transistor loop
 --------------------
@@ -1166,7 +1173,9 @@ run's time steps (failure note 5.15). The retimed modulator sends ratio 24 and
 code 0 for its first 8 steps after reset, and the transistor run starts it from
 reset, so in this edition its eight cycles check the loaded ratio and the DAC's
 latched code at ratio 24 and code 0 only (listed in signoff/pending). The pump
-node stayed within its compliance at every corner.
+node stayed within its compliance at every corner. These runs were made with
+the 5 pF pump node and the 300 pF C1, and the loop bench was not rerun after
+the resize of section 13.4.
 
 13. Block figures
 =================
@@ -1243,16 +1252,17 @@ was drawn. The bank's figures were rerun for this edition with the same result.
      - 0.084 nA
      - 0.009 nA
    * - Pump node rise in the offset pulse (pfd_cp_gain)
-     - 116 mV
-     - 112 mV
-     - 118 mV
+     - 68 mV
+     - 64 mV
+     - 72 mV
    * - Icp·R1 from the real reference (bias_currents)
      - 3.97 V
      - 3.76 V
      - 4.19 V
 
-Band 31 at ss_hot starts at 2.136 GHz, below the 2.2 GHz floor of the start-up
-check, because the bank's bottom sits there at that corner. The channels use
+The pump node's rise was rerun after the pump node was raised to 10 pF (section
+13.4), and read 116, 112 and 118 mV with 5 pF. Band 31 at ss_hot starts at
+2.136 GHz, below the 2.2 GHz floor of the start-up check, because the bank's bottom sits there at that corner. The channels use
 bands 5 to 26. The tuning of every band at the three corners is shown in
 ``doc/plots/tuning.png``.
 
@@ -1362,6 +1372,149 @@ both tanks' shifts together (ratios 0.799 and 0.692), and raising the gate bias
 to 1.5 and 1.6 V left the ratio at 0.68. The best figure is 0.668 at ff_cold. The
 plain tank is not made worse to pass the row.
 
+13.4 Pump node
+--------------
+
+In lock the pump gets one up pulse a reference period, of 0.37 to 2.03 ns: the
+lock point near 1.2 ns that the 12 % sink offset sets, less or plus two VCO
+periods of modulator error. The DAC's window opens at the divider edge, after
+the up pulse has ended, so the longest pulse sets the pump node's highest point.
+The pump's compliance is 0.4 V to vdd - 0.4 V, the range over which its
+mismatch is held (section 13.1), and the lock window is vmid ± 0.3 V with vmid
+from the bias block, as in the model bench (section 12.1). With a pump node of
+5 pF the longest pulse from the top of the window came within 8 mV of the
+compliance at ss_hot, so the pump node is 10 pF and C1 was scaled from 300 to
+375 pF, which keeps C1 near 15 times the largest shunt capacitance on the
+filter (the pump node and the varactor).
+
+The bench cp_node (``signoff sim signoff/pll.toml cp_node --corner CORNER``)
+drives the detector from a reference through 50 ohm and a divider edge through
+1 kohm. The bias block, the pump, the DAC with its window closed at code 0, the
+filter and the tuning network with the oscillator off are all on transistors,
+as in the loop. Bench switches hold the pump node, C1 and vctrl at the start
+voltage until 20 ps before the up switch turns on. A first run from vmid
+measures the detector's own share of the net up time (up on less the reset's
+down pulse, 41 to 93 ps), so the pump sees each pulse within 20 ps. The
+excursion is the node's rise from its start, and the margin is the distance of
+its highest and lowest point within 7 ns from the nearer end of the compliance.
+A run takes 24 s at tt and ss_hot and 85 s at ff_cold, where every operating
+point needs source stepping.
+
+The figures after the resize are given in the following table (cp_node,
+schematic, runs of this edition's netlists outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock window
+     - 0.598 to 1.198 V
+     - 0.553 to 1.153 V
+     - 0.643 to 1.243 V
+   * - Top of the compliance
+     - 1.400 V
+     - 1.310 V
+     - 1.490 V
+   * - Excursion, 0.37 ns from the top and the bottom
+     - 30, 31 mV
+     - 23, 26 mV
+     - 39, 40 mV
+   * - Margin, 0.37 ns from the top and the bottom
+     - 174, 172 mV
+     - 135, 134 mV
+     - 210, 208 mV
+   * - Excursion, 2.03 ns from the top and the bottom
+     - 122, 127 mV
+     - 96, 101 mV
+     - 158, 162 mV
+   * - Margin, 2.03 ns from the top and the bottom
+     - 82, 196 mV
+     - 62, 151 mV
+     - 92, 240 mV
+   * - Highest point, 2.03 ns from the top
+     - 1.318 V
+     - 1.248 V
+     - 1.398 V
+
+The up current falls as the node rises. The longest pulse from the top carries
+4 to 6 % less charge than from the bottom (1.66 against 1.75 pC at tt). With the pump node at 5 pF and C1 at 300 pF the same bench gave
+the figures in the first rows of the following table. The rest of the table
+gives the filter's own loop figures (lpf_ac) and the model bench's rows before
+and after the resize. The figures before come from the clean-clone CI run of
+section 5 and the figures after from runs of this edition's netlists outside
+CI, one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (bench), before and after
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Excursion, 2.03 ns from the top (cp_node)
+     - 183, 122 mV
+     - 150, 96 mV
+     - 227, 158 mV
+   * - Margin, 2.03 ns from the top (cp_node)
+     - 21, 82 mV
+     - 8, 62 mV
+     - 23, 92 mV
+   * - Pump node rise in the offset pulse (pfd_cp_gain)
+     - 116, 68 mV
+     - 112, 64 mV
+     - 118, 72 mV
+   * - Margin at Kvco 45 MHz/V with 16 pF on vctrl (lpf_ac)
+     - 55.3, 52.5°
+     - 54.0, 50.6°
+     - 56.5, 54.5°
+   * - Parking settled (lpf_ac)
+     - 3.84, 4.77 us
+     - 5.03, 6.24 us
+     - 2.82, 3.52 us
+   * - bandwidth (model bench, model)
+     - 0.802 to 1.038, 0.777 to 0.995 MHz
+     - 0.634 to 0.872, 0.614 to 0.833 MHz
+     - 0.916 to 1.193, 0.891 to 1.151 MHz
+   * - phase_margin (model bench, model)
+     - 57.6 to 64.6, 54.6 to 61.5°
+     - 59.6 to 68.0, 55.8 to 64.8°
+     - 55.9 to 62.2, 53.8 to 60.2°
+   * - relock, worst of channels 0, 19, 39 (model bench, model)
+     - 4.80, 4.85 us
+     - 3.74, 3.74 us
+     - 3.66, 3.98 us
+   * - cold_lock, worst of channels 0, 19, 39 (model bench, model)
+     - 47.1, 47.6 us
+     - 47.8, 48.6 us
+     - 61.4, 58.0 us
+   * - spur, worst of three mismatch samples (model bench, model)
+     - -51.8, -53.7 dBc
+     - -53.4, -55.8 dBc
+     - -50.9, -52.3 dBc
+   * - jitter, worst of 40 channels (model bench, estimate)
+     - 1.967, 1.963 ps
+     - 2.032, 2.033 ps
+     - 1.382, 1.376 ps
+   * - Locked floor with the DAC, channel 19 (model bench, model)
+     - 1.78, 1.45 ppm
+     - 1.12, 0.93 ppm
+     - 2.00, 1.71 ppm
+
+Every row still holds after the resize, but the larger pump node lowers the
+open loop's second pole. The phase margin fell by 2 to 4° and the bandwidth by
+3 to 4 %, which leaves the bandwidth at ss_hot 2.4 % above the row's 0.6 MHz,
+and relock at tt reads 4.85 us against 5 us. A larger C1 would win back less
+than 1.5° and would slow the zero's settling tail and parking. The open loop of
+the model's filter over Kvco 28 to 45 MHz/V, the varactor's 6.6 to 15.6 pF,
+Icp·R1 ±8 % and C1 10 % low has a worst margin of 53.0° with the 5 pF node,
+and of 50.0° at 375 pF and 51.4° at 600 pF with 10 pF. The stretch rows stay as
+before: jitter_stretch missed at ss_hot and cold_lock missed at ff_cold.
+
 14. Integration notes
 =====================
 
@@ -1435,6 +1588,11 @@ specification that this edition does not meet or build, with its reason.
   276 to 298 s of CPU (301 to 344 s wall) against 5 minutes.
 - The loop bench's eight-cycle transistor run starts the retimed modulator
   from reset, so it sees only its first 8 steps of ratio 24 and code 0.
+- The pump node (10 pF) and C1 (375 pF) were resized for the longest up pulse
+  after the clean-clone run. The model bench, lpf_ac, pfd_cp_gain and cp_node
+  were rerun at the three corners (section 13.4), but the loop bench and the
+  whole of CI were not, so the loop, lock, agreement and power figures are
+  those of the 5 pF node.
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.

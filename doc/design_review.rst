@@ -40,7 +40,8 @@ following table.
        crosses at 0.51 to 1.03 MHz with 39 to 42 degrees of margin for Kvco 20 to 50 MHz/V.
      - Blocker
      - First Icp 400 uA, R1 11 kohm, C1 60 pF, which fell short once the varactor's load
-       was known (L1). Now Icp 1.0 mA, R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm.
+       was known (L1). Then Icp 1.0 mA, R1 4 kohm, C1 300 pF, pump node 5 pF, R3 200 ohm,
+       and now C1 375 pF and pump node 10 pF (W2).
      - The model bench prints bw_mhz and pm_deg at both ends and the centre of every
        band's lock window from the measured filter, varactor load, pump current and
        Kvco: 0.804 to 1.043 MHz and 57.5 to 64.6 degrees at tt (model bench at tt, model). lpf_ac prints
@@ -231,7 +232,8 @@ The findings on the amended plan are listed in the following table.
        C1 10 % low.
      - Blocker
      - C1 300 pF, about twenty times the largest varactor load, R1 4 kohm, Icp 1.0 mA,
-       pump node 5 pF, so the offset pulse stays inside the pump's compliance.
+       pump node 5 pF, so the offset pulse stays inside the pump's compliance. The
+       longest pulse did not (W2), and the node is now 10 pF with C1 375 pF.
      - Model rows bandwidth and phase_margin at every corner. pfd_cp_gain prints the pump
        node's rise in the offset pulse (116 mV at tt), and the loop bench prints its
        highest and lowest voltage in lock.
@@ -323,3 +325,33 @@ mended.
        0.057, 0.067 and 0.058 ps against 0.527, 1.558 and 0.189 ps at tt, ss_hot and
        ff_cold, and jitter_ps of 1.967, 2.032 and 1.382 ps (model bench, estimate,
        runs of the branch before its merge).
+
+8. Review of the amended plan
+=============================
+
+One finding of the review of the plan as amended at the second review, on the
+pump node, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W2
+     - The up pulse in lock lasts up to 2.03 ns, the lock point plus two VCO periods
+       of modulator error, about 1.7 times the offset pulse. From the top of the
+       ss_hot lock window (1.153 V) it lifted the 5 pF pump node by 150 mV, to 8 mV
+       below the compliance's top at vdd - 0.4 V (21 mV at tt, 23 mV at ff_cold).
+     - Major
+     - Pump node 10 pF and C1 375 pF, scaled with the largest shunt capacitance. The
+       margin is 62 mV at ss_hot, and the phase margin falls by 2 to 4 degrees, which
+       C1 cannot win back.
+     - cp_node prints the excursion and the margin to the compliance for 0.37 and
+       2.03 ns up pulses from both ends of the lock window at every corner: 82, 62
+       and 92 mV for the longest pulse from the top at tt, ss_hot and ff_cold
+       (schematic). The model bench gave 54.6, 55.8 and 53.8 degrees and 0.614 MHz
+       at worst after the change (model). Both were run outside CI.

@@ -295,12 +295,15 @@ aubade-tank design failure notes
    next (13.8 ppm at tt). The divider's bridge now reads a sharpened copy of the saw through
    5 ps of RC, so the time step closes in on every crossing (9.25 ppm at tt in the CI run).
 
-5.16 Pump node past compliance at ff_cold
-   In the clean-clone CI run of this edition the transistor run at ff_cold lifted the pump
-   node to 1.491 V, 0.7 mV above vdd - 0.4 V, while vctrl corrected a 1.49 ns phase error by
-   +271 mV from a lock point 0.10 V above vmid (band 26), against 1.04 ns at tt. Why the
-   phase error is larger there is not traced. Not mended in this edition; the bench prints
-   it, and no row bounds it.
+5.16 Pump node past compliance on the longest up pulse
+   In an earlier clean-clone CI run the transistor run at ff_cold lifted the pump node to
+   1.491 V, 0.7 mV above vdd - 0.4 V, while vctrl corrected a 1.49 ns phase error by +271 mV
+   from a lock point 0.10 V above vmid (band 26), against 1.04 ns at tt. Why the phase error
+   is larger there is not traced. The 5 pF pump node was sized for the offset pulse alone,
+   and cp_node, with the longest up pulse in lock (2.03 ns) from the top of the lock window,
+   left 21, 8 and 23 mV to the compliance at tt, ss_hot and ff_cold. The pump node is now
+   10 pF and C1 375 pF, which leave 82, 62 and 92 mV (cp_node, schematic). The loop bench
+   was not rerun after the change.
 
 5.17 Supply probes reach only top-level instances
    ngspice ignored .probe on xpll.xbias and the other blocks inside pll_top, with "Could
@@ -348,6 +351,13 @@ aubade-tank design failure notes
    buffer and counter stage is now a copy of its own transistors held at its crossing,
    its noise current integrated on C = I/slew over (vdd/2)/slew: 173, 189 and 179 fs
    for the buffer and 112, 150 and 121 fs for the counter at tt, ss_hot and ff_cold.
+
+5.24 Bench hold switches opened in source stepping
+   At ff_cold every operating point of cp_node needs source stepping, which scaled the
+   hold switches' control down with every source, so they opened, vctrl floated and the
+   varactors' charge overflowed cosh, which voids the run. The switches now close at a
+   control of 0 V and open below it. A .nodeset on the filter nodes removes the same
+   overflow in the first iterations at tt.
 
 6. Logic and model
 ==================

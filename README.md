@@ -71,6 +71,12 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
 
+The model rows above predate the pump node's resize for the longest up pulse (section 2.4).
+After it the model bench, run outside CI at each corner, gave bandwidth 0.614 MHz (ss_hot) to
+1.151 MHz (ff_cold), phase margin 53.8° (ff_cold), relock 4.85 us (tt, channel 0), spur
+-52.3 dBc (ff_cold, sample 3), jitter 2.033 ps (ss_hot) and cold lock 58.0 us (ff_cold,
+channel 19), so every row still holds. The loop bench was not rerun after it.
+
 The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
 -46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
 (the DAC 9.47 mW, the oscillator 5.47 mW, the prescaler 3.74 mW and the pump 2.53 mW of
@@ -169,6 +175,26 @@ standby during a search, writes in standby and before the first start, 1,000 loc
 the modulator's dither, and a bank at the 30 % overlap floor. The same bench runs the Icarus
 reset test, which asserts reset at power-up, during a band search and in lock and counts the
 outputs left unknown.
+
+### 2.4 Pump node bench
+
+The pump node bench (`signoff sim signoff/pll.toml cp_node --corner CORNER`, benches/cp_node.sp)
+gives the pump the shortest and the longest up pulse in lock, 0.37 and 2.03 ns, from the top and
+the bottom of the lock window (vmid ± 0.3 V, vmid from the bias block), with the bias block,
+detector, pump, DAC, filter and tuning network on transistors. It prints the node's excursion
+and its margin to the pump's compliance of 0.4 V to vdd − 0.4 V. With the 5 pF pump node the
+longest pulse from the top left 21, 8 and 23 mV at tt, ss_hot and ff_cold, so the pump node is
+now 10 pF and C1 375 pF. The figures after that change are given in the following table
+(cp_node, schematic, runs outside CI of 24, 24 and 85 s). doc/datasheet.rst (section 13.4)
+gives every pulse and start and the loop figures before and after.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| Top of the lock window and of the compliance | 1.198, 1.400 V | 1.153, 1.310 V | 1.243, 1.490 V |
+| Excursion, 2.03 ns from the top | 122 mV | 96 mV | 158 mV |
+| Margin, 2.03 ns from the top | 82 mV | 62 mV | 92 mV |
+| Margin, 2.03 ns from the bottom | 196 mV | 151 mV | 240 mV |
+| Margin, 0.37 ns from the top and the bottom | 174, 172 mV | 135, 134 mV | 210, 208 mV |
 
 ## 3. Commands
 
