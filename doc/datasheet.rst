@@ -463,6 +463,12 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - +30.2 ps
      - +133.2 ps
      - div23_window, extracted
+   * - pump_node_margin (project row)
+     - ≥ 50 mV
+     - 81.8 mV
+     - 62.0 mV
+     - 91.6 mV
+     - cp_node, schematic, outside CI (section 13.4)
 
 The model rows in this table come from the clean-clone run before the pump
 node was raised to 10 pF and C1 to 375 pF for the longest up pulse. Section
@@ -1391,14 +1397,16 @@ The bench cp_node (``signoff sim signoff/pll.toml cp_node --corner CORNER``)
 drives the detector from a reference through 50 ohm and a divider edge through
 1 kohm. The bias block, the pump, the DAC with its window closed at code 0, the
 filter and the tuning network with the oscillator off are all on transistors,
-as in the loop. Bench switches hold the pump node, C1 and vctrl at the start
-voltage until 20 ps before the up switch turns on. A first run from vmid
+as in the loop. Bench switches hold the pump node and vctrl at the start
+voltage, which C1 takes in the operating point, until 20 ps before the up
+switch turns on. A first run from vmid
 measures the detector's own share of the net up time (up on less the reset's
 down pulse, 41 to 93 ps), so the pump sees each pulse within 20 ps. The
 excursion is the node's rise from its start, and the margin is the distance of
 its highest and lowest point within 7 ns from the nearer end of the compliance.
 A run takes 24 s at tt and ss_hot and 85 s at ff_cold, where every operating
-point needs source stepping.
+point needs source stepping. The project's row pump_node_margin holds the worst
+margin of the four cases to at least 50 mV at every corner.
 
 The figures after the resize are given in the following table (cp_node,
 schematic, runs of this edition's netlists outside CI).

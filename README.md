@@ -70,6 +70,7 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | total_power_mw (goal) | at most 32 mW | 28.2 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
+| pump_node_margin (project row) | at least 50 mV | 62.0 mV (ss_hot) | cp_node, schematic, run outside CI after the pump node's resize (section 2.4) |
 
 The model rows above predate the pump node's resize for the longest up pulse (section 2.4).
 After it the model bench, run outside CI at each corner, gave bandwidth 0.614 MHz (ss_hot) to
