@@ -1180,8 +1180,8 @@ code 0 for its first 8 steps after reset, and the transistor run starts it from
 reset, so in this edition its eight cycles check the loaded ratio and the DAC's
 latched code at ratio 24 and code 0 only (listed in signoff/pending). The pump
 node stayed within its compliance at every corner. These runs were made with
-the 5 pF pump node and the 300 pF C1, and the loop bench was not rerun after
-the resize of section 13.4.
+the 5 pF pump node and the 300 pF C1, and section 13.4 gives the loop bench's
+figures after the resize, from runs outside CI.
 
 13. Block figures
 =================
@@ -1451,8 +1451,8 @@ schematic, runs of this edition's netlists outside CI).
 The up current falls as the node rises. The longest pulse from the top carries
 4 to 6 % less charge than from the bottom (1.66 against 1.75 pC at tt). With the pump node at 5 pF and C1 at 300 pF the same bench gave
 the figures in the first rows of the following table. The rest of the table
-gives the filter's own loop figures (lpf_ac) and the model bench's rows before
-and after the resize. The figures before come from the clean-clone CI run of
+gives the filter's own loop figures (lpf_ac), the model bench's rows and the
+loop bench's figures before and after the resize. The figures before come from the clean-clone CI run of
 section 5 and the figures after from runs of this edition's netlists outside
 CI, one corner at a time.
 
@@ -1512,6 +1512,34 @@ CI, one corner at a time.
      - 1.78, 1.45 ppm
      - 1.12, 0.93 ppm
      - 2.00, 1.71 ppm
+   * - lock, mean frequency error of the last microsecond (loop bench, settling run)
+     - 1.85, 3.85 ppm
+     - 2.66, 2.65 ppm
+     - 2.58, 1.89 ppm
+   * - agreement (loop bench, settling run and model)
+     - 15.9, 16.1 %
+     - 9.8, 10.2 %
+     - 17.8, 18.1 %
+   * - Unity gain and margin of the open loop (loop bench, AC run)
+     - 0.929 MHz, 61.4°; 0.895 MHz, 58.3°
+     - 0.839 MHz, 61.5°; 0.803 MHz, 57.5°
+     - 0.987 MHz, 59.8°; 0.958 MHz, 57.8°
+   * - Pump node, lowest and highest (loop bench, both runs)
+     - 0.902 to 1.202, 0.913 to 1.137 V
+     - 0.705 to 1.046, 0.716 to 0.976 V
+     - 0.890 to 1.330, 0.902 to 1.252 V
+   * - Phase error and vctrl correction (loop bench, transistor run)
+     - 1.13 ns, +104 mV; 1.14 ns, +106 mV
+     - 1.68 ns, +203 mV; 1.69 ns, +183 mV
+     - 1.54 ns, +199 mV; 1.55 ns, +196 mV
+   * - Reference spur (loop bench, settling run)
+     - -48.0, -51.0 dBc
+     - -50.4, -53.9 dBc
+     - -46.6, -49.1 dBc
+   * - power, analog blocks (loop bench, transistor run)
+     - 24.6, 24.7 mW
+     - 20.8, 20.7 mW
+     - 30.8, 30.8 mW
 
 Every row still holds after the resize, but the larger pump node lowers the
 open loop's second pole. The phase margin fell by 2 to 4° and the bandwidth by
@@ -1521,7 +1549,11 @@ than 1.5° and would slow the zero's settling tail and parking. The open loop of
 the model's filter over Kvco 28 to 45 MHz/V, the varactor's 6.6 to 15.6 pF,
 Icp·R1 ±8 % and C1 10 % low has a worst margin of 53.0° with the 5 pF node,
 and of 50.0° at 375 pF and 51.4° at 600 pF with 10 pF. The stretch rows stay as
-before: jitter_stretch missed at ss_hot and cold_lock missed at ff_cold.
+before: jitter_stretch missed at ss_hot and cold_lock missed at ff_cold. In
+the loop bench every divider period counted the loaded ratio at every corner
+after the resize, and the lock figure at tt moved from 1.85 to 3.85 ppm, which
+lies within the few ppm by which it moves with the run's end (failure note
+5.15). The loop bench took 747 to 835 s a corner.
 
 14. Integration notes
 =====================
@@ -1597,10 +1629,10 @@ specification that this edition does not meet or build, with its reason.
 - The loop bench's eight-cycle transistor run starts the retimed modulator
   from reset, so it sees only its first 8 steps of ratio 24 and code 0.
 - The pump node (10 pF) and C1 (375 pF) were resized for the longest up pulse
-  after the clean-clone run. The model bench, lpf_ac, pfd_cp_gain and cp_node
-  were rerun at the three corners (section 13.4), but the loop bench and the
-  whole of CI were not, so the loop, lock, agreement and power figures are
-  those of the 5 pF node.
+  after the clean-clone run. The model, loop, lpf_ac, pfd_cp_gain, cp_node and
+  logic benches were rerun outside CI (section 13.4), one at a time, but the
+  whole of CI was not. Every other figure is that of the 5 pF node unless
+  section 13.4 gives it.
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.

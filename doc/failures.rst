@@ -302,8 +302,9 @@ aubade-tank design failure notes
    is larger there is not traced. The 5 pF pump node was sized for the offset pulse alone,
    and cp_node, with the longest up pulse in lock (2.03 ns) from the top of the lock window,
    left 21, 8 and 23 mV to the compliance at tt, ss_hot and ff_cold. The pump node is now
-   10 pF and C1 375 pF, which leave 82, 62 and 92 mV (cp_node, schematic). The loop bench
-   was not rerun after the change.
+   10 pF and C1 375 pF, which leave 82, 62 and 92 mV (cp_node, schematic). After the
+   change the loop bench's transistor run at ff_cold kept the pump node at most 1.252 V
+   (runs outside CI).
 
 5.17 Supply probes reach only top-level instances
    ngspice ignored .probe on xpll.xbias and the other blocks inside pll_top, with "Could

@@ -76,7 +76,8 @@ The model rows above predate the pump node's resize for the longest up pulse (se
 After it the model bench, run outside CI at each corner, gave bandwidth 0.614 MHz (ss_hot) to
 1.151 MHz (ff_cold), phase margin 53.8° (ff_cold), relock 4.85 us (tt, channel 0), spur
 -52.3 dBc (ff_cold, sample 3), jitter 2.033 ps (ss_hot) and cold lock 58.0 us (ff_cold,
-channel 19), so every row still holds. The loop bench was not rerun after it.
+channel 19), and the loop bench, also run outside CI, gave lock 3.85 ppm (tt), agreement
+18.1 % (ff_cold) and power 24.7 mW (tt), so every row still holds. The CI run was not repeated.
 
 The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
 -46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
