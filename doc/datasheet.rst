@@ -1399,9 +1399,9 @@ drives the detector from a reference through 50 ohm and a divider edge through
 filter and the tuning network with the oscillator off are all on transistors,
 as in the loop. Bench switches hold the pump node and vctrl at the start
 voltage, which C1 takes in the operating point, until 20 ps before the up
-switch turns on. A first run from vmid
-measures the detector's own share of the net up time (up on less the reset's
-down pulse, 41 to 93 ps), so the pump sees each pulse within 20 ps. The
+switch turns on. A first run from vmid measures the detector's own share of
+the net up time (up on less the reset's down pulse, 41 to 93 ps), so the pump
+sees each pulse within 20 ps. The
 excursion is the node's rise from its start, and the margin is the distance of
 its highest and lowest point within 7 ns from the nearer end of the compliance.
 A run takes 24 s at tt and ss_hot and 85 s at ff_cold, where every operating
