@@ -478,6 +478,50 @@ aubade-tank design failure notes
    synchronous clear and the refusal raised the logic's power in lock from 3.56 to
    3.90 mW.
 
+6.17 Relock slowed by the modulator's kept error (open)
+   Relock on channel 0 at tt took 4.80 us against 5 us (model bench). In standby the
+   modulator keeps its state, and at wake the divider restarts on a reference edge with
+   its first two periods both taking the kept ratio, while the DAC goes on cancelling
+   the kept error. The first divider edge therefore misses its lock position by about
+   -0.26 - e0 VCO periods, with e0 = qerr/64 - (ndiv - 24 - F), which spans 4.5 periods
+   either way (-1.33 ns on channel 0). The pump pulls the phase in with a frequency
+   swing of up to 5000 ppm, and the filter's zero (R1·C1 = 1.2 us) leaves a tail of up
+   to 200 ppm that takes 3 to 4 us to fall below 10 ppm. The oscillator's start and the
+   held filter (-27 ppm at wake) cost little. Over the 40 channels at tt the phase error
+   at wake reached 1.85 ns (1.01 ns rms), and relock took over 4 us on 12 channels
+   (model, the tt parameter file of the model bench).
+
+   A mend was built and run but not kept. After the 32 cycles of oscillator start, the
+   standby controller stepped the modulator with the pump off, running the divider for
+   two or three reference cycles and stopping it for four while a one-bit comparison
+   passed its synchroniser, until the kept error lay within half a VCO period of the
+   value that suits the realigned divider (a window widening by a quarter period every
+   eight tries, at most 24 tries). The phase error at wake fell to 0.39 ns at worst over
+   the 40 channels at tt, and the model bench gave relock on channels 0, 19 and 39 of
+   2.16, 1.07 and 1.28 us at tt, 0.96, 2.37 and 1.31 us at ss_hot and 0.94, 1.77 and
+   0.97 us at ff_cold (model bench runs on the 5 pF pump node), and 2.04 us at worst at
+   tt with the refused commits and the 10 pF pump node. The flow missed setup on it by
+   0.405 ns at the slow corner, and by 0.68 ns with the refused commits and the
+   modulator's restart (flow bench runs), on the modulator's first accumulator, while
+   the comparison's own crossing met with +1.03 ns. Synchronising the 20 raw bits
+   instead gave -0.529 ns and 4.21 mW. Since logic_setup is met on the RTL without it,
+   the mend waits for setup margin in the modulator, and relock stays as the model
+   bench gives it on the RTL as built.
+
+6.18 Ten-cycle floor above 10 ppm on channels 6, 17 and 31 (open)
+   On these channels the locked ten-cycle error is 4.3 to 4.6 ppm rms with peaks of
+   10.6 to 12.9 ppm, against 0.5 to 3.0 ppm rms on the others (1000 windows a channel
+   at tt, model, with the mend of note 6.17 and the 5 pF pump node). Relock there is
+   set by the last floor window above 10 ppm, 19 to 20 us after wake, and cold lock by
+   the same windows (68.6 and 69.5 us on channels 6 and 17). 64·F lies within 0.04 of a
+   whole number on these channels, so the rounding error of qerr = round(64·e), which
+   is not shaped, drifts by 0.04 LSB a step into a 4 MHz sawtooth that ten-cycle
+   windows do not average (the tone of datasheet section 7.2). Single windows on other
+   channels still reach 10.8 ppm and set relock on channels 25 and 35 (4.91 and
+   5.59 us at tt). The first-order shaping of the code's cut (design review, finding W4)
+   is not built, and the model bench reads relock on channels 0, 19 and 39 only, so
+   neither shows in the relock row (signoff/pending, relock-channels).
+
 7. Plain tank and AM-FM
 =======================
 
