@@ -15,6 +15,9 @@ module pll_analog (
     input  logic       div_en,
     input  logic       cp_en,
     input  logic       park,
+    input  logic [4:0] fresh_ndiv,
+    input  logic [8:0] fresh_qerr,
+    output logic       fresh_rst_n,
     output logic       clk_ref,
     output logic       divout,
     output real        vctrl,
@@ -317,6 +320,22 @@ module pll_analog (
     bit  align_request;
     real align_seconds;
 
+    // With +restart, the realignment releases a modulator of the model's own
+    // from reset, and the counter and the DAC take its ratios and codes from
+    // then on, as a loop whose modulator starts with its divider does.
+    bit  restart_on;
+    bit  restart_pending;
+    bit  restarted;
+    bit  window_fresh;
+
+    function automatic int ratio_in();
+        return restarted ? int'(fresh_ndiv) : int'(ndiv);
+    endfunction
+
+    function automatic int code_in();
+        return restarted ? int'($signed(fresh_qerr)) : int'($signed(qerr));
+    endfunction
+
     // =========================================================================
     // Pump and DAC
     // =========================================================================
@@ -516,9 +535,10 @@ module pll_analog (
         cp_en_now  = cp_en;
         park_now   = park;
 
-        if (win && int'($signed(qerr)) != dac_code)
+        // a window open at the restart keeps the code it latched from pll_ctrl
+        if (win && window_fresh == restarted && code_in() != dac_code)
             $error("pll_analog: qerr changed from %0d to %0d inside the DAC window",
-                   dac_code, $signed(qerr));
+                   dac_code, code_in());
     endfunction
 
     // =========================================================================
@@ -544,7 +564,7 @@ module pll_analog (
 
     function automatic void terminal_count();
         int previous = ratio;
-        ratio = int'(ndiv);
+        ratio = ratio_in();
         if (ratio < 21 || ratio > 28)
             $error("pll_analog: ratio %0d loaded, outside 21 to 28", ratio);
         if (first_load) begin
@@ -568,7 +588,8 @@ module pll_analog (
         real   edge_time, nearest;
         divout         = 1'b1;
         win            = 1'b1;
-        dac_code       = int'($signed(qerr));
+        dac_code       = code_in();
+        window_fresh   = restarted;
         divout_rise_at = NEVER;
         settle_at      = now + 1;
         if (cp_en_now) begin
@@ -631,6 +652,7 @@ module pll_analog (
             up           = 1'b0;
             dn           = 1'b0;
             pfd_clear_at = NEVER;
+            if (restart_on) restart_pending = 1'b1;
         end
     endfunction
 
@@ -652,6 +674,11 @@ module pll_analog (
         read_params(path);
         dac_on = 1'b1;
         if ($test$plusargs("nodac")) dac_on = 1'b0;
+        restart_on  = $test$plusargs("restart");
+        restart_pending = 1'b0;
+        restarted       = 1'b0;
+        window_fresh    = 1'b0;
+        fresh_rst_n  = 1'b0;
 
         // Step sizes from the fastest time constant, R3 against C2 in series with Cv
         c_min = 1.0;
@@ -706,6 +733,16 @@ module pll_analog (
             // events due now
             sample_inputs();
             apply_requests();
+
+            // The modulator's reset is released with divout low and at no
+            // divout edge, as at the divider's release, because an edge in
+            // the same time step would clock it once more.
+            if (restart_pending && !divout && now != divout_rise_at
+                && now != divout_fall_at) begin
+                restart_pending = 1'b0;
+                restarted       = 1'b1;
+                fresh_rst_n     = 1'b1;
+            end
             if (now == settle_at) settle_at = NEVER;
             if (now >= vco_ready_at) begin
                 vco_running  = 1'b1;

@@ -17,6 +17,9 @@ module pll_model (
     logic [8:0] qerr;
     logic       vco_en, div_en, cp_en, park;
     logic       clk_div;
+    logic [4:0] fresh_ndiv;
+    logic [8:0] fresh_qerr;
+    logic       fresh_rst_n;
 
     // Analog values for benches
     real vctrl;           // V
@@ -41,19 +44,38 @@ module pll_model (
         .lock      (lock)
     );
 
+    // modulator released from reset at a phase step's realignment (+restart)
+    /* verilator lint_off PINCONNECTEMPTY */
+    mash111 u_fresh (
+        .clk_div  (clk_div),
+        .rst_n    (fresh_rst_n),
+        .en       (1'b1),
+        .restart  (1'b0),
+        .nint     (u_ctrl.nint_div),
+        .frac     (u_ctrl.frac_div),
+        .ndiv     (fresh_ndiv),
+        .qerr     (fresh_qerr),
+        .clamp    (),
+        .qerr_sat ()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
     pll_analog u_analog (
-        .band       (band),
-        .ndiv       (ndiv),
-        .qerr       (qerr),
-        .vco_en     (vco_en),
-        .div_en     (div_en),
-        .cp_en      (cp_en),
-        .park       (park),
-        .clk_ref    (clk_ref),
-        .divout     (clk_div),
-        .vctrl      (vctrl),
-        .fvco       (fvco),
-        .time_error (time_error)
+        .band        (band),
+        .ndiv        (ndiv),
+        .qerr        (qerr),
+        .vco_en      (vco_en),
+        .div_en      (div_en),
+        .cp_en       (cp_en),
+        .park        (park),
+        .fresh_ndiv  (fresh_ndiv),
+        .fresh_qerr  (fresh_qerr),
+        .fresh_rst_n (fresh_rst_n),
+        .clk_ref     (clk_ref),
+        .divout      (clk_div),
+        .vctrl       (vctrl),
+        .fvco        (fvco),
+        .time_error  (time_error)
     );
 
     // =========================================================================

@@ -884,17 +884,21 @@ def model_band(setting, values):
         raise BenchError("model's table: %s" % error)
 
 
-def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag):
-    """Time errors of the model after a phase step, and its modulator error (cycles)."""
+def model_phase_step(setting, binary, params, band, vctrl0, step, cycles, tag,
+                     restart=False):
+    """Time errors of the model after a phase step, its modulator error (cycles) and ratios.
+
+    With restart the model's modulator is released from reset at the step.
+    """
     try:
         result = modelsim.run(binary, params, "phase_step", setting.run_path(tag),
                               channel=setting.channel, band=band, vctrl0=vctrl0, step_s=step,
-                              cycles=cycles)
+                              cycles=cycles, restart=restart)
         errors = np.asarray(result["time_error_s"], dtype=float)
         accumulated = measure.accumulated_error(result["ratio"], result["nominal_ratio"])
     except (modelsim.ModelError, measure.MeasureError) as error:
         raise BenchError("model: %s" % error)
-    return errors, accumulated
+    return errors, accumulated, np.asarray(result["ratio"], dtype=float)
 
 
 def model_lock_delay(setting, binary, params, preset):
@@ -949,20 +953,56 @@ def settled_delay(errors, coded, codes, period, count=LOCK_READ):
     return float(np.mean(errors[-count:] - codes[-count:] * CODE_PERIODS * period)), spread
 
 
-def model_response(setting, binary, params, preset, target, first_error, cycles):
+def settle_ratios(coded, nominal):
+    """Ratio of each divider period of the settling run after its first edge.
+
+    coded is the modulator error (cycles) at each edge, so its steps are the
+    ratios less nominal. A step that is not a whole ratio means a misread code.
+    """
+    coded = np.asarray(coded, dtype=float)
+    if coded.ndim != 1 or coded.size < 2 or not np.all(np.isfinite(coded)):
+        raise BenchError("the settling run's modulator errors are too few or not numbers")
+    ratios = np.diff(coded) + nominal
+    whole = np.round(ratios)
+    if np.max(np.abs(ratios - whole)) > 0.05:
+        raise BenchError("the settling run's modulator error steps by %.3f cycles, not a "
+                         "whole ratio" % float(np.max(np.abs(ratios - whole))))
+    return whole
+
+
+def check_ratios(model, settle):
+    """The model's ratios after its first edge must be those of the settling run."""
+    model = np.asarray(model, dtype=float)[1:]
+    settle = np.asarray(settle, dtype=float)
+    length = min(model.size, settle.size)
+    if length < 3 * AVERAGE_CYCLES:
+        raise BenchError("%d divider periods to compare with the settling run's" % length)
+    wrong = np.nonzero(model[:length] != settle[:length])[0]
+    if wrong.size:
+        raise BenchError("the model's divider counted %d of %d periods other than the "
+                         "settling run's, first at period %d (%d against %d)"
+                         % (wrong.size, length, wrong[0] + 1, model[wrong[0]],
+                            settle[wrong[0]]))
+
+
+def model_response(setting, binary, params, preset, target, first_error, cycles, ratios):
     """The model's phase-step run, aimed so that its loop sees the step target.
 
-    The model places its first divider edge at the time error asked, dither
-    included, and settles to its own lock delay. A first run measures both,
-    and a second is aimed so that the step of the loop's response (less the
-    modulator's error, from its settled value) equals target.
+    The model's modulator is released from reset at the step, as the settling
+    run's is at its first comparison, so both dividers count the same ratios
+    (ratios, from settle_ratios), which is checked. The model places its first
+    divider edge at the time error asked and settles to its own lock delay. A
+    first run measures both, and a second is aimed so that the step of the
+    loop's response (less the modulator's error, from its settled value)
+    equals target.
     """
     period = 1 / setting.target
     step = first_error
     for attempt in range(2):
-        errors, accumulated = model_phase_step(setting, binary, params, preset["band"],
-                                               preset["vctrl"], step, cycles,
-                                               "model_phase_step_%d" % attempt)
+        errors, accumulated, counted = model_phase_step(
+            setting, binary, params, preset["band"], preset["vctrl"], step, cycles,
+            "model_phase_step_%d" % attempt, restart=True)
+        check_ratios(counted, ratios)
         length = min(errors.size, accumulated.size)
         free = measure.without_modulator(errors[:length], accumulated[:length], period)
         seen = free[0] - np.mean(free[-AVERAGE_CYCLES:])
@@ -1239,15 +1279,16 @@ def main(argv=None):
 
             # model against the settling run on the same phase step
             errors = result["time_errors"]
-            # Both traces are taken less their own modulator error, because
-            # the two modulators start in different states.
+            # Both modulators start from reset at the step, and each trace is
+            # taken less its own modulator error.
             began_model = time.monotonic()
             cpu = child_cpu()
             period = 1 / setting.target
             settle_free = measure.without_modulator(errors, result["modulator"], period)
             step = settle_free[0] - np.mean(settle_free[-AVERAGE_CYCLES:])
             model_errors, model_free, model_step = model_response(
-                setting, binary, params, preset, step, errors[0], errors.size)
+                setting, binary, params, preset, step, errors[0], errors.size,
+                settle_ratios(result["modulator"], setting.ratio))
             model_seconds = time.monotonic() - began_model
             log("model runs %.0f s wall, %.0f s CPU" % (model_seconds, child_cpu() - cpu))
             agreement = measure.step_agreement(settle_free, model_free, step, AVERAGE_CYCLES)

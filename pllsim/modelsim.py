@@ -81,7 +81,7 @@ def _first_error(path):
 # =============================================================================
 def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vctrl0=0.9,
         step_s=0.0, cycles=200, windows=300, standby_us=1000.0, wake_us=20.0,
-        settle_us=20.0, lock_limit_us=300.0, timeout_s=3600):
+        settle_us=20.0, lock_limit_us=300.0, timeout_s=3600, restart=False):
     """Run one scenario of the model and measure it.
 
     relock: cold lock with band search on channel, standby_us of standby, wake.
@@ -89,7 +89,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
     phase_step: band override on band; at the first falling reference edge
     after the pump comes on, the filter is preset at vctrl0, the PFD cleared
     and the divider realigned to step_s after the next rising reference edge;
-    then cycles divider edges.
+    then cycles divider edges. With restart, a modulator of the model's own
+    is released from reset at the realignment and sets the ratios and codes.
     spur: band override and preset as for phase_step, settle_us of settling,
     then the oscillator's phase at cycles rising reference edges.
     """
@@ -123,6 +124,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
             "+lock_limit=%d" % round(lock_limit_us / REFERENCE_PERIOD_US)]
     if not dac:
         args.append("+nodac")
+    if restart:
+        args.append("+restart")
     if os.path.exists(log_path):
         os.remove(log_path)
 

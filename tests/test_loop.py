@@ -391,7 +391,9 @@ def test_model_response_is_aimed_at_the_step(monkeypatch, tmp_path):
     lock = 0.3e-9
     calls = []
 
-    def run(binary, params, scenario, folder, step_s=0.0, cycles=200, **options):
+    def run(binary, params, scenario, folder, step_s=0.0, cycles=200, restart=False,
+            **options):
+        assert restart
         calls.append(step_s)
         # the first edge lands at the time error asked, dither included
         free = lock + (step_s - accumulated[0] * period - lock) * np.exp(-np.arange(200) / 25)
@@ -401,11 +403,44 @@ def test_model_response_is_aimed_at_the_step(monkeypatch, tmp_path):
     monkeypatch.setattr(modelsim, "run", run)
     preset = {"band": 15, "vctrl": 0.9}
     errors, free, seen = loop.model_response(setting, "binary", "params", preset, -1.1e-9,
-                                             0.2e-9, 200)
+                                             0.2e-9, 200, ratios[1:])
     assert len(calls) == 2
     assert seen == pytest.approx(-1.1e-9, abs=1e-12)
     assert free[0] - np.mean(free[-8:]) == pytest.approx(-1.1e-9, abs=1e-12)
     assert errors[0] == pytest.approx(calls[-1])
+
+    # a model that counts other ratios than the settling run fails
+    shifted = np.roll(ratios, 1)[1:]
+    with pytest.raises(loop.BenchError):
+        loop.model_response(setting, "binary", "params", preset, -1.1e-9, 0.2e-9, 200, shifted)
+
+
+def test_settle_ratios_from_the_modulator_error():
+    nominal = 24.4
+    ratios = np.array([24, 24, 25, 23, 25, 24, 28, 21])
+    coded = np.concatenate([[-0.4], -0.4 + np.cumsum(ratios - nominal)])
+    assert loop.settle_ratios(coded, nominal).tolist() == ratios.tolist()
+    # half a cycle off a whole ratio is a misread code
+    coded[3] += 0.5
+    with pytest.raises(loop.BenchError):
+        loop.settle_ratios(coded, nominal)
+    with pytest.raises(loop.BenchError):
+        loop.settle_ratios([np.nan, 1.0, 2.0], nominal)
+    with pytest.raises(loop.BenchError):
+        loop.settle_ratios([0.5], nominal)
+
+
+def test_check_ratios_skips_the_model_s_first_period():
+    settle = np.array([24, 25, 23, 25, 24] * 6, dtype=float)
+    loop.check_ratios(np.concatenate([[27], settle]), settle)
+    # one period wrong, early or late in the run
+    for index in (0, settle.size - 1):
+        wrong = settle.copy()
+        wrong[index] += 1
+        with pytest.raises(loop.BenchError):
+            loop.check_ratios(np.concatenate([[27], wrong]), settle)
+    with pytest.raises(loop.BenchError):
+        loop.check_ratios(np.concatenate([[27], settle[:10]]), settle)
 
 
 # pump node against its compliance

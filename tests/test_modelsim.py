@@ -186,6 +186,20 @@ def test_phase_step_known_answer_and_sign(binary, tmp_path):
     assert np.mean(late["time_error_s"][20:30]) < 2.5e-9
 
 
+def test_phase_step_restart_starts_the_modulator_from_reset(binary, tmp_path):
+    # channel 19 (0.4): ten periods of the reset ratio and code 0, then the
+    # sequence of a modulator fresh from reset
+    fresh = modelsim.run(binary, PROVISIONAL, "phase_step", str(tmp_path / "fresh"), band=15,
+                         vctrl0=0.96, step_s=-1e-9, cycles=20, restart=True)
+    codes = modelsim.parse_log(fresh["log"])["div_code"][-20:]
+    assert fresh["ratio"][1:16].tolist() == [24] * 10 + [25, 25, 23, 25, 24]
+    assert codes[:10].tolist() == [0] * 10
+    assert codes[10] != 0
+    running = modelsim.run(binary, PROVISIONAL, "phase_step", str(tmp_path / "running"),
+                           band=15, vctrl0=0.96, step_s=-1e-9, cycles=20)
+    assert running["ratio"][1:11].tolist() != [24] * 10
+
+
 def test_model_check_stops_the_run(binary, tmp_path):
     # a filter preset above the supply trips the rail check
     with pytest.raises(modelsim.ModelError, match="rails"):

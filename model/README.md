@@ -80,6 +80,7 @@ The plusargs of the model are listed in the following table.
 |--------------|----------|
 | +params=PATH | Parameter file of the corner (required) |
 | +nodac       | DAC current off, for the floor without cancellation |
+| +restart     | A modulator of the model's own (u_fresh, the same mash111) is released from reset at the phase step's realignment, and the counter and the DAC take its ratios and codes from then on |
 
 Verilator starts every variable at zero, so the output of a reset synchroniser never falls and
 the flops behind it miss the reset. A run must therefore start with `+verilator+rand+reset+1`,
@@ -123,7 +124,7 @@ that one binary. The scenarios are listed in the following table.
 |------------|----------|---------|
 | relock     | Channel written, run set, lock awaited, 20 µs more, standby for 1 ms, wake, 20 µs | coldlock_us, relock_us, ten-cycle errors |
 | floor      | Channel written, run set, lock awaited, 20 µs more, then the windows | floor_ppm (rms of non-overlapping ten-cycle errors), DAC on or off |
-| phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge | Time error and vctrl at every divider edge |
+| phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge (with +restart, the modulator is released from reset there) | Time error and vctrl at every divider edge |
 | spur       | Band override, preset and realignment as for phase_step, settle_us of settling, then cycles rising clk_ref edges recorded | Oscillator phase at every recorded reference edge |
 
 A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
