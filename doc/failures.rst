@@ -369,6 +369,34 @@ aubade-tank design failure notes
    control of 0 V and open below it. A .nodeset on the filter nodes removes the same
    overflow in the first iterations at tt.
 
+5.26 Agreement of 15.9 to 17.8 % with the model
+   Traced at ff_cold on the settling run's own table, cycle by cycle against the model.
+   The settling run's modulator leaves reset at the loop's closing and counts the reset
+   ratio 24 with code 0 for ten periods, so its divider edges came 0.4 cycles earlier
+   every period, 1.6 ns in all, while the model's modulator had run for 7 us. The model's
+   step was aimed at the same step less the modulator's error, but its detector saw all
+   of it at once, so vctrl fell 0.14 V in the first cycle against 0.055 V. The model's
+   phase step now releases a modulator of its own from reset at the step (+restart), and
+   the loop bench checks that both dividers count the same ratios. The loop bench then
+   gave 11.82, 7.54 and 13.07 % at tt, ss_hot and ff_cold (local runs on the 10 pF pump
+   node), against 15.90, 9.83 and 17.75 %.
+
+   A second term was found and not taken into the model. Through the step's trough (pump
+   node near 0.42 V) the settling run's filter took 0.5 to 0.8 pC a cycle less than the
+   pump's currents give, because the DAC moves charge into the pump node at code 0,
+   +0.48 pC a window at 0.49 V and -0.35 pC at 1.39 V at ff_cold. The DAC deck holds the
+   node at vmid and takes the difference of two codes, so it never sees that charge.
+   With the charge read at every grid point and added in every window, agreement fell to
+   1.69, 4.86 and 1.24 %, but the model bench at tt read relock 19.79 us on channel 39
+   and cold lock 64.1 us on channel 0, because the locked ten-cycle errors grew (2.53
+   against 1.94 ppm rms on channel 39). The window opens while the offset pulse holds the
+   pump node about 0.2 V above vctrl, where the charge at code 0 falls by about 1 pC per
+   volt, so it varies with each edge's error (likely cause, not traced further). That
+   charge belongs to the DAC's design, which the DAC of one polarity replaces (design
+   review V4 and W1), and its deck took 70 s against 9 s, so the model leaves it out in
+   this edition and signoff/pending lists it (model-dac-zero-charge). Those runs were
+   made on the 5 pF pump node.
+
 6. Logic and model
 ==================
 
