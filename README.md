@@ -37,16 +37,8 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. They are from a clean-clone run of `.ci/run` on this edition before its last
-changes, which touched only the documents, the plots drawn from that run's outputs, and the
-count of a fault's runs in the bench time table. The logic's rows, marked local run, come
-instead from one run each of the logic and flow benches on the RTL with refused commits and
-the modulator's restart (doc/datasheet.rst 3.3), which came after that run. A local model
-bench run at tt on that RTL met every model row, with relock in 4.17 us at worst
-(doc/datasheet.rst 12.1). The loop bench's transistor run was changed
-after it to start the modulator past its fill, so that run's figures (power, pump node,
-phase error and the DAC's windows) come from the loop bench at the three corners on commit
-9d4a287.
+otherwise. They are from the clean-clone run of `.ci/run` on commit 8f0b623 (section 3.1),
+unless a figure names another run. Later commits touched only the documents.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -57,55 +49,51 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | bank_high | at least 2.50 GHz | 2.524 GHz (ss_hot) | vco_bank, schematic |
 | bank_overlap | at least 30 % | 122 % (ss_hot) | vco_bank, schematic |
 | am_fm **unmet** | at most 0.25 | 0.677 (tt), best 0.668 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
-| jitter | at most 2.5 ps | 2.032 ps (ss_hot); 1.967 ps (tt), 1.382 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
-| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.032 ps (ss_hot) | as jitter |
-| spur | at most -40 dBc | -50.89 dBc (ff_cold, sample 3) | model bench, three mismatch samples a corner, model |
-| bandwidth | 0.6 to 1.4 MHz | 0.634 MHz (ss_hot); 1.193 MHz (ff_cold) | model bench, model |
-| phase_margin | at least 50° | 55.9° (ff_cold) | model bench, model |
-| relock | at most 5 us | 4.80 us (tt, channel 0) | model bench, model |
-| cold_lock (stretch, missed) | at most 50 us | 61.4 us (ff_cold, channel 0) | model bench, model |
-| lock_tt | at most 10 ppm, tt | 1.85 ppm (tt) | loop bench, settling run |
-| lock | at most 10 ppm | 2.66 ppm (ss_hot) | loop bench, settling run |
-| agreement | at most 20 % | 17.8 % (ff_cold) | loop bench, settling run and model |
-| power | at most 32 mW, tt | 24.9 mW (tt) | loop bench, transistor run on commit 9d4a287 |
-| logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt (local run) |
-| logic_reset | 0 unknowns | 0 | logic bench, Icarus (local run) |
-| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it) | logic flow, routed, slow and fast cell corners (local run) |
-| logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners (local run) |
-| logic_route | 0 violations | 0 | logic flow, routed (local run) |
-| logic_power | at most 4 mW | 3.90 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner (local run) |
+| jitter | at most 2.5 ps | 2.033 ps (ss_hot); 1.963 ps (tt), 1.376 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
+| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.033 ps (ss_hot) | as jitter |
+| spur | at most -40 dBc | -52.32 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
+| bandwidth | 0.6 to 1.4 MHz | 0.614 MHz (ss_hot); 1.151 MHz (ff_cold) | model bench, model |
+| phase_margin | at least 50° | 53.8° (ff_cold) | model bench, model |
+| relock | at most 5 us | 4.28 us (tt, channel 0); channels 0, 19 and 39 only (signoff/pending, relock-channels) | model bench, model |
+| cold_lock (stretch) | at most 50 us | 48.6 us (ss_hot) | model bench, model |
+| lock_tt | at most 10 ppm, tt | 3.85 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 3.85 ppm (tt) | loop bench, settling run |
+| agreement | at most 20 % | 13.1 % (ff_cold) | loop bench, settling run and model |
+| power | at most 32 mW, tt | 24.9 mW (tt) | loop bench, transistor run |
+| logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt |
+| logic_reset | 0 unknowns | 0 | logic bench, Icarus |
+| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it in a local flow run) | logic flow, routed, slow and fast cell corners |
+| logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners |
+| logic_route | 0 violations | 0 | logic flow, routed |
+| logic_power | at most 4 mW | 3.90 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
 | total_power_mw (goal) | at most 32 mW | 28.8 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
-| pump_node_margin (project row) | at least 50 mV | 62.0 mV (ss_hot) | cp_node, schematic, run outside CI after the pump node's resize (section 2.4) |
+| pump_node_margin (project row) | at least 50 mV | 62.0 mV (ss_hot) | cp_node, schematic (section 2.4) |
 
-The model rows above predate the pump node's resize for the longest up pulse (section 2.4).
-After it the model bench, run outside CI at each corner, gave bandwidth 0.614 MHz (ss_hot) to
-1.151 MHz (ff_cold), phase margin 53.8° (ff_cold), relock 4.85 us (tt, channel 0), spur
--52.3 dBc (ff_cold, sample 3), jitter 2.033 ps (ss_hot) and cold lock 58.0 us (ff_cold,
-channel 19), and the loop bench, also run outside CI, gave lock 3.85 ppm (tt), agreement
-18.1 % (ff_cold) and power 24.7 mW (tt), so every row still holds. The CI run was not repeated.
-
-The loop bench also measures the reference spur in its settling run (-48.0, -50.4 and
--46.6 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
-(the DAC 9.59 mW, the oscillator 5.47 mW, the prescaler 3.75 mW and the pump 2.64 mW of
-24.88 mW at tt, loop bench on commit 9d4a287). The jitter is an estimate: the DAC's device
-noise (1.60 ps at tt) and the pump's (1.01 ps) set it. The divider chain's term is 0.057 to 0.067 ps now that cml2cmos and
-the counter are read stage by stage at their crossings, against 0.19 to 1.56 ps when they
-were held at their DC thresholds (doc/datasheet.rst 6). The worst fractional spur lies at
-4.000 MHz on channel 31 at every corner. The logic's flow routes clean and meets setup,
-hold and its power row, with a registered read port (one clk_ref cycle of read latency) and
-the modulator's idle registers clock-gated in lock (doc/datasheet.rst 10). The modulator's
-restart on every commit raised the logic's power from 3.56 to 3.90 mW, so 0.10 mW is left
-under its row.
+The loop bench also measures the reference spur in its settling run (-51.0, -53.9 and
+-49.1 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
+(the DAC 9.59 mW, the oscillator 5.47 mW, the prescaler 3.75 mW and the pump 2.65 mW of
+24.88 mW at tt). The transistor run starts the modulator past its fill and lasts 12
+reference cycles: at every corner its divider loaded 5 ratios (22 to 26), and its 12 DAC
+windows latched codes from -77 to +77, each matched to its divider edge's error. The jitter
+is an estimate: the DAC's device noise and the pump's set it. The divider chain's term is
+0.057 to 0.067 ps now that cml2cmos and the counter are read stage by stage at their
+crossings, against 0.19 to 1.56 ps when they were held at their DC thresholds
+(doc/datasheet.rst 6). The worst fractional spur lies at 4.000 MHz on channel 31. The
+logic's flow routes clean and meets setup, hold and its power row, with a registered read
+port (one clk_ref cycle of read latency) and the modulator's idle registers clock-gated in
+lock (doc/datasheet.rst 10). The refusal of commits that the modulator cannot send and the
+modulator's restart on every applied commit raised the logic's power from 3.56 to 3.90 mW,
+so 0.10 mW is left under its row.
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
 DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
 AM-FM is not met: most of both tanks' shift comes from the pair's gate capacitance, which they
 share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 13.3). The locked ten-cycle
-frequency floor on channel 19 is 1.78 ppm rms with the DAC and 13.6 ppm without it at tt
-(model bench, model), so the DAC cancels the modulator's noise by about 18 dB. The floor
+frequency floor on channel 19 is 1.16 ppm rms with the DAC and 9.88 ppm without it at tt
+(model bench, model), so the DAC cancels the modulator's noise by about 19 dB. The floor
 depends on where the ten-cycle windows start, and over the ten start offsets it spans 1.15 to
 2.09 ppm.
 
@@ -260,44 +248,42 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-The clean-clone run on commit 1b50b32 (mktemp folder, ../shared beside it, empty HOME, the
-system's python3 first on PATH, 8 cores) took 1761 s of wall time and 169 minutes of CPU
-(user 9955 s, system 186 s) for the whole of `.ci/run`. The sign-off of signoff/pll.toml took
-1738 s, of which the benches took 1391 s and the faults 346 s after them, and that of
-signoff/div23.toml 328 s beside it. The model and loop benches now run their independent steps
-side by side (doc/failures.rst 8.8), which cut the faults from 557 to 346 s, but on this machine
-a run's CPU time grows when every core is busy: the single-process vco_bank deck took 424 to
-444 s against 214 to 221 s in the run before, and the whole run 169 against 128.8 minutes of
-CPU. The wall and CPU time of every bench run are given in the following table, in seconds.
-A deck bench is one ngspice process, so its CPU time is not printed.
+The clean-clone run on commit 8f0b623 (mktemp folder, ../shared beside it, empty HOME, the
+system's python3 first on PATH, 8 cores) took 1822 s of wall time and 172.6 minutes of CPU
+(user 10175 s, system 183 s) for the whole of `.ci/run`, 22 s over the 30 minutes aimed at.
+The sign-off of signoff/pll.toml took 1801 s, of which the benches took 1537 s and the faults
+263 s after them, and that of signoff/div23.toml 354 s beside it. The logic's flow is now the
+longest bench: it routed 3367 cells in 945 s, against 3037 cells in 656 s on commit 1b50b32,
+and its detailed routing ran a second time after two antenna diodes, which its jumpers after
+global routing did not catch (about 3.5 minutes). Queued behind the loop benches, it set the
+end of the benches. The wall and CPU time of every bench run are given in the following
+table, in seconds. A deck bench is one ngspice process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 841 / 1031 | 792 / 976 | 897 / 1135 |
-| model | 355 / 402 | 345 / 398 | 395 / 453 |
-| model, three mismatch samples | 145 / 144, 146 / 162, 137 / 158 | 143 / 155, 146 / 147, 155 / 162 | 151 / 165, 153 / 165, 149 / 169 |
-| vco_bank | 435 | 424 | 444 |
-| amfm | 189 / 157 | 189 (stops, no figure) | 194 / 160 |
-| div23_window | 101 | 92 | 104 |
-| flow (no corners) | 656 / 635 | | |
-| logic (no corners) | 87 / 44 | | |
-| div23_speed (signoff/div23.toml) | 310 | 315 | 319 |
-| fault vr_resistor_width, model | 198 / 426 | 206 / 432 | 143 / 400 |
-| fault bank_switch_length, amfm | 109 / 157 | 109 (stops) | 81 / 154 |
+| loop | 805 / 1032 | 767 / 1012 | 851 / 1135 |
+| model | 368 / 422 | 390 / 427 | 396 / 469 |
+| model, three mismatch samples | 149 / 148, 165 / 170, 138 / 166 | 137 / 155, 126 / 136, 137 / 145 | 142 / 149, 160 / 160, 155 / 165 |
+| vco_bank | 453 | 460 | 456 |
+| amfm | 203 / 163 | 200 (stops, no figure) | 195 / 162 |
+| cp_node | 24 | 28 | 53 |
+| div23_window | 134 | 117 | 128 |
+| flow (no corners) | 945 / 909 | | |
+| logic (no corners) | 110 / 66 | | |
+| div23_speed (signoff/div23.toml) | 339 | 325 | 343 |
+| fault vr_resistor_width, model | 146 / 325 | 140 / 309 | 118 / 338 |
+| fault bank_switch_length, amfm | 92 / 139 | 93 (stops) | 65 / 122 |
 | fault search_needed_early, logic | 82 / 62 | | |
 
-The mismatch samples (at most 155 s against 3 minutes) and the flow (656 s against 15 minutes)
-meet their budgets. The model bench took 345 to 395 s of wall time against 5 minutes, and the
-loop bench 792 to 897 s a corner against 10 minutes. At tt the loop's split was the model
-bench's block measurements with the model's build 119 s, the oscillator runs that check the
-band 35 s, and the 7 us settling run 686 s, with the eight-cycle transistor run (180 s) beside
-it. On commit 9d4a287 the twelve-cycle transistor run took 210, 173 and 244 s beside
-settling runs of 593, 569 and 705 s, and the bench 668, 711 and 797 s of wall time and 956,
-935 and 1141 s of CPU at tt, ss_hot and ff_cold (one corner at a time, outside CI). The
-settling run makes about 240 time steps a reference period, 150 of them around the
-pump's and the DAC's edges, its lock figure moves by several ppm under any looser step
-control, and it needs all of its 7 us (doc/failures.rst 8.7). signoff queues the loop benches
-after the model's twelve runs, so they started 472 to 494 s into the run.
+The mismatch samples (at most 165 s against 3 minutes) meet their budget. The flow (945 s)
+misses its 15 minutes by 45 s, the model bench (368 to 396 s) its 5 minutes and the loop
+bench (767 to 851 s) its 10 minutes. At tt the loop's split was the model bench's block
+measurements with the model's build 126 s, the oscillator runs that check the band 46 s, and
+the 7 us settling run 629 s, with the twelve-cycle transistor run (224 s) beside it. The
+settling run makes about 240 time steps a reference period, 150 of them around the pump's and
+the DAC's edges, its lock figure moves by several ppm under any looser step control, and it
+needs all of its 7 us (doc/failures.rst 8.7). signoff queues the loop benches after the
+model's twelve runs, and the flow after the loops.
 
 Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
 clean clone. The planted fault on the pump's reference resistor reruns the model bench at the
