@@ -152,7 +152,9 @@ each figure names its run.
   ref_spur_dbc = 20·log10(Kvco·A / fref / 2). ripple_mv_pp is the peak-to-peak of that mean
   period.
 - **Agreement.** The bench runs the model bench's measurements and the model on the same band,
-  preset and phase step as the settling run. Each run's reference-to-divider time error, less
+  preset and phase step as the settling run. The model's modulator is released from reset
+  at the step, as the settling run's is at the loop's closing, and the bench fails unless both
+  dividers count the same ratios. Each run's reference-to-divider time error, less
   its own modulator error, is averaged over 8 cycles, and agreement_pct is the largest
   difference between the two as a share of the step.
 
