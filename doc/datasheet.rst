@@ -318,9 +318,9 @@ shortest bench (``make crossings``). doc/crossings.rst gives their results.
 ==========
 
 The rows of the specification and the project's own rows are listed in the
-following table with the figure at each corner and the run that gave it. A
-figure comes from the clean-clone run of ``.ci/run`` named in the README, on the
-schematic netlists with the extracted prescaler, or on the model fitted to them.
+following table with the figure at each corner and the run that gave it. Every
+figure comes from the clean-clone run on commit 8f0b623, on the schematic
+netlists with the extracted prescaler, or on the model fitted to them.
 
 .. list-table::
    :header-rows: 1
@@ -358,76 +358,76 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - amfm, schematic
    * - jitter
      - ≤ 2.5 ps
-     - 1.935 to 1.967 ps
-     - 1.992 to 2.032 ps
-     - 1.368 to 1.382 ps
+     - 1.933 to 1.963 ps
+     - 1.995 to 2.033 ps
+     - 1.364 to 1.376 ps
      - model bench noise budget, estimate (section 6)
    * - jitter_stretch (missed at ss_hot)
      - ≤ 2.0 ps (stretch)
-     - 1.967 ps
-     - 2.032 ps
-     - 1.382 ps
+     - 1.963 ps
+     - 2.033 ps
+     - 1.376 ps
      - as jitter
    * - spur
      - ≤ -40 dBc
-     - -51.8 dBc
-     - -53.4 dBc
-     - -50.9 dBc
+     - -53.7 dBc
+     - -55.8 dBc
+     - -52.3 dBc
      - model bench, three mismatch samples (section 7.2)
    * - bandwidth
      - 0.6 to 1.4 MHz
-     - 0.802 to 1.038 MHz
-     - 0.634 to 0.872 MHz
-     - 0.916 to 1.193 MHz
+     - 0.777 to 0.995 MHz
+     - 0.614 to 0.833 MHz
+     - 0.891 to 1.151 MHz
      - model bench, model
    * - phase_margin
      - ≥ 50°
-     - 57.6 to 64.6°
-     - 59.6 to 68.0°
-     - 55.9 to 62.2°
+     - 54.6 to 61.5°
+     - 55.8 to 64.8°
+     - 53.8 to 60.2°
      - model bench, model
    * - relock
      - ≤ 5 us
-     - 4.80 us
-     - 3.74 us
-     - 3.66 us
+     - 4.28 us
+     - 2.35 us
+     - 3.36 us
      - model bench, model
-   * - cold_lock (stretch, missed at ff_cold)
+   * - cold_lock (stretch)
      - ≤ 50 us (stretch)
-     - 47.1 us
-     - 47.8 us
-     - 61.4 us
+     - 47.7 us
+     - 48.6 us
+     - 46.0 us
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 1.85 ppm
+     - 3.85 ppm
      - 
      - 
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 1.85 ppm
-     - 2.66 ppm
-     - 2.58 ppm
+     - 3.85 ppm
+     - 2.65 ppm
+     - 1.89 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
-     - 15.9 %
-     - 9.8 %
-     - 17.8 %
+     - 11.8 %
+     - 7.5 %
+     - 13.1 %
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
      - 24.9 mW
      - (20.9 mW)
      - (31.0 mW)
-     - loop bench, transistor run on commit 9d4a287
+     - loop bench, transistor run
    * - logic_bench
      - 0 failures
      - 0 of 20 cases
      -
      -
-     - logic bench, model at tt (local run)
+     - logic bench, model at tt
    * - logic_reset
      - 0 unknowns
      - 0
@@ -439,25 +439,25 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - 0.000 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners (section 10, local run)
+     - logic flow, routed, slow and fast corners (section 10)
    * - logic_hold
      - ≥ 0 ns
      - +0.057 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners (local run)
+     - logic flow, routed, slow and fast corners
    * - logic_route
      - 0 violations
      - 0
      - 
      - 
-     - logic flow, routed (local run)
+     - logic flow, routed
    * - logic_power
      - ≤ 4 mW
      - 3.90 mW
      - 
      - 
-     - logic flow, routed, typical corner, in lock (local run)
+     - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
      - 28.8 mW
@@ -481,21 +481,18 @@ schematic netlists with the extracted prescaler, or on the model fitted to them.
      - 81.8 mV
      - 62.0 mV
      - 91.6 mV
-     - cp_node, schematic, outside CI (section 13.4)
+     - cp_node, schematic (section 13.4)
 
-The model rows in this table come from the clean-clone run before the pump
-node was raised to 10 pF and C1 to 375 pF for the longest up pulse. Section
-13.4 gives the model bench's rows after that change, from runs outside CI, and
-every row still holds. Each model figure is the worst of its points: the ends and centre of every
+The model rows in this table are on the 10 pF pump node and the 375 pF C1 of
+section 13.4. Each model figure is the worst of its points: the ends and centre of every
 band's lock window for the bandwidth and phase margin, and channels 0, 19 and 39
 for relock and cold lock (section 12.1 gives every channel). The power row
 holds at tt only, and the other corners are printed in parentheses. div23_fmax
 reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
 prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
-The rows logic_bench, logic_reset, logic_setup, logic_hold, logic_route and
-logic_power, marked local run, come from one run each of the logic and flow
-benches on this edition's RTL, outside the clean-clone run. total_power_mw adds
-that logic_power to the clean-clone run's power.
+The logic rows come from one run each of the logic and flow benches, which
+simulate no process corner. total_power_mw adds logic_power to the power row
+(28.783 mW).
 
 6. Jitter and phase noise
 =========================
@@ -551,8 +548,9 @@ The sources are taken as follows.
   after the DAC's cancellation with its timing and the spurs. Below the
   record's lowest bin that bin's level is held.
 
-The estimate at each corner is given in the following table (model bench,
-model fitted to the schematic netlists with the extracted prescaler).
+The estimate at each corner is given in the following table (model bench in
+the clean-clone run on commit 8f0b623, model fitted to the schematic netlists
+with the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -563,17 +561,17 @@ model fitted to the schematic netlists with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Integrated jitter, 40 channels
-     - 1.935 to 1.967 ps
-     - 1.992 to 2.032 ps
-     - 1.368 to 1.382 ps
+     - 1.933 to 1.963 ps
+     - 1.995 to 2.033 ps
+     - 1.364 to 1.376 ps
    * - Free-running oscillator at 1 MHz
      - -115.2 dBc/Hz
      - -113.8 dBc/Hz
      - -115.7 dBc/Hz
    * - Closed loop at 100 kHz and 1 MHz, channel 19
-     - -91.5, -99.2 dBc/Hz
-     - -91.2, -98.6 dBc/Hz
-     - -94.7, -102.2 dBc/Hz
+     - -91.4, -98.8 dBc/Hz
+     - -91.1, -98.3 dBc/Hz
+     - -94.6, -102.0 dBc/Hz
 
 The shares of the sources on channel 19 at tt are given in the following table
 (same run).
@@ -587,29 +585,29 @@ The shares of the sources on channel 19 at tt are given in the following table
      - ss_hot
      - ff_cold
    * - Oscillator thermal
-     - 0.114
-     - 0.147
-     - 0.088
+     - 0.119
+     - 0.155
+     - 0.091
    * - Oscillator flicker, through the ISF
      - 0.007
-     - 0.006
+     - 0.007
      - 0.003
    * - Tail flicker through AM-to-FM
-     - 0.243
-     - 0.320
-     - 0.221
+     - 0.258
+     - 0.342
+     - 0.233
    * - Supply through AM-to-FM
+     - 0.059
      - 0.056
-     - 0.053
-     - 0.038
+     - 0.039
    * - Pump
-     - 1.015
-     - 1.084
-     - 0.981
+     - 1.014
+     - 1.085
+     - 0.977
    * - DAC device noise
-     - 1.599
+     - 1.595
      - 1.568
-     - 0.887
+     - 0.883
    * - Bias
      - 0.000
      - 0.000
@@ -617,44 +615,44 @@ The shares of the sources on channel 19 at tt are given in the following table
    * - Loop filter
      - 0.027
      - 0.032
-     - 0.021
+     - 0.022
    * - PFD input buffers
-     - 0.342
-     - 0.556
-     - 0.231
+     - 0.338
+     - 0.551
+     - 0.227
    * - Prescaler, cml2cmos and counter
-     - 0.057
+     - 0.056
      - 0.067
-     - 0.058
+     - 0.057
    * - Reference
      - 0.075
      - 0.073
-     - 0.078
+     - 0.077
    * - Quantization
-     - 0.126
-     - 0.102
-     - 0.133
+     - 0.108
+     - 0.086
+     - 0.116
    * - Total
-     - 1.950
-     - 2.023
-     - 1.374
+     - 1.947
+     - 2.025
+     - 1.369
 
 The divider chain's edge noise is 284, 349 and 277 fs rms at tt, ss_hot and
 ff_cold: the prescaler 196, 253 and 174 fs, cml2cmos 173, 189 and 179 fs and the
 counter 112, 150 and 121 fs. Held at its DC threshold, cml2cmos read 1558, 4708
 and 520 fs, because its three stages there sit at full gain and multiply the
 first stage's low-frequency noise, which a 30 ps edge never builds. The bench
-prints that former read beside the new one (jitter_dividers_held_ps: 0.527, 1.558
-and 0.189 ps). The prescaler is still read held at its clock crossing.
+prints that former read beside the new one (jitter_dividers_held_ps: 0.526, 1.557
+and 0.188 ps). The prescaler is still read held at its clock crossing.
 
 The phase noise by source at tt on channel 19 is plotted in
 doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
-of the model bench's tt run in the clean-clone CI run; ``make noise-plot`` does the
+of the model bench's tt run in an earlier clean-clone CI run; ``make noise-plot`` does the
 same for a run of its own). The DAC's and the pump's device noise set the total.
 The architecture's budget line gave the DAC only its quantization, and its
 flicker-like output noise during the window, about 1 nA/√Hz at 1 MHz at tt, is
 the largest single source. The transformer tank lowers the oscillator's
-sensitivity to the tail current to 0.69 of the plain tank's at tt (0.75 at
+sensitivity to the tail current to 0.70 of the plain tank's at tt (0.76 at
 ss_hot, 0.51 at ff_cold), which takes 3.1, 2.4 and 5.8 dB off the AM-to-FM
 term. Supply pushing is not reduced, because the core's own pushing sets it.
 
@@ -669,7 +667,7 @@ last microsecond the vctrl trace is resampled, less its drift, folded onto one
 reference period and averaged, and its 100 MHz component A (peak) gives
 β = Kvco·A/fref and a spur of 20·log10(β/2), with the Kvco of the chosen band
 at the lock voltage. Its figures are given in the following table (settling
-run of the clean-clone CI run, with
+run of the clean-clone run on commit 8f0b623, with
 the oscillator and dividers fitted at the corner and the pump side on schematic
 transistors).
 
@@ -682,21 +680,21 @@ transistors).
      - ss_hot
      - ff_cold
    * - vctrl ripple, one mean period, peak to peak
-     - 47.1 mV
-     - 36.8 mV
-     - 55.4 mV
+     - 32.4 mV
+     - 24.2 mV
+     - 40.2 mV
    * - Its 100 MHz component, peak
-     - 19.8 mV
-     - 15.6 mV
-     - 22.9 mV
+     - 14.0 mV
+     - 10.5 mV
+     - 17.2 mV
    * - Kvco at the lock voltage
      - 40.2 MHz/V
      - 38.5 MHz/V
      - 40.8 MHz/V
    * - Reference spur
-     - -48.0 dBc
-     - -50.4 dBc
-     - -46.6 dBc
+     - -51.0 dBc
+     - -53.9 dBc
+     - -49.1 dBc
 
 The pump node is moved once a reference period by the up pulse that balances
 the pump's 12 % sink offset and by the DAC's window. The fitted oscillator is
@@ -717,8 +715,9 @@ bins). The phase, less its mean and trend, is windowed by a four-term
 Blackman-Harris window, and the largest tone from 73 kHz to 50 MHz is read from
 the power in its main lobe. A phase tone of peak β gives 20·log10(β/2) dBc in
 each sideband. A channel without a tone reports its floor, which bounds it from
-above. The figures are given in the following table (model bench, model fitted
-to the schematic netlists with the extracted prescaler).
+above. The figures are given in the following table (model bench in the
+clean-clone run on commit 8f0b623, model fitted to the schematic netlists with
+the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -729,9 +728,9 @@ to the schematic netlists with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Worst fractional spur over the channels and samples
-     - -51.8 dBc
-     - -53.4 dBc
-     - -50.9 dBc
+     - -53.7 dBc
+     - -55.8 dBc
+     - -52.3 dBc
    * - Channel and offset of the worst spur
      - 31, 4.000 MHz
      - 31, 4.000 MHz
@@ -756,8 +755,9 @@ twelve reference cycles, which start near lock. A current that passes from one b
 another through a signal pin, such as a bias reference, is counted in the block
 whose supply pin it enters by. The oscillator's figure holds the core's pin and
 the primary's centre tap, through which the pair's current flows. The
-figures are given in the following table (transistor run of the loop bench on
-commit 9d4a287, schematic blocks and the extracted prescaler).
+figures are given in the following table (transistor run of the loop bench in
+the clean-clone run on commit 8f0b623, schematic blocks and the extracted
+prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -776,9 +776,9 @@ commit 9d4a287, schematic blocks and the extracted prescaler).
      - 5.22 mW
      - 6.31 mW
    * - vco_tune (varactor bias ladder)
-     - 1.97 mW
+     - 1.96 mW
      - 1.52 mW
-     - 2.56 mW
+     - 2.55 mW
    * - div23
      - 3.75 mW
      - 3.34 mW
@@ -796,7 +796,7 @@ commit 9d4a287, schematic blocks and the extracted prescaler).
      - 0.07 mW
      - 0.09 mW
    * - cp
-     - 2.64 mW
+     - 2.65 mW
      - 2.07 mW
      - 3.50 mW
    * - qdac
@@ -810,13 +810,13 @@ commit 9d4a287, schematic blocks and the extracted prescaler).
    * - Sum, against the supply's power_mw
      - 24.88 mW, 24.88 mW
      - 20.92 mW, 20.92 mW
-     - 31.05 mW, 31.05 mW
+     - 31.04 mW, 31.04 mW
    * - Logic (logic flow, typical, in lock)
-     - 3.56 mW
+     - 3.90 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 28.4 mW
+     - 28.78 mW
      -
      -
 
@@ -912,9 +912,8 @@ are asynchronous during the band search.
      - 7.0 ns
      - holds still while the gate is low and is read 12 cycles later
 
-The results are given in the following table (flow bench run locally on this
-edition's RTL, ``signoff sim signoff/pll.toml flow``, routed layout with
-extracted parasitics).
+The results are given in the following table (flow bench in the clean-clone
+run on commit 8f0b623, routed layout with extracted parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -942,7 +941,7 @@ extracted parasitics).
      - 3,367 and 60,245 um²
      -
    * - Flow bench wall time on one core
-     - 656 s in the clean-clone run of the previous edition, beside the other benches
+     - 945 s (909 s of CPU), beside the other benches
      -
 
 The worst setup figure at the slow corner is a time borrow. The modulator's
@@ -1010,7 +1009,8 @@ by two edges of one sign, which takes about 2/(272 ε) frames (about 20 us at
 0.1 %).
 
 The times of a cold start on channel 19 at tt are given in the following table,
-from the relock run of the model bench at tt in the clean-clone CI run (model,
+from the relock run of the model bench at tt in a clean-clone CI run before the
+pump node's resize (model,
 read as ``make coldlock-plot`` reads them). The band changes are read from the
 steps of the VCO's frequency while the filter is parked.
 
@@ -1049,9 +1049,11 @@ search or in standby leaves the search-needed flag set, so the next start
 searches again. A commit during a search restarts it from its first decision,
 and a search clears the flag only when it ends in a cycle with no commit and no
 standby request, so a commit in the last cycles of a search is never lost
-(finding W3). A refused commit neither restarts a search nor sets the flag. The relock times after 1 ms of standby are given in the
-following table (model bench, model, timed from the wake request to the first
-ten-cycle window after which every window stays within 10 ppm).
+(finding W3). A refused commit neither restarts a search nor sets the flag. The
+relock times after 1 ms of standby are given in the following table (model
+bench in the clean-clone run on commit 8f0b623, model, timed from the wake
+request to the first ten-cycle window after which every window stays within
+10 ppm).
 
 .. list-table::
    :header-rows: 1
@@ -1062,17 +1064,17 @@ ten-cycle window after which every window stays within 10 ppm).
      - ss_hot
      - ff_cold
    * - 0
-     - 4.80 us
-     - 0.96 us
+     - 4.28 us
+     - 0.98 us
      - 0.94 us
    * - 19
-     - 1.07 us
-     - 2.32 us
-     - 3.66 us
+     - 4.09 us
+     - 1.41 us
+     - 3.36 us
    * - 39
-     - 1.28 us
-     - 3.74 us
-     - 0.97 us
+     - 3.29 us
+     - 2.35 us
+     - 0.94 us
 
 12. Loop figures
 ================
@@ -1082,8 +1084,8 @@ ten-cycle window after which every window stays within 10 ppm).
 
 The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
 measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table (model, fitted to benches of the schematic
-blocks and the extracted prescaler).
+figures in the following table in the clean-clone run on commit 8f0b623 (model,
+fitted to benches of the schematic blocks and the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -1094,13 +1096,13 @@ blocks and the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Cold lock with band search, channels 0, 19, 39
-     - 43.3, 46.5, 47.1 us
-     - 47.0, 47.8, 46.7 us
-     - 61.4, 58.0, 44.7 us
+     - 43.3, 46.5, 47.7 us
+     - 47.8, 48.6, 48.3 us
+     - 44.7, 44.6, 46.0 us
    * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.78, 13.6 ppm
-     - 1.12, 10.3 ppm
-     - 2.00, 16.1 ppm
+     - 1.16, 9.88 ppm
+     - 1.16, 7.30 ppm
+     - 1.55, 11.8 ppm
    * - Pump up and down (measured for the model)
      - 993, 989 uA
      - 811, 804 uA
@@ -1110,34 +1112,26 @@ blocks and the extracted prescaler).
      - 0.567 ns, 274 ps
      - 0.356 ns, 108 ps
    * - Wall time of the run
-     - 356 s
-     - 482 s
-     - 453 s
+     - 368 s
+     - 390 s
+     - 396 s
 
-The full run now also holds the noise budget and the 40 channels' spur records,
-so it takes 345 to 395 s in the clean-clone run, with its independent steps side by side. On channel 0 relock at tt reads 4.80 us against the
-5 us limit, so little margin is left, and its cause is not traced. The ten-cycle
-floor depends on where the windows start: over the ten start offsets it spans
-1.15 to 2.09 ppm at tt. Cold lock at ff_cold reads 61.4 and 58.0 us on channels
-0 and 19 against the stretch row's 50 us. On channel 0 the loop is within 10 ppm
-from 45.8 us, and one window of the locked floor reads 10.1 ppm at 61.6 us. On
-channel 19 both final candidates lay on one side of the channel, so the search
-stepped to the next band and compared again for 1200 cycles, and the pump
-started about 12 us later than at tt (model logs of a local run at ff_cold).
-These figures predate the resize of the pump node and C1, and section 13.4
-gives the model bench's rows after it.
+The full run also holds the noise budget and the 40 channels' spur records, so
+it takes 368 to 396 s, with its independent steps side by side. On channel 0
+relock at tt reads 4.28 us against the 5 us limit, and the slow channel is set
+by the modulator's kept error at wake (failure note 6.17). Cold lock meets the
+stretch row's 50 us at every corner, and the slowest is channel 19 at ss_hot
+(48.6 us). In model runs before the pump node's resize the ten-cycle floor
+depended on where the windows start, and over the ten start offsets it spanned
+1.15 to 2.09 ppm at tt.
 
-The figures above come from the logic before refused commits and the
-modulator's restart (section 3.3). A local model bench run at tt on this
-edition's RTL, with its three mismatch samples, met every row. It gave relock
-in 4.17, 3.92 and 3.29 us on channels 0, 19 and 39, against 4.80, 1.07 and
-1.28 us from the logic before in a local run beside it, cold lock in 43.4, 45.8
-and 47.1 us, a locked floor of 1.35 ppm with the DAC and 13.3 ppm without it,
-the worst spur at -51.79 dBc (sample 3) and jitter of 1.967 ps (estimate). The
-restart changes the modulator's sequence at wake, and each relock figure is set
-by one late ten-cycle window of 10.0 to 11.5 ppm in both runs, so it moves by
-microseconds with that sequence. The rms of the windows from 5 us after wake
-stayed at 1.8 to 2.0 ppm in both.
+In two local model bench runs at tt before the pump node's resize, one on this
+edition's RTL and one on the logic before refused commits and the modulator's
+restart (section 3.3), relock on channels 0, 19 and 39 read 4.17, 3.92 and
+3.29 us against 4.80, 1.07 and 1.28 us. Each relock figure there was set by one
+late ten-cycle window of 10.0 to 11.5 ppm, so it moves by microseconds with the
+modulator's sequence at wake. The rms of the windows from 5 us after wake stayed
+at 1.8 to 2.0 ppm in both.
 
 12.2 Control logic
 ------------------
@@ -1145,7 +1139,7 @@ stayed at 1.8 to 2.0 ppm in both.
 The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
 around the model with the tt parameters of tests/cases/model_tt.params. Its 20
 cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0), in a local run on this edition's RTL.
+(reset_unknowns 0), in the clean-clone run on commit 8f0b623.
 
 The four cases of refused commits (nint 25 with frac 0, and nint 23, 20 and 31
 with channel 19's frac) commit the ratio before the start, in lock on the reset
@@ -1202,9 +1196,8 @@ modulator under d_cosim, run beside the settling run over twelve reference
 cycles from the band search's vctrl. Its modulator starts 471 steps past reset,
 beyond the eight steps that fill its pipeline. README.md (section 2.1) describes
 both runs and the agreement. The figures are given in the following table
-(schematic blocks and the extracted prescaler). The transistor run's rows come
-from the loop bench on commit 9d4a287, and the others from the clean-clone CI
-run, which the settling runs of that commit matched.
+(loop bench in the clean-clone run on commit 8f0b623, schematic blocks and the
+extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -1221,7 +1214,7 @@ run, which the settling runs of that commit matched.
    * - vctrl at lock and its distance from vmid (settling run)
      - 0.946 V, +0.048 V
      - 0.742 V, -0.111 V
-     - 0.941 V, -0.001 V
+     - 0.941 V, -0.002 V
    * - Kvco at lock (oscillator runs)
      - 40.2 MHz/V
      - 38.5 MHz/V
@@ -1231,17 +1224,17 @@ run, which the settling runs of that commit matched.
      - -4.7 ppm
      - -28.0 ppm
    * - Unity gain and margin of the open loop (AC run)
-     - 0.929 MHz, 61.4°
-     - 0.839 MHz, 61.5°
-     - 0.987 MHz, 59.8°
+     - 0.895 MHz, 58.3°
+     - 0.803 MHz, 57.5°
+     - 0.958 MHz, 57.8°
    * - Mean frequency error, last microsecond (settling run)
-     - 1.85 ppm
-     - 2.66 ppm
-     - 2.58 ppm
+     - 3.85 ppm
+     - 2.65 ppm
+     - 1.89 ppm
    * - Agreement with the model on the phase step (settling run, model)
-     - 15.9 % of 2.59 ns
-     - 9.8 % of 2.58 ns
-     - 17.8 % of 2.48 ns
+     - 11.8 % of 2.58 ns
+     - 7.5 % of 2.57 ns
+     - 13.1 % of 2.47 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0 of 11
      - 0 of 11
@@ -1255,29 +1248,29 @@ run, which the settling runs of that commit matched.
      - 0 of 12, 0.0063 periods
      - 0 of 12, 0.0063 periods
    * - Phase error and vctrl correction (transistor run)
-     - 1.13 ns, +234 mV
-     - 1.68 ns, +345 mV
-     - 1.55 ns, +332 mV
+     - 1.14 ns, +234 mV
+     - 1.69 ns, +328 mV
+     - 1.55 ns, +333 mV
    * - Pump node, lowest and highest (both runs)
-     - 0.902, 1.338 V
-     - 0.705, 1.216 V
-     - 0.890, 1.478 V
+     - 0.913, 1.280 V
+     - 0.716, 1.149 V
+     - 0.902, 1.414 V
    * - Reference spur (settling run, section 7.1)
-     - -48.0 dBc
-     - -50.4 dBc
-     - -46.6 dBc
+     - -51.0 dBc
+     - -53.9 dBc
+     - -49.1 dBc
    * - Power of the analog blocks (transistor run)
      - 24.9 mW
      - 20.9 mW
      - 31.0 mW
-   * - Wall time of the bench (clean-clone CI run)
-     - 841 s
-     - 792 s
-     - 897 s
+   * - Wall time of the bench
+     - 805 s
+     - 767 s
+     - 851 s
    * - Transistor run against the settling run beside it, wall time
-     - 210 s, 593 s
-     - 173 s, 569 s
-     - 244 s, 705 s
+     - 224 s, 629 s
+     - 235 s, 604 s
+     - 250 s, 671 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
@@ -1285,9 +1278,8 @@ run's time steps (failure note 5.15). The residual of a window is its code/64
 less its edge's error, and two roundings of the code bound it at 1/64 period.
 The phase error and the lock delays are read less the DAC's code at each edge,
 since a code of up to 1.2 periods (0.49 ns) would otherwise enter them. The pump
-node stayed within its compliance at every corner, by 12 mV at ff_cold. These runs were made
-with the 5 pF pump node and the 300 pF C1, and section 13.4 gives the loop
-bench's figures after the resize, from runs outside CI.
+node stayed within its compliance at every corner, by 76 mV at ff_cold. These
+runs were made with the 10 pF pump node and the 375 pF C1 of section 13.4.
 
 13. Block figures
 =================
