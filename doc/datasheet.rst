@@ -33,8 +33,8 @@ Every figure in this edition names the run that made it and says whether it
 comes from the model, the schematic or an extracted layout. The prescaler is
 drawn and every bench that holds it simulates its extraction. The other blocks
 are schematic netlists, and the model is fitted to both. Unless a table says
-otherwise, the figures come from the clean-clone run of ``.ci/run`` on this
-edition, in which every bench is ``signoff sim signoff/pll.toml BENCH --corner
+otherwise, the figures come from the clean-clone run of ``.ci/run`` on commit
+8f0b623, in which every bench is ``signoff sim signoff/pll.toml BENCH --corner
 CORNER`` or the same on signoff/div23.toml.
 
 2. Block diagram
@@ -974,7 +974,7 @@ steps, one step a window, with ±0.1 ns of jitter. The logic locks with the band
 override, and then counts 10,000 lock windows at each corner. Icarus does not
 check setup and hold, so the run shows the delays only. It was run on the routed
 netlist of the RTL before refused commits and the modulator's restart, whose
-flow figures equalled that clean-clone run's flow bench: 10,000 windows at each
+flow figures equalled an earlier clean-clone run's flow bench: 10,000 windows at each
 corner with no loss of lock and no unknown lock cycle, the lock output 2.948 ns
 (slow) and 1.072 ns (fast) after its clock edge. It has not been run on the
 routed netlist of this edition's RTL.
@@ -1289,7 +1289,8 @@ runs were made with the 10 pF pump node and the 375 pF C1 of section 13.4.
 
 The block benches (``signoff sim signoff/pll.toml BENCH --corner CORNER``) gave
 the figures in the following table on schematic netlists, before the prescaler
-was drawn. The bank's figures were rerun for this edition with the same result.
+was drawn. The bank's figures (vco_bank) were rerun in the clean-clone run on
+commit 8f0b623 with the same result.
 
 .. list-table::
    :header-rows: 1
@@ -1377,7 +1378,8 @@ The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
 generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
 clock pairs are placed ABBA with clock tracks of equal length. Its figures on the
-extracted layout are given in the following table.
+extracted layout are given in the following table. The div23_speed and
+div23_window rows come from the clean-clone run on commit 8f0b623.
 
 .. list-table::
    :header-rows: 1
@@ -1426,7 +1428,8 @@ with the same distributed-bias ladder. The amfm bench (``signoff sim
 signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
 vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
 45 ns after the step, at a largest time step of 6 ps (about 65 steps a cycle).
-It gave the figures in the following table (schematic). At ss_hot the CI run's
+It gave the figures in the following table (clean-clone run on commit 8f0b623,
+schematic). At ss_hot the CI run's
 bench stops with an error once the plain tank dies and prints no figure, so that
 column comes from the bench's development runs at ss_hot on the same netlists
 at a 4 ps step, where the 6 ps step moved the shifts of the other corners by 2 %
@@ -1502,12 +1505,12 @@ the net up time (up on less the reset's down pulse, 41 to 93 ps), so the pump
 sees each pulse within 20 ps. The
 excursion is the node's rise from its start, and the margin is the distance of
 its highest and lowest point within 7 ns from the nearer end of the compliance.
-A run takes 24 s at tt and ss_hot and 85 s at ff_cold, where every operating
-point needs source stepping. The project's row pump_node_margin holds the worst
+A run takes 24 s at tt, 28 s at ss_hot and 53 s at ff_cold, where every
+operating point needs source stepping. The project's row pump_node_margin holds the worst
 margin of the four cases to at least 50 mV at every corner.
 
-The figures after the resize are given in the following table (cp_node,
-schematic, runs of this edition's netlists outside CI).
+The figures after the resize are given in the following table (cp_node in the
+clean-clone run on commit 8f0b623, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1550,9 +1553,14 @@ The up current falls as the node rises. The longest pulse from the top carries
 4 to 6 % less charge than from the bottom (1.66 against 1.75 pC at tt). With the pump node at 5 pF and C1 at 300 pF the same bench gave
 the figures in the first rows of the following table. The rest of the table
 gives the filter's own loop figures (lpf_ac), the model bench's rows and the
-loop bench's figures before and after the resize. The figures before come from the clean-clone CI run of
-section 5 and the figures after from runs of this edition's netlists outside
-CI, one corner at a time.
+loop bench's figures before and after the resize. The figures before come from
+the clean-clone CI run made before the resize. The figures after come from the
+clean-clone run on commit 8f0b623, except the rows of pfd_cp_gain and lpf_ac,
+the loop bench's pump node range and its phase error and vctrl correction,
+which come from runs of this edition's netlists outside CI, one corner at a
+time. The agreement after the resize also carries the model's own modulator in
+the phase step (failure note 5.26), and relock and cold lock after it carry
+this edition's RTL (section 12.1).
 
 .. list-table::
    :header-rows: 1
@@ -1591,13 +1599,13 @@ CI, one corner at a time.
      - 59.6 to 68.0, 55.8 to 64.8°
      - 55.9 to 62.2, 53.8 to 60.2°
    * - relock, worst of channels 0, 19, 39 (model bench, model)
-     - 4.80, 4.85 us
-     - 3.74, 3.74 us
-     - 3.66, 3.98 us
+     - 4.80, 4.28 us
+     - 3.74, 2.35 us
+     - 3.66, 3.36 us
    * - cold_lock, worst of channels 0, 19, 39 (model bench, model)
-     - 47.1, 47.6 us
+     - 47.1, 47.7 us
      - 47.8, 48.6 us
-     - 61.4, 58.0 us
+     - 61.4, 46.0 us
    * - spur, worst of three mismatch samples (model bench, model)
      - -51.8, -53.7 dBc
      - -53.4, -55.8 dBc
@@ -1607,17 +1615,17 @@ CI, one corner at a time.
      - 2.032, 2.033 ps
      - 1.382, 1.376 ps
    * - Locked floor with the DAC, channel 19 (model bench, model)
-     - 1.78, 1.45 ppm
-     - 1.12, 0.93 ppm
-     - 2.00, 1.71 ppm
+     - 1.78, 1.16 ppm
+     - 1.12, 1.16 ppm
+     - 2.00, 1.55 ppm
    * - lock, mean frequency error of the last microsecond (loop bench, settling run)
      - 1.85, 3.85 ppm
      - 2.66, 2.65 ppm
      - 2.58, 1.89 ppm
    * - agreement (loop bench, settling run and model)
-     - 15.9, 16.1 %
-     - 9.8, 10.2 %
-     - 17.8, 18.1 %
+     - 15.9, 11.8 %
+     - 9.8, 7.5 %
+     - 17.8, 13.1 %
    * - Unity gain and margin of the open loop (loop bench, AC run)
      - 0.929 MHz, 61.4°; 0.895 MHz, 58.3°
      - 0.839 MHz, 61.5°; 0.803 MHz, 57.5°
@@ -1635,23 +1643,23 @@ CI, one corner at a time.
      - -50.4, -53.9 dBc
      - -46.6, -49.1 dBc
    * - power, analog blocks (loop bench, transistor run)
-     - 24.6, 24.7 mW
-     - 20.8, 20.7 mW
-     - 30.8, 30.8 mW
+     - 24.6, 24.9 mW
+     - 20.8, 20.9 mW
+     - 30.8, 31.0 mW
 
 Every row still holds after the resize, but the larger pump node lowers the
 open loop's second pole. The phase margin fell by 2 to 4° and the bandwidth by
-3 to 4 %, which leaves the bandwidth at ss_hot 2.4 % above the row's 0.6 MHz,
-and relock at tt reads 4.85 us against 5 us. A larger C1 would win back less
+3 to 4 %, which leaves the bandwidth at ss_hot 2.4 % above the row's 0.6 MHz.
+A larger C1 would win back less
 than 1.5° and would slow the zero's settling tail and parking. The open loop of
 the model's filter over Kvco 28 to 45 MHz/V, the varactor's 6.6 to 15.6 pF,
 Icp·R1 ±8 % and C1 10 % low has a worst margin of 53.0° with the 5 pF node,
-and of 50.0° at 375 pF and 51.4° at 600 pF with 10 pF. The stretch rows stay as
-before: jitter_stretch missed at ss_hot and cold_lock missed at ff_cold. In
+and of 50.0° at 375 pF and 51.4° at 600 pF with 10 pF. jitter_stretch is still
+missed at ss_hot, and cold_lock now meets its stretch limit at every corner. In
 the loop bench every divider period counted the loaded ratio at every corner
 after the resize, and the lock figure at tt moved from 1.85 to 3.85 ppm, which
 lies within the few ppm by which it moves with the run's end (failure note
-5.15). The loop bench took 747 to 835 s a corner.
+5.15). The loop bench took 767 to 851 s a corner.
 
 14. Integration notes
 =====================
@@ -1698,7 +1706,7 @@ specification that this edition does not meet or build, with its reason.
 - ``signoff run --release`` will not pass while am_fm is open. A row shown out
   of reach may stand at a release only through its out_of_reach record in the
   limits file, and that file is locked, so the project cannot add the record.
-- The stretch row jitter_stretch is missed at ss_hot, 2.032 ps against 2.0 ps
+- The stretch row jitter_stretch is missed at ss_hot, 2.033 ps against 2.0 ps
   (section 6). The prescaler is still read held at its clock crossing.
 - The oscillator's ISF check reads 0.74 of the expected response for the
   sign-reversed kicks at ff_cold, because the swing there recovers over about
@@ -1720,15 +1728,12 @@ specification that this edition does not meet or build, with its reason.
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 1799 s on 8 cores in the clean-clone run (README
-  section 3), at the 30 minutes aimed at with no margin. The loop bench takes
-  800 to 874 s a corner against the 10 minutes aimed at, and the model bench
-  276 to 298 s of CPU (301 to 344 s wall) against 5 minutes.
-- The pump node (10 pF) and C1 (375 pF) were resized for the longest up pulse
-  after the clean-clone run. The model, loop, lpf_ac, pfd_cp_gain, cp_node and
-  logic benches were rerun outside CI (section 13.4), one at a time, but the
-  whole of CI was not. Every other figure is that of the 5 pF node unless
-  section 13.4 gives it.
+- The whole of CI took 1822 s on 8 cores and 172.6 minutes of CPU in the
+  clean-clone run on commit 8f0b623, 22 s over the 30 minutes aimed at. The
+  loop bench takes 767 to 851 s a corner against the 10 minutes aimed at, and
+  the model bench 422 to 469 s of CPU (368 to 396 s wall) against 5 minutes.
+- No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
+  resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 
 Only the prescaler is drawn. Every other block is a schematic netlist, and the
 figures of this datasheet say which they come from.
