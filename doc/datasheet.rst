@@ -1009,8 +1009,8 @@ by two edges of one sign, which takes about 2/(272 ε) frames (about 20 us at
 0.1 %).
 
 The times of a cold start on channel 19 at tt are given in the following table,
-from the relock run of the model bench at tt in a clean-clone CI run before the
-pump node's resize (model,
+from the relock run of the model bench at tt in the clean-clone run on commit
+8f0b623 (model,
 read as ``make coldlock-plot`` reads them). The band changes are read from the
 steps of the VCO's frequency while the filter is parked.
 
