@@ -100,11 +100,11 @@ depends on where the ten-cycle windows start, and over the ten start offsets it 
 The loop bench's transistor run starts the modulator 471 steps past reset, so its 11
 counted periods load the ratios 22 to 26 and its 12 DAC windows latch codes from -77 to +77.
 At every corner each period counted the ratio loaded, and each window's code lay within
-0.0063 periods of its divider edge's error. vctrl corrected a phase error of 1.13, 1.68 and
-1.55 ns by +234, +345 and +332 mV at tt, ss_hot and ff_cold, with the pump node at most
-1.478 V (ff_cold, 12 mV inside its compliance). These figures come from the loop bench at the
-three corners on commit 9d4a287 (schematic blocks and the extracted prescaler), whose
-settling runs gave the same figures as the clean-clone run.
+0.0063 periods of its divider edge's error. vctrl corrected a phase error of 1.14, 1.69 and
+1.55 ns by +234, +328 and +333 mV at tt, ss_hot and ff_cold, with the pump node at most
+1.414 V (ff_cold, 76 mV inside its compliance). These figures come from the loop bench at the
+three corners in the clean-clone run on commit 8f0b623 (schematic blocks and the extracted
+prescaler).
 
 The crossings (`make crossings`, outside CI) are recorded in doc/crossings.rst: the DAC's
 sign step, the bias start-up leg below 0 °C, cold lock at ss_rclow and the prescaler's mc
@@ -207,7 +207,7 @@ detector, pump, DAC, filter and tuning network on transistors. It prints the nod
 and its margin to the pump's compliance of 0.4 V to vdd − 0.4 V. With the 5 pF pump node the
 longest pulse from the top left 21, 8 and 23 mV at tt, ss_hot and ff_cold, so the pump node is
 now 10 pF and C1 375 pF. The figures after that change are given in the following table
-(cp_node, schematic, runs outside CI of 24, 24 and 85 s). doc/datasheet.rst (section 13.4)
+(cp_node, schematic, the clean-clone run on commit 8f0b623, 24, 28 and 53 s). doc/datasheet.rst (section 13.4)
 gives every pulse and start and the loop figures before and after.
 
 | Figure | tt | ss_hot | ff_cold |
