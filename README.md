@@ -258,7 +258,12 @@ The sign-off of signoff/pll.toml took 1801 s, of which the benches took 1537 s a
 longest bench: it routed 3367 cells in 945 s, against 3037 cells in 656 s on commit 1b50b32,
 and its detailed routing ran a second time after two antenna diodes, which its jumpers after
 global routing did not catch (about 3.5 minutes). Queued behind the loop benches, it set the
-end of the benches. The wall and CPU time of every bench run are given in the following
+end of the benches. A second clean-clone run on commit 8b67c68 (whose changes after 8f0b623 touched only the
+documents and signoff/pending), with an empty HOME and the machine's own PATH, so Python 3.11
+in the environment, was green in 1773 s with 169.0 minutes of CPU, the flow taking 937 s.
+Its settling runs read lock at 3.31, 5.07 and 1.89 ppm and agreement at 11.54, 7.57 and
+13.07 % at tt, ss_hot and ff_cold, because the settling run's figures move with the Python
+and numpy build (failure note 5.15). Every other row gave the same figure. The wall and CPU time of every bench run are given in the following
 table, in seconds. A deck bench is one ngspice process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
