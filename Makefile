@@ -3,27 +3,51 @@
 # -----------------------------------------------------------------------------
 CONFIG   := signoff/pll.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := python3
 BENCHES  := vco_bank vco_z11 vco_start vco_cvar div23_ratio div23_speed div23_window \
             div23_chain counter_ratio pfd_reset cp_current pfd_cp_gain \
             cp_node bias_currents qdac_gain lpf_ac mash_cosim
 
-.PHONY: test rtl-test py-test lock loop-full model logic flow gate-level behav benches layout \
-        layout-plot crossings tuning-plot coldlock-plot noise-plot signoff clean
+.PHONY: setup tools venv test rtl-test py-test lock loop-full model logic flow gate-level behav \
+        benches layout layout-plot crossings tuning-plot coldlock-plot noise-plot signoff clean
+
+# Every recipe runs the environment's python3, and so does every bench that
+# signoff starts from one.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# =============================================================================
+# Set-up
+# =============================================================================
+setup: tools venv
+
+# simulator versions
+tools:
+	@tools/versions.sh
+
+# Python packages in a virtual environment, since the system's Python refuses
+# pip outside one
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@rm -rf $(VENV)
+	python3 -m venv $(VENV) || { echo "make: python3 -m venv failed; Debian's python3-venv provides it"; exit 1; }
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # own tests
 test: py-test rtl-test
 
-py-test:
+py-test: setup
 	$(PYTHON) -m pytest -q tests
 
-rtl-test:
+rtl-test: tools
 	$(MAKE) -C tests/rtl
 
 # whole transistor loop at typical, with its lock-transient plot
 # (the figures themselves are checked, so a row that fails still leaves the
 # plot for inspection)
-lock:
+lock: setup layout
 	@mkdir -p build
 	-PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_tt.png signoff sim $(CONFIG) loop --corner tt \
 	    --out build/lock | tee build/lock_tt.log
@@ -31,11 +55,11 @@ lock:
 	    && grep -q "^power_mw = " build/lock/spec/loop/tt/command.log
 
 # the whole transistor deck settled in one run (over an hour)
-loop-full:
+loop-full: setup layout
 	PLL_LOOP_PLOT=$(CURDIR)/doc/plots/lock_full_tt.png signoff sim $(CONFIG) loop_full --corner tt
 
 # block measurements, fit and loop model at typical
-model:
+model: setup
 	signoff sim $(CONFIG) model --corner tt --samples 0
 
 # phase noise by source at typical, from the budget of a full model run
@@ -43,19 +67,19 @@ model:
 # fails, so the plot step checks that the budget file exists)
 NOISE_RUN ?= build/noise
 
-noise-plot:
+noise-plot: setup
 	@test -f $(NOISE_RUN)/spec/model/tt/noise_budget.json \
 	    || signoff sim $(CONFIG) model --corner tt --samples 0 --out $(NOISE_RUN) || true
 	$(PYTHON) -m noise.plot $(NOISE_RUN)/spec/model/tt/noise_budget.json doc/plots/phase_noise_tt.png
 
 # control logic's self-checking bench around the model, and its reset test
-logic:
+logic: setup
 	signoff sim $(CONFIG) logic
 
 # tuning of every band at the three corners, one panel each
 TUNING_CORNERS := tt ss_hot ff_cold
 
-tuning-plot:
+tuning-plot: setup
 	@for corner in $(TUNING_CORNERS); do \
 	    signoff sim $(CONFIG) vco_bank --corner $$corner --out build/tuning/$$corner || exit 1; \
 	done
@@ -65,14 +89,14 @@ tuning-plot:
 # cold start with band search, from the model bench's relock run on channel 19
 # (signoff sim exits 1 while the jitter row has no figure, so the plot's own
 # read of the relock log is the check)
-coldlock-plot:
+coldlock-plot: setup
 	@rm -rf build/coldlock
 	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/coldlock
 	$(PYTHON) -m pllsim.plots coldlock \
 	    build/coldlock/spec/model/tt/model_relock_ch19/model_relock.log doc/plots/cold_lock_tt.png
 
 # stock flow of the control logic through routing, with its slack and power
-flow:
+flow: setup
 	signoff sim $(CONFIG) flow
 
 # Routed logic's lock windows under SDF at the slow and fast corners, outside
@@ -81,7 +105,7 @@ flow:
 FLOW_WORK ?= build/flow
 WINDOWS   ?= 10000
 
-gate-level:
+gate-level: setup
 	@if [ -f $(FLOW_WORK)/results/sky130hd/pll_ctrl/base/6_final.v ]; then \
 	    $(PYTHON) -m pllsim.flow --reuse $(FLOW_WORK); \
 	else \
@@ -90,11 +114,11 @@ gate-level:
 	tests/gate/run.sh $(FLOW_WORK) build/gate-level $(WINDOWS)
 
 # loop on behavioural stand-ins, for debugging
-behav:
+behav: setup
 	signoff sim $(CONFIG) loop_behav --corner tt
 
 # every block bench at typical
-benches:
+benches: setup layout
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -123,7 +147,7 @@ CROSS_BENCHES ?= bias_currents vco_start vco_bank div23_ratio div23_window \
                  counter_ratio pfd_reset cp_current qdac_gain lpf_ac
 CROSS_FLAGS   ?=
 
-crossings:
+crossings: setup layout
 	CROSSINGS="$(CROSSINGS)" CROSS_BENCHES="$(CROSS_BENCHES)" CROSS_FLAGS="$(CROSS_FLAGS)" \
 	    crossings/run.sh
 
@@ -131,7 +155,7 @@ crossings:
 # then the logs, each run's wall and CPU time, and the open list. The loop
 # benches of signoff/pll.toml set the wall time, so the short configurations
 # run beside it.
-signoff: layout
+signoff: setup layout
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( began=$$(date +%s); code=0; signoff run $$config >build/signoff-$$name.log 2>&1 || code=$$?; \
