@@ -220,13 +220,47 @@ gives every pulse and start and the loop figures before and after.
 
 ## 3. Commands
 
-On a fresh machine with the tools of this workplace (ngspice 45, Icarus Verilog, Verilator,
-yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
+A new user starts on a fresh clone with two commands:
+
+```
+make lock     # the loop bench at tt: lock, agreement, power, and doc/plots/lock_tt.png
+make test     # the project's own tests (pytest, RTL lint, the modulator's bench)
+```
+
+Each sets up what it needs first. `make tools` checks the simulators' versions and stops with
+the tool, the version found and the version needed where one is older. `make venv` makes
+build/venv with the Python packages of requirements.txt, whose versions are pinned, and every
+recipe runs with build/venv/bin first on PATH, so every bench that signoff starts runs on it.
+`make lock` also draws the prescaler (`make layout`), since the loop simulates its extraction.
+On fresh clones of commit 0863eb5, each with an empty HOME and no environment but PATH and the
+kit's variables, `make test` took 101 s (404 tests passed) and `make lock` 665 s on 8 cores,
+run side by side. The loop bench at tt gave 3.31 ppm, 11.54 % agreement and 24.883 mW, as in
+the clean-clone run on commit 8b67c68 (section 3.1).
+
+The benches were run with the tools in the following table. `make tools` checks the first three,
+whose version changes the figures or the run itself. The Icarus Verilog compiler and runtime on
+PATH must agree with each other and with the runtime that ngspice's d_cosim loads, because a
+.vvp file runs only on its own version's runtime.
+
+| Tool | Version run | Checked |
+|------|-------------|---------|
+| ngspice, with d_cosim | 45 | at least 45 |
+| Icarus Verilog (iverilog, vvp) | 13.0 | at least 13.0, both the same |
+| Verilator | 5.046 | at least 5.046 |
+| Yosys, with read_slang built in | 0.69 | no |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | 26Q2 | no |
+| Magic and Netgen | 8.3.629 and 1.5.321 | no |
+| KLayout's Python module, in `$PYTHON_EXE` | 0.30.12 | no |
+| Python, for build/venv | 3.11 and 3.13 | no |
+| SKY130A under `$PDK_ROOT` | as installed | no |
+| signoff | 1.6c | no |
+
+The other commands are listed in the following table.
 
 | Command     | Action |
 |-------------|--------|
-| `make test` | The project's own tests: measurement code, model runner and logic bench parsing (pytest), the logic's lint and synthesis checks, and the modulator's self-checking bench. `.ci/run` calls it |
-| `make lock` | The loop bench at tt, with the lock-transient plot doc/plots/lock_tt.png |
+| `make tools` | The versions of ngspice, Icarus Verilog and Verilator (tools/versions.sh) |
+| `make venv` | build/venv with the packages of requirements.txt |
 | `make tuning-plot` | vco_bank at tt, ss_hot and ff_cold, and doc/plots/tuning.png |
 | `make coldlock-plot` | The model bench at tt, and doc/plots/cold_lock_tt.png from its relock run on channel 19 |
 | `make model` | The model bench at tt |
@@ -240,10 +274,10 @@ yosys, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command:
 | `make gate-level` | 10,000 lock windows of the routed logic in Icarus under SDF at the slow and fast corners, outside CI (about 25 minutes a corner) |
 | `make noise-plot` | doc/plots/phase_noise_tt.png from the noise budget of a model bench run at tt (NOISE_RUN names the run) |
 
-`.ci/run` installs numpy, scipy, matplotlib and pytest by pip into a virtual environment in
-build/venv (the system's Python refuses pip outside one) and puts it first on PATH, so that the
-tests and every bench run on it, and installs jemalloc from Debian where it is missing (the
-flow preloads it for its router). It then runs `make test` beside `make signoff`, which runs
+`.ci/run` installs jemalloc from Debian where it is missing (the flow preloads it for its
+router), and Debian's python3-venv where the Python on PATH cannot make an environment. It runs
+`make tools venv`, so it stops on a wrong simulator version before any bench, and the packages
+go into build/venv, since the system's Python refuses pip outside one. It then runs `make test` beside `make signoff`, which runs
 `signoff run` on each configuration in `signoff/` side by side, prints each one's log, the
 wall and CPU time of every bench run (`python3 -m pllsim.walltime`), and `signoff/pending`,
 and last the whole run's wall time and CPU time.
