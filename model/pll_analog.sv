@@ -315,10 +315,13 @@ module pll_analog (
     longint step_min, step_max, step;
 
     // Requests from benches, applied at the next event
-    bit  preset_request;
-    real preset_volts;
-    bit  align_request;
-    real align_seconds;
+    // Benches write these by hierarchy from another process, so they are
+    // marked public. Verilator 5.032 otherwise made each flag a local of every
+    // process that sets it before reading it, and the bench's writes were lost.
+    bit  preset_request /* verilator public_flat_rw */;
+    real preset_volts   /* verilator public_flat_rw */;
+    bit  align_request  /* verilator public_flat_rw */;
+    real align_seconds  /* verilator public_flat_rw */;
 
     // With +restart, the realignment releases a modulator of the model's own
     // from reset, and the counter and the DAC take its ratios and codes from
@@ -537,7 +540,7 @@ module pll_analog (
 
         // a window open at the restart keeps the code it latched from pll_ctrl
         if (win && window_fresh == restarted && code_in() != dac_code)
-            $error("pll_analog: qerr changed from %0d to %0d inside the DAC window",
+            $fatal(1, "pll_analog: qerr changed from %0d to %0d inside the DAC window",
                    dac_code, code_in());
     endfunction
 
@@ -566,7 +569,7 @@ module pll_analog (
         int previous = ratio;
         ratio = ratio_in();
         if (ratio < 21 || ratio > 28)
-            $error("pll_analog: ratio %0d loaded, outside 21 to 28", ratio);
+            $fatal(1, "pll_analog: ratio %0d loaded, outside 21 to 28", ratio);
         if (first_load) begin
             first_load = 1'b0;
         end else begin
@@ -763,7 +766,7 @@ module pll_analog (
             if (now == next_ref) reference_edge_event();
 
             if (v_ctrl < 0.0 || v_ctrl > vdd)
-                $error("pll_analog: vctrl %f V outside the rails 0 to %f V", v_ctrl, vdd);
+                $fatal(1, "pll_analog: vctrl %f V outside the rails 0 to %f V", v_ctrl, vdd);
 
             // analog inputs until the next event
             pump_currents();

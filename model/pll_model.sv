@@ -83,6 +83,6 @@ module pll_model (
     // =========================================================================
     always @(posedge clk_ref)
         if (lock && u_ctrl.failed)
-            $error("pll_model: lock asserted while the band search has failed");
+            $fatal(1, "pll_model: lock asserted while the band search has failed");
 
 endmodule

@@ -103,7 +103,7 @@ rpark, ileak and vco_start.
 
 ## 4. Checks
 
-The model stops the run with an error in the cases listed in the following table.
+The model stops the run with `$fatal` in the cases listed in the following table.
 
 | Check | Where |
 |-------|-------|
@@ -118,7 +118,11 @@ model/pll_bench.sv drives `pll_model` through four scenarios, selected by `+scen
 writes a log. pllsim/modelsim.py builds it (`build(folder)`), runs it and measures the log
 (`run(binary, params_path, scenario, folder, ...)`). The build compiles the generated C++ as
 one file at -O1, which takes about 22 s of one core, and every scenario of a bench run uses
-that one binary. The scenarios are listed in the following table.
+that one binary. The bench writes its preset and realignment requests into `pll_analog` by
+hierarchy, and those variables are marked public, because Verilator 5.032 otherwise made them
+locals of each process and the requests never arrived. The four scenarios were run under
+Verilator 5.046 and 5.032 (tt provisional parameter file, channel 19), and their logs matched
+byte for byte. The scenarios are listed in the following table.
 
 | Scenario   | Sequence | Figures |
 |------------|----------|---------|
