@@ -550,6 +550,24 @@ aubade-tank design failure notes
    is not built, and the model bench reads relock on channels 0, 19 and 39 only, so
    neither shows in the relock row (signoff/pending, relock-channels).
 
+6.19 Phase step moved under another Verilator
+   Built with Debian's Verilator 5.032 instead of 5.046, the model's divider landed
+   1.42 ns after the reference edge for a 3 ns step, and at the same 1.42 ns for steps
+   of -1.5 and -1 ns. The restarted modulator's ratios did not start from reset, and a
+   preset at 2.5 V never tripped the rail check. The bench's preset and realignment
+   requests never reached the model. 5.032 made preset_request and align_request locals
+   of each initial process, since each process sets them before reading them, so the
+   bench set its own copy while the event loop read another. An event trace showed the
+   flags set at 7050 ns and read back low 1 fs later, with identical event times to
+   the femtosecond under both versions, and a two-process test reproduced it (passing
+   with -fno-localize). The four request variables are now marked public, which keeps
+   them shared, and the model's checks call $fatal. The logs of all four scenarios are
+   now identical under 5.032 and 5.046, and unchanged under 5.046.
+   Model runs of other versions are not compared in CI, so the Makefile and .ci/run
+   now stop on a Verilator older than 5.046 (make tools). The log's first time field
+   is cut to whole nanoseconds under both versions. No figure reads it, since every
+   divider edge carries its exact time in the next field.
+
 7. Plain tank and AM-FM
 =======================
 
