@@ -27,7 +27,12 @@ for allocator in /usr/lib/x86_64-linux-gnu/libjemalloc.so.2 /usr/lib64/libjemall
     fi
 done
 
+# Two threads took the flow from 799 to 485 s on an idle machine, for 37 s
+# more CPU and the same slack, power and violations. In CI the flow ends the
+# benches, queued after the loop benches, so its wall time counts.
+threads=${FLOW_CORES:-2}
+
 exec make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
-    NUM_CORES="${FLOW_CORES:-1}" OPENROAD_THREADS="${FLOW_CORES:-1}" \
+    NUM_CORES="$threads" OPENROAD_THREADS="$threads" \
     "${@:-finish}"
