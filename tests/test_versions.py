@@ -53,29 +53,24 @@ def test_newer_versions_pass(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-def test_older_verilator_named_with_both_versions(tmp_path):
-    result = check(stand_ins(str(tmp_path / "bin"),
-                             verilator="Verilator 5.032 2025-01-01 rev (Debian 5.032-1+b2)\n"))
+OLDER = {
+    "verilator": ({"verilator": "Verilator 5.032 2025-01-01 rev (Debian 5.032-1+b2)\n"},
+                  ["Verilator 5.032 found", "5.046 or later needed"]),
+    "icarus": ({"iverilog": "Icarus Verilog version 12.0 (stable) ()\n",
+                "vvp": "Icarus Verilog runtime version 12.0 (stable) ()\n"},
+               ["(iverilog) 12.0 found", "(vvp) 12.0 found", "13.0 or later needed"]),
+    "ngspice": ({"ngspice": "** ngspice-44 : Circuit level simulation program\n"},
+                ["ngspice 44 found", "45 or later needed"]),
+}
+
+
+@pytest.mark.parametrize("tool", sorted(OLDER))
+def test_older_tool_named_with_both_versions(tmp_path, tool):
+    reports, messages = OLDER[tool]
+    result = check(stand_ins(str(tmp_path / "bin"), **reports))
     assert result.returncode == 1
-    assert "Verilator 5.032 found" in result.stderr
-    assert "5.046 or later needed" in result.stderr
-
-
-def test_older_icarus_named_with_both_versions(tmp_path):
-    result = check(stand_ins(str(tmp_path / "bin"),
-                             iverilog="Icarus Verilog version 12.0 (stable) ()\n",
-                             vvp="Icarus Verilog runtime version 12.0 (stable) ()\n"))
-    assert result.returncode == 1
-    assert "(iverilog) 12.0 found" in result.stderr
-    assert "(vvp) 12.0 found" in result.stderr
-    assert "13.0 or later needed" in result.stderr
-
-
-def test_older_ngspice_named(tmp_path):
-    result = check(stand_ins(str(tmp_path / "bin"),
-                             ngspice="** ngspice-44 : Circuit level simulation program\n"))
-    assert result.returncode == 1
-    assert "ngspice 44 found" in result.stderr and "45 or later needed" in result.stderr
+    for message in messages:
+        assert message in result.stderr
 
 
 def test_compiler_and_runtime_must_agree(tmp_path):
