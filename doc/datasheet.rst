@@ -320,7 +320,10 @@ shortest bench (``make crossings``). doc/crossings.rst gives their results.
 The rows of the specification and the project's own rows are listed in the
 following table with the figure at each corner and the run that gave it. Every
 figure comes from the clean-clone run on commit 8f0b623, on the schematic
-netlists with the extracted prescaler, or on the model fitted to them.
+netlists with the extracted prescaler, or on the model fitted to them, except
+lock and agreement. Those come from the two clean-clone runs on commit 5ef2d0a,
+whose Python packages are pinned, and which gave the same figures on Python
+3.11 and 3.13. Every other row gave the same figure in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -400,20 +403,20 @@ netlists with the extracted prescaler, or on the model fitted to them.
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 3.85 ppm
+     - 3.31 ppm
      - 
      - 
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 3.85 ppm
-     - 2.65 ppm
+     - 3.31 ppm
+     - 5.07 ppm
      - 1.89 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
-     - 11.8 %
-     - 7.5 %
+     - 11.5 %
+     - 7.6 %
      - 13.1 %
      - loop bench, settling run and model
    * - power
@@ -940,8 +943,9 @@ run on commit 8f0b623, routed layout with extracted parasitics).
    * - Cells and core area
      - 3,367 and 60,245 um²
      -
-   * - Flow bench wall time on one core
-     - 945 s (909 s of CPU), beside the other benches
+   * - Flow bench wall time
+     - 945 s (909 s of CPU) on one thread; 585 s (926 s of CPU) on two threads in the
+       clean-clone run on commit 5ef2d0a, with the same figures
      -
 
 The worst setup figure at the slow corner is a time borrow. The modulator's
@@ -1197,7 +1201,8 @@ cycles from the band search's vctrl. Its modulator starts 471 steps past reset,
 beyond the eight steps that fill its pipeline. README.md (section 2.1) describes
 both runs and the agreement. The figures are given in the following table
 (loop bench in the clean-clone run on commit 8f0b623, schematic blocks and the
-extracted prescaler).
+extracted prescaler). The frequency error and the agreement are those of the
+clean-clone runs on commit 5ef2d0a, in which every other figure was the same.
 
 .. list-table::
    :header-rows: 1
@@ -1228,12 +1233,12 @@ extracted prescaler).
      - 0.803 MHz, 57.5°
      - 0.958 MHz, 57.8°
    * - Mean frequency error, last microsecond (settling run)
-     - 3.85 ppm
-     - 2.65 ppm
+     - 3.31 ppm
+     - 5.07 ppm
      - 1.89 ppm
    * - Agreement with the model on the phase step (settling run, model)
-     - 11.8 % of 2.58 ns
-     - 7.5 % of 2.57 ns
+     - 11.5 % of 2.57 ns
+     - 7.6 % of 2.57 ns
      - 13.1 % of 2.47 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0 of 11
@@ -1728,10 +1733,10 @@ specification that this edition does not meet or build, with its reason.
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 1822 s on 8 cores and 172.6 minutes of CPU in the
-  clean-clone run on commit 8f0b623, 22 s over the 30 minutes aimed at. The
-  loop bench takes 767 to 851 s a corner against the 10 minutes aimed at, and
-  the model bench 422 to 469 s of CPU (368 to 396 s wall) against 5 minutes.
+- The whole of CI took 1591 s on 8 cores and 162.1 minutes of CPU in the
+  clean-clone run on commit 5ef2d0a. The loop bench takes 761 to 874 s a
+  corner against the 10 minutes aimed at, and the model bench 299 to 359 s of
+  wall time against 5 minutes.
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

@@ -37,8 +37,11 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. They are from the clean-clone run of `.ci/run` on commit 8f0b623 (section 3.1),
-unless a figure names another run. Later commits touched only the documents.
+otherwise. They are from the clean-clone run of `.ci/run` on commit 8f0b623, unless a figure
+names another run. The two clean-clone runs on commit 5ef2d0a (section 3.1), after the set-up
+moved into the Makefile with pinned Python packages, the model's request variables were kept
+shared under every Verilator and the flow ran on two threads, gave the same figure for every
+row except lock and agreement, whose figures below are theirs.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -56,9 +59,9 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | phase_margin | at least 50° | 53.8° (ff_cold) | model bench, model |
 | relock | at most 5 us | 4.28 us (tt, channel 0); channels 0, 19 and 39 only (signoff/pending, relock-channels) | model bench, model |
 | cold_lock (stretch) | at most 50 us | 48.6 us (ss_hot) | model bench, model |
-| lock_tt | at most 10 ppm, tt | 3.85 ppm (tt) | loop bench, settling run |
-| lock | at most 10 ppm | 3.85 ppm (tt) | loop bench, settling run |
-| agreement | at most 20 % | 13.1 % (ff_cold) | loop bench, settling run and model |
+| lock_tt | at most 10 ppm, tt | 3.31 ppm (tt) | loop bench, settling run, commit 5ef2d0a |
+| lock | at most 10 ppm | 5.07 ppm (ss_hot) | loop bench, settling run, commit 5ef2d0a |
+| agreement | at most 20 % | 13.1 % (ff_cold) | loop bench, settling run and model, commit 5ef2d0a |
 | power | at most 32 mW, tt | 24.9 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
@@ -284,47 +287,46 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-The clean-clone run on commit 8f0b623 (mktemp folder, ../shared beside it, empty HOME, the
-system's python3 first on PATH, 8 cores) took 1822 s of wall time and 172.6 minutes of CPU
-(user 10175 s, system 183 s) for the whole of `.ci/run`, 22 s over the 30 minutes aimed at.
-The sign-off of signoff/pll.toml took 1801 s, of which the benches took 1537 s and the faults
-263 s after them, and that of signoff/div23.toml 354 s beside it. The logic's flow is now the
-longest bench: it routed 3367 cells in 945 s, against 3037 cells in 656 s on commit 1b50b32,
-and its detailed routing ran a second time after two antenna diodes, which its jumpers after
-global routing did not catch (about 3.5 minutes). Queued behind the loop benches, it set the
-end of the benches. A second clean-clone run on commit 8b67c68 (whose changes after 8f0b623 touched only the
-documents and signoff/pending), with an empty HOME and the machine's own PATH, so Python 3.11
-in the environment, was green in 1773 s with 169.0 minutes of CPU, the flow taking 937 s.
-Its settling runs read lock at 3.31, 5.07 and 1.89 ppm and agreement at 11.54, 7.57 and
-13.07 % at tt, ss_hot and ff_cold, because the settling run's figures move with the Python
-and numpy build (failure note 5.15). Every other row gave the same figure. The wall and CPU time of every bench run are given in the following
-table, in seconds. A deck bench is one ngspice process, so its CPU time is not printed.
+Two clean-clone runs of `.ci/run` were made on commit 5ef2d0a, each in a mktemp folder with
+../shared beside it, an empty HOME and 8 cores. The first ran with the machine's own PATH, so
+Python 3.11 in build/venv, and was green in 1591 s of wall time with 162.1 minutes of CPU (user
+9542 s, system 185 s). The second ran with the system's python3 first on PATH, so Python 3.13,
+and was green in 1572 s with 161.6 minutes of CPU. With the packages pinned, the two runs gave
+the same value for every figure that the benches print, run times aside, where the unpinned runs
+on commits 8f0b623 and 8b67c68 read lock at tt as 3.85 and 3.31 ppm (failure note 5.15). The
+sign-off of signoff/pll.toml took 1567 s in the first run, of which the benches took 1321 s
+and the faults 245 s after them, and that of signoff/div23.toml 293 s beside it. The
+flow now runs on two threads and took 585 s against 945 s on one thread in the run on commit
+8f0b623, so it ends before the loop benches and no longer sets the end of the benches. The
+wall and CPU time of every bench run of the first run are given in the following table, in
+seconds. A deck bench is one ngspice process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 805 / 1032 | 767 / 1012 | 851 / 1135 |
-| model | 368 / 422 | 390 / 427 | 396 / 469 |
-| model, three mismatch samples | 149 / 148, 165 / 170, 138 / 166 | 137 / 155, 126 / 136, 137 / 145 | 142 / 149, 160 / 160, 155 / 165 |
-| vco_bank | 453 | 460 | 456 |
-| amfm | 203 / 163 | 200 (stops, no figure) | 195 / 162 |
-| cp_node | 24 | 28 | 53 |
-| div23_window | 134 | 117 | 128 |
-| flow (no corners) | 945 / 909 | | |
-| logic (no corners) | 110 / 66 | | |
-| div23_speed (signoff/div23.toml) | 339 | 325 | 343 |
-| fault vr_resistor_width, model | 146 / 325 | 140 / 309 | 118 / 338 |
-| fault bank_switch_length, amfm | 92 / 139 | 93 (stops) | 65 / 122 |
-| fault search_needed_early, logic | 82 / 62 | | |
+| loop | 820 / 1020 | 761 / 967 | 874 / 1133 |
+| model | 313 / 355 | 299 / 341 | 359 / 421 |
+| model, three mismatch samples | 123 / 120, 132 / 143, 145 / 162 | 143 / 163, 133 / 144, 141 / 160 | 137 / 152, 151 / 160, 140 / 162 |
+| vco_bank | 405 | 400 | 417 |
+| amfm | 167 / 142 | 169 (stops, no figure) | 183 / 144 |
+| cp_node | 23 | 24 | 41 |
+| div23_window | 116 | 103 | 117 |
+| flow (no corners) | 585 / 926 | | |
+| logic (no corners) | 119 / 66 | | |
+| div23_speed (signoff/div23.toml) | 282 | 285 | 285 |
+| fault vr_resistor_width, model | 131 / 288 | 133 / 289 | 110 / 311 |
+| fault bank_switch_length, amfm | 86 / 127 | 90 (stops) | 64 / 124 |
+| fault search_needed_early, logic | 78 / 58 | | |
 
-The mismatch samples (at most 165 s against 3 minutes) meet their budget. The flow (945 s)
-misses its 15 minutes by 45 s, the model bench (368 to 396 s) its 5 minutes and the loop
-bench (767 to 851 s) its 10 minutes. At tt the loop's split was the model bench's block
-measurements with the model's build 126 s, the oscillator runs that check the band 46 s, and
-the 7 us settling run 629 s, with the twelve-cycle transistor run (224 s) beside it. The
-settling run makes about 240 time steps a reference period, 150 of them around the pump's and
-the DAC's edges, its lock figure moves by several ppm under any looser step control, and it
-needs all of its 7 us (doc/failures.rst 8.7). signoff queues the loop benches after the
-model's twelve runs, and the flow after the loops.
+The mismatch samples (at most 151 s against 3 minutes) and the flow (585 s against 15
+minutes) meet their budgets. The model bench (299 to 359 s) misses its 5 minutes at tt and
+ff_cold, and the loop bench (761 to 874 s) its 10 minutes. At tt the loop's split was the
+model bench's block measurements with the model's build 122 s, the oscillator runs that check
+the band 39 s, and the 7 us settling run 654 s, with the twelve-cycle transistor run (208 s)
+beside it. The settling run makes about 240 time steps a reference period, 150 of them around
+the pump's and the DAC's edges, its lock figure moves by several ppm under any looser step
+control, and it needs all of its 7 us (doc/failures.rst 8.7). In this run signoff started the
+loop benches at about 470 s, after the oscillator benches and the model's twelve runs, and
+they set the end of the benches.
 
 Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
 clean clone. The planted fault on the pump's reference resistor reruns the model bench at the
