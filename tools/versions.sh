@@ -34,29 +34,29 @@ check() {
     fi
 }
 
+# first group of a sed pattern in a command's report
 first_match() {
+    local pattern=$1
+    shift
     "$@" 2>&1 | sed -n "s/$pattern/\1/p" | head -n 1
 }
 
-pattern='.*ngspice-\([0-9][0-9.]*\).*'
-check ngspice ngspice "$(first_match ngspice -v)" "$NGSPICE"
+check ngspice ngspice "$(first_match '.*ngspice-\([0-9][0-9.]*\).*' ngspice -v)" "$NGSPICE"
 
-pattern='^Icarus Verilog version \([0-9][0-9.]*\).*'
-icarus=$(first_match iverilog -V)
+icarus=$(first_match '^Icarus Verilog version \([0-9][0-9.]*\).*' iverilog -V)
 check "Icarus Verilog (iverilog)" iverilog "$icarus" "$ICARUS"
 
 # A .vvp file runs only on the runtime of its own version, and ngspice's
 # d_cosim loads Icarus's runtime library, so iverilog and vvp must agree.
-pattern='^Icarus Verilog runtime version \([0-9][0-9.]*\).*'
-runtime=$(first_match vvp -V)
+runtime=$(first_match '^Icarus Verilog runtime version \([0-9][0-9.]*\).*' vvp -V)
 check "Icarus Verilog runtime (vvp)" vvp "$runtime" "$ICARUS"
 if [ -n "$icarus" ] && [ -n "$runtime" ] && [ "$icarus" != "$runtime" ]; then
     echo "versions: iverilog $icarus and vvp $runtime differ, both $ICARUS or later needed" >&2
     status=1
 fi
 
-pattern='^Verilator \([0-9][0-9.]*\).*'
-check Verilator verilator "$(first_match verilator --version)" "$VERILATOR"
+check Verilator verilator "$(first_match '^Verilator \([0-9][0-9.]*\).*' verilator --version)" \
+    "$VERILATOR"
 
 [ "$status" -eq 0 ] || echo "versions: put the tools named above first on PATH" >&2
 exit "$status"
