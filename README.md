@@ -273,7 +273,7 @@ The other commands are listed in the following table.
 | `make layout` | The drawn prescaler from layout/div23.tcl (Magic and the kit's device generators) into build/gds/div23.gds; `make signoff` calls it first |
 | `make layout-plot` | doc/plots/div23_layout.png from the built GDS (KLayout) |
 | `make crossings` | Each block's shortest bench once at the four corner crossings, outside CI (doc/crossings.rst) |
-| `make flow` | The stock OpenROAD flow of pll_ctrl through routing, with its slack at the slow and fast corners, routing violations and power in lock at typical (about 8 minutes on two threads of an idle machine) |
+| `make flow` | The stock OpenROAD flow of pll_ctrl through routing, with its slack at the slow and fast corners, routing violations and power in lock at typical (485 s on two threads of an idle machine, a flow bench run with FLOW_CORES=2 on a clone of commit 0863eb5) |
 | `make gate-level` | 10,000 lock windows of the routed logic in Icarus under SDF at the slow and fast corners, outside CI (about 25 minutes a corner) |
 | `make noise-plot` | doc/plots/phase_noise_tt.png from the noise budget of a model bench run at tt (NOISE_RUN names the run) |
 
