@@ -553,7 +553,8 @@ aubade-tank design failure notes
 6.19 Phase step moved under another Verilator
    Built with Debian's Verilator 5.032 instead of 5.046, the model's divider landed
    1.42 ns after the reference edge for a 3 ns step, and at the same 1.42 ns for steps
-   of -1.5 and -1 ns. The restarted modulator's ratios did not start from reset, and a
+   of -1.5 and -1 ns (model, tests/test_modelsim.py on the provisional tt parameter
+   file, band 15). The restarted modulator's ratios did not start from reset, and a
    preset at 2.5 V never tripped the rail check. The bench's preset and realignment
    requests never reached the model. 5.032 made preset_request and align_request locals
    of each initial process, since each process sets them before reading them, so the
