@@ -297,8 +297,13 @@ on commits 8f0b623 and 8b67c68 read lock at tt as 3.85 and 3.31 ppm (failure not
 sign-off of signoff/pll.toml took 1567 s in the first run, of which the benches took 1321 s
 and the faults 245 s after them, and that of signoff/div23.toml 293 s beside it. The
 flow now runs on two threads and took 585 s against 945 s on one thread in the run on commit
-8f0b623, so it ends before the loop benches and no longer sets the end of the benches. The
-wall and CPU time of every bench run of the first run are given in the following table, in
+8f0b623, so it ends before the loop benches and no longer sets the end of the benches.
+
+A third clean-clone run, on commit 5405475 (the version check's pattern passed as an argument,
+the apt step guarded as before, and documents), was made with an empty HOME and nothing beside
+the clone, so signoff's lock comparison had nothing to compare (N/A). It was green in 1621 s
+with 166.3 minutes of CPU (user 9796 s, system 181 s), and every figure of its 29 bench runs of
+signoff/pll.toml was that of the first run, run times aside. The wall and CPU time of every bench run of the first run are given in the following table, in
 seconds. A deck bench is one ngspice process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
