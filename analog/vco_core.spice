@@ -4,8 +4,10 @@
 
 .subckt vco_core vdd vss p1 p2 ib en
 
-* bias input
-xmdio  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias input, 1.2 times narrower than the first cut, for a 1.2 times larger
+* tail. The plain tank needs it to hold its swing after the -25 % step at
+* ss_hot (amfm bench, schematic).
+xmdio  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=3.33 l=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 
 * enable
 xminp  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,8 +20,16 @@ xmoff  tg    enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * for about 90 ns.
 xctg   tg    vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* tail, about 2.9 mA (near 150x the input), 2x Lmin against flicker
+* tail, about 3.5 mA (near 180x the input), 2x Lmin against flicker
 xmtail tail  tg    vss   vss   sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=32 ad=92.8 as=92.8 pd=338.6 ps=338.6
+
+* Tail capacitor, about 9.3 pF. It holds the pair's common source through
+* the cycle, so each device conducts near its own peak, and near this size
+* the pair's drain and gate capacitances move oppositely with the swing and
+* cancel. 0.8 pF doubled the AM-FM shift and 3.2 pF cut it by a third. One
+* um of side moves the AM-FM ratio by up to 0.04 at a corner (amfm bench,
+* schematic).
+xctl   tail  vss   sky130_fd_pr__cap_mim_m3_1 w=69 l=69
 
 * pair, wide for gm/Id near 12 at the low end of the tail current
 xm1    p1    g1    tail  vss   sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=67 ps=67

@@ -2,8 +2,9 @@ amfm_tank: one tank through tail, supply and vctrl steps, then its end bands
 *------------------------------------------------------------------------------
 * amfm_tank.sp   Frequency steps of one oscillator tank
 *------------------------------------------------------------------------------
-* pllsim.amfm writes amfm_setup.spice with the kit, the cells, the tank's
-* own lines and the step times. en is tied to vdd so that it follows the
+* pllsim.amfm writes amfm_setup.spice with the kit, the cells with a
+* zero-volt source at each group of tank devices, the tank's own lines and
+* the step times. en is tied to vdd so that it follows the
 * supply step. The tail's 20 uA input is an ideal source, so the supply
 * step reaches the core and the tank but not the bias.
 
@@ -69,6 +70,13 @@ option method=trap
 tran 0.5p $&tstop 0 $&hmax
 let vd = v(p1) - v(p2)
 wrdata amfm_steps.txt vd
+wrdata amfm_split.txt v(p1) v(p2) v(s1) v(s2) v(xcore.g1) v(xcore.g2) v(xcore.tail)
++ v.xcore.vam_md1#branch v.xcore.vam_md2#branch v.xcore.vam_mg1#branch
++ v.xcore.vam_mg2#branch v.xcore.vam_ms1#branch v.xcore.vam_ms2#branch
++ v.xcore.vam_cc1#branch v.xcore.vam_cc2#branch v.xcore.vam_mt#branch
++ v.xtune.vam_va1#branch v.xtune.vam_va2#branch v.xtune.vam_bk1#branch
++ v.xtune.vam_bk2#branch v.xtune.vam_fx1#branch
++ vam_xp1#branch vam_xp2#branch vam_xs1#branch vam_xs2#branch
 destroy all
 
 *------------------------------------------------------------------------------

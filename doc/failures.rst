@@ -610,6 +610,92 @@ aubade-tank design failure notes
    Bank switches at a tenth of their width stopped band 31 at tt, which is a crash and not
    a catch. The fault draws the switches at 0.5 um length instead.
 
+7.5 AM-FM shift split by mechanism
+   The amfm bench now reads every group of tank devices through zero-volt sources at its
+   own nodes. A group's effective capacitance at its own swing is its fundamental reactive
+   power over w·V², the transformer's terminals give the tank's total referred to the
+   primary (Ctot), and first-order perturbation of the resonance gives each group's share
+   of a shift as -f·ΔC·(V/Vd)²/(2·Ctot). Groszkowski's estimate from the pair's odd drain
+   current harmonics is printed beside it, and it is part of the pair's rows, since the
+   pair's fundamental current carries it. The kit's MIM model has no bottom plate, so
+   the coupling capacitors read zero, and the tail device's node carries no fundamental.
+   For the first-cut core the split was as follows (MHz, +25 % and -25 %, local runs of
+   the bench on the clean-clone run's netlists, schematic):
+
+   ================  ===============  ===============  ===============  ===============
+   Group             Transformer tt   Plain tt         Transformer      Plain ff_cold
+                                                       ff_cold
+   ================  ===============  ===============  ===============  ===============
+   Pair, drains      +0.842, -1.991   +1.593, -3.317   -0.279, -0.783   -0.006, -1.523
+   Pair, gates       +0.312, -0.312   +0.237, -0.200   +0.235, -0.438   +0.322, -0.501
+   Varactor slices   +0.003, -0.007   -0.131, +0.072   -0.007, -0.006   -0.171, +0.152
+   Bank              +0.006, -0.013   -0.058, +0.036   -0.001, -0.002   -0.083, +0.040
+   Sum               +1.164, -2.325   +1.641, -3.405   -0.052, -1.227   +0.063, -1.830
+   Measured          +1.138, -2.271   +1.619, -3.354   -0.047, -1.192   +0.061, -1.786
+   Harmonics (est.)  -0.197, +0.366   -0.441, +0.561   -0.011, +0.081   -0.102, +0.249
+   ================  ===============  ===============  ===============  ===============
+
+   At ss_hot the transformer tank's pair gave +1.244 and -2.556 MHz of its +1.244 and
+   -2.564 MHz. The pair's rows alone come within 0.03 MHz of the transformer tank's
+   shifts, and within 0.26 MHz of the plain tank's, whose varactor and bank move the
+   other way. The drain rows hold the channel's charge, which the drain terminal
+   carries, and they move most. The transformer tank's
+   total is 2.30 pF against the plain tank's 2.07 pF at tt, so a change of the pair's
+   capacitance moves it by 0.90 of the plain tank's shift at equal swing. With the
+   primary's 2 nH and k = 0.8 no secondary loading can take that factor below
+   1 - k² = 0.36. The ratio can therefore reach 0.25 only where the pair's own share
+   is near a null.
+
+7.6 Pair's share nulled by a tail capacitor
+   Four changes to the shared core were run on copies (amfm bench, schematic, local runs,
+   transformer and plain tank shifts in MHz for +25 % and -25 %):
+
+   =============================================  ==================  ==================  ======
+   Change, corner                                 Transformer         Plain               Ratio
+   =============================================  ==================  ==================  ======
+   Tail current x1.25, tt                         +0.557, -1.546      +0.761, -2.212      0.699
+   Tail current x1.25, ss_hot                     +0.583, -1.578      +0.932, -2.275      0.694
+   Tail current x1.5, ss_hot                      +0.069, -0.870      +0.227, -1.330      0.655
+   Coupling capacitors 11 um (2.5x gate), tt      +0.565, -1.448      +0.768, -2.113      0.685
+   Primary varactor against the pair, tt          -0.692, -0.777      -0.083, -1.883      0.413
+   Tail capacitor 0.8 pF, tt                      +2.604, -4.687      +3.466, -6.154      0.762
+   Tail capacitor 3.2 pF, tt                      +0.994, -1.574      +0.872, -1.615      0.975
+   Tail capacitor 7.2 pF, tt                      +0.266, -0.250      -0.371, +0.408      0.654
+   =============================================  ==================  ==================  ======
+
+   The tail current moved both tanks through the same curve, and above x1.25 the plain
+   tank's run stopped on its time step at tt and ff_cold. Coupling capacitors of 8 um left
+   the plain tank unable to hold its swing. The primary varactor (vm=4 each side,
+   ac-coupled, its gate 0.15 V above its well) cut the transformer tank's shift but added
+   its own, and 2, 4 and 8 fingers at seven biases gave no ratio below 0.41. The tail
+   current, the coupling ratio and the primary varactor were the first three attempts,
+   and the tail capacitor the fourth.
+
+   A capacitor on the tail node holds the pair's common source through the cycle, so
+   each device conducts near its own peak, and the drain rows turn from a capacitance
+   that falls with the swing to one that rises with it. Near 7 to 10 pF they cancel the
+   gate rows. The plain tank, at about 0.7 of the swing, sits further from that null
+   and its own varactor adds to it, so its shift stays at 0.8 to 1.2 MHz. The plain tank
+   needed a 1.2 times larger tail to hold its swing after the -25 % step at ss_hot. With
+   that tail, the capacitor's side was swept (ratio at tt, ss_hot and ff_cold):
+
+   ========  ======  ======  =======
+   Side      tt      ss_hot  ff_cold
+   ========  ======  ======  =======
+   60 um             0.142
+   65 um     0.288   0.135
+   68 um     0.180   0.210   0.248
+   69 um     0.161   0.229   0.241
+   70 um     0.148   0.246   0.201
+   80 um     0.055   0.345   0.130
+   ========  ======  ======  =======
+
+   The side is set at 69 um (about 9.3 pF), where the worst corner is least. It is a
+   null, so the margin is small: one micron of side moves a corner's ratio by up to
+   0.04. The transformer tank's larger shift is now 0.13, 0.19 and 0.29 MHz at tt, ss_hot
+   and ff_cold against 2.27, 2.56 and 1.19 MHz before, and the tail's 1.2 times larger
+   current adds about 1 mW.
+
 8. Bench run time
 =================
 
@@ -690,3 +776,13 @@ aubade-tank design failure notes
    took 346 against 557 s and the whole run 1761 against 1860 s, but its CPU time
    rose from 128.8 to 169 minutes, because a run's CPU time grows on this machine
    when every core is busy (README section 3.1).
+
+8.9 AM-FM runs stopped at 4 ps with the tail capacitor
+   With the tail capacitor and the 1.2 times larger tail the primary swings up to 1.33 V
+   at ff_cold, and a cap_var_lvt charge of the plain tank's slices, which take the
+   primary's whole swing, overflowed cosh on Newton trial points until the run ended
+   with timestep too small: at 6 ps at tt and at 4 and 3 ps at ff_cold. trtol=1 and
+   xmu=0.45 did not help, and 2 ps ran. Each tank now runs at the first step of its own
+   list that runs to the end (6 then 3 ps for the transformer tank, 4 then 2 ps for the
+   plain tank), the bench prints the step used, and a stop at the last step or any other
+   failure still fails the bench. Only the plain tank at ff_cold needs the 2 ps step.

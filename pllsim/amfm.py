@@ -11,16 +11,15 @@ from . import cputime
 from . import measure
 from . import parallel
 from . import spice
+from . import tanksplit
 
 DECK = os.path.join("benches", "amfm_tank.sp")
 
 # tank lines of each oscillator; the plain tank's idle secondary takes its dc
 # level from the plain cell's centre-tap resistor
 TANKS = {
-    "xfmr":  ("xxfmr  p1 p2 vdd s1 s2 sct xfmr\n"
-              "xtune  s1 s2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune\n"),
-    "plain": ("xxfmr  p1 p2 vdd s1 s2 sct xfmr\n"
-              "xtune  p1 p2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune_plain\n"),
+    "xfmr":  "xtune  s1 s2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune\n",
+    "plain": "xtune  p1 p2 sct vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune_plain\n",
 }
 CHANNEL_BAND = {"xfmr": 15, "plain": 15}
 
@@ -56,10 +55,14 @@ SETTLE_FLOOR = 50e3
 MIN_SWING = 0.05
 SWING_DRIFT = 0.05
 
-# Largest time step (s), near 65 steps a cycle. At 8 ps (50 a cycle) a Newton
-# step of the plain tank at ff_cold overflowed cap_var_lvt's cosh and the run
-# stopped on "timestep too small"; 7 ps ran there.
-STEP_MAX = 6e-12
+# Largest time steps (s) of each tank, tried in turn. A Newton trial point
+# far off the solution overflows cap_var_lvt's cosh, and where it recurs the
+# run stops on "timestep too small". The plain tank's slices take the
+# primary's whole swing, and with the tail capacitor they stopped it at 6 ps
+# at tt and at 4 ps at ff_cold, while 2 ps ran. The transformer tank ran at
+# 6 ps at every corner. The shifts move by 2 % at most between 6 and 4 ps.
+STEP_LADDER = {"xfmr": (6e-12, 3e-12), "plain": (4e-12, 2e-12)}
+STEP_STOPPED = "timestep too small"
 
 
 class BenchError(RuntimeError):
@@ -164,6 +167,35 @@ def tank_figures(steps, band00, band31):
     }
 
 
+def split_figures(steps, table, tank):
+    """Each mechanism's share of the up and down shifts, from the step run's split."""
+    windows = ("nominal", "up", "down")
+    freq = {name: window_frequency(steps[0], steps[1], WINDOWS[name]) for name in windows}
+    split = {name: tanksplit.window_split(table, tank, freq[name], WINDOWS[name])
+             for name in windows}
+    return {
+        "up": tanksplit.shares(split["nominal"], split["up"], freq["nominal"]),
+        "down": tanksplit.shares(split["nominal"], split["down"], freq["nominal"]),
+        "windows": split,
+    }
+
+
+def split_lines(name, split):
+    """Printed shares of one tank's shifts, by mechanism."""
+    lines = []
+    for group in tanksplit.SHARES + ["sum", "harmonic"]:
+        for step in ("up", "down"):
+            lines.append(("split_%s_%s_%s_mhz" % (group, step, name), "%.4f",
+                          split[step][group] / 1e6))
+    nominal = split["windows"]["nominal"]
+    lines.append(("ctot_%s_pf" % name, "%.4f", nominal["total"] * 1e12))
+    lines.append(("q_%s" % name, "%.2f", nominal["quality"]))
+    for window in ("nominal", "up", "down"):
+        lines.append(("tail_dc_%s_%s_v" % (window, name), "%.4f",
+                      split["windows"][window]["tail_dc"]))
+    return lines
+
+
 def figure_lines(tanks, seconds):
     """Printed figures of both tanks and the ratio, in the bench's units."""
     lines = [("ratio", "%.4f", shift_ratio(tanks["xfmr"]["shift"], tanks["plain"]["shift"]))]
@@ -181,7 +213,9 @@ def figure_lines(tanks, seconds):
             ("swing_%s_v" % name,         "%.4f", values["swing_nominal"]),
             ("swing_up_%s_v" % name,      "%.4f", values["swing_up"]),
             ("swing_down_%s_v" % name,    "%.4f", values["swing_down"]),
+            ("step_%s_ps" % name,         "%.0f", values["step"] * 1e12),
         ]
+        lines += split_lines(name, values["split"])
     lines.append(("wall_s", "%.0f", seconds))
     return [("%s = " + form) % (name, value) for name, form, value in lines]
 
@@ -203,7 +237,7 @@ def environment():
     return paths
 
 
-def write_setup(path, header, netlist, tank):
+def write_setup(path, header, netlist, tank, step=None):
     bits = CHANNEL_BAND[tank]
     lines = ["* amfm_setup.spice   written by pllsim.amfm for the %s tank" % tank,
              ".include %s" % header,
@@ -212,8 +246,8 @@ def write_setup(path, header, netlist, tank):
              % (V_CTRL, DV_CTRL, DV_SUPPLY, TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
-    lines.append(".param h_max = %g" % STEP_MAX)
-    lines.append(TANKS[tank])
+    lines.append(".param h_max = %g" % (step or STEP_LADDER[tank][0]))
+    lines.append(tanksplit.transformer_line() + TANKS[tank])
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -229,17 +263,41 @@ def run_tank(root, header, netlist, folder, tank):
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                      "set ngbehavior=hsa\n")
-    write_setup(os.path.join(work, "amfm_setup.spice"), header, netlist, tank)
-    outputs = ("amfm_steps.txt", "amfm_band00.txt", "amfm_band31.txt")
-    for output in outputs:
-        if os.path.exists(os.path.join(work, output)):
-            os.remove(os.path.join(work, output))
-    seconds, cpu = spice.run_timed(os.path.join(root, DECK), work, "amfm_tank.log")
-    print("amfm: %s tank %.0f s wall, %.0f s CPU" % (tank, seconds, cpu), file=sys.stderr,
-          flush=True)
-    traces = [read_trace(os.path.join(work, output)) for output in outputs]
+    split_netlist = os.path.join(work, "cells_split.spice")
+    with open(netlist) as handle:
+        text = handle.read()
     try:
-        return tank_figures(*traces)
+        text = tanksplit.instrument(text)
+    except tanksplit.SplitError as error:
+        raise BenchError(str(error))
+    with open(split_netlist, "w") as handle:
+        handle.write(text)
+    outputs = ("amfm_steps.txt", "amfm_band00.txt", "amfm_band31.txt", "amfm_split.txt")
+    for step in STEP_LADDER[tank]:
+        write_setup(os.path.join(work, "amfm_setup.spice"), header, split_netlist, tank, step)
+        for output in outputs:
+            if os.path.exists(os.path.join(work, output)):
+                os.remove(os.path.join(work, output))
+        log_name = "amfm_tank_%.0fps.log" % (step * 1e12)
+        try:
+            seconds, cpu = spice.run_timed(os.path.join(root, DECK), work, log_name)
+        except spice.SimulationError as error:
+            if STEP_STOPPED not in str(error).lower() or step == STEP_LADDER[tank][-1]:
+                raise
+            print("amfm: %s tank stopped at a %.0f ps step, run again at the next" %
+                  (tank, step * 1e12), file=sys.stderr, flush=True)
+            continue
+        print("amfm: %s tank %.0f s wall, %.0f s CPU at a %.0f ps step"
+              % (tank, seconds, cpu, step * 1e12), file=sys.stderr, flush=True)
+        break
+    traces = [read_trace(os.path.join(work, output)) for output in outputs[:3]]
+    table = spice.read_table(os.path.join(work, outputs[3]),
+                             ["time"] + tanksplit.vectors())
+    try:
+        values = tank_figures(*traces)
+        values["split"] = split_figures(traces[0], table, tank)
+        values["step"] = step
+        return values
     except measure.MeasureError as error:
         raise BenchError("%s tank: %s" % (tank, error))
 

@@ -9,6 +9,7 @@ import pytest
 from pllsim import amfm
 from pllsim import measure
 from pllsim import spice
+from pllsim import tanksplit
 
 STEP = 2e-12
 
@@ -69,15 +70,28 @@ def test_ratio_of_known_shifts():
     assert amfm.shift_ratio(2.3e6, -4.6e6) == pytest.approx(0.5)
 
 
+def split_of(pair_down):
+    step = {name: 0.0 for name in tanksplit.SHARES + ["sum", "harmonic"]}
+    window = {"total": 2.3e-12, "quality": 11.0, "tail_dc": 0.55}
+    return {"up": dict(step), "down": dict(step, pair_drain=pair_down, sum=pair_down),
+            "windows": {"nominal": window, "up": window, "down": window}}
+
+
 def test_figure_lines_print_the_ratio_and_units():
     base = {"f_chan": 2.44e9, "f_b00": 2.53e9, "f_b31": 2.37e9, "kvco": 40e6,
             "shift_up": 0.3e6, "shift_down": -2.3e6, "shift": -2.3e6, "return": 0.0,
-            "push": -10e6, "swing_nominal": 0.6, "swing_up": 0.7, "swing_down": 0.45}
-    plain = dict(base, shift_up=1.2e6, shift_down=-9.2e6, shift=-9.2e6)
+            "push": -10e6, "swing_nominal": 0.6, "swing_up": 0.7, "swing_down": 0.45,
+            "step": 6e-12, "split": split_of(-2.1e6)}
+    plain = dict(base, shift_up=1.2e6, shift_down=-9.2e6, shift=-9.2e6, split=split_of(-8e6),
+                 step=2e-12)
     lines = amfm.figure_lines({"xfmr": base, "plain": plain}, 12.0)
     assert lines[0] == "ratio = 0.2500"
     assert "shift_down_plain_mhz = -9.2000" in lines
     assert "kvco_xfmr_mhz_v = 40.000" in lines
+    assert "split_pair_drain_down_xfmr_mhz = -2.1000" in lines
+    assert "split_sum_down_plain_mhz = -8.0000" in lines
+    assert "ctot_xfmr_pf = 2.3000" in lines
+    assert "step_plain_ps = 2" in lines
     assert lines[-1] == "wall_s = 12"
 
 
@@ -166,8 +180,10 @@ def test_missing_environment_fails(monkeypatch, capsys):
 def test_failed_simulation_fails(monkeypatch, tmp_path, capsys):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    netlist.write_text("".join(open(os.path.join(root, "analog", name + ".spice")).read()
+                               for name in ("vco_core", "vco_tune", "vco_tune_plain")))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -175,7 +191,7 @@ def test_failed_simulation_fails(monkeypatch, tmp_path, capsys):
 
     def broken(deck, folder, log_name=None):
         raise spice.SimulationError("ngspice failed on %s" % os.path.basename(deck))
-    monkeypatch.setattr(spice, "run", broken)
+    monkeypatch.setattr(spice, "run_timed", broken)
     assert amfm.main([]) == 1
     assert "ngspice failed" in capsys.readouterr().err
 
@@ -195,15 +211,74 @@ def test_every_window_follows_its_step_by_the_settling():
     assert amfm.END_WINDOW[1] == pytest.approx(amfm.STEPS["t_end"])
 
 
-def test_setup_holds_fifty_steps_a_cycle(tmp_path):
-    path = tmp_path / "amfm_setup.spice"
-    amfm.write_setup(str(path), "header.spice", "cells.spice", "xfmr")
-    values = {}
+def setup_step(path):
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == ".param" and words[2] == "=":
-            values[words[1]] = float(words[3])
-    assert "h_max" in values
-    # highest frequency a run reads, band 0 at ff_cold, and the lowest, band 31 at ss_hot
-    assert 1 / (2.78e9 * values["h_max"]) >= 50
-    assert 1 / (2.15e9 * values["h_max"]) <= 90
+        if len(words) == 4 and words[0] == ".param" and words[1] == "h_max":
+            return float(words[3])
+    raise AssertionError("no h_max in %s" % path)
+
+
+def test_setup_holds_fifty_steps_a_cycle(tmp_path):
+    path = tmp_path / "amfm_setup.spice"
+    for tank, ladder in amfm.STEP_LADDER.items():
+        amfm.write_setup(str(path), "header.spice", "cells.spice", tank)
+        assert setup_step(path) == ladder[0]
+        # highest frequency a run reads, band 0 at ff_cold; a finer step only follows a stop
+        assert all(1 / (2.78e9 * step) >= 50 for step in ladder)
+        assert list(ladder) == sorted(ladder, reverse=True)
+        assert ladder[-1] >= 2e-12
+        amfm.write_setup(str(path), "header.spice", "cells.spice", tank, ladder[-1])
+        assert setup_step(path) == ladder[-1]
+
+
+# -----------------------------------------------------------------------------
+# a run that stops on its time step
+# -----------------------------------------------------------------------------
+def stub_tank_run(monkeypatch, tmp_path, failures):
+    """run_tank around a simulator that fails with the given messages, then runs."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(open(os.path.join(root, "analog", name + ".spice")).read()
+                               for name in ("vco_core", "vco_tune", "vco_tune_plain")))
+    steps = []
+    messages = list(failures)
+
+    def simulate(deck, folder, log_name=None):
+        steps.append(setup_step(tmp_path / "plain" / "amfm_setup.spice"))
+        if messages:
+            raise spice.SimulationError(messages.pop(0))
+        return 1.0, 1.0
+    monkeypatch.setattr(spice, "run_timed", simulate)
+    monkeypatch.setattr(amfm, "read_trace", lambda path: None)
+    monkeypatch.setattr(spice, "read_table", lambda path, names: None)
+    monkeypatch.setattr(amfm, "tank_figures", lambda *traces: {})
+    monkeypatch.setattr(amfm, "split_figures", lambda *args: {})
+    return root, str(netlist), steps
+
+
+def test_stopped_time_step_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    root, netlist, steps = stub_tank_run(
+        monkeypatch, tmp_path, ["ngspice failed on x: doAnalyses: TRAN:  Timestep too small"])
+    values = amfm.run_tank(root, "header.spice", netlist, str(tmp_path), "plain")
+    assert steps == list(amfm.STEP_LADDER["plain"])
+    assert values["step"] == amfm.STEP_LADDER["plain"][-1]
+
+
+def test_first_step_that_runs_is_kept(monkeypatch, tmp_path):
+    root, netlist, steps = stub_tank_run(monkeypatch, tmp_path, [])
+    values = amfm.run_tank(root, "header.spice", netlist, str(tmp_path), "plain")
+    assert steps == [amfm.STEP_LADDER["plain"][0]]
+    assert values["step"] == amfm.STEP_LADDER["plain"][0]
+
+
+def test_other_failures_and_a_stop_at_the_finest_step_fail(monkeypatch, tmp_path):
+    root, netlist, steps = stub_tank_run(monkeypatch, tmp_path, ["singular matrix"])
+    with pytest.raises(spice.SimulationError):
+        amfm.run_tank(root, "header.spice", netlist, str(tmp_path), "plain")
+    assert len(steps) == 1
+    stop = "doAnalyses: TRAN:  Timestep too small"
+    root, netlist, steps = stub_tank_run(monkeypatch, tmp_path, [stop, stop])
+    with pytest.raises(spice.SimulationError):
+        amfm.run_tank(root, "header.spice", netlist, str(tmp_path), "plain")
+    assert steps == list(amfm.STEP_LADDER["plain"])
