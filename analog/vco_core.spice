@@ -4,8 +4,8 @@
 
 .subckt vco_core vdd vss p1 p2 ib en
 
-* Bias input, 1.2 times narrower than the first cut, for a 1.2 times larger
-* tail. The plain tank needs it to hold its swing after the -25 % step at
+* Bias input, 1.2 times narrower than the first cut, for a tail 1.26 times
+* larger. The plain tank needs it to hold its swing after the -25 % step at
 * ss_hot (amfm bench, schematic).
 xmdio  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=3.33 l=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 
@@ -20,7 +20,7 @@ xmoff  tg    enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * for about 90 ns.
 xctg   tg    vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* tail, about 3.5 mA (near 180x the input), 2x Lmin against flicker
+* tail, about 3.7 mA (near 185x the input), 2x Lmin against flicker
 xmtail tail  tg    vss   vss   sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=32 ad=92.8 as=92.8 pd=338.6 ps=338.6
 
 * Tail capacitor, about 9.3 pF. It holds the pair's common source through

@@ -1,18 +1,16 @@
-amfm_tank: one tank through tail, supply and vctrl steps, then its end bands
+amfm_tank: one tank through tail and vctrl steps, then its end bands
 *------------------------------------------------------------------------------
 * amfm_tank.sp   Frequency steps of one oscillator tank
 *------------------------------------------------------------------------------
 * pllsim.amfm writes amfm_setup.spice with the kit, the cells with a
 * zero-volt source at each group of tank devices, the tank's own lines and
-* the step times. en is tied to vdd so that it follows the
-* supply step. The tail's 20 uA input is an ideal source, so the supply
-* step reaches the core and the tank but not the bias.
+* the step times. The tail's 20 uA input is an ideal source. Supply
+* pushing is read by the noise budget's own deck.
 
 .include amfm_setup.spice
 
-* supply, nominal then one step up and back
-vdd    vdd   0     pwl(0 {vdd} {t_sup} {vdd} {t_sup+1n} {vdd+dv_sup}
-+                      {t_ctl} {vdd+dv_sup} {t_ctl+1n} {vdd})
+* supply
+vdd    vdd   0     {vdd}
 
 * tail input, +25 % then -25 % then nominal
 iib    vdd   ib    pwl(0 20u {t_up} 20u {t_up+1n} {20u*(1+tail_step)}

@@ -1,9 +1,9 @@
-noise_osc_push: frequency of both tanks at stepped tail current and supply
+noise_osc_push: oscillator frequency at stepped tail current and supply
 *------------------------------------------------------------------------------
-* noise_osc_push.sp   Tail and supply sensitivity, both tanks
+* noise_osc_push.sp   Tail and supply sensitivity of the oscillator
 *------------------------------------------------------------------------------
 * noise.oscillator writes noise_osc_setup.spice with the kit, the cells, the
-* band, vctrl, the offsets and the stop time. Each of the eight oscillators
+* band, vctrl, the offsets and the stop time. Each of the four oscillators
 * starts from its own operating point at its own tail input or supply, so
 * the slow gate bias node (near 55 ns) needs no settling after a step. The
 * tail inputs are ideal sources, as in the amfm bench, so a supply offset
@@ -32,25 +32,6 @@ cdvn   n     0     30f
 bstart 0     p     i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
 .ends osc_xfmr
 
-* the plain tank's idle secondary takes its dc level from the plain cell
-.subckt osc_plain vdd p n ctl nb0 nb1 nb2 nb3 nb4 params: itail=20u
-iib    vdd   ib    {itail}
-xcore  vdd   0     p     n     ib    vdd   vco_core
-xxfmr  p     n     vdd   s1    s2    sct   xfmr
-xtune  p     n     sct   vctrl b0 b1 b2 b3 b4 vdd 0 vco_tune_plain
-rctl   ctl   vctrl 100
-rb0    nb0   b0    1k
-rb1    nb1   b1    1k
-rb2    nb2   b2    1k
-rb3    nb3   b3    1k
-rb4    nb4   b4    1k
-clop   p     0     100f
-clon   n     0     100f
-cdvp   p     0     30f
-cdvn   n     0     30f
-bstart 0     p     i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
-.ends osc_plain
-
 *------------------------------------------------------------------------------
 * supplies, control and band bits
 *------------------------------------------------------------------------------
@@ -65,16 +46,12 @@ vb3    nb3   0     {vdd*bit3}
 vb4    nb4   0     {vdd*bit4}
 
 *------------------------------------------------------------------------------
-* tail up and down, supply up and down, for each tank
+* tail up and down, supply up and down
 *------------------------------------------------------------------------------
 xxtu   vdd   xtu_p xtu_n ctl nb0 nb1 nb2 nb3 nb4 osc_xfmr  itail={20u*(1+tail_step)}
 xxtd   vdd   xtd_p xtd_n ctl nb0 nb1 nb2 nb3 nb4 osc_xfmr  itail={20u*(1-tail_step)}
 xxsu   vddhi xsu_p xsu_n ctl nb0 nb1 nb2 nb3 nb4 osc_xfmr
 xxsd   vddlo xsd_p xsd_n ctl nb0 nb1 nb2 nb3 nb4 osc_xfmr
-xptu   vdd   ptu_p ptu_n ctl nb0 nb1 nb2 nb3 nb4 osc_plain itail={20u*(1+tail_step)}
-xptd   vdd   ptd_p ptd_n ctl nb0 nb1 nb2 nb3 nb4 osc_plain itail={20u*(1-tail_step)}
-xpsu   vddhi psu_p psu_n ctl nb0 nb1 nb2 nb3 nb4 osc_plain
-xpsd   vddlo psd_p psd_n ctl nb0 nb1 nb2 nb3 nb4 osc_plain
 
 .csparam tstop = {t_stop}
 .csparam tread = {t_read}
@@ -94,10 +71,6 @@ let xtu = v(xtu_p) - v(xtu_n)
 let xtd = v(xtd_p) - v(xtd_n)
 let xsu = v(xsu_p) - v(xsu_n)
 let xsd = v(xsd_p) - v(xsd_n)
-let ptu = v(ptu_p) - v(ptu_n)
-let ptd = v(ptd_p) - v(ptd_n)
-let psu = v(psu_p) - v(psu_n)
-let psd = v(psd_p) - v(psd_n)
-wrdata noise_osc_push.txt xtu xtd xsu xsd ptu ptd psu psd
+wrdata noise_osc_push.txt xtu xtd xsu xsd
 .endc
 .end

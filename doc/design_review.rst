@@ -368,13 +368,26 @@ mended.
        0.057, 0.067 and 0.058 ps against 0.527, 1.558 and 0.189 ps at tt, ss_hot and
        ff_cold, and jitter_ps of 1.967, 2.032 and 1.382 ps (model bench, estimate,
        runs of the branch before its merge).
+   * - V6
+     - The AM-FM budget counted the varactor alone. The transformer tank moved +1.15 and
+       -2.29 MHz for +25 % and -25 % tail steps and the plain tank +1.62 and -3.35 MHz
+       (ratio 0.68), and at ss_hot the plain tank stopped after the -25 % step.
+     - Major
+     - The amfm bench splits each shift by mechanism (failure note 7.5): the pair's
+       drain and gate rows gave all but 0.03 MHz of the transformer tank's shifts. A
+       9.3 pF tail capacitor puts the pair's share at its null, and a bias diode 1.2
+       times narrower (a tail 1.26 times larger) lets the plain tank hold its swing at
+       ss_hot (failure note 7.6).
+     - amfm bench at tt, ss_hot and ff_cold, both tanks sustaining, with each tank's
+       split printed: ratios AMFM_TT, AMFM_SS and AMFM_FF, transformer tank's larger
+       shift XS_TT, XS_SS and XS_FF MHz (CIRUN).
 
 8. Review of the plan amended at the second review
 ==================================================
 
 The findings of that review on the control logic and the pump node are given in the
-following table. Its other findings (W1, W4 and W5) concern the DAC, the code's cut and
-the AM-FM budget, and are not part of this table.
+following table. Its other findings (W1 and W4) concern the DAC and the code's cut, and
+are not part of this table.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +424,13 @@ the AM-FM budget, and are not part of this table.
        2 cycles after to 1000 cycles before the end of channel 0's final comparison, each
        locked on band 11, the band of channel 39's own search (logic bench, model at tt,
        local run). refused_nint25 to 31 check that a refused commit starts no search.
+   * - W5
+     - The plain tank's own varactor adds only about 0.15 MHz to the pair's shift P, so
+       a ratio of 0.25 needs P below about 0.04 MHz. The plan's 0.1 MHz gives about 0.4.
+     - Major (plan only)
+     - The pair's share is taken to its null rather than held to a budget (failure note
+       7.6). With the primary's 2 nH and k = 0.8 a change of the pair's capacitance moves
+       the transformer tank by at least 0.36 of the plain tank's shift at equal swing, so
+       no secondary loading meets the row by itself (failure note 7.5).
+     - The amfm bench prints each group's share of both shifts beside the ratio at
+       every corner (CIRUN).

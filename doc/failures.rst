@@ -653,19 +653,21 @@ aubade-tank design failure notes
    =============================================  ==================  ==================  ======
    Change, corner                                 Transformer         Plain               Ratio
    =============================================  ==================  ==================  ======
-   Tail current x1.25, tt                         +0.557, -1.546      +0.761, -2.212      0.699
-   Tail current x1.25, ss_hot                     +0.583, -1.578      +0.932, -2.275      0.694
-   Tail current x1.5, ss_hot                      +0.069, -0.870      +0.227, -1.330      0.655
-   Coupling capacitors 11 um (2.5x gate), tt      +0.565, -1.448      +0.768, -2.113      0.685
-   Primary varactor against the pair, tt          -0.692, -0.777      -0.083, -1.883      0.413
+   Bias diode 1/1.25 of its width, tt             +0.557, -1.546      +0.761, -2.212      0.699
+   Bias diode 1/1.25 of its width, ss_hot         +0.583, -1.578      +0.932, -2.275      0.694
+   Bias diode 1/1.5 of its width, ss_hot          +0.069, -0.870      +0.227, -1.330      0.655
+   Coupling caps 11 um, diode 1/1.25, tt          +0.565, -1.448      +0.768, -2.113      0.685
+   Primary varactor, diode 1/1.25, tt             -0.692, -0.777      -0.083, -1.883      0.413
    Tail capacitor 0.8 pF, tt                      +2.604, -4.687      +3.466, -6.154      0.762
    Tail capacitor 3.2 pF, tt                      +0.994, -1.574      +0.872, -1.615      0.975
    Tail capacitor 7.2 pF, tt                      +0.266, -0.250      -0.371, +0.408      0.654
    =============================================  ==================  ==================  ======
 
-   The tail current moved both tanks through the same curve, and above x1.25 the plain
-   tank's run stopped on its time step at tt and ff_cold. Coupling capacitors of 8 um left
-   the plain tank unable to hold its swing. The primary varactor (vm=4 each side,
+   The tail current (the bias diode narrowed by 1.125 to 1.5, 1.16 to 1.66 times the tail
+   at tt) moved both tanks through the same curve, and with the diode narrower than
+   1/1.25 the plain tank's run stopped on its time step at tt and ff_cold. Coupling
+   capacitors of 11 um are 2.5 times the gate, and of 8 um they left the plain tank unable
+   to hold its swing. The primary varactor (vm=4 each side,
    ac-coupled, its gate 0.15 V above its well) cut the transformer tank's shift but added
    its own, and 2, 4 and 8 fingers at seven biases gave no ratio below 0.41. The tail
    current, the coupling ratio and the primary varactor were the first three attempts,
@@ -676,7 +678,8 @@ aubade-tank design failure notes
    that falls with the swing to one that rises with it. Near 7 to 10 pF they cancel the
    gate rows. The plain tank, at about 0.7 of the swing, sits further from that null
    and its own varactor adds to it, so its shift stays at 0.8 to 1.2 MHz. The plain tank
-   needed a 1.2 times larger tail to hold its swing after the -25 % step at ss_hot. With
+   needed a larger tail to hold its swing after the -25 % step at ss_hot, and a bias
+   diode 1.2 times narrower gave it (3.70 against 2.94 mA at tt, operating point). With
    that tail, the capacitor's side was swept (ratio at tt, ss_hot and ff_cold):
 
    ========  ======  ======  =======
@@ -692,9 +695,11 @@ aubade-tank design failure notes
 
    The side is set at 69 um (about 9.3 pF), where the worst corner is least. It is a
    null, so the margin is small: one micron of side moves a corner's ratio by up to
-   0.04. The transformer tank's larger shift is now 0.13, 0.19 and 0.29 MHz at tt, ss_hot
-   and ff_cold against 2.27, 2.56 and 1.19 MHz before, and the tail's 1.2 times larger
-   current adds about 1 mW.
+   0.04. With the diode at 1/1.25 a 70 um side gave 0.156, 0.214 and 0.153, but only at a
+   2 ps step for both tanks at every corner, and with 0.4 mW more. The transformer tank's
+   larger shift is now 0.13, 0.19 and 0.29 MHz at tt, ss_hot
+   and ff_cold against 2.27, 2.56 and 1.19 MHz before, and the larger tail adds about
+   1.4 mW.
 
 8. Bench run time
 =================
@@ -778,7 +783,7 @@ aubade-tank design failure notes
    when every core is busy (README section 3.1).
 
 8.9 AM-FM runs stopped at 4 ps with the tail capacitor
-   With the tail capacitor and the 1.2 times larger tail the primary swings up to 1.33 V
+   With the tail capacitor and the larger tail the primary swings up to 1.33 V
    at ff_cold, and a cap_var_lvt charge of the plain tank's slices, which take the
    primary's whole swing, overflowed cosh on Newton trial points until the run ended
    with timestep too small: at 6 ps at tt and at 4 and 3 ps at ff_cold. trtol=1 and
@@ -786,3 +791,14 @@ aubade-tank design failure notes
    list that runs to the end (6 then 3 ps for the transformer tank, 4 then 2 ps for the
    plain tank), the bench prints the step used, and a stop at the last step or any other
    failure still fails the bench. Only the plain tank at ff_cold needs the 2 ps step.
+
+8.10 Noise budget's pushing deck stopped at ff_cold
+   The first clean-clone run with the tail capacitor (commit 98ba424) failed: the model
+   bench's pushing deck, which ran the plain tank's four oscillators beside the
+   transformer tank's at an 8 ps step, stopped on timestep too small at ff_cold, with a
+   plain tank's slice overflowing cosh at start-up, so every model row at ff_cold had no
+   figure. The noise budget reads only the transformer tank, and the amfm bench already
+   compares the two tanks, so the plain tank's oscillators left the deck. The same run
+   took 189 core-minutes of bench CPU against 180 and 31 minutes of wall time, so the
+   amfm bench's supply step, whose pushing figure the noise budget's deck also gives,
+   was dropped too.

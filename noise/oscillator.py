@@ -45,7 +45,7 @@ DV_SUPPLY = 0.02
 PUSH_STOP = 56e-9
 PUSH_READ = (42e-9, 56e-9)
 PUSH_WRITE = 40e-9
-PUSH_NAMES = ("xtu", "xtd", "xsu", "xsd", "ptu", "ptd", "psu", "psd")
+PUSH_NAMES = ("xtu", "xtd", "xsu", "xsd")
 
 # device noise
 BIAS_POINTS = 24
@@ -505,9 +505,6 @@ def impulse_sensitivity(setting, band, vctrl):
 def sensitivities(setting, band, vctrl):
     work = prepare(setting.folder, "push")
     extra = []
-    if not has_subckt(setting.netlist, "vco_tune_plain"):
-        raise OscillatorError("the netlist %s lacks vco_tune_plain; list it among the bench's cells"
-                              % setting.netlist)
     write_setup(work, setting, band, vctrl,
                 {"t_stop": PUSH_STOP, "t_read": PUSH_WRITE, "tail_step": TAIL_STEP,
                  "dv_sup": DV_SUPPLY}, extra)
@@ -608,7 +605,7 @@ def combine(isf, freq, sources):
         raise OscillatorError("tail current does not rise with its input")
     bias_push = (values["supply_tail_up"] - values["supply_tail_down"]) / (2 * DV_SUPPLY)
     result = {}
-    for tank in ("x", "p"):
+    for tank in ("x",):
         k_tail = (freq[tank + "tu"] - freq[tank + "td"]) / tail_delta
         k_core = (freq[tank + "su"] - freq[tank + "sd"]) / (2 * DV_SUPPLY)
         k_supply = k_core + k_tail * bias_push
@@ -642,8 +639,6 @@ def figures_of(terms, result, isf, sources, seconds):
     total_a2 = sum(term["a2"] for term in terms.values())
     total_a3 = sum(term["a3"] for term in terms.values())
     norm = isf["gamma_norm"]
-    plain_amfm = ssb_dbc(result["p"]["tail"][0] + result["p"]["supply"][0],
-                         result["p"]["tail"][1] + result["p"]["supply"][1])
     xfmr_amfm = ssb_dbc(result["x"]["tail"][0] + result["x"]["supply"][0],
                         result["x"]["tail"][1] + result["x"]["supply"][1])
     return [
@@ -669,9 +664,7 @@ def figures_of(terms, result, isf, sources, seconds):
          np.sqrt(sources["tail_white"] + sources["tail_flicker"] / OFFSET) * 1e12),
         ("tank_noise_pa_rthz",           "%.3f", np.sqrt(sources["tank"][0]) * 1e12),
         ("kvco_tail_hz_per_ua",          "%.1f", result["x"]["k_tail"] * 1e-6),
-        ("kvco_tail_hz_per_ua_plain",    "%.1f", result["p"]["k_tail"] * 1e-6),
         ("kvco_supply_mhz_per_v",        "%.3f", result["x"]["k_supply"] / 1e6),
-        ("kvco_supply_mhz_per_v_plain",  "%.3f", result["p"]["k_supply"] / 1e6),
         ("kvco_core_supply_mhz_per_v",   "%.3f", result["x"]["k_core"] / 1e6),
         ("bias_tail_ua_per_v",           "%.2f", isf["bias_push"] * 1e6),
         ("supply_noise_nv_rthz",         "%.1f", SUPPLY_WHITE * 1e9),
@@ -686,7 +679,6 @@ def figures_of(terms, result, isf, sources, seconds):
         ("vco_supply_amfm_l1m_dbc",      "%.2f", ssb_dbc(terms["supply_amfm"]["a2"],
                                                          terms["supply_amfm"]["a3"])),
         ("vco_amfm_l1m_dbc",             "%.2f", xfmr_amfm),
-        ("vco_amfm_l1m_dbc_plain",       "%.2f", plain_amfm),
         ("vco_total_l1m_dbc",            "%.2f", ssb_dbc(total_a2, total_a3)),
         ("osc_noise_wall_s",             "%.0f", seconds),
     ]

@@ -27,15 +27,13 @@ CHANNEL_BAND = {"xfmr": 15, "plain": 15}
 # and opens 45 ns after the step or the start-up kick
 V_CTRL = 0.9
 DV_CTRL = 0.1
-DV_SUPPLY = 0.05
 TAIL_STEP = 0.25
 STEPS = {
     "t_up":   65e-9,
     "t_down": 125e-9,
     "t_back": 185e-9,
-    "t_sup":  245e-9,
-    "t_ctl":  305e-9,
-    "t_stop": 365e-9,
+    "t_ctl":  245e-9,
+    "t_stop": 305e-9,
     "t_end":  60e-9,
 }
 WINDOWS = {
@@ -43,8 +41,7 @@ WINDOWS = {
     "up":      (110e-9, 125e-9),
     "down":    (170e-9, 185e-9),
     "back":    (230e-9, 245e-9),
-    "supply":  (290e-9, 305e-9),
-    "control": (350e-9, 365e-9),
+    "control": (290e-9, 305e-9),
 }
 END_WINDOW = (45e-9, 60e-9)
 FREQ_RANGE = (1.5e9, 4.0e9)
@@ -160,7 +157,6 @@ def tank_figures(steps, band00, band31):
         "shift_down": down,
         "shift": shift,
         "return": back,
-        "push": (freq["supply"] - freq["back"]) / DV_SUPPLY,
         "swing_nominal": swing["nominal"],
         "swing_up": swing["up"],
         "swing_down": swing["down"],
@@ -209,7 +205,6 @@ def figure_lines(tanks, seconds):
             ("shift_up_%s_mhz" % name,    "%.4f", values["shift_up"] / 1e6),
             ("shift_down_%s_mhz" % name,  "%.4f", values["shift_down"] / 1e6),
             ("return_%s_mhz" % name,      "%.4f", values["return"] / 1e6),
-            ("push_%s_mhz_v" % name,      "%.3f", values["push"] / 1e6),
             ("swing_%s_v" % name,         "%.4f", values["swing_nominal"]),
             ("swing_up_%s_v" % name,      "%.4f", values["swing_up"]),
             ("swing_down_%s_v" % name,    "%.4f", values["swing_down"]),
@@ -242,8 +237,7 @@ def write_setup(path, header, netlist, tank, step=None):
     lines = ["* amfm_setup.spice   written by pllsim.amfm for the %s tank" % tank,
              ".include %s" % header,
              ".include %s" % netlist,
-             ".param v_ctl = %g dv_ctl = %g dv_sup = %g tail_step = %g"
-             % (V_CTRL, DV_CTRL, DV_SUPPLY, TAIL_STEP)]
+             ".param v_ctl = %g dv_ctl = %g tail_step = %g" % (V_CTRL, DV_CTRL, TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (bits >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
     lines.append(".param h_max = %g" % (step or STEP_LADDER[tank][0]))

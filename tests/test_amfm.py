@@ -30,10 +30,9 @@ def chirp(segments, stop, amplitude=0.5, swings=None):
     return t, peak * np.sin(phase)
 
 
-def step_trace(nominal, up, down, back, supply, control, swings=None):
+def step_trace(nominal, up, down, back, control, swings=None):
     segments = [(0.0, nominal), (amfm.STEPS["t_up"], up), (amfm.STEPS["t_down"], down),
-                (amfm.STEPS["t_back"], back), (amfm.STEPS["t_sup"], supply),
-                (amfm.STEPS["t_ctl"], control)]
+                (amfm.STEPS["t_back"], back), (amfm.STEPS["t_ctl"], control)]
     return chirp(segments, amfm.STEPS["t_stop"], swings=swings)
 
 
@@ -50,14 +49,13 @@ def test_window_frequency_reads_a_known_sine():
 
 
 def test_tank_figures_known_answer():
-    steps = step_trace(2.44e9, 2.4403e9, 2.4377e9, 2.44001e9, 2.4395e9, 2.444e9,
-                       swings=[0.6, 0.7, 0.45, 0.6, 0.6, 0.6])
+    steps = step_trace(2.44e9, 2.4403e9, 2.4377e9, 2.44001e9, 2.444e9,
+                       swings=[0.6, 0.7, 0.45, 0.6, 0.6])
     values = amfm.tank_figures(steps, end_trace(2.53e9), end_trace(2.37e9))
     assert values["shift_up"] == pytest.approx(0.3e6, abs=2e3)
     assert values["shift_down"] == pytest.approx(-2.3e6, abs=2e3)
     assert values["shift"] == pytest.approx(-2.3e6, abs=2e3)
     assert values["kvco"] == pytest.approx((2.444e9 - 2.44001e9) / amfm.DV_CTRL, rel=1e-3)
-    assert values["push"] == pytest.approx((2.4395e9 - 2.44001e9) / amfm.DV_SUPPLY, rel=1e-3)
     assert values["return"] == pytest.approx(0.01e6, abs=2e3)
     assert values["f_b00"] == pytest.approx(2.53e9, rel=2e-6)
     assert values["f_b31"] == pytest.approx(2.37e9, rel=2e-6)
@@ -80,7 +78,7 @@ def split_of(pair_down):
 def test_figure_lines_print_the_ratio_and_units():
     base = {"f_chan": 2.44e9, "f_b00": 2.53e9, "f_b31": 2.37e9, "kvco": 40e6,
             "shift_up": 0.3e6, "shift_down": -2.3e6, "shift": -2.3e6, "return": 0.0,
-            "push": -10e6, "swing_nominal": 0.6, "swing_up": 0.7, "swing_down": 0.45,
+            "swing_nominal": 0.6, "swing_up": 0.7, "swing_down": 0.45,
             "step": 6e-12, "split": split_of(-2.1e6)}
     plain = dict(base, shift_up=1.2e6, shift_down=-9.2e6, shift=-9.2e6, split=split_of(-8e6),
                  step=2e-12)
@@ -106,8 +104,8 @@ def test_larger_shift_in_both_orders():
 
 
 def test_tank_shift_follows_the_larger_step():
-    up_larger = step_trace(2.44e9, 2.444e9, 2.439e9, 2.44e9, 2.44e9, 2.444e9)
-    down_larger = step_trace(2.44e9, 2.441e9, 2.435e9, 2.44e9, 2.44e9, 2.444e9)
+    up_larger = step_trace(2.44e9, 2.444e9, 2.439e9, 2.44e9, 2.444e9)
+    down_larger = step_trace(2.44e9, 2.441e9, 2.435e9, 2.44e9, 2.444e9)
     ends = (end_trace(2.53e9), end_trace(2.37e9))
     assert amfm.tank_figures(up_larger, *ends)["shift"] == pytest.approx(4e6, abs=2e3)
     assert amfm.tank_figures(down_larger, *ends)["shift"] == pytest.approx(-5e6, abs=2e3)
@@ -122,20 +120,20 @@ def test_plain_tank_that_does_not_move_fails():
 
 
 def test_dead_window_fails():
-    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
     v = np.where((t > 100e-9) & (t < 150e-9), 0.0, v)
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures((t, v), end_trace(2.53e9), end_trace(2.37e9))
 
 
 def test_unsettled_return_fails():
-    steps = step_trace(2.44e9, 2.441e9, 2.4377e9, 2.4408e9, 2.44e9, 2.444e9)
+    steps = step_trace(2.44e9, 2.441e9, 2.4377e9, 2.4408e9, 2.444e9)
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures(steps, end_trace(2.53e9), end_trace(2.37e9))
 
 
 def test_decaying_or_growing_swing_fails():
-    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
     for rate in (-2e7, 2e7):
         scaled = v * np.exp(rate * np.clip(t - 140e-9, 0.0, None))
         with pytest.raises(measure.MeasureError, match="swing moves"):
@@ -144,12 +142,12 @@ def test_decaying_or_growing_swing_fails():
 
 def test_ringing_below_the_swing_floor_fails():
     with pytest.raises(measure.MeasureError, match="not running"):
-        amfm.tank_figures(step_trace(2.44e9, 2.441e9, 2.438e9, 2.44e9, 2.44e9, 2.444e9),
+        amfm.tank_figures(step_trace(2.44e9, 2.441e9, 2.438e9, 2.44e9, 2.444e9),
                           end_trace(2.53e9), chirp([(0.0, 2.37e9)], 60e-9, amplitude=1e-3))
 
 
 def test_short_trace_fails():
-    steps = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    steps = step_trace(2.44e9, 2.44e9, 2.44e9, 2.44e9, 2.444e9)
     t, v = steps[0][:1000], steps[1][:1000]
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures((t, v), end_trace(2.53e9), end_trace(2.37e9))
@@ -201,7 +199,7 @@ def test_failed_simulation_fails(monkeypatch, tmp_path, capsys):
 # -----------------------------------------------------------------------------
 def test_every_window_follows_its_step_by_the_settling():
     starts = [0.0, amfm.STEPS["t_up"], amfm.STEPS["t_down"], amfm.STEPS["t_back"],
-              amfm.STEPS["t_sup"], amfm.STEPS["t_ctl"]]
+              amfm.STEPS["t_ctl"]]
     ends = starts[1:] + [amfm.STEPS["t_stop"]]
     for name, start, end in zip(amfm.WINDOWS, starts, ends):
         window = amfm.WINDOWS[name]
