@@ -7,12 +7,14 @@
 .subckt lpf vdd vss in vctrl park vmid
 
 *------------------------------------------------------------------------------
-* R1 and C1, zero near 130 kHz
+* R1 and C1, zero near 96 kHz
 *------------------------------------------------------------------------------
-* 4 kohm in two 2 kohm segments of the V/R reference's 1.41 um width, so
-* Icp*R1 follows neither the sheet nor the head resistance
-xr1a    in    r1m   vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
-xr1b    r1m   c1    vss  sky130_fd_pr__res_high_po w=1.41 l=7.47
+* 4.4 kohm in two 2.2 kohm segments of the V/R reference's 1.41 um width, so
+* Icp*R1 follows neither the sheet nor the head resistance. It was 4 kohm
+* until the tail capacitor's larger swing lowered Kvco and the lowest
+* bandwidth at ss_hot fell to 0.577 MHz (model bench).
+xr1a    in    r1m   vss  sky130_fd_pr__res_high_po w=1.41 l=8.31
+xr1b    r1m   c1    vss  sky130_fd_pr__res_high_po w=1.41 l=8.31
 * 375 pF, scaled with C2 so it stays near 15 times the largest shunt
 * capacitance (C2 and the varactor)
 xc1     c1    vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=209
