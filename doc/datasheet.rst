@@ -73,7 +73,8 @@ which is a coupled pi model.
      - 24
    * - vco_core
      - vdd vss p1 p2 ib en
-     - C-coupled NMOS pair, 2.9 mA tail at 2x Lmin, 1 pF MIM across the primary
+     - C-coupled NMOS pair, 3.7 mA tail at 2x Lmin with a 9.3 pF tail capacitor, 1 pF MIM
+       across the primary
      - 9
    * - xfmr
      - p1 p2 pct s1 s2 sct
@@ -112,7 +113,7 @@ which is a coupled pi model.
      - 136
    * - lpf
      - vdd vss in vctrl park vmid
-     - Passive third order: R1 4 kohm, C1 375 pF, pump node 10 pF, R3 200 ohm,
+     - Passive third order: R1 4.4 kohm, C1 375 pF, pump node 10 pF, R3 200 ohm,
        C3 0.2 pF, park switches and a park divider
      - 10
 
@@ -319,11 +320,11 @@ shortest bench (``make crossings``). doc/crossings.rst gives their results.
 
 The rows of the specification and the project's own rows are listed in the
 following table with the figure at each corner and the run that gave it. Every
-figure comes from the clean-clone run on commit 8f0b623, on the schematic
-netlists with the extracted prescaler, or on the model fitted to them, except
-lock and agreement. Those come from the two clean-clone runs on commit 5ef2d0a,
-whose Python packages are pinned, and which gave the same figures on Python
-3.11 and 3.13. Every other row gave the same figure in those runs.
+figure comes from the clean-clone run on commit b4150d7, the first with the tail
+capacitor, the larger tail and R1 of 4.4 kohm, on the schematic netlists with the
+extracted prescaler, or on the model fitted to them. The logic's rows did not
+change with the oscillator. Sections 7, 9 to 12 and 14 still give figures of
+earlier runs on the first-cut core where they name those runs.
 
 .. list-table::
    :header-rows: 1
@@ -337,93 +338,93 @@ whose Python packages are pinned, and which gave the same figures on Python
      - Run
    * - bank_low
      - ≤ 2.38 GHz
-     - 2.244 GHz
-     - 2.136 GHz
-     - 2.364 GHz
+     - 2.239 GHz
+     - 2.135 GHz
+     - 2.353 GHz
      - vco_bank, schematic
    * - bank_high
      - ≥ 2.50 GHz
-     - 2.654 GHz
-     - 2.524 GHz
-     - 2.794 GHz
+     - 2.631 GHz
+     - 2.510 GHz
+     - 2.774 GHz
      - vco_bank, schematic
    * - bank_overlap
      - ≥ 30 %
-     - 205 %
-     - 122 %
-     - 289 %
+     - 193 %
+     - 105 %
+     - 285 %
      - vco_bank, schematic
-   * - am_fm (**unmet**)
+   * - am_fm
      - ≤ 0.25
-     - 0.677
-     - no ratio (plain tank stops)
-     - 0.668
-     - amfm, schematic
+     - 0.160
+     - 0.228
+     - 0.239
+     - amfm, schematic (section 13.3)
    * - jitter
      - ≤ 2.5 ps
-     - 1.933 to 1.963 ps
-     - 1.995 to 2.033 ps
-     - 1.364 to 1.376 ps
+     - 1.404 to 1.413 ps
+     - 1.991 to 2.031 ps
+     - 1.364 to 1.377 ps
      - model bench noise budget, estimate (section 6)
    * - jitter_stretch (missed at ss_hot)
      - ≤ 2.0 ps (stretch)
-     - 1.963 ps
-     - 2.033 ps
-     - 1.376 ps
+     - 1.413 ps
+     - 2.031 ps
+     - 1.377 ps
      - as jitter
    * - spur
      - ≤ -40 dBc
-     - -53.7 dBc
-     - -55.8 dBc
-     - -52.3 dBc
+     - -53.4 dBc
+     - -55.3 dBc
+     - -51.8 dBc
      - model bench, three mismatch samples (section 7.2)
    * - bandwidth
      - 0.6 to 1.4 MHz
-     - 0.777 to 0.995 MHz
-     - 0.614 to 0.833 MHz
-     - 0.891 to 1.151 MHz
+     - 0.797 to 1.029 MHz
+     - 0.621 to 0.850 MHz
+     - 0.929 to 1.205 MHz
      - model bench, model
    * - phase_margin
      - ≥ 50°
-     - 54.6 to 61.5°
-     - 55.8 to 64.8°
-     - 53.8 to 60.2°
+     - 52.4 to 59.9°
+     - 53.6 to 63.8°
+     - 51.5 to 58.4°
      - model bench, model
    * - relock
      - ≤ 5 us
-     - 4.28 us
-     - 2.35 us
-     - 3.36 us
+     - 3.00 us
+     - 4.35 us
+     - 4.04 us
      - model bench, model
    * - cold_lock (stretch)
      - ≤ 50 us (stretch)
      - 47.7 us
-     - 48.6 us
-     - 46.0 us
+     - 49.0 us
+     - 46.8 us
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 3.31 ppm
+     - 2.15 ppm
      - 
      - 
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 3.31 ppm
-     - 5.07 ppm
-     - 1.89 ppm
+     - 2.15 ppm
+     - 1.41 ppm
+     - 1.30 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
-     - 11.5 %
-     - 7.6 %
-     - 13.1 %
+     - 11.1 %
+     - 11.1 %
+     - 13.2 %
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
-     - 24.9 mW
-     - (20.9 mW)
-     - (31.0 mW)
+     - 26.4 mW
+     - (22.5 mW)
+     - (32.8 mW)
      - loop bench, transistor run
    * - logic_bench
      - 0 failures
@@ -463,7 +464,7 @@ whose Python packages are pinned, and which gave the same figures on Python
      - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 28.8 mW
+     - 30.3 mW
      - 
      - 
      - power plus logic_power
@@ -481,9 +482,9 @@ whose Python packages are pinned, and which gave the same figures on Python
      - div23_window, extracted
    * - pump_node_margin (project row)
      - ≥ 50 mV
-     - 81.8 mV
-     - 62.0 mV
-     - 91.6 mV
+     - 81.6 mV
+     - 61.9 mV
+     - 91.2 mV
      - cp_node, schematic (section 13.4)
 
 The model rows in this table are on the 10 pF pump node and the 375 pF C1 of
@@ -552,7 +553,7 @@ The sources are taken as follows.
   record's lowest bin that bin's level is held.
 
 The estimate at each corner is given in the following table (model bench in
-the clean-clone run on commit 8f0b623, model fitted to the schematic netlists
+the clean-clone run on commit b4150d7, model fitted to the schematic netlists
 with the extracted prescaler).
 
 .. list-table::
@@ -564,17 +565,17 @@ with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Integrated jitter, 40 channels
-     - 1.933 to 1.963 ps
-     - 1.995 to 2.033 ps
-     - 1.364 to 1.376 ps
+     - 1.404 to 1.413 ps
+     - 1.991 to 2.031 ps
+     - 1.364 to 1.377 ps
    * - Free-running oscillator at 1 MHz
-     - -115.2 dBc/Hz
-     - -113.8 dBc/Hz
-     - -115.7 dBc/Hz
+     - -123.8 dBc/Hz
+     - -122.6 dBc/Hz
+     - -120.0 dBc/Hz
    * - Closed loop at 100 kHz and 1 MHz, channel 19
-     - -91.4, -98.8 dBc/Hz
-     - -91.1, -98.3 dBc/Hz
-     - -94.6, -102.0 dBc/Hz
+     - -94.5, -101.2 dBc/Hz
+     - -91.3, -98.4 dBc/Hz
+     - -94.7, -101.7 dBc/Hz
 
 The shares of the sources on channel 19 at tt are given in the following table
 (same run).
@@ -588,60 +589,60 @@ The shares of the sources on channel 19 at tt are given in the following table
      - ss_hot
      - ff_cold
    * - Oscillator thermal
-     - 0.119
-     - 0.155
+     - 0.072
      - 0.091
+     - 0.053
    * - Oscillator flicker, through the ISF
-     - 0.007
-     - 0.007
-     - 0.003
+     - 0.000
+     - 0.002
+     - 0.000
    * - Tail flicker through AM-to-FM
-     - 0.258
-     - 0.342
-     - 0.233
+     - 0.025
+     - 0.004
+     - 0.132
    * - Supply through AM-to-FM
-     - 0.059
-     - 0.056
-     - 0.039
+     - 0.058
+     - 0.070
+     - 0.046
    * - Pump
-     - 1.014
-     - 1.085
-     - 0.977
+     - 1.026
+     - 1.081
+     - 0.988
    * - DAC device noise
-     - 1.595
-     - 1.568
      - 0.883
+     - 1.575
+     - 0.893
    * - Bias
      - 0.000
      - 0.000
      - 0.000
    * - Loop filter
      - 0.027
-     - 0.032
-     - 0.022
+     - 0.031
+     - 0.021
    * - PFD input buffers
-     - 0.338
-     - 0.551
-     - 0.227
+     - 0.346
+     - 0.553
+     - 0.234
    * - Prescaler, cml2cmos and counter
-     - 0.056
+     - 0.058
      - 0.067
-     - 0.057
+     - 0.059
    * - Reference
-     - 0.075
-     - 0.073
-     - 0.077
+     - 0.076
+     - 0.072
+     - 0.079
    * - Quantization
-     - 0.108
-     - 0.086
-     - 0.116
+     - 0.109
+     - 0.087
+     - 0.120
    * - Total
-     - 1.947
-     - 2.025
+     - 1.408
+     - 1.996
      - 1.369
 
-The divider chain's edge noise is 284, 349 and 277 fs rms at tt, ss_hot and
-ff_cold: the prescaler 196, 253 and 174 fs, cml2cmos 173, 189 and 179 fs and the
+In the clean-clone run on commit 8f0b623 the divider chain's edge noise was 284,
+349 and 277 fs rms at tt, ss_hot and ff_cold: the prescaler 196, 253 and 174 fs, cml2cmos 173, 189 and 179 fs and the
 counter 112, 150 and 121 fs. Held at its DC threshold, cml2cmos read 1558, 4708
 and 520 fs, because its three stages there sit at full gain and multiply the
 first stage's low-frequency noise, which a 30 ps edge never builds. The bench
@@ -650,14 +651,22 @@ and 0.188 ps). The prescaler is still read held at its clock crossing.
 
 The phase noise by source at tt on channel 19 is plotted in
 doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
-of the model bench's tt run in an earlier clean-clone CI run; ``make noise-plot`` does the
-same for a run of its own). The DAC's and the pump's device noise set the total.
+of the model bench's tt run in the clean-clone run on commit b4150d7; ``make
+noise-plot`` does the same for a run of its own). The DAC's and the pump's device
+noise set the total.
 The architecture's budget line gave the DAC only its quantization, and its
 flicker-like output noise during the window, about 1 nA/√Hz at 1 MHz at tt, is
-the largest single source. The transformer tank lowers the oscillator's
-sensitivity to the tail current to 0.70 of the plain tank's at tt (0.76 at
-ss_hot, 0.51 at ff_cold), which takes 3.1, 2.4 and 5.8 dB off the AM-to-FM
-term. Supply pushing is not reduced, because the core's own pushing sets it.
+the largest single source. With the pair's AM-FM share at its null (section
+13.3) the oscillator's sensitivity to the tail current for a ±5 % step is 140,
+19 and 275 Hz/uA at tt, ss_hot and ff_cold, so the tail's flicker through
+AM-to-FM gives 0.025, 0.004 and 0.132 ps, against 0.258, 0.342 and 0.233 ps with
+the first-cut core. The pushing deck now runs the transformer tank alone, and
+the amfm bench compares the two tanks. Supply pushing (-27.8, -31.8 and
+-23.2 MHz/V) is not reduced, because the core's own pushing sets it.
+Against the first-cut core the DAC's share on channel 19 at tt fell from 1.595
+to 0.883 ps, and the oscillator's free-running noise at 1 MHz from -115.2 to
+-123.8 dBc/Hz. In this run channel 19 locks on band 13 at 0.905 V at tt. The DAC's
+change was not traced further in this edition.
 
 7. Spurs
 ========
@@ -759,7 +768,7 @@ another through a signal pin, such as a bias reference, is counted in the block
 whose supply pin it enters by. The oscillator's figure holds the core's pin and
 the primary's centre tap, through which the pair's current flows. The
 figures are given in the following table (transistor run of the loop bench in
-the clean-clone run on commit 8f0b623, schematic blocks and the extracted
+the clean-clone run on commit b4150d7, schematic blocks and the extracted
 prescaler).
 
 .. list-table::
@@ -775,20 +784,20 @@ prescaler).
      - 0.26 mW
      - 0.39 mW
    * - vco_core and the centre tap
-     - 5.47 mW
-     - 5.22 mW
-     - 6.31 mW
+     - 6.98 mW
+     - 6.72 mW
+     - 7.96 mW
    * - vco_tune (varactor bias ladder)
      - 1.96 mW
-     - 1.52 mW
+     - 1.54 mW
      - 2.55 mW
    * - div23
-     - 3.75 mW
-     - 3.34 mW
-     - 4.57 mW
+     - 3.80 mW
+     - 3.42 mW
+     - 4.63 mW
    * - cml2cmos
      - 0.67 mW
-     - 0.60 mW
+     - 0.59 mW
      - 0.81 mW
    * - counter
      - 0.41 mW
@@ -800,31 +809,33 @@ prescaler).
      - 0.09 mW
    * - cp
      - 2.65 mW
-     - 2.07 mW
+     - 2.03 mW
      - 3.50 mW
    * - qdac
      - 9.59 mW
-     - 7.47 mW
+     - 7.45 mW
      - 12.38 mW
    * - lpf
      - 0.00 mW
      - 0.00 mW
      - 0.00 mW
    * - Sum, against the supply's power_mw
-     - 24.88 mW, 24.88 mW
-     - 20.92 mW, 20.92 mW
-     - 31.04 mW, 31.04 mW
+     - 26.44 mW, 26.44 mW
+     - 22.45 mW, 22.45 mW
+     - 32.75 mW, 32.75 mW
    * - Logic (logic flow, typical, in lock)
      - 3.90 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 28.78 mW
+     - 30.34 mW
      -
      -
 
 The bench fails when the blocks' sum differs from the supply's power by more
-than 1 %. The DAC's always-on current is the largest share. In standby the bias
+than 1 %. The DAC's always-on current is the largest share. The larger tail
+(3.7 against 2.9 mA at tt, section 13.3) raised the oscillator's share from 5.47
+to 6.98 mW at tt, and 1.56 mW of margin is left under the 32 mW goal. In standby the bias
 block stays on and the oscillator, prescaler, counter, pump and DAC are off.
 Standby power was not simulated in this edition.
 
@@ -1088,7 +1099,7 @@ request to the first ten-cycle window after which every window stays within
 
 The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
 measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table in the clean-clone run on commit 8f0b623 (model,
+figures in the following table in the clean-clone run on commit b4150d7 (model,
 fitted to benches of the schematic blocks and the extracted prescaler).
 
 .. list-table::
@@ -1100,32 +1111,34 @@ fitted to benches of the schematic blocks and the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Cold lock with band search, channels 0, 19, 39
-     - 43.3, 46.5, 47.7 us
-     - 47.8, 48.6, 48.3 us
-     - 44.7, 44.6, 46.0 us
+     - 43.8, 44.5, 47.7 us
+     - 48.3, 49.0, 48.8 us
+     - 46.8, 45.5, 46.0 us
    * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.16, 9.88 ppm
-     - 1.16, 7.30 ppm
-     - 1.55, 11.8 ppm
+     - 1.18, 9.72 ppm
+     - 1.00, 7.74 ppm
+     - 1.77, 12.6 ppm
    * - Pump up and down (measured for the model)
      - 993, 989 uA
      - 811, 804 uA
      - 1238, 1244 uA
    * - Divider delay and PFD reset pulse (measured for the model)
-     - 0.452 ns, 181 ps
-     - 0.567 ns, 274 ps
-     - 0.356 ns, 108 ps
+     - 0.449 ns, 181 ps
+     - 0.563 ns, 274 ps
+     - 0.355 ns, 108 ps
    * - Wall time of the run
-     - 368 s
-     - 390 s
-     - 396 s
+     - 251 s
+     - 239 s
+     - 289 s
 
 The full run also holds the noise budget and the 40 channels' spur records, so
-it takes 368 to 396 s, with its independent steps side by side. On channel 0
-relock at tt reads 4.28 us against the 5 us limit, and the slow channel is set
-by the modulator's kept error at wake (failure note 6.17). Cold lock meets the
-stretch row's 50 us at every corner, and the slowest is channel 19 at ss_hot
-(48.6 us). In model runs before the pump node's resize the ten-cycle floor
+it takes 239 to 289 s, with its independent steps side by side. Relock reads
+1.39, 3.00 and 2.03 us on channels 0, 19 and 39 at tt, and 4.35 us on channel 0
+at ss_hot is the worst against the 5 us limit. The slow channel is set by the
+modulator's kept error at wake (failure note 6.17). With the first-cut core
+relock on channel 0 at tt read 4.28 us (run on commit 8f0b623). Cold lock meets
+the stretch row's 50 us at every corner, and the slowest is channel 19 at ss_hot
+(49.0 us). In model runs before the pump node's resize the ten-cycle floor
 depended on where the windows start, and over the ten start offsets it spanned
 1.15 to 2.09 ppm at tt.
 
@@ -1294,8 +1307,9 @@ runs were made with the 10 pF pump node and the 375 pF C1 of section 13.4.
 
 The block benches (``signoff sim signoff/pll.toml BENCH --corner CORNER``) gave
 the figures in the following table on schematic netlists, before the prescaler
-was drawn. The bank's figures (vco_bank) were rerun in the clean-clone run on
-commit 8f0b623 with the same result.
+was drawn. The bank's figures (vco_bank) come from the clean-clone run on commit
+b4150d7, with the tail capacitor. The other oscillator benches (vco_step, vco_cvar,
+vco_z11) were not rerun with it.
 
 .. list-table::
    :header-rows: 1
@@ -1306,17 +1320,17 @@ commit 8f0b623 with the same result.
      - ss_hot
      - ff_cold
    * - Bank lowest and highest frequency (vco_bank)
-     - 2.244, 2.654 GHz
-     - 2.136, 2.524 GHz
-     - 2.364, 2.794 GHz
+     - 2.239, 2.631 GHz
+     - 2.135, 2.510 GHz
+     - 2.353, 2.774 GHz
    * - Adjacent band overlap (vco_bank)
-     - 205 %
-     - 122 %
-     - 289 %
+     - 193 %
+     - 105 %
+     - 285 %
    * - Kvco over every band and the window (vco_bank)
-     - 31.9 to 49.0 MHz/V
-     - 24.9 to 40.5 MHz/V
-     - 36.0 to 55.6 MHz/V
+     - 30.8 to 46.3 MHz/V
+     - 22.8 to 38.3 MHz/V
+     - 34.9 to 68.1 MHz/V
    * - Share of a vctrl step reached at 30 ns (vco_step)
      - 98.2 %
      - 97.8 %
@@ -1432,13 +1446,10 @@ transformer, scaled by about (2/9)² in capacitance and trimmed by measurement,
 with the same distributed-bias ladder. The amfm bench (``signoff sim
 signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
 vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
-45 ns after the step, at a largest time step of 6 ps (about 65 steps a cycle).
-It gave the figures in the following table (clean-clone run on commit 8f0b623,
-schematic). At ss_hot the CI run's
-bench stops with an error once the plain tank dies and prints no figure, so that
-column comes from the bench's development runs at ss_hot on the same netlists
-at a 4 ps step, where the 6 ps step moved the shifts of the other corners by 2 %
-at most.
+45 ns after the step. Each tank runs at the first largest time step of its own
+list that runs to the end (6 then 3 ps for the transformer tank, 4 then 2 ps for
+the plain tank, failure note 8.9). The bench gave the figures in the following
+table (clean-clone run on commit b4150d7, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1449,40 +1460,135 @@ at most.
      - ss_hot
      - ff_cold
    * - Ratio of the larger shifts (limit 0.25)
-     - 0.677
-     - none
-     - 0.668
+     - 0.160
+     - 0.228
+     - 0.239
    * - Transformer tank, +25 % and -25 %
-     - +1.14, -2.27 MHz
-     - +1.26, -2.57 MHz
-     - -0.05, -1.19 MHz
+     - +0.131, -0.105 MHz
+     - -0.066, +0.191 MHz
+     - +0.205, -0.292 MHz
    * - Plain tank, +25 % and -25 %
-     - +1.62, -3.35 MHz
-     - +1.85 MHz, stops
-     - +0.06, -1.79 MHz
+     - -0.625, +0.816 MHz
+     - -0.681, +0.838 MHz
+     - -1.221, +0.313 MHz
+   * - Swing, transformer and plain tank
+     - 1.03, 0.74 V
+     - 0.79, 0.50 V
+     - 1.33, 1.03 V
    * - Band 0 and band 31, transformer tank
-     - 2.631, 2.262 GHz
-     - 2.511, 2.153 GHz
-     - 2.762, 2.383 GHz
+     - 2.615, 2.255 GHz
+     - 2.497, 2.148 GHz
+     - 2.743, 2.372 GHz
    * - Band 0 and band 31, plain tank
-     - 2.631, 2.263 GHz
-     - 2.500 GHz, no start
-     - 2.774, 2.409 GHz
+     - 2.615, 2.257 GHz
+     - 2.489, 2.131 GHz
+     - 2.753, 2.396 GHz
    * - Kvco, transformer and plain tank
-     - 39.1, 38.7 MHz/V
-     - 33.3, 34.3 MHz/V
-     - 45.0, 44.6 MHz/V
-   * - Supply pushing, transformer and plain tank
-     - -22.6, -18.0 MHz/V
-     - -21.7, -16.5 MHz/V
-     - -22.9, -18.2 MHz/V
+     - 38.1, 38.2 MHz/V
+     - 32.1, 32.8 MHz/V
+     - 44.9, 43.9 MHz/V
+   * - Largest time step, transformer and plain tank
+     - 6, 4 ps
+     - 6, 4 ps
+     - 6, 2 ps
 
-The AM-FM row is not met after three recorded attempts (failure note 7.2). Most
-of both shifts comes from the pair's gate capacitance, whose mean falls as the
-swing grows, and both tanks share it. Halving or doubling the pair's width moved
-both tanks' shifts together (ratios 0.799 and 0.692), and raising the gate bias
-to 1.5 and 1.6 V left the ratio at 0.68. The best figure is 0.668 at ff_cold. The
-plain tank is not made worse to pass the row.
+The plain tank matches the transformer tank's band ends within 2.6 MHz and its
+Kvco within 1 % at tt, where it was trimmed. At ss_hot and ff_cold its band ends
+lie 8 to 24 MHz away and its Kvco within 2.3 %.
+
+The bench reads every group of tank devices through zero-volt sources and splits
+each shift by mechanism (failure note 7.5). Each group's share in MHz for +25 %
+and -25 % is given in the following tables (same run). The harmonic row is
+Groszkowski's estimate from the pair's odd drain current harmonics, and it is
+part of the pair's rows. The coupling capacitors, the tail device and the fixed
+capacitors read zero within 0.005 MHz and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Transformer tank (MHz)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pair, drains
+     - -0.132, +0.309
+     - -0.259, +0.400
+     - +0.406, -0.091
+   * - Pair, gates
+     - +0.274, -0.420
+     - +0.193, -0.199
+     - -0.160, -0.221
+   * - Varactor slices
+     - -0.009, +0.005
+     - -0.008, +0.015
+     - -0.035, +0.015
+   * - Bank
+     - -0.000, -0.003
+     - +0.015, -0.017
+     - -0.002, +0.000
+   * - Sum of the groups
+     - +0.131, -0.106
+     - -0.053, +0.212
+     - +0.209, -0.297
+   * - Measured
+     - +0.131, -0.105
+     - -0.066, +0.191
+     - +0.205, -0.292
+   * - Harmonics (estimate)
+     - -0.044, +0.167
+     - -0.012, +0.022
+     - +0.400, -0.063
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Plain tank (MHz)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pair, drains
+     - -0.566, +0.853
+     - -0.508, +0.703
+     - -0.489, +0.350
+   * - Pair, gates
+     - +0.281, -0.303
+     - +0.065, -0.053
+     - +0.025, -0.368
+   * - Varactor slices
+     - -0.183, +0.174
+     - -0.135, +0.066
+     - -0.115, +0.196
+   * - Bank
+     - -0.166, +0.098
+     - -0.100, +0.063
+     - -0.669, +0.140
+   * - Sum of the groups
+     - -0.634, +0.820
+     - -0.687, +0.782
+     - -1.248, +0.318
+   * - Measured
+     - -0.625, +0.816
+     - -0.681, +0.838
+     - -1.221, +0.313
+   * - Harmonics (estimate)
+     - -0.047, +0.058
+     - -0.020, +0.014
+     - +0.067, +0.075
+
+The shared pair sets nearly all of the transformer tank's shift. Its drain and gate rows
+move in opposite directions with the swing, and the 9.3 pF tail capacitor sets
+them near cancelling in the transformer tank, whose larger swing sits closer to
+that null than the plain tank's. The transformer tank's varactor and bank give
+at most 0.035 MHz, against up to 0.67 MHz on the plain tank's primary, which is
+the suppression the transformer is built for. With the first-cut core (no tail
+capacitor, a 2.9 mA tail) the ratio was 0.677 at tt and 0.668 at ff_cold, and
+the plain tank stopped after the -25 % step at ss_hot. The null is narrow: one
+micron of the capacitor's side moves a corner's ratio by up to 0.04 (failure
+note 7.6), so the ratios hold with 0.01 to 0.09 of margin. The planted fault on
+the bank's switches lowers the transformer tank's swing along the null and is
+not caught by the row (signoff/pending).
 
 13.4 Pump node
 --------------
@@ -1704,14 +1810,11 @@ from it. The bias stays on in standby.
 ``signoff/pending``, which CI prints, lists every row, cell and fault of the
 specification that this edition does not meet or build, with its reason.
 
-- The AM-FM row is unmet, with the best figure 0.668 at ff_cold (0.677 at tt,
-  none at ss_hot) against 0.25, after three recorded attempts (section 13.3,
-  failure note 7.2). The oscillator fault that should fail it (the bank
-  switches' length) cannot be shown caught while the row already fails.
-- ``signoff run --release`` will not pass while am_fm is open. A row shown out
-  of reach may stand at a release only through its out_of_reach record in the
-  limits file, and that file is locked, so the project cannot add the record.
-- The stretch row jitter_stretch is missed at ss_hot, 2.033 ps against 2.0 ps
+- The AM-FM row is met at a null of the pair's share, with 0.01 to 0.09 of
+  margin (0.160, 0.228 and 0.239, section 13.3). The oscillator fault planted
+  for it (the bank switches' length) moves the transformer tank along the null
+  and is not caught.
+- The stretch row jitter_stretch is missed at ss_hot, 2.031 ps against 2.0 ps
   (section 6). The prescaler is still read held at its clock crossing.
 - The oscillator's ISF check reads 0.74 of the expected response for the
   sign-reversed kicks at ff_cold, because the swing there recovers over about
@@ -1733,10 +1836,10 @@ specification that this edition does not meet or build, with its reason.
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 1591 s on 8 cores and 162.1 minutes of CPU in the
-  clean-clone run on commit 5ef2d0a. The loop bench takes 761 to 874 s a
-  corner against the 10 minutes aimed at, and the model bench 299 to 359 s of
-  wall time against 5 minutes.
+- The whole of CI took 1648 s on 8 cores and 166.2 minutes of CPU in the
+  clean-clone run on commit b4150d7. The loop bench takes 790 to 831 s a
+  corner against the 10 minutes aimed at, and the model bench 241 to 290 s of
+  wall time, within its 5 minutes.
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

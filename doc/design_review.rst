@@ -379,8 +379,8 @@ mended.
        times narrower (a tail 1.26 times larger) lets the plain tank hold its swing at
        ss_hot (failure note 7.6).
      - amfm bench at tt, ss_hot and ff_cold, both tanks sustaining, with each tank's
-       split printed: ratios AMFM_TT, AMFM_SS and AMFM_FF, transformer tank's larger
-       shift XS_TT, XS_SS and XS_FF MHz (CIRUN).
+       split printed: ratios 0.160, 0.228 and 0.239, transformer tank's larger
+       shift 0.131, 0.191 and 0.292 MHz (clean-clone run on commit b4150d7).
 
 8. Review of the plan amended at the second review
 ==================================================
@@ -433,4 +433,4 @@ are not part of this table.
        the transformer tank by at least 0.36 of the plain tank's shift at equal swing, so
        no secondary loading meets the row by itself (failure note 7.5).
      - The amfm bench prints each group's share of both shifts beside the ratio at
-       every corner (CIRUN).
+       every corner (clean-clone run on commit b4150d7; datasheet section 13.3).

@@ -701,6 +701,15 @@ aubade-tank design failure notes
    and ff_cold against 2.27, 2.56 and 1.19 MHz before, and the larger tail adds about
    1.4 mW.
 
+7.7 Lowest bandwidth of 0.577 MHz with the tail capacitor
+   The tail capacitor's larger swing averages the varactor over more of its C-V curve,
+   so Kvco fell by up to 6 % (amfm bench at ss_hot, 31.2 against 33.3 MHz/V), and the
+   model bench read the loop's lowest bandwidth at ss_hot as 0.577 MHz against the
+   0.6 MHz limit (clean-clone run on commit 98ba424). R1 is now 4.4 kohm in two
+   2.2 kohm segments of the same width, which gave 0.621 MHz at ss_hot and
+   1.205 MHz at most at ff_cold, with 53.7 and 51.5 degrees of phase margin at worst
+   (model bench, local runs).
+
 8. Bench run time
 =================
 

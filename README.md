@@ -37,47 +37,45 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. They are from the clean-clone run of `.ci/run` on commit 8f0b623, unless a figure
-names another run. The two clean-clone runs on commit 5ef2d0a (section 3.1), after the set-up
-moved into the Makefile with pinned Python packages, the model's request variables were kept
-shared under every Verilator and the flow ran on two threads, gave the same figure for every
-row except lock and agreement, whose figures below are theirs.
+otherwise. They are from the clean-clone run of `.ci/run` on commit b4150d7 (section 3.1),
+the first with the oscillator's tail capacitor and larger tail and the loop filter's 4.4 kohm
+R1, unless a figure names another run.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
 
 | Row | Limit | Worst figure (corner) | Run |
 |-----|-------|-----------------------|-----|
-| bank_low | at most 2.38 GHz | 2.364 GHz (ff_cold) | vco_bank, schematic |
-| bank_high | at least 2.50 GHz | 2.524 GHz (ss_hot) | vco_bank, schematic |
-| bank_overlap | at least 30 % | 122 % (ss_hot) | vco_bank, schematic |
-| am_fm **unmet** | at most 0.25 | 0.677 (tt), best 0.668 (ff_cold); no ratio at ss_hot, where the plain tank stops | amfm, schematic |
-| jitter | at most 2.5 ps | 2.033 ps (ss_hot); 1.963 ps (tt), 1.376 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
-| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.033 ps (ss_hot) | as jitter |
-| spur | at most -40 dBc | -52.32 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
-| bandwidth | 0.6 to 1.4 MHz | 0.614 MHz (ss_hot); 1.151 MHz (ff_cold) | model bench, model |
-| phase_margin | at least 50° | 53.8° (ff_cold) | model bench, model |
-| relock | at most 5 us | 4.28 us (tt, channel 0); channels 0, 19 and 39 only (signoff/pending, relock-channels) | model bench, model |
-| cold_lock (stretch) | at most 50 us | 48.6 us (ss_hot) | model bench, model |
-| lock_tt | at most 10 ppm, tt | 3.31 ppm (tt) | loop bench, settling run, commit 5ef2d0a |
-| lock | at most 10 ppm | 5.07 ppm (ss_hot) | loop bench, settling run, commit 5ef2d0a |
-| agreement | at most 20 % | 13.1 % (ff_cold) | loop bench, settling run and model, commit 5ef2d0a |
-| power | at most 32 mW, tt | 24.9 mW (tt) | loop bench, transistor run |
+| bank_low | at most 2.38 GHz | 2.353 GHz (ff_cold) | vco_bank, schematic |
+| bank_high | at least 2.50 GHz | 2.510 GHz (ss_hot) | vco_bank, schematic |
+| bank_overlap | at least 30 % | 105 % (ss_hot) | vco_bank, schematic |
+| am_fm | at most 0.25 | 0.239 (ff_cold); 0.160 (tt), 0.228 (ss_hot) | amfm, schematic |
+| jitter | at most 2.5 ps | 2.031 ps (ss_hot); 1.413 ps (tt), 1.377 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
+| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.031 ps (ss_hot) | as jitter |
+| spur | at most -40 dBc | -51.78 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
+| bandwidth | 0.6 to 1.4 MHz | 0.621 MHz (ss_hot); 1.205 MHz (ff_cold) | model bench, model |
+| phase_margin | at least 50° | 51.5° (ff_cold) | model bench, model |
+| relock | at most 5 us | 4.35 us (ss_hot, channel 0); channels 0, 19 and 39 only (signoff/pending, relock-channels) | model bench, model |
+| cold_lock (stretch) | at most 50 us | 49.0 us (ss_hot) | model bench, model |
+| lock_tt | at most 10 ppm, tt | 2.15 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 2.15 ppm (tt) | loop bench, settling run |
+| agreement | at most 20 % | 13.2 % (ff_cold) | loop bench, settling run and model |
+| power | at most 32 mW, tt | 26.4 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
 | logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it in a local flow run) | logic flow, routed, slow and fast cell corners |
 | logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners |
 | logic_route | 0 violations | 0 | logic flow, routed |
 | logic_power | at most 4 mW | 3.90 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 28.8 mW | power plus logic_power |
+| total_power_mw (goal) | at most 32 mW | 30.3 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
-| pump_node_margin (project row) | at least 50 mV | 62.0 mV (ss_hot) | cp_node, schematic (section 2.4) |
+| pump_node_margin (project row) | at least 50 mV | 61.9 mV (ss_hot) | cp_node, schematic (section 2.4) |
 
-The loop bench also measures the reference spur in its settling run (-51.0, -53.9 and
+The loop bench also measures the reference spur in its settling run (-51.4, -53.2 and
 -49.1 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
-(the DAC 9.59 mW, the oscillator 5.47 mW, the prescaler 3.75 mW and the pump 2.65 mW of
-24.88 mW at tt). The transistor run starts the modulator past its fill and lasts 12
+(the DAC 9.59 mW, the oscillator 6.98 mW, the prescaler 3.80 mW and the pump 2.65 mW of
+26.44 mW at tt). The transistor run starts the modulator past its fill and lasts 12
 reference cycles: at every corner its divider loaded 5 ratios (22 to 26), and its 12 DAC
 windows latched codes from -77 to +77, each matched to its divider edge's error. The jitter
 is an estimate: the DAC's device noise and the pump's set it. The divider chain's term is
@@ -93,12 +91,15 @@ doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
 DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
-AM-FM is not met: most of both tanks' shift comes from the pair's gate capacitance, which they
-share (doc/failures.rst 7.2, three attempts; doc/datasheet.rst 13.3). The locked ten-cycle
-frequency floor on channel 19 is 1.16 ppm rms with the DAC and 9.88 ppm without it at tt
-(model bench, model), so the DAC cancels the modulator's noise by about 19 dB. The floor
-depends on where the ten-cycle windows start, and over the ten start offsets it spans 1.15 to
-2.09 ppm.
+AM-FM is met at a null of the shared pair's share: the amfm bench splits each shift by
+mechanism, and a 9.3 pF capacitor on the tail node sets the pair's drain and gate terms near
+cancelling in the transformer tank, whose larger shift is 0.13 to 0.29 MHz against 1.19 to
+2.56 MHz with the first-cut core (doc/failures.rst 7.5 and 7.6, four attempts;
+doc/datasheet.rst 13.3). The margin is 0.01 to 0.09. The locked ten-cycle frequency floor on
+channel 19 is 1.18 ppm rms with the DAC and 9.72 ppm without it at tt (model bench, model),
+so the DAC cancels the modulator's noise by about 18 dB. In the run on commit 8f0b623 the
+floor depended on where the ten-cycle windows start, and over the ten start offsets it
+spanned 1.15 to 2.09 ppm.
 
 The loop bench's transistor run starts the modulator 471 steps past reset, so its 11
 counted periods load the ratios 22 to 26 and its 12 DAC windows latch codes from -77 to +77.
@@ -287,51 +288,45 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-Two clean-clone runs of `.ci/run` were made on commit 5ef2d0a, each in a mktemp folder with
-../shared beside it, an empty HOME and 8 cores. The first ran with the machine's own PATH, so
-Python 3.11 in build/venv, and was green in 1591 s of wall time with 162.1 minutes of CPU (user
-9542 s, system 185 s). The second ran with the system's python3 first on PATH, so Python 3.13,
-and was green in 1572 s with 161.6 minutes of CPU. With the packages pinned, the two runs gave
-the same value for every figure that the benches print, run times aside, where the unpinned runs
-on commits 8f0b623 and 8b67c68 read lock at tt as 3.85 and 3.31 ppm (failure note 5.15). The
-sign-off of signoff/pll.toml took 1567 s in the first run, of which the benches took 1321 s
-and the faults 245 s after them, and that of signoff/div23.toml 293 s beside it. The
-flow now runs on two threads and took 585 s against 945 s on one thread in the run on commit
-8f0b623, so it ends before the loop benches and no longer sets the end of the benches.
-
-A third clean-clone run, on commit 5405475 (the version check's pattern passed as an argument,
-the apt step guarded as before, and documents), was made with an empty HOME and nothing beside
-the clone, so signoff's lock comparison had nothing to compare (N/A). It was green in 1621 s
-with 166.3 minutes of CPU (user 9796 s, system 181 s), and every figure of its 29 bench runs of
-signoff/pll.toml was that of the first run, run times aside. The wall and CPU time of every bench run of the first run are given in the following table, in
-seconds. A deck bench is one ngspice process, so its CPU time is not printed.
+The clean-clone run of `.ci/run` on commit b4150d7 was made in a mktemp folder with ../shared
+beside it, an empty HOME, an environment reduced to PATH and the kit variables, and 8 cores.
+It was green in 1648 s of wall time with 166.2 minutes of CPU (user 9786 s, system 183 s).
+The sign-off of signoff/pll.toml took 1621 s, of which the benches took 1325 s and the faults
+295 s after them, and that of signoff/div23.toml 251 s beside it. The wall and CPU time
+of every bench run are given in the following table, in seconds. A deck bench is one ngspice
+process, so its CPU time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 820 / 1020 | 761 / 967 | 874 / 1133 |
-| model | 313 / 355 | 299 / 341 | 359 / 421 |
-| model, three mismatch samples | 123 / 120, 132 / 143, 145 / 162 | 143 / 163, 133 / 144, 141 / 160 | 137 / 152, 151 / 160, 140 / 162 |
-| vco_bank | 405 | 400 | 417 |
-| amfm | 167 / 142 | 169 (stops, no figure) | 183 / 144 |
-| cp_node | 23 | 24 | 41 |
-| div23_window | 116 | 103 | 117 |
-| flow (no corners) | 585 / 926 | | |
-| logic (no corners) | 119 / 66 | | |
-| div23_speed (signoff/div23.toml) | 282 | 285 | 285 |
-| fault vr_resistor_width, model | 131 / 288 | 133 / 289 | 110 / 311 |
-| fault bank_switch_length, amfm | 86 / 127 | 90 (stops) | 64 / 124 |
-| fault search_needed_early, logic | 78 / 58 | | |
+| loop | 816 / 1038 | 790 / 1028 | 831 / 1124 |
+| model | 253 / 280 | 241 / 275 | 290 / 374 |
+| model, three mismatch samples | 119 / 153, 127 / 160, 133 / 163 | 140 / 151, 138 / 142, 138 / 142 | 152 / 165, 149 / 160, 144 / 155 |
+| vco_bank | 356 | 359 | 357 |
+| amfm | 209 / 155 | 207 / 153 | 432 / 275 |
+| cp_node | 31 | 42 | 39 |
+| div23_window | 151 | 152 | 149 |
+| flow (no corners) | 605 / 930 | | |
+| logic (no corners) | 100 / 70 | | |
+| div23_speed (signoff/div23.toml) | 238 | 223 | 242 |
+| fault vr_resistor_width, model | 139 / 272 | 137 / 272 | 114 / 290 |
+| fault bank_switch_length, amfm | 113 / 153 | 108 / 141 | 185 / 241 |
+| fault search_needed_early, logic | 84 / 62 | | |
 
-The mismatch samples (at most 151 s against 3 minutes) and the flow (585 s against 15
-minutes) meet their budgets. The model bench (299 to 359 s) misses its 5 minutes at tt and
-ff_cold, and the loop bench (761 to 874 s) its 10 minutes. At tt the loop's split was the
-model bench's block measurements with the model's build 122 s, the oscillator runs that check
-the band 39 s, and the 7 us settling run 654 s, with the twelve-cycle transistor run (208 s)
-beside it. The settling run makes about 240 time steps a reference period, 150 of them around
-the pump's and the DAC's edges, its lock figure moves by several ppm under any looser step
-control, and it needs all of its 7 us (doc/failures.rst 8.7). In this run signoff started the
-loop benches at about 470 s, after the oscillator benches and the model's twelve runs, and
-they set the end of the benches.
+The model bench (241 to 290 s) now meets its 5 minutes, the mismatch samples (at most 152 s)
+their 3 minutes and the flow (605 s) its 15 minutes. The loop bench (790 to 831 s) misses its
+10 minutes. At tt its split was the block measurements with the model's build 107 s, the
+oscillator run that checks the band 55 s, and the 7 us settling run 648 s, with the
+twelve-cycle transistor run (246 s) beside it. The settling run makes about 240 time steps a
+reference period, 150 of them around the pump's and the DAC's edges, its lock figure moves by
+several ppm under any looser step control, and it needs all of its 7 us (doc/failures.rst
+8.7). The loop benches set the end of the benches.
+
+Against the run on commit 5ef2d0a (1591 s, 162.1 minutes) the amfm bench costs more: the
+plain tank runs at 4 ps, and at 2 ps at ff_cold, where the tail capacitor's larger swing
+stopped it at larger steps (doc/failures.rst 8.9). Its supply step was dropped and the noise
+budget's pushing deck runs the transformer tank alone (doc/failures.rst 8.10), which won back
+the model bench's time. The first run with the tail capacitor, on commit 98ba424, failed at
+ff_cold in that deck and took 31 minutes and 189 core-minutes of bench CPU.
 
 Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
 clean clone. The planted fault on the pump's reference resistor reruns the model bench at the
@@ -350,14 +345,13 @@ signoff/pll.toml, and the last source stripe of each latch tail's upper row left
 the drawn prescaler, so two of its nine fingers float (tests/faults/div23_tail_open.patch,
 caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a longer length
 (tests/faults/bank_switch_length.patch, meant for the AM-FM row), is listed in
-signoff/pending, since that row already fails without it.
+signoff/pending as not caught: its lower swing moves the transformer tank along the pair's
+null, and the ratio stays under 0.25 with it (0.100, 0.158 and 0.246 on patched copies).
 
 The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
-for signoff/pll.toml, with every failure under a pending row: am_fm (no figure at ss_hot) and
-the fault meant for am_fm. The release runs were not made on this edition. It is not ready for
-a release: `signoff run --release` cannot pass while am_fm is open, and a row shown out of
-reach may stand at a release only through its out_of_reach record in the limits file, which
-is locked, so the project cannot add the record.
+for signoff/pll.toml, with every failure under a pending row: the fault meant for am_fm, which
+is not caught. Every row of the specification was met. The release runs were not made on this
+edition. It is not ready for a release while signoff/pending lists open items.
 
 ## 5. Plots
 
