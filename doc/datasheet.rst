@@ -1501,7 +1501,10 @@ each shift by mechanism (failure note 7.5). Each group's share in MHz for +25 %
 and -25 % is given in the following tables (same run). The harmonic row is
 Groszkowski's estimate from the pair's odd drain current harmonics, and it is
 part of the pair's rows. The coupling capacitors, the tail device and the fixed
-capacitors read zero within 0.005 MHz and are left out.
+capacitors read zero within 0.005 MHz and are left out. The tail node carries no
+fundamental, and its DC level (0.609 V, and 0.635 and 0.579 V after the steps, in
+the transformer tank at tt) acts through the pair, so its effect is inside the
+pair's rows.
 
 .. list-table::
    :header-rows: 1

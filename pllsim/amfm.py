@@ -55,9 +55,10 @@ SWING_DRIFT = 0.05
 # Largest time steps (s) of each tank, tried in turn. A Newton trial point
 # far off the solution overflows cap_var_lvt's cosh, and where it recurs the
 # run stops on "timestep too small". The plain tank's slices take the
-# primary's whole swing, and with the tail capacitor they stopped it at 6 ps
-# at tt and at 4 ps at ff_cold, while 2 ps ran. The transformer tank ran at
-# 6 ps at every corner. The shifts move by 2 % at most between 6 and 4 ps.
+# primary's whole swing. With the tail capacitor they stopped it at 6 ps at
+# tt in some of the sizes tried and at 4 ps at ff_cold, while 2 ps ran. The
+# transformer tank ran at 6 ps at every corner. The shifts move by 2 % at
+# most between 6 and 4 ps.
 STEP_LADDER = {"xfmr": (6e-12, 3e-12), "plain": (4e-12, 2e-12)}
 STEP_STOPPED = "timestep too small"
 
