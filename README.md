@@ -294,7 +294,11 @@ It was green in 1648 s of wall time with 166.2 minutes of CPU (user 9786 s, syst
 The sign-off of signoff/pll.toml took 1621 s, of which the benches took 1325 s and the faults
 295 s after them, and that of signoff/div23.toml 251 s beside it. The wall and CPU time
 of every bench run are given in the following table, in seconds. A deck bench is one ngspice
-process, so its CPU time is not printed.
+process, so its CPU time is not printed. A second clean-clone run, on commit e2fdf3c (documents
+and signoff/pending only), was green in 1651 s with 165.7 minutes of CPU and gave the same
+value for every figure of signoff/pll.toml. A third, on commit 2d5ab35 (comments and
+signoff/pending only), ran with the system's python3 first on PATH, so Python 3.13 in
+build/venv, and was green in 1565 s with 157.6 minutes of CPU, again with the same figures.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
