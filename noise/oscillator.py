@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 import argparse
 import os
-import re
 import sys
 import time
 
@@ -386,12 +385,6 @@ def device_cell(netlist, instance, cell):
             device = " ".join(["xdevice", "d", "g", "s", "b"] + words[5:])
             return [".subckt %s d g s b" % cell, device, ".ends %s" % cell]
     raise OscillatorError("vco_core in %s has no instance %s" % (netlist, instance))
-
-
-def has_subckt(netlist, name):
-    pattern = re.compile(r"^\s*\.subckt\s+%s\s" % re.escape(name), re.IGNORECASE)
-    with open(netlist) as handle:
-        return any(pattern.match(line) for line in handle)
 
 
 def prepare(folder, name):

@@ -181,28 +181,19 @@ def voltage(table, plus, minus=None, nodes=None):
     return volts
 
 
-def reactive(table, terms, freq, window, nodes=None):
-    """Sum of -Im(V conj(I))/w over a group's terminals (F*V^2, peak phasors)."""
-    total = 0.0
-    omega = 2 * np.pi * freq
+def power(table, terms, freq, window, nodes=None):
+    """Sum of V conj(I) over a group's terminals (peak phasors, twice the power)."""
+    total = 0j
     for plus, minus, tag in terms:
         v1 = phasor(table["time"], voltage(table, plus, minus, nodes), freq, *window)
         i1 = phasor(table["time"], table[branch(tag)], freq, *window)
-        total += -np.imag(v1 * np.conj(i1)) / omega
+        total += v1 * np.conj(i1)
     return total
 
 
-def real_power(table, terms, freq, window):
-    """Sum of Re(V conj(I)) over a group's terminals (twice the mean power)."""
-    total = 0.0
-    for plus, minus, tag in terms:
-        volts = table["v(%s)" % plus]
-        if minus is not None:
-            volts = volts - table["v(%s)" % minus]
-        v1 = phasor(table["time"], volts, freq, *window)
-        i1 = phasor(table["time"], table[branch(tag)], freq, *window)
-        total += np.real(v1 * np.conj(i1))
-    return total
+def reactive(table, terms, freq, window, nodes=None):
+    """-Im(V conj(I))/w over a group's terminals: its capacitance times V^2."""
+    return -np.imag(power(table, terms, freq, window, nodes)) / (2 * np.pi * freq)
 
 
 def harmonic_shift(table, freq, window, ctot, vd_peak):
@@ -212,7 +203,7 @@ def harmonic_shift(table, freq, window, ctot, vd_peak):
     first = abs(phasor(t, current, freq, *window))
     if not first > 0:
         raise measure.MeasureError("the pair's fundamental current is zero")
-    conductance = -real_power(table, PAIR, freq, window) / vd_peak ** 2
+    conductance = -np.real(power(table, PAIR, freq, window)) / vd_peak ** 2
     if not conductance > 0:
         raise measure.MeasureError("the pair delivers no power in %.4g..%.4g s" % window)
     quality = 2 * np.pi * freq * ctot / conductance

@@ -235,5 +235,3 @@ def test_pair_device_copied_from_the_netlist():
     assert "nf=12" in lines[1] and "ps=67" in lines[1]
     with pytest.raises(oscillator.OscillatorError):
         oscillator.device_cell(CORE, "xm9", "osc_pair")
-    assert oscillator.has_subckt(CORE, "vco_core")
-    assert not oscillator.has_subckt(CORE, "vco_tune_plain")

@@ -203,3 +203,13 @@ def test_every_cell_of_the_bench_takes_its_ammeters():
     out = tanksplit.instrument(text)
     for tag in tanksplit.CORE_TAGS + tanksplit.TUNE_TAGS:
         assert out.count("vam_%s " % tag) == (2 if tag in tanksplit.TUNE_TAGS else 1), tag
+
+
+def test_deck_writes_every_vector_the_split_reads():
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "benches", "amfm_tank.sp")) as handle:
+        text = handle.read().replace("\n+", " ")
+    written = [line.split()[2:] for line in text.splitlines()
+               if line.startswith("wrdata amfm_split.txt")]
+    assert written == [tanksplit.vectors()]
