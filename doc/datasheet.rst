@@ -660,10 +660,10 @@ the largest single source. With the pair's AM-FM share at its null (section
 13.3) the oscillator's sensitivity to the tail current for a ±5 % step is 140,
 19 and 275 Hz/uA at tt, ss_hot and ff_cold, so the tail's flicker through
 AM-to-FM gives 0.025, 0.004 and 0.132 ps, against 0.258, 0.342 and 0.233 ps with
-the first-cut core. The pushing deck now runs the transformer tank alone, and
+the first-cut core (clean-clone run on commit 8f0b623). The pushing deck now runs the transformer tank alone, and
 the amfm bench compares the two tanks. Supply pushing (-27.8, -31.8 and
 -23.2 MHz/V) is not reduced, because the core's own pushing sets it.
-Against the first-cut core the DAC's share on channel 19 at tt fell from 1.595
+Against the first-cut core (same earlier run) the DAC's share on channel 19 at tt fell from 1.595
 to 0.883 ps, and the oscillator's free-running noise at 1 MHz from -115.2 to
 -123.8 dBc/Hz. In this run channel 19 locks on band 13 at 0.905 V at tt. The DAC's
 change was not traced further in this edition.
@@ -835,7 +835,7 @@ prescaler).
 The bench fails when the blocks' sum differs from the supply's power by more
 than 1 %. The DAC's always-on current is the largest share. The larger tail
 (3.7 against 2.9 mA at tt, section 13.3) raised the oscillator's share from 5.47
-to 6.98 mW at tt, and 1.56 mW of margin is left under the 32 mW goal. In standby the bias
+mW (clean-clone run on commit 8f0b623) to 6.98 mW at tt, and 1.56 mW of margin is left under the 32 mW goal. In standby the bias
 block stays on and the oscillator, prescaler, counter, pump and DAC are off.
 Standby power was not simulated in this edition.
 
@@ -1587,7 +1587,8 @@ that null than the plain tank's. The transformer tank's varactor and bank give
 at most 0.035 MHz, against up to 0.67 MHz on the plain tank's primary, which is
 the suppression the transformer is built for. With the first-cut core (no tail
 capacitor, a 2.9 mA tail) the ratio was 0.677 at tt and 0.668 at ff_cold, and
-the plain tank stopped after the -25 % step at ss_hot. The null is narrow: one
+the plain tank stopped after the -25 % step at ss_hot (clean-clone run on commit
+8f0b623). The null is narrow: one
 micron of the capacitor's side moves a corner's ratio by up to 0.04 (failure
 note 7.6), so the ratios hold with 0.01 to 0.09 of margin. The planted fault on
 the bank's switches lowers the transformer tank's swing along the null and is

@@ -697,9 +697,10 @@ aubade-tank design failure notes
    null, so the margin is small: one micron of side moves a corner's ratio by up to
    0.04. With the diode at 1/1.25 a 70 um side gave 0.156, 0.214 and 0.153, but only at a
    2 ps step for both tanks at every corner, and with 0.4 mW more. The transformer tank's
-   larger shift is now 0.13, 0.19 and 0.29 MHz at tt, ss_hot
-   and ff_cold against 2.27, 2.56 and 1.19 MHz before, and the larger tail adds about
-   1.4 mW.
+   larger shift is now 0.13, 0.19 and 0.29 MHz at tt, ss_hot and ff_cold (local runs,
+   and the same in the clean-clone run on commit b4150d7) against 2.27, 2.56 and
+   1.19 MHz before (the clean-clone run on commit 8f0b623 at tt and ff_cold, a local
+   run at ss_hot), and the larger tail adds about 1.4 mW (loop bench, transistor run).
 
 7.7 Lowest bandwidth of 0.577 MHz with the tail capacitor
    The tail capacitor's larger swing averages the varactor over more of its C-V curve,
@@ -793,7 +794,7 @@ aubade-tank design failure notes
 
 8.9 AM-FM runs stopped at 4 ps with the tail capacitor
    With the tail capacitor and the larger tail the primary swings up to 1.33 V
-   at ff_cold, and a cap_var_lvt charge of the plain tank's slices, which take the
+   at ff_cold (amfm bench, schematic, clean-clone run on commit b4150d7), and a cap_var_lvt charge of the plain tank's slices, which take the
    primary's whole swing, overflowed cosh on Newton trial points until the run ended
    with timestep too small: at 6 ps at tt and at 4 and 3 ps at ff_cold. trtol=1 and
    xmu=0.45 did not help, and 2 ps ran. Each tank now runs at the first step of its own

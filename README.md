@@ -94,7 +94,7 @@ DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div
 AM-FM is met at a null of the shared pair's share: the amfm bench splits each shift by
 mechanism, and a 9.3 pF capacitor on the tail node sets the pair's drain and gate terms near
 cancelling in the transformer tank, whose larger shift is 0.13 to 0.29 MHz against 1.19 to
-2.56 MHz with the first-cut core (doc/failures.rst 7.5 and 7.6, four attempts;
+2.56 MHz with the first-cut core (run on commit 8f0b623 and a local run at ss_hot; doc/failures.rst 7.5 and 7.6, four attempts;
 doc/datasheet.rst 13.3). The margin is 0.01 to 0.09. The locked ten-cycle frequency floor on
 channel 19 is 1.18 ppm rms with the DAC and 9.72 ppm without it at tt (model bench, model),
 so the DAC cancels the modulator's noise by about 18 dB. In the run on commit 8f0b623 the
