@@ -11,6 +11,9 @@ module pll_analog (
     input  logic [4:0] band,
     input  logic [4:0] ndiv,
     input  logic [8:0] qerr,
+    input  int         code_bits,
+    input  logic [4:0] nint,
+    input  logic [23:0] frac,
     input  logic       vco_en,
     input  logic       div_en,
     input  logic       cp_en,
@@ -40,8 +43,16 @@ module pll_analog (
     real   band_cvar       [BANDS][MAX_POINTS];
     real   icp_up, icp_dn, ioffset, ileak;
     real   pfd_reset, div_delay, dac_lsb, dac_window;
+    real   dac_period, dac_vtable, dac_slope;
     real   r1, c1, c2, r3, c3, rpark, vco_start;
     real   g1, g3, gpark;
+
+    // DAC charge by code, sunk over one window of dac_window periods of dac_period
+    localparam int CODE_MIN = -128;
+    localparam int CODES    = 256;
+    localparam int ROW      = 16;
+    real   dac_charge [CODES];
+    bit    charge_seen [CODES];
 
     // Parameter file
     int    freq_length [BANDS];
@@ -116,6 +127,7 @@ module pll_analog (
             freq_length[b] = -1;
             cvar_length[b] = -1;
         end
+        for (int c = 0; c < CODES; c++) charge_seen[c] = 1'b0;
         points = 0;
 
         while ($fgets(line, fd) > 0) begin
@@ -123,7 +135,7 @@ module pll_analog (
             split(line, words);
             if (words.size() == 0) continue;
             key = words[0];
-            if (key != "band" && key != "cvar") begin
+            if (key != "band" && key != "cvar" && key != "dac_charge") begin
                 if (seen.exists(key)) file_error($sformatf("%s given twice", key));
                 seen[key] = 1'b1;
             end
@@ -144,6 +156,9 @@ module pll_analog (
                 "div_delay":  div_delay  = scalar(words);
                 "dac_lsb":    dac_lsb    = scalar(words);
                 "dac_window": dac_window = scalar(words);
+                "dac_period": dac_period = scalar(words);
+                "dac_vtable": dac_vtable = scalar(words);
+                "dac_slope":  dac_slope  = scalar(words);
                 "r1":         r1         = scalar(words);
                 "c1":         c1         = scalar(words);
                 "c2":         c2         = scalar(words);
@@ -178,6 +193,20 @@ module pll_analog (
                             band_cvar[row][i] = to_number(words[i + 2]);
                     end
                 end
+                "dac_charge": begin
+                    if (words.size() != ROW + 2)
+                        file_error($sformatf("dac_charge takes a first code and %0d charges", ROW));
+                    row = int'(to_number(words[1])) - CODE_MIN;
+                    if (real'(row + CODE_MIN) != to_number(words[1]) || row < 0 || row >= CODES
+                        || row % ROW != 0)
+                        file_error($sformatf("dac_charge row starts at code %s", words[1]));
+                    for (int i = 0; i < ROW; i++) begin
+                        if (charge_seen[row + i])
+                            file_error($sformatf("code %0d given twice", row + i + CODE_MIN));
+                        charge_seen[row + i] = 1'b1;
+                        dac_charge[row + i]  = to_number(words[i + 2]);
+                    end
+                end
                 default: file_error($sformatf("unknown key '%s'", key));
             endcase
         end
@@ -187,9 +216,12 @@ module pll_analog (
         file_line = 0;
         required = '{"corner", "vdd", "vmid", "fref", "vgrid", "icp_up", "icp_dn", "ioffset",
                      "ileak", "pfd_reset", "div_delay", "dac_lsb", "dac_window", "r1", "c1",
-                     "c2", "r3", "c3", "rpark", "vco_start"};
+                     "c2", "r3", "c3", "rpark", "vco_start", "dac_period", "dac_vtable",
+                     "dac_slope"};
         foreach (required[i])
             if (!seen.exists(required[i])) file_error($sformatf("key %s is missing", required[i]));
+        for (int c = 0; c < CODES; c++)
+            if (!charge_seen[c]) file_error($sformatf("dac_charge of code %0d is missing", c + CODE_MIN));
         for (int b = 0; b < BANDS; b++) begin
             if (freq_length[b] < 0) file_error($sformatf("band %0d is missing", b));
             if (cvar_length[b] < 0) file_error($sformatf("cvar %0d is missing", b));
@@ -217,6 +249,17 @@ module pll_analog (
             file_error("pump and DAC currents must not be negative");
         if (!(pfd_reset > 0 && div_delay >= 0 && vco_start >= 0))
             file_error("pfd_reset must be positive, div_delay and vco_start not negative");
+        for (int c = 0; c < CODES; c++)
+            if (dac_charge[c] - dac_charge[c] != 0.0)
+                file_error($sformatf("dac_charge of code %0d is not finite", c + CODE_MIN));
+        for (int c = 1; c < CODES; c++)
+            if (!(dac_charge[c] > dac_charge[c - 1]))
+                file_error($sformatf("dac_charge must rise with the code (codes %0d and %0d)",
+                                     c - 1 + CODE_MIN, c + CODE_MIN));
+        if (!(dac_period > 0 && dac_vtable > 0 && dac_vtable < vdd))
+            file_error("dac_period must be positive and dac_vtable inside the rails");
+        if (!(dac_slope > -1.0 / vdd && dac_slope < 1.0 / vdd))
+            file_error("dac_slope would reverse the DAC's charge inside the rails");
         if (dac_window != 2.0 * $floor(dac_window / 2.0) || dac_window < 2)
             file_error("dac_window must be an even number of VCO periods (divide-by-2 periods)");
 
@@ -293,6 +336,7 @@ module pll_analog (
     bit     win;
     int     dac_code;
     bit     dac_on;
+    bit     ideal_on;
     int     ratio;
     int     cycle_ratio;         // ratio of the cycle that ends at the last divout edge
     real    ref_phase;           // VCO cycles at the last rising clk_ref edge
@@ -335,8 +379,18 @@ module pll_analog (
         return restarted ? int'(fresh_ndiv) : int'(ndiv);
     endfunction
 
+    // qerr is taken as code_bits wide, so the model follows pll_ctrl's width
+    // of the port. The bits above it are not driven and are dropped.
     function automatic int code_in();
-        return restarted ? int'($signed(fresh_qerr)) : int'($signed(qerr));
+        int shift = 32 - code_bits;
+        int word  = restarted ? int'(fresh_qerr) : int'(qerr);
+        if (code_bits < 2 || code_bits > 9)
+            $fatal(1, "pll_analog: qerr of %0d bits on a port of 9", code_bits);
+        return (word << shift) >>> shift;
+    endfunction
+
+    function automatic real nominal_ratio();
+        return real'(nint) + real'(frac) / 16777216.0;
     endfunction
 
     // =========================================================================
@@ -346,12 +400,34 @@ module pll_analog (
     // linearly to zero at the rail.
     localparam real COMPLIANCE = 0.4;
 
-    real source, sink;
+    real source, sink, dac_sink;
 
-    // Currents into and out of the pump node; a positive DAC code sinks
+    // Accumulated error of the modulator in VCO periods, kept by the model in
+    // real arithmetic from the ratios loaded and nint + frac. error_next is
+    // the error of the next terminal count, error_open that of the edge that
+    // opened the last window.
+    real    error_next, error_open;
+    longint anchors              /* verilator public_flat_rw */;
+    real    window_charge;
+
+    // Table charge of one code, or the ideal DAC's straight line through the
+    // table's end codes at 64 e in place of the code
+    function automatic real code_charge(int code, real error);
+        real lsb;
+        if (ideal_on) begin
+            lsb = (dac_charge[CODES - 1] - dac_charge[0]) / real'(CODES - 1);
+            return dac_charge[0] + lsb * (64.0 * error - real'(CODE_MIN));
+        end
+        return dac_charge[code - CODE_MIN];
+    endfunction
+
+    // Currents into and out of the pump node. The DAC only sinks, its table
+    // charge spread over the window of dac_window periods of dac_period, so
+    // its charge follows the VCO period.
     function automatic void pump_currents();
-        source = 0.0;
-        sink   = 0.0;
+        source   = 0.0;
+        sink     = 0.0;
+        dac_sink = 0.0;
         if (!cp_en_now) begin
             source = ileak;
             return;
@@ -359,17 +435,20 @@ module pll_analog (
         sink = ioffset;
         if (up) source += icp_up;
         if (dn) sink   += icp_dn;
-        if (win && dac_on) sink += dac_lsb * real'(dac_code);
+        if (win && dac_on) dac_sink = window_charge / (dac_window * dac_period);
     endfunction
 
+    // The DAC's sink moves with the node as the table's code-0 charge does
+    // between dac_vlow and dac_vhigh, relative to its value at dac_vtable.
     function automatic real pump_current(real volts);
-        real headroom_up, headroom_down;
+        real headroom_up, headroom_down, drawn;
         if (!cp_en_now) return source;
         headroom_up   = (vdd - volts) / COMPLIANCE;
         headroom_down = volts / COMPLIANCE;
         headroom_up   = (headroom_up > 1.0) ? 1.0 : (headroom_up < 0.0) ? 0.0 : headroom_up;
         headroom_down = (headroom_down > 1.0) ? 1.0 : (headroom_down < 0.0) ? 0.0 : headroom_down;
-        return source * headroom_up - sink * headroom_down;
+        drawn = sink + dac_sink * (ideal_on ? 1.0 : 1.0 + dac_slope * (volts - dac_vtable));
+        return source * headroom_up - drawn * headroom_down;
     endfunction
 
     // =========================================================================
@@ -573,13 +652,15 @@ module pll_analog (
         if (first_load) begin
             first_load = 1'b0;
         end else begin
+            error_open        = error_next;
             cycle_ratio       = previous;
             window_open       = 1'b1;
             close_phase       = tc_phase + window_length(ratio);
             divout_rise_exact = crossing_time + div_delay / FS;
             divout_rise_at    = longint'(divout_rise_exact);
         end
-        tc_phase += real'(ratio);
+        error_next += real'(ratio) - nominal_ratio();
+        tc_phase   += real'(ratio);
     endfunction
 
     function automatic void window_close();
@@ -593,6 +674,21 @@ module pll_analog (
         win            = 1'b1;
         dac_code       = code_in();
         window_fresh   = restarted;
+        if (dac_code < CODE_MIN || dac_code >= CODE_MIN + CODES)
+            $fatal(1, "pll_analog: DAC code %0d outside %0d to %0d", dac_code, CODE_MIN,
+                   CODE_MIN + CODES - 1);
+
+        // The code is the error cut to 1/64 period with a shaped residue, so
+        // it lies within one LSB of 64 e. Further off, pll_ctrl has restarted
+        // its modulator, and the model's error is set from the code, which
+        // leaves it within one LSB of the modulator's own.
+        if (real'(dac_code) - 64.0 * error_open >= 2.0
+            || real'(dac_code) - 64.0 * error_open <= -2.0) begin
+            error_next += (real'(dac_code) / 64.0 - error_open);
+            error_open  = real'(dac_code) / 64.0;
+            anchors++;
+        end
+        window_charge  = code_charge(dac_code, error_open);
         divout_rise_at = NEVER;
         settle_at      = now + 1;
         if (cp_en_now) begin
@@ -675,8 +771,10 @@ module pll_analog (
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "pll_analog: no parameter file, give +params=PATH");
         read_params(path);
-        dac_on = 1'b1;
-        if ($test$plusargs("nodac")) dac_on = 1'b0;
+        dac_on   = !$test$plusargs("nodac");
+        ideal_on = $test$plusargs("idealdac");
+        if (!dac_on && ideal_on) $fatal(1, "pll_analog: +nodac and +idealdac together");
+
         restart_on  = $test$plusargs("restart");
         restart_pending = 1'b0;
         restarted       = 1'b0;
@@ -715,6 +813,10 @@ module pll_analog (
         window_open    = 1'b0;
         crossing_due   = 1'b0;
         dac_code       = 0;
+        error_next     = 0.0;
+        error_open     = 0.0;
+        anchors        = 0;
+        window_charge  = 0.0;
         v_pump         = vmid;
         v_c1           = vmid;
         v_ctrl         = vmid;
@@ -770,7 +872,7 @@ module pll_analog (
 
             // analog inputs until the next event
             pump_currents();
-            current = source - sink;
+            current = source - sink - dac_sink;
             if (current != last_current || park_now != last_park || band_now != last_band)
                 step = step_min;
             last_current = current;

@@ -34,6 +34,7 @@ module pll_bench;
     bit     logging;
     longint frac;
     real    written_at;          // s, rising edge that took the last write
+    longint anchors_from;        // model's error anchors before the measured span
 
     function automatic int option_int(string name, int fallback);
         int value;
@@ -143,8 +144,9 @@ module pll_bench;
         $fdisplay(log_file, "S channel %0d", channel);
 
         // rst_n starts high so that its fall is an edge for every flop
-        logging   = 1'b0;
-        rst_n     = 1'b1;
+        logging      = 1'b0;
+        anchors_from = 0;
+        rst_n        = 1'b1;
         reg_addr  = 4'd8;
         reg_wdata = 8'd0;
         reg_we    = 1'b0;
@@ -183,6 +185,7 @@ module pll_bench;
                 mark_event("cold_end", real'(lock));
                 wait_cycles(settle_cycles);
                 mark_event("floor", 0.0);
+                anchors_from = dut.u_analog.anchors;
                 wait_cycles(10 * windows + 1);
             end
             "phase_step": begin
@@ -224,6 +227,7 @@ module pll_bench;
                 @(negedge clk_ref);
                 logging = 1'b1;
                 mark_event("record", 0.0);
+                anchors_from = dut.u_analog.anchors;
                 wait_cycles(cycles);
             end
             default: $fatal(1, "pll_bench: unknown scenario %s", scenario);
@@ -231,6 +235,7 @@ module pll_bench;
 
         // one more cycle, so the last edges are logged before the file closes
         wait_cycles(1);
+        mark_event("anchors", real'(dut.u_analog.anchors - anchors_from));
         mark_event("end", 0.0);
         $fclose(log_file);
         $finish;

@@ -15,6 +15,7 @@ module pll_model (
 
     logic [4:0] band, ndiv;
     logic [8:0] qerr;
+    int         code_bits;
     logic       vco_en, div_en, cp_en, park;
     logic       clk_div;
     logic [4:0] fresh_ndiv;
@@ -60,10 +61,16 @@ module pll_model (
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
+    // qerr is as wide as pll_ctrl makes it, at most the 9 bits of the net
+    assign code_bits = $bits(u_ctrl.qerr);
+
     pll_analog u_analog (
         .band        (band),
         .ndiv        (ndiv),
         .qerr        (qerr),
+        .code_bits   (code_bits),
+        .nint        (u_ctrl.nint_div),
+        .frac        (u_ctrl.frac_div),
         .vco_en      (vco_en),
         .div_en      (div_en),
         .cp_en       (cp_en),
@@ -81,6 +88,10 @@ module pll_model (
     // =========================================================================
     // Checks
     // =========================================================================
+    initial
+        if ($bits(u_fresh.qerr) != $bits(u_ctrl.qerr))
+            $fatal(1, "pll_model: the two modulators' qerr differ in width");
+
     always @(posedge clk_ref)
         if (lock && u_ctrl.failed)
             $fatal(1, "pll_model: lock asserted while the band search has failed");

@@ -38,7 +38,16 @@ FILTERS = {
         "r1": 4e3, "c1": 300e-12, "c2": 5e-12, "r3": 200.0, "c3": 0.2e-12,
         "pfd_reset": 258e-12,
     },
+    "one_polarity": {
+        "source": "the interface file's oscillator, pump and filter,\n# with the DAC of one polarity (code + 128 sink units of Icp/128 for 2 VCO\n# periods) and the pump's own offset at 4 % of Icp",
+        "icp_up": 1.0e-3, "icp_dn": 1.0e-3, "ioffset": 40e-6,
+        "r1": 4e3, "c1": 300e-12, "c2": 5e-12, "r3": 200.0, "c3": 0.2e-12,
+        "pfd_reset": 258e-12, "one_polarity": True,
+    },
 }
+
+# VCO period of the DAC's table
+DAC_PERIOD = 1 / 2.44e9
 
 
 def band_table():
@@ -60,8 +69,24 @@ def cvar_row():
     return [1e-12 * np.polyval(fit, v) for v in VGRID]
 
 
-def write(folder, name, values):
+def dac_rows(values):
+    """dac_charge lines. The first cut's DAC is its straight line through code 0
+    over a window of 8 periods; the one-polarity DAC sinks code + 128 units."""
     icp = values["icp_up"]
+    codes = np.arange(-128, 128)
+    if values.get("one_polarity"):
+        window, lsb, charge = 2, icp / 128, (codes + 128) * icp / 128 * 2 * DAC_PERIOD
+    else:
+        window, lsb, charge = 8, icp / 512, codes * icp / 512 * 8 * DAC_PERIOD
+    lines = ["dac_lsb     %.4g" % lsb, "dac_window  %d" % window,
+             "dac_period  %.6e" % DAC_PERIOD, "dac_vtable  0.9", "dac_slope   0.0"]
+    for first in range(0, 256, 16):
+        lines.append("dac_charge  %4d %s" % (first - 128, " ".join(
+            "%.7e" % q for q in charge[first:first + 16])))
+    return lines
+
+
+def write(folder, name, values):
     rule = "# " + "-" * 77
     lines = [
         rule,
@@ -87,9 +112,8 @@ def write(folder, name, values):
         "ileak       0.0",
         "pfd_reset   %g" % values["pfd_reset"],
         "div_delay   1.0e-9",
-        "dac_lsb     %.4g" % (icp / 512),
-        "dac_window  8",
     ]
+    lines += dac_rows(values)
     for key in ("r1", "c1", "c2", "r3", "c3"):
         lines.append("%-11s %g" % (key, values[key]))
     lines += ["rpark       5e3", "vco_start   0.3e-6"]

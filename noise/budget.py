@@ -194,15 +194,27 @@ def edge_sigma(sweep, slew):
     return math.sqrt(integrate.trapezoid(timing, points))
 
 
+def static_charge(values, fvco):
+    """Charge the up pulse carries in lock beyond the reset pulse (C).
+
+    It holds the pump's offset sink over a reference period and the DAC's
+    mean sink, its code-0 charge, whose window lasts dac_window periods of
+    the oscillator at fvco against the table's dac_period.
+    """
+    zero = -fit.CODE_MIN
+    dac = values["dac_charge"][zero] / (fvco * values["dac_period"])
+    return values["ioffset"] / values["fref"] + dac
+
+
 def state_shares(values, fvco):
     """Time shares of a reference cycle in lock: up, down and the DAC's window.
 
-    The up pulse carries the offset sink's charge plus the reset pulse, the
-    down pulse only the reset pulse.
+    The up pulse carries the offset sink's and the DAC's mean charge plus the
+    reset pulse, the down pulse only the reset pulse.
     """
     period = 1 / values["fref"]
     reset = values["pfd_reset"]
-    up = values["ioffset"] / values["icp_up"] + reset / period
+    up = static_charge(values, fvco) / values["icp_up"] / period + reset / period
     down = reset / period
     window = values["dac_window"] / fvco / period
     shares = {"up": up, "down": down, "window": window}
@@ -251,6 +263,21 @@ def pump_currents(freq, sweeps, shares, fref=FREF):
         added[state] = gated(freq, (points, np.sqrt(extra)), shares[state], fref)
     pump = on_grid(freq, idle) + added["up"] + added["down"]
     return pump, added["window"]
+
+
+def shaped_cut_phase(freq, fvco, fref=FREF):
+    """Single-sided S_phi at the detector's input of the code's shaped cut.
+
+    The code is floor(64 e + r), so the DAC's charge misses 64 e by (1 - z^-1)
+    of a residue r uniform over one LSB, a timing error of Tvco/64 at the
+    detector. The residue is white with a variance of LSB^2 / 12, and the
+    difference shapes it by |1 - exp(-j w Tref)|^2 = 4 sin^2(pi f / fref).
+    """
+    if not (fvco > 0 and fref > 0):
+        raise BudgetError("the cut needs positive fvco and fref")
+    lsb = 1 / (64 * fvco)
+    white = 2 * (2 * math.pi * fref) ** 2 * lsb ** 2 / 12 / fref
+    return white * 4 * np.sin(np.pi * np.asarray(freq, dtype=float) / fref) ** 2
 
 
 def quantization_phase(record, freq):
@@ -599,7 +626,12 @@ def channel_points(values, channels, pumped):
 
 
 def source_spectra(freq, point, centre, values, devices, oscillator, record):
-    """Output S_phi of every source at one channel."""
+    """Output S_phi of every source at one channel.
+
+    record is the channel's locked phase record with the code and the table,
+    which carries the modulator's residue, the code's cut and the table's
+    nonlinearity together as the line "record".
+    """
     filter_set = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
     paths = transfers(freq, filter_set, point["cvar"], point["icp"], point["kvco"],
                       point["ratio"])
@@ -634,12 +666,38 @@ def source_spectra(freq, point, centre, values, devices, oscillator, record):
                    for sweep, slew in devices["dividers"].values())
     spectra["dividers"] = dividers * paths["reference"]
     spectra["reference"] = reference_phase(freq) * paths["reference"]
-    spectra["quantization"] = quantization_phase(record, freq)
+    spectra["record"] = quantization_phase(record, freq)
     return spectra
 
 
-def budget(values, channels, pumped, devices, oscillator, records):
-    """Spectra at the centre channel and the jitter of every channel."""
+def centre_groups(freq, point, values, spectra, ideal):
+    """Spectra of the centre channel by device group, without the record.
+
+    The record of the real code is split into the modulator's residue, the
+    ideal DAC's record at the centre channel, and the code's cut from its
+    known shaped spectrum through the loop. The cut is taken from its
+    spectrum, not as the difference of the two records, because the two are
+    estimates of one sequence whose difference falls below the Welch spread
+    over most of the band and would go negative there. Whatever the table's
+    nonlinearity adds is left in the record, whose jitter is printed beside.
+    """
+    filter_set = {key: values[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    paths = transfers(freq, filter_set, point["cvar"], point["icp"], point["kvco"],
+                      point["ratio"])
+    groups = {name: s_phi for name, s_phi in spectra.items() if name != "record"}
+    groups["quantization"] = quantization_phase(ideal, freq)
+    groups["code_cut"] = shaped_cut_phase(freq, point["fvco"], values["fref"]) \
+        * paths["reference"]
+    return groups
+
+
+def budget(values, channels, pumped, devices, oscillator, records, ideal):
+    """Spectra of the centre channel by group and the jitter of every channel.
+
+    Each channel's total holds its devices and its own record. The groups of
+    the centre channel put the ideal DAC's record and the cut in place of
+    the record, and the record is returned beside them.
+    """
     for key in ("f0_hz", "terms"):
         if key not in oscillator:
             raise BudgetError("oscillator result lacks %s" % key)
@@ -653,37 +711,52 @@ def budget(values, channels, pumped, devices, oscillator, records):
     missing = [channel for channel in range(CHANNELS) if channel not in by_channel]
     if missing:
         raise BudgetError("no phase record for channels %s" % missing)
+    if not isinstance(ideal, dict) or ideal.get("channel") != CENTRE:
+        raise BudgetError("no ideal DAC's phase record of channel %d" % CENTRE)
 
     freq = frequency_grid()
     points = channel_points(values, channels, pumped)
     centre = points[CENTRE]
-    totals, centre_spectra = [], None
+    totals, groups, record = [], None, None
     for point in points:
         spectra = source_spectra(freq, point, centre, values, devices, oscillator,
                                  by_channel[point["channel"]])
-        total = sum(spectra.values())
-        totals.append(jitter_seconds(freq, total, point["fvco"]))
+        totals.append(jitter_seconds(freq, sum(spectra.values()), point["fvco"]))
         if point["channel"] == CENTRE:
-            centre_spectra = spectra
-    return freq, points, centre_spectra, totals
+            groups = centre_groups(freq, point, values, spectra, ideal)
+            record = spectra["record"]
+    return freq, points, groups, record, totals
 
 
-def figures_of(freq, points, spectra, totals):
+OFFSETS = ((10e3, "l10k"), (100e3, "l100k"), (1e6, "l1m"))
+
+
+def figures_of(freq, points, groups, record, totals):
+    """Jitter of every channel, and each group's level and jitter at the centre.
+
+    total is the centre channel's own total with its record, and groups_total
+    the sum of the groups, which differs from it by the table's share.
+    """
     figures = [("jitter_ps", "%.4f", value * 1e12) for value in totals]
     carrier = points[CENTRE]["fvco"]
-    total = sum(spectra.values())
-    for name, s_phi in list(spectra.items()) + [("total", total)]:
-        figures += [("jitter_%s_ps" % name, "%.4f", jitter_seconds(freq, s_phi, carrier) * 1e12),
-                    ("l100k_%s_dbc" % name, "%.1f", level_at(freq, s_phi, 100e3)),
-                    ("l1m_%s_dbc" % name, "%.1f", level_at(freq, s_phi, 1e6))]
+    devices = sum(s_phi for name, s_phi in groups.items()
+                  if name not in ("quantization", "code_cut"))
+    lines = list(groups.items()) + [("record", record), ("total", devices + record),
+                                    ("groups_total", sum(groups.values()))]
+    for name, s_phi in lines:
+        figures.append(("jitter_%s_ps" % name, "%.4f",
+                        jitter_seconds(freq, s_phi, carrier) * 1e12))
+        figures += [("%s_%s_dbc" % (prefix, name), "%.1f", level_at(freq, s_phi, offset))
+                    for offset, prefix in OFFSETS]
     return figures
 
 
-def write_json(path, corner, freq, points, spectra, totals):
+def write_json(path, corner, freq, points, groups, record, totals):
     data = {"corner": corner, "run": os.path.dirname(os.path.abspath(path)),
             "channel": CENTRE, "carrier_hz": points[CENTRE]["fvco"],
             "frequency_hz": freq.tolist(),
-            "s_phi": {name: values.tolist() for name, values in spectra.items()},
+            "s_phi": {name: values.tolist() for name, values in groups.items()},
+            "record": record.tolist(),
             "jitter_ps": [value * 1e12 for value in totals],
             "channels": [{key: point[key] for key in ("channel", "band", "vctrl", "kvco",
                                                         "cvar", "icp")} for point in points]}
@@ -728,8 +801,10 @@ def held_divider_jitter(freq, point, values, devices):
 def run(setting, values, channels, pumped, oscillator_module, records):
     """The whole budget of a full model run; returns the bench's figures.
 
-    records is a callable that returns the locked model's phase records. It
-    runs beside the device-noise decks and the oscillator's runs.
+    records is a callable that returns the locked model's phase records, a
+    dict of the 40 channels' records with the code (channels) and the centre
+    channel's record with the ideal DAC (ideal). It runs beside the
+    device-noise decks and the oscillator's runs.
     """
     began = time.monotonic()
     if not callable(records):
@@ -745,14 +820,18 @@ def run(setting, values, channels, pumped, oscillator_module, records):
         return result
 
     oscillator = oscillator_module.measure(setting, band, vctrl, beside=[decks, records])
-    devices, records = oscillator["beside"]
+    devices, locked = oscillator["beside"]
     device_seconds = timed["decks"]
-    freq, points, spectra, totals = budget(values, channels, pumped, devices, oscillator,
-                                           records)
-    write_json(setting.data("noise_budget.json"), setting.corner, freq, points, spectra,
-               totals)
+    try:
+        channel_records, ideal = locked["channels"], locked["ideal"]
+    except (KeyError, TypeError):
+        raise BudgetError("the locked runs gave no channel records and ideal record")
+    freq, points, groups, record, totals = budget(values, channels, pumped, devices,
+                                                  oscillator, channel_records, ideal)
+    write_json(setting.data("noise_budget.json"), setting.corner, freq, points, groups,
+               record, totals)
     figures = list(oscillator.get("figures", []))
-    figures += figures_of(freq, points, spectra, totals)
+    figures += figures_of(freq, points, groups, record, totals)
     figures += stage_figures(devices)
     figures.append(("jitter_dividers_held_ps", "%.4f",
                     held_divider_jitter(freq, points[CENTRE], values, devices) * 1e12))

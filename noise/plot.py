@@ -9,14 +9,22 @@ import numpy as np
 from . import budget
 
 # legend label and the spectra summed under it
-GROUPS = (("VCO thermal", ("vco_thermal",)),
-          ("VCO flicker, direct", ("vco_flicker_isf",)),
-          ("VCO flicker, AM-FM", ("vco_flicker_amfm",)),
-          ("Pump, DAC and bias", ("pump", "dac", "bias")),
-          ("Loop filter", ("filter",)),
-          ("Dividers, PFD, buffers", ("edges", "dividers")),
-          ("Reference", ("reference",)),
-          ("Quantization", ("quantization",)))
+GROUPS = (("VCO thermal",          ("vco_thermal",)),
+          ("VCO flicker, direct",  ("vco_flicker_isf",)),
+          ("VCO flicker, AM-FM",   ("vco_flicker_amfm",)),
+          ("Supply, AM-FM",        ("vco_supply_amfm",)),
+          ("Pump",                 ("pump",)),
+          ("DAC",                  ("dac",)),
+          ("Bias",                 ("bias",)),
+          ("Loop filter",          ("filter",)),
+          ("Reference",            ("reference",)),
+          ("Quantization",         ("quantization",)),
+          ("Code's cut",           ("code_cut",)),
+          ("Dividers",             ("dividers",)),
+          ("PFD and buffer edges", ("edges",)))
+
+# groups that the channel's own record stands for in its total
+RECORD_GROUPS = ("quantization", "code_cut")
 
 
 def read_budget(path):
@@ -25,14 +33,21 @@ def read_budget(path):
             data = json.load(handle)
     except (OSError, ValueError) as error:
         raise budget.BudgetError("cannot read %s: %s" % (path, error))
-    for key in ("corner", "run", "channel", "carrier_hz", "frequency_hz", "s_phi", "jitter_ps"):
+    for key in ("corner", "run", "channel", "carrier_hz", "frequency_hz", "s_phi", "record",
+                "jitter_ps"):
         if key not in data:
             raise budget.BudgetError("%s lacks %s" % (path, key))
     freq = np.asarray(data["frequency_hz"], dtype=float)
     spectra = {name: np.asarray(values, dtype=float) for name, values in data["s_phi"].items()}
+    spectra["record"] = np.asarray(data["record"], dtype=float)
     if any(values.shape != freq.shape for values in spectra.values()):
         raise budget.BudgetError("%s: a spectrum does not match the frequency grid" % path)
     return data, freq, spectra
+
+
+def total(spectra):
+    """The channel's total: every group but those its own record stands for."""
+    return sum(s_phi for name, s_phi in spectra.items() if name not in RECORD_GROUPS)
 
 
 def curves(spectra):
@@ -43,7 +58,7 @@ def curves(spectra):
                           and name not in named))
     if others:
         groups.append(("VCO, other terms", others))
-    missing = sorted(set(spectra) - named - set(others))
+    missing = sorted(set(spectra) - named - set(others) - {"record"})
     if missing:
         raise budget.BudgetError("no legend group for %s" % ", ".join(missing))
     result = []
@@ -52,7 +67,7 @@ def curves(spectra):
         if not present:
             raise budget.BudgetError("budget lacks %s" % ", ".join(names))
         result.append((label, sum(present)))
-    result.append(("Total", sum(spectra.values())))
+    result.append(("Total", total(spectra)))
     return result
 
 
@@ -63,7 +78,7 @@ def draw(path, output):
 
     data, freq, spectra = read_budget(path)
     carrier = data["carrier_hz"]
-    total_ps = budget.jitter_seconds(freq, sum(spectra.values()), carrier) * 1e12
+    total_ps = budget.jitter_seconds(freq, total(spectra), carrier) * 1e12
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
     for label, s_phi in curves(spectra):
         style = {"color": "black", "linewidth": 2.0} if label == "Total" else {"linewidth": 1.2}
@@ -75,7 +90,7 @@ def draw(path, output):
     axes.set_title("Model estimate at %s, channel %d (%.3f GHz), %.2f ps rms"
                    % (data["corner"], data["channel"], carrier / 1e9, total_ps), fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right", ncol=2)
+    axes.legend(fontsize=6, loc="upper right", ncol=2)
     figure.tight_layout()
     figure.savefig(output)
     pyplot.close(figure)

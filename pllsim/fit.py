@@ -21,8 +21,13 @@ GRID = 7
 
 # keys of the model parameter file, in the order written
 SCALARS = ("vdd", "vmid", "fref", "icp_up", "icp_dn", "ioffset", "ileak", "pfd_reset",
-           "div_delay", "dac_lsb", "dac_window", "r1", "c1", "c2", "r3", "c3", "rpark",
-           "vco_start")
+           "div_delay", "dac_lsb", "dac_window", "dac_period", "dac_vtable", "dac_slope",
+           "r1", "c1", "c2", "r3", "c3", "rpark", "vco_start")
+
+# DAC codes and the codes a dac_charge line holds
+CODE_MIN = -128
+CODES = 256
+CODE_ROW = 16
 
 
 # -----------------------------------------------------------------------------
@@ -338,9 +343,33 @@ def loop_figures(filter_set, cvar, icp, kvco, ratio):
 # -----------------------------------------------------------------------------
 # parameter file
 # -----------------------------------------------------------------------------
+def check_charges(charge, where="DAC table"):
+    """The DAC's charge by code as an array; fails unless 256 finite rising values."""
+    try:
+        charge = np.asarray(charge, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("%s is not a list of numbers" % where)
+    if charge.shape != (CODES,):
+        raise FitError("%s holds %s values, %d expected" % (where, charge.shape, CODES))
+    if not np.all(np.isfinite(charge)):
+        raise FitError("%s holds a non-finite charge" % where)
+    falls = np.nonzero(np.diff(charge) <= 0)[0]
+    if falls.size:
+        raise FitError("%s does not rise from code %d to %d"
+                       % (where, falls[0] + CODE_MIN, falls[0] + CODE_MIN + 1))
+    return charge
+
+
+def mean_lsb(charge):
+    """Mean charge of one LSB over the table, from its end codes (C)."""
+    charge = check_charges(charge)
+    return float((charge[-1] - charge[0]) / (CODES - 1))
+
+
 def write_params(path, values, header=()):
     """Write the model parameter file; every key is required."""
-    missing = [key for key in SCALARS + ("corner", "vgrid", "band", "cvar") if key not in values]
+    missing = [key for key in SCALARS + ("corner", "vgrid", "band", "cvar", "dac_charge")
+               if key not in values]
     if missing:
         raise FitError("parameter set lacks " + ", ".join(missing))
     grid = np.asarray(values["vgrid"], dtype=float)
@@ -365,6 +394,10 @@ def write_params(path, values, header=()):
         lines.append("%-12s %2d %s" % ("band", band, " ".join("%.7e" % v for v in bands[band])))
     for band in range(BANDS):
         lines.append("%-12s %2d %s" % ("cvar", band, " ".join("%.4e" % v for v in cvar[band])))
+    charge = check_charges(values["dac_charge"])
+    for first in range(0, CODES, CODE_ROW):
+        lines.append("%-12s %4d %s" % ("dac_charge", first + CODE_MIN,
+                                       " ".join("%.7e" % q for q in charge[first:first + CODE_ROW])))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -374,6 +407,7 @@ def read_params(path):
     if not os.path.isfile(path):
         raise FitError("no parameter file %s" % path)
     values = {"band": {}, "cvar": {}}
+    charges = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split("#", 1)[0].split()
@@ -402,6 +436,14 @@ def read_params(path):
                 if len(numbers) != GRID + 1 or numbers[0] in values[key]:
                     raise FitError("%s: %s line of the wrong length or repeated" % (where, key))
                 values[key][int(numbers[0])] = np.array(numbers[1:])
+            elif key == "dac_charge":
+                first = numbers[0] if numbers else None
+                if (len(numbers) != CODE_ROW + 1 or first != int(first)
+                        or (int(first) - CODE_MIN) % CODE_ROW
+                        or not CODE_MIN <= first < CODE_MIN + CODES or first in charges):
+                    raise FitError("%s: dac_charge takes a first code and %d charges, once"
+                                   % (where, CODE_ROW))
+                charges[int(first)] = numbers[1:]
             else:
                 raise FitError("%s: unknown key %s" % (where, key))
     missing = [key for key in SCALARS + ("corner", "vgrid") if key not in values]
@@ -410,8 +452,13 @@ def read_params(path):
             missing.append(key)
         else:
             values[key] = np.array([values[key][band] for band in range(BANDS)])
+    rows = list(range(CODE_MIN, CODE_MIN + CODES, CODE_ROW))
+    if sorted(charges) != rows:
+        missing.append("dac_charge rows %s" % sorted(set(rows) - set(charges)))
     if missing:
         raise FitError("%s lacks %s" % (path, ", ".join(missing)))
+    values["dac_charge"] = check_charges(sum((charges[row] for row in rows), []),
+                                         "%s dac_charge" % path)
     return values
 
 

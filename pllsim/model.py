@@ -126,20 +126,90 @@ def loop_filter(setting):
     return values, residual
 
 
-def dac(setting, icp):
-    simulate(setting, "dac", ["dac.txt"])
-    table = fit.read_blocks(setting.data("dac.txt"), ["time", "iout", "v(win)"], 1)[0]
-    t = table["time"]
-    rises = measure.rising_crossings(t, table["v(win)"], setting.vdd / 2)
-    if rises.size != 2:
-        raise BenchError("DAC deck shows %d windows, 2 expected" % rises.size)
-    plus = fit.window_charge(t, table["iout"], 3e-9, 10e-9)
-    minus = fit.window_charge(t, table["iout"], 13e-9, 20e-9)
-    lsb = (minus - plus) / 200 / (DAC_WINDOW * DAC_PERIOD)
-    ratio = lsb * 128 / icp
-    if not 0.5 < abs(ratio) < 2:
-        raise BenchError("DAC gives %.3g A per LSB, %.2f of Icp/128" % (lsb, ratio))
-    return lsb, ratio
+def read_codes(path):
+    """Charge of every code from dac_codes.txt: codes -128 to 127 in order (C)."""
+    if not os.path.isfile(path):
+        raise BenchError("no DAC table %s" % path)
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or [word.lower() for word in rows[0]] != ["code", "charge_c"]:
+        raise BenchError("%s does not start with the line 'code charge_c'" % path)
+    rows = rows[1:]
+    if len(rows) != fit.CODES or any(len(row) != 2 for row in rows):
+        raise BenchError("%s holds %d rows, %d of two words expected" % (path, len(rows), fit.CODES))
+    try:
+        codes = [int(row[0]) for row in rows]
+        charge = np.array([float(row[1]) for row in rows])
+    except ValueError:
+        raise BenchError("%s holds a garbled code or charge" % path)
+    if codes != list(range(fit.CODE_MIN, fit.CODE_MIN + fit.CODES)):
+        raise BenchError("%s does not list codes %d to %d in order"
+                         % (path, fit.CODE_MIN, fit.CODE_MIN + fit.CODES - 1))
+    try:
+        return fit.check_charges(charge, path)
+    except fit.FitError as error:
+        raise BenchError(str(error))
+
+
+def dac_figures(charge, icp, code0_low, code0_high, volts_low, volts_high):
+    """Mean LSB, gain against Icp/128, step across code 0 and the node's slope."""
+    lsb = fit.mean_lsb(charge)
+    zero = int(-fit.CODE_MIN)
+    if not volts_high > volts_low:
+        raise BenchError("DAC node voltages %.3f and %.3f V do not rise" % (volts_low, volts_high))
+    if not charge[zero] > 0:
+        raise BenchError("DAC sinks %.3g C at code 0, not a positive charge" % charge[zero])
+    current = lsb / (DAC_WINDOW * DAC_PERIOD)
+    return {"lsb": current, "lsb_charge": lsb, "ratio": current * 128 / icp,
+            "zero_step": (charge[zero] - charge[zero - 1]) / lsb - 1,
+            "code0": float(charge[zero]),
+            "slope": (code0_high - code0_low) / (volts_high - volts_low) / charge[zero]}
+
+
+def dac(setting, icp, vmid):
+    """The DAC's charge by code over its window of 2 periods at 2.44 GHz.
+
+    benches/model_dac.sp writes the table, or the offset-binary deck writes
+    the two windows of codes +100 and -100, whose straight line through code 0
+    then stands for the table without a slope on the node.
+    """
+    path = simulate(setting, "dac", ["dac_codes.txt", "dac.txt"])
+    if os.path.isfile(setting.data("dac_codes.txt")):
+        charge = read_codes(setting.data("dac_codes.txt"))
+        window = fit.read_echo(path, "dac_window_s")
+        if abs(window / (DAC_WINDOW * DAC_PERIOD) - 1) > 0.05:
+            raise BenchError("DAC window of %.4g s, not %d periods at 2.44 GHz"
+                             % (window, DAC_WINDOW))
+        result = dac_figures(charge, icp, fit.read_echo(path, "dac_code0_low_c"),
+                             fit.read_echo(path, "dac_code0_high_c"),
+                             fit.read_echo(path, "dac_vlow_v"), fit.read_echo(path, "dac_vhigh_v"))
+        result["vtable"] = fit.read_echo(path, "dac_vtable_v")
+        if not 0.5 < result["code0"] / (128 * result["lsb_charge"]) < 2:
+            raise BenchError("DAC sinks %.3g C at code 0, %.2f of 128 LSB: not one polarity"
+                             % (result["code0"], result["code0"] / (128 * result["lsb_charge"])))
+    else:
+        table = fit.read_blocks(setting.data("dac.txt"), ["time", "iout", "v(win)"], 1)[0]
+        t = table["time"]
+        rises = measure.rising_crossings(t, table["v(win)"], setting.vdd / 2)
+        if rises.size != 2:
+            raise BenchError("DAC deck shows %d windows, 2 expected" % rises.size)
+        plus = fit.window_charge(t, table["iout"], 3e-9, 10e-9)
+        minus = fit.window_charge(t, table["iout"], 13e-9, 20e-9)
+        lsb = (minus - plus) / 200
+        codes = np.arange(fit.CODE_MIN, fit.CODE_MIN + fit.CODES)
+        result = {"lsb": lsb / (DAC_WINDOW * DAC_PERIOD), "lsb_charge": lsb, "zero_step": 0.0,
+                  "code0": 0.0, "slope": 0.0, "vtable": vmid}
+        result["ratio"] = result["lsb"] * 128 / icp
+        try:
+            charge = fit.check_charges(lsb * codes, "DAC line through code 0")
+        except fit.FitError as error:
+            raise BenchError(str(error))
+    if not 0.5 < abs(result["ratio"]) < 2:
+        raise BenchError("DAC gives %.3g A per LSB, %.2f of Icp/128" % (result["lsb"], result["ratio"]))
+    if not abs(result["slope"]) < 0.5:
+        raise BenchError("DAC charge moves by %.0f %%/V on the node" % (result["slope"] * 100))
+    result["charge"] = charge
+    return result
 
 
 def detector(setting):
@@ -272,15 +342,17 @@ def model_build(setting):
     return binary
 
 
-def spur_records(setting, binary, params_path):
+def spur_records(setting, binary, params_path, ideal=False):
     began = time.monotonic()
+    channels = (budget.CENTRE,) if ideal else range(CHANNELS)
+    name = "model_spur_ideal" if ideal else "model_spur"
     try:
-        records = spur.channel_records(setting, binary, params_path)
+        records = spur.channel_records(setting, binary, params_path, channels, ideal)
     except spur.SpurError as error:
         raise BenchError("spur runs failed: %s" % error)
     for record in records:
-        setting.seconds["model_spur_ch%02d" % record["channel"]] = record["wall_s"]
-    record_step(setting, "model_spur_runs", time.monotonic() - began,
+        setting.seconds["%s_ch%02d" % (name, record["channel"])] = record["wall_s"]
+    record_step(setting, name + "_runs", time.monotonic() - began,
                 sum(record["cpu_s"] for record in records))
     return records
 
@@ -307,10 +379,12 @@ def model_figures(setting, binary, params_path):
                         result["cpu_s"])
             relock.append(float(result["relock_us"]))
             cold.append(float(result["coldlock_us"]))
-        for name, dac_on in (("floor_dac_ppm", True), ("floor_nodac_ppm", False)):
+        for name, dac_on, ideal in (("floor_dac_ppm", True, False),
+                                    ("floor_ideal_ppm", True, True),
+                                    ("floor_nodac_ppm", False, False)):
             began = time.monotonic()
             result = modelsim.run(binary, params_path, "floor", setting.data("model_" + name),
-                                  channel=FLOOR_CHANNEL, dac=dac_on)
+                                  channel=FLOOR_CHANNEL, dac=dac_on, ideal=ideal)
             record_step(setting, "model_" + name[:-4], time.monotonic() - began,
                         result["cpu_s"])
             floors.append((name, float(result["floor_ppm"])))
@@ -360,7 +434,7 @@ def measure_blocks(setting, build=False):
     def pump_and_dac():
         pumped = pump(setting, grid)
         icp = 0.5 * (pumped["up"][3] + pumped["down"][3])
-        return pumped, dac(setting, icp)
+        return pumped, dac(setting, icp, vmid)
 
     cases = len(start_cases(setting))
     jobs = [lambda: tuning(setting, grid)]
@@ -371,7 +445,7 @@ def measure_blocks(setting, build=False):
     results = parallel.run(jobs)
     (small, cvar), binary = results[:2]
     starts = results[2:2 + cases]
-    ((counter, window), (pumped, (lsb, dac_ratio)), reset,
+    ((counter, window), (pumped, converter), reset,
      (filter_set, residual)) = results[2 + cases:]
 
     table, ratios, slope = large_signal(small, starts, grid)
@@ -381,11 +455,15 @@ def measure_blocks(setting, build=False):
               "vgrid": grid, "band": table, "cvar": cvar,
               "icp_up": pumped["up"][3], "icp_dn": pumped["down"][3],
               "ioffset": pumped["offset"][3], "ileak": pumped["leak_window"],
-              "div_delay": prescaler + counter, "dac_lsb": lsb, "dac_window": DAC_WINDOW,
+              "div_delay": prescaler + counter, "dac_lsb": converter["lsb"],
+              "dac_window": DAC_WINDOW, "dac_period": DAC_PERIOD,
+              "dac_vtable": converter["vtable"], "dac_slope": converter["slope"],
+              "dac_charge": converter["charge"],
               "rpark": rpark, "vco_start": max(run["settle"] for run in starts),
               "pfd_reset": reset}
     values.update(filter_set)
-    extras = {"pump": pumped, "dac_ratio": dac_ratio, "ratios": ratios, "slope": slope,
+    extras = {"pump": pumped, "dac": converter, "dac_ratio": converter["ratio"],
+              "ratios": ratios, "slope": slope,
               "window": window, "filter_residual": residual, "binary": binary,
               "prescaler_ratios": (min(run["ratios"].min() for run in starts),
                                    max(run["ratios"].max() for run in starts)),
@@ -439,6 +517,9 @@ def full_run(setting, figures, options):
                 ("ileak_na", "%.4f", values["ileak"] * 1e9),
                 ("dac_lsb_ua", "%.4f", values["dac_lsb"] * 1e6),
                 ("dac_gain_ratio", "%.4f", extras["dac_ratio"]),
+                ("dac_zero_step_lsb", "%.3f", extras["dac"]["zero_step"]),
+                ("dac_code0_charge_fc", "%.2f", extras["dac"]["code0"] * 1e15),
+                ("dac_voltage_slope", "%.4f", extras["dac"]["slope"]),
                 ("dac_window_periods", "%.3f", extras["window"]),
                 ("pfd_reset_ps", "%.1f", values["pfd_reset"] * 1e12),
                 ("div_delay_ns", "%.4f", values["div_delay"] * 1e9),
@@ -474,8 +555,9 @@ def full_run(setting, figures, options):
         # the locked model runs go beside the noise decks
         def locked_runs():
             locked["records"] = spur_records(setting, binary, params)
+            ideal = spur_records(setting, binary, params, ideal=True)[0]
             locked["figures"] = model_figures(setting, binary, params)
-            return locked["records"]
+            return {"channels": locked["records"], "ideal": ideal}
 
         noise = noise_budget(setting, values, pumped, locked_runs)
         figures += locked["figures"]
@@ -500,6 +582,9 @@ def mismatch_run(setting, figures):
                 ("ioffset_ua", "%.3f", values["ioffset"] * 1e6),
                 ("dac_lsb_ua", "%.4f", values["dac_lsb"] * 1e6),
                 ("dac_gain_ratio", "%.4f", extras["dac_ratio"]),
+                ("dac_zero_step_lsb", "%.3f", extras["dac"]["zero_step"]),
+                ("dac_code0_charge_fc", "%.2f", extras["dac"]["code0"] * 1e15),
+                ("dac_voltage_slope", "%.4f", extras["dac"]["slope"]),
                 ("dac_window_periods", "%.3f", extras["window"]),
                 ("div_delay_ns", "%.4f", values["div_delay"] * 1e9),
                 ("pfd_reset_ps", "%.1f", values["pfd_reset"] * 1e12)]

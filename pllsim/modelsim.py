@@ -81,11 +81,13 @@ def _first_error(path):
 # =============================================================================
 def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vctrl0=0.9,
         step_s=0.0, cycles=200, windows=300, standby_us=1000.0, wake_us=20.0,
-        settle_us=20.0, lock_limit_us=300.0, timeout_s=3600, restart=False):
+        settle_us=20.0, lock_limit_us=300.0, timeout_s=3600, restart=False, ideal=False):
     """Run one scenario of the model and measure it.
 
     relock: cold lock with band search on channel, standby_us of standby, wake.
     floor: locked ten-cycle frequency error over windows windows, DAC on or off.
+    With ideal, the DAC is the straight line through its table's end codes,
+    driven by the model's own exact error in place of the code.
     phase_step: band override on band; at the first falling reference edge
     after the pump comes on, the filter is preset at vctrl0, the PFD cleared
     and the divider realigned to step_s after the next rising reference edge;
@@ -106,6 +108,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
         raise ModelError("the floor needs at least %d windows" % FLOOR_WINDOWS)
     if not 0 <= band <= 31:
         raise ModelError("band %d outside 0 to 31" % band)
+    if ideal and not dac:
+        raise ModelError("the ideal DAC needs the DAC on")
     os.makedirs(folder, exist_ok=True)
 
     log_path = os.path.join(folder, "model_%s.log" % scenario)
@@ -126,6 +130,8 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
         args.append("+nodac")
     if restart:
         args.append("+restart")
+    if ideal:
+        args.append("+idealdac")
     if os.path.exists(log_path):
         os.remove(log_path)
 
@@ -150,6 +156,7 @@ def run(binary, params_path, scenario, folder, channel=19, dac=True, band=15, vc
         figures = measure_spur(trace, cycles)
     else:
         figures = measure_phase_step(trace, cycles)
+    figures["anchors"] = anchors(trace, ideal)
     figures["cpu_s"] = cpu_s
     figures["log"] = log_path
     return figures
@@ -207,6 +214,21 @@ def event_time(trace, name):
 def event_value(trace, name):
     event_time(trace, name)
     return [value for event, _, value in trace["events"] if event == name][0]
+
+
+def anchors(trace, ideal):
+    """Times the model set its error from the code over the measured span.
+
+    The ideal DAC follows the model's own error, so with it the span must
+    have none: one there means the model lost the modulator's sequence.
+    """
+    count = event_value(trace, "anchors")
+    if not (count >= 0 and count == int(count)):
+        raise ModelError("garbled anchor count %r" % count)
+    if ideal and count > 0 and trace["settings"]["scenario"] in ("floor", "spur"):
+        raise ModelError("the model's error was set from the code %d times while "
+                         "measured with the ideal DAC" % count)
+    return int(count)
 
 
 def ratio(trace):

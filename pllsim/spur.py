@@ -30,10 +30,15 @@ class SpurError(RuntimeError):
 # =============================================================================
 # Records
 # =============================================================================
-def lock_delay(values):
-    """Divider edge after the reference edge in lock, from the pump's currents (s)."""
+def lock_delay(values, fvco):
+    """Divider edge after the reference edge in lock, from the pump's currents (s).
+
+    The up pulse carries the offset sink's charge and the DAC's mean charge,
+    its code-0 charge over a window of the oscillator at fvco.
+    """
     period = 1.0 / values["fref"]
-    return ((values["ioffset"] * period + (values["icp_dn"] - values["icp_up"])
+    dac = values["dac_charge"][-fit.CODE_MIN] / (fvco * values["dac_period"])
+    return ((values["ioffset"] * period + dac + (values["icp_dn"] - values["icp_up"])
              * values["pfd_reset"]) / values["icp_up"])
 
 
@@ -47,29 +52,30 @@ def excess_phase(phase_cycles, ratio):
     return 2 * math.pi * (excess - (slope * count + offset))
 
 
-def channel_records(setting, binary, params_path, channels=range(CHANNELS)):
+def channel_records(setting, binary, params_path, channels=range(CHANNELS), ideal=False):
     """Locked phase records of the model, one for each channel.
 
     Each channel runs on its own band with the filter preset at its lock
     vctrl, taken from the parameter file's tuning table as the band search
-    would choose it.
+    would choose it. With ideal, the DAC is ideal and the run folders are
+    named so.
     """
     try:
         values = fit.read_params(params_path)
         plan = fit.channel_bands(values["band"], values["vgrid"], values["vmid"])
     except fit.FitError as error:
         raise SpurError("no channel plan from %s: %s" % (params_path, error))
-    delay = lock_delay(values)
-
     records = []
     for channel in channels:
         band, vctrl = plan[channel]
+        fvco = fit.channel_target(channel)
+        folder = "model_spur_%sch%02d" % ("ideal_" if ideal else "", channel)
         began = time.monotonic()
         try:
-            result = modelsim.run(binary, params_path, "spur",
-                                  setting.data("model_spur_ch%02d" % channel), channel=channel,
-                                  band=band, vctrl0=vctrl, step_s=delay, cycles=RECORD_CYCLES,
-                                  settle_us=SETTLE_US)
+            result = modelsim.run(binary, params_path, "spur", setting.data(folder),
+                                  channel=channel, band=band, vctrl0=vctrl,
+                                  step_s=lock_delay(values, fvco), cycles=RECORD_CYCLES,
+                                  settle_us=SETTLE_US, ideal=ideal)
         except modelsim.ModelError as error:
             raise SpurError("channel %d: %s" % (channel, error))
 
