@@ -264,8 +264,12 @@ def parameter_set():
     values = {key: 1.0 for key in fit.SCALARS}
     values.update(corner="tt", vgrid=grid,
                   band=np.array([2.65e9 - 12e6 * b + 35e6 * grid for b in range(32)]),
-                  cvar=np.tile(np.linspace(11e-12, 4e-12, 7), (32, 1)))
+                  cvar=np.tile(np.linspace(11e-12, 4e-12, 7), (32, 1)),
+                  dac_charge=LSB_CHARGE * (np.arange(-128, 128) + 128.5))
     return values
+
+
+LSB_CHARGE = 1e-3 / 128 * 2 / 2.44e9
 
 
 def test_params_round_trip(tmp_path):
@@ -276,6 +280,8 @@ def test_params_round_trip(tmp_path):
     assert back["corner"] == "tt"
     assert np.allclose(back["band"], values["band"], rtol=1e-7)
     assert np.allclose(back["vgrid"], values["vgrid"])
+    assert np.allclose(back["dac_charge"], values["dac_charge"], rtol=1e-7)
+    assert back["dac_charge"][128] == pytest.approx(128.5 * LSB_CHARGE, rel=1e-7)
 
 
 def test_params_reject_missing_unknown_and_short(tmp_path):
@@ -311,3 +317,47 @@ def test_channel_bands_pick_the_lock_point_nearest_vmid():
     assert [31 - band for band, _ in flipped] == [band for band, _ in chosen]
     with pytest.raises(fit.FitError):
         fit.channel_bands(table + 1e9, grid, 0.9)
+
+
+# -----------------------------------------------------------------------------
+# DAC table
+# -----------------------------------------------------------------------------
+def dac_lines(text):
+    return [line for line in text.splitlines() if line.startswith("dac_charge")]
+
+
+def test_params_reject_a_missing_short_falling_or_infinite_table(tmp_path):
+    path = str(tmp_path / "t.params")
+    fit.write_params(path, parameter_set())
+    text = open(path).read()
+    rows = dac_lines(text)
+    assert len(rows) == 16 and rows[0].split()[1] == "-128" and rows[-1].split()[1] == "112"
+    words = rows[8].split()
+    swapped = " ".join(words[:2] + [words[3], words[2]] + words[4:])
+    for broken in (text.replace(rows[5] + "\n", ""),
+                   text.replace(rows[5], rows[5].rsplit(" ", 1)[0]),
+                   text.replace(rows[8], swapped),
+                   text.replace(rows[3], rows[3].replace(rows[3].split()[5], "inf")),
+                   text.replace(rows[3], rows[3].replace(rows[3].split()[5], "nan")),
+                   text + rows[2] + "\n",
+                   text.replace(rows[1], rows[1].replace("-112", "-111", 1))):
+        open(path, "w").write(broken)
+        with pytest.raises(fit.FitError):
+            fit.read_params(path)
+
+
+def test_write_refuses_a_table_of_the_wrong_size_or_order(tmp_path):
+    values = parameter_set()
+    for charge in (values["dac_charge"][:255], values["dac_charge"][::-1],
+                   np.where(np.arange(256) == 40, np.nan, values["dac_charge"])):
+        with pytest.raises(fit.FitError):
+            fit.write_params(str(tmp_path / "w.params"), dict(values, dac_charge=charge))
+    del values["dac_charge"]
+    with pytest.raises(fit.FitError):
+        fit.write_params(str(tmp_path / "w.params"), values)
+
+
+def test_mean_lsb_is_the_end_codes_slope():
+    charge = LSB_CHARGE * (np.arange(-128, 128) + 128) + 1e-16
+    charge[128:] += 3 * LSB_CHARGE
+    assert fit.mean_lsb(charge) == pytest.approx(LSB_CHARGE * 258 / 255)

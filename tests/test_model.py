@@ -89,19 +89,103 @@ def dac_file(charge_plus, charge_minus):
     return " time iout v(win)\n" + rows
 
 
-def test_dac_lsb_sign_and_size(tmp_path, fake_decks):
+def test_old_deck_gives_the_line_through_code_zero(tmp_path, fake_decks):
     icp = 1.0e-3
     lsb = icp / 128
     charge = 100 * lsb * 2 / 2.44e9
     # code +100 sinks, so its charge into the pump node is negative
     setting = Folder(tmp_path, {"dac.txt": dac_file(-charge, charge)})
-    value, ratio = model.dac(setting, icp)
-    assert value == pytest.approx(lsb, rel=0.01)
-    assert ratio == pytest.approx(1.0, rel=0.01)
-    flipped, _ = model.dac(Folder(tmp_path, {"dac.txt": dac_file(charge, -charge)}), icp)
-    assert flipped == pytest.approx(-lsb, rel=0.01)
+    result = model.dac(setting, icp, 0.9)
+    assert result["lsb"] == pytest.approx(lsb, rel=0.01)
+    assert result["ratio"] == pytest.approx(1.0, rel=0.01)
+    assert result["charge"][128 + 100] == pytest.approx(charge, rel=0.01)
+    assert result["charge"][128] == 0.0 and result["slope"] == 0.0
     with pytest.raises(model.BenchError):
-        model.dac(Folder(tmp_path, {"dac.txt": dac_file(-2.5 * charge, 2.5 * charge)}), icp)
+        model.dac(Folder(tmp_path, {"dac.txt": dac_file(charge, -charge)}), icp, 0.9)
+    with pytest.raises(model.BenchError):
+        model.dac(Folder(tmp_path, {"dac.txt": dac_file(-2.5 * charge, 2.5 * charge)}), icp, 0.9)
+
+
+ICP = 1.0e-3
+WINDOW = 2 / 2.44e9
+UNIT = ICP / 128 * WINDOW
+
+
+def codes_file(charge, header="code charge_c"):
+    rows = "".join("%d %.9e\n" % (code, q) for code, q in zip(range(-128, 128), charge))
+    return header + "\n" + rows
+
+
+def dac_log(low, high, window=WINDOW):
+    return ("dac_window_s = %.6e\ndac_vtable_v = 0.9\ndac_code0_low_c = %.6e\n"
+            "dac_code0_high_c = %.6e\ndac_vlow_v = 0.6\ndac_vhigh_v = 1.2\n"
+            % (window, low, high))
+
+
+def one_polarity(step=0.0):
+    charge = UNIT * (np.arange(-128, 128) + 128)
+    charge[128:] += step * UNIT
+    return charge
+
+
+def test_table_figures_known_answer(tmp_path, fake_decks):
+    charge = one_polarity(step=0.5)
+    code0 = charge[128]
+    files = {"dac_codes.txt": codes_file(charge),
+             "model_dac.log": dac_log(code0 * 0.97, code0 * 1.03)}
+    result = model.dac(Folder(tmp_path, files), ICP, 0.9)
+    lsb = UNIT * 255.5 / 255
+    assert result["lsb_charge"] == pytest.approx(lsb)
+    assert result["lsb"] == pytest.approx(lsb / WINDOW)
+    assert result["ratio"] == pytest.approx(255.5 / 255)
+    assert result["zero_step"] == pytest.approx(1.5 / (255.5 / 255) - 1)
+    assert result["code0"] == pytest.approx(128.5 * UNIT)
+    assert result["slope"] == pytest.approx(0.06 / 0.6)
+    assert result["vtable"] == 0.9
+    assert np.allclose(result["charge"], charge, rtol=1e-8)
+
+
+def test_table_slope_sign_follows_the_node(tmp_path, fake_decks):
+    charge = one_polarity()
+    code0 = charge[128]
+    falling = {"dac_codes.txt": codes_file(charge),
+               "model_dac.log": dac_log(code0 * 1.03, code0 * 0.97)}
+    assert model.dac(Folder(tmp_path, falling), ICP, 0.9)["slope"] == pytest.approx(-0.1)
+
+
+def test_table_missing_short_garbled_or_falling_fails(tmp_path, fake_decks):
+    charge = one_polarity()
+    code0 = charge[128]
+    log = dac_log(code0, code0)
+    good = codes_file(charge)
+    lines = good.splitlines()
+    falling = charge.copy()
+    falling[[60, 61]] = falling[[61, 60]]
+    cases = ("\n".join(lines[:-1]) + "\n",
+             "\n".join(lines[1:]) + "\n",
+             good.replace(lines[40], lines[40].split()[0] + " 1.2.3e-15"),
+             good.replace(lines[40], lines[40].split()[0] + " nan"),
+             "\n".join(lines[:40] + lines[41:] + [lines[40]]) + "\n",
+             codes_file(falling))
+    for text in cases:
+        with pytest.raises(model.BenchError):
+            model.dac(Folder(tmp_path, {"dac_codes.txt": text, "model_dac.log": log}), ICP, 0.9)
+    with pytest.raises((model.BenchError, fit.FitError)):
+        model.dac(Folder(tmp_path, {"dac_codes.txt": good, "model_dac.log": "dac_vtable_v = 0.9\n"}),
+                  ICP, 0.9)
+
+
+def test_table_of_the_wrong_window_or_polarity_fails(tmp_path, fake_decks):
+    charge = one_polarity()
+    code0 = charge[128]
+    with pytest.raises(model.BenchError):
+        model.dac(Folder(tmp_path, {"dac_codes.txt": codes_file(charge),
+                                    "model_dac.log": dac_log(code0, code0, 8 / 2.44e9)}), ICP, 0.9)
+    # a table through code 0, as an offset-binary DAC gives, is not one polarity
+    centred = charge - code0 + 1e-18
+    with pytest.raises(model.BenchError):
+        model.dac(Folder(tmp_path, {"dac_codes.txt": codes_file(centred),
+                                    "model_dac.log": dac_log(1e-18, 1e-18)}), ICP, 0.9)
 
 
 def test_bias_point_reads_park_resistance(tmp_path, fake_decks):

@@ -405,13 +405,22 @@ def test_pump_states_weighted_by_their_shares():
         budget.pump_currents(freq, {"idle": sweep(1e-22), "up": sweep(2e-22)}, shares)
 
 
+def one_polarity_values(ioffset=40e-6):
+    charge = 1e-3 / 128 * 2 / 2.44e9 * np.arange(256)
+    return {"fref": 100e6, "pfd_reset": 200e-12, "ioffset": ioffset, "icp_up": 1e-3,
+            "dac_window": 2, "dac_period": 1 / 2.44e9, "dac_charge": charge}
+
+
 def test_state_shares_from_the_pulse_widths():
-    values = {"fref": 100e6, "pfd_reset": 200e-12, "ioffset": 120e-6, "icp_up": 1e-3,
-              "dac_window": 2}
+    values = one_polarity_values()
     shares = budget.state_shares(values, 2.5e9)
-    assert shares["up"] == pytest.approx(0.12 + 0.02)
+    # offset 0.4 ns and the DAC's code-0 charge of Icp for 2 periods at 2.5 GHz
+    assert shares["up"] == pytest.approx(0.04 + 0.08 + 0.02)
     assert shares["down"] == pytest.approx(0.02)
     assert shares["window"] == pytest.approx(0.08)
+    assert budget.static_charge(values, 2.44e9) == pytest.approx(0.4e-12 + 2e-3 / 2.44e9)
+    with pytest.raises(budget.BudgetError):
+        budget.state_shares(one_polarity_values(ioffset=5e-3), 2.5e9)
 
 
 def test_white_record_gives_its_density():
@@ -478,30 +487,43 @@ def test_missing_record_or_oscillator_term_fails():
     records = [white_record(channel, 1e-4) for channel in range(40) if channel != 7]
     oscillator = {"f0_hz": 2.44e9, "terms": {"thermal": {"a2": 1.0, "a3": 0.0}}}
     channels = [(15, 0.9)] * 40
+    ideal = white_record(19, 1e-4)
     with pytest.raises(budget.BudgetError, match="channels \\[7\\]"):
-        budget.budget({}, channels, {}, {}, oscillator, records)
+        budget.budget({}, channels, {}, {}, oscillator, records, ideal)
     with pytest.raises(budget.BudgetError):
-        budget.budget({}, channels, {}, {}, {"f0_hz": 2.44e9, "terms": {}}, records)
+        budget.budget({}, channels, {}, {}, {"f0_hz": 2.44e9, "terms": {}}, records, ideal)
     with pytest.raises(budget.BudgetError):
-        budget.budget({}, channels, {}, {}, {"terms": oscillator["terms"]}, records)
+        budget.budget({}, channels, {}, {}, {"terms": oscillator["terms"]}, records, ideal)
+    every = records + [white_record(7, 1e-4)]
+    for wrong in (None, white_record(18, 1e-4)):
+        with pytest.raises(budget.BudgetError, match="ideal"):
+            budget.budget({}, channels, {}, {}, oscillator, every, wrong)
 
 
 # -----------------------------------------------------------------------------
 # plot groups
 # -----------------------------------------------------------------------------
-def test_plot_groups_sum_their_sources():
+GROUP_NAMES = ("vco_thermal", "vco_flicker_isf", "vco_flicker_amfm", "vco_supply_amfm", "pump",
+               "dac", "bias", "filter", "reference", "quantization", "code_cut", "dividers",
+               "edges")
+
+
+def test_plot_groups_keep_every_source_apart():
     from noise import plot
-    names = ("vco_thermal", "vco_flicker_isf", "vco_flicker_amfm", "vco_supply", "pump", "dac",
-             "bias", "filter", "edges", "reference", "quantization", "dividers")
-    spectra = {name: np.full(3, float(index + 1)) for index, name in enumerate(names)}
+    spectra = {name: np.full(3, float(index + 1)) for index, name in enumerate(GROUP_NAMES)}
+    spectra["vco_other"] = np.full(3, 100.0)
+    spectra["record"] = np.full(3, 1000.0)
     result = dict(plot.curves(spectra))
-    np.testing.assert_allclose(result["Pump, DAC and bias"], 5 + 6 + 7)
-    np.testing.assert_allclose(result["VCO, other terms"], 4)
-    np.testing.assert_allclose(result["Dividers, PFD, buffers"], 9 + 12)
-    np.testing.assert_allclose(result["Total"], sum(range(1, 13)))
+    np.testing.assert_allclose(result["DAC"], 6)
+    np.testing.assert_allclose(result["Code's cut"], 11)
+    np.testing.assert_allclose(result["PFD and buffer edges"], 13)
+    np.testing.assert_allclose(result["VCO, other terms"], 100)
+    # the record stands for quantization and the cut in the total
+    np.testing.assert_allclose(result["Total"], sum(range(1, 14)) - 10 - 11 + 100 + 1000)
+    assert "record" not in result
     with pytest.raises(budget.BudgetError):
         plot.curves(dict(spectra, stray=np.ones(3)))
-    del spectra["filter"]
+    del spectra["code_cut"]
     with pytest.raises(budget.BudgetError):
         plot.curves(spectra)
 
@@ -519,3 +541,126 @@ def test_plot_of_a_missing_budget_fails(tmp_path):
 def test_silent_term_reads_a_floor_level():
     freq = budget.frequency_grid()
     assert budget.level_at(freq, np.zeros(freq.shape), 1e6) == pytest.approx(-300.0)
+
+
+# -----------------------------------------------------------------------------
+# the code's shaped cut
+# -----------------------------------------------------------------------------
+def cut_record(shaped, count=65536, seed=3):
+    """Phase at the detector of a cut of Tvco/64 steps, uniform residue."""
+    rng = np.random.default_rng(seed)
+    residue = rng.uniform(0.0, 1.0, count + 1)
+    cut = residue[1:] - residue[:-1] if shaped else residue[1:] - 0.5
+    return {"channel": 19, "fref": 100e6, "fvco": CARRIER, "time_s": np.arange(count) / 100e6,
+            "phase_rad": 2 * math.pi * 100e6 * cut / (64 * CARRIER)}
+
+
+def test_shaped_cut_matches_a_shaped_uniform_sequence():
+    # A record's Welch estimate has about six degrees of freedom, so eight
+    # records are averaged to hold the comparison within 10 %.
+    freq = budget.frequency_grid()
+    expected = budget.shaped_cut_phase(freq, CARRIER)
+    measured = np.mean([budget.quantization_phase(cut_record(True, seed=seed), freq)
+                        for seed in range(8)], axis=0)
+    high = freq > 1e6
+    assert np.mean(measured[high] / expected[high]) == pytest.approx(1.0, rel=0.1)
+    variance = budget.integrated_phase(freq, expected)
+    assert budget.integrated_phase(freq, measured) == pytest.approx(variance, rel=0.1)
+    # the whole sequence: (2 pi fref LSB)^2 / 6 over fref/2, the band holding most of it
+    lsb = 2 * math.pi * 100e6 / (64 * CARRIER)
+    assert 0.5 * lsb ** 2 / 6 < variance < lsb ** 2 / 6
+
+
+def test_unshaped_cut_does_not_pass_for_the_shaped_one():
+    freq = budget.frequency_grid()
+    expected = budget.shaped_cut_phase(freq, CARRIER)
+    unshaped = budget.quantization_phase(cut_record(False), freq)
+    low = freq < 1e6
+    assert np.min(unshaped[low] / expected[low]) > 10
+    with pytest.raises(budget.BudgetError):
+        budget.shaped_cut_phase(freq, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# groups of the centre channel
+# -----------------------------------------------------------------------------
+def centre_point():
+    return {"channel": 19, "band": 15, "vctrl": 0.9, "ratio": 24.4, "fvco": CARRIER,
+            "kvco": 35e6, "cvar": 8e-12, "icp": 1e-3}
+
+
+def test_centre_groups_put_the_ideal_record_and_the_cut_in_place_of_the_record():
+    freq = budget.frequency_grid()
+    values = dict(RESISTIVE, fref=100e6)
+    spectra = {"pump": np.full(freq.shape, 1e-14), "record": np.full(freq.shape, 5e-13)}
+    ideal = white_record(19, 1e-4)
+    groups = budget.centre_groups(freq, centre_point(), values, spectra, ideal)
+    assert set(groups) == {"pump", "quantization", "code_cut"}
+    np.testing.assert_allclose(groups["quantization"], budget.quantization_phase(ideal, freq))
+    paths = budget.transfers(freq, RESISTIVE, 8e-12, 1e-3, 35e6, 24.4)
+    np.testing.assert_allclose(groups["code_cut"],
+                               budget.shaped_cut_phase(freq, CARRIER) * paths["reference"])
+
+
+def test_group_figures_at_three_offsets_and_the_totals():
+    freq = budget.frequency_grid()
+    groups = {"pump": np.full(freq.shape, 2e-12), "quantization": np.full(freq.shape, 4e-12),
+              "code_cut": np.full(freq.shape, 6e-12)}
+    record = np.full(freq.shape, 8e-12)
+    points = [centre_point()] * 40
+    figures = {name: value for name, _, value in
+               budget.figures_of(freq, points, groups, record, [1e-12] * 40)}
+    for offset in ("l10k", "l100k", "l1m"):
+        assert figures["%s_pump_dbc" % offset] == pytest.approx(10 * math.log10(1e-12))
+    assert figures["l10k_total_dbc"] == pytest.approx(10 * math.log10(5e-12))
+    assert figures["l10k_groups_total_dbc"] == pytest.approx(10 * math.log10(6e-12))
+    assert figures["jitter_record_ps"] == pytest.approx(
+        budget.jitter_seconds(freq, record, CARRIER) * 1e12)
+    assert figures["jitter_code_cut_ps"] ** 2 == pytest.approx(
+        1.5 * figures["jitter_quantization_ps"] ** 2)
+
+
+# -----------------------------------------------------------------------------
+# datasheet table
+# -----------------------------------------------------------------------------
+def budget_file(path, corner, scale):
+    freq = budget.frequency_grid()
+    groups = {name: np.full(freq.shape, scale * (index + 1) * 1e-15)
+              for index, name in enumerate(GROUP_NAMES)}
+    record = groups["quantization"] + groups["code_cut"]
+    budget.write_json(str(path), corner, freq, [centre_point()] * 40, groups, record,
+                      [1e-12] * 40)
+    return str(path)
+
+
+def test_table_lists_every_group_at_each_corner(tmp_path):
+    from noise import table
+    first = budget_file(tmp_path / "tt.json", "tt", 1.0)
+    second = budget_file(tmp_path / "ss.json", "ss_hot", 10.0)
+    text = table.list_table([first, second])
+    assert text.startswith(".. Generated by python3 -m noise.table")
+    lines = text.splitlines()
+    row = lines.index("   * - DAC")
+    level = 10 * math.log10(6e-15 / 2)
+    assert lines[row + 1] == "     - %.1f" % level
+    assert lines[row + 5] == "     - %.1f" % (level + 10)
+    freq = budget.frequency_grid()
+    jitter = budget.jitter_seconds(freq, np.full(freq.shape, 6e-15), CARRIER) * 1e12
+    assert lines[row + 4] == "     - %.3f" % jitter
+    assert lines[row + 8] == "     - %.3f" % (jitter * math.sqrt(10))
+    assert "   * - Total" in lines
+
+
+def test_table_of_a_repeated_missing_or_garbled_corner_fails(tmp_path):
+    from noise import table
+    first = budget_file(tmp_path / "tt.json", "tt", 1.0)
+    with pytest.raises(budget.BudgetError):
+        table.list_table([first, first])
+    with pytest.raises(budget.BudgetError):
+        table.list_table([first, str(tmp_path / "absent.json")])
+    garbled = tmp_path / "bad.json"
+    garbled.write_text(open(first).read()[:-200])
+    with pytest.raises(budget.BudgetError):
+        table.list_table([first, str(garbled)])
+    with pytest.raises(budget.BudgetError):
+        table.list_table([])

@@ -115,11 +115,16 @@ def test_excess_phase_keeps_the_tone_and_drops_the_trend():
 
 
 def test_lock_delay_known_answer_and_sign():
-    values = {"fref": FREF, "icp_up": 1e-3, "icp_dn": 1e-3, "ioffset": 0.12e-3,
-              "pfd_reset": 200e-12}
-    assert spur.lock_delay(values) == pytest.approx(1.2e-9)
+    # the DAC sinks 0.82 pC at code 0 over 2 periods at 2.44 GHz
+    charge = np.zeros(256)
+    charge[128] = 1e-3 * 2 / 2.44e9
+    values = {"fref": FREF, "icp_up": 1e-3, "icp_dn": 1e-3, "ioffset": 40e-6,
+              "pfd_reset": 200e-12, "dac_charge": charge, "dac_period": 1 / 2.44e9}
+    assert spur.lock_delay(values, 2.44e9) == pytest.approx(0.4e-9 + 2 / 2.44e9)
+    # the window follows the VCO period
+    assert spur.lock_delay(values, 2.40e9) == pytest.approx(0.4e-9 + 2 / 2.40e9)
     values["icp_dn"] = 1.1e-3
-    assert spur.lock_delay(values) == pytest.approx(1.22e-9)
+    assert spur.lock_delay(values, 2.44e9) == pytest.approx(0.42e-9 + 2 / 2.44e9)
 
 
 def test_missing_or_garbled_records_fail():
