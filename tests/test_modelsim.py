@@ -7,7 +7,9 @@ import shutil
 import numpy as np
 import pytest
 
+from pllsim import fit
 from pllsim import modelsim
+from pllsim import spur
 
 FREF = 100e6
 RATIO = 24 + 6710886 / 2 ** 24
@@ -164,6 +166,26 @@ def test_log_without_a_mark_fails(tmp_path):
         modelsim.measure_relock(modelsim.parse_log(path))
 
 
+def test_anchor_count_is_read_and_refused_under_the_ideal_dac(tmp_path):
+    path = str(tmp_path / "anchors.log")
+    write_log(path, scenario="floor")
+    text = open(path).read()
+    for count, ideal, allowed in ((0, True, True), (3, False, True), (3, True, False)):
+        open(path, "w").write(text.replace("E end", "E anchors 1.1e-03 %d\nE end" % count))
+        trace = modelsim.parse_log(path)
+        if allowed:
+            assert modelsim.anchors(trace, ideal) == count
+        else:
+            with pytest.raises(modelsim.ModelError, match="ideal"):
+                modelsim.anchors(trace, ideal)
+    open(path, "w").write(text)
+    with pytest.raises(modelsim.ModelError):
+        modelsim.anchors(modelsim.parse_log(path), False)
+    open(path, "w").write(text.replace("E end", "E anchors 1.1e-03 2.5\nE end"))
+    with pytest.raises(modelsim.ModelError):
+        modelsim.anchors(modelsim.parse_log(path), False)
+
+
 # model under Verilator
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
@@ -242,3 +264,106 @@ def test_unknown_scenario_or_missing_file_fails(binary, tmp_path):
         modelsim.run(binary, PROVISIONAL, "warmup", str(tmp_path))
     with pytest.raises(modelsim.ModelError):
         modelsim.run(binary, str(tmp_path / "none.params"), "phase_step", str(tmp_path))
+
+
+# DAC table in the model
+ONE_POLARITY = os.path.join(CASES, "model_tt_one_polarity.params")
+
+
+def variant(tmp_path, name, **changes):
+    values = fit.read_params(ONE_POLARITY)
+    values.update(changes)
+    path = str(tmp_path / ("%s.params" % name))
+    fit.write_params(path, values)
+    return path
+
+
+def locked_delay(binary, params, folder, ideal=False):
+    """Mean divider edge after the reference edge over the locked floor windows."""
+    result = modelsim.run(binary, params, "floor", folder, ideal=ideal)
+    trace = modelsim.parse_log(result["log"])
+    start = modelsim.event_time(trace, "floor")
+    return float(np.mean(trace["div_error"][trace["div_time"] > start])), result
+
+
+def test_lock_point_carries_the_table_charge_at_the_window(binary, tmp_path):
+    values = fit.read_params(ONE_POLARITY)
+    fvco = fit.channel_target(19)
+    delay, result = locked_delay(binary, ONE_POLARITY, str(tmp_path / "one"))
+    assert delay == pytest.approx(spur.lock_delay(values, fvco), abs=20e-12)
+    assert result["anchors"] == 0
+
+    # twice the charge of every code moves the edge by the code-0 charge over Icp
+    doubled = variant(tmp_path, "doubled", dac_charge=2 * values["dac_charge"])
+    later, _ = locked_delay(binary, doubled, str(tmp_path / "doubled"))
+    code0 = values["dac_charge"][128] / (fvco * values["dac_period"]) / values["icp_up"]
+    assert later - delay == pytest.approx(code0, rel=0.05)
+
+
+def test_node_slope_scales_the_charge_with_its_sign(binary, tmp_path):
+    values = fit.read_params(ONE_POLARITY)
+    fvco = fit.channel_target(19)
+    code0 = values["dac_charge"][128] / (fvco * values["dac_period"]) / values["icp_up"]
+    plain, _ = locked_delay(binary, ONE_POLARITY, str(tmp_path / "plain"))
+    shifted = {}
+    for sign in (1, -1):
+        path = variant(tmp_path, "slope%d" % sign, dac_vtable=0.4, dac_slope=sign * 0.4)
+        shifted[sign], result = locked_delay(binary, path, str(tmp_path / ("s%d" % sign)))
+        vctrl = float(np.mean(modelsim.parse_log(result["log"])["div_vctrl"][-100:]))
+        expected = sign * 0.4 * (vctrl - 0.4) * code0
+        assert shifted[sign] - plain == pytest.approx(expected, rel=0.1)
+
+
+def test_ideal_dac_ignores_the_table_inside_its_end_codes(binary, tmp_path):
+    values = fit.read_params(ONE_POLARITY)
+    codes = np.arange(256)
+    # twelve LSB of bow, zero at both end codes, still rising
+    bow = np.sin(np.pi * codes / 255)
+    bow[-1] = 0.0
+    bowed = values["dac_charge"] + 12 * fit.mean_lsb(values["dac_charge"]) * bow
+    path = variant(tmp_path, "bowed", dac_charge=bowed)
+    line = variant(tmp_path, "line")
+    runs = {}
+    for name, params, ideal in (("line", line, True), ("bowed", path, True),
+                                ("table", path, False)):
+        runs[name] = modelsim.run(binary, params, "floor", str(tmp_path / name), ideal=ideal)
+    log = {name: modelsim.parse_log(run["log"]) for name, run in runs.items()}
+    np.testing.assert_array_equal(log["line"]["div_error"], log["bowed"]["div_error"])
+    assert runs["bowed"]["floor_ppm"] == runs["line"]["floor_ppm"]
+    # the bow reaches the loop through the code
+    assert not np.array_equal(log["table"]["div_error"], log["bowed"]["div_error"])
+
+
+def test_ideal_dac_follows_the_exact_error(binary, tmp_path):
+    # the code is within one LSB of 64 e, so the ideal and real windows agree
+    # to within that, and the edge time errors by well under one LSB charge
+    real, _ = locked_delay(binary, ONE_POLARITY, str(tmp_path / "real"))
+    ideal, result = locked_delay(binary, ONE_POLARITY, str(tmp_path / "ideal"), ideal=True)
+    lsb_time = 1 / (64 * fit.channel_target(19))
+    assert abs(ideal - real) < lsb_time
+    assert result["anchors"] == 0
+    with pytest.raises(modelsim.ModelError):
+        modelsim.run(binary, ONE_POLARITY, "floor", str(tmp_path / "both"), dac=False, ideal=True)
+
+
+@pytest.mark.parametrize("edit", ["drop", "falling", "nan", "short", "repeat"])
+def test_bad_dac_table_stops_the_model(binary, tmp_path, edit):
+    lines = open(ONE_POLARITY).read().splitlines()
+    rows = [i for i, line in enumerate(lines) if line.startswith("dac_charge")]
+    row = lines[rows[4]].split()
+    if edit == "drop":
+        del lines[rows[4]]
+    elif edit == "falling":
+        row[5], row[6] = row[6], row[5]
+        lines[rows[4]] = " ".join(row)
+    elif edit == "nan":
+        row[5] = "nan"
+        lines[rows[4]] = " ".join(row)
+    elif edit == "short":
+        lines[rows[4]] = " ".join(row[:-1])
+    else:
+        lines.append(lines[rows[4]])
+    path = str(tmp_path / "table.params")
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(modelsim.ModelError, match="dac_charge|code|number"):
+        modelsim.run(binary, path, "phase_step", str(tmp_path), cycles=5)
