@@ -8,24 +8,24 @@
 // input is constant, so the loop integrates ahead to the next event (or to the
 // crossing that comes first) and then waits for it.
 module pll_analog (
-    input  logic [4:0] band,
-    input  logic [4:0] ndiv,
-    input  logic [8:0] qerr,
-    input  int         code_bits,
-    input  logic [4:0] nint,
+    input  logic [4:0]  band,
+    input  logic [4:0]  ndiv,
+    input  logic [8:0]  qerr,
+    input  int          code_bits,
+    input  logic [4:0]  nint,
     input  logic [23:0] frac,
-    input  logic       vco_en,
-    input  logic       div_en,
-    input  logic       cp_en,
-    input  logic       park,
-    input  logic [4:0] fresh_ndiv,
-    input  logic [8:0] fresh_qerr,
-    output logic       fresh_rst_n,
-    output logic       clk_ref,
-    output logic       divout,
-    output real        vctrl,
-    output real        fvco,
-    output real        time_error
+    input  logic        vco_en,
+    input  logic        div_en,
+    input  logic        cp_en,
+    input  logic        park,
+    input  logic [4:0]  fresh_ndiv,
+    input  logic [8:0]  fresh_qerr,
+    output logic        fresh_rst_n,
+    output logic        clk_ref,
+    output logic        divout,
+    output real         vctrl,
+    output real         fvco,
+    output real         time_error
 );
 
     // =========================================================================

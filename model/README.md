@@ -34,10 +34,21 @@ The blocks follow these equations:
   and raises no divout.
 - PFD: up is set by the rising clk_ref edge, dn by the rising divout edge, and both clear
   pfd_reset after the second of them. cp_en low holds both low.
-- Pump and DAC: the current into the pump node is icp_up·up − icp_dn·dn − ioffset, less
-  dac_lsb·code while the window is high. The code is qerr as it stands when the window opens.
-  Outside the pump's compliance (0.4 V from either rail) the currents fall linearly to zero at
-  the rail. With cp_en low only ileak flows.
+- Pump and DAC: the current into the pump node is icp_up·up − icp_dn·dn − ioffset − I_dac.
+  The offset ioffset flows all the time. While the window is high the DAC sinks
+  I_dac = Q[c]·(1 + dac_slope·(Vp − dac_vtable)) / (dac_window·dac_period), where Q[c] is
+  the table's charge of code c over a window of dac_window periods of dac_period, so the
+  charge of one window scales with the VCO period. The code c is qerr as it stands when the
+  window opens, sign-extended from the width of pll_ctrl's port. Outside the pump's
+  compliance (0.4 V from either rail) the currents fall linearly to zero at the rail. With
+  cp_en low only ileak flows.
+- Ideal DAC (+idealdac): Q[c] is replaced by Q[−128] + q·(64·e + 128), the straight line
+  through the table's end codes with q = (Q[127] − Q[−128])/255, and no slope on the node.
+  Here e is the accumulated error of the divider edge that opens the window, in VCO periods,
+  kept by the model in real arithmetic: e(k+1) = e(k) + N(k) − (nint + frac/2^24), with N(k)
+  the ratio loaded at edge k. The code lies within one LSB of 64·e. When it is further off,
+  pll_ctrl has restarted its modulator, and e is set from the code (an anchor), which leaves
+  it within one LSB of the modulator's own error and moves only the lock point.
 - Filter: C2·dVp/dt = I − (Vp − Vc1)/R1 − (Vp − Vctrl)/R3, C1·dVc1/dt = (Vp − Vc1)/R1 and
   (C3 + cvar(vctrl))·dVctrl/dt = (Vp − Vctrl)/R3, with each node tied to vmid through rpark
   while park is high.
@@ -80,6 +91,7 @@ The plusargs of the model are listed in the following table.
 |--------------|----------|
 | +params=PATH | Parameter file of the corner (required) |
 | +nodac       | DAC current off, for the floor without cancellation |
+| +idealdac    | Ideal DAC driven by the model's exact error, for the floor and the phase record without the code's cut and the table's nonlinearity |
 | +restart     | A modulator of the model's own (u_fresh, the same mash111) is released from reset at the phase step's realignment, and the counter and the DAC take its ratios and codes from then on |
 
 Verilator starts every variable at zero, so the output of a reset synchroniser never falls and
@@ -95,6 +107,24 @@ on a band or cvar line whose length differs from the vgrid count. The model adds
 dac_window must be an even number of VCO periods, and the grid must rise. Band 0 (all bank bits
 low) is the highest frequency, as in analog/vco_tune.spice.
 
+The DAC's keys are listed in the following table. The table comes from benches/model_dac.sp
+through pllsim/model.py, and a missing, repeated, short, non-finite or non-rising row stops
+the run.
+
+| Key        | Unit | Value |
+|------------|------|-------|
+| dac_charge | C    | 16 lines, each a first code (−128, −112, …, 112) and the charges of 16 codes, positive when sunk, rising with the code |
+| dac_period | s    | VCO period of the table's window (1/2.44 GHz) |
+| dac_vtable | V    | Pump-node voltage of the table |
+| dac_slope  | 1/V  | Relative change of the charge with the pump node, from the code-0 charge at two voltages |
+| dac_lsb    | A    | Mean LSB of the table as a current over the window, for figures only |
+
+Until the DAC's bench writes its table, the model bench takes the offset-binary deck's LSB
+from codes +100 and −100 and writes its straight line through code 0 with no slope.
+tests/cases/model_tt.params holds that line as well. tests/cases/model_tt_one_polarity.params
+has the interface file's loop with the DAC of one polarity (code + 128 units of Icp/128 for 2
+VCO periods) and the pump's own offset at 4 % of Icp.
+
 tests/cases/model_tt_provisional.params and tests/cases/model_tt_interface.params are
 provisional files written by model/provisional_params.py from the first transistor loop at tt
 (schematic). The first keeps that loop's pump and filter, the second takes the reworked loop
@@ -108,6 +138,8 @@ The model stops the run with `$fatal` in the cases listed in the following table
 | Check | Where |
 |-------|-------|
 | Ratio loaded outside 21 to 28 | Every terminal count |
+| DAC code outside −128 to 127 | Every window |
+| +nodac and +idealdac together | Time zero |
 | qerr changed while the window is open | Every event inside a window |
 | vctrl outside 0 to vdd | Every event |
 | lock asserted while the band search has failed | Every rising clk_ref edge |
@@ -131,6 +163,13 @@ byte for byte. The scenarios are listed in the following table.
 | phase_step | Band override, run set. At the first falling clk_ref edge after the pump comes on, the filter is preset at vctrl0, the PFD cleared and the divider realigned so that its next divout edge falls step_s after the next rising clk_ref edge (with +restart, the modulator is released from reset there) | Time error and vctrl at every divider edge |
 | spur       | Band override, preset and realignment as for phase_step, settle_us of settling, then cycles rising clk_ref edges recorded | Oscillator phase at every recorded reference edge |
 
+The anchors record gives the number of anchors of the model's error after the floor or
+record mark (from the start in the other scenarios). With the ideal DAC it must be zero, or
+pllsim.modelsim.run fails, because an anchor there would mean the model has lost the
+modulator's sequence. The model bench measures the floor three times: with the code and
+table (floor_dac_ppm), with the ideal DAC (floor_ideal_ppm) and without the DAC
+(floor_nodac_ppm).
+
 A ten-cycle error is the oscillator's mean frequency over ten reference cycles against
 N·fref, from the phases at rising clk_ref edges. relock_us runs from the wake request to the
 start of the first window after which every window stays within 10 ppm, to the end of the run,
@@ -140,15 +179,17 @@ following table.
 | Record | Fields |
 |--------|--------|
 | S      | Setting name and value (scenario, channel, corner, fref, frac) |
-| E      | Event name, time (s), value (run, cold_end with the lock bit, standby, wake, floor, step, preset, record, write, end) |
+| E      | Event name, time (s), value (run, cold_end with the lock bit, standby, wake, floor, step, preset, record, write, anchors, end) |
 | R      | Rising clk_ref edge: time (s), oscillator phase (cycles), vctrl (V), lock |
 | D      | Rising divout edge: time (s), time error (s), vctrl (V), DAC code, ratio of the cycle that ended |
 
 The fractional spurs are measured by pllsim/spur.py on the spur scenario, one run for each
 channel. The channel's band and lock vctrl are taken from the parameter file's tuning table, as
 the band search would choose them, and the divider is realigned to the lock delay that the pump's
-currents give (ioffset·Tref plus the up and down mismatch over the PFD reset, over icp_up). After
-20 µs of settling, 16,384 reference edges are recorded. The excess phase is the oscillator's
+currents give (ioffset·Tref, the DAC's code-0 charge at the channel's VCO period and the up and
+down mismatch over the PFD reset, over icp_up). After
+20 µs of settling, 16,384 reference edges are recorded. One more run of channel 19 with the ideal
+DAC gives the phase record from which the noise budget takes its quantization line. The excess phase is the oscillator's
 phase less N·fref times the time, with its mean and linear trend removed.
 
 The phase record is windowed by the 4-term Blackman-Harris window (sidelobes at -92 dB, main lobe
