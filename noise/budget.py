@@ -246,7 +246,9 @@ def pump_currents(freq, sweeps, shares, fref=FREF):
     """Current noise (A^2/Hz) of the pump over the cycle and of the DAC's window.
 
     The idle state's noise flows all the time. What the up, down and window
-    states add flows only while each is on.
+    states add flows only while each is on. The window state holds the DAC at
+    code 0, so its added noise is that of the DAC's mean sink of code + 128
+    units through its window.
     """
     for state in STATES:
         if state not in sweeps:

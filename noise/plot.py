@@ -80,8 +80,12 @@ def draw(path, output):
     carrier = data["carrier_hz"]
     total_ps = budget.jitter_seconds(freq, total(spectra), carrier) * 1e12
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
-    for label, s_phi in curves(spectra):
-        style = {"color": "black", "linewidth": 2.0} if label == "Total" else {"linewidth": 1.2}
+    # the groups outnumber the ten default colours, so the rest are dashed
+    for index, (label, s_phi) in enumerate(curves(spectra)):
+        style = {"color": "C%d" % (index % 10), "linewidth": 1.2,
+                 "linestyle": "-" if index < 10 else "--"}
+        if label == "Total":
+            style = {"color": "black", "linewidth": 2.0}
         axes.semilogx(freq, budget.ssb_dbc(s_phi), label=label, **style)
     axes.set_xlim(budget.BAND)
     axes.set_ylim(-170, -70)

@@ -145,6 +145,16 @@ def test_table_figures_known_answer(tmp_path, fake_decks):
     assert np.allclose(result["charge"], charge, rtol=1e-8)
 
 
+def test_step_across_code_zero_keeps_its_sign(tmp_path, fake_decks):
+    for step in (0.5, -0.5):
+        charge = one_polarity(step=step)
+        files = {"dac_codes.txt": codes_file(charge),
+                 "model_dac.log": dac_log(charge[128], charge[128])}
+        result = model.dac(Folder(tmp_path, files), ICP, 0.9)
+        mean = (255 + step) / 255
+        assert result["zero_step"] == pytest.approx((1 + step) / mean - 1)
+
+
 def test_table_slope_sign_follows_the_node(tmp_path, fake_decks):
     charge = one_polarity()
     code0 = charge[128]
