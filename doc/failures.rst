@@ -397,6 +397,30 @@ aubade-tank design failure notes
    this edition and signoff/pending lists it (model-dac-zero-charge). Those runs were
    made on the 5 pF pump node.
 
+5.27 DAC of one polarity bowed by 8.4 LSB (open)
+   The first DAC of one polarity steers code + 128 of its 257 sink units (seven unary
+   segments of 32, five binary bits and two keepers) onto one node, sn, which the window
+   pair joins to the pump node for the window and to vdd outside it. Outside the window
+   sn sits a follower's drop below vdd, vdd - Vth - Vov(u), and inside it the switch's
+   drop below the pump node, Vp - u·Ron, so sn steps down at every window's opening by
+   an amount that grows with the code, and its charge, near 0.2 pF times that step, is
+   taken from the window's. In the every-code run at tt (qdac_gain on 3 ns windows,
+   schematic) the first unit gave 9.5 fC and the last ones about 5.8 fC against a mean
+   of 6.68 fC, an integral error of 7.1 LSB, with a saw-tooth of about 1 LSB over every
+   segment. The same step makes the code-0 charge fall by 20 % from 0.90 to 0.60 V on
+   the node. Fed to the model, the table left the locked floor at 9.38 ppm on channel 19
+   at tt against 2.26 ppm with a straight table through its end codes, so the DAC was not
+   kept. A design in which sn does not step with the code is needed: each segment
+   steered onto its own node, or a window pair at equal gate drive that holds sn at one
+   level in and out of the window, with the keepers always on sn.
+
+   Two bench facts came with it. The every-code run on four DAC copies took 6 min 51 s
+   on 10 ns windows and 3 min 45 s on 3 ns windows at tt for the same figures within
+   0.02 LSB, but a 100 ps step limit moved the mean LSB by 2.5 % and a 50 ps one by
+   0.5 %, so the 25 ps limit stays. Built from its segment ends and bits alone, the
+   table fell between codes -113 and -112, because each bit alone sinks more than its
+   share of the bowed whole.
+
 6. Logic and model
 ==================
 
