@@ -410,9 +410,20 @@ aubade-tank design failure notes
    segment. The same step makes the code-0 charge fall by 20 % from 0.90 to 0.60 V on
    the node. Fed to the model, the table left the locked floor at 9.38 ppm on channel 19
    at tt against 2.26 ppm with a straight table through its end codes, so the DAC was not
-   kept. A design in which sn does not step with the code is needed: each segment
-   steered onto its own node, or a window pair at equal gate drive that holds sn at one
-   level in and out of the window, with the keepers always on sn.
+   kept.
+
+   A second attempt steered each segment and bit onto the pump node by its own switch,
+   gated by a nor of its code and the window, so that no shared node steps with the
+   code. At the 21 codes of the model's level run at tt the integral error fell to
+   6.5 LSB and the code-0 charge fell by 15 % from 1.20 to 0.60 V, and the model's floor
+   read 7.19 ppm. Each cascode drain still steps between the dump switch's follower level
+   near vdd - Vth and the output switch's triode level just below the pump node, and the
+   node dips with the DAC's own current (0.1 V a mA through the bench's 100 ohm, about
+   100 mV a pC on the 10 pF pump node), so the step grows with the code. The fix left is
+   both switches of each segment in saturation at one gate level from a replica, so the
+   drain holds one voltage in and out of the window whatever the pump node does. Its
+   compliance, near 0.6 V on the pump node, must then be checked against the bottom of
+   the lock window, where the node sits during the window.
 
    Two bench facts came with it. The every-code run on four DAC copies took 6 min 51 s
    on 10 ns windows and 3 min 45 s on 3 ns windows at tt for the same figures within
