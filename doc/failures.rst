@@ -403,11 +403,10 @@ aubade-tank design failure notes
    pair joins to the pump node for the window and to vdd outside it. Outside the window
    sn sits a follower's drop below vdd, vdd - Vth - Vov(u), and inside it the switch's
    drop below the pump node, Vp - u·Ron, so sn steps down at every window's opening by
-   an amount that grows with the code, and its charge, near 0.2 pF times that step, is
+   an amount that grows with the code, and its charge, an estimated 0.2 pF times that step, is
    taken from the window's. In the every-code run at tt (qdac_gain on 3 ns windows,
    schematic) the first unit gave 9.5 fC and the last ones about 5.8 fC against a mean
-   of 6.68 fC, an integral error of 7.1 LSB, with a saw-tooth of about 1 LSB over every
-   segment. The same step makes the code-0 charge fall by 20 % from 0.90 to 0.60 V on
+   of 6.68 fC, an integral error of 7.1 LSB. The same step makes the code-0 charge fall by 20 % from 0.90 to 0.60 V on
    the node. Fed to the model, the table left the locked floor at 9.38 ppm on channel 19
    at tt against 2.26 ppm with a straight table through its end codes, so the DAC was not
    kept.
