@@ -403,18 +403,19 @@ aubade-tank design failure notes
    pair joins to the pump node for the window and to vdd outside it. Outside the window
    sn sits a follower's drop below vdd, vdd - Vth - Vov(u), and inside it the switch's
    drop below the pump node, Vp - u·Ron, so sn steps down at every window's opening by
-   an amount that grows with the code, and its charge, an estimated 0.2 pF times that step, is
-   taken from the window's. In the every-code run at tt (qdac_gain on 3 ns windows,
-   schematic) the first unit gave 9.5 fC and the last ones about 5.8 fC against a mean
-   of 6.68 fC, an integral error of 7.1 LSB. The same step makes the code-0 charge fall by 20 % from 0.90 to 0.60 V on
-   the node. Fed to the model, the table left the locked floor at 9.38 ppm on channel 19
-   at tt against 2.26 ppm with a straight table through its end codes, so the DAC was not
-   kept.
+   an amount that grows with the code, and its charge, an estimated 0.2 pF times that
+   step, is taken from the window's. In the every-code run at tt (qdac_gain on 3 ns
+   windows, schematic, local run) the first unit gave 9.5 fC and the last ones about
+   5.8 fC against a mean of 6.68 fC, an integral error of 7.1 LSB. The same step makes
+   the code-0 charge fall by 20 % from 0.90 to 0.60 V on the node. Fed to the model, the
+   table left the locked floor at 9.38 ppm on channel 19 at tt against 2.26 ppm with a
+   straight table through its end codes (model floor runs on the parameter file of a
+   local model bench run at tt, schematic blocks), so the DAC was not kept.
 
    A second attempt steered each segment and bit onto the pump node by its own switch,
    gated by a nor of its code and the window, so that no shared node steps with the
-   code. At the 21 codes of the model's level run at tt the integral error fell to
-   6.5 LSB and the code-0 charge fell by 15 % from 1.20 to 0.60 V, and the model's floor
+   code. At the 21 codes of the model's level run at tt (schematic, local run) the
+   integral error fell to 6.5 LSB and the code-0 charge fell by 15 % from 1.20 to 0.60 V, and the model's floor
    read 7.19 ppm. Each cascode drain still steps between the dump switch's follower level
    near vdd - Vth and the output switch's triode level just below the pump node, and the
    node dips with the DAC's own current (0.1 V a mA through the bench's 100 ohm, about
@@ -425,8 +426,8 @@ aubade-tank design failure notes
    the lock window, where the node sits during the window.
 
    Two bench facts came with it. The every-code run on four DAC copies took 6 min 51 s
-   on 10 ns windows and 3 min 45 s on 3 ns windows at tt for the same figures within
-   0.02 LSB, but a 100 ps step limit moved the mean LSB by 2.5 % and a 50 ps one by
+   on 10 ns windows and 3 min 45 s on 3 ns windows at tt (local runs), with the step
+   across code 0 within 0.02 LSB and the gain within 0.2 %, but a 100 ps step limit moved the mean LSB by 2.5 % and a 50 ps one by
    0.5 %, so the 25 ps limit stays. Built from its segment ends and bits alone, the
    table fell between codes -113 and -112, because each bit alone sinks more than its
    share of the bowed whole.
