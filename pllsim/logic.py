@@ -355,6 +355,7 @@ def case_list(params, floor_params, low_params, high_params):
         "+edge_nint_b=%d" % above[0], "+edge_frac_b=%d" % above[1],
         "+edge_band=%d" % band, "+phases=%d" % EDGE_PHASES]))
     cases.append(("band_override", common + ["+edge_band=%d" % band]))
+    cases.append(("override_clear", common))
     cases += [(name, common) for name in (
         "bytes_apart", "standby_in_search", "writes_in_standby", "writes_before_start")]
     cases.append(("dither_windows", common + ["+windows=%d" % DITHER_WINDOWS]))

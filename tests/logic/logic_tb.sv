@@ -452,6 +452,74 @@ module logic_tb;
         check_lock("channel 19 on the fixed band", ratio_of(24, channel_frac(19)));
     endtask
 
+    // Override cleared in lock on channel 39
+    // Channel 39 is first searched for its own band, which the override then
+    // holds through a commit. Once the override is cleared, the band must stay
+    // the override's until a search starts, the search-needed flag must stay
+    // set until that search ends, and the loop must lock again on the band
+    // that the search chooses, which must be channel 39's own.
+    localparam int CLEAR_SEARCH = 200;                 // cycles from the clear to the search
+    localparam int CLEAR_LOCK   = 6000;                // cycles from the clear to lock
+
+    task automatic override_clear();
+        int band_39, started, ended, locked, starts;
+        bit searching_last;
+
+        set_channel(39);
+        write(CTRL, RUN);
+        check_lock("channel 39 searched", ratio_of(24, channel_frac(39)));
+        band_39 = int'(dut.band);
+
+        write(BAND_OVR, 8'(band_39));
+        write(CTRL, OVERRIDE);
+        set_channel(39);
+        check_lock("channel 39 on the override", ratio_of(24, channel_frac(39)));
+        if (int'(dut.band) != band_39)
+            fail($sformatf("band %0d on the override of band %0d", dut.band, band_39));
+
+        write(CTRL, RUN);
+        started        = -1;
+        ended          = -1;
+        locked         = -1;
+        starts         = 0;
+        searching_last = 1'b0;
+        for (int i = 0; i < CLEAR_LOCK && locked < 0; i++) begin
+            @(negedge clk_ref);
+            if (status(S_SEARCHING) && !searching_last) begin
+                starts++;
+                if (started < 0)
+                    started = i;
+            end
+            if (!status(S_SEARCHING) && searching_last && ended < 0)
+                ended = i;
+            searching_last = status(S_SEARCHING);
+
+            if (started < 0 && int'(dut.band) != band_39)
+                fail($sformatf("band %0d at cycle %0d after the clear, with no search", dut.band, i));
+            if (ended >= 0 && int'(dut.band) != band_39)
+                fail($sformatf("band %0d after the search, channel 39's own search gave %0d",
+                               dut.band, band_39));
+            if (ended < 0 && !status(S_NEEDED))
+                fail($sformatf("search-needed flag clear at cycle %0d after the clear", i));
+            if (started < 0 && i == CLEAR_SEARCH)
+                fail($sformatf("no search within %0d cycles of the clear", CLEAR_SEARCH));
+            if (lock && ended >= 0)
+                locked = i;
+        end
+        $display("override of band %0d cleared: search from cycle %0d to %0d, lock at %0d, %0d search starts, band %0d",
+                 band_39, started, ended, locked, starts, dut.band);
+
+        if (locked < 0)
+            fail($sformatf("no lock within %0d cycles of the clear", CLEAR_LOCK));
+        else if (starts != 1)
+            fail($sformatf("%0d search starts after the clear, expected 1", starts));
+        else
+            check_lock("channel 39 after the clear", ratio_of(24, channel_frac(39)));
+        if (int'(dut.band) != band_39)
+            fail($sformatf("band %0d at the end, channel 39's own search gave %0d",
+                           dut.band, band_39));
+    endtask
+
     // Bytes of a new channel 30 us apart, applied only by the commit
     task automatic bytes_apart();
         logic [7:0] band_before;
@@ -828,6 +896,7 @@ module logic_tb;
         else if (case_name == "no_band_low")         no_band(0, 39);
         else if (case_name == "band_edge")           band_edge();
         else if (case_name == "band_override")       band_override();
+        else if (case_name == "override_clear")      override_clear();
         else if (case_name == "bytes_apart")         bytes_apart();
         else if (case_name == "standby_in_search")   standby_in_search();
         else if (case_name == "writes_in_standby")   writes_in_standby();
