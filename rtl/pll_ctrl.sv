@@ -221,7 +221,12 @@ module pll_ctrl (
     // =========================================================================
     // Every enable leaves a flop on the rising clk_ref edge, so div_en is
     // released on a reference edge and nothing glitches into the analog.
-    assign band_next = override_enable ? band_override : search_band;
+    // The band holds while a search is needed and none runs. A search passed
+    // under the override leaves only its start index in search_band, which
+    // must not reach the oscillator once the override is cleared.
+    assign band_next = override_enable                              ? band_override
+                     : (search_needed && !searching && !search_done) ? band
+                     :                                                search_band;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin

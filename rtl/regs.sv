@@ -63,7 +63,7 @@ module regs (
     logic [4:0]  nint_shadow, nint_commit, nint_hold;
     logic [23:0] frac_shadow, frac_commit, frac_hold;
     logic        lost, refused;
-    logic        commit_write, sendable;
+    logic        commit_write, sendable, override_clear;
     logic        pending, request, acknowledge, acknowledge_ref, request_div;
     logic        busy;
 
@@ -79,8 +79,9 @@ module regs (
     clock_gate u_gate_hold   (.clk(clk_ref), .enable(pending),      .gated_clk(clk_hold));
     clock_gate u_gate_apply  (.clk(clk_div), .enable(request_div),  .gated_clk(clk_apply));
 
-    assign commit_write = reg_we && (reg_addr == ADDR_COMMIT);
-    assign sendable     = (nint_shadow == NINT_SENT);
+    assign commit_write   = reg_we && (reg_addr == ADDR_COMMIT);
+    assign sendable       = (nint_shadow == NINT_SENT);
+    assign override_clear = reg_we && (reg_addr == ADDR_CTRL) && override_enable && !reg_wdata[2];
 
     always_ff @(posedge clk_write or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -207,12 +208,14 @@ module regs (
     // Status flags
     // =========================================================================
     // The search-needed flag starts set, so the first start always searches.
+    // Clearing the override sets it as a commit does, so the band used after
+    // the override is always one that a search chose.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             search_needed <= 1'b1;
             lost          <= 1'b0;
         end else begin
-            if (commit_pulse)
+            if (commit_pulse || override_clear)
                 search_needed <= 1'b1;
             else if (search_complete)
                 search_needed <= 1'b0;
