@@ -249,7 +249,10 @@ divider's clock domain through a request and acknowledge handshake.
    * - 6
      - band_ovr
      - rw
-     - [4:0] band used while the override is enabled
+     - [4:0] band used while the override is enabled. Clearing the override sets
+       the search-needed flag, so the band is searched again (at once in lock, at
+       wake in standby), and the override's band stays in use until that search
+       starts
    * - 7
      - search
      - rw

@@ -12,9 +12,10 @@ aubade-tank design review
 The plan was reviewed before any design work by reviewers who had no part in
 it, and again after the first transistor loop and after the plan was amended.
 Each finding below was shown with a concrete failing case, and the plan was
-fixed for every one. No requirement was eased. Two more findings came from the
+fixed for every one. No requirement was eased. Three more findings came from the
 loop model while the control logic and the model were built. They changed the
-DAC and the varactor's bias, and are listed in section 6.
+DAC, the varactor's bias and the clear of the band override, and are listed in
+section 6.
 
 Every figure below names the bench and run that made it. All come from
 schematic netlists (no block is drawn yet) or from the loop model fitted to
@@ -260,7 +261,7 @@ The findings on the amended plan are listed in the following table.
 6. Found by the loop model
 ==========================
 
-The loop model found the two faults in the following table while the logic and
+The loop model found the three faults in the following table while the logic and
 the model were built.
 
 .. list-table::
@@ -294,6 +295,12 @@ the model were built.
        97.8 % at ss_hot and 97.7 % at ff_cold, the rest with a time constant of 10 to
        30 ns, far above the loop bandwidth (before: 94.8 % at tt and still moving at
        200 ns).
+   * - M3
+     - Override cleared in lock: band 15 and no search until the next commit.
+     - Major
+     - Clearing the override sets the search-needed flag, and the band holds until the
+       search starts.
+     - override_clear (logic bench, model at tt, run on 5d81cd1).
 
 7. Second review of the built design
 ====================================

@@ -604,6 +604,25 @@ aubade-tank design failure notes
    is cut to whole nanoseconds under both versions. No figure reads it, since every
    divider edge carries its exact time in the next field.
 
+6.20 Band override cleared in lock put band 15 on the oscillator
+   A commit made with the override set passes the sequencer's SEARCH state, where the
+   band search loads its start index and is left at once, because the search ends as
+   soon as the commit is applied. Clearing the override then put that index's band 15 on
+   the oscillator at tt with no search and the search-needed flag clear, so channel 39
+   (band 11 by its own search) stayed unlocked until the next commit. The logic bench's
+   case override_clear (model at tt) failed on it with band 15 at the first cycle after
+   the clear, no search and no lock within 6000 cycles (1 of 21 cases, local run on
+   commit 6f9e9a0). Clearing the override now sets the search-needed flag, and the band
+   output holds while that flag is set and no search runs, so the override's band stays
+   until the search starts. The search ran 65 to 3620 cycles after the clear and lock
+   was set at 4709 cycles on band 11 (0 of 21 cases, local run on commit 5d81cd1). A
+   clear in standby or with run clear searched once at the wake or start, a commit
+   during the search moved it to the new channel, and the override set again during the
+   search ended it on the new override's band (model at tt, cases run once and not
+   kept). The flow gave 3.86 mW in lock and 3,212 cells with the mend against 3.90 mW
+   and 3,367 cells without it (flow bench, local runs on commits 5d81cd1 and 8d30651),
+   because ABC mapped the logic into a smaller netlist with the same flops.
+
 7. Plain tank and AM-FM
 =======================
 
