@@ -431,10 +431,10 @@ earlier runs on the first-cut core where they name those runs.
      - loop bench, transistor run
    * - logic_bench
      - 0 failures
-     - 0 of 20 cases
+     - 0 of 21 cases
      -
      -
-     - logic bench, model at tt
+     - logic bench, model at tt, local run on commit 5d81cd1
    * - logic_reset
      - 0 unknowns
      - 0
@@ -1157,9 +1157,19 @@ at 1.8 to 2.0 ppm in both.
 ------------------
 
 The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
-around the model with the tt parameters of tests/cases/model_tt.params. Its 20
+around the model with the tt parameters of tests/cases/model_tt.params. Its 21
 cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0), in the clean-clone run on commit 8f0b623.
+(reset_unknowns 0), in a local run on commit 5d81cd1 (model at tt). The figures
+of this section come from that run.
+
+override_clear first searches channel 39 for its own band, then holds that band
+with the override through a commit of channel 39 and clears the override in
+lock. The band must stay the override's until a search starts, which must
+happen within 200 cycles of the clear, and the search-needed flag must stay set
+until that search ends. The loop must then lock within 6000 cycles of the clear
+on channel 39's own band and pass the same lock checks as a cold start. The
+search ran from 65 to 3620 cycles after the clear, and lock was set at 4709
+cycles, on band 11, so the bound leaves 1291 cycles, more than four lock frames.
 
 The four cases of refused commits (nint 25 with frac 0, and nint 23, 20 and 31
 with channel 19's frac) commit the ratio before the start, in lock on the reset
@@ -1178,7 +1188,7 @@ table.
      - Lock bit at the end
      - Largest \|qerr\| once within 10 ppm
    * - refused_nint25, 23, 20 and 31
-     - 40.50 us each
+     - 39.30 us each
      - 1
      - 115 each
 
@@ -1193,8 +1203,8 @@ nint 25 and 23 the lock bit was high over 161 windows more than 10 ppm off with
 commit_in_final_compare commits channel 39 at 13 offsets from 2 cycles after to
 1000 cycles before the end of channel 0's search. Each offset is timed by a
 search of channel 0 alone from lock, and the band search's state at the commit
-is checked against it. The final comparison counted from 2417 cycles after
-channel 0's commit and ended at 3631. Every offset ended locked on band 11,
+is checked against it. The final comparison counted from 2418 cycles after
+channel 0's commit and ended at 3632. Every offset ended locked on band 11,
 which channel 39's own search chooses. The failed searches (no_band_high and
 no_band_low) run on the tt bank moved 200 MHz down and up
 (tests/cases/logic_bank_low.params and logic_bank_high.params, written by

@@ -61,7 +61,7 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | lock | at most 10 ppm | 2.15 ppm (tt) | loop bench, settling run |
 | agreement | at most 20 % | 13.2 % (ff_cold) | loop bench, settling run and model |
 | power | at most 32 mW, tt | 26.4 mW (tt) | loop bench, transistor run |
-| logic_bench | 0 failures | 0 of 20 cases | logic bench, model at tt |
+| logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt, local run on commit 5d81cd1 |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
 | logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it in a local flow run) | logic flow, routed, slow and fast cell corners |
 | logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners |
@@ -191,16 +191,16 @@ loaded with them.
 ### 2.3 Logic bench
 
 The logic bench (`python3 -m pllsim.logic`) closes pll_ctrl's loops around the model with the
-tt parameters in tests/cases/model_tt.params (from a model bench run at tt) and runs 20
-self-checking cases: cold start on channels 0, 19 and 39, a 78 MHz channel change in lock,
-1 ms of standby and wake, channels above and below every band of a bank moved 200 MHz down
-or up, channels 2 MHz from a band boundary over 20 starting phases, the band override,
-channel bytes written 30 us apart, a standby during a search, writes in standby and before the
-first start, 1,000 lock windows with the modulator's dither, a bank at the 30 % overlap floor,
-four refused commits (nint 25, 23, 20 and 31) each followed by channel 19, and channel 39
-committed at 13 offsets in the last cycles of channel 0's final band comparison. The same bench runs the Icarus
-reset test, which asserts reset at power-up, during a band search and in lock and counts the
-outputs left unknown.
+tt parameters in tests/cases/model_tt.params (from a model bench run at tt) and runs 21
+self-checking cases: cold start on channels 0, 19 and 39, a 78 MHz channel change in lock, 1 ms
+of standby and wake, channels above and below every band of a bank moved 200 MHz down or up,
+channels 2 MHz from a band boundary over 20 starting phases, the band override, the override
+cleared in lock on channel 39, channel bytes written 30 us apart, a standby during a search,
+writes in standby and before the first start, 1,000 lock windows with the modulator's dither, a
+bank at the 30 % overlap floor, four refused commits (nint 25, 23, 20 and 31) each followed by
+channel 19, and channel 39 committed at 13 offsets in the last cycles of channel 0's final band
+comparison. The same bench runs the Icarus reset test, which asserts reset at power-up, during
+a band search and in lock and counts the outputs left unknown.
 
 ### 2.4 Pump node bench
 
