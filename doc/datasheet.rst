@@ -446,25 +446,26 @@ earlier runs on the first-cut core where they name those runs.
      - 0.000 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners (section 10)
+     - logic flow, routed, slow and fast corners, local run on commit 5d81cd1
+       (section 10)
    * - logic_hold
      - ≥ 0 ns
-     - +0.057 ns
+     - +0.090 ns
      - 
      - 
-     - logic flow, routed, slow and fast corners
+     - logic flow, routed, slow and fast corners, local run on commit 5d81cd1
    * - logic_route
      - 0 violations
      - 0
      - 
      - 
-     - logic flow, routed
+     - logic flow, routed, local run on commit 5d81cd1
    * - logic_power
      - ≤ 4 mW
-     - 3.90 mW
+     - 3.86 mW
      - 
      - 
-     - logic flow, routed, typical corner, in lock
+     - logic flow, routed, typical corner, in lock, local run on commit 5d81cd1
    * - total_power_mw (goal)
      - ≤ 32 mW
      - 30.3 mW
@@ -499,7 +500,7 @@ reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
 prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
 The logic rows come from one run each of the logic and flow benches, which
 simulate no process corner. total_power_mw adds logic_power to the power row
-(28.783 mW).
+(30.297 mW).
 
 6. Jitter and phase noise
 =========================
@@ -826,19 +827,19 @@ prescaler).
      - 26.44 mW, 26.44 mW
      - 22.45 mW, 22.45 mW
      - 32.75 mW, 32.75 mW
-   * - Logic (logic flow, typical, in lock)
-     - 3.90 mW
+   * - Logic (logic flow, typical, in lock, local run on commit 5d81cd1)
+     - 3.86 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 30.34 mW
+     - 30.30 mW
      -
      -
 
 The bench fails when the blocks' sum differs from the supply's power by more
 than 1 %. The DAC's always-on current is the largest share. The larger tail
 (3.7 against 2.9 mA at tt, section 13.3) raised the oscillator's share from 5.47
-mW (clean-clone run on commit 8f0b623) to 6.98 mW at tt, and 1.56 mW of margin is left under the 32 mW goal. In standby the bias
+mW (clean-clone run on commit 8f0b623) to 6.98 mW at tt, and 1.70 mW of margin is left under the 32 mW goal. In standby the bias
 block stays on and the oscillator, prescaler, counter, pump and DAC are off.
 Standby power was not simulated in this edition.
 
@@ -929,8 +930,8 @@ are asynchronous during the band search.
      - 7.0 ns
      - holds still while the gate is low and is read 12 cycles later
 
-The results are given in the following table (flow bench in the clean-clone
-run on commit 8f0b623, routed layout with extracted parasitics).
+The results are given in the following table (flow bench in a local run on
+commit 5d81cd1 on two threads, routed layout with extracted parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -941,49 +942,47 @@ run on commit 8f0b623, routed layout with extracted parasitics).
      - Fast
    * - Worst setup slack (logic_setup)
      - 0.000 ns
-     - +0.960 ns
+     - +0.877 ns
    * - Worst hold slack (logic_hold)
-     - +0.057 ns
-     - +0.096 ns
+     - +0.204 ns
+     - +0.090 ns
    * - Routing violations (logic_route)
      - 0
      -
    * - Power at tt_025C_1v80 in lock (logic_power)
-     - 3.90 mW
+     - 3.86 mW
      -
    * - Sequential, combinational and clock power
-     - 1.76, 0.96 and 1.18 mW
+     - 1.74, 0.96 and 1.15 mW
      -
    * - Cells and core area
-     - 3,367 and 60,245 um²
+     - 3,212 and 58,685 um²
      -
    * - Flow bench wall time
-     - 945 s (909 s of CPU) on one thread; 585 s (926 s of CPU) on two threads in the
-       clean-clone run on commit 5ef2d0a, with the same figures
+     - 792 s (1344 s of CPU) on two threads
      -
 
 The worst setup figure at the slow corner is a time borrow. The modulator's
 skew and fill registers run on a falling-edge clock gate, and the compare that
-enables it reaches the gate's latch 0.55 ns after the latch opens, so OpenSTA
-reports 0.000 ns there, with +1.02 ns on the gating check after it. The worst
-paths without borrowing are qerr[8] and ndiv[3] at +0.33 ns, and the register
-read has +1.95 ns. The worst hold slack at the slow corner is the enable of the
-register file's write gate, at +0.057 ns. The read port is registered, so reg_rdata follows reg_addr one clk_ref
-cycle later. After CTS, the 13 ndiv and qerr flops are moved onto one clkbuf_4
-fed from the clk_div port, which reaches them 0.58 ns after the port clock at
-the slow corner, against 1.46 ns through the tree. They launch on the same
-falling edge as before. The power is read with the switching of 2000 reference
+enables it reaches the gate's latch 0.26 ns after the latch opens, so OpenSTA
+reports 0.000 ns there, with +1.63 ns on the gating check after it. The worst
+paths without borrowing are the modulator's first accumulator (acc1[23]) at
++0.16 ns and ndiv[4] at +0.32 ns, and the register read has +2.60 ns. The worst
+hold slack is the reset removal of the lock detector's count synchronizer,
++0.090 ns at the fast corner and +0.204 ns at the slow corner. The read port is
+registered, so reg_rdata follows reg_addr one clk_ref cycle later. After CTS,
+the 13 ndiv and qerr flops are moved onto one clkbuf_4 fed from the clk_div
+port, which reaches them 0.55 ns after the port clock at the slow corner, sooner
+than the tree does. They launch on the same falling edge as before. The power is read with the switching of 2000 reference
 cycles of a gate-level Icarus run of the routed netlist in lock on channel 19
 (both clocks at 100 MHz, the modulator running, the band held by the override,
 the lock detector counting), with the fast corner's SDF, and every pin is
 annotated. Latch-based clock gates hold the register file's groups, the band
 search and the modulator's skew and fill registers still in lock, and flops whose
 data is constant in lock are clocked only when they are read. The modulator's
-accumulators set most of the rest, and the clock tree draws 1.18 mW. The
+accumulators set most of the rest, and the clock tree draws 1.15 mW. The
 modulator's restart on every applied commit (section 3.3) clears about 230 of
-its registers synchronously. With the commit's refusal, the clear's gates raised
-the cell count from 3,037 to 3,367 and the power in lock from 3.56 to 3.90 mW
-against the 4 mW of logic_power.
+its registers synchronously.
 
 R8's gate-level test (``make gate-level``) runs the routed netlist in Icarus with
 the kit's cell models and SDF from OpenSTA at the slow and the fast corner. The

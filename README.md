@@ -63,10 +63,10 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | power | at most 32 mW, tt | 26.4 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt, local run on commit 5d81cd1 |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.33 ns without it in a local flow run) | logic flow, routed, slow and fast cell corners |
-| logic_hold | at least 0 ns | +0.057 ns (slow corner) | logic flow, routed, slow and fast cell corners |
-| logic_route | 0 violations | 0 | logic flow, routed |
-| logic_power | at most 4 mW | 3.90 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.16 ns without it) | logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1 |
+| logic_hold | at least 0 ns | +0.090 ns (fast corner) | logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1 |
+| logic_route | 0 violations | 0 | logic flow, routed, local run on commit 5d81cd1 |
+| logic_power | at most 4 mW | 3.86 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner, local run on commit 5d81cd1 |
 | total_power_mw (goal) | at most 32 mW | 30.3 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
@@ -84,9 +84,9 @@ crossings, against 0.19 to 1.56 ps when they were held at their DC thresholds
 (doc/datasheet.rst 6). The worst fractional spur lies at 4.000 MHz on channel 31. The
 logic's flow routes clean and meets setup, hold and its power row, with a registered read
 port (one clk_ref cycle of read latency) and the modulator's idle registers clock-gated in
-lock (doc/datasheet.rst 10). The refusal of commits that the modulator cannot send and the
-modulator's restart on every applied commit raised the logic's power from 3.56 to 3.90 mW,
-so 0.10 mW is left under its row.
+lock (doc/datasheet.rst 10). With the refusal of commits that the modulator cannot send and
+the modulator's restart on every applied commit, the logic draws 3.86 mW in lock, so 0.14 mW
+is left under its row.
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
