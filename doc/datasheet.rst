@@ -393,13 +393,26 @@ earlier runs on the first-cut core where they name those runs.
      - 53.6 to 63.8°
      - 51.5 to 58.4°
      - model bench, model
-   * - relock
+   * - relock (missed)
+     - ≤ 5 us
+     - 5.25 us (40-channel sweep); channels 6, 17 and 31 never within 10 ppm
+     - 
+     - 
+     - model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending,
+       relock-channels)
+   * - relock, channels 0, 19 and 39
      - ≤ 5 us
      - 3.00 us
      - 4.35 us
      - 4.04 us
      - model bench, model
-   * - cold_lock (stretch)
+   * - cold_lock (stretch, missed)
+     - ≤ 50 us (stretch)
+     - 68.6 and 69.5 us on channels 6 and 17
+     - 
+     - 
+     - model, channels 6 and 17 at tt (failure note 6.18)
+   * - cold_lock, channels 0, 19 and 39
      - ≤ 50 us (stretch)
      - 47.7 us
      - 49.0 us
@@ -441,13 +454,15 @@ earlier runs on the first-cut core where they name those runs.
      -
      -
      - logic bench, Icarus
-   * - logic_setup
+   * - logic_setup (missed with clk_div's real waveform)
      - ≥ 0 ns
-     - 0.000 ns
+     - -2.14 ns at the slow corner with divout high for 0.72 ns; 0.000 ns with the
+       50 % clk_div of flow/constraint.sdc
      - 
      - 
-     - logic flow, routed, slow and fast corners, local run on commit 5d81cd1
-       (section 10)
+     - OpenSTA with the real waveform on the routed netlist of the clean-clone run
+       on commit 9f7fbb9 (design review X1); logic flow, local run on commit
+       5d81cd1, with the SDC's (section 10)
    * - logic_hold
      - ≥ 0 ns
      - +0.090 ns
@@ -494,7 +509,7 @@ earlier runs on the first-cut core where they name those runs.
 The model rows in this table are on the 10 pF pump node and the 375 pF C1 of
 section 13.4. Each model figure is the worst of its points: the ends and centre of every
 band's lock window for the bandwidth and phase margin, and channels 0, 19 and 39
-for relock and cold lock (section 12.1 gives every channel). The power row
+for relock and cold lock (section 12.1 gives channels 0, 19 and 39). The power row
 holds at tt only, and the other corners are printed in parentheses. div23_fmax
 reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
 prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
@@ -940,7 +955,7 @@ commit 5d81cd1 on two threads, routed layout with extracted parasitics).
    * - Figure (logic flow)
      - Slow
      - Fast
-   * - Worst setup slack (logic_setup)
+   * - Worst setup slack (logic_setup), clk_div as a 50 % clock
      - 0.000 ns
      - +0.877 ns
    * - Worst hold slack (logic_hold)
@@ -962,7 +977,12 @@ commit 5d81cd1 on two threads, routed layout with extracted parasitics).
      - 792 s (1344 s of CPU) on two threads
      -
 
-The worst setup figure at the slow corner is a time borrow. The modulator's
+These slacks hold only for the 50 % clk_div that flow/constraint.sdc declares.
+divout is high for two VCO periods (0.72 to 0.82 ns), and with that waveform
+OpenSTA on the routed netlist gives -2.14 ns of setup slack at the slow corner
+(the reset's recovery into the modulator's falling-edge flops), so logic_setup
+is missed (design review X1, signoff/pending). The worst setup figure at the
+slow corner with the SDC's clock is a time borrow. The modulator's
 skew and fill registers run on a falling-edge clock gate, and the compare that
 enables it reaches the gate's latch 0.26 ns after the latch opens, so OpenSTA
 reports 0.000 ns there, with +1.63 ns on the gating check after it. The worst
@@ -1070,7 +1090,9 @@ standby request, so a commit in the last cycles of a search is never lost
 relock times after 1 ms of standby are given in the following table (model
 bench in the clean-clone run on commit 8f0b623, model, timed from the wake
 request to the first ten-cycle window after which every window stays within
-10 ppm).
+10 ppm). These are channels 0, 19 and 39 only, other channels miss the 5 us
+row (section 5), and the model's relock figures leave out the DAC's charge at
+code 0.
 
 .. list-table::
    :header-rows: 1
@@ -1134,13 +1156,16 @@ fitted to benches of the schematic blocks and the extracted prescaler).
      - 289 s
 
 The full run also holds the noise budget and the 40 channels' spur records, so
-it takes 239 to 289 s, with its independent steps side by side. Relock reads
+it takes 239 to 289 s, with its independent steps side by side. The relock,
+cold-lock and floor figures are those of channels 0, 19 and 39 only, other
+channels miss the relock row (section 5), and the model's relock and floor
+figures leave out the DAC's charge at code 0. Relock reads
 1.39, 3.00 and 2.03 us on channels 0, 19 and 39 at tt, and 4.35 us on channel 0
-at ss_hot is the worst against the 5 us limit. The slow channel is set by the
+at ss_hot is the worst of these three channels. The slow channel is set by the
 modulator's kept error at wake (failure note 6.17). With the first-cut core
-relock on channel 0 at tt read 4.28 us (run on commit 8f0b623). Cold lock meets
-the stretch row's 50 us at every corner, and the slowest is channel 19 at ss_hot
-(49.0 us). In model runs before the pump node's resize the ten-cycle floor
+relock on channel 0 at tt read 4.28 us (run on commit 8f0b623). On these three
+channels cold lock meets the stretch row's 50 us at every corner, and the
+slowest is channel 19 at ss_hot (49.0 us). In model runs before the pump node's resize the ten-cycle floor
 depended on where the windows start, and over the ten start offsets it spanned
 1.15 to 2.09 ppm at tt.
 
@@ -1830,6 +1855,17 @@ specification that this edition does not meet or build, with its reason.
   margin (0.160, 0.228 and 0.239, section 13.3). The oscillator fault planted
   for it (the bank switches' length) moves the transformer tank along the null
   and is not caught.
+- The relock row is missed. A model sweep of the 40 channels at tt read up to
+  5.25 us, and on channels 6, 17 and 31 the unshaped cut of the DAC's code
+  leaves a ten-cycle floor above 10 ppm, so relock never completes there. The
+  figures of 3.00, 4.35 and 4.04 us are those of channels 0, 19 and 39, and the
+  model's relock and floor figures leave out the DAC's charge at code 0.
+- The stretch row cold_lock is missed on channels 6 and 17, 68.6 and 69.5 us at
+  tt, for the same floor (failure note 6.18).
+- The row logic_setup is missed with clk_div's real waveform. divout is high
+  for 0.72 to 0.82 ns, and with that waveform OpenSTA on the routed netlist
+  gives -2.14 ns at the slow corner. The 0.000 ns of section 10 holds only for
+  the 50 % clk_div of flow/constraint.sdc.
 - The stretch row jitter_stretch is missed at ss_hot, 2.031 ps against 2.0 ps
   (section 6). The prescaler is still read held at its clock crossing.
 - The oscillator's ISF check reads 0.74 of the expected response for the

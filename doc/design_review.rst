@@ -441,3 +441,24 @@ are not part of this table.
        no secondary loading meets the row by itself (failure note 7.5).
      - The amfm bench prints each group's share of both shifts beside the ratio at
        every corner (clean-clone run on commit b4150d7; datasheet section 13.3).
+
+9. Review of the edition after the repairs
+==========================================
+
+The findings on this edition are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y2
+     - The datasheet and README gave relock, cold_lock and logic_setup as met, where
+       the project's own runs miss them.
+     - Major
+     - Each is marked missed with its worst figure.
+     - signoff/pending rows relock-channels and clk-div-waveform.

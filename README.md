@@ -55,15 +55,15 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | spur | at most -40 dBc | -51.78 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
 | bandwidth | 0.6 to 1.4 MHz | 0.621 MHz (ss_hot); 1.205 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 51.5° (ff_cold) | model bench, model |
-| relock | at most 5 us | 4.35 us (ss_hot, channel 0); channels 0, 19 and 39 only (signoff/pending, relock-channels) | model bench, model |
-| cold_lock (stretch) | at most 50 us | 49.0 us (ss_hot) | model bench, model |
+| relock (missed) | at most 5 us | 5.25 us (tt, worst of the 40 channels); channels 6, 17 and 31 never hold within 10 ppm; 3.00, 4.35 and 4.04 us on channels 0, 19 and 39 at tt, ss_hot and ff_cold | model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels); model bench for channels 0, 19 and 39 |
+| cold_lock (stretch, missed) | at most 50 us | 68.6 and 69.5 us (tt, channels 6 and 17); 49.0 us (ss_hot) on channels 0, 19 and 39 | model, channels 6 and 17 at tt (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
 | lock_tt | at most 10 ppm, tt | 2.15 ppm (tt) | loop bench, settling run |
 | lock | at most 10 ppm | 2.15 ppm (tt) | loop bench, settling run |
 | agreement | at most 20 % | 13.2 % (ff_cold) | loop bench, settling run and model |
 | power | at most 32 mW, tt | 26.4 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt, local run on commit 5d81cd1 |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup | at least 0 ns | 0.000 ns (slow corner, a latch's time borrow; +0.16 ns without it) | logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1 |
+| logic_setup (missed with clk_div's real waveform) | at least 0 ns | -2.14 ns (slow corner) with divout high for 0.72 ns; 0.000 ns only with the 50 % clk_div of flow/constraint.sdc (a latch's time borrow; +0.16 ns without it) | OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1, with the SDC's |
 | logic_hold | at least 0 ns | +0.090 ns (fast corner) | logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1 |
 | logic_route | 0 violations | 0 | logic flow, routed, local run on commit 5d81cd1 |
 | logic_power | at most 4 mW | 3.86 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner, local run on commit 5d81cd1 |
@@ -82,8 +82,9 @@ is an estimate: the DAC's device noise and the pump's set it. The divider chain'
 0.057 to 0.067 ps now that cml2cmos and the counter are read stage by stage at their
 crossings, against 0.19 to 1.56 ps when they were held at their DC thresholds
 (doc/datasheet.rst 6). The worst fractional spur lies at 4.000 MHz on channel 31. The
-logic's flow routes clean and meets setup, hold and its power row, with a registered read
-port (one clk_ref cycle of read latency) and the modulator's idle registers clock-gated in
+logic's flow routes clean and meets hold and its power row, and meets setup only with the
+50 % clk_div of its SDC (-2.14 ns at the slow corner with divout's real waveform), with a
+registered read port (one clk_ref cycle of read latency) and the modulator's idle registers clock-gated in
 lock (doc/datasheet.rst 10). With the refusal of commits that the modulator cannot send and
 the modulator's restart on every applied commit, the logic draws 3.86 mW in lock, so 0.14 mW
 is left under its row.
@@ -360,7 +361,9 @@ null, and the ratio stays under 0.25 with it (0.100, 0.158 and 0.246 on patched 
 
 The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
 for signoff/pll.toml, with every failure under a pending row: the fault meant for am_fm, which
-is not caught. Every row of the specification was met. The release runs were not made on this
+is not caught. The rows that signoff/pll.toml reads were met there, but relock is missed on
+other channels than 0, 19 and 39, the stretch row cold_lock on channels 6 and 17, and
+logic_setup with clk_div's real waveform (section 2). The release runs were not made on this
 edition. It is not ready for a release while signoff/pending lists open items.
 
 ## 5. Plots
