@@ -1,28 +1,38 @@
-amfm_tank: one tank through tail and vctrl steps, then its end bands
+amfm_tank: one tank loaded as in the loop, through tail and vctrl steps or band cases
 *------------------------------------------------------------------------------
 * amfm_tank.sp   Frequency steps of one oscillator tank
 *------------------------------------------------------------------------------
 * pllsim.amfm writes amfm_setup.spice with the kit, the cells with a
-* zero-volt source at each group of tank devices, the tank's own lines and
-* the step times. The tail's 20 uA input is an ideal source. Supply
-* pushing is read by the noise budget's own deck.
+* zero-volt source at each group of tank devices, the tank's own lines, the
+* step times and either the step run or up to three cases of band and vctrl.
+* Supply pushing is read by the noise budget's own deck.
 
 .include amfm_setup.spice
 
-* supply
+*------------------------------------------------------------------------------
+* Supply, enables and bias
+*------------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
+ren    vdd   en    1k
+xbias  vdd   0     en    ib_bias ib_div ib_buf ib_cp vmid  bias
+rcp    ib_cp 0     25k
 
-* tail input, +25 % then -25 % then nominal
-iib    vdd   ib    pwl(0 20u {t_up} 20u {t_up+1n} {20u*(1+tail_step)}
-+                      {t_down} {20u*(1+tail_step)} {t_down+1n} {20u*(1-tail_step)}
-+                      {t_back} {20u*(1-tail_step)} {t_back+1n} 20u)
+* Tail reference from the bias block, stepped by +25 % then -25 % of its own
+* current and back
+vsib   ib_bias ib  0
+btail  vdd   ib    i = v(share) * i(vsib)
+vshare share 0     pwl(0 0 {t_up} 0 {t_up+1n} {tail_step}
++                      {t_down} {tail_step} {t_down+1n} {-tail_step}
++                      {t_back} {-tail_step} {t_back+1n} 0)
 
 * control through 100 ohm, stepped at the end
 vctl   vctl0 0     pwl(0 {v_ctl} {t_ctl} {v_ctl} {t_ctl+1n} {v_ctl+dv_ctl})
 rctl   vctl0 vctrl 100
 
-* oscillator core, primary centre tap on vdd
-xcore  vdd   0     p1    p2    ib    vdd   vco_core
+*------------------------------------------------------------------------------
+* Oscillator core, primary centre tap on vdd
+*------------------------------------------------------------------------------
+xcore  vdd   0     p1    p2    ib    en    vco_core
 
 * band bits through 1 k, as from the logic's buffers
 vb0    nb0   0     {vdd*bit0}
@@ -36,11 +46,26 @@ rb2    nb2   b2    1k
 rb3    nb3   b3    1k
 rb4    nb4   b4    1k
 
-* LO input and divider input loads
+*------------------------------------------------------------------------------
+* Divider chain and LO port as in pll_top
+*------------------------------------------------------------------------------
+* The prescaler's inputs pass through ammeters, so its own share of a shift
+* is read like any tank group's.
+vam_dv1 p1   p1_dv1 0
+vam_dv2 p2   p2_dv2 0
+xdiv23 vdd   0     p1_dv1 p2_dv2 mc pre_p pre_n ib_div en     div23
+xbuf   vdd   0     pre_p pre_n pre_clk ib_buf en              cml2cmos
+xcount vdd   0     pre_clk n0 n1 n2 n3 n4 mc divout win en    counter
+
+* ratio 24, as the logic's buffers would hold it
+rn0    0     n0    1k
+rn1    0     n1    1k
+rn2    0     n2    1k
+rn3    vdd   n3    1k
+rn4    vdd   n4    1k
+
 clo1   p1    0     100f
 clo2   p2    0     100f
-cdv1   p1    0     30f
-cdv2   p2    0     30f
 
 * Start-up kick, 53 fC in a Gaussian of 0.1 ns, which puts no breakpoint in
 * the run
@@ -49,7 +74,13 @@ bkick  0     p1    i = 0.3m*exp(-((time - 0.3n)/0.1n)**2)
 .csparam tstop = {t_stop}
 .csparam tend = {t_end}
 .csparam hmax = {h_max}
-.csparam vsup = {vdd}
+.csparam cases = {cases}
+.csparam case_band0 = {case_band0}
+.csparam case_band1 = {case_band1}
+.csparam case_band2 = {case_band2}
+.csparam case_vctrl0 = {case_vctrl0}
+.csparam case_vctrl1 = {case_vctrl1}
+.csparam case_vctrl2 = {case_vctrl2}
 
 .control
 set num_threads=1
@@ -57,49 +88,60 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
+* The step is held to hmax, and the bench takes the trapezoidal rule's
+* frequency error out of every reading. A print step of 0.5 ps makes the
+* first time step small enough that no varactor's charge overflows cosh.
+if cases > 0
+
+*------------------------------------------------------------------------------
+* Band cases, each from its own start
+*------------------------------------------------------------------------------
+  foreach k 0 1 2
+    if $k < cases
+      let code = case_band$k
+      let bit = code - 2 * floor(code / 2)
+      alterparam bit0 = $&bit
+      let code = floor(code / 2)
+      let bit = code - 2 * floor(code / 2)
+      alterparam bit1 = $&bit
+      let code = floor(code / 2)
+      let bit = code - 2 * floor(code / 2)
+      alterparam bit2 = $&bit
+      let code = floor(code / 2)
+      let bit = code - 2 * floor(code / 2)
+      alterparam bit3 = $&bit
+      let code = floor(code / 2)
+      let bit = code - 2 * floor(code / 2)
+      alterparam bit4 = $&bit
+      let volts = case_vctrl$k
+      alterparam v_ctl = $&volts
+      reset
+      tran 0.5p $&tend 0 $&hmax
+      let vd = v(p1) - v(p2)
+      set table = "amfm_case_$k"
+      wrdata $table vd v(vmid)
+      destroy all
+    end
+  end
+
+else
+
 *------------------------------------------------------------------------------
 * Step run on the channel's band
 *------------------------------------------------------------------------------
-* The step is held to hmax. Trapezoidal integration reads the frequency low
-* by about (w*h)^2/12, some 700 ppm at 6 ps, but nearly alike in every
-* window, so the shifts move by 2 % at most against 4 ps (tt, ff_cold). A
-* print step of 0.5 ps makes the first time step small enough that no
-* varactor's charge overflows cosh.
-tran 0.5p $&tstop 0 $&hmax
-let vd = v(p1) - v(p2)
-wrdata amfm_steps.txt vd
-wrdata amfm_split.txt v(p1) v(p2) v(s1) v(s2) v(xcore.g1) v(xcore.g2) v(xcore.tail)
+  tran 0.5p $&tstop 0 $&hmax
+  let vd = v(p1) - v(p2)
+  wrdata amfm_steps.txt vd v(vmid)
+  wrdata amfm_split.txt v(p1) v(p2) v(s1) v(s2) v(xcore.g1) v(xcore.g2) v(xcore.tail)
 + v.xcore.vam_md1#branch v.xcore.vam_md2#branch v.xcore.vam_mg1#branch
 + v.xcore.vam_mg2#branch v.xcore.vam_ms1#branch v.xcore.vam_ms2#branch
 + v.xcore.vam_cc1#branch v.xcore.vam_cc2#branch v.xcore.vam_mt#branch
 + v.xtune.vam_va1#branch v.xtune.vam_va2#branch v.xtune.vam_bk1#branch
 + v.xtune.vam_bk2#branch v.xtune.vam_fx1#branch
 + vam_xp1#branch vam_xp2#branch vam_xs1#branch vam_xs2#branch
-destroy all
++ vam_dv1#branch vam_dv2#branch
+  destroy all
 
-*------------------------------------------------------------------------------
-* End bands, each from a reset
-*------------------------------------------------------------------------------
-reset
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-tran 0.5p $&tend 0 $&hmax
-let vd = v(p1) - v(p2)
-wrdata amfm_band00.txt vd
-destroy all
-
-reset
-alter vb0 dc = vsup
-alter vb1 dc = vsup
-alter vb2 dc = vsup
-alter vb3 dc = vsup
-alter vb4 dc = vsup
-tran 0.5p $&tend 0 $&hmax
-let vd = v(p1) - v(p2)
-wrdata amfm_band31.txt vd
-destroy all
+end
 .endc
 .end

@@ -51,6 +51,7 @@ NODES = ["p1", "p2", "s1", "s2", "xcore.g1", "xcore.g2", "xcore.tail"]
 CORE_TAGS = ["md1", "md2", "mg1", "mg2", "ms1", "ms2", "cc1", "cc2", "mt"]
 TUNE_TAGS = ["va1", "va2", "bk1", "bk2", "fx1"]
 XFMR_TAGS = ["xp1", "xp2", "xs1", "xs2"]
+PRESCALER_TAGS = ["dv1", "dv2"]
 
 
 def branch(tag):
@@ -64,7 +65,8 @@ def branch(tag):
 
 def vectors():
     return ["v(%s)" % node for node in NODES] + [branch(tag) for tag in
-                                                 CORE_TAGS + TUNE_TAGS + XFMR_TAGS]
+                                                 CORE_TAGS + TUNE_TAGS + XFMR_TAGS +
+                                                 PRESCALER_TAGS]
 
 
 def _nodes_of(tokens):
@@ -163,8 +165,10 @@ GROUPS = {
     "varactor":   ([("s1", None, "va1"), ("s2", None, "va2")], ("s1", "s2")),
     "bank":       ([("s1", None, "bk1"), ("s2", None, "bk2")], ("s1", "s2")),
     "fixed":      ([("s1", "s2", "fx1")], ("s1", "s2")),
+    "prescaler":  ([("p1", None, "dv1"), ("p2", None, "dv2")], ("p1", "p2")),
 }
-SHARES = ["pair_drain", "pair_gate", "coupling", "tail", "varactor", "bank", "fixed"]
+SHARES = ["pair_drain", "pair_gate", "coupling", "tail", "varactor", "bank", "fixed",
+          "prescaler"]
 TUNE_GROUPS = ("varactor", "bank", "fixed")
 TUNE_NODES = {"xfmr": {"s1": "s1", "s2": "s2"}, "plain": {"s1": "p1", "s2": "p2"}}
 TRANSFORMER = [("p1", None, "xp1"), ("p2", None, "xp2"), ("s1", None, "xs1"),

@@ -16,7 +16,7 @@ LATE = (40e-9, 60e-9)
 
 
 def tank_table(gate_caps=(40e-15, 40e-15), swings=(0.6, 0.8), gain=0.86, ratio=0.22,
-               conductance=2e-3, third=0.0, tank_kind="xfmr"):
+               conductance=2e-3, third=0.0, tank_kind="xfmr", prescaler_caps=(45e-15, 45e-15)):
     """A linear tank whose gate capacitance and swing may change at 35 ns.
 
     The transformer's p1 and p2 terminals are two inductors to ground sized so
@@ -26,6 +26,7 @@ def tank_table(gate_caps=(40e-15, 40e-15), swings=(0.6, 0.8), gain=0.86, ratio=0
     late = t >= 35e-9
     swing = np.where(late, swings[1], swings[0])
     gate_cap = np.where(late, gate_caps[1], gate_caps[0])
+    prescaler_cap = np.where(late, prescaler_caps[1], prescaler_caps[0])
     wave = np.cos(OMEGA * t)
     slope = -OMEGA * np.sin(OMEGA * t)
     p1 = 0.5 * swing * wave
@@ -50,6 +51,7 @@ def tank_table(gate_caps=(40e-15, 40e-15), swings=(0.6, 0.8), gain=0.86, ratio=0
         "bk1": cb * ratio * dp1, "bk2": -cb * ratio * dp1,
         "fx1": cf * 2 * ratio * dp1,
         "xs1": 0 * t, "xs2": 0 * t,
+        "dv1": prescaler_cap * dp1, "dv2": -prescaler_cap * dp1,
     }
     inductance = 1 / (2 * OMEGA ** 2 * CTOT)
     currents["xp1"] = 0.5 * swing * np.sin(OMEGA * t) / (OMEGA * inductance)
@@ -104,6 +106,9 @@ def test_known_capacitances_are_read_back():
     assert values["coupling"] == pytest.approx(2 * 0.53e-12, rel=1e-3)
     assert values["fixed"] == pytest.approx(14e-12, rel=1e-3)
     assert values["varactor"] == pytest.approx(1.7e-12 / 2, rel=1e-3)
+    # two grounded 45 fF inputs seen across the primary
+    assert values["prescaler"] == pytest.approx(22.5e-15, rel=1e-3)
+    assert values["prescaler_weight"] == pytest.approx(1.0, rel=1e-6)
     assert values["tail_dc"] == pytest.approx(0.55, abs=1e-3)
 
 
@@ -128,6 +133,19 @@ def test_gate_capacitance_step_gives_its_known_shift():
     assert out["sum"] == pytest.approx(expected, rel=5e-3)
     back = tanksplit.shares(step, nominal, FREQ)
     assert back["pair_gate"] > 0
+
+
+def test_prescaler_input_step_gives_its_known_shift():
+    table = tank_table(prescaler_caps=(45e-15, 43e-15))
+    nominal = tanksplit.window_split(table, "xfmr", FREQ, EARLY)
+    step = tanksplit.window_split(table, "xfmr", FREQ, LATE)
+    out = tanksplit.shares(nominal, step, FREQ)
+    # 2 fF less on each side is 1 fF less across the primary, a rise
+    expected = FREQ * 1e-15 / (2 * CTOT)
+    assert out["prescaler"] == pytest.approx(expected, rel=2e-3)
+    assert out["pair_gate"] == pytest.approx(0.0, abs=1.0)
+    back = tanksplit.shares(step, nominal, FREQ)
+    assert back["prescaler"] == pytest.approx(-expected, rel=2e-3)
 
 
 def test_plain_tank_reads_its_tune_cell_on_the_primary():
@@ -211,5 +229,5 @@ def test_deck_writes_every_vector_the_split_reads():
     with open(os.path.join(root, "benches", "amfm_tank.sp")) as handle:
         text = handle.read().replace("\n+", " ")
     written = [line.split()[2:] for line in text.splitlines()
-               if line.startswith("wrdata amfm_split.txt")]
+               if line.strip().startswith("wrdata amfm_split.txt")]
     assert written == [tanksplit.vectors()]
