@@ -25,8 +25,8 @@ vshare share 0     pwl(0 0 {t_up} 0 {t_up+1n} {tail_step}
 +                      {t_down} {tail_step} {t_down+1n} {-tail_step}
 +                      {t_back} {-tail_step} {t_back+1n} 0)
 
-* control through 100 ohm, stepped at the end
-vctl   vctl0 0     pwl(0 {v_ctl} {t_ctl} {v_ctl} {t_ctl+1n} {v_ctl+dv_ctl})
+* control through 100 ohm
+vctl   vctl0 0     {v_ctl}
 rctl   vctl0 vctrl 100
 
 *------------------------------------------------------------------------------

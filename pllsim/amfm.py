@@ -34,30 +34,28 @@ LOCK_SPREAD = 0.15
 BAND_TRIES = 3
 COMPLIANCE = 0.4
 
-# Step times and reading windows (s). A run reads its first window 45 ns
-# after the start-up kick, because the plain tank on band 31 at ss_hot still
-# grows at 35 ns. The step windows open 40 ns after their steps: a tail step
-# has settled within 2 % of its shift 30 ns after it (transformer tank at tt,
-# schematic), and the halves of every window are compared as well.
-DV_CTRL = 0.1
+# Step times and reading windows (s). The step run reads its first window
+# 45 ns after the start-up kick, because the plain tank on band 31 at ss_hot
+# still grows at 35 ns, and its step windows open 40 ns after their steps: a
+# tail step has settled within 2 % of its shift 30 ns after it (transformer
+# tank at tt, schematic), and the halves of every window are compared as
+# well. The transformer tank's band cases, which only place the band, are
+# read from 25 ns, when it is within 10 ppm of its final frequency.
 TAIL_STEP = 0.25
 STEPS = {
     "t_up":   60e-9,
     "t_down": 110e-9,
     "t_back": 160e-9,
-    "t_ctl":  160e-9,
-    "t_stop": 210e-9,
-    "t_end":  60e-9,
+    "t_stop": 160e-9,
+    "t_end":  35e-9,
 }
 WINDOWS = {
     "nominal": (45e-9, 60e-9),
     "up":      (100e-9, 110e-9),
     "down":    (150e-9, 160e-9),
-    "control": (200e-9, 210e-9),
 }
-END_WINDOW = (45e-9, 60e-9)
+END_WINDOW = (25e-9, 35e-9)
 FREQ_RANGE = (1.5e9, 4.0e9)
-KVCO_RANGE = (5e6, 200e6)
 SHIFT_FLOOR = 1e3
 SETTLE_SHARE = 0.1
 SETTLE_FLOOR = 20e3
@@ -178,16 +176,11 @@ def tank_figures(steps):
              for name, window in WINDOWS.items()}
     shift = larger_shift(rough["up"] - rough["nominal"], rough["down"] - rough["nominal"])
     freq = {name: settled_frequency(steps[0], steps[1], window, shift)
-            for name, window in WINDOWS.items() if name != "control"}
-    freq["control"] = rough["control"]
+            for name, window in WINDOWS.items()}
     up = freq["up"] - freq["nominal"]
     down = freq["down"] - freq["nominal"]
-    kvco = (freq["control"] - freq["nominal"]) / DV_CTRL
-    if not KVCO_RANGE[0] <= kvco <= KVCO_RANGE[1]:
-        raise measure.MeasureError("Kvco of %.4g Hz/V is out of range" % kvco)
     return {
         "f_chan": freq["nominal"],
-        "kvco": kvco,
         "shift_up": up,
         "shift_down": down,
         "shift": shift,
@@ -300,14 +293,14 @@ def figure_lines(tanks, search, seconds):
              ("band", "%d", search["band"]),
              ("vctrl_v", "%.4f", search["vctrl"]),
              ("vmid_v", "%.4f", search["vmid"]),
-             ("bands_tried", "%d", len(search["tried"]))]
+             ("bands_tried", "%d", len(search["tried"])),
+             ("f_b00_xfmr_ghz", "%.6f", search["f_b00"] / 1e9),
+             ("f_b31_xfmr_ghz", "%.6f", search["f_b31"] / 1e9),
+             ("kvco_xfmr_mhz_v", "%.3f", search["kvco"] / 1e6)]
     for name in ("xfmr", "plain"):
         values = tanks[name]
         lines += [
             ("f_chan_%s_ghz" % name,      "%.6f", values["f_chan"] / 1e9),
-            ("f_b00_%s_ghz" % name,       "%.6f", values["f_b00"] / 1e9),
-            ("f_b31_%s_ghz" % name,       "%.6f", values["f_b31"] / 1e9),
-            ("kvco_%s_mhz_v" % name,      "%.3f", values["kvco"] / 1e6),
             ("shift_up_%s_mhz" % name,    "%.4f", values["shift_up"] / 1e6),
             ("shift_down_%s_mhz" % name,  "%.4f", values["shift_down"] / 1e6),
             ("swing_%s_v" % name,         "%.4f", values["swing_nominal"]),
@@ -346,7 +339,6 @@ def write_setup(path, header, netlist, tank, step=None, band=0, vctrl=0.9, cases
              ".include %s" % header,
              ".include %s" % netlist,
              ".param v_ctl = %.6g" % vctrl,
-             ".param dv_ctl = %g" % (0 if cases else DV_CTRL),
              ".param tail_step = %g" % (0 if cases else TAIL_STEP)]
     lines += [".param bit%d = %d" % (k, (band >> k) & 1) for k in range(5)]
     lines += [".param %s = %g" % (name, value) for name, value in STEPS.items()]
@@ -489,14 +481,7 @@ def main(argv=None):
         if not os.path.isfile(os.path.join(root, DECK)):
             raise BenchError("missing deck " + os.path.join(root, DECK))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        target = fit.channel_target(CHANNEL)
-
-        # the transformer tank's search beside the plain tank's end bands
-        found, (ends, _) = parallel.run(
-            [lambda: search(root, header, netlist, folder, vdd, target),
-             lambda: run_cases(root, header, netlist, folder, "plain", "bands",
-                               [(SEARCH_BANDS[0], vdd / 2), (SEARCH_BANDS[-1], vdd / 2)])],
-            workers=2)
+        found = search(root, header, netlist, folder, vdd, fit.channel_target(CHANNEL))
 
         # both tanks on the searched band, side by side
         names = list(TANKS)
@@ -505,8 +490,6 @@ def main(argv=None):
                                         found["vctrl"]) for tank in names],
             workers=len(names))
         tanks = dict(zip(names, results))
-        tanks["xfmr"].update(f_b00=found["f_b00"], f_b31=found["f_b31"])
-        tanks["plain"].update(f_b00=ends[0], f_b31=ends[1])
         lines = figure_lines(tanks, found, time.monotonic() - began)
     except (BenchError, measure.MeasureError, spice.SimulationError, OSError) as error:
         print("amfm bench failed: %s" % error, file=sys.stderr)

@@ -30,9 +30,8 @@ def chirp(segments, stop, amplitude=0.5, swings=None):
     return t, peak * np.sin(phase)
 
 
-def step_trace(nominal, up, down, control, swings=None):
-    segments = [(0.0, nominal), (amfm.STEPS["t_up"], up), (amfm.STEPS["t_down"], down),
-                (amfm.STEPS["t_ctl"], control)]
+def step_trace(nominal, up, down, swings=None):
+    segments = [(0.0, nominal), (amfm.STEPS["t_up"], up), (amfm.STEPS["t_down"], down)]
     return chirp(segments, amfm.STEPS["t_stop"], swings=swings)
 
 
@@ -65,13 +64,12 @@ def test_true_frequency_takes_out_the_trapezoidal_error():
 
 
 def test_tank_figures_known_answer():
-    steps = step_trace(2.44e9, 2.4403e9, 2.4377e9, 2.444e9, swings=[0.6, 0.7, 0.45, 0.6])
+    steps = step_trace(2.44e9, 2.4403e9, 2.4377e9, swings=[0.6, 0.7, 0.45])
     values = amfm.tank_figures(steps)
     share = trapezoid_share(2.44e9)
     assert values["shift_up"] == pytest.approx(0.3e6 * (1 + share), abs=2e3)
     assert values["shift_down"] == pytest.approx(-2.3e6, abs=2e3)
     assert values["shift"] == pytest.approx(-2.3e6, abs=2e3)
-    assert values["kvco"] == pytest.approx((2.444e9 - 2.44e9) / amfm.DV_CTRL, rel=1e-3)
     assert values["f_chan"] == pytest.approx(2.44e9 * (1 + share), rel=2e-6)
     assert values["swing_up"] == pytest.approx(0.7, rel=1e-3)
     assert values["swing_down"] == pytest.approx(0.45, rel=1e-3)
@@ -90,20 +88,22 @@ def split_of(pair_down):
 
 
 def test_figure_lines_print_the_ratio_and_units():
-    base = {"f_chan": 2.44e9, "f_b00": 2.53e9, "f_b31": 2.37e9, "kvco": 40e6,
+    base = {"f_chan": 2.44e9,
             "shift_up": 0.3e6, "shift_down": -2.3e6, "shift": -2.3e6,
             "swing_nominal": 0.6, "swing_up": 0.7, "swing_down": 0.45,
             "step": 6e-12, "split": split_of(-2.1e6)}
     plain = dict(base, shift_up=1.2e6, shift_down=-9.2e6, shift=-9.2e6, split=split_of(-8e6),
                  step=2e-12)
-    search = {"band": 13, "vctrl": 0.8696, "vmid": 0.898, "tried": [13, 14]}
+    search = {"band": 13, "vctrl": 0.8696, "vmid": 0.898, "tried": [13, 14], "kvco": 39e6,
+              "f_b00": 2.53e9, "f_b31": 2.37e9}
     lines = amfm.figure_lines({"xfmr": base, "plain": plain}, search, 12.0)
     assert lines[0] == "ratio = 0.2500"
     assert "band = 13" in lines
     assert "vctrl_v = 0.8696" in lines
     assert "bands_tried = 2" in lines
+    assert "f_b31_xfmr_ghz = 2.370000" in lines
+    assert "kvco_xfmr_mhz_v = 39.000" in lines
     assert "shift_down_plain_mhz = -9.2000" in lines
-    assert "kvco_xfmr_mhz_v = 40.000" in lines
     assert "split_pair_drain_down_xfmr_mhz = -2.1000" in lines
     assert "split_prescaler_up_plain_mhz = 0.0000" in lines
     assert "split_sum_down_plain_mhz = -8.0000" in lines
@@ -123,8 +123,8 @@ def test_larger_shift_in_both_orders():
 
 
 def test_tank_shift_follows_the_larger_step():
-    up_larger = step_trace(2.44e9, 2.444e9, 2.439e9, 2.444e9)
-    down_larger = step_trace(2.44e9, 2.441e9, 2.435e9, 2.444e9)
+    up_larger = step_trace(2.44e9, 2.444e9, 2.439e9)
+    down_larger = step_trace(2.44e9, 2.441e9, 2.435e9)
     assert amfm.tank_figures(up_larger)["shift"] == pytest.approx(4e6, abs=5e3)
     assert amfm.tank_figures(down_larger)["shift"] == pytest.approx(-5e6, abs=5e3)
 
@@ -138,7 +138,7 @@ def test_plain_tank_that_does_not_move_fails():
 
 
 def test_dead_window_fails():
-    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    t, v = step_trace(2.44e9, 2.441e9, 2.439e9)
     v = np.where((t > 100e-9) & (t < 150e-9), 0.0, v)
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures((t, v))
@@ -148,14 +148,14 @@ def test_unsettled_window_fails():
     # the down step's frequency still drifts by 0.3 MHz inside its window
     late = amfm.WINDOWS["down"][0] + 5e-9
     segments = [(0.0, 2.44e9), (amfm.STEPS["t_up"], 2.441e9), (amfm.STEPS["t_down"], 2.4377e9),
-                (late, 2.438e9), (amfm.STEPS["t_ctl"], 2.444e9)]
+                (late, 2.438e9)]
     steps = chirp(segments, amfm.STEPS["t_stop"])
     with pytest.raises(measure.MeasureError, match="not settled"):
         amfm.tank_figures(steps)
 
 
 def test_decaying_or_growing_swing_fails():
-    t, v = step_trace(2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    t, v = step_trace(2.44e9, 2.441e9, 2.439e9)
     for rate in (-2e7, 2e7):
         scaled = v * np.exp(rate * np.clip(t - 120e-9, 0.0, None))
         with pytest.raises(measure.MeasureError, match="swing moves"):
@@ -168,7 +168,7 @@ def test_ringing_below_the_swing_floor_fails():
 
 
 def test_short_trace_fails():
-    steps = step_trace(2.44e9, 2.44e9, 2.44e9, 2.444e9)
+    steps = step_trace(2.44e9, 2.441e9, 2.439e9)
     t, v = steps[0][:1000], steps[1][:1000]
     with pytest.raises(measure.MeasureError):
         amfm.tank_figures((t, v))
@@ -323,16 +323,15 @@ def test_search_fails_outside_the_compliance(monkeypatch):
 # schedule and time steps
 # -----------------------------------------------------------------------------
 def test_every_window_follows_its_step_by_the_settling():
-    starts = [0.0, amfm.STEPS["t_up"], amfm.STEPS["t_down"], amfm.STEPS["t_ctl"]]
+    starts = [0.0, amfm.STEPS["t_up"], amfm.STEPS["t_down"]]
     ends = starts[1:] + [amfm.STEPS["t_stop"]]
-    settling = [45e-9, 40e-9, 40e-9, 40e-9]
+    settling = [45e-9, 40e-9, 40e-9]
     for name, start, end, settle in zip(amfm.WINDOWS, starts, ends, settling):
         window = amfm.WINDOWS[name]
         assert window[0] - start >= settle - 1e-15, name
         assert window[1] == pytest.approx(end), name
-    # the tail returns as vctrl steps
-    assert amfm.STEPS["t_back"] == amfm.STEPS["t_ctl"]
-    assert amfm.END_WINDOW[0] >= 45e-9 - 1e-15
+    assert amfm.STEPS["t_back"] >= amfm.STEPS["t_stop"]
+    assert amfm.END_WINDOW[0] >= 25e-9 - 1e-15
     assert amfm.END_WINDOW[1] == pytest.approx(amfm.STEPS["t_end"])
 
 
@@ -365,7 +364,7 @@ def test_setup_writes_the_band_bits_and_cases(tmp_path):
     assert setup_param(path, "cases") == 0
     assert setup_param(path, "v_ctl") == pytest.approx(0.8696)
     assert setup_param(path, "tail_step") == amfm.TAIL_STEP
-    amfm.write_setup(str(path), "header.spice", "cells.spice", "plain", cases=[(0, 0.9), (31, 0.9)])
+    amfm.write_setup(str(path), "header.spice", "cells.spice", "xfmr", cases=[(0, 0.9), (31, 0.9)])
     assert setup_param(path, "cases") == 2
     assert setup_param(path, "tail_step") == 0
     assert "case_band1 = 31 case_vctrl1 = 0.9" in path.read_text()
