@@ -14,18 +14,45 @@ xenn    enb   en    vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29
 xenp    enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 *------------------------------------------------------------------------------
-* Input coupling
+* Input buffer
+*------------------------------------------------------------------------------
+* The clock pairs' gate capacitance falls as they switch harder, so on the
+* primary it would move the oscillator with its swing, which the transformer
+* does not suppress there. A capacitive divider passes about 60 % of the
+* primary's swing to one small lvt pair instead, and the primary sees about
+* 20 fF a side that hardly moves with the swing.
+xcsp    inp   gbp              sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+xcsn    inn   gbn              sky130_fd_pr__cap_mim_m3_1   w=5   l=5
+xchp    gbp   vss              sky130_fd_pr__cap_mim_m3_1   w=3.5 l=3.5
+xchn    gbn   vss              sky130_fd_pr__cap_mim_m3_1   w=3.5 l=3.5
+* 20 kohm puts the divider's corner near 100 MHz
+xrbp    vbi   gbp   vss        sky130_fd_pr__res_high_po    w=0.35 l=20
+xrbn    vbi   gbn   vss        sky130_fd_pr__res_high_po    w=0.35 l=20
+xbp     bufn  gbp   sb    vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xbn     bufp  gbn   sb    vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* 1.5 kohm and 500 uA saturate the output near 0.37 V a side at 2.5 GHz
+xrlp    vdd   bufp  vss        sky130_fd_pr__res_high_po    w=1.41 l=5.3
+xrln    vdd   bufn  vss        sky130_fd_pr__res_high_po    w=1.41 l=5.3
+xtb     sb    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+
+*------------------------------------------------------------------------------
+* Clock coupling
 *------------------------------------------------------------------------------
 * clock common mode near vdd - 0.6 V, so the tails keep 0.3 V
 xsink   vbc   bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrbc    vdd   vbc   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
 xcbc    vbc   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
 
-* 200 fF against about 58 fF of clock gates passes 78 % of the primary's
-* swing, which is only 0.35 V peak on band 31 at ss_hot. Each side loads the
-* primary with about 45 fF.
-xccp    inp   clkp             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
-xccn    inn   clkn             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+* Buffer gates at 0.65 vdd from a ratio of like resistors, so the buffer's
+* tail keeps 0.2 V at ss_hot, where the pair's gates need 0.9 V
+xrbt    vdd   vbi   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
+xrbb    vbi   vss   vss        sky130_fd_pr__res_high_po    w=0.35 l=56
+xcbi    vbi   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+
+* 200 fF against about 58 fF of clock gates passes 78 % of the buffer's
+* swing
+xccp    bufp  clkp             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
+xccn    bufn  clkn             sky130_fd_pr__cap_mim_m3_1   w=10  l=10
 * 20 kohm puts the coupling corner near 30 MHz
 xrcp    vbc   clkp  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 xrcn    vbc   clkn  vss        sky130_fd_pr__res_high_po    w=0.35 l=20
