@@ -133,11 +133,15 @@ pmos pb8    8    0.15 top
 pmos pb3    3    0.15 top
 
 # passives
-devcell rload sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
-devcell rbc   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 30 guard 0}
-devcell rcpl  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 guard 0}
-devcell cbc   sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
-devcell ccpl  sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+devcell rload    sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
+devcell rbuffer  sky130_fd_pr__res_high_po_1p41 {w 1.41 l 5.3 guard 0}
+devcell rbc      sky130_fd_pr__res_high_po_0p35 {w 0.35 l 30 guard 0}
+devcell rcpl     sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 guard 0}
+devcell rdivider sky130_fd_pr__res_high_po_0p35 {w 0.35 l 28 guard 0}
+devcell cbc      sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+devcell ccpl     sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+devcell cinput   sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
+devcell cshunt   sky130_fd_pr__cap_mim_m3_1 {w 3.5 l 3.5}
 
 load div23 -silent
 box values 0 0 0 0
@@ -181,6 +185,17 @@ proc pad {name i} {
 proc stripe_x {name i} {
     lassign [stripe $name $i] x1 y1 x2 y2
     return [expr {($x1+$x2)/2}]
+}
+
+# bounding box of a MIM cell's shapes on one layer
+proc mim_box {cell layer} {
+    set xs {}; set ys {}
+    foreach r [magrects $cell $layer] {
+        lassign $r x1 y1 x2 y2
+        lappend xs $x1 $x2; lappend ys $y1 $y2
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 # -----------------------------------------------------------------------------
@@ -271,12 +286,17 @@ set tracks(dr) [dict create \
     outp 5480 mcb 5480 q2p 5740 m1p 6000 m2p 6000 \
     outn 6260 mcd 6260 q2n 6520 m1n 6780 m2n 6780 mc 6780]
 
-# column origins: bias devices, then the clock MIMs and resistors next to the
-# first latch, so the clock tracks carry no stub
+# The buffer's gate and output tracks are mirrored about y 5830, midway
+# between the clock MIMs' top plates, with the outputs on the inner pair.
+set tracks(buffer) [dict create sb 4500 gbp 5430 bufp 5630 bufn 6030 gbn 6230]
+
+# column origins: bias devices, the input buffer, then the clock MIMs and
+# resistors next to the first latch, so the clock tracks carry no stub
 set x_left    1100
-set x_caps    3000
-set x_res     5700
-set x_latch   7000
+set x_buffer  3000
+set x_caps    7000
+set x_res     9700
+set x_latch   11000
 set widths    {2500 2000 2000 2500}
 # tail cell of each latch
 set tail_cells {ntail ntail_short ntail ntail_narrow}
@@ -487,6 +507,159 @@ riser [expr {$x - 300}] [expr {$y2 - 30}] $y_rail2
 via1 [expr {$x - 300}] $y_rail2
 
 # -----------------------------------------------------------------------------
+# Input buffer, between the bias devices and the clock MIMs
+# -----------------------------------------------------------------------------
+# Resistor strip, lower contacts below the bias bar: the vbi divider, then the
+# gate resistors. The divider's 56 um leg is two 28 um halves in series, since
+# the block is not tall enough for one; LVS merges them.
+foreach {name cell dx} {xrbb_a rdivider 200 xrbb_b rdivider 400 xrbt rbc 600 \
+                        xrbp rcpl 800 xrbn rcpl 1000} {
+    place_row $name $cell [expr {$x_buffer + $dx}] 400 bot
+}
+lassign [stripe xrbb_a 0] x1 y1 x2 y2
+rect m1 [expr {$x1-6}] $y_rail0 [expr {$x2+6}] $y1
+lassign [stripe xrbb_a 1] x1 y1 x2 y2
+lassign [stripe xrbb_b 1] bx1 by1 bx2 by2
+rect m1 [expr {$x1-6}] [expr {$y1+150}] [expr {$bx2+6}] [expr {$y2-150}]
+lassign [stripe xrbt 1] x1 y1 x2 y2
+rect m1 [expr {$x1-6}] $y2 [expr {$x2+6}] $y_rail2
+
+# vbi strap over the lower contacts
+lassign [stripe xrbb_b 0] x1 y1 x2 y2
+set y_vbi [expr {($y1+$y2)/2}]
+lassign [stripe xrbn 0] nx1 ny1 nx2 ny2
+rect m1 [expr {$x1-6}] [expr {$y_vbi-50}] [expr {$nx2+6}] [expr {$y_vbi+50}]
+
+foreach {name net} {xrbp gbp xrbn gbn} {
+    lassign [stripe $name 1] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    via1 $x [expr {$y2 - 40}]
+    to_track buffer $net $x [expr {$y2 - 40}]
+}
+
+# Gate divider MIMs in one column, mirrored about the buffer's middle. The
+# 50 fF pair carries the input pins and the gbp and gbn tracks run through
+# its bottom plates. Each 25 fF MIM sits under the bottom-plate strip of its
+# 50 fF one and joins it in metal 4.
+lassign [mim_box cinput metal3] bx1 by1 bx2 by2
+lassign [mim_box cinput mimcapcontact] tx1 ty1 tx2 ty2
+lassign [mim_box cinput via3] sx1 sy1 sx2 sy2
+lassign [mim_box cshunt metal3] hx1 hy1 hx2 hy2
+lassign [mim_box cshunt mimcapcontact] ux1 uy1 ux2 uy2
+set cx [expr {$x_buffer + 1900}]
+set strip1 [expr {$cx + $sx1 - 16}]
+set strip2 [expr {$cx + $sx2 + 16}]
+set xh [expr {$strip2 + 20 - $ux2}]
+set x_vss [expr {$x_buffer + 1130}]
+set y_shunt {}
+foreach {name shunt port net side} {xcsp xchp inp gbp -1 xcsn xchn inn gbn 1} {
+    set yt [track_y buffer $net]
+    if {$side < 0} {
+        set cy [expr {$yt + 70 - $by2}]
+        set yh [expr {$cy + $by1 - 260 - $hy2}]
+        set ys1 [expr {$yh + $uy2 - 100}]
+        set ys2 [expr {$cy + $by1 + 100}]
+    } else {
+        set cy [expr {$yt - 70 - $by1}]
+        set yh [expr {$cy + $by2 + 260 - $hy1}]
+        set ys1 [expr {$cy + $by2 - 100}]
+        set ys2 [expr {$yh + $uy1 + 100}]
+    }
+    place $name cinput $cx $cy
+    place $shunt cshunt $xh $yh
+    rect m4 $strip1 $ys1 $strip2 $ys2
+    hook buffer $net $cx
+    set port_box($port) [list [expr {$cx+$tx1+100}] [expr {$cy+$ty1+100}] \
+                              [expr {$cx+$tx2-100}] [expr {$cy+$ty2-100}]]
+    # 25 fF bottom plate to the vss riser
+    rect m3 [expr {$x_vss - 38}] [expr {$yh - 40}] [expr {$xh + $hx1 + 10}] [expr {$yh + 40}]
+    via2 $x_vss $yh
+    lappend y_shunt $yh
+}
+riser $x_vss $y_rail1 [tcl::mathfunc::max {*}$y_shunt]
+via1 $x_vss $y_rail1
+
+# pair halves ABBA at a 250 pitch, which leaves room for the loads over two
+# of the drains
+set x_pair [expr {$x_buffer + 3100}]
+set x $x_pair
+foreach {name drain gnet right} {xbp_l bufn gbp 0 xbn_l bufp gbn 0 \
+                                 xbn_r bufp gbn 1 xbp_r bufn gbp 1} {
+    place_row $name nl2t $x $y_data top
+    set is $right
+    set id [expr {1 - $is}]
+    sd $name $is down buffer sb
+    sd $name $id up buffer $drain
+    gate $name [stripe_x $name $is] buffer $gnet
+    incr x 250
+}
+
+# Loads over the outer bufn drain and an inner bufp drain. rlp sits higher by
+# the output tracks' spacing, so bufp and bufn carry the same length of riser.
+set y_load_n 6150
+set y_load_p [expr {$y_load_n + [track_y buffer bufn] - [track_y buffer bufp]}]
+foreach {name net dname id y} [list xrln bufn xbp_l 1 $y_load_n xrlp bufp xbn_r 0 $y_load_p] {
+    set x [stripe_x $dname $id]
+    place_row $name rbuffer $x $y bot
+    lassign [stripe $name 0] x1 y1 x2 y2
+    via1 $x [expr {($y1+$y2)/2}]
+    to_track buffer $net $x [expr {($y1+$y2)/2}]
+    lassign [stripe $name 1] x1 y1 x2 y2
+    rect m1 [expr {$x1-6}] $y2 [expr {$x2+6}] $y_rail2
+}
+
+# Tail in the latches' two rows, gates on the bias bar. The drains join in
+# metal 2 between the rows and leave by one riser under the pair's middle,
+# which keeps vias off the MIMs above.
+lassign $stripes(ntail10) s0 s1
+set pitch [expr {[lindex $s1 0] - [lindex $s0 0]}]
+set xt [expr {$x_buffer + 2486}]
+place_row xtb_a ntail10 $xt $y_tail_a top
+place_row xtb_b ntail9 [expr {$xt - $pitch/2}] $y_tail_b bot
+lassign [stripe xtb_b 1] x1 y1 x2 y2
+set y_sb [expr {($y1+$y2)/2}]
+for {set i 0} {$i <= 10} {incr i} {
+    lassign [stripe xtb_a $i] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    if {$i % 2 == 0} {
+        rect m1 [expr {$x-23}] $y_rail0 [expr {$x+23}] $y2
+    } else {
+        via1 $x [expr {$y2-24}]
+        via1 $x $y_sb
+        riser $x [expr {$y2-24}] $y_sb
+    }
+}
+for {set i 0} {$i <= 8} {incr i 2} {
+    lassign [stripe xtb_b $i] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2}]
+    rect m1 [expr {$x-23}] $y1 [expr {$x+23}] $y_rail1
+}
+set x_sb [expr {$x_pair + 375}]
+rect m2 [expr {[stripe_x xtb_a 1] - 28}] [expr {$y_sb-28}] [expr {$x_sb+28}] [expr {$y_sb+28}]
+to_track buffer sb $x_sb $y_sb
+
+# vbi filter MIM over the tail. Its bottom plate is vss, so the sb wiring
+# under it couples only into ground.
+lassign [mim_box cbc metal3] bx1 by1 bx2 by2
+lassign [mim_box cbc mimcapcontact] tx1 ty1 tx2 ty2
+set cx [expr {$xt - ($bx1+$bx2)/2}]
+set cy [expr {300 - $by1}]
+place xcbi cbc $cx $cy
+set x [expr {$cx + $bx1 + 100}]
+set y [expr {$cy + $by1 - 100}]
+rect m3 [expr {$x-100}] [expr {$y-40}] [expr {$x+100}] [expr {$cy + $by1 + 10}]
+via2 $x $y
+riser $x $y_rail0 $y
+via1 $x $y_rail0
+# top plate out to the left in metal 4, down to the vbi strap
+set xv [expr {$x_buffer + 700}]
+via1 $xv $y_vbi
+via2 $xv $y_vbi
+via3 $xv $y_vbi
+rect m3 [expr {$xv-60}] [expr {$y_vbi-44}] [expr {$xv+60}] [expr {$y_vbi+44}]
+rect m4 [expr {$xv-45}] [expr {$y_vbi-45}] [expr {$cx + $tx1 + 100}] [expr {$y_vbi+45}]
+
+# -----------------------------------------------------------------------------
 # Modulus control, right of the latches
 # -----------------------------------------------------------------------------
 # mcb = not mc (wide lvt pull-down, two halves), mcd = not mcb (wide
@@ -565,15 +738,6 @@ foreach {name net dx} {xrcp clkp 400 xrcn clkn 800} {
 }
 
 # MIMs: bias filter at the bottom, coupling pair above the clock tracks
-proc mim_box {cell layer} {
-    set xs {}; set ys {}
-    foreach r [magrects $cell $layer] {
-        lassign $r x1 y1 x2 y2
-        lappend xs $x1 $x2; lappend ys $y1 $y2
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
 lassign [mim_box cbc metal3] bx1 by1 bx2 by2
 set cx [expr {$x_caps - $bx1}]
 set cy [expr {300 - $by1}]
@@ -596,7 +760,9 @@ lassign [mim_box ccpl metal3] bx1 by1 bx2 by2
 lassign [mim_box ccpl mimcapcontact] tx1 ty1 tx2 ty2
 # clkn MIM above the clkp one, its plate stub clear of capm.11
 set y_ccn [expr {3400 + $by2 - $by1 + 700}]
-foreach {name net port y} [list xccp clkp inp 3400 xccn clkn inn $y_ccn] {
+# The buffer's outputs enter the top plates at the corners that face each
+# other, from tracks kept clear of capm.11.
+foreach {name net output y} [list xccp clkp bufp 3400 xccn clkn bufn $y_ccn] {
     set cx [expr {$x_caps - $bx1 + 400}]
     set cy [expr {$y - $by1}]
     place $name ccpl $cx $cy
@@ -605,8 +771,13 @@ foreach {name net port y} [list xccp clkp inp 3400 xccn clkn inn $y_ccn] {
     rect m3 [expr {$x-100}] [expr {$y-40}] [expr {$x+100}] [expr {$cy + $by1 + 10}]
     via2 $x $y
     to_track tk $net $x $y
-    set port_box($port) [list [expr {$cx+$tx1+100}] [expr {$cy+$ty1+100}] \
-                              [expr {$cx+$tx2-100}] [expr {$cy+$ty2-100}]]
+    set xv [expr {$x_caps + 100}]
+    set yv [track_y buffer $output]
+    set ye [expr {$net eq "clkp" ? $cy + $ty2 - 50 : $cy + $ty1 + 50}]
+    via3 $xv $yv
+    rect m4 [expr {$xv-45}] $yv [expr {$xv+45}] $ye
+    rect m4 [expr {$xv-45}] [expr {$ye-50}] [expr {$cx + $tx1 + 100}] [expr {$ye+50}]
+    hook buffer $output $xv
 }
 
 # -----------------------------------------------------------------------------
@@ -619,9 +790,11 @@ foreach {p n} $pairs {
     set hooks(dr,$p) $xs
     set hooks(dr,$n) $xs
 }
-set xs [concat $hooks(tk,clkp) $hooks(tk,clkn)]
-set hooks(tk,clkp) $xs
-set hooks(tk,clkn) $xs
+foreach {chan p n} {tk clkp clkn buffer bufp bufn buffer gbp gbn} {
+    set xs [concat $hooks($chan,$p) $hooks($chan,$n)]
+    set hooks($chan,$p) $xs
+    set hooks($chan,$n) $xs
+}
 
 foreach key [array names hooks] {
     lassign [split $key ,] chan net
@@ -641,7 +814,8 @@ rect m1 [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] $y_bias1
 rect m1 100 [expr {$y_rail0-50}] $x_end [expr {$y_rail0+50}]
 ptap 200 [expr {$x_end - 100}] $y_rail0
 rect m1 [expr {$x_left - 100}] [expr {$y_rail1-50}] $x_rail1 [expr {$y_rail1+50}]
-ptap $x_left [expr {$x_res - 400}] $y_rail1
+ptap $x_left [expr {$x_buffer - 200}] $y_rail1
+ptap [expr {$x_buffer + 1400}] [expr {$x_res - 400}] $y_rail1
 ptap [expr {$x_latch + 100}] [expr {$x_right + 500}] $y_rail1
 rect m1 100 [expr {$y_rail2-50}] $x_end [expr {$y_rail2+50}]
 
