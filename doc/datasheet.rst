@@ -842,8 +842,9 @@ Standby power was not simulated in this edition.
 9. Area
 =======
 
-Only the prescaler is drawn. Its figures are given in the following table
-(``signoff run signoff/div23.toml``, extracted layout).
+Only the prescaler is drawn, with its input buffer. Its figures are given in
+the following table (``signoff run signoff/div23.toml`` on commit cecbf85, a
+local run, extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -852,13 +853,13 @@ Only the prescaler is drawn. Its figures are given in the following table
    * - Figure
      - Value
    * - Size
-     - 93.95 x 43.00 um
+     - 113.95 x 43.00 um
    * - Area
-     - 4040 um²
+     - 4900 um²
    * - Extracted wiring capacitance
-     - 371 fF
+     - 444 fF
    * - Devices and ports matched in LVS
-     - 56 and 9
+     - 70 and 9
 
 The other blocks are schematic netlists in this edition, so no area is given for
 them or for the whole IP. The transformer is a model and is never drawn.
@@ -1396,9 +1397,16 @@ bands 5 to 26. The tuning of every band at the three corners is shown in
 The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
 generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
-clock pairs are placed ABBA with clock tracks of equal length. Its figures on the
-extracted layout are given in the following table. The div23_speed and
-div23_window rows come from the clean-clone run on commit 8f0b623.
+clock pairs are placed ABBA with clock tracks of equal length. The input buffer
+has a column of its own between the bias devices and the clock MIMs. Its pair is
+split ABBA over a tail in the latches' tail rows, its gate divider MIMs carry the
+input pins, and bufp and bufn reach facing corners of the clock MIMs over tracks
+of the same span and riser length, with no buffer track in the clock channel.
+
+Its figures on the extracted layout are given in the following table. The
+div23_speed row comes from ``signoff run signoff/div23.toml`` on commit cecbf85,
+and the other rows from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on
+the same commit (local runs, cml2cmos as a schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1413,30 +1421,47 @@ div23_window rows come from the clean-clone run on commit 8f0b623.
      - at least 4.5 GHz
      - at least 4.5 GHz
    * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
-     - +87.5 ps
-     - +30.2 ps
-     - +133.2 ps
-   * - Counter's mc after the clock edge (counter_ratio)
+     - +60.4 ps
+     - -7.3 ps
+     - +108.7 ps
+   * - Ratios (div23_ratio)
+     - 2 and 3
      -
-     - 0.431 ns
      -
    * - Power (div23_ratio)
+     - 4.66 mW
      -
      -
-     - 3.75 mW
 
-DRC is clean in Magic's full rules and in the checks of signoff/div23.toml. The
-kit's KLayout deck was run on the layout before the clock pairs were widened, and
-not after. Extraction put 15 to 22 fF on each signal net against the 2 to 6 fF
-first estimated, which cut the latest mc from 594 to 509 ps at ss_hot. Stronger
-mc inverters and a faster second latch restored it to 604 ps (failure notes 2.10
-and 2.12). The oscillator gives the prescaler only 0.35 to 0.75 V of swing, and
-at ss_hot 50 fF coupling capacitors left the clock pairs half steered, so the
-latches locked one to one to their input (failure note 2.14). The coupling
-capacitors are now 200 fF and the clock pairs 9 um wide, which moved the latest
-mc at ss_hot to 629 ps. The prescaler benches drive 1.2 V differential peak,
-more than the oscillator gives, and are listed in signoff/pending for it. The
-layout is shown in ``doc/plots/div23_layout.png`` (``make layout-plot``).
+The row mc_margin is missed at ss_hot on this extraction, by 7.3 ps. The
+schematic gives +111.2, +56.8 and +161.7 ps at tt, ss_hot and ff_cold
+(div23_window with ``--schematic`` on commit cecbf85), and the layout without the
+buffer gave +87.5, +30.2 and +133.2 ps (clean-clone run on commit 8f0b623). The
+buffer's 1.5 kohm loads drive the clock pairs through the 200 fF MIMs, where the
+clock tracks add 19 to 22 fF of wiring a side to the 58 fF of clock gates. The
+clock edges at the latches are therefore slower than when the primary drove the
+MIMs, and the latches' own wiring costs more. The buffer's wiring is a small part
+of this. With every wiring capacitor on bufp and bufn taken out of the extraction
+the ss_hot deck gave -3.8 ps, and with those on clkp and clkn taken out +7.8 ps
+(the bench's deck run by ngspice on edited copies of the extraction, local runs).
+The counter_ratio bench and the power at ss_hot and ff_cold were not rerun on
+this extraction.
+
+Extraction puts 3.1 fF on each input pin, most of it to its gate node across the
+input MIM's edge, and 14.8 and 15.3 fF on bufp and bufn, of which 9.6 fF is the
+clock MIM's own coupling from its top plate's edge to its bottom plate. DRC is
+clean in Magic's full rules and in the kit's KLayout deck, both of which the drc
+check of signoff/div23.toml runs. Extraction put 15 to 22 fF on each signal net
+against the 2 to 6 fF first estimated, which cut the latest mc from 594 to 509 ps
+at ss_hot. Stronger mc inverters and a faster second latch restored it to 604 ps
+(failure notes 2.10 and 2.12). The oscillator gives the prescaler only 0.35 to
+0.75 V of swing, and at ss_hot 50 fF coupling capacitors left the clock pairs half
+steered, so the latches locked one to one to their input (failure note 2.14). The
+coupling capacitors were raised to 200 fF and the clock pairs widened to 9 um,
+which moved the latest mc at ss_hot to 629 ps before the buffer was added. The
+prescaler benches drive 1.2 V differential peak, more than the oscillator gives,
+and are listed in signoff/pending for it. The layout is shown in
+``doc/plots/div23_layout.png`` (``make layout-plot``).
 
 13.3 Oscillator against the plain tank
 --------------------------------------
