@@ -30,10 +30,12 @@ xrbp    vbi   gbp   vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 xrbn    vbi   gbn   vss        sky130_fd_pr__res_high_po    w=0.35 l=20
 xbp     bufn  gbp   sb    vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xbn     bufp  gbn   sb    vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-* 1.5 kohm and 500 uA saturate the output near 0.37 V a side at 2.5 GHz
+* The buffer's 1.5 kohm source, unlike the primary, slows the clock tracks,
+* so its tail has 32 fingers (about 0.8 mA) to keep the latest mc at
+* 2.75 GHz inside the counter's 0.6 ns at ss_hot.
 xrlp    vdd   bufp  vss        sky130_fd_pr__res_high_po    w=1.41 l=5.3
 xrln    vdd   bufn  vss        sky130_fd_pr__res_high_po    w=1.41 l=5.3
-xtb     sb    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=19
+xtb     sb    bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=32
 
 *------------------------------------------------------------------------------
 * Clock coupling
@@ -43,10 +45,11 @@ xsink   vbc   bias  vss   vss  sky130_fd_pr__nfet_01v8      w=4   l=1    ad=1.16
 xrbc    vdd   vbc   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
 xcbc    vbc   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
 
-* Buffer gates at 0.65 vdd from a ratio of like resistors, so the buffer's
-* tail keeps 0.2 V at ss_hot, where the pair's gates need 0.9 V
+* Buffer gates at 0.65 vdd from a ratio of like resistors, which keeps the
+* buffer's tail out of deep triode at ss_hot. The divider is cut with en.
 xrbt    vdd   vbi   vss        sky130_fd_pr__res_high_po    w=0.35 l=30
-xrbb    vbi   vss   vss        sky130_fd_pr__res_high_po    w=0.35 l=56
+xrbb    vbi   nbi   vss        sky130_fd_pr__res_high_po    w=0.35 l=56
+xmbi    nbi   en    vss   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcbi    vbi   vss              sky130_fd_pr__cap_mim_m3_1   w=10  l=10
 
 * 200 fF against about 58 fF of clock gates passes 78 % of the buffer's
