@@ -124,6 +124,10 @@ foreach {cell w l} {tail 4 0.5 tail_short 4 0.35 tail_narrow 3.4 0.5} {
     nmos n${cell}9  $w $l 9  bot
 }
 
+# buffer tail, 32 fingers in two rows of 16
+nmos ntail16t 4 0.5 16 top
+nmos ntail16b 4 0.5 16 bot
+
 # bias, enable and modulus control
 nmos nb4l1  4    1    1 top
 nmos nb1    1    0.15 1 top
@@ -516,8 +520,6 @@ foreach {name cell dx} {xrbb_a rdivider 200 xrbb_b rdivider 400 xrbt rbc 600 \
                         xrbp rcpl 800 xrbn rcpl 1000} {
     place_row $name $cell [expr {$x_buffer + $dx}] 400 bot
 }
-lassign [stripe xrbb_a 0] x1 y1 x2 y2
-rect m1 [expr {$x1-6}] $y_rail0 [expr {$x2+6}] $y1
 lassign [stripe xrbb_a 1] x1 y1 x2 y2
 lassign [stripe xrbb_b 1] bx1 by1 bx2 by2
 rect m1 [expr {$x1-6}] [expr {$y1+150}] [expr {$bx2+6}] [expr {$y2-150}]
@@ -536,6 +538,17 @@ foreach {name net} {xrbp gbp xrbn gbn} {
     via1 $x [expr {$y2 - 40}]
     to_track buffer $net $x [expr {$y2 - 40}]
 }
+
+# standby switch left of the divider's lower contact
+lassign [stripe xrbb_a 0] rx1 ry1 rx2 ry2
+place_row xmbi nb1 [expr {$x_buffer - 100}] $ry2 top
+lassign [stripe xmbi 0] x1 y1 x2 y2
+set x [expr {($x1+$x2)/2}]
+rect m1 [expr {$x-23}] $y_rail0 [expr {$x+23}] $y2
+lassign [stripe xmbi 1] x1 y1 x2 y2
+set y [expr {($y1+$y2)/2}]
+rect m1 [expr {$x1-6}] [expr {$y-50}] [expr {$rx2+6}] [expr {$y+50}]
+gate xmbi $x kd en
 
 # Gate divider MIMs in one column, mirrored about the buffer's middle. The
 # 50 fF pair carries the input pins and the gbp and gbn tracks run through
@@ -611,14 +624,12 @@ foreach {name net dname id y} [list xrln bufn xbp_l 1 $y_load_n xrlp bufp xbn_r 
 # Tail in the latches' two rows, gates on the bias bar. The drains join in
 # metal 2 between the rows and leave by one riser under the pair's middle,
 # which keeps vias off the MIMs above.
-lassign $stripes(ntail10) s0 s1
-set pitch [expr {[lindex $s1 0] - [lindex $s0 0]}]
 set xt [expr {$x_buffer + 2486}]
-place_row xtb_a ntail10 $xt $y_tail_a top
-place_row xtb_b ntail9 [expr {$xt - $pitch/2}] $y_tail_b bot
+place_row xtb_a ntail16t $xt $y_tail_a top
+place_row xtb_b ntail16b $xt $y_tail_b bot
 lassign [stripe xtb_b 1] x1 y1 x2 y2
 set y_sb [expr {($y1+$y2)/2}]
-for {set i 0} {$i <= 10} {incr i} {
+for {set i 0} {$i <= 16} {incr i} {
     lassign [stripe xtb_a $i] x1 y1 x2 y2
     set x [expr {($x1+$x2)/2}]
     if {$i % 2 == 0} {
@@ -629,13 +640,14 @@ for {set i 0} {$i <= 10} {incr i} {
         riser $x [expr {$y2-24}] $y_sb
     }
 }
-for {set i 0} {$i <= 8} {incr i 2} {
+for {set i 0} {$i <= 16} {incr i 2} {
     lassign [stripe xtb_b $i] x1 y1 x2 y2
     set x [expr {($x1+$x2)/2}]
     rect m1 [expr {$x-23}] $y1 [expr {$x+23}] $y_rail1
 }
 set x_sb [expr {$x_pair + 375}]
-rect m2 [expr {[stripe_x xtb_a 1] - 28}] [expr {$y_sb-28}] [expr {$x_sb+28}] [expr {$y_sb+28}]
+set x_drain [expr {max($x_sb, [stripe_x xtb_a 15])}]
+rect m2 [expr {[stripe_x xtb_a 1] - 28}] [expr {$y_sb-28}] [expr {$x_drain+28}] [expr {$y_sb+28}]
 to_track buffer sb $x_sb $y_sb
 
 # vbi filter MIM over the tail. Its bottom plate is vss, so the sb wiring
