@@ -843,7 +843,7 @@ Standby power was not simulated in this edition.
 =======
 
 Only the prescaler is drawn, with its input buffer. Its figures are given in
-the following table (``signoff run signoff/div23.toml`` on commit cecbf85, a
+the following table (``signoff run signoff/div23.toml`` on commit 3652455, a
 local run, extracted layout).
 
 .. list-table::
@@ -857,9 +857,9 @@ local run, extracted layout).
    * - Area
      - 4900 um²
    * - Extracted wiring capacitance
-     - 444 fF
+     - 460 fF
    * - Devices and ports matched in LVS
-     - 70 and 9
+     - 71 and 9
 
 The other blocks are schematic netlists in this edition, so no area is given for
 them or for the whole IP. The transformer is a model and is never drawn.
@@ -1399,12 +1399,15 @@ generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
 clock pairs are placed ABBA with clock tracks of equal length. The input buffer
 has a column of its own between the bias devices and the clock MIMs. Its pair is
-split ABBA over a tail in the latches' tail rows, its gate divider MIMs carry the
+split ABBA, and its tail of 32 fingers stands in the latches' tail rows, sixteen
+to a row, with its gates on the same bias bar. Its gate divider MIMs carry the
 input pins, and bufp and bufn reach facing corners of the clock MIMs over tracks
 of the same span and riser length, with no buffer track in the clock channel.
+The switch that cuts the vbi divider in standby (xmbi) is placed beside the
+divider's lower contact, and its gate is taken from the en track.
 
 Its figures on the extracted layout are given in the following table. The
-div23_speed row comes from ``signoff run signoff/div23.toml`` on commit cecbf85,
+div23_speed row comes from ``signoff run signoff/div23.toml`` on commit 3652455,
 and the other rows from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on
 the same commit (local runs, cml2cmos as a schematic).
 
@@ -1421,31 +1424,33 @@ the same commit (local runs, cml2cmos as a schematic).
      - at least 4.5 GHz
      - at least 4.5 GHz
    * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
-     - +60.4 ps
-     - -7.3 ps
-     - +108.7 ps
+     - +72.0 ps
+     - +5.4 ps
+     - +121.4 ps
    * - Ratios (div23_ratio)
      - 2 and 3
-     -
-     -
-   * - Power (div23_ratio)
-     - 4.66 mW
-     -
-     -
+     - 2 and 3
+     - 2 and 3
+   * - Counter clock rise and fall, 10 to 90 % (div23_ratio)
+     - 52 and 48 ps
+     - 63 and 54 ps
+     - 45 and 46 ps
+   * - Power with the input buffer (div23_ratio)
+     - 5.27 mW
+     - 4.76 mW
+     - 5.33 mW
 
-The row mc_margin is missed at ss_hot on this extraction, by 7.3 ps. The
-schematic gives +111.2, +56.8 and +161.7 ps at tt, ss_hot and ff_cold
-(div23_window with ``--schematic`` on commit cecbf85), and the layout without the
-buffer gave +87.5, +30.2 and +133.2 ps (clean-clone run on commit 8f0b623). The
-buffer's 1.5 kohm loads drive the clock pairs through the 200 fF MIMs, where the
-clock tracks add 19 to 22 fF of wiring a side to the 58 fF of clock gates. The
-clock edges at the latches are therefore slower than when the primary drove the
-MIMs, and the latches' own wiring costs more. The buffer's wiring is a small part
-of this. With every wiring capacitor on bufp and bufn taken out of the extraction
-the ss_hot deck gave -3.8 ps, and with those on clkp and clkn taken out +7.8 ps
-(the bench's deck run by ngspice on edited copies of the extraction, local runs).
-The counter_ratio bench and the power at ss_hot and ff_cold were not rerun on
-this extraction.
+The row mc_margin is met at every corner, with 5.4 ps left at ss_hot. The
+schematic gives +117.1, +63.5 and +167.5 ps at tt, ss_hot and ff_cold
+(div23_window with ``--schematic`` on commit 3652455, local runs). The buffer's
+1.5 kohm loads drive the clock pairs through the 200 fF MIMs, where the clock
+tracks add 19 to 22 fF of wiring a side to the 58 fF of clock gates. The clock
+edges at the latches are therefore slower than when the primary drove the MIMs,
+and the latches' own wiring costs more. With 19 fingers in the buffer's tail the
+extracted layout missed the row at ss_hot by 7.3 ps (commit cecbf85). The 32
+fingers meet it and raise the power at tt by 0.61 mW, from the 4.66 mW that
+div23_ratio gave with 19 fingers on that commit (a local run). The counter_ratio
+bench was not rerun on this extraction.
 
 Extraction puts 3.1 fF on each input pin, most of it to its gate node across the
 input MIM's edge, and 14.8 and 15.3 fF on bufp and bufn, of which 9.6 fF is the
