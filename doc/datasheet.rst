@@ -861,8 +861,9 @@ Standby power was not simulated in this edition.
 9. Area
 =======
 
-Only the prescaler is drawn. Its figures are given in the following table
-(``signoff run signoff/div23.toml``, extracted layout).
+Only the prescaler is drawn, with its input buffer. Its figures are given in
+the following table (``signoff run signoff/div23.toml`` on commit 3652455, a
+local run, extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -871,13 +872,13 @@ Only the prescaler is drawn. Its figures are given in the following table
    * - Figure
      - Value
    * - Size
-     - 93.95 x 43.00 um
+     - 113.95 x 43.00 um
    * - Area
-     - 4040 um²
+     - 4900 um²
    * - Extracted wiring capacitance
-     - 371 fF
+     - 460 fF
    * - Devices and ports matched in LVS
-     - 56 and 9
+     - 71 and 9
 
 The other blocks are schematic netlists in this edition, so no area is given for
 them or for the whole IP. The transformer is a model and is never drawn.
@@ -1433,9 +1434,19 @@ bands 5 to 26. The tuning of every band at the three corners is shown in
 The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
 generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
-clock pairs are placed ABBA with clock tracks of equal length. Its figures on the
-extracted layout are given in the following table. The div23_speed and
-div23_window rows come from the clean-clone run on commit 8f0b623.
+clock pairs are placed ABBA with clock tracks of equal length. The input buffer
+has a column of its own between the bias devices and the clock MIMs. Its pair is
+split ABBA, and its tail of 32 fingers stands in the latches' tail rows, sixteen
+to a row, with its gates on the same bias bar. Its gate divider MIMs carry the
+input pins, and bufp and bufn reach facing corners of the clock MIMs over tracks
+of the same span and riser length, with no buffer track in the clock channel.
+The switch that cuts the vbi divider in standby (xmbi) is placed beside the
+divider's lower contact, and its gate is taken from the en track.
+
+Its figures on the extracted layout are given in the following table. The
+div23_speed row comes from ``signoff run signoff/div23.toml`` on commit 3652455,
+and the other rows from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on
+the same commit (local runs, cml2cmos as a schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1450,30 +1461,49 @@ div23_window rows come from the clean-clone run on commit 8f0b623.
      - at least 4.5 GHz
      - at least 4.5 GHz
    * - Latest mc accepted at 2.75 GHz, less 0.6 ns (div23_window)
-     - +87.5 ps
-     - +30.2 ps
-     - +133.2 ps
-   * - Counter's mc after the clock edge (counter_ratio)
-     -
-     - 0.431 ns
-     -
-   * - Power (div23_ratio)
-     -
-     -
-     - 3.75 mW
+     - +72.0 ps
+     - +5.4 ps
+     - +121.4 ps
+   * - Ratios (div23_ratio)
+     - 2 and 3
+     - 2 and 3
+     - 2 and 3
+   * - Counter clock rise and fall, 10 to 90 % (div23_ratio)
+     - 52 and 48 ps
+     - 63 and 54 ps
+     - 45 and 46 ps
+   * - Power with the input buffer (div23_ratio)
+     - 5.27 mW
+     - 4.76 mW
+     - 5.33 mW
 
-DRC is clean in Magic's full rules and in the checks of signoff/div23.toml. The
-kit's KLayout deck was run on the layout before the clock pairs were widened, and
-not after. Extraction put 15 to 22 fF on each signal net against the 2 to 6 fF
-first estimated, which cut the latest mc from 594 to 509 ps at ss_hot. Stronger
-mc inverters and a faster second latch restored it to 604 ps (failure notes 2.10
-and 2.12). The oscillator gives the prescaler only 0.35 to 0.75 V of swing, and
-at ss_hot 50 fF coupling capacitors left the clock pairs half steered, so the
-latches locked one to one to their input (failure note 2.14). The coupling
-capacitors are now 200 fF and the clock pairs 9 um wide, which moved the latest
-mc at ss_hot to 629 ps. The prescaler benches drive 1.2 V differential peak,
-more than the oscillator gives, and are listed in signoff/pending for it. The
-layout is shown in ``doc/plots/div23_layout.png`` (``make layout-plot``).
+The row mc_margin is met at every corner, with 5.4 ps left at ss_hot. The
+schematic gives +117.1, +63.5 and +167.5 ps at tt, ss_hot and ff_cold
+(div23_window with ``--schematic`` on commit 3652455, local runs). The buffer's
+1.5 kohm loads drive the clock pairs through the 200 fF MIMs, where the clock
+tracks add 19 to 22 fF of wiring a side to the 58 fF of clock gates. The clock
+edges at the latches are therefore slower than when the primary drove the MIMs,
+and the latches' own wiring costs more. With 19 fingers in the buffer's tail the
+extracted layout missed the row at ss_hot by 7.3 ps (commit cecbf85). The 32
+fingers meet it and raise the power at tt by 0.61 mW, from the 4.66 mW that
+div23_ratio gave with 19 fingers on that commit (a local run). The counter_ratio
+bench was not rerun on this extraction.
+
+Extraction puts 3.1 fF on each input pin, most of it to its gate node across the
+input MIM's edge, and 14.8 and 15.3 fF on bufp and bufn, of which 9.6 fF is the
+clock MIM's own coupling from its top plate's edge to its bottom plate. DRC is
+clean in Magic's full rules and in the kit's KLayout deck, both of which the drc
+check of signoff/div23.toml runs. Extraction put 15 to 22 fF on each signal net
+against the 2 to 6 fF first estimated, which cut the latest mc from 594 to 509 ps
+at ss_hot. Stronger mc inverters and a faster second latch restored it to 604 ps
+(failure notes 2.10 and 2.12). The oscillator gives the prescaler only 0.35 to
+0.75 V of swing, and at ss_hot 50 fF coupling capacitors left the clock pairs half
+steered, so the latches locked one to one to their input (failure note 2.14). The
+coupling capacitors were raised to 200 fF and the clock pairs widened to 9 um,
+which moved the latest mc at ss_hot to 629 ps before the buffer was added. The
+prescaler benches drive 1.2 V differential peak, more than the oscillator gives,
+and are listed in signoff/pending for it. The layout is shown in
+``doc/plots/div23_layout.png`` (``make layout-plot``).
 
 13.3 Oscillator against the plain tank
 --------------------------------------
