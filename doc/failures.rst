@@ -765,6 +765,35 @@ aubade-tank design failure notes
    1.205 MHz at most at ff_cold, with 53.7 and 51.5 degrees of phase margin at worst
    (model bench, local runs).
 
+7.8 Prescaler's clock pairs moved the oscillator on the primary
+   The amfm bench put a fixed 30 fF on each primary side where the prescaler sits and fed
+   the tail from an ideal 20 uA, so the prescaler's load carried no AM-FM. With both tanks
+   loaded as pll_top loads them (the extracted prescaler with cml2cmos and the counter at
+   ratio 24, 100 fF of LO load, the tail from the bias block) and read on channel 19's
+   searched band at its lock voltage, the ratio was 1.85 at tt (band 13, 0.826 V) and
+   0.40 at ss_hot (band 4, 0.924 V) (amfm bench at commit e736b17 on the extracted
+   prescaler without its buffer, local runs; at ff_cold that run passed its 30 minutes).
+   The split by mechanism put +0.290 and -0.456 MHz of the transformer tank's +0.366 and
+   -0.542 MHz at tt on the prescaler, and +0.379 and -0.479 MHz on the plain tank's, where
+   it cancelled most of the varactor's shift. Driven by an ideal sine, the prescaler's
+   input took 58.5 fF a side at 0.15 V peak and 52.4 fF at 0.7 V (tt, extracted), because
+   its clock pairs spend more of the cycle off as they switch harder, and the transformer
+   does not suppress a load on the primary.
+
+   The prescaler now takes the LO through an input buffer of its own: a 50 fF and 25 fF
+   capacitive divider to one 4 um lvt pair with 1.5 kohm loads, which drives the 200 fF
+   clock couplings. The primary sees about 20 fF a side that changed by 0.17 fF between
+   0.25 and 0.7 V peak (ss_hot, schematic), against 4.9 fF for the clock pairs. A 6 um
+   pair gave 2 to 3 times that change, and gate biases below 0.6 vdd left the buffer's
+   tail in triode at ss_hot. With 19 tail fingers (about 0.5 mA) the latest mc at
+   2.75 GHz on the extraction fell to 7.3 ps short of the counter's 0.6 ns at ss_hot,
+   because the buffer's 1.5 kohm source slows the clock tracks, and lower loads, larger
+   clock couplings and more current were tried on the extracted netlist (div23_window
+   at ss_hot, local runs). 32 fingers gave +5.4 ps, at 0.61 mW more. On the extracted
+   layout with the buffer the prescaler's share fell to +0.012 and -0.006 MHz, and the
+   ratio reads 0.181, 0.146 and 0.104 at tt, ss_hot and ff_cold (amfm bench at commit
+   f4f6582, local runs).
+
 8. Bench run time
 =================
 
