@@ -1,4 +1,4 @@
-amfm_tank: one tank loaded as in the loop, through tail and vctrl steps or band cases
+amfm_tank: one tank loaded as in the loop, through tail steps or band cases
 *------------------------------------------------------------------------------
 * amfm_tank.sp   Frequency steps of one oscillator tank
 *------------------------------------------------------------------------------

@@ -87,8 +87,9 @@ which is a coupled pi model.
      - 5
    * - div23
      - vdd vss inp inn mc outp outn ib en
-     - CML divide-by-2/3, AC-coupled from the primary, mc latched inside (drawn)
-     - 42
+     - CML divide-by-2/3 behind its own input buffer, which takes the primary
+       through a capacitive divider, mc latched inside (drawn)
+     - 46
    * - cml2cmos
      - vdd vss inp inn out ib en
      - CML to rail-to-rail CMOS
@@ -1851,8 +1852,8 @@ lies within the few ppm by which it moves with the run's end (failure note
 
 lo_p and lo_n are the primary of the tank, centred on vdd, and their swing
 reaches above the supply. Every bench loads each side with 100 fF for the
-transceiver's LO input, beside the prescaler, which is AC-coupled from the
-primary. The load should therefore be capacitive and AC-coupled. A larger load
+transceiver's LO input, beside the prescaler's input buffer, which takes about
+20 fF a side through its capacitive divider. The load should therefore be capacitive and AC-coupled. A larger load
 lowers every band, and only the 100 fF load was simulated.
 
 14.2 Reference input

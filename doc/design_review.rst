@@ -456,6 +456,12 @@ The findings on this edition are given in the following table.
      - Severity
      - Fix
      - Test or run
+   * - Y1
+     - The prescaler's clock pairs loaded the primary with a swing-dependent
+       capacitance: am_fm 1.02 at tt with both tanks loaded.
+     - Critical
+     - An input buffer behind a capacitive divider takes the primary.
+     - amfm bench, both tanks loaded, prescaler's share split out.
    * - Y2
      - The datasheet and README gave relock, cold_lock and logic_setup as met, where
        the project's own runs miss them.

@@ -623,6 +623,21 @@ aubade-tank design failure notes
    and 3,367 cells without it (flow bench, local runs on commits 5d81cd1 and 8d30651),
    because ABC mapped the logic into a smaller netlist with the same flops.
 
+6.21 Relock of 5.15 us on channel 19 at ss_hot after the prescaler's buffer (open)
+   The CI run on commit 732a0e7, the first with the prescaler's input buffer, gave relock
+   on channels 0, 19 and 39 of 4.19, 3.40 and 1.87 us at tt, 2.20, 5.15 and 1.39 us at
+   ss_hot and 3.92, 2.14 and 1.11 us at ff_cold (model bench), against 4.35 us at worst
+   before. The buffer takes less of the primary than the clock pairs did (52.4 against
+   58.5 fF a side), which raised every band by about 8 MHz at ss_hot, and it added 68 ps
+   to the divider's delay. Runs of that run's model binary on its ss_hot parameter file
+   (local runs) gave channel 19 at 5.15 us with either divider delay, 3.15 us with the
+   band table of a model bench run on the edition before the buffer (channel 0 then
+   4.99 us), and 4.80 us with the oscillator's start at 16 in place of 17 ns (channel 0
+   then 3.13 us). Each channel's figure is a draw of the phase error at wake (note 6.17),
+   which any change to the bands or the start moves, and the 40-channel sweep already
+   reached 5.25 us (note 6.18). The mend is the wake alignment of note 6.17, whose three
+   variants missed logic_setup, so the row stays missed in this edition.
+
 7. Plain tank and AM-FM
 =======================
 
@@ -895,3 +910,17 @@ aubade-tank design failure notes
    took 189 core-minutes of bench CPU against 180 and 31 minutes of wall time, so the
    amfm bench's supply step, whose pushing figure the noise budget's deck also gives,
    was dropped too.
+
+8.11 AM-FM bench of 35 minutes at ff_cold with both tanks loaded
+   With the extracted prescaler, cml2cmos and the counter on both tanks, the amfm bench
+   took 1531, 1475 and 2117 s at tt, ss_hot and ff_cold in a clean-clone run on commit
+   732a0e7 (8 cores, every bench side by side), against a 60-minute time-out. The band
+   search's six cases ran in series in two decks (496 to 528 s of it). Step windows
+   opened 30 ns after each step, with the run cut from 160 to 125 ns, left the plain
+   tank's swing at ss_hot still falling by 5 % after the -25 % step, and the bench
+   stopped on its own check; with 40 ns after that step (135 ns) it ran, but read 0.176
+   and 0.143 at tt and ss_hot against 0.181 and 0.146, the shifts of a less settled run,
+   so the 160 ns run was kept (local runs). Each case now runs in a deck of its own, side
+   by side. That gave the same band and lock voltage at tt and ss_hot and the same band
+   at ff_cold, and cut the search to about 160 s of wall time, for 65 to 72 s of CPU a
+   case against 55 s in series (local runs). The time-out is 90 minutes.
