@@ -324,11 +324,10 @@ shortest bench (``make crossings``). doc/crossings.rst gives their results.
 
 The rows of the specification and the project's own rows are listed in the
 following table with the figure at each corner and the run that gave it. Every
-figure comes from the clean-clone run on commit b4150d7, the first with the tail
-capacitor, the larger tail and R1 of 4.4 kohm, on the schematic netlists with the
-extracted prescaler, or on the model fitted to them. The logic's rows did not
-change with the oscillator. Sections 7, 9 to 12 and 14 still give figures of
-earlier runs on the first-cut core where they name those runs.
+figure comes from the clean-clone run on commit eebb814, on the schematic
+netlists with the extracted prescaler, or on the model fitted to them, unless
+the row names another run. Sections 7, 9, 10 and 12 to 14 still give figures of
+earlier runs where they name those runs.
 
 .. list-table::
    :header-rows: 1
@@ -360,95 +359,94 @@ earlier runs on the first-cut core where they name those runs.
      - vco_bank, schematic
    * - am_fm
      - ≤ 0.25
-     - 0.160
-     - 0.228
-     - 0.239
-     - amfm, schematic (section 13.3)
+     - 0.181
+     - 0.146
+     - 0.104
+     - amfm, both tanks loaded as in the loop, extracted prescaler (section 13.3)
    * - jitter
      - ≤ 2.5 ps
-     - 1.404 to 1.413 ps
-     - 1.991 to 2.031 ps
-     - 1.364 to 1.377 ps
+     - 1.939 to 1.967 ps
+     - 1.984 to 2.024 ps
+     - 1.361 to 1.375 ps
      - model bench noise budget, estimate (section 6)
    * - jitter_stretch (missed at ss_hot)
      - ≤ 2.0 ps (stretch)
-     - 1.413 ps
-     - 2.031 ps
-     - 1.377 ps
+     - 1.967 ps
+     - 2.024 ps
+     - 1.375 ps
      - as jitter
    * - spur
      - ≤ -40 dBc
-     - -53.4 dBc
-     - -55.3 dBc
-     - -51.8 dBc
+     - -53.0 dBc
+     - -56.0 dBc
+     - -52.3 dBc
      - model bench, three mismatch samples (section 7.2)
    * - bandwidth
      - 0.6 to 1.4 MHz
-     - 0.797 to 1.029 MHz
-     - 0.621 to 0.850 MHz
-     - 0.929 to 1.205 MHz
+     - 0.798 to 1.033 MHz
+     - 0.619 to 0.852 MHz
+     - 0.932 to 1.213 MHz
      - model bench, model
    * - phase_margin
      - ≥ 50°
-     - 52.4 to 59.9°
+     - 52.3 to 59.9°
      - 53.6 to 63.8°
-     - 51.5 to 58.4°
+     - 51.4 to 58.4°
      - model bench, model
    * - relock (missed)
      - ≤ 5 us
      - 5.25 us (40-channel sweep); channels 6, 17 and 31 never within 10 ppm
-     - 
-     - 
-     - model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending,
-       relock-channels)
-   * - relock, channels 0, 19 and 39
+     -
+     -
+     - model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels)
+   * - relock, channels 0, 19 and 39 (missed at ss_hot)
      - ≤ 5 us
-     - 3.00 us
-     - 4.35 us
-     - 4.04 us
-     - model bench, model
+     - 4.19 us
+     - 5.15 us
+     - 3.92 us
+     - model bench, model (section 11.2)
    * - cold_lock (stretch, missed)
      - ≤ 50 us (stretch)
      - 68.6 and 69.5 us on channels 6 and 17
-     - 
-     - 
+     -
+     -
      - model, channels 6 and 17 at tt (failure note 6.18)
    * - cold_lock, channels 0, 19 and 39
      - ≤ 50 us (stretch)
-     - 47.7 us
-     - 49.0 us
-     - 46.8 us
+     - 47.5 us
+     - 47.8 us
+     - 46.9 us
      - model bench, model
    * - lock_tt
      - ≤ 10 ppm, tt
-     - 2.15 ppm
-     - 
-     - 
+     - 2.56 ppm
+     -
+     -
      - loop bench, settling run
    * - lock
      - ≤ 10 ppm
-     - 2.15 ppm
-     - 1.41 ppm
-     - 1.30 ppm
+     - 2.56 ppm
+     - 4.73 ppm
+     - 1.53 ppm
      - loop bench, settling run
    * - agreement
      - ≤ 20 %
-     - 11.1 %
-     - 11.1 %
-     - 13.2 %
+     - 12.8 %
+     - 9.0 %
+     - 14.4 %
      - loop bench, settling run and model
    * - power
      - ≤ 32 mW, tt
-     - 26.4 mW
-     - (22.5 mW)
-     - (32.8 mW)
+     - 27.9 mW
+     - (23.7 mW)
+     - (34.5 mW)
      - loop bench, transistor run
    * - logic_bench
      - 0 failures
      - 0 of 21 cases
      -
      -
-     - logic bench, model at tt, local run on commit 5d81cd1
+     - logic bench, model at tt
    * - logic_reset
      - 0 unknowns
      - 0
@@ -457,36 +455,33 @@ earlier runs on the first-cut core where they name those runs.
      - logic bench, Icarus
    * - logic_setup (missed with clk_div's real waveform)
      - ≥ 0 ns
-     - -2.14 ns at the slow corner with divout high for 0.72 ns; 0.000 ns with the
-       50 % clk_div of flow/constraint.sdc
-     - 
-     - 
-     - OpenSTA with the real waveform on the routed netlist of the clean-clone run
-       on commit 9f7fbb9 (design review X1); logic flow, local run on commit
-       5d81cd1, with the SDC's (section 10)
+     - -2.14 ns at the slow corner with divout high for 0.72 ns; 0.000 ns with the 50 % clk_div of flow/constraint.sdc
+     -
+     -
+     - OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow with the SDC's (section 10)
    * - logic_hold
      - ≥ 0 ns
      - +0.090 ns
-     - 
-     - 
-     - logic flow, routed, slow and fast corners, local run on commit 5d81cd1
+     -
+     -
+     - logic flow, routed, slow and fast corners
    * - logic_route
      - 0 violations
      - 0
-     - 
-     - 
-     - logic flow, routed, local run on commit 5d81cd1
+     -
+     -
+     - logic flow, routed
    * - logic_power
      - ≤ 4 mW
      - 3.86 mW
-     - 
-     - 
-     - logic flow, routed, typical corner, in lock, local run on commit 5d81cd1
+     -
+     -
+     - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 30.3 mW
-     - 
-     - 
+     - 31.8 mW
+     -
+     -
      - power plus logic_power
    * - div23_fmax
      - ≥ 3.0 GHz
@@ -496,9 +491,9 @@ earlier runs on the first-cut core where they name those runs.
      - div23_speed (signoff/div23.toml), extracted
    * - mc_margin (project row)
      - ≥ 0 ps
-     - +87.5 ps
-     - +30.2 ps
-     - +133.2 ps
+     - +72.0 ps
+     - +5.4 ps
+     - +121.4 ps
      - div23_window, extracted
    * - pump_node_margin (project row)
      - ≥ 50 mV
@@ -508,15 +503,15 @@ earlier runs on the first-cut core where they name those runs.
      - cp_node, schematic (section 13.4)
 
 The model rows in this table are on the 10 pF pump node and the 375 pF C1 of
-section 13.4. Each model figure is the worst of its points: the ends and centre of every
-band's lock window for the bandwidth and phase margin, and channels 0, 19 and 39
-for relock and cold lock (section 12.1 gives channels 0, 19 and 39). The power row
-holds at tt only, and the other corners are printed in parentheses. div23_fmax
-reads at least 4.5 GHz because that is the top of the bench's sweep. The drawn
-prescaler is DRC clean and matches its schematic in LVS (signoff/div23.toml).
-The logic rows come from one run each of the logic and flow benches, which
-simulate no process corner. total_power_mw adds logic_power to the power row
-(30.297 mW).
+section 13.4. Each model figure is the worst of its points: the ends and centre
+of every band's lock window for the bandwidth and phase margin, and channels 0,
+19 and 39 for relock and cold lock (section 12.1 gives channels 0, 19 and 39).
+The power row holds at tt only, and the other corners are printed in
+parentheses. div23_fmax reads at least 4.5 GHz because that is the top of the
+bench's sweep. The drawn prescaler is DRC clean and matches its schematic in LVS
+(signoff/div23.toml). The logic rows come from one run each of the logic and
+flow benches, which simulate no process corner. total_power_mw adds logic_power
+to the power row (31.762 mW).
 
 6. Jitter and phase noise
 =========================
@@ -573,7 +568,7 @@ The sources are taken as follows.
   record's lowest bin that bin's level is held.
 
 The estimate at each corner is given in the following table (model bench in
-the clean-clone run on commit b4150d7, model fitted to the schematic netlists
+the clean-clone run on commit eebb814, model fitted to the schematic netlists
 with the extracted prescaler).
 
 .. list-table::
@@ -585,17 +580,17 @@ with the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Integrated jitter, 40 channels
-     - 1.404 to 1.413 ps
-     - 1.991 to 2.031 ps
-     - 1.364 to 1.377 ps
+     - 1.939 to 1.967 ps
+     - 1.984 to 2.024 ps
+     - 1.361 to 1.375 ps
    * - Free-running oscillator at 1 MHz
-     - -123.8 dBc/Hz
-     - -122.6 dBc/Hz
-     - -120.0 dBc/Hz
+     - -123.7 dBc/Hz
+     - -122.5 dBc/Hz
+     - -119.8 dBc/Hz
    * - Closed loop at 100 kHz and 1 MHz, channel 19
-     - -94.5, -101.2 dBc/Hz
-     - -91.3, -98.4 dBc/Hz
-     - -94.7, -101.7 dBc/Hz
+     - -91.5, -98.6 dBc/Hz
+     - -91.3, -98.0 dBc/Hz
+     - -94.7, -101.8 dBc/Hz
 
 The shares of the sources on channel 19 at tt are given in the following table
 (same run).
@@ -610,28 +605,28 @@ The shares of the sources on channel 19 at tt are given in the following table
      - ff_cold
    * - Oscillator thermal
      - 0.072
-     - 0.091
-     - 0.053
+     - 0.097
+     - 0.055
    * - Oscillator flicker, through the ISF
      - 0.000
-     - 0.002
+     - 0.000
      - 0.000
    * - Tail flicker through AM-to-FM
-     - 0.025
-     - 0.004
-     - 0.132
+     - 0.020
+     - 0.001
+     - 0.134
    * - Supply through AM-to-FM
-     - 0.058
-     - 0.070
-     - 0.046
+     - 0.061
+     - 0.065
+     - 0.049
    * - Pump
-     - 1.026
-     - 1.081
-     - 0.988
+     - 1.023
+     - 1.094
+     - 0.986
    * - DAC device noise
-     - 0.883
-     - 1.575
-     - 0.893
+     - 1.612
+     - 1.585
+     - 0.889
    * - Bias
      - 0.000
      - 0.000
@@ -642,32 +637,33 @@ The shares of the sources on channel 19 at tt are given in the following table
      - 0.021
    * - PFD input buffers
      - 0.346
-     - 0.553
+     - 0.561
      - 0.234
    * - Prescaler, cml2cmos and counter
-     - 0.058
+     - 0.066
+     - 0.080
      - 0.067
-     - 0.059
    * - Reference
      - 0.076
-     - 0.072
+     - 0.073
      - 0.079
    * - Quantization
-     - 0.109
+     - 0.111
      - 0.087
-     - 0.120
+     - 0.122
    * - Total
-     - 1.408
-     - 1.996
-     - 1.369
+     - 1.949
+     - 2.014
+     - 1.366
 
-In the clean-clone run on commit 8f0b623 the divider chain's edge noise was 284,
-349 and 277 fs rms at tt, ss_hot and ff_cold: the prescaler 196, 253 and 174 fs, cml2cmos 173, 189 and 179 fs and the
-counter 112, 150 and 121 fs. Held at its DC threshold, cml2cmos read 1558, 4708
-and 520 fs, because its three stages there sit at full gain and multiply the
-first stage's low-frequency noise, which a 30 ps edge never builds. The bench
-prints that former read beside the new one (jitter_dividers_held_ps: 0.526, 1.557
-and 0.188 ps). The prescaler is still read held at its clock crossing.
+In the same run the divider chain's edge noise is 327, 421 and 315 fs rms at tt,
+ss_hot and ff_cold: the prescaler with its input buffer 240, 327 and 208 fs,
+cml2cmos 193, 218 and 203 fs and the counter 112, 150 and 121 fs. Held at its DC
+threshold, cml2cmos reads 1581, 4779 and 537 fs, because its three stages there
+sit at full gain and multiply the first stage's low-frequency noise, which a
+30 ps edge never builds. The bench prints that former read beside the new one
+(jitter_dividers_held_ps: 0.540, 1.595 and 0.198 ps). The prescaler is still read
+held at its clock crossing.
 
 The phase noise by source at tt on channel 19 is plotted in
 doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
@@ -677,16 +673,16 @@ noise set the total.
 The architecture's budget line gave the DAC only its quantization, and its
 flicker-like output noise during the window, about 1 nA/√Hz at 1 MHz at tt, is
 the largest single source. With the pair's AM-FM share at its null (section
-13.3) the oscillator's sensitivity to the tail current for a ±5 % step is 140,
-19 and 275 Hz/uA at tt, ss_hot and ff_cold, so the tail's flicker through
-AM-to-FM gives 0.025, 0.004 and 0.132 ps, against 0.258, 0.342 and 0.233 ps with
-the first-cut core (clean-clone run on commit 8f0b623). The pushing deck now runs the transformer tank alone, and
-the amfm bench compares the two tanks. Supply pushing (-27.8, -31.8 and
--23.2 MHz/V) is not reduced, because the core's own pushing sets it.
-Against the first-cut core (same earlier run) the DAC's share on channel 19 at tt fell from 1.595
-to 0.883 ps, and the oscillator's free-running noise at 1 MHz from -115.2 to
--123.8 dBc/Hz. In this run channel 19 locks on band 13 at 0.905 V at tt. The DAC's
-change was not traced further in this edition.
+13.3) the oscillator's sensitivity to the tail current for a ±5 % step is 111,
+7 and 280 Hz/uA at tt, ss_hot and ff_cold, so the tail's flicker through
+AM-to-FM gives 0.020, 0.001 and 0.134 ps. The pushing deck runs the transformer
+tank alone, with a fixed 30 fF for the prescaler on each side and an ideal tail
+current (signoff/pending, noise-push-loads), and the amfm bench compares the two
+tanks as the loop loads them. Supply pushing (-29.3, -29.1 and -24.6 MHz/V) is
+not reduced, because the core's own pushing sets it.
+In this run channel 19 locks on band 14 at 0.935 V at tt, and the DAC's share
+there is 1.612 ps, against 0.883 ps on band 13 at 0.905 V in the clean-clone run
+on commit b4150d7. The DAC's change was not traced further in this edition.
 
 7. Spurs
 ========
@@ -788,7 +784,7 @@ another through a signal pin, such as a bias reference, is counted in the block
 whose supply pin it enters by. The oscillator's figure holds the core's pin and
 the primary's centre tap, through which the pair's current flows. The
 figures are given in the following table (transistor run of the loop bench in
-the clean-clone run on commit b4150d7, schematic blocks and the extracted
+the clean-clone run on commit eebb814, schematic blocks and the extracted
 prescaler).
 
 .. list-table::
@@ -808,16 +804,16 @@ prescaler).
      - 6.72 mW
      - 7.96 mW
    * - vco_tune (varactor bias ladder)
-     - 1.96 mW
-     - 1.54 mW
-     - 2.55 mW
-   * - div23
-     - 3.80 mW
-     - 3.42 mW
-     - 4.63 mW
+     - 1.97 mW
+     - 1.52 mW
+     - 2.56 mW
+   * - div23 with its input buffer
+     - 5.27 mW
+     - 4.59 mW
+     - 6.42 mW
    * - cml2cmos
      - 0.67 mW
-     - 0.59 mW
+     - 0.60 mW
      - 0.81 mW
    * - counter
      - 0.41 mW
@@ -828,36 +824,36 @@ prescaler).
      - 0.07 mW
      - 0.09 mW
    * - cp
-     - 2.65 mW
-     - 2.03 mW
-     - 3.50 mW
+     - 2.64 mW
+     - 2.07 mW
+     - 3.48 mW
    * - qdac
      - 9.59 mW
-     - 7.45 mW
-     - 12.38 mW
+     - 7.46 mW
+     - 12.37 mW
    * - lpf
      - 0.00 mW
      - 0.00 mW
      - 0.00 mW
    * - Sum, against the supply's power_mw
-     - 26.44 mW, 26.44 mW
-     - 22.45 mW, 22.45 mW
-     - 32.75 mW, 32.75 mW
-   * - Logic (logic flow, typical, in lock, local run on commit 5d81cd1)
+     - 27.91 mW, 27.91 mW
+     - 23.65 mW, 23.65 mW
+     - 34.53 mW, 34.53 mW
+   * - Logic (logic flow, typical, in lock, same run)
      - 3.86 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 30.30 mW
+     - 31.76 mW
      -
      -
 
 The bench fails when the blocks' sum differs from the supply's power by more
-than 1 %. The DAC's always-on current is the largest share. The larger tail
-(3.7 against 2.9 mA at tt, section 13.3) raised the oscillator's share from 5.47
-mW (clean-clone run on commit 8f0b623) to 6.98 mW at tt, and 1.70 mW of margin is left under the 32 mW goal. In standby the bias
-block stays on and the oscillator, prescaler, counter, pump and DAC are off.
-Standby power was not simulated in this edition.
+than 1 %. The DAC's always-on current is the largest share. The prescaler's
+input buffer and its 32-finger tail (about 0.8 mA) raise div23's share to
+5.27 mW at tt, and 0.24 mW of margin is left under the 32 mW goal. In standby
+the bias block stays on and the oscillator, prescaler, counter, pump and DAC
+are off. Standby power was not simulated in this edition.
 
 9. Area
 =======
@@ -1090,11 +1086,11 @@ and a search clears the flag only when it ends in a cycle with no commit and no
 standby request, so a commit in the last cycles of a search is never lost
 (finding W3). A refused commit neither restarts a search nor sets the flag. The
 relock times after 1 ms of standby are given in the following table (model
-bench in the clean-clone run on commit 8f0b623, model, timed from the wake
+bench in the clean-clone run on commit eebb814, model, timed from the wake
 request to the first ten-cycle window after which every window stays within
-10 ppm). These are channels 0, 19 and 39 only, other channels miss the 5 us
-row (section 5), and the model's relock figures leave out the DAC's charge at
-code 0.
+10 ppm). These are channels 0, 19 and 39 only. Channel 19 misses the 5 us row
+at ss_hot (failure note 6.21), other channels miss it too (section 5), and the
+model's relock figures leave out the DAC's charge at code 0.
 
 .. list-table::
    :header-rows: 1
@@ -1105,17 +1101,17 @@ code 0.
      - ss_hot
      - ff_cold
    * - 0
-     - 4.28 us
-     - 0.98 us
-     - 0.94 us
+     - 4.19 us
+     - 2.20 us
+     - 3.92 us
    * - 19
-     - 4.09 us
-     - 1.41 us
-     - 3.36 us
+     - 3.40 us
+     - 5.15 us
+     - 2.14 us
    * - 39
-     - 3.29 us
-     - 2.35 us
-     - 0.94 us
+     - 1.87 us
+     - 1.39 us
+     - 1.11 us
 
 12. Loop figures
 ================
@@ -1125,7 +1121,7 @@ code 0.
 
 The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
 measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table in the clean-clone run on commit b4150d7 (model,
+figures in the following table in the clean-clone run on commit eebb814 (model,
 fitted to benches of the schematic blocks and the extracted prescaler).
 
 .. list-table::
@@ -1137,47 +1133,38 @@ fitted to benches of the schematic blocks and the extracted prescaler).
      - ss_hot
      - ff_cold
    * - Cold lock with band search, channels 0, 19, 39
-     - 43.8, 44.5, 47.7 us
-     - 48.3, 49.0, 48.8 us
-     - 46.8, 45.5, 46.0 us
+     - 45.3, 47.5, 46.9 us
+     - 47.8, 47.4, 46.1 us
+     - 43.6, 46.9, 45.0 us
    * - Locked ten-cycle floor with and without the DAC, channel 19
-     - 1.18, 9.72 ppm
-     - 1.00, 7.74 ppm
-     - 1.77, 12.6 ppm
+     - 1.22, 10.1 ppm
+     - 1.14, 7.25 ppm
+     - 1.82, 13.0 ppm
    * - Pump up and down (measured for the model)
      - 993, 989 uA
      - 811, 804 uA
      - 1238, 1244 uA
    * - Divider delay and PFD reset pulse (measured for the model)
-     - 0.449 ns, 181 ps
-     - 0.563 ns, 274 ps
-     - 0.355 ns, 108 ps
+     - 0.507 ns, 181 ps
+     - 0.631 ns, 274 ps
+     - 0.403 ns, 108 ps
    * - Wall time of the run
-     - 251 s
-     - 239 s
-     - 289 s
+     - 825 s
+     - 838 s
+     - 820 s
 
-The full run also holds the noise budget and the 40 channels' spur records, so
-it takes 239 to 289 s, with its independent steps side by side. The relock,
-cold-lock and floor figures are those of channels 0, 19 and 39 only, other
-channels miss the relock row (section 5), and the model's relock and floor
-figures leave out the DAC's charge at code 0. Relock reads
-1.39, 3.00 and 2.03 us on channels 0, 19 and 39 at tt, and 4.35 us on channel 0
-at ss_hot is the worst of these three channels. The slow channel is set by the
-modulator's kept error at wake (failure note 6.17). With the first-cut core
-relock on channel 0 at tt read 4.28 us (run on commit 8f0b623). On these three
-channels cold lock meets the stretch row's 50 us at every corner, and the
-slowest is channel 19 at ss_hot (49.0 us). In model runs before the pump node's resize the ten-cycle floor
-depended on where the windows start, and over the ten start offsets it spanned
-1.15 to 2.09 ppm at tt.
-
-In two local model bench runs at tt before the pump node's resize, one on this
-edition's RTL and one on the logic before refused commits and the modulator's
-restart (section 3.3), relock on channels 0, 19 and 39 read 4.17, 3.92 and
-3.29 us against 4.80, 1.07 and 1.28 us. Each relock figure there was set by one
-late ten-cycle window of 10.0 to 11.5 ppm, so it moves by microseconds with the
-modulator's sequence at wake. The rms of the windows from 5 us after wake stayed
-at 1.8 to 2.0 ppm in both.
+The full run also holds the noise budget and the 40 channels' spur records, with
+its independent steps side by side; its wall time in that run is that of a
+machine running every bench at once. The relock, cold-lock and floor figures are
+those of channels 0, 19 and 39 only, other channels miss the relock row
+(section 5), and the model's relock and floor figures leave out the DAC's charge
+at code 0. Relock on these channels (section 11.2) reads 5.15 us at worst, on
+channel 19 at ss_hot, which misses the row. Each channel's figure is set by the
+modulator's kept error at wake (failure notes 6.17 and 6.21), so it moves by
+microseconds with the bands and the oscillator's start. On these three channels
+cold lock meets the stretch row's 50 us at every corner, and the slowest is
+channel 0 at ss_hot (47.8 us). The divider delay includes the prescaler's input
+buffer.
 
 12.2 Control logic
 ------------------
@@ -1252,9 +1239,8 @@ modulator under d_cosim, run beside the settling run over twelve reference
 cycles from the band search's vctrl. Its modulator starts 471 steps past reset,
 beyond the eight steps that fill its pipeline. README.md (section 2.1) describes
 both runs and the agreement. The figures are given in the following table
-(loop bench in the clean-clone run on commit 8f0b623, schematic blocks and the
-extracted prescaler). The frequency error and the agreement are those of the
-clean-clone runs on commit 5ef2d0a, in which every other figure was the same.
+(loop bench in the clean-clone run on commit eebb814, schematic blocks and the
+extracted prescaler, every bench of the run side by side).
 
 .. list-table::
    :header-rows: 1
@@ -1269,29 +1255,29 @@ clean-clone runs on commit 5ef2d0a, in which every other figure was the same.
      - 4
      - 25
    * - vctrl at lock and its distance from vmid (settling run)
-     - 0.946 V, +0.048 V
-     - 0.742 V, -0.111 V
-     - 0.941 V, -0.002 V
+     - 1.016 V, +0.118 V
+     - 0.803 V, -0.050 V
+     - 1.053 V, +0.110 V
    * - Kvco at lock (oscillator runs)
+     - 38.9 MHz/V
+     - 36.8 MHz/V
      - 40.2 MHz/V
-     - 38.5 MHz/V
-     - 40.8 MHz/V
    * - Fitted against whole-deck frequency at the preset (transistor run)
-     - -9.5 ppm
-     - -4.7 ppm
-     - -28.0 ppm
+     - -11.4 ppm
+     - -7.4 ppm
+     - -60.0 ppm
    * - Unity gain and margin of the open loop (AC run)
-     - 0.895 MHz, 58.3°
-     - 0.803 MHz, 57.5°
-     - 0.958 MHz, 57.8°
+     - 0.931 MHz, 56.7°
+     - 0.824 MHz, 55.9°
+     - 1.016 MHz, 56.7°
    * - Mean frequency error, last microsecond (settling run)
-     - 3.31 ppm
-     - 5.07 ppm
-     - 1.89 ppm
+     - 2.56 ppm
+     - 4.73 ppm
+     - 1.53 ppm
    * - Agreement with the model on the phase step (settling run, model)
-     - 11.5 % of 2.57 ns
-     - 7.6 % of 2.57 ns
-     - 13.1 % of 2.47 ns
+     - 12.8 % of 2.62 ns
+     - 9.0 % of 2.60 ns
+     - 14.4 % of 2.52 ns
    * - Divider periods off the loaded ratio (transistor run)
      - 0 of 11
      - 0 of 11
@@ -1305,29 +1291,29 @@ clean-clone runs on commit 5ef2d0a, in which every other figure was the same.
      - 0 of 12, 0.0063 periods
      - 0 of 12, 0.0063 periods
    * - Phase error and vctrl correction (transistor run)
-     - 1.14 ns, +234 mV
-     - 1.69 ns, +328 mV
-     - 1.55 ns, +333 mV
+     - 1.13 ns, +228 mV
+     - 1.69 ns, +335 mV
+     - 1.12 ns, +245 mV
    * - Pump node, lowest and highest (both runs)
-     - 0.913, 1.280 V
-     - 0.716, 1.149 V
-     - 0.902, 1.414 V
+     - 0.982, 1.345 V
+     - 0.777, 1.217 V
+     - 1.011, 1.433 V
    * - Reference spur (settling run, section 7.1)
      - -51.0 dBc
-     - -53.9 dBc
-     - -49.1 dBc
+     - -54.0 dBc
+     - -48.8 dBc
    * - Power of the analog blocks (transistor run)
-     - 24.9 mW
-     - 20.9 mW
-     - 31.0 mW
+     - 27.9 mW
+     - 23.7 mW
+     - 34.5 mW
    * - Wall time of the bench
-     - 805 s
-     - 767 s
-     - 851 s
+     - 2048 s
+     - 1923 s
+     - 2010 s
    * - Transistor run against the settling run beside it, wall time
-     - 224 s, 629 s
-     - 235 s, 604 s
-     - 250 s, 671 s
+     - 749 s, 1551 s
+     - 677 s, 1468 s
+     - 733 s, 1491 s
 
 The frequency error over the last microsecond moves by a few ppm with the point
 at which the run ends, because the fitted divider's edges still fall on the
@@ -1335,8 +1321,9 @@ run's time steps (failure note 5.15). The residual of a window is its code/64
 less its edge's error, and two roundings of the code bound it at 1/64 period.
 The phase error and the lock delays are read less the DAC's code at each edge,
 since a code of up to 1.2 periods (0.49 ns) would otherwise enter them. The pump
-node stayed within its compliance at every corner, by 76 mV at ff_cold. These
-runs were made with the 10 pF pump node and the 375 pF C1 of section 13.4.
+node stayed within its compliance at every corner, by 55 mV at tt and 57 mV at
+ff_cold. These runs were made with the 10 pF pump node and the 375 pF C1 of
+section 13.4.
 
 13. Block figures
 =================
@@ -1436,6 +1423,11 @@ The prescaler is drawn by ``layout/div23.tcl`` from the kit's Magic device
 generators (``make layout``). Each latch is a column with its tail in two rows,
 every data pair is split into mirrored halves about a common centroid, and the
 clock pairs are placed ABBA with clock tracks of equal length. The input buffer
+takes lo_p and lo_n through a 50 fF MIM onto each gate of one lvt pair (4 um),
+with 25 fF from each gate to ground, so about 60 % of the primary's swing reaches
+the pair and the primary sees about 20 fF a side. The gates sit at 0.65·vdd
+through 20 kohm from a resistor divider that en cuts in standby, and the pair's
+1.5 kohm loads drive the clock pairs through the 200 fF MIMs. The buffer
 has a column of its own between the bias devices and the clock MIMs. Its pair is
 split ABBA, and its tail of 32 fingers stands in the latches' tail rows, sixteen
 to a row, with its gates on the same bias bar. Its gate divider MIMs carry the
@@ -1510,14 +1502,32 @@ and are listed in signoff/pending for it. The layout is shown in
 --------------------------------------
 
 vco_tune_plain places the varactor and the bank on the primary of the same
-transformer, scaled by about (2/9)² in capacitance and trimmed by measurement,
-with the same distributed-bias ladder. The amfm bench (``signoff sim
-signoff/pll.toml amfm --corner CORNER``) runs both oscillators on band 15 at
-vctrl 0.9 V, steps the tail current by +25 % and -25 % and reads each frequency
-45 ns after the step. Each tank runs at the first largest time step of its own
-list that runs to the end (6 then 3 ps for the transformer tank, 4 then 2 ps for
-the plain tank, failure note 8.9). The bench gave the figures in the following
-table (clean-clone run on commit b4150d7, schematic).
+transformer, scaled by about (2/9)² in capacitance and trimmed by measurement
+at tt, with the same distributed-bias ladder. The amfm bench (``signoff sim
+signoff/pll.toml amfm --corner CORNER``) loads each tank as pll_top loads it:
+the extracted div23 on lo_p and lo_n through its own input buffer, with
+cml2cmos and the counter at ratio 24 behind it, and 100 fF on each LO side. The
+bias block feeds the tail, and a source beside it adds +25 % and then -25 % of
+the block's own ib_vco current.
+
+The bench first places the transformer tank on channel 19 (2.440 GHz) as the
+band search does. Bands 0, 15 and 31 at vdd/2 give the band whose lock voltage
+lies nearest vmid, and that band at vmid and 0.15 V either side gives the lock
+voltage and Kvco; a band whose lock voltage lies more than half a band step
+from vmid hands over to its neighbour. Each of these cases runs from its own
+start in a deck of its own, side by side. Both tanks then run 160 ns on that
+band and vctrl: the tail steps by +25 % at 60 ns and to -25 % at 110 ns, and
+each frequency is read over 45 to 60, 100 to 110 and 150 to 160 ns. The halves
+of each window must agree within a tenth of the shift (and 20 kHz), and the
+swing of its first and last thirds within 5 %. Each reading is
+corrected for the trapezoidal rule's error, f·(1 + (2πf)²·<h²>/12) over the
+window's time steps. The ratio is the larger shift of the transformer tank
+over the larger shift of the plain tank. Each tank runs at the first time step
+of its own list that runs to the end (6 then 3 ps for the transformer tank, 4
+then 2 ps for the plain tank, failure note 8.9).
+
+The bench gave the figures in the following table (clean-clone run on commit
+eebb814, schematic blocks with the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -1528,51 +1538,55 @@ table (clean-clone run on commit b4150d7, schematic).
      - ss_hot
      - ff_cold
    * - Ratio of the larger shifts (limit 0.25)
-     - 0.160
-     - 0.228
-     - 0.239
+     - 0.181
+     - 0.146
+     - 0.104
+   * - Band and vctrl of channel 19
+     - 14, 0.935 V
+     - 4, 0.719 V
+     - 25, 0.973 V
    * - Transformer tank, +25 % and -25 %
-     - +0.131, -0.105 MHz
-     - -0.066, +0.191 MHz
-     - +0.205, -0.292 MHz
+     - +0.148, -0.133 MHz
+     - -0.011, +0.154 MHz
+     - -0.257, -0.251 MHz
    * - Plain tank, +25 % and -25 %
-     - -0.625, +0.816 MHz
-     - -0.681, +0.838 MHz
-     - -1.221, +0.313 MHz
+     - -0.657, +0.822 MHz
+     - -0.857, +1.054 MHz
+     - -2.467, +0.390 MHz
+   * - Plain tank at the same band and vctrl, against 2.440 GHz
+     - -1.8 MHz
+     - -12.0 MHz
+     - +19.2 MHz
    * - Swing, transformer and plain tank
-     - 1.03, 0.74 V
-     - 0.79, 0.50 V
-     - 1.33, 1.03 V
-   * - Band 0 and band 31, transformer tank
-     - 2.615, 2.255 GHz
-     - 2.497, 2.148 GHz
-     - 2.743, 2.372 GHz
-   * - Band 0 and band 31, plain tank
-     - 2.615, 2.257 GHz
-     - 2.489, 2.131 GHz
-     - 2.753, 2.396 GHz
-   * - Kvco, transformer and plain tank
-     - 38.1, 38.2 MHz/V
-     - 32.1, 32.8 MHz/V
-     - 44.9, 43.9 MHz/V
+     - 1.05, 0.75 V
+     - 0.88, 0.58 V
+     - 1.60, 1.18 V
+   * - Band 0 and band 31 at vdd/2, transformer tank
+     - 2.619, 2.257 GHz
+     - 2.498, 2.149 GHz
+     - 2.751, 2.378 GHz
+   * - Kvco at the lock voltage, transformer tank
+     - 38.9 MHz/V
+     - 37.0 MHz/V
+     - 40.2 MHz/V
    * - Largest time step, transformer and plain tank
      - 6, 4 ps
      - 6, 4 ps
      - 6, 2 ps
 
-The plain tank matches the transformer tank's band ends within 2.6 MHz and its
-Kvco within 1 % at tt, where it was trimmed. At ss_hot and ff_cold its band ends
-lie 8 to 24 MHz away and its Kvco within 2.3 %.
+Both tanks take the transformer tank's band and vctrl, so the plain tank runs
+off channel 19 by its own mismatch. It was trimmed at tt, where it lies 1.8 MHz
+low; at ss_hot and ff_cold it lies 12.0 MHz low and 19.2 MHz high.
 
 The bench reads every group of tank devices through zero-volt sources and splits
-each shift by mechanism (failure note 7.5). Each group's share in MHz for +25 %
-and -25 % is given in the following tables (same run). The harmonic row is
-Groszkowski's estimate from the pair's odd drain current harmonics, and it is
-part of the pair's rows. The coupling capacitors, the tail device and the fixed
-capacitors read zero within 0.005 MHz and are left out. The tail node carries no
-fundamental, and its DC level (0.609 V, and 0.635 and 0.579 V after the steps, in
-the transformer tank at tt) acts through the pair, so its effect is inside the
-pair's rows.
+each shift by mechanism (failure note 7.5). The prescaler's group is the current
+into its two input MIMs. Each group's share in MHz for +25 % and -25 % is given
+in the following tables (same run). The harmonic row is Groszkowski's estimate
+from the pair's odd drain current harmonics, and it is part of the pair's rows.
+The coupling capacitors, the tail device and the fixed capacitors read at most
+0.02 MHz and are left out. The tail node carries no fundamental, and its DC
+level (0.613 V, and 0.640 and 0.582 V after the steps, in the transformer tank
+at tt) acts through the pair, so its effect is inside the pair's rows.
 
 .. list-table::
    :header-rows: 1
@@ -1583,33 +1597,37 @@ pair's rows.
      - ss_hot
      - ff_cold
    * - Pair, drains
-     - -0.132, +0.309
-     - -0.259, +0.400
-     - +0.406, -0.091
+     - -0.125, +0.309
+     - -0.276, +0.470
+     - +0.182, -0.227
    * - Pair, gates
-     - +0.274, -0.420
-     - +0.193, -0.199
-     - -0.160, -0.221
+     - +0.270, -0.429
+     - +0.268, -0.305
+     - -0.432, -0.052
    * - Varactor slices
-     - -0.009, +0.005
-     - -0.008, +0.015
-     - -0.035, +0.015
+     - -0.010, -0.006
+     - -0.015, +0.022
+     - -0.027, +0.041
    * - Bank
-     - -0.000, -0.003
-     - +0.015, -0.017
-     - -0.002, +0.000
+     - +0.001, -0.005
+     - +0.017, -0.035
+     - -0.004, +0.002
+   * - Prescaler
+     - +0.012, -0.006
+     - +0.005, -0.003
+     - +0.016, -0.020
    * - Sum of the groups
-     - +0.131, -0.106
-     - -0.053, +0.212
-     - +0.209, -0.297
+     - +0.150, -0.137
+     - +0.009, +0.160
+     - -0.264, -0.256
    * - Measured
-     - +0.131, -0.105
-     - -0.066, +0.191
-     - +0.205, -0.292
+     - +0.148, -0.133
+     - -0.011, +0.154
+     - -0.257, -0.251
    * - Harmonics (estimate)
-     - -0.044, +0.167
-     - -0.012, +0.022
-     - +0.400, -0.063
+     - -0.034, +0.168
+     - -0.025, +0.060
+     - +0.491, -0.228
 
 .. list-table::
    :header-rows: 1
@@ -1620,45 +1638,48 @@ pair's rows.
      - ss_hot
      - ff_cold
    * - Pair, drains
-     - -0.566, +0.853
-     - -0.508, +0.703
-     - -0.489, +0.350
+     - -0.564, +0.861
+     - -0.622, +0.889
+     - -0.532, +0.345
    * - Pair, gates
-     - +0.281, -0.303
-     - +0.065, -0.053
-     - +0.025, -0.368
+     - +0.287, -0.315
+     - +0.132, -0.116
+     - -0.043, -0.245
    * - Varactor slices
-     - -0.183, +0.174
-     - -0.135, +0.066
-     - -0.115, +0.196
+     - -0.213, +0.171
+     - -0.147, +0.066
+     - -0.139, +0.210
    * - Bank
-     - -0.166, +0.098
-     - -0.100, +0.063
-     - -0.669, +0.140
+     - -0.183, +0.113
+     - -0.224, +0.171
+     - -1.817, +0.097
+   * - Prescaler
+     - +0.005, -0.001
+     - +0.002, +0.002
+     - +0.014, -0.011
    * - Sum of the groups
-     - -0.634, +0.820
-     - -0.687, +0.782
-     - -1.248, +0.318
+     - -0.670, +0.835
+     - -0.879, +1.026
+     - -2.517, +0.396
    * - Measured
-     - -0.625, +0.816
-     - -0.681, +0.838
-     - -1.221, +0.313
+     - -0.657, +0.822
+     - -0.857, +1.054
+     - -2.467, +0.390
    * - Harmonics (estimate)
-     - -0.047, +0.058
-     - -0.020, +0.014
-     - +0.067, +0.075
+     - -0.049, +0.063
+     - -0.005, +0.003
+     - +0.108, -0.006
 
-The shared pair sets nearly all of the transformer tank's shift. Its drain and gate rows
-move in opposite directions with the swing, and the 9.3 pF tail capacitor sets
-them near cancelling in the transformer tank, whose larger swing sits closer to
-that null than the plain tank's. The transformer tank's varactor and bank give
-at most 0.035 MHz, against up to 0.67 MHz on the plain tank's primary, which is
-the suppression the transformer is built for. With the first-cut core (no tail
-capacitor, a 2.9 mA tail) the ratio was 0.677 at tt and 0.668 at ff_cold, and
-the plain tank stopped after the -25 % step at ss_hot (clean-clone run on commit
-8f0b623). The null is narrow: one
+The shared pair sets nearly all of the transformer tank's shift. Its drain and
+gate rows move in opposite directions with the swing, and the 9.3 pF tail
+capacitor sets them near cancelling in the transformer tank, whose larger swing
+sits closer to that null than the plain tank's. The transformer tank's varactor
+and bank give at most 0.041 MHz, against up to 1.82 MHz on the plain tank's
+primary, which is the suppression the transformer is built for. The prescaler's
+input buffer takes the primary through its capacitive divider (section 13.2),
+and its share is at most 0.020 MHz in either tank. The null is narrow: one
 micron of the capacitor's side moves a corner's ratio by up to 0.04 (failure
-note 7.6), so the ratios hold with 0.01 to 0.09 of margin. The planted fault on
+note 7.6), and the ratios hold with 0.07 to 0.15 of margin. The planted fault on
 the bank's switches lowers the transformer tank's swing along the null and is
 not caught by the row (signoff/pending).
 
@@ -1882,23 +1903,27 @@ from it. The bias stays on in standby.
 ``signoff/pending``, which CI prints, lists every row, cell and fault of the
 specification that this edition does not meet or build, with its reason.
 
-- The AM-FM row is met at a null of the pair's share, with 0.01 to 0.09 of
-  margin (0.160, 0.228 and 0.239, section 13.3). The oscillator fault planted
-  for it (the bank switches' length) moves the transformer tank along the null
-  and is not caught.
-- The relock row is missed. A model sweep of the 40 channels at tt read up to
-  5.25 us, and on channels 6, 17 and 31 the unshaped cut of the DAC's code
-  leaves a ten-cycle floor above 10 ppm, so relock never completes there. The
-  figures of 3.00, 4.35 and 4.04 us are those of channels 0, 19 and 39, and the
-  model's relock and floor figures leave out the DAC's charge at code 0.
+- The AM-FM row is met with both tanks loaded as in the loop, at a null of the
+  pair's share, with 0.07 to 0.15 of margin (0.181, 0.146 and 0.104, section
+  13.3). The oscillator fault planted for it (the bank switches' length) moves
+  the transformer tank along the null and is not caught.
+- The relock row is missed. The model bench reads 5.15 us on channel 19 at
+  ss_hot, a model sweep of the 40 channels at tt read up to 5.25 us, and on
+  channels 6, 17 and 31 the unshaped cut of the DAC's code leaves a ten-cycle
+  floor above 10 ppm, so relock never completes there. Each channel's figure is
+  set by the phase error at wake (failure notes 6.17 and 6.21), and the model's
+  relock and floor figures leave out the DAC's charge at code 0.
 - The stretch row cold_lock is missed on channels 6 and 17, 68.6 and 69.5 us at
   tt, for the same floor (failure note 6.18).
 - The row logic_setup is missed with clk_div's real waveform. divout is high
   for 0.72 to 0.82 ns, and with that waveform OpenSTA on the routed netlist
   gives -2.14 ns at the slow corner. The 0.000 ns of section 10 holds only for
   the 50 % clk_div of flow/constraint.sdc.
-- The stretch row jitter_stretch is missed at ss_hot, 2.031 ps against 2.0 ps
+- The stretch row jitter_stretch is missed at ss_hot, 2.024 ps against 2.0 ps
   (section 6). The prescaler is still read held at its clock crossing.
+- The noise budget's pushing deck still loads the primary with a fixed 30 fF a
+  side and feeds the tail from an ideal current, so its AM-to-FM terms leave out
+  the prescaler's input buffer and the bias block (section 6).
 - The oscillator's ISF check reads 0.74 of the expected response for the
   sign-reversed kicks at ff_cold, because the swing there recovers over about
   3 ns against 1.8 ns between kicks. The bench accepts a departure of up to
@@ -1914,15 +1939,15 @@ specification that this edition does not meet or build, with its reason.
   prescaler's latest mc at 2.75 GHz 18.1 and 14.2 ps short of the counter's
   0.6 ns budget at ss_cold and ss_rclow, where the counter's own mc still
   arrives about 150 ps before it. These were run before the prescaler's clock
-  pairs were widened.
+  pairs were widened and before its input buffer.
 - The model has not been compared with the whole transistor deck settled in one
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 1648 s on 8 cores and 166.2 minutes of CPU in the
-  clean-clone run on commit b4150d7. The loop bench takes 790 to 831 s a
-  corner against the 10 minutes aimed at, and the model bench 241 to 290 s of
-  wall time, within its 5 minutes.
+- The whole of CI took 85 min 58 s on 8 cores and 508.4 minutes of CPU in the
+  clean-clone run on commit eebb814, against the 30 minutes and 180 core-minutes
+  aimed at. The loop bench takes 1927 to 2052 s a corner and the amfm bench up
+  to 2305 s, with every bench and corner started at once (README section 3.1).
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

@@ -37,9 +37,9 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. They are from the clean-clone run of `.ci/run` on commit b4150d7 (section 3.1),
-the first with the oscillator's tail capacitor and larger tail and the loop filter's 4.4 kohm
-R1, unless a figure names another run.
+otherwise. They are from the clean-clone run of `.ci/run` on commit eebb814 (section 3.1),
+the first with the prescaler's input buffer in every bench that holds the prescaler and with
+the amfm bench loading both tanks as pll_top does, unless a figure names another run.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -49,38 +49,38 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | bank_low | at most 2.38 GHz | 2.353 GHz (ff_cold) | vco_bank, schematic |
 | bank_high | at least 2.50 GHz | 2.510 GHz (ss_hot) | vco_bank, schematic |
 | bank_overlap | at least 30 % | 105 % (ss_hot) | vco_bank, schematic |
-| am_fm | at most 0.25 | 0.239 (ff_cold); 0.160 (tt), 0.228 (ss_hot) | amfm, schematic |
-| jitter | at most 2.5 ps | 2.031 ps (ss_hot); 1.413 ps (tt), 1.377 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
-| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.031 ps (ss_hot) | as jitter |
-| spur | at most -40 dBc | -51.78 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
-| bandwidth | 0.6 to 1.4 MHz | 0.621 MHz (ss_hot); 1.205 MHz (ff_cold) | model bench, model |
-| phase_margin | at least 50° | 51.5° (ff_cold) | model bench, model |
-| relock (missed) | at most 5 us | 5.25 us (tt, worst of the 40 channels); channels 6, 17 and 31 never hold within 10 ppm; 3.00, 4.35 and 4.04 us on channels 0, 19 and 39 at tt, ss_hot and ff_cold | model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels); model bench for channels 0, 19 and 39 |
-| cold_lock (stretch, missed) | at most 50 us | 68.6 and 69.5 us (tt, channels 6 and 17); 49.0 us (ss_hot) on channels 0, 19 and 39 | model, channels 6 and 17 at tt (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
-| lock_tt | at most 10 ppm, tt | 2.15 ppm (tt) | loop bench, settling run |
-| lock | at most 10 ppm | 2.15 ppm (tt) | loop bench, settling run |
-| agreement | at most 20 % | 13.2 % (ff_cold) | loop bench, settling run and model |
-| power | at most 32 mW, tt | 26.4 mW (tt) | loop bench, transistor run |
-| logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt, local run on commit 5d81cd1 |
+| am_fm | at most 0.25 | 0.181 (tt); 0.146 (ss_hot), 0.104 (ff_cold) | amfm, both tanks loaded as in the loop, extracted prescaler |
+| jitter | at most 2.5 ps | 2.024 ps (ss_hot); 1.967 ps (tt), 1.375 ps (ff_cold) | model bench's noise budget, estimate from device noise and the model |
+| jitter_stretch (missed at ss_hot) | at most 2.0 ps (stretch) | 2.024 ps (ss_hot) | as jitter |
+| spur | at most -40 dBc | -52.26 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
+| bandwidth | 0.6 to 1.4 MHz | 0.619 MHz (ss_hot); 1.213 MHz (ff_cold) | model bench, model |
+| phase_margin | at least 50° | 51.4° (ff_cold) | model bench, model |
+| relock (missed) | at most 5 us | 5.15 us (ss_hot, channel 19); 5.25 us (tt, worst of the 40 channels); channels 6, 17 and 31 never hold within 10 ppm; 4.19 us (tt) and 3.92 us (ff_cold) at worst on channels 0, 19 and 39 | model bench for channels 0, 19 and 39; model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels) |
+| cold_lock (stretch, missed) | at most 50 us | 68.6 and 69.5 us (tt, channels 6 and 17); 47.8 us (ss_hot) on channels 0, 19 and 39 | model, channels 6 and 17 at tt (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
+| lock_tt | at most 10 ppm, tt | 2.56 ppm (tt) | loop bench, settling run |
+| lock | at most 10 ppm | 4.73 ppm (ss_hot) | loop bench, settling run |
+| agreement | at most 20 % | 14.4 % (ff_cold) | loop bench, settling run and model |
+| power | at most 32 mW, tt | 27.9 mW (tt) | loop bench, transistor run |
+| logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup (missed with clk_div's real waveform) | at least 0 ns | -2.14 ns (slow corner) with divout high for 0.72 ns; 0.000 ns only with the 50 % clk_div of flow/constraint.sdc (a latch's time borrow; +0.16 ns without it) | OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1, with the SDC's |
-| logic_hold | at least 0 ns | +0.090 ns (fast corner) | logic flow, routed, slow and fast cell corners, local run on commit 5d81cd1 |
-| logic_route | 0 violations | 0 | logic flow, routed, local run on commit 5d81cd1 |
-| logic_power | at most 4 mW | 3.86 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner, local run on commit 5d81cd1 |
-| total_power_mw (goal) | at most 32 mW | 30.3 mW | power plus logic_power |
+| logic_setup (missed with clk_div's real waveform) | at least 0 ns | -2.14 ns (slow corner) with divout high for 0.72 ns; 0.000 ns only with the 50 % clk_div of flow/constraint.sdc (a latch's time borrow; +0.16 ns without it) | OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow, routed, slow and fast cell corners, with the SDC's |
+| logic_hold | at least 0 ns | +0.090 ns (fast corner) | logic flow, routed, slow and fast cell corners |
+| logic_route | 0 violations | 0 | logic flow, routed |
+| logic_power | at most 4 mW | 3.86 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | 31.8 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
-| mc_margin (project row) | at least 0 ps | +30.2 ps (ss_hot) | div23_window, extracted |
+| mc_margin (project row) | at least 0 ps | +5.4 ps (ss_hot) | div23_window, extracted |
 | pump_node_margin (project row) | at least 50 mV | 61.9 mV (ss_hot) | cp_node, schematic (section 2.4) |
 
-The loop bench also measures the reference spur in its settling run (-51.4, -53.2 and
--49.1 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
-(the DAC 9.59 mW, the oscillator 6.98 mW, the prescaler 3.80 mW and the pump 2.65 mW of
-26.44 mW at tt). The transistor run starts the modulator past its fill and lasts 12
+The loop bench also measures the reference spur in its settling run (-51.0, -54.0 and
+-48.8 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
+(the DAC 9.59 mW, the oscillator 6.98 mW, the prescaler with its input buffer 5.27 mW and the
+pump 2.64 mW of 27.91 mW at tt), which leaves 0.24 mW under the total power goal. The transistor run starts the modulator past its fill and lasts 12
 reference cycles: at every corner its divider loaded 5 ratios (22 to 26), and its 12 DAC
 windows latched codes from -77 to +77, each matched to its divider edge's error. The jitter
 is an estimate: the DAC's device noise and the pump's set it. The divider chain's term is
-0.057 to 0.067 ps now that cml2cmos and the counter are read stage by stage at their
-crossings, against 0.19 to 1.56 ps when they were held at their DC thresholds
+0.066 to 0.080 ps now that cml2cmos and the counter are read stage by stage at their
+crossings, against 0.20 to 1.60 ps when they were held at their DC thresholds
 (doc/datasheet.rst 6). The worst fractional spur lies at 4.000 MHz on channel 31. The
 logic's flow routes clean and meets hold and its power row, and meets setup only with the
 50 % clk_div of its SDC (-2.14 ns at the slow corner with divout's real waveform), with a
@@ -90,26 +90,28 @@ the modulator's restart on every applied commit, the logic draws 3.86 mW in lock
 is left under its row.
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
-The drawn prescaler measures 93.95 x 43.00 um (4040 um²) with 371 fF of extracted wiring, is
-DRC clean and matches its schematic in LVS (56 devices, 9 ports), in signoff/div23.toml.
-AM-FM is met at a null of the shared pair's share: the amfm bench splits each shift by
-mechanism, and a 9.3 pF capacitor on the tail node sets the pair's drain and gate terms near
-cancelling in the transformer tank, whose larger shift is 0.13 to 0.29 MHz against 1.19 to
-2.56 MHz with the first-cut core (run on commit 8f0b623 and a local run at ss_hot; doc/failures.rst 7.5 and 7.6, four attempts;
-doc/datasheet.rst 13.3). The margin is 0.01 to 0.09. The locked ten-cycle frequency floor on
-channel 19 is 1.18 ppm rms with the DAC and 9.72 ppm without it at tt (model bench, model),
-so the DAC cancels the modulator's noise by about 18 dB. In the run on commit 8f0b623 the
-floor depended on where the ten-cycle windows start, and over the ten start offsets it
-spanned 1.15 to 2.09 ppm.
+The drawn prescaler measures 113.95 x 43.00 um (4900 um²) with 459.8 fF of extracted wiring,
+is DRC clean and matches its schematic in LVS (71 devices, 9 ports), in signoff/div23.toml. It
+takes the primary through an input buffer of its own: a 50 fF and 25 fF MIM divider a side
+passes about 60 % of the swing to one small lvt pair, whose 1.5 kohm loads drive the clock
+pairs through the 200 fF MIMs, so the primary sees about 20 fF a side that hardly moves with
+the swing. AM-FM is met with both tanks loaded as pll_top loads them (the extracted prescaler
+with cml2cmos and the counter, 100 fF of LO load, the tail fed by the bias block), on the band
+and lock voltage that the search gives channel 19: 0.181, 0.146 and 0.104 at tt, ss_hot and
+ff_cold, where the prescaler's own share of either tank's shift is at most 0.020 MHz. The row
+rests on a null of the shared pair's share, which a 9.3 pF capacitor on the tail node sets near
+cancelling in the transformer tank (doc/failures.rst 7.5, 7.6 and 7.8; doc/datasheet.rst
+13.3), with 0.07 to 0.15 of margin. The locked ten-cycle frequency floor on channel 19 is
+1.22 ppm rms with the DAC and 10.1 ppm without it at tt (model bench, model), so the DAC
+cancels the modulator's noise by about 18 dB.
 
 The loop bench's transistor run starts the modulator 471 steps past reset, so its 11
 counted periods load the ratios 22 to 26 and its 12 DAC windows latch codes from -77 to +77.
 At every corner each period counted the ratio loaded, and each window's code lay within
-0.0063 periods of its divider edge's error. vctrl corrected a phase error of 1.14, 1.69 and
-1.55 ns by +234, +328 and +333 mV at tt, ss_hot and ff_cold, with the pump node at most
-1.414 V (ff_cold, 76 mV inside its compliance). These figures come from the loop bench at the
-three corners in the clean-clone run on commit 8f0b623 (schematic blocks and the extracted
-prescaler).
+0.0063 periods of its divider edge's error. vctrl corrected a phase error of 1.13, 1.69 and
+1.12 ns by +228, +335 and +245 mV at tt, ss_hot and ff_cold, with the pump node at most
+1.433 V (ff_cold, 57 mV inside its compliance). These figures come from the loop bench at the
+three corners (schematic blocks and the extracted prescaler).
 
 The crossings (`make crossings`, outside CI) are recorded in doc/crossings.rst: the DAC's
 sign step, the bias start-up leg below 0 °C, cold lock at ss_rclow and the prescaler's mc
@@ -289,59 +291,47 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-The clean-clone run of `.ci/run` on commit b4150d7 was made in a mktemp folder with ../shared
+The clean-clone run of `.ci/run` on commit eebb814 was made in a mktemp folder with ../shared
 beside it, an empty HOME, an environment reduced to PATH and the kit variables, and 8 cores.
-It was green in 1648 s of wall time with 166.2 minutes of CPU (user 9786 s, system 183 s).
-The sign-off of signoff/pll.toml took 1621 s, of which the benches took 1325 s and the faults
-295 s after them, and that of signoff/div23.toml 251 s beside it. The wall and CPU time
-of every bench run are given in the following table, in seconds. A deck bench is one ngspice
-process, so its CPU time is not printed. A second clean-clone run, on commit e2fdf3c (documents
-and signoff/pending only), was green in 1651 s with 165.7 minutes of CPU and gave the same
-value for every figure of signoff/pll.toml. A third, on commit 2d5ab35 (comments and
-signoff/pending only), ran with the system's python3 first on PATH, so Python 3.13 in
-build/venv, and was green in 1565 s with 157.6 minutes of CPU, again with the same figures.
+It was green in 85 min 58 s of wall time with 508.4 minutes of CPU (user 30189 s, system
+317 s), and `make test` and `make signoff` took 5124 s of it. The sign-off of
+signoff/pll.toml took 5121 s, of which the benches took 3593 s and the faults 1526 s after
+them, and that of signoff/div23.toml 999 s beside it. The wall and CPU time of every bench run
+are given in the following table, in seconds. A deck bench is one ngspice process, so its CPU
+time is not printed.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 816 / 1038 | 790 / 1028 | 831 / 1124 |
-| model | 253 / 280 | 241 / 275 | 290 / 374 |
-| model, three mismatch samples | 119 / 153, 127 / 160, 133 / 163 | 140 / 151, 138 / 142, 138 / 142 | 152 / 165, 149 / 160, 144 / 155 |
-| vco_bank | 356 | 359 | 357 |
-| amfm | 209 / 155 | 207 / 153 | 432 / 275 |
-| cp_node | 31 | 42 | 39 |
-| div23_window | 151 | 152 | 149 |
-| flow (no corners) | 605 / 930 | | |
-| logic (no corners) | 100 / 70 | | |
-| div23_speed (signoff/div23.toml) | 238 | 223 | 242 |
-| fault vr_resistor_width, model | 139 / 272 | 137 / 272 | 114 / 290 |
-| fault bank_switch_length, amfm | 113 / 153 | 108 / 141 | 185 / 241 |
-| fault search_needed_early, logic | 84 / 62 | | |
+| loop | 2052 / 2710 | 1927 / 2580 | 2015 / 2804 |
+| model | 830 / 870 | 843 / 880 | 825 / 951 |
+| model, three mismatch samples | 377 / 412, 352 / 404, 339 / 393 | 319 / 351, 334 / 364, 348 / 383 | 380 / 420, 351 / 375, 435 / 478 |
+| vco_bank | 891 | 878 | 910 |
+| amfm | 1433 / 1186 | 1319 / 1161 | 2305 / 1753 |
+| cp_node | 117 | 105 | 135 |
+| div23_window | 456 | 509 | 487 |
+| flow (no corners) | 1238 / 1639 | | |
+| logic (no corners) | 251 / 145 | | |
+| div23_speed (signoff/div23.toml) | 884 | 928 | 968 |
+| fault vr_resistor_width, model | 493 / 870 | 401 / 752 | 303 / 841 |
+| fault bank_switch_length, amfm | 713 / 1143 | 713 / 1269 | 808 / 1190 |
+| fault search_needed_early, logic | 187 / 129 | | |
 
-The model bench (241 to 290 s) now meets its 5 minutes, the mismatch samples (at most 152 s)
-their 3 minutes and the flow (605 s) its 15 minutes. The loop bench (790 to 831 s) misses its
-10 minutes. At tt its split was the block measurements with the model's build 107 s, the
-oscillator run that checks the band 55 s, and the 7 us settling run 648 s, with the
-twelve-cycle transistor run (246 s) beside it. The settling run makes about 240 time steps a
-reference period, 150 of them around the pump's and the DAC's edges, its lock figure moves by
-several ppm under any looser step control, and it needs all of its 7 us (doc/failures.rst
-8.7). The loop benches set the end of the benches.
+The run misses the 30 minutes and the 180 core-minutes aimed at for the whole run
+(signoff/pending, ci-loop-time). Every bench and corner starts at once, and each bench runs up
+to three simulations of its own, so the 8 cores carry several times their number of
+processes. Decks that did not change ran 2.2 to 2.5 times longer than in the run on commit
+b4150d7: vco_bank took 891 s at tt against 356 s, and the loop bench's settling run 1441 s of
+CPU against about 650 s for the same 167,000 time points. Run alone after the CI run, the same
+vco_bank deck took 219 s, and eight copies side by side took 243 to 286 s each (local runs).
+The amfm bench, which now loads both tanks with the extracted prescaler, its cml2cmos and its
+counter, costs 1161 to 1753 s of CPU a corner, and its fault run as much again.
 
-Against the run on commit 5ef2d0a (1591 s, 162.1 minutes) the amfm bench costs more: the
-plain tank runs at 4 ps, and at 2 ps at ff_cold, where the tail capacitor's larger swing
-stopped it at larger steps (doc/failures.rst 8.9). Its supply step was dropped and the noise
-budget's pushing deck runs the transformer tank alone (doc/failures.rst 8.10), which won back
-the model bench's time. The first run with the tail capacitor, on commit 98ba424, failed at
-ff_cold in that deck and took 31 minutes and 189 core-minutes of bench CPU.
-
-The clean-clone run on commit bd9f30e, the first with the model's DAC table, its ideal DAC
-and the noise budget by device group, was green in 1741 s of wall time with 180.1 minutes of
-CPU (user 10601 s, system 203 s), 14 minutes more than on commit b4150d7. Its figures of
-signoff/pll.toml are those of that run (section 2). Every bench ran 5 to 10 % longer, the
-model bench at tt 354 s of CPU against 280 s and the loop bench at tt 1117 s against 1038 s.
-
-Each bench's time-out in signoff/pll.toml is at least twice the longest run seen for it on a
-clean clone. The planted fault on the pump's reference resistor reruns the model bench at the
-three corners, two at a time.
+In that run the loop bench (2052 s at tt), vco_bank (910 s at ff_cold) and div23_speed (968 s
+at ff_cold) passed half of the 65, 30 and 30 minutes they then had as time-outs, so these are
+now 75, 40 and 40 minutes, and each bench's time-out in signoff/pll.toml and
+signoff/div23.toml is at least twice the longest run seen for it on a clean clone. The planted
+fault on the pump's reference resistor reruns the model bench at the three corners, and the
+fault on the bank's switches reruns the amfm bench at the three corners.
 
 ## 4. Sign-off
 
@@ -357,13 +347,15 @@ the drawn prescaler, so two of its nine fingers float (tests/faults/div23_tail_o
 caught by LVS in signoff/div23.toml). A fourth, the bank switches drawn at a longer length
 (tests/faults/bank_switch_length.patch, meant for the AM-FM row), is listed in
 signoff/pending as not caught: its lower swing moves the transformer tank along the pair's
-null, and the ratio stays under 0.25 with it (0.100, 0.158 and 0.246 on patched copies).
+null, and the ratio stays under 0.25 with it (0.107, 0.044 and 0.131 at tt, ss_hot and
+ff_cold in the fault run of the clean-clone run on commit eebb814).
 
-The clean-clone run on this edition ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF OPEN
-for signoff/pll.toml, with every failure under a pending row: the fault meant for am_fm, which
-is not caught. The rows that signoff/pll.toml reads were met there, but relock is missed on
-other channels than 0, 19 and 39, the stretch row cold_lock on channels 6 and 17, and
-logic_setup with clk_div's real waveform (section 2). The release runs were not made on this
+The clean-clone run on commit eebb814 ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF
+OPEN for signoff/pll.toml, with every failure under a pending row: relock, which reads 5.15 us
+on channel 19 at ss_hot, and the fault meant for am_fm, which is not caught. The other rows
+that signoff/pll.toml reads were met there, but relock is missed on other channels too, the
+stretch row cold_lock on channels 6 and 17, and logic_setup with clk_div's real waveform
+(section 2). The release runs were not made on this
 edition. It is not ready for a release while signoff/pending lists open items.
 
 ## 5. Plots
