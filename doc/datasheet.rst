@@ -667,7 +667,7 @@ held at its clock crossing.
 
 The phase noise by source at tt on channel 19 is plotted in
 doc/plots/phase_noise_tt.png (``python3 -m noise.plot`` on the noise_budget.json
-of the model bench's tt run in the clean-clone run on commit b4150d7; ``make
+of the model bench's tt run in the clean-clone run on commit eebb814; ``make
 noise-plot`` does the same for a run of its own). The DAC's and the pump's device
 noise set the total.
 The architecture's budget line gave the DAC only its quantization, and its
