@@ -368,7 +368,7 @@ The plots below are committed with the commands that drew them.
 | doc/plots/lock_ss_hot.png, lock_ff_cold.png | The same at ss_hot (6.77 ppm) and ff_cold (4.18 ppm), from 5 us runs of that time | `PLL_LOOP_PLOT=$PWD/doc/plots/lock_CORNER.png signoff sim signoff/pll.toml loop --corner CORNER` |
 | doc/plots/lock_full_tt.png | The whole transistor deck of the first loop at tt (0.4 mA pump, 60 pF filter) | `make loop-full` on the first loop's circuits |
 | doc/plots/tuning.png | Tuning of the 32 bands at tt, ss_hot and ff_cold (schematic) | `make tuning-plot` |
-| doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model, the CI run's model bench at tt) | `python3 -m pllsim.plots coldlock RUN/spec/model/tt/model_relock_ch19/model_relock.log doc/plots/cold_lock_tt.png`, as `make coldlock-plot` does for a run of its own |
+| doc/plots/cold_lock_tt.png | Cold start with band search on channel 19 at tt, with the band changes, the loop's closing, the settled time and the lock bit marked (model, the model bench at tt in the clean-clone run on commit eebb814) | `python3 -m pllsim.plots coldlock RUN/spec/model/tt/model_relock_ch19/model_relock.log doc/plots/cold_lock_tt.png`, as `make coldlock-plot` does for a run of its own |
 | doc/plots/phase_noise_tt.png | Phase noise by source on channel 19 at tt (model bench's noise budget, estimate; the model bench at tt in the clean-clone run on commit eebb814) | `python3 -m noise.plot RUN/spec/model/tt/noise_budget.json doc/plots/phase_noise_tt.png`, as `make noise-plot` does |
 | doc/plots/div23_layout.png | The drawn prescaler | `make layout-plot` |
 
