@@ -1045,7 +1045,7 @@ by two edges of one sign, which takes about 2/(272 ε) frames (about 20 us at
 
 The times of a cold start on channel 19 at tt are given in the following table,
 from the relock run of the model bench at tt in the clean-clone run on commit
-8f0b623 (model,
+eebb814 (model,
 read as ``make coldlock-plot`` reads them). The band changes are read from the
 steps of the VCO's frequency while the filter is parked.
 
@@ -1060,13 +1060,13 @@ steps of the VCO's frequency while the filter is parked.
    * - Oscillator running
      - 6.0 us
    * - Band changes during the five decisions
-     - 9.0, 11.3, 13.5, 15.7 us
+     - 6.7, 9.0, 11.3, 13.5, 15.7 us
    * - Final comparison, first window ends and the band changes
      - 30.1 us
    * - Final comparison ends, the band changes, park released and loop closed
      - 42.4 us
    * - Frequency within 10 ppm over ten-cycle windows (coldlock_us)
-     - 46.5 us
+     - 47.5 us
    * - Lock bit set
      - 53.3 us
 
