@@ -1946,8 +1946,9 @@ specification that this edition does not meet or build, with its reason.
   standby power is not simulated.
 - The whole of CI took 85 min 58 s on 8 cores and 508.4 minutes of CPU in the
   clean-clone run on commit eebb814, against the 30 minutes and 180 core-minutes
-  aimed at. The loop bench takes 1927 to 2052 s a corner and the amfm bench up
-  to 2305 s, with every bench and corner started at once (README section 3.1).
+  aimed at, and 66 min 29 s and 395.8 minutes on commit c5181a0. The loop bench
+  takes 1579 to 2052 s a corner and the amfm bench up to 2305 s, with every bench
+  and corner started at once (README section 3.1).
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

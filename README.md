@@ -298,7 +298,10 @@ It was green in 85 min 58 s of wall time with 508.4 minutes of CPU (user 30189 s
 signoff/pll.toml took 5121 s, of which the benches took 3593 s and the faults 1526 s after
 them, and that of signoff/div23.toml 999 s beside it. The wall and CPU time of every bench run
 are given in the following table, in seconds. A deck bench is one ngspice process, so its CPU
-time is not printed.
+time is not printed. A second clean-clone run, on commit c5181a0 (documents, signoff/pending
+and time-outs only), was green in 66 min 29 s with 395.8 minutes of CPU and gave the same value
+for every figure of signoff/pll.toml, with every bench 20 to 30 % faster (the loop bench 1579
+to 1662 s, the amfm bench 1110 to 1735 s).
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
