@@ -1515,7 +1515,7 @@ band search does. Bands 0, 15 and 31 at vdd/2 give the band whose lock voltage
 lies nearest vmid, and that band at vmid and 0.15 V either side gives the lock
 voltage and Kvco; a band whose lock voltage lies more than half a band step
 from vmid hands over to its neighbour. Each of these cases runs from its own
-start in a deck of its own, side by side. Both tanks then run 160 ns on that
+start, the three of a search step in one deck. Both tanks then run 160 ns on that
 band and vctrl: the tail steps by +25 % at 60 ns and to -25 % at 110 ns, and
 each frequency is read over 45 to 60, 100 to 110 and 150 to 160 ns. The halves
 of each window must agree within a tenth of the shift (and 20 kHz), and the

@@ -920,7 +920,10 @@ aubade-tank design failure notes
    tank's swing at ss_hot still falling by 5 % after the -25 % step, and the bench
    stopped on its own check; with 40 ns after that step (135 ns) it ran, but read 0.176
    and 0.143 at tt and ss_hot against 0.181 and 0.146, the shifts of a less settled run,
-   so the 160 ns run was kept (local runs). Each case now runs in a deck of its own, side
-   by side. That gave the same band and lock voltage at tt and ss_hot and the same band
-   at ff_cold, and cut the search to about 160 s of wall time, for 65 to 72 s of CPU a
-   case against 55 s in series (local runs). The time-out is 90 minutes.
+   so the 160 ns run was kept (local runs). Each case in a deck of its own, side by
+   side, gave the same band, lock voltage and ratios, and cut the search to about
+   160 s of wall time on an idle machine, but took 60 to 72 s of CPU a case against
+   about 50 s in series, and in the clean-clone runs on commits eebb814 and c5181a0,
+   where every bench runs at once, the amfm bench took 1110 to 2305 s, no less than
+   before. Since the whole run is set by its CPU, the cases went back to one deck a
+   search step. The time-out is 90 minutes.

@@ -405,23 +405,18 @@ def run_ladder(root, header, netlist, folder, tank, tag, outputs, **setup):
 
 
 def run_cases(root, header, netlist, folder, tank, tag, cases):
-    """Frequency of each (band, vctrl) case and the mean vmid, each case in a run of its own.
-
-    The cases run side by side, one deck each, since each starts from its own kick.
-    """
-    def one(index, band, volts):
-        work, _ = run_ladder(root, header, netlist, folder, tank, "%s_%d" % (tag, index),
-                             ["amfm_case_0"], cases=[(band, volts)])
-        table = spice.read_table(os.path.join(work, "amfm_case_0"), ["time", "vd", "v(vmid)"])
+    """Frequency of each (band, vctrl) case and the mean vmid, each case from its own start."""
+    outputs = ["amfm_case_%d" % index for index in range(len(cases))]
+    work, _ = run_ladder(root, header, netlist, folder, tank, tag, outputs, cases=cases)
+    freqs, vmids = [], []
+    for output, (band, volts) in zip(outputs, cases):
+        table = spice.read_table(os.path.join(work, output), ["time", "vd", "v(vmid)"])
         try:
-            return (case_frequency((table["time"], table["vd"])),
-                    measure.window_mean(table["time"], table["v(vmid)"], *END_WINDOW))
+            freqs.append(case_frequency((table["time"], table["vd"])))
+            vmids.append(measure.window_mean(table["time"], table["v(vmid)"], *END_WINDOW))
         except measure.MeasureError as error:
             raise BenchError("%s tank on band %d at vctrl %.3f V: %s" % (tank, band, volts, error))
-
-    results = parallel.run([lambda index=index, band=band, volts=volts: one(index, band, volts)
-                            for index, (band, volts) in enumerate(cases)], workers=len(cases))
-    return [freq for freq, _ in results], float(np.mean([vmid for _, vmid in results]))
+    return freqs, float(np.mean(vmids))
 
 
 def search(root, header, netlist, folder, vdd, target):
