@@ -91,3 +91,22 @@ set window_count [get_cells {u_lock_detect.count_div*}]
 set window_meta  [get_cells {u_lock_detect.u_sync_count.meta*}]
 set_max_delay 7.0 -ignore_clock_latency -from $window_count -to $window_meta
 set_false_path -hold -from $window_count -to $window_meta
+
+# Ratio of the first period after standby
+# wake_change takes the kept ratio and error with nint_div and frac_div on
+# every falling reference edge while div_en is low after a standby, and only
+# its value at the release is sent, taken at least 32 cycles after the divider
+# stopped. One reference period bounds it.
+set wake_sources [get_cells {u_mash111.qerr* u_mash111.ndiv_code* u_regs.nint_div* u_regs.frac_div*}]
+set wake_change  [get_cells {wake_change*}]
+set_max_delay 10.0 -ignore_clock_latency -from $wake_sources -to $wake_change
+set_false_path -hold -from $wake_sources -to $wake_change
+
+# wake_change clears on the falling reference edge after div_en rises, which
+# with a reference duty of 45 to 55 % is about 1.5 ns or more after the
+# counter's load at the release, within a prescaler period of div_en. The
+# counter's next load comes 21 to 28 VCO periods after that one, at least
+# 3.2 ns after the falling edge at 2.48 GHz. 3.0 ns, the analog side's 1.0 ns
+# included, keeps the ratio settled before that load.
+set_max_delay 3.0 -ignore_clock_latency -from $wake_change -to [get_ports {ndiv[*]}]
+set_false_path -hold -from $wake_change -to [get_ports {ndiv[*]}]

@@ -45,6 +45,8 @@ module pll_ctrl (
     logic        seq_vco_en, seq_div_en, seq_cp_en, seq_park;
     logic [4:0]  band_next;
 
+    logic [4:0]  ndiv_step, ndiv_wake;
+
     // =========================================================================
     // Clock crossings
     // =========================================================================
@@ -209,12 +211,58 @@ module pll_ctrl (
         .restart  (mash_restart),
         .nint     (nint_div),
         .frac     (frac_div),
-        .ndiv     (ndiv),
+        .ndiv     (ndiv_step),
         .qerr     (qerr),
         .clamp    (),
         .qerr_sat ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
+
+    // =========================================================================
+    // Ratio of the first period after standby
+    // =========================================================================
+    // In standby the modulator keeps e, the time error of the next divider
+    // edge, and the divider restarts on a reference edge. The first period
+    // takes nint + F + e rounded to whole VCO periods, so that the first edge
+    // lands within half a period of where the kept error and the DAC place
+    // it, and the kept ratio follows in the second period. The change from
+    // the kept ratio is taken on every falling reference edge while div_en is
+    // low after a standby, which is at least the 32 cycles of oscillator
+    // start after the divider stopped, and is cleared on the falling edge
+    // after div_en rises, between the counter's load at the release and its
+    // load at the first divider edge. Each bit leaves its own flop through
+    // one gate, so the change reaches the counter well before that load.
+    logic signed [9:0] wake_error;
+    logic signed [6:0] wake_ratio;
+    logic [4:0]        wake_change;
+    logic              wake_armed;
+
+    assign wake_error = $signed({qerr[8], qerr}) + $signed({4'b0000, frac_div[23:18]})
+                      + 10'sd32;
+    assign wake_ratio = $signed({2'b00, nint_div}) + 7'(wake_error >>> 6);
+
+    always_comb begin
+        ndiv_wake = wake_ratio[4:0];
+        if (wake_ratio < 7'sd21)
+            ndiv_wake = 5'd21;
+        else if (wake_ratio > 7'sd28)
+            ndiv_wake = 5'd28;
+    end
+
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            wake_armed  <= 1'b0;
+            wake_change <= '0;
+        end else begin
+            if (asleep)
+                wake_armed <= 1'b1;
+            else if (div_en)
+                wake_armed <= 1'b0;
+            wake_change <= (wake_armed && !div_en) ? ndiv_wake ^ ndiv_step : '0;
+        end
+    end
+
+    assign ndiv = ndiv_step ^ wake_change;
 
     // =========================================================================
     // Outputs to the analog blocks

@@ -320,10 +320,20 @@ module logic_tb;
         check_lock("channel 39", ratio_of(24, channel_frac(39)));
     endtask
 
+    // Ratio and kept error at the divider's release
+    int release_ndiv;
+    int release_qerr;
+
+    always @(posedge dut.div_en) begin
+        release_ndiv = int'(dut.ndiv);
+        release_qerr = int'($signed(dut.qerr));
+    end
+
     task automatic standby_wake();
         logic [7:0] band_before;
         int         vco_time, div_time, cp_time;
         bit         searched;
+        real        first_error;
 
         set_channel(19);
         write(CTRL, RUN);
@@ -363,6 +373,14 @@ module logic_tb;
             fail("band searched at a wake without a new channel");
         if (8'(dut.band) != band_before)
             fail("band changed at wake");
+
+        // the first divider edge lands within half a VCO period of where the
+        // kept error places it
+        first_error = real'(release_ndiv) - ratio_of(24, channel_frac(19))
+                    - real'(release_qerr) / 64.0;
+        if (first_error > 0.5 + 1.0 / 64.0 || first_error < -0.5 - 1.0 / 64.0)
+            fail($sformatf("first ratio %0d after wake against kept error %0d/64: edge %.3f periods off",
+                           release_ndiv, release_qerr, first_error));
         check_lock("after wake", ratio_of(24, channel_frac(19)));
     endtask
 
