@@ -393,24 +393,24 @@ earlier runs where they name those runs.
      - 53.6 to 63.8°
      - 51.4 to 58.4°
      - model bench, model
-   * - relock (missed)
+   * - relock, 40 channels (missed at ff_cold)
      - ≤ 5 us
-     - 5.25 us (40-channel sweep); channels 6, 17 and 31 never within 10 ppm
-     -
-     -
-     - model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels)
-   * - relock, channels 0, 19 and 39 (missed at ss_hot)
+     - 4.75 us
+     - 2.38 us
+     - 5.25 us on channel 23; 19.6 to 24.2 us on channels 6, 17 and 31
+     - model, 40-channel sweep, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels)
+   * - relock, channels 0, 19 and 39
      - ≤ 5 us
-     - 4.19 us
-     - 5.15 us
-     - 3.92 us
-     - model bench, model (section 11.2)
-   * - cold_lock (stretch, missed)
+     - 2.11 us
+     - 1.36 us
+     - 2.14 us
+     - model, the same runs (section 11.2)
+   * - cold_lock, 40 channels (stretch, missed)
      - ≤ 50 us (stretch)
-     - 68.6 and 69.5 us on channels 6 and 17
-     -
-     -
-     - model, channels 6 and 17 at tt (failure note 6.18)
+     - 48.3 us
+     - 50.4 us on channel 17
+     - 68.4 and 69.5 us on channels 6 and 17
+     - model, the same 40-channel sweep (failure note 6.18)
    * - cold_lock, channels 0, 19 and 39
      - ≤ 50 us (stretch)
      - 47.5 us
@@ -461,7 +461,7 @@ earlier runs where they name those runs.
      - OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow with the SDC's (section 10)
    * - logic_hold
      - ≥ 0 ns
-     - +0.090 ns
+     - +0.099 ns
      -
      -
      - logic flow, routed, slow and fast corners
@@ -473,13 +473,13 @@ earlier runs where they name those runs.
      - logic flow, routed
    * - logic_power
      - ≤ 4 mW
-     - 3.86 mW
+     - 3.72 mW
      -
      -
      - logic flow, routed, typical corner, in lock
    * - total_power_mw (goal)
      - ≤ 32 mW
-     - 31.8 mW
+     - 31.6 mW
      -
      -
      - power plus logic_power
@@ -505,13 +505,14 @@ earlier runs where they name those runs.
 The model rows in this table are on the 10 pF pump node and the 375 pF C1 of
 section 13.4. Each model figure is the worst of its points: the ends and centre
 of every band's lock window for the bandwidth and phase margin, and channels 0,
-19 and 39 for relock and cold lock (section 12.1 gives channels 0, 19 and 39).
+19 and 39 for relock and cold lock where the row does not name 40 channels
+(section 12.1 gives channels 0, 19 and 39).
 The power row holds at tt only, and the other corners are printed in
 parentheses. div23_fmax reads at least 4.5 GHz because that is the top of the
 bench's sweep. The drawn prescaler is DRC clean and matches its schematic in LVS
 (signoff/div23.toml). The logic rows come from one run each of the logic and
 flow benches, which simulate no process corner. total_power_mw adds logic_power
-to the power row (31.762 mW).
+to the power row (31.626 mW).
 
 6. Jitter and phase noise
 =========================
@@ -839,19 +840,19 @@ prescaler).
      - 27.91 mW, 27.91 mW
      - 23.65 mW, 23.65 mW
      - 34.53 mW, 34.53 mW
-   * - Logic (logic flow, typical, in lock, same run)
-     - 3.86 mW
+   * - Logic (logic flow, typical, in lock, local run on commit 16f9db1)
+     - 3.72 mW
      -
      -
    * - Total (goal total_power_mw)
-     - 31.76 mW
+     - 31.63 mW
      -
      -
 
 The bench fails when the blocks' sum differs from the supply's power by more
 than 1 %. The DAC's always-on current is the largest share. The prescaler's
 input buffer and its 32-finger tail (about 0.8 mA) raise div23's share to
-5.27 mW at tt, and 0.24 mW of margin is left under the 32 mW goal. In standby
+5.27 mW at tt, and 0.37 mW of margin is left under the 32 mW goal. In standby
 the bias block stays on and the oscillator, prescaler, counter, pump and DAC
 are off. Standby power was not simulated in this edition.
 
@@ -942,9 +943,17 @@ are asynchronous during the band search.
    * - Lock window count
      - 7.0 ns
      - holds still while the gate is low and is read 12 cycles later
+   * - Kept ratio and error into the wake change (falling clk_ref)
+     - 10.0 ns
+     - taken on every falling edge while div_en is low, at least 32 cycles
+       after the divider stopped (section 11.2)
+   * - Wake change to ndiv
+     - 3.0 ns
+     - clears half a reference period after div_en rises, at least 3.2 ns
+       before the counter's load at the first divider edge
 
 The results are given in the following table (flow bench in a local run on
-commit 5d81cd1 on two threads, routed layout with extracted parasitics).
+commit 16f9db1, routed layout with extracted parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -955,24 +964,24 @@ commit 5d81cd1 on two threads, routed layout with extracted parasitics).
      - Fast
    * - Worst setup slack (logic_setup), clk_div as a 50 % clock
      - 0.000 ns
-     - +0.877 ns
+     - +0.938 ns
    * - Worst hold slack (logic_hold)
-     - +0.204 ns
-     - +0.090 ns
+     - +0.151 ns
+     - +0.099 ns
    * - Routing violations (logic_route)
      - 0
      -
    * - Power at tt_025C_1v80 in lock (logic_power)
-     - 3.86 mW
+     - 3.72 mW
      -
    * - Sequential, combinational and clock power
-     - 1.74, 0.96 and 1.15 mW
+     - 1.74, 1.06 and 0.92 mW
      -
    * - Cells and core area
-     - 3,212 and 58,685 um²
+     - 3,284 and 59,019 um²
      -
    * - Flow bench wall time
-     - 792 s (1344 s of CPU) on two threads
+     - 693 s (1185 s of CPU)
      -
 
 These slacks hold only for the 50 % clk_div that flow/constraint.sdc declares.
@@ -982,23 +991,24 @@ OpenSTA on the routed netlist gives -2.14 ns of setup slack at the slow corner
 is missed (design review X1, signoff/pending). The worst setup figure at the
 slow corner with the SDC's clock is a time borrow. The modulator's
 skew and fill registers run on a falling-edge clock gate, and the compare that
-enables it reaches the gate's latch 0.26 ns after the latch opens, so OpenSTA
-reports 0.000 ns there, with +1.63 ns on the gating check after it. The worst
-paths without borrowing are the modulator's first accumulator (acc1[23]) at
-+0.16 ns and ndiv[4] at +0.32 ns, and the register read has +2.60 ns. The worst
-hold slack is the reset removal of the lock detector's count synchronizer,
-+0.090 ns at the fast corner and +0.204 ns at the slow corner. The read port is
-registered, so reg_rdata follows reg_addr one clk_ref cycle later. After CTS,
-the 13 ndiv and qerr flops are moved onto one clkbuf_4 fed from the clk_div
-port, which reaches them 0.55 ns after the port clock at the slow corner, sooner
-than the tree does. They launch on the same falling edge as before. The power is read with the switching of 2000 reference
+enables it reaches the gate's latch 0.57 ns after the latch opens, so OpenSTA
+reports 0.000 ns there, with +1.38 ns on the gating check after it. The worst
+paths without borrowing are qerr[5] at +0.23 ns, the modulator's second
+accumulator (acc2[23]) at +0.25 ns and ndiv[2] at +0.27 ns. The wake change
+reaches ndiv with +0.59 ns on its 3.0 ns bound, and the worst clk_ref path has
++0.66 ns. The worst hold slack is the modulator's skew register frac_middle,
++0.099 ns at the fast corner, and the register write's clock gate, +0.151 ns at
+the slow corner. The read port is registered, so reg_rdata follows reg_addr one
+clk_ref cycle later. After CTS, the 14 ndiv and qerr flops are moved onto one
+clkbuf_4 fed from the clk_div port, which reaches them about 0.5 ns after the
+port clock at the slow corner, sooner than the tree does. They launch on the same falling edge as before. The power is read with the switching of 2000 reference
 cycles of a gate-level Icarus run of the routed netlist in lock on channel 19
 (both clocks at 100 MHz, the modulator running, the band held by the override,
 the lock detector counting), with the fast corner's SDF, and every pin is
 annotated. Latch-based clock gates hold the register file's groups, the band
 search and the modulator's skew and fill registers still in lock, and flops whose
 data is constant in lock are clocked only when they are read. The modulator's
-accumulators set most of the rest, and the clock tree draws 1.15 mW. The
+accumulators set most of the rest, and the clock tree draws 0.92 mW. The
 modulator's restart on every applied commit (section 3.3) clears about 230 of
 its registers synchronously.
 
@@ -1079,17 +1089,30 @@ and lock marked.
 
 Standby turns the pump, divider and oscillator off with the filter held, and
 keeps the band and the modulator's state. Wake starts the oscillator and
-releases the divider and pump 32 reference cycles later. A commit made during a
+releases the divider and pump 32 reference cycles later. The divider restarts
+on a reference edge, so the first divider edge would miss the place that the
+kept error and the DAC give it by up to 4.5 VCO periods. The first period after
+a standby therefore takes nint + F + e rounded to whole periods, e being the
+kept error, and the kept ratio follows in the second period. The first edge then
+lands within half a VCO period of its place (the logic bench's case
+standby_wake checks it). The change from the kept ratio leaves its own flops on
+the falling reference edge and clears half a reference period after div_en
+rises, between the counter's load at the release and its load at the first
+divider edge (section 10). A commit made during a
 search or in standby leaves the search-needed flag set, so the next start
 searches again. A commit during a search restarts it from its first decision,
 and a search clears the flag only when it ends in a cycle with no commit and no
 standby request, so a commit in the last cycles of a search is never lost
 (finding W3). A refused commit neither restarts a search nor sets the flag. The
-relock times after 1 ms of standby are given in the following table (model
-bench in the clean-clone run on commit eebb814, model, timed from the wake
-request to the first ten-cycle window after which every window stays within
-10 ppm). These are channels 0, 19 and 39 only. Channel 19 misses the 5 us row
-at ss_hot (failure note 6.21), other channels miss it too (section 5), and the
+relock times after 1 ms of standby are given in the following table (model,
+timed from the wake request to the first ten-cycle window after which every
+window stays within 10 ppm). They come from local runs of the model built from
+commit 16f9db1 on the parameter files that the model bench wrote in the
+clean-clone run on commit 775934e. These are channels 0, 19 and 39 only. Over
+40 standby requests made 20.00 to 20.39 us after lock on the same channels, the
+slowest relock was 2.61 us at tt, 1.42 us at ss_hot and 3.51 us at ff_cold,
+where before the first period's ratio it was 4.88, 5.28 and 4.63 us (local
+runs). Other channels still miss the row at ff_cold (section 5), and the
 model's relock figures leave out the DAC's charge at code 0.
 
 .. list-table::
@@ -1101,16 +1124,16 @@ model's relock figures leave out the DAC's charge at code 0.
      - ss_hot
      - ff_cold
    * - 0
-     - 4.19 us
-     - 2.20 us
-     - 3.92 us
+     - 2.11 us
+     - 1.34 us
+     - 1.97 us
    * - 19
-     - 3.40 us
-     - 5.15 us
+     - 1.19 us
+     - 1.36 us
      - 2.14 us
    * - 39
      - 1.87 us
-     - 1.39 us
+     - 1.20 us
      - 1.11 us
 
 12. Loop figures
@@ -1158,10 +1181,11 @@ its independent steps side by side; its wall time in that run is that of a
 machine running every bench at once. The relock, cold-lock and floor figures are
 those of channels 0, 19 and 39 only, other channels miss the relock row
 (section 5), and the model's relock and floor figures leave out the DAC's charge
-at code 0. Relock on these channels (section 11.2) reads 5.15 us at worst, on
-channel 19 at ss_hot, which misses the row. Each channel's figure is set by the
-modulator's kept error at wake (failure notes 6.17 and 6.21), so it moves by
-microseconds with the bands and the oscillator's start. On these three channels
+at code 0. Relock on these channels (section 11.2) reads 2.14 us at worst, on
+channel 19 at ff_cold. The first period's ratio at wake (section 11.2) puts the
+first divider edge within half a VCO period of its place, so the figure no
+longer moves by microseconds with the bands and the oscillator's start (failure
+notes 6.17 and 6.21). On these three channels
 cold lock meets the stretch row's 50 us at every corner, and the slowest is
 channel 0 at ss_hot (47.8 us). The divider delay includes the prescaler's input
 buffer.
@@ -1172,8 +1196,16 @@ buffer.
 The logic bench (``signoff sim signoff/pll.toml logic``) closes pll_ctrl's loops
 around the model with the tt parameters of tests/cases/model_tt.params. Its 21
 cases passed (failures 0), and the Icarus reset test found no unknown output
-(reset_unknowns 0), in a local run on commit 5d81cd1 (model at tt). The figures
+(reset_unknowns 0), in a local run on commit 16f9db1 (model at tt). The figures
 of this section come from that run.
+
+standby_wake locks channel 19, holds 1 ms of standby with every enable low and
+the band kept, and wakes. The oscillator must come on at least 32 cycles before
+the divider, the pump no sooner than the divider, with no search and the same
+band, and the loop must pass the lock checks again. The ratio at the divider's
+release must put the first divider edge within half a VCO period (and 1/64 for
+the code's rounding) of the place that the kept qerr gives it; against the logic
+without the first period's ratio the case failed, 2.006 periods off.
 
 override_clear first searches channel 39 for its own band, then holds that band
 with the override through a commit of channel 39 and clears the override in
@@ -1764,7 +1796,7 @@ the loop bench's pump node range and its phase error and vctrl correction,
 which come from runs of this edition's netlists outside CI, one corner at a
 time. The agreement after the resize also carries the model's own modulator in
 the phase step (failure note 5.26), and relock and cold lock after it carry
-this edition's RTL (section 12.1).
+that commit's RTL, before the first period's ratio at wake (section 11.2).
 
 .. list-table::
    :header-rows: 1
@@ -1907,14 +1939,15 @@ specification that this edition does not meet or build, with its reason.
   pair's share, with 0.07 to 0.15 of margin (0.181, 0.146 and 0.104, section
   13.3). The oscillator fault planted for it (the bank switches' length) moves
   the transformer tank along the null and is not caught.
-- The relock row is missed. The model bench reads 5.15 us on channel 19 at
-  ss_hot, a model sweep of the 40 channels at tt read up to 5.25 us, and on
-  channels 6, 17 and 31 the unshaped cut of the DAC's code leaves a ten-cycle
-  floor above 10 ppm, so relock never completes there. Each channel's figure is
-  set by the phase error at wake (failure notes 6.17 and 6.21), and the model's
-  relock and floor figures leave out the DAC's charge at code 0.
-- The stretch row cold_lock is missed on channels 6 and 17, 68.6 and 69.5 us at
-  tt, for the same floor (failure note 6.18).
+- The relock row is met on channels 0, 19 and 39, the ones the model bench
+  reads (2.14 us at worst, section 11.2). A model sweep of the 40 channels read
+  up to 4.75 us at tt and 2.38 us at ss_hot, but at ff_cold 5.25 us on channel
+  23, and on channels 6, 17 and 31 the unshaped cut of the DAC's code leaves a
+  ten-cycle floor above 10 ppm for 19.6 to 24.2 us (failure note 6.18). The
+  model's relock and floor figures leave out the DAC's charge at code 0.
+- The stretch row cold_lock is missed on channels 6 and 17 at ff_cold, 68.4 and
+  69.5 us, for the same floor (failure note 6.18), and on channel 17 at ss_hot,
+  50.4 us (the same 40-channel sweep).
 - The row logic_setup is missed with clk_div's real waveform. divout is high
   for 0.72 to 0.82 ns, and with that waveform OpenSTA on the routed netlist
   gives -2.14 ns at the slow corner. The 0.000 ns of section 10 holds only for

@@ -541,7 +541,7 @@ aubade-tank design failure notes
    synchronous clear and the refusal raised the logic's power in lock from 3.56 to
    3.90 mW.
 
-6.17 Relock slowed by the modulator's kept error (open)
+6.17 Relock slowed by the modulator's kept error (mended)
    Relock on channel 0 at tt took 4.80 us against 5 us (model bench). In standby the
    modulator keeps its state, and at wake the divider restarts on a reference edge with
    its first two periods both taking the kept ratio, while the DAC goes on cancelling
@@ -567,16 +567,39 @@ aubade-tank design failure notes
    0.405 ns at the slow corner, and by 0.68 ns with the refused commits and the
    modulator's restart (flow bench runs), on the modulator's first accumulator, while
    the comparison's own crossing met with +1.03 ns. Synchronising the 20 raw bits
-   instead gave -0.529 ns and 4.21 mW. Since logic_setup is met on the RTL without it,
-   the mend waits for setup margin in the modulator, and relock stays as the model
-   bench gives it on the RTL as built.
+   instead gave -0.529 ns and 4.21 mW, so that mend was not kept.
+
+   The mend kept acts on the divider and leaves the modulator alone. The restart on a
+   reference edge drops the period the divider was counting, whose end the kept error e
+   belongs to, and counts the kept ratio of the next period in its place. So the
+   first period after a standby takes nint + F + e rounded to whole VCO periods, and
+   the kept ratio follows in the second, after which the modulator's error and the
+   divider agree within half a VCO period. pll_ctrl takes the change from the kept
+   ratio into five falling-edge flops of clk_ref while div_en is low after a standby
+   and clears them on the falling edge after div_en rises, between the counter's load
+   at the release and its load at the first edge, and XORs it onto ndiv. A multiplexer
+   after the modulator with its select on one falling-edge flop missed the SDC's
+   3.0 ns bound on that path by 0.056 ns (the flop drove five selects) and moved the
+   placement enough for acc1[14] to miss by 0.046 ns; the same with the ratio
+   registered missed the bound by 0.057 ns. The XOR form met setup with the latch's
+   borrow as before (0.000 ns), +0.59 ns on the bound, hold +0.099 ns and 3.72 mW
+   (flow bench, local runs). The logic bench's case standby_wake checks the first
+   edge, and failed without the mend (2.006 periods off). Relock on channels 0, 19
+   and 39 then read 2.11, 1.19 and 1.87 us at tt, 1.34, 1.36 and 1.20 us at ss_hot and
+   1.97, 2.14 and 1.11 us at ff_cold, against 4.19, 3.40, 1.87, 2.20, 5.15, 1.39,
+   3.92, 2.14 and 1.11 us without it. Over 40 standby requests made 20.00 to 20.39 us
+   after lock on those channels, the slowest relock fell from 4.88, 5.28 and 4.63 us
+   to 2.61, 1.42 and 3.51 us at tt, ss_hot and ff_cold, and over the 40 channels from
+   4.97 and 5.49 us to 4.75 and 2.38 us at tt and ss_hot (model built from commit
+   16f9db1 and from the commit before it, local runs on the model bench's parameter
+   files of the clean-clone run on commit 775934e). Cold lock is unchanged.
 
 6.18 Ten-cycle floor above 10 ppm on channels 6, 17 and 31 (open)
    On these channels the locked ten-cycle error is 4.3 to 4.6 ppm rms with peaks of
    10.6 to 12.9 ppm, against 0.5 to 3.0 ppm rms on the others (1000 windows a channel
-   at tt, model, with the mend of note 6.17 and the 5 pF pump node). Relock there is
-   set by the last floor window above 10 ppm, 19 to 20 us after wake, and cold lock by
-   the same windows (68.6 and 69.5 us on channels 6 and 17). 64·F lies within 0.04 of a
+   at tt, model, with the first mend of note 6.17, not kept, and the 5 pF pump node).
+   Relock there is set by the last floor window above 10 ppm, 19 to 20 us after wake,
+   and cold lock by the same windows (68.6 and 69.5 us on channels 6 and 17). 64·F lies within 0.04 of a
    whole number on these channels, so the rounding error of qerr = round(64·e), which
    is not shaped, drifts by 0.04 LSB a step into a 4 MHz sawtooth that ten-cycle
    windows do not average (the tone of datasheet section 7.2). Single windows on other
@@ -623,7 +646,7 @@ aubade-tank design failure notes
    and 3,367 cells without it (flow bench, local runs on commits 5d81cd1 and 8d30651),
    because ABC mapped the logic into a smaller netlist with the same flops.
 
-6.21 Relock of 5.15 us on channel 19 at ss_hot after the prescaler's buffer (open)
+6.21 Relock of 5.15 us on channel 19 at ss_hot after the prescaler's buffer (mended)
    The CI run on commit 732a0e7, the first with the prescaler's input buffer, gave relock
    on channels 0, 19 and 39 of 4.19, 3.40 and 1.87 us at tt, 2.20, 5.15 and 1.39 us at
    ss_hot and 3.92, 2.14 and 1.11 us at ff_cold (model bench), against 4.35 us at worst
@@ -635,8 +658,9 @@ aubade-tank design failure notes
    4.99 us), and 4.80 us with the oscillator's start at 16 in place of 17 ns (channel 0
    then 3.13 us). Each channel's figure is a draw of the phase error at wake (note 6.17),
    which any change to the bands or the start moves, and the 40-channel sweep already
-   reached 5.25 us (note 6.18). The mend is the wake alignment of note 6.17, whose three
-   variants missed logic_setup, so the row stays missed in this edition.
+   reached 5.25 us (note 6.18). The first period's ratio at wake (note 6.17) removes the
+   draw: channel 19 at ss_hot now reads 1.36 us, and channels 0, 19 and 39 read 2.14 us
+   at worst over the three corners (local runs on the same parameter files).
 
 7. Plain tank and AM-FM
 =======================

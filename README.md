@@ -55,19 +55,19 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | spur | at most -40 dBc | -52.26 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
 | bandwidth | 0.6 to 1.4 MHz | 0.619 MHz (ss_hot); 1.213 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 51.4° (ff_cold) | model bench, model |
-| relock (missed) | at most 5 us | 5.15 us (ss_hot, channel 19); 5.25 us (tt, worst of the 40 channels); channels 6, 17 and 31 never hold within 10 ppm; 4.19 us (tt) and 3.92 us (ff_cold) at worst on channels 0, 19 and 39 | model bench for channels 0, 19 and 39; model, 40-channel sweep at tt on the 5 pF pump node (signoff/pending, relock-channels) |
-| cold_lock (stretch, missed) | at most 50 us | 68.6 and 69.5 us (tt, channels 6 and 17); 47.8 us (ss_hot) on channels 0, 19 and 39 | model, channels 6 and 17 at tt (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
+| relock (missed on other channels) | at most 5 us | 2.14 us (ff_cold, channel 19) at worst on channels 0, 19 and 39; of the 40 channels, 4.75 us (tt) and 2.38 us (ss_hot) at worst, and at ff_cold 5.25 us on channel 23 and 19.6 to 24.2 us on channels 6, 17 and 31 | model, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels) |
+| cold_lock (stretch, missed) | at most 50 us | 68.4 and 69.5 us (ff_cold, channels 6 and 17), 50.4 us (ss_hot, channel 17); 47.8 us (ss_hot) at worst on channels 0, 19 and 39 | the same 40-channel sweep (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
 | lock_tt | at most 10 ppm, tt | 2.56 ppm (tt) | loop bench, settling run |
 | lock | at most 10 ppm | 4.73 ppm (ss_hot) | loop bench, settling run |
 | agreement | at most 20 % | 14.4 % (ff_cold) | loop bench, settling run and model |
 | power | at most 32 mW, tt | 27.9 mW (tt) | loop bench, transistor run |
 | logic_bench | 0 failures | 0 of 21 cases | logic bench, model at tt |
 | logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| logic_setup (missed with clk_div's real waveform) | at least 0 ns | -2.14 ns (slow corner) with divout high for 0.72 ns; 0.000 ns only with the 50 % clk_div of flow/constraint.sdc (a latch's time borrow; +0.16 ns without it) | OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow, routed, slow and fast cell corners, with the SDC's |
-| logic_hold | at least 0 ns | +0.090 ns (fast corner) | logic flow, routed, slow and fast cell corners |
+| logic_setup (missed with clk_div's real waveform) | at least 0 ns | -2.14 ns (slow corner) with divout high for 0.72 ns; 0.000 ns only with the 50 % clk_div of flow/constraint.sdc (a latch's time borrow; +0.23 ns without it) | OpenSTA with the real waveform on the routed netlist of the clean-clone run on commit 9f7fbb9 (design review X1); logic flow, routed, slow and fast cell corners, with the SDC's |
+| logic_hold | at least 0 ns | +0.099 ns (fast corner) | logic flow, routed, slow and fast cell corners |
 | logic_route | 0 violations | 0 | logic flow, routed |
-| logic_power | at most 4 mW | 3.86 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
-| total_power_mw (goal) | at most 32 mW | 31.8 mW | power plus logic_power |
+| logic_power | at most 4 mW | 3.72 mW (in lock, gate-level activity) | logic flow, routed, typical cell corner |
+| total_power_mw (goal) | at most 32 mW | 31.6 mW | power plus logic_power |
 | div23_fmax | at least 3.0 GHz | at least 4.5 GHz, the sweep's top (every corner) | div23_speed (signoff/div23.toml), extracted |
 | mc_margin (project row) | at least 0 ps | +5.4 ps (ss_hot) | div23_window, extracted |
 | pump_node_margin (project row) | at least 50 mV | 61.9 mV (ss_hot) | cp_node, schematic (section 2.4) |
@@ -75,7 +75,7 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 The loop bench also measures the reference spur in its settling run (-51.0, -54.0 and
 -48.8 dBc at tt, ss_hot and ff_cold) and the power of every block in its transistor run
 (the DAC 9.59 mW, the oscillator 6.98 mW, the prescaler with its input buffer 5.27 mW and the
-pump 2.64 mW of 27.91 mW at tt), which leaves 0.24 mW under the total power goal. The transistor run starts the modulator past its fill and lasts 12
+pump 2.64 mW of 27.91 mW at tt), which leaves 0.37 mW under the total power goal. The transistor run starts the modulator past its fill and lasts 12
 reference cycles: at every corner its divider loaded 5 ratios (22 to 26), and its 12 DAC
 windows latched codes from -77 to +77, each matched to its divider edge's error. The jitter
 is an estimate: the DAC's device noise and the pump's set it. The divider chain's term is
@@ -86,8 +86,9 @@ logic's flow routes clean and meets hold and its power row, and meets setup only
 50 % clk_div of its SDC (-2.14 ns at the slow corner with divout's real waveform), with a
 registered read port (one clk_ref cycle of read latency) and the modulator's idle registers clock-gated in
 lock (doc/datasheet.rst 10). With the refusal of commits that the modulator cannot send and
-the modulator's restart on every applied commit, the logic draws 3.86 mW in lock, so 0.14 mW
-is left under its row.
+the modulator's restart on every applied commit, the logic draws 3.72 mW in lock, so 0.28 mW
+is left under its row. The first period after a standby takes the ratio that puts the first
+divider edge where the modulator's kept error places it (doc/datasheet.rst 11.2).
 doc/datasheet.rst (sections 6, 7, 8 and 10) gives all of these.
 
 The drawn prescaler measures 113.95 x 43.00 um (4900 um²) with 459.8 fF of extracted wiring,
