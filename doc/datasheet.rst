@@ -404,7 +404,7 @@ earlier runs where they name those runs.
      - 2.11 us
      - 1.36 us
      - 2.14 us
-     - model, the same runs (section 11.2)
+     - model bench, model (section 11.2)
    * - cold_lock, 40 channels (stretch, missed)
      - ≤ 50 us (stretch)
      - 48.3 us
@@ -1104,15 +1104,15 @@ searches again. A commit during a search restarts it from its first decision,
 and a search clears the flag only when it ends in a cycle with no commit and no
 standby request, so a commit in the last cycles of a search is never lost
 (finding W3). A refused commit neither restarts a search nor sets the flag. The
-relock times after 1 ms of standby are given in the following table (model,
-timed from the wake request to the first ten-cycle window after which every
-window stays within 10 ppm). They come from local runs of the model built from
-commit 16f9db1 on the parameter files that the model bench wrote in the
-clean-clone run on commit 775934e. These are channels 0, 19 and 39 only. Over
-40 standby requests made 20.00 to 20.39 us after lock on the same channels, the
-slowest relock was 2.61 us at tt, 1.42 us at ss_hot and 3.51 us at ff_cold,
-where before the first period's ratio it was 4.88, 5.28 and 4.63 us (local
-runs). Other channels still miss the row at ff_cold (section 5), and the
+relock times after 1 ms of standby are given in the following table (model
+bench in the clean-clone run on commit 59d6f26, model, timed from the wake
+request to the first ten-cycle window after which every window stays within
+10 ppm). These are channels 0, 19 and 39 only. Over 40 standby requests made
+20.00 to 20.39 us after lock on the same channels, the slowest relock was
+2.61 us at tt, 1.42 us at ss_hot and 3.51 us at ff_cold, where before the first
+period's ratio it was 4.88, 5.28 and 4.63 us (local runs of the model built
+from commit 16f9db1 and from the commit before it on the parameter files that
+the model bench wrote in the clean-clone run on commit 775934e). Other channels still miss the row at ff_cold (section 5), and the
 model's relock figures leave out the DAC's charge at code 0.
 
 .. list-table::
@@ -1144,8 +1144,9 @@ model's relock figures leave out the DAC's charge at code 0.
 
 The model bench (``signoff sim signoff/pll.toml model --corner CORNER``)
 measures the blocks at the corner, fits the model and runs it. It gave the
-figures in the following table in the clean-clone run on commit eebb814 (model,
-fitted to benches of the schematic blocks and the extracted prescaler).
+figures in the following table in the clean-clone run on commit 59d6f26 (model,
+fitted to benches of the schematic blocks and the extracted prescaler), the same
+as in the run on commit eebb814 except the wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1172,9 +1173,9 @@ fitted to benches of the schematic blocks and the extracted prescaler).
      - 0.631 ns, 274 ps
      - 0.403 ns, 108 ps
    * - Wall time of the run
-     - 825 s
-     - 838 s
-     - 820 s
+     - 389 s
+     - 383 s
+     - 696 s
 
 The full run also holds the noise budget and the 40 channels' spur records, with
 its independent steps side by side; its wall time in that run is that of a
@@ -1977,11 +1978,10 @@ specification that this edition does not meet or build, with its reason.
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 85 min 58 s on 8 cores and 508.4 minutes of CPU in the
-  clean-clone run on commit eebb814, against the 30 minutes and 180 core-minutes
-  aimed at, and 66 min 29 s and 395.8 minutes on commit c5181a0. The loop bench
-  takes 1579 to 2052 s a corner and the amfm bench up to 2305 s, with every bench
-  and corner started at once (README section 3.1).
+- The whole of CI took 65 min 39 s on 8 cores and 367.2 minutes of CPU in the
+  clean-clone run on commit 59d6f26, against the 30 minutes and 180 core-minutes
+  aimed at. The loop bench takes 1418 to 1573 s a corner and the amfm bench up to
+  1754 s, with every bench and corner started at once (README section 3.1).
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

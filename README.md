@@ -37,9 +37,11 @@ The prescaler div23 is drawn (`layout/div23.tcl`), and every bench that holds it
 extraction; every other block is a schematic netlist. Every figure below comes from those
 netlists or from the model fitted to them, and names its run. Runs are `signoff sim
 signoff/pll.toml BENCH --corner CORNER` (or signoff/div23.toml) unless the table says
-otherwise. They are from the clean-clone run of `.ci/run` on commit eebb814 (section 3.1),
-the first with the prescaler's input buffer in every bench that holds the prescaler and with
-the amfm bench loading both tanks as pll_top does, unless a figure names another run.
+otherwise. They are from the clean-clone run of `.ci/run` on commit 59d6f26 (section 3.1),
+with the prescaler's input buffer in every bench that holds the prescaler, the amfm bench
+loading both tanks as pll_top does and the first period's ratio at wake, unless a figure names
+another run. The run on commit eebb814 gave the same value for every figure except relock, the
+logic flow's and the total power.
 
 The rows of the specification and the project's own rows are listed below with the figure at
 the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives every corner.
@@ -55,7 +57,7 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | spur | at most -40 dBc | -52.26 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
 | bandwidth | 0.6 to 1.4 MHz | 0.619 MHz (ss_hot); 1.213 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 51.4° (ff_cold) | model bench, model |
-| relock (missed on other channels) | at most 5 us | 2.14 us (ff_cold, channel 19) at worst on channels 0, 19 and 39; of the 40 channels, 4.75 us (tt) and 2.38 us (ss_hot) at worst, and at ff_cold 5.25 us on channel 23 and 19.6 to 24.2 us on channels 6, 17 and 31 | model, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels) |
+| relock (missed on other channels) | at most 5 us | 2.14 us (ff_cold, channel 19) at worst on channels 0, 19 and 39; of the 40 channels, 4.75 us (tt) and 2.38 us (ss_hot) at worst, and at ff_cold 5.25 us on channel 23 and 19.6 to 24.2 us on channels 6, 17 and 31 | model bench for channels 0, 19 and 39; model, 40-channel sweep, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels) |
 | cold_lock (stretch, missed) | at most 50 us | 68.4 and 69.5 us (ff_cold, channels 6 and 17), 50.4 us (ss_hot, channel 17); 47.8 us (ss_hot) at worst on channels 0, 19 and 39 | the same 40-channel sweep (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
 | lock_tt | at most 10 ppm, tt | 2.56 ppm (tt) | loop bench, settling run |
 | lock | at most 10 ppm | 4.73 ppm (ss_hot) | loop bench, settling run |
@@ -292,47 +294,48 @@ and last the whole run's wall time and CPU time.
 
 ### 3.1 Run time
 
-The clean-clone run of `.ci/run` on commit eebb814 was made in a mktemp folder with ../shared
+The clean-clone run of `.ci/run` on commit 59d6f26 was made in a mktemp folder with ../shared
 beside it, an empty HOME, an environment reduced to PATH and the kit variables, and 8 cores.
-It was green in 85 min 58 s of wall time with 508.4 minutes of CPU (user 30189 s, system
-317 s), and `make test` and `make signoff` took 5124 s of it. The sign-off of
-signoff/pll.toml took 5121 s, of which the benches took 3593 s and the faults 1526 s after
-them, and that of signoff/div23.toml 999 s beside it. The wall and CPU time of every bench run
+It was green in 65 min 39 s of wall time with 367.2 minutes of CPU (user 21809 s, system
+221 s), and `make test` and `make signoff` took 3911 s of it. The sign-off of
+signoff/pll.toml took 3909 s, of which the benches took 2684 s and the faults 1224 s after
+them, and that of signoff/div23.toml 430 s beside it. The wall and CPU time of every bench run
 are given in the following table, in seconds. A deck bench is one ngspice process, so its CPU
-time is not printed. A second clean-clone run, on commit c5181a0 (documents, signoff/pending
-and time-outs only), was green in 66 min 29 s with 395.8 minutes of CPU and gave the same value
-for every figure of signoff/pll.toml, with every bench 20 to 30 % faster (the loop bench 1579
-to 1662 s, the amfm bench 1110 to 1735 s).
+time is not printed. The clean-clone runs on commits eebb814 and c5181a0, before the first
+period's ratio at wake, took 85 min 58 s with 508.4 minutes of CPU and 66 min 29 s with
+395.8 minutes, and gave the same value for every figure except relock, the logic flow's and the
+total power.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
-| loop | 2052 / 2710 | 1927 / 2580 | 2015 / 2804 |
-| model | 830 / 870 | 843 / 880 | 825 / 951 |
-| model, three mismatch samples | 377 / 412, 352 / 404, 339 / 393 | 319 / 351, 334 / 364, 348 / 383 | 380 / 420, 351 / 375, 435 / 478 |
-| vco_bank | 891 | 878 | 910 |
-| amfm | 1433 / 1186 | 1319 / 1161 | 2305 / 1753 |
-| cp_node | 117 | 105 | 135 |
-| div23_window | 456 | 509 | 487 |
-| flow (no corners) | 1238 / 1639 | | |
-| logic (no corners) | 251 / 145 | | |
-| div23_speed (signoff/div23.toml) | 884 | 928 | 968 |
-| fault vr_resistor_width, model | 493 / 870 | 401 / 752 | 303 / 841 |
-| fault bank_switch_length, amfm | 713 / 1143 | 713 / 1269 | 808 / 1190 |
-| fault search_needed_early, logic | 187 / 129 | | |
+| loop | 1535 / 2037 | 1418 / 1915 | 1573 / 2161 |
+| model | 392 / 536 | 386 / 528 | 699 / 794 |
+| model, three mismatch samples | 311 / 306, 338 / 358, 323 / 328 | 291 / 298, 313 / 337, 305 / 332 | 321 / 376, 309 / 342, 272 / 356 |
+| vco_bank | 478 | 457 | 477 |
+| amfm | 1271 / 899 | 1226 / 879 | 1754 / 1279 |
+| cp_node | 80 | 92 | 122 |
+| div23_window | 265 | 242 | 256 |
+| flow (no corners) | 980 / 1422 | | |
+| logic (no corners) | 180 / 100 | | |
+| div23_speed (signoff/div23.toml) | 406 | 416 | 418 |
+| fault vr_resistor_width, model | 205 / 503 | 213 / 506 | 209 / 562 |
+| fault bank_switch_length, amfm | 516 / 712 | 578 / 753 | 704 / 876 |
+| fault search_needed_early, logic | 106 / 94 | | |
 
 The run misses the 30 minutes and the 180 core-minutes aimed at for the whole run
 (signoff/pending, ci-loop-time). Every bench and corner starts at once, and each bench runs up
 to three simulations of its own, so the 8 cores carry several times their number of
-processes. Decks that did not change ran 2.2 to 2.5 times longer than in the run on commit
-b4150d7: vco_bank took 891 s at tt against 356 s, and the loop bench's settling run 1441 s of
-CPU against about 650 s for the same 167,000 time points. Run alone after the CI run, the same
-vco_bank deck took 219 s, and eight copies side by side took 243 to 286 s each (local runs).
-The amfm bench, which now loads both tanks with the extracted prescaler, its cml2cmos and its
-counter, costs 1161 to 1753 s of CPU a corner, and its fault run as much again.
+processes. In the run on commit eebb814, decks that did not change ran 2.2 to 2.5 times longer
+than in the run on commit b4150d7: vco_bank took 891 s at tt against 356 s, and the loop
+bench's settling run 1441 s of CPU against about 650 s for the same 167,000 time points. Run
+alone after that run, the same vco_bank deck took 219 s, and eight copies side by side took 243
+to 286 s each (local runs). The amfm bench, which loads both tanks with the extracted
+prescaler, its cml2cmos and its counter, costs 879 to 1279 s of CPU a corner, and its fault run
+712 to 876 s.
 
-In that run the loop bench (2052 s at tt), vco_bank (910 s at ff_cold) and div23_speed (968 s
-at ff_cold) passed half of the 65, 30 and 30 minutes they then had as time-outs, so these are
-now 75, 40 and 40 minutes, and each bench's time-out in signoff/pll.toml and
+In the run on commit eebb814 the loop bench (2052 s at tt), vco_bank (910 s at ff_cold) and
+div23_speed (968 s at ff_cold) passed half of the 65, 30 and 30 minutes they then had as
+time-outs, so these are now 75, 40 and 40 minutes, and each bench's time-out in signoff/pll.toml and
 signoff/div23.toml is at least twice the longest run seen for it on a clean clone. The planted
 fault on the pump's reference resistor reruns the model bench at the three corners, and the
 fault on the bank's switches reruns the amfm bench at the three corners.
@@ -354,12 +357,11 @@ signoff/pending as not caught: its lower swing moves the transformer tank along 
 null, and the ratio stays under 0.25 with it (0.107, 0.044 and 0.131 at tt, ss_hot and
 ff_cold in the fault run of the clean-clone run on commit eebb814).
 
-The clean-clone run on commit eebb814 ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF
-OPEN for signoff/pll.toml, with every failure under a pending row: relock, which reads 5.15 us
-on channel 19 at ss_hot, and the fault meant for am_fm, which is not caught. The other rows
-that signoff/pll.toml reads were met there, but relock is missed on other channels too, the
-stretch row cold_lock on channels 6 and 17, and logic_setup with clk_div's real waveform
-(section 2). The release runs were not made on this
+The clean-clone run on commit 59d6f26 ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF
+OPEN for signoff/pll.toml, with its one failure under a pending row: the fault meant for am_fm,
+which is not caught. Every row that signoff/pll.toml reads was met there (21 of 21), but relock
+is missed on other channels at ff_cold, the stretch row cold_lock on channels 6 and 17 at
+ff_cold and 17 at ss_hot, and logic_setup with clk_div's real waveform (section 2). The release runs were not made on this
 edition. It is not ready for a release while signoff/pending lists open items.
 
 ## 5. Plots
