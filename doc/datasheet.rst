@@ -399,24 +399,24 @@ earlier runs where they name those runs.
      - 2.38 us
      - 5.25 us on channel 23; 19.6 to 24.2 us on channels 6, 17 and 31
      - model, 40-channel sweep, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels)
-   * - relock, channels 0, 19 and 39
+   * - relock, channels 0, 19 and 39 (not met: the model leaves out the DAC's charge at code 0)
      - ≤ 5 us
      - 2.11 us
      - 1.36 us
      - 2.14 us
-     - model bench, model (section 11.2)
+     - model bench, model without the DAC's charge at code 0 (section 11.2); with that charge the model read 19.79 us on channel 39 at tt (local run on the 5 pF pump node, failure note 5.26; signoff/pending, model-dac-zero-charge)
    * - cold_lock, 40 channels (stretch, missed)
      - ≤ 50 us (stretch)
      - 48.3 us
      - 50.4 us on channel 17
      - 68.4 and 69.5 us on channels 6 and 17
      - model, the same 40-channel sweep (failure note 6.18)
-   * - cold_lock, channels 0, 19 and 39
+   * - cold_lock, channels 0, 19 and 39 (stretch, not met: the model leaves out the DAC's charge at code 0)
      - ≤ 50 us (stretch)
      - 47.5 us
      - 47.8 us
      - 46.9 us
-     - model bench, model
+     - model bench, model without the DAC's charge at code 0; with that charge the model read 64.1 us on channel 0 at tt (the same local run, failure note 5.26)
    * - lock_tt
      - ≤ 10 ppm, tt
      - 2.56 ppm
@@ -1112,8 +1112,8 @@ request to the first ten-cycle window after which every window stays within
 2.61 us at tt, 1.42 us at ss_hot and 3.51 us at ff_cold, where before the first
 period's ratio it was 4.88, 5.28 and 4.63 us (local runs of the model built
 from commit 16f9db1 and from the commit before it on the parameter files that
-the model bench wrote in the clean-clone run on commit 775934e). Other channels still miss the row at ff_cold (section 5), and the
-model's relock figures leave out the DAC's charge at code 0.
+the model bench wrote in the clean-clone run on commit 775934e). Other channels
+still miss the row at ff_cold (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1135,6 +1135,12 @@ model's relock figures leave out the DAC's charge at code 0.
      - 1.87 us
      - 1.20 us
      - 1.11 us
+
+These figures leave out the DAC's charge at code 0, so the row is not met on
+these channels either: with that charge taken into the model, relock read
+19.79 us on channel 39 at tt and cold lock 64.1 us on channel 0 (local run on
+the 5 pF pump node, before the first period's ratio at wake; failure note 5.26,
+signoff/pending model-dac-zero-charge).
 
 12. Loop figures
 ================
@@ -1181,14 +1187,14 @@ The full run also holds the noise budget and the 40 channels' spur records, with
 its independent steps side by side; its wall time in that run is that of a
 machine running every bench at once. The relock, cold-lock and floor figures are
 those of channels 0, 19 and 39 only, other channels miss the relock row
-(section 5), and the model's relock and floor figures leave out the DAC's charge
-at code 0. Relock on these channels (section 11.2) reads 2.14 us at worst, on
-channel 19 at ff_cold. The first period's ratio at wake (section 11.2) puts the
-first divider edge within half a VCO period of its place, so the figure no
-longer moves by microseconds with the bands and the oscillator's start (failure
-notes 6.17 and 6.21). On these three channels
-cold lock meets the stretch row's 50 us at every corner, and the slowest is
-channel 0 at ss_hot (47.8 us). The divider delay includes the prescaler's input
+(section 5), and the model's relock, cold-lock and floor figures leave out the
+DAC's charge at code 0. Without that charge, relock on these channels (section
+11.2) reads 2.14 us at worst, on channel 19 at ff_cold, and cold lock reads
+47.8 us at worst, on channel 0 at ss_hot. With it, the model read 19.79 us and
+64.1 us (section 11.2), so neither row is met on these channels. The first
+period's ratio at wake (section 11.2) puts the first divider edge within half a
+VCO period of its place, so the figure no longer moves by microseconds with the
+bands and the oscillator's start (failure notes 6.17 and 6.21). The divider delay includes the prescaler's input
 buffer.
 
 12.2 Control logic
@@ -1884,7 +1890,7 @@ that commit's RTL, before the first period's ratio at wake (section 11.2).
      - 20.8, 20.9 mW
      - 30.8, 31.0 mW
 
-Every row still holds after the resize, but the larger pump node lowers the
+Every row the benches read still passed after the resize, but the larger pump node lowers the
 open loop's second pole. The phase margin fell by 2 to 4° and the bandwidth by
 3 to 4 %, which leaves the bandwidth at ss_hot 2.4 % above the row's 0.6 MHz.
 A larger C1 would win back less
@@ -1892,7 +1898,9 @@ than 1.5° and would slow the zero's settling tail and parking. The open loop of
 the model's filter over Kvco 28 to 45 MHz/V, the varactor's 6.6 to 15.6 pF,
 Icp·R1 ±8 % and C1 10 % low has a worst margin of 53.0° with the 5 pF node,
 and of 50.0° at 375 pF and 51.4° at 600 pF with 10 pF. jitter_stretch is still
-missed at ss_hot, and cold_lock now meets its stretch limit at every corner. In
+missed at ss_hot, and the model's cold_lock on channels 0, 19 and 39 came
+under its stretch limit at every corner, without the DAC's charge at code 0
+(section 11.2). In
 the loop bench every divider period counted the loaded ratio at every corner
 after the resize, and the lock figure at tt moved from 1.85 to 3.85 ppm, which
 lies within the few ppm by which it moves with the run's end (failure note
@@ -1940,15 +1948,18 @@ specification that this edition does not meet or build, with its reason.
   pair's share, with 0.07 to 0.15 of margin (0.181, 0.146 and 0.104, section
   13.3). The oscillator fault planted for it (the bank switches' length) moves
   the transformer tank along the null and is not caught.
-- The relock row is met on channels 0, 19 and 39, the ones the model bench
-  reads (2.14 us at worst, section 11.2). A model sweep of the 40 channels read
-  up to 4.75 us at tt and 2.38 us at ss_hot, but at ff_cold 5.25 us on channel
-  23, and on channels 6, 17 and 31 the unshaped cut of the DAC's code leaves a
-  ten-cycle floor above 10 ppm for 19.6 to 24.2 us (failure note 6.18). The
-  model's relock and floor figures leave out the DAC's charge at code 0.
-- The stretch row cold_lock is missed on channels 6 and 17 at ff_cold, 68.4 and
-  69.5 us, for the same floor (failure note 6.18), and on channel 17 at ss_hot,
-  50.4 us (the same 40-channel sweep).
+- The relock row is not met on channels 0, 19 and 39, the ones the model bench
+  reads. The model gives 2.14 us at worst there, but it leaves out the DAC's
+  charge at code 0, and with that charge it read 19.79 us on channel 39 at tt
+  (section 11.2). A model sweep of the 40 channels without that charge read up
+  to 4.75 us at tt and 2.38 us at ss_hot, but at ff_cold 5.25 us on channel 23,
+  and on channels 6, 17 and 31 the unshaped cut of the DAC's code leaves a
+  ten-cycle floor above 10 ppm for 19.6 to 24.2 us (failure note 6.18).
+- The stretch row cold_lock is not met. The model without the DAC's charge at
+  code 0 gives 47.8 us at worst on channels 0, 19 and 39, and with that charge it
+  read 64.1 us on channel 0 at tt (section 11.2). The 40-channel sweep read 68.4
+  and 69.5 us on channels 6 and 17 at ff_cold, for the same floor (failure note
+  6.18), and 50.4 us on channel 17 at ss_hot.
 - The row logic_setup is missed with clk_div's real waveform. divout is high
   for 0.72 to 0.82 ns, and with that waveform OpenSTA on the routed netlist
   gives -2.14 ns at the slow corner. The 0.000 ns of section 10 holds only for

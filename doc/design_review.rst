@@ -468,3 +468,9 @@ The findings on this edition are given in the following table.
      - Major
      - Each is marked missed with its worst figure.
      - signoff/pending rows relock-channels and clk-div-waveform.
+   * - Y3
+     - Relock on channels 0, 19 and 39 was given as met from a model without the
+       DAC's charge at code 0, which read 19.79 us with it.
+     - Major
+     - Marked not met, both figures given.
+     - signoff/pending model-dac-zero-charge.

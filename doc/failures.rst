@@ -662,6 +662,18 @@ aubade-tank design failure notes
    draw: channel 19 at ss_hot now reads 1.36 us, and channels 0, 19 and 39 read 2.14 us
    at worst over the three corners (local runs on the same parameter files).
 
+6.22 Relock given as met on channels 0, 19 and 39 (documents mended, row open)
+   The datasheet and README gave relock on channels 0, 19 and 39 as met, 2.14 us at
+   worst, and cold lock there under its stretch limit, from the model bench. That model
+   leaves out the DAC's charge at code 0 (note 5.26), with which it read 19.79 us for
+   relock on channel 39 and 64.1 us for cold lock on channel 0 at tt (local run on the
+   5 pF pump node, before the first period's ratio at wake). The signoff check passes on
+   the model as it stands, so no pending row of its own was left, and the gap recorded
+   under model-dac-zero-charge did not reach the tables. Both rows are now given as not
+   met, with the figure with the charge beside the model bench's, and stay listed in
+   signoff/pending (relock-channels, model-dac-zero-charge) until the DAC of one polarity
+   (design review V4 and W1).
+
 7. Plain tank and AM-FM
 =======================
 

@@ -57,8 +57,8 @@ the worst corner and the run that gave it. doc/datasheet.rst (section 5) gives e
 | spur | at most -40 dBc | -52.26 dBc (ff_cold, sample) | model bench, three mismatch samples a corner, model |
 | bandwidth | 0.6 to 1.4 MHz | 0.619 MHz (ss_hot); 1.213 MHz (ff_cold) | model bench, model |
 | phase_margin | at least 50° | 51.4° (ff_cold) | model bench, model |
-| relock (missed on other channels) | at most 5 us | 2.14 us (ff_cold, channel 19) at worst on channels 0, 19 and 39; of the 40 channels, 4.75 us (tt) and 2.38 us (ss_hot) at worst, and at ff_cold 5.25 us on channel 23 and 19.6 to 24.2 us on channels 6, 17 and 31 | model bench for channels 0, 19 and 39; model, 40-channel sweep, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels) |
-| cold_lock (stretch, missed) | at most 50 us | 68.4 and 69.5 us (ff_cold, channels 6 and 17), 50.4 us (ss_hot, channel 17); 47.8 us (ss_hot) at worst on channels 0, 19 and 39 | the same 40-channel sweep (doc/failures.rst 6.18); model bench for channels 0, 19 and 39 |
+| relock (not met) | at most 5 us | 2.14 us (ff_cold, channel 19) at worst on channels 0, 19 and 39 in the model without the DAC's charge at code 0, and 19.79 us on channel 39 at tt with that charge (local run on the 5 pF pump node, doc/failures.rst 5.26); without it, of the 40 channels, 4.75 us (tt) and 2.38 us (ss_hot) at worst, and at ff_cold 5.25 us on channel 23 and 19.6 to 24.2 us on channels 6, 17 and 31 | model bench for channels 0, 19 and 39; model, 40-channel sweep, local runs of commit 16f9db1 on the model bench's parameter files of the clean-clone run on commit 775934e (signoff/pending, relock-channels, model-dac-zero-charge) |
+| cold_lock (stretch, missed) | at most 50 us | 68.4 and 69.5 us (ff_cold, channels 6 and 17), 50.4 us (ss_hot, channel 17); 47.8 us (ss_hot) at worst on channels 0, 19 and 39 in the model without the DAC's charge at code 0, and 64.1 us on channel 0 at tt with that charge | the same 40-channel sweep (doc/failures.rst 6.18); model bench for channels 0, 19 and 39; the local run of doc/failures.rst 5.26 for the figure with the charge |
 | lock_tt | at most 10 ppm, tt | 2.56 ppm (tt) | loop bench, settling run |
 | lock | at most 10 ppm | 4.73 ppm (ss_hot) | loop bench, settling run |
 | agreement | at most 20 % | 14.4 % (ff_cold) | loop bench, settling run and model |
@@ -359,9 +359,10 @@ ff_cold in the fault run of the clean-clone run on commit eebb814).
 
 The clean-clone run on commit 59d6f26 ended SIGNOFF PASS for signoff/div23.toml and SIGNOFF
 OPEN for signoff/pll.toml, with its one failure under a pending row: the fault meant for am_fm,
-which is not caught. Every row that signoff/pll.toml reads was met there (21 of 21), but relock
-is missed on other channels at ff_cold, the stretch row cold_lock on channels 6 and 17 at
-ff_cold and 17 at ss_hot, and logic_setup with clk_div's real waveform (section 2). The release runs were not made on this
+which is not caught. Every row that signoff/pll.toml reads passed there (21 of 21), but relock
+and the stretch row cold_lock are not met once the model takes the DAC's charge at code 0, and
+without it are missed on other channels (relock at ff_cold, cold_lock on channels 6 and 17 at
+ff_cold and 17 at ss_hot), and logic_setup is missed with clk_div's real waveform (section 2). The release runs were not made on this
 edition. It is not ready for a release while signoff/pending lists open items.
 
 ## 5. Plots
