@@ -697,9 +697,8 @@ The rows that the crossings' runs measure are listed in the following table
 (vco_bank on the schematic, and the model bench fitted at the crossing to
 schematic benches, with the DAC as designed). Every row holds except the
 stretch row cold_lock at ss_rclow, but the model's relock and cold-lock figures
-leave out the DAC's charge at code 0, with which the model read 19.79 us for
-relock on channel 39 at tt (datasheet section 11.2), so these figures do not
-show the relock row met. Section 5.9 repeats the model's rows with
+leave out the DAC's charge at code 0, with which the relock row is not met
+(datasheet section 11.2). Section 5.9 repeats the model's rows with
 the DAC mend that was tried. The jitter and spur rows are not measured yet
 (``signoff/pending``), and the AM-FM bench was not run at the crossings.
 

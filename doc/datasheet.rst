@@ -1188,14 +1188,12 @@ its independent steps side by side; its wall time in that run is that of a
 machine running every bench at once. The relock, cold-lock and floor figures are
 those of channels 0, 19 and 39 only, other channels miss the relock row
 (section 5), and the model's relock, cold-lock and floor figures leave out the
-DAC's charge at code 0. Without that charge, relock on these channels (section
-11.2) reads 2.14 us at worst, on channel 19 at ff_cold, and cold lock reads
-47.8 us at worst, on channel 0 at ss_hot. With it, the model read 19.79 us and
-64.1 us (section 11.2), so neither row is met on these channels. The first
-period's ratio at wake (section 11.2) puts the first divider edge within half a
-VCO period of its place, so the figure no longer moves by microseconds with the
-bands and the oscillator's start (failure notes 6.17 and 6.21). The divider delay includes the prescaler's input
-buffer.
+DAC's charge at code 0, with which neither relock nor cold lock is met on these
+channels (section 11.2). The first period's ratio at wake (section 11.2) puts
+the first divider edge within half a VCO period of its place, so the relock
+figure no longer moves by microseconds with the bands and the oscillator's
+start (failure notes 6.17 and 6.21). The divider delay includes the prescaler's
+input buffer.
 
 12.2 Control logic
 ------------------
@@ -1989,10 +1987,10 @@ specification that this edition does not meet or build, with its reason.
   run (``make loop-full``).
 - The reference spur is taken on vctrl with a fitted oscillator, and the
   standby power is not simulated.
-- The whole of CI took 65 min 39 s on 8 cores and 367.2 minutes of CPU in the
-  clean-clone run on commit 59d6f26, against the 30 minutes and 180 core-minutes
-  aimed at. The loop bench takes 1418 to 1573 s a corner and the amfm bench up to
-  1754 s, with every bench and corner started at once (README section 3.1).
+- The whole of CI took 46 min 25 s on 8 cores and 266.4 minutes of CPU in the
+  clean-clone run on commit 2e817ad, against the 30 minutes and 180 core-minutes
+  aimed at. The loop bench took 1027 to 1047 s a corner and the amfm bench up to
+  1304 s, with every bench and corner started at once (README section 3.1).
 - No row uses lpf_ac or pfd_cp_gain, so their figures after the pump node's
   resize to 10 pF and C1's to 375 pF come from runs outside CI (section 13.4).
 

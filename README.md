@@ -304,7 +304,10 @@ are given in the following table, in seconds. A deck bench is one ngspice proces
 time is not printed. The clean-clone runs on commits eebb814 and c5181a0, before the first
 period's ratio at wake, took 85 min 58 s with 508.4 minutes of CPU and 66 min 29 s with
 395.8 minutes, and gave the same value for every figure except relock, the logic flow's and the
-total power.
+total power. The clean-clone run on commit 2e817ad, which changed documents only, was made the
+same way but with the full environment, and took 46 min 25 s with 266.4 minutes of CPU: the
+loop bench 1027 to 1047 s a corner, the amfm bench 973 to 1304 s and its fault run 301 to
+597 s, and gave the same worst-corner figure for every row that signoff/pll.toml reads.
 
 | Run | tt, wall / CPU | ss_hot, wall / CPU | ff_cold, wall / CPU |
 |-----|----------------|--------------------|---------------------|
